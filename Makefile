@@ -1,0 +1,30 @@
+# rukeep: build the library from source, and test it.
+#   make        -- everything: venv, netlists, layouts, DRC, LVS, abutment, XOR, reports
+#   make test   -- the build above, then every test (what .ci/run calls)
+SHELL := /bin/bash
+PYTHON_BASE ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export TMPDIR := /tmp
+
+.PHONY: all library test clean
+
+all: library
+
+$(VENV)/.installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+library: $(VENV)/.installed
+	$(PY) -m rukeep.build -j $(JOBS)
+
+test: library
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,168 @@
+"""Build and sign off the whole library:  python -m rukeep.build [-j N] [cell ...]
+
+Per cell (in parallel): schematic -> CDL/SPICE netlists (xschem) -> layout
+(klayout.db) -> GDS -> kit DRC of tap|cell|tap -> kit LVS of the same against
+the schematic.  Then the library: all cells in build/rukeep.gds, the abutment
+array and its DRC, and the XOR against the kit cells.  Every failure is named
+(cell and cause); the other cells are still built, and the exit status is 1 if
+anything failed.  Results: build/results.json; report: reports/cells.md.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import drc, library, lvs, netlist
+from . import row as R
+from .draw import LayoutError, cell_width, new_layout
+from .library import BUILD, CELLS_DIR, TAP
+
+
+def build_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> dict:
+    t0 = time.time()
+    out = Path(build) / "cells" / name
+    res = {"name": name, "errors": []}
+    try:
+        nl = netlist.export(cells_dir / name, out)
+        tapnl = netlist.export(cells_dir / TAP, out / "tap")
+        cdl = nl["cdl"].read_text()
+        res["transistors"] = nl["devices"]
+        res["ports"] = netlist.ports(cdl, name)
+    except netlist.NetlistError as e:
+        res["errors"].append(str(e))
+        return res
+    try:
+        ly = new_layout()
+        cell = library.draw_into(ly, name, cells_dir)
+        probe = res["transistors"] == 0
+        ctx = library.context(ly, cell, probe)
+        gds = out / f"{name}.gds"
+        library.write_gds(ly, gds)
+        res["width"] = cell_width(cell) / 1000
+        res["errors"] += library.rail_faults(cell)
+        res["height"] = R.ROW_H
+    except LayoutError as e:
+        res["errors"].append(str(e))
+        return res
+    ctx_cdl = out / f"{name}_ctx.cdl"
+    if probe:
+        try:
+            pnl = netlist.export(cells_dir / library.PROBE, out / "probe")
+        except netlist.NetlistError as e:
+            res["errors"].append(str(e))
+            return res
+        ctx_cdl.write_text(lvs.probe_context_netlist(name, cdl, tapnl["cdl"].read_text(), TAP,
+                                                     library.PROBE, pnl["cdl"].read_text()))
+    else:
+        ctx_cdl.write_text(lvs.context_netlist(name, res["ports"], cdl, tapnl["cdl"].read_text(), TAP))
+    try:
+        d = drc.run(gds, ctx.name, out / "drc")
+        res["drc_errors"] = d.errors
+        res["drc"] = d.summary()
+        if d.errors:
+            res["errors"].append(d.summary())
+    except drc.DrcError as e:
+        res["errors"].append(str(e))
+    try:
+        v = lvs.run(gds, ctx.name, ctx_cdl, out / "lvs")
+        res["lvs_match"] = v.match
+        res["lvs"] = v.summary()
+        if not v.match:
+            res["errors"].append(v.summary())
+    except lvs.LvsError as e:
+        res["errors"].append(str(e))
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def build_library(names: list, build: Path = BUILD) -> tuple:
+    """All cells in one GDS plus the abutment array (drawn, not yet checked)."""
+    ly = new_layout()
+    cells = [library.draw_into(ly, n) for n in names]
+    arr = library.abutment_array(ly, [c for c in cells if c.name != TAP])
+    gds = Path(build) / "rukeep.gds"
+    library.write_gds(ly, gds)
+    cells_only = Path(build) / "rukeep_cells.gds"
+    library.write_gds(ly, cells_only, cells)
+    return gds, arr.name, cells_only
+
+
+def check_library(names: list, build: Path = BUILD) -> dict:
+    from . import xor
+    t0 = time.time()
+    res = {"errors": []}
+    try:
+        gds, top, cells_only = build_library(names, build)
+    except LayoutError as e:
+        res["errors"].append(str(e))
+        return res
+    d = drc.run(gds, top, Path(build) / "abutment" / "drc")
+    res["abutment_drc_errors"] = d.errors
+    res["abutment_drc"] = d.summary()
+    if d.errors:
+        res["errors"].append(d.summary())
+    hits = xor.equal_cells(cells_only, only=set(names))
+    res["xor_pairs_compared"] = xor.same_size_pairs(cells_only, only=set(names))
+    res["xor_equal"] = hits
+    for a, b in hits:
+        res["errors"].append(f"{a}: equal to kit cell {b} on Activ, GatPoly and Metal1")
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def _safe(fn, *a):
+    try:
+        return fn(*a)
+    except Exception as e:
+        return {"name": a[0] if a and isinstance(a[0], str) else "library",
+                "errors": [f"internal error: {type(e).__name__}: {e}\n{traceback.format_exc()}"]}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("cells", nargs="*")
+    args = ap.parse_args(argv)
+    names = args.cells or library.cell_names()
+    unknown = [n for n in names if not (CELLS_DIR / n).is_dir()]
+    if unknown:
+        print(f"unknown cell(s): {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    t0 = time.time()
+    BUILD.mkdir(exist_ok=True)
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as ex:
+        lib_f = ex.submit(_safe, check_library, library.cell_names() if not args.cells else names)
+        futs = {n: ex.submit(_safe, build_cell, n) for n in names}
+        cells = {}
+        for n, f in futs.items():
+            r = f.result()
+            cells[n] = r
+            status = "ok" if not r["errors"] else "FAILED"
+            print(f"{n:14s} {status}  {r.get('seconds', '-')} s", flush=True)
+            for e in r["errors"]:
+                print(f"    {e}", flush=True)
+        lib = lib_f.result()
+    print(f"library        {'ok' if not lib['errors'] else 'FAILED'}  {lib.get('seconds', '-')} s")
+    for e in lib["errors"]:
+        print(f"    {e}")
+    results = {"cells": cells, "library": lib, "seconds": round(time.time() - t0, 1)}
+    tmp = BUILD / "results.json.tmp"
+    tmp.write_text(json.dumps(results, indent=1, sort_keys=True))
+    tmp.replace(BUILD / "results.json")
+    if not args.cells:
+        from . import report
+        report.write_cells_report(results)
+    failed = [n for n, r in cells.items() if r["errors"]] + (["library"] if lib["errors"] else [])
+    print(f"built {len(cells)} cells in {results['seconds']} s; "
+          + ("all signed off" if not failed else f"FAILED: {', '.join(failed)}"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,380 @@
+"""Draw rukeep cells on the row template with klayout.db.
+
+A logic cell is described left to right as a list of columns shared by the N
+and P diffusion (see `D`, `G`, `BREAK`), plus Metal1 wires and poly bars on the
+gap levels between the diffusions.  `draw_cell` turns that into geometry on the
+row template (rukeep.row): diffusion, gates, contacts, Metal1 strips, rails,
+wells and implants, pins and labels.  Tap and fill cells have their own
+functions.  Every coordinate comes from rukeep.row.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import row as R
+from .row import nm
+
+RAILS = ("VDD", "VSS")
+
+
+class LayoutError(Exception):
+    """A cell description that cannot be drawn; the message names cell and cause."""
+
+
+@dataclass
+class D:
+    """Diffusion column. n/p: net contacted on the N/P side; '~' = diffusion without contact."""
+    n: str
+    p: str
+
+
+@dataclass
+class G:
+    """Gate column (common poly for N and P).  pc: gap level of its poly contact or None.
+    pad: (y_lo, y_hi) in um to stretch the contact's Metal1 pad into a longer pin."""
+    net: str
+    pc: str | None = None
+    pad: tuple | None = None
+
+
+BREAK = "break"   # diffusion ends; both sides restart after Act.b
+
+
+@dataclass
+class Wire:
+    """Horizontal Metal1 on a gap level between the centres of columns a and b (inclusive)."""
+    net: str
+    level: str
+    a: int
+    b: int
+
+
+@dataclass
+class PolyBar:
+    """Horizontal poly on a gap level joining gate columns a..b."""
+    level: str
+    a: int
+    b: int
+
+
+@dataclass
+class CellSpec:
+    name: str
+    ports: list                       # port order as in the schematic
+    cols: list
+    wn: float = 0.60
+    wp: float = 0.90
+    wires: list = field(default_factory=list)
+    bars: list = field(default_factory=list)
+    sites: int | None = None          # force a width; default: smallest that fits
+
+
+def new_layout() -> kdb.Layout:
+    ly = kdb.Layout()
+    ly.dbu = R.DBU
+    for name, (l, d) in R.LAYERS.items():
+        ly.layer(kdb.LayerInfo(l, d, name))
+    return ly
+
+
+def _li(ly, name):
+    l, d = R.LAYERS[name]
+    return ly.find_layer(l, d)
+
+
+def _box(x0, y0, x1, y1) -> kdb.Box:
+    return kdb.Box(nm(x0) if isinstance(x0, float) else x0, nm(y0) if isinstance(y0, float) else y0,
+                   nm(x1) if isinstance(x1, float) else x1, nm(y1) if isinstance(y1, float) else y1)
+
+
+class _Canvas:
+    """Shapes of one cell in dbu, Metal1 kept per net for pins."""
+
+    def __init__(self, ly, cell):
+        self.ly, self.cell = ly, cell
+        self.m1 = {}            # net -> kdb.Region
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(_li(self.ly, layer)).insert(kdb.Box(x0, y0, x1, y1))
+
+    def metal(self, net, x0, y0, x1, y1):
+        self.m1.setdefault(net, kdb.Region()).insert(kdb.Box(x0, y0, x1, y1))
+
+    def finish(self, ports):
+        m1 = _li(self.ly, "Metal1")
+        pin = _li(self.ly, "Metal1.pin")
+        txt = _li(self.ly, "Metal1.text")
+        for net in sorted(self.m1):
+            reg = self.m1[net].merged()
+            self.cell.shapes(m1).insert(reg)
+            if net in ports:
+                self.cell.shapes(pin).insert(reg)
+                # label on the largest piece, at its centre
+                big = max(reg.each(), key=lambda p: p.area())
+                c = big.bbox().center()
+                if not big.inside(c):
+                    c = big.bbox().p1 + kdb.Vector(nm(R.M1_STRIP / 2), nm(R.M1_STRIP / 2))
+                self.cell.shapes(txt).insert(kdb.Text(net, kdb.Trans(c)))
+        # two separate pieces of one net in a cell are a drawing fault
+        for net, reg in self.m1.items():
+            pieces = reg.merged().count()
+            if pieces != 1:
+                raise LayoutError(f"{self.cell.name}: Metal1 of net {net} is in {pieces} pieces")
+
+
+def frame(cv: _Canvas, width: int, psd_row=True):
+    """Boundary, rails, NWell, row pSD, ThickGateOx and DigiBnd of a cell `width` dbu wide."""
+    H = nm(R.ROW_H)
+    rw = nm(R.RAIL_W) // 2
+    cv.rect("prBoundary", 0, 0, width, H)
+    cv.metal("VSS", 0, -rw, width, rw)
+    cv.metal("VDD", 0, H - rw, width, H + rw)
+    cv.rect("NWell", -nm(R.NWELL_OVER_X), nm(R.Y_WELL), width + nm(R.NWELL_OVER_X), H)
+    if psd_row:
+        cv.rect("pSD", -nm(R.PSD_OVER_X), nm(R.Y_WELL), width + nm(R.PSD_OVER_X), H + nm(R.PSD_OVER_TOP))
+    o = nm(R.TGO_OVER)
+    cv.rect("ThickGateOx", -o, -o, width + o, H + o)
+    cv.rect("DigiBnd", 0, 0, width, H)
+
+
+def _contacts(lo: int, hi: int):
+    """Centres of as many contacts as fit between lo and hi (contact edges), centred."""
+    c, s = nm(R.CONT), nm(R.CONT_SPACE)
+    n = (hi - lo + s) // (c + s)
+    if n < 1:
+        return []
+    used = n * c + (n - 1) * s
+    y0 = lo + (hi - lo - used) // 2
+    y0 -= y0 % 5
+    return [y0 + i * (c + s) + c // 2 for i in range(n)]
+
+
+def draw_cell(ly: kdb.Layout, spec: CellSpec) -> kdb.Cell:
+    """Draw a logic cell from its column description."""
+    try:
+        return _draw_cell(ly, spec)
+    except LayoutError:
+        raise
+    except Exception as e:  # a generator bug must still name the cell
+        raise LayoutError(f"{spec.name}: generator failed: {type(e).__name__}: {e}") from e
+
+
+def _draw_cell(ly, spec: CellSpec):
+    name = spec.name
+    if not (0.30 <= spec.wn <= R.WN_MAX and 0.30 <= spec.wp <= R.WP_MAX):
+        raise LayoutError(f"{name}: widths wn={spec.wn} wp={spec.wp} outside 0.30..{R.WN_MAX}/{R.WP_MAX}")
+    cols = spec.cols
+    if not cols or not isinstance(cols[0], D) or not isinstance(cols[-1], D):
+        raise LayoutError(f"{name}: columns must start and end with a diffusion column D")
+
+    half_c = nm(R.CONT) // 2
+    L = nm(R.L_GATE)
+    c2g = half_c + nm(R.CONT_GATE) + L // 2           # contact centre to gate centre
+    u2g = nm(R.GATE_SPACE) // 2 + L // 2               # uncontacted diffusion centre to gate centre
+    edge2c = nm(R.ACT_ENC_CONT) + half_c               # Activ edge to contact centre
+
+    def contacted(c):
+        return isinstance(c, D) and (c.n != "~" or c.p != "~")
+
+    # x positions (centre of each column); activ segments per break
+    xs, segs = [], []
+    x = nm(R.ACT_EDGE)
+    seg_start = x
+    prev = None
+    for i, c in enumerate(cols):
+        if c == BREAK:
+            if not isinstance(prev, D):
+                raise LayoutError(f"{name}: column {i}: a break must follow a diffusion column")
+            segs.append((seg_start, xs[-1] + edge2c))
+            xs.append(None)
+            prev = c
+            continue
+        if prev is None:
+            x += edge2c
+        elif prev == BREAK:
+            x = segs[-1][1] + nm(0.21)                   # Act.b
+            seg_start = x
+            x += edge2c
+            if not isinstance(c, D):
+                raise LayoutError(f"{name}: column {i}: a break must be followed by a diffusion column")
+        else:
+            if isinstance(c, D) == isinstance(prev, D):
+                raise LayoutError(f"{name}: column {i}: diffusion and gate columns must alternate")
+            d = c if isinstance(c, D) else prev
+            x += c2g if contacted(d) else u2g
+        xs.append(x)
+        prev = c
+    segs.append((seg_start, xs[-1] + edge2c))
+    act_right = segs[-1][1]
+    need = act_right + nm(R.ACT_EDGE)
+    site = nm(R.SITE_W)
+    sites = spec.sites or math.ceil(need / site)
+    width = sites * site
+    if width < need:
+        raise LayoutError(f"{name}: needs {need / 1000:.3f} um but was given {sites} sites")
+    shift = (width - need) // 2
+    shift -= shift % 5
+    xs = [None if v is None else v + shift for v in xs]
+    segs = [(a + shift, b + shift) for a, b in segs]
+
+    cell = ly.create_cell(name)
+    cv = _Canvas(ly, cell)
+    frame(cv, width)
+
+    yn0, yn1 = nm(R.Y_N0), nm(R.Y_N0 + spec.wn)
+    yp1, yp0 = nm(R.Y_P1), nm(R.Y_P1 - spec.wp)
+    for a, b in segs:
+        cv.rect("Activ", a, yn0, b, yn1)
+        cv.rect("Activ", a, yp0, b, yp1)
+    # pSD over the P diffusion is the row pSD (frame); N diffusion stays outside pSD.
+
+    lv = {k: nm(v) for k, v in R.GAP_LEVELS.items()}
+    C = nm(R.CONT)
+    enc = nm(R.M1_ENDCAP)
+    hs = nm(R.M1_STRIP) // 2
+    n_cont = _contacts(max(yn0 + nm(R.ACT_ENC_CONT), nm(R.Y_M1_MIN) + enc), yn1 - nm(R.ACT_ENC_CONT))
+    p_cont = _contacts(yp0 + nm(R.ACT_ENC_CONT), min(yp1 - nm(R.ACT_ENC_CONT), nm(R.Y_M1_MAX) - enc))
+    if not n_cont or not p_cont:
+        raise LayoutError(f"{name}: diffusion too narrow for a contact")
+    H = nm(R.ROW_H)
+
+    strips = {}   # (col, side) -> (net, y0, y1)
+    for i, c in enumerate(cols):
+        if not isinstance(c, D):
+            continue
+        x = xs[i]
+        for side, net, cy in (("n", c.n, n_cont), ("p", c.p, p_cont)):
+            if net == "~":
+                continue
+            for y in cy:
+                cv.rect("Cont", x - half_c, y - half_c, x + half_c, y + half_c)
+            y0, y1 = cy[0] - half_c - enc, cy[-1] + half_c + enc
+            if net == "VSS":
+                if side != "n":
+                    raise LayoutError(f"{name}: column {i}: VSS on the P side")
+                y0 = 0
+            if net == "VDD":
+                if side != "p":
+                    raise LayoutError(f"{name}: column {i}: VDD on the N side")
+                y1 = H
+            strips[(i, side)] = (net, y0, y1)
+        if c.n == c.p and c.n not in RAILS and c.n != "~":
+            strips[(i, "n")] = (c.n, strips[(i, "n")][1], strips[(i, "p")][2])
+            del strips[(i, "p")]
+    for (i, side), (net, y0, y1) in strips.items():
+        cv.metal(net, xs[i] - hs, y0, xs[i] + hs, y1)
+
+    # gates
+    ext = nm(R.ENDCAP)
+    for i, c in enumerate(cols):
+        if not isinstance(c, G):
+            continue
+        x = xs[i]
+        cv.rect("GatPoly", x - L // 2, yn0 - ext, x + L // 2, yp1 + ext)
+        if c.pc:
+            if c.pc not in lv:
+                raise LayoutError(f"{name}: column {i}: unknown gap level {c.pc}")
+            y = lv[c.pc]
+            cv.rect("Cont", x - half_c, y, x + half_c, y + C)
+            lo, hi = y - enc, y + C + enc
+            if c.pad:
+                lo, hi = min(lo, nm(c.pad[0])), max(hi, nm(c.pad[1]))
+            cv.metal(c.net, x - hs, lo, x + hs, hi)
+        elif c.pad:
+            raise LayoutError(f"{name}: column {i}: a pad needs a poly contact")
+
+    for b in spec.bars:
+        ga, gb = cols[b.a], cols[b.b]
+        if not (isinstance(ga, G) and isinstance(gb, G)):
+            raise LayoutError(f"{name}: poly bar {b.a}..{b.b} must end on gate columns")
+        y = lv[b.level]
+        pe = nm(0.07)
+        cv.rect("GatPoly", xs[b.a] - L // 2, y - pe, xs[b.b] + L // 2, y + C + pe)
+
+    for w in spec.wires:
+        if w.level not in lv:
+            raise LayoutError(f"{name}: wire {w.net}: unknown gap level {w.level}")
+        y = lv[w.level]
+        xa, xb = xs[w.a], xs[w.b]
+        cv.metal(w.net, min(xa, xb) - hs, y, max(xa, xb) + hs, y + C)
+        # stubs from diffusion strips of the same net to the wire
+        for i in (w.a, w.b):
+            for side in ("n", "p"):
+                s = strips.get((i, side))
+                if s and s[0] == w.net:
+                    _, y0, y1 = s
+                    cv.metal(w.net, xs[i] - hs, min(y0, y), xs[i] + hs, max(y1, y + C))
+
+    cv.finish(spec.ports)
+    return cell
+
+
+TAP_W = 0.60   # tie height: its pSD stays pSD.b (0.31) clear of the row pSD of a neighbour
+
+
+def draw_tap(ly, name: str, sites: int = 2) -> kdb.Cell:
+    """Tap: a substrate tie (P+ in pSD) to VSS and an NWell tie (N+ in NWell) to VDD.
+    No row pSD over the P side so that the NWell tie stays N+."""
+    cell = ly.create_cell(name)
+    cv = _Canvas(ly, cell)
+    width = sites * nm(R.SITE_W)
+    frame(cv, width, psd_row=False)
+    x0, x1 = nm(0.25), width - nm(0.25)
+    enc = nm(R.M1_ENDCAP)
+    hc = nm(R.CONT) // 2
+    hs = nm(R.M1_STRIP) // 2
+    xc = width // 2
+    # substrate tie
+    a0, a1 = nm(R.Y_N0), nm(R.Y_N0 + TAP_W)
+    cv.rect("Activ", x0, a0, x1, a1)
+    # pSD: 0.16 in from every side: pSD.b (0.31) to the pSD of a tap beside it or across the
+    # VSS rail, pSD.d (0.18) to a neighbour's N+, pSD.j1 (0.40) to an N gate across the rail
+    cv.rect("pSD", nm(0.16), nm(0.16), width - nm(0.16), a1 + nm(0.18))
+    ys = _contacts(a0 + nm(R.ACT_ENC_CONT), a1 - nm(R.ACT_ENC_CONT))
+    for y in ys:
+        cv.rect("Cont", xc - hc, y - hc, xc + hc, y + hc)
+    cv.metal("VSS", xc - hs, 0, xc + hs, ys[-1] + hc + enc)
+    # NWell tie
+    b0, b1 = nm(R.Y_P1 - TAP_W), nm(R.Y_P1)
+    cv.rect("Activ", x0, b0, x1, b1)
+    ys = _contacts(b0 + nm(R.ACT_ENC_CONT), b1 - nm(R.ACT_ENC_CONT))
+    for y in ys:
+        cv.rect("Cont", xc - hc, y - hc, xc + hc, y + hc)
+    cv.metal("VDD", xc - hs, ys[0] - hc - enc, xc + hs, nm(R.ROW_H))
+    cv.finish(RAILS)
+    return cell
+
+
+def draw_fill(ly, name: str, sites: int) -> kdb.Cell:
+    cell = ly.create_cell(name)
+    cv = _Canvas(ly, cell)
+    frame(cv, sites * nm(R.SITE_W))
+    cv.finish(RAILS)
+    return cell
+
+
+def cell_width(cell: kdb.Cell) -> int:
+    """Width in dbu from the prBoundary."""
+    li = _li(cell.layout(), "prBoundary")
+    return cell.bbox_per_layer(li).width()
+
+
+def place_row(top: kdb.Cell, cells, y: int, flip: bool, mirror: bool, x: int = 0) -> int:
+    """Place cells side by side from x; row at y (flipped rows share the upper rail). Returns end x."""
+    H = nm(R.ROW_H)
+    for c in cells:
+        w = cell_width(c)
+        if flip and mirror:
+            t = kdb.Trans(kdb.Trans.R180, kdb.Vector(x + w, y + H))
+        elif flip:
+            t = kdb.Trans(kdb.Trans.M0, kdb.Vector(x, y + H))
+        elif mirror:
+            t = kdb.Trans(kdb.Trans.M90, kdb.Vector(x + w, y))
+        else:
+            t = kdb.Trans(kdb.Vector(x, y))
+        top.insert(kdb.CellInstArray(c.cell_index(), t))
+        x += w
+    return x

@@ -1,0 +1,104 @@
+"""Kit DRC (run_drc.py, full deck incl. the 3.3 V rules in sg13g2_maximal.drc).
+
+`run(gds, top, run_dir)` returns a DrcResult with per-rule counts and the first
+places of each violation, read from the result database (not from the exit
+code).  --disable_extra_rules is never passed: it would drop every 3.3 V rule.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db  # noqa: F401  (rdb values need the db classes)
+import klayout.rdb as rdb
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+RUN_DRC = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+class DrcError(Exception):
+    pass
+
+
+@dataclass
+class DrcResult:
+    top: str
+    counts: dict = field(default_factory=dict)      # rule -> number of markers
+    places: dict = field(default_factory=dict)      # rule -> [(cell, x, y)] in that cell's um (first few)
+
+    @property
+    def errors(self) -> int:
+        return sum(self.counts.values())
+
+    def summary(self, n=3) -> str:
+        if not self.counts:
+            return f"{self.top}: DRC clean"
+        parts = []
+        for r in sorted(self.counts):
+            at = ", ".join(f"{c} ({x:.3f}, {y:.3f})" for c, x, y in self.places.get(r, [])[:n])
+            parts.append(f"{r} x{self.counts[r]} at {at}")
+        return f"{self.top}: DRC {self.errors} errors: " + "; ".join(parts)
+
+
+def read_lyrdb(path: Path, top: str) -> DrcResult:
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+    res = DrcResult(top)
+    for cat in db.each_category():
+        n = cat.num_items()
+        if n == 0:
+            continue
+        res.counts[cat.name()] = n
+    for item in db.each_item():
+        rule = db.category_by_id(item.category_id()).name()
+        cell = db.cell_by_id(item.cell_id())
+        cname = cell.name() if cell is not None else top
+        pl = res.places.setdefault(rule, [])
+        if len(pl) >= 5:
+            continue
+        for v in item.each_value():
+            b = None
+            if v.is_box():
+                b = v.box()
+            elif v.is_polygon():
+                b = v.polygon().bbox()
+            elif v.is_edge_pair():
+                b = v.edge_pair().bbox()
+            elif v.is_edge():
+                b = v.edge().bbox()
+            if b is not None:
+                c = b.center()
+                pl.append((cname, c.x, c.y))
+                break
+    return res
+
+
+def run(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [PYTHON, str(RUN_DRC), f"--path={gds}", f"--topcell={top}", "--no_density",
+           f"--run_dir={run_dir}"]
+    if mp > 1:
+        cmd.append(f"--mp={mp}")
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=3000)
+    (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
+    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise DrcError(f"{top}: run_drc.py wrote no result database (exit {p.returncode}); see {run_dir}/run_drc.out")
+    res = DrcResult(top)
+    for f in dbs:
+        r = read_lyrdb(f, top)
+        for k, v in r.counts.items():
+            res.counts[k] = res.counts.get(k, 0) + v
+            res.places.setdefault(k, []).extend(r.places.get(k, []))
+    if p.returncode not in (0, 1):
+        raise DrcError(f"{top}: run_drc.py exit {p.returncode}; see {run_dir}/run_drc.out")
+    if res.errors == 0 and p.returncode != 0:
+        raise DrcError(f"{top}: run_drc.py reported failure but the database is empty; see {run_dir}/run_drc.out")
+    return res

@@ -1,0 +1,143 @@
+"""The cell list and the layouts made of many cells.
+
+A cell is a folder cells/<name>/ holding <name>.sch (the source), <name>.sym and
+layout.py (with `draw(ly) -> kdb.Cell`).  This module finds them, draws them,
+and builds the test layouts: a cell in its row context (tap | cell | tap) and
+the abutment array (every cell side by side in rows of all four orientations).
+"""
+from __future__ import annotations
+
+import importlib.util
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import draw
+from . import row as R
+from .row import nm
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_DIR = ROOT / "cells"
+BUILD = ROOT / "build"
+TAP = "rk_tap"
+
+
+def cell_names() -> list:
+    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.sch").exists())
+
+
+def _load(name: str, cells_dir: Path = CELLS_DIR):
+    path = cells_dir / name / "layout.py"
+    if not path.exists():
+        raise draw.LayoutError(f"{name}: {path} is missing")
+    spec = importlib.util.spec_from_file_location(f"rukeep_cell_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(mod)
+    except Exception as e:
+        raise draw.LayoutError(f"{name}: layout.py failed to load: {type(e).__name__}: {e}") from e
+    if not hasattr(mod, "draw"):
+        raise draw.LayoutError(f"{name}: layout.py has no draw(ly)")
+    return mod
+
+
+def draw_into(ly: kdb.Layout, name: str, cells_dir: Path = CELLS_DIR) -> kdb.Cell:
+    existing = ly.cell(name)
+    if existing is not None:
+        return existing
+    try:
+        c = _load(name, cells_dir).draw(ly)
+    except draw.LayoutError:
+        raise
+    except Exception as e:
+        raise draw.LayoutError(f"{name}: draw() failed: {type(e).__name__}: {e}") from e
+    if c.name != name:
+        raise draw.LayoutError(f"{name}: draw() made a cell called {c.name}")
+    return c
+
+
+PROBE = "rk_inv_1"
+
+
+def context(ly: kdb.Layout, cell: kdb.Cell, probe: bool = False) -> kdb.Cell:
+    """tap | cell | tap in one row: the cell as a block places it.
+
+    A cell without transistors (tap, fill) gives LVS nothing to compare, so it
+    is checked between two probe inverters instead: inv | tap | cell | tap | inv
+    (inv | tap | inv for the tap).  A broken rail or a missing tie then splits a
+    net or floats a bulk, and LVS fails.  The probes are flattened into the
+    context and their pins renamed A0/Y0 (left) and A1/Y1 (right)."""
+    tap = draw_into(ly, TAP)
+    top = ly.create_cell(f"{cell.name}_ctx")
+    if not probe:
+        draw.place_row(top, [tap, cell, tap], 0, False, False)
+        return top
+    inv = draw_into(ly, PROBE)
+    seq = [inv, tap, inv] if cell.name == TAP else [inv, tap, cell, tap, inv]
+    draw.place_row(top, seq, 0, False, False)
+    mid = top.bbox().center().x
+    for inst in list(top.each_inst()):
+        if inst.cell.name == PROBE:
+            inst.flatten()
+    txt = ly.find_layer(*R.LAYERS["Metal1.text"])
+    for sh in top.shapes(txt).each():
+        if sh.is_text() and sh.text_string in ("A", "Y"):
+            sh.text_string = sh.text_string + ("0" if sh.text_pos.x < mid else "1")
+    return top
+
+
+def abutment_array(ly: kdb.Layout, cells: list) -> kdb.Cell:
+    """Four rows sharing rails: R0, MX (flipped), MY (mirrored), R180; every row
+    holds every cell, with a tap at both ends and between cells so that no
+    diffusion is further than R.TAP_PITCH / 2 from a tap.  Rows 1 and 3 list the
+    cells in reverse so that each cell meets other neighbours."""
+    tap = draw_into(ly, TAP)
+    top = ly.create_cell("rk_abutment")
+    H = nm(R.ROW_H)
+    orders = [(False, False, cells), (True, False, cells[::-1]), (False, True, cells), (True, True, cells[::-1])]
+    for r, (flip, mirror, seq) in enumerate(orders):
+        runs, cur, w = [], [], 0
+        for c in seq:
+            cw = draw.cell_width(c)
+            if cur and w + cw > nm(R.TAP_PITCH) - 2 * draw.cell_width(tap):
+                runs.append(cur)
+                cur, w = [], 0
+            cur.append(c)
+            w += cw
+        runs.append(cur)
+        placed = [tap]
+        for run in runs:
+            placed += run + [tap]
+        draw.place_row(top, placed, r * H, flip, mirror)
+    return top
+
+
+def write_gds(ly: kdb.Layout, path: Path, cells=None):
+    """Deterministic GDS (no time stamps), written atomically."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    if cells is not None:
+        opt.clear_cells()
+        for c in cells:
+            opt.add_cell(c.cell_index())
+    tmp = path.with_suffix(".tmp.gds")
+    ly.write(str(tmp), opt)
+    tmp.replace(path)
+
+
+def rail_faults(cell: kdb.Cell) -> list:
+    """Both rails must be unbroken Metal1 across the whole cell width (LVS cannot
+    see a cut rail where NWell or substrate bridges it)."""
+    ly = cell.layout()
+    m1 = kdb.Region(cell.begin_shapes_rec(ly.find_layer(*R.LAYERS["Metal1"]))).merged()
+    w, H, rw = draw.cell_width(cell), nm(R.ROW_H), nm(R.RAIL_W) // 2
+    faults = []
+    for net, band in (("VSS", kdb.Box(0, -rw, w, rw)), ("VDD", kdb.Box(0, H - rw, w, H + rw))):
+        gap = kdb.Region(band) - m1
+        if not gap.is_empty():
+            b = gap.bbox()
+            faults.append(f"{cell.name}: {net} rail not continuous at x {b.left / 1000:.3f}..{b.right / 1000:.3f} um")
+    return faults

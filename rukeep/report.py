@@ -1,0 +1,63 @@
+"""reports/cells.md from build/results.json, beside the kit cell of the same function."""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from .library import ROOT
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_LEF = Path(PDK_ROOT) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+
+def kit_sizes(lef: Path = KIT_LEF) -> dict:
+    text = lef.read_text()
+    return {m.group(1): (float(m.group(2)), float(m.group(3)))
+            for m in re.finditer(r"MACRO\s+(\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)}
+
+
+def kit_name(name: str) -> str:
+    """rk_inv_1 -> sg13g2_inv_1 (the kit cell of the same function, if any)."""
+    return "sg13g2_" + name[3:]
+
+
+def write_cells_report(results: dict, path: Path = ROOT / "reports" / "cells.md"):
+    kit = kit_sizes()
+    lines = [
+        "# rukeep cells",
+        "",
+        "Written by `python -m rukeep.build` from its own run (build/results.json).",
+        "DRC: kit `run_drc.py --no_density` (full deck, 3.3 V rules included) on tap | cell | tap.",
+        "LVS: kit `run_lvs.py` on the same, against the CDL exported from the cell's xschem schematic.",
+        "Kit cell: the sg13g2_stdcell (1.2 V) cell of the same function; area from the kit LEF.",
+        "",
+        "| cell | W x H (um) | area (um2) | transistors | DRC | LVS | kit cell | kit area (um2) | rukeep / kit |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for n, r in sorted(results["cells"].items()):
+        if "width" not in r:
+            lines.append(f"| {n} | - | - | - | not built | - | - | - | - |")
+            continue
+        a = r["width"] * r["height"]
+        d = "clean" if r.get("drc_errors") == 0 else f"{r.get('drc_errors', '?')} errors"
+        v = "match" if r.get("lvs_match") else "MISMATCH"
+        k = kit_name(n)
+        if k in kit:
+            ka = kit[k][0] * kit[k][1]
+            kcol = f"{k} | {ka:.2f} | {a / ka:.2f}"
+        else:
+            kcol = "none | - | -"
+        lines.append(f"| {n} | {r['width']:.2f} x {r['height']:.2f} | {a:.2f} | {r.get('transistors', 0)} | {d} | {v} | {kcol} |")
+    lib = results["library"]
+    lines += [
+        "",
+        f"Abutment array (every cell, rows R0 / MX / MY / R180 sharing rails, taps at both ends and every "
+        f"<= 35 um): {lib.get('abutment_drc', 'not run')}.",
+        f"XOR against the kit: {lib.get('xor_pairs_compared', '?')} same-size pairs compared in four orientations "
+        f"on Activ, GatPoly and Metal1; equal cells: {lib.get('xor_equal') or 'none'}.",
+        "",
+    ]
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text("\n".join(lines))
+    tmp.replace(path)

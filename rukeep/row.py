@@ -1,0 +1,87 @@
+"""The rukeep row template: every number that shapes a row, in one place.
+
+Units are micrometres here; `nm()` turns them into layout database units (1 nm).
+tech/row.md explains each number and the kit rule that sets it.  Nothing else in
+the project may restate these numbers: import them.
+"""
+
+def nm(um: float) -> int:
+    """Micrometres to database units (1 dbu = 1 nm), rounded to the 5 nm grid."""
+    v = int(round(um * 1000))
+    if v % 5:
+        raise ValueError(f"{um} um is off the 5 nm manufacturing grid")
+    return v
+
+
+DBU = 0.001
+
+# --- kit layers (GDS layer, datatype) -------------------------------------------
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "DigiBnd": (16, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+# --- row and site ----------------------------------------------------------------
+SITE_W = 0.48        # = Metal2 vertical routing pitch of the ihp-sg13g2 platform
+ROW_H = 3.78         # = 9 x 0.42 horizontal routing pitch
+SITE_NAME = "rukeep_site"
+
+# --- rails (Metal1, centred on the row edges, shared by flipped rows) -------------
+RAIL_W = 0.36        # VSS at y=0, VDD at y=ROW_H
+
+# --- devices -----------------------------------------------------------------------
+L_GATE = 0.45        # one poly width for both devices: Gat.a3 (nmos >= 0.45) and Gat.a4 (pmos >= 0.40)
+GATE_SPACE = 0.25    # Gat.b1: space between 3.3 V gates on one diffusion (uncontacted stack)
+CONT = 0.16          # Cnt.a
+CONT_SPACE = 0.18    # Cnt.b
+CONT_GATE = 0.11     # Cnt.f: contact on Activ to GatPoly
+ACT_ENC_CONT = 0.07  # Cnt.c: Activ enclosure of Cont
+ACT_EDGE = 0.155     # Activ to left/right cell edge (>= half of Act.b 0.21; sized so inv_1 fits 3 sites)
+ENDCAP = 0.18        # Gat.c: poly end cap over Activ
+
+# N diffusion grows up from Y_N0, P diffusion grows down from Y_P1.
+Y_N0 = 0.31
+Y_P1 = ROW_H - 0.31  # NW.c1.dig: NWell (ends at the row edge) encloses P+ by 0.31
+WN_MAX = 0.90
+WP_MAX = 1.35
+# NWell and the row's pSD both start at Y_WELL.  pSD.j1 (0.40 to N gate) and
+# pSD.i1 (0.40 around P gate) and NW.d1.dig/NW.c1.dig (0.31) all hold with margin.
+Y_WELL = 1.665
+
+# Lowest/highest Metal1 of a non-rail net: M1.b (0.18) from the rail edge.
+Y_M1_MIN = RAIL_W / 2 + 0.18
+Y_M1_MAX = ROW_H - RAIL_W / 2 - 0.18
+
+# --- Metal1 ----------------------------------------------------------------------
+M1_SPACE = 0.18      # M1.b
+M1_STRIP = 0.22      # width of a contact strip / pin: holds a Via1 (0.19 + 2 x 0.01 V1.c)
+M1_WIRE = 0.16       # M1.a: horizontal wire in the gap
+M1_ENDCAP = 0.05     # M1.c1
+M1_EDGE = 0.09       # Metal1 (except rails) to left/right cell edge: half of M1.b
+
+# Horizontal wiring levels in the gap between N and P diffusion: poly contacts
+# sit on them and Metal1 wires run along them (y of the contact's lower edge).
+GAP_LEVELS = {"g0": 1.37, "g1": 1.76}
+
+# --- overhangs past the cell boundary so abutted cells merge and row ends stay clean
+NWELL_OVER_X = 0.16  # P+ is ACT_EDGE from the edge; NW.c1.dig needs 0.31
+PSD_OVER_X = 0.03    # pSD.c needs 0.18 around P+; ACT_EDGE is 0.155
+PSD_OVER_TOP = 0.09  # pSD.i1: 0.40 beyond the P gate at Y_P1
+TGO_OVER = 0.20      # TGO.a 0.27 over Activ, TGO.c 0.34 over gate (N gate at Y_N0)
+
+# --- taps --------------------------------------------------------------------------
+TAP_PITCH_MAX = 40.0   # LU.a/LU.b: every diffusion within 20 um of a tap
+TAP_PITCH = 35.0       # what the block flow uses (margin for the cell widths)
+
+# --- pin grid (for LEF and OpenROAD tracks) ------------------------------------------
+TRACK_X_PITCH = 0.48   # Metal2 vertical, offset half a pitch
+TRACK_Y_PITCH = 0.42   # Metal1/Metal3 horizontal, offset half a pitch

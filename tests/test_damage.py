@@ -1,0 +1,182 @@
+"""Each sign-off check must catch the damage it guards against.  Damaged copies
+are made here, under build/test/, never in cells/."""
+import shutil
+
+import klayout.db as kdb
+import pytest
+
+from rukeep import drc, library, lvs, netlist, xor
+from rukeep import row as R
+from rukeep.draw import CellSpec, D, G, LayoutError, draw_cell, new_layout
+from rukeep.library import CELLS_DIR, TAP, PROBE
+
+from conftest import CASES
+
+
+def _li(ly, name):
+    return ly.find_layer(*R.LAYERS[name])
+
+
+def _net_polygon(ly, cell, net):
+    """The Metal1 polygon of `cell` carrying the label `net`."""
+    txt = [s.text for s in cell.shapes(_li(ly, "Metal1.text")).each() if s.is_text() and s.text_string == net]
+    assert txt, f"no label {net} in {cell.name}"
+    p = txt[0].trans.disp.to_p()
+    m1 = kdb.Region(cell.shapes(_li(ly, "Metal1"))).merged()
+    hits = [q for q in m1.each() if q.inside(p) or q.bbox().contains(p)]
+    assert hits
+    return hits[0]
+
+
+def _ctx_netlist(work, name, probe=False):
+    nl = netlist.export(CELLS_DIR / name, work / "nl")
+    tap = netlist.export(CELLS_DIR / TAP, work / "nl_tap")
+    out = work / f"{name}_ctx.cdl"
+    if probe:
+        pr = netlist.export(CELLS_DIR / PROBE, work / "nl_probe")
+        out.write_text(lvs.probe_context_netlist(name, nl["cdl"].read_text(), tap["cdl"].read_text(), TAP,
+                                                 PROBE, pr["cdl"].read_text()))
+    else:
+        text = nl["cdl"].read_text()
+        out.write_text(lvs.context_netlist(name, netlist.ports(text, name), text, tap["cdl"].read_text(), TAP))
+    return out
+
+
+def _write(ly, work, name):
+    gds = work / f"{name}.gds"
+    library.write_gds(ly, gds)
+    return gds
+
+
+def test_undamaged_inverter_passes(work):
+    """The control for the damaged cases below: the same path, no damage."""
+    ly = new_layout()
+    cell = library.draw_into(ly, "rk_inv_1")
+    ctx = library.context(ly, cell)
+    gds = _write(ly, work, "ok")
+    assert drc.run(gds, ctx.name, work / "drc").errors == 0
+    assert lvs.run(gds, ctx.name, _ctx_netlist(work, "rk_inv_1"), work / "lvs").match
+
+
+def test_drc_catches_metal1_spacing_cut(work):
+    ly = new_layout()
+    cell = library.draw_into(ly, "rk_inv_1")
+    a = _net_polygon(ly, cell, "A").bbox()
+    y = _net_polygon(ly, cell, "Y").bbox()
+    gap = 150                                   # 0.15 um < M1.b 0.18
+    cell.shapes(_li(ly, "Metal1")).insert(kdb.Box(a.right - 10, a.bottom, y.left - gap, a.bottom + 400))
+    ctx = library.context(ly, cell)
+    res = drc.run(_write(ly, work, "m1b"), ctx.name, work / "drc")
+    assert "M1.b" in res.counts, res.summary()
+    x_um = (y.left - gap / 2) / 1000
+    assert any(c == "rk_inv_1" and abs(px - x_um) < 0.1 for c, px, _ in res.places["M1.b"]), res.summary()
+
+
+def test_drc_catches_gate_space_cut(work):
+    """Two gates of a stack brought to 0.20 um (Gat.b1 asks 0.25)."""
+    ly = new_layout()
+    spec = CellSpec("rk_dmg_stack", ["A", "B", "Y", "VDD", "VSS"],
+                    [D("VSS", "VDD"), G("A"), D("~", "~"), G("B"), D("Y", "Y")])
+    cell = draw_cell(ly, spec)
+    gates = sorted(kdb.Region(cell.shapes(_li(ly, "GatPoly"))).merged().each(), key=lambda p: p.bbox().left)
+    right = gates[1]
+    cell.shapes(_li(ly, "GatPoly")).insert(kdb.Box(right.bbox().left - 50, right.bbox().bottom,
+                                                   right.bbox().left, right.bbox().top))
+    ctx = library.context(ly, cell)
+    res = drc.run(_write(ly, work, "gatb1"), ctx.name, work / "drc")
+    assert "Gat.b1" in res.counts, res.summary()
+
+
+def test_lvs_catches_removed_input_contact(work):
+    ly = new_layout()
+    cell = library.draw_into(ly, "rk_inv_1")
+    act = kdb.Region(cell.shapes(_li(ly, "Activ")))
+    a = kdb.Region(_net_polygon(ly, cell, "A"))
+    conts = cell.shapes(_li(ly, "Cont"))
+    gone = [s for s in conts.each() if not kdb.Region(s.box).interacting(a).is_empty()
+            and kdb.Region(s.box).interacting(act).is_empty()]
+    assert len(gone) == 1, "rk_inv_1 should have exactly one poly contact on A"
+    conts.erase(gone[0])
+    ctx = library.context(ly, cell)
+    res = lvs.run(_write(ly, work, "nocont"), ctx.name, _ctx_netlist(work, "rk_inv_1"), work / "lvs")
+    assert not res.match
+
+
+def test_rail_check_catches_cut_rail():
+    """LVS cannot see a cut rail in a fill (NWell and substrate bridge it), so
+    the rail check must."""
+    ly = new_layout()
+    cell = library.draw_into(ly, "rk_fill_2")
+    assert library.rail_faults(cell) == []
+    m1 = cell.shapes(_li(ly, "Metal1"))
+    m1.insert(kdb.Box(0, 3000, 960, 4100))          # something on the VDD rail, then cut it
+    reg = kdb.Region(m1) - kdb.Region(kdb.Box(400, 3500, 560, 4000))
+    m1.clear()
+    m1.insert(reg)
+    faults = library.rail_faults(cell)
+    assert faults and "VDD" in faults[0]
+
+
+def test_lvs_catches_tap_without_nwell_tie(work):
+    ly = new_layout()
+    cell = library.draw_into(ly, TAP)
+    nw = kdb.Region(cell.shapes(_li(ly, "NWell")))
+    conts = cell.shapes(_li(ly, "Cont"))
+    for s in list(conts.each()):
+        if not kdb.Region(s.box).inside(nw).is_empty():
+            conts.erase(s)
+    ctx = library.context(ly, cell, probe=True)
+    res = lvs.run(_write(ly, work, "notie"), ctx.name, _ctx_netlist(work, TAP, probe=True), work / "lvs")
+    assert not res.match
+
+
+def test_xor_finds_a_copied_kit_cell(work):
+    kit = kdb.Layout()
+    kit.read(str(xor.KIT_GDS))
+    src = kit.cell("sg13g2_inv_1")
+    ly = kdb.Layout()
+    ly.dbu = kit.dbu
+    copy = ly.create_cell("rk_copied_inv")
+    copy.copy_tree(src)
+    gds = work / "copy.gds"
+    ly.write(str(gds))
+    assert xor.equal_cells(gds) == [("rk_copied_inv", "sg13g2_inv_1")]
+    # and a mirrored copy too
+    ly2 = kdb.Layout(); ly2.dbu = kit.dbu
+    top = ly2.create_cell("rk_mirrored_inv")
+    tmp = ly2.create_cell("tmp"); tmp.copy_tree(src)
+    top.insert(kdb.CellInstArray(tmp.cell_index(), kdb.Trans(kdb.Trans.M90, kdb.Vector(1440, 0))))
+    top.flatten(True)
+    gds2 = work / "mirror.gds"
+    ly2.write(str(gds2))
+    assert ("rk_mirrored_inv", "sg13g2_inv_1") in xor.equal_cells(gds2)
+
+
+def test_broken_schematic_is_named(work):
+    with pytest.raises(netlist.NetlistError, match="rk_broken"):
+        netlist.export(CASES / "rk_broken", work)
+    assert not list(work.glob("rk_broken.*")), "nothing half-written"
+
+
+def test_missing_schematic_is_named(work):
+    d = work / "rk_nothing"
+    d.mkdir()
+    with pytest.raises(netlist.NetlistError, match="rk_nothing: schematic"):
+        netlist.export(d, work)
+
+
+def test_bad_cell_description_is_named():
+    ly = new_layout()
+    with pytest.raises(LayoutError, match="rk_bad"):
+        draw_cell(ly, CellSpec("rk_bad", ["A"], [D("VSS", "VDD"), G("A")]))
+    with pytest.raises(LayoutError, match="rk_wide.*widths"):
+        draw_cell(ly, CellSpec("rk_wide", ["A"], [D("VSS", "VDD"), G("A"), D("Y", "Y")], wn=2.0))
+
+
+def test_layout_is_deterministic(work):
+    outs = []
+    for i in range(2):
+        ly = new_layout()
+        library.context(ly, library.draw_into(ly, "rk_buf_2"))
+        outs.append(_write(ly, work, f"det{i}").read_bytes())
+    assert outs[0] == outs[1]
