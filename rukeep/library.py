@@ -22,6 +22,28 @@ BUILD = ROOT / "build"
 TAP = "rk_tap"
 
 
+KINDS = ("comb", "tie", "tap", "fill", "latch", "ff", "dynamic")
+
+
+def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
+    """cells/<name>/cell.toml: kind, kit (the sg13g2_stdcell cell of the same
+    function, or ""), [function] (output -> Liberty expression of the inputs)
+    and, for sequential cells, the Liberty latch/ff statement."""
+    import tomllib
+    path = cells_dir / name / "cell.toml"
+    if not path.exists():
+        raise draw.LayoutError(f"{name}: {path} is missing")
+    try:
+        info = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise draw.LayoutError(f"{name}: cell.toml: {e}") from e
+    if info.get("kind") not in KINDS:
+        raise draw.LayoutError(f"{name}: cell.toml kind must be one of {KINDS}")
+    info.setdefault("kit", "")
+    info.setdefault("function", {})
+    return info
+
+
 def cell_names() -> list:
     return sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.sch").exists())
 

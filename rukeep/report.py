@@ -18,8 +18,9 @@ def kit_sizes(lef: Path = KIT_LEF) -> dict:
 
 
 def kit_name(name: str) -> str:
-    """rk_inv_1 -> sg13g2_inv_1 (the kit cell of the same function, if any)."""
-    return "sg13g2_" + name[3:]
+    """The kit cell of the same function (cells/<name>/cell.toml), or ""."""
+    from .library import cell_info
+    return cell_info(name)["kit"]
 
 
 def write_cells_report(results: dict, path: Path = ROOT / "reports" / "cells.md"):

@@ -1,0 +1,41 @@
+# rukeep
+
+A 3.3 V standard-cell library for IHP SG13G2 built only from the thick-oxide
+`sg13_hv_nmos` and `sg13_hv_pmos`, for always-on blocks that sit in standby
+and must leak as little as possible.
+
+Every cell starts as an xschem schematic (`cells/<name>/<name>.sch`, kit
+symbols); our Python code (`klayout.db`) draws its layout on one row template
+(`rukeep/row.py`, explained in `tech/row.md`); the kit's DRC (full deck, 3.3 V
+rules included) and LVS (against the netlist exported from the schematic)
+sign it off.
+
+## Two commands
+On a fresh machine of this kind (ihp-sg13g2 under `$PDK_ROOT`, xschem, KLayout, `$PYTHON_EXE`):
+
+    make          # builds the whole library from source and signs it off (installs build/venv itself)
+    make test     # the build above, then every test; this is what .ci/run runs
+
+All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases.
+
+## Layout of the project
+| where | what |
+|---|---|
+| `rukeep/row.py`, `tech/row.md` | the row template: every number and the rule behind it |
+| `cells/<name>/` | `<name>.sch` (source), `<name>.sym`, `layout.py` (draws the cell), `cell.toml` (kind, function, kit counterpart) |
+| `rukeep/netlist.py` | xschem -> CDL (KLayout LVS) and SPICE (ngspice) netlists |
+| `rukeep/draw.py`, `rukeep/families.py` | the layout generator and the column descriptions of cell families |
+| `rukeep/library.py` | the cell list, context (tap / cell / tap) and abutment layouts |
+| `rukeep/drc.py`, `rukeep/lvs.py`, `rukeep/xor.py` | kit DRC, kit LVS, the XOR against kit cells |
+| `rukeep/build.py`, `rukeep/report.py` | the build (parallel per cell) and `reports/cells.md` |
+| `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
+
+## Sign-off (what "a cell counts" means here)
+- DRC: `run_drc.py --no_density` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.
+- LVS: `run_lvs.py` on tap | cell | tap against the schematic CDL; judged from the `.lvsdb` and the log, not the exit code. Cells with no transistors (tap, fill) are checked between two probe inverters.
+- XOR: no cell equals an `sg13g2_stdcell` cell of the same size on Activ, GatPoly and Metal1.
+- Rails: both rails unbroken across every cell.
+Each check has a damaged case in `tests/test_damage.py` that it must catch.
+
+## Packages
+`build/venv` gets `klayout` and `pytest` from PyPI (`requirements.txt`); the kit's `run_drc.py`/`run_lvs.py` run under `$PYTHON_EXE`.
