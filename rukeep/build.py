@@ -77,8 +77,26 @@ def build_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> d
             res["errors"].append(v.summary())
     except lvs.LvsError as e:
         res["errors"].append(str(e))
+    for step in cell_steps():
+        if res["errors"]:
+            break
+        r = dict(step(name, out, res))
+        errs = r.pop("errors", [])
+        res.update(r)
+        res["errors"] += errs
     res["seconds"] = round(time.time() - t0, 1)
     return res
+
+
+def cell_steps() -> list:
+    """Per-cell steps after sign-off, in order: each is f(name, out_dir, res) -> dict of
+    results to merge into res; failures go in its "errors" list.  Imported lazily so a step's module may be heavy."""
+    return []
+
+
+def library_steps() -> list:
+    """Steps after every cell is built: f(results) -> dict merged into results["library"]."""
+    return []
 
 
 def build_library(names: list, build: Path = BUILD) -> tuple:
@@ -151,7 +169,13 @@ def main(argv=None) -> int:
     print(f"library        {'ok' if not lib['errors'] else 'FAILED'}  {lib.get('seconds', '-')} s")
     for e in lib["errors"]:
         print(f"    {e}")
-    results = {"cells": cells, "library": lib, "seconds": round(time.time() - t0, 1)}
+    results = {"cells": cells, "library": lib}
+    for step in library_steps():
+        r = dict(step(results))
+        errs = r.pop("errors", [])
+        lib.update(r)
+        lib["errors"] += errs
+    results["seconds"] = round(time.time() - t0, 1)
     tmp = BUILD / "results.json.tmp"
     tmp.write_text(json.dumps(results, indent=1, sort_keys=True))
     tmp.replace(BUILD / "results.json")
