@@ -26,18 +26,40 @@ class LayoutError(Exception):
 
 @dataclass
 class D:
-    """Diffusion column. n/p: net contacted on the N/P side; '~' = diffusion without contact."""
+    """Diffusion column. n/p: net contacted on the N/P side; '~' = diffusion without contact;
+    '' = no diffusion on that side (N-only or P-only stretches; see G.p).
+    join=False keeps the N and P strips of one net apart (they meet elsewhere, e.g. through a gate's poly)."""
     n: str
     p: str
+    join: bool = True
 
 
 @dataclass
 class G:
-    """Gate column (common poly for N and P).  pc: gap level of its poly contact or None.
-    pad: (y_lo, y_hi) in um to stretch the contact's Metal1 pad into a longer pin."""
+    """Gate column.  pc: gap level of its poly contact, a tuple of levels (several contacts on
+    one poly), or None.  pad: (y_lo, y_hi) in um to stretch the contact's Metal1 pad into a longer pin.
+    By default one poly serves N and P (net).  With p set the column is split: `net` gates the N
+    diffusion only and `p` the P diffusion only, each poly with its own contact (ppc, ppad); an
+    empty name leaves that side without a gate, so G("A", "g0", p="") is an N-only gate and
+    G("", p="B", ppc="g1") a P-only one.  Where a side has no gate its diffusion runs on."""
     net: str
-    pc: str | None = None
+    pc: str | tuple | None = None
     pad: tuple | None = None
+    p: str | None = None
+    ppc: str | tuple | None = None
+    ppad: tuple | None = None
+
+    def parts(self):
+        """[(side, net, levels, pad)] with side 'np', 'n' or 'p'."""
+        lv = lambda v: () if v is None else ((v,) if isinstance(v, str) else tuple(v))
+        if self.p is None:
+            return [("np", self.net, lv(self.pc), self.pad)]
+        out = []
+        if self.net:
+            out.append(("n", self.net, lv(self.pc), self.pad))
+        if self.p:
+            out.append(("p", self.p, lv(self.ppc), self.ppad))
+        return out
 
 
 BREAK = "break"   # diffusion ends; both sides restart after Act.b
@@ -103,7 +125,7 @@ class _Canvas:
     def metal(self, net, x0, y0, x1, y1):
         self.m1.setdefault(net, kdb.Region()).insert(kdb.Box(x0, y0, x1, y1))
 
-    def finish(self, ports):
+    def finish(self, ports, poly_joined=()):
         m1 = _li(self.ly, "Metal1")
         pin = _li(self.ly, "Metal1.pin")
         txt = _li(self.ly, "Metal1.text")
@@ -121,7 +143,7 @@ class _Canvas:
         # two separate pieces of one net in a cell are a drawing fault
         for net, reg in self.m1.items():
             pieces = reg.merged().count()
-            if pieces != 1:
+            if pieces != 1 and net not in poly_joined:
                 raise LayoutError(f"{self.cell.name}: Metal1 of net {net} is in {pieces} pieces")
 
 
@@ -177,10 +199,10 @@ def _draw_cell(ly, spec: CellSpec):
     edge2c = nm(R.ACT_ENC_CONT) + half_c               # Activ edge to contact centre
 
     def contacted(c):
-        return isinstance(c, D) and (c.n != "~" or c.p != "~")
+        return isinstance(c, D) and (c.n not in ("~", "") or c.p not in ("~", ""))
 
     # x positions (centre of each column); activ segments per break
-    xs, segs = [], []
+    xs, segs, seg_cols = [], [], [[]]
     x = nm(R.ACT_EDGE)
     seg_start = x
     prev = None
@@ -189,6 +211,7 @@ def _draw_cell(ly, spec: CellSpec):
             if not isinstance(prev, D):
                 raise LayoutError(f"{name}: column {i}: a break must follow a diffusion column")
             segs.append((seg_start, xs[-1] + edge2c))
+            seg_cols.append([])
             xs.append(None)
             prev = c
             continue
@@ -206,6 +229,7 @@ def _draw_cell(ly, spec: CellSpec):
             d = c if isinstance(c, D) else prev
             x += c2g if contacted(d) else u2g
         xs.append(x)
+        seg_cols[-1].append(i)
         prev = c
     segs.append((seg_start, xs[-1] + edge2c))
     act_right = segs[-1][1]
@@ -226,12 +250,29 @@ def _draw_cell(ly, spec: CellSpec):
 
     yn0, yn1 = nm(R.Y_N0), nm(R.Y_N0 + spec.wn)
     yp1, yp0 = nm(R.Y_P1), nm(R.Y_P1 - spec.wp)
-    for a, b in segs:
-        cv.rect("Activ", a, yn0, b, yn1)
-        cv.rect("Activ", a, yp0, b, yp1)
+    # per segment and side, diffusion spans the D columns that have that side ('' = none)
+    span = {}          # (side, column) -> True where that side has diffusion
+    for cis in seg_cols:
+        for side in ("n", "p"):
+            present = [i for i in cis if isinstance(cols[i], D) and getattr(cols[i], side) != ""]
+            if not present:
+                continue
+            lo, hi = present[0], present[-1]
+            gaps = [i for i in cis if lo < i < hi and isinstance(cols[i], D) and i not in present]
+            if gaps:
+                raise LayoutError(f"{name}: column {gaps[0]}: no {side.upper()} diffusion inside a {side.upper()} stretch")
+            for i in cis:
+                if lo <= i <= hi:
+                    span[(side, i)] = True
+            y0, y1 = (yn0, yn1) if side == "n" else (yp0, yp1)
+            cv.rect("Activ", xs[lo] - edge2c, y0, xs[hi] + edge2c, y1)
     # pSD over the P diffusion is the row pSD (frame); N diffusion stays outside pSD.
 
     lv = {k: nm(v) for k, v in R.GAP_LEVELS.items()}
+    has_n = any(s == "n" for s, _ in span)
+    has_p = any(s == "p" for s, _ in span)
+    if (not has_n or spec.wn <= R.NARROW_WN) and (not has_p or spec.wp <= R.NARROW_WP):
+        lv.update({k: nm(v) for k, v in R.GAP_LEVELS_NARROW.items()})
     C = nm(R.CONT)
     enc = nm(R.M1_ENDCAP)
     hs = nm(R.M1_STRIP) // 2
@@ -247,7 +288,7 @@ def _draw_cell(ly, spec: CellSpec):
             continue
         x = xs[i]
         for side, net, cy in (("n", c.n, n_cont), ("p", c.p, p_cont)):
-            if net == "~":
+            if net in ("~", ""):
                 continue
             for y in cy:
                 cv.rect("Cont", x - half_c, y - half_c, x + half_c, y + half_c)
@@ -261,37 +302,65 @@ def _draw_cell(ly, spec: CellSpec):
                     raise LayoutError(f"{name}: column {i}: VDD on the N side")
                 y1 = H
             strips[(i, side)] = (net, y0, y1)
-        if c.n == c.p and c.n not in RAILS and c.n != "~":
+        if c.join and c.n == c.p and c.n not in RAILS and c.n not in ("~", ""):
             strips[(i, "n")] = (c.n, strips[(i, "n")][1], strips[(i, "p")][2])
             del strips[(i, "p")]
     for (i, side), (net, y0, y1) in strips.items():
         cv.metal(net, xs[i] - hs, y0, xs[i] + hs, y1)
 
-    # gates
+    # gates: one poly per part (common, N-only or P-only); poly contacts on gap levels
     ext = nm(R.ENDCAP)
+    pe = nm(0.07)                      # poly enclosure of a contact / poly bar beyond its level
+    bar_ends = {}
+    for b in spec.bars:
+        if b.level not in lv:
+            raise LayoutError(f"{name}: poly bar {b.a}..{b.b}: unknown gap level {b.level}")
+        for i in (b.a, b.b):
+            g = cols[i] if 0 <= i < len(cols) else None
+            if not isinstance(g, G):
+                raise LayoutError(f"{name}: poly bar {b.a}..{b.b} must end on gate columns")
+            if len(g.parts()) != 1:
+                raise LayoutError(f"{name}: poly bar {b.a}..{b.b}: column {i} has two gates; a bar may not end on it")
+            bar_ends.setdefault(i, []).append(lv[b.level])
+    poly_joined = set()
     for i, c in enumerate(cols):
         if not isinstance(c, G):
             continue
         x = xs[i]
-        cv.rect("GatPoly", x - L // 2, yn0 - ext, x + L // 2, yp1 + ext)
-        if c.pc:
-            if c.pc not in lv:
-                raise LayoutError(f"{name}: column {i}: unknown gap level {c.pc}")
-            y = lv[c.pc]
-            cv.rect("Cont", x - half_c, y, x + half_c, y + C)
-            lo, hi = y - enc, y + C + enc
-            if c.pad:
-                lo, hi = min(lo, nm(c.pad[0])), max(hi, nm(c.pad[1]))
-            cv.metal(c.net, x - hs, lo, x + hs, hi)
-        elif c.pad:
-            raise LayoutError(f"{name}: column {i}: a pad needs a poly contact")
+        ranges = []
+        for side, net, levels, pad in c.parts():
+            for sd in side:
+                if not span.get((sd, i)):
+                    raise LayoutError(f"{name}: column {i}: gate {net} has no {sd.upper()} diffusion under it")
+            for l in levels:
+                if l not in lv:
+                    raise LayoutError(f"{name}: column {i}: unknown gap level {l}"
+                                      + (" (narrow levels need narrow diffusions)" if l in R.GAP_LEVELS_NARROW else ""))
+            ys = [lv[l] for l in levels] + bar_ends.get(i, [])
+            if side == "np":
+                lo, hi = yn0 - ext, yp1 + ext
+            elif side == "n":
+                lo, hi = yn0 - ext, max([yn1 + ext] + [y + C + pe for y in ys])
+            else:
+                lo, hi = min([yp0 - ext] + [y - pe for y in ys]), yp1 + ext
+            ranges.append((lo, hi))
+            cv.rect("GatPoly", x - L // 2, lo, x + L // 2, hi)
+            if pad and not levels:
+                raise LayoutError(f"{name}: column {i}: a pad needs a poly contact")
+            for l in levels:
+                y = lv[l]
+                cv.rect("Cont", x - half_c, y, x + half_c, y + C)
+                cv.metal(net, x - hs, y - enc, x + hs, y + C + enc)
+            if pad:
+                ly_ = [lv[l] for l in levels]
+                cv.metal(net, x - hs, min(min(ly_) - enc, nm(pad[0])), x + hs, max(max(ly_) + C + enc, nm(pad[1])))
+            elif len(levels) > 1:
+                poly_joined.add(net)
+        if len(ranges) == 2 and ranges[1][0] - ranges[0][1] < nm(R.GATE_SPACE):
+            raise LayoutError(f"{name}: column {i}: N and P gate polys {(ranges[1][0] - ranges[0][1]) / 1000:.3f} um apart")
 
     for b in spec.bars:
-        ga, gb = cols[b.a], cols[b.b]
-        if not (isinstance(ga, G) and isinstance(gb, G)):
-            raise LayoutError(f"{name}: poly bar {b.a}..{b.b} must end on gate columns")
         y = lv[b.level]
-        pe = nm(0.07)
         cv.rect("GatPoly", xs[b.a] - L // 2, y - pe, xs[b.b] + L // 2, y + C + pe)
 
     for w in spec.wires:
@@ -300,15 +369,14 @@ def _draw_cell(ly, spec: CellSpec):
         y = lv[w.level]
         xa, xb = xs[w.a], xs[w.b]
         cv.metal(w.net, min(xa, xb) - hs, y, max(xa, xb) + hs, y + C)
-        # stubs from diffusion strips of the same net to the wire
-        for i in (w.a, w.b):
-            for side in ("n", "p"):
-                s = strips.get((i, side))
-                if s and s[0] == w.net:
-                    _, y0, y1 = s
-                    cv.metal(w.net, xs[i] - hs, min(y0, y), xs[i] + hs, max(y1, y + C))
+        # a stub from the nearest diffusion strip of the same net to the wire
+        for i in {w.a, w.b}:
+            near = [st for side in ("n", "p") if (st := strips.get((i, side))) and st[0] == w.net]
+            if near:
+                _, y0, y1 = min(near, key=lambda st: max(0, st[1] - (y + C), y - st[2]))
+                cv.metal(w.net, xs[i] - hs, min(y0, y), xs[i] + hs, max(y1, y + C))
 
-    cv.finish(spec.ports)
+    cv.finish(spec.ports, poly_joined)
     return cell
 
 

@@ -71,6 +71,12 @@ M1_EDGE = 0.09       # Metal1 (except rails) to left/right cell edge: half of M1
 # Horizontal wiring levels in the gap between N and P diffusion: poly contacts
 # sit on them and Metal1 wires run along them (y of the contact's lower edge).
 GAP_LEVELS = {"g0": 1.37, "g1": 1.76}
+# Three more levels for cells whose diffusions are narrow (wn <= NARROW_WN, wp <= NARROW_WP):
+# n0 keeps Cnt 0.14 above N Activ up to 0.76, p0 keeps it below P Activ from 2.87;
+# g2 and p0 keep M1.b 0.18 (wire to wire and wire to pad) from g1 and from each other.
+GAP_LEVELS_NARROW = {"n0": 0.90, "g2": 2.17, "p0": 2.57}
+NARROW_WN = 0.45
+NARROW_WP = 0.60
 
 # --- overhangs past the cell boundary so abutted cells merge and row ends stay clean
 NWELL_OVER_X = 0.16  # P+ is ACT_EDGE from the edge; NW.c1.dig needs 0.31
