@@ -41,13 +41,15 @@ class G:
     By default one poly serves N and P (net).  With p set the column is split: `net` gates the N
     diffusion only and `p` the P diffusion only, each poly with its own contact (ppc, ppad); an
     empty name leaves that side without a gate, so G("A", "g0", p="") is an N-only gate and
-    G("", p="B", ppc="g1") a P-only one.  Where a side has no gate its diffusion runs on."""
+    G("", p="B", ppc="g1") a P-only one.  Where a side has no gate its diffusion runs on.
+    l: gate length in um (both halves); longer than row.L_GATE for low-leakage keepers."""
     net: str
     pc: str | tuple | None = None
     pad: tuple | None = None
     p: str | None = None
     ppc: str | tuple | None = None
     ppad: tuple | None = None
+    l: float = R.L_GATE
 
     def parts(self):
         """[(side, net, levels, pad)] with side 'np', 'n' or 'p'."""
@@ -83,6 +85,15 @@ class PolyBar:
 
 
 @dataclass
+class M1:
+    """Metal1 path of `net` through points (column, level), Manhattan, M1_WIRE wide, square ends.
+    column: an index into the columns, or (index, dx in um); level: a gap level name, or "n" / "p"
+    for the middle of that column's N / P contacts.  For jogs and wires that Wire cannot draw."""
+    net: str
+    pts: list
+
+
+@dataclass
 class CellSpec:
     name: str
     ports: list                       # port order as in the schematic
@@ -92,6 +103,7 @@ class CellSpec:
     wires: list = field(default_factory=list)
     bars: list = field(default_factory=list)
     sites: int | None = None          # force a width; default: smallest that fits
+    paths: list = field(default_factory=list)    # M1 paths
 
 
 def new_layout() -> kdb.Layout:
@@ -138,8 +150,17 @@ class _Canvas:
                 big = max(reg.each(), key=lambda p: p.area())
                 c = big.bbox().center()
                 if not big.inside(c):
-                    c = big.bbox().p1 + kdb.Vector(nm(R.M1_STRIP / 2), nm(R.M1_STRIP / 2))
+                    # the centre of the largest convex part lies on the metal (a corner guess may not)
+                    part = max(big.decompose_convex(), key=lambda p: p.area())
+                    c = part.bbox().center()
                 self.cell.shapes(txt).insert(kdb.Text(net, kdb.Trans(c)))
+        # Metal1 of two nets touching is a short the description made
+        nets = sorted(self.m1)
+        for i, a in enumerate(nets):
+            ra = self.m1[a].merged()
+            for b in nets[i + 1:]:
+                if not ra.interacting(self.m1[b].merged()).is_empty():
+                    raise LayoutError(f"{self.cell.name}: Metal1 of nets {a} and {b} touch")
         # two separate pieces of one net in a cell are a drawing fault
         for net, reg in self.m1.items():
             pieces = reg.merged().count()
@@ -193,9 +214,11 @@ def _draw_cell(ly, spec: CellSpec):
         raise LayoutError(f"{name}: columns must start and end with a diffusion column D")
 
     half_c = nm(R.CONT) // 2
-    L = nm(R.L_GATE)
-    c2g = half_c + nm(R.CONT_GATE) + L // 2           # contact centre to gate centre
-    u2g = nm(R.GATE_SPACE) // 2 + L // 2               # uncontacted diffusion centre to gate centre
+    for i, c in enumerate(cols):
+        if isinstance(c, G) and not (R.L_GATE <= c.l <= 10.0):
+            raise LayoutError(f"{name}: column {i}: gate length {c.l} outside {R.L_GATE}..10 um")
+    c2g = lambda g: half_c + nm(R.CONT_GATE) + nm(g.l) // 2   # contact centre to gate centre
+    u2g = lambda g: nm(R.GATE_SPACE) // 2 + nm(g.l) // 2      # uncontacted diffusion centre to gate centre
     edge2c = nm(R.ACT_ENC_CONT) + half_c               # Activ edge to contact centre
 
     def contacted(c):
@@ -226,8 +249,8 @@ def _draw_cell(ly, spec: CellSpec):
         else:
             if isinstance(c, D) == isinstance(prev, D):
                 raise LayoutError(f"{name}: column {i}: diffusion and gate columns must alternate")
-            d = c if isinstance(c, D) else prev
-            x += c2g if contacted(d) else u2g
+            d, g = (c, prev) if isinstance(c, D) else (prev, c)
+            x += c2g(g) if contacted(d) else u2g(g)
         xs.append(x)
         seg_cols[-1].append(i)
         prev = c
@@ -273,6 +296,8 @@ def _draw_cell(ly, spec: CellSpec):
     has_p = any(s == "p" for s, _ in span)
     if (not has_n or spec.wn <= R.NARROW_WN) and (not has_p or spec.wp <= R.NARROW_WP):
         lv.update({k: nm(v) for k, v in R.GAP_LEVELS_NARROW.items()})
+    elif not has_p or spec.wp <= R.G2_WP_MAX:
+        lv["g2"] = nm(R.GAP_LEVELS_NARROW["g2"])
     C = nm(R.CONT)
     enc = nm(R.M1_ENDCAP)
     hs = nm(R.M1_STRIP) // 2
@@ -327,6 +352,7 @@ def _draw_cell(ly, spec: CellSpec):
         if not isinstance(c, G):
             continue
         x = xs[i]
+        L = nm(c.l)
         ranges = []
         for side, net, levels, pad in c.parts():
             for sd in side:
@@ -361,7 +387,33 @@ def _draw_cell(ly, spec: CellSpec):
 
     for b in spec.bars:
         y = lv[b.level]
-        cv.rect("GatPoly", xs[b.a] - L // 2, y - pe, xs[b.b] + L // 2, y + C + pe)
+        cv.rect("GatPoly", xs[b.a] - nm(cols[b.a].l) // 2, y - pe, xs[b.b] + nm(cols[b.b].l) // 2, y + C + pe)
+
+    def path_x(pl, what):
+        i, dx = (pl, 0.0) if isinstance(pl, int) else pl
+        if not (0 <= i < len(cols)) or xs[i] is None:
+            raise LayoutError(f"{name}: {what}: no column {i}")
+        return xs[i] + nm(dx)
+
+    def path_y(level, i, what):
+        """Centre line of a path point: a gap level's contact centre, or a side's contacts."""
+        if level in ("n", "p"):
+            cy = n_cont if level == "n" else p_cont
+            return (cy[0] + cy[-1]) // 2
+        if level not in lv:
+            raise LayoutError(f"{name}: {what}: unknown gap level {level}")
+        return lv[level] + C // 2
+
+    hw = nm(R.M1_WIRE) // 2
+    for k, pth in enumerate(spec.paths):
+        what = f"path {k} ({pth.net})"
+        pts = [(path_x(pl, what), path_y(lvl, pl if isinstance(pl, int) else pl[0], what)) for pl, lvl in pth.pts]
+        if len(pts) < 2:
+            raise LayoutError(f"{name}: {what}: needs two points")
+        for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+            if xa != xb and ya != yb:
+                raise LayoutError(f"{name}: {what}: segment ({xa / 1000}, {ya / 1000})-({xb / 1000}, {yb / 1000}) is not horizontal or vertical")
+            cv.metal(pth.net, min(xa, xb) - hw, min(ya, yb) - hw, max(xa, xb) + hw, max(ya, yb) + hw)
 
     for w in spec.wires:
         if w.level not in lv:

@@ -77,6 +77,9 @@ GAP_LEVELS = {"g0": 1.37, "g1": 1.76}
 GAP_LEVELS_NARROW = {"n0": 0.90, "g2": 2.17, "p0": 2.57}
 NARROW_WN = 0.45
 NARROW_WP = 0.60
+# g2 alone needs only the P side narrow enough: Cnt 0.14 below P Activ (from 2.57 at wp 0.90)
+# and M1.b 0.18 from the P strips; cells of the standard widths (wp 0.90) may use it.
+G2_WP_MAX = 0.90
 
 # --- overhangs past the cell boundary so abutted cells merge and row ends stay clean
 NWELL_OVER_X = 0.16  # P+ is ACT_EDGE from the edge; NW.c1.dig needs 0.31

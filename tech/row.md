@@ -22,7 +22,7 @@ Rules are the kit's (ihp-sg13g2 layout rules, as checked by `libs.tech/klayout/t
 | P diffusion | from y = 3.47 down, at most 1.35 wide | NW.c1.dig: the NWell ends at the row edge, 0.31 above the P+ |
 | NWell / row pSD lower edge | y = 1.665 | pSD.j1 0.40 to the highest N gate (1.21), pSD.i1 0.40 to the lowest P gate (2.12), NW.d1.dig / NW.c1.dig 0.31 |
 | gap levels g0 / g1 | poly contacts and Metal1 wires at y = 1.37 / 1.76 (contact lower edge) | Cnt 0.14 to Activ, M1.b 0.18 between the levels and to the diffusion strips |
-| narrow levels n0 / g2 / p0 | 0.90 / 2.17 / 2.57, only in cells with N diffusion <= 0.45 and P diffusion <= 0.60 wide | n0: Cnt 0.14 above N Activ ending at 0.76; p0: Cnt 0.14 below P Activ starting at 2.87; M1.b 0.18 wire-to-wire and wire-to-pad between neighbouring levels |
+| narrow levels n0 / g2 / p0 | 0.90 / 2.17 / 2.57, only in cells with N diffusion <= 0.45 and P diffusion <= 0.60 wide; g2 alone also in cells with P diffusion <= 0.90 | n0: Cnt 0.14 above N Activ ending at 0.76; p0: Cnt 0.14 below P Activ starting at 2.87; M1.b 0.18 wire-to-wire and wire-to-pad between neighbouring levels |
 
 ## Edges: how cells abut and how rows end
 Every cell draws the same layers at its edges, so any two cells abut in any orientation, and a row end needs no end cell:
