@@ -180,3 +180,13 @@ def test_layout_is_deterministic(work):
         library.context(ly, library.draw_into(ly, "rk_buf_2"))
         outs.append(_write(ly, work, f"det{i}").read_bytes())
     assert outs[0] == outs[1]
+
+
+def test_generator_refuses_metal1_short():
+    """A wire drawn across another net's strip is a short the generator must name."""
+    ly = new_layout()
+    from rukeep.draw import Wire
+    spec = CellSpec("rk_dmg_short", ["A", "Y", "VDD", "VSS"],
+                    [D("n", "n"), G("A", "g0"), D("Y", "Y")], wires=[Wire("n", "g1", 0, 2)])
+    with pytest.raises(LayoutError, match="Metal1 of nets Y and n touch|Metal1 of nets n and Y touch"):
+        draw_cell(ly, spec)
