@@ -14,6 +14,7 @@ from . import row as R
 WN = WP = 0.40
 PAD_DOWN = (R.Y_M1_MIN, R.Y_M1_MIN)      # stretch a gate pin down over its N gate
 SIDE_N = ""                                # G(..., p=SIDE_N): N-only gate
+KEEP_L = 0.90                              # keeper gate length (two in series): see reports/memory.md
 
 
 def _latch_cols():
@@ -95,8 +96,9 @@ def foot(name="rk_foot") -> CellSpec:
 
 
 def keep(name="rk_keep") -> CellSpec:
-    """P only: VDD |Y| . |Y| BL, the two gates joined by a poly bar."""
-    cols = [D("", "VDD"), G("", p="Y", ppc="g1", ppad=PAD_DOWN), D("", "~"), G("", p="Y"), D("", "BL")]
+    """P only: VDD |Y| . |Y| BL, the two gates (L = KEEP_L) joined by a poly bar."""
+    cols = [D("", "VDD"), G("", p="Y", ppc="g1", ppad=PAD_DOWN, l=KEEP_L), D("", "~"), G("", p="Y", l=KEEP_L),
+            D("", "BL")]
     return CellSpec(name, ["Y", "BL", "VDD", "VSS"], cols, WN, WP, [Wire("BL", "g0", 4, 4)],
                     [PolyBar("g1", 1, 3)])
 
