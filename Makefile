@@ -9,6 +9,10 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
+# klayout-pex (parasitic extraction, rukeep/pex.py) needs Python 3.12: its own venv
+PEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+PEXVENV := build/pexvenv
+KPEX_PIN := klayout-pex==0.6.12
 
 .PHONY: all library test clean
 
@@ -20,7 +24,13 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-library: $(VENV)/.installed
+$(PEXVENV)/.installed:
+	rm -rf $(PEXVENV)
+	$(PEX_PYTHON) -m venv $(PEXVENV)
+	$(PEXVENV)/bin/pip install -q $(KPEX_PIN)
+	touch $@
+
+library: $(VENV)/.installed $(PEXVENV)/.installed
 	$(PY) -m rukeep.build -j $(JOBS)
 
 test: library

@@ -91,12 +91,14 @@ def build_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> d
 def cell_steps() -> list:
     """Per-cell steps after sign-off, in order: each is f(name, out_dir, res) -> dict of
     results to merge into res; failures go in its "errors" list.  Imported lazily so a step's module may be heavy."""
-    return []
+    from . import simulate
+    return [simulate.step]      # klayout-pex extraction, then ngspice vs Verilog at typ and slow
 
 
 def library_steps() -> list:
     """Steps after every cell is built: f(results) -> dict merged into results["library"]."""
-    return []
+    from . import verilog
+    return [verilog.library_step]   # views/rukeep.v and views/rukeep.cdl
 
 
 def build_library(names: list, build: Path = BUILD) -> tuple:

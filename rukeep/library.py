@@ -28,7 +28,32 @@ KINDS = ("comb", "tie", "tap", "fill", "latch", "ff", "dynamic")
 def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
     """cells/<name>/cell.toml: kind, kit (the sg13g2_stdcell cell of the same
     function, or ""), [function] (output -> Liberty expression of the inputs)
-    and, for sequential cells, the Liberty latch/ff statement."""
+    and, for sequential cells, the Liberty latch/ff statement:
+
+        kind = "latch"            # Liberty latch(IQ, IQN)
+        [latch]
+        enable = "GATE"           # transparent while true (Liberty expression)
+        data_in = "D"
+        clear = "!RESET_B"        # optional: IQ = 0 while true (wins over preset)
+        preset = "..."            # optional: IQ = 1 while true
+        out = "Q"                 # optional shorthand for [function] Q = "IQ" (out_n: "IQN")
+        [function]
+        Q = "IQ"
+
+        kind = "ff"               # Liberty ff(IQ, IQN)
+        [ff]
+        clocked_on = "CLK"        # IQ takes next_state when this rises ("!CLK": falling edge)
+        next_state = "D"
+        clear = "!RESET_B"        # optional, asynchronous; clear/preset/clocked_on must be a pin or its inverse
+        [function]
+        Q = "IQ"
+        Q_N = "IQN"
+
+    A clock gate is a latch: [latch] enable = "!CLK", data_in = "GATE",
+    [function] GCLK = "CLK & IQ".  Optional `verilog = (a TOML string)`: a hand-written
+    module body used in views/rukeep.v instead of the generated one (required
+    for kind dynamic, whose behaviour no Liberty statement describes); ports
+    are declared from the schematic.  rukeep.verilog reads this schema."""
     import tomllib
     path = cells_dir / name / "cell.toml"
     if not path.exists():

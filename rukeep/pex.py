@@ -1,0 +1,294 @@
+"""Parasitic extraction of a cell with klayout-pex (2.5D engine, R and C).
+
+`extract(name, out_dir)` runs
+
+    kpex --pdk ihp-sg13g2 --gds <out_dir>/<name>.gds --cell <name> --2.5D --mode RC
+
+(kpex lives in its own venv, build/pexvenv, made by `make`) and writes
+<out_dir>/pex/<name>.spice, the contract other steps rely on:
+
+  * `.subckt <name> <ports>` with the ports in the order of the schematic's
+    SPICE netlist (<out_dir>/<name>.spice) and its `*.PININFO` line;
+  * transistors as X devices of the kit models (sg13_hv_nmos / sg13_hv_pmos,
+    w l as ad ps pd as extracted), ready for ngspice with the kit's PSP models;
+  * the extracted coupling/ground capacitors (C) and wire/contact resistors (R).
+
+What is normalised, and why:
+  * kpex names the subckt ports after the layout labels in its own order; they
+    are mapped by name to the schematic order.  A schematic port with no label
+    on a conducting shape, or a labelled layout net the schematic does not
+    have, is an error naming the cell.
+  * Cells are tapless: alone, the NWell and the substrate are nets of their own
+    (kpex: `sub!` and an unnamed NWell net).  In a row the taps tie them to VDD
+    and VSS, so the substrate becomes VSS and every net made only of NWell
+    becomes VDD (found from the layers of each net in kpex's LVS database).
+    Capacitors and resistors that then join a node to itself are dropped.
+  * Internal net names are made plain for ngspice (`\\$3` -> `i3`; kpex's
+    sub-nodes `X.P0.nSD`, `X.$1.Metal1` -> `X.P0.nSD`, `X.s1.Metal1`).
+  * The date header is dropped, so a rebuild is byte-identical.
+<out_dir>/pex/<name>.json records the mapping (well, substrate and inner nets)
+and the element counts.  kpex's own run folder is <out_dir>/pex/kpex.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KPEX = Path(os.environ.get("RUKEEP_KPEX", ROOT / "build" / "pexvenv" / "bin" / "kpex"))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SUPPLIES = ("VDD", "VSS")
+WELL_LAYERS = {"nwell_drw", "nbulay_drw"}
+SUB_LAYERS = {"pwell", "pwell_sub"}
+MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+class PexError(Exception):
+    pass
+
+
+def schematic_ports(spice_text: str, name: str) -> tuple:
+    """(ports in order, the *.PININFO line or '') of the schematic subckt."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", spice_text, re.M | re.I)
+    if not m:
+        raise PexError(f"{name}: the schematic netlist has no .subckt {name}")
+    info = re.search(r"^\*\.PININFO.*$", spice_text, re.M)
+    return m.group(1).split(), (info.group(0) if info else "")
+
+
+def pininfo(spice_text: str, name: str) -> dict:
+    """Port -> direction letter (I, O, B) from the schematic's *.PININFO."""
+    ports, line = schematic_ports(spice_text, name)
+    dirs = dict(tok.split(":", 1) for tok in line.split()[1:] if ":" in tok)
+    missing = [p for p in ports if p not in dirs]
+    if missing:
+        raise PexError(f"{name}: *.PININFO gives no direction for {', '.join(missing)}")
+    return {p: dirs[p] for p in ports}
+
+
+def _lines(text: str) -> list:
+    """SPICE lines with '+' continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.startswith("*"):
+            out.append(raw.strip())
+    return out
+
+
+def parse_kpex(text: str, name: str) -> dict:
+    """kpex's SPICE netlist -> {'ports', 'devices': [(name, [d,g,s,b], model, params)],
+    'caps': [(a, b, value)], 'res': [(a, b, value)]}."""
+    res = {"ports": None, "devices": [], "caps": [], "res": []}
+    inside = False
+    for ln in _lines(text):
+        tok = ln.split()
+        head = tok[0].upper()
+        if head == ".SUBCKT":
+            if tok[1] != name:
+                continue
+            res["ports"] = tok[2:]
+            inside = True
+        elif head == ".ENDS":
+            inside = False
+        elif not inside:
+            continue
+        elif head.startswith("X"):
+            model = next((t for t in tok[1:] if t in MODELS), None)
+            if model is None:
+                raise PexError(f"{name}: extracted device {tok[0]} is not an hv MOSFET: {ln}")
+            i = tok.index(model)
+            if i != 5:
+                raise PexError(f"{name}: extracted device {tok[0]} has {i - 1} terminals, not 4")
+            res["devices"].append((tok[0], tok[1:5], model, tok[6:]))
+        elif head.startswith("C") or head.startswith("R"):
+            if len(tok) != 4:
+                raise PexError(f"{name}: cannot read extracted element: {ln}")
+            res["caps" if head.startswith("C") else "res"].append((tok[1], tok[2], tok[3]))
+        else:
+            raise PexError(f"{name}: unexpected line in the kpex netlist: {ln}")
+    if res["ports"] is None:
+        raise PexError(f"{name}: kpex wrote no .SUBCKT {name}")
+    return res
+
+
+_SUB = re.compile(r"^(.+?)\.((?:P|\$)\d+\.[A-Za-z0-9_]+)$")
+
+
+def split_node(node: str) -> tuple:
+    """kpex node -> (net, sub-node suffix or '')."""
+    node = node.replace("\\", "")
+    m = _SUB.match(node)
+    return (m.group(1), m.group(2)) if m else (node, "")
+
+
+def net_layers(lvsdb: Path, name: str) -> dict:
+    """Net name -> set of layer names it has shapes on (kpex's LVS database)."""
+    import klayout.db as kdb
+    l2n = kdb.LayoutVsSchematic()
+    l2n.read(str(lvsdb))
+    circ = l2n.netlist().circuit_by_name(name)
+    if circ is None:
+        raise PexError(f"{name}: kpex's LVS database has no circuit {name}")
+    layers = [(li, l2n.layer_name(li)) for li in l2n.layer_indexes()]
+    out = {}
+    for net in circ.each_net():
+        out[net.expanded_name()] = {
+            ln for li, ln in layers
+            if ln and not l2n.shapes_of_net(net, l2n.layer_by_index(li), True).is_empty()}
+    return out
+
+
+def normalise(name: str, kp: dict, sch_ports: list, pininfo_line: str, layers: dict,
+              header: str = "") -> tuple:
+    """Map the kpex netlist onto the schematic ports; return (spice text, info dict)."""
+    ports = [p.replace("\\", "") for p in kp["ports"]]
+    nets = {split_node(n)[0] for d in kp["devices"] for n in d[1]}
+    nets |= {split_node(n)[0] for e in kp["caps"] + kp["res"] for n in e[:2]}
+    nets |= set(ports)
+    subs = sorted(n for n in nets if n == "sub!" or (n in layers and layers[n] and layers[n] <= SUB_LAYERS))
+    wells = sorted(n for n in nets if n not in sch_ports and n not in subs
+                   and n in layers and layers[n] and layers[n] <= WELL_LAYERS)
+    bulk_p = {split_node(d[1][3])[0] for d in kp["devices"] if d[2] == "sg13_hv_pmos"}
+    floating_bulk = sorted(bulk_p - set(wells) - {"VDD"})
+    if floating_bulk:
+        raise PexError(f"{name}: pmos bulk on net(s) {', '.join(floating_bulk)}, which are not NWell-only nets or VDD")
+    labelled = [p for p in ports if p not in subs]
+    missing = [p for p in sch_ports if p not in labelled]
+    if missing:
+        raise PexError(f"{name}: port(s) {', '.join(missing)} of the schematic are not in the extracted layout "
+                       f"(no label on a conducting shape; layout ports: {', '.join(labelled) or 'none'})")
+    extra = [p for p in labelled if p not in sch_ports]
+    if extra:
+        raise PexError(f"{name}: layout label(s) {', '.join(extra)} are not ports of the schematic")
+
+    base = {}
+    for n in sorted(nets):
+        if n in subs:
+            base[n] = "VSS"
+        elif n in wells:
+            base[n] = "VDD"
+        elif n in sch_ports:
+            base[n] = n
+        else:
+            m = re.fullmatch(r"\$(\d+)", n)
+            base[n] = f"i{m.group(1)}" if m else re.sub(r"[^A-Za-z0-9_]", "_", n)
+    upper = {p.upper() for p in sch_ports}
+    clash = {b for n, b in base.items() if n not in subs + wells and n not in sch_ports and b.upper() in upper}
+    if clash:
+        raise PexError(f"{name}: inner net name(s) {', '.join(sorted(clash))} clash with ports (ngspice ignores case)")
+    mapped_to_supply = set(subs) | set(wells)
+
+    def node(n: str) -> str:
+        net, sfx = split_node(n)
+        if net in mapped_to_supply:
+            return base[net]
+        return base[net] + ("." + sfx.replace("$", "s") if sfx else "")
+
+    out = [f"* {name}: extracted by klayout-pex (2.5D, RC) from the layout; rukeep.pex normalised it:",
+           "* ports in schematic order; substrate -> VSS and NWell -> VDD (the row's taps tie them)."]
+    if header:
+        out.append(f"* {header}")
+    out.append(f".subckt {name} {' '.join(sch_ports)}")
+    if pininfo_line:
+        out.append(pininfo_line)
+    for k, (dn, terms, model, params) in enumerate(kp["devices"], 1):
+        out.append(f"XM{k} {' '.join(node(t) for t in terms)} {model} {' '.join(params)}")
+    ncap = nres = 0
+    ctot = 0.0
+    for a, b, v in kp["caps"]:
+        a, b = node(a), node(b)
+        if a == b:
+            continue
+        ncap += 1
+        out.append(f"C{ncap} {a} {b} {v}")
+        ctot += _value(v)
+    for a, b, v in kp["res"]:
+        a, b = node(a), node(b)
+        if a == b:
+            continue
+        nres += 1
+        out.append(f"R{nres} {a} {b} {v}")
+    out.append(".ends")
+    inner = sorted({base[n] for n in nets if n not in mapped_to_supply and n not in sch_ports})
+    info = {"cell": name, "ports": sch_ports, "kpex_ports": ports, "substrate_nets": subs,
+            "well_nets": wells, "inner_nets": inner, "devices": len(kp["devices"]),
+            "capacitors": ncap, "resistors": nres, "total_cap_fF": round(ctot * 1e15, 4)}
+    return "\n".join(out) + "\n", info
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _value(v: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", v)
+    if not m:
+        raise PexError(f"cannot read value {v}")
+    return float(m.group(1)) * _SCALE.get(m.group(2), 1.0)
+
+
+def _write(path: Path, text: str):
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def run_kpex(name: str, gds: Path, run_dir: Path) -> tuple:
+    """Run kpex; return (its SPICE netlist text, its LVS database path)."""
+    if not KPEX.exists():
+        raise PexError(f"{name}: kpex not found at {KPEX} (make installs it in build/pexvenv)")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", name, "--2.5D", "--mode", "RC",
+           "--threads", "1", "--out-dir", str(run_dir)]
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=600, env=env)
+    (run_dir / "kpex.out").write_text(p.stdout + p.stderr)
+    nets = sorted(run_dir.glob("*/*_k25d_pex_netlist.spice"))
+    dbs = sorted(run_dir.glob(f"*/{name}.lvsdb.gz"))
+    if p.returncode != 0 or not nets or not dbs:
+        tail = (p.stderr or p.stdout).strip()[-300:]
+        raise PexError(f"{name}: kpex failed (exit {p.returncode}); see {run_dir}/kpex.out: {tail}")
+    return nets[0].read_text(), dbs[0]
+
+
+def kpex_version() -> str:
+    try:
+        p = subprocess.run([str(KPEX), "--version"], capture_output=True, text=True, timeout=60)
+        return (p.stdout.strip().split() or ["?"])[-1]
+    except OSError:
+        return "?"
+
+
+def extract(name: str, out_dir: Path) -> Path:
+    """Extract build/cells/<name>/<name>.gds (cell <name>) -> <out_dir>/pex/<name>.spice."""
+    out_dir = Path(out_dir)
+    gds = out_dir / f"{name}.gds"
+    sch = out_dir / f"{name}.spice"
+    for f in (gds, sch):
+        if not f.exists():
+            raise PexError(f"{name}: {f} is missing (build the cell first)")
+    sch_text = sch.read_text()
+    sch_ports, info_line = schematic_ports(sch_text, name)
+    pex_dir = out_dir / "pex"
+    text, lvsdb = run_kpex(name, gds, pex_dir / "kpex")
+    kp = parse_kpex(text, name)
+    spice, info = normalise(name, kp, sch_ports, info_line, net_layers(lvsdb, name),
+                            header=f"klayout-pex {kpex_version()}")
+    path = pex_dir / f"{name}.spice"
+    _write(path, spice)
+    _write(pex_dir / f"{name}.json", json.dumps(info, indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def info(name: str, out_dir: Path) -> dict:
+    f = Path(out_dir) / "pex" / f"{name}.json"
+    if not f.exists():
+        raise PexError(f"{name}: {f} is missing (run extract first)")
+    return json.loads(f.read_text())

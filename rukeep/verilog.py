@@ -1,0 +1,485 @@
+"""Verilog models and the library CDL:  python -m rukeep.verilog [--check]
+
+Writes two committed views from the cells' sources:
+  views/rukeep.v   -- per cell a functional model made from cells/<name>/cell.toml
+                      (see library.cell_info for the schema), a `specify` block
+                      with zero path delays (the real delays are in Liberty/SDF;
+                      the paths name the arcs so SDF can annotate them), and the
+                      power pins VDD/VSS (inout) under `ifdef USE_POWER_PINS`.
+  views/rukeep.cdl -- every cell's CDL exported from its schematic, concatenated
+                      (M-style, for block-level LVS next to OpenROAD's write_cdl).
+Port names, order and directions come from the schematic netlist
+(build/cells/<name>/<name>.spice, `*.PININFO`), so `make` must have netlisted
+the cells.  Both files are deterministic and written atomically; `--check`
+compares the files committed in git (HEAD) with freshly generated text and exits 1 on a
+difference.
+
+Also here: the reader of Liberty boolean expressions (`parse`, `evaluate`,
+`to_verilog`, `support`) used by the models and the functional check.
+Precedence as in Liberty: ! and ' first, then ^, then & (also * or a space),
+then | (also +).
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+import textwrap
+from pathlib import Path
+
+from . import library
+from .library import BUILD, CELLS_DIR, ROOT
+
+VIEWS = ROOT / "views"
+SUPPLIES = ("VDD", "VSS")
+
+
+class ModelError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Liberty boolean expressions
+
+_TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+
+
+def _tokens(text: str, where: str) -> list:
+    out, pos = [], 0
+    text = text.strip()
+    while pos < len(text):
+        m = _TOK.match(text, pos)
+        if m is None:
+            break
+        if m.group(1):
+            out.append(("id", m.group(1)))
+        elif m.group(2):
+            out.append(("const", int(m.group(2))))
+        elif m.group(3):
+            c = m.group(3)
+            if c not in "!'^&*|+()":
+                raise ModelError(f"{where}: unexpected character {c!r} in {text!r}")
+            out.append(("op", c))
+        pos = m.end()
+    return out
+
+
+def parse(text: str, where: str = "expression"):
+    """Liberty expression -> tree of ('var', n) | ('const', 0/1) | ('not', x) |
+    ('and'|'or'|'xor', a, b)."""
+    toks = _tokens(str(text), where)
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else ("end", None)
+
+    def take():
+        t = peek()
+        pos[0] += 1
+        return t
+
+    def starts_operand(t):
+        return t[0] in ("id", "const") or t == ("op", "(") or t == ("op", "!")
+
+    def p_or():
+        a = p_and()
+        while peek() in (("op", "|"), ("op", "+")):
+            take()
+            a = ("or", a, p_and())
+        return a
+
+    def p_and():
+        a = p_xor()
+        while True:
+            t = peek()
+            if t in (("op", "&"), ("op", "*")):
+                take()
+            elif not starts_operand(t):
+                return a
+            a = ("and", a, p_xor())
+
+    def p_xor():
+        a = p_unary()
+        while peek() == ("op", "^"):
+            take()
+            a = ("xor", a, p_unary())
+        return a
+
+    def p_unary():
+        if peek() == ("op", "!"):
+            take()
+            return ("not", p_unary())
+        a = p_primary()
+        while peek() == ("op", "'"):
+            take()
+            a = ("not", a)
+        return a
+
+    def p_primary():
+        t = take()
+        if t[0] == "id":
+            return ("var", t[1])
+        if t[0] == "const":
+            return ("const", t[1])
+        if t == ("op", "("):
+            a = p_or()
+            if take() != ("op", ")"):
+                raise ModelError(f"{where}: missing ')' in {text!r}")
+            return a
+        raise ModelError(f"{where}: cannot read {text!r} (at {t[1]!r})")
+
+    if not toks:
+        raise ModelError(f"{where}: empty expression")
+    tree = p_or()
+    if pos[0] != len(toks):
+        raise ModelError(f"{where}: cannot read {text!r} (stray {peek()[1]!r})")
+    return tree
+
+
+def support(tree) -> list:
+    """Variables of an expression, in order of first appearance."""
+    out = []
+
+    def walk(t):
+        if t[0] == "var":
+            if t[1] not in out:
+                out.append(t[1])
+        elif t[0] != "const":
+            for s in t[1:]:
+                walk(s)
+    walk(tree)
+    return out
+
+
+def evaluate(tree, env: dict):
+    """Value (0/1) of an expression; a variable missing from env or None gives None."""
+    op = tree[0]
+    if op == "const":
+        return tree[1]
+    if op == "var":
+        return env.get(tree[1])
+    if op == "not":
+        v = evaluate(tree[1], env)
+        return None if v is None else 1 - v
+    a, b = evaluate(tree[1], env), evaluate(tree[2], env)
+    if op == "and":
+        if a == 0 or b == 0:
+            return 0
+        return None if a is None or b is None else 1
+    if op == "or":
+        if a == 1 or b == 1:
+            return 1
+        return None if a is None or b is None else 0
+    return None if a is None or b is None else a ^ b
+
+
+def to_verilog(tree, rename: dict | None = None) -> str:
+    rename = rename or {}
+    op = tree[0]
+    if op == "const":
+        return f"1'b{tree[1]}"
+    if op == "var":
+        return rename.get(tree[1], tree[1])
+    if op == "not":
+        inner = to_verilog(tree[1], rename)
+        return "~" + inner if tree[1][0] != "not" else "~(" + inner + ")"
+    sym = {"and": "&", "or": "|", "xor": "^"}[op]
+    return f"({to_verilog(tree[1], rename)} {sym} {to_verilog(tree[2], rename)})"
+
+
+# ---------------------------------------------------------------------------
+# a cell's ports and its behaviour
+
+def cell_pins(name: str, build: Path = BUILD) -> list:
+    """[(port, 'I'|'O'|'B')] in schematic order, from the schematic SPICE netlist."""
+    from .pex import PexError, pininfo
+    f = Path(build) / "cells" / name / f"{name}.spice"
+    if not f.exists():
+        raise ModelError(f"{name}: {f} is missing (run the build first)")
+    try:
+        return list(pininfo(f.read_text(), name).items())
+    except PexError as e:
+        raise ModelError(str(e)) from e
+
+
+def behaviour(name: str, info: dict, pins: list) -> dict:
+    """The cell's behaviour checked against its pins:
+    {'kind', 'inputs', 'outputs': {pin: tree}, 'state': None | {...}, 'custom': body or None}.
+    state (latch/ff): {'type', 'enable'|'clocked_on', 'data_in'|'next_state', 'clear', 'preset'}
+    as trees; the outputs may use IQ / IQN.  A dynamic cell has no generated
+    behaviour: it must give its model body in `verilog` (outputs map to None)."""
+    kind = info["kind"]
+    inputs = [p for p, d in pins if d == "I"]
+    outputs = [p for p, d in pins if d == "O"]
+    funcs = dict(info.get("function", {}))
+    custom = info.get("verilog")
+    if custom is not None and not isinstance(custom, str):
+        raise ModelError(f"{name}: cell.toml verilog must be a string (the module body)")
+    res = {"kind": kind, "inputs": inputs, "outputs": {}, "state": None, "custom": custom}
+    if kind in ("tap", "fill"):
+        if funcs or outputs or inputs:
+            raise ModelError(f"{name}: a {kind} cell has no signal pins or function")
+        return res
+    if kind == "dynamic":
+        if custom is None:
+            raise ModelError(f"{name}: a dynamic cell needs its Verilog model body in cell.toml `verilog`")
+        res["outputs"] = {o: None for o in outputs}
+        return res
+    state_vars = []
+    if kind in ("latch", "ff"):
+        spec = info.get(kind)
+        if not isinstance(spec, dict):
+            raise ModelError(f"{name}: kind {kind} needs a [{kind}] table in cell.toml")
+        keys = ("enable", "data_in") if kind == "latch" else ("clocked_on", "next_state")
+        st = {"type": kind}
+        for k in keys + ("clear", "preset"):
+            if k in spec:
+                st[k] = parse(spec[k], f"{name}: [{kind}] {k}")
+                bad = [v for v in support(st[k]) if v not in inputs]
+                if bad:
+                    raise ModelError(f"{name}: [{kind}] {k} uses {', '.join(bad)}, not input pins")
+            elif k in keys:
+                raise ModelError(f"{name}: [{kind}] needs {k}")
+        for k, var in (("out", "IQ"), ("out_n", "IQN")):
+            if k in spec:
+                if spec[k] in funcs and funcs[spec[k]] != var:
+                    raise ModelError(f"{name}: [{kind}] {k} = {spec[k]} contradicts [function] {spec[k]}")
+                funcs[spec[k]] = var
+        unknown = set(spec) - set(keys) - {"clear", "preset", "out", "out_n"}
+        if unknown:
+            raise ModelError(f"{name}: [{kind}] has unknown key(s) {', '.join(sorted(unknown))}")
+        res["state"] = st
+        state_vars = ["IQ", "IQN"]
+    elif kind not in ("comb", "tie"):
+        raise ModelError(f"{name}: no Verilog model for kind {kind}")
+    for out in outputs:
+        if out not in funcs:
+            raise ModelError(f"{name}: output {out} has no [function] entry in cell.toml")
+    for out, text in funcs.items():
+        if out not in outputs:
+            raise ModelError(f"{name}: [function] {out} is not an output pin of the schematic")
+        tree = parse(text, f"{name}: [function] {out}")
+        bad = [v for v in support(tree) if v not in inputs + state_vars]
+        if bad:
+            raise ModelError(f"{name}: [function] {out} uses {', '.join(bad)}, not input pins")
+        res["outputs"][out] = tree
+    res["functions"] = funcs
+    if kind == "tie" and (inputs or any(support(t) for t in res["outputs"].values())):
+        raise ModelError(f"{name}: a tie cell has constant outputs and no inputs")
+    return res
+
+
+def _edge(tree, name: str, what: str) -> tuple:
+    """A clock/clear expression 'X' or '!X' -> (edge keyword that makes it true, X)."""
+    if tree[0] == "var":
+        return "posedge", tree[1]
+    if tree[0] == "not" and tree[1][0] == "var":
+        return "negedge", tree[1][1]
+    raise ModelError(f"{name}: {what} must be a pin or its inverse for the Verilog model")
+
+
+def module_text(name: str, info: dict, pins: list) -> str:
+    b = behaviour(name, info, pins)
+    sig = [(p, d) for p, d in pins if p not in SUPPLIES]
+    missing = [s for s in SUPPLIES if s not in dict(pins)]
+    if missing:
+        raise ModelError(f"{name}: the schematic has no {' or '.join(missing)} port")
+    dirword = {"I": "input", "O": "output", "B": "inout"}
+    fn = "; ".join(f'{o} = "{b["functions"][o]}"' for o in b["outputs"]) if "functions" in b else ""
+    L = [f"// {name}: {b['kind']}" + (f"; {fn}" if fn else "") + (f" (kit: {info['kit']})" if info.get("kit") else ""),
+         "`celldefine", f"module {name} ("]
+    L.append("`ifdef USE_POWER_PINS")
+    L.append("    inout VDD,")
+    L.append("    inout VSS" + ("," if sig else ""))
+    L.append("`endif")
+    for i, (p, d) in enumerate(sig):
+        L.append(f"    {dirword[d]} {p}" + ("," if i < len(sig) - 1 else ""))
+    L.append(");")
+    body = []
+    st = b["state"]
+    paths = []
+    checks = []
+    if b["kind"] == "dynamic":
+        pass
+    elif st is None:
+        for out, tree in b["outputs"].items():
+            body.append(f"    assign {out} = {to_verilog(tree)};")
+            paths += [f"({i} => {out}) = (0, 0);" for i in b["inputs"] if i in support(tree)]
+    else:
+        body.append("    reg IQ;")
+        body.append("    wire IQN = ~IQ;")
+        clr = st.get("clear")
+        pre = st.get("preset")
+        if st["type"] == "latch":
+            en, d = st["enable"], st["data_in"]
+            body.append("    always @* begin")
+            chain = []
+            if clr is not None:
+                chain.append((to_verilog(clr), "1'b0"))
+            if pre is not None:
+                chain.append((to_verilog(pre), "1'b1"))
+            chain.append((to_verilog(en), to_verilog(d)))
+            for k, (cond, val) in enumerate(chain):
+                body.append(f"        {'if' if k == 0 else 'else if'} ({cond}) IQ = {val};")
+            body.append("    end")
+            e_edge, e_pin = _edge(en, name, "[latch] enable")
+            close = "negedge" if e_edge == "posedge" else "posedge"
+            for out, tree in b["outputs"].items():
+                if not {"IQ", "IQN"} & set(support(tree)):
+                    continue
+                for i in support(d):
+                    paths.append(f"({i} => {out}) = (0, 0);")
+                paths.append(f"({e_edge} {e_pin} => ({out} : {to_verilog(d)})) = (0, 0);")
+            for i in support(d):
+                checks.append(f"$setuphold({close} {e_pin}, {i}, 0, 0);")
+        else:
+            ck_edge, ck = _edge(st["clocked_on"], name, "[ff] clocked_on")
+            sens = [f"{ck_edge} {ck}"]
+            asyn = []
+            for tree, val in ((clr, "1'b0"), (pre, "1'b1")):
+                if tree is not None:
+                    e, p = _edge(tree, name, "[ff] clear/preset")
+                    sens.append(f"{e} {p}")
+                    asyn.append((to_verilog(tree), val, e, p))
+            body.append(f"    always @({' or '.join(sens)}) begin")
+            for k, (cond, val, _, _) in enumerate(asyn):
+                body.append(f"        {'if' if k == 0 else 'else if'} ({cond}) IQ <= {val};")
+            body.append(f"        {'else ' if asyn else ''}IQ <= {to_verilog(st['next_state'])};")
+            body.append("    end")
+            for out, tree in b["outputs"].items():
+                if not {"IQ", "IQN"} & set(support(tree)):
+                    continue
+                paths.append(f"({ck_edge} {ck} => ({out} : {to_verilog(st['next_state'])})) = (0, 0);")
+                for _, val, e, p in asyn:
+                    paths.append(f"({e} {p} => ({out} : {val})) = (0, 0);")
+            for i in support(st["next_state"]):
+                checks.append(f"$setuphold({ck_edge} {ck}, {i}, 0, 0);")
+            for _, _, e, p in asyn:
+                rel = "posedge" if e == "negedge" else "negedge"
+                checks.append(f"$recrem({rel} {p}, {ck_edge} {ck}, 0, 0);")
+        for out, tree in b["outputs"].items():
+            body.append(f"    assign {out} = {to_verilog(tree)};")
+            paths += [f"({i} => {out}) = (0, 0);" for i in support(tree)
+                      if i in b["inputs"] and f"({i} => {out}) = (0, 0);" not in paths]
+    if b["custom"] is not None:
+        text = textwrap.dedent(b["custom"].strip("\n"))
+        body = [("    " + ln.rstrip()) if ln.strip() else "" for ln in text.splitlines()]
+        body.insert(0, "    // model body from cell.toml")
+    L += body
+    if paths or checks:
+        L.append("    specify")
+        L += [f"        {p}" for p in paths + checks]
+        L.append("    endspecify")
+    L += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(L)
+
+
+def cell_model(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> str:
+    """The Verilog model of one cell (as it appears in views/rukeep.v)."""
+    try:
+        info = library.cell_info(name, cells_dir)
+    except Exception as e:  # LayoutError from cell_info
+        raise ModelError(str(e)) from e
+    return module_text(name, info, cell_pins(name, build))
+
+
+# ---------------------------------------------------------------------------
+# the library views
+
+HEADER_V = """// rukeep: functional models of the 3.3 V thick-oxide cells (sg13_hv_nmos/pmos, IHP SG13G2).
+// Written by rukeep.verilog from cells/<name>/cell.toml and the schematic ports; do not edit.
+// Path delays are zero here: timing lives in the Liberty files (and SDF).
+// Define USE_POWER_PINS for the variant with VDD/VSS ports.
+`timescale 1ns / 1ps
+"""
+
+
+def library_texts(names: list | None = None, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> tuple:
+    """(verilog text, cdl text, errors) for every cell."""
+    names = sorted(names if names is not None else library.cell_names())
+    v, c, errors = [HEADER_V], ["* rukeep: the cells' CDL netlists exported from their xschem schematics (rukeep.netlist),",
+                                "* concatenated by rukeep.verilog for block-level LVS; do not edit.", ""], []
+    for n in names:
+        try:
+            v.append(cell_model(n, build, cells_dir))
+        except ModelError as e:
+            errors.append(str(e))
+        f = Path(build) / "cells" / n / f"{n}.cdl"
+        if f.exists():
+            c.append(f.read_text().rstrip("\n") + "\n")
+        else:
+            errors.append(f"{n}: {f} is missing (run the build first)")
+    return "\n".join(v), "\n".join(c), errors
+
+
+def _write(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def write_views(views: Path = VIEWS, build: Path = BUILD, names: list | None = None) -> dict:
+    """Write views/rukeep.v and views/rukeep.cdl; nothing is written if any cell fails."""
+    vt, ct, errors = library_texts(names, build)
+    if errors:
+        return {"errors": errors}
+    _write(Path(views) / "rukeep.v", vt)
+    _write(Path(views) / "rukeep.cdl", ct)
+    return {"errors": [], "verilog_modules": vt.count("\nmodule ")}
+
+
+def committed_texts(rev: str = "HEAD") -> dict:
+    """views/rukeep.v and views/rukeep.cdl as committed in git (None where absent).
+    The build rewrites the files in views/, so the committed text is the reference."""
+    import subprocess
+    out = {}
+    for fname in ("rukeep.v", "rukeep.cdl"):
+        p = subprocess.run(["git", "-C", str(ROOT), "show", f"{rev}:views/{fname}"],
+                           capture_output=True, text=True)
+        out[fname] = p.stdout if p.returncode == 0 else None
+    return out
+
+
+def differences(views: Path = VIEWS, build: Path = BUILD, committed: dict | None = None) -> list:
+    """Views that differ from freshly generated text: the files in `views`, or the
+    texts given in `committed` (file name -> text, None = not committed)."""
+    vt, ct, errors = library_texts(None, build)
+    if errors:
+        return errors
+    out = []
+    for fname, text in (("rukeep.v", vt), ("rukeep.cdl", ct)):
+        if committed is not None:
+            old, where = committed.get(fname), f"committed views/{fname}"
+        else:
+            f = Path(views) / fname
+            old, where = (f.read_text() if f.exists() else None), str(f)
+        if old is None:
+            out.append(f"{where} is missing")
+        elif old != text:
+            out.append(f"{where} differs from the regenerated text (`make` rewrites views/: commit them)")
+    return out
+
+
+def library_step(results: dict) -> dict:
+    """build.py library step: (re)write the views."""
+    return write_views()
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--check", action="store_true", help="compare the committed views, write nothing")
+    args = ap.parse_args(argv)
+    if args.check:
+        diffs = differences(committed=committed_texts())
+        for d in diffs:
+            print(d, file=sys.stderr)
+        return 1 if diffs else 0
+    r = write_views()
+    for e in r["errors"]:
+        print(e, file=sys.stderr)
+    return 1 if r["errors"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

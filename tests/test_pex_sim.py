@@ -1,0 +1,303 @@
+"""Extraction (rukeep.pex) and the functional check of extracted cells (rukeep.simulate).
+
+The build ran both for every cell; these tests check its results and that the
+check catches damage: an inner node cut in an extracted netlist, two inputs of
+an asymmetric cell swapped, a wrong Verilog function, a leaking or cut
+tap/fill, a port missing from the layout.
+"""
+import itertools
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, ROOT
+from rukeep import library, pex, simulate, verilog
+
+BUILD = ROOT / "build"
+
+
+def built(results, kinds=None):
+    """Cells the build extracted (their sign-off passed), optionally of some kinds."""
+    out = []
+    for n, r in sorted(results["cells"].items()):
+        if not (BUILD / "cells" / n / "pex" / f"{n}.spice").exists():
+            continue
+        if kinds is not None and library.cell_info(n)["kind"] not in kinds:
+            continue
+        out.append(n)
+    return out
+
+
+def _si(v: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([unp]?)", v)
+    return float(m.group(1)) * {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12}[m.group(2)]
+
+
+def width_by_model(text: str) -> dict:
+    """Total W (um, rounded to 1 nm) per (model, L): fingers in the layout add up to the schematic's W."""
+    out = {}
+    for ln in text.splitlines():
+        m = re.match(r"^X\S*\s.*?(sg13_hv_[np]mos)\s(.*)$", ln)
+        if m:
+            par = dict(kv.split("=", 1) for kv in m.group(2).split() if "=" in kv)
+            key = (m.group(1), round(_si(par["l"]) * 1e6, 3))
+            out[key] = round(out.get(key, 0) + _si(par["w"]) * 1e6 * float(par.get("m", 1)), 3)
+    return out
+
+
+def case_cell(name: str, work: Path) -> tuple:
+    """A test-case cell from tests/cases/<name>/: (its out dir, netlist) in a scratch build folder."""
+    d = work / "cells" / name
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / name / f"{name}.spice", d / f"{name}.spice")
+    return d, d / f"{name}.spice"
+
+
+def run_case(name, work, corner="typ", netlist=None, model=None):
+    d, nl = case_cell(name, work)
+    return simulate.check(name, d, corner, netlist=netlist or nl, model=model, work=work / "sim" / corner,
+                          cells_dir=CASES, build=work)
+
+
+# --- the build's results --------------------------------------------------
+
+def test_every_signed_off_cell_was_extracted_and_simulated(results):
+    missing, failed = [], []
+    for n, r in sorted(results["cells"].items()):
+        if not r.get("lvs_match") or r.get("drc_errors"):
+            continue      # sign-off failed: test_signoff reports it
+        if set(r.get("sim", {})) != set(simulate.CORNERS):
+            missing.append(f"{n}: {r['errors']}")
+            continue
+        failed += [f"{n} {c}: {s['failures']} failure(s)" for c, s in r["sim"].items() if s["failures"]]
+    assert not missing, "no extraction/simulation result for:\n" + "\n".join(missing)
+    assert not failed, "\n".join(failed + [e for n, r in results["cells"].items() for e in r["errors"]])
+
+
+def test_extracted_netlist_contract(results):
+    cells = built(results)
+    assert cells, "no extracted cell in build/"
+    for n in cells:
+        text = (BUILD / "cells" / n / "pex" / f"{n}.spice").read_text()
+        sch = (BUILD / "cells" / n / f"{n}.spice").read_text()
+        assert pex.schematic_ports(text, n)[0] == pex.schematic_ports(sch, n)[0], n
+        devs = re.findall(r"^(\S+) .* (sg13_\w+) ", text, re.M)
+        assert all(d.startswith("X") and m in pex.MODELS for d, m in devs), n
+        assert width_by_model(text) == width_by_model(sch), n
+        assert "Date" not in text and "sub!" not in text, n
+
+
+def test_extraction_is_reproducible(work):
+    name = "rk_inv_1"
+    src = BUILD / "cells" / name
+    if not (src / "pex" / f"{name}.spice").exists():
+        pytest.skip("rk_inv_1 was not extracted")
+    d = work / name
+    d.mkdir()
+    for f in (f"{name}.gds", f"{name}.spice"):
+        shutil.copy(src / f, d / f)
+    again = pex.extract(name, d)
+    assert again.read_bytes() == (src / "pex" / f"{name}.spice").read_bytes()
+
+
+# --- damage the check must catch ----------------------------------------
+
+def gate_nets(text: str, inner: list) -> list:
+    """Inner nets that drive a transistor gate (logic nodes; a series node of a stack
+    may have a parallel twin in a drive-2 cell, so cutting it is no logic fault)."""
+    gates = {ln.split()[2].split(".")[0] for ln in text.splitlines() if ln.startswith("X")}
+    return [n for n in inner if n in gates]
+
+
+def cut_inner_node(text: str, net: str) -> str:
+    """Cut inner net `net` from the gates it drives: they move to a new, floating net."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if ln.startswith("X") and (t[2] == net or t[2].startswith(net + ".")):
+            t[2] = "cut_" + net
+            lines[i] = " ".join(t)
+    return "\n".join(lines) + "\n"
+
+
+def test_inner_node_cut_fails(results, work):
+    cells = []
+    for n in built(results, ("comb", "latch", "ff")):
+        out = BUILD / "cells" / n
+        text = (out / "pex" / f"{n}.spice").read_text()
+        for net in gate_nets(text, pex.info(n, out)["inner_nets"]):
+            cells.append(n)
+            bad = work / f"{n}_{net}_cut.spice"
+            bad.write_text(cut_inner_node(text, net))
+            assert bad.read_text() != text
+            r = simulate.check(n, out, "typ", netlist=bad, work=work / f"{n}_{net}")
+            assert r["errors"], f"{n}: gates on inner net {net} cut, yet the check passed"
+            assert all(e.startswith(n) for e in r["errors"])
+    assert "rk_buf_1" in cells, "rk_buf_1's inner node was not tried"
+
+
+def swap_ports(text: str, name: str, a: str, b: str) -> str:
+    """Swap the wiring of inputs a and b inside the subckt (its port line unchanged):
+    every node a, a.* becomes b, b.* and the other way round."""
+    def node(tok):
+        net, dot, rest = tok.partition(".")
+        return (b if net == a else a if net == b else net) + dot + rest
+    out = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0][0].upper() in "XCRM":
+            ln = " ".join([t[0]] + [node(x) for x in t[1:]])
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def asymmetric_pairs(beh: dict) -> list:
+    """Input pairs whose exchange changes some output function."""
+    ins = beh["inputs"]
+    pairs = []
+    for a, b in itertools.combinations(ins, 2):
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            env = dict(zip(ins, bits))
+            sw = dict(env, **{a: env[b], b: env[a]})
+            if any(verilog.evaluate(t, env) != verilog.evaluate(t, sw) for t in beh["outputs"].values()):
+                pairs.append((a, b))
+                break
+    return pairs
+
+
+def test_case_cells_pass(work):
+    for n in ("rk_case_anb", "rk_case_dlatch"):
+        for corner in simulate.CORNERS:
+            r = run_case(n, work / n, corner)
+            assert not r["errors"], r["errors"]
+            assert r["compared"] >= 4
+
+
+def test_swapped_inputs_of_asymmetric_cell_fail(results, work):
+    # the test case Y = A & !B, always present
+    d, nl = case_cell("rk_case_anb", work / "anb")
+    bad = work / "anb_swapped.spice"
+    bad.write_text(swap_ports(nl.read_text(), "rk_case_anb", "A", "B"))
+    r = run_case("rk_case_anb", work / "anb", netlist=bad)
+    assert any("rk_case_anb: typ" in e for e in r["errors"]), r
+    # and every built cell with an asymmetric function, on its extracted netlist
+    for n in built(results, ("comb", "latch", "ff")):
+        out = BUILD / "cells" / n
+        beh = verilog.behaviour(n, library.cell_info(n), verilog.cell_pins(n))
+        if beh["state"] is not None:
+            continue
+        for a, b in asymmetric_pairs(beh):
+            bad = work / f"{n}_{a}_{b}.spice"
+            bad.write_text(swap_ports((out / "pex" / f"{n}.spice").read_text(), n, a, b))
+            r = simulate.check(n, out, "typ", netlist=bad, work=work / f"{n}_{a}_{b}")
+            assert r["errors"], f"{n}: inputs {a} and {b} swapped, yet the check passed"
+
+
+def test_swapped_latch_inputs_fail(work):
+    d, nl = case_cell("rk_case_dlatch", work / "lat")
+    bad = work / "lat_swapped.spice"
+    bad.write_text(swap_ports(nl.read_text(), "rk_case_dlatch", "D", "E"))
+    r = run_case("rk_case_dlatch", work / "lat", netlist=bad)
+    assert r["errors"]
+
+
+def test_wrong_verilog_function_fails(results, work):
+    n = "rk_inv_1"
+    out = BUILD / "cells" / n
+    if not (out / "pex" / f"{n}.spice").exists():
+        pytest.skip("rk_inv_1 was not extracted")
+    good = verilog.cell_model(n)
+    assert not simulate.check(n, out, "typ", model=good, work=work / "good")["errors"]
+    bad = good.replace("assign Y = ~A;", "assign Y = A;")
+    assert bad != good
+    r = simulate.check(n, out, "typ", model=bad, work=work / "bad")
+    assert r["errors"] and "Verilog model Y=" in r["errors"][0]
+    # a wrong function in a latch model too
+    good = verilog.module_text("rk_case_dlatch", library.cell_info("rk_case_dlatch", CASES),
+                               [("D", "I"), ("E", "I"), ("Q", "O"), ("VDD", "B"), ("VSS", "B")])
+    bad = good.replace("IQ = D;", "IQ = ~D;")
+    assert bad != good
+    assert run_case("rk_case_dlatch", work / "lat", model=bad)["errors"]
+
+
+def test_tap_fill_dc_test(results, work):
+    cells = built(results, ("tap", "fill"))
+    assert cells
+    n = cells[0]
+    out = BUILD / "cells" / n
+    nl = (out / "pex" / f"{n}.spice").read_text()
+    r = simulate.dc_test(n, out / "pex" / f"{n}.spice", ["VDD", "VSS"], "typ", work / "ok", [])
+    assert not r["errors"] and r["supply_current_A"] < simulate.DC_LIMIT_A
+    leaky = work / f"{n}_leak.spice"
+    leaky.write_text(nl.replace(".ends", "Rleak VDD VSS 1meg\n.ends"))
+    r = simulate.dc_test(n, leaky, ["VDD", "VSS"], "typ", work / "leak", [])
+    assert r["errors"] and "supply current" in r["errors"][0]
+    r = simulate.dc_test(n, out / "pex" / f"{n}.spice", ["VDD", "VSS"], "typ", work / "cut", ["i3"])
+    assert r["errors"] and "i3" in r["errors"][0]
+
+
+def kpex_text(name: str) -> str:
+    f = sorted((BUILD / "cells" / name / "pex" / "kpex").glob("*/*_k25d_pex_netlist.spice"))
+    if not f:
+        pytest.skip(f"no kpex output for {name}")
+    return f[0].read_text()
+
+
+def test_port_missing_in_layout_is_named():
+    n = "rk_buf_1"
+    text = kpex_text(n)
+    kp = pex.parse_kpex(text, n)
+    ports = ["A", "Y", "VDD", "VSS"]
+    wells = {w: {"nwell_drw"} for w in pex.info(n, BUILD / "cells" / n)["well_nets"]}
+    spice, info = pex.normalise(n, kp, ports, "", wells)
+    assert f".subckt {n} A Y VDD VSS" in spice
+    # the label of A lost: kpex then names the net $99
+    dam = re.sub(r"(?<![\w$])A(?=[\s.])", r"\\$99", text)
+    assert dam != text
+    with pytest.raises(pex.PexError, match=r"rk_buf_1: port\(s\) A "):
+        pex.normalise(n, pex.parse_kpex(dam, n), ports, "", wells)
+    # a label the schematic does not have
+    with pytest.raises(pex.PexError, match="rk_buf_1: layout label"):
+        pex.normalise(n, kp, ["A", "VDD", "VSS"], "", wells)
+
+
+# --- the sequence generator for sequential cells -------------------------
+
+@pytest.mark.parametrize("kind,spec,funcs", [
+    ("ff", {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}, {"Q": "IQ", "Q_N": "IQN"}),
+    ("latch", {"enable": "!CLK", "data_in": "GATE"}, {"GCLK": "CLK & IQ"}),
+    ("latch", {"enable": "G", "data_in": "D", "clear": "!R"}, {"Q": "IQ"}),
+])
+def test_walk_covers_every_transition_and_agrees_with_the_model(kind, spec, funcs, work):
+    ins = sorted({v for e in spec.values() for v in verilog.support(verilog.parse(e))})
+    outs = list(funcs)
+    pins = [(p, "I") for p in ins] + [(p, "O") for p in outs] + [("VDD", "B"), ("VSS", "B")]
+    info = {"kind": kind, "kit": "", "function": funcs, kind: spec}
+    beh = verilog.behaviour("t_seq", info, pins)
+    vecs, note = simulate.vectors("t_seq", beh)
+    st = beh["state"]
+    # replay in Python: every (input vector, stored bit, changed input) is taken
+    q, seen, prev = None, set(), None
+    for v in vecs:
+        q2 = simulate.next_state(st, prev, v, q)
+        if prev is not None and q is not None:
+            changed = [p for p in ins if prev[p] != v[p]]
+            assert len(changed) == 1
+            seen.add((tuple(prev.values()), q, changed[0]))
+        q, prev = q2, v
+    reach = {k[:2] for k in seen}
+    assert len(seen) == len(reach) * len(ins)
+    assert {s[1] for s in reach} == {0, 1}
+    # the Verilog model gives what the Python semantics say
+    got = simulate.run_icarus("t_seq", verilog.module_text("t_seq", info, pins), ins, outs, vecs, work)
+    q, prev = None, None
+    for v, g in zip(vecs, got):
+        q = simulate.next_state(st, prev, v, q)
+        prev = v
+        for o in outs:
+            want = verilog.evaluate(beh["outputs"][o], dict(v, IQ=q, IQN=None if q is None else 1 - q))
+            if want is not None:
+                assert g[o] == str(want), (v, o, g)

@@ -1,0 +1,94 @@
+"""The committed Verilog models and library CDL (views/), and the expression reader."""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from rukeep import library, verilog
+
+VIEWS = ROOT / "views"
+
+
+def test_committed_views_equal_regenerated():
+    # the build rewrites views/, so compare what git holds (HEAD) with freshly generated text
+    diffs = verilog.differences(committed=verilog.committed_texts())
+    assert not diffs, "\n".join(diffs)
+
+
+def test_a_modified_view_is_caught(work):
+    for f in ("rukeep.v", "rukeep.cdl"):
+        shutil.copy(VIEWS / f, work / f)
+    assert not verilog.differences(views=work)
+    v = (work / "rukeep.v").read_text()
+    (work / "rukeep.v").write_text(v.replace("assign Y = ~A;", "assign Y = A;", 1))
+    assert any("rukeep.v differs" in d for d in verilog.differences(views=work))
+    shutil.copy(VIEWS / "rukeep.v", work / "rukeep.v")
+    c = (work / "rukeep.cdl").read_text()
+    (work / "rukeep.cdl").write_text(c.replace("w=0.6u", "w=0.7u", 1))
+    assert any("rukeep.cdl differs" in d for d in verilog.differences(views=work))
+    # and a view that git does not hold
+    assert any("missing" in d for d in verilog.differences(committed={"rukeep.v": None, "rukeep.cdl": c}))
+
+
+def test_every_cell_has_a_model_and_a_cdl():
+    v = (VIEWS / "rukeep.v").read_text()
+    c = (VIEWS / "rukeep.cdl").read_text()
+    names = library.cell_names()
+    assert sorted(re.findall(r"^module (\w+)", v, re.M)) == names
+    assert sorted(re.findall(r"^\.subckt (\w+)", c, re.M | re.I)) == names
+    assert not re.search(r"^X", c, re.M), "CDL must hold M devices for KLayout LVS"
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_icarus_compiles_the_views(work, defines):
+    p = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(work / "a.vvp"), str(VIEWS / "rukeep.v")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    # the power pins appear only with USE_POWER_PINS: elaborate a cell with them connected
+    tb = work / "tb.v"
+    tb.write_text("module tb; wire y; reg a = 0; supply1 vdd; supply0 vss;\n"
+                  + ("rk_inv_1 u (.VDD(vdd), .VSS(vss), .A(a), .Y(y));\n" if defines else "rk_inv_1 u (.A(a), .Y(y));\n")
+                  + "initial begin #1 if (y !== 1'b1) $display(\"FAIL\"); else $display(\"PASS\"); end endmodule\n")
+    p = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(work / "b.vvp"), str(VIEWS / "rukeep.v"), str(tb)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    r = subprocess.run(["vvp", "-n", str(work / "b.vvp")], capture_output=True, text=True)
+    assert "PASS" in r.stdout
+
+
+def test_icarus_rejects_a_broken_copy(work):
+    bad = work / "bad.v"
+    bad.write_text((VIEWS / "rukeep.v").read_text().replace("endmodule", "endmodul", 1))
+    p = subprocess.run(["iverilog", "-o", str(work / "a.vvp"), str(bad)], capture_output=True, text=True)
+    assert p.returncode != 0
+
+
+@pytest.mark.parametrize("expr,verilog_text,table", [
+    ("!A", "~A", {(0,): 1, (1,): 0}),
+    ("A B + C", "((A & B) | C)", None),
+    ("A ^ B & C", "((A ^ B) & C)", None),          # Liberty: ^ binds tighter than &
+    ("!(A1&A2|B1)", "~((A1 & A2) | B1)", None),
+    ("A'", "~A", None),
+    ("(S & A1) | (!S & A0)", "((S & A1) | (~S & A0))", None),
+    ("1", "1'b1", None),
+])
+def test_liberty_expressions(expr, verilog_text, table):
+    t = verilog.parse(expr)
+    assert verilog.to_verilog(t) == verilog_text
+    if table:
+        for bits, want in table.items():
+            assert verilog.evaluate(t, dict(zip(verilog.support(t), bits))) == want
+
+
+def test_bad_function_is_named():
+    pins = [("A", "I"), ("Y", "O"), ("VDD", "B"), ("VSS", "B")]
+    with pytest.raises(verilog.ModelError, match="rk_x: .*B, not input pins"):
+        verilog.module_text("rk_x", {"kind": "comb", "function": {"Y": "A & B"}}, pins)
+    with pytest.raises(verilog.ModelError, match="rk_x: output Y has no"):
+        verilog.module_text("rk_x", {"kind": "comb", "function": {}}, pins)
+    with pytest.raises(verilog.ModelError, match="rk_x: .*cannot read"):
+        verilog.module_text("rk_x", {"kind": "comb", "function": {"Y": "A &"}}, pins)
+    with pytest.raises(verilog.ModelError, match="rk_x: kind latch needs"):
+        verilog.module_text("rk_x", {"kind": "latch", "function": {"Y": "IQ"}}, pins)
