@@ -27,6 +27,8 @@ All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases.
 | `rukeep/draw.py`, `rukeep/families.py` | the layout generator and the column descriptions of cell families |
 | `rukeep/library.py` | the cell list, context (tap / cell / tap) and abutment layouts |
 | `rukeep/drc.py`, `rukeep/lvs.py`, `rukeep/xor.py` | kit DRC, kit LVS, the XOR against kit cells |
+| `rukeep/pex.py`, `rukeep/simulate.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) and the check that each extracted cell matches its Verilog model in ngspice at typ and slow |
+| `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
 | `rukeep/build.py`, `rukeep/report.py` | the build (parallel per cell) and `reports/cells.md` |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
 
