@@ -37,7 +37,8 @@ class D:
 @dataclass
 class G:
     """Gate column.  pc: gap level of its poly contact, a tuple of levels (several contacts on
-    one poly), or None.  pad: (y_lo, y_hi) in um to stretch the contact's Metal1 pad into a longer pin.
+    one poly), or None.  pad: (y_lo, y_hi) in um to stretch the contact's Metal1 pad into a longer pin
+    (with several contacts, one pad over all of them), or {level: (y_lo, y_hi)} to stretch each pad apart.
     By default one poly serves N and P (net).  With p set the column is split: `net` gates the N
     diffusion only and `p` the P diffusion only, each poly with its own contact (ppc, ppad); an
     empty name leaves that side without a gate, so G("A", "g0", p="") is an N-only gate and
@@ -377,7 +378,14 @@ def _draw_cell(ly, spec: CellSpec):
                 y = lv[l]
                 cv.rect("Cont", x - half_c, y, x + half_c, y + C)
                 cv.metal(net, x - hs, y - enc, x + hs, y + C + enc)
-            if pad:
+            if isinstance(pad, dict):          # one stretch per contact: {level: (y_lo, y_hi)}
+                for l, (y0, y1) in pad.items():
+                    if l not in levels:
+                        raise LayoutError(f"{name}: column {i}: pad for {l}, which has no contact")
+                    cv.metal(net, x - hs, min(lv[l] - enc, nm(y0)), x + hs, max(lv[l] + C + enc, nm(y1)))
+                if len(levels) > 1:
+                    poly_joined.add(net)
+            elif pad:
                 ly_ = [lv[l] for l in levels]
                 cv.metal(net, x - hs, min(min(ly_) - enc, nm(pad[0])), x + hs, max(max(ly_) + C + enc, nm(pad[1])))
             elif len(levels) > 1:

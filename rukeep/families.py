@@ -3,7 +3,7 @@
 Each function returns a rukeep.draw.CellSpec; cells/<name>/layout.py picks one.
 Finger widths: WN/WP below; drive k = k parallel fingers.
 """
-from .draw import BREAK, CellSpec, D, G, PolyBar, Wire
+from .draw import BREAK, CellSpec, D, G, M1, PolyBar, Wire
 from . import row as R
 
 WN, WP = 0.60, 0.90          # one finger; the schematics carry the same numbers
@@ -160,3 +160,135 @@ def nor2_x2(name: str) -> CellSpec:
     return CellSpec(name, ["A", "B", "Y", "VDD", "VSS"], cols, WN, WP,
                     [Wire("B", "g1", 1, 7), Wire("Y", "g0", 0, 4), Wire("Y", "g0", 4, 8)],
                     [PolyBar("g2", 3, 5)])
+
+
+# --- narrow cells: five gap levels --------------------------------------------------------
+# Cells whose wiring needs more than g0..g2 use the narrow diffusions of the row template
+# (N 0.45, P 0.60), which open the levels n0 and p0 as well.  They leak and drive 3/4 and
+# 2/3 of a standard finger.
+WN_NARROW, WP_NARROW = R.NARROW_WN, R.NARROW_WP
+LV = {**R.GAP_LEVELS, **R.GAP_LEVELS_NARROW}
+PIN_DOWN_N0 = (R.Y_M1_MIN, LV["n0"])                  # pad from an n0 contact down over the N gate
+PIN_UP_P0 = (LV["p0"], R.Y_M1_MAX)                    # pad from a p0 contact up over the P gate
+PIN_UP_G2N = (LV["g2"], R.Y_M1_MAX)
+
+
+def xor2(name: str, xnor: bool = False) -> CellSpec:
+    """xor2 = a21oi(A, B, nor2(A, B)); xnor2 = o21ai(A, B, nand2(A, B)), the same columns with
+    N and P exchanged.  Two diffusion stretches:
+      nor2  (VSS+n | A | ~ | B | n):   n full strip | A | VSS/~ | B | n/VDD
+      a21oi (A, B stack, n across):    VSS/m | B | ~/VDD | A | Y/m | n | VSS/Y
+    n runs on g0 (xnor: g2) from the first column to the n gate; A on g2 (g0) from its pin to
+    its second gate; the B gates meet by a poly bar on g1 under everything; m and Y sit on the
+    outer levels p0 and n0 (xnor: n0 and p0)."""
+    lo, hi = ("n0", "p0") if not xnor else ("p0", "n0")
+    n_lv, a_lv = ("g0", "g2") if not xnor else ("g2", "g0")
+    a_pin = PIN_UP_G2N if not xnor else PIN_PAD
+    b_pin = PIN_DOWN_N0 if not xnor else PIN_UP_P0
+    if not xnor:
+        cols = [D("n", "n"), G("A", a_lv, a_pin), D("VSS", "~"), G("B", lo, b_pin), D("n", "VDD"), BREAK,
+                D("VSS", "m"), G("B"), D("~", "VDD"), G("A", a_lv), D("Y", "m"), G("n", n_lv), D("VSS", "Y")]
+    else:
+        cols = [D("n", "n"), G("A", a_lv, a_pin), D("~", "VDD"), G("B", lo, b_pin), D("VSS", "n"), BREAK,
+                D("m", "VDD"), G("B"), D("VSS", "~"), G("A", a_lv), D("m", "Y"), G("n", n_lv), D("Y", "VDD")]
+    wires = [Wire("n", n_lv, 0, 4), Wire("n", n_lv, 4, 11), Wire("A", a_lv, 1, 9),
+             Wire("m", hi, 6, 10), Wire("Y", lo, 10, 12)]
+    return CellSpec(name, ["A", "B", "Y", "VDD", "VSS"], cols, WN_NARROW, WP_NARROW, wires,
+                    [PolyBar("g1", 3, 7)])
+
+
+def _tristate_pair(ck, ckb, a, node):
+    """Columns 0..11 shared by the mux and the latch: an inverter ck -> ckb (columns 0-2),
+    a clocked inverter from gate `a` (column 3) into `node` enabled while ck is high (N clock
+    ck, P clock ckb: split column 5), `node` (column 6), a second clocked inverter into `node`
+    enabled while ck is low (split column 7; its data gate, column 9, is the caller's), and
+    the gate of `node` (column 11).  The clock phases cross `node` on g0..g2: ck on g1 and g2,
+    ckb on g0 and p0; the N and P strips of `node` meet through the poly of column 11
+    (contacts on n0 and p0).  Column 12 (the output) is the caller's."""
+    cols = [
+        D(ckb, ckb),                                                  # 0
+        G(ck, ("g1", "g2"), (LV["g1"], LV["g2"] + R.CONT)),           # 1  pin
+        S,                                                            # 2
+        G(a, "n0", PIN_DOWN_N0),                                      # 3  pin
+        D("~", "~"),                                                  # 4
+        G(ck, "g1", p=ckb, ppc="p0"),                                 # 5
+        D(node, node, join=False),                                    # 6
+        G(ckb, "g0", p=ck, ppc="g2"),                                 # 7
+        D("~", "~"),                                                  # 8
+        None,                                                         # 9  gate b: the caller's
+        S,                                                            # 10
+        G(node, ("n0", "p0")),                                        # 11
+    ]
+    wires = [Wire(ck, "g1", 1, 5), Wire(ck, "g2", 1, 7), Wire(ckb, "g0", 0, 7), Wire(ckb, "p0", 0, 5),
+             Wire(node, "n0", 6, 11), Wire(node, "p0", 6, 11)]
+    return cols, wires
+
+
+def mux2(name: str) -> CellSpec:
+    """X = S ? A1 : A0: clocked inverters A1 (on while S=1) and A0 (on while S=0) into nX,
+    then an inverter nX -> X."""
+    cols, wires = _tristate_pair("S", "Sb", "A1", "nX")
+    cols[9] = G("A0", "g1", (LV["g0"], LV["g2"] + R.CONT))
+    cols.append(D("X", "X"))
+    return CellSpec(name, ["A0", "A1", "S", "X", "VDD", "VSS"], cols, WN_NARROW, WP_NARROW, wires)
+
+
+L_KEEP = 0.90   # feedback (keeper) gates of latches: 1/6 the NMOS and 1/3 the PMOS off current of L 0.45
+
+
+def latch(name: str) -> CellSpec:
+    """D latch, transparent while GATE is high (sg13g2_dlhq_1): D -> clocked inverter -> m ->
+    inverter -> Q, and Q -> clocked inverter (long channel, on while GATE is low) -> m."""
+    cols, wires = _tristate_pair("GATE", "GN", "D", "m")
+    cols[9] = G("Q", "g1", l=L_KEEP)
+    cols.append(D("Q", "Q"))
+    wires.append(Wire("Q", "g1", 9, 12))
+    return CellSpec(name, ["D", "GATE", "Q", "VDD", "VSS"], cols, WN_NARROW, WP_NARROW, wires)
+
+
+def clock_gate(name: str) -> CellSpec:
+    """Integrated clock gate (sg13g2_lgcp_1): a latch transparent while CLK is low holds GATE
+    as Q; GCLK = CLK & Q from a nand2 and an inverter after a diffusion break.
+    CN (inverter of CLK) crosses X on g1 and g2, CLK on p0 and g0; CLK then jogs up beside
+    column 7 and runs on g2 to the nand.  Q and the nand output nn meet their N and P strips
+    through the poly of the gate they drive (contacts on g1/p0 and n0/p0)."""
+    cols = [
+        D("CN", "CN"),                                                # 0
+        G("CLK", ("g0", "p0"), {"p0": PIN_UP_P0}),                    # 1  pin
+        S,                                                            # 2
+        G("GATE", "n0", PIN_DOWN_N0),                                 # 3  pin
+        D("~", "~"),                                                  # 4
+        G("CN", "g1", p="CLK", ppc="p0"),                             # 5  latch input, on while CLK low
+        D("X", "X", join=False),                                      # 6
+        G("CLK", "g0", p="CN", ppc="g2"),                             # 7  keeper, on while CLK high
+        D("~", "~"),                                                  # 8
+        G("Q", "g1", l=L_KEEP),                                       # 9
+        S,                                                            # 10
+        G("X", ("n0", "p0")),                                         # 11
+        D("Q", "Q", join=False),                                      # 12
+        BREAK,                                                        # 13
+        D("nn", "VDD"),                                               # 14
+        G("Q", ("g1", "p0")),                                         # 15
+        D("~", "nn"),                                                 # 16
+        G("CLK", "g2"),                                               # 17
+        S,                                                            # 18
+        G("nn", ("n0", "p0")),                                        # 19
+        D("GCLK", "GCLK"),                                            # 20
+    ]
+    wires = [Wire("CN", "g1", 0, 5), Wire("CN", "g2", 0, 7), Wire("CLK", "p0", 1, 5), Wire("CLK", "g0", 1, 7),
+             Wire("X", "n0", 6, 11), Wire("X", "p0", 6, 11),
+             Wire("Q", "g1", 9, 12), Wire("Q", "g1", 12, 15), Wire("Q", "p0", 12, 15),
+             Wire("nn", "n0", 14, 19), Wire("nn", "p0", 16, 19)]
+    jog = (8, 0.03)   # column 8 is uncontacted: 0.35 from the pads of column 7, so shift the jog right
+    paths = [M1("CLK", [(7, "g0"), (jog, "g0"), (jog, "g2"), (17, "g2")])]
+    return CellSpec(name, ["CLK", "GATE", "GCLK", "VDD", "VSS"], cols, WN_NARROW, WP_NARROW, wires, paths=paths)
+
+
+L_HOLD = 1.00   # the bus keeper's feedback inverter: weak enough for any rukeep driver to overturn
+
+
+def bus_keeper(name: str) -> CellSpec:
+    """Hold cell on SH (sg13g2_sighold): SH -> inverter -> x, x -> long-channel inverter -> SH."""
+    cols = [D("SH", "SH"), G("x", "g1", l=L_HOLD), S, G("SH", "g0"), D("x", "x")]
+    return CellSpec(name, ["SH", "VDD", "VSS"], cols, WN_NARROW, WP_NARROW,
+                    [Wire("SH", "g0", 0, 3), Wire("x", "g1", 1, 4)])

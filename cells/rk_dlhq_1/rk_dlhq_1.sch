@@ -1,0 +1,156 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rk_dlhq_1: D latch, transparent while GATE=1. D -> clocked inverter -> m -> inverter -> Q; Q -> clocked inverter (on while GATE=0) -> m. Keeper data devices NFQ/PFQ L=0.9 (leakage: 1/6 N, 1/3 P of L=0.45 at 125C); rest L=0.45. N 0.45, P 0.6} 0 -120 0 0 0.3 0.3 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=D}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=GATE}
+C {opin.sym} -200 80 0 0 {name=p3 lab=Q}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=NG
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 200 0 0 {name=l0_0 lab=GATE}
+C {lab_pin.sym} 20 200 2 0 {name=l0_1 lab=VSS}
+C {lab_pin.sym} 20 170 2 0 {name=l0_2 lab=GN}
+C {lab_pin.sym} 20 230 2 0 {name=l0_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=PG
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 200 0 0 {name=l1_0 lab=GATE}
+C {lab_pin.sym} 260 200 2 0 {name=l1_1 lab=VDD}
+C {lab_pin.sym} 260 170 2 0 {name=l1_2 lab=VDD}
+C {lab_pin.sym} 260 230 2 0 {name=l1_3 lab=GN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 200 0 0 {name=NID
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 460 200 0 0 {name=l2_0 lab=D}
+C {lab_pin.sym} 500 200 2 0 {name=l2_1 lab=VSS}
+C {lab_pin.sym} 500 170 2 0 {name=l2_2 lab=s1}
+C {lab_pin.sym} 500 230 2 0 {name=l2_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=NIC
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 700 200 0 0 {name=l3_0 lab=GATE}
+C {lab_pin.sym} 740 200 2 0 {name=l3_1 lab=VSS}
+C {lab_pin.sym} 740 170 2 0 {name=l3_2 lab=m}
+C {lab_pin.sym} 740 230 2 0 {name=l3_3 lab=s1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 200 0 0 {name=PID
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 200 0 0 {name=l4_0 lab=D}
+C {lab_pin.sym} 980 200 2 0 {name=l4_1 lab=VDD}
+C {lab_pin.sym} 980 170 2 0 {name=l4_2 lab=VDD}
+C {lab_pin.sym} 980 230 2 0 {name=l4_3 lab=s2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=PIC
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 200 0 0 {name=l5_0 lab=GN}
+C {lab_pin.sym} 1220 200 2 0 {name=l5_1 lab=VDD}
+C {lab_pin.sym} 1220 170 2 0 {name=l5_2 lab=s2}
+C {lab_pin.sym} 1220 230 2 0 {name=l5_3 lab=m}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=NFC
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 400 0 0 {name=l6_0 lab=GN}
+C {lab_pin.sym} 20 400 2 0 {name=l6_1 lab=VSS}
+C {lab_pin.sym} 20 370 2 0 {name=l6_2 lab=m}
+C {lab_pin.sym} 20 430 2 0 {name=l6_3 lab=s3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 400 0 0 {name=NFQ
+l=0.9u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 400 0 0 {name=l7_0 lab=Q}
+C {lab_pin.sym} 260 400 2 0 {name=l7_1 lab=VSS}
+C {lab_pin.sym} 260 370 2 0 {name=l7_2 lab=s3}
+C {lab_pin.sym} 260 430 2 0 {name=l7_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 400 0 0 {name=PFC
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 460 400 0 0 {name=l8_0 lab=GATE}
+C {lab_pin.sym} 500 400 2 0 {name=l8_1 lab=VDD}
+C {lab_pin.sym} 500 370 2 0 {name=l8_2 lab=s4}
+C {lab_pin.sym} 500 430 2 0 {name=l8_3 lab=m}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 400 0 0 {name=PFQ
+l=0.9u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 700 400 0 0 {name=l9_0 lab=Q}
+C {lab_pin.sym} 740 400 2 0 {name=l9_1 lab=VDD}
+C {lab_pin.sym} 740 370 2 0 {name=l9_2 lab=VDD}
+C {lab_pin.sym} 740 430 2 0 {name=l9_3 lab=s4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 400 0 0 {name=NQ
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 400 0 0 {name=l10_0 lab=m}
+C {lab_pin.sym} 980 400 2 0 {name=l10_1 lab=VSS}
+C {lab_pin.sym} 980 370 2 0 {name=l10_2 lab=Q}
+C {lab_pin.sym} 980 430 2 0 {name=l10_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=PQ
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 400 0 0 {name=l11_0 lab=m}
+C {lab_pin.sym} 1220 400 2 0 {name=l11_1 lab=VDD}
+C {lab_pin.sym} 1220 370 2 0 {name=l11_2 lab=VDD}
+C {lab_pin.sym} 1220 430 2 0 {name=l11_3 lab=Q}
