@@ -97,8 +97,9 @@ def cell_steps() -> list:
 
 def library_steps() -> list:
     """Steps after every cell is built: f(results) -> dict merged into results["library"]."""
-    from . import verilog
-    return [verilog.library_step]   # views/rukeep.v and views/rukeep.cdl
+    from . import memory, verilog
+    return [verilog.library_step,   # views/rukeep.v and views/rukeep.cdl
+            memory.step]            # memory lines: long hold, energy, leakage, keeper, arrays; reports/memory.md
 
 
 def build_library(names: list, build: Path = BUILD) -> tuple:

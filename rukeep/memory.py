@@ -1,0 +1,900 @@
+"""Benches of the memory-side cells on a line of 16, on extracted netlists:
+python -m rukeep.memory [--schematic] [--quick]
+
+A line is what the array builds around one precharged node, every cell an
+instance of its extracted netlist (rukeep.pex), wired as the router wires them
+(no routing parasitics are added: the figures are those of the cells):
+
+  rbl  read bitline:  16 x (rk_lbit -> rk_rdport) on RBL
+  rom  ROM bitline:   16 x rk_rom1 / rk_rom0 on BL
+  ml   CAM match line: 16 x rk_cam on ML (one 16-bit entry)
+  and on each: rk_prech (REQ), rk_foot (REQ, VG), rk_keep, rk_bout (Y, 5 fF load).
+
+Benches (results in build/memory/results.json; reports/memory.md is written from them):
+  hold      ff, 125 C, 3.6 V: write the cells (bits 1, search = stored word), precharge,
+            raise REQ (evaluate) with no pull-down path and hold 1 ms; the line must stay
+            within 10 % of VDD.  The same line without rk_keep must fail (`keeper=False`).
+  energy    tt, 25 C, 3.3 V: cycles of 40 ns (REQ low: precharge; word line / search data
+            valid at 5 ns; REQ high at 10 ns: evaluate; word line / search data null at 23 ns,
+            then REQ low at 25 ns, so that the precharge does not also charge the footer node
+            through the selected cell), 0.5 ns ramps, one access per cycle; energy
+            drawn from VDD, and V x the charge pushed into the REQ, word-line and
+            search-line inputs (what CMOS drivers would draw from their supply), over one
+            cycle, for a read of 1 and of 0 (match / one-bit miss for the CAM).
+  leakage   tt 3.3 V at 25 C and 125 C: standby (REQ low, word and search lines low, WE low),
+            DC operating point from the written state (nodesets), per bit = line total / 16,
+            for all-0 and all-1 contents; rk_lbit alone over its four (D, Q) states;
+            sg13g2_dlhq_1 by the same method (rukeep.characterise.kit_latch_leakage).
+  keeper    margins: at ff 125 C 3.6 V, keeper current at 0.9 VDD over the leakage of the
+            16-cell line at 0.9 VDD (hold margin); at sf 3.0 V (-40 C and 125 C) the current
+            of one selected pull-down over the keeper's, minimum over the line swinging from
+            VDD down to the output stage's switching point (contention margin).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import library
+from .library import BUILD
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+WORK = BUILD / "memory"
+
+N = 16                                   # cells on a line
+LINE_CELLS = ("rk_prech", "rk_foot", "rk_keep", "rk_bout")
+LINES = {"rbl": ("read bitline", ("rk_lbit", "rk_rdport")),
+         "rom": ("ROM bitline", ("rk_rom1", "rk_rom0")),
+         "ml": ("CAM match line", ("rk_cam",))}
+CELLS = sorted({c for _, cs in LINES.values() for c in cs} | set(LINE_CELLS))
+
+HOLD_CORNER = ("mos_ff", 3.6, 125.0)     # worst leakage: fast devices, hot, highest supply
+HOLD_S = 1e-3
+HOLD_LIMIT = 0.10                        # fraction of VDD
+ENERGY_CORNER = ("mos_tt", 3.3, 25.0)
+LEAK_CORNERS = {"typ": ("mos_tt", 3.3, 25.0), "hot": ("mos_tt", 3.3, 125.0)}
+CONTENTION_CORNERS = {"sf_cold": ("mos_sf", 3.0, -40.0), "sf_hot": ("mos_sf", 3.0, 125.0)}
+T_CYCLE = 40.0                           # ns, energy bench
+EDGE = 0.5                               # ns, every input ramp
+LOAD_Y = 5.0                             # fF on the output stage
+TIMEOUT = 900
+RSHUNT = 1e15                            # ohm, leakage DC solves (see line_leakage)
+# what the DC solve of a line with floating nodes needs to converge (leakage and energy benches)
+OP_HELP = f".option rshunt={RSHUNT:g} itl1=2000 gminsteps=100 srcsteps=100"
+
+
+class MemError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------- netlists
+def netlists(source: str = "pex", names=CELLS) -> dict:
+    """{cell: netlist path}: extracted (rukeep.pex, made here if missing or older than the GDS)
+    or the schematic SPICE netlist."""
+    out = {}
+    for n in names:
+        d = BUILD / "cells" / n
+        if source == "schematic":
+            p = d / f"{n}.spice"
+        else:
+            p = d / "pex" / f"{n}.spice"
+            gds = d / f"{n}.gds"
+            if not p.exists() or (gds.exists() and gds.stat().st_mtime > p.stat().st_mtime):
+                from . import pex
+                try:
+                    p = pex.extract(n, d)
+                except Exception as e:
+                    raise MemError(f"{n}: extraction failed: {e}") from e
+        if not p.exists():
+            raise MemError(f"{n}: {p} is missing (build the cell first)")
+        out[n] = p
+    return out
+
+
+def _nets_of(text: str, name: str) -> list:
+    """Inner nets of subckt `name` (device and R/C terminals that are not ports)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise MemError(f"{name}: no .subckt {name}")
+    ports = set(m.group(1).split())
+    nets = set()
+    for line in m.group(2).splitlines():
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0][0] in "Xx":
+            nets.update(t[1:5])
+        elif t[0][0] in "RrCc":
+            nets.update(t[1:3])
+    return sorted(n for n in nets if n not in ports and n != "0")
+
+
+# --------------------------------------------------------------------------- decks
+def _pwl(events, vdd: float) -> str:
+    """events: [(t_ns, level 0/1)] with the first at t=0 -> PWL with EDGE-ns ramps."""
+    t0, v0 = events[0]
+    pts = [(0.0, v0)]
+    for t, v in events[1:]:
+        if v != pts[-1][1]:
+            pts += [(t, pts[-1][1]), (t + EDGE, v)]
+    return "PWL(" + " ".join(f"{t:.6g}n {v * vdd:.6g}" for t, v in pts) + ")"
+
+
+class Line:
+    """One line of N cells with its column cells; inputs are PWL sources."""
+
+    def __init__(self, kind: str, nl: dict, corner: tuple, keeper: bool = True, contents=None):
+        if kind not in LINES:
+            raise MemError(f"unknown line {kind}")
+        self.kind, self.nl, self.keeper = kind, nl, keeper
+        self.model, self.vdd, self.temp = corner
+        self.contents = list(contents) if contents is not None else [1] * N
+        self.src = {}        # node -> events
+        self.extra = []
+
+    def instances(self) -> list:
+        L = []
+        for i, b in enumerate(self.contents):
+            if self.kind == "rbl":
+                L.append(f"XL{i} d{i} we q{i} VDD VSS rk_lbit")
+                L.append(f"XC{i} rwl{i} q{i} line vg VDD VSS rk_rdport")
+            elif self.kind == "rom":
+                L.append(f"XC{i} wl{i} line vg VDD VSS rk_rom{b}")
+            else:
+                L.append(f"XC{i} d{i} we sl{i} slb{i} line vg VDD VSS rk_cam")
+        L += ["XP req line VDD VSS rk_prech", "XF req vg VDD VSS rk_foot",
+              "XB line y VDD VSS rk_bout", f"CY y 0 {LOAD_Y:g}f"]
+        if self.keeper:
+            L.append("XK y line VDD VSS rk_keep")
+        return L
+
+    def used_cells(self) -> list:
+        used = set(LINE_CELLS) - (set() if self.keeper else {"rk_keep"})
+        used |= {"rbl": {"rk_lbit", "rk_rdport"}, "ml": {"rk_cam"}}.get(self.kind, set())
+        if self.kind == "rom":
+            used |= {f"rk_rom{b}" for b in self.contents}
+        return sorted(used)
+
+    def write_phase(self, data):
+        """Sources that write `data` (per cell) into the latches in the first 10 ns, then hold WE low."""
+        if self.kind == "rom":
+            return
+        self.src["we"] = [(0, 0), (1, 1), (6, 0)]
+        for i, b in enumerate(data):
+            self.src[f"d{i}"] = [(0, b)]
+
+    def deck(self, title: str, analysis: list, nodesets: dict | None = None) -> str:
+        L = [f"* {title}", f".lib cornerMOShv.lib {self.model}", f".temp {self.temp:g}"]
+        L += [f".include {self.nl[c]}" for c in self.used_cells()]
+        L += [f"VVDD VDD 0 {self.vdd:g}", "VVSS VSS 0 0"]
+        for node, ev in sorted(self.src.items()):
+            L.append(f"V_{node} {node} 0 {_pwl(ev, self.vdd)}")
+        L += self.instances() + self.extra
+        if nodesets:
+            items = sorted(nodesets.items())
+            for k in range(0, len(items), 8):
+                L.append(".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in items[k:k + 8]))
+        L += [".control"] + analysis + ["quit", ".endc", ".end", ""]
+        return "\n".join(L)
+
+
+def run_ngspice(deck: str, work: Path, label: str) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, work / ".spiceinit")
+    (work / "deck.cir").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=env, capture_output=True,
+                           text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MemError(f"{label}: ngspice timed out after {TIMEOUT} s ({work})")
+    log = p.stdout + p.stderr
+    (work / "ngspice.log").write_text(log)
+    bad = re.search(r"^.*(?:[Ee]rror|singular matrix|Timestep too small|fatal|source stepping failed).*$", log, re.M)
+    if p.returncode != 0 or bad:
+        raise MemError(f"{label}: ngspice failed ({p.returncode}): "
+                       f"{bad.group(0).strip() if bad else log.strip()[-300:]} ({work})")
+    return p.stdout
+
+
+def _values(out: str) -> dict:
+    """'R name=value' lines -> {name: float or None}."""
+    res = {}
+    for line in out.splitlines():
+        if line.startswith("R "):
+            k, _, v = line[2:].strip().partition("=")
+            try:
+                res[k] = float(v)
+            except ValueError:
+                res[k] = None
+    return res
+
+
+def _echo(names) -> list:
+    return [f'echo "R {n}=$&{n}"' for n in names]
+
+
+# --------------------------------------------------------------------------- hold
+def hold(kind: str, nl: dict, keeper: bool = True, work: Path = WORK, seconds: float = HOLD_S) -> dict:
+    """Evaluate with no pull-down path for `seconds` at the hold corner; min and end level of the line."""
+    ln = Line(kind, nl, HOLD_CORNER, keeper)
+    V = ln.vdd
+    t_req = 20.0
+    if kind == "rbl":
+        ln.write_phase([1] * N)
+        for i in range(N):
+            ln.src[f"rwl{i}"] = [(0, 0)]
+    elif kind == "rom":
+        for i in range(N):
+            ln.src[f"wl{i}"] = [(0, 0)]
+    else:
+        ln.write_phase([1] * N)
+        for i in range(N):                  # search for the stored word: every cell matches
+            ln.src[f"sl{i}"] = [(0, 0), (12, 1)]
+            ln.src[f"slb{i}"] = [(0, 0)]
+    ln.src["req"] = [(0, 0), (t_req, 1)]
+    stop = t_req * 1e-9 + seconds
+    tag = f"{kind}_{'keeper' if keeper else 'nokeeper'}"
+    an = [f"tran 1n {stop:.6g} 0 {seconds / 200:.6g}",
+          f"meas tran vmin min v(line) from={t_req + 1:g}n to={stop:.6g}",
+          f"meas tran vend find v(line) at={stop:.6g}",
+          f"meas tran ymax max v(y) from={t_req + 1:g}n to={stop:.6g}",
+          f"meas tran vpre find v(line) at={t_req:g}n"] + _echo(["vmin", "vend", "ymax", "vpre"])
+    out = run_ngspice(ln.deck(f"hold {tag}", an), work / "hold" / tag, f"hold {tag}")
+    r = _values(out)
+    if not isinstance(r.get("vmin"), float):
+        raise MemError(f"hold {tag}: no result ({work})")
+    droop = (V - r["vmin"]) / V
+    return {"line": kind, "keeper": keeper, "corner": list(HOLD_CORNER), "seconds": seconds,
+            "cells": N, "vpre": r["vpre"], "vmin": r["vmin"], "vend": r["vend"], "ymax": r["ymax"],
+            "droop": droop, "holds": droop <= HOLD_LIMIT}
+
+
+# --------------------------------------------------------------------------- energy
+def _integrate(rows, f) -> float:
+    s = 0.0
+    for a, b in zip(rows, rows[1:]):
+        s += 0.5 * (f(a) + f(b)) * (b[0] - a[0])
+    return s
+
+
+def _pull_up(events) -> list:
+    """[(a, b)] in s: where a CMOS driver of these events has its pull-up on (from the start of a
+    rising ramp to the start of the next falling one)."""
+    out, start = [], 0.0 if events[0][1] else None
+    for t, v in events[1:]:
+        if v and start is None:
+            start = t
+        elif not v and start is not None:
+            out.append((start * 1e-9, t * 1e-9))
+            start = None
+    if start is not None:
+        out.append((start * 1e-9, float("inf")))
+    return out
+
+
+def energy(kind: str, nl: dict, work: Path = WORK) -> dict:
+    """Energy per access over one 40 ns four-phase cycle: cycle 0 warms up, cycle 1 reads a 1
+    (selects cell 0), cycle 2 reads a 0 (selects cell 1).  CAM: cycle 1 searches the stored
+    word (match), cycle 2 the word with bit 0 flipped (miss)."""
+    contents = [1, 0] + [(i // 2) % 2 for i in range(2, N)]     # 1, 0, then 0 0 1 1 0 0 ...
+    ln = Line(kind, nl, ENERGY_CORNER, True, contents)
+    T = T_CYCLE
+    t0 = 20.0                       # after the write phase
+    starts = [t0 + k * T for k in range(3)]
+    req = [(0, 0)]
+    for s in starts:
+        req += [(s + 10, 1), (s + 25, 0)]
+    ln.src["req"] = req
+    drivers = ["req"]
+    if kind in ("rbl", "rom"):
+        if kind == "rbl":
+            ln.write_phase(contents)
+        wl = "rwl" if kind == "rbl" else "wl"
+        sel = [0, 0, 1]             # cycle -> selected cell
+        for i in range(N):
+            ev = [(0, 0)]
+            for k, s in enumerate(starts):
+                if sel[k] == i:
+                    ev += [(s + 5, 1), (s + 23, 0)]
+            ln.src[f"{wl}{i}"] = ev
+            drivers.append(f"{wl}{i}")
+    else:
+        ln.write_phase(contents)
+        keys = [contents, contents, [1 - contents[0]] + contents[1:]]
+        for i in range(N):
+            sl, slb = [(0, 0)], [(0, 0)]
+            for k, s in enumerate(starts):
+                (sl if keys[k][i] else slb).extend([(s + 5, 1), (s + 23, 0)])
+            ln.src[f"sl{i}"], ln.src[f"slb{i}"] = sl, slb
+            drivers += [f"sl{i}", f"slb{i}"]
+    stop = starts[-1] + T
+    ln.extra.append(OP_HELP)        # the shunts take < 0.01 fJ a cycle
+    cols = ["v(line)", "v(y)", "i(VVDD)"] + [f"v({d})" for d in drivers] + [f"i(V_{d})" for d in drivers]
+    an = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+          f"tran 0.01n {stop:g}n 0 0.05n", f"wrdata out.txt {' '.join(cols)}"]
+    w = work / "energy" / kind
+    run_ngspice(ln.deck(f"energy {kind}", an), w, f"energy {kind}")
+    rows = _read(w / "out.txt")
+    V = ln.vdd
+    nd = len(drivers)
+    ups = [_pull_up(ln.src[d]) for d in drivers]
+
+    def window(k):
+        a, b = starts[k] * 1e-9, (starts[k] + T) * 1e-9
+        return [r for r in rows if a <= r[0] <= b]
+
+    res = {"line": kind, "corner": list(ENERGY_CORNER), "cycle_ns": T, "cells": N}
+    for k, what in ((1, "access1"), (2, "access0")):
+        win = window(k)
+        e_vdd = _integrate(win, lambda r: -V * r[3])
+        # a CMOS driver's supply gives the charge its pull-up pushes into the input: V x that charge
+        e_in = V * _integrate(win, lambda r: sum(max(0.0, -r[4 + nd + j]) for j in range(nd)
+                                                 if any(a <= r[0] < b for a, b in ups[j])))
+        ys = [r[2] for r in win]
+        res[what] = {"vdd_fJ": e_vdd * 1e15, "inputs_fJ": e_in * 1e15, "total_fJ": (e_vdd + e_in) * 1e15,
+                     "y_max": max(ys), "line_min": min(r[1] for r in win)}
+    # the outputs must say what was read: a discharge (Y high) for access1, none for access0
+    res["reads_correctly"] = res["access1"]["y_max"] > 0.8 * V and res["access0"]["y_max"] < 0.2 * V
+    if kind == "ml":
+        res["match"], res["miss"] = res.pop("access1"), res.pop("access0")
+        res["reads_correctly"] = res["match"]["y_max"] < 0.2 * V and res["miss"]["y_max"] > 0.8 * V
+    return res
+
+
+def _read(path: Path) -> list:
+    if not path.exists():
+        raise MemError(f"ngspice wrote no {path}")
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            continue
+    return rows
+
+
+# --------------------------------------------------------------------------- leakage
+def _state_nodesets(ln: Line, work: Path, label: str) -> dict:
+    """Write the line's contents by a transient and return every node's voltage at its end."""
+    nets = {c: _nets_of(ln.nl[c].read_text(), c) for c in ln.used_cells()}
+    probes = []
+    for line in ln.instances():
+        t = line.split()
+        if t[0][0] != "X":
+            continue
+        probes += [f"{t[0]}.{n}".lower() for n in nets[t[-1]]]
+        probes += [n.lower() for n in t[1:-1] if n not in ("VDD", "VSS", "0")]
+    probes = sorted(set(probes))
+    an = ["tran 0.05n 30n"] + [f"meas tran p{k} find v({n}) at=29.9n" for k, n in enumerate(probes)]
+    an += _echo([f"p{k}" for k in range(len(probes))])
+    out = run_ngspice(ln.deck(label + " (write)", an), work, label + " (write)")
+    r = _values(out)
+    ns = {}
+    for k, n in enumerate(probes):
+        if not isinstance(r.get(f"p{k}"), float):
+            raise MemError(f"{label}: no value for {n} after the write ({work})")
+        ns[n] = r[f"p{k}"]
+    return ns
+
+
+def line_leakage(kind: str, nl: dict, corner: str, data: int, work: Path = WORK) -> dict:
+    """Standby power of a line of N cells storing `data` everywhere (ROM: alternating 1/0)."""
+    contents = [data] * N if kind != "rom" else [i % 2 for i in range(N)]
+    ln = Line(kind, nl, LEAK_CORNERS[corner], True, contents)
+    ln.src["req"] = [(0, 0)]
+    if kind == "rbl":
+        ln.write_phase(contents)
+        for i in range(N):
+            ln.src[f"rwl{i}"] = [(0, 0)]
+    elif kind == "rom":
+        for i in range(N):
+            ln.src[f"wl{i}"] = [(0, 0)]
+    else:
+        ln.write_phase(contents)
+        for i in range(N):
+            ln.src[f"sl{i}"] = [(0, 0)]
+            ln.src[f"slb{i}"] = [(0, 0)]
+    label = f"leakage {kind} {corner} data {data}"
+    w = work / "leak" / f"{kind}_{corner}_{data}"
+    ln.extra.append(OP_HELP)
+    ns = _state_nodesets(ln, w / "write", label)
+    # standby: the write sources fall to their final levels (D stays; WE, REQ, word and search lines 0)
+    srcs = {n: ev[-1][1] for n, ev in ln.src.items()}
+    ln.src = {n: [(0, v)] for n, v in srcs.items()}
+    terms = [f"{ln.vdd:g}*i(VVDD)"] + [f"{ln.vdd:g}*i(V_{n})" for n, v in sorted(srcs.items()) if v]
+    # Floating nodes (VG and the stacks' inner nodes with the footer off) can stop the DC solve:
+    # a 1e15 ohm shunt on every node (and more solver steps) makes it converge; the power those
+    # shunts take, the sum of v^2 / R over the operating point, is taken off again.  (The shunts
+    # also pull floating nodes a little; against 1e14 ohm the result moved by a quarter, so the
+    # 1e15 figure is within a few per cent of no shunt at all.)
+    an = ["op", f"let p = -({' + '.join(terms)})", "let line = v(line)", "set filetype=ascii", "write op.raw"]
+    if kind == "rbl":
+        an += [f"let q{i} = v(q{i})" for i in range(N)]
+    out = run_ngspice(ln.deck(label, an + _echo(["p", "line"] + [f"q{i}" for i in range(N) if kind == "rbl"]), ns),
+                      w / "op", label)
+    r = _values(out)
+    p = r.get("p")
+    if not isinstance(p, float):
+        raise MemError(f"{label}: no result ({w})")
+    shunt = _shunt_power(w / "op" / "op.raw", RSHUNT)
+    p -= shunt
+    bad = [n for n in ("line", *(f"q{i}" for i in range(N) if kind == "rbl"))
+           if abs(r[n] - (ln.vdd if n == "line" else ln.vdd * contents[int(n[1:])])) > 0.1 * ln.vdd]
+    if bad:
+        raise MemError(f"{label}: the operating point is not the written standby state ({', '.join(bad)}; {w})")
+    return {"line": kind, "corner": corner, "data": data, "line_W": p, "per_bit_W": p / N, "shunt_W": shunt}
+
+
+def _shunt_power(raw: Path, r: float) -> float:
+    """Sum of v^2 / r over every node voltage of an ASCII operating-point rawfile."""
+    if not raw.exists():
+        raise MemError(f"ngspice wrote no {raw}")
+    head, _, vals = raw.read_text().partition("\nValues:\n")
+    names = [l.split() for l in head.partition("\nVariables:\n")[2].strip().splitlines()]
+    nums = [float(x) for x in vals.split()[1:]]
+    if len(nums) != len(names):
+        raise MemError(f"{raw}: {len(names)} variables but {len(nums)} values")
+    return sum(nums[int(i)] ** 2 for i, _, typ in names if typ == "voltage") / r
+
+
+def lbit_leakage(nl: dict, corner: str, work: Path = WORK) -> dict:
+    """rk_lbit alone, WE low, over (D, stored) in {0,1}^2: one instance per state."""
+    model, V, temp = LEAK_CORNERS[corner]
+    states = [(d, q) for d in (0, 1) for q in (0, 1)]
+    inner = _nets_of(nl["rk_lbit"].read_text(), "rk_lbit")
+    head = [f"* rk_lbit leakage {corner}", f".lib cornerMOShv.lib {model}", f".temp {temp:g}",
+            f".include {nl['rk_lbit']}", "VVSS VSS 0 0"]
+    wr, st = list(head), list(head)
+    for k, (d, q) in enumerate(states):
+        for L in (wr, st):
+            L += [f"VDD{k} vdd{k} 0 {V:g}", f"X{k} d{k} we{k} q{k} vdd{k} VSS rk_lbit"]
+        wr += [f"VD{k} d{k} 0 {_pwl([(0, q), (8, d)], V)}", f"VW{k} we{k} 0 {_pwl([(0, 0), (1, 1), (5, 0)], V)}"]
+        st += [f"VD{k} d{k} 0 {d * V:g}", f"VW{k} we{k} 0 0"]
+    probes = [(k, n) for k in range(len(states)) for n in [f"q{k}"] + [f"x{k}.{m}".lower() for m in inner]]
+    an = ["tran 0.05n 15n"] + [f"meas tran p{j} find v({n}) at=14.9n" for j, (k, n) in enumerate(probes)]
+    an += _echo([f"p{j}" for j in range(len(probes))])
+    w = work / "leak" / f"lbit_{corner}"
+    r = _values(run_ngspice("\n".join(wr + [".control"] + an + ["quit", ".endc", ".end", ""]), w / "write",
+                            f"rk_lbit leakage {corner} (write)"))
+    ns = [f"v({n})={r[f'p{j}']:.6g}" for j, (k, n) in enumerate(probes) if isinstance(r.get(f"p{j}"), float)]
+    if len(ns) != len(probes):
+        raise MemError(f"rk_lbit leakage {corner}: write probes missing ({w})")
+    for k, (d, q) in enumerate(states):
+        vq = r[f"p{probes.index((k, f'q{k}'))}"]
+        if abs(vq - q * V) > 0.1 * V:
+            raise MemError(f"rk_lbit leakage {corner}: state D={d} Q={q}: Q is {vq:.3f} V after the write")
+    st += [".nodeset " + " ".join(ns[i:i + 8]) for i in range(0, len(ns), 8)]
+    an = ["op"]
+    for k, (d, q) in enumerate(states):
+        an.append(f"let p{k} = -({V:g}*i(VDD{k})" + (f" + {V:g}*i(VD{k})" if d else "") + ")")
+    out = run_ngspice("\n".join(st + [".control"] + an + _echo([f"p{k}" for k in range(4)])
+                                + ["quit", ".endc", ".end", ""]), w / "op", f"rk_lbit leakage {corner}")
+    r = _values(out)
+    vals = [r.get(f"p{k}") for k in range(4)]
+    if not all(isinstance(v, float) for v in vals):
+        raise MemError(f"rk_lbit leakage {corner}: no result ({w})")
+    return {"corner": corner, "states": [{"D": d, "Q": q, "W": v} for (d, q), v in zip(states, vals)],
+            "mean_W": sum(vals) / 4, "worst_W": max(vals)}
+
+
+# --------------------------------------------------------------------------- keeper margins
+def _dc_current(nl: dict, corner: tuple, body: list, cells: list, sweep: str, out_vec: str,
+                work: Path, label: str) -> list:
+    model, V, temp = corner
+    L = [f"* {label}", f".lib cornerMOShv.lib {model}", f".temp {temp:g}"]
+    L += [f".include {nl[c]}" for c in cells] + [f"VVDD VDD 0 {V:g}", "VVSS VSS 0 0"] + body
+    an = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", sweep, f"wrdata out.txt {out_vec}"]
+    run_ngspice("\n".join(L + [".control"] + an + ["quit", ".endc", ".end", ""]), work, label)
+    return _read(work / "out.txt")
+
+
+def keeper_margins(nl: dict, work: Path = WORK) -> dict:
+    res = {"hold": {}, "contention": {}}
+    model, V, temp = HOLD_CORNER
+    vh = (1 - HOLD_LIMIT) * V
+    # keeper current into the line at 0.9 VDD, output stage low (its input is the line)
+    kc = _dc_current(nl, HOLD_CORNER, ["XK y line VDD VSS rk_keep", "XB line y VDD VSS rk_bout",
+                                        f"VL line 0 {vh:g}"], ["rk_keep", "rk_bout"],
+                     f"dc VL {vh:g} {vh:g} 0.1", "i(VL)", work / "keeper" / "hold_keeper", "keeper at hold")
+    # ngspice: i(VL) is the current into VL's + node (the line): > 0 when the line is pushed up
+    i_keep = kc[0][1]
+    for kind in LINES:
+        # the hold state of bench `hold`: word lines low, stored 1, footer on, precharge off
+        if kind == "rbl":
+            body, cells = [f"XC{i} 0 VDD line vg VDD VSS rk_rdport" for i in range(N)], ["rk_rdport"]
+        elif kind == "rom":
+            body, cells = [f"XC{i} 0 line vg VDD VSS rk_rom1" for i in range(N)], ["rk_rom1"]
+        else:
+            # every cell matches: stored 1 (pinned here by D high with WE high; the latch's own
+            # leakage does not flow into the line), searching 1
+            body, cells = [f"XC{i} VDD VDD VDD 0 line vg VDD VSS rk_cam" for i in range(N)], ["rk_cam"]
+        body += ["XP VDD line VDD VSS rk_prech", "XF VDD vg VDD VSS rk_foot", "XB line y VDD VSS rk_bout",
+                 f"VL line 0 {vh:g}"]
+        rows = _dc_current(nl, HOLD_CORNER, body, cells + ["rk_prech", "rk_foot", "rk_bout"],
+                           f"dc VL {vh:g} {vh:g} 0.1", "i(VL)", work / "keeper" / f"hold_{kind}",
+                           f"line leakage {kind}")
+        i_leak = -rows[0][1]                    # current the line sinks at 0.9 VDD
+        res["hold"][kind] = {"v_line": vh, "i_keeper_A": i_keep, "i_leak_A": i_leak,
+                             "margin": i_keep / i_leak if i_leak > 0 else None}
+    for cname, corner in CONTENTION_CORNERS.items():
+        Vc = corner[1]
+        # the output stage's switching point: sweep its input
+        rows = _dc_current(nl, corner, ["XB bl y VDD VSS rk_bout", "VB bl 0 0"], ["rk_bout"],
+                           f"dc VB 0 {Vc:g} 0.005", "v(y)", work / "keeper" / f"trip_{cname}", "trip point")
+        trip = next(r[0] for r in rows if r[1] <= Vc / 2)
+        # keeper (Y pinned low: fully on, the start of an evaluation) against one selected pull-down
+        kc = _dc_current(nl, corner, ["XK 0 line VDD VSS rk_keep", "VL line 0 0"], ["rk_keep"],
+                         f"dc VL {trip:.4g} {Vc:g} 0.01", "i(VL)", work / "keeper" / f"keep_{cname}", "keeper")
+        res["contention"][cname] = {"corner": list(corner), "trip_V": trip, "lines": {}}
+        for kind in LINES:
+            if kind == "rbl":
+                body, cells = ["XC0 VDD VDD line vg VDD VSS rk_rdport"], ["rk_rdport"]
+            elif kind == "rom":
+                body, cells = ["XC0 VDD line vg VDD VSS rk_rom1"], ["rk_rom1"]
+            else:   # one mismatching cell: stored 0 (D low, WE high), searching 1
+                body, cells = ["XC0 0 VDD VDD 0 line vg VDD VSS rk_cam"], ["rk_cam"]
+            body += ["XF VDD vg VDD VSS rk_foot", "VL line 0 0"]
+            pd = _dc_current(nl, corner, body, cells + ["rk_foot"], f"dc VL {trip:.4g} {Vc:g} 0.01", "i(VL)",
+                             work / "keeper" / f"pd_{kind}_{cname}", f"pull-down {kind}")
+            # (at the very top the keeper's current goes to 0 and the ratio to infinity)
+            ratios = [(-p[1] / k[1], p[0]) for p, k in zip(pd, kc) if k[1] > 1e-9]
+            if not ratios:
+                raise MemError(f"contention {kind} {cname}: the keeper does not pull up over the sweep")
+            worst = min(ratios)
+            res["contention"][cname]["lines"][kind] = {"min_ratio": worst[0], "at_V": worst[1],
+                                                        "i_pd_at_vdd_A": -pd[-1][1], "i_keep_at_vdd_A": kc[-1][1]}
+    return res
+
+
+# --------------------------------------------------------------------------- arrays, abutted
+ARRAYS = {"rf8x8": "8 words x 8 bits of rk_lbit + rk_rdport, one word a row; the line cells of each bit "
+                   "(rk_prech, rk_foot, rk_keep, rk_bout, fill) in a row below, under their column",
+          "rom16x8": "16 words x 8 bits of rk_rom1 / rk_rom0, one word a row; line cells in two rows below",
+          "cam4x8": "4 entries x 8 bits of rk_cam, one entry (and its match line) a row, its line cells at the row end"}
+ROM_WORD = lambda w: (w * 37 + 11) & 0xFF       # the code drawn in rom16x8
+
+
+def array_layouts(path: Path = WORK / "arrays.gds") -> tuple:
+    """The three arrays as the router sees them: cells abutted in rows of alternating
+    orientation (R0 / MX) sharing rails, a tap at both row ends and at most R.TAP_PITCH apart.
+    Bitlines, word lines, search and match lines are left to the router (Metal2 and up).
+    Returns (gds, [top cell names])."""
+    from . import draw
+    from . import row as R
+    from .row import nm
+    ly = draw.new_layout()
+    c = {n: library.draw_into(ly, n) for n in CELLS + ["rk_tap", "rk_fill_1"]}
+    H = nm(R.ROW_H)
+
+    def place(top, rows):
+        """rows: lists of cells; taps added at the ends and wherever the run would pass the pitch."""
+        for r, seq in enumerate(rows):
+            placed, run = [c["rk_tap"]], 0
+            for cell in seq:
+                w = draw.cell_width(cell)
+                if run + w > nm(R.TAP_PITCH) - 2 * draw.cell_width(c["rk_tap"]):
+                    placed.append(c["rk_tap"])
+                    run = 0
+                placed.append(cell)
+                run += w
+            placed.append(c["rk_tap"])
+            draw.place_row(top, placed, r * H, r % 2 == 1, False)
+
+    line = [c[n] for n in LINE_CELLS]
+    tops = []
+    # register file: a bit is lbit + rdport; the line cells of a column padded to the bit's width
+    top = ly.create_cell("rk_arr_rf8x8")
+    bit = [c["rk_lbit"], c["rk_rdport"]]
+    pad = (sum(draw.cell_width(x) for x in bit) - sum(draw.cell_width(x) for x in line)) // draw.cell_width(c["rk_fill_1"])
+    if pad < 0:
+        raise MemError("rf8x8: the line cells are wider than a bit column")
+    place(top, [bit * 8 for _ in range(8)] + [(line + [c["rk_fill_1"]] * pad) * 8])
+    tops.append(top.name)
+    top = ly.create_cell("rk_arr_rom16x8")
+    words = [[c[f"rk_rom{(ROM_WORD(w) >> b) & 1}"] for b in range(8)] for w in range(16)]
+    place(top, words + [line * 4, line * 4])
+    tops.append(top.name)
+    top = ly.create_cell("rk_arr_cam4x8")
+    place(top, [[c["rk_cam"]] * 8 + line for _ in range(4)])
+    tops.append(top.name)
+    library.write_gds(ly, path)
+    return path, tops
+
+
+def array_drc(work: Path = WORK) -> dict:
+    from . import drc
+    gds, tops = array_layouts(work / "arrays.gds")
+    res = {}
+    with ThreadPoolExecutor(max_workers=len(tops)) as ex:
+        fut = {t: ex.submit(drc.run, gds, t, work / "arrays" / t) for t in tops}
+        for t, f in fut.items():
+            d = f.result()
+            res[t] = {"errors": d.errors, "summary": d.summary()}
+    return res
+
+
+# --------------------------------------------------------------------------- the whole set
+def run_all(source: str = "pex", quick: bool = False, jobs: int | None = None) -> dict:
+    t0 = time.time()
+    nl = netlists(source)
+    jobs = jobs or os.cpu_count() or 2
+    tasks = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for kind in LINES:
+            for keeper in (True, False):
+                tasks[("hold", kind, keeper)] = ex.submit(hold, kind, nl, keeper)
+        if not quick:
+            for kind in LINES:
+                tasks[("energy", kind)] = ex.submit(energy, kind, nl)
+                for corner in LEAK_CORNERS:
+                    for data in ((0, 1) if kind != "rom" else (0,)):
+                        tasks[("leak", kind, corner, data)] = ex.submit(line_leakage, kind, nl, corner, data)
+            for corner in LEAK_CORNERS:
+                tasks[("lbit", corner)] = ex.submit(lbit_leakage, nl, corner)
+                tasks[("dlhq", corner)] = ex.submit(_kit_latch, corner)
+            tasks[("keeper",)] = ex.submit(keeper_margins, nl)
+            tasks[("arrays",)] = ex.submit(array_drc)
+        res = {"source": source, "cells_per_line": N, "hold": [], "energy": {}, "leakage": {},
+               "lbit_leakage": {}, "dlhq_1": {}, "errors": []}
+        for key, f in tasks.items():
+            try:
+                r = f.result()
+            except Exception as e:
+                res["errors"].append(f"{' '.join(map(str, key))}: {e}")
+                continue
+            if key[0] == "hold":
+                res["hold"].append(r)
+            elif key[0] == "energy":
+                res["energy"][key[1]] = r
+            elif key[0] == "leak":
+                res["leakage"].setdefault(key[1], {}).setdefault(key[2], []).append(r)
+            elif key[0] == "lbit":
+                res["lbit_leakage"][key[1]] = r
+            elif key[0] == "dlhq":
+                res["dlhq_1"][key[1]] = r
+            elif key[0] == "arrays":
+                res["arrays"] = r
+            else:
+                res["keeper"] = r
+    res["area"] = areas()
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def _kit_latch(corner: str) -> dict:
+    from .characterise import kit_latch_leakage
+    r = kit_latch_leakage(corner, WORK / "dlhq_1")
+    vals = [s["power"] for s in r["states"]]
+    return {"corner": r["corner"], "vdd": r["vdd"], "temp": r["temp"], "mean_W": sum(vals) / len(vals),
+            "worst_W": max(vals)}
+
+
+def areas() -> dict:
+    """Cell sizes (um) from the drawn layouts."""
+    from .draw import cell_width, new_layout
+    from . import row as R
+    ly = new_layout()
+    return {c: {"w": cell_width(library.draw_into(ly, c)) / 1000, "h": R.ROW_H} for c in CELLS}
+
+
+def checks(res: dict) -> list:
+    """What the build asks of the benches: every keeper line holds, every keeper-less one fails."""
+    errs = list(res.get("errors", []))
+    seen = {(h["line"], h["keeper"]): h for h in res["hold"]}
+    for kind in LINES:
+        for keeper in (True, False):
+            h = seen.get((kind, keeper))
+            if h is None:
+                errs.append(f"hold {kind} keeper={keeper}: did not run")
+            elif keeper and not h["holds"]:
+                errs.append(f"hold {kind}: the line drooped {h['droop'] * 100:.1f} % of VDD in {h['seconds'] * 1e3:g} ms")
+            elif not keeper and h["holds"]:
+                errs.append(f"hold {kind} without keeper: held ({h['droop'] * 100:.1f} %): the bench cannot fail")
+    for t, d in res.get("arrays", {}).items():
+        if d["errors"]:
+            errs.append(f"array {t}: {d['summary']}")
+    for kind, e in res.get("energy", {}).items():
+        if not e["reads_correctly"]:
+            errs.append(f"energy {kind}: the output stage did not read the expected values")
+    return errs
+
+
+# --------------------------------------------------------------------------- the report
+REPORT = library.ROOT / "reports" / "memory.md"
+
+
+def _e(x: float, unit: str, scale: float) -> str:
+    return f"{x * scale:.3g} {unit}"
+
+
+def report_text(res: dict) -> str:
+    from .report import kit_sizes
+    a = res["area"]
+    A = lambda *cs: sum(a[c]["w"] * a[c]["h"] for c in cs)
+    line_area = A(*LINE_CELLS)
+    kit = kit_sizes().get("sg13g2_dlhq_1", (0.0, 0.0))
+    kit_area = kit[0] * kit[1]
+    L = ["# rukeep memory-side cells", "",
+         "Written by `python -m rukeep.build` (library step `rukeep.memory.step`) from its own run "
+         "(build/memory/results.json); every figure below is measured by ngspice "
+         f"({'extracted netlists (rukeep.pex, klayout-pex 2.5D RC), cells only: no routing parasitics' if res['source'] == 'pex' else 'schematic netlists'}) "
+         f"on a line of {res['cells_per_line']} cells, except areas (drawn layouts) and the kit latch (its own netlist and models).",
+         "",
+         "## Cells and design choices",
+         "",
+         "Energy rules of `shared/refs/000_9e20d223847e5ee4.txt` Section 3: an NMOS Req footer gates evaluation, a keeper "
+         "sits on the precharged node, the latest-arriving signal is next to the precharged node, dual-rail only where "
+         "completion must be detected. The same text is on each cell's schematic.",
+         "",
+         "| cell | W x H (um) | what | next to the precharged node | footer | keeper | rails |",
+         "|---|---|---|---|---|---|---|"]
+    rows = [
+        ("rk_lbit", "latch bit cell: Q follows D while WE = 1, holds while WE = 0 (12 T, static, WE inverter inside)",
+         "none (static); WE is next to the storage node in both clocked inverters: it is the latest signal of a write", "-", "- (static feedback)", "single"),
+        ("rk_rdport", "read port: RBL pulled to VG while RWL & Q", "RWL: the word line changes every access, Q only at a write; "
+         "unselected cells keep their inner node off RBL, so precharge charges 16 drains, not 16 stacks", "rk_foot on VG", "rk_keep", "single: a bit read is bundled with REQ"),
+        ("rk_rom1 / rk_rom0", "ROM bit 1 / 0, one NMOS on WL, same footprint; rom0's drain is on VG", "WL (the only per-cell signal)", "rk_foot on VG", "rk_keep", "single"),
+        ("rk_cam", "CAM bit: latch written like rk_lbit + compare, ML pulled to VG on (SL & !Q) | (SLB & Q)", "SL / SLB: search data arrive last, the stored bit is static",
+         "rk_foot on VG", "rk_keep", "search data dual-rail (both 0 = null, nothing discharges during precharge); ML single-rail: a match is the absence of a discharge, bundled with REQ"),
+        ("rk_prech", "precharge PMOS, REQ low", "-", "-", "-", "-"),
+        ("rk_foot", "NMOS Req footer, one per line at the foot of every cell's stack", "REQ arrives last of all but is shared: one device per line instead of one per cell; "
+         "the cells' own latest signal shields VG from the line", "itself", "-", "-"),
+        ("rk_keep", "keeper: two PMOS in series (L = 0.9 um), gate = output stage", "-", "-", "itself", "-"),
+        ("rk_bout", "output stage: Y = !line", "-", "-", "drives rk_keep", "-"),
+    ]
+    for n, what, near, foot, keep, rails in rows:
+        cs = n.split(" / ")
+        size = f"{a[cs[0]]['w']:.2f} x {a[cs[0]]['h']:.2f}"
+        L.append(f"| {n} | {size} | {what} | {near} | {foot} | {keep} | {rails} |")
+    L += ["", "## Area per bit", "",
+          f"Line cells (rk_prech + rk_foot + rk_keep + rk_bout): {line_area:.2f} um2 per line, shared by the "
+          f"{res['cells_per_line']} bits of the line here (the arrays below: see rk_arr_*).",
+          "",
+          "| bit | cells | um2 per bit | with line cells / 16 | sg13g2_dlhq_1 (1.2 V, kit LEF) |",
+          "|---|---|---|---|---|"]
+    nb = res["cells_per_line"]
+    for what, cs in (("register-file bit", ("rk_lbit", "rk_rdport")), ("latch alone", ("rk_lbit",)),
+                     ("ROM bit", ("rk_rom1",)), ("CAM bit", ("rk_cam",))):
+        L.append(f"| {what} | {' + '.join(cs)} | {A(*cs):.2f} | {A(*cs) + line_area / nb:.2f} | {kit_area:.2f} |")
+    L += ["", "## Long hold (the CI check)", "",
+          f"Evaluate phase (REQ high, footer on) with no pull-down path, {HOLD_CORNER[0]}, {HOLD_CORNER[2]:g} C, "
+          f"{HOLD_CORNER[1]:g} V, for {HOLD_S * 1e3:g} ms; the line must stay within {HOLD_LIMIT * 100:g} % of VDD. "
+          "rbl: 16 read ports, all word lines low, every latch storing 1 (one off device per stack); rom: 16 rk_rom1, "
+          "all word lines low; ml: 16 CAM cells storing 1, searched for 1 (both compare branches of every cell have one "
+          "off device). The copy without rk_keep must fail.",
+          "",
+          "| line | keeper | level before | lowest in 1 ms | droop | result |", "|---|---|---|---|---|---|"]
+    for h in sorted(res["hold"], key=lambda h: (h["line"], not h["keeper"])):
+        ok = "holds" if h["holds"] else "fails"
+        L.append(f"| {LINES[h['line']][0]} | {'yes' if h['keeper'] else 'removed'} | {h['vpre']:.3f} V | {h['vmin']:.3f} V | "
+                 f"{h['droop'] * 100:.2f} % | {ok} |")
+    k = res.get("keeper")
+    if k:
+        L += ["", "## Keeper sizing", "",
+              f"Hold margin: keeper current with the line at {(1 - HOLD_LIMIT) * 100:g} % of VDD (output stage low) over the "
+              f"leakage the 16-cell line draws at that level (precharge off, footer on), {HOLD_CORNER[0]} "
+              f"{HOLD_CORNER[2]:g} C {HOLD_CORNER[1]:g} V. Contention margin: current of one selected pull-down "
+              "(cell + footer) over the keeper's (its gate held low, as at the start of an evaluation), minimum over "
+              "the line from VDD down to the output stage's switching point; above 1 the evaluation wins.",
+              "",
+              "| line | keeper at 0.9 VDD | line leakage at 0.9 VDD | hold margin | " +
+              " | ".join(f"contention margin {c} ({v['corner'][0]}, {v['corner'][1]:g} V, {v['corner'][2]:g} C; trip {v['trip_V']:.2f} V)"
+                         for c, v in k["contention"].items()) + " |",
+              "|---|---|---|---|" + "---|" * len(k["contention"])]
+        for kind in LINES:
+            h = k["hold"][kind]
+            L.append(f"| {LINES[kind][0]} | {_e(h['i_keeper_A'], 'uA', 1e6)} | {_e(h['i_leak_A'], 'nA', 1e9)} | "
+                     f"{h['margin']:.0f} x | " + " | ".join(f"{v['lines'][kind]['min_ratio']:.2f} x at {v['lines'][kind]['at_V']:.2f} V"
+                                                          for v in k["contention"].values()) + " |")
+    en = res.get("energy")
+    if en:
+        L += ["", "## Energy per access", "",
+              f"{ENERGY_CORNER[0]}, {ENERGY_CORNER[2]:g} C, {ENERGY_CORNER[1]:g} V; one four-phase cycle of {T_CYCLE:g} ns "
+              "(precharge, word line / search data valid, REQ high, REQ low, null), one line of 16 cells with its line cells "
+              f"and {LOAD_Y:g} fF on the output. VDD: energy from the cells' supply; inputs: V x the charge pushed into "
+              "REQ and the word / search lines of this line (a CMOS driver draws that from its supply). A read is per "
+              "bit (one bitline); a search is per entry of 16 bits (one match line and its 16 search-line pairs).",
+              "",
+              "| access | from VDD | inputs | total | output |", "|---|---|---|---|---|"]
+        for kind, acc in (("rbl", ("access1", "read 1 (bitline discharges)")), ("rbl", ("access0", "read 0")),
+                          ("rom", ("access1", "read 1")), ("rom", ("access0", "read 0")),
+                          ("ml", ("match", "match")), ("ml", ("miss", "one-bit miss"))):
+            if kind not in en:
+                continue
+            e = en[kind][acc[0]]
+            L.append(f"| {LINES[kind][0]}: {acc[1]} | {e['vdd_fJ']:.1f} fJ | {e['inputs_fJ']:.1f} fJ | {e['total_fJ']:.1f} fJ | "
+                     f"Y peaks at {e['y_max']:.2f} V |")
+    lk = res.get("leakage")
+    if lk:
+        L += ["", "## Standby leakage per bit", "",
+              "Standby: REQ low (precharged, footer off), word and search lines low, WE low; DC operating point from the "
+              "written state. Per bit = the line's total (its 16 cells and line cells, inputs included) / 16; rk_lbit "
+              "alone over its four (D, Q) states with WE low. sg13g2_dlhq_1: the kit's netlist and 1.2 V models by "
+              "the same method (rukeep.characterise.kit_latch_leakage), mean over its Liberty `when` states.",
+              "",
+              "| what | " + " | ".join(f"{c} ({LEAK_CORNERS[c][0]}, {LEAK_CORNERS[c][1]:g} V, {LEAK_CORNERS[c][2]:g} C)" for c in LEAK_CORNERS) + " |",
+              "|---|" + "---|" * len(LEAK_CORNERS)]
+        for kind in LINES:
+            cells = []
+            for c in LEAK_CORNERS:
+                rs = sorted(lk.get(kind, {}).get(c, []), key=lambda r: r["data"])
+                cells.append(", ".join(f"{'data ' + str(r['data']) if kind != 'rom' else 'code 1010...'}: {r['per_bit_W'] * 1e12:.3g} pW" for r in rs))
+            L.append(f"| {LINES[kind][0]}, per bit | " + " | ".join(cells) + " |")
+        lb = res.get("lbit_leakage", {})
+        if lb:
+            L.append("| rk_lbit alone, mean (worst) | " + " | ".join(
+                f"{lb[c]['mean_W'] * 1e12:.3g} pW ({lb[c]['worst_W'] * 1e12:.3g})" for c in LEAK_CORNERS if c in lb) + " |")
+        dl = res.get("dlhq_1", {})
+        if dl:
+            L.append("| sg13g2_dlhq_1 at 1.2 V, mean (worst) | " + " | ".join(
+                f"{dl[c]['mean_W'] * 1e12:.3g} pW ({dl[c]['worst_W'] * 1e12:.3g})" for c in LEAK_CORNERS if c in dl) + " |")
+    ad = res.get("arrays")
+    if ad:
+        L += ["", "## Arrays, abutted", "",
+              "Cells abut in rows of alternating orientation (R0 / MX) sharing rails, taps at the row ends and at most "
+              "35 um apart; bit, word, search and match lines are the router's (Metal2 and up). Kit DRC, full deck:", "",
+              "| array | arrangement | DRC |", "|---|---|---|"]
+        for t, d in sorted(ad.items()):
+            L.append(f"| {t} | {ARRAYS[t.replace('rk_arr_', '')]} | {'clean' if d['errors'] == 0 else str(d['errors']) + ' errors'} |")
+    if res.get("errors"):
+        L += ["", "## Errors", ""] + [f"- {e}" for e in res["errors"]]
+    L += ["", f"Benches: {res['seconds']:g} s.", ""]
+    return "\n".join(L)
+
+
+def write_report(res: dict, path: Path = REPORT):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(report_text(res))
+    tmp.replace(path)
+
+
+def step(results: dict) -> dict:
+    """Library step of rukeep.build: run the benches, write build/memory/results.json and reports/memory.md."""
+    if not set(CELLS) <= set(results["cells"]):
+        return {"memory": "not run (a subset of cells was built)"}
+    failed = [c for c in CELLS if results["cells"][c].get("errors")]
+    if failed:
+        return {"memory": "not run", "errors": [f"memory benches: cell(s) not signed off: {', '.join(failed)}"]}
+    try:
+        res = run_all()
+    except MemError as e:
+        return {"memory": "failed", "errors": [f"memory benches: {e}"]}
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "results.json").write_text(json.dumps(res, indent=1, sort_keys=True))
+    errs = checks(res)
+    write_report(res)
+    return {"memory": {"seconds": res["seconds"], "errors": len(errs)}, "errors": [f"memory: {e}" for e in errs]}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--schematic", action="store_true", help="schematic netlists instead of extracted ones")
+    ap.add_argument("--quick", action="store_true", help="hold benches only")
+    a = ap.parse_args(argv)
+    res = run_all("schematic" if a.schematic else "pex", a.quick)
+    errs = checks(res)
+    if a.schematic or a.quick:
+        print(json.dumps(res, indent=1, sort_keys=True))
+    else:
+        WORK.mkdir(parents=True, exist_ok=True)
+        (WORK / "results.json").write_text(json.dumps(res, indent=1, sort_keys=True))
+        write_report(res)
+        print(f"wrote {WORK / 'results.json'} and {REPORT}")
+    for e in errs:
+        print("FAILED:", e)
+    return 1 if errs else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

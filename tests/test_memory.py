@@ -1,0 +1,119 @@
+"""Memory-side cells (issue 5): the long-hold benches on extracted netlists (run by the build,
+rukeep.memory.step), the arrays abutted, and a gate-level test of small arrays built from the
+cells' Verilog models against behavioural references (tests/cases/memory/)."""
+import json
+import re
+import subprocess
+
+import pytest
+
+from rukeep import library, memory, verilog
+
+from conftest import CASES, ROOT
+
+MEM_CELLS = ["rk_lbit", "rk_rdport", "rk_rom1", "rk_rom0", "rk_cam", "rk_prech", "rk_foot", "rk_keep", "rk_bout"]
+ARRAYS = CASES / "memory"
+
+
+@pytest.fixture(scope="module")
+def mem():
+    f = ROOT / "build" / "memory" / "results.json"
+    if not f.exists():
+        pytest.fail("build/memory/results.json is missing: the build's memory step did not run")
+    return json.loads(f.read_text())
+
+
+def test_memory_cells_exist():
+    assert set(MEM_CELLS) <= set(library.cell_names())
+
+
+def test_benches_ran_without_error(mem):
+    assert mem["errors"] == [], mem["errors"]
+    assert mem["source"] == "pex", "the benches must run on extracted netlists"
+
+
+@pytest.mark.parametrize("line", sorted(memory.LINES))
+def test_long_hold_with_keeper(mem, line):
+    h = [r for r in mem["hold"] if r["line"] == line and r["keeper"]]
+    assert len(h) == 1
+    h = h[0]
+    assert h["cells"] >= 16 and h["seconds"] >= 1e-3
+    assert h["corner"][0] == "mos_ff" and h["corner"][2] >= 125
+    assert h["vpre"] > 0.99 * h["corner"][1], "the line was not precharged before the hold"
+    assert h["droop"] <= 0.10 and h["holds"], h
+
+
+@pytest.mark.parametrize("line", sorted(memory.LINES))
+def test_long_hold_fails_without_keeper(mem, line):
+    """The damaged case of the long-hold check: the same line with rk_keep removed."""
+    h = [r for r in mem["hold"] if r["line"] == line and not r["keeper"]]
+    assert len(h) == 1
+    assert not h[0]["holds"], h[0]
+    assert memory.checks({"hold": mem["hold"], "errors": []}) == []
+
+
+def test_hold_check_catches_a_drooping_line(mem):
+    """memory.checks (what the build judges by) must flag a keeper line that drooped."""
+    bad = [dict(h, holds=False, droop=0.5) if h["keeper"] else h for h in mem["hold"]]
+    assert len(memory.checks({"hold": bad, "errors": []})) == len(memory.LINES)
+
+
+def test_arrays_abutted_drc_clean(mem):
+    assert set(mem["arrays"]) == {f"rk_arr_{a}" for a in memory.ARRAYS}
+    for t, d in mem["arrays"].items():
+        assert d["errors"] == 0, d["summary"]
+
+
+def test_energy_benches_read_correctly(mem):
+    for kind in memory.LINES:
+        assert mem["energy"][kind]["reads_correctly"], kind
+
+
+def test_report_written_from_this_run(mem):
+    assert (ROOT / "reports" / "memory.md").read_text() == memory.report_text(mem)
+
+
+@pytest.mark.parametrize("name", ["rk_rdport", "rk_rom1", "rk_cam", "rk_foot", "rk_keep", "rk_lbit"])
+def test_design_choices_on_the_schematic(name):
+    text = (ROOT / "cells" / name / f"{name}.sch").read_text()
+    words = {"rk_rdport": ("next to RBL", "footer"), "rk_rom1": ("next to BL", "rk_foot"),
+             "rk_cam": ("next to ML", "dual-rail", "rk_foot"), "rk_foot": ("footer",),
+             "rk_keep": ("keeper",), "rk_lbit": ("latest signal",)}[name]
+    flat = re.sub(r"\s+", " ", text)
+    for w in words:
+        assert w in flat, f"{name}.sch does not state '{w}'"
+
+
+# --------------------------------------------------------------------------- gate level
+def _models(damage: bool = False) -> str:
+    out = ["`timescale 1ns / 1ps"]
+    for n in MEM_CELLS:
+        if n == "rk_lbit" and damage:
+            info = library.cell_info(n)
+            info["latch"] = dict(info["latch"], enable=info["latch"]["data_in"], data_in=info["latch"]["enable"])
+            out.append(verilog.module_text(n, info, verilog.cell_pins(n)))
+        else:
+            out.append(verilog.cell_model(n))
+    return "\n".join(out)
+
+
+def _run_arrays(work, models: str) -> tuple:
+    (work / "models.v").write_text(models)
+    srcs = [str(work / "models.v")] + [str(ARRAYS / f) for f in ("rf8x8.v", "rom16x8.v", "cam4x8.v", "tb.v")]
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(work / "tb.vvp")] + srcs, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    p = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True, timeout=300)
+    m = re.search(r"RESULT errors=(\d+) checks=(\d+)", p.stdout)
+    assert m, p.stdout[-2000:] + p.stderr[-2000:]
+    return int(m.group(1)), int(m.group(2))
+
+
+def test_arrays_pass_random_test(work):
+    errors, checks = _run_arrays(work, _models())
+    assert checks >= 200
+    assert errors == 0
+
+
+def test_bit_cell_with_we_and_d_swapped_fails(work):
+    errors, checks = _run_arrays(work, _models(damage=True))
+    assert errors > 0
