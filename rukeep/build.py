@@ -91,14 +91,17 @@ def build_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> d
 def cell_steps() -> list:
     """Per-cell steps after sign-off, in order: each is f(name, out_dir, res) -> dict of
     results to merge into res; failures go in its "errors" list.  Imported lazily so a step's module may be heavy."""
-    from . import simulate
-    return [simulate.step]      # klayout-pex extraction, then ngspice vs Verilog at typ and slow
+    from . import characterise, simulate
+    return [simulate.step,      # klayout-pex extraction, then ngspice vs Verilog at typ and slow
+            characterise.step]  # Liberty data on the extracted netlist: typ, slow, fast (+ hot leakage)
 
 
 def library_steps() -> list:
     """Steps after every cell is built: f(results) -> dict merged into results["library"]."""
-    from . import memory, verilog
+    from . import char_report, liberty, memory, verilog
     return [verilog.library_step,   # views/rukeep.v and views/rukeep.cdl
+            liberty.library_step,   # build/views: rukeep.lef and the three Liberty files
+            char_report.library_step,   # reports/leakage.md, reports/ppa.md
             memory.step]            # memory lines: long hold, energy, leakage, keeper, arrays; reports/memory.md
 
 

@@ -1,0 +1,1143 @@
+"""Characterise a cell with our own ngspice benches:  python -m rukeep.characterise CELL [CORNER ...]
+
+What is measured (per cell and corner, on the extracted netlist
+build/cells/<name>/pex/<name>.spice when it exists, else on the schematic one):
+
+* Timing and energy arcs of combinational cells, found from cell.toml
+  [function]: for every output and every input in the function's support, every
+  assignment of the other inputs that makes the output depend on that input
+  (the Boolean difference) is one arc, positive or negative unate by the sign of
+  the difference.  A non-unate input (xor, mux select) gives several arcs, each
+  unate under its side condition (`when` in the Liberty).
+* One ngspice run per (input pin, corner) holds every arc of that pin: for each
+  side assignment and each of the 7 x 7 (input slew, load) points an `alter`ed
+  input ramp rises and falls once; `.meas` gives delay (50 % -> 50 %), output
+  transition (20 % -> 80 %), the charge drawn from VDD in each half and the
+  charge drawn from the input source.  A point whose output has not settled to
+  within 2 % of its rail at the end of its half is run again with four times the
+  settling time (up to three times); after that the cell fails with its name.
+* Internal energy of an output transition = energy from VDD in that half, less
+  C_load V^2 for a rising output (the energy that ends up in, or passes through,
+  the load is the tool's switching power, 1/2 C V^2 per toggle), less the static
+  (leakage) energy over the half.  Pin capacitance = charge from the input source
+  during its edge / V (Miller charge included), averaged over the table.
+* Leakage per input state: one `.op` of one cell instance per state, each with
+  its own VDD source; power = sum of V*I over VDD and the input sources (gate
+  and junction leakage through the inputs counted).  Latch states are first
+  written by a transient, then held by `.nodeset`s from its final node voltages.
+
+Table indices (for 3.3 V thick-oxide cells; measured: rk_inv_1 at typ drives
+200 fF with a ~1.8 ns delay and ~2.7 ns transition):
+  input slew (20-80 %, ns): SLEWS
+  load (pF) for drive 1:    LOADS, multiplied by the drive strength (the _N
+                            suffix of the cell name, 1 if none).
+The ramp at the input is linear from 0 to 100 % in slew / 0.6.
+max_transition of inputs = the last slew index; max_capacitance of an output =
+the largest load (interpolated along the table, at the largest input slew) at
+which its output transition stays within max_transition, at most the last load.
+
+Results: build/cells/<name>/char/<corner>.json (written atomically).
+"""
+from __future__ import annotations
+
+import itertools
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .library import BUILD, CELLS_DIR, cell_info
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = Path(PDK_ROOT) / "ihp-sg13g2"
+SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+KIT_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+SLEWS = (0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2)            # ns, 20-80 %
+LOADS = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)        # pF, drive 1
+SLEW_LO, SLEW_HI = 0.2, 0.8
+SETTLE_TOL = 0.02
+CONFLICT_W = 1e-6    # W: a dynamic-cell pin state drawing more is a driven conflict, not leakage
+TSTEP_FRACTION = 1 / 250   # transient print step (and largest step) / run length: delays within 0.2 %,
+                           # transitions within 0.15 % of a 4x finer step (rk_inv_1, typ, all 49 points)
+T0 = 0.1e-9          # s: first input edge starts here
+RETRIES = 3
+NGSPICE_TIMEOUT = 600
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str        # typ / slow / fast / hot
+    model: str       # cornerMOShv.lib section
+    vdd: float
+    temp: float
+
+    @property
+    def lib_name(self) -> str:
+        v = f"{self.vdd:.2f}".replace(".", "p")
+        t = f"{self.temp:g}".replace("-", "m")
+        return f"rukeep_{self.name}_{v}V_{t}C"
+
+
+CORNERS = {
+    "typ": Corner("typ", "mos_tt", 3.30, 25.0),
+    "slow": Corner("slow", "mos_ss", 3.00, 125.0),
+    "fast": Corner("fast", "mos_ff", 3.60, -40.0),
+}
+# leakage only, for reports/leakage.md
+HOT = Corner("hot", "mos_tt", 3.30, 125.0)
+
+
+# --------------------------------------------------------------------------- functions
+class _Parser:
+    """Liberty boolean expressions: ! and postfix ' (not), & * and juxtaposition
+    (and), | + (or), ^ (xor), parentheses, 0 and 1."""
+    TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9\[\]]*)|([01])|(.))")
+
+    def __init__(self, text: str):
+        self.toks = []
+        pos = 0
+        text = text.strip()
+        while pos < len(text):
+            m = self.TOK.match(text, pos)
+            if not m or m.end() == pos:
+                break
+            pos = m.end()
+            if m.group(1):
+                self.toks.append(("id", m.group(1)))
+            elif m.group(2):
+                self.toks.append(("const", m.group(2) == "1"))
+            elif m.group(3).strip():
+                self.toks.append(("op", m.group(3)))
+        self.i = 0
+
+    def peek(self):
+        return self.toks[self.i] if self.i < len(self.toks) else (None, None)
+
+    def take(self):
+        t = self.peek()
+        self.i += 1
+        return t
+
+    def parse(self):
+        e = self.p_or()
+        if self.i != len(self.toks):
+            raise ValueError(f"unexpected {self.peek()[1]!r}")
+        return e
+
+    def p_or(self):
+        e = self.p_xor()
+        while self.peek() in (("op", "|"), ("op", "+")):
+            self.take()
+            e = ("or", e, self.p_xor())
+        return e
+
+    def p_xor(self):
+        e = self.p_and()
+        while self.peek() == ("op", "^"):
+            self.take()
+            e = ("xor", e, self.p_and())
+        return e
+
+    def p_and(self):
+        e = self.p_not()
+        while True:
+            t = self.peek()
+            if t in (("op", "&"), ("op", "*")):
+                self.take()
+            elif not (t[0] in ("id", "const") or t == ("op", "(") or t == ("op", "!")):
+                return e
+            e = ("and", e, self.p_not())
+
+    def p_not(self):
+        if self.peek() == ("op", "!"):
+            self.take()
+            return ("not", self.p_not())
+        e = self.p_atom()
+        while self.peek() == ("op", "'"):
+            self.take()
+            e = ("not", e)
+        return e
+
+    def p_atom(self):
+        kind, v = self.take()
+        if kind == "id":
+            return ("var", v)
+        if kind == "const":
+            return ("const", v)
+        if (kind, v) == ("op", "("):
+            e = self.p_or()
+            if self.take() != ("op", ")"):
+                raise ValueError("missing )")
+            return e
+        raise ValueError(f"unexpected {v!r}")
+
+
+def parse_function(text: str):
+    return _Parser(text).parse()
+
+
+def evaluate(tree, values: dict) -> bool:
+    op = tree[0]
+    if op == "var":
+        return bool(values[tree[1]])
+    if op == "const":
+        return tree[1]
+    if op == "not":
+        return not evaluate(tree[1], values)
+    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": a and b, "or": a or b, "xor": a != b}[op]
+
+
+def support(tree) -> set:
+    if tree[0] == "var":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(support(t) for t in tree[1:]))
+
+
+def when_string(values: dict) -> str:
+    return "&".join(p if v else f"!{p}" for p, v in values.items())
+
+
+# --------------------------------------------------------------------------- netlists
+def subckt_ports(text: str, name: str) -> list:
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise CharError(f"{name}: netlist has no .subckt {name}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def pin_directions(text: str, name: str) -> dict:
+    """Port -> I/O/B from xschem's *.PININFO line, in port order."""
+    ports = subckt_ports(text, name)
+    m = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M)
+    if not m:
+        raise CharError(f"{name}: netlist has no *.PININFO line")
+    d = dict(t.split(":") for t in m.group(1).split())
+    missing = [p for p in ports if p not in d]
+    if missing:
+        raise CharError(f"{name}: *.PININFO lacks {missing}")
+    return {p: d[p] for p in ports}
+
+
+def cell_netlist(name: str, out_dir: Path) -> tuple:
+    """(netlist path, 'extracted' | 'schematic')."""
+    pex = Path(out_dir) / "pex" / f"{name}.spice"
+    if pex.exists():
+        return pex, "extracted"
+    sch = Path(out_dir) / f"{name}.spice"
+    if not sch.exists():
+        raise CharError(f"{name}: no netlist ({pex} nor {sch})")
+    return sch, "schematic"
+
+
+def drive(name: str) -> int:
+    m = re.search(r"_(\d+)$", name)
+    return int(m.group(1)) if m else 1
+
+
+# --------------------------------------------------------------------------- arcs
+def find_arcs(name: str, functions: dict, inputs: list) -> list:
+    """[{input, output, sense, side}] for every sensitising side assignment."""
+    arcs = []
+    for out, text in functions.items():
+        try:
+            tree = parse_function(text)
+        except ValueError as e:
+            raise CharError(f"{name}: function of {out} ({text!r}): {e}") from e
+        sup = support(tree)
+        unknown = sup - set(inputs)
+        if unknown:
+            raise CharError(f"{name}: function of {out} uses {sorted(unknown)}, not input pins")
+        for pin in inputs:
+            if pin not in sup:
+                continue
+            others = [p for p in inputs if p != pin and p in sup]
+            for combo in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, combo))
+                f0 = evaluate(tree, {**side, pin: 0})
+                f1 = evaluate(tree, {**side, pin: 1})
+                if f0 != f1:
+                    arcs.append({"input": pin, "output": out, "side": side,
+                                 "sense": "positive_unate" if f1 else "negative_unate"})
+    return arcs
+
+
+# --------------------------------------------------------------------------- ngspice
+def _fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def run_ngspice(deck: str, work: Path, label: str) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, work / ".spiceinit")
+    (work / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,
+                           text=True, timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{label}: ngspice timed out after {NGSPICE_TIMEOUT} s ({work})")
+    (work / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or "fatal" in (p.stdout + p.stderr).lower():
+        tail = (p.stderr or p.stdout).strip()[-600:]
+        raise CharError(f"{label}: ngspice failed ({p.returncode}): {tail} ({work})")
+    return p.stdout
+
+
+def _records(out: str) -> list:
+    """Lines 'R k=v k=v ...' -> dicts (a value that failed to measure is None)."""
+    recs = []
+    for line in out.splitlines():
+        if not line.startswith("R "):
+            continue
+        d = {}
+        for tok in line[2:].split():
+            k, _, v = tok.partition("=")
+            if k == "key":
+                d[k] = v
+                continue
+            try:
+                d[k] = float(v)
+            except ValueError:
+                d[k] = v if v else None
+        recs.append(d)
+    return recs
+
+
+def _header(title: str, corner: Corner, models: str = "hv") -> str:
+    lib = "cornerMOShv.lib" if models == "hv" else "cornerMOSlv.lib"
+    return (f"* {title}\n.lib {lib} {corner.model}\n.temp {_fmt(corner.temp)}\n"
+            f".option reltol=1e-3\n")
+
+
+# --------------------------------------------------------------------------- timing
+def _settle_guess(slew: float, load: float, drv: int) -> float:
+    """ns after an input edge before the other edge: generous first guess."""
+    return 0.5 + 2 * slew / (SLEW_HI - SLEW_LO) + 5 * 25.0 * load / drv
+
+
+def timing_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, pin: str,
+                points: list) -> str:
+    """points: [(key, side, outputs[(out, sense)], slew ns, load pF, settle ns)]."""
+    V = corner.vdd
+    node = {p: ("vdd" if p == "VDD" else "0" if p == "VSS" else
+                f"i_{p.lower()}" if dirs[p] == "I" else f"o_{p.lower()}") for p in ports}
+    lines = [_header(f"rukeep timing {name} {corner.name} pin {pin}", corner),
+             f".include {netlist}", f"VDD vdd 0 {_fmt(V)}"]
+    for p in ports:
+        if dirs.get(p) == "I":
+            lines.append(f"VIN_{p} {node[p]} 0 " + ("pwl(0 0 1 0)" if p == pin else "0"))
+    outs = [p for p in ports if dirs.get(p) == "O"]
+    for o in outs:
+        lines.append(f"CL_{o} {node[o]} 0 1f")
+    lines.append("XDUT " + " ".join(node[p] for p in ports) + f" {name}")
+    lines.append(".control")
+    vi = f"v({node[pin]})"
+    for key, side, souts, slew, load, settle in points:
+        full = slew / (SLEW_HI - SLEW_LO)
+        t0 = T0 * 1e9
+        t1 = t0 + full + settle
+        tend = t1 + full + settle
+        for p in ports:
+            if dirs.get(p) == "I" and p != pin:
+                lines.append(f"alter VIN_{p} dc = {_fmt(V * side.get(p, 0))}")
+        lines.append(f"alter @VIN_{pin}[pwl] = [ 0 0 {_fmt(t0)}n 0 {_fmt(t0 + full)}n {_fmt(V)} "
+                     f"{_fmt(t1)}n {_fmt(V)} {_fmt(t1 + full)}n 0 ]")
+        for o in outs:
+            lines.append(f"alter CL_{o} = {_fmt(load)}p")
+        lines.append(f"tran {_fmt(tend * TSTEP_FRACTION)}n {_fmt(tend)}n")
+        rec = [f"R key={key} t1={_fmt(t1 * 1e-9)} tend={_fmt(tend * 1e-9)}"]
+        m = []
+        m.append(f"meas tran qv1 integ i(VDD) from=0 to={_fmt(t1)}n")
+        m.append(f"meas tran qv2 integ i(VDD) from={_fmt(t1)}n to={_fmt(tend)}n")
+        m.append(f"meas tran qi1 integ i(VIN_{pin}) from=0 to={_fmt(t1)}n")
+        m.append(f"meas tran qi2 integ i(VIN_{pin}) from={_fmt(t1)}n to={_fmt(tend)}n")
+        rec.append("qv1=$&qv1 qv2=$&qv2 qi1=$&qi1 qi2=$&qi2")
+        for k, (o, sense) in enumerate(souts):
+            vo = f"v({node[o]})"
+            d1, d2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+            for h, (td, idir, odir) in enumerate(((t0, "rise", d1), (t1, "fall", d2)), 1):
+                lo, hi = SLEW_LO * V, SLEW_HI * V
+                a, b = (lo, hi) if odir == "rise" else (hi, lo)
+                m.append(f"meas tran d{h}_{k} trig {vi} val={_fmt(V / 2)} td={_fmt(td)}n {idir}=1 "
+                         f"targ {vo} val={_fmt(V / 2)} td={_fmt(td)}n {odir}=1")
+                m.append(f"meas tran s{h}_{k} trig {vo} val={_fmt(a)} td={_fmt(td)}n {odir}=1 "
+                         f"targ {vo} val={_fmt(b)} td={_fmt(td)}n {odir}=1")
+            m.append(f"meas tran vo1_{k} find {vo} at={_fmt(t1)}n")
+            m.append(f"meas tran vo2_{k} find {vo} at={_fmt(tend - 0.001)}n")
+            rec.append(f"d1_{k}=$&d1_{k} d2_{k}=$&d2_{k} s1_{k}=$&s1_{k} s2_{k}=$&s2_{k} "
+                       f"vo1_{k}=$&vo1_{k} vo2_{k}=$&vo2_{k}")
+        lines += m
+        lines.append('echo "' + " ".join(rec) + '"')
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _point_ok(r: dict, souts: list, V: float) -> bool:
+    if r is None:
+        return False
+    for k, (o, sense) in enumerate(souts):
+        for f in ("d1", "d2", "s1", "s2", "vo1", "vo2"):
+            if not isinstance(r.get(f"{f}_{k}"), float):
+                return False
+        hi1 = sense == "positive_unate"
+        v1, v2 = r[f"vo1_{k}"], r[f"vo2_{k}"]
+        if abs(v1 - (V if hi1 else 0)) > SETTLE_TOL * V or abs(v2 - (0 if hi1 else V)) > SETTLE_TOL * V:
+            return False
+    for f in ("qv1", "qv2", "qi1", "qi2"):
+        if not isinstance(r.get(f), float):
+            return False
+    return True
+
+
+def characterise_pin(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, pin: str,
+                     groups: list, work: Path, leak: dict) -> list:
+    """groups: [(side, [(out, sense)])] for this pin; leak: {state tuple: W}.
+    Returns per group a dict of 7x7 tables per output and the pin capacitance samples."""
+    inputs = [p for p in ports if dirs.get(p) == "I"]
+
+    def static(side, v):
+        return leak[tuple(side.get(p, 0) if p != pin else v for p in inputs)]
+
+    V = corner.vdd
+    drv = drive(name)
+    loads = [c * drv for c in LOADS]
+    todo = {}
+    for g, (side, souts) in enumerate(groups):
+        for i, s in enumerate(SLEWS):
+            for j, c in enumerate(loads):
+                todo[f"{g}_{i}_{j}"] = (g, i, j, s, c, _settle_guess(s, c, drv))
+    done = {}
+    for attempt in range(RETRIES + 1):
+        pts = [(k, groups[g][0], groups[g][1], s, c, st) for k, (g, i, j, s, c, st) in todo.items()]
+        deck = timing_deck(name, netlist, ports, dirs, corner, pin, pts)
+        out = run_ngspice(deck, work / f"{pin}_{attempt}", f"{name} {corner.name} pin {pin}")
+        recs = {r["key"]: r for r in _records(out)}
+        again = {}
+        for k, t in todo.items():
+            r = recs.get(k)
+            if _point_ok(r, groups[t[0]][1], V):
+                done[k] = r
+            else:
+                again[k] = t[:5] + (t[5] * 4,)
+        todo = again
+        if not todo:
+            break
+    if todo:
+        k = sorted(todo)[0]
+        g, i, j = todo[k][:3]
+        raise CharError(f"{name}: {corner.name}: arc {pin} -> {groups[g][1]} side {groups[g][0]} did not "
+                        f"settle or measure at slew {SLEWS[i]} ns, load {loads[j]} pF "
+                        f"after {RETRIES} retries ({work})")
+    res = []
+    for g, (side, souts) in enumerate(groups):
+        tabs = {}
+        caps_r, caps_f = [], []
+        for k, (o, sense) in enumerate(souts):
+            t = {x: [[None] * 7 for _ in range(7)] for x in
+                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
+            for i in range(7):
+                for j in range(7):
+                    r = done[f"{g}_{i}_{j}"]
+                    c = loads[j] * 1e-12
+                    t1, tend = r["t1"], r["tend"]
+                    # static energy: trapezoid of the settled supply currents at both ends of each half
+                    # static energy from the DC leakage of the states before and after the edge
+                    p0, p1 = static(side, 0), static(side, 1)
+                    e1 = -V * r["qv1"] - (p0 * T0 + p1 * (t1 - T0))
+                    e2 = -V * r["qv2"] - p0 * (tend - t1)
+                    if sense == "positive_unate":     # output rises in half 1, falls in half 2
+                        rise = (r[f"d1_{k}"], r[f"s1_{k}"], e1 - c * V * V)
+                        fall = (r[f"d2_{k}"], r[f"s2_{k}"], e2)
+                    else:
+                        fall = (r[f"d1_{k}"], r[f"s1_{k}"], e1)
+                        rise = (r[f"d2_{k}"], r[f"s2_{k}"], e2 - c * V * V)
+                    t["cell_rise"][i][j] = rise[0] * 1e9
+                    t["rise_transition"][i][j] = rise[1] * 1e9
+                    t["rise_energy"][i][j] = rise[2] * 1e12      # pJ
+                    t["cell_fall"][i][j] = fall[0] * 1e9
+                    t["fall_transition"][i][j] = fall[1] * 1e9
+                    t["fall_energy"][i][j] = fall[2] * 1e12
+            tabs[o] = {"sense": sense, **t}
+        for i in range(7):
+            for j in range(7):
+                r = done[f"{g}_{i}_{j}"]
+                caps_r.append(-r["qi1"] / V * 1e12)      # pF, charge into the pin on its rising edge
+                caps_f.append(r["qi2"] / V * 1e12)
+        res.append({"side": side, "outputs": tabs, "cap_rise": caps_r, "cap_fall": caps_f})
+    return res
+
+
+def resimulate(name: str, out_dir: Path, corner: Corner, pin: str, output: str, side: dict, sense: str,
+               slew: float, load: float, work: Path) -> dict:
+    """One arc at one (slew ns, load pF) point, by the same bench as the tables:
+    {cell_rise, cell_fall, rise_transition, fall_transition} in ns."""
+    netlist, _ = cell_netlist(name, out_dir)
+    sch = (Path(out_dir) / f"{name}.spice").read_text()
+    dirs = pin_directions(sch, name)
+    ports = subckt_ports(netlist.read_text(), name)
+    settle = _settle_guess(slew, load, 1)
+    for attempt in range(RETRIES + 1):
+        deck = timing_deck(name, netlist, ports, dirs, corner, pin,
+                           [("p", side, [(output, sense)], slew, load, settle)])
+        recs = _records(run_ngspice(deck, Path(work) / f"re_{attempt}", f"{name} {corner.name} {pin}"))
+        r = recs[0] if recs else None
+        if _point_ok(r, [(output, sense)], corner.vdd):
+            first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+            return {f"cell_{first}": r["d1_0"] * 1e9, f"{first}_transition": r["s1_0"] * 1e9,
+                    f"cell_{second}": r["d2_0"] * 1e9, f"{second}_transition": r["s2_0"] * 1e9}
+        settle *= 4
+    raise CharError(f"{name}: {corner.name}: arc {pin} -> {output} did not settle at slew {slew}, load {load}")
+
+
+# --------------------------------------------------------------------------- latches
+CONSTRAINT_SLEWS = (SLEWS[1], SLEWS[3], SLEWS[5])   # ns: 3 x 3 setup / hold tables
+CONSTRAINT_RANGE = (-3.0, 5.0)                      # ns: bisection window of setup / hold times
+CONSTRAINT_STEPS = 11                               # -> 4 ps resolution
+
+
+def seq_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, points: list,
+             title: str) -> str:
+    """points: [(key, {pin: [(t ns, level 0/1)]}, load pF, tend ns, [meas lines], [record fields])].
+    Every input pin gets a PWL source; every output the load."""
+    V = corner.vdd
+    node = {p: ("vdd" if p == "VDD" else "0" if p == "VSS" else
+                f"i_{p.lower()}" if dirs[p] == "I" else f"o_{p.lower()}") for p in ports}
+    lines = [_header(title, corner), f".include {netlist}", f"VDD vdd 0 {_fmt(V)}"]
+    ins = [p for p in ports if dirs.get(p) == "I"]
+    outs = [p for p in ports if dirs.get(p) == "O"]
+    lines += [f"VIN_{p} {node[p]} 0 pwl(0 0 1 0)" for p in ins]
+    lines += [f"CL_{o} {node[o]} 0 1f" for o in outs]
+    lines.append("XDUT " + " ".join(node[p] for p in ports) + f" {name}")
+    lines.append(".control")
+    for key, waves, load, tend, meas, fields in points:
+        for p in ins:
+            w = waves.get(p, [(0, 0)])
+            lines.append(f"alter @VIN_{p}[pwl] = [ " + " ".join(f"{_fmt(t)}n {_fmt(V * v)}" for t, v in w) + " ]")
+        for o in outs:
+            lines.append(f"alter CL_{o} = {_fmt(load)}p")
+        lines.append(f"tran {_fmt(tend * TSTEP_FRACTION)}n {_fmt(tend)}n")
+        lines += [m.format(**{f"v_{p}": f"v({node[p]})" for p in ports if p not in ("VDD", "VSS")},
+                           **{"i_" + p: f"i(VIN_{p})" for p in ins}) for m in meas]
+        lines.append(f'echo "R key={key} ' + " ".join(f"{f}=$&{f}" for f in fields) + '"')
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _ramp(t50: float, slew: float, frm: int, to: int) -> list:
+    """A linear edge whose 50 % point is at t50 (ns), 20-80 % time slew (ns)."""
+    full = slew / (SLEW_HI - SLEW_LO)
+    return [(t50 - full / 2, frm), (t50 + full / 2, to)]
+
+
+def latch_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, info: dict,
+                 work: Path, leak: dict) -> dict:
+    """Arcs of a latch with [latch] enable = a pin (or its inverse) and data_in = a pin:
+    data -> out while transparent (combinational, positive unate, 7 x 7),
+    enable opening edge -> out (rising_edge / falling_edge, 7 x 7), and setup /
+    hold of data to the closing edge (3 x 3 over data slew x enable slew, by
+    bisection: the shortest time at which the latch still stores the new / keeps
+    the old value at the end of the run)."""
+    lt = info["latch"]
+    V = corner.vdd
+    inputs = [p for p in ports if dirs.get(p) == "I"]
+    en_s = lt["enable"].replace(" ", "")
+    en, act = en_s.lstrip("!"), 0 if en_s.startswith("!") else 1
+    d = lt["data_in"].strip()
+    q = lt.get("out") or next((o for o, f in info["function"].items() if f.strip() == "IQ"), None)
+    if q is None:
+        raise CharError(f"{name}: latch timing with no output equal to IQ (a gated output) is not implemented yet")
+    if d not in inputs or en not in inputs:
+        raise CharError(f"{name}: latch timing needs data_in and enable to be input pins ({d!r}, {en_s!r})")
+    if lt.get("clear") or lt.get("preset"):
+        raise CharError(f"{name}: latch timing with clear / preset is not implemented yet")
+    others = {p: 0 for p in inputs if p not in (d, en)}
+    drv = drive(name)
+    loads = [c * drv for c in LOADS]
+    res = {"arcs": [], "constraints": {}, "pins": {}}
+    # data -> out while transparent
+    tabs = characterise_pin(name, netlist, ports, dirs, corner, d, [({en: act, **others}, [(q, "positive_unate")])],
+                            work / "d_q", leak)
+    for o, t in tabs[0]["outputs"].items():
+        res["arcs"].append({"input": d, "output": o, "side": {en: act, **others}, "n_sides": 1,
+                            "timing_type": "combinational", **t})
+    cr, cf = tabs[0]["cap_rise"], tabs[0]["cap_fall"]
+    res["pins"][d] = {"rise_capacitance": sum(cr) / len(cr), "fall_capacitance": sum(cf) / len(cf),
+                      "rise_capacitance_range": [min(cr), max(cr)], "fall_capacitance_range": [min(cf), max(cf)]}
+    # enable opening edge -> out: Q rises (data 1), later falls (data 0)
+    lo, hi = SLEW_LO * V, SLEW_HI * V
+    edge = "rise" if act else "fall"
+    todo = {}
+    for i, s in enumerate(SLEWS):
+        for j, c in enumerate(loads):
+            todo[f"{i}_{j}"] = (i, j, s, c, _settle_guess(s, c, drv) + 1.0)
+    done = {}
+    for attempt in range(RETRIES + 1):
+        pts = []
+        for k, (i, j, s, c, st) in todo.items():
+            full = s / (SLEW_HI - SLEW_LO)
+            t0 = 3.0 + full / 2                 # 50 % of the first opening edge
+            ta = t0 + full / 2 + st              # closing, then data 0
+            t1 = ta + 2.0 + full / 2            # 50 % of the second opening edge
+            tend = t1 + full / 2 + st
+            w_en = ([(0, act), (1.0, act), (1.05, 1 - act)] + _ramp(t0, s, 1 - act, act) +
+                    [(ta, act), (ta + 0.05, 1 - act)] + _ramp(t1, s, 1 - act, act))
+            w_d = [(0, 0), (2.0, 0), (2.05, 1), (ta + 1.0, 1), (ta + 1.05, 0)]
+            meas = [f"meas tran d1 trig {{v_{en}}} val={_fmt(V / 2)} td={_fmt(t0 - full)}n {edge}=1 "
+                    f"targ {{v_{q}}} val={_fmt(V / 2)} td={_fmt(t0 - full)}n rise=1",
+                    f"meas tran s1 trig {{v_{q}}} val={_fmt(lo)} td={_fmt(t0 - full)}n rise=1 "
+                    f"targ {{v_{q}}} val={_fmt(hi)} td={_fmt(t0 - full)}n rise=1",
+                    f"meas tran d2 trig {{v_{en}}} val={_fmt(V / 2)} td={_fmt(t1 - full)}n {edge}=1 "
+                    f"targ {{v_{q}}} val={_fmt(V / 2)} td={_fmt(t1 - full)}n fall=1",
+                    f"meas tran s2 trig {{v_{q}}} val={_fmt(hi)} td={_fmt(t1 - full)}n fall=1 "
+                    f"targ {{v_{q}}} val={_fmt(lo)} td={_fmt(t1 - full)}n fall=1",
+                    f"meas tran vo1 find {{v_{q}}} at={_fmt(ta)}n",
+                    f"meas tran vo2 find {{v_{q}}} at={_fmt(tend - 0.001)}n",
+                    f"meas tran qv1 integ i(VDD) from={_fmt(t0 - full)}n to={_fmt(ta)}n",
+                    f"meas tran qv2 integ i(VDD) from={_fmt(t1 - full)}n to={_fmt(tend)}n",
+                    f"meas tran qi1 integ {{i_{en}}} from={_fmt(t0 - full / 2 - 0.05)}n to={_fmt(t0 + full / 2 + 0.05)}n"]
+            pts.append((k, {en: w_en, d: w_d, **{p: [(0, v)] for p, v in others.items()}}, c, tend, meas,
+                        ["d1", "s1", "d2", "s2", "vo1", "vo2", "qv1", "qv2", "qi1"]))
+            todo[k] = (i, j, s, c, st, ta - (t0 - full), tend - (t1 - full))
+        out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} {en} -> {q}"),
+                          work / f"en_q_{attempt}", f"{name} {corner.name} {en} -> {q}")
+        recs = {r["key"]: r for r in _records(out)}
+        again = {}
+        for k, t in todo.items():
+            r = recs.get(k)
+            ok = r is not None and all(isinstance(r.get(f), float) for f in ("d1", "s1", "d2", "s2", "vo1", "vo2", "qv1", "qv2", "qi1"))
+            if ok and abs(r["vo1"] - V) < SETTLE_TOL * V and abs(r["vo2"]) < SETTLE_TOL * V:
+                done[k] = (r, t)
+            else:
+                again[k] = t[:4] + (t[4] * 4,)
+        todo = again
+        if not todo:
+            break
+    if todo:
+        raise CharError(f"{name}: {corner.name}: {en} -> {q} did not settle after {RETRIES} retries ({work})")
+    p_on = sum(v for k, v in leak.items()) / len(leak)
+    t = {x: [[None] * 7 for _ in range(7)] for x in
+         ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
+    caps = []
+    for k, (r, (i, j, s, c, st, w1, w2)) in done.items():
+        cf = c * 1e-12
+        t["cell_rise"][i][j] = r["d1"] * 1e9
+        t["rise_transition"][i][j] = r["s1"] * 1e9
+        t["cell_fall"][i][j] = r["d2"] * 1e9
+        t["fall_transition"][i][j] = r["s2"] * 1e9
+        t["rise_energy"][i][j] = (-V * r["qv1"] - cf * V * V - p_on * w1 * 1e-9) * 1e12
+        t["fall_energy"][i][j] = (-V * r["qv2"] - p_on * w2 * 1e-9) * 1e12
+        caps.append((-r["qi1"] if act else r["qi1"]) / V * 1e12)
+    res["arcs"].append({"input": en, "output": q, "side": {}, "n_sides": 1, "sense": "non_unate",
+                        "timing_type": "rising_edge" if act else "falling_edge", **t})
+    res["pins"][en] = {"rise_capacitance": sum(caps) / len(caps), "fall_capacitance": sum(caps) / len(caps),
+                       "rise_capacitance_range": [min(caps), max(caps)],
+                       "fall_capacitance_range": [min(caps), max(caps)]}
+    # setup and hold of data to the closing edge
+    load = loads[2]
+    close = "fall" if act else "rise"
+    checks = [(kind, dv) for kind in ("setup", "hold") for dv in (1, 0)]
+    lo_hi = {}
+    for a, sd in enumerate(CONSTRAINT_SLEWS):
+        for b, se in enumerate(CONSTRAINT_SLEWS):
+            for kind, dv in checks:
+                lo_hi[(kind, dv, a, b)] = list(CONSTRAINT_RANGE)     # [fails, passes]
+    tc = 8.0                                   # 50 % of the closing edge
+    tend = tc + 8.0
+    for it in range(CONSTRAINT_STEPS):
+        pts = []
+        for key, (f_, p_) in lo_hi.items():
+            kind, dv, a, b = key
+            tau = (f_ + p_) / 2
+            sd, se = CONSTRAINT_SLEWS[a], CONSTRAINT_SLEWS[b]
+            w_en = [(0, act)] + _ramp(tc, se, act, 1 - act)
+            td = tc - tau if kind == "setup" else tc + tau      # 50 % of the data edge
+            w_d = [(0, 1 - dv)] + _ramp(td, sd, 1 - dv, dv)
+            want = dv if kind == "setup" else 1 - dv           # stores the new / keeps the old value
+            pts.append((f"{kind}_{dv}_{a}_{b}", {en: w_en, d: w_d, **{p: [(0, v)] for p, v in others.items()}},
+                        load, tend, [f"meas tran vq find {{v_{q}}} at={_fmt(tend - 0.001)}n"], ["vq"]))
+            lo_hi[key].append(want)
+        out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} setup/hold"),
+                          work / f"constraint_{it}", f"{name} {corner.name} setup/hold")
+        recs = {r["key"]: r for r in _records(out)}
+        for key in lo_hi:
+            kind, dv, a, b = key
+            f_, p_, want = lo_hi[key]
+            r = recs.get(f"{kind}_{dv}_{a}_{b}")
+            if r is None or not isinstance(r.get("vq"), float):
+                raise CharError(f"{name}: {corner.name}: {kind} run gave no result ({work})")
+            ok = abs(r["vq"] - V * want) < 0.1 * V
+            tau = (f_ + p_) / 2
+            lo_hi[key] = [f_, tau] if ok else [tau, p_]
+    for key, (f_, p_) in lo_hi.items():
+        if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or f_ <= CONSTRAINT_RANGE[0] + 1e-9:
+            raise CharError(f"{name}: {corner.name}: {key[0]} time outside {CONSTRAINT_RANGE} ns")
+    for kind in ("setup", "hold"):
+        res["constraints"][kind] = {
+            "timing_type": f"{kind}_{close}ing", "related_pin": en, "pin": d,
+            "rise_constraint": [[lo_hi[(kind, 1, a, b)][1] for b in range(3)] for a in range(3)],
+            "fall_constraint": [[lo_hi[(kind, 0, a, b)][1] for b in range(3)] for a in range(3)]}
+    return res
+
+
+# --------------------------------------------------------------------------- leakage
+def leakage_deck(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple, inputs: list,
+                 states: list, corner: Corner, models: str = "hv", nodesets: list = None) -> str:
+    """One instance per state; states: [{pin: 0/1}] over `inputs`."""
+    vdd, vss = supplies
+    V = corner.vdd
+    lines = [_header(title, corner, models), f".include {netlist}"]
+    for k, st in enumerate(states):
+        node = {}
+        for p in ports:
+            if p == vdd:
+                node[p] = f"vdd{k}"
+            elif p == vss:
+                node[p] = "0"
+            elif p in inputs:
+                node[p] = f"i{k}_{p.lower()}"
+            else:
+                node[p] = f"o{k}_{p.lower()}"
+        lines.append(f"VDD{k} vdd{k} 0 {_fmt(V)}")
+        for p in inputs:
+            lines.append(f"VI{k}_{p} {node[p]} 0 {_fmt(V * st[p])}")
+        lines.append(f"X{k} " + " ".join(node[p] for p in ports) + f" {subckt}")
+        if nodesets and nodesets[k]:
+            lines.append(".nodeset " + " ".join(f"v({n})={_fmt(v)}" for n, v in sorted(nodesets[k].items())))
+    lines += [".control", "op"]
+    for k, st in enumerate(states):
+        terms = [f"{_fmt(V)}*i(VDD{k})"] + [f"{_fmt(V * st[p])}*i(VI{k}_{p})" for p in inputs if st[p]]
+        lines.append(f"let p{k} = -({' + '.join(terms)})")
+        lines.append(f'echo "R key={k} p=$&p{k}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple, inputs: list,
+            states: list, corner: Corner, work: Path, models: str = "hv", nodesets: list = None) -> list:
+    """Leakage power (W) per state."""
+    if not states:
+        return []
+    deck = leakage_deck(title, netlist, subckt, ports, supplies, inputs, states, corner, models, nodesets)
+    out = run_ngspice(deck, work, title)
+    recs = {int(r["key"]): r.get("p") for r in _records(out) if "p" in r}
+    vals = []
+    for k in range(len(states)):
+        v = recs.get(k)
+        if not isinstance(v, float):
+            raise CharError(f"{title}: no leakage result for state {states[k]} ({work})")
+        vals.append(v)
+    return vals
+
+
+def subckt_nets(text: str, name: str) -> list:
+    """Internal nets of a subckt (terminals of its X/M devices that are not ports)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise CharError(f"{name}: netlist has no .subckt {name}")
+    ports = set(subckt_ports(text, name))
+    nets = set()
+    for line in m.group(1).splitlines():
+        t = line.split()
+        if t and t[0][0] in "XxMm" and len(t) >= 6:
+            nets.update(t[1:5])
+    return sorted(n for n in nets if n not in ports)
+
+
+def latch_nodesets(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple, inputs: list,
+                   writes: list, finals: list, enable: tuple, corner: Corner, work: Path,
+                   models: str = "hv") -> list:
+    """Write each state's stored value into a latch by a transient: the write
+    vector (enable active, data = the stored value) for 3 ns, then the enable pin
+    inactive, then the other inputs of the final vector, then the enable pin's
+    final value.  Returns, per state, every node voltage at the end ({node name
+    in the leakage deck: V}), to hold the state with .nodeset in the DC solve.
+    enable = (pin, active level)."""
+    vdd, vss = supplies
+    V = corner.vdd
+    en, act = enable
+    nets = subckt_nets(netlist.read_text(), subckt)
+    lines = [_header(title + " (state write)", corner, models), f".include {netlist}"]
+    probes = []
+    for k, (w, f) in enumerate(zip(writes, finals)):
+        node = {p: (f"vdd{k}" if p == vdd else "0" if p == vss else
+                    f"i{k}_{p.lower()}" if p in inputs else f"o{k}_{p.lower()}") for p in ports}
+        lines.append(f"VDD{k} vdd{k} 0 {_fmt(V)}")
+        for p in inputs:
+            if p == en:
+                wv = [(0, w[p]), (3, w[p]), (3.1, 1 - act), (5, 1 - act), (5.1, f[p])]
+            else:
+                wv = [(0, w[p]), (4, w[p]), (4.1, f[p])]
+            lines.append(f"VI{k}_{p} {node[p]} 0 pwl(" + " ".join(f"{_fmt(t)}n {_fmt(V * v)}" for t, v in wv) + ")")
+        lines.append(f"X{k} " + " ".join(node[p] for p in ports) + f" {subckt}")
+        probes += [(k, node[p]) for p in ports if p not in inputs and p not in supplies]
+        probes += [(k, f"x{k}.{n.lower()}") for n in nets]
+    lines += [".control", "tran 10p 20n"]
+    for j, (k, n) in enumerate(probes):
+        lines.append(f"meas tran n{j} find v({n}) at=19.9n")
+        lines.append(f'echo "R key={j} v=$&n{j}"')
+    lines += [".endc", ".end", ""]
+    out = run_ngspice("\n".join(lines), work, title + " (state write)")
+    recs = {int(r["key"]): r.get("v") for r in _records(out) if "v" in r}
+    res = [dict() for _ in writes]
+    for j, (k, n) in enumerate(probes):
+        if not isinstance(recs.get(j), float):
+            raise CharError(f"{title}: no value of {n} after the state write ({work})")
+        res[k][n] = recs[j]
+    return res
+
+
+def latch_states(name: str, info: dict, inputs: list) -> tuple:
+    """(states, writes, enable) of a latch from cell.toml [latch]: every input
+    vector with every stored value it can hold (the stored value follows data_in
+    while enabled, is 0 while clear, 1 while preset); each state's own `when`
+    holds its inputs and the output (stored value); the write vector sets that
+    stored value while enabled."""
+    lt = info.get("latch")
+    if not lt or "enable" not in lt or "data_in" not in lt:
+        raise CharError(f"{name}: kind latch needs [latch] enable and data_in in cell.toml")
+    out = lt.get("out") or next((o for o, f in info["function"].items() if f.strip() == "IQ"), None)
+    enable = lt["enable"].replace(" ", "")
+    en = enable.lstrip("!")
+    if en not in inputs or enable.count("!") > 1:
+        raise CharError(f"{name}: [latch] enable {lt['enable']!r} must be an input pin or its inverse")
+    act = 0 if enable.startswith("!") else 1
+    try:
+        data = parse_function(lt["data_in"])
+        clear = parse_function(lt["clear"]) if lt.get("clear") else ("const", False)
+        preset = parse_function(lt["preset"]) if lt.get("preset") else ("const", False)
+    except ValueError as e:
+        raise CharError(f"{name}: [latch]: {e}") from e
+    vecs = all_states(inputs)
+    states, writes = [], []
+    for v in vecs:
+        for q in (0, 1):
+            if evaluate(clear, v) and q:
+                continue
+            if evaluate(preset, v) and not evaluate(clear, v) and not q:
+                continue
+            if v[en] == act and not evaluate(clear, v) and not evaluate(preset, v) and evaluate(data, v) != q:
+                continue
+            w = next((x for x in vecs if x[en] == act and not evaluate(clear, x) and not evaluate(preset, x)
+                      and evaluate(data, x) == q), None)
+            if w is None:
+                raise CharError(f"{name}: [latch] no input vector writes {q}")
+            states.append({**v, (out or "IQ"): q})
+            writes.append(w)
+    return states, writes, (en, act), out
+
+
+def cap_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, pins: list,
+             slew: float = 0.15) -> str:
+    """Input-capacitance bench for cells without timing tables: each signal pin in
+    turn rises and falls (slew ns, 20-80 %) with every other signal pin held at 0 V
+    by a source; charge from the pin's source / V."""
+    V = corner.vdd
+    node = {p: ("vdd" if p == "VDD" else "0" if p == "VSS" else f"n_{p.lower()}") for p in ports}
+    lines = [_header(f"rukeep pin capacitance {name} {corner.name}", corner),
+             ".option rshunt=1e12", f".include {netlist}", f"VDD vdd 0 {_fmt(V)}"]
+    for p in ports:
+        if p in ("VDD", "VSS"):
+            continue
+        if dirs[p] == "O":
+            lines.append(f"CL_{p} {node[p]} 0 1f")
+        else:
+            lines.append(f"VP_{p} {node[p]} 0 pwl(0 0 1 0)")
+    lines.append("XDUT " + " ".join(node[p] for p in ports) + f" {name}")
+    lines.append(".control")
+    full = slew / (SLEW_HI - SLEW_LO)
+    t0, t1, tend = 0.1, 5.0, 10.0
+    for k, pin in enumerate(pins):
+        for p in pins:
+            w = (f"[ 0 0 {_fmt(t0)}n 0 {_fmt(t0 + full)}n {_fmt(V)} {_fmt(t1)}n {_fmt(V)} "
+                 f"{_fmt(t1 + full)}n 0 ]") if p == pin else "[ 0 0 1 0 ]"
+            lines.append(f"alter @VP_{p}[pwl] = {w}")
+        lines.append(f"tran {_fmt(tend * TSTEP_FRACTION)}n {_fmt(tend)}n")
+        lines.append(f"meas tran qr integ i(VP_{pin}) from=0 to={_fmt(t1)}n")
+        lines.append(f"meas tran qf integ i(VP_{pin}) from={_fmt(t1)}n to={_fmt(tend)}n")
+        lines.append(f'echo "R key={k} qr=$&qr qf=$&qf"')
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pin_caps(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, pins: list, work: Path) -> dict:
+    if not pins:
+        return {}
+    out = run_ngspice(cap_deck(name, netlist, ports, dirs, corner, pins), work, f"{name} {corner.name} pin caps")
+    recs = {int(r["key"]): r for r in _records(out)}
+    res = {}
+    V = corner.vdd
+    for k, p in enumerate(pins):
+        r = recs.get(k, {})
+        if not (isinstance(r.get("qr"), float) and isinstance(r.get("qf"), float)):
+            raise CharError(f"{name}: {corner.name}: no capacitance result for pin {p} ({work})")
+        cr, cf = -r["qr"] / V * 1e12, r["qf"] / V * 1e12
+        res[p] = {"rise_capacitance": cr, "fall_capacitance": cf,
+                  "rise_capacitance_range": [cr, cr], "fall_capacitance_range": [cf, cf]}
+    return res
+
+
+# --------------------------------------------------------------------------- the cell step
+def all_states(inputs: list) -> list:
+    return [dict(zip(inputs, c)) for c in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def _has_devices(netlist: Path) -> bool:
+    return bool(re.search(r"^\s*[XM]\S*\s.*sg13_hv_[np]mos", netlist.read_text(), re.M | re.I))
+
+
+def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool = True,
+                        cells_dir: Path = CELLS_DIR, extracted: bool = False) -> dict:
+    """extracted=True (the build): the extracted netlist must exist."""
+    out_dir = Path(out_dir)
+    info = cell_info(name, cells_dir)
+    netlist, source = cell_netlist(name, out_dir)
+    if extracted and source != "extracted":
+        raise CharError(f"{name}: no extracted netlist {out_dir / 'pex' / (name + '.spice')} "
+                        f"(the extraction step must run first)")
+    sch = (out_dir / f"{name}.spice").read_text()
+    dirs = pin_directions(sch, name)
+    ports = subckt_ports(netlist.read_text(), name)
+    if ports != subckt_ports(sch, name):
+        raise CharError(f"{name}: extracted netlist ports {ports} differ from the schematic's "
+                        f"{subckt_ports(sch, name)}")
+    for p in ("VDD", "VSS"):
+        if p not in ports:
+            raise CharError(f"{name}: no {p} port")
+    inputs = [p for p in ports if dirs[p] == "I"]
+    outputs = [p for p in ports if dirs[p] == "O"]
+    kind = info["kind"]
+    res = {"cell": name, "corner": corner.name, "model": corner.model, "vdd": corner.vdd,
+           "temp": corner.temp, "netlist": source, "kind": kind, "inputs": inputs, "outputs": outputs,
+           "functions": dict(info["function"]), "drive": drive(name)}
+    work = Path(tempfile.mkdtemp(prefix=f"{corner.name}_", dir=_mkdir(out_dir / "char" / "work")))
+    if kind == "ff":
+        raise CharError(f"{name}: characterisation of kind 'ff' is not implemented yet")
+    if kind in ("tap", "fill") and len(ports) > 2:
+        raise CharError(f"{name}: a {kind} cell must have no signal pins, has {ports}")
+    if kind == "comb":
+        missing = [o for o in outputs if o not in info["function"]]
+        if missing:
+            raise CharError(f"{name}: cell.toml [function] has no entry for output(s) {missing}")
+    inouts = [p for p in ports if dirs[p] == "B" and p not in ("VDD", "VSS")]
+    res["inouts"] = inouts
+    # leakage states: inputs (and inout lines of dynamic cells) at every combination;
+    # latches also with every stored value
+    nodesets = None
+    driven = inputs + inouts
+    if kind == "latch":
+        states, writes, enable, qpin = latch_states(name, info, inputs)
+        res["latch"] = {k: info["latch"][k] for k in sorted(info["latch"])}
+        finals = [{p: s[p] for p in inputs} for s in states]
+        nodesets = latch_nodesets(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"),
+                                  inputs, writes, finals, enable, corner, work / "write")
+        # every output must show the stored value as its function says
+        for k, st in enumerate(states):
+            iq = st[qpin or "IQ"]
+            for o in outputs:
+                f = dict(info["function"]).get(o) or ("IQ" if o == qpin else None)
+                if f is None:
+                    continue
+                want = evaluate(parse_function(f), {**finals[k], "IQ": iq, "IQN": 1 - iq})
+                vo = nodesets[k][f"o{k}_{o.lower()}"]
+                if abs(vo - corner.vdd * want) > 0.1 * corner.vdd:
+                    raise CharError(f"{name}: {corner.name}: state {when_string(finals[k])}, stored {iq}: "
+                                    f"{o} is {vo:.3f} V after the write, expected {int(want)}")
+        leak_states = finals
+    else:
+        states = all_states(driven)
+        leak_states = states
+    if _has_devices(netlist):
+        p = leakage(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"), driven,
+                    leak_states, corner, work / "leak", nodesets=nodesets)
+    else:
+        p = [0.0] * len(states)
+    p = [v + 0.0 for v in p]
+    if kind == "dynamic" and inouts:
+        # a state whose sources drive current through the cell (a line driven high
+        # against a conducting path to a line driven low) is a conflict, not standby
+        keep = [k for k, v in enumerate(p) if abs(v) < CONFLICT_W]
+        if not keep:
+            raise CharError(f"{name}: {corner.name}: every pin state draws more than {CONFLICT_W} W")
+        res["conflict_states"] = len(states) - len(keep)
+        states, p = [states[k] for k in keep], [p[k] for k in keep]
+    if kind == "latch" and "IQ" in states[0]:
+        # no output shows the stored value: one `when` per input vector, mean over the stored values
+        merged = {}
+        for st, v in zip(states, p):
+            merged.setdefault(tuple((q, st[q]) for q in inputs), []).append(v)
+        states = [dict(k) for k in merged]
+        p = [sum(v) / len(v) for v in merged.values()]
+    res["leakage"] = [{"state": s, "power": v} for s, v in zip(states, p)]
+    res["arcs"] = []
+    res["pins"] = {}
+    if kind == "comb" and timing:
+        arcs = find_arcs(name, info["function"], inputs)
+        by_pin = {}
+        for a in arcs:
+            key = tuple(sorted(a["side"].items()))
+            by_pin.setdefault(a["input"], {}).setdefault(key, []).append((a["output"], a["sense"]))
+        for pin in inputs:
+            if pin not in by_pin:
+                raise CharError(f"{name}: input {pin} drives no output (not in any [function])")
+            groups = [(dict(k), v) for k, v in by_pin[pin].items()]
+            leak = {tuple(s[q] for q in inputs): v for s, v in zip(states, p)}
+            tabs = characterise_pin(name, netlist, ports, dirs, corner, pin, groups, work / "timing", leak)
+            caps_r = [c for g in tabs for c in g["cap_rise"]]
+            caps_f = [c for g in tabs for c in g["cap_fall"]]
+            res["pins"][pin] = {"rise_capacitance": sum(caps_r) / len(caps_r),
+                                "fall_capacitance": sum(caps_f) / len(caps_f),
+                                "rise_capacitance_range": [min(caps_r), max(caps_r)],
+                                "fall_capacitance_range": [min(caps_f), max(caps_f)]}
+            for g in tabs:
+                for o, t in g["outputs"].items():
+                    res["arcs"].append({"input": pin, "output": o, "side": g["side"],
+                                        "n_sides": len(groups), **t})
+    elif kind == "latch" and timing:
+        leak = {tuple(s[q] for q in inputs): v for s, v in zip(states, p)}
+        lt = latch_timing(name, netlist, ports, dirs, corner, info, work / "latch", leak)
+        res["arcs"], res["pins"], res["constraints"] = lt["arcs"], lt["pins"], lt["constraints"]
+        res["constraint_slews"] = list(CONSTRAINT_SLEWS)
+    elif kind == "dynamic" and timing:
+        res["pins"] = pin_caps(name, netlist, ports, dirs, corner, driven, work / "caps")
+    res["slews"] = list(SLEWS)
+    res["loads"] = [c * drive(name) for c in LOADS]
+    shutil.rmtree(work, ignore_errors=True)
+    return res
+
+
+def _mkdir(p: Path) -> Path:
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+def write_json(path: Path, data: dict):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True))
+    tmp.replace(path)
+
+
+def char_path(out_dir: Path, corner: str) -> Path:
+    return Path(out_dir) / "char" / f"{corner}.json"
+
+
+def step(name: str, out_dir: Path, res: dict) -> dict:
+    """build.py cell step: every corner (timing) plus the hot leakage corner."""
+    import time
+    t0 = time.time()
+    jobs = [(c, True) for c in CORNERS.values()] + [(HOT, False)]
+    errors = []
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("RUKEEP_CHAR_THREADS", "2"))) as ex:
+        futs = {c.name: ex.submit(characterise_corner, name, out_dir, c, t, CELLS_DIR, True) for c, t in jobs}
+        for cn, f in futs.items():
+            try:
+                write_json(char_path(out_dir, cn), f.result())
+            except CharError as e:
+                errors.append(str(e))
+            except Exception as e:
+                errors.append(f"{name}: characterisation {cn} failed: {type(e).__name__}: {e}")
+    if errors:
+        for cn in futs:
+            char_path(out_dir, cn).unlink(missing_ok=True)
+    src = None
+    if not errors:
+        src = json.loads(char_path(out_dir, "typ").read_text())["netlist"]
+    return {"char_netlist": src, "char_seconds": round(time.time() - t0, 1), "errors": errors}
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print(__doc__.splitlines()[0])
+        return 2
+    name, corners = argv[0], argv[1:] or list(CORNERS)
+    out = BUILD / "cells" / name
+    for cn in corners:
+        c = CORNERS.get(cn) or (HOT if cn == "hot" else None)
+        if c is None:
+            print(f"unknown corner {cn}", file=sys.stderr)
+            return 2
+        r = characterise_corner(name, out, c, cn != "hot")
+        write_json(char_path(out, cn), r)
+        print(f"{name} {cn}: {len(r['arcs'])} arcs, leakage {[x['power'] for x in r['leakage']]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+# --------------------------------------------------------------------------- the kit latch, for comparison
+KIT_LIB_DIR = KIT / "libs.ref/sg13g2_stdcell/lib"
+KIT_CORNERS = {
+    "typ": (Corner("kit_typ", "mos_tt", 1.20, 25.0), "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    "hot": (Corner("kit_hot", "mos_tt", 1.20, 125.0), None),
+    "slow": (Corner("kit_slow", "mos_ss", 1.08, 125.0), "sg13g2_stdcell_slow_1p08V_125C.lib"),
+}
+
+
+def kit_leakage_states(cell: str, lib: Path) -> list:
+    """[(when, pW)] of a kit cell's Liberty leakage_power groups, and its cell_leakage_power."""
+    text = lib.read_text()
+    m = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n    pin \(", text, re.S)
+    if not m:
+        raise CharError(f"{cell}: not in {lib}")
+    body = m.group(1)
+    states = [(w, float(v)) for v, w in
+              re.findall(r'leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : "([^"]+)";', body)]
+    total = float(re.search(r"cell_leakage_power : ([-\d.eE+]+);", body).group(1))
+    return states, total
+
+
+def _parse_when(when: str) -> dict:
+    return {t.lstrip("!"): 0 if t.startswith("!") else 1 for t in when.split("&")}
+
+
+def kit_latch_leakage(which: str, work: Path, cell: str = "sg13g2_dlhq_1", enable: str = "GATE",
+                      data: str = "D", q: str = "Q") -> dict:
+    """The same leakage bench on the kit's latch (kit netlist, lv models) over
+    the kit Liberty's `when` states (of the typ Liberty for every corner)."""
+    corner, libname = KIT_CORNERS[which]
+    states_lib, _ = kit_leakage_states(cell, KIT_LIB_DIR / KIT_CORNERS["typ"][1])
+    whens = [w for w, _ in states_lib]
+    text = KIT_SPICE.read_text()
+    ports = subckt_ports(text, cell)
+    inputs = [p for p in ports if p in (enable, data)]
+    states, stored = [], []
+    for w in whens:
+        d = _parse_when(w)
+        states.append({p: d[p] for p in inputs})
+        stored.append(d[q])
+    title = f"{cell} {corner.name} leakage"
+    writes = [{enable: 1, data: q_} for q_ in stored]
+    ns = latch_nodesets(title, KIT_SPICE, cell, ports, ("VDD", "VSS"), inputs, writes, states, (enable, 1),
+                        corner, work / f"{which}_write", models="lv")
+    for k, st in enumerate(states):
+        vq = ns[k][f"o{k}_{q.lower()}"]
+        if abs(vq - corner.vdd * stored[k]) > 0.1 * corner.vdd:
+            raise CharError(f"{title}: state {whens[k]}: Q is {vq:.3f} V after the write")
+    p = leakage(title, KIT_SPICE, cell, ports, ("VDD", "VSS"), inputs, states, corner,
+                work / f"{which}_op", models="lv", nodesets=ns)
+    res = {"cell": cell, "corner": corner.name, "model": corner.model, "vdd": corner.vdd,
+           "temp": corner.temp, "states": [{"when": w, "power": v} for w, v in zip(whens, p)]}
+    if libname:
+        sl, tot = kit_leakage_states(cell, KIT_LIB_DIR / libname)
+        res["liberty"] = {"states": [{"when": w, "power": v * 1e-12} for w, v in sl], "cell_leakage_power": tot * 1e-12}
+    return res
