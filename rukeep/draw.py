@@ -1,11 +1,16 @@
 """Draw rukeep cells on the row template with klayout.db.
 
 A logic cell is described left to right as a list of columns shared by the N
-and P diffusion (see `D`, `G`, `BREAK`), plus Metal1 wires and poly bars on the
-gap levels between the diffusions.  `draw_cell` turns that into geometry on the
-row template (rukeep.row): diffusion, gates, contacts, Metal1 strips, rails,
-wells and implants, pins and labels.  Tap and fill cells have their own
-functions.  Every coordinate comes from rukeep.row.
+and P diffusion (see `D`, `G`, `BREAK`), plus wiring in the gap between the
+diffusions: Metal1 wires on the gap levels (`Wire`), Metal1 paths with jogs
+(`M1`), poly bars joining gates (`PolyBar`, also the halves of split gates) and,
+for the few nets a cell cannot cross in Metal1, Metal2 over Via1 (`M2Path`).
+Gates may be split (N and P halves of different nets), one-sided, or longer
+than row.L_GATE (`G.l`).  `draw_cell` turns that into geometry on the row
+template (rukeep.row): diffusion, gates, contacts, Metal1 strips, rails, wells
+and implants, pins and labels.  It refuses a description whose Metal1 or Metal2
+of two nets touch, or whose net falls apart; DRC and LVS check the rest.  Tap and
+fill cells have their own functions.  Every coordinate comes from rukeep.row.
 """
 from __future__ import annotations
 
@@ -79,10 +84,24 @@ class Wire:
 
 @dataclass
 class PolyBar:
-    """Horizontal poly on a gap level joining gate columns a..b."""
+    """Horizontal poly on a gap level joining gate columns a..b (only diffusion columns
+    between).  net: needed where an end is a split column: the bar joins the half of that
+    net, which reaches into the gap as far as the bar."""
     level: str
     a: int
     b: int
+    net: str | None = None
+
+
+@dataclass
+class M2Path:
+    """Metal2 of `net` through (column, track) points, Manhattan: a track is a name in
+    row.M2_TRACKS.  A Via1 at both ends lands on Metal1 of the net (a gate's pin pad, or a
+    full diffusion strip) that must cover it: pads down over the N side for the m2n tracks,
+    up over the P side for m2p, over g1..g2 for m2g.  For the few nets a cell cannot cross
+    in Metal1; rukeep.lef declares the Metal2 as OBS."""
+    net: str
+    pts: list
 
 
 @dataclass
@@ -105,6 +124,7 @@ class CellSpec:
     bars: list = field(default_factory=list)
     sites: int | None = None          # force a width; default: smallest that fits
     paths: list = field(default_factory=list)    # M1 paths
+    metal2: list = field(default_factory=list)   # M2Path elements
 
 
 def new_layout() -> kdb.Layout:
@@ -131,6 +151,7 @@ class _Canvas:
     def __init__(self, ly, cell):
         self.ly, self.cell = ly, cell
         self.m1 = {}            # net -> kdb.Region
+        self.m2 = {}            # net -> kdb.Region (M2Path)
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.shapes(_li(self.ly, layer)).insert(kdb.Box(x0, y0, x1, y1))
@@ -147,14 +168,21 @@ class _Canvas:
             self.cell.shapes(m1).insert(reg)
             if net in ports:
                 self.cell.shapes(pin).insert(reg)
-                # label on the largest piece, at its centre
-                big = max(reg.each(), key=lambda p: p.area())
-                c = big.bbox().center()
-                if not big.inside(c):
-                    # the centre of the largest convex part lies on the metal (a corner guess may not)
-                    part = max(big.decompose_convex(), key=lambda p: p.area())
-                    c = part.bbox().center()
-                self.cell.shapes(txt).insert(kdb.Text(net, kdb.Trans(c)))
+                # a label on every piece (pieces joined through poly or Metal2 are one pin), at its
+                # centre, else at the centre of its largest convex part (a corner guess may miss)
+                for piece in reg.each():
+                    c = piece.bbox().center()
+                    if not piece.inside(c):
+                        part = max(piece.decompose_convex(), key=lambda p: p.area())
+                        c = part.bbox().center()
+                    self.cell.shapes(txt).insert(kdb.Text(net, kdb.Trans(c)))
+        m2 = _li(self.ly, "Metal2")
+        for net in sorted(self.m2):
+            self.cell.shapes(m2).insert(self.m2[net].merged())
+        for i, a in enumerate(sorted(self.m2)):
+            for b in sorted(self.m2)[i + 1:]:
+                if not self.m2[a].merged().interacting(self.m2[b].merged()).is_empty():
+                    raise LayoutError(f"{self.cell.name}: Metal2 of nets {a} and {b} touch")
         # Metal1 of two nets touching is a short the description made
         nets = sorted(self.m1)
         for i, a in enumerate(nets):
@@ -346,8 +374,11 @@ def _draw_cell(ly, spec: CellSpec):
             if not isinstance(g, G):
                 raise LayoutError(f"{name}: poly bar {b.a}..{b.b} must end on gate columns")
             if len(g.parts()) != 1:
-                raise LayoutError(f"{name}: poly bar {b.a}..{b.b}: column {i} has two gates; a bar may not end on it")
-            bar_ends.setdefault(i, []).append(lv[b.level])
+                if b.net is None or b.net not in (g.net, g.p):
+                    raise LayoutError(f"{name}: poly bar {b.a}..{b.b}: column {i} is split; the bar must name one of its nets")
+                bar_ends.setdefault((i, b.net), []).append(lv[b.level])
+            else:
+                bar_ends.setdefault((i, None), []).append(lv[b.level])
     poly_joined = set()
     for i, c in enumerate(cols):
         if not isinstance(c, G):
@@ -363,7 +394,7 @@ def _draw_cell(ly, spec: CellSpec):
                 if l not in lv:
                     raise LayoutError(f"{name}: column {i}: unknown gap level {l}"
                                       + (" (narrow levels need narrow diffusions)" if l in R.GAP_LEVELS_NARROW else ""))
-            ys = [lv[l] for l in levels] + bar_ends.get(i, [])
+            ys = [lv[l] for l in levels] + bar_ends.get((i, None), []) + bar_ends.get((i, net), [])
             if side == "np":
                 lo, hi = yn0 - ext, yp1 + ext
             elif side == "n":
@@ -435,6 +466,34 @@ def _draw_cell(ly, spec: CellSpec):
             if near:
                 _, y0, y1 = min(near, key=lambda st: max(0, st[1] - (y + C), y - st[2]))
                 cv.metal(w.net, xs[i] - hs, min(y0, y), xs[i] + hs, max(y1, y + C))
+
+    v, ve = nm(R.VIA1), nm(R.M2_ENDCAP)
+    w2 = nm(R.M2_WIRE) // 2
+    for j in spec.metal2:
+        pts = []
+        for pl, track in j.pts:
+            if track not in R.M2_TRACKS:
+                raise LayoutError(f"{name}: Metal2 of {j.net}: unknown track {track}")
+            pts.append((path_x(pl, f"Metal2 of {j.net}"), nm(R.M2_TRACKS[track])))
+        for k in (0, len(pts) - 1):
+            i = j.pts[k][0] if isinstance(j.pts[k][0], int) else j.pts[k][0][0]
+            col = cols[i]
+            if not ((isinstance(col, G) and j.net in (col.net, col.p)) or (isinstance(col, D) and j.net == col.n == col.p)):
+                raise LayoutError(f"{name}: Metal2 of {j.net}: column {i} is not a gate or full strip of {j.net}")
+            x, y = pts[k]
+            via = kdb.Box(x - v // 2, y - v // 2, x + v // 2, y + v // 2)
+            need = via.enlarged(nm(0.01), ve)       # V1.c all round, endcap above and below
+            if not (kdb.Region(need) - cv.m1.get(j.net, kdb.Region()).merged()).is_empty():
+                raise LayoutError(f"{name}: Metal2 of {j.net}: no Metal1 of {j.net} under its Via1 at column {i}")
+            cv.rect("Via1", via.left, via.bottom, via.right, via.top)
+        for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+            if xa != xb and ya != yb:
+                raise LayoutError(f"{name}: Metal2 of {j.net}: a segment is not horizontal or vertical")
+            ext = v // 2 + ve                        # Vn.c endcap beyond the vias at the ends
+            cv.m2.setdefault(j.net, kdb.Region()).insert(
+                kdb.Box(min(xa, xb) - ext, min(ya, yb) - (ext if ya != yb else w2),
+                        max(xa, xb) + ext, max(ya, yb) + (ext if ya != yb else w2)))
+        poly_joined.add(j.net)
 
     cv.finish(spec.ports, poly_joined)
     return cell

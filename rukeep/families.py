@@ -3,7 +3,7 @@
 Each function returns a rukeep.draw.CellSpec; cells/<name>/layout.py picks one.
 Finger widths: WN/WP below; drive k = k parallel fingers.
 """
-from .draw import BREAK, CellSpec, D, G, M1, PolyBar, Wire
+from .draw import BREAK, CellSpec, D, G, M1, M2Path, PolyBar, Wire
 from . import row as R
 
 WN, WP = 0.60, 0.90          # one finger; the schematics carry the same numbers
@@ -292,3 +292,81 @@ def bus_keeper(name: str) -> CellSpec:
     cols = [D("SH", "SH"), G("x", "g1", l=L_HOLD), S, G("SH", "g0"), D("x", "x")]
     return CellSpec(name, ["SH", "VDD", "VSS"], cols, WN_NARROW, WP_NARROW,
                     [Wire("SH", "g0", 0, 3), Wire("x", "g1", 1, 4)])
+
+
+PIN_DOWN_G0 = (R.Y_M1_MIN, LV["g0"])
+MID = (LV["g1"], LV["g2"] + R.CONT)         # one pad over contacts on g1 and g2: holds a Via1 on m2g
+
+
+def flip_flop(name: str) -> CellSpec:
+    """D flip-flop on the rising CLK edge with asynchronous clear (sg13g2_dfrbp_1).
+
+    Master latch (transparent while CLK low; the clock-gate latch of clock_gate):
+        D -> clocked inverter -> a -> nor2(a, R) -> b, b -> clocked inverter -> a
+    an inverter RESET_B -> R;
+    slave latch (transparent while CLK high; the latch of `latch`), with its own clock inverter:
+        b -> clocked inverter -> c -> nor2(c, R) -> e, e -> clocked inverter -> c
+    outputs: e -> inverter -> Q_N -> inverter -> Q.
+    R = 1 forces b = 0 and e = 0 in both loops, so Q = 0 whatever CLK does.
+    Each clock inverter's output is a full strip that no Metal1 can cross, so three nets
+    cross in Metal2 (row.M2_TRACKS): CLK to the slave's clock inverter, b to the slave's input,
+    R to the slave's nor2.  The keepers' data gates are L_KEEP long."""
+    g1, g2c = LV["g1"], LV["g2"] + R.CONT
+    cols = [
+        D("CN", "CN"),                                                # 0  master clock inverter
+        G("CLK", ("g0", "p0"), {"p0": PIN_UP_P0}),                    # 1  pin; Via1 on m2p0
+        S,                                                            # 2
+        G("D", "n0", PIN_DOWN_N0),                                    # 3  pin
+        D("~", "~"),                                                  # 4
+        G("CN", "g1", p="CLK", ppc="p0"),                             # 5  input, on while CLK low
+        D("a", "a", join=False),                                      # 6
+        G("CLK", "g0", p="CN", ppc="g2"),                             # 7  keeper, on while CLK high
+        D("~", "~"),                                                  # 8
+        G("b", ("g1", "g2"), MID, l=L_KEEP),                          # 9  Via1 on m2g
+        S,                                                            # 10
+        G("a", ("n0", "p0")),                                         # 11 nor2(a, R) -> b
+        D("b", "~"),                                                  # 12
+        G("R", "g0", PIN_DOWN_G0),                                    # 13 Via1 on m2n0
+        D("VSS", "b"),                                                # 14
+        BREAK,                                                        # 15
+        S,                                                            # 16 RESET_B -> R
+        G("RESET_B", "g2", PIN_UP_G2N),                               # 17 pin
+        D("R", "R"),                                                  # 18
+        BREAK,                                                        # 19
+        D("CN2", "CN2"),                                              # 20 slave clock inverter
+        G("CLK", ("g1", "g2"), MID),                                  # 21 Via1 on m2g
+        S,                                                            # 22
+        G("b", "n0", PIN_DOWN_N0),                                    # 23 Via1 on m2n1
+        D("~", "~"),                                                  # 24
+        G("CLK", "g1", p="CN2", ppc="p0"),                            # 25 input, on while CLK high
+        D("c", "c", join=False),                                      # 26
+        G("CN2", "g0", p="CLK", ppc="g2"),                            # 27 keeper, on while CLK low
+        D("~", "~"),                                                  # 28
+        G("e", ("g1", "g2"), MID, l=L_KEEP),                          # 29
+        S,                                                            # 30
+        G("c", ("n0", "p0")),                                         # 31 nor2(c, R) -> e
+        D("e", "~"),                                                  # 32
+        G("R", "g0", PIN_DOWN_G0),                                    # 33 Via1 on m2n0
+        D("VSS", "e"),                                                # 34
+        BREAK,                                                        # 35
+        S,                                                            # 36 e -> Q_N
+        G("e", "g2"),                                                 # 37
+        D("Q_N", "Q_N"),                                              # 38
+        BREAK,                                                        # 39
+        S,                                                            # 40 Q_N -> Q
+        G("Q_N", "g1"),                                               # 41
+        D("Q", "Q"),                                                  # 42
+    ]
+    wires = [Wire("CN", "g1", 0, 5), Wire("CN", "g2", 0, 7), Wire("CLK", "p0", 1, 5), Wire("CLK", "g0", 1, 7),
+             Wire("a", "n0", 6, 11), Wire("a", "p0", 6, 11),
+             Wire("b", "g1", 9, 12), Wire("b", "g2", 9, 14),
+             Wire("R", "g0", 13, 18),
+             Wire("CLK", "g1", 21, 25), Wire("CLK", "g2", 21, 27), Wire("CN2", "g0", 20, 27), Wire("CN2", "p0", 20, 25),
+             Wire("c", "n0", 26, 31), Wire("c", "p0", 26, 31),
+             Wire("e", "g1", 29, 32), Wire("e", "g2", 29, 34), Wire("e", "g2", 34, 37),
+             Wire("Q_N", "g1", 38, 41)]
+    metal2 = [M2Path("CLK", [(1, "m2p0"), (21, "m2p0"), (21, "m2g")]),
+              M2Path("b", [(9, "m2g"), (10, "m2g"), (10, "m2n1"), (23, "m2n1")]),
+              M2Path("R", [(13, "m2n0"), (33, "m2n0")])]
+    return CellSpec(name, ["CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"], cols, WN_NARROW, WP_NARROW,
+                    wires, metal2=metal2)

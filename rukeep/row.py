@@ -23,6 +23,8 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
     "pSD": (14, 0),
     "DigiBnd": (16, 0),
     "NWell": (31, 0),
@@ -80,6 +82,17 @@ NARROW_WP = 0.60
 # g2 alone needs only the P side narrow enough: Cnt 0.14 below P Activ (from 2.57 at wp 0.90)
 # and M1.b 0.18 from the P strips; cells of the standard widths (wp 0.90) may use it.
 G2_WP_MAX = 0.90
+
+# Metal2 (rukeep.draw.M2Path): a few cells join far gates of one net in Metal2, wires on
+# these tracks (y of the wire's centre) with a Via1 on a pin pad or full strip at each end.
+# Two tracks over the N side (pads down from n0 reach 1.11) and two over the P side (pads
+# up from p0 start at 2.52), 0.41 apart: Mn.a 0.20 + Mn.b 0.21.  The via keeps V1.c (0.01)
+# and a 0.05 endcap inside the 0.22 pad; the wire keeps Vn.c (0.005) and a 0.05 endcap.
+# m2g sits in the gap on pads that span g1..g2 (1.71..2.38): 0.05 endcaps above and below its via.
+M2_TRACKS = {"m2n0": 0.52, "m2n1": 0.93, "m2g": 2.05, "m2p1": 2.80, "m2p0": 3.21}
+VIA1 = 0.19
+M2_WIRE = 0.20
+M2_ENDCAP = 0.05
 
 # --- overhangs past the cell boundary so abutted cells merge and row ends stay clean
 NWELL_OVER_X = 0.16  # P+ is ACT_EDGE from the edge; NW.c1.dig needs 0.31

@@ -190,3 +190,29 @@ def test_generator_refuses_metal1_short():
                     [D("n", "n"), G("A", "g0"), D("Y", "Y")], wires=[Wire("n", "g1", 0, 2)])
     with pytest.raises(LayoutError, match="Metal1 of nets Y and n touch|Metal1 of nets n and Y touch"):
         draw_cell(ly, spec)
+
+
+def test_generator_refuses_metal2_without_pad():
+    """A Metal2 path whose Via1 lands where its net has no Metal1 must be refused."""
+    from rukeep.draw import M2Path
+    ly = new_layout()
+    spec = CellSpec("rk_dmg_via", ["A", "B", "Y", "VDD", "VSS"],
+                    [D("VSS", "VDD"), G("A", "g0"), D("Y", "Y"), G("B", "g1"), D("VSS", "VDD")],
+                    metal2=[M2Path("A", [(1, "m2n0"), (3, "m2n0")])])
+    with pytest.raises(LayoutError, match="no Metal1 of A under its Via1"):
+        draw_cell(ly, spec)
+
+
+def test_generator_refuses_metal2_short():
+    from rukeep.draw import M2Path
+    from rukeep.families import PIN_PAD
+    ly = new_layout()
+    from rukeep.draw import Wire
+    S = D("VSS", "VDD")
+    spec = CellSpec("rk_dmg_m2", ["A", "B", "Y", "VDD", "VSS"],
+                    [S, G("A", "g0", PIN_PAD), D("Y", "Y"), G("B", "g0", PIN_PAD), S,
+                     G("A", "g0", PIN_PAD), D("Y", "Y"), G("B", "g0", PIN_PAD), S],
+                    wires=[Wire("Y", "g1", 2, 6)],
+                    metal2=[M2Path("A", [(1, "m2n0"), (5, "m2n0")]), M2Path("B", [(3, "m2n0"), (7, "m2n0")])])
+    with pytest.raises(LayoutError, match="Metal2 of nets A and B touch"):
+        draw_cell(ly, spec)
