@@ -1,39 +1,74 @@
-"""The rukeep OpenROAD-flow-scripts platform, made at build time.
+"""The rukeep OpenROAD-flow-scripts platform, made at build time:  python -m rukeep.platform
 
 Copies the technology part of the installed ihp-sg13g2 platform (tech LEF,
 KLayout tech and layer map, RC and routing set-up, DRC decks) out of $FLOW_HOME
 into build/block/platform, then lays our own settings over it from
-block/platform/ (config.mk, pdn.tcl, tapcell.tcl, latch and clock-gate maps),
-with the row-template numbers filled in from rukeep.row.  The kit's cell
-libraries (LEF, Liberty, GDS, CDL, Verilog) are not copied: the platform points
-at views/ and build/rukeep_cells.gds.
+block/platform/ (config.mk, pdn.tcl, tapcell.tcl, make_tracks.tcl and, once the
+library has the cells, cells_latch.v / cells_clkgate.v), with the @NAME@
+placeholders filled in: row-template numbers from rukeep.row, the absolute
+paths of the views folder and of the cells' GDS (build/rukeep_cells.gds), the
+fill cells and the dont-use list.  The kit's cell libraries (LEF, Liberty, GDS,
+CDL, Verilog) are not copied: the platform points at the views folder.
 """
 from __future__ import annotations
 
 import os
+import re
 import shutil
+import sys
 from pathlib import Path
 
 from . import row as R
-from .library import BUILD, ROOT
+from .library import BUILD, ROOT, cell_info, cell_names
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KIT_PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 OURS = ROOT / "block" / "platform"
+VIEWS = ROOT / "views"
+CELLS_GDS = BUILD / "rukeep_cells.gds"
+OUT = BUILD / "block" / "platform"
 TECH_PARTS = ["lef/sg13g2_tech.lef", "sg13g2.lyt", "sg13g2.lyp", "sg13g2.map", "setRC.tcl",
-              "fastroute.tcl", "make_tracks.tcl", "rcx_patterns.rules", "IHP_rcx_patterns.rules", "drc"]
+              "fastroute.tcl", "rcx_patterns.rules", "IHP_rcx_patterns.rules", "drc"]
+# cells that only the design instantiates (memory side, dynamic, hold): never picked by
+# synthesis or inserted by the resizer.  Kind tap / fill / dynamic are added from cell.toml.
+DESIGN_ONLY = ("rk_lbit", "rk_bout", "rk_sighold")
+VIEW_FILES = ("rukeep.lef", "rukeep_typ_3p30V_25C.lib", "rukeep_slow_3p00V_125C.lib",
+              "rukeep_fast_3p60V_m40C.lib", "rukeep.v", "rukeep.cdl")
 
 
 class PlatformError(Exception):
     pass
 
 
-def _numbers() -> dict:
-    return {"@RAIL_W@": f"{R.RAIL_W:g}", "@ROW_PITCH@": f"{2 * R.ROW_H:g}", "@TAP_PITCH@": f"{R.TAP_PITCH:g}"}
+def liberty_cells(views: Path = VIEWS) -> list:
+    f = Path(views) / "rukeep_typ_3p30V_25C.lib"
+    return re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", f.read_text(), re.M) if f.exists() else []
 
 
-def make(out: Path = BUILD / "block" / "platform") -> Path:
-    out = Path(out)
+def fill_cells(names: list) -> list:
+    fills = [n for n in names if cell_info(n)["kind"] == "fill"]
+    return sorted(fills, key=lambda n: -int(re.sub(r"\D", "", n) or 0))
+
+
+def dont_use(names: list) -> list:
+    return sorted(n for n in names if n in DESIGN_ONLY or cell_info(n)["kind"] in ("tap", "fill", "dynamic"))
+
+
+def _numbers(views: Path, gds: Path) -> dict:
+    lib = set(liberty_cells(views))
+    names = [n for n in cell_names() if n in lib]
+    return {"@RAIL_W@": f"{R.RAIL_W:g}", "@ROW_PITCH@": f"{2 * R.ROW_H:g}", "@TAP_PITCH@": f"{R.TAP_PITCH:g}",
+            "@TX@": f"{R.TRACK_X_PITCH:g}", "@TX_OFF@": f"{R.TRACK_X_PITCH / 2:g}",
+            "@TY@": f"{R.TRACK_Y_PITCH:g}", "@TY_OFF@": f"{R.TRACK_Y_PITCH / 2:g}",
+            "@SITE@": R.SITE_NAME, "@VIEWS@": str(Path(views).resolve()), "@GDS@": str(Path(gds).resolve()),
+            "@FILL@": " ".join(fill_cells(names)), "@DONT_USE@": " ".join(dont_use(names))}
+
+
+def make(out: Path = OUT, views: Path = VIEWS, gds: Path = CELLS_GDS) -> Path:
+    out, views, gds = Path(out), Path(views), Path(gds)
+    missing = [str(views / f) for f in VIEW_FILES if not (views / f).exists()] + ([str(gds)] if not gds.exists() else [])
+    if missing:
+        raise PlatformError(f"platform: missing {', '.join(missing)} (run `make` and the views step first)")
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
@@ -56,12 +91,30 @@ def make(out: Path = BUILD / "block" / "platform") -> Path:
     if str(out / "sg13g2.map") not in text:
         raise PlatformError("platform: could not point sg13g2.lyt at the map file")
     lyt.write_text(text)
-    subst = _numbers()
+    # a copy of the cells' GDS, so that a rebuild of the library during the flow changes nothing
+    shutil.copy2(gds, out / "rukeep_cells.gds")
+    subst = _numbers(views, out / "rukeep_cells.gds")
     for f in sorted(OURS.iterdir()):
         t = f.read_text()
         for k, v in subst.items():
             t = t.replace(k, v)
-        if "@" in t and any(k in t for k in subst):
-            raise PlatformError(f"platform: {f.name} has an unfilled placeholder")
+        left = re.findall(r"@[A-Z_]+@", t)
+        if left:
+            raise PlatformError(f"platform: {f.name} has unfilled placeholders {sorted(set(left))}")
         (out / f.name).write_text(t)
     return out
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    views = Path(argv[0]) if argv else VIEWS
+    try:
+        print(f"wrote {make(views=views)}")
+    except PlatformError as e:
+        print(e, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

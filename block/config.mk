@@ -1,0 +1,22 @@
+# rk_aon on the rukeep platform (OpenROAD-flow-scripts design config).
+# rukeep.block runs the flow with PLATFORM_DIR (the platform made by
+# rukeep.platform), VERILOG_DEFINES (RK_HAVE_<cell> for every cell in the views),
+# DIE_AREA / CORE_AREA (sized from the synthesised area, on the site and track
+# grid) and NUM_CORES set on the make command line.
+BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = rk_aon
+export DESIGN_NICKNAME = rk_aon
+export PLATFORM = rukeep
+
+export VERILOG_FILES = $(BLOCK_DIR)/src/rk_aon.v $(BLOCK_DIR)/src/rk_aon_mem.v $(BLOCK_DIR)/src/rk_aon_cells.v
+export VERILOG_INCLUDE_DIRS = $(BLOCK_DIR)/src
+export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+
+# hand-placed drivers (rkx_* buffers and inverters) and the precharged lines stay as chosen
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
+export PLACE_DENSITY = 0.60
+export TNS_END_PERCENT = 100
+export USE_FILL = 0
+export SYNTH_INSBUF = 1
+export GPL_TIMING_DRIVEN = 0

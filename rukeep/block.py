@@ -1,0 +1,662 @@
+"""The rk_aon block, placed and routed from rukeep cells and signed off:  python -m rukeep.block
+
+    python -m rukeep.block                 # flow + every check, build/block/results.json, reports/block.md
+    python -m rukeep.block --no-report     # the same without rewriting reports/block.md
+    python -m rukeep.block --damage rk_nand3_1:A --work build/block/damaged
+                                           # the flow on views whose LEF pin is moved (must fail)
+
+Steps (each timed):
+  platform   rukeep.platform: the ORFS platform in <work>/platform from the views
+  synth      ORFS Yosys onto the typ Liberty (RK_HAVE_<cell> defined for every cell
+             the views hold, so the design's hand-placed cells follow the library)
+  floorplan  die and core sized from the synthesised area, on the site / track grid
+  place, cts, route, finish (fill, extraction, 6_final.{def,v,spef}, GDS merge)
+Checks:
+  route      detailed routing ends with 0 violations
+  cells      every cell of cells/ is in the routed block (instances counted by master)
+  sta        OpenSTA per corner (typ, slow, fast): that corner's Liberty, the routed
+             netlist and SPEF, the block's SDC; reading the Liberty must give no
+             warning; worst setup / hold slack; at typ also report_power with the
+             testbench's activity (VCD of the gate-level simulation)
+  sim        Icarus: the routed netlist with views/rukeep.v passes block/tb
+  drc        the kit's run_drc.py (--no_density, full deck, --mp) on the merged GDS: 0
+  lvs        the kit's run_lvs.py --run_mode=deep: merged GDS against write_cdl + the
+             library CDL, judged from the .lvsdb (rukeep.lvs.read_lvsdb)
+Everything goes under build/ (results, logs, GDS); results in <work>/results.json.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import drc as DRC
+from . import lvs as LVS
+from . import platform as PF
+from . import row as R
+from .library import BUILD, ROOT, cell_names
+
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+BLOCK = ROOT / "block"
+TOP = "rk_aon"
+WORK = BUILD / "block"
+REPORT = ROOT / "reports" / "block.md"
+CORNERS = {"typ": "rukeep_typ_3p30V_25C.lib", "slow": "rukeep_slow_3p00V_125C.lib",
+           "fast": "rukeep_fast_3p60V_m40C.lib"}
+STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
+UTIL = 0.45            # target core utilisation for the floorplan
+CORE_MIN = 100.0       # um: the TopMetal power ring needs a core of about 100 um
+MARGIN = 17.5          # um from die to core: the power ring (platform CORE_MARGIN)
+TIMEOUT = 3000
+
+
+class BlockError(Exception):
+    pass
+
+
+def ncores() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+# --------------------------------------------------------------------------- views
+def lef_macros(text: str) -> dict:
+    """{macro: (w, h) um} of a LEF text."""
+    return {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
+            re.finditer(r"^MACRO (\S+)\n.*?SIZE ([\d.]+) BY ([\d.]+) ;.*?^END \1", text, re.M | re.S)}
+
+
+def view_cells(views: Path) -> list:
+    """Cells that the LEF, the typ Liberty and the Verilog models all hold."""
+    views = Path(views)
+    lef = set(lef_macros((views / "rukeep.lef").read_text()))
+    lib = set(PF.liberty_cells(views))
+    ver = set(re.findall(r"^module (\w+)", (views / "rukeep.v").read_text(), re.M))
+    return sorted(lef & lib & ver)
+
+
+def damage_lef(views: Path, out: Path, cell: str, pin: str, dx: float = R.SITE_W) -> Path:
+    """A copy of the views whose LEF has pin `pin` of `cell` moved by dx um (x)."""
+    out = Path(out)
+    if out.exists():
+        shutil.rmtree(out)
+    shutil.copytree(views, out)
+    f = out / "rukeep.lef"
+    text = f.read_text()
+    m = re.search(rf"^MACRO {cell}\n.*?^END {cell}", text, re.M | re.S)
+    if not m:
+        raise BlockError(f"damage: no MACRO {cell} in {views}/rukeep.lef")
+    body = m.group(0)
+    pm = re.search(rf"^  PIN {pin}\n.*?^  END {pin}", body, re.M | re.S)
+    if not pm:
+        raise BlockError(f"damage: {cell} has no PIN {pin}")
+
+    def shift(r):
+        x0, y0, x1, y1 = (float(v) for v in r.groups())
+        return f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
+    moved = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", shift, pm.group(0))
+    f.write_text(text.replace(body, body.replace(pm.group(0), moved)))
+    return out
+
+
+# --------------------------------------------------------------------------- the flow
+class Flow:
+    def __init__(self, work: Path = WORK, views: Path = PF.VIEWS, gds: Path = PF.CELLS_GDS,
+                 cores: int | None = None, extra: dict | None = None):
+        self.work = Path(work).resolve()
+        self.views = Path(views).resolve()
+        self.gds = Path(gds).resolve()
+        self.cores = cores or ncores()
+        self.extra = dict(extra or {})
+        self.flow = self.work / "flow"
+        self.platform = self.work / "platform"
+        self.results = self.flow / "results" / "rukeep" / TOP / "base"
+        self.logs = self.flow / "logs" / "rukeep" / TOP / "base"
+        self.reports = self.flow / "reports" / "rukeep" / TOP / "base"
+        self.times = {}
+        self.vars = {}
+
+    def env(self) -> dict:
+        e = dict(os.environ)
+        e["TMPDIR"] = "/tmp"               # Yosys abc hangs on a long TMPDIR
+        e.setdefault("FLOW_HOME", str(FLOW_HOME))
+        return e
+
+    def make_args(self, target: str) -> list:
+        v = {"DESIGN_CONFIG": str(BLOCK / "config.mk"), "PLATFORM_DIR": str(self.platform),
+             "WORK_HOME": str(self.flow), "NUM_CORES": str(self.cores), **self.vars, **self.extra}
+        return ["make", "-f", str(FLOW_HOME / "Makefile"), *[f"{k}={val}" for k, val in v.items()], target]
+
+    def run(self, target: str, label: str | None = None):
+        label = label or target
+        self.flow.mkdir(parents=True, exist_ok=True)
+        log = self.work / f"{label}.log"
+        t0 = time.time()
+        with open(log, "w") as f:
+            p = subprocess.run(self.make_args(target), cwd=self.flow, env=self.env(), stdout=f,
+                               stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        self.times[label] = round(time.time() - t0, 1)
+        if p.returncode != 0:
+            tail = "\n".join(log.read_text(errors="replace").splitlines()[-25:])
+            raise BlockError(f"flow step {label} failed (exit {p.returncode}); {log}:\n{tail}")
+
+    def make_platform(self):
+        t0 = time.time()
+        try:
+            PF.make(self.platform, self.views, self.gds)
+        except PF.PlatformError as e:
+            raise BlockError(str(e)) from e
+        self.cells = view_cells(self.views)
+        self.vars["VERILOG_DEFINES"] = " ".join(f"-DRK_HAVE_{c}" for c in self.cells)
+        self.times["platform"] = round(time.time() - t0, 1)
+
+    def synth_area(self) -> float:
+        rpt = self.reports / "synth_stat.txt"
+        m = re.findall(r"Chip area for (?:top )?module .*?:\s*([\d.]+)", rpt.read_text())
+        if not m:
+            raise BlockError(f"no chip area in {rpt}")
+        return float(m[-1])
+
+    def size_floorplan(self):
+        """Core square-ish, area / UTIL, at least CORE_MIN; corners on the site and track grids."""
+        area = self.synth_area()
+        side = max(CORE_MIN, math.sqrt(area / UTIL))
+        w = math.ceil(side / R.SITE_W) * R.SITE_W
+        h = math.ceil(side / R.ROW_H) * R.ROW_H
+        x0 = math.ceil(MARGIN / R.SITE_W) * R.SITE_W
+        y0 = math.ceil(MARGIN / (R.ROW_H * 2)) * R.ROW_H * 2   # a multiple of the row height and of 0.42
+        f = lambda v: f"{v:.3f}"
+        self.vars["CORE_AREA"] = f"{f(x0)} {f(y0)} {f(x0 + w)} {f(y0 + h)}"
+        self.vars["DIE_AREA"] = f"0 0 {f(2 * x0 + w)} {f(2 * y0 + h)}"
+        self.synth_um2 = area
+
+    def run_flow(self, until: str = "finish"):
+        self.make_platform()
+        for step in STEPS:
+            if step == "floorplan":
+                self.size_floorplan()
+            self.run(step)
+            if step == until:
+                break
+
+    def cdl(self) -> Path:
+        t0 = time.time()
+        self.run(str(self.results / "6_final.cdl"), "cdl")
+        self.times["cdl"] = round(time.time() - t0, 1)
+        return self.results / "6_final.cdl"
+
+
+# --------------------------------------------------------------------------- checks
+def route_violations(fl: Flow) -> int:
+    log = fl.logs / "5_2_route.log"
+    m = re.findall(r"Total number of violations\s*=?\s*(\d+)|Number of violations\s*=\s*(\d+)", log.read_text())
+    if not m:
+        raise BlockError(f"no violation count in {log}")
+    last = m[-1]
+    return int(last[0] or last[1])
+
+
+def def_components(path: Path) -> Counter:
+    text = Path(path).read_text()
+    sec = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not sec:
+        raise BlockError(f"no COMPONENTS in {path}")
+    return Counter(m.group(1) for m in re.finditer(r"^\s*-\s+\S+\s+(\S+)", sec.group(1), re.M))
+
+
+def def_area(path: Path) -> tuple:
+    """(die w, die h, core area um^2) from DIEAREA and the ROWs of a DEF."""
+    text = Path(path).read_text()
+    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    d = [float(v) / units for v in re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", text).groups()]
+    core = 0.0
+    for m in re.finditer(r"^ROW \S+ \S+ \d+ \d+ \S+ DO (\d+) BY (\d+) STEP (\d+) (\d+)", text, re.M):
+        nx, ny = int(m.group(1)), int(m.group(2))
+        core += nx * ny * R.SITE_W * R.ROW_H
+    return d[2] - d[0], d[3] - d[1], core
+
+
+def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None) -> str:
+    lib = fl.views / CORNERS[corner]
+    L = [f"puts \"rukeep-sta liberty {lib}\"",
+         f"read_liberty {lib}",
+         "puts \"rukeep-sta liberty-read-done\"",
+         f"read_verilog {fl.results / '6_final.v'}",
+         f"link_design {TOP}",
+         f"read_sdc {sdc or BLOCK / 'constraint.sdc'}",
+         "set_propagated_clock [all_clocks]",
+         f"read_spef {fl.results / '6_final.spef'}",
+         "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
+         "report_checks -path_delay min -fields {slew cap input_pins} -digits 3",
+         "puts \"rukeep-sta wns-setup [sta::format_time [sta::worst_slack_cmd max] 4]\"",
+         "puts \"rukeep-sta wns-hold [sta::format_time [sta::worst_slack_cmd min] 4]\"",
+         "puts \"rukeep-sta tns-setup [sta::format_time [sta::total_negative_slack_cmd max] 4]\"",
+         "report_check_types -max_slew -max_capacitance -violators",
+         "report_power -digits 6"]
+    if vcd is not None:
+        L += [f"read_vcd -scope tb/dut {vcd}", "puts \"rukeep-sta power-with-vcd\"", "report_power -digits 6"]
+    L.append("exit")
+    return "\n".join(x for x in L if x) + "\n"
+
+
+def _power_total(text: str) -> dict:
+    m = re.search(r"^Total\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", text, re.M)
+    if not m:
+        return {}
+    return dict(zip(("internal_W", "switching_W", "leakage_W", "total_W"), (float(v) for v in m.groups())))
+
+
+def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = None, label: str = "sta") -> dict:
+    d = fl.work / label
+    d.mkdir(exist_ok=True)
+    tcl = d / f"{corner}.tcl"
+    tcl.write_text(sta_script(fl, corner, vcd, sdc))
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=TIMEOUT)
+    out = p.stdout + p.stderr
+    (d / f"{corner}.log").write_text(out)
+    res = {"corner": corner, "liberty": CORNERS[corner], "errors": []}
+    lib_part = out.split("rukeep-sta liberty-read-done")[0]
+    warns = [l for l in lib_part.splitlines() if re.search(r"warning|error", l, re.I)]
+    if warns:
+        res["errors"].append(f"sta {corner}: reading {CORNERS[corner]}: {warns[0]}")
+    if "rukeep-sta liberty-read-done" not in out:
+        res["errors"].append(f"sta {corner}: the Liberty was not read; see {d / (corner + '.log')}")
+    for k in ("wns-setup", "wns-hold", "tns-setup"):
+        m = re.search(rf"rukeep-sta {k} (\S+)", out)
+        if m is None:
+            res["errors"].append(f"sta {corner}: no {k}; see {d / (corner + '.log')}")
+        else:
+            res[k.replace("-", "_")] = float(m.group(1))
+    errs = [l for l in out.splitlines() if re.match(r"\s*Error", l)]
+    if errs:
+        res["errors"].append(f"sta {corner}: {errs[0]}")
+    if "wns_setup" in res and res["wns_setup"] < 0:
+        res["errors"].append(f"sta {corner}: setup slack {res['wns_setup']} ns")
+    if "wns_hold" in res and res["wns_hold"] < 0:
+        res["errors"].append(f"sta {corner}: hold slack {res['wns_hold']} ns")
+    parts = out.split("rukeep-sta power-with-vcd")
+    res["power_default"] = _power_total(parts[0])
+    if len(parts) > 1:
+        res["power_vcd"] = _power_total(parts[1])
+    return res
+
+
+def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim") -> dict:
+    """The routed netlist with the views' Verilog models through block/tb; VCD for power."""
+    d = fl.work / label
+    d.mkdir(exist_ok=True)
+    netlist = netlist or fl.results / "6_final.v"
+    vcd = d / "tb.vcd"
+    binf = d / "tb.vvp"
+    t0 = time.time()
+    cmd = ["iverilog", "-g2012", "-o", str(binf), "-I", str(BLOCK / "src"), str(BLOCK / "tb" / "tb_rk_aon.v"),
+           str(netlist), str(fl.views / "rukeep.v")]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
+    if p.returncode != 0:
+        return {"pass": False, "errors": [f"{label}: iverilog failed: {(p.stdout + p.stderr)[-800:]}"]}
+    p = subprocess.run(["vvp", "-n", str(binf), f"+vcd={vcd}"], capture_output=True, text=True, timeout=TIMEOUT)
+    out = p.stdout + p.stderr
+    (d / "tb.log").write_text(out)
+    m = re.search(r"TB PASS (\d+) checks", out)
+    res = {"pass": bool(m), "checks": int(m.group(1)) if m else None, "vcd": str(vcd),
+           "seconds": round(time.time() - t0, 1), "errors": []}
+    if not m:
+        fails = [l for l in out.splitlines() if "FAIL" in l][:5]
+        res["errors"].append(f"{label}: the testbench did not pass: {'; '.join(fails) or out[-400:]}")
+    return res
+
+
+TEXT_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+
+
+def def_net_labels(def_path: Path) -> list:
+    """(net, layer, x dbu, y dbu): the first routed point of every routed signal net of a DEF."""
+    text = Path(def_path).read_text()
+    nets = text.split("\nNETS ", 1)[1].split("END NETS", 1)[0]
+    out = []
+    for m in re.finditer(r"^\s*-\s+(\S+)(.*?);\s*$", nets, re.M | re.S):
+        r = re.search(r"ROUTED (Metal\d) \( (-?\d+) (-?\d+) \)", m.group(2))
+        if r and r.group(1) in TEXT_LAYER:
+            out.append((m.group(1).replace("\\", ""), r.group(1), int(r.group(2)), int(r.group(3))))
+    return out
+
+
+def lvs_layout(fl: Flow, out: Path) -> set:
+    """The merged GDS as the LVS sees it; returns the names of the internal net labels.
+
+    rukeep cells are tapless: a cell's NWell and substrate reach VDD / VSS only through
+    the block's taps, so no cell is a circuit of its own.  The cell instances are
+    flattened into the top cell (same geometry); the schematic keeps its subcircuits,
+    which KLayout's align step flattens to match.  The cells' own pin labels are
+    dropped (flattened, they would name block nets after cell pins).  Every routed net
+    gets a label with its DEF name at its first routed point (the names ORFS leaves out
+    of the GDS): they anchor KLayout's matching in symmetric arrays (the register file),
+    where unnamed nets are otherwise left ambiguous.  A label on a wrongly connected
+    wire does not hide anything: the named net must still connect exactly the
+    schematic net's devices, and two names on one net show as a short."""
+    ly = kdb.Layout()
+    ly.read(str(fl.results / "6_final.gds"))
+    top = ly.cell(TOP)
+    for c in ly.each_cell():
+        if c.cell_index() != top.cell_index():
+            for li in ly.layer_indexes():
+                sh = c.shapes(li)
+                for t in list(sh.each(kdb.Shapes.STexts)):
+                    sh.erase(t)
+    top.flatten(True)
+    ports = {s.text_string for li in ly.layer_indexes() for s in top.shapes(li).each(kdb.Shapes.STexts)}
+    labels = set()
+    for net, layer, x, y in def_net_labels(fl.results / "6_final.def"):
+        if net in ports:
+            continue
+        top.shapes(ly.layer(*TEXT_LAYER[layer])).insert(kdb.Text(net, kdb.Trans(x, y)))
+        labels.add(net)
+    ly.write(str(out))
+    return labels
+
+
+def lvs_verdict(lvsdb: Path, labels: set) -> LVS.LvsResult:
+    """rukeep.lvs.read_lvsdb, except that a layout-only top-level pin made by one of our
+    internal net labels is not a port mismatch (labels at the top make pins in KLayout);
+    a schematic port missing in the layout still is."""
+    r = LVS.read_lvsdb(lvsdb, TOP)
+    if r.match:
+        return r
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+    low = {n.lower() for n in labels}
+    pairs = list(xref.each_circuit_pair())
+    if not pairs or any(cp.status() not in good for cp in pairs):
+        return r
+    for cp in pairs:
+        for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
+                         ("device", xref.each_device_pair(cp))):
+            for pp in it:
+                if pp.first() is not None and pp.second() is not None:
+                    continue
+                if kind == "pin" and pp.second() is None and pp.first().expanded_name().lower() in low:
+                    continue
+                return r
+    return LVS.LvsResult(TOP, True, "")
+
+
+def run_lvs(fl: Flow) -> dict:
+    t0 = time.time()
+    cdl = fl.cdl()
+    d = fl.work / "lvs"
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    net = d / f"{TOP}.cdl"
+    net.write_text(cdl.read_text() + "\n" + (fl.views / "rukeep.cdl").read_text())
+    gds = d / f"{TOP}.gds"
+    labels = lvs_layout(fl, gds)
+    cmd = [LVS.PYTHON, str(LVS.RUN_LVS), f"--layout={gds}", f"--netlist={net}", f"--topcell={TOP}",
+           f"--run_dir={d}", "--run_mode=deep"]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
+    (d / "run_lvs.out").write_text(p.stdout + p.stderr)
+    dbs = sorted(d.glob("*.lvsdb"))
+    if not dbs:
+        return {"match": False, "errors": [f"lvs: run_lvs.py wrote no .lvsdb (exit {p.returncode}); see {d}"]}
+    r = lvs_verdict(dbs[0], labels)
+    res = {"match": r.match, "detail": r.detail, "labels": len(labels), "seconds": round(time.time() - t0, 1),
+           "errors": [] if r.match else [r.summary()]}
+    return res
+
+
+def run_drc(fl: Flow) -> dict:
+    t0 = time.time()
+    try:
+        r = DRC.run(fl.results / "6_final.gds", TOP, fl.work / "drc", mp=fl.cores)
+    except DRC.DrcError as e:
+        return {"errors": [str(e)], "count": None}
+    return {"count": r.errors, "rules": r.counts, "summary": r.summary(),
+            "seconds": round(time.time() - t0, 1), "errors": [r.summary()] if r.errors else []}
+
+
+def cell_usage(fl: Flow) -> dict:
+    counts = def_components(fl.results / "6_final.def")
+    wanted = cell_names()
+    missing = [c for c in wanted if counts.get(c, 0) == 0]
+    foreign = sorted(m for m in counts if m not in wanted)
+    errs = []
+    if missing:
+        errs.append(f"cells not in the routed block: {', '.join(missing)}")
+    if foreign:
+        errs.append(f"masters that are not rukeep cells: {', '.join(foreign)}")
+    return {"counts": dict(sorted(counts.items())), "instances": sum(counts.values()), "missing": missing,
+            "errors": errs}
+
+
+def geometry(fl: Flow, counts: dict) -> dict:
+    w, h, core = def_area(fl.results / "6_final.def")
+    sizes = lef_macros((fl.views / "rukeep.lef").read_text())
+    fills = set(PF.fill_cells([c for c in counts if c in sizes and c in cell_names()]))
+    cell_area = sum(n * sizes[m][0] * sizes[m][1] for m, n in counts.items() if m in sizes and m not in fills)
+    return {"die_um": [round(w, 3), round(h, 3)], "die_um2": round(w * h, 1), "core_um2": round(core, 1),
+            "cell_um2": round(cell_area, 1), "utilisation": round(cell_area / core, 4) if core else None,
+            "synth_um2": getattr(fl, "synth_um2", None), "core_area": fl.vars.get("CORE_AREA")}
+
+
+def tap_spacing(fl: Flow) -> dict:
+    """Largest distance (um) from a point on a row's centre line to the nearest rk_tap
+    of any row (OpenROAD's tapcell staggers the taps of neighbouring rows: -distance
+    d puts taps 2 d apart in a row, rows offset by d).  A guide only: the kit's LU.a /
+    LU.b in the DRC decide."""
+    text = (fl.results / "6_final.def").read_text()
+    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    rows = []
+    for m in re.finditer(r"^ROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY \d+ STEP (\d+)", text, re.M):
+        x, y, n, st = (int(v) / units if i != 2 else int(v) for i, v in enumerate(m.groups()))
+        rows.append((x, y, x + n * st))
+    sec = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S).group(1)
+    w, h = 2 * R.SITE_W, R.ROW_H
+    taps = [(int(a) / units, int(b) / units) for a, b in
+            re.findall(r"-\s+\S+\s+rk_tap\s+.*?\(\s*(-?\d+)\s+(-?\d+)\s*\)", sec)]
+    if not taps:
+        return {"worst_um": None, "errors": ["no rk_tap in the block"]}
+    worst, where = 0.0, None
+    for x0, y, x1 in rows:
+        yc = y + h / 2
+        near = [(tx, ty) for tx, ty in taps if abs(ty + h / 2 - yc) < 45]
+        x = x0
+        while x <= x1:
+            d = min(math.hypot(max(tx - x, 0, x - tx - w), max(ty - yc, 0, yc - ty - h)) for tx, ty in near)
+            if d > worst:
+                worst, where = d, (round(x, 2), round(yc, 2))
+            x += R.SITE_W
+    return {"worst_um": round(worst, 2), "at": where, "rows": len(rows), "taps": len(taps), "errors": []}
+
+
+# --------------------------------------------------------------------------- all of it
+def run_all(work: Path = WORK, views: Path = PF.VIEWS, checks=("route", "cells", "sim", "sta", "drc", "lvs"),
+            cores: int | None = None, extra: dict | None = None, gds: Path = PF.CELLS_GDS) -> dict:
+    fl = Flow(work, views, gds, cores=cores, extra=extra)
+    t0 = time.time()
+    res = {"work": str(fl.work), "views": str(fl.views), "cores": fl.cores, "errors": []}
+    try:
+        fl.run_flow()
+    except BlockError as e:
+        res["errors"].append(str(e))
+        res["times_s"] = fl.times
+        return res
+    res["cells_in_views"] = fl.cells
+    res["floorplan"] = {"DIE_AREA": fl.vars.get("DIE_AREA"), "CORE_AREA": fl.vars.get("CORE_AREA")}
+
+    def do(name, fn, *a):
+        t = time.time()
+        try:
+            r = fn(*a)
+        except (BlockError, subprocess.TimeoutExpired, OSError) as e:
+            r = {"errors": [f"{name}: {e}"]}
+        fl.times.setdefault(name, round(time.time() - t, 1))
+        res[name] = r
+        res["errors"] += r.get("errors", [])
+        return r
+
+    if "route" in checks:
+        def _route():
+            n = route_violations(fl)
+            return {"violations": n, "errors": [f"detailed routing left {n} violations"] if n else []}
+        do("route_check", _route)
+    usage = do("cells", cell_usage, fl) if "cells" in checks else None
+    if usage and "counts" in usage:
+        res["geometry"] = geometry(fl, usage["counts"])
+        res["taps"] = tap_spacing(fl)
+        res["errors"] += res["taps"]["errors"]
+    vcd = None
+    if "sim" in checks:
+        s = do("sim", gate_sim, fl)
+        vcd = Path(s["vcd"]) if s.get("pass") else None
+    if "sta" in checks:
+        t = time.time()
+        res["sta"] = {}
+        for c in CORNERS:
+            try:
+                r = run_sta(fl, c, vcd if c == "typ" else None)
+            except (subprocess.TimeoutExpired, OSError) as e:
+                r = {"errors": [f"sta {c}: {e}"]}
+            res["sta"][c] = r
+            res["errors"] += r["errors"]
+        fl.times["sta"] = round(time.time() - t, 1)
+    if "lvs" in checks:
+        do("lvs", run_lvs, fl)
+    if "drc" in checks:
+        do("drc", run_drc, fl)
+    res["times_s"] = fl.times
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def _fmt_w(v) -> str:
+    if v is None:
+        return "-"
+    for unit, k in (("mW", 1e-3), ("uW", 1e-6), ("nW", 1e-9), ("pW", 1e-12)):
+        if abs(v) >= k:
+            return f"{v / k:.3g} {unit}"
+    return f"{v:.3g} W"
+
+
+def report_text(res: dict) -> str:
+    ok = lambda b: "pass" if b else "FAIL"
+    L = ["# The rk_aon block: every rukeep cell placed, routed and signed off", "",
+         "Written by `python -m rukeep.block` (run by `make test` through tests/test_block.py) from",
+         "build/block/results.json; every figure is measured by that run.", "",
+         "rk_aon (block/src) is an always-on wake-up controller: a 16-bit timer with a compare register",
+         "reloaded through an 8-bit dynamic adder (rk_add2 carry-near and carry-far stages), an 8 x 8",
+         "latch register file with a precharged read port, a 16 x 8 ROM, a 4 x 8 CAM matching",
+         "asynchronous wake-up event codes (held by bus keepers, caught by a latch), interrupt and wake",
+         "outputs.  Yosys maps it onto the typ Liberty; OpenROAD-flow-scripts places and routes it on",
+         "the rukeep platform (rukeep/platform.py, block/platform); the kit's DRC and LVS check the",
+         "merged GDS.", ""]
+    if res.get("errors"):
+        L += ["**The last run FAILED:**", ""] + [f"- {e.splitlines()[0]}" for e in res["errors"]] + [""]
+    L += ["## Checks", "", "| check | result |", "|---|---|"]
+    rc = res.get("route_check", {})
+    L.append(f"| detailed routing | {rc.get('violations', '-')} violations |")
+    d = res.get("drc", {})
+    L.append(f"| kit DRC (run_drc.py --no_density, full deck) on the merged GDS | {d.get('count', '-')} errors |")
+    v = res.get("lvs", {})
+    L.append(f"| kit LVS (--run_mode=deep) against write_cdl + views/rukeep.cdl | "
+             f"{'match' if v.get('match') else 'MISMATCH ' + str(v.get('detail', ''))} |")
+    s = res.get("sim", {})
+    L.append(f"| gate-level simulation of the routed netlist (block/tb) | {ok(s.get('pass'))}, {s.get('checks', '-')} checks |")
+    c = res.get("cells", {})
+    L.append(f"| every cell of cells/ in the routed block | "
+             f"{ok(c.get('counts') and not c.get('missing'))}{': missing ' + ', '.join(c['missing']) if c.get('missing') else ''} |")
+    t = res.get("taps", {})
+    L.append(f"| largest distance along a row to a tap | {t.get('worst_um', '-')} um ({t.get('taps', '-')} rk_tap) |")
+    L += ["", "## Area", ""]
+    g = res.get("geometry", {})
+    if g:
+        L += [f"- die {g['die_um'][0]} x {g['die_um'][1]} um = {g['die_um2']} um^2; core {g['core_um2']} um^2 "
+              f"(CORE_AREA {g.get('core_area')})",
+              f"- cells (without fill) {g['cell_um2']} um^2: utilisation {100 * g['utilisation']:.1f} % of the core "
+              f"(synthesis: {g.get('synth_um2')} um^2; the power ring asks for a core of about {CORE_MIN:g} um)", ""]
+    L += ["## Timing (OpenSTA: routed netlist, SPEF from OpenRCX, block/constraint.sdc, 50 ns clock)", "",
+          "| corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |",
+          "|---|---|---|---|---|---|"]
+    for corner, r in res.get("sta", {}).items():
+        L.append(f"| {corner} | {r.get('liberty')} | {r.get('wns_setup', '-')} | {r.get('wns_hold', '-')} | "
+                 f"{r.get('tns_setup', '-')} | {_fmt_w(r.get('power_default', {}).get('leakage_W'))} |")
+    typ = res.get("sta", {}).get("typ", {})
+    pv, pd = typ.get("power_vcd", {}), typ.get("power_default", {})
+    L += ["", "The dynamic cells (precharged lines, the adder) have no timing arcs through their",
+          "precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation",
+          "and by the cells' own benches, not by STA.", "",
+          "## Power at typ (3.3 V, 25 C)", "",
+          "| activity | internal | switching | leakage | total |", "|---|---|---|---|---|"]
+    if pv:
+        L.append(f"| testbench (VCD of the routed-netlist simulation) | {_fmt_w(pv['internal_W'])} | "
+                 f"{_fmt_w(pv['switching_W'])} | {_fmt_w(pv['leakage_W'])} | {_fmt_w(pv['total_W'])} |")
+    if pd:
+        L.append(f"| OpenSTA default activity | {_fmt_w(pd['internal_W'])} | {_fmt_w(pd['switching_W'])} | "
+                 f"{_fmt_w(pd['leakage_W'])} | {_fmt_w(pd['total_W'])} |")
+    L += ["", "## Cells used (instances in the routed block, by master)", "", "| cell | instances |", "|---|---|"]
+    counts = c.get("counts", {})
+    for n in sorted(set(cell_names()) | set(counts)):
+        L.append(f"| {n} | {counts.get(n, 0)} |")
+    L.append(f"| all | {c.get('instances', '-')} |")
+    L += ["", f"## Time of each step (s, {res.get('cores')} cores, machine shared with other jobs)", "",
+          "| step | s |", "|---|---|"]
+    for k, v in res.get("times_s", {}).items():
+        L.append(f"| {k} | {v} |")
+    L.append(f"| all | {res.get('seconds', '-')} |")
+    return "\n".join(L) + "\n"
+
+
+def write_report(res: dict, path: Path = REPORT):
+    tmp = Path(path).with_name(Path(path).name + ".tmp")
+    tmp.write_text(report_text(res))
+    tmp.replace(path)
+
+
+def write_results(res: dict, work: Path):
+    p = Path(work) / "results.json"
+    tmp = p.with_name(p.name + ".tmp")
+    tmp.write_text(json.dumps(res, indent=1, sort_keys=True))
+    tmp.replace(p)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--views", type=Path, default=PF.VIEWS)
+    ap.add_argument("--work", type=Path, default=WORK)
+    ap.add_argument("--gds", type=Path, default=PF.CELLS_GDS)
+    ap.add_argument("--damage", help="CELL:PIN -- move that LEF pin by one site before the flow")
+    ap.add_argument("--checks", default="route,cells,sim,sta,drc,lvs")
+    ap.add_argument("--cores", type=int, default=None)
+    ap.add_argument("--no-report", action="store_true")
+    ap.add_argument("--var", action="append", default=[], help="K=V: an extra ORFS variable (prototyping)")
+    args = ap.parse_args(argv)
+    views = args.views
+    if args.damage:
+        cell, pin = args.damage.split(":")
+        views = damage_lef(args.views, Path(args.work) / "views_damaged", cell, pin)
+    extra = dict(v.split("=", 1) for v in args.var)
+    res = run_all(args.work, views, tuple(args.checks.split(",")), args.cores, extra, args.gds)
+    if args.damage:
+        res["damage"] = args.damage
+    write_results(res, args.work)
+    if not args.no_report and not args.damage:
+        write_report(res)
+    for e in res["errors"]:
+        print(e, file=sys.stderr)
+    print(f"block: {'ok' if not res['errors'] else 'FAILED'}; times {res.get('times_s')}")
+    return 1 if res["errors"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
