@@ -545,153 +545,320 @@ def _ramp(t50: float, slew: float, frm: int, to: int) -> list:
     return [(t50 - full / 2, frm), (t50 + full / 2, to)]
 
 
-def latch_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, info: dict,
-                 work: Path, leak: dict) -> dict:
-    """Arcs of a latch with [latch] enable = a pin (or its inverse) and data_in = a pin:
-    data -> out while transparent (combinational, positive unate, 7 x 7),
-    enable opening edge -> out (rising_edge / falling_edge, 7 x 7), and setup /
-    hold of data to the closing edge (3 x 3 over data slew x enable slew, by
-    bisection: the shortest time at which the latch still stores the new / keeps
-    the old value at the end of the run)."""
-    lt = info["latch"]
-    V = corner.vdd
-    inputs = [p for p in ports if dirs.get(p) == "I"]
-    en_s = lt["enable"].replace(" ", "")
-    en, act = en_s.lstrip("!"), 0 if en_s.startswith("!") else 1
-    d = lt["data_in"].strip()
-    q = lt.get("out") or next((o for o, f in info["function"].items() if f.strip() == "IQ"), None)
-    if q is None:
-        raise CharError(f"{name}: latch timing with no output equal to IQ (a gated output) is not implemented yet")
-    if d not in inputs or en not in inputs:
-        raise CharError(f"{name}: latch timing needs data_in and enable to be input pins ({d!r}, {en_s!r})")
-    if lt.get("clear") or lt.get("preset"):
-        raise CharError(f"{name}: latch timing with clear / preset is not implemented yet")
-    others = {p: 0 for p in inputs if p not in (d, en)}
+def seq_spec(name: str, info: dict, inputs: list, outputs: list) -> dict:
+    """What the sequential benches need, from cell.toml [latch] / [ff]:
+    clock (the enable pin of a latch, the clock pin of a flip-flop) and its
+    active level, data pin, clear / preset pins and the level that asserts
+    them, and every output's function of the inputs and IQ / IQN."""
+    kind = info["kind"]
+    st = info.get(kind) or {}
+    ck = st.get("enable" if kind == "latch" else "clocked_on")
+    dn = st.get("data_in" if kind == "latch" else "next_state")
+    if not ck or not dn:
+        raise CharError(f"{name}: kind {kind} needs [{kind}] {'enable' if kind == 'latch' else 'clocked_on'} "
+                        f"and {'data_in' if kind == 'latch' else 'next_state'} in cell.toml")
+
+    def pin_of(expr, what):
+        e = expr.replace(" ", "")
+        p = e.lstrip("!")
+        if p not in inputs or e.count("!") > 1:
+            raise CharError(f"{name}: [{kind}] {what} {expr!r} must be an input pin or its inverse "
+                            f"(the benches drive it as one pin)")
+        return p, 0 if e.startswith("!") else 1
+
+    clk, act = pin_of(ck, "clock/enable")
+    d, dact = pin_of(dn, "data")
+    if dact != 1:
+        raise CharError(f"{name}: [{kind}] inverted data is not supported by the benches")
+    ctl = {}
+    for k in ("clear", "preset"):
+        if st.get(k):
+            ctl[k] = pin_of(st[k], k)
+    functions = dict(info["function"])
+    if st.get("out"):
+        functions.setdefault(st["out"], "IQ")
+    if st.get("out_n"):
+        functions.setdefault(st["out_n"], "IQN")
+    for o in outputs:
+        if o not in functions:
+            raise CharError(f"{name}: output {o} has no function in cell.toml")
+    trees = {o: parse_function(functions[o]) for o in outputs}
+    q = next((o for o in outputs if functions[o].strip() == "IQ"), None)
+    qn = next((o for o in outputs if functions[o].strip() == "IQN"), None)
+    idle = {p: 1 - a for p, a in ctl.values()}          # clear / preset inactive
+    others = {p: 0 for p in inputs if p not in (clk, d) and p not in idle}
+    return {"kind": kind, "clk": clk, "act": act, "d": d, "ctl": ctl, "idle": {**idle, **others},
+            "functions": functions, "trees": trees, "q": q, "qn": qn}
+
+
+def _prep(sp: dict, old: int) -> dict:
+    """Waveforms that store `old` by 2.1 ns and leave the clock inactive (latch: transparent
+    then closed; flip-flop: one capture edge)."""
+    clk, act, d = sp["clk"], sp["act"], sp["d"]
+    if sp["kind"] == "latch":
+        w_clk = [(0, act), (1.0, act), (1.05, 1 - act)]
+    else:
+        w_clk = [(0, 1 - act), (1.0, 1 - act), (1.05, act), (2.0, act), (2.05, 1 - act)]
+    return {clk: w_clk, d: [(0, old)], **{p: [(0, v)] for p, v in sp["idle"].items()}}
+
+
+def _expect(sp: dict, o: str, vec: dict, iq: int) -> int:
+    return int(evaluate(sp["trees"][o], {**vec, "IQ": iq, "IQN": 1 - iq}))
+
+
+def _table_points(name, netlist, ports, dirs, corner, work, label, make, fields, check):
+    """Run make(slew, load, settle) -> (waves, tend, meas, extra) over the 7 x 7
+    grid with the settle-and-retry rule; returns {(i, j): (record, extra)}."""
     drv = drive(name)
     loads = [c * drv for c in LOADS]
-    res = {"arcs": [], "constraints": {}, "pins": {}}
-    # data -> out while transparent
-    tabs = characterise_pin(name, netlist, ports, dirs, corner, d, [({en: act, **others}, [(q, "positive_unate")])],
-                            work / "d_q", leak)
-    for o, t in tabs[0]["outputs"].items():
-        res["arcs"].append({"input": d, "output": o, "side": {en: act, **others}, "n_sides": 1,
-                            "timing_type": "combinational", **t})
-    cr, cf = tabs[0]["cap_rise"], tabs[0]["cap_fall"]
-    res["pins"][d] = {"rise_capacitance": sum(cr) / len(cr), "fall_capacitance": sum(cf) / len(cf),
-                      "rise_capacitance_range": [min(cr), max(cr)], "fall_capacitance_range": [min(cf), max(cf)]}
-    # enable opening edge -> out: Q rises (data 1), later falls (data 0)
-    lo, hi = SLEW_LO * V, SLEW_HI * V
-    edge = "rise" if act else "fall"
-    todo = {}
-    for i, s in enumerate(SLEWS):
-        for j, c in enumerate(loads):
-            todo[f"{i}_{j}"] = (i, j, s, c, _settle_guess(s, c, drv) + 1.0)
+    todo = {(i, j): _settle_guess(s, c, drv) + 1.0 for i, s in enumerate(SLEWS) for j, c in enumerate(loads)}
     done = {}
     for attempt in range(RETRIES + 1):
-        pts = []
-        for k, (i, j, s, c, st) in todo.items():
-            full = s / (SLEW_HI - SLEW_LO)
-            t0 = 3.0 + full / 2                 # 50 % of the first opening edge
-            ta = t0 + full / 2 + st              # closing, then data 0
-            t1 = ta + 2.0 + full / 2            # 50 % of the second opening edge
-            tend = t1 + full / 2 + st
-            w_en = ([(0, act), (1.0, act), (1.05, 1 - act)] + _ramp(t0, s, 1 - act, act) +
-                    [(ta, act), (ta + 0.05, 1 - act)] + _ramp(t1, s, 1 - act, act))
-            w_d = [(0, 0), (2.0, 0), (2.05, 1), (ta + 1.0, 1), (ta + 1.05, 0)]
-            meas = [f"meas tran d1 trig {{v_{en}}} val={_fmt(V / 2)} td={_fmt(t0 - full)}n {edge}=1 "
-                    f"targ {{v_{q}}} val={_fmt(V / 2)} td={_fmt(t0 - full)}n rise=1",
-                    f"meas tran s1 trig {{v_{q}}} val={_fmt(lo)} td={_fmt(t0 - full)}n rise=1 "
-                    f"targ {{v_{q}}} val={_fmt(hi)} td={_fmt(t0 - full)}n rise=1",
-                    f"meas tran d2 trig {{v_{en}}} val={_fmt(V / 2)} td={_fmt(t1 - full)}n {edge}=1 "
-                    f"targ {{v_{q}}} val={_fmt(V / 2)} td={_fmt(t1 - full)}n fall=1",
-                    f"meas tran s2 trig {{v_{q}}} val={_fmt(hi)} td={_fmt(t1 - full)}n fall=1 "
-                    f"targ {{v_{q}}} val={_fmt(lo)} td={_fmt(t1 - full)}n fall=1",
-                    f"meas tran vo1 find {{v_{q}}} at={_fmt(ta)}n",
-                    f"meas tran vo2 find {{v_{q}}} at={_fmt(tend - 0.001)}n",
-                    f"meas tran qv1 integ i(VDD) from={_fmt(t0 - full)}n to={_fmt(ta)}n",
-                    f"meas tran qv2 integ i(VDD) from={_fmt(t1 - full)}n to={_fmt(tend)}n",
-                    f"meas tran qi1 integ {{i_{en}}} from={_fmt(t0 - full / 2 - 0.05)}n to={_fmt(t0 + full / 2 + 0.05)}n"]
-            pts.append((k, {en: w_en, d: w_d, **{p: [(0, v)] for p, v in others.items()}}, c, tend, meas,
-                        ["d1", "s1", "d2", "s2", "vo1", "vo2", "qv1", "qv2", "qi1"]))
-            todo[k] = (i, j, s, c, st, ta - (t0 - full), tend - (t1 - full))
-        out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} {en} -> {q}"),
-                          work / f"en_q_{attempt}", f"{name} {corner.name} {en} -> {q}")
+        pts, extra = [], {}
+        for (i, j), st in todo.items():
+            waves, tend, meas, ex = make(SLEWS[i], loads[j], st)
+            extra[(i, j)] = ex
+            pts.append((f"{i}_{j}", waves, loads[j], tend, meas, fields))
+        out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} {label}"),
+                          work / f"{label.replace(' ', '_').replace('>', '')}_{attempt}", f"{name} {corner.name} {label}")
         recs = {r["key"]: r for r in _records(out)}
         again = {}
-        for k, t in todo.items():
-            r = recs.get(k)
-            ok = r is not None and all(isinstance(r.get(f), float) for f in ("d1", "s1", "d2", "s2", "vo1", "vo2", "qv1", "qv2", "qi1"))
-            if ok and abs(r["vo1"] - V) < SETTLE_TOL * V and abs(r["vo2"]) < SETTLE_TOL * V:
-                done[k] = (r, t)
+        for (i, j), st in todo.items():
+            r = recs.get(f"{i}_{j}")
+            if r is not None and all(isinstance(r.get(f), float) for f in fields) and check(r):
+                done[(i, j)] = (r, extra[(i, j)])
             else:
-                again[k] = t[:4] + (t[4] * 4,)
+                again[(i, j)] = st * 4
         todo = again
         if not todo:
             break
     if todo:
-        raise CharError(f"{name}: {corner.name}: {en} -> {q} did not settle after {RETRIES} retries ({work})")
-    p_on = sum(v for k, v in leak.items()) / len(leak)
-    t = {x: [[None] * 7 for _ in range(7)] for x in
-         ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
-    caps = []
-    for k, (r, (i, j, s, c, st, w1, w2)) in done.items():
-        cf = c * 1e-12
-        t["cell_rise"][i][j] = r["d1"] * 1e9
-        t["rise_transition"][i][j] = r["s1"] * 1e9
-        t["cell_fall"][i][j] = r["d2"] * 1e9
-        t["fall_transition"][i][j] = r["s2"] * 1e9
-        t["rise_energy"][i][j] = (-V * r["qv1"] - cf * V * V - p_on * w1 * 1e-9) * 1e12
-        t["fall_energy"][i][j] = (-V * r["qv2"] - p_on * w2 * 1e-9) * 1e12
-        caps.append((-r["qi1"] if act else r["qi1"]) / V * 1e12)
-    res["arcs"].append({"input": en, "output": q, "side": {}, "n_sides": 1, "sense": "non_unate",
-                        "timing_type": "rising_edge" if act else "falling_edge", **t})
-    res["pins"][en] = {"rise_capacitance": sum(caps) / len(caps), "fall_capacitance": sum(caps) / len(caps),
-                       "rise_capacitance_range": [min(caps), max(caps)],
-                       "fall_capacitance_range": [min(caps), max(caps)]}
-    # setup and hold of data to the closing edge
-    load = loads[2]
-    close = "fall" if act else "rise"
-    checks = [(kind, dv) for kind in ("setup", "hold") for dv in (1, 0)]
+        i, j = sorted(todo)[0]
+        raise CharError(f"{name}: {corner.name}: {label} did not settle or measure at slew {SLEWS[i]} ns, "
+                        f"load {loads[j]} pF after {RETRIES} retries ({work})")
+    return done
+
+
+def _caps(vals: list) -> dict:
+    return {"rise_capacitance": sum(vals) / len(vals), "fall_capacitance": sum(vals) / len(vals),
+            "rise_capacitance_range": [min(vals), max(vals)], "fall_capacitance_range": [min(vals), max(vals)]}
+
+
+def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, info: dict,
+               work: Path, leak: dict) -> dict:
+    """Arcs and constraints of a latch or flip-flop (cell.toml [latch] / [ff]):
+      * data -> out while a latch is transparent (combinational, 7 x 7);
+      * the clock's opening / capture edge -> IQ and IQN outputs (rising_edge /
+        falling_edge, 7 x 7 over clock slew x load: the output rises with data 1,
+        then falls with data 0);
+      * outputs that are functions of inputs and IQ (a clock gate's CLK & IQ):
+        their input arcs with the data pin holding IQ at the needed value;
+      * clear / preset -> IQ and IQN outputs (timing_type clear / preset, 7 x 7);
+      * setup and hold of data to the closing (latch) / capture (flip-flop) edge,
+        3 x 3 over data slew x clock slew, by bisection: the shortest time at
+        which the cell still stores the new value (setup) / keeps the old one
+        (hold) at the end of the run.
+    Recovery / removal of clear and preset and minimum pulse widths are not measured yet."""
+    V = corner.vdd
+    inputs = [p for p in ports if dirs.get(p) == "I"]
+    outputs = [p for p in ports if dirs.get(p) == "O"]
+    sp = seq_spec(name, info, inputs, outputs)
+    clk, act, d, q, qn = sp["clk"], sp["act"], sp["d"], sp["q"], sp["qn"]
+    direct = [o for o in (q, qn) if o]
+    res = {"arcs": [], "constraints": {}, "pins": {}}
+    edge = "rise" if act else "fall"
+    lo, hi = SLEW_LO * V, SLEW_HI * V
+    p_mean = sum(leak.values()) / len(leak)
+
+    # data -> out while a latch is transparent
+    if sp["kind"] == "latch" and direct:
+        side = {clk: act, **sp["idle"]}
+        groups = [(side, [(o, "positive_unate" if o == q else "negative_unate") for o in direct])]
+        tabs = characterise_pin(name, netlist, ports, dirs, corner, d, groups, work / "d_q", leak)
+        for o, t in tabs[0]["outputs"].items():
+            res["arcs"].append({"input": d, "output": o, "side": side, "n_sides": 1,
+                                "timing_type": "combinational", **t})
+        res["pins"][d] = _caps(tabs[0]["cap_rise"] + tabs[0]["cap_fall"])
+
+    # outputs that are functions of inputs and IQ: arcs with data holding IQ
+    for o in outputs:
+        if o in direct:
+            continue
+        for a in find_arcs(name, {o: sp["functions"][o]}, inputs + ["IQ"]):
+            if a["input"] in ("IQ", d) or "IQN" in support(sp["trees"][o]):
+                continue
+            side = {k: v for k, v in a["side"].items() if k != "IQ"}
+            side[d] = a["side"].get("IQ", 1)
+            side = {**sp["idle"], **side}
+            tabs = characterise_pin(name, netlist, ports, dirs, corner, a["input"], [(side, [(o, a["sense"])])],
+                                    work / f"{a['input']}_{o}", leak)
+            for oo, t in tabs[0]["outputs"].items():
+                res["arcs"].append({"input": a["input"], "output": oo, "side": side, "n_sides": 1,
+                                    "timing_type": "combinational", **t})
+            res["pins"][a["input"]] = _caps(tabs[0]["cap_rise"] + tabs[0]["cap_fall"])
+
+    # clock edge -> IQ / IQN outputs
+    if direct:
+        def make(s, c, st):
+            full = s / (SLEW_HI - SLEW_LO)
+            pre = _prep(sp, 0)
+            t0 = 2.3 + st + full / 2        # after the stored value has settled
+            ta = t0 + full / 2 + st
+            t1 = ta + 2.0 + full / 2
+            tend = t1 + full / 2 + st
+            w = dict(pre)
+            w[clk] = pre[clk] + _ramp(t0, s, 1 - act, act) + [(ta, act), (ta + 0.05, 1 - act)] + _ramp(t1, s, 1 - act, act)
+            w[d] = [(0, 0), (2.2, 0), (2.25, 1), (ta + 1.0, 1), (ta + 1.05, 0)]
+            meas = []
+            for k, o in enumerate(direct):
+                r1, r2 = ("rise", "fall") if o == q else ("fall", "rise")
+                for h, (t, r) in enumerate(((t0, r1), (t1, r2)), 1):
+                    a_, b_ = (lo, hi) if r == "rise" else (hi, lo)
+                    meas += [f"meas tran d{h}_{k} trig {{v_{clk}}} val={_fmt(V / 2)} td={_fmt(t - full)}n {edge}=1 "
+                             f"targ {{v_{o}}} val={_fmt(V / 2)} td={_fmt(t - full)}n {r}=1",
+                             f"meas tran s{h}_{k} trig {{v_{o}}} val={_fmt(a_)} td={_fmt(t - full)}n {r}=1 "
+                             f"targ {{v_{o}}} val={_fmt(b_)} td={_fmt(t - full)}n {r}=1"]
+                meas += [f"meas tran vo1_{k} find {{v_{o}}} at={_fmt(ta)}n",
+                         f"meas tran vo2_{k} find {{v_{o}}} at={_fmt(tend - 0.001)}n"]
+            meas += [f"meas tran qv1 integ i(VDD) from={_fmt(t0 - full)}n to={_fmt(ta)}n",
+                     f"meas tran qv2 integ i(VDD) from={_fmt(t1 - full)}n to={_fmt(tend)}n",
+                     f"meas tran qi1 integ {{i_{clk}}} from={_fmt(t0 - full / 2 - 0.05)}n to={_fmt(t0 + full / 2 + 0.05)}n"]
+            return w, tend, meas, (ta - (t0 - full), tend - (t1 - full))
+
+        fields = [f"{x}_{k}" for k in range(len(direct)) for x in ("d1", "s1", "d2", "s2", "vo1", "vo2")] + ["qv1", "qv2", "qi1"]
+
+        def check(r):
+            for k, o in enumerate(direct):
+                v1, v2 = (V, 0) if o == q else (0, V)
+                if abs(r[f"vo1_{k}"] - v1) > SETTLE_TOL * V or abs(r[f"vo2_{k}"] - v2) > SETTLE_TOL * V:
+                    return False
+            return True
+
+        done = _table_points(name, netlist, ports, dirs, corner, work, f"{clk} to out", make, fields, check)
+        caps = []
+        for k, o in enumerate(direct):
+            t = {x: [[None] * 7 for _ in range(7)] for x in
+                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
+            for (i, j), (r, (w1, w2)) in done.items():
+                cf = LOADS[j] * drive(name) * 1e-12
+                e1 = (-V * r["qv1"] - p_mean * w1 * 1e-9) * 1e12
+                e2 = (-V * r["qv2"] - p_mean * w2 * 1e-9) * 1e12
+                up, dn_ = ("1", "2") if o == q else ("2", "1")
+                t["cell_rise"][i][j] = r[f"d{up}_{k}"] * 1e9
+                t["rise_transition"][i][j] = r[f"s{up}_{k}"] * 1e9
+                t["cell_fall"][i][j] = r[f"d{dn_}_{k}"] * 1e9
+                t["fall_transition"][i][j] = r[f"s{dn_}_{k}"] * 1e9
+                # the whole energy of each edge goes to the first output's arc (not twice); in each
+                # half one output rises and its load takes C V^2 from VDD
+                share = 1.0 if k == 0 else 0.0
+                eu, ed = (e1, e2) if o == q else (e2, e1)
+                t["rise_energy"][i][j] = share * (eu - cf * V * V)
+                t["fall_energy"][i][j] = share * (ed - (cf * V * V if len(direct) > 1 else 0.0))
+                if k == 0:
+                    caps.append((-r["qi1"] if act else r["qi1"]) / V * 1e12)
+            res["arcs"].append({"input": clk, "output": o, "side": {}, "n_sides": 1, "sense": "non_unate",
+                                "timing_type": "rising_edge" if act else "falling_edge", **t})
+        res["pins"][clk] = _caps(caps)
+
+    # clear / preset -> IQ / IQN outputs
+    for kind_, (cp, ca) in sp["ctl"].items():
+        if not direct:
+            break
+        old, new = (1, 0) if kind_ == "clear" else (0, 1)
+        cedge = "rise" if ca else "fall"
+
+        def make(s, c, st, cp=cp, ca=ca, old=old, cedge=cedge):
+            full = s / (SLEW_HI - SLEW_LO)
+            w = _prep(sp, old)
+            t0 = 2.3 + st + full / 2        # after the stored value has settled
+            tend = t0 + full / 2 + st
+            w[cp] = [(0, 1 - ca)] + _ramp(t0, s, 1 - ca, ca)
+            meas = []
+            for k, o in enumerate(direct):
+                r = "rise" if (new if o == q else 1 - new) else "fall"
+                a_, b_ = (lo, hi) if r == "rise" else (hi, lo)
+                meas += [f"meas tran d_{k} trig {{v_{cp}}} val={_fmt(V / 2)} td={_fmt(t0 - full)}n {cedge}=1 "
+                         f"targ {{v_{o}}} val={_fmt(V / 2)} td={_fmt(t0 - full)}n {r}=1",
+                         f"meas tran s_{k} trig {{v_{o}}} val={_fmt(a_)} td={_fmt(t0 - full)}n {r}=1 "
+                         f"targ {{v_{o}}} val={_fmt(b_)} td={_fmt(t0 - full)}n {r}=1",
+                         f"meas tran v_{k} find {{v_{o}}} at={_fmt(tend - 0.001)}n"]
+            meas.append(f"meas tran qc integ {{i_{cp}}} from={_fmt(t0 - full / 2 - 0.05)}n to={_fmt(t0 + full / 2 + 0.05)}n")
+            return w, tend, meas, None
+
+        fields = [f"{x}_{k}" for k in range(len(direct)) for x in ("d", "s", "v")] + ["qc"]
+
+        def check(r, new=new):
+            return all(abs(r[f"v_{k}"] - V * (new if o == q else 1 - new)) < SETTLE_TOL * V
+                       for k, o in enumerate(direct))
+
+        done = _table_points(name, netlist, ports, dirs, corner, work, f"{cp} to out", make, fields, check)
+        for k, o in enumerate(direct):
+            up = (new if o == q else 1 - new) == 1
+            t = {x: [[None] * 7 for _ in range(7)] for x in
+                 (("cell_rise", "rise_transition") if up else ("cell_fall", "fall_transition"))}
+            for (i, j), (r, _) in done.items():
+                t["cell_rise" if up else "cell_fall"][i][j] = r[f"d_{k}"] * 1e9
+                t["rise_transition" if up else "fall_transition"][i][j] = r[f"s_{k}"] * 1e9
+            res["arcs"].append({"input": cp, "output": o, "side": {}, "n_sides": 1,
+                                "sense": "positive_unate" if (ca == 1) == up else "negative_unate",
+                                "timing_type": kind_, **t})
+        res["pins"][cp] = _caps([abs(r["qc"]) / V * 1e12 for r, _ in done.values()])
+
+    # setup and hold of data to the closing / capture edge
+    obs = next((o for o in outputs if _expect(sp, o, {**sp["idle"], clk: 1 - act if sp["kind"] == "latch" else act, d: 0}, 0)
+                != _expect(sp, o, {**sp["idle"], clk: 1 - act if sp["kind"] == "latch" else act, d: 0}, 1)), None)
+    if obs is None:
+        raise CharError(f"{name}: no output shows the stored value after the closing edge")
+    load = LOADS[2] * drive(name)
+    if sp["kind"] == "latch":
+        ctype, cedge = ("falling" if act else "rising"), None
+    else:
+        ctype = "rising" if act else "falling"
     lo_hi = {}
-    for a, sd in enumerate(CONSTRAINT_SLEWS):
-        for b, se in enumerate(CONSTRAINT_SLEWS):
-            for kind, dv in checks:
-                lo_hi[(kind, dv, a, b)] = list(CONSTRAINT_RANGE)     # [fails, passes]
-    tc = 8.0                                   # 50 % of the closing edge
+    for a in range(3):
+        for b in range(3):
+            for kind_ in ("setup", "hold"):
+                for dv in (1, 0):
+                    lo_hi[(kind_, dv, a, b)] = list(CONSTRAINT_RANGE)     # [fails, passes]
+    tc = 8.0
     tend = tc + 8.0
     for it in range(CONSTRAINT_STEPS):
-        pts = []
+        pts, wants = [], {}
         for key, (f_, p_) in lo_hi.items():
-            kind, dv, a, b = key
+            kind_, dv, a, b = key
             tau = (f_ + p_) / 2
             sd, se = CONSTRAINT_SLEWS[a], CONSTRAINT_SLEWS[b]
-            w_en = [(0, act)] + _ramp(tc, se, act, 1 - act)
-            td = tc - tau if kind == "setup" else tc + tau      # 50 % of the data edge
-            w_d = [(0, 1 - dv)] + _ramp(td, sd, 1 - dv, dv)
-            want = dv if kind == "setup" else 1 - dv           # stores the new / keeps the old value
-            pts.append((f"{kind}_{dv}_{a}_{b}", {en: w_en, d: w_d, **{p: [(0, v)] for p, v in others.items()}},
-                        load, tend, [f"meas tran vq find {{v_{q}}} at={_fmt(tend - 0.001)}n"], ["vq"]))
-            lo_hi[key].append(want)
+            w = _prep(sp, 1 - dv)
+            if sp["kind"] == "latch":
+                w[clk] = [(0, act)] + _ramp(tc, se, act, 1 - act)
+                end_clk = 1 - act
+            else:
+                w[clk] = w[clk] + _ramp(tc, se, 1 - act, act)
+                end_clk = act
+            td = tc - tau if kind_ == "setup" else tc + tau
+            w[d] = [(0, 1 - dv)] + _ramp(td, sd, 1 - dv, dv)
+            want = dv if kind_ == "setup" else 1 - dv
+            wants[key] = _expect(sp, obs, {**sp["idle"], clk: end_clk, d: dv}, want)
+            pts.append((f"{kind_}_{dv}_{a}_{b}", w, load, tend,
+                        [f"meas tran vq find {{v_{obs}}} at={_fmt(tend - 0.001)}n"], ["vq"]))
         out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} setup/hold"),
                           work / f"constraint_{it}", f"{name} {corner.name} setup/hold")
         recs = {r["key"]: r for r in _records(out)}
-        for key in lo_hi:
-            kind, dv, a, b = key
-            f_, p_, want = lo_hi[key]
-            r = recs.get(f"{kind}_{dv}_{a}_{b}")
+        for key, (f_, p_) in list(lo_hi.items()):
+            r = recs.get("{}_{}_{}_{}".format(*key))
             if r is None or not isinstance(r.get("vq"), float):
-                raise CharError(f"{name}: {corner.name}: {kind} run gave no result ({work})")
-            ok = abs(r["vq"] - V * want) < 0.1 * V
+                raise CharError(f"{name}: {corner.name}: {key[0]} run gave no result ({work})")
+            ok = abs(r["vq"] - V * wants[key]) < 0.1 * V
             tau = (f_ + p_) / 2
             lo_hi[key] = [f_, tau] if ok else [tau, p_]
     for key, (f_, p_) in lo_hi.items():
         if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or f_ <= CONSTRAINT_RANGE[0] + 1e-9:
             raise CharError(f"{name}: {corner.name}: {key[0]} time outside {CONSTRAINT_RANGE} ns")
-    for kind in ("setup", "hold"):
-        res["constraints"][kind] = {
-            "timing_type": f"{kind}_{close}ing", "related_pin": en, "pin": d,
-            "rise_constraint": [[lo_hi[(kind, 1, a, b)][1] for b in range(3)] for a in range(3)],
-            "fall_constraint": [[lo_hi[(kind, 0, a, b)][1] for b in range(3)] for a in range(3)]}
+    for kind_ in ("setup", "hold"):
+        res["constraints"][kind_] = {
+            "timing_type": f"{kind_}_{ctype}", "related_pin": clk, "pin": d,
+            "rise_constraint": [[lo_hi[(kind_, 1, a, b)][1] for b in range(3)] for a in range(3)],
+            "fall_constraint": [[lo_hi[(kind_, 0, a, b)][1] for b in range(3)] for a in range(3)]}
     return res
 
 
@@ -759,31 +926,23 @@ def subckt_nets(text: str, name: str) -> list:
     return sorted(n for n in nets if n not in ports)
 
 
-def latch_nodesets(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple, inputs: list,
-                   writes: list, finals: list, enable: tuple, corner: Corner, work: Path,
-                   models: str = "hv") -> list:
-    """Write each state's stored value into a latch by a transient: the write
-    vector (enable active, data = the stored value) for 3 ns, then the enable pin
-    inactive, then the other inputs of the final vector, then the enable pin's
-    final value.  Returns, per state, every node voltage at the end ({node name
-    in the leakage deck: V}), to hold the state with .nodeset in the DC solve.
-    enable = (pin, active level)."""
+def state_nodesets(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple, inputs: list,
+                   waves: list, corner: Corner, work: Path, models: str = "hv") -> list:
+    """Write each state into a sequential cell by a transient (waves: per state
+    {pin: [(t ns, level)]}, settled by 20 ns) and return, per state, every node
+    voltage at the end ({node name in the leakage deck: V}), to hold the state
+    with .nodeset in the DC leakage solve."""
     vdd, vss = supplies
     V = corner.vdd
-    en, act = enable
     nets = subckt_nets(netlist.read_text(), subckt)
     lines = [_header(title + " (state write)", corner, models), f".include {netlist}"]
     probes = []
-    for k, (w, f) in enumerate(zip(writes, finals)):
+    for k, w in enumerate(waves):
         node = {p: (f"vdd{k}" if p == vdd else "0" if p == vss else
                     f"i{k}_{p.lower()}" if p in inputs else f"o{k}_{p.lower()}") for p in ports}
         lines.append(f"VDD{k} vdd{k} 0 {_fmt(V)}")
         for p in inputs:
-            if p == en:
-                wv = [(0, w[p]), (3, w[p]), (3.1, 1 - act), (5, 1 - act), (5.1, f[p])]
-            else:
-                wv = [(0, w[p]), (4, w[p]), (4.1, f[p])]
-            lines.append(f"VI{k}_{p} {node[p]} 0 pwl(" + " ".join(f"{_fmt(t)}n {_fmt(V * v)}" for t, v in wv) + ")")
+            lines.append(f"VI{k}_{p} {node[p]} 0 pwl(" + " ".join(f"{_fmt(t)}n {_fmt(V * v)}" for t, v in w[p]) + ")")
         lines.append(f"X{k} " + " ".join(node[p] for p in ports) + f" {subckt}")
         probes += [(k, node[p]) for p in ports if p not in inputs and p not in supplies]
         probes += [(k, f"x{k}.{n.lower()}") for n in nets]
@@ -794,7 +953,7 @@ def latch_nodesets(title: str, netlist: Path, subckt: str, ports: list, supplies
     lines += [".endc", ".end", ""]
     out = run_ngspice("\n".join(lines), work, title + " (state write)")
     recs = {int(r["key"]): r.get("v") for r in _records(out) if "v" in r}
-    res = [dict() for _ in writes]
+    res = [dict() for _ in waves]
     for j, (k, n) in enumerate(probes):
         if not isinstance(recs.get(j), float):
             raise CharError(f"{title}: no value of {n} after the state write ({work})")
@@ -802,44 +961,40 @@ def latch_nodesets(title: str, netlist: Path, subckt: str, ports: list, supplies
     return res
 
 
-def latch_states(name: str, info: dict, inputs: list) -> tuple:
-    """(states, writes, enable) of a latch from cell.toml [latch]: every input
-    vector with every stored value it can hold (the stored value follows data_in
-    while enabled, is 0 while clear, 1 while preset); each state's own `when`
-    holds its inputs and the output (stored value); the write vector sets that
-    stored value while enabled."""
-    lt = info.get("latch")
-    if not lt or "enable" not in lt or "data_in" not in lt:
-        raise CharError(f"{name}: kind latch needs [latch] enable and data_in in cell.toml")
-    out = lt.get("out") or next((o for o, f in info["function"].items() if f.strip() == "IQ"), None)
-    enable = lt["enable"].replace(" ", "")
-    en = enable.lstrip("!")
-    if en not in inputs or enable.count("!") > 1:
-        raise CharError(f"{name}: [latch] enable {lt['enable']!r} must be an input pin or its inverse")
-    act = 0 if enable.startswith("!") else 1
-    try:
-        data = parse_function(lt["data_in"])
-        clear = parse_function(lt["clear"]) if lt.get("clear") else ("const", False)
-        preset = parse_function(lt["preset"]) if lt.get("preset") else ("const", False)
-    except ValueError as e:
-        raise CharError(f"{name}: [latch]: {e}") from e
-    vecs = all_states(inputs)
-    states, writes = [], []
-    for v in vecs:
-        for q in (0, 1):
-            if evaluate(clear, v) and q:
+def seq_states(name: str, info: dict, inputs: list, outputs: list) -> tuple:
+    """(states, waves, spec) of a latch / flip-flop: every input vector with every
+    stored value it can hold (a latch's follows data while enabled; clear forces
+    0, preset 1), and the waveforms that write it: store the value, then (latch)
+    the other inputs and last the enable / (flip-flop) the clock first, then the
+    other inputs."""
+    sp = seq_spec(name, info, inputs, outputs)
+    clk, act, d = sp["clk"], sp["act"], sp["d"]
+    states, waves = [], []
+    for v in all_states(inputs):
+        asserted = {k for k, (p, a) in sp["ctl"].items() if v[p] == a}
+        for iq in (0, 1):
+            if "clear" in asserted and iq:
                 continue
-            if evaluate(preset, v) and not evaluate(clear, v) and not q:
+            if "preset" in asserted and "clear" not in asserted and not iq:
                 continue
-            if v[en] == act and not evaluate(clear, v) and not evaluate(preset, v) and evaluate(data, v) != q:
+            if sp["kind"] == "latch" and not asserted and v[clk] == act and v[d] != iq:
                 continue
-            w = next((x for x in vecs if x[en] == act and not evaluate(clear, x) and not evaluate(preset, x)
-                      and evaluate(data, x) == q), None)
-            if w is None:
-                raise CharError(f"{name}: [latch] no input vector writes {q}")
-            states.append({**v, (out or "IQ"): q})
-            writes.append(w)
-    return states, writes, (en, act), out
+            states.append({**v, "IQ": iq})
+            waves.append(write_waves(sp, inputs, v, iq))
+    return states, waves, sp
+
+
+def write_waves(sp: dict, inputs: list, vec: dict, iq: int) -> dict:
+    """Store iq, then move to the input vector: a latch's other inputs first and its
+    enable last, a flip-flop's clock first and its other inputs after."""
+    clk = sp["clk"]
+    w = _prep(sp, iq)
+    first = [clk] if sp["kind"] == "ff" else [p for p in inputs if p != clk]
+    for p in inputs:
+        t = 4.0 if p in first else 5.0
+        prev = w.get(p, [(0, 0)])
+        w[p] = prev + [(t, prev[-1][1]), (t + 0.05, vec[p])]
+    return w
 
 
 def cap_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, pins: list,
@@ -927,8 +1082,6 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
            "temp": corner.temp, "netlist": source, "kind": kind, "inputs": inputs, "outputs": outputs,
            "functions": dict(info["function"]), "drive": drive(name)}
     work = Path(tempfile.mkdtemp(prefix=f"{corner.name}_", dir=_mkdir(out_dir / "char" / "work")))
-    if kind == "ff":
-        raise CharError(f"{name}: characterisation of kind 'ff' is not implemented yet")
     if kind in ("tap", "fill") and len(ports) > 2:
         raise CharError(f"{name}: a {kind} cell must have no signal pins, has {ports}")
     if kind == "comb":
@@ -941,24 +1094,25 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
     # latches also with every stored value
     nodesets = None
     driven = inputs + inouts
-    if kind == "latch":
-        states, writes, enable, qpin = latch_states(name, info, inputs)
-        res["latch"] = {k: info["latch"][k] for k in sorted(info["latch"])}
+    if kind in ("latch", "ff"):
+        states, waves, sp = seq_states(name, info, inputs, outputs)
+        res["seq"] = {k: info[kind][k] for k in sorted(info[kind])}
         finals = [{p: s[p] for p in inputs} for s in states]
-        nodesets = latch_nodesets(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"),
-                                  inputs, writes, finals, enable, corner, work / "write")
+        nodesets = state_nodesets(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"),
+                                  inputs, waves, corner, work / "write")
         # every output must show the stored value as its function says
         for k, st in enumerate(states):
-            iq = st[qpin or "IQ"]
             for o in outputs:
-                f = dict(info["function"]).get(o) or ("IQ" if o == qpin else None)
-                if f is None:
-                    continue
-                want = evaluate(parse_function(f), {**finals[k], "IQ": iq, "IQN": 1 - iq})
+                want = _expect(sp, o, finals[k], st["IQ"])
                 vo = nodesets[k][f"o{k}_{o.lower()}"]
                 if abs(vo - corner.vdd * want) > 0.1 * corner.vdd:
-                    raise CharError(f"{name}: {corner.name}: state {when_string(finals[k])}, stored {iq}: "
-                                    f"{o} is {vo:.3f} V after the write, expected {int(want)}")
+                    raise CharError(f"{name}: {corner.name}: state {when_string(finals[k])}, stored {st['IQ']}: "
+                                    f"{o} is {vo:.3f} V after the write, expected {want}")
+        # `when` names an output that shows IQ (or IQN) directly, else the states of one input
+        # vector are merged (mean over the stored values)
+        qpin, inv = (sp["q"], 0) if sp["q"] else (sp["qn"], 1) if sp["qn"] else (None, 0)
+        if qpin:
+            states = [{**{p: s[p] for p in inputs}, qpin: s["IQ"] ^ inv} for s in states]
         leak_states = finals
     else:
         states = all_states(driven)
@@ -977,7 +1131,7 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
             raise CharError(f"{name}: {corner.name}: every pin state draws more than {CONFLICT_W} W")
         res["conflict_states"] = len(states) - len(keep)
         states, p = [states[k] for k in keep], [p[k] for k in keep]
-    if kind == "latch" and "IQ" in states[0]:
+    if kind in ("latch", "ff") and "IQ" in states[0]:
         # no output shows the stored value: one `when` per input vector, mean over the stored values
         merged = {}
         for st, v in zip(states, p):
@@ -1009,13 +1163,17 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
                 for o, t in g["outputs"].items():
                     res["arcs"].append({"input": pin, "output": o, "side": g["side"],
                                         "n_sides": len(groups), **t})
-    elif kind == "latch" and timing:
+    elif kind in ("latch", "ff") and timing:
         leak = {tuple(s[q] for q in inputs): v for s, v in zip(states, p)}
-        lt = latch_timing(name, netlist, ports, dirs, corner, info, work / "latch", leak)
+        lt = seq_timing(name, netlist, ports, dirs, corner, info, work / "seq", leak)
         res["arcs"], res["pins"], res["constraints"] = lt["arcs"], lt["pins"], lt["constraints"]
         res["constraint_slews"] = list(CONSTRAINT_SLEWS)
     elif kind == "dynamic" and timing:
         res["pins"] = pin_caps(name, netlist, ports, dirs, corner, driven, work / "caps")
+    if timing:
+        rest = [q for q in driven if q not in res["pins"]]
+        if rest:
+            res["pins"].update(pin_caps(name, netlist, ports, dirs, corner, rest, work / "caps"))
     res["slews"] = list(SLEWS)
     res["loads"] = [c * drive(name) for c in LOADS]
     shutil.rmtree(work, ignore_errors=True)
@@ -1126,9 +1284,11 @@ def kit_latch_leakage(which: str, work: Path, cell: str = "sg13g2_dlhq_1", enabl
         states.append({p: d[p] for p in inputs})
         stored.append(d[q])
     title = f"{cell} {corner.name} leakage"
-    writes = [{enable: 1, data: q_} for q_ in stored]
-    ns = latch_nodesets(title, KIT_SPICE, cell, ports, ("VDD", "VSS"), inputs, writes, states, (enable, 1),
-                        corner, work / f"{which}_write", models="lv")
+    sp = seq_spec(cell, {"kind": "latch", "latch": {"enable": enable, "data_in": data}, "function": {q: "IQ"}},
+                  inputs, [q])
+    waves = [write_waves(sp, inputs, st, q_) for st, q_ in zip(states, stored)]
+    ns = state_nodesets(title, KIT_SPICE, cell, ports, ("VDD", "VSS"), inputs, waves, corner,
+                        work / f"{which}_write", models="lv")
     for k, st in enumerate(states):
         vq = ns[k][f"o{k}_{q.lower()}"]
         if abs(vq - corner.vdd * stored[k]) > 0.1 * corner.vdd:

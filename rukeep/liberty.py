@@ -66,6 +66,8 @@ def max_capacitance(arcs: list, loads: list, max_tr: float) -> float:
     best = loads[-1]
     for a in arcs:
         for t in ("rise_transition", "fall_transition"):
+            if t not in a:
+                continue
             row = a[t][-1]
             if row[0] > max_tr:
                 best = min(best, loads[0])
@@ -131,11 +133,17 @@ def cell_group(name: str, ch: dict, area: float) -> list:
     dtemp, etemp = _template_names(ch["drive"])
     functions = dict(info["function"])
     if kind == "latch":
-        lt = ch["latch"]
+        lt = ch["seq"]
         L += [f"{I}  latch (IQ, IQN) {{", f'{I}    enable : "{lt["enable"]}";', f'{I}    data_in : "{lt["data_in"]}";']
+    elif kind == "ff":
+        lt = ch["seq"]
+        L += [f"{I}  ff (IQ, IQN) {{", f'{I}    clocked_on : "{lt["clocked_on"]}";', f'{I}    next_state : "{lt["next_state"]}";']
+    if kind in ("latch", "ff"):
         for k in ("clear", "preset"):
             if lt.get(k):
                 L.append(f'{I}    {k} : "{lt[k]}";')
+        if lt.get("clear") and lt.get("preset"):
+            L += [f"{I}    clear_preset_var1 : L;", f"{I}    clear_preset_var2 : H;"]
         L.append(f"{I}  }}")
         if lt.get("out"):
             functions.setdefault(lt["out"], "IQ")
@@ -159,9 +167,12 @@ def cell_group(name: str, ch: dict, area: float) -> list:
                 L += [f'{I}      when : "{C.when_string(a["side"])}";',
                       f'{I}      sdf_cond : "{_sdf_cond(a["side"])}";']
             for t in TABLES:
-                L += _table(t, dtemp, a[t], I + "      ")
+                if t in a:
+                    L += _table(t, dtemp, a[t], I + "      ")
             L.append(f"{I}    }}")
         for a in _with_defaults(arcs):
+            if "rise_energy" not in a:
+                continue
             L += [f"{I}    internal_power () {{", f'{I}      related_pin : "{a["input"]}";']
             if a["side"] is not None:
                 L.append(f'{I}      when : "{C.when_string(a["side"])}";')
