@@ -14,6 +14,9 @@ Benches (results in build/memory/results.json; reports/memory.md is written from
   hold      ff, 125 C, 3.6 V: write the cells (bits 1, search = stored word), precharge,
             raise REQ (evaluate) with no pull-down path and hold 1 ms; the line must stay
             within 10 % of VDD.  The same line without rk_keep must fail (`keeper=False`).
+  functional  typ (tt 3.3 V 25 C) and slow (ss 3.0 V 125 C): six accesses with writes between,
+            the extracted line in ngspice against the same line of the cells' Verilog models in
+            Icarus on the same events; Y sampled at the end of each evaluation must agree.
   energy    tt, 25 C, 3.3 V: cycles of 40 ns (REQ low: precharge; word line / search data
             valid at 5 ns; REQ high at 10 ns: evaluate; word line / search data null at 23 ns,
             then REQ low at 25 ns, so that the precharge does not also charge the footer node
@@ -29,6 +32,7 @@ Benches (results in build/memory/results.json; reports/memory.md is written from
             16-cell line at 0.9 VDD (hold margin); at sf 3.0 V (-40 C and 125 C) the current
             of one selected pull-down over the keeper's, minimum over the line swinging from
             VDD down to the output stage's switching point (contention margin).
+  arrays    rf8x8, rom16x8, cam4x8 abutted as an array abuts them (array_layouts), kit DRC.
 """
 from __future__ import annotations
 
@@ -363,6 +367,146 @@ def _read(path: Path) -> list:
     return rows
 
 
+# --------------------------------------------------------------------------- functional check
+FUNC_CORNERS = {"typ": ("mos_tt", 3.3, 25.0), "slow": ("mos_ss", 3.0, 125.0)}
+
+
+def _access_plan(kind: str, ln: Line) -> list:
+    """Sources for a sequence of accesses on line `ln`; returns the sample times (ns) of Y,
+    one per access, at the end of each evaluation.  rbl / ml also rewrite cell 0 on the way
+    (WE high between accesses, REQ low) so that a write and a read-back of both values are seen."""
+    T = T_CYCLE
+    t0 = 20.0
+    if kind == "rom":
+        order = [0, 1, 2, 3, 0, 5]                  # cells to read
+    elif kind == "rbl":
+        order = [0, 1, 2, 0, 4, 0]
+    else:
+        order = ["match", 0, 5, "match", 0, "match"]   # search the stored word, or miss on bit k
+    data = list(ln.contents)
+    starts = [t0 + k * T for k in range(len(order))]
+    req = [(0, 0)]
+    for st in starts:
+        req += [(st + 10, 1), (st + 25, 0)]
+    ln.src["req"] = req
+    if kind in ("rbl", "ml"):
+        # write the contents, then rewrite cell 0 with its complement after access 2 and back after 4
+        we = [(0, 0), (1, 1), (6, 0)]
+        d0 = [(0, data[0])]
+        for k, val in ((2, 1 - data[0]), (4, data[0])):
+            at = starts[k] + T - 8          # in the precharge phase after access k
+            d0 += [(at - 1, val)]
+            we += [(at, 1), (at + 4, 0)]
+        ln.src["we"] = we
+        ln.src["d0"] = d0
+        for i in range(1, N):
+            ln.src[f"d{i}"] = [(0, data[i])]
+    if kind in ("rbl", "rom"):
+        wl = "rwl" if kind == "rbl" else "wl"
+        for i in range(N):
+            ev = [(0, 0)]
+            for k, st in enumerate(starts):
+                if order[k] == i:
+                    ev += [(st + 5, 1), (st + 23, 0)]
+            ln.src[f"{wl}{i}"] = ev
+    else:
+        cur = list(data)
+        sl = {i: [(0, 0)] for i in range(N)}
+        slb = {i: [(0, 0)] for i in range(N)}
+        for k, st in enumerate(starts):
+            if k in (3, 5):                  # after the rewrites of cell 0
+                cur[0] = 1 - data[0] if k == 3 else data[0]
+            key = list(cur)
+            if order[k] != "match":
+                key[order[k]] = 1 - key[order[k]]
+            for i in range(N):
+                (sl if key[i] else slb)[i].extend([(st + 5, 1), (st + 23, 0)])
+        for i in range(N):
+            ln.src[f"sl{i}"], ln.src[f"slb{i}"] = sl[i], slb[i]
+    return [st + 20 for st in starts]
+
+
+def verilog_line(ln: Line, samples: list, models: dict | None = None) -> str:
+    """The line as a Verilog netlist of the cells' models (views/rukeep.v text, or `models`
+    {cell: module text} instead), driven by the same events as the SPICE deck, printing Y at
+    each sample time."""
+    from . import verilog
+    names = ln.used_cells()
+    models = models or {}
+    L = ["`timescale 1ns / 1ps"] + [models.get(n) or verilog.cell_model(n) for n in names]
+    L += ["module line_tb;"]
+    insts, nets = [], set()
+    for inst in ln.instances():
+        t = inst.split()
+        if t[0][0] != "X":
+            continue
+        cell = t[-1]
+        pins = [p for p, _ in verilog.cell_pins(cell)]
+        conn = [f".{p}({n})" for p, n in zip(pins, t[1:-1]) if p not in ("VDD", "VSS")]
+        nets.update(n for p, n in zip(pins, t[1:-1]) if p not in ("VDD", "VSS"))
+        insts.append(f"    {cell} {t[0]} ({', '.join(conn)});")
+    L += [f"    reg {n} = 1'b{ev[0][1]};" for n, ev in sorted(ln.src.items())]
+    L += [f"    wire {n};" for n in sorted(nets - set(ln.src))]
+    L += insts
+    for n, ev in sorted(ln.src.items()):
+        steps = " ".join(f"#{t - prev:.6g} {n} = 1'b{v};"
+                         for (prev, _), (t, v) in zip(ev, ev[1:]))
+        if steps:
+            L.append(f"    initial begin {steps} end")
+    prints = []
+    last = 0.0
+    for t in samples:
+        prints.append(f"#{t - last:.6g} $display(\"S %0t %b\", $time, y);")
+        last = t
+    L += ["    initial begin " + " ".join(prints) + " $finish; end", "endmodule", ""]
+    return "\n".join(L)
+
+
+def _func_line(kind: str, nl: dict, corner: str) -> tuple:
+    ln = Line(kind, nl, FUNC_CORNERS[corner], True, [1, 0] + [(i // 2) % 2 for i in range(2, N)])
+    return ln, _access_plan(kind, ln)
+
+
+def icarus_samples(kind: str, corner: str, work: Path, models: dict | None = None) -> str:
+    """Y of the line of Verilog models at the sample times of `functional` ('0', '1', 'x', 'z')."""
+    ln, samples = _func_line(kind, {c: Path(c) for c in CELLS}, corner)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "line_tb.v").write_text(verilog_line(ln, samples, models))
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(work / "line_tb.vvp"), str(work / "line_tb.v")],
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise MemError(f"functional {kind} {corner}: iverilog failed: {p.stderr.strip()[-300:]}")
+    p = subprocess.run(["vvp", "-n", str(work / "line_tb.vvp")], capture_output=True, text=True, timeout=120)
+    out = [line.split()[2] for line in p.stdout.splitlines() if line.startswith("S ")]
+    if len(out) != len(samples):
+        raise MemError(f"functional {kind} {corner}: Icarus printed {len(out)} samples, not {len(samples)}")
+    return "".join(out)
+
+
+def agree(spice: str, model: str) -> bool:
+    """Every sample a clean 0/1, equal in both, and both values seen."""
+    return spice == model and set(model) == {"0", "1"}
+
+
+def functional(kind: str, nl: dict, corner: str, work: Path = WORK) -> dict:
+    """A line of extracted cells in ngspice against the same line of Verilog models in Icarus, on
+    the same events: Y sampled at the end of every evaluation, digitised (>= 0.8 VDD: 1,
+    <= 0.2 VDD: 0, else X)."""
+    ln, samples = _func_line(kind, nl, corner)
+    ln.extra.append(OP_HELP)
+    V = ln.vdd
+    an = [f"tran 0.05n {samples[-1] + 10:g}n"]
+    an += [f"meas tran y{k} find v(y) at={t:g}n" for k, t in enumerate(samples)] + _echo([f"y{k}" for k in range(len(samples))])
+    w = work / "func" / f"{kind}_{corner}"
+    r = _values(run_ngspice(ln.deck(f"functional {kind} {corner}", an), w, f"functional {kind} {corner}"))
+    spice = ""
+    for k in range(len(samples)):
+        v = r.get(f"y{k}")
+        spice += "X" if not isinstance(v, float) else "1" if v >= 0.8 * V else "0" if v <= 0.2 * V else "X"
+    model = icarus_samples(kind, corner, w / "icarus")
+    return {"line": kind, "corner": corner, "spice": spice, "model": model, "agree": agree(spice, model)}
+
+
 # --------------------------------------------------------------------------- leakage
 def _state_nodesets(ln: Line, work: Path, label: str) -> dict:
     """Write the line's contents by a transient and return every node's voltage at its end."""
@@ -636,6 +780,8 @@ def run_all(source: str = "pex", quick: bool = False, jobs: int | None = None) -
         if not quick:
             for kind in LINES:
                 tasks[("energy", kind)] = ex.submit(energy, kind, nl)
+                for corner in FUNC_CORNERS:
+                    tasks[("func", kind, corner)] = ex.submit(functional, kind, nl, corner)
                 for corner in LEAK_CORNERS:
                     for data in ((0, 1) if kind != "rom" else (0,)):
                         tasks[("leak", kind, corner, data)] = ex.submit(line_leakage, kind, nl, corner, data)
@@ -644,7 +790,7 @@ def run_all(source: str = "pex", quick: bool = False, jobs: int | None = None) -
                 tasks[("dlhq", corner)] = ex.submit(_kit_latch, corner)
             tasks[("keeper",)] = ex.submit(keeper_margins, nl)
             tasks[("arrays",)] = ex.submit(array_drc)
-        res = {"source": source, "cells_per_line": N, "hold": [], "energy": {}, "leakage": {},
+        res = {"source": source, "cells_per_line": N, "hold": [], "functional": [], "energy": {}, "leakage": {},
                "lbit_leakage": {}, "dlhq_1": {}, "errors": []}
         for key, f in tasks.items():
             try:
@@ -656,12 +802,16 @@ def run_all(source: str = "pex", quick: bool = False, jobs: int | None = None) -
                 res["hold"].append(r)
             elif key[0] == "energy":
                 res["energy"][key[1]] = r
+            elif key[0] == "func":
+                res["functional"].append(r)
             elif key[0] == "leak":
                 res["leakage"].setdefault(key[1], {}).setdefault(key[2], []).append(r)
             elif key[0] == "lbit":
                 res["lbit_leakage"][key[1]] = r
             elif key[0] == "dlhq":
                 res["dlhq_1"][key[1]] = r
+                if "error" in r:        # a comparison figure, not a check of ours
+                    res.setdefault("notes", []).append(f"sg13g2_dlhq_1 {key[1]}: {r['error']}")
             elif key[0] == "arrays":
                 res["arrays"] = r
             else:
@@ -672,8 +822,11 @@ def run_all(source: str = "pex", quick: bool = False, jobs: int | None = None) -
 
 
 def _kit_latch(corner: str) -> dict:
-    from .characterise import kit_latch_leakage
-    r = kit_latch_leakage(corner, WORK / "dlhq_1")
+    try:
+        from .characterise import kit_latch_leakage
+        r = kit_latch_leakage(corner, WORK / "dlhq_1")
+    except Exception as e:
+        return {"error": f"not measured ({type(e).__name__}: {e})"}
     vals = [s["power"] for s in r["states"]]
     return {"corner": r["corner"], "vdd": r["vdd"], "temp": r["temp"], "mean_W": sum(vals) / len(vals),
             "worst_W": max(vals)}
@@ -703,6 +856,9 @@ def checks(res: dict) -> list:
     for t, d in res.get("arrays", {}).items():
         if d["errors"]:
             errs.append(f"array {t}: {d['summary']}")
+    for f in res.get("functional", []):
+        if not f["agree"]:
+            errs.append(f"functional {f['line']} {f['corner']}: ngspice read {f['spice']}, the Verilog models {f['model']}")
     for kind, e in res.get("energy", {}).items():
         if not e["reads_correctly"]:
             errs.append(f"energy {kind}: the output stage did not read the expected values")
@@ -778,6 +934,19 @@ def report_text(res: dict) -> str:
         ok = "holds" if h["holds"] else "fails"
         L.append(f"| {LINES[h['line']][0]} | {'yes' if h['keeper'] else 'removed'} | {h['vpre']:.3f} V | {h['vmin']:.3f} V | "
                  f"{h['droop'] * 100:.2f} % | {ok} |")
+    fn = res.get("functional")
+    if fn:
+        L += ["", "## Extracted lines against the Verilog models", "",
+              "Each line (16 extracted cells and its line cells) in ngspice and the same line of the cells' Verilog "
+              "models (views/rukeep.v) in Icarus, on the same events: six accesses of 40 ns (rbl: reads of cells 0, 1, 2, "
+              "0, 4, 0 with cell 0 rewritten to its complement after access 2 and back after access 4; rom: cells 0, 1, "
+              "2, 3, 0, 5; ml: searches for the stored word or with one bit flipped, cell 0 rewritten likewise). Y at "
+              "the end of each evaluation, digitised at 20 % / 80 % of VDD.", "",
+              "| line | corner | ngspice | Verilog | result |", "|---|---|---|---|---|"]
+        for f in sorted(fn, key=lambda f: (f["line"], f["corner"])):
+            c = FUNC_CORNERS[f["corner"]]
+            L.append(f"| {LINES[f['line']][0]} | {f['corner']} ({c[0]}, {c[1]:g} V, {c[2]:g} C) | {f['spice']} | "
+                     f"{f['model']} | {'agree' if f['agree'] else 'DIFFER'} |")
     k = res.get("keeper")
     if k:
         L += ["", "## Keeper sizing", "",
@@ -834,7 +1003,7 @@ def report_text(res: dict) -> str:
         if lb:
             L.append("| rk_lbit alone, mean (worst) | " + " | ".join(
                 f"{lb[c]['mean_W'] * 1e12:.3g} pW ({lb[c]['worst_W'] * 1e12:.3g})" for c in LEAK_CORNERS if c in lb) + " |")
-        dl = res.get("dlhq_1", {})
+        dl = {c: v for c, v in res.get("dlhq_1", {}).items() if "error" not in v}
         if dl:
             L.append("| sg13g2_dlhq_1 at 1.2 V, mean (worst) | " + " | ".join(
                 f"{dl[c]['mean_W'] * 1e12:.3g} pW ({dl[c]['worst_W'] * 1e12:.3g})" for c in LEAK_CORNERS if c in dl) + " |")
@@ -846,6 +1015,8 @@ def report_text(res: dict) -> str:
               "| array | arrangement | DRC |", "|---|---|---|"]
         for t, d in sorted(ad.items()):
             L.append(f"| {t} | {ARRAYS[t.replace('rk_arr_', '')]} | {'clean' if d['errors'] == 0 else str(d['errors']) + ' errors'} |")
+    if res.get("notes"):
+        L += ["", "## Notes", ""] + [f"- {e}" for e in res["notes"]]
     if res.get("errors"):
         L += ["", "## Errors", ""] + [f"- {e}" for e in res["errors"]]
     L += ["", f"Benches: {res['seconds']:g} s.", ""]

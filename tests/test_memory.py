@@ -64,6 +64,22 @@ def test_arrays_abutted_drc_clean(mem):
         assert d["errors"] == 0, d["summary"]
 
 
+@pytest.mark.parametrize("corner", sorted(memory.FUNC_CORNERS))
+@pytest.mark.parametrize("line", sorted(memory.LINES))
+def test_extracted_line_agrees_with_models(mem, line, corner):
+    f = [r for r in mem["functional"] if r["line"] == line and r["corner"] == corner]
+    assert len(f) == 1 and f[0]["agree"], f
+
+
+def test_functional_check_catches_a_wrong_model(mem, work):
+    """Damaged case: rk_rom1's model with rk_rom0's body must disagree with the extracted ROM line."""
+    f = [r for r in mem["functional"] if r["line"] == "rom" and r["corner"] == "typ"][0]
+    assert memory.icarus_samples("rom", "typ", work / "ok") == f["model"]
+    bad = verilog.cell_model("rk_rom0").replace("module rk_rom0", "module rk_rom1")
+    model = memory.icarus_samples("rom", "typ", work / "bad", {"rk_rom1": bad})
+    assert not memory.agree(f["spice"], model)
+
+
 def test_energy_benches_read_correctly(mem):
     for kind in memory.LINES:
         assert mem["energy"][kind]["reads_correctly"], kind

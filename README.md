@@ -29,6 +29,7 @@ All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases.
 | `rukeep/drc.py`, `rukeep/lvs.py`, `rukeep/xor.py` | kit DRC, kit LVS, the XOR against kit cells |
 | `rukeep/pex.py`, `rukeep/simulate.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) and the check that each extracted cell matches its Verilog model in ngspice at typ and slow |
 | `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
+| `rukeep/memcells.py`, `rukeep/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
 | `rukeep/build.py`, `rukeep/report.py` | the build (parallel per cell) and `reports/cells.md` |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
 
