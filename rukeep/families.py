@@ -1,7 +1,13 @@
-"""Column descriptions shared by cell families (inverters, buffers, ties).
+"""Column descriptions of the rukeep cell families (rukeep.draw.CellSpec).
 
-Each function returns a rukeep.draw.CellSpec; cells/<name>/layout.py picks one.
-Finger widths: WN/WP below; drive k = k parallel fingers.
+Each function returns a CellSpec; cells/<name>/layout.py picks one.
+  inverter, buffer, tiehi, tielo     drive k = k parallel fingers of WN/WP
+  nand, nor, and2, or2, a21oi, o21ai, nand2_x2, nor2_x2
+                                     the same finger widths, series stacks uncontacted
+  xor2 (and xnor2), mux2, latch, clock_gate, bus_keeper, flip_flop
+                                     narrow diffusions (five gap levels), split clock gates,
+                                     storage nodes joined through the poly of the gate they drive
+The schematics carry the same device widths and lengths; LVS checks that they agree.
 """
 from .draw import BREAK, CellSpec, D, G, M1, M2Path, PolyBar, Wire
 from . import row as R
@@ -170,7 +176,6 @@ WN_NARROW, WP_NARROW = R.NARROW_WN, R.NARROW_WP
 LV = {**R.GAP_LEVELS, **R.GAP_LEVELS_NARROW}
 PIN_DOWN_N0 = (R.Y_M1_MIN, LV["n0"])                  # pad from an n0 contact down over the N gate
 PIN_UP_P0 = (LV["p0"], R.Y_M1_MAX)                    # pad from a p0 contact up over the P gate
-PIN_UP_G2N = (LV["g2"], R.Y_M1_MAX)
 
 
 def xor2(name: str, xnor: bool = False) -> CellSpec:
@@ -183,7 +188,7 @@ def xor2(name: str, xnor: bool = False) -> CellSpec:
     outer levels p0 and n0 (xnor: n0 and p0)."""
     lo, hi = ("n0", "p0") if not xnor else ("p0", "n0")
     n_lv, a_lv = ("g0", "g2") if not xnor else ("g2", "g0")
-    a_pin = PIN_UP_G2N if not xnor else PIN_PAD
+    a_pin = PIN_UP_G2 if not xnor else PIN_PAD
     b_pin = PIN_DOWN_N0 if not xnor else PIN_UP_P0
     if not xnor:
         cols = [D("n", "n"), G("A", a_lv, a_pin), D("VSS", "~"), G("B", lo, b_pin), D("n", "VDD"), BREAK,
@@ -330,7 +335,7 @@ def flip_flop(name: str) -> CellSpec:
         D("VSS", "b"),                                                # 14
         BREAK,                                                        # 15
         S,                                                            # 16 RESET_B -> R
-        G("RESET_B", "g2", PIN_UP_G2N),                               # 17 pin
+        G("RESET_B", "g2", PIN_UP_G2),                               # 17 pin
         D("R", "R"),                                                  # 18
         BREAK,                                                        # 19
         D("CN2", "CN2"),                                              # 20 slave clock inverter
