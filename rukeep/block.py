@@ -128,6 +128,7 @@ class Flow:
     def env(self) -> dict:
         e = dict(os.environ)
         e["TMPDIR"] = "/tmp"               # Yosys abc hangs on a long TMPDIR
+        e["OMP_NUM_THREADS"] = str(self.cores)   # global placement (the Makefile sets 1 for the cell jobs)
         e.setdefault("FLOW_HOME", str(FLOW_HOME))
         return e
 
@@ -243,7 +244,8 @@ def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None)
          "report_check_types -max_slew -max_capacitance -violators",
          "report_power -digits 6"]
     if vcd is not None:
-        L += [f"read_vcd -scope tb/dut {vcd}", "puts \"rukeep-sta power-with-vcd\"", "report_power -digits 6"]
+        L += [f"read_vcd -scope tb/dut {vcd}", "report_activity_annotation",
+              "puts \"rukeep-sta power-with-vcd\"", "report_power -digits 6"]
     L.append("exit")
     return "\n".join(x for x in L if x) + "\n"
 
@@ -280,10 +282,16 @@ def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = N
     errs = [l for l in out.splitlines() if re.match(r"\s*Error", l)]
     if errs:
         res["errors"].append(f"sta {corner}: {errs[0]}")
+    for k in ("wns_setup", "wns_hold"):
+        if k in res and math.isinf(res[k]):
+            res["errors"].append(f"sta {corner}: no constrained path ({k} is infinite)")
     if "wns_setup" in res and res["wns_setup"] < 0:
         res["errors"].append(f"sta {corner}: setup slack {res['wns_setup']} ns")
     if "wns_hold" in res and res["wns_hold"] < 0:
         res["errors"].append(f"sta {corner}: hold slack {res['wns_hold']} ns")
+    m = re.search(r"^\s*vcd\s+(\d+)", out, re.M)
+    if vcd is not None:
+        res["vcd_annotated_pins"] = int(m.group(1)) if m else None
     parts = out.split("rukeep-sta power-with-vcd")
     res["power_default"] = _power_total(parts[0])
     if len(parts) > 1:
