@@ -100,7 +100,7 @@ def library_steps() -> list:
     """Steps after every cell is built: f(results) -> dict merged into results["library"]."""
     from . import char_report, liberty, memory, verilog
     return [verilog.library_step,   # views/rukeep.v and views/rukeep.cdl
-            liberty.library_step,   # build/views: rukeep.lef and the three Liberty files
+            liberty.library_step,   # views/rukeep.lef and the three Liberty files
             char_report.library_step,   # reports/leakage.md, reports/ppa.md
             memory.step]            # memory lines: long hold, energy, leakage, keeper, arrays; reports/memory.md
 

@@ -63,6 +63,8 @@ SLEWS = (0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2)            # ns, 20-80 %
 LOADS = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)        # pF, drive 1
 SLEW_LO, SLEW_HI = 0.2, 0.8
 SETTLE_TOL = 0.02
+LEAK_CHUNK = 16      # cell instances per leakage deck
+MAX_DYNAMIC_STATES = 64   # a dynamic cell with more pin states: a fixed sample of them (seeded, reproducible)
 CONFLICT_W = 1e-6    # W: a dynamic-cell pin state drawing more is a driven conflict, not leakage
 TSTEP_FRACTION = 1 / 250   # transient print step (and largest step) / run length: delays within 0.2 %,
                            # transitions within 0.15 % of a 4x finer step (rk_inv_1, typ, all 49 points)
@@ -900,15 +902,21 @@ def leakage(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple
     """Leakage power (W) per state."""
     if not states:
         return []
-    deck = leakage_deck(title, netlist, subckt, ports, supplies, inputs, states, corner, models, nodesets)
-    out = run_ngspice(deck, work, title)
-    recs = {int(r["key"]): r.get("p") for r in _records(out) if "p" in r}
     vals = []
-    for k in range(len(states)):
-        v = recs.get(k)
-        if not isinstance(v, float):
-            raise CharError(f"{title}: no leakage result for state {states[k]} ({work})")
-        vals.append(v)
+    for c0 in range(0, len(states), LEAK_CHUNK):     # small decks: the DC solve stays quick
+        sl = slice(c0, c0 + LEAK_CHUNK)
+        ns = nodesets[sl] if nodesets else None
+        if ns:   # the deck numbers its instances from 0: rename the nodes of instance k
+            ns = [{re.sub(rf"^(x|o|i){k + c0}([._])", rf"\g<1>{k}\2", n): v for n, v in d.items()}
+                  for k, d in enumerate(ns)]
+        deck = leakage_deck(title, netlist, subckt, ports, supplies, inputs, states[sl], corner, models, ns)
+        out = run_ngspice(deck, Path(work) / f"chunk{c0 // LEAK_CHUNK}", title)
+        recs = {int(r["key"]): r.get("p") for r in _records(out) if "p" in r}
+        for k in range(len(states[sl])):
+            v = recs.get(k)
+            if not isinstance(v, float):
+                raise CharError(f"{title}: no leakage result for state {states[c0 + k]} ({work})")
+            vals.append(v)
     return vals
 
 
@@ -1116,6 +1124,11 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
         leak_states = finals
     else:
         states = all_states(driven)
+        if kind == "dynamic" and len(states) > MAX_DYNAMIC_STATES:
+            import random
+            rnd = random.Random(f"rukeep {name}")
+            states = [states[k] for k in sorted(rnd.sample(range(len(states)), MAX_DYNAMIC_STATES))]
+            res["sampled_states"] = f"{MAX_DYNAMIC_STATES} of {2 ** len(driven)}"
         leak_states = states
     if _has_devices(netlist):
         p = leakage(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"), driven,

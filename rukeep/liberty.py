@@ -1,7 +1,8 @@
 """The Liberty views, from our own ngspice characterisation (rukeep/characterise.py):
 
-    python -m rukeep.liberty            # build/views/rukeep_<corner>_<V>V_<T>C.lib from build/cells/*/char
-    python -m rukeep.lef --install      # copy build/views/*.lef|*.lib to views/ (committed)
+    python -m rukeep.liberty            # views/rukeep_<corner>_<V>V_<T>C.lib from build/cells/*/char
+
+(the build's library step does the same, with views/rukeep.lef; views/ is committed).
 
 Corners, named as the kit names its own: typ 3.30 V 25 C (mos_tt), slow 3.00 V
 125 C (mos_ss), fast 3.60 V -40 C (mos_ff).
@@ -41,7 +42,7 @@ def num(x: float) -> str:
     return "0" if s in ("-0", "0", "-0.0") else s
 
 
-def lib_path(corner: C.Corner, folder: Path = LEF.BUILD_VIEWS) -> Path:
+def lib_path(corner: C.Corner, folder: Path = LEF.VIEWS) -> Path:
     return Path(folder) / f"{corner.lib_name}.lib"
 
 
@@ -287,19 +288,25 @@ def areas(names: list) -> dict:
     return out
 
 
-def write(names: list = None, folder: Path = LEF.BUILD_VIEWS) -> list:
-    names = names or cell_names()
+def texts(names: list, folder: Path = LEF.VIEWS) -> dict:
+    """{path: text} of the three Liberty files (nothing written)."""
     ar = areas(names)
-    texts = {}
-    for c in C.CORNERS.values():
-        texts[lib_path(c, folder)] = liberty_text(c, load_chars(names, c.name), ar)
-    for p, t in texts.items():       # nothing written unless every corner could be made
+    return {lib_path(c, folder): liberty_text(c, load_chars(names, c.name), ar) for c in C.CORNERS.values()}
+
+
+def write(names: list = None, folder: Path = LEF.VIEWS, with_lef: bool = False) -> list:
+    """Write the Liberty files (and the LEF) only when every one could be made."""
+    names = names or cell_names()
+    out = texts(names, folder)
+    if with_lef:
+        out[Path(folder) / LEF.LEF_NAME] = LEF.lef_text(names)
+    for p, t in out.items():
         LEF.write_atomic(p, t)
-    return list(texts)
+    return list(out)
 
 
 def library_step(results: dict) -> dict:
-    """build.py library step: LEF and the three Liberty files under build/views,
+    """build.py library step: LEF and the three Liberty files in views/,
     when every cell of the library was built and characterised."""
     names = cell_names()
     if sorted(results["cells"]) != names:
@@ -309,14 +316,13 @@ def library_step(results: dict) -> dict:
         return {"errors": [f"views not written: cells failed: {', '.join(bad)}"]}
     errors, warnings = [], []
     try:
-        LEF.write(names)
         for n in names:
             warnings += LEF.geometry(n)["warnings"]
-        libs = write(names)
+        written = write(names, with_lef=True)
     except (LEF.LefError, LibertyError, C.CharError) as e:
         return {"errors": [str(e)]}
     sources = sorted({results["cells"][n].get("char_netlist") or "-" for n in names})
-    return {"views": [str(p.relative_to(BUILD.parent)) for p in [LEF.BUILD_VIEWS / LEF.LEF_NAME] + libs],
+    return {"views": [str(p.relative_to(BUILD.parent)) for p in written],
             "views_netlists": sources, "lef_warnings": warnings, "errors": errors}
 
 
