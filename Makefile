@@ -14,7 +14,7 @@ PEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 PEXVENV := build/pexvenv
 KPEX_PIN := klayout-pex==0.6.12
 
-.PHONY: all library test clean
+.PHONY: all library block test clean
 
 all: library
 
@@ -32,6 +32,11 @@ $(PEXVENV)/.installed:
 
 library: $(VENV)/.installed $(PEXVENV)/.installed
 	$(PY) -m rukeep.build -j $(JOBS)
+
+# the rk_aon block from every cell: ORFS place and route, STA, gate-level sim, kit DRC/LVS
+# (tests/test_block.py runs the same flow under make test)
+block: library
+	$(PY) -m rukeep.block
 
 test: library
 	$(PY) -m pytest -q -p no:cacheprovider tests

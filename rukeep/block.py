@@ -56,7 +56,7 @@ CORNERS = {"typ": "rukeep_typ_3p30V_25C.lib", "slow": "rukeep_slow_3p00V_125C.li
 STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 UTIL = 0.45            # target core utilisation for the floorplan
 CORE_MIN = 100.0       # um: the TopMetal power ring needs a core of about 100 um
-MARGIN = 17.5          # um from die to core: the power ring (platform CORE_MARGIN)
+MARGIN = 21.0          # um from die to core: the power ring (16.5 um wide, 4.5 from the core) and 4 um of room for the pins
 TIMEOUT = 3000
 
 
@@ -585,7 +585,8 @@ def report_text(res: dict) -> str:
     L.append(f"| every cell of cells/ in the routed block | "
              f"{ok(c.get('counts') and not c.get('missing'))}{': missing ' + ', '.join(c['missing']) if c.get('missing') else ''} |")
     t = res.get("taps", {})
-    L.append(f"| largest distance along a row to a tap | {t.get('worst_um', '-')} um ({t.get('taps', '-')} rk_tap) |")
+    L.append(f"| largest distance from a row centre line to an rk_tap (a guide; LU.a/LU.b in the DRC decide) | "
+             f"{t.get('worst_um', '-')} um ({t.get('taps', '-')} rk_tap) |")
     L += ["", "## Area", ""]
     g = res.get("geometry", {})
     if g:
