@@ -705,6 +705,10 @@ def _draw(ly, name, carry):
     for x in taps:
         inst = cv.cell.insert(kdb.CellInstArray(tap_cell.cell_index(), kdb.Trans(kdb.Vector(nm(x), 0))))
         inst.flatten()
+    # one boundary: the flattened taps brought their own
+    bl = ids["prBoundary"]
+    cv.cell.shapes(bl).clear()
+    cv.cell.shapes(bl).insert(kdb.Box(0, 0, nm(r5(width)), nm(R.ROW_H)))
     _pins(cv, ids)
     return cv.cell
 
