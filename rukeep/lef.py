@@ -5,7 +5,7 @@ Per cell, from build/cells/<name>/<name>.gds (cell <name>):
   PIN      = every Metal1 pin shape (8/2), named by the Metal1 text (8/25) on it;
              VDD / VSS are USE POWER / GROUND with SHAPE ABUTMENT (the rails and
              their stubs); DIRECTION from the schematic's *.PININFO;
-  OBS      = every other Metal1 (8/0 minus the pin shapes), and Metal2 / Via1 if drawn;
+  OBS      = every other Metal1 (8/0 minus the pin shapes), and Via1 .. Metal5 if drawn;
   CLASS    = CORE, or CORE WELLTAP (tap), CORE SPACER (fill), CORE TIEHIGH /
              TIELOW (tie cells, by the constant of their [function]);
   SITE     = row.SITE_NAME (defined at the top from row.SITE_W x row.ROW_H), SYMMETRY X Y.
@@ -29,7 +29,10 @@ from .library import BUILD, ROOT, cell_info, cell_names
 LEF_NAME = "rukeep.lef"
 VIEWS = ROOT / "views"
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
-OBS_LAYERS = (("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)))
+OBS_LAYERS = (("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)),
+              # the adders (rk_add2_*) also route on Metal3 to Metal5
+              ("Via2", (29, 0)), ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0)),
+              ("Via4", (66, 0)), ("Metal5", (67, 0)))
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
