@@ -13,11 +13,16 @@ generator:
   devices of one chain and nothing else stays an uncontacted diffusion.
 * The output stage of each node (precharge PMOS, keeper PMOS, inverter, footer)
   and the input inverters are small CMOS blocks of columns.
-* Every contacted diffusion column and every gate column has its own vertical
-  riser (Metal1 from the contacts, or poly to a poly contact) that ends in a
-  Via1 on a horizontal routing track.  Tracks are on Metal2 and Metal3 (Via2
-  stacked on Via1); each net gets one track on one layer, chosen greedily
-  under the reach of its risers.  Metal1 stays inside the columns.
+* Every contacted diffusion column and every gate column leaves its net through
+  one Via1 (on the contact strip, or on the pad of a poly contact just beside the
+  diffusion) and a vertical Metal2 to a horizontal track on Metal3; long nets
+  (> LONG) take a track on Metal5 instead, reached through a Metal3 pad and a
+  vertical Metal4 in the same column.  Columns are at least 0.415 apart, so the
+  verticals of neighbouring columns keep Mn.b.  Each net gets one track (or two,
+  cut at a pin), chosen greedily, longest nets first.  Metal1 stays in the
+  columns.  Some 15 nets cross the middle of the cell (all eight operands and
+  complements, both carry rails, Req and local nodes): Metal3 alone (9 tracks)
+  cannot hold them, hence Metal5.  The LEF obstructs Metal1 to Metal5 over the cell.
 * The cell is wider than the tap pitch allows for a tapless cell, so it holds
   its own taps (rk_tap, flattened) between parts; each part keeps the row
   template's edge rules, so a part meets a tap exactly as a cell meets a tap.
@@ -27,7 +32,7 @@ Numbers come from rukeep.row and the kit's rules (named where used).
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
@@ -170,9 +175,6 @@ class GCol:
     p: Dev | None
 
 
-TAP = "tap"
-
-
 def network_blocks(out: str, expr) -> list:
     """The N-only blocks (each a column list) of the pull-down network of x_<out>, footer included."""
     x, f = f"x_{out}", f"f_{out}"
@@ -215,7 +217,7 @@ def inverters(a: str, b: str) -> list:
 
 
 def floorplan(carry: str) -> list:
-    """Blocks left to right (TAP = a flattened rk_tap).  Order chosen so that the
+    """Blocks left to right (rukeep places the taps between them).  Order chosen so that the
     nets that span far (operands, complements, carries, Req) overlap as little as possible."""
     nets = {k: (v if carry == "near" else reverse(v)) for k, v in NETWORKS.items()}
     plan = []
@@ -258,8 +260,8 @@ TRACKS = [round(EDGE_M + VE + k * TRACK_PITCH, 3)
           for k in range(int((R.ROW_H - 2 * (EDGE_M + VE)) / TRACK_PITCH + 1e-6) + 1)]
 LAYERS_EXTRA = {"Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
                 "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0)}
-DEBUG = False
-LONG = 12.0        # um
+DEBUG = False      # print the track occupation when routing fails
+LONG = 12.0        # um: nets longer than this prefer Metal5, leaving Metal3 room for pads at every column
 
 
 def r5(v: float) -> float:
