@@ -25,6 +25,66 @@ module rk_a21oi_1 (
 endmodule
 `endcelldefine
 
+// rk_add2_cfar: dynamic
+`celldefine
+module rk_add2_cfar (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input a0,
+    input b0,
+    input a1,
+    input b1,
+    input ci_t,
+    input ci_f,
+    input Req,
+    output s0,
+    output s1,
+    output co_t,
+    output co_f
+);
+    // model body from cell.toml
+    wire c1 = (a0 & b0) | ((a0 | b0) & ci_t);
+    wire co = (a1 & b1) | ((a1 | b1) & c1);
+    wire ev = Req & (ci_t | ci_f);
+    assign s0 = ev & (a0 ^ b0 ^ ci_t);
+    assign s1 = ev & (a1 ^ b1 ^ c1);
+    assign co_t = ev & co;
+    assign co_f = ev & ~co;
+endmodule
+`endcelldefine
+
+// rk_add2_cnear: dynamic
+`celldefine
+module rk_add2_cnear (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input a0,
+    input b0,
+    input a1,
+    input b1,
+    input ci_t,
+    input ci_f,
+    input Req,
+    output s0,
+    output s1,
+    output co_t,
+    output co_f
+);
+    // model body from cell.toml
+    wire c1 = (a0 & b0) | ((a0 | b0) & ci_t);
+    wire co = (a1 & b1) | ((a1 | b1) & c1);
+    wire ev = Req & (ci_t | ci_f);
+    assign s0 = ev & (a0 ^ b0 ^ ci_t);
+    assign s1 = ev & (a1 ^ b1 ^ c1);
+    assign co_t = ev & co;
+    assign co_f = ev & ~co;
+endmodule
+`endcelldefine
+
 // rk_and2_1: comb; X = "A & B" (kit: sg13g2_and2_1)
 `celldefine
 module rk_and2_1 (
@@ -171,6 +231,63 @@ module rk_cam (
     nmos (ML, m1, SL);
     nmos (m2, VG, q);
     nmos (ML, m2, SLB);
+endmodule
+`endcelldefine
+
+// rk_dfrbp_1: ff; Q = "IQ"; Q_N = "IQN" (kit: sg13g2_dfrbp_1)
+`celldefine
+module rk_dfrbp_1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input CLK,
+    input D,
+    input RESET_B,
+    output Q,
+    output Q_N
+);
+    reg IQ;
+    wire IQN = ~IQ;
+    always @(posedge CLK or negedge RESET_B) begin
+        if (~RESET_B) IQ <= 1'b0;
+        else IQ <= D;
+    end
+    assign Q = IQ;
+    assign Q_N = IQN;
+    specify
+        (posedge CLK => (Q : D)) = (0, 0);
+        (negedge RESET_B => (Q : 1'b0)) = (0, 0);
+        (posedge CLK => (Q_N : D)) = (0, 0);
+        (negedge RESET_B => (Q_N : 1'b0)) = (0, 0);
+        $setuphold(posedge CLK, D, 0, 0);
+        $recrem(posedge RESET_B, posedge CLK, 0, 0);
+    endspecify
+endmodule
+`endcelldefine
+
+// rk_dlhq_1: latch; Q = "IQ" (kit: sg13g2_dlhq_1)
+`celldefine
+module rk_dlhq_1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input D,
+    input GATE,
+    output Q
+);
+    reg IQ;
+    wire IQN = ~IQ;
+    always @* begin
+        if (GATE) IQ = D;
+    end
+    assign Q = IQ;
+    specify
+        (D => Q) = (0, 0);
+        (posedge GATE => (Q : D)) = (0, 0);
+        $setuphold(negedge GATE, D, 0, 0);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -341,6 +458,53 @@ module rk_lbit (
         (D => Q) = (0, 0);
         (posedge WE => (Q : D)) = (0, 0);
         $setuphold(negedge WE, D, 0, 0);
+    endspecify
+endmodule
+`endcelldefine
+
+// rk_lgcp_1: latch; GCLK = "CLK & IQ" (kit: sg13g2_lgcp_1)
+`celldefine
+module rk_lgcp_1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input CLK,
+    input GATE,
+    output GCLK
+);
+    reg IQ;
+    wire IQN = ~IQ;
+    always @* begin
+        if (~CLK) IQ = GATE;
+    end
+    assign GCLK = (CLK & IQ);
+    specify
+        (GATE => GCLK) = (0, 0);
+        (negedge CLK => (GCLK : GATE)) = (0, 0);
+        (CLK => GCLK) = (0, 0);
+        $setuphold(posedge CLK, GATE, 0, 0);
+    endspecify
+endmodule
+`endcelldefine
+
+// rk_mux2_1: comb; X = "(A0 & !S) | (A1 & S)" (kit: sg13g2_mux2_1)
+`celldefine
+module rk_mux2_1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input A0,
+    input A1,
+    input S,
+    output X
+);
+    assign X = ((A0 & ~S) | (A1 & S));
+    specify
+        (A0 => X) = (0, 0);
+        (A1 => X) = (0, 0);
+        (S => X) = (0, 0);
     endspecify
 endmodule
 `endcelldefine
@@ -569,6 +733,22 @@ module rk_rom1 (
 endmodule
 `endcelldefine
 
+// rk_sighold: dynamic (kit: sg13g2_sighold)
+`celldefine
+module rk_sighold (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    inout SH
+);
+    // model body from cell.toml
+    wire held;
+    buf (held, SH);
+    buf (pull1, pull0) (SH, held);
+endmodule
+`endcelldefine
+
 // rk_tap: tap
 `celldefine
 module rk_tap (
@@ -603,5 +783,43 @@ module rk_tielo (
     output LO
 );
     assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+// rk_xnor2_1: comb; Y = "!(A ^ B)" (kit: sg13g2_xnor2_1)
+`celldefine
+module rk_xnor2_1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A ^ B);
+    specify
+        (A => Y) = (0, 0);
+        (B => Y) = (0, 0);
+    endspecify
+endmodule
+`endcelldefine
+
+// rk_xor2_1: comb; Y = "A ^ B" (kit: sg13g2_xor2_1)
+`celldefine
+module rk_xor2_1 (
+`ifdef USE_POWER_PINS
+    inout VDD,
+    inout VSS,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = (A ^ B);
+    specify
+        (A => Y) = (0, 0);
+        (B => Y) = (0, 0);
+    endspecify
 endmodule
 `endcelldefine
