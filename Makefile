@@ -9,6 +9,8 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
+# one thread per ngspice/klayout job: the build runs jobs in parallel itself
+export OMP_NUM_THREADS := 1
 # klayout-pex (parasitic extraction, rukeep/pex.py) needs Python 3.12: its own venv
 PEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 PEXVENV := build/pexvenv
