@@ -74,6 +74,9 @@ TIMEOUT = 900
 RSHUNT = 1e15                            # ohm, leakage DC solves (see line_leakage)
 # what the DC solve of a line with floating nodes needs to converge (leakage and energy benches)
 OP_HELP = f".option rshunt={RSHUNT:g} itl1=2000 gminsteps=100 srcsteps=100"
+# Transients that start a line from scratch skip the DC solve (`uic`: every node at 0 V): the
+# footer node floats while REQ is low and can stop it; the first 20 ns (writes, precharge) are
+# before any access.
 
 
 class MemError(Exception):
@@ -325,7 +328,7 @@ def energy(kind: str, nl: dict, work: Path = WORK) -> dict:
     ln.extra.append(OP_HELP)        # the shunts take < 0.01 fJ a cycle
     cols = ["v(line)", "v(y)", "i(VVDD)"] + [f"v({d})" for d in drivers] + [f"i(V_{d})" for d in drivers]
     an = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-          f"tran 0.01n {stop:g}n 0 0.05n", f"wrdata out.txt {' '.join(cols)}"]
+          f"tran 0.05n {stop:g}n 0 0.05n uic", f"wrdata out.txt {' '.join(cols)}"]
     w = work / "energy" / kind
     run_ngspice(ln.deck(f"energy {kind}", an), w, f"energy {kind}")
     rows = _read(w / "out.txt")
@@ -495,7 +498,7 @@ def functional(kind: str, nl: dict, corner: str, work: Path = WORK) -> dict:
     ln, samples = _func_line(kind, nl, corner)
     ln.extra.append(OP_HELP)
     V = ln.vdd
-    an = [f"tran 0.05n {samples[-1] + 10:g}n"]
+    an = [f"tran 0.5n {samples[-1] + 10:g}n uic"]
     an += [f"meas tran y{k} find v(y) at={t:g}n" for k, t in enumerate(samples)] + _echo([f"y{k}" for k in range(len(samples))])
     w = work / "func" / f"{kind}_{corner}"
     r = _values(run_ngspice(ln.deck(f"functional {kind} {corner}", an), w, f"functional {kind} {corner}"))
@@ -509,8 +512,9 @@ def functional(kind: str, nl: dict, corner: str, work: Path = WORK) -> dict:
 
 # --------------------------------------------------------------------------- leakage
 def _state_nodesets(ln: Line, work: Path, label: str) -> dict:
-    """Write the line's contents by a transient and return every node's voltage at its end."""
-    nets = {c: _nets_of(ln.nl[c].read_text(), c) for c in ln.used_cells()}
+    """Write the line's contents by a transient and return the voltage of every net at its end
+    (extracted sub-nodes such as `X.P0.nSD`, a resistor away from their net, are left out)."""
+    nets = {c: [n for n in _nets_of(ln.nl[c].read_text(), c) if "." not in n] for c in ln.used_cells()}
     probes = []
     for line in ln.instances():
         t = line.split()
@@ -519,7 +523,7 @@ def _state_nodesets(ln: Line, work: Path, label: str) -> dict:
         probes += [f"{t[0]}.{n}".lower() for n in nets[t[-1]]]
         probes += [n.lower() for n in t[1:-1] if n not in ("VDD", "VSS", "0")]
     probes = sorted(set(probes))
-    an = ["tran 0.05n 30n"] + [f"meas tran p{k} find v({n}) at=29.9n" for k, n in enumerate(probes)]
+    an = ["tran 0.5n 30n uic"] + [f"meas tran p{k} find v({n}) at=29.9n" for k, n in enumerate(probes)]
     an += _echo([f"p{k}" for k in range(len(probes))])
     out = run_ngspice(ln.deck(label + " (write)", an), work, label + " (write)")
     r = _values(out)
@@ -713,6 +717,7 @@ def array_layouts(path: Path = WORK / "arrays.gds") -> tuple:
     orientation (R0 / MX) sharing rails, a tap at both row ends and at most R.TAP_PITCH apart.
     Bitlines, word lines, search and match lines are left to the router (Metal2 and up).
     Returns (gds, [top cell names])."""
+    import klayout.db as kdb
     from . import draw
     from . import row as R
     from .row import nm
@@ -751,20 +756,23 @@ def array_layouts(path: Path = WORK / "arrays.gds") -> tuple:
     top = ly.create_cell("rk_arr_cam4x8")
     place(top, [[c["rk_cam"]] * 8 + line for _ in range(4)])
     tops.append(top.name)
+    # one top for one DRC run: the arrays stacked 10 um apart
+    alltop = ly.create_cell("rk_arr_all")
+    y = 0
+    for t in tops:
+        cell = ly.cell(t)
+        alltop.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Vector(0, y))))
+        y += cell.bbox().height() + nm(10.0)
     library.write_gds(ly, path)
-    return path, tops
+    return path, alltop.name, tops
 
 
 def array_drc(work: Path = WORK) -> dict:
+    """Kit DRC (full deck) of the three arrays, in one run."""
     from . import drc
-    gds, tops = array_layouts(work / "arrays.gds")
-    res = {}
-    with ThreadPoolExecutor(max_workers=len(tops)) as ex:
-        fut = {t: ex.submit(drc.run, gds, t, work / "arrays" / t) for t in tops}
-        for t, f in fut.items():
-            d = f.result()
-            res[t] = {"errors": d.errors, "summary": d.summary()}
-    return res
+    gds, top, arrays = array_layouts(work / "arrays.gds")
+    d = drc.run(gds, top, work / "arrays" / "drc")
+    return {"top": top, "arrays": arrays, "errors": d.errors, "summary": d.summary()}
 
 
 # --------------------------------------------------------------------------- the whole set
@@ -853,9 +861,9 @@ def checks(res: dict) -> list:
                 errs.append(f"hold {kind}: the line drooped {h['droop'] * 100:.1f} % of VDD in {h['seconds'] * 1e3:g} ms")
             elif not keeper and h["holds"]:
                 errs.append(f"hold {kind} without keeper: held ({h['droop'] * 100:.1f} %): the bench cannot fail")
-    for t, d in res.get("arrays", {}).items():
-        if d["errors"]:
-            errs.append(f"array {t}: {d['summary']}")
+    ad = res.get("arrays")
+    if ad is not None and ad["errors"]:
+        errs.append(f"arrays: {ad['summary']}")
     for f in res.get("functional", []):
         if not f["agree"]:
             errs.append(f"functional {f['line']} {f['corner']}: ngspice read {f['spice']}, the Verilog models {f['model']}")
@@ -900,7 +908,7 @@ def report_text(res: dict) -> str:
         ("rk_rdport", "read port: RBL pulled to VG while RWL & Q", "RWL: the word line changes every access, Q only at a write; "
          "unselected cells keep their inner node off RBL, so precharge charges 16 drains, not 16 stacks", "rk_foot on VG", "rk_keep", "single: a bit read is bundled with REQ"),
         ("rk_rom1 / rk_rom0", "ROM bit 1 / 0, one NMOS on WL, same footprint; rom0's drain is on VG", "WL (the only per-cell signal)", "rk_foot on VG", "rk_keep", "single"),
-        ("rk_cam", "CAM bit: latch written like rk_lbit + compare, ML pulled to VG on (SL & !Q) | (SLB & Q)", "SL / SLB: search data arrive last, the stored bit is static",
+        ("rk_cam", "CAM bit: latch written like rk_lbit + compare, ML pulled to VG on (SL and not Q) or (SLB and Q)", "SL / SLB: search data arrive last, the stored bit is static",
          "rk_foot on VG", "rk_keep", "search data dual-rail (both 0 = null, nothing discharges during precharge); ML single-rail: a match is the absence of a discharge, bundled with REQ"),
         ("rk_prech", "precharge PMOS, REQ low", "-", "-", "-", "-"),
         ("rk_foot", "NMOS Req footer, one per line at the foot of every cell's stack", "REQ arrives last of all but is shared: one device per line instead of one per cell; "
@@ -968,8 +976,10 @@ def report_text(res: dict) -> str:
     en = res.get("energy")
     if en:
         L += ["", "## Energy per access", "",
-              f"{ENERGY_CORNER[0]}, {ENERGY_CORNER[2]:g} C, {ENERGY_CORNER[1]:g} V; one four-phase cycle of {T_CYCLE:g} ns "
-              "(precharge, word line / search data valid, REQ high, REQ low, null), one line of 16 cells with its line cells "
+              f"{ENERGY_CORNER[0]}, {ENERGY_CORNER[2]:g} C, {ENERGY_CORNER[1]:g} V; one cycle of {T_CYCLE:g} ns "
+              "(REQ low: precharge; word line / search data valid at 5 ns; REQ high at 10 ns: evaluate; word line / search "
+              "data null at 23 ns, then REQ low at 25 ns, so that the precharge does not also charge the footer node through "
+              "the selected cell; 0.5 ns ramps), one line of 16 cells with its line cells "
               f"and {LOAD_Y:g} fF on the output. VDD: energy from the cells' supply; inputs: V x the charge pushed into "
               "REQ and the word / search lines of this line (a CMOS driver draws that from its supply). A read is per "
               "bit (one bitline); a search is per entry of 16 bits (one match line and its 16 search-line pairs).",
@@ -1009,12 +1019,14 @@ def report_text(res: dict) -> str:
                 f"{dl[c]['mean_W'] * 1e12:.3g} pW ({dl[c]['worst_W'] * 1e12:.3g})" for c in LEAK_CORNERS if c in dl) + " |")
     ad = res.get("arrays")
     if ad:
+        drc_text = "clean" if ad["errors"] == 0 else ad["summary"]
         L += ["", "## Arrays, abutted", "",
               "Cells abut in rows of alternating orientation (R0 / MX) sharing rails, taps at the row ends and at most "
-              "35 um apart; bit, word, search and match lines are the router's (Metal2 and up). Kit DRC, full deck:", "",
-              "| array | arrangement | DRC |", "|---|---|---|"]
-        for t, d in sorted(ad.items()):
-            L.append(f"| {t} | {ARRAYS[t.replace('rk_arr_', '')]} | {'clean' if d['errors'] == 0 else str(d['errors']) + ' errors'} |")
+              "35 um apart; bit, word, search and match lines are the router's (Metal2 and up). Kit DRC, full deck, "
+              f"on the three arrays together ({ad['top']}): {drc_text}.", "",
+              "| array | arrangement |", "|---|---|"]
+        for t in ad["arrays"]:
+            L.append(f"| {t} | {ARRAYS[t.replace('rk_arr_', '')]} |")
     if res.get("notes"):
         L += ["", "## Notes", ""] + [f"- {e}" for e in res["notes"]]
     if res.get("errors"):

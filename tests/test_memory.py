@@ -59,9 +59,9 @@ def test_hold_check_catches_a_drooping_line(mem):
 
 
 def test_arrays_abutted_drc_clean(mem):
-    assert set(mem["arrays"]) == {f"rk_arr_{a}" for a in memory.ARRAYS}
-    for t, d in mem["arrays"].items():
-        assert d["errors"] == 0, d["summary"]
+    ad = mem["arrays"]
+    assert set(ad["arrays"]) == {f"rk_arr_{a}" for a in memory.ARRAYS}
+    assert ad["errors"] == 0, ad["summary"]
 
 
 @pytest.mark.parametrize("corner", sorted(memory.FUNC_CORNERS))
