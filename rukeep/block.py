@@ -376,7 +376,8 @@ def lvs_layout(fl: Flow, out: Path) -> set:
 def lvs_verdict(lvsdb: Path, labels: set) -> LVS.LvsResult:
     """rukeep.lvs.read_lvsdb, except that a layout-only top-level pin made by one of our
     internal net labels is not a port mismatch (labels at the top make pins in KLayout);
-    a schematic port missing in the layout still is."""
+    a schematic port missing in the layout still is.  On a mismatch the detail names
+    the unmatched schematic nets and devices (not the label pins)."""
     r = LVS.read_lvsdb(lvsdb, TOP)
     if r.match:
         return r
@@ -386,18 +387,22 @@ def lvs_verdict(lvsdb: Path, labels: set) -> LVS.LvsResult:
     good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
     low = {n.lower() for n in labels}
     pairs = list(xref.each_circuit_pair())
-    if not pairs or any(cp.status() not in good for cp in pairs):
-        return r
+    bad = {"net": [], "device": [], "pin": []}
     for cp in pairs:
         for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
                          ("device", xref.each_device_pair(cp))):
             for pp in it:
-                if pp.first() is not None and pp.second() is not None:
+                a, b = pp.first(), pp.second()
+                if a is not None and b is not None and pp.status() in good:
                     continue
-                if kind == "pin" and pp.second() is None and pp.first().expanded_name().lower() in low:
+                if kind == "pin" and b is None and a is not None and a.expanded_name().lower() in low:
                     continue
-                return r
-    return LVS.LvsResult(TOP, True, "")
+                side = b if b is not None else a
+                bad[kind].append(("schematic " if b is not None else "layout ") + side.expanded_name())
+    if pairs and all(cp.status() in good for cp in pairs) and not any(bad.values()):
+        return LVS.LvsResult(TOP, True, "")
+    detail = "; ".join(f"{len(v)} {k}s unmatched (first: {', '.join(sorted(v)[:4])})" for k, v in bad.items() if v)
+    return LVS.LvsResult(TOP, False, detail or r.detail)
 
 
 def run_lvs(fl: Flow) -> dict:

@@ -1,0 +1,172 @@
+"""The rk_aon block (issue 7): placed and routed from every rukeep cell, signed off
+on the merged GDS.  The flow runs once here (rukeep.block.run_all, under
+build/block); each check then has a damaged case that it must catch."""
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as kdb
+import pytest
+
+from rukeep import block as B
+from rukeep import drc as DRC
+from rukeep import library
+from rukeep import platform as PF
+
+DAMAGED_PIN = ("rk_nand3_1", "A")      # a LEF pin moved by one site
+
+
+@pytest.fixture(scope="session")
+def runs():
+    """The block flow with every check, and beside it (in parallel, half the cores
+    each) the same flow on views whose LEF has one pin moved (route and LVS only)."""
+    half = max(1, B.ncores() // 2)
+    cell, pin = DAMAGED_PIN
+    damaged = B.WORK / "damaged"
+    with ThreadPoolExecutor(2) as ex:
+        views = B.damage_lef(PF.VIEWS, damaged / "views", cell, pin)
+        f_dmg = ex.submit(B.run_all, damaged, views, ("route", "lvs"), half)
+        f_run = ex.submit(B.run_all, B.WORK, PF.VIEWS, cores=half)
+        res, dmg = f_run.result(), f_dmg.result()
+    B.write_results(res, B.WORK)
+    B.write_results(dmg, damaged)
+    if "cells" in res:
+        B.write_report(res)
+    return res, dmg
+
+
+@pytest.fixture(scope="session")
+def run(runs):
+    return runs[0]
+
+
+@pytest.fixture(scope="session")
+def flow(run):
+    if "cells" not in run:
+        pytest.fail("the block flow did not finish: " + "; ".join(run["errors"])[:2000])
+    return B.Flow(B.WORK, PF.VIEWS)
+
+
+def _errors(res, key):
+    return res.get(key, {}).get("errors", ["not run"])
+
+
+# ------------------------------------------------------------------ the checks on the block
+def test_flow_finished(run):
+    assert "times_s" in run and "finish" in run["times_s"], run["errors"]
+
+
+def test_routing_has_no_violations(run, flow):
+    assert run["route_check"]["violations"] == 0, _errors(run, "route_check")
+
+
+def test_every_cell_is_in_the_routed_block(run, flow):
+    counts = run["cells"]["counts"]
+    missing = [c for c in library.cell_names() if counts.get(c, 0) == 0]
+    assert not missing, f"cells not used in the block: {missing}"
+    assert not _errors(run, "cells")
+
+
+def test_sta_every_corner(run, flow):
+    assert set(run["sta"]) == set(B.CORNERS)
+    for corner, r in run["sta"].items():
+        assert not r["errors"], r["errors"]
+        assert r["wns_setup"] >= 0 and r["wns_hold"] >= 0, (corner, r)
+    assert run["sta"]["typ"].get("power_vcd"), "no report_power with the testbench's activity"
+
+
+def test_gate_level_simulation_passes(run, flow):
+    assert run["sim"]["pass"], _errors(run, "sim")
+
+
+def test_drc_clean(run, flow):
+    assert run["drc"]["count"] == 0, _errors(run, "drc")
+
+
+def test_lvs_match(run, flow):
+    assert run["lvs"]["match"], _errors(run, "lvs")
+
+
+def test_taps_within_latchup_reach(run, flow):
+    # LU.a / LU.b: every diffusion within 20 um of a tie; the DRC above is the real check
+    assert run["taps"]["worst_um"] is not None and run["taps"]["worst_um"] <= 20.0, run["taps"]
+
+
+def test_report_matches_the_run(run, flow):
+    text = B.REPORT.read_text()
+    assert text == B.report_text(run)
+
+
+# ------------------------------------------------------------------ damaged cases
+def test_moved_lef_pin_fails_the_block(runs, flow):
+    """The block flow on views whose LEF has one pin of a used cell moved by a site:
+    the routed block no longer connects that pin, and the block checks must fail."""
+    run, res = runs
+    assert run["cells"]["counts"].get(DAMAGED_PIN[0], 0) > 0
+    assert res["errors"], "a moved LEF pin passed the block checks"
+    failed = (res.get("lvs", {}).get("match") is False) or res.get("route_check", {}).get("violations", 0) > 0
+    assert failed, res["errors"]
+
+
+def test_missing_cell_is_caught(flow, work):
+    text = (flow.results / "6_final.def").read_text()
+    dmg = work / "rk_aon.def"
+    dmg.write_text(re.sub(r"(^\s*-\s+\S+\s+)rk_xor2_1(\s)", r"\1rk_xnor2_1\2", text, flags=re.M))
+    counts = B.def_components(dmg)
+    assert counts.get("rk_xor2_1", 0) == 0
+    f = B.Flow(work, PF.VIEWS)
+    (f.results).mkdir(parents=True, exist_ok=True)
+    shutil.copy(dmg, f.results / "6_final.def")
+    r = B.cell_usage(f)
+    assert "rk_xor2_1" in r["missing"] and r["errors"]
+
+
+def test_route_violations_are_caught(flow, work):
+    f = B.Flow(work, PF.VIEWS)
+    f.logs.mkdir(parents=True, exist_ok=True)
+    log = (flow.logs / "5_2_route.log").read_text()
+    (f.logs / "5_2_route.log").write_text(log + "\n[INFO DRT-0199]   Number of violations = 3.\n")
+    assert B.route_violations(f) == 3
+
+
+def test_sta_catches_a_missed_clock(flow, work):
+    sdc = work / "fast_clock.sdc"
+    sdc.write_text((B.BLOCK / "constraint.sdc").read_text().replace("set clk_period 50.0", "set clk_period 0.5"))
+    r = B.run_sta(flow, "slow", sdc=sdc, label=f"sta_damaged_{work.name}")
+    assert r["wns_setup"] < 0 and r["errors"]
+
+
+def test_simulation_catches_a_wrong_rom_bit(flow, work):
+    text = (flow.results / "6_final.v").read_text()
+    dmg, n = re.subn(r"^(\s*)rk_rom1(\s)", r"\1rk_rom0\2", text, count=1, flags=re.M)
+    assert n == 1
+    (work / "6_final_damaged.v").write_text(dmg)
+    r = B.gate_sim(flow, work / "6_final_damaged.v", label=f"sim_damaged_{work.name}")
+    assert not r["pass"] and r["errors"]
+
+
+def test_drc_catches_a_spacing_fault_in_the_block(run, flow, work):
+    """The merged GDS with one Metal2 rectangle 0.1 um beside a routed Metal2 wire
+    (M2.b asks 0.21): the block's DRC, clean above, must now report M2.b."""
+    ly = kdb.Layout()
+    ly.read(str(flow.results / "6_final.gds"))
+    top = ly.cell(B.TOP)
+    m2 = ly.find_layer(10, 0)
+    core = top.bbox().enlarged(-40000, -40000)
+    allm2 = kdb.Region(top.begin_shapes_rec(m2)).merged()
+    spot = None
+    for p in kdb.Region(top.shapes(m2)).merged().each():     # routed wires (the top cell's own)
+        bb = p.bbox()
+        if not (p.is_box() and bb.inside(core) and bb.height() >= 2000 and bb.width() <= 300):
+            continue
+        cand = kdb.Box(bb.right + 100, bb.center().y - 300, bb.right + 400, bb.center().y + 300)
+        if (allm2 & kdb.Region(cand.enlarged(300, 300))).merged().count() == 1:   # only that wire nearby
+            spot = cand
+            break
+    assert spot is not None, "no lone vertical Metal2 wire in the core"
+    top.shapes(m2).insert(spot)
+    bad = work / "rk_aon_bad.gds"
+    ly.write(str(bad))
+    r = DRC.run(bad, B.TOP, work / "drc", mp=B.ncores())
+    assert run["drc"]["count"] == 0
+    assert r.counts.get("M2.b", 0) > 0, r.counts
