@@ -47,6 +47,8 @@ from array import array
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
+from . import pex
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 OUT = BUILD / "adder"
@@ -421,7 +423,7 @@ def run_point(cell: str, netlist: Path, vdd: float, vectors: list, work: Path, m
 
 def netlists(kind: str, build: Path = BUILD, work: Path = OUT) -> dict:
     """{ordering: netlist path} for kind 'schematic' (xschem) or 'extracted'
-    (klayout-pex through rukeep.pex, wire resistors shorted: see lumped())."""
+    (klayout-pex through rukeep.pex, wire resistors shorted: see pex.lumped())."""
     out = {}
     for order, cell in ORDERINGS.items():
         if kind == "schematic":
@@ -430,81 +432,7 @@ def netlists(kind: str, build: Path = BUILD, work: Path = OUT) -> dict:
             src = Path(build) / "cells" / cell / "pex" / f"{cell}.spice"
             if not src.exists():
                 raise FileNotFoundError(f"adder bench: extracted netlist of {cell} is missing ({src})")
-            out[order] = lumped(src, Path(work) / "lumped" / f"{cell}.spice")
-    return out
-
-
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "m": 1e-3, "": 1.0}
-
-
-def _value(v: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
-    if not m or m.group(2).lower()[:1] not in _SUFFIX:
-        raise RuntimeError(f"adder bench: cannot read the value {v!r}")
-    return float(m.group(1)) * _SUFFIX[m.group(2).lower()[:1]]
-
-
-def lumped(pex_netlist: Path, out: Path) -> Path:
-    """The extracted netlist with its wire resistors shorted: nodes joined by an R
-    become one node, capacitors are summed per node pair, and capacitors inside a
-    node are dropped.  klayout-pex's resistors in these cells are at most a few
-    tens of ohms (contacts, vias, short wires) against kilo-ohm channels, and
-    keeping them makes ngspice some 50 times slower on the ripple, too slow for a
-    sweep; devices and every capacitance are kept as extracted."""
-    text = Path(pex_netlist).read_text()
-    lines = []
-    for l in text.splitlines():            # join continuation lines
-        if l.startswith("+") and lines:
-            lines[-1] += " " + l[1:]
-        else:
-            lines.append(l)
-    parent = {}
-
-    def find(n):
-        while parent.get(n, n) != n:
-            parent[n] = parent.get(parent[n], parent[n])
-            n = parent[n]
-        return n
-
-    ports = []
-    for l in lines:
-        if l.lower().startswith(".subckt"):
-            ports = l.split()[2:]
-    rank = lambda n: (n not in ports, "." in n, len(n), n)  # noqa: E731  keep port and plain names
-    for l in lines:
-        f = l.split()
-        if f and f[0][0] in "Rr":
-            a, b = find(f[1]), find(f[2])
-            if a != b:
-                keep, drop = sorted((a, b), key=rank)
-                parent[drop] = keep
-    caps, body, n_r = {}, [], 0
-    for l in lines:
-        f = l.split()
-        if not f or f[0].startswith("*") or f[0].lower().startswith((".subckt", ".ends")):
-            continue
-        if f[0][0] in "Rr":
-            n_r += 1
-            continue
-        if f[0][0] in "Cc":
-            a, b = sorted((find(f[1]), find(f[2])))
-            if a != b:
-                caps[(a, b)] = caps.get((a, b), 0.0) + _value(f[3])
-            continue
-        if f[0][0] in "Xx":
-            # X<name> d g s b model params: map the four nodes
-            body.append(" ".join([f[0]] + [find(n) for n in f[1:5]] + f[5:]))
-            continue
-        raise RuntimeError(f"adder bench: unexpected line in {pex_netlist}: {l[:60]}")
-    name = Path(pex_netlist).stem
-    head = [l for l in lines if l.startswith("*") or l.lower().startswith(".subckt")]
-    res = [f"* {name}: rukeep.adder.lumped() of {Path(pex_netlist).name}: {n_r} resistors shorted, "
-           f"{len(caps)} capacitors (summed per node pair)"] + head + body
-    res += [f"C{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(caps.items()))]
-    res += [f".ends {name}", ""]
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(res))
+            out[order] = pex.lumped(src, Path(work) / "lumped" / f"{cell}.spice")
     return out
 
 

@@ -623,6 +623,31 @@ def report_text(res: dict) -> str:
     for n in sorted(set(cell_names()) | set(counts)):
         L.append(f"| {n} | {counts.get(n, 0)} |")
     L.append(f"| all | {c.get('instances', '-')} |")
+    L += ["", "## How the block is built and checked", "",
+          "- **Platform** (rukeep/platform.py): the tech LEF, KLayout tech, RC and routing set-up of the installed",
+          "  ihp-sg13g2 platform copied to build/block/platform; our config.mk, pdn.tcl (Metal1 followpins as wide",
+          "  as the cell rails), tapcell.tcl, make_tracks.tcl (Metal1-5 tracks on the cells' pin grid, 0.48 x 0.42,",
+          "  half a pitch in) and the latch / clock-gate maps laid over it; LEF, Liberty, CDL from views/, GDS from",
+          "  build/rukeep_cells.gds.  Die and core corners sit on the site and track grids.",
+          "- **Taps**: OpenROAD's `tapcell -distance d` puts a tap every 2 d along a row and staggers neighbouring",
+          "  rows by d; rows sharing a rail share a well, so each diffusion has a tap within about d / 2.  The taps",
+          "  stop short of the row ends, so rk_tap is also the end cap of every row.  d = rukeep.row.TAP_PITCH.",
+          "- **Timing scheme**: every precharged line and the adder work in a two-cycle slot (precharge while the",
+          "  `ph` flop is 0, evaluate while it is 1); REQ is a buffered copy of `ph`, so no dynamic node is",
+          "  sampled on the edge that starts its precharge.  Register-file and CAM writes pulse WE through",
+          "  rk_lgcp_1 clock gates in the high half of the evaluate cycle, while the write-data flops are steady.",
+          "- **LVS**: rukeep cells are tapless, so a cell's NWell and substrate reach VDD / VSS only through the",
+          "  block's taps and no cell is a circuit on its own.  The merged GDS goes to the kit LVS (deep mode) with",
+          "  the cell instances flattened into the top cell (same geometry), the cells' own pin labels left out,",
+          "  and a label with its DEF name on the first routed point of every routed net: without names KLayout",
+          "  leaves the symmetric register-file array ambiguous.  A label cannot hide a fault: the named net must",
+          "  still connect exactly the schematic net's devices, and two names on one net show as a short.  The",
+          "  schematic is write_cdl's netlist plus views/rukeep.cdl, unchanged.  The kit's log must say the",
+          "  netlists match and the database must pair every schematic port, net and device.",
+          "- **Damaged cases** (tests/test_block.py): the same flow on views whose LEF has rk_nand3_1's pin A moved",
+          "  by one site fails LVS; a cell removed from the DEF, a route log with violations, a 0.5 ns clock in",
+          "  STA, a ROM bit flipped in the routed netlist and a Metal2 spacing fault in the merged GDS are each",
+          "  caught by their check."]
     L += ["", f"## Time of each step (s, {res.get('cores')} cores, machine shared with other jobs)", "",
           "| step | s |", "|---|---|"]
     for k, v in res.get("times_s", {}).items():

@@ -98,11 +98,12 @@ def cell_steps() -> list:
 
 def library_steps() -> list:
     """Steps after every cell is built: f(results) -> dict merged into results["library"]."""
-    from . import char_report, liberty, memory, verilog
+    from . import adder, char_report, liberty, memory, verilog
     return [verilog.library_step,   # views/rukeep.v and views/rukeep.cdl
             liberty.library_step,   # views/rukeep.lef and the three Liberty files
             char_report.library_step,   # reports/leakage.md, reports/ppa.md
-            memory.step]            # memory lines: long hold, energy, leakage, keeper, arrays; reports/memory.md
+            memory.step,            # memory lines: long hold, energy, leakage, keeper, arrays; reports/memory.md
+            adder.step]             # adder energy bench: check points of the committed sweep (reports/adder.*)
 
 
 def build_library(names: list, build: Path = BUILD) -> tuple:
@@ -140,6 +141,23 @@ def check_library(names: list, build: Path = BUILD) -> dict:
     return res
 
 
+def start_order(names: list) -> list:
+    """Cells in the order the pool starts them: the longest first, so that the last
+    minutes of the build are not one sequential cell's setup/hold search running on
+    its own.  Cost guess: flip-flops and latches (setup/hold bisection at three
+    corners), then by the number of transistors drawn in the schematic."""
+    weight = {"ff": 3, "latch": 2}
+
+    def cost(n):
+        try:
+            kind = library.cell_info(n)["kind"]
+            devices = (CELLS_DIR / n / f"{n}.sch").read_text().count("sg13_hv_")
+        except Exception:      # a broken cell fails in build_cell, with its name
+            kind, devices = "", 0
+        return (-weight.get(kind, 0), -devices, n)
+    return sorted(names, key=cost)
+
+
 def _safe(fn, *a):
     try:
         return fn(*a)
@@ -162,9 +180,10 @@ def main(argv=None) -> int:
     BUILD.mkdir(exist_ok=True)
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         lib_f = ex.submit(_safe, check_library, library.cell_names() if not args.cells else names)
-        futs = {n: ex.submit(_safe, build_cell, n) for n in names}
+        futs = {n: ex.submit(_safe, build_cell, n) for n in start_order(names)}
         cells = {}
-        for n, f in futs.items():
+        for n in names:
+            f = futs[n]
             r = f.result()
             cells[n] = r
             status = "ok" if not r["errors"] else "FAILED"

@@ -53,10 +53,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .library import BUILD, CELLS_DIR, cell_info
+from .simulate import OP_HELP, shunt_power, write_spiceinit
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = Path(PDK_ROOT) / "ihp-sg13g2"
-SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
 KIT_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SLEWS = (0.02, 0.06, 0.15, 0.35, 0.8, 1.6, 3.2)            # ns, 20-80 %
@@ -64,7 +64,7 @@ LOADS = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)        # pF, drive 1
 SLEW_LO, SLEW_HI = 0.2, 0.8
 SETTLE_TOL = 0.02
 LEAK_CHUNK = 16      # cell instances per leakage deck
-MAX_DYNAMIC_STATES = 64   # a dynamic cell with more pin states: a fixed sample of them (seeded, reproducible)
+MAX_DYNAMIC_STATES = 16   # a dynamic cell with more pin states: a fixed sample of them (seeded, reproducible)
 CONFLICT_W = 1e-6    # W: a dynamic-cell pin state drawing more is a driven conflict, not leakage
 TSTEP_FRACTION = 1 / 250   # transient print step (and largest step) / run length: delays within 0.2 %,
                            # transitions within 0.15 % of a 4x finer step (rk_inv_1, typ, all 49 points)
@@ -234,6 +234,18 @@ def pin_directions(text: str, name: str) -> dict:
     return {p: d[p] for p in ports}
 
 
+def dc_netlist(name: str, out_dir: Path, netlist: Path) -> Path:
+    """The netlist for leakage and state writes: the extracted one with its wire
+    resistors shorted (rukeep.pex.lumped; a DC figure does not change, the solve
+    and the write transients of many instances are tens of times quicker), or
+    `netlist` itself when it is not the extracted one."""
+    from .pex import lumped_path
+    lp = lumped_path(name, out_dir)
+    if netlist == Path(out_dir) / "pex" / f"{name}.spice" and lp.exists():
+        return lp
+    return netlist
+
+
 def cell_netlist(name: str, out_dir: Path) -> tuple:
     """(netlist path, 'extracted' | 'schematic')."""
     pex = Path(out_dir) / "pex" / f"{name}.spice"
@@ -284,19 +296,22 @@ def _fmt(x: float) -> str:
 
 def run_ngspice(deck: str, work: Path, label: str) -> str:
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, work / ".spiceinit")
+    write_spiceinit(work)
     (work / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,
-                           text=True, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CharError(f"{label}: ngspice timed out after {NGSPICE_TIMEOUT} s ({work})")
+    for attempt in range(3):     # a run killed by a signal from outside (not a failure of the deck) is run again
+        try:
+            p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,
+                               text=True, timeout=NGSPICE_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise CharError(f"{label}: ngspice timed out after {NGSPICE_TIMEOUT} s ({work})")
+        if p.returncode >= 0:
+            break
     (work / "ngspice.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or "fatal" in (p.stdout + p.stderr).lower():
         tail = (p.stderr or p.stdout).strip()[-600:]
         raise CharError(f"{label}: ngspice failed ({p.returncode}): {tail} ({work})")
-    return p.stdout
+    return p.stdout + "\n" + p.stderr
 
 
 def _records(out: str) -> list:
@@ -866,11 +881,14 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
 
 # --------------------------------------------------------------------------- leakage
 def leakage_deck(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple, inputs: list,
-                 states: list, corner: Corner, models: str = "hv", nodesets: list = None) -> str:
-    """One instance per state; states: [{pin: 0/1}] over `inputs`."""
+                 states: list, corner: Corner, models: str = "hv", nodesets: list = None,
+                 shunt: bool = False) -> str:
+    """One instance per state; states: [{pin: 0/1}] over `inputs`.  shunt: with
+    simulate.OP_HELP (a shunt on every node), and the operating point written to
+    op.raw so that the shunts' power can be taken off."""
     vdd, vss = supplies
     V = corner.vdd
-    lines = [_header(title, corner, models), f".include {netlist}"]
+    lines = [_header(title, corner, models)] + ([OP_HELP] if shunt else []) + [f".include {netlist}"]
     for k, st in enumerate(states):
         node = {}
         for p in ports:
@@ -888,7 +906,7 @@ def leakage_deck(title: str, netlist: Path, subckt: str, ports: list, supplies: 
         lines.append(f"X{k} " + " ".join(node[p] for p in ports) + f" {subckt}")
         if nodesets and nodesets[k]:
             lines.append(".nodeset " + " ".join(f"v({n})={_fmt(v)}" for n, v in sorted(nodesets[k].items())))
-    lines += [".control", "op"]
+    lines += [".control", "op"] + (["set filetype=ascii", "write op.raw"] if shunt else [])
     for k, st in enumerate(states):
         terms = [f"{_fmt(V)}*i(VDD{k})"] + [f"{_fmt(V * st[p])}*i(VI{k}_{p})" for p in inputs if st[p]]
         lines.append(f"let p{k} = -({' + '.join(terms)})")
@@ -899,24 +917,51 @@ def leakage_deck(title: str, netlist: Path, subckt: str, ports: list, supplies: 
 
 def leakage(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple, inputs: list,
             states: list, corner: Corner, work: Path, models: str = "hv", nodesets: list = None) -> list:
-    """Leakage power (W) per state."""
+    """Leakage power (W) per state.  Small decks keep the DC solve quick; states held by
+    .nodeset get a deck each (several kept / bistable instances at once can fail to
+    solve where each alone converges).  A deck whose solve fails is run again state by
+    state with a shunt on every node (simulate.OP_HELP), whose power is taken off:
+    nodes that float but for leakage (a dynamic cell's inner stack nodes at -40 C) can
+    stop the plain solve (rk_add2_cfar, fast, one state in 16)."""
     if not states:
         return []
-    vals = []
-    for c0 in range(0, len(states), LEAK_CHUNK):     # small decks: the DC solve stays quick
-        sl = slice(c0, c0 + LEAK_CHUNK)
-        ns = nodesets[sl] if nodesets else None
-        if ns:   # the deck numbers its instances from 0: rename the nodes of instance k
-            ns = [{re.sub(rf"^(x|o|i){k + c0}([._])", rf"\g<1>{k}\2", n): v for n, v in d.items()}
-                  for k, d in enumerate(ns)]
-        deck = leakage_deck(title, netlist, subckt, ports, supplies, inputs, states[sl], corner, models, ns)
-        out = run_ngspice(deck, Path(work) / f"chunk{c0 // LEAK_CHUNK}", title)
+    chunk = 1 if nodesets else LEAK_CHUNK
+
+    def renumbered(ns, first):     # the deck numbers its instances from 0
+        return [{re.sub(rf"^(x|o|i){k + first}([._])", rf"\g<1>{k}\2", n): v for n, v in d.items()}
+                for k, d in enumerate(ns)] if ns else None
+
+    def solve(first, n, where, shunt=False):
+        sl = slice(first, first + n)
+        ns = renumbered(nodesets[sl], first) if nodesets else None
+        deck = leakage_deck(title, netlist, subckt, ports, supplies, inputs, states[sl], corner, models, ns, shunt)
+        out = run_ngspice(deck, where, title)
+        if "source stepping failed" in out.lower():
+            return None
         recs = {int(r["key"]): r.get("p") for r in _records(out) if "p" in r}
-        for k in range(len(states[sl])):
+        vals = []
+        for k in range(n):
             v = recs.get(k)
             if not isinstance(v, float):
-                raise CharError(f"{title}: no leakage result for state {states[c0 + k]} ({work})")
+                raise CharError(f"{title}: no leakage result for state {states[first + k]} ({where})")
             vals.append(v)
+        if shunt:
+            vals[0] -= shunt_power(where / "op.raw")
+        return vals
+
+    vals = []
+    for c0 in range(0, len(states), chunk):
+        n = min(chunk, len(states) - c0)
+        got = solve(c0, n, Path(work) / f"chunk{c0 // chunk}")
+        if got is None:
+            got = []
+            for k in range(c0, c0 + n):
+                one = solve(k, 1, Path(work) / f"shunt{k}", shunt=True)
+                if one is None:
+                    raise CharError(f"{title}: the DC solve did not converge, with shunts either, "
+                                    f"state {states[k]} ({Path(work) / f'shunt{k}'})")
+                got += one
+        vals += got
     return vals
 
 
@@ -935,9 +980,9 @@ def subckt_nets(text: str, name: str) -> list:
 
 
 def state_nodesets(title: str, netlist: Path, subckt: str, ports: list, supplies: tuple, inputs: list,
-                   waves: list, corner: Corner, work: Path, models: str = "hv") -> list:
+                   waves: list, corner: Corner, work: Path, models: str = "hv", t_end: float = 20.0) -> list:
     """Write each state into a sequential cell by a transient (waves: per state
-    {pin: [(t ns, level)]}, settled by 20 ns) and return, per state, every node
+    {pin: [(t ns, level)]}, settled by t_end ns) and return, per state, every node
     voltage at the end ({node name in the leakage deck: V}), to hold the state
     with .nodeset in the DC leakage solve."""
     vdd, vss = supplies
@@ -954,9 +999,9 @@ def state_nodesets(title: str, netlist: Path, subckt: str, ports: list, supplies
         lines.append(f"X{k} " + " ".join(node[p] for p in ports) + f" {subckt}")
         probes += [(k, node[p]) for p in ports if p not in inputs and p not in supplies]
         probes += [(k, f"x{k}.{n.lower()}") for n in nets]
-    lines += [".control", "tran 10p 20n"]
+    lines += [".control", f"tran 10p {_fmt(t_end)}n"]
     for j, (k, n) in enumerate(probes):
-        lines.append(f"meas tran n{j} find v({n}) at=19.9n")
+        lines.append(f"meas tran n{j} find v({n}) at={_fmt(t_end - 0.1)}n")
         lines.append(f'echo "R key={j} v=$&n{j}"')
     lines += [".endc", ".end", ""]
     out = run_ngspice("\n".join(lines), work, title + " (state write)")
@@ -1101,12 +1146,13 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
     # leakage states: inputs (and inout lines of dynamic cells) at every combination;
     # latches also with every stored value
     nodesets = None
+    dcnet = dc_netlist(name, out_dir, netlist)
     driven = inputs + inouts
     if kind in ("latch", "ff"):
         states, waves, sp = seq_states(name, info, inputs, outputs)
         res["seq"] = {k: info[kind][k] for k in sorted(info[kind])}
         finals = [{p: s[p] for p in inputs} for s in states]
-        nodesets = state_nodesets(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"),
+        nodesets = state_nodesets(f"{name} {corner.name} leakage", dcnet, name, ports, ("VDD", "VSS"),
                                   inputs, waves, corner, work / "write")
         # every output must show the stored value as its function says
         for k, st in enumerate(states):
@@ -1130,8 +1176,15 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
             states = [states[k] for k in sorted(rnd.sample(range(len(states)), MAX_DYNAMIC_STATES))]
             res["sampled_states"] = f"{MAX_DYNAMIC_STATES} of {2 ** len(driven)}"
         leak_states = states
+        if kind == "dynamic" and _has_devices(netlist):
+            # precharged and kept nodes have no unique DC state: reach each state by a transient
+            # (every pin from 0 V, i.e. precharge, to its level at 1 ns, read at 7.9 ns) and
+            # hold it with .nodeset in the DC solve
+            waves = [{q: [(0, 0), (1.0, 0), (1.05, st[q])] for q in driven} for st in states]
+            nodesets = state_nodesets(f"{name} {corner.name} leakage", dcnet, name, ports, ("VDD", "VSS"),
+                                      driven, waves, corner, work / "write", t_end=8.0)
     if _has_devices(netlist):
-        p = leakage(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"), driven,
+        p = leakage(f"{name} {corner.name} leakage", dcnet, name, ports, ("VDD", "VSS"), driven,
                     leak_states, corner, work / "leak", nodesets=nodesets)
     else:
         p = [0.0] * len(states)
@@ -1211,11 +1264,15 @@ def char_path(out_dir: Path, corner: str) -> Path:
 
 def step(name: str, out_dir: Path, res: dict) -> dict:
     """build.py cell step: every corner (timing) plus the hot leakage corner."""
+    import resource
     import time
     t0 = time.time()
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     jobs = [(c, True) for c in CORNERS.values()] + [(HOT, False)]
     errors = []
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("RUKEEP_CHAR_THREADS", "2"))) as ex:
+    # every corner at once: the build starts the longest cells first, and a flip-flop's
+    # corners run beside the small cells instead of one after another at the end
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("RUKEEP_CHAR_THREADS", str(len(jobs))))) as ex:
         futs = {c.name: ex.submit(characterise_corner, name, out_dir, c, t, CELLS_DIR, True) for c, t in jobs}
         for cn, f in futs.items():
             try:
@@ -1230,7 +1287,10 @@ def step(name: str, out_dir: Path, res: dict) -> dict:
     src = None
     if not errors:
         src = json.loads(char_path(out_dir, "typ").read_text())["netlist"]
-    return {"char_netlist": src, "char_seconds": round(time.time() - t0, 1), "errors": errors}
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
+    return {"char_netlist": src, "char_seconds": round(time.time() - t0, 1),
+            "char_cpu_seconds": round(cpu, 1), "errors": errors}
 
 
 def main(argv=None) -> int:

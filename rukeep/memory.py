@@ -49,9 +49,9 @@ from pathlib import Path
 
 from . import library
 from .library import BUILD
+from .simulate import OP_HELP, RSHUNT, shunt_power, write_spiceinit
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 WORK = BUILD / "memory"
 
 N = 16                                   # cells on a line
@@ -71,9 +71,8 @@ T_CYCLE = 40.0                           # ns, energy bench
 EDGE = 0.5                               # ns, every input ramp
 LOAD_Y = 5.0                             # fF on the output stage
 TIMEOUT = 900
-RSHUNT = 1e15                            # ohm, leakage DC solves (see line_leakage)
-# what the DC solve of a line with floating nodes needs to converge (leakage and energy benches)
-OP_HELP = f".option rshunt={RSHUNT:g} itl1=2000 gminsteps=100 srcsteps=100"
+# what the DC solve of a line with floating nodes needs to converge (leakage and energy benches):
+# simulate.OP_HELP, a RSHUNT ohm shunt on every node
 # Transients that start a line from scratch skip the DC solve (`uic`: every node at 0 V): the
 # footer node floats while REQ is low and can stop it; the first 20 ns (writes, precharge) are
 # before any access.
@@ -196,7 +195,7 @@ class Line:
 
 def run_ngspice(deck: str, work: Path, label: str) -> str:
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, work / ".spiceinit")
+    write_spiceinit(work)
     (work / "deck.cir").write_text(deck)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
@@ -574,25 +573,16 @@ def line_leakage(kind: str, nl: dict, corner: str, data: int, work: Path = WORK)
     p = r.get("p")
     if not isinstance(p, float):
         raise MemError(f"{label}: no result ({w})")
-    shunt = _shunt_power(w / "op" / "op.raw", RSHUNT)
+    try:
+        shunt = shunt_power(w / "op" / "op.raw", RSHUNT)
+    except ValueError as e:
+        raise MemError(str(e)) from e
     p -= shunt
     bad = [n for n in ("line", *(f"q{i}" for i in range(N) if kind == "rbl"))
            if abs(r[n] - (ln.vdd if n == "line" else ln.vdd * contents[int(n[1:])])) > 0.1 * ln.vdd]
     if bad:
         raise MemError(f"{label}: the operating point is not the written standby state ({', '.join(bad)}; {w})")
     return {"line": kind, "corner": corner, "data": data, "line_W": p, "per_bit_W": p / N, "shunt_W": shunt}
-
-
-def _shunt_power(raw: Path, r: float) -> float:
-    """Sum of v^2 / r over every node voltage of an ASCII operating-point rawfile."""
-    if not raw.exists():
-        raise MemError(f"ngspice wrote no {raw}")
-    head, _, vals = raw.read_text().partition("\nValues:\n")
-    names = [l.split() for l in head.partition("\nVariables:\n")[2].strip().splitlines()]
-    nums = [float(x) for x in vals.split()[1:]]
-    if len(nums) != len(names):
-        raise MemError(f"{raw}: {len(names)} variables but {len(nums)} values")
-    return sum(nums[int(i)] ** 2 for i, _, typ in names if typ == "voltage") / r
 
 
 def lbit_leakage(nl: dict, corner: str, work: Path = WORK) -> dict:

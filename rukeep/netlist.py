@@ -37,18 +37,31 @@ def _xschemrc(work: Path, cell_dir: Path) -> Path:
     return rc
 
 
+XSCHEM_TRIES = 5
+
+
 def _run_xschem(sch: Path, out: Path, tcl: str, name: str):
+    """xschem 3.4 sometimes crashes (SIGSEGV, exit 1, nothing printed) while it
+    tears down after writing the netlist, more often with several running at
+    once; such a run is repeated, up to XSCHEM_TRIES times in all."""
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
-    with tempfile.TemporaryDirectory(prefix="rk_xs_") as t:
-        t = Path(t)
-        rc = _xschemrc(t, sch.parent)
-        cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
-               "-o", str(t), "-N", out.name, str(sch)]
-        p = subprocess.run(cmd, cwd=t, env=env, capture_output=True, text=True, timeout=120)
-        produced = t / out.name
-        if p.returncode != 0 or not produced.exists():
-            raise NetlistError(f"{name}: xschem failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-400:]}")
-        text = produced.read_text()
+    for attempt in range(XSCHEM_TRIES):
+        with tempfile.TemporaryDirectory(prefix="rk_xs_") as t:
+            t = Path(t)
+            rc = _xschemrc(t, sch.parent)
+            cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
+                   "-o", str(t), "-N", out.name, str(sch)]
+            p = subprocess.run(cmd, cwd=t, env=env, capture_output=True, text=True, timeout=120)
+            produced = t / out.name
+            said = (p.stderr or p.stdout).strip()
+            if p.returncode == 0 and produced.exists():
+                text = produced.read_text()
+                break
+            if p.returncode == 1 and not said and attempt + 1 < XSCHEM_TRIES:
+                continue    # the silent crash: run again
+            raise NetlistError(f"{name}: xschem failed ({p.returncode}"
+                               f"{', after ' + str(attempt + 1) + ' tries' if attempt else ''}): "
+                               f"{said[-400:] or 'no message (xschem crashed)'}")
     err = re.findall(r"^\*\*\s*(?:ERROR|error).*$", text, re.M)
     if err:
         raise NetlistError(f"{name}: xschem netlist reports: {err[0]}")

@@ -28,6 +28,8 @@ What is normalised, and why:
   * The date header is dropped, so a rebuild is byte-identical.
 <out_dir>/pex/<name>.json records the mapping (well, substrate and inner nets)
 and the element counts.  kpex's own run folder is <out_dir>/pex/kpex.
+<out_dir>/pex/lumped/<name>.spice is the same netlist with its wire resistors
+shorted (lumped()): for DC solves and long transients, where they change nothing.
 """
 from __future__ import annotations
 
@@ -222,11 +224,11 @@ def normalise(name: str, kp: dict, sch_ports: list, pininfo_line: str, layers: d
     return "\n".join(out) + "\n", info
 
 
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def _value(v: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", v)
+    m = re.fullmatch(r"([-+0-9.eE]+)([afpnumk]?)", v)
     if not m:
         raise PexError(f"cannot read value {v}")
     return float(m.group(1)) * _SCALE.get(m.group(2), 1.0)
@@ -284,7 +286,78 @@ def extract(name: str, out_dir: Path) -> Path:
     path = pex_dir / f"{name}.spice"
     _write(path, spice)
     _write(pex_dir / f"{name}.json", json.dumps(info, indent=1, sort_keys=True) + "\n")
+    lumped(path, lumped_path(name, out_dir))
     return path
+
+
+def lumped(pex_netlist: Path, out: Path) -> Path:
+    """The extracted netlist with its wire resistors shorted: nodes joined by an R
+    become one node, capacitors are summed per node pair, and capacitors inside a
+    node are dropped.  klayout-pex's resistors in these cells are at most a few
+    tens of ohms (contacts, vias, short wires) against kilo-ohm channels, and
+    keeping them makes ngspice tens of times slower on long transients (the adder
+    ripple, state writes of many instances) while changing no DC figure; devices
+    and every capacitance are kept as extracted.  Written atomically to `out`."""
+    text = Path(pex_netlist).read_text()
+    lines = []
+    for l in text.splitlines():            # join continuation lines
+        if l.startswith("+") and lines:
+            lines[-1] += " " + l[1:]
+        else:
+            lines.append(l)
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            parent[n] = parent.get(parent[n], parent[n])
+            n = parent[n]
+        return n
+
+    ports = []
+    for l in lines:
+        if l.lower().startswith(".subckt"):
+            ports = l.split()[2:]
+    rank = lambda n: (n not in ports, "." in n, len(n), n)  # noqa: E731  keep port and plain names
+    for l in lines:
+        f = l.split()
+        if f and f[0][0] in "Rr":
+            a, b = find(f[1]), find(f[2])
+            if a != b:
+                keep, drop = sorted((a, b), key=rank)
+                parent[drop] = keep
+    caps, body, n_r = {}, [], 0
+    for l in lines:
+        f = l.split()
+        if not f or f[0].startswith("*") or f[0].lower().startswith((".subckt", ".ends")):
+            continue
+        if f[0][0] in "Rr":
+            n_r += 1
+            continue
+        if f[0][0] in "Cc":
+            a, b = sorted((find(f[1]), find(f[2])))
+            if a != b:
+                caps[(a, b)] = caps.get((a, b), 0.0) + _value(f[3])
+            continue
+        if f[0][0] in "Xx":
+            # X<name> d g s b model params: map the four nodes
+            body.append(" ".join([f[0]] + [find(n) for n in f[1:5]] + f[5:]))
+            continue
+        raise PexError(f"{pex_netlist}: unexpected line {l[:60]!r}")
+    name = Path(pex_netlist).stem
+    head = [l for l in lines if l.startswith("*") or l.lower().startswith(".subckt")]
+    res = [f"* {name}: rukeep.pex.lumped() of {Path(pex_netlist).name}: {n_r} resistors shorted, "
+           f"{len(caps)} capacitors (summed per node pair)"] + head + body
+    res += [f"C{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(caps.items()))]
+    res += [f".ends {name}", ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    _write(out, "\n".join(res))
+    return out
+
+
+def lumped_path(name: str, out_dir: Path) -> Path:
+    """Where extract() puts the lumped copy of a cell's extracted netlist."""
+    return Path(out_dir) / "pex" / "lumped" / f"{name}.spice"
 
 
 def info(name: str, out_dir: Path) -> dict:

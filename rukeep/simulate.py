@@ -179,8 +179,35 @@ def vectors(name: str, beh: dict) -> tuple:
 # ---------------------------------------------------------------------------
 # ngspice
 
-def _spiceinit(work: Path):
-    shutil.copy(KIT_NGSPICE / ".spiceinit", work / ".spiceinit")
+RSHUNT = 1e15     # ohm
+# what a DC solve with floating nodes needs to converge: a RSHUNT shunt on every node (and
+# more solver steps); the power the shunts take, shunt_power(), is taken off the result
+OP_HELP = f".option rshunt={RSHUNT:g} itl1=2000 gminsteps=100 srcsteps=100"
+
+
+def shunt_power(raw: Path, r: float = RSHUNT) -> float:
+    """Sum of v^2 / r over every node voltage of an ASCII operating-point rawfile
+    (ngspice: `set filetype=ascii`, `write FILE` after `op`)."""
+    raw = Path(raw)
+    if not raw.exists():
+        raise ValueError(f"ngspice wrote no {raw}")
+    head, _, vals = raw.read_text().partition("\nValues:\n")
+    names = [l.split() for l in head.partition("\nVariables:\n")[2].strip().splitlines()]
+    nums = [float(x) for x in vals.split()[1:]]
+    if len(nums) != len(names):
+        raise ValueError(f"{raw}: {len(names)} variables but {len(nums)} values")
+    return sum(nums[int(i)] ** 2 for i, _, typ in names if typ == "voltage") / r
+
+
+def write_spiceinit(work: Path):
+    """The kit's .spiceinit (OSDI models, model path) beside a deck, plus one
+    solver thread.  ngspice 45 otherwise runs two OpenMP threads whatever
+    OMP_NUM_THREADS says; several runs side by side then spin against each other
+    (eight dfrbp transients at once on 8 cores: 129 s each with two threads,
+    22 s with one; alone 16 s and 21 s)."""
+    Path(work).mkdir(parents=True, exist_ok=True)
+    (Path(work) / ".spiceinit").write_text((KIT_NGSPICE / ".spiceinit").read_text()
+                                           + "\n* rukeep: one thread per ngspice run\nset num_threads=1\n")
 
 
 def _env():
@@ -219,7 +246,7 @@ def deck(name: str, netlist: Path, ports: list, inputs: list, outputs: list, vec
 
 def run_ngspice(name: str, text: str, work: Path, what: str) -> str:
     work.mkdir(parents=True, exist_ok=True)
-    _spiceinit(work)
+    write_spiceinit(work)
     (work / "deck.cir").write_text(text)
     out = work / "out.txt"
     if out.exists():
