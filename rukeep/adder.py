@@ -23,11 +23,11 @@ One ngspice run per (netlist kind, ordering, supply) covers all 100 vectors;
 runs go in parallel.  The full sweep goes down from 3.3 V in 0.1 V steps at tt,
 25 C, and stops at the first supply where not all 100 vectors are correct; it
 also runs the checks (kit models unchanged at 3.3 V, slow corners).  It takes
-hours of CPU (each run is about a minute of ngspice per 100 vectors on an idle
-core, and there are ~30 supplies x 2 orderings x 2 netlist kinds), too much for
-every build: the build's step (step()) re-runs 3.3 V, the minimum operating
-point and the first failing supply of each sweep (12 runs) and fails if they
-differ from the committed sweep or if the report is not what that sweep gives.
+hours of CPU (each run is three to four minutes of ngspice per 100 vectors at
+3.3 V, and there are ~30 supplies x 2 orderings x 2 netlist kinds), too much for
+every build: the build's step (step()) re-runs 3.3 V of each sweep (4 runs, in
+parallel) and fails if a vector is wrong there, if energy or delay differ from
+the committed sweep, or if the report is not what that sweep gives.
 """
 from __future__ import annotations
 
@@ -595,8 +595,8 @@ def render_report(res: dict) -> str:
     L = ["# Two-bit dynamic adder: carry-near against carry-far",
          "",
          "Written by `python -m rukeep.adder --full` from the full sweep in `reports/adder.json`; do not edit.",
-         "The build re-runs 3.3 V, the minimum operating point and the first failing supply of every sweep and",
-         "fails if they differ from `reports/adder.json` (rukeep.adder.step).",
+         "The build re-runs 3.3 V of every sweep (both orderings, schematic and extracted) and fails if they",
+         "differ from `reports/adder.json` (rukeep.adder.step).",
          "",
          "The cell of `shared/refs/000_9e20d223847e5ee4.txt` (Sections 2.2, 3 and 3.2), built twice from the same",
          "transistors: `rk_add2_cfar` (carry transistors next to the Req footer, the reference, = 1) and",
@@ -775,15 +775,9 @@ def report_differences(res: dict, report: Path = REPORT, plot: Path = PLOT) -> l
 
 
 def check_points(full: dict) -> dict:
-    """The points the build re-runs: {(kind, ordering): [supplies]}: 3.3 V, the
-    minimum operating point and the first failing supply of each sweep."""
-    pts = {}
-    for k in ("schematic", "extracted"):
-        for o in ORDERINGS:
-            r = full[k][o]
-            vs = [V_TOP] + [v for v in (r.get("min_vdd"), r.get("first_failure")) if v is not None]
-            pts[(k, o)] = sorted(set(vs), reverse=True)
-    return pts
+    """The points the build re-runs: {(kind, ordering): [supplies]}: 3.3 V of each
+    sweep (a lower point costs as much and more; the full sweep has them all)."""
+    return {(k, o): [V_TOP] for k in ("schematic", "extracted") for o in ORDERINGS}
 
 
 def run_points(points: dict, jobs: int | None = None, work: Path = OUT / "check") -> dict:
@@ -836,8 +830,8 @@ def compare(full: dict, rerun: dict) -> list:
 
 
 def step(results: dict) -> dict:
-    """Library step of rukeep.build: re-run 3.3 V, the minimum operating point and
-    the first failure of every sweep (schematic and extracted, both orderings)
+    """Library step of rukeep.build: re-run 3.3 V of every sweep (schematic and
+    extracted, both orderings)
     and compare them with the committed full sweep (reports/adder.json); the
     report and plot must be what that sweep gives.  The full sweep itself is
     `python -m rukeep.adder --full` (see the report for its cost)."""

@@ -69,8 +69,11 @@ def leakage_report(names: list, chars: dict, kit: dict) -> str:
          "stored value it can hold, the stored value first written by a transient and then held by `.nodeset`s from",
          "its final node voltages; for dynamic (precharged-line) cells every combination of input and line pins",
          f"driven by sources, less the states in which the sources drive more than {C.CONFLICT_W * 1e6:g} uW through",
-         "the cell (a line driven against a conducting path: not a standby state).  Netlists: "
-         + ", ".join(sorted({chars['typ'][n]['netlist'] for n in names})) + ".",
+         "the cell (a line driven against a conducting path: not a standby state) and those its cell.toml calls",
+         "`illegal` (the adders' carry-in with both rails up), each state reached by a transient from precharge and",
+         f"held by `.nodeset`s, at most {C.MAX_DYNAMIC_STATES} states (a fixed, seeded sample).  Netlists: "
+         + ", ".join(sorted({chars['typ'][n]['netlist'] for n in names}))
+         + " (for leakage with the wire resistors shorted, rukeep.pex.lumped: no DC figure changes).",
          "",
          "| corner | models | supply | temperature |",
          "|---|---|---|---|",

@@ -1170,11 +1170,16 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
         leak_states = finals
     else:
         states = all_states(driven)
+        if info.get("illegal"):
+            bad = parse_function(info["illegal"])
+            states = [s for s in states if not evaluate(bad, s)]
+            res["illegal"] = info["illegal"]
         if kind == "dynamic" and len(states) > MAX_DYNAMIC_STATES:
             import random
             rnd = random.Random(f"rukeep {name}")
+            states_all = states
             states = [states[k] for k in sorted(rnd.sample(range(len(states)), MAX_DYNAMIC_STATES))]
-            res["sampled_states"] = f"{MAX_DYNAMIC_STATES} of {2 ** len(driven)}"
+            res["sampled_states"] = f"{MAX_DYNAMIC_STATES} of {len(states_all)}"
         leak_states = states
         if kind == "dynamic" and _has_devices(netlist):
             # precharged and kept nodes have no unique DC state: reach each state by a transient

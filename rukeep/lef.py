@@ -4,8 +4,14 @@ Per cell, from build/cells/<name>/<name>.gds (cell <name>):
   SIZE     = the prBoundary (189/4) box; ORIGIN 0 0 (the boundary starts at 0,0);
   PIN      = every Metal1 pin shape (8/2), named by the Metal1 text (8/25) on it;
              VDD / VSS are USE POWER / GROUND with SHAPE ABUTMENT (the rails and
-             their stubs); DIRECTION from the schematic's *.PININFO;
-  OBS      = every other Metal1 (8/0 minus the pin shapes), and Via1 .. Metal5 if drawn;
+             their stubs); DIRECTION from the schematic's *.PININFO.  A signal
+             pin's net continued above Metal1 inside the cell (Via1 .. Metal5,
+             found by connectivity from its Metal1) is part of its PORT too:
+             as an obstruction it would cover the pin (rk_add2_*: every pin
+             column carries its own Metal2 .. Metal4), and the router could
+             not reach it;
+  OBS      = every other Metal1 (8/0 minus the pin shapes), and Via1 .. Metal5 if drawn
+             (less the pins' own shapes);
   CLASS    = CORE, or CORE WELLTAP (tap), CORE SPACER (fill), CORE TIEHIGH /
              TIELOW (tie cells, by the constant of their [function]);
   SITE     = row.SITE_NAME (defined at the top from row.SITE_W x row.ROW_H), SYMMETRY X Y.
@@ -123,16 +129,43 @@ def geometry(name: str, gds: Path = None) -> dict:
                 raise LefError(f"{name}: label {t} at {p} is not on its pin shape")
             warnings.append(f"{name}: label {t} at {p.x / 1000:.3f},{p.y / 1000:.3f} um lies off its "
                             f"pin shape (the pin is taken from the rail)")
+    layers = {lname: region(lp).merged() for lname, lp in OBS_LAYERS}
+    upper = {p: net_above(layers, r) for p, r in pins.items() if p not in POWER}
     obs = {}
     for lname, lp in OBS_LAYERS:
-        r = region(lp)
+        r = layers[lname]
         if lname == "Metal1":
             r = r - pin_layer
+        else:
+            for u in upper.values():
+                r = r - u.get(lname, kdb.Region())
         rects = _rects(r, name, lname + " obstruction")
         if rects:
             obs[lname] = rects
-    return {"size": (b.right, b.top), "pin_regions": pins, "warnings": warnings,
-            "pins": {p: _rects(r, name, f"pin {p}") for p, r in pins.items()}, "obs": obs}
+    return {"size": (b.right, b.top), "pin_regions": pins, "warnings": warnings, "upper_regions": upper,
+            "pins": {p: _rects(r, name, f"pin {p}") for p, r in pins.items()},
+            "upper": {p: {ln: _rects(r, name, f"pin {p} on {ln}") for ln, r in u.items()} for p, u in upper.items()},
+            "obs": obs}
+
+
+def net_above(layers: dict, pin: kdb.Region) -> dict:
+    """{layer: Region} of the net of a Metal1 pin shape on Via1 .. Metal5 (layers:
+    the merged shapes of OBS_LAYERS, in stack order), by connectivity through the
+    stack in both directions until nothing more joins.  Only non-empty layers."""
+    names = [ln for ln, _ in OBS_LAYERS]
+    net = {ln: kdb.Region() for ln in names}
+    net["Metal1"] = layers["Metal1"].interacting(pin)
+    grown = True
+    while grown:
+        grown = False
+        for i, ln in enumerate(names):
+            for j in (i - 1, i + 1):
+                if 0 <= j < len(names):
+                    add = layers[ln].interacting(net[names[j]]) - net[ln]
+                    if not add.is_empty():
+                        net[ln] = (net[ln] + layers[ln].interacting(net[names[j]])).merged()
+                        grown = True
+    return {ln: r for ln, r in net.items() if ln != "Metal1" and not r.is_empty()}
 
 
 def directions(name: str) -> dict:
@@ -182,6 +215,10 @@ def macro(name: str, gds: Path = None) -> str:
             L.append("    SHAPE ABUTMENT ;")
         L += ["    PORT", "      LAYER Metal1 ;"]
         L += [f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in g["pins"][p]]
+        for lname, _ in OBS_LAYERS:
+            if g["upper"].get(p, {}).get(lname):
+                L.append(f"      LAYER {lname} ;")
+                L += [f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in g["upper"][p][lname]]
         L += ["    END", f"  END {p}"]
     if g["obs"]:
         L.append("  OBS")
@@ -221,24 +258,31 @@ def write(names: list = None, path: Path = VIEWS / LEF_NAME) -> Path:
 
 # --------------------------------------------------------------------------- reading and checking
 def parse(text: str) -> dict:
-    """{macro: {'size': (w, h) um, 'class': str, 'pins': {pin: [(x0, y0, x1, y1) um]}}} (Metal1 rects)."""
+    """{macro: {'size': (w, h) um, 'class': str, 'pins': {pin: [(x0, y0, x1, y1) um]} (Metal1 rects),
+    'upper': {pin: {layer: [rects]}} (the pin's shapes above Metal1)}}."""
     out = {}
     for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\s*$", text, re.M | re.S):
         body = m.group(2)
         size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body)
         cls = re.search(r"CLASS ([^;]+) ;", body)
-        pins = {}
+        pins, ports = {}, {}
         for pm in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\s*$", body, re.M | re.S):
-            pins[pm.group(1)] = [tuple(float(v) for v in r) for r in
-                                 re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", pm.group(2))]
+            by_layer = {}
+            for lm in re.finditer(r"LAYER (\S+) ;\n((?:\s*RECT [^;]*;\n)*)", pm.group(2)):
+                by_layer.setdefault(lm.group(1), []).extend(
+                    tuple(float(v) for v in r) for r in
+                    re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", lm.group(2)))
+            pins[pm.group(1)] = by_layer.pop("Metal1", [])
+            ports[pm.group(1)] = by_layer
         out[m.group(1)] = {"size": (float(size.group(1)), float(size.group(2))) if size else None,
-                           "class": cls.group(1).strip() if cls else None, "pins": pins}
+                           "class": cls.group(1).strip() if cls else None, "pins": pins, "upper": ports}
     return out
 
 
 def check_against_layout(lef: dict, names: list, gds_of=None) -> list:
     """Faults: a LEF pin rectangle not on the layout pin shape of the same name,
-    a pin missing on either side, a SIZE that is not the layout boundary."""
+    a pin's shapes above Metal1 that are not its net's layout shapes there, a pin
+    missing on either side, a SIZE that is not the layout boundary."""
     faults = []
     for n in names:
         if n not in lef:
@@ -260,6 +304,15 @@ def check_against_layout(lef: dict, names: list, gds_of=None) -> list:
             off = lr - g["pin_regions"][p]
             if not off.is_empty():
                 faults.append(f"{n}: LEF pin {p} leaves its layout pin shape at {off.bbox()} (nm)")
+            have = g["upper_regions"].get(p, {})
+            got = lef[n].get("upper", {}).get(p, {})
+            for ln in sorted(set(have) | set(got)):
+                ur = kdb.Region()
+                for r in got.get(ln, []):
+                    ur.insert(kdb.Box(*(round(v * 1000) for v in r)))
+                if not (ur ^ have.get(ln, kdb.Region())).is_empty():
+                    faults.append(f"{n}: LEF pin {p} on {ln} is not its net's layout shapes there "
+                                  f"(differ at {(ur ^ have.get(ln, kdb.Region())).bbox()} nm)")
         for p in g["pin_regions"]:
             if p not in lef[n]["pins"]:
                 faults.append(f"{n}: layout pin {p} is not in the LEF")

@@ -412,6 +412,8 @@ def parse_liberty(text: str) -> Group:
 
 
 def _floats(s) -> list:
+    if s is None:          # a one-dimensional table has no index_2 (the kit's input-pin power)
+        return []
     if isinstance(s, list):
         s = ",".join(s)
     return [float(v) for v in s.replace(",", " ").split()]

@@ -53,7 +53,11 @@ def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
     [function] GCLK = "CLK & IQ".  Optional `verilog = (a TOML string)`: a hand-written
     module body used in views/rukeep.v instead of the generated one (required
     for kind dynamic, whose behaviour no Liberty statement describes); ports
-    are declared from the schematic.  rukeep.verilog reads this schema."""
+    are declared from the schematic.  rukeep.verilog reads this schema.
+
+    Optional `illegal = "ci_t & ci_f"` (a Liberty expression of the pins): input
+    states the cell is never in by its protocol (a dual-rail pair with both rails
+    up); rukeep.characterise leaves them out of the leakage states."""
     import tomllib
     path = cells_dir / name / "cell.toml"
     if not path.exists():

@@ -2,8 +2,8 @@
 
 The full supply sweep (python -m rukeep.adder --full) is committed as
 reports/adder.json with the report and plot written from it; the build's step
-(rukeep.adder.step) re-runs 3.3 V, the minimum operating point and the first
-failing supply of every sweep on this build's netlists and compares them.
+(rukeep.adder.step) re-runs 3.3 V of every sweep on this build's netlists and
+compares them.
 Here: that the step ran and agreed, that every vector was correct at 3.3 V in
 both orderings, that the report is what the sweep gives, and a damaged case
 for each of those checks."""

@@ -30,7 +30,7 @@ All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases.
 | `rukeep/pex.py`, `rukeep/simulate.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) and the check that each extracted cell matches its Verilog model in ngspice at typ and slow |
 | `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
 | `rukeep/memcells.py`, `rukeep/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
-| `rukeep/adder_layout.py`, `rukeep/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.adder --full` redoes the sweep, the build re-runs 12 points of it |
+| `rukeep/adder_layout.py`, `rukeep/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.adder --full` redoes the sweep, the build re-runs its four 3.3 V points |
 | `rukeep/characterise.py` | our own ngspice characterisation of every cell on its extracted netlist (typ mos_tt 3.30 V 25 C, slow mos_ss 3.00 V 125 C, fast mos_ff 3.60 V -40 C, and hot tt 125 C for leakage): arcs found from `cell.toml`, 7x7 delay / transition / energy, leakage per state, latch / flip-flop timing; `build/cells/<name>/char/*.json` |
 | `rukeep/liberty.py`, `rukeep/lef.py`, `views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/rukeep.lef` | the Liberty files and the LEF (from the layouts); written by the build, committed |
 | `rukeep/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
