@@ -100,6 +100,22 @@ def test_lef_pin_check_catches_a_moved_pin():
     assert any(f.startswith(f"{cell}: LEF pin {pin} leaves") for f in faults), faults
 
 
+def test_lef_check_catches_a_pin_shape_above_metal1_moved():
+    """A pin's shapes above Metal1 (its own net inside the cell, e.g. the adders' Metal2
+    columns) must be exactly the layout's: one moved by a site must be caught."""
+    text = COMMITTED.read_text()
+    parsed = lef.parse(text)
+    cell, pin = next((n, p) for n in NAMES for p, u in parsed[n]["upper"].items() if "Metal2" in u)
+    start = text.index(f"MACRO {cell}\n")
+    i = text.index(f"  PIN {pin}\n", start)
+    j = text.index("      LAYER Metal2 ;\n", i) + len("      LAYER Metal2 ;\n")
+    m = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;").match(text, j + 8)
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    bad = text[:m.start()] + f"RECT {x0 + 0.48:g} {y0:g} {x1 + 0.48:g} {y1:g} ;" + text[m.end():]
+    faults = lef.check_against_layout(lef.parse(bad), [cell])
+    assert any(f.startswith(f"{cell}: LEF pin {pin} on Metal2") for f in faults), faults
+
+
 def test_lef_size_check_catches_a_wrong_size():
     text = COMMITTED.read_text()
     cell = re.search(r"^MACRO (\S+)", text, re.M).group(1)
