@@ -507,7 +507,7 @@ def resimulate(name: str, out_dir: Path, corner: Corner, pin: str, output: str, 
     sch = (Path(out_dir) / f"{name}.spice").read_text()
     dirs = pin_directions(sch, name)
     ports = subckt_ports(netlist.read_text(), name)
-    settle = _settle_guess(slew, load, 1)
+    settle = _settle_guess(slew, load, drive(name))   # as the table bench: the run length sets the step
     for attempt in range(RETRIES + 1):
         deck = timing_deck(name, netlist, ports, dirs, corner, pin,
                            [("p", side, [(output, sense)], slew, load, settle)])

@@ -116,7 +116,8 @@ def cell_group(name: str, ch: dict, area: float) -> list:
     info = cell_info(name)
     kind = ch["kind"]
     I = "  "
-    L = [f"{I}cell ({name}) {{", f"{I}  area : {num(area)};"]
+    # the area exactly (LEF width x row height: at most 4 decimals), not to 5 digits
+    L = [f"{I}cell ({name}) {{", f"{I}  area : {f'{area:.4f}'.rstrip('0').rstrip('.')};"]
     if kind in ("tap", "fill", "dynamic"):
         # tap / fill: physical only; dynamic: precharged-line cells that no Liberty
         # function describes, placed by hand (instantiated), never by synthesis

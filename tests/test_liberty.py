@@ -126,18 +126,33 @@ def test_arc_resimulated_between_indices_matches_table(resimulated, name):
     assert arc_faults(text, name, resimulated[name]) == []
 
 
-def _halve_first_delay(text: str, name: str) -> str:
-    """The cell's first cell_rise/cell_fall table with every value halved."""
+def _halve_checked_delay(text: str, name: str, arc: dict) -> str:
+    """The cell_rise / cell_fall table of the checked arc (its related_pin and `when`;
+    the writer also puts an unconditional arc first for a pin with several sides)
+    with every value halved."""
+    when = C.when_string(arc["side"]) if arc["n_sides"] > 1 else None
     start = text.index(f"  cell ({name}) {{")
-    m = re.compile(r"(cell_(?:rise|fall) \(\S+\) \{\s*values \()(.*?)(\);)", re.S).search(text, start)
-    halved = re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", lambda v: f"{float(v.group(0)) / 2:.5g}", m.group(2))
-    return text[:m.start(2)] + halved + text[m.end(2):]
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    for t in re.finditer(r"timing \(\) \{\n(.*?)(?=\n\s*timing \(\) \{|\n    \}\n)", text[start:end], re.S):
+        body = t.group(1)
+        if f'related_pin : "{arc["input"]}";' not in body:
+            continue
+        w = re.search(r'when : "([^"]*)";', body.split("cell_")[0])
+        if (w.group(1) if w else None) != when:
+            continue
+        m = re.compile(r"(cell_(?:rise|fall) \(\S+\) \{\s*values \()(.*?)(\);)", re.S).search(body)
+        halved = re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", lambda v: f"{float(v.group(0)) / 2:.5g}", m.group(2))
+        a = start + t.start(1) + m.start(2)
+        b = start + t.start(1) + m.end(2)
+        return text[:a] + halved + text[b:]
+    raise AssertionError(f"{name}: no timing group for {arc['input']} when {when}")
 
 
 def test_arc_check_catches_a_halved_delay(resimulated):
     text = committed(CORNERS[0]).read_text()
     for name in sorted(resimulated):
-        bad = _halve_first_delay(text, name)
+        bad = _halve_checked_delay(text, name, resimulated[name]["arc"])
         faults = arc_faults(bad, name, resimulated[name])
         assert faults, f"{name}: a Liberty with a delay table halved passed the check"
 
