@@ -674,8 +674,10 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
       * setup and hold of data to the closing (latch) / capture (flip-flop) edge,
         3 x 3 over data slew x clock slew, by bisection: the shortest time at
         which the cell still stores the new value (setup) / keeps the old one
-        (hold) at the end of the run.
-    Recovery / removal of clear and preset and minimum pulse widths are not measured yet."""
+        (hold) at the end of the run;
+      * recovery / removal of a flip-flop's clear / preset to the capture edge (3 x 3)
+        and minimum pulse widths of the clock / enable and of clear / preset (scalar),
+        by the same bisection."""
     V = corner.vdd
     inputs = [p for p in ports if dirs.get(p) == "I"]
     outputs = [p for p in ports if dirs.get(p) == "O"]
@@ -831,19 +833,37 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
         ctype, cedge = ("falling" if act else "rising"), None
     else:
         ctype = "rising" if act else "falling"
+    # Every constraint is a bisection on a time tau in CONSTRAINT_RANGE, [fails, passes],
+    # all keys of one iteration in one deck.  key -> (waves, wanted output level):
+    #  setup / hold of data (dv = new data value), 3 x 3 over data slew a x clock slew b;
+    #  recovery / removal of an asynchronous clear / preset of a flip-flop: it is released
+    #    tau before (recovery: the edge captures the new data) / after (removal: the edge is
+    #    still ignored) the capture edge, 3 x 3 over its slew a x clock slew b;
+    #  min_pulse_width: the shortest pulse (tau = its width, 50 % to 50 %, at the second
+    #    slew index) of the clock's active level (a flip-flop: also the inactive one, in
+    #    which the master follows the data) and of clear / preset that still does its job.
     lo_hi = {}
     for a in range(3):
         for b in range(3):
             for kind_ in ("setup", "hold"):
                 for dv in (1, 0):
                     lo_hi[(kind_, dv, a, b)] = list(CONSTRAINT_RANGE)     # [fails, passes]
+            if sp["kind"] == "ff":
+                for kind_ in ("recovery", "removal"):
+                    for cname in sp["ctl"]:
+                        lo_hi[(kind_, cname, a, b)] = list(CONSTRAINT_RANGE)
+    pulses = [(clk, act)] + ([(clk, 1 - act)] if sp["kind"] == "ff" else []) + list(sp["ctl"].values())
+    for pin_, lvl in pulses:      # narrower than one ramp (20-80 % slew / 0.6) the pulse has no shape
+        lo_hi[("pulse", pin_, lvl, 0)] = [CONSTRAINT_SLEWS[0] / (SLEW_HI - SLEW_LO), CONSTRAINT_RANGE[1]]
     tc = 8.0
     tend = tc + 8.0
-    for it in range(CONSTRAINT_STEPS):
-        pts, wants = [], {}
-        for key, (f_, p_) in lo_hi.items():
-            kind_, dv, a, b = key
-            tau = (f_ + p_) / 2
+    sw = CONSTRAINT_SLEWS[0]
+
+    def bench(key, tau):
+        """(waves, wanted level of obs at the end) of one constraint point."""
+        kind_ = key[0]
+        if kind_ in ("setup", "hold"):
+            _, dv, a, b = key
             sd, se = CONSTRAINT_SLEWS[a], CONSTRAINT_SLEWS[b]
             w = _prep(sp, 1 - dv)
             if sp["kind"] == "latch":
@@ -855,11 +875,45 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             td = tc - tau if kind_ == "setup" else tc + tau
             w[d] = [(0, 1 - dv)] + _ramp(td, sd, 1 - dv, dv)
             want = dv if kind_ == "setup" else 1 - dv
-            wants[key] = _expect(sp, obs, {**sp["idle"], clk: end_clk, d: dv}, want)
-            pts.append((f"{kind_}_{dv}_{a}_{b}", w, load, tend,
+            return w, _expect(sp, obs, {**sp["idle"], clk: end_clk, d: dv}, want)
+        if kind_ in ("recovery", "removal"):
+            _, cname, a, b = key
+            cp, ca = sp["ctl"][cname]
+            forced = 0 if cname == "clear" else 1
+            sc, se = CONSTRAINT_SLEWS[a], CONSTRAINT_SLEWS[b]
+            w = _prep(sp, forced)
+            w[d] = [(0, 1 - forced)]                     # new data; the asserted control holds IQ
+            w[cp] = [(0, ca)] + _ramp(tc - tau if kind_ == "recovery" else tc + tau, sc, ca, 1 - ca)
+            w[clk] = w[clk] + _ramp(tc, se, 1 - act, act)
+            want = 1 - forced if kind_ == "recovery" else forced
+            return w, _expect(sp, obs, {**sp["idle"], clk: act, d: 1 - forced}, want)
+        _, pin_, lvl, _ = key                            # a pulse of width tau at level lvl
+        if pin_ == clk and lvl == act:                   # store new data: a latch opens, a flip-flop captures
+            w = _prep(sp, 0)
+            w[d] = [(0, 0), (2.2, 0), (2.25, 1)]
+            w[clk] = w[clk] + _ramp(tc, sw, 1 - act, act) + _ramp(tc + tau, sw, act, 1 - act)
+            return w, _expect(sp, obs, {**sp["idle"], clk: 1 - act, d: 1}, 1)
+        if pin_ == clk:                                  # flip-flop: master follows data in the other level
+            w = _prep(sp, 0)
+            w[d] = [(0, 0), (3.5, 0), (3.55, 1)]
+            w[clk] = w[clk] + [(3.0, 1 - act), (3.05, act)] + _ramp(tc, sw, act, 1 - act) \
+                + _ramp(tc + tau, sw, 1 - act, act)
+            return w, _expect(sp, obs, {**sp["idle"], clk: act, d: 1}, 1)
+        cname = next(k for k, v in sp["ctl"].items() if v[0] == pin_)
+        forced = 0 if cname == "clear" else 1
+        w = _prep(sp, 1 - forced)
+        w[pin_] = [(0, 1 - lvl)] + _ramp(tc, sw, 1 - lvl, lvl) + _ramp(tc + tau, sw, lvl, 1 - lvl)
+        end = {**sp["idle"], clk: 1 - act if sp["kind"] == "latch" else act, d: 1 - forced}
+        return w, _expect(sp, obs, end, forced)
+
+    for it in range(CONSTRAINT_STEPS):
+        pts, wants = [], {}
+        for key, (f_, p_) in lo_hi.items():
+            w, wants[key] = bench(key, (f_ + p_) / 2)
+            pts.append(("{}_{}_{}_{}".format(*key), w, load, tend,
                         [f"meas tran vq find {{v_{obs}}} at={_fmt(tend - 0.001)}n"], ["vq"]))
-        out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} setup/hold"),
-                          work / f"constraint_{it}", f"{name} {corner.name} setup/hold")
+        out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} constraints"),
+                          work / f"constraint_{it}", f"{name} {corner.name} constraints")
         recs = {r["key"]: r for r in _records(out)}
         for key, (f_, p_) in list(lo_hi.items()):
             r = recs.get("{}_{}_{}_{}".format(*key))
@@ -869,13 +923,25 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             tau = (f_ + p_) / 2
             lo_hi[key] = [f_, tau] if ok else [tau, p_]
     for key, (f_, p_) in lo_hi.items():
-        if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or f_ <= CONSTRAINT_RANGE[0] + 1e-9:
-            raise CharError(f"{name}: {corner.name}: {key[0]} time outside {CONSTRAINT_RANGE} ns")
+        lo = CONSTRAINT_SLEWS[0] / (SLEW_HI - SLEW_LO) if key[0] == "pulse" else CONSTRAINT_RANGE[0]
+        if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or (key[0] != "pulse" and f_ <= lo + 1e-9):
+            raise CharError(f"{name}: {corner.name}: {key[0]} {key[1:]} time outside {lo, CONSTRAINT_RANGE[1]} ns")
     for kind_ in ("setup", "hold"):
         res["constraints"][kind_] = {
             "timing_type": f"{kind_}_{ctype}", "related_pin": clk, "pin": d,
             "rise_constraint": [[lo_hi[(kind_, 1, a, b)][1] for b in range(3)] for a in range(3)],
             "fall_constraint": [[lo_hi[(kind_, 0, a, b)][1] for b in range(3)] for a in range(3)]}
+    if sp["kind"] == "ff":
+        for cname, (cp, ca) in sp["ctl"].items():
+            for kind_ in ("recovery", "removal"):
+                # the release of the control is its edge to the inactive level
+                edge_ = "rise_constraint" if ca == 0 else "fall_constraint"
+                res["constraints"][f"{kind_}_{cname}"] = {
+                    "timing_type": f"{kind_}_{ctype}", "related_pin": clk, "pin": cp,
+                    edge_: [[lo_hi[(kind_, cname, a, b)][1] for b in range(3)] for a in range(3)]}
+    res["min_pulse_width"] = {}
+    for pin_, lvl in pulses:
+        res["min_pulse_width"].setdefault(pin_, {})["high" if lvl else "low"] = lo_hi[("pulse", pin_, lvl, 0)][1]
     return res
 
 
@@ -1238,6 +1304,7 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
         leak = {tuple(s[q] for q in inputs): v for s, v in zip(states, p)}
         lt = seq_timing(name, netlist, ports, dirs, corner, info, work / "seq", leak)
         res["arcs"], res["pins"], res["constraints"] = lt["arcs"], lt["pins"], lt["constraints"]
+        res["min_pulse_width"] = lt["min_pulse_width"]
         res["constraint_slews"] = list(CONSTRAINT_SLEWS)
     elif kind == "dynamic" and timing:
         res["pins"] = pin_caps(name, netlist, ports, dirs, corner, driven, work / "caps")

@@ -196,13 +196,15 @@ def cell_group(name: str, ch: dict, area: float) -> list:
               f"{I}    fall_capacitance : {num(c['fall_capacitance'])};",
               f"{I}    fall_capacitance_range ({num(c['fall_capacitance_range'][0])}, {num(c['fall_capacitance_range'][1])});",
               f"{I}    max_transition : {num(ch['slews'][-1])};"]
-        for k in ("setup", "hold"):
-            cons = ch.get("constraints", {}).get(k)
-            if cons and cons["pin"] == p:
+        for lvl, v in sorted(ch.get("min_pulse_width", {}).get(p, {}).items()):
+            L.append(f"{I}    min_pulse_width_{lvl} : {num(v)};")
+        for k, cons in sorted(ch.get("constraints", {}).items()):   # setup, hold, recovery_*, removal_*
+            if cons["pin"] == p:
                 L += [f"{I}    timing () {{", f'{I}      related_pin : "{cons["related_pin"]}";',
                       f"{I}      timing_type : {cons['timing_type']};"]
-                L += _table("rise_constraint", "constraint_3x3", cons["rise_constraint"], I + "      ")
-                L += _table("fall_constraint", "constraint_3x3", cons["fall_constraint"], I + "      ")
+                for t in ("rise_constraint", "fall_constraint"):
+                    if t in cons:
+                        L += _table(t, "constraint_3x3", cons[t], I + "      ")
                 L.append(f"{I}    }}")
         L.append(f"{I}  }}")
     L.append(f"{I}}}")

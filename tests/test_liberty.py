@@ -213,6 +213,50 @@ def test_liberty_content(corner):
                             assert len(i1) == len(i2) == len(rows) == 7 and all(len(r) == 7 for r in rows)
 
 
+def sequential_faults(lib_text: str) -> list:
+    """Issue 4: every latch / flip-flop has setup and hold on its data pin and a minimum
+    pulse width on its clock / enable pin; a flip-flop with clear / preset has recovery
+    and removal of it and a minimum pulse width on it."""
+    lib = liberty.parse_liberty(lib_text)
+    faults = []
+    for n in NAMES:
+        info = library.cell_info(n)
+        kind = info["kind"]
+        if kind not in ("latch", "ff"):
+            continue
+        st = info[kind]
+        clk = st["enable" if kind == "latch" else "clocked_on"].lstrip("!")
+        data = st["data_in" if kind == "latch" else "next_state"]
+        ctl = [st[k].lstrip("!") for k in ("clear", "preset") if st.get(k)]
+        pins = {p.args[0]: p for p in lib.sub("cell", n)[0].sub("pin")}
+        types = {p: {tg.attrs.get("timing_type") for tg in pins[p].sub("timing")} for p in pins}
+        if not any(t.startswith("setup_") for t in types[data]) or not any(t.startswith("hold_") for t in types[data]):
+            faults.append(f"{n}: no setup / hold on {data}")
+        if not any(k.startswith("min_pulse_width_") for k in pins[clk].attrs):
+            faults.append(f"{n}: no minimum pulse width on {clk}")
+        for p in ctl:
+            if kind == "ff" and not ({"recovery_rising", "removal_rising"} <= types[p]
+                                     or {"recovery_falling", "removal_falling"} <= types[p]):
+                faults.append(f"{n}: no recovery / removal on {p}")
+            if not any(k.startswith("min_pulse_width_") for k in pins[p].attrs):
+                faults.append(f"{n}: no minimum pulse width on {p}")
+    return faults
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
+def test_sequential_constraints(corner):
+    assert sequential_faults(committed(corner).read_text()) == []
+
+
+def test_sequential_check_catches_missing_recovery():
+    text = committed(CORNERS[0]).read_text()
+    bad = re.sub(r"timing_type : recovery_", "timing_type : nochange_", text)
+    bad = re.sub(r"min_pulse_width_high : ", "max_xx : ", bad)
+    faults = sequential_faults(bad)
+    assert any("recovery / removal" in f for f in faults), faults
+    assert any("minimum pulse width" in f for f in faults), faults
+
+
 # --------------------------------------------------------------------------- the arc finder
 def _arcs(fn, inputs):
     return sorted((a["input"], tuple(sorted(a["side"].items())), a["sense"])
