@@ -13,10 +13,20 @@ sign it off.
 ## Two commands
 On a fresh machine of this kind (ihp-sg13g2 under `$PDK_ROOT`, xschem, KLayout, `$PYTHON_EXE`):
 
-    make          # builds the whole library from source and signs it off (installs build/venv itself)
+    make          # builds the whole library from source and signs it off (installs build/venv
+                  # and, for klayout-pex, a Python 3.12 venv build/pexvenv itself)
     make test     # the build above, then every test; this is what .ci/run runs
 
-All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases.
+All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases,
+extracted netlists, characterisation runs.  The build runs one job per core
+(`JOBS`), starts the longest cells first, and every ngspice run on one thread
+(the kit's ngspice 45 otherwise runs two OpenMP threads that spin against each
+other when runs share the cores).
+
+A third command, `make block`, places and routes the `rk_aon` block with
+OpenROAD-flow-scripts and runs its checks (`tests/test_block.py`, marked `block`).
+It is not part of `make test` yet: the merged GDS still has kit DRC and LVS
+faults around the dynamic adders (issue 7 is open).
 
 ## Layout of the project
 | where | what |
@@ -44,5 +54,17 @@ All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases.
 - Rails: both rails unbroken across every cell.
 Each check has a damaged case in `tests/test_damage.py` that it must catch.
 
+## Views, characterisation and reports
+- Liberty (`views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`): NLDM 7x7 delay, transition and
+  internal power per arc, pin capacitance, leakage per state; latches and flip-flops also setup / hold (3x3),
+  recovery / removal of clear (3x3) and minimum pulse widths.  Timing runs on the extracted netlists
+  (klayout-pex, R and C); leakage DC solves and state writes on the same netlists with the wire resistors
+  shorted (`rukeep.pex.lumped`: no DC figure changes, tens of times quicker for the adders).
+- LEF (`views/rukeep.lef`): pins from the layout's Metal1 pin shapes; a pin's own net above Metal1 inside
+  the cell (the adders' Metal2..Metal5) is part of its PORT, everything else is OBS.
+- The build compares nothing by hand: `make test` checks the committed views byte for byte against the
+  ones it regenerated, so after a change that moves a figure, commit the regenerated `views/` and `reports/`.
+
 ## Packages
-`build/venv` gets `klayout` and `pytest` from PyPI (`requirements.txt`); the kit's `run_drc.py`/`run_lvs.py` run under `$PYTHON_EXE`.
+`build/venv` gets `klayout` and `pytest` from PyPI (`requirements.txt`); `build/pexvenv` (Python 3.12)
+gets `klayout-pex` (pinned in the Makefile); the kit's `run_drc.py`/`run_lvs.py` run under `$PYTHON_EXE`.
