@@ -15,7 +15,8 @@ import os
 import sys
 import time
 import traceback
-from concurrent.futures import ProcessPoolExecutor
+import threading
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import drc, library, lvs, netlist
@@ -97,13 +98,16 @@ def cell_steps() -> list:
 
 
 def library_steps() -> list:
-    """Steps after every cell is built: f(results) -> dict merged into results["library"]."""
+    """Steps after cells are built: (f(results) -> dict merged into results["library"],
+    the cells it needs, or None for every cell).  A step that names its cells starts
+    as soon as those are signed off, beside the cells still building; the others run
+    in this order at the end."""
     from . import adder, char_report, liberty, memory, verilog
-    return [verilog.library_step,   # views/rukeep.v and views/rukeep.cdl
-            liberty.library_step,   # views/rukeep.lef and the three Liberty files
-            char_report.library_step,   # reports/leakage.md, reports/ppa.md
-            memory.step,            # memory lines: long hold, energy, leakage, keeper, arrays; reports/memory.md
-            adder.step]             # adder energy bench: check points of the committed sweep (reports/adder.*)
+    return [(verilog.library_step, None),   # views/rukeep.v and views/rukeep.cdl
+            (liberty.library_step, None),   # views/rukeep.lef and the three Liberty files
+            (char_report.library_step, None),   # reports/leakage.md, reports/ppa.md
+            (memory.step, set(memory.CELLS)),   # memory lines: long hold, energy, leakage, keeper, arrays
+            (adder.step, set(adder.ORDERINGS.values()))]   # adder bench: the 3.3 V points of the committed sweep
 
 
 def build_library(names: list, build: Path = BUILD) -> tuple:
@@ -158,6 +162,14 @@ def start_order(names: list) -> list:
     return sorted(names, key=cost)
 
 
+def _safe_step(step, results: dict) -> dict:
+    """A library step; an exception in it is a named build error, not a crash."""
+    try:
+        return step(results)
+    except Exception as e:
+        return {"errors": [f"{step.__module__}: internal error: {type(e).__name__}: {e}\n{traceback.format_exc()}"]}
+
+
 def _safe(fn, *a):
     try:
         return fn(*a)
@@ -178,13 +190,25 @@ def main(argv=None) -> int:
         return 2
     t0 = time.time()
     BUILD.mkdir(exist_ok=True)
+    steps = library_steps()
+    early, done, lock = {}, {}, threading.Lock()
+    side = ThreadPoolExecutor(max_workers=len(steps))
+
+    def start_early(name, fut):
+        with lock:
+            done[name] = fut.result()
+            for step, need in steps:
+                if need and step not in early and need <= set(names) and need <= set(done):
+                    early[step] = side.submit(_safe_step, step, {"cells": {k: done[k] for k in need}})
+
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         lib_f = ex.submit(_safe, check_library, library.cell_names() if not args.cells else names)
         futs = {n: ex.submit(_safe, build_cell, n) for n in start_order(names)}
+        for n, f in futs.items():
+            f.add_done_callback(lambda fut, n=n: start_early(n, fut))
         cells = {}
         for n in names:
-            f = futs[n]
-            r = f.result()
+            r = futs[n].result()
             cells[n] = r
             status = "ok" if not r["errors"] else "FAILED"
             print(f"{n:14s} {status}  {r.get('seconds', '-')} s", flush=True)
@@ -195,11 +219,14 @@ def main(argv=None) -> int:
     for e in lib["errors"]:
         print(f"    {e}")
     results = {"cells": cells, "library": lib}
-    for step in library_steps():
-        r = dict(step(results))
+    for step, _ in steps:
+        with lock:
+            fut = early.get(step)
+        r = dict(fut.result() if fut else _safe_step(step, results))
         errs = r.pop("errors", [])
         lib.update(r)
         lib["errors"] += errs
+    side.shutdown()
     results["seconds"] = round(time.time() - t0, 1)
     tmp = BUILD / "results.json.tmp"
     tmp.write_text(json.dumps(results, indent=1, sort_keys=True))
