@@ -556,6 +556,25 @@ def seq_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, 
     return "\n".join(lines)
 
 
+SEQ_PARTS = 4     # a sequential bench's points go to this many decks run side by side
+
+
+def run_seq_points(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, points: list,
+                   title: str, work: Path, label: str) -> list:
+    """The records of seq_deck points, split over SEQ_PARTS decks that run in parallel:
+    the points are independent transients, and a flip-flop's setup / hold search would
+    otherwise be the last job of the build, on one core per corner."""
+    n = max(1, -(-len(points) // SEQ_PARTS))
+    parts = [points[k:k + n] for k in range(0, len(points), n)]
+
+    def one(k):
+        deck = seq_deck(name, netlist, ports, dirs, corner, parts[k], title)
+        return _records(run_ngspice(deck, Path(work) / f"part{k}", label))
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as ex:
+        return [r for recs in ex.map(one, range(len(parts))) for r in recs]
+
+
 def _ramp(t50: float, slew: float, frm: int, to: int) -> list:
     """A linear edge whose 50 % point is at t50 (ns), 20-80 % time slew (ns)."""
     full = slew / (SLEW_HI - SLEW_LO)
@@ -636,9 +655,9 @@ def _table_points(name, netlist, ports, dirs, corner, work, label, make, fields,
             waves, tend, meas, ex = make(SLEWS[i], loads[j], st)
             extra[(i, j)] = ex
             pts.append((f"{i}_{j}", waves, loads[j], tend, meas, fields))
-        out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} {label}"),
-                          work / f"{label.replace(' ', '_').replace('>', '')}_{attempt}", f"{name} {corner.name} {label}")
-        recs = {r["key"]: r for r in _records(out)}
+        recs = {r["key"]: r for r in run_seq_points(
+            name, netlist, ports, dirs, corner, pts, f"rukeep {name} {label}",
+            work / f"{label.replace(' ', '_').replace('>', '')}_{attempt}", f"{name} {corner.name} {label}")}
         again = {}
         for (i, j), st in todo.items():
             r = recs.get(f"{i}_{j}")
@@ -912,9 +931,9 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             w, wants[key] = bench(key, (f_ + p_) / 2)
             pts.append(("{}_{}_{}_{}".format(*key), w, load, tend,
                         [f"meas tran vq find {{v_{obs}}} at={_fmt(tend - 0.001)}n"], ["vq"]))
-        out = run_ngspice(seq_deck(name, netlist, ports, dirs, corner, pts, f"rukeep {name} constraints"),
-                          work / f"constraint_{it}", f"{name} {corner.name} constraints")
-        recs = {r["key"]: r for r in _records(out)}
+        recs = {r["key"]: r for r in run_seq_points(name, netlist, ports, dirs, corner, pts,
+                                                    f"rukeep {name} constraints", work / f"constraint_{it}",
+                                                    f"{name} {corner.name} constraints")}
         for key, (f_, p_) in list(lo_hi.items()):
             r = recs.get("{}_{}_{}_{}".format(*key))
             if r is None or not isinstance(r.get("vq"), float):
