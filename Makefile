@@ -35,14 +35,13 @@ $(PEXVENV)/.installed:
 library: $(VENV)/.installed $(PEXVENV)/.installed
 	$(PY) -m rukeep.build -j $(JOBS)
 
-# the rk_aon block from every cell: ORFS place and route, STA, gate-level sim, kit DRC/LVS,
-# and its tests (tests/test_block.py, marked `block`: kept out of make test until the block
-# signs off -- issue 7 is open: the merged GDS still has DRC and LVS faults at the adders)
+# the rk_aon block from every cell: ORFS place and route, STA, gate-level sim, kit DRC/LVS
+# (tests/test_block.py runs the same flow, and its damaged cases, under make test)
 block: library
-	$(PY) -m pytest -q -p no:cacheprovider -m block tests/test_block.py
+	$(PY) -m rukeep.block
 
 test: library
-	$(PY) -m pytest -q -p no:cacheprovider -m "not block" tests
+	$(PY) -m pytest -q -p no:cacheprovider tests
 
 clean:
 	rm -rf build

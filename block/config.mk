@@ -20,3 +20,6 @@ export TNS_END_PERCENT = 100
 export USE_FILL = 0
 export SYNTH_INSBUF = 1
 export GPL_TIMING_DRIVEN = 0
+# hold is repaired on the typ Liberty only; the margin covers the fast corner
+# (without it: worst hold slack -0.22 ns at fast, clock gate GATE after its CLK edge; 0.3: -0.04)
+export HOLD_SLACK_MARGIN = 0.5

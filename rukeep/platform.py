@@ -54,10 +54,26 @@ def dont_use(names: list) -> list:
     return sorted(n for n in names if n in DESIGN_ONLY or cell_info(n)["kind"] in ("tap", "fill", "dynamic"))
 
 
+def tm1_offset(views: Path = VIEWS) -> float:
+    """Offset of the first TopMetal1 stripe from the core's left edge.  Where a stripe
+    crosses a Metal1 rail, pdngen stacks vias Metal1 -> TopMetal1 through Metal2..Metal5,
+    and it does not avoid a cell's pin shapes on those layers: over a cell that routes
+    above Metal1 (the adders) the stack lands on its wiring (kit DRC V2.b / M3.b / M5.e
+    and REQ shorted to VSS in rk_aon).  Such cells are the ones wider than the gap
+    between two taps, which tapcell.tcl fixes at the left end of a row, after one rk_tap:
+    the first stripe goes 2 um (plus half its width) beyond the widest of them."""
+    from . import lef as LEF
+    text = (Path(views) / LEF.LEF_NAME).read_text()
+    sizes = {n: m["size"][0] for n, m in LEF.parse(text).items()}
+    tap = sizes.get("rk_tap", 0.0)
+    wide = [w for w in sizes.values() if w > 2 * R.TAP_PITCH - 2 * tap]
+    return round(tap + max(wide) + 1.1 + 2.0, 2) if wide else 13.6
+
+
 def _numbers(views: Path, gds: Path) -> dict:
     lib = set(liberty_cells(views))
     names = [n for n in cell_names() if n in lib]
-    return {"@RAIL_W@": f"{R.RAIL_W:g}", "@ROW_PITCH@": f"{2 * R.ROW_H:g}", "@TAP_PITCH@": f"{R.TAP_PITCH:g}",
+    return {"@TM1_OFFSET@": f"{tm1_offset(views):g}","@RAIL_W@": f"{R.RAIL_W:g}", "@ROW_PITCH@": f"{2 * R.ROW_H:g}", "@TAP_PITCH@": f"{R.TAP_PITCH:g}",
             "@TX@": f"{R.TRACK_X_PITCH:g}", "@TX_OFF@": f"{R.TRACK_X_PITCH / 2:g}",
             "@TY@": f"{R.TRACK_Y_PITCH:g}", "@TY_OFF@": f"{R.TRACK_Y_PITCH / 2:g}",
             "@SITE@": R.SITE_NAME, "@VIEWS@": str(Path(views).resolve()), "@GDS@": str(Path(gds).resolve()),

@@ -10,10 +10,6 @@ sys.path.insert(0, str(ROOT))
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def pytest_configure(config):
-    config.addinivalue_line("markers", "block: the rk_aon block flow (make block), not yet in make test")
-
-
 @pytest.fixture(scope="session")
 def results():
     f = ROOT / "build" / "results.json"

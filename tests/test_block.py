@@ -8,9 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as kdb
 import pytest
 
-# not in `make test` (CI) until the block signs off: `make block` runs these (issue 7, open)
-pytestmark = pytest.mark.block
-
 from rukeep import block as B
 from rukeep import drc as DRC
 from rukeep import library

@@ -10,7 +10,9 @@ add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings 
   -core_offsets {4.5} -connect_to_pads
 add_pdn_stripe -grid {grid} -layer {Metal1} -width {@RAIL_W@} -pitch {@ROW_PITCH@} -offset {0} -followpins \
   -extend_to_core_ring
-add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {13.600} \
+# TopMetal1 stripes start beyond the wide cells fixed at the row ends (rukeep.platform.tm1_offset):
+# their via stacks down to the Metal1 rails must not land on a cell's own Metal2..Metal5
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {@TM1_OFFSET@} \
   -extend_to_core_ring
 add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
   -extend_to_core_ring

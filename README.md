@@ -23,10 +23,10 @@ extracted netlists, characterisation runs.  The build runs one job per core
 (the kit's ngspice 45 otherwise runs two OpenMP threads that spin against each
 other when runs share the cores).
 
-A third command, `make block`, places and routes the `rk_aon` block with
-OpenROAD-flow-scripts and runs its checks (`tests/test_block.py`, marked `block`).
-It is not part of `make test` yet: the merged GDS still has kit DRC and LVS
-faults around the dynamic adders (issue 7 is open).
+`make block` runs only the `rk_aon` block (OpenROAD-flow-scripts place and route from
+every cell, OpenSTA at three corners, gate-level simulation, kit DRC and LVS on the merged
+GDS) and writes `reports/block.md`; `make test` runs the same flow through
+`tests/test_block.py`, with its damaged cases.
 
 ## Layout of the project
 | where | what |
