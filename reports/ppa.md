@@ -54,7 +54,7 @@ rise_power and fall_power (internal) plus 1/2 C V^2 of the load at the library's
 | rk_tap | 3.63 | - | - | - | 0 | none | - | - | - | - | - | - | - | - |
 | rk_tiehi | 5.44 | - | - | - | -7.16e-07 | sg13g2_tiehi | 7.26 | - | - | 58.07 | 0.75 | - | - | -1.2e-08 |
 | rk_tielo | 5.44 | - | - | - | -2.86e-05 | sg13g2_tielo | 7.26 | - | - | 57.85 | 0.75 | - | - | -4.9e-07 |
-| rk_xnor2_1 | 19.96 | B->Y | 0.3556 | 90.75 | 0.904 | sg13g2_xnor2_1 | 14.52 | 0.1434 | 14.51 | 194.8 | 1.37 | 2.48 | 6.26 | 0.0046 |
-| rk_xor2_1 | 19.96 | A->Y | 0.3756 | 88.86 | 0.761 | sg13g2_xor2_1 | 14.52 | 0.1443 | 14.78 | 184.8 | 1.37 | 2.60 | 6.01 | 0.0041 |
+| rk_xnor2_1 | 19.96 | B->Y | 0.3556 | 90.75 | 0.904 | sg13g2_xnor2_1 | 14.52 | 0.1434 | 14.51 | 194.8 | 1.38 | 2.48 | 6.26 | 0.0046 |
+| rk_xor2_1 | 19.96 | A->Y | 0.3756 | 88.86 | 0.761 | sg13g2_xor2_1 | 14.52 | 0.1443 | 14.78 | 184.8 | 1.38 | 2.60 | 6.01 | 0.0041 |
 
 Cells without a delay have no combinational arc in the Liberty (ties, tap, fill, and, for now, the latch and the dynamic cells, whose timing is not characterised yet).
