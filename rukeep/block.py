@@ -463,6 +463,26 @@ def geometry(fl: Flow, counts: dict) -> dict:
             "synth_um2": getattr(fl, "synth_um2", None), "core_area": fl.vars.get("CORE_AREA")}
 
 
+def cell_taps(gds: Path) -> dict:
+    """{cell: [x (um) of the centre of each substrate tie]} for the cells other than
+    rk_tap that hold ties (Activ in pSD outside NWell)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    out = {}
+    for c in ly.each_cell():
+        if c.name == "rk_tap" or not c.name.startswith("rk_"):
+            continue
+
+        def reg(name):
+            li = ly.find_layer(*R.LAYERS[name])
+            return kdb.Region() if li is None else kdb.Region(c.begin_shapes_rec(li))
+        ties = (reg("Activ") & reg("pSD")) - reg("NWell")
+        xs = sorted(p.bbox().center().x / 1000 for p in ties.merged().each())
+        if xs:
+            out[c.name] = xs
+    return out
+
+
 def tap_spacing(fl: Flow) -> dict:
     """Largest distance (um) from a point on a row's centre line to the nearest rk_tap
     of any row (OpenROAD's tapcell staggers the taps of neighbouring rows: -distance
@@ -478,6 +498,11 @@ def tap_spacing(fl: Flow) -> dict:
     w, h = 2 * R.SITE_W, R.ROW_H
     taps = [(int(a) / units, int(b) / units) for a, b in
             re.findall(r"-\s+\S+\s+rk_tap\s+.*?\(\s*(-?\d+)\s+(-?\d+)\s*\)", sec)]
+    # cells that carry taps of their own (the adders): their substrate ties count too
+    inner = cell_taps(fl.gds)
+    for m, a, b in re.findall(r"-\s+\S+\s+(\S+)\s+.*?\(\s*(-?\d+)\s+(-?\d+)\s*\)", sec):
+        for dx in inner.get(m, []):
+            taps.append((int(a) / units + dx - w / 2, int(b) / units))
     if not taps:
         return {"worst_um": None, "errors": ["no rk_tap in the block"]}
     worst, where = 0.0, None

@@ -1326,11 +1326,13 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
         res["min_pulse_width"] = lt["min_pulse_width"]
         res["constraint_slews"] = list(CONSTRAINT_SLEWS)
     elif kind == "dynamic" and timing:
-        res["pins"] = pin_caps(name, netlist, ports, dirs, corner, driven, work / "caps")
+        # the charge a pin takes over a full edge does not depend on the wire resistors: the
+        # lumped netlist (its capacitances are the extracted ones, summed)
+        res["pins"] = pin_caps(name, dcnet, ports, dirs, corner, driven, work / "caps")
     if timing:
         rest = [q for q in driven if q not in res["pins"]]
         if rest:
-            res["pins"].update(pin_caps(name, netlist, ports, dirs, corner, rest, work / "caps"))
+            res["pins"].update(pin_caps(name, dcnet, ports, dirs, corner, rest, work / "caps"))
     res["slews"] = list(SLEWS)
     res["loads"] = [c * drive(name) for c in LOADS]
     shutil.rmtree(work, ignore_errors=True)

@@ -325,7 +325,7 @@ def lumped(pex_netlist: Path, out: Path) -> Path:
             if a != b:
                 keep, drop = sorted((a, b), key=rank)
                 parent[drop] = keep
-    caps, body, n_r = {}, [], 0
+    caps, devs, n_r = {}, [], 0
     for l in lines:
         f = l.split()
         if not f or f[0].startswith("*") or f[0].lower().startswith((".subckt", ".ends")):
@@ -340,14 +340,32 @@ def lumped(pex_netlist: Path, out: Path) -> Path:
             continue
         if f[0][0] in "Xx":
             # X<name> d g s b model params: map the four nodes
-            body.append(" ".join([f[0]] + [find(n) for n in f[1:5]] + f[5:]))
+            devs.append((f[0], [find(n) for n in f[1:5]], f[5:]))
             continue
         raise PexError(f"{pex_netlist}: unexpected line {l[:60]!r}")
+    # Internal node names by their place, not kpex's numbering: klayout-pex numbers the
+    # nets of a large cell differently from run to run (rk_add2_*), which reordered the
+    # netlist and moved the leakage figures in the fifth digit.  Nodes on devices are
+    # named in the order of the (stable) device list, the rest by their capacitors.
+    canon = {p: p for p in ports}
+    for _, nodes, _ in devs:
+        for n in nodes:
+            canon.setdefault(n, f"n{len(canon) - len(ports)}")
+    rest = sorted({n for ab in caps for n in ab if n not in canon},
+                  key=lambda n: sorted((canon.get(b if a == n else a, "?"), f"{v:.6g}")
+                                       for (a, b), v in caps.items() if n in (a, b)))
+    for n in rest:
+        canon[n] = f"n{len(canon) - len(ports)}"
+    cc = {}
+    for (a, b), v in caps.items():
+        k = tuple(sorted((canon[a], canon[b])))
+        cc[k] = cc.get(k, 0.0) + v
     name = Path(pex_netlist).stem
     head = [l for l in lines if l.startswith("*") or l.lower().startswith(".subckt")]
     res = [f"* {name}: rukeep.pex.lumped() of {Path(pex_netlist).name}: {n_r} resistors shorted, "
-           f"{len(caps)} capacitors (summed per node pair)"] + head + body
-    res += [f"C{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(caps.items()))]
+           f"{len(cc)} capacitors (summed per node pair)"] + head
+    res += [" ".join([d] + [canon[n] for n in nodes] + params) for d, nodes, params in devs]
+    res += [f"C{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(cc.items()))]
     res += [f".ends {name}", ""]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -6,6 +6,7 @@ an asymmetric cell swapped, a wrong Verilog function, a leaking or cut
 tap/fill, a port missing from the layout.
 """
 import itertools
+import random
 import re
 import shutil
 import subprocess
@@ -101,6 +102,35 @@ def test_extraction_is_reproducible(work):
         shutil.copy(src / f, d / f)
     again = pex.extract(name, d)
     assert again.read_bytes() == (src / "pex" / f"{name}.spice").read_bytes()
+
+
+@pytest.mark.parametrize("name", ["rk_add2_cfar", "rk_dfrbp_1"])
+def test_lumped_netlist_ignores_kpex_net_numbers(work, name):
+    """klayout-pex numbers the inner nets of a large cell differently from run to run;
+    the lumped netlist (leakage, pin capacitance, the adder bench) must not change with
+    them: the same extraction with its inner nets renumbered gives the same bytes, and
+    a real change (one capacitor doubled) does not."""
+    src = BUILD / "cells" / name / "pex" / f"{name}.spice"
+    if not src.exists():
+        pytest.skip(f"{name} was not extracted")
+    text = src.read_text()
+    nums = sorted({int(m) for m in re.findall(r"\bi(\d+)\b", text)})
+    assert len(nums) > 3
+    shuffled = dict(zip(nums, random.Random(1).sample(nums, len(nums))))
+    renum = re.sub(r"\bi(\d+)\b", lambda m: f"i{shuffled[int(m.group(1))] + 1000}", text)
+    (work / "a").mkdir()
+    (work / "b").mkdir()
+    (work / "a" / f"{name}.spice").write_text(text)
+    (work / "b" / f"{name}.spice").write_text(renum)
+    a = pex.lumped(work / "a" / f"{name}.spice", work / "a" / "lumped.spice")
+    b = pex.lumped(work / "b" / f"{name}.spice", work / "b" / "lumped.spice")
+    assert renum != text and a.read_bytes() == b.read_bytes()
+    (work / "c").mkdir()
+    m = re.search(r"^(C\S+ \S+ \S+ )(\S+?)f?$", text, re.M)
+    bigger = text[:m.start(2)] + f"{float(m.group(2)) * 2:g}" + text[m.end(2):]
+    (work / "c" / f"{name}.spice").write_text(bigger)
+    c = pex.lumped(work / "c" / f"{name}.spice", work / "c" / "lumped.spice")
+    assert c.read_bytes() != a.read_bytes()
 
 
 # --- damage the check must catch ----------------------------------------
