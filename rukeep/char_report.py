@@ -17,11 +17,12 @@ from __future__ import annotations
 
 import json
 import os
+import re
 from pathlib import Path
 
 from . import characterise as C
 from . import liberty as LIB
-from .library import BUILD, ROOT, cell_info, cell_names
+from .library import BUILD, CELLS_DIR, ROOT, cell_info, cell_names
 
 PPA_SLEW = 0.15     # ns, 20-80 %: an index of our tables
 PPA_LOAD = 0.01     # pF
@@ -122,8 +123,29 @@ def leakage_report(names: list, chars: dict, kit: dict) -> str:
             row += [_pw(m_), _pw(w_)]
         row.append(f"{m / kmean:.4f}" if m else "0")
         L.append("| " + " | ".join(row) + " |")
+    L += ["", "## Device choices for leakage", "",
+          "Where a cell departs from the row's default devices (L = 0.45 / 0.40 um) to leak less, its cell.toml says",
+          "what and, where it was measured, by how much; the row-wide figures for longer gates and stacks are in",
+          "`tech/row.md` (\"longer gates\").  As written in each cell.toml:", ""]
+    for n in names:
+        notes = choice_notes(n)
+        if notes:
+            L.append(f"- `{n}`: " + " ".join(notes))
     L.append("")
     return "\n".join(L)
+
+
+def choice_notes(name: str) -> list:
+    """The comment lines at the head of cells/<name>/cell.toml when they speak of channel
+    lengths chosen for leakage (the designer's note, with its measured figures)."""
+    lines = []
+    for ln in (CELLS_DIR / name / "cell.toml").read_text().splitlines():
+        if ln.startswith("[") or '"""' in ln:
+            break
+        if ln.startswith("#"):
+            lines.append(ln.lstrip("# ").strip())
+    text = " ".join(lines)
+    return lines if re.search(r"\bL\s*=\s*[0-9.]+", text) and re.search(r"leak|[Mm]easured|weak", text) else []
 
 
 def _arc_point(arc: dict, slew: float, load: float, vdd: float) -> tuple:
