@@ -83,5 +83,15 @@ pW; mean over the states / worst state; the last column is the typical mean agai
 | rk_tap | tap | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 |
 | rk_tiehi | tie | 1 | -0.000 | -0.000 | 0.000 | 0.000 | -0.000 | -0.000 | -0.0000 |
 | rk_tielo | tie | 1 | -0.000 | -0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.0000 |
-| rk_xnor2_1 | comb | 4 | 0.905 | 1.23 | 295 | 350 | 79.3 | 106 | 0.0026 |
-| rk_xor2_1 | comb | 4 | 0.761 | 0.900 | 301 | 308 | 81.4 | 108 | 0.0022 |
+| rk_xnor2_1 | comb | 4 | 0.904 | 1.23 | 295 | 350 | 79.3 | 106 | 0.0026 |
+| rk_xor2_1 | comb | 4 | 0.761 | 0.899 | 301 | 308 | 81.4 | 108 | 0.0022 |
+
+## Device choices for leakage
+
+Where a cell departs from the row's default devices (L = 0.45 / 0.40 um) to leak less, its cell.toml says
+what and, where it was measured, by how much; the row-wide figures for longer gates and stacks are in
+`tech/row.md` ("longer gates").  As written in each cell.toml:
+
+- `rk_dfrbp_1`: rising-edge D flip-flop with asynchronous clear; master and slave loops close through nor2(., R), R = !RESET_B; the keepers' data devices are L = 0.9 (leakage); CLK, the master output and R cross to the slave in Metal2. Measured (schematic netlist, ngspice tt 3.3 V, RESET_B = 1, mean over CLK and D): 0.96 pA at 25 C and 306 pA at 125 C, against 1.04 pA and 351 pA with L = 0.45 keepers.
+- `rk_dlhq_1`: transparent while GATE is high; the keeper's data devices are L = 0.9 (leakage), the rest L = 0.45. Measured (schematic netlist, ngspice tt 3.3 V, hold with GATE = 0, mean of the four D/Q states): 0.27 pA at 25 C and 93.9 pA at 125 C, against 0.30 pA and 112.9 pA with an L = 0.45 keeper.
+- `rk_sighold`: bus keeper: holds the last level driven onto SH through a weak (L = 1.0) inverter; no Liberty function. Measured (schematic netlist, ngspice tt 3.3 V, SH held at 0 and at 1, mean): 0.17 pA at 25 C and 41.6 pA at 125 C, against 0.22 pA and 66.0 pA with an L = 0.45 keeper.

@@ -1,0 +1,144 @@
+# The rk_aon block: every rukeep cell placed, routed and signed off
+
+Written by `python -m rukeep.block` (run by `make test` through tests/test_block.py) from
+build/block/results.json; every figure is measured by that run.
+
+rk_aon (block/src) is an always-on wake-up controller: a 16-bit timer with a compare register
+reloaded through an 8-bit dynamic adder (rk_add2 carry-near and carry-far stages), an 8 x 8
+latch register file with a precharged read port, a 16 x 8 ROM, a 4 x 8 CAM matching
+asynchronous wake-up event codes (held by bus keepers, caught by a latch), interrupt and wake
+outputs.  Yosys maps it onto the typ Liberty; OpenROAD-flow-scripts places and routes it on
+the rukeep platform (rukeep/platform.py, block/platform); the kit's DRC and LVS check the
+merged GDS.
+
+## Checks
+
+| check | result |
+|---|---|
+| detailed routing | 0 violations |
+| kit DRC (run_drc.py --no_density, full deck) on the merged GDS | 0 errors |
+| kit LVS (--run_mode=deep) against write_cdl + views/rukeep.cdl | match |
+| gate-level simulation of the routed netlist (block/tb) | pass, 203 checks |
+| every cell of cells/ in the routed block | pass |
+| largest distance from a row centre line to an rk_tap (a guide; LU.a/LU.b in the DRC decide) | 16.8 um (298 rk_tap) |
+
+## Area
+
+- die 253.44 x 257.04 um = 65144.2 um^2; core 44706.8 um^2 (CORE_AREA 21.120 22.680 232.320 234.360)
+- cells (without fill) 24106.1 um^2: utilisation 53.9 % of the core (synthesis: 20040.048 um^2; the power ring asks for a core of about 100 um)
+
+## Timing (OpenSTA: routed netlist, SPEF from OpenRCX, block/constraint.sdc, 50 ns clock)
+
+| corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |
+|---|---|---|---|---|---|
+| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4374 | 0.0 | 1.25 nW |
+| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0631 | 0.0 | 102 nW |
+| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.0827 | 0.0 | 7.17 nW |
+
+The dynamic cells (precharged lines, the adder) have no timing arcs through their
+precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation
+and by the cells' own benches, not by STA.
+
+## Power at typ (3.3 V, 25 C)
+
+| activity | internal | switching | leakage | total |
+|---|---|---|---|---|
+| testbench (VCD of the routed-netlist simulation) | 964 uW | 1.32 mW | 1.23 nW | 2.29 mW |
+| OpenSTA default activity | 1.24 mW | 2.13 mW | 1.25 nW | 3.37 mW |
+
+## Cells used (instances in the routed block, by master)
+
+| cell | instances |
+|---|---|
+| rk_a21oi_1 | 46 |
+| rk_add2_cfar | 2 |
+| rk_add2_cnear | 2 |
+| rk_and2_1 | 30 |
+| rk_and2_2 | 8 |
+| rk_bout | 20 |
+| rk_buf_1 | 104 |
+| rk_buf_2 | 5 |
+| rk_buf_4 | 3 |
+| rk_buf_8 | 61 |
+| rk_cam | 32 |
+| rk_dfrbp_1 | 91 |
+| rk_dlhq_1 | 8 |
+| rk_fill_1 | 410 |
+| rk_fill_2 | 380 |
+| rk_fill_4 | 374 |
+| rk_fill_8 | 1086 |
+| rk_foot | 20 |
+| rk_inv_1 | 40 |
+| rk_inv_2 | 1 |
+| rk_inv_4 | 1 |
+| rk_inv_8 | 8 |
+| rk_keep | 20 |
+| rk_lbit | 64 |
+| rk_lgcp_1 | 12 |
+| rk_mux2_1 | 66 |
+| rk_nand2_1 | 85 |
+| rk_nand2_2 | 8 |
+| rk_nand3_1 | 58 |
+| rk_nor2_1 | 93 |
+| rk_nor2_2 | 17 |
+| rk_nor3_1 | 41 |
+| rk_o21ai_1 | 36 |
+| rk_or2_1 | 14 |
+| rk_prech | 20 |
+| rk_rdport | 64 |
+| rk_rom0 | 80 |
+| rk_rom1 | 48 |
+| rk_sighold | 9 |
+| rk_tap | 282 |
+| rk_tiehi | 1 |
+| rk_tielo | 1 |
+| rk_xnor2_1 | 24 |
+| rk_xor2_1 | 18 |
+| all | 3793 |
+
+## How the block is built and checked
+
+- **Platform** (rukeep/platform.py): the tech LEF, KLayout tech, RC and routing set-up of the installed
+  ihp-sg13g2 platform copied to build/block/platform; our config.mk, pdn.tcl (Metal1 followpins as wide
+  as the cell rails), tapcell.tcl, make_tracks.tcl (Metal1-5 tracks on the cells' pin grid, 0.48 x 0.42,
+  half a pitch in) and the latch / clock-gate maps laid over it; LEF, Liberty, CDL from views/, GDS from
+  build/rukeep_cells.gds.  Die and core corners sit on the site and track grids.
+- **Taps**: OpenROAD's `tapcell -distance d` puts a tap every 2 d along a row and staggers neighbouring
+  rows by d; rows sharing a rail share a well, so each diffusion has a tap within about d / 2.  The taps
+  stop short of the row ends, so rk_tap is also the end cap of every row.  d = rukeep.row.TAP_PITCH.
+- **Timing scheme**: every precharged line and the adder work in a two-cycle slot (precharge while the
+  `ph` flop is 0, evaluate while it is 1); REQ is a buffered copy of `ph`, so no dynamic node is
+  sampled on the edge that starts its precharge.  Register-file and CAM writes pulse WE through
+  rk_lgcp_1 clock gates in the high half of the evaluate cycle, while the write-data flops are steady.
+- **LVS**: rukeep cells are tapless, so a cell's NWell and substrate reach VDD / VSS only through the
+  block's taps and no cell is a circuit on its own.  The merged GDS goes to the kit LVS (deep mode) with
+  the cell instances flattened into the top cell (same geometry), the cells' own pin labels left out,
+  and a label with its DEF name on the first routed point of every routed net: without names KLayout
+  leaves the symmetric register-file array ambiguous.  A label cannot hide a fault: the named net must
+  still connect exactly the schematic net's devices, and two names on one net show as a short.  The
+  schematic is write_cdl's netlist plus views/rukeep.cdl, unchanged.  The kit's log must say the
+  netlists match and the database must pair every schematic port, net and device.
+- **Damaged cases** (tests/test_block.py): the same flow on views whose LEF has rk_nand3_1's pin A moved
+  by one site fails LVS; a cell removed from the DEF, a route log with violations, a 0.5 ns clock in
+  STA, a ROM bit flipped in the routed netlist and a Metal2 spacing fault in the merged GDS are each
+  caught by their check.
+
+## Time of each step (s, 4 cores, machine shared with other jobs)
+
+| step | s |
+|---|---|
+| platform | 0.1 |
+| synth | 8.8 |
+| floorplan | 10.2 |
+| place | 14.9 |
+| cts | 8.6 |
+| route | 194.4 |
+| finish | 22.4 |
+| route_check | 0.0 |
+| cells | 0.0 |
+| sim | 1.4 |
+| sta | 2.7 |
+| cdl | 1.4 |
+| lvs | 29.7 |
+| drc | 89.6 |
+| all | 386.1 |
