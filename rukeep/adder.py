@@ -47,6 +47,7 @@ from array import array
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
+from . import cores
 from . import pex
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -449,7 +450,7 @@ def run(kinds=("schematic", "extracted"), jobs: int | None = None, work: Path = 
     ordering) goes down in supply; the next supplies are started ahead while
     workers are free, and a sweep stops at its first supply with a wrong vector
     (runs already started below it are discarded)."""
-    jobs = max(1, jobs or os.cpu_count() or 2)
+    jobs = max(1, jobs or cores())
     vectors = read_vectors()
     t0 = time.time()
     work = Path(work)
@@ -782,7 +783,7 @@ def check_points(full: dict) -> dict:
 
 def run_points(points: dict, jobs: int | None = None, work: Path = OUT / "check") -> dict:
     """Run the given (kind, ordering) -> supplies, in parallel; same bench as the sweep."""
-    jobs = max(1, jobs or os.cpu_count() or 2)
+    jobs = max(1, jobs or cores())
     vectors = read_vectors()
     t0 = time.time()
     tmp = Path(tempfile.mkdtemp(prefix="rukeep_adder_"))
@@ -860,7 +861,7 @@ def step(results: dict) -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--kind", action="append", choices=["schematic", "extracted"])
     ap.add_argument("--write-vectors", action="store_true", help="(re)write tests/cases/adder_vectors.txt")
     ap.add_argument("--full", action="store_true", help="the full sweep: writes reports/adder.json, .md and .svg")

@@ -40,6 +40,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from . import cores
 from . import drc as DRC
 from . import lvs as LVS
 from . import platform as PF
@@ -65,7 +66,7 @@ class BlockError(Exception):
 
 
 def ncores() -> int:
-    return max(1, os.cpu_count() or 1)
+    return cores()
 
 
 # --------------------------------------------------------------------------- views

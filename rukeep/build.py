@@ -19,6 +19,7 @@ import threading
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
+from . import cores
 from . import drc, library, lvs, netlist
 from . import row as R
 from .draw import LayoutError, cell_width, new_layout
@@ -180,7 +181,7 @@ def _safe(fn, *a):
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
     names = args.cells or library.cell_names()

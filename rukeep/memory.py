@@ -47,6 +47,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import cores
 from . import library
 from .library import BUILD
 from .simulate import OP_HELP, RSHUNT, shunt_power, write_spiceinit
@@ -769,7 +770,7 @@ def array_drc(work: Path = WORK) -> dict:
 def run_all(source: str = "pex", quick: bool = False, jobs: int | None = None) -> dict:
     t0 = time.time()
     nl = netlists(source)
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or cores()
     tasks = {}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         for kind in LINES:
