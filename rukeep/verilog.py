@@ -332,6 +332,7 @@ def module_text(name: str, info: dict, pins: list) -> str:
                 paths.append(f"({e_edge} {e_pin} => ({out} : {to_verilog(d)})) = (0, 0);")
             for i in support(d):
                 checks.append(f"$setuphold({close} {e_pin}, {i}, 0, 0);")
+            checks.append(f"$width({e_edge} {e_pin}, 0);")          # min_pulse_width of the open level
         else:
             ck_edge, ck = _edge(st["clocked_on"], name, "[ff] clocked_on")
             sens = [f"{ck_edge} {ck}"]
@@ -357,6 +358,9 @@ def module_text(name: str, info: dict, pins: list) -> str:
             for _, _, e, p in asyn:
                 rel = "posedge" if e == "negedge" else "negedge"
                 checks.append(f"$recrem({rel} {p}, {ck_edge} {ck}, 0, 0);")
+            # min_pulse_width: both clock levels, and the asserted level of clear / preset
+            checks += [f"$width(posedge {ck}, 0);", f"$width(negedge {ck}, 0);"]
+            checks += [f"$width({e} {p}, 0);" for _, _, e, p in asyn]
         for out, tree in b["outputs"].items():
             body.append(f"    assign {out} = {to_verilog(tree)};")
             paths += [f"({i} => {out}) = (0, 0);" for i in support(tree)

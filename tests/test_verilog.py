@@ -92,3 +92,52 @@ def test_bad_function_is_named():
         verilog.module_text("rk_x", {"kind": "comb", "function": {"Y": "A &"}}, pins)
     with pytest.raises(verilog.ModelError, match="rk_x: kind latch needs"):
         verilog.module_text("rk_x", {"kind": "latch", "function": {"Y": "IQ"}}, pins)
+
+
+# --------------------------------------------------------------------------- specify vs Liberty
+def specify_faults(v_text: str, lib_text: str) -> list:
+    """Every Liberty timing group of a cell has its counterpart in the cell's Verilog
+    specify block (so SDF from STA can annotate it): a path for delay arcs, $setuphold
+    for setup / hold, $recrem for recovery / removal, $width for min_pulse_width."""
+    from rukeep import liberty
+    lib = liberty.parse_liberty(lib_text)
+    mods = {m.group(1): m.group(0) for m in re.finditer(r"^module (\w+) \(.*?^endmodule", v_text, re.M | re.S)}
+    faults = []
+    for cell in lib.sub("cell"):
+        n = cell.args[0]
+        spec = re.search(r"specify(.*?)endspecify", mods.get(n, ""), re.S)
+        spec = spec.group(1) if spec else ""
+        for pin in cell.sub("pin"):
+            p = pin.args[0]
+            for lvl, edge in (("high", "posedge"), ("low", "negedge")):
+                if f"min_pulse_width_{lvl}" in pin.attrs and not re.search(rf"\$width\({edge} {p},", spec):
+                    faults.append(f"{n}: min_pulse_width_{lvl} of {p} has no $width({edge} {p}, ...)")
+            for tg in pin.sub("timing"):
+                rel, tt = tg.attrs["related_pin"].strip('"'), tg.attrs.get("timing_type", "combinational")
+                if tt.startswith(("setup_", "hold_")):
+                    ok = re.search(rf"\$setuphold\((?:posedge|negedge) {rel}, {p},", spec)
+                elif tt.startswith(("recovery_", "removal_")):
+                    ok = re.search(rf"\$recrem\((?:posedge|negedge) {p}, (?:posedge|negedge) {rel},", spec)
+                else:
+                    ok = re.search(rf"\((?:posedge |negedge )?{rel} => \(?{p}\b", spec)
+                if not ok:
+                    faults.append(f"{n}: Liberty {tt} {rel} -> {p} has no counterpart in the specify block")
+    return faults
+
+
+def test_specify_blocks_match_the_liberty():
+    from rukeep import characterise as C, liberty
+    v = (VIEWS / "rukeep.v").read_text()
+    for c in C.CORNERS.values():
+        assert specify_faults(v, liberty.lib_path(c, VIEWS).read_text()) == [], c.name
+
+
+def test_specify_check_catches_missing_checks():
+    from rukeep import characterise as C, liberty
+    v = (VIEWS / "rukeep.v").read_text()
+    lib = liberty.lib_path(C.CORNERS["typ"], VIEWS).read_text()
+    bad = re.sub(r"\n\s*\$width\(negedge RESET_B, 0\);", "", v)
+    bad = bad.replace("(A => Y) = (0, 0);", "", 1)
+    faults = specify_faults(bad, lib)
+    assert any("min_pulse_width_low of RESET_B" in f for f in faults), faults
+    assert any("combinational A -> Y" in f for f in faults), faults

@@ -262,6 +262,9 @@ module rk_dfrbp_1 (
         (negedge RESET_B => (Q_N : 1'b0)) = (0, 0);
         $setuphold(posedge CLK, D, 0, 0);
         $recrem(posedge RESET_B, posedge CLK, 0, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+        $width(negedge RESET_B, 0);
     endspecify
 endmodule
 `endcelldefine
@@ -287,6 +290,7 @@ module rk_dlhq_1 (
         (D => Q) = (0, 0);
         (posedge GATE => (Q : D)) = (0, 0);
         $setuphold(negedge GATE, D, 0, 0);
+        $width(posedge GATE, 0);
     endspecify
 endmodule
 `endcelldefine
@@ -458,6 +462,7 @@ module rk_lbit (
         (D => Q) = (0, 0);
         (posedge WE => (Q : D)) = (0, 0);
         $setuphold(negedge WE, D, 0, 0);
+        $width(posedge WE, 0);
     endspecify
 endmodule
 `endcelldefine
@@ -484,6 +489,7 @@ module rk_lgcp_1 (
         (negedge CLK => (GCLK : GATE)) = (0, 0);
         (CLK => GCLK) = (0, 0);
         $setuphold(posedge CLK, GATE, 0, 0);
+        $width(negedge CLK, 0);
     endspecify
 endmodule
 `endcelldefine
