@@ -234,11 +234,15 @@ def pin_directions(text: str, name: str) -> dict:
     return {p: d[p] for p in ports}
 
 
-def dc_netlist(name: str, out_dir: Path, netlist: Path) -> Path:
-    """The netlist for leakage and state writes: the extracted one with its wire
-    resistors shorted (rukeep.pex.lumped; a DC figure does not change, the solve
-    and the write transients of many instances are tens of times quicker), or
-    `netlist` itself when it is not the extracted one."""
+def sim_netlist(name: str, out_dir: Path, netlist: Path) -> Path:
+    """The netlist every characterisation run uses: the extracted one with its wire
+    resistors shorted (rukeep.pex.lumped), or `netlist` itself when it is not the
+    extracted one.  Every device and every extracted capacitance is kept; the
+    resistors klayout-pex finds inside a cell are at most a few tens of ohms (rk_dfrbp_1:
+    0.03 to 34 ohm) against kilo-ohm channels, so delays move by well under 1 %, while
+    ngspice runs about 5 times quicker (rk_dfrbp_1 constraint deck: 10.6 s -> 2.2 s).
+    tests/test_liberty.py re-simulates one arc per cell on the full RC netlist
+    against the tables, which keeps this choice checked."""
     from .pex import lumped_path
     lp = lumped_path(name, out_dir)
     if netlist == Path(out_dir) / "pex" / f"{name}.spice" and lp.exists():
@@ -500,10 +504,11 @@ def characterise_pin(name: str, netlist: Path, ports: list, dirs: dict, corner: 
 
 
 def resimulate(name: str, out_dir: Path, corner: Corner, pin: str, output: str, side: dict, sense: str,
-               slew: float, load: float, work: Path) -> dict:
+               slew: float, load: float, work: Path, netlist: Path = None) -> dict:
     """One arc at one (slew ns, load pF) point, by the same bench as the tables:
-    {cell_rise, cell_fall, rise_transition, fall_transition} in ns."""
-    netlist, _ = cell_netlist(name, out_dir)
+    {cell_rise, cell_fall, rise_transition, fall_transition} in ns.  On the full
+    extracted RC netlist unless `netlist` is given (the tables use sim_netlist)."""
+    netlist = netlist or cell_netlist(name, out_dir)[0]
     sch = (Path(out_dir) / f"{name}.spice").read_text()
     dirs = pin_directions(sch, name)
     ports = subckt_ports(netlist.read_text(), name)
@@ -523,8 +528,11 @@ def resimulate(name: str, out_dir: Path, corner: Corner, pin: str, output: str, 
 
 # --------------------------------------------------------------------------- latches
 CONSTRAINT_SLEWS = (SLEWS[1], SLEWS[3], SLEWS[5])   # ns: 3 x 3 setup / hold tables
-CONSTRAINT_RANGE = (-3.0, 5.0)                      # ns: bisection window of setup / hold times
-CONSTRAINT_STEPS = 11                               # -> 4 ps resolution
+CONSTRAINT_RANGE = (-2.5, 2.5)                      # ns: bisection window of setup / hold times
+CONSTRAINT_STEPS = 10                               # -> 4.9 ps resolution
+PUSHOUT = 0.10      # a constraint passes while clock->Q (latch: D->Q) is at most 10 % later than
+                    # with the constraint far met, and the output ends at the right level
+GLITCH = 0.10       # ... and an output that must hold its level moves by less than 10 % of VDD
 
 
 def seq_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, points: list,
@@ -853,14 +861,20 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
     else:
         ctype = "rising" if act else "falling"
     # Every constraint is a bisection on a time tau in CONSTRAINT_RANGE, [fails, passes],
-    # all keys of one iteration in one deck.  key -> (waves, wanted output level):
-    #  setup / hold of data (dv = new data value), 3 x 3 over data slew a x clock slew b;
+    # all keys of one iteration in one deck, after one reference run of every key at the
+    # passing end.  key -> bench(key, tau):
+    #  setup / hold of data (dv = the data value after its edge), 3 x 3 over data slew a x
+    #    clock slew b;
     #  recovery / removal of an asynchronous clear / preset of a flip-flop: it is released
     #    tau before (recovery: the edge captures the new data) / after (removal: the edge is
     #    still ignored) the capture edge, 3 x 3 over its slew a x clock slew b;
     #  min_pulse_width: the shortest pulse (tau = its width, 50 % to 50 %, at the second
     #    slew index) of the clock's active level (a flip-flop: also the inactive one, in
     #    which the master follows the data) and of clear / preset that still does its job.
+    # Pass criterion (PUSHOUT, GLITCH): where the observed output switches (clock->Q, or a
+    # transparent latch's D->Q), it must switch no more than PUSHOUT later after its event
+    # than in the reference run; where it must hold, it may move by less than GLITCH * VDD;
+    # always it ends at the wanted level.  Pulse widths: the wanted level at the end.
     lo_hi = {}
     for a in range(3):
         for b in range(3):
@@ -874,27 +888,48 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
     pulses = [(clk, act)] + ([(clk, 1 - act)] if sp["kind"] == "ff" else []) + list(sp["ctl"].values())
     for pin_, lvl in pulses:      # narrower than one ramp (20-80 % slew / 0.6) the pulse has no shape
         lo_hi[("pulse", pin_, lvl, 0)] = [CONSTRAINT_SLEWS[0] / (SLEW_HI - SLEW_LO), CONSTRAINT_RANGE[1]]
-    tc = 8.0
-    tend = tc + 8.0
+    tc = 6.5          # the clock edge: after the 2.3 ns prelude plus the widest window and ramp
+    tend = tc + 5.5
+    t_quiet = 2.6     # the prelude's stored value has settled
     sw = CONSTRAINT_SLEWS[0]
+    latch = sp["kind"] == "latch"
+    close = 1 - act if latch else act       # the clock level after the closing / capture edge
+
+    def ob(d_, clk_, iq):
+        return _expect(sp, obs, {**sp["idle"], clk: clk_, d: d_}, iq)
+
+    def mode(levels: list, events: list):
+        """levels: the wanted obs level before the first event and after each event (in
+        time order of the reference run), events their 50 % times: ("moves", t of the
+        event that switches obs) or ("stays", None)."""
+        for k, t in enumerate(events):
+            if levels[k + 1] != levels[k]:
+                return "moves", t
+        return "stays", None
 
     def bench(key, tau):
-        """(waves, wanted level of obs at the end) of one constraint point."""
+        """(waves, wanted level of obs at the end, mode, time of the switching event)."""
         kind_ = key[0]
         if kind_ in ("setup", "hold"):
             _, dv, a, b = key
             sd, se = CONSTRAINT_SLEWS[a], CONSTRAINT_SLEWS[b]
-            w = _prep(sp, 1 - dv)
-            if sp["kind"] == "latch":
-                w[clk] = [(0, act)] + _ramp(tc, se, act, 1 - act)
-                end_clk = 1 - act
-            else:
-                w[clk] = w[clk] + _ramp(tc, se, 1 - act, act)
-                end_clk = act
-            td = tc - tau if kind_ == "setup" else tc + tau
-            w[d] = [(0, 1 - dv)] + _ramp(td, sd, 1 - dv, dv)
-            want = dv if kind_ == "setup" else 1 - dv
-            return w, _expect(sp, obs, {**sp["idle"], clk: end_clk, d: dv}, want)
+            if kind_ == "setup":           # stored 1-dv, data to dv tau before the edge: captures dv
+                w = _prep(sp, 1 - dv)
+                td = tc - tau
+                w[d] = [(0, 1 - dv)] + _ramp(td, sd, 1 - dv, dv)
+                iq0 = 1 - dv
+                lv = [ob(1 - dv, act if latch else 1 - act, iq0), ob(dv, act if latch else 1 - act, dv if latch else iq0),
+                      ob(dv, close, dv)]
+                m, te = mode(lv, [td, tc])
+            else:                          # stored dv, data 1-dv at the edge, to dv tau after it: captures 1-dv
+                w = _prep(sp, dv)
+                td = tc + tau
+                w[d] = ([(0, 1 - dv)] if latch else [(0, dv), (2.2, dv), (2.25, 1 - dv)]) + _ramp(td, sd, 1 - dv, dv)
+                iq0 = 1 - dv if latch else dv
+                lv = [ob(1 - dv, act if latch else 1 - act, iq0), ob(1 - dv, close, 1 - dv), ob(dv, close, 1 - dv)]
+                m, te = mode(lv, [tc, td])
+            w[clk] = ([(0, act)] + _ramp(tc, se, act, 1 - act)) if latch else (w[clk] + _ramp(tc, se, 1 - act, act))
+            return w, lv[-1], m, te
         if kind_ in ("recovery", "removal"):
             _, cname, a, b = key
             cp, ca = sp["ctl"][cname]
@@ -904,43 +939,80 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             w[d] = [(0, 1 - forced)]                     # new data; the asserted control holds IQ
             w[cp] = [(0, ca)] + _ramp(tc - tau if kind_ == "recovery" else tc + tau, sc, ca, 1 - ca)
             w[clk] = w[clk] + _ramp(tc, se, 1 - act, act)
-            want = 1 - forced if kind_ == "recovery" else forced
-            return w, _expect(sp, obs, {**sp["idle"], clk: act, d: 1 - forced}, want)
+            iq = 1 - forced if kind_ == "recovery" else forced
+            lv = [ob(1 - forced, 1 - act, forced), ob(1 - forced, act, iq)]
+            m, te = mode(lv, [tc])
+            return w, lv[-1], m, te
         _, pin_, lvl, _ = key                            # a pulse of width tau at level lvl
         if pin_ == clk and lvl == act:                   # store new data: a latch opens, a flip-flop captures
             w = _prep(sp, 0)
             w[d] = [(0, 0), (2.2, 0), (2.25, 1)]
             w[clk] = w[clk] + _ramp(tc, sw, 1 - act, act) + _ramp(tc + tau, sw, act, 1 - act)
-            return w, _expect(sp, obs, {**sp["idle"], clk: 1 - act, d: 1}, 1)
+            return w, ob(1, 1 - act, 1), "final", None
         if pin_ == clk:                                  # flip-flop: master follows data in the other level
             w = _prep(sp, 0)
             w[d] = [(0, 0), (3.5, 0), (3.55, 1)]
             w[clk] = w[clk] + [(3.0, 1 - act), (3.05, act)] + _ramp(tc, sw, act, 1 - act) \
                 + _ramp(tc + tau, sw, 1 - act, act)
-            return w, _expect(sp, obs, {**sp["idle"], clk: act, d: 1}, 1)
+            return w, ob(1, act, 1), "final", None
         cname = next(k for k, v in sp["ctl"].items() if v[0] == pin_)
         forced = 0 if cname == "clear" else 1
         w = _prep(sp, 1 - forced)
         w[pin_] = [(0, 1 - lvl)] + _ramp(tc, sw, 1 - lvl, lvl) + _ramp(tc + tau, sw, lvl, 1 - lvl)
-        end = {**sp["idle"], clk: 1 - act if sp["kind"] == "latch" else act, d: 1 - forced}
-        return w, _expect(sp, obs, end, forced)
+        return w, ob(1 - forced, close, forced), "final", None
 
-    for it in range(CONSTRAINT_STEPS):
-        pts, wants = [], {}
-        for key, (f_, p_) in lo_hi.items():
-            w, wants[key] = bench(key, (f_ + p_) / 2)
-            pts.append(("{}_{}_{}_{}".format(*key), w, load, tend,
-                        [f"meas tran vq find {{v_{obs}}} at={_fmt(tend - 0.001)}n"], ["vq"]))
+    def run_points(taus: dict, label: str) -> dict:
+        """key -> (passes at the wanted end level, delay event -> obs 50 % or None, worst
+        excursion from the wanted level / VDD) for the keys' taus, one deck set."""
+        pts, info_ = [], {}
+        for key, tau in taus.items():
+            w, want, m, te = bench(key, tau)
+            info_[key] = (want, m, te)
+            meas = [f"meas tran vq find {{v_{obs}}} at={_fmt(tend - 0.001)}n",
+                    f"meas tran tq when {{v_{obs}}}={_fmt(V / 2)} td={_fmt(t_quiet)}n cross=LAST",
+                    f"meas tran vlo min {{v_{obs}}} from={_fmt(t_quiet)}n to={_fmt(tend)}n",
+                    f"meas tran vhi max {{v_{obs}}} from={_fmt(t_quiet)}n to={_fmt(tend)}n"]
+            fields = ["vq", "tq", "vlo", "vhi"] if m == "moves" else ["vq", "vlo", "vhi"]
+            pts.append(("{}_{}_{}_{}".format(*key), w, load, tend, meas, fields))
         recs = {r["key"]: r for r in run_seq_points(name, netlist, ports, dirs, corner, pts,
-                                                    f"rukeep {name} constraints", work / f"constraint_{it}",
+                                                    f"rukeep {name} constraints", work / f"constraint_{label}",
                                                     f"{name} {corner.name} constraints")}
-        for key, (f_, p_) in list(lo_hi.items()):
+        out = {}
+        for key in taus:
+            want, m, te = info_[key]
             r = recs.get("{}_{}_{}_{}".format(*key))
             if r is None or not isinstance(r.get("vq"), float):
                 raise CharError(f"{name}: {corner.name}: {key[0]} run gave no result ({work})")
-            ok = abs(r["vq"] - V * wants[key]) < 0.1 * V
+            ok = abs(r["vq"] - V * want) < GLITCH * V
+            dl = (r["tq"] * 1e9 - te) if m == "moves" and isinstance(r.get("tq"), float) else None
+            exc = max(abs(r["vlo"] - V * want), abs(r["vhi"] - V * want)) / V \
+                if isinstance(r.get("vlo"), float) and isinstance(r.get("vhi"), float) else 1.0
+            out[key] = (ok, m, dl, exc)
+        return out
+
+    ref = run_points({k: v[1] for k, v in lo_hi.items()}, "ref")
+    ref_delay = {}
+    for key, (ok, m, dl, exc) in ref.items():
+        if not ok or (m == "moves" and dl is None) or (m == "stays" and exc >= GLITCH):
+            raise CharError(f"{name}: {corner.name}: {key[0]} {key[1:]} fails even at tau = {lo_hi[key][1]} ns "
+                            f"(ends right: {ok}, delay {dl}, excursion {exc:.3f} VDD) ({work})")
+        ref_delay[key] = dl
+
+    def passes(key, r) -> bool:
+        ok, m, dl, exc = r
+        if not ok:
+            return False
+        if m == "moves":
+            return dl is not None and dl <= (1 + PUSHOUT) * ref_delay[key]
+        if m == "stays":
+            return exc < GLITCH
+        return True
+
+    for it in range(CONSTRAINT_STEPS):
+        rs = run_points({k: (f_ + p_) / 2 for k, (f_, p_) in lo_hi.items()}, str(it))
+        for key, (f_, p_) in list(lo_hi.items()):
             tau = (f_ + p_) / 2
-            lo_hi[key] = [f_, tau] if ok else [tau, p_]
+            lo_hi[key] = [f_, tau] if passes(key, rs[key]) else [tau, p_]
     for key, (f_, p_) in lo_hi.items():
         lo = CONSTRAINT_SLEWS[0] / (SLEW_HI - SLEW_LO) if key[0] == "pulse" else CONSTRAINT_RANGE[0]
         if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or (key[0] != "pulse" and f_ <= lo + 1e-9):
@@ -1231,13 +1303,13 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
     # leakage states: inputs (and inout lines of dynamic cells) at every combination;
     # latches also with every stored value
     nodesets = None
-    dcnet = dc_netlist(name, out_dir, netlist)
+    netlist = sim_netlist(name, out_dir, netlist)     # RC wires shorted: see sim_netlist
     driven = inputs + inouts
     if kind in ("latch", "ff"):
         states, waves, sp = seq_states(name, info, inputs, outputs)
         res["seq"] = {k: info[kind][k] for k in sorted(info[kind])}
         finals = [{p: s[p] for p in inputs} for s in states]
-        nodesets = state_nodesets(f"{name} {corner.name} leakage", dcnet, name, ports, ("VDD", "VSS"),
+        nodesets = state_nodesets(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"),
                                   inputs, waves, corner, work / "write")
         # every output must show the stored value as its function says
         for k, st in enumerate(states):
@@ -1271,10 +1343,10 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
             # (every pin from 0 V, i.e. precharge, to its level at 1 ns, read at 7.9 ns) and
             # hold it with .nodeset in the DC solve
             waves = [{q: [(0, 0), (1.0, 0), (1.05, st[q])] for q in driven} for st in states]
-            nodesets = state_nodesets(f"{name} {corner.name} leakage", dcnet, name, ports, ("VDD", "VSS"),
+            nodesets = state_nodesets(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"),
                                       driven, waves, corner, work / "write", t_end=8.0)
     if _has_devices(netlist):
-        p = leakage(f"{name} {corner.name} leakage", dcnet, name, ports, ("VDD", "VSS"), driven,
+        p = leakage(f"{name} {corner.name} leakage", netlist, name, ports, ("VDD", "VSS"), driven,
                     leak_states, corner, work / "leak", nodesets=nodesets)
     else:
         p = [0.0] * len(states)
@@ -1326,13 +1398,11 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
         res["min_pulse_width"] = lt["min_pulse_width"]
         res["constraint_slews"] = list(CONSTRAINT_SLEWS)
     elif kind == "dynamic" and timing:
-        # the charge a pin takes over a full edge does not depend on the wire resistors: the
-        # lumped netlist (its capacitances are the extracted ones, summed)
-        res["pins"] = pin_caps(name, dcnet, ports, dirs, corner, driven, work / "caps")
+        res["pins"] = pin_caps(name, netlist, ports, dirs, corner, driven, work / "caps")
     if timing:
         rest = [q for q in driven if q not in res["pins"]]
         if rest:
-            res["pins"].update(pin_caps(name, dcnet, ports, dirs, corner, rest, work / "caps"))
+            res["pins"].update(pin_caps(name, netlist, ports, dirs, corner, rest, work / "caps"))
     res["slews"] = list(SLEWS)
     res["loads"] = [c * drive(name) for c in LOADS]
     shutil.rmtree(work, ignore_errors=True)

@@ -86,9 +86,12 @@ def resimulated(views, tmp_path_factory):
     def one(n):
         p = check_point(n)
         a = p["arc"]
-        m = C.resimulate(n, BUILD / "cells" / n, C.CORNERS["typ"], a["input"], a["output"], a["side"],
-                         a["sense"], p["slew"], p["load"], work / n)
-        return n, {**p, "measured": m}
+        args = (n, BUILD / "cells" / n, C.CORNERS["typ"], a["input"], a["output"], a["side"],
+                a["sense"], p["slew"], p["load"])
+        m = C.resimulate(*args, work / n)                  # the full extracted RC netlist
+        lumped = C.resimulate(*args, work / n / "lumped",   # the one the tables come from
+                              netlist=C.sim_netlist(n, BUILD / "cells" / n, BUILD / "cells" / n / "pex" / f"{n}.spice"))
+        return n, {**p, "measured": m, "lumped": lumped}
 
     with ThreadPoolExecutor(max_workers=4) as ex:
         return dict(ex.map(one, names))
@@ -111,6 +114,43 @@ def arc_faults(lib_text: str, name: str, point: dict) -> list:
                           f"load {point['load']:.4g} pF: table {t:.4g} ns, simulated {v:.4g} ns "
                           f"({(t / v - 1) * 100:+.1f} %)")
     return faults
+
+
+WIRE_R_TOL = 0.02     # shorting a cell's wire resistors (characterise.sim_netlist) may move a delay this much
+
+
+def wire_r_faults(name: str, point: dict) -> list:
+    """The same arc point on the full RC netlist and on the lumped one the tables use."""
+    return [f"{name}: {k}: RC netlist {v:.4g} ns, lumped {point['lumped'][k]:.4g} ns "
+            f"({(point['lumped'][k] / v - 1) * 100:+.2f} %)"
+            for k, v in point["measured"].items() if abs(point["lumped"][k] - v) > WIRE_R_TOL * abs(v)]
+
+
+def test_shorted_wire_resistors_move_no_delay_beyond_2_percent(resimulated):
+    faults = [f for n in sorted(resimulated) for f in wire_r_faults(n, resimulated[n])]
+    worst = max(abs(p["lumped"][k] / v - 1) for p in resimulated.values() for k, v in p["measured"].items())
+    print(f"largest RC vs lumped difference: {worst * 100:.2f} %")
+    assert faults == []
+
+
+def test_wire_r_check_catches_a_netlist_with_wrong_capacitors(resimulated, work):
+    # a lumped netlist whose extracted capacitances came out 10x too large must be caught
+    n = "rk_inv_1"
+    p = resimulated[n]
+    src = C.sim_netlist(n, BUILD / "cells" / n, BUILD / "cells" / n / "pex" / f"{n}.spice")
+    bad = work / f"{n}_10x_c.spice"
+    lines = []
+    for l in src.read_text().splitlines():
+        f = l.split()
+        if f and f[0][:1] in ("C", "c"):
+            f[3] = f"{float(f[3]) * 10:.6g}"
+            l = " ".join(f)
+        lines.append(l)
+    bad.write_text("\n".join(lines) + "\n")
+    a = p["arc"]
+    m = C.resimulate(n, BUILD / "cells" / n, C.CORNERS["typ"], a["input"], a["output"], a["side"],
+                     a["sense"], p["slew"], p["load"], work / "10x_c", netlist=bad)
+    assert wire_r_faults(n, {**p, "lumped": m})
 
 
 def test_every_timed_cell_has_a_check_point():

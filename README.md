@@ -58,9 +58,13 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
 ## Views, characterisation and reports
 - Liberty (`views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`): NLDM 7x7 delay, transition and
   internal power per arc, pin capacitance, leakage per state; latches and flip-flops also setup / hold (3x3),
-  recovery / removal of clear (3x3) and minimum pulse widths.  Timing runs on the extracted netlists
-  (klayout-pex, R and C); leakage DC solves and state writes on the same netlists with the wire resistors
-  shorted (`rukeep.pex.lumped`: no DC figure changes, tens of times quicker for the adders).
+  recovery / removal of clear (3x3) and minimum pulse widths.  A constraint is met while clock->Q (a
+  transparent latch: D->Q) is at most 10 % later than with the constraint far met and an output that must
+  hold moves by less than 10 % of VDD (`characterise.PUSHOUT`, `GLITCH`), so setup + hold is a real window.
+  Every run uses the extracted netlist (klayout-pex, R and C) with its wire resistors shorted
+  (`rukeep.pex.lumped`: every device and capacitance kept; a cell's wires are 0.03-34 ohm against kilo-ohm
+  channels, and ngspice runs ~5x quicker); `make test` re-simulates one arc per cell on the full RC netlist
+  and holds the two within 2 % and the table within 10 %.
 - LEF (`views/rukeep.lef`): pins from the layout's Metal1 pin shapes; a pin's own net above Metal1 inside
   the cell (the adders' Metal2..Metal5) is part of its PORT, everything else is OBS.
 - The build compares nothing by hand: `make test` checks the committed views byte for byte against the

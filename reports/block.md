@@ -25,15 +25,15 @@ merged GDS.
 ## Area
 
 - die 253.44 x 257.04 um = 65144.2 um^2; core 44706.8 um^2 (CORE_AREA 21.120 22.680 232.320 234.360)
-- cells (without fill) 24106.1 um^2: utilisation 53.9 % of the core (synthesis: 20040.048 um^2; the power ring asks for a core of about 100 um)
+- cells (without fill) 24133.3 um^2: utilisation 54.0 % of the core (synthesis: 20040.048 um^2; the power ring asks for a core of about 100 um)
 
 ## Timing (OpenSTA: routed netlist, SPEF from OpenRCX, block/constraint.sdc, 50 ns clock)
 
 | corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |
 |---|---|---|---|---|---|
-| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4374 | 0.0 | 1.25 nW |
-| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0631 | 0.0 | 102 nW |
-| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.0827 | 0.0 | 7.17 nW |
+| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4788 | 0.0 | 1.26 nW |
+| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0426 | 0.0 | 103 nW |
+| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.1148 | 0.0 | 7.19 nW |
 
 The dynamic cells (precharged lines, the adder) have no timing arcs through their
 precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation
@@ -44,7 +44,7 @@ and by the cells' own benches, not by STA.
 | activity | internal | switching | leakage | total |
 |---|---|---|---|---|
 | testbench (VCD of the routed-netlist simulation) | 964 uW | 1.32 mW | 1.23 nW | 2.29 mW |
-| OpenSTA default activity | 1.24 mW | 2.13 mW | 1.25 nW | 3.37 mW |
+| OpenSTA default activity | 1.24 mW | 2.13 mW | 1.26 nW | 3.37 mW |
 
 ## Cells used (instances in the routed block, by master)
 
@@ -56,17 +56,17 @@ and by the cells' own benches, not by STA.
 | rk_and2_1 | 30 |
 | rk_and2_2 | 8 |
 | rk_bout | 20 |
-| rk_buf_1 | 104 |
+| rk_buf_1 | 107 |
 | rk_buf_2 | 5 |
 | rk_buf_4 | 3 |
 | rk_buf_8 | 61 |
 | rk_cam | 32 |
 | rk_dfrbp_1 | 91 |
 | rk_dlhq_1 | 8 |
-| rk_fill_1 | 410 |
+| rk_fill_1 | 415 |
 | rk_fill_2 | 380 |
-| rk_fill_4 | 374 |
-| rk_fill_8 | 1086 |
+| rk_fill_4 | 373 |
+| rk_fill_8 | 1084 |
 | rk_foot | 20 |
 | rk_inv_1 | 40 |
 | rk_inv_2 | 1 |
@@ -94,7 +94,7 @@ and by the cells' own benches, not by STA.
 | rk_tielo | 1 |
 | rk_xnor2_1 | 24 |
 | rk_xor2_1 | 18 |
-| all | 3793 |
+| all | 3798 |
 
 ## How the block is built and checked
 
@@ -123,22 +123,22 @@ and by the cells' own benches, not by STA.
   STA, a ROM bit flipped in the routed netlist and a Metal2 spacing fault in the merged GDS are each
   caught by their check.
 
-## Time of each step (s, 4 cores, machine shared with other jobs)
+## Time of each step (s, 3 cores, machine shared with other jobs)
 
 | step | s |
 |---|---|
 | platform | 0.1 |
-| synth | 8.8 |
-| floorplan | 10.2 |
-| place | 14.9 |
-| cts | 8.6 |
-| route | 194.4 |
-| finish | 22.4 |
+| synth | 6.9 |
+| floorplan | 9.1 |
+| place | 13.5 |
+| cts | 6.2 |
+| route | 222.6 |
+| finish | 16.2 |
 | route_check | 0.0 |
 | cells | 0.0 |
-| sim | 1.4 |
-| sta | 2.7 |
-| cdl | 1.4 |
-| lvs | 29.7 |
-| drc | 89.6 |
-| all | 386.1 |
+| sim | 0.9 |
+| sta | 1.4 |
+| cdl | 1.0 |
+| lvs | 29.4 |
+| drc | 109.6 |
+| all | 417.9 |
