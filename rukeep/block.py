@@ -19,7 +19,7 @@ Checks:
              warning; worst setup / hold slack; at typ also report_power with the
              testbench's activity (VCD of the gate-level simulation)
   sim        Icarus: the routed netlist with views/rukeep.v passes block/tb
-  drc        the kit's run_drc.py (--no_density, full deck, --mp) on the merged GDS: 0
+  drc        the kit's run_drc.py (--no_density, full deck, flat mode) on the merged GDS: 0
   lvs        the kit's run_lvs.py --run_mode=deep: merged GDS against write_cdl + the
              library CDL, judged from the .lvsdb (rukeep.lvs.read_lvsdb)
 Everything goes under build/ (results, logs, GDS); results in <work>/results.json.
@@ -433,7 +433,8 @@ def run_lvs(fl: Flow) -> dict:
 def run_drc(fl: Flow) -> dict:
     t0 = time.time()
     try:
-        r = DRC.run(fl.results / "6_final.gds", TOP, fl.work / "drc", mp=fl.cores)
+        # flat, one thread: on this block 70 s, against 128 s deep with --mp=3 (113 s flat with --mp=3)
+        r = DRC.run(fl.results / "6_final.gds", TOP, fl.work / "drc", flat=True)
     except DRC.DrcError as e:
         return {"errors": [str(e)], "count": None}
     return {"count": r.errors, "rules": r.counts, "summary": r.summary(),
@@ -606,7 +607,7 @@ def report_text(res: dict) -> str:
     rc = res.get("route_check", {})
     L.append(f"| detailed routing | {rc.get('violations', '-')} violations |")
     d = res.get("drc", {})
-    L.append(f"| kit DRC (run_drc.py --no_density, full deck) on the merged GDS | {d.get('count', '-')} errors |")
+    L.append(f"| kit DRC (run_drc.py --no_density --run_mode=flat, full deck) on the merged GDS | {d.get('count', '-')} errors |")
     v = res.get("lvs", {})
     L.append(f"| kit LVS (--run_mode=deep) against write_cdl + views/rukeep.cdl | "
              f"{'match' if v.get('match') else 'MISMATCH ' + str(v.get('detail', ''))} |")

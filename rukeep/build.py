@@ -1,9 +1,11 @@
 """Build and sign off the whole library:  python -m rukeep.build [-j N] [cell ...]
 
 Per cell (in parallel): schematic -> CDL/SPICE netlists (xschem) -> layout
-(klayout.db) -> GDS -> kit DRC of tap|cell|tap -> kit LVS of the same against
-the schematic.  Then the library: all cells in build/rukeep.gds, the abutment
-array and its DRC, and the XOR against the kit cells.  Every failure is named
+(klayout.db) -> GDS -> kit LVS of tap|cell|tap against the schematic ->
+extraction, simulation, characterisation.  Beside them, the library: all cells
+in build/rukeep.gds, the DRC sheet (every cell's tap|cell|tap in one layout:
+one kit DRC run, its markers split by cell), the abutment array and its DRC,
+and the XOR against the kit cells.  Every failure is named
 (cell and cause); the other cells are still built, and the exit status is 1 if
 anything failed.  Results: build/results.json; report: reports/cells.md.
 """
@@ -63,14 +65,7 @@ def build_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> d
                                                      library.PROBE, pnl["cdl"].read_text()))
     else:
         ctx_cdl.write_text(lvs.context_netlist(name, res["ports"], cdl, tapnl["cdl"].read_text(), TAP))
-    try:
-        d = drc.run(gds, ctx.name, out / "drc")
-        res["drc_errors"] = d.errors
-        res["drc"] = d.summary()
-        if d.errors:
-            res["errors"].append(d.summary())
-    except drc.DrcError as e:
-        res["errors"].append(str(e))
+    # DRC of tap | cell | tap: on the library's DRC sheet (check_library), one run for every cell
     try:
         v = lvs.run(gds, ctx.name, ctx_cdl, out / "lvs")
         res["lvs_match"] = v.match
@@ -112,27 +107,49 @@ def library_steps() -> list:
 
 
 def build_library(names: list, build: Path = BUILD) -> tuple:
-    """All cells in one GDS plus the abutment array (drawn, not yet checked)."""
+    """All cells in one GDS with the DRC sheet and the abutment array (drawn, not yet
+    checked).  A cell that does not draw is left out of both, with its error (build_cell
+    names it too).  Returns (gds, sheet top, {cell: its box on the sheet}, abutment top,
+    cells-only gds, errors)."""
     ly = new_layout()
-    cells = [library.draw_into(ly, n) for n in names]
+    cells, errors, ctxs = [], [], []
+    for n in names:
+        try:
+            c = library.draw_into(ly, n)
+        except LayoutError as e:
+            errors.append(str(e))
+            continue
+        cells.append(c)
+        ctxs.append((n, library.context(ly, c, library.device_count(n) == 0)))
+    sheet, boxes = library.drc_sheet(ly, ctxs)
     arr = library.abutment_array(ly, [c for c in cells if c.name != TAP])
     gds = Path(build) / "rukeep.gds"
     library.write_gds(ly, gds)
     cells_only = Path(build) / "rukeep_cells.gds"
     library.write_gds(ly, cells_only, cells)
-    return gds, arr.name, cells_only
+    return gds, sheet.name, boxes, arr.name, cells_only, errors
 
 
 def check_library(names: list, build: Path = BUILD) -> dict:
+    """The DRC sheet (res["cell_drc"]: each cell's DRC between taps), the abutment
+    array's DRC and the XOR.  Both DRC runs are flat: on these small layouts the kit
+    deck runs 3-4x quicker than in deep mode, and every marker is in top coordinates."""
     from . import xor
     t0 = time.time()
     res = {"errors": []}
     try:
-        gds, top, cells_only = build_library(names, build)
+        gds, sheet, boxes, top, cells_only, errs = build_library(names, build)
     except LayoutError as e:
         res["errors"].append(str(e))
         return res
-    d = drc.run(gds, top, Path(build) / "abutment" / "drc")
+    res["errors"] += errs
+    try:
+        drc.run(gds, sheet, Path(build) / "sheet" / "drc", flat=True)
+        res["cell_drc"] = {n: {"errors": r.errors, "summary": r.summary().replace(f"{n}:", f"{n}: tap | cell | tap:", 1)}
+                           for n, r in drc.split_by_region(Path(build) / "sheet" / "drc", sheet, boxes).items()}
+    except drc.DrcError as e:
+        res["errors"].append(str(e))
+    d = drc.run(gds, top, Path(build) / "abutment" / "drc", flat=True)
     res["abutment_drc_errors"] = d.errors
     res["abutment_drc"] = d.summary()
     if d.errors:
@@ -146,6 +163,20 @@ def check_library(names: list, build: Path = BUILD) -> dict:
     return res
 
 
+def merge_cell_drc(cells: dict, lib: dict):
+    """Each cell's result from the DRC sheet into its own result; a cell the sheet
+    did not check (it did not draw) keeps the error build_cell gave it."""
+    for n, r in cells.items():
+        d = (lib.get("cell_drc") or {}).get(n)
+        if d is None:
+            if "drc" not in r and not r["errors"]:
+                r["errors"].append(f"{n}: not on the DRC sheet: {'; '.join(lib.get('errors', [])) or 'library check failed'}")
+            continue
+        r["drc_errors"], r["drc"] = d["errors"], d["summary"]
+        if d["errors"]:
+            r["errors"].append(d["summary"])
+
+
 def start_order(names: list) -> list:
     """Cells in the order the pool starts them: the longest first, so that the last
     minutes of the build are not one sequential cell's setup/hold search running on
@@ -156,7 +187,7 @@ def start_order(names: list) -> list:
     def cost(n):
         try:
             kind = library.cell_info(n)["kind"]
-            devices = (CELLS_DIR / n / f"{n}.sch").read_text().count("sg13_hv_")
+            devices = library.device_count(n)
         except Exception:      # a broken cell fails in build_cell, with its name
             kind, devices = "", 0
         return (-weight.get(kind, 0), -devices, n)
@@ -216,6 +247,10 @@ def main(argv=None) -> int:
             for e in r["errors"]:
                 print(f"    {e}", flush=True)
         lib = lib_f.result()
+    merge_cell_drc(cells, lib)
+    for n in names:
+        if cells[n].get("drc_errors"):
+            print(f"{n:14s} FAILED  {cells[n]['drc']}", flush=True)
     print(f"library        {'ok' if not lib['errors'] else 'FAILED'}  {lib.get('seconds', '-')} s")
     for e in lib["errors"]:
         print(f"    {e}")

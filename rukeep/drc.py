@@ -77,7 +77,39 @@ def read_lyrdb(path: Path, top: str) -> DrcResult:
     return res
 
 
-def run(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
+def _center(v):
+    for test, get in (("is_box", "box"), ("is_polygon", "polygon"), ("is_edge_pair", "edge_pair"),
+                      ("is_edge", "edge")):
+        if getattr(v, test)():
+            b = getattr(v, get)()
+            return (b if test == "is_box" else b.bbox()).center()
+    return None
+
+
+def split_by_region(run_dir: Path, top: str, regions: dict, dbu: float = 0.001) -> dict:
+    """The markers of a flat run on a sheet (drc_sheet) split by the region that holds
+    them: {name: DrcResult} for every name in regions ({name: kdb.Box in dbu}); a marker
+    outside every region goes to the nearest one.  Places are in um on the sheet."""
+    out = {n: DrcResult(n) for n in regions}
+    for f in sorted(Path(run_dir).glob("*_full.lyrdb")) or sorted(Path(run_dir).glob("*.lyrdb")):
+        db = rdb.ReportDatabase("")
+        db.load(str(f))
+        for item in db.each_item():
+            rule = db.category_by_id(item.category_id()).name()
+            c = next((p for p in (_center(v) for v in item.each_value()) if p is not None), None)
+            if c is None:
+                continue
+            pt = klayout.db.Point(round(c.x / dbu), round(c.y / dbu)) if isinstance(c, klayout.db.DPoint) else c
+            name = min(regions, key=lambda n: (not regions[n].contains(pt), regions[n].center().distance(pt)))
+            r = out[name]
+            r.counts[rule] = r.counts.get(rule, 0) + 1
+            pl = r.places.setdefault(rule, [])
+            if len(pl) < 5:
+                pl.append((top, pt.x * dbu, pt.y * dbu))
+    return out
+
+
+def run(gds: Path, top: str, run_dir: Path, mp: int = 1, flat: bool = False) -> DrcResult:
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -86,6 +118,8 @@ def run(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
            f"--run_dir={run_dir}"]
     if mp > 1:
         cmd.append(f"--mp={mp}")
+    if flat:          # every marker in top-cell coordinates (a sheet is split by position)
+        cmd.append("--run_mode=flat")
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=3000)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))

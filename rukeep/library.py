@@ -77,6 +77,14 @@ def cell_names() -> list:
     return sorted(p.name for p in CELLS_DIR.iterdir() if (p / f"{p.name}.sch").exists())
 
 
+def device_count(name: str, cells_dir: Path = CELLS_DIR) -> int:
+    """Transistors in the cell's schematic (0 for tap and fill: checked between probes)."""
+    try:
+        return (cells_dir / name / f"{name}.sch").read_text().count("sg13_hv_")
+    except OSError:
+        return 0
+
+
 def _load(name: str, cells_dir: Path = CELLS_DIR):
     path = cells_dir / name / "layout.py"
     if not path.exists():
@@ -161,6 +169,23 @@ def abutment_array(ly: kdb.Layout, cells: list) -> kdb.Cell:
             placed += run + [tap]
         draw.place_row(top, placed, r * H, flip, mirror)
     return top
+
+
+SHEET_GAP = 30.0   # um between two contexts on the DRC sheet: beyond every rule's reach (LU.a/b: 20 um)
+
+
+def drc_sheet(ly: kdb.Layout, contexts: list) -> tuple:
+    """Every cell's context (tap | cell | tap, or its probe context) in one column,
+    SHEET_GAP apart, so that one kit DRC run signs off every cell between taps: the
+    deck's fixed start-up (about 15 s a run) is paid once, not once a cell.
+    Returns (top cell, {cell name: its context's box on the sheet, in dbu})."""
+    top = ly.create_cell("rk_drc_sheet")
+    y, boxes = 0, {}
+    for name, ctx in contexts:
+        top.insert(kdb.CellInstArray(ctx.cell_index(), kdb.Trans(kdb.Vector(0, y))))
+        boxes[name] = ctx.bbox().moved(kdb.Vector(0, y))
+        y += ctx.bbox().height() + nm(SHEET_GAP)
+    return top, boxes
 
 
 def write_gds(ly: kdb.Layout, path: Path, cells=None):

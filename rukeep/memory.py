@@ -762,7 +762,7 @@ def array_drc(work: Path = WORK) -> dict:
     """Kit DRC (full deck) of the three arrays, in one run."""
     from . import drc
     gds, top, arrays = array_layouts(work / "arrays.gds")
-    d = drc.run(gds, top, work / "arrays" / "drc")
+    d = drc.run(gds, top, work / "arrays" / "drc", flat=True)
     return {"top": top, "arrays": arrays, "errors": d.errors, "summary": d.summary()}
 
 

@@ -343,19 +343,12 @@ def lumped(pex_netlist: Path, out: Path) -> Path:
             devs.append((f[0], [find(n) for n in f[1:5]], f[5:]))
             continue
         raise PexError(f"{pex_netlist}: unexpected line {l[:60]!r}")
-    # Internal node names by their place, not kpex's numbering: klayout-pex numbers the
-    # nets of a large cell differently from run to run (rk_add2_*), which reordered the
-    # netlist and moved the leakage figures in the fifth digit.  Nodes on devices are
-    # named in the order of the (stable) device list, the rest by their capacitors.
-    canon = {p: p for p in ports}
-    for _, nodes, _ in devs:
-        for n in nodes:
-            canon.setdefault(n, f"n{len(canon) - len(ports)}")
-    rest = sorted({n for ab in caps for n in ab if n not in canon},
-                  key=lambda n: sorted((canon.get(b if a == n else a, "?"), f"{v:.6g}")
-                                       for (a, b), v in caps.items() if n in (a, b)))
-    for n in rest:
-        canon[n] = f"n{len(canon) - len(ports)}"
+    # Canonical order and names: klayout-pex numbers the nets and orders the devices of a
+    # cell differently from run to run (rk_add2_*, rk_dfrbp_1), and a reordered netlist
+    # moves ngspice's figures in the fifth digit.  Devices are ordered, and inner nodes
+    # named, by classes refined from what they connect to (colour refinement), so equal
+    # circuits give the same text.
+    devs, canon = _canonical_devices(ports, devs, caps)
     cc = {}
     for (a, b), v in caps.items():
         k = tuple(sorted((canon[a], canon[b])))
@@ -371,6 +364,71 @@ def lumped(pex_netlist: Path, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     _write(out, "\n".join(res))
     return out
+
+
+def _refine(ports: list, devs: list, caps: dict) -> tuple:
+    """Colour refinement: (net -> class, device index -> class), classes numbered by the
+    sorted text of what they connect to (ports by name), never by kpex's names."""
+    nets = sorted(set(ports) | {n for _, ns, _ in devs for n in ns} | {n for ab in caps for n in ab})
+    col = {n: f"p:{n}" if n in ports else "i" for n in nets}
+    near = {n: [] for n in nets}
+    for (a, b), v in caps.items():
+        near[a].append((b, f"{v:.5g}"))
+        near[b].append((a, f"{v:.5g}"))
+    on = {n: [] for n in nets}
+    for k, (_, ns, _) in enumerate(devs):
+        for role, n in zip("dgsb", ns):
+            on[n].append((k, "ds" if role in "ds" else role))
+
+    split = []
+    for _, ns, params in devs:
+        val = dict(p.split("=", 1) for p in params if "=" in p)
+        base = [p for p in params if p.split("=")[0] not in ("as", "ad", "ps", "pd")]
+        split.append((base, (val.get("ad"), val.get("pd")), (val.get("as"), val.get("ps"))))
+
+    def dev_cols():      # the same whichever way round drain and source are written
+        return [repr((base, col[ns[1]], sorted(((col[ns[0]],) + dr, (col[ns[2]],) + sr)), col[ns[3]]))
+                for (_, ns, _), (base, dr, sr) in zip(devs, split)]
+
+    classes = len(set(col.values()))
+    for _ in range(len(nets)):
+        dc = dev_cols()
+        sig = {n: repr((col[n], sorted((dc[k], r) for k, r in on[n]), sorted((col[m], v) for m, v in near[n])))
+               for n in nets}
+        rank = {t: i for i, t in enumerate(sorted(set(sig.values())))}
+        col = {n: f"p:{n}" if n in ports else f"c{rank[sig[n]]:05d}" for n in nets}
+        if len(set(col.values())) == classes:
+            break
+        classes = len(set(col.values()))
+    return col, dev_cols()
+
+
+def _canonical_devices(ports: list, devs: list, caps: dict) -> tuple:
+    """Devices in canonical order (renamed XM1..; drain and source in class order, their
+    area / perimeter parameters with them) and {node: canonical name}."""
+    col, dc = _refine(ports, devs, caps)
+    swap = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+    canon = {p: p for p in ports}
+    out = []
+    for k in sorted(range(len(devs)), key=lambda k: (dc[k], k)):
+        _, ns, params = devs[k]
+        val = dict(p.split("=", 1) for p in params if "=" in p)
+
+        def side(n, a_, p_):     # drain first by: class, then area / perimeter, then name so far
+            return (col[n], float(val.get(a_, 0)), float(val.get(p_, 0)), canon.get(n, "~"))
+        if side(ns[2], "as", "ps") < side(ns[0], "ad", "pd"):
+            ns = [ns[2], ns[1], ns[0], ns[3]]
+            params = [f"{p.split('=')[0]}={val.get(swap.get(p.split('=')[0]), val[p.split('=')[0]])}"
+                      if "=" in p else p for p in params]
+        out.append((f"XM{len(out) + 1}", ns, params))
+        for n in ns:
+            canon.setdefault(n, f"n{len(canon) - len(ports)}")
+    rest = sorted({n for ab in caps for n in ab if n not in canon},
+                  key=lambda n: (col[n], sorted((canon.get(b if a == n else a, "~"), f"{v:.6g}")
+                                                for (a, b), v in caps.items() if n in (a, b))))
+    for n in rest:
+        canon[n] = f"n{len(canon) - len(ports)}"
+    return out, canon
 
 
 def lumped_path(name: str, out_dir: Path) -> Path:

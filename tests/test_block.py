@@ -167,6 +167,6 @@ def test_drc_catches_a_spacing_fault_in_the_block(run, flow, work):
     top.shapes(m2).insert(spot)
     bad = work / "rk_aon_bad.gds"
     ly.write(str(bad))
-    r = DRC.run(bad, B.TOP, work / "drc", mp=B.ncores())
+    r = DRC.run(bad, B.TOP, work / "drc", flat=True)
     assert run["drc"]["count"] == 0
     assert r.counts.get("M2.b", 0) > 0, r.counts

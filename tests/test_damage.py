@@ -7,7 +7,7 @@ import pytest
 
 from rukeep import drc, library, lvs, netlist, xor
 from rukeep import row as R
-from rukeep.draw import CellSpec, D, G, LayoutError, draw_cell, new_layout
+from rukeep.draw import CellSpec, D, G, LayoutError, cell_width, draw_cell, new_layout
 from rukeep.library import CELLS_DIR, TAP, PROBE
 
 from conftest import CASES
@@ -54,27 +54,21 @@ def test_undamaged_inverter_passes(work):
     cell = library.draw_into(ly, "rk_inv_1")
     ctx = library.context(ly, cell)
     gds = _write(ly, work, "ok")
-    assert drc.run(gds, ctx.name, work / "drc").errors == 0
+    assert drc.run(gds, ctx.name, work / "drc", flat=True).errors == 0
     assert lvs.run(gds, ctx.name, _ctx_netlist(work, "rk_inv_1"), work / "lvs").match
 
 
-def test_drc_catches_metal1_spacing_cut(work):
-    ly = new_layout()
-    cell = library.draw_into(ly, "rk_inv_1")
+def _metal1_spacing_cut(ly, cell):
+    """Metal1 from A brought to 0.15 um of Y (M1.b asks 0.18); returns the gap's x (um, in the cell)."""
     a = _net_polygon(ly, cell, "A").bbox()
     y = _net_polygon(ly, cell, "Y").bbox()
-    gap = 150                                   # 0.15 um < M1.b 0.18
+    gap = 150
     cell.shapes(_li(ly, "Metal1")).insert(kdb.Box(a.right - 10, a.bottom, y.left - gap, a.bottom + 400))
-    ctx = library.context(ly, cell)
-    res = drc.run(_write(ly, work, "m1b"), ctx.name, work / "drc")
-    assert "M1.b" in res.counts, res.summary()
-    x_um = (y.left - gap / 2) / 1000
-    assert any(c == "rk_inv_1" and abs(px - x_um) < 0.1 for c, px, _ in res.places["M1.b"]), res.summary()
+    return (y.left - gap / 2) / 1000
 
 
-def test_drc_catches_gate_space_cut(work):
+def _gate_space_cut(ly):
     """Two gates of a stack brought to 0.20 um (Gat.b1 asks 0.25)."""
-    ly = new_layout()
     spec = CellSpec("rk_dmg_stack", ["A", "B", "Y", "VDD", "VSS"],
                     [D("VSS", "VDD"), G("A"), D("~", "~"), G("B"), D("Y", "Y")])
     cell = draw_cell(ly, spec)
@@ -82,9 +76,29 @@ def test_drc_catches_gate_space_cut(work):
     right = gates[1]
     cell.shapes(_li(ly, "GatPoly")).insert(kdb.Box(right.bbox().left - 50, right.bbox().bottom,
                                                    right.bbox().left, right.bbox().top))
-    ctx = library.context(ly, cell)
-    res = drc.run(_write(ly, work, "gatb1"), ctx.name, work / "drc")
-    assert "Gat.b1" in res.counts, res.summary()
+    return cell
+
+
+def test_drc_sheet_names_the_damaged_cells(work):
+    """The sign-off path (build.check_library): contexts on one sheet, one flat run, markers
+    split by cell.  A Metal1 spacing cut in rk_inv_1 and a gate spacing cut in a stack must
+    come back as M1.b on rk_inv_1 (at the cut) and Gat.b1 on the stack; the undamaged
+    rk_nand2_1 between them stays clean."""
+    ly = new_layout()
+    inv = library.draw_into(ly, "rk_inv_1")
+    x_cut = _metal1_spacing_cut(ly, inv)
+    ctxs = [("rk_inv_1", library.context(ly, inv)),
+            ("rk_nand2_1", library.context(ly, library.draw_into(ly, "rk_nand2_1"))),
+            ("rk_dmg_stack", library.context(ly, _gate_space_cut(ly)))]
+    sheet, boxes = library.drc_sheet(ly, ctxs)
+    drc.run(_write(ly, work, "sheet"), sheet.name, work / "drc", flat=True)
+    res = drc.split_by_region(work / "drc", sheet.name, boxes)
+    assert "M1.b" in res["rk_inv_1"].counts, res["rk_inv_1"].summary()
+    tap_w = cell_width(library.draw_into(ly, TAP)) / 1000
+    assert any(abs(px - (tap_w + x_cut)) < 0.1 for _, px, _ in res["rk_inv_1"].places["M1.b"]), res["rk_inv_1"].summary()
+    assert "Gat.b1" in res["rk_dmg_stack"].counts, res["rk_dmg_stack"].summary()
+    assert "M1.b" not in res["rk_dmg_stack"].counts
+    assert res["rk_nand2_1"].errors == 0, res["rk_nand2_1"].summary()
 
 
 def test_lvs_catches_removed_input_contact(work):

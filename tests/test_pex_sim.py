@@ -106,10 +106,11 @@ def test_extraction_is_reproducible(work):
 
 @pytest.mark.parametrize("name", ["rk_add2_cfar", "rk_dfrbp_1"])
 def test_lumped_netlist_ignores_kpex_net_numbers(work, name):
-    """klayout-pex numbers the inner nets of a large cell differently from run to run;
-    the lumped netlist (leakage, pin capacitance, the adder bench) must not change with
-    them: the same extraction with its inner nets renumbered gives the same bytes, and
-    a real change (one capacitor doubled) does not."""
+    """klayout-pex numbers the inner nets and orders the devices of a cell differently
+    from run to run; the lumped netlist (every characterisation run, the adder bench)
+    must not change with them: the same extraction with its inner nets renumbered, its
+    devices reordered and one device's drain and source swapped gives the same bytes,
+    and a real change (one capacitor doubled) does not."""
     src = BUILD / "cells" / name / "pex" / f"{name}.spice"
     if not src.exists():
         pytest.skip(f"{name} was not extracted")
@@ -118,6 +119,19 @@ def test_lumped_netlist_ignores_kpex_net_numbers(work, name):
     assert len(nums) > 3
     shuffled = dict(zip(nums, random.Random(1).sample(nums, len(nums))))
     renum = re.sub(r"\bi(\d+)\b", lambda m: f"i{shuffled[int(m.group(1))] + 1000}", text)
+    # ... and lists its devices in another order, one with drain and source swapped
+    lines = renum.splitlines()
+    at = [k for k, l in enumerate(lines) if l.startswith("X")]
+    devs = [lines[k] for k in at]
+    random.Random(2).shuffle(devs)
+    f = devs[0].split()
+    f[1], f[3] = f[3], f[1]
+    ps = dict(p.split("=", 1) for p in f[6:])
+    sw = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+    devs[0] = " ".join(f[:6] + [f"{k}={ps[sw.get(k, k)]}" for k in ps])
+    for k, l in zip(at, devs):
+        lines[k] = l
+    renum = "\n".join(lines) + "\n"
     (work / "a").mkdir()
     (work / "b").mkdir()
     (work / "a" / f"{name}.spice").write_text(text)

@@ -49,7 +49,7 @@ GDS) and writes `reports/block.md`; `make test` runs the same flow through
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
 
 ## Sign-off (what "a cell counts" means here)
-- DRC: `run_drc.py --no_density` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.
+- DRC: `run_drc.py --no_density --run_mode=flat` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.  Every tap | cell | tap goes on one sheet (`library.drc_sheet`, 30 um apart) and one run checks them all; `drc.split_by_region` gives each marker to its cell (about 25 s for all 44 cells, against about 20 s a cell run alone).
 - LVS: `run_lvs.py` on tap | cell | tap against the schematic CDL; judged from the `.lvsdb` and the log, not the exit code. Cells with no transistors (tap, fill) are checked between two probe inverters.
 - XOR: no cell equals an `sg13g2_stdcell` cell of the same size on Activ, GatPoly and Metal1.
 - Rails: both rails unbroken across every cell.

@@ -16,7 +16,7 @@ merged GDS.
 | check | result |
 |---|---|
 | detailed routing | 0 violations |
-| kit DRC (run_drc.py --no_density, full deck) on the merged GDS | 0 errors |
+| kit DRC (run_drc.py --no_density --run_mode=flat, full deck) on the merged GDS | 0 errors |
 | kit LVS (--run_mode=deep) against write_cdl + views/rukeep.cdl | match |
 | gate-level simulation of the routed netlist (block/tb) | pass, 203 checks |
 | every cell of cells/ in the routed block | pass |
@@ -25,15 +25,15 @@ merged GDS.
 ## Area
 
 - die 253.44 x 257.04 um = 65144.2 um^2; core 44706.8 um^2 (CORE_AREA 21.120 22.680 232.320 234.360)
-- cells (without fill) 24133.3 um^2: utilisation 54.0 % of the core (synthesis: 20040.048 um^2; the power ring asks for a core of about 100 um)
+- cells (without fill) 24124.3 um^2: utilisation 54.0 % of the core (synthesis: 20040.048 um^2; the power ring asks for a core of about 100 um)
 
 ## Timing (OpenSTA: routed netlist, SPEF from OpenRCX, block/constraint.sdc, 50 ns clock)
 
 | corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |
 |---|---|---|---|---|---|
-| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4788 | 0.0 | 1.26 nW |
+| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4745 | 0.0 | 1.26 nW |
 | slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0426 | 0.0 | 103 nW |
-| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.1148 | 0.0 | 7.19 nW |
+| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.1093 | 0.0 | 7.18 nW |
 
 The dynamic cells (precharged lines, the adder) have no timing arcs through their
 precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation
@@ -43,7 +43,7 @@ and by the cells' own benches, not by STA.
 
 | activity | internal | switching | leakage | total |
 |---|---|---|---|---|
-| testbench (VCD of the routed-netlist simulation) | 964 uW | 1.32 mW | 1.23 nW | 2.29 mW |
+| testbench (VCD of the routed-netlist simulation) | 961 uW | 1.33 mW | 1.23 nW | 2.29 mW |
 | OpenSTA default activity | 1.24 mW | 2.13 mW | 1.26 nW | 3.37 mW |
 
 ## Cells used (instances in the routed block, by master)
@@ -56,17 +56,17 @@ and by the cells' own benches, not by STA.
 | rk_and2_1 | 30 |
 | rk_and2_2 | 8 |
 | rk_bout | 20 |
-| rk_buf_1 | 107 |
+| rk_buf_1 | 106 |
 | rk_buf_2 | 5 |
 | rk_buf_4 | 3 |
 | rk_buf_8 | 61 |
 | rk_cam | 32 |
 | rk_dfrbp_1 | 91 |
 | rk_dlhq_1 | 8 |
-| rk_fill_1 | 415 |
-| rk_fill_2 | 380 |
+| rk_fill_1 | 414 |
+| rk_fill_2 | 379 |
 | rk_fill_4 | 373 |
-| rk_fill_8 | 1084 |
+| rk_fill_8 | 1085 |
 | rk_foot | 20 |
 | rk_inv_1 | 40 |
 | rk_inv_2 | 1 |
@@ -94,7 +94,7 @@ and by the cells' own benches, not by STA.
 | rk_tielo | 1 |
 | rk_xnor2_1 | 24 |
 | rk_xor2_1 | 18 |
-| all | 3798 |
+| all | 3796 |
 
 ## How the block is built and checked
 
@@ -123,22 +123,22 @@ and by the cells' own benches, not by STA.
   STA, a ROM bit flipped in the routed netlist and a Metal2 spacing fault in the merged GDS are each
   caught by their check.
 
-## Time of each step (s, 3 cores, machine shared with other jobs)
+## Time of each step (s, 4 cores, machine shared with other jobs)
 
 | step | s |
 |---|---|
 | platform | 0.1 |
-| synth | 6.9 |
-| floorplan | 9.1 |
-| place | 13.5 |
-| cts | 6.2 |
-| route | 222.6 |
-| finish | 16.2 |
+| synth | 8.2 |
+| floorplan | 11.8 |
+| place | 19.7 |
+| cts | 8.0 |
+| route | 196.0 |
+| finish | 21.6 |
 | route_check | 0.0 |
 | cells | 0.0 |
-| sim | 0.9 |
-| sta | 1.4 |
-| cdl | 1.0 |
-| lvs | 29.4 |
-| drc | 109.6 |
-| all | 417.9 |
+| sim | 2.0 |
+| sta | 3.3 |
+| cdl | 1.5 |
+| lvs | 23.0 |
+| drc | 41.1 |
+| all | 338.6 |

@@ -1,7 +1,7 @@
 # rukeep cells
 
 Written by `python -m rukeep.build` from its own run (build/results.json).
-DRC: kit `run_drc.py --no_density` (full deck, 3.3 V rules included) on tap | cell | tap.
+DRC: kit `run_drc.py --no_density` (full deck, 3.3 V rules included, flat mode) on tap | cell | tap: every cell's context on one sheet, 30 um apart, its markers split by cell.
 LVS: kit `run_lvs.py` on the same, against the CDL exported from the cell's xschem schematic.
 Kit cell: the sg13g2_stdcell (1.2 V) cell of the same function; area from the kit LEF.
 
