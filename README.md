@@ -18,8 +18,8 @@ On a fresh machine of this kind (ihp-sg13g2 under `$PDK_ROOT`, xschem, KLayout, 
     make test     # the build above, then every test; this is what .ci/run runs
 
 All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases,
-extracted netlists, characterisation runs.  The build runs one job per core
-(`JOBS`), starts the longest cells first, and every ngspice run on one thread
+extracted netlists, characterisation runs.  The build runs one job per core it may use
+(`JOBS`: the process's CPU affinity, so `taskset -c 0,1 make test` runs two), starts the longest cells first, and every ngspice run on one thread
 (the kit's ngspice 45 otherwise runs two OpenMP threads that spin against each
 other when runs share the cores).
 
