@@ -52,6 +52,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import cores
 from .library import BUILD, CELLS_DIR, cell_info
 from .simulate import OP_HELP, shunt_power, write_spiceinit
 
@@ -564,7 +565,9 @@ def seq_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, 
     return "\n".join(lines)
 
 
-SEQ_PARTS = 4     # a sequential bench's points go to this many decks run side by side
+# a sequential bench's points go to this many decks run side by side: 4 on 8 cores; on fewer
+# cores one deck (16 ngspice runs on 2 cores cost rk_dfrbp_1 10 % more CPU than one deck each)
+SEQ_PARTS = max(1, min(4, cores() // 2))
 
 
 def run_seq_points(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, points: list,
@@ -1435,7 +1438,8 @@ def step(name: str, out_dir: Path, res: dict) -> dict:
     errors = []
     # every corner at once: the build starts the longest cells first, and a flip-flop's
     # corners run beside the small cells instead of one after another at the end
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("RUKEEP_CHAR_THREADS", str(len(jobs))))) as ex:
+    threads = min(len(jobs), max(2, cores()))
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("RUKEEP_CHAR_THREADS", str(threads)))) as ex:
         futs = {c.name: ex.submit(characterise_corner, name, out_dir, c, t, CELLS_DIR, True) for c, t in jobs}
         for cn, f in futs.items():
             try:
