@@ -859,10 +859,8 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
     if obs is None:
         raise CharError(f"{name}: no output shows the stored value after the closing edge")
     load = LOADS[2] * drive(name)
-    if sp["kind"] == "latch":
-        ctype, cedge = ("falling" if act else "rising"), None
-    else:
-        ctype = "rising" if act else "falling"
+    # the timing_type edge: a latch's closing edge, a flip-flop's capture edge
+    ctype = ("falling" if act else "rising") if sp["kind"] == "latch" else ("rising" if act else "falling")
     # Every constraint is a bisection on a time tau in CONSTRAINT_RANGE, [fails, passes],
     # all keys of one iteration in one deck, after one reference run of every key at the
     # passing end.  key -> bench(key, tau):
