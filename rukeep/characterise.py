@@ -566,7 +566,7 @@ def seq_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, 
 
 
 # a sequential bench's points go to this many decks run side by side: 4 on 8 cores; on fewer
-# cores one deck (16 ngspice runs on 2 cores cost rk_dfrbp_1 10 % more CPU than one deck each)
+# cores one deck (rk_dfrbp_1 typ on one core: 271 CPU-s in 4 decks, 246 in one; same figures)
 SEQ_PARTS = max(1, min(4, cores() // 2))
 
 

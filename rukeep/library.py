@@ -8,6 +8,7 @@ the abutment array (every cell side by side in rows of all four orientations).
 from __future__ import annotations
 
 import importlib.util
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -80,9 +81,10 @@ def cell_names() -> list:
 def device_count(name: str, cells_dir: Path = CELLS_DIR) -> int:
     """Transistors in the cell's schematic (0 for tap and fill: checked between probes)."""
     try:
-        return (cells_dir / name / f"{name}.sch").read_text().count("sg13_hv_")
+        text = (cells_dir / name / f"{name}.sch").read_text()
     except OSError:
         return 0
+    return len(re.findall(r"^C \{sg13g2_pr/sg13_hv_[np]mos\.sym\}", text, re.M))
 
 
 def _load(name: str, cells_dir: Path = CELLS_DIR):

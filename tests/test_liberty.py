@@ -297,6 +297,52 @@ def test_sequential_check_catches_missing_recovery():
     assert any("minimum pulse width" in f for f in faults), faults
 
 
+def window_faults(lib_text: str) -> list:
+    """Setup + hold of every latch / flip-flop, entry by entry of its 3 x 3 tables, is a
+    window of more than two bisection steps (characterise.PUSHOUT).  The final-value
+    criterion used before gave setup = -hold + one step (3.9 ps) everywhere."""
+    step = (C.CONSTRAINT_RANGE[1] - C.CONSTRAINT_RANGE[0]) / 2 ** C.CONSTRAINT_STEPS
+    lib = liberty.parse_liberty(lib_text)
+    faults = []
+    for n in NAMES:
+        if library.cell_info(n)["kind"] not in ("latch", "ff"):
+            continue
+        for pin in lib.sub("cell", n)[0].sub("pin"):
+            tabs = {}
+            for tg in pin.sub("timing"):
+                tt = tg.attrs.get("timing_type", "")
+                for edge in ("rise_constraint", "fall_constraint"):
+                    if tt.startswith(("setup_", "hold_")) and tg.sub(edge):
+                        tabs[(tt.split("_")[0], tg.attrs["related_pin"], edge)] = liberty.table(tg.sub(edge)[0], lib)[2]
+            for (kind, rel, edge), su in tabs.items():
+                ho = tabs.get(("hold", rel, edge)) if kind == "setup" else None
+                if ho is None:
+                    continue
+                worst = min(a + b for ra, rb in zip(su, ho) for a, b in zip(ra, rb))
+                if worst <= 2 * step:
+                    faults.append(f"{n}: {pin.args[0]} {edge}: setup + hold {worst:.4g} ns")
+    return faults
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
+def test_setup_hold_is_a_window(corner):
+    assert window_faults(committed(corner).read_text()) == []
+
+
+def test_window_check_catches_a_closed_window():
+    """Every setup table negated (setup = -0.39 ns against hold -0.15 ns): no window."""
+    text = committed(CORNERS[0]).read_text()
+
+    def neg(m):
+        vals = re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", lambda v: f"{-float(v.group(0)):.5g}", m.group(2))
+        return m.group(1) + vals + m.group(3)
+    bad = re.sub(r"(timing_type : setup_\w+;\s*(?:rise|fall)_constraint \(\w+\) \{\s*values \()(.*?)(\);)",
+                 neg, text, flags=re.S)
+    assert bad != text
+    faults = window_faults(bad)
+    assert any("rk_dfrbp_1" in f for f in faults), faults
+
+
 # --------------------------------------------------------------------------- the arc finder
 def _arcs(fn, inputs):
     return sorted((a["input"], tuple(sorted(a["side"].items())), a["sense"])

@@ -49,7 +49,7 @@ GDS) and writes `reports/block.md`; `make test` runs the same flow through
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
 
 ## Sign-off (what "a cell counts" means here)
-- DRC: `run_drc.py --no_density --run_mode=flat` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.  Every tap | cell | tap goes on one sheet (`library.drc_sheet`, 30 um apart) and one run checks them all; `drc.split_by_region` gives each marker to its cell (about 25 s for all 44 cells, against about 20 s a cell run alone).
+- DRC: `run_drc.py --no_density --run_mode=flat` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.  Every tap | cell | tap goes on one sheet (`library.drc_sheet`, 30 um apart) and one run checks them all; `drc.split_by_region` gives each marker to its cell (23 s for all 44 cells, against about 20 s a cell run alone).
 - LVS: `run_lvs.py` on tap | cell | tap against the schematic CDL; judged from the `.lvsdb` and the log, not the exit code. Cells with no transistors (tap, fill) are checked between two probe inverters.
 - XOR: no cell equals an `sg13g2_stdcell` cell of the same size on Activ, GatPoly and Metal1.
 - Rails: both rails unbroken across every cell.
@@ -63,7 +63,7 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
   hold moves by less than 10 % of VDD (`characterise.PUSHOUT`, `GLITCH`), so setup + hold is a real window.
   Every run uses the extracted netlist (klayout-pex, R and C) with its wire resistors shorted
   (`rukeep.pex.lumped`: every device and capacitance kept; a cell's wires are 0.03-34 ohm against kilo-ohm
-  channels, and ngspice runs ~5x quicker); `make test` re-simulates one arc per cell on the full RC netlist
+  channels; one rk_dfrbp_1 constraint deck ran in 2.2 s instead of 10.6 s); `make test` re-simulates one arc per cell on the full RC netlist
   and holds the two within 2 % and the table within 10 %.
 - LEF (`views/rukeep.lef`): pins from the layout's Metal1 pin shapes; a pin's own net above Metal1 inside
   the cell (the adders' Metal2..Metal5) is part of its PORT, everything else is OBS.
