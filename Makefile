@@ -16,7 +16,7 @@ PEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 PEXVENV := build/pexvenv
 KPEX_PIN := klayout-pex==0.6.12
 
-.PHONY: all library block test clean
+.PHONY: all library block test clean spec
 
 all: library
 
@@ -42,6 +42,13 @@ block: library
 
 test: library
 	$(PY) -m pytest -q -p no:cacheprovider tests
+
+# the sign-off spec: tests/fixtures/spec/ is a copy of ../shared/spec/ (never retyped; CI checks they are equal)
+SPEC_SRC ?= ../shared/spec
+spec:
+	rm -rf tests/fixtures/spec
+	cp -r $(SPEC_SRC) tests/fixtures/spec
+	chmod -R u+w tests/fixtures/spec
 
 clean:
 	rm -rf build
