@@ -416,11 +416,17 @@ def resimulate(name: str, out_dir: Path, corner: Corner, pin: str, output: str, 
 
 
 # --------------------------------------------------------------------------- latches
-CONSTRAINT_SLEWS = (SLEWS[1], SLEWS[3], SLEWS[5])   # ns: 3 x 3 setup / hold tables
+# ns: 5 x 5 constraint tables (setup, hold, recovery, removal) over the whole slew range.  A 7 x 7
+# sweep at typ of rk_lbit, rk_dlhq_1, rk_lgcp_1 and rk_dfrbp_1 shows a kink near 0.35-0.8 ns clock
+# slew; these five indices interpolate all 7 x 7 points within 20.6 ps, the 3 x 3 (0.06, 0.35, 1.6)
+# used before within 359 ps (extrapolated to 3.2 ns) and 77 ps inside its range.
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[4], SLEWS[5], SLEWS[6])
+PULSE_SLEW = SLEWS[1]       # ns: the edges of a minimum-pulse-width bench (the Liberty value is a scalar)
 CONSTRAINT_RANGE = (-2.5, 2.5)                      # ns: bisection window of setup / hold times
 CONSTRAINT_STEPS = 10                               # -> 4.9 ps resolution
 PUSHOUT = 0.10      # a constraint passes while clock->Q (latch: D->Q) is at most 10 % later than
-                    # with the constraint far met, and the output ends at the right level
+                    # with the constraint far met (10 % of the larger of that delay and the same
+                    # arc's at the fastest constrained-pin slew), and the output ends at the right level
 GLITCH = 0.10       # ... and an output that must hold its level moves by less than 10 % of VDD
 
 
@@ -579,6 +585,92 @@ def _caps(vals: list) -> dict:
             "rise_capacitance_range": [min(vals), max(vals)], "fall_capacitance_range": [min(vals), max(vals)]}
 
 
+def clock_pin_energy(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, sp: dict,
+                     work: Path, p_mean: float) -> dict:
+    """Internal energy (pJ) of the clock / enable pin's edges that change no output, per input
+    slew index: {"rise": [..], "fall": [..]} (the Liberty's input-pin internal_power).  The data
+    pin holds the stored value (a flip-flop clocked with D = Q, a latch opened and closed with
+    D = Q, the clock gate clocked with GATE = 0), mean over the stored values that move no output;
+    energy from VDD from
+    just before the edge until just before the next one (or the end), less the mean leakage over
+    that time."""
+    clk, act, d = sp["clk"], sp["act"], sp["d"]
+    V = corner.vdd
+    drv = drive(name)
+    load = LOADS[2] * drv
+    outputs = [p for p in ports if dirs.get(p) == "O"]
+
+    def level(o, c, v):
+        return _expect(sp, o, {**sp["idle"], clk: c, d: v}, v)
+
+    # stored values at which neither clock level moves an output (the clock gate: GATE = 0 only)
+    values = [v for v in (0, 1) if all(level(o, act, v) == level(o, 1 - act, v) for o in outputs)]
+    if not values:
+        raise CharError(f"{name}: every stored value lets a {clk} edge move an output: no pin energy bench")
+
+    def make(i, v, st):
+        s = SLEWS[i]
+        full = s / (SLEW_HI - SLEW_LO)
+        t0 = 3.0 + full / 2                  # after _prep's store (it ends by 2.3 ns)
+        t1 = t0 + full + st
+        tend = t1 + full / 2 + st
+        w = _prep(sp, v)
+        w[d] = [(0, v)]
+        w[clk] = w[clk] + _ramp(t0, s, 1 - act, act) + _ramp(t1, s, act, 1 - act)
+        a, b = t0 - full / 2 - 0.05, t1 - full / 2 - 0.05
+        meas = [f"meas tran qa integ i(VDD) from={_fmt(a)}n to={_fmt(b)}n",
+                f"meas tran qb integ i(VDD) from={_fmt(b)}n to={_fmt(tend)}n"]
+        want = {}
+        for k, o in enumerate(outputs):
+            meas += [f"meas tran va_{k} find {{v_{o}}} at={_fmt(b - 0.01)}n",
+                     f"meas tran vb_{k} find {{v_{o}}} at={_fmt(tend - 0.001)}n"]
+            want[k] = (level(o, act, v), level(o, 1 - act, v))
+        return w, tend, meas, (b - a, tend - b, want)
+
+    fields = ["qa", "qb"] + [f"{x}_{k}" for k in range(len(outputs)) for x in ("va", "vb")]
+    todo = {(i, v): _settle_guess(SLEWS[i], load, drv) + 1.0 for i in range(len(SLEWS)) for v in values}
+    done = {}
+    for attempt in range(RETRIES + 1):
+        pts, extra = [], {}
+        for (i, v), st in todo.items():
+            w, tend, meas, ex = make(i, v, st)
+            extra[(i, v)] = ex
+            pts.append((f"{i}_{v}", w, load, tend, meas, fields))
+        recs = {r["key"]: r for r in run_seq_points(name, netlist, ports, dirs, corner, pts,
+                                                    f"rukeep {name} {clk} pin energy",
+                                                    work / f"{clk}_pin_energy_{attempt}",
+                                                    f"{name} {corner.name} {clk} pin energy")}
+        again = {}
+        for key, st in todo.items():
+            r = recs.get(f"{key[0]}_{key[1]}")
+            ok = r is not None and all(isinstance(r.get(f), float) for f in fields)
+            if ok:
+                for k, (wa, wb) in extra[key][2].items():
+                    if abs(r[f"va_{k}"] - V * wa) > SETTLE_TOL * V or abs(r[f"vb_{k}"] - V * wb) > SETTLE_TOL * V:
+                        ok = False
+            if ok:
+                done[key] = (r, extra[key])
+            else:
+                again[key] = st * 4
+        todo = again
+        if not todo:
+            break
+    if todo:
+        i, v = sorted(todo)[0]
+        raise CharError(f"{name}: {corner.name}: {clk} edges with {d} = stored {v} changed an output or did not "
+                        f"settle at slew {SLEWS[i]} ns after {RETRIES} retries ({work})")
+    to_act, from_act = [], []
+    for i in range(len(SLEWS)):
+        ea, eb = [], []
+        for v in values:
+            r, (wa, wb, _) = done[(i, v)]
+            ea.append((-V * r["qa"] - p_mean * wa * 1e-9) * 1e12)
+            eb.append((-V * r["qb"] - p_mean * wb * 1e-9) * 1e12)
+        to_act.append(sum(ea) / len(ea))
+        from_act.append(sum(eb) / len(eb))
+    return {"rise": to_act, "fall": from_act} if act else {"rise": from_act, "fall": to_act}
+
+
 def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, info: dict,
                work: Path, leak: dict) -> dict:
     """Arcs and constraints of a latch or flip-flop (cell.toml [latch] / [ff]):
@@ -590,10 +682,10 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
         their input arcs with the data pin holding IQ at the needed value;
       * clear / preset -> IQ and IQN outputs (timing_type clear / preset, 7 x 7);
       * setup and hold of data to the closing (latch) / capture (flip-flop) edge,
-        3 x 3 over data slew x clock slew, by bisection: the shortest time at
+        5 x 5 over data slew x clock slew, by bisection: the shortest time at
         which the cell still stores the new value (setup) / keeps the old one
         (hold) at the end of the run;
-      * recovery / removal of a flip-flop's clear / preset to the capture edge (3 x 3)
+      * recovery / removal of a flip-flop's clear / preset to the capture edge (5 x 5)
         and minimum pulse widths of the clock / enable and of clear / preset (scalar),
         by the same bisection."""
     V = corner.vdd
@@ -606,6 +698,10 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
     edge = "rise" if act else "fall"
     lo, hi = SLEW_LO * V, SLEW_HI * V
     p_mean = sum(leak.values()) / len(leak)
+    # the clock / enable pin's own energy (edges that change no output): the Liberty charges it on
+    # every edge of the pin, so an output arc of that pin carries only the energy beyond it
+    pin_e = clock_pin_energy(name, netlist, ports, dirs, corner, sp, work / "pin_energy", p_mean)
+    res["pin_power"] = {clk: pin_e}
 
     # data -> out while a latch is transparent
     if sp["kind"] == "latch" and direct:
@@ -630,6 +726,11 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             tabs = characterise_pin(name, netlist, ports, dirs, corner, a["input"], [(side, [(o, a["sense"])])],
                                     work / f"{a['input']}_{o}", leak)
             for oo, t in tabs[0]["outputs"].items():
+                if a["input"] == clk:     # the output rises on the clock's rising edge if positive unate
+                    up, dn = ("rise", "fall") if t["sense"] == "positive_unate" else ("fall", "rise")
+                    for i in range(len(SLEWS)):
+                        t["rise_energy"][i] = [e - pin_e[up][i] for e in t["rise_energy"][i]]
+                        t["fall_energy"][i] = [e - pin_e[dn][i] for e in t["fall_energy"][i]]
                 res["arcs"].append({"input": a["input"], "output": oo, "side": side, "n_sides": 1,
                                     "timing_type": "combinational", **t})
             res["pins"][a["input"]] = _caps(tabs[0]["cap_rise"] + tabs[0]["cap_fall"])
@@ -677,7 +778,7 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             t = {x: [[None] * 7 for _ in range(7)] for x in
                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
             for (i, j), (r, (w1, w2)) in done.items():
-                cf = LOADS[j] * drive(name) * 1e-12
+                cf = LOADS[j] * drive(name)             # pF: cf * V^2 in pJ, as the energies
                 e1 = (-V * r["qv1"] - p_mean * w1 * 1e-9) * 1e12
                 e2 = (-V * r["qv2"] - p_mean * w2 * 1e-9) * 1e12
                 up, dn_ = ("1", "2") if o == q else ("2", "1")
@@ -689,8 +790,9 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
                 # half one output rises and its load takes C V^2 from VDD
                 share = 1.0 if k == 0 else 0.0
                 eu, ed = (e1, e2) if o == q else (e2, e1)
-                t["rise_energy"][i][j] = share * (eu - cf * V * V)
-                t["fall_energy"][i][j] = share * (ed - (cf * V * V if len(direct) > 1 else 0.0))
+                pe = pin_e[edge][i]                      # both halves are active clock edges
+                t["rise_energy"][i][j] = share * (eu - pe - cf * V * V)
+                t["fall_energy"][i][j] = share * (ed - pe - (cf * V * V if len(direct) > 1 else 0.0))
                 if k == 0:
                     caps.append((-r["qi1"] if act else r["qi1"]) / V * 1e12)
             res["arcs"].append({"input": clk, "output": o, "side": {}, "n_sides": 1, "sense": "non_unate",
@@ -736,9 +838,12 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             for (i, j), (r, _) in done.items():
                 t["cell_rise" if up else "cell_fall"][i][j] = r[f"d_{k}"] * 1e9
                 t["rise_transition" if up else "fall_transition"][i][j] = r[f"s_{k}"] * 1e9
+            # typed by what the output does, as the kit types them: an output forced to 0 is a
+            # `clear` arc, one forced to 1 a `preset` arc (rk_dfrbp_1: RESET_B -> Q clear,
+            # RESET_B -> Q_N preset); the sense by the asserting edge
             res["arcs"].append({"input": cp, "output": o, "side": {}, "n_sides": 1,
                                 "sense": "positive_unate" if (ca == 1) == up else "negative_unate",
-                                "timing_type": kind_, **t})
+                                "timing_type": "preset" if up else "clear", **t})
         res["pins"][cp] = _caps([abs(r["qc"]) / V * 1e12 for r, _ in done.values()])
 
     # setup and hold of data to the closing / capture edge
@@ -752,11 +857,11 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
     # Every constraint is a bisection on a time tau in CONSTRAINT_RANGE, [fails, passes],
     # all keys of one iteration in one deck, after one reference run of every key at the
     # passing end.  key -> bench(key, tau):
-    #  setup / hold of data (dv = the data value after its edge), 3 x 3 over data slew a x
+    #  setup / hold of data (dv = the data value after its edge), over data slew a x
     #    clock slew b;
     #  recovery / removal of an asynchronous clear / preset of a flip-flop: it is released
     #    tau before (recovery: the edge captures the new data) / after (removal: the edge is
-    #    still ignored) the capture edge, 3 x 3 over its slew a x clock slew b;
+    #    still ignored) the capture edge, over its slew a x clock slew b (CONSTRAINT_SLEWS);
     #  min_pulse_width: the shortest pulse (tau = its width, 50 % to 50 %, at the second
     #    slew index) of the clock's active level (a flip-flop: also the inactive one, in
     #    which the master follows the data) and of clear / preset that still does its job.
@@ -765,8 +870,9 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
     # than in the reference run; where it must hold, it may move by less than GLITCH * VDD;
     # always it ends at the wanted level.  Pulse widths: the wanted level at the end.
     lo_hi = {}
-    for a in range(3):
-        for b in range(3):
+    nc = len(CONSTRAINT_SLEWS)
+    for a in range(nc):
+        for b in range(nc):
             for kind_ in ("setup", "hold"):
                 for dv in (1, 0):
                     lo_hi[(kind_, dv, a, b)] = list(CONSTRAINT_RANGE)     # [fails, passes]
@@ -775,12 +881,16 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
                     for cname in sp["ctl"]:
                         lo_hi[(kind_, cname, a, b)] = list(CONSTRAINT_RANGE)
     pulses = [(clk, act)] + ([(clk, 1 - act)] if sp["kind"] == "ff" else []) + list(sp["ctl"].values())
-    for pin_, lvl in pulses:      # narrower than one ramp (20-80 % slew / 0.6) the pulse has no shape
-        lo_hi[("pulse", pin_, lvl, 0)] = [CONSTRAINT_SLEWS[0] / (SLEW_HI - SLEW_LO), CONSTRAINT_RANGE[1]]
+    # a clock / enable pulse stores new data: once writing 1 and once writing 0 (the width is the
+    # worse of the two); clear / preset have one job (dv unused)
+    pulse_keys = [("pulse", pin_, lvl, dv) for pin_, lvl in pulses
+                  for dv in ((1, 0) if pin_ == clk else (1,))]
+    for key in pulse_keys:        # narrower than one ramp (20-80 % slew / 0.6) the pulse has no shape
+        lo_hi[key] = [PULSE_SLEW / (SLEW_HI - SLEW_LO), CONSTRAINT_RANGE[1]]
     tc = 6.5          # the clock edge: after the 2.3 ns prelude plus the widest window and ramp
     tend = tc + 5.5
     t_quiet = 2.6     # the prelude's stored value has settled
-    sw = CONSTRAINT_SLEWS[0]
+    sw = PULSE_SLEW
     latch = sp["kind"] == "latch"
     close = 1 - act if latch else act       # the clock level after the closing / capture edge
 
@@ -832,18 +942,18 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             lv = [ob(1 - forced, 1 - act, forced), ob(1 - forced, act, iq)]
             m, te = mode(lv, [tc])
             return w, lv[-1], m, te
-        _, pin_, lvl, _ = key                            # a pulse of width tau at level lvl
+        _, pin_, lvl, dv = key                           # a pulse of width tau at level lvl, writing dv
         if pin_ == clk and lvl == act:                   # store new data: a latch opens, a flip-flop captures
-            w = _prep(sp, 0)
-            w[d] = [(0, 0), (2.2, 0), (2.25, 1)]
+            w = _prep(sp, 1 - dv)
+            w[d] = [(0, 1 - dv), (2.2, 1 - dv), (2.25, dv)]
             w[clk] = w[clk] + _ramp(tc, sw, 1 - act, act) + _ramp(tc + tau, sw, act, 1 - act)
-            return w, ob(1, 1 - act, 1), "final", None
+            return w, ob(dv, 1 - act, dv), "final", None
         if pin_ == clk:                                  # flip-flop: master follows data in the other level
-            w = _prep(sp, 0)
-            w[d] = [(0, 0), (3.5, 0), (3.55, 1)]
+            w = _prep(sp, 1 - dv)
+            w[d] = [(0, 1 - dv), (3.5, 1 - dv), (3.55, dv)]
             w[clk] = w[clk] + [(3.0, 1 - act), (3.05, act)] + _ramp(tc, sw, act, 1 - act) \
                 + _ramp(tc + tau, sw, 1 - act, act)
-            return w, ob(1, act, 1), "final", None
+            return w, ob(dv, act, dv), "final", None
         cname = next(k for k, v in sp["ctl"].items() if v[0] == pin_)
         forced = 0 if cname == "clear" else 1
         w = _prep(sp, 1 - forced)
@@ -887,12 +997,24 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
                             f"(ends right: {ok}, delay {dl}, excursion {exc:.3f} VDD) ({work})")
         ref_delay[key] = dl
 
+    def pushout_scale(key) -> float:
+        """The delay that PUSHOUT is a fraction of: this point's reference delay, or the same
+        arc's at the fastest constrained-pin slew (index a = 0) when that is larger.  A slow
+        ramp can put the output's 50 % point at or before the input's (rk_lbit, fast, data
+        3.2 ns: D->Q -0.025 ns), where 10 % of the point's own delay allows no push-out at all."""
+        base = ref_delay[key]
+        if key[0] in ("setup", "hold", "recovery", "removal"):
+            k0 = ref_delay.get((key[0], key[1], 0, key[3]))
+            if k0 is not None:
+                return max(abs(base), abs(k0))
+        return abs(base)
+
     def passes(key, r) -> bool:
         ok, m, dl, exc = r
         if not ok:
             return False
         if m == "moves":
-            return dl is not None and dl <= (1 + PUSHOUT) * ref_delay[key]
+            return dl is not None and dl - ref_delay[key] <= PUSHOUT * pushout_scale(key)
         if m == "stays":
             return exc < GLITCH
         return True
@@ -903,14 +1025,14 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             tau = (f_ + p_) / 2
             lo_hi[key] = [f_, tau] if passes(key, rs[key]) else [tau, p_]
     for key, (f_, p_) in lo_hi.items():
-        lo = CONSTRAINT_SLEWS[0] / (SLEW_HI - SLEW_LO) if key[0] == "pulse" else CONSTRAINT_RANGE[0]
+        lo = PULSE_SLEW / (SLEW_HI - SLEW_LO) if key[0] == "pulse" else CONSTRAINT_RANGE[0]
         if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or (key[0] != "pulse" and f_ <= lo + 1e-9):
             raise CharError(f"{name}: {corner.name}: {key[0]} {key[1:]} time outside {lo, CONSTRAINT_RANGE[1]} ns")
     for kind_ in ("setup", "hold"):
         res["constraints"][kind_] = {
             "timing_type": f"{kind_}_{ctype}", "related_pin": clk, "pin": d,
-            "rise_constraint": [[lo_hi[(kind_, 1, a, b)][1] for b in range(3)] for a in range(3)],
-            "fall_constraint": [[lo_hi[(kind_, 0, a, b)][1] for b in range(3)] for a in range(3)]}
+            "rise_constraint": [[lo_hi[(kind_, 1, a, b)][1] for b in range(nc)] for a in range(nc)],
+            "fall_constraint": [[lo_hi[(kind_, 0, a, b)][1] for b in range(nc)] for a in range(nc)]}
     if sp["kind"] == "ff":
         for cname, (cp, ca) in sp["ctl"].items():
             for kind_ in ("recovery", "removal"):
@@ -918,10 +1040,15 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
                 edge_ = "rise_constraint" if ca == 0 else "fall_constraint"
                 res["constraints"][f"{kind_}_{cname}"] = {
                     "timing_type": f"{kind_}_{ctype}", "related_pin": clk, "pin": cp,
-                    edge_: [[lo_hi[(kind_, cname, a, b)][1] for b in range(3)] for a in range(3)]}
+                    edge_: [[lo_hi[(kind_, cname, a, b)][1] for b in range(nc)] for a in range(nc)]}
     res["min_pulse_width"] = {}
-    for pin_, lvl in pulses:
-        res["min_pulse_width"].setdefault(pin_, {})["high" if lvl else "low"] = lo_hi[("pulse", pin_, lvl, 0)][1]
+    res["min_pulse_width_by_data"] = {}
+    for key in pulse_keys:
+        _, pin_, lvl, dv = key
+        side = "high" if lvl else "low"
+        res["min_pulse_width_by_data"].setdefault(pin_, {}).setdefault(side, {})[str(dv)] = lo_hi[key][1]
+        mpw = res["min_pulse_width"].setdefault(pin_, {})
+        mpw[side] = max(mpw.get(side, 0.0), lo_hi[key][1])       # the worst over data values
     return res
 
 
@@ -1285,6 +1412,8 @@ def characterise_corner(name: str, out_dir: Path, corner: Corner, timing: bool =
         lt = seq_timing(name, netlist, ports, dirs, corner, info, work / "seq", leak)
         res["arcs"], res["pins"], res["constraints"] = lt["arcs"], lt["pins"], lt["constraints"]
         res["min_pulse_width"] = lt["min_pulse_width"]
+        res["min_pulse_width_by_data"] = lt["min_pulse_width_by_data"]
+        res["pin_power"] = lt["pin_power"]
         res["constraint_slews"] = list(CONSTRAINT_SLEWS)
     elif kind == "dynamic" and timing:
         res["pins"] = pin_caps(name, netlist, ports, dirs, corner, driven, work / "caps")

@@ -32,6 +32,8 @@ from .library import BUILD, cell_info, cell_names
 from .libread import Group, LibertyError, bilinear, cell_arcs, parse_liberty, table  # noqa: F401 (readers, re-exported)
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+PIN_ENERGY_TEMPLATE = "energy_7x1"      # input-pin internal power: one row over the input slews
+CONSTRAINT_TEMPLATE = f"constraint_{len(C.CONSTRAINT_SLEWS)}x{len(C.CONSTRAINT_SLEWS)}"
 
 
 
@@ -132,6 +134,12 @@ def cell_group(name: str, ch: dict, area: float) -> list:
           f"{I}  pg_pin (VSS) {{", f"{I}    pg_type : primary_ground;", f"{I}    voltage_name : VSS;", f"{I}  }}"]
     dtemp, etemp = _template_names(ch["drive"])
     functions = dict(info["function"])
+    clock_pin = None            # a latch's enable / a flip-flop's clock pin: `clock : true`
+    if kind in ("latch", "ff"):
+        clock_pin = ch["seq"]["enable" if kind == "latch" else "clocked_on"].replace("!", "").strip()
+    gate = info.get("clock_gate")
+    if gate:
+        L.append(f'{I}  clock_gating_integrated_cell : "{gate}";')
     if kind == "latch":
         lt = ch["seq"]
         L += [f"{I}  latch (IQ, IQN) {{", f'{I}    enable : "{lt["enable"]}";', f'{I}    data_in : "{lt["data_in"]}";']
@@ -152,6 +160,8 @@ def cell_group(name: str, ch: dict, area: float) -> list:
     for o in ch["outputs"]:
         arcs = [a for a in ch["arcs"] if a["output"] == o]
         L += [f"{I}  pin ({o}) {{", f"{I}    direction : output;"]
+        if gate:
+            L.append(f"{I}    clock_gate_out_pin : true;")
         if o in functions:
             L.append(f'{I}    function : "{functions[o]}";')
         L += [f"{I}    related_power_pin : VDD;", f"{I}    related_ground_pin : VSS;"]
@@ -159,9 +169,8 @@ def cell_group(name: str, ch: dict, area: float) -> list:
             L.append(f"{I}    max_capacitance : {num(max_capacitance(arcs, ch['loads'], ch['slews'][-1]))};")
         for a in _with_defaults(arcs):
             tt = a.get("timing_type", "combinational")
-            L += [f"{I}    timing () {{", f'{I}      related_pin : "{a["input"]}";']
-            if tt == "combinational":
-                L.append(f"{I}      timing_sense : {a['sense']};")
+            L += [f"{I}    timing () {{", f'{I}      related_pin : "{a["input"]}";',
+                  f"{I}      timing_sense : {a['sense']};"]
             L.append(f"{I}      timing_type : {tt};")
             if a["side"] is not None:
                 L += [f'{I}      when : "{C.when_string(a["side"])}";',
@@ -186,8 +195,14 @@ def cell_group(name: str, ch: dict, area: float) -> list:
             raise LibertyError(f"{name}: {ch['corner']}: pin {p} has no capacitance")
         cap = (c["rise_capacitance"] + c["fall_capacitance"]) / 2
         d = "input" if p in ch["inputs"] else "inout"
-        L += [f"{I}  pin ({p}) {{", f"{I}    direction : {d};",
-              f"{I}    related_power_pin : VDD;", f"{I}    related_ground_pin : VSS;",
+        L += [f"{I}  pin ({p}) {{", f"{I}    direction : {d};"]
+        if p == clock_pin:
+            L.append(f"{I}    clock : true;")
+            if gate:
+                L.append(f"{I}    clock_gate_clock_pin : true;")
+        if gate and p == ch["seq"]["data_in"]:
+            L.append(f"{I}    clock_gate_enable_pin : true;")
+        L += [f"{I}    related_power_pin : VDD;", f"{I}    related_ground_pin : VSS;",
               f"{I}    capacitance : {num(cap)};",
               f"{I}    rise_capacitance : {num(c['rise_capacitance'])};",
               f"{I}    rise_capacitance_range ({num(c['rise_capacitance_range'][0])}, {num(c['rise_capacitance_range'][1])});",
@@ -196,13 +211,19 @@ def cell_group(name: str, ch: dict, area: float) -> list:
               f"{I}    max_transition : {num(ch['slews'][-1])};"]
         for lvl, v in sorted(ch.get("min_pulse_width", {}).get(p, {}).items()):
             L.append(f"{I}    min_pulse_width_{lvl} : {num(v)};")
+        pe = ch.get("pin_power", {}).get(p)
+        if pe:           # energy of the pin's edges that change no output (every edge is charged it)
+            L += [f"{I}    internal_power () {{"]
+            L += _table("rise_power", PIN_ENERGY_TEMPLATE, [pe["rise"]], I + "      ")
+            L += _table("fall_power", PIN_ENERGY_TEMPLATE, [pe["fall"]], I + "      ")
+            L.append(f"{I}    }}")
         for k, cons in sorted(ch.get("constraints", {}).items()):   # setup, hold, recovery_*, removal_*
             if cons["pin"] == p:
                 L += [f"{I}    timing () {{", f'{I}      related_pin : "{cons["related_pin"]}";',
                       f"{I}      timing_type : {cons['timing_type']};"]
                 for t in ("rise_constraint", "fall_constraint"):
                     if t in cons:
-                        L += _table(t, "constraint_3x3", cons[t], I + "      ")
+                        L += _table(t, CONSTRAINT_TEMPLATE, cons[t], I + "      ")
                 L.append(f"{I}    }}")
         L.append(f"{I}  }}")
     L.append(f"{I}}}")
@@ -224,7 +245,9 @@ def liberty_text(corner: C.Corner, chars: dict, areas: dict) -> str:
          f" Table index_1: input slew (20-80 %, ns) {', '.join(num(s) for s in slews)}.",
          f" Table index_2: load (pF) {', '.join(num(c) for c in C.LOADS)} times the drive strength (_N in the cell name).",
          " Delay 50 % -> 50 %; transition 20 % -> 80 %; internal power = energy per output",
-         " transition (pJ) from VDD less C_load V^2 on a rising output and less the static leakage.",
+         " transition (pJ) from VDD less C_load V^2 on a rising output and less the static leakage;",
+         " a clock / enable pin's own internal power is the energy of its edges that change no output,",
+         " and an output arc of that pin carries only the energy beyond it.",
          "*/",
          f"library ({name}) {{",
          "  delay_model : table_lookup;",
@@ -261,9 +284,12 @@ def liberty_text(corner: C.Corner, chars: dict, areas: dict) -> str:
               f"  power_lut_template ({et}) {{", "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;",
               f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }"]
+    if any(c.get("pin_power") for c in chars.values()):
+        L += [f"  power_lut_template ({PIN_ENERGY_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
+              f'    index_1 ("{", ".join(num(s) for s in slews)}");', "  }"]
     if any(c.get("constraints") for c in chars.values()):
         idx = ", ".join(num(s) for s in C.CONSTRAINT_SLEWS)
-        L += ["  lu_table_template (constraint_3x3) {", "    variable_1 : constrained_pin_transition;",
+        L += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
               "    variable_2 : related_pin_transition;", f'    index_1 ("{idx}");', f'    index_2 ("{idx}");', "  }"]
     for cell in sorted(chars):
         L += cell_group(cell, chars[cell], areas[cell])

@@ -24,6 +24,7 @@ TAP = "rk_tap"
 
 
 KINDS = ("comb", "tie", "tap", "fill", "latch", "ff", "dynamic")
+CLOCK_GATES = ("latch_posedge", "latch_negedge")     # Liberty clock_gating_integrated_cell values
 
 
 def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
@@ -51,7 +52,9 @@ def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
         Q_N = "IQN"
 
     A clock gate is a latch: [latch] enable = "!CLK", data_in = "GATE",
-    [function] GCLK = "CLK & IQ".  Optional `verilog = (a TOML string)`: a hand-written
+    [function] GCLK = "CLK & IQ", and `clock_gate = "latch_posedge"` (the Liberty
+    clock_gating_integrated_cell: the latch's enable pin is the clock-gate clock pin,
+    data_in the enable pin, the outputs the gated clock).  Optional `verilog = (a TOML string)`: a hand-written
     module body used in views/rukeep.v instead of the generated one (required
     for kind dynamic, whose behaviour no Liberty statement describes); ports
     are declared from the schematic.  rukeep.verilog reads this schema.
@@ -69,6 +72,8 @@ def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
         raise draw.LayoutError(f"{name}: cell.toml: {e}") from e
     if info.get("kind") not in KINDS:
         raise draw.LayoutError(f"{name}: cell.toml kind must be one of {KINDS}")
+    if "clock_gate" in info and (info["kind"] != "latch" or info["clock_gate"] not in CLOCK_GATES):
+        raise draw.LayoutError(f"{name}: cell.toml clock_gate must be one of {CLOCK_GATES}, on a latch")
     info.setdefault("kit", "")
     info.setdefault("function", {})
     return info

@@ -224,6 +224,123 @@ def test_opensta_check_catches_a_broken_liberty(work):
     assert sta_faults(bad, work), "a Liberty with an unknown timing_sense passed"
 
 
+def sta_async_edges(lib: Path, work: Path) -> dict:
+    """What OpenSTA builds from a Liberty's clear / preset arcs: for every latch / flip-flop
+    with clear or preset in its cell.toml, {(cell, control pin, output): {(in edge, out edge)}}
+    from `report_edges` on a one-instance design (v = fall, ^ = rise)."""
+    cells = [n for n in NAMES if library.cell_info(n)["kind"] in ("latch", "ff")
+             and any(library.cell_info(n)[library.cell_info(n)["kind"]].get(k) for k in ("clear", "preset"))]
+    out = {}
+    for n in cells:
+        info = library.cell_info(n)
+        st = info[info["kind"]]
+        sch = (BUILD / "cells" / n / f"{n}.spice").read_text()
+        dirs = C.pin_directions(sch, n)
+        pins = [q for q in dirs if q not in ("VDD", "VSS")]
+        d = work / n
+        d.mkdir(parents=True, exist_ok=True)
+        decl = ", ".join(f"{'input' if dirs[q] == 'I' else 'output'} {q.lower()}_p" for q in pins)
+        conn = ", ".join(f".{q}({q.lower()}_p)" for q in pins)
+        (d / "t.v").write_text(f"module t ({decl});\n  {n} u ({conn});\nendmodule\n")
+        ctl = sorted({st[k].lstrip("!") for k in ("clear", "preset") if st.get(k)})
+        (d / "t.tcl").write_text(f"read_liberty {{{lib}}}\nread_verilog {d / 't.v'}\nlink_design t\n"
+                                 + "".join(f"report_edges -from u/{c}\n" for c in ctl) + "exit\n")
+        r = subprocess.run(["sta", "-no_init", "-exit", str(d / "t.tcl")], capture_output=True, text=True,
+                           timeout=300)
+        arc = None
+        for line in r.stdout.splitlines():
+            m = re.match(r"^(\w+) -> (\w+) (.*)$", line)
+            if m:
+                arc = (n, m.group(1), m.group(2)) if "Set/Clr" in m.group(3) else None
+                if arc:
+                    out.setdefault(arc, set())
+                continue
+            m = re.match(r"^\s+([v^]) -> ([v^]) ", line)
+            if m and arc:
+                out[arc].add((m.group(1), m.group(2)))
+    return out
+
+
+def async_faults(lib: Path, work: Path) -> list:
+    """Every clear / preset arc as OpenSTA builds it: the control's asserting edge only, to the
+    value it forces on each output (IQ: 0 for clear, 1 for preset; IQN the other), and no
+    output left without its arc (the kit types them so: RESET_B -> Q clear, -> Q_N preset)."""
+    got = sta_async_edges(lib, work)
+    faults = []
+    for n in sorted({k[0] for k in got} | {n for n in NAMES if library.cell_info(n)["kind"] == "ff"}):
+        info = library.cell_info(n)
+        if info["kind"] not in ("latch", "ff"):
+            continue
+        st = info[info["kind"]]
+        fn = {**info["function"], **({st["out"]: "IQ"} if st.get("out") else {})}
+        for k, forced in (("clear", 0), ("preset", 1)):
+            if not st.get(k):
+                continue
+            pin = st[k].lstrip("!")
+            edge = "v" if st[k].startswith("!") else "^"
+            for o, f in fn.items():
+                if f.strip() not in ("IQ", "IQN"):
+                    continue
+                val = forced if f.strip() == "IQ" else 1 - forced
+                want = {(edge, "^" if val else "v")}
+                have = got.get((n, pin, o), set())
+                if have != want:
+                    faults.append(f"{n}: {pin} -> {o}: OpenSTA builds {sorted(have)}, want {sorted(want)}")
+    return faults
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
+def test_opensta_builds_clear_and_preset_arcs(corner, work):
+    assert async_faults(committed(corner), work) == []
+
+
+def test_async_arc_check_catches_the_old_typing(work):
+    """rk_dfrbp_1 as it was: RESET_B -> Q_N typed `clear` with cell_rise only, no timing_sense
+    (OpenSTA built no RESET_B -> Q_N arc, and timed the release of RESET_B as a clear)."""
+    text = committed(CORNERS[0]).read_text()
+    start = text.index("  cell (rk_dfrbp_1) {")
+    end = text.find("\n  cell (", start + 1)
+    cell = text[start:end]
+    bad = re.sub(r'(related_pin : "RESET_B";)\s*timing_sense : \w+;\s*timing_type : \w+;',
+                 r"\1\n      timing_type : clear;", cell)
+    assert bad != cell
+    lib = work / "old.lib"
+    lib.write_text(text[:start] + bad + text[end:])
+    faults = async_faults(lib, work / "sta")
+    assert any("RESET_B -> Q_N" in f for f in faults) and any("RESET_B -> Q:" in f for f in faults), faults
+
+
+ICG_RTL = """module t (input clk, input en, input [3:0] d, output reg [3:0] q);
+  always @(posedge clk) if (en) q <= d;
+endmodule
+"""
+
+
+def icg_selected(lib: Path, work: Path) -> tuple:
+    """(the rising-edge ICG Yosys' clockgate pass picks from the Liberty, FFs it gated): it takes
+    cells with clock_gating_integrated_cell and their clock-gate pin attributes, as synthesis does."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "t.v").write_text(ICG_RTL)
+    r = subprocess.run(["yosys", "-p", f"read_verilog {work / 't.v'}; synth -top t -run begin:fine; techmap; opt; "
+                        f"clockgate -liberty {lib}"], capture_output=True, text=True, timeout=300)
+    m = re.search(r"Selected rising edge ICG \\?(\S+) from Liberty file", r.stdout)
+    n = re.search(r"Converted (\d+) FFs", r.stdout)
+    return (m.group(1) if m else None), (int(n.group(1)) if n else 0)
+
+
+def test_clock_gate_is_found_by_synthesis(work):
+    """Every Liberty offers rk_lgcp_1 as the rising-edge integrated clock gate."""
+    for c in CORNERS:
+        assert icg_selected(committed(c), work / c.name) == ("rk_lgcp_1", 4), c.name
+
+
+def test_clock_gate_check_catches_missing_attributes(work):
+    text = committed(CORNERS[0]).read_text()
+    bad = work / "no_icg.lib"
+    bad.write_text(re.sub(r"\n\s*clock_gating_integrated_cell : [^;]*;", "", text))
+    assert icg_selected(bad, work / "bad") == (None, 0)
+
+
 # --------------------------------------------------------------------------- provenance and content
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
 def test_liberty_made_from_extracted_netlists(corner):
@@ -251,6 +368,41 @@ def test_liberty_content(corner):
                         for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                             i1, i2, rows = liberty.table(tg.sub(t)[0], lib)
                             assert len(i1) == len(i2) == len(rows) == 7 and all(len(r) == 7 for r in rows)
+        if kind in ("latch", "ff"):
+            assert not seq_pin_faults(lib, n), seq_pin_faults(lib, n)
+
+
+def seq_pin_faults(lib, n: str) -> list:
+    """A latch's enable / a flip-flop's clock pin is `clock : true` and carries its own
+    internal_power (rise and fall over the slew indices); every timing arc of the cell has
+    a timing_sense."""
+    info = library.cell_info(n)
+    st = info[info["kind"]]
+    clk = st["enable" if info["kind"] == "latch" else "clocked_on"].lstrip("!")
+    pins = {p.args[0]: p for p in lib.sub("cell", n)[0].sub("pin")}
+    faults = []
+    if pins[clk].attrs.get("clock") != "true":
+        faults.append(f"{n}: {clk} is not clock : true")
+    ip = pins[clk].sub("internal_power")
+    if not ip or not all(ip[0].sub(k) and len(liberty.table(ip[0].sub(k)[0], lib)[2][0]) == len(C.SLEWS)
+                         for k in ("rise_power", "fall_power")):
+        faults.append(f"{n}: {clk} has no input-pin internal_power over the slews")
+    for pin in pins.values():
+        for tg in pin.sub("timing"):
+            tt = tg.attrs.get("timing_type", "combinational")
+            if not tt.startswith(("setup", "hold", "recovery", "removal")) and "timing_sense" not in tg.attrs:
+                faults.append(f"{n}: {tt} arc {tg.attrs.get('related_pin')} -> {pin.args[0]} has no timing_sense")
+    return faults
+
+
+def test_seq_pin_check_catches_a_missing_clock_power():
+    text = committed(CORNERS[0]).read_text()
+    start = text.index("  cell (rk_dlhq_1) {")
+    end = text.index("\n  cell (", start + 1)
+    cell = re.sub(r"clock : true;", "", text[start:end], count=1)
+    cell = re.sub(r"(pin \(GATE\) \{.*?)internal_power \(\)", r"\1internal_energy ()", cell, count=1, flags=re.S)
+    faults = seq_pin_faults(liberty.parse_liberty(text[:start] + cell + text[end:]), "rk_dlhq_1")
+    assert any("clock : true" in f for f in faults) and any("internal_power" in f for f in faults), faults
 
 
 def sequential_faults(lib_text: str) -> list:

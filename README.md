@@ -57,9 +57,17 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
 
 ## Views, characterisation and reports
 - Liberty (`views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`): NLDM 7x7 delay, transition and
-  internal power per arc, pin capacitance, leakage per state; latches and flip-flops also setup / hold (3x3),
-  recovery / removal of clear (3x3) and minimum pulse widths.  A constraint is met while clock->Q (a
-  transparent latch: D->Q) is at most 10 % later than with the constraint far met and an output that must
+  internal power per arc, pin capacitance, leakage per state; latches and flip-flops also setup / hold (5x5
+  over 0.02-3.2 ns: a 7x7 sweep of all four sequential cells interpolates within 21 ps), recovery / removal
+  of clear (5x5), minimum pulse widths (the worst over data values), `clock : true` on clock / enable pins
+  and their own input-pin internal power (1-D over the input slew: the energy of an edge that changes no
+  output; an output arc of that pin carries only the energy beyond it).  A flip-flop's clear / preset arcs are
+  typed by what each output does (RESET_B -> Q `clear`, RESET_B -> Q_N `preset`, with their timing_sense), as
+  the kit does; the clock gate carries `clock_gating_integrated_cell` and its clock-gate pin attributes
+  (`clock_gate` in its cell.toml).  A constraint is met while clock->Q (a
+  transparent latch: D->Q) is at most 10 % later than with the constraint far met (10 % of the larger of that
+  delay and the same arc's at the fastest data slew: a 3.2 ns data ramp can put Q's 50 % point before D's)
+  and an output that must
   hold moves by less than 10 % of VDD (`characterise.PUSHOUT`, `GLITCH`), so setup + hold is a real window.
   Every run uses the extracted netlist (klayout-pex, R and C) with its wire resistors shorted
   (`rukeep.pex.lumped`: every device and capacitance kept; a cell's wires are 0.03-34 ohm against kilo-ohm
