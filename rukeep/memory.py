@@ -251,7 +251,9 @@ def hold(kind: str, nl: dict, keeper: bool = True, work: Path = WORK, seconds: f
     ln.src["req"] = [(0, 0), (t_req, 1)]
     stop = t_req * 1e-9 + seconds
     tag = f"{kind}_{'keeper' if keeper else 'nokeeper'}"
-    an = [f"tran 1n {stop:.6g} 0 {seconds / 200:.6g}",
+    # reltol 1e-5: at the default 1e-3 the solver's error at 3.6 V (3.6 mV) is larger than the droop
+    # itself (rom, keeper: 3.59938 V at 1e-3, 3.59988 V at 1e-5 and at 1e-6)
+    an = ["option reltol=1e-5", f"tran 1n {stop:.6g} 0 {seconds / 200:.6g}",
           f"meas tran vmin min v(line) from={t_req + 1:g}n to={stop:.6g}",
           f"meas tran vend find v(line) at={stop:.6g}",
           f"meas tran ymax max v(y) from={t_req + 1:g}n to={stop:.6g}",
