@@ -311,11 +311,17 @@ def flip_flop(name: str) -> CellSpec:
     an inverter RESET_B -> R;
     slave latch (transparent while CLK high; the latch of `latch`), with its own clock inverter:
         b -> clocked inverter -> c -> nor2(c, R) -> e, e -> clocked inverter -> c
-    outputs: e -> inverter -> Q_N -> inverter -> Q.
-    R = 1 forces b = 0 and e = 0 in both loops, so Q = 0 whatever CLK does.
-    Each clock inverter's output is a full strip that no Metal1 can cross, so three nets
-    cross in Metal2 (row.M2_TRACKS): CLK to the slave's clock inverter, b to the slave's input,
-    R to the slave's nor2.  The keepers' data gates are L_KEEP long."""
+    outputs, each with its own driver: e -> inverter -> Q_N, and e -> inverter -> x -> inverter -> Q.
+    Q's inverter loads only x, which is not on Q_N's path; Q_N's inverter loads e, so Q_N's load
+    still reaches Q through that inverter's gate-drain (Miller) capacitance on e, within the 2 %
+    that tests/test_outputs_independent.py allows (1 against 100 fF on the other output).
+    Q = !c would save a stage and two devices, but c rises slowly (clocked PMOS stack after CN2)
+    and the Miller capacitance of Q's inverter on c moved Q_N's rise by 2.2 %.
+    R = 1 forces b = 0 and e = 0 in both loops, so Q = 0 and Q_N = 1 whatever CLK does.
+    Each clock inverter's (and each output stage's) output is a full strip that no Metal1 can
+    cross, so four nets cross in Metal2 (row.M2_TRACKS): CLK to the slave's clock inverter, b to
+    the slave's input, R to the slave's nor2, e to the inverters of x and Q_N (over x and Q, so
+    that Q_N's strip stays clear of e and x).  The keepers' data gates are L_KEEP long."""
     g1, g2c = LV["g1"], LV["g2"] + R.CONT
     cols = [
         D("CN", "CN"),                                                # 0  master clock inverter
@@ -354,13 +360,15 @@ def flip_flop(name: str) -> CellSpec:
         G("R", "g0", PIN_DOWN_G0),                                    # 33 Via1 on m2n0
         D("VSS", "e"),                                                # 34
         BREAK,                                                        # 35
-        S,                                                            # 36 e -> Q_N
-        G("e", "g2"),                                                 # 37
-        D("Q_N", "Q_N"),                                              # 38
-        BREAK,                                                        # 39
-        S,                                                            # 40 Q_N -> Q
-        G("Q_N", "g1"),                                               # 41
-        D("Q", "Q"),                                                  # 42
+        D("x", "x"),                                                  # 36 e -> x
+        G("e", ("g1", "g2"), MID),                                    # 37 Via1 on m2g
+        S,                                                            # 38
+        G("x", "g0"),                                                 # 39 x -> Q
+        D("Q", "Q"),                                                  # 40
+        BREAK,                                                        # 41
+        S,                                                            # 42 e -> Q_N
+        G("e", ("g1", "g2"), MID),                                    # 43 Via1 on m2g
+        D("Q_N", "Q_N"),                                              # 44
     ]
     wires = [Wire("CN", "g1", 0, 5), Wire("CN", "g2", 0, 7), Wire("CLK", "p0", 1, 5), Wire("CLK", "g0", 1, 7),
              Wire("a", "n0", 6, 11), Wire("a", "p0", 6, 11),
@@ -368,10 +376,11 @@ def flip_flop(name: str) -> CellSpec:
              Wire("R", "g0", 13, 18),
              Wire("CLK", "g1", 21, 25), Wire("CLK", "g2", 21, 27), Wire("CN2", "g0", 20, 27), Wire("CN2", "p0", 20, 25),
              Wire("c", "n0", 26, 31), Wire("c", "p0", 26, 31),
-             Wire("e", "g1", 29, 32), Wire("e", "g2", 29, 34), Wire("e", "g2", 34, 37),
-             Wire("Q_N", "g1", 38, 41)]
+             Wire("e", "g1", 29, 32), Wire("e", "g2", 29, 34),
+             Wire("x", "g0", 36, 39)]
     metal2 = [M2Path("CLK", [(1, "m2p0"), (21, "m2p0"), (21, "m2g")]),
               M2Path("b", [(9, "m2g"), (10, "m2g"), (10, "m2n1"), (23, "m2n1")]),
-              M2Path("R", [(13, "m2n0"), (33, "m2n0")])]
+              M2Path("R", [(13, "m2n0"), (33, "m2n0")]),
+              M2Path("e", [(29, "m2g"), (37, "m2g")]), M2Path("e", [(37, "m2g"), (43, "m2g")])]
     return CellSpec(name, ["CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"], cols, WN_NARROW, WP_NARROW,
                     wires, metal2=metal2)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rk_dfrbp_1: rising-edge D flip-flop, asynchronous clear while RESET_B=0. Master (transparent while CLK=0): D -> clocked inverter -> a -> nor2(a,R) -> b -> clocked inverter -> a. Slave (transparent while CLK=1, own clock inverter CN2): b -> clocked inverter -> c -> nor2(c,R) -> e -> clocked inverter -> c. R = !RESET_B forces b = e = 0. Q_N = !e, Q = !Q_N. Keeper data devices L=0.9, rest L=0.45; N 0.45, P 0.6} 0 -120 0 0 0.3 0.3 {}
+T {rk_dfrbp_1: rising-edge D flip-flop, asynchronous clear while RESET_B=0. Master (transparent while CLK=0): D -> clocked inverter -> a -> nor2(a,R) -> b -> clocked inverter -> a. Slave (transparent while CLK=1, own clock inverter CN2): b -> clocked inverter -> c -> nor2(c,R) -> e -> clocked inverter -> c. R = !RESET_B forces b = e = 0. Each output has its own driver: Q_N = !e, and Q = !x with x = !e (NX/PX), so neither output's delay depends on the other output's load. Keeper data devices L=0.9, rest L=0.45; N 0.45, P 0.6} 0 -120 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=D}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=RESET_B}
@@ -404,7 +404,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 460 1200 0 0 {name=l32_0 lab=Q_N}
+C {lab_pin.sym} 460 1200 0 0 {name=l32_0 lab=x}
 C {lab_pin.sym} 500 1200 2 0 {name=l32_1 lab=VSS}
 C {lab_pin.sym} 500 1170 2 0 {name=l32_2 lab=Q}
 C {lab_pin.sym} 500 1230 2 0 {name=l32_3 lab=VSS}
@@ -416,7 +416,31 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 700 1200 0 0 {name=l33_0 lab=Q_N}
+C {lab_pin.sym} 700 1200 0 0 {name=l33_0 lab=x}
 C {lab_pin.sym} 740 1200 2 0 {name=l33_1 lab=VDD}
 C {lab_pin.sym} 740 1170 2 0 {name=l33_2 lab=VDD}
 C {lab_pin.sym} 740 1230 2 0 {name=l33_3 lab=Q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1200 0 0 {name=NX
+l=0.45u
+w=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 940 1200 0 0 {name=l34_0 lab=e}
+C {lab_pin.sym} 980 1200 2 0 {name=l34_1 lab=VSS}
+C {lab_pin.sym} 980 1170 2 0 {name=l34_2 lab=x}
+C {lab_pin.sym} 980 1230 2 0 {name=l34_3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=PX
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 1200 0 0 {name=l35_0 lab=e}
+C {lab_pin.sym} 1220 1200 2 0 {name=l35_1 lab=VDD}
+C {lab_pin.sym} 1220 1170 2 0 {name=l35_2 lab=VDD}
+C {lab_pin.sym} 1220 1230 2 0 {name=l35_3 lab=x}

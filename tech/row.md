@@ -24,7 +24,7 @@ Rules are the kit's (ihp-sg13g2 layout rules, as checked by `libs.tech/klayout/t
 | gap levels g0 / g1 | poly contacts and Metal1 wires at y = 1.37 / 1.76 (contact lower edge) | Cnt 0.14 to Activ, M1.b 0.18 between the levels and to the diffusion strips |
 | narrow levels n0 / g2 / p0 | 0.90 / 2.17 / 2.57, only in cells with N diffusion <= 0.45 and P diffusion <= 0.60 wide; g2 alone also in cells with P diffusion <= 0.90 | n0: Cnt 0.14 above N Activ ending at 0.76; p0: Cnt 0.14 below P Activ starting at 2.87; M1.b 0.18 wire-to-wire and wire-to-pad between neighbouring levels |
 | longer gates | L 0.90 on the data gates of latch and flip-flop keepers, 1.00 in the bus keeper (`G.l`) | leakage where speed does not matter: ngspice, tt, 3.3 V across an off device (Vgs 0): NMOS W 0.6 28.9 pA at L 0.45, 4.8 pA at L 0.90 (125 C; 76 fA / 6.3 fA at 27 C); PMOS W 0.9 40.5 pA / 11.8 pA (125 C); a stack of two L 0.45 NMOS 6.5 pA (125 C) |
-| Metal2 tracks | y = 0.52 / 0.93 (over N), 2.05 (in the gap), 2.80 / 3.21 (over P), wire 0.20 | only where a net cannot cross a cell in Metal1 (the flip-flop: CLK, the master output and the clear line); Mn.a 0.20 + Mn.b 0.21 between tracks; each Via1 sits on a pin pad or full strip with V1.c 0.01 and 0.05 endcaps; rukeep.lef declares the Metal2 as OBS |
+| Metal2 tracks | y = 0.52 / 0.93 (over N), 2.05 (in the gap), 2.80 / 3.21 (over P), wire 0.20 | only where a net cannot cross a cell in Metal1 (the flip-flop: CLK, the master output, the clear line and the slave output e to both output stages); Mn.a 0.20 + Mn.b 0.21 between tracks; each Via1 sits on a pin pad or full strip with V1.c 0.01 and 0.05 endcaps; rukeep.lef declares the Metal2 as OBS |
 
 ## Edges: how cells abut and how rows end
 Every cell draws the same layers at its edges, so any two cells abut in any orientation, and a row end needs no end cell:
