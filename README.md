@@ -64,7 +64,9 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
   output; an output arc of that pin carries only the energy beyond it).  A flip-flop's clear / preset arcs are
   typed by what each output does (RESET_B -> Q `clear`, RESET_B -> Q_N `preset`, with their timing_sense), as
   the kit does; the clock gate carries `clock_gating_integrated_cell` and its clock-gate pin attributes
-  (`clock_gate` in its cell.toml).  A constraint is met while clock->Q (a
+  (`clock_gate` in its cell.toml).  A cell with both Q and Q_N drives each from its own stage, so that an
+  output's delay does not depend on the other's load, which NLDM cannot express
+  (`tests/test_outputs_independent.py`: under 2 % from 1 to 100 fF on the other output).  A constraint is met while clock->Q (a
   transparent latch: D->Q) is at most 10 % later than with the constraint far met (10 % of the larger of that
   delay and the same arc's at the fastest data slew: a 3.2 ns data ramp can put Q's 50 % point before D's)
   and an output that must
