@@ -295,8 +295,10 @@ MPSC2 s10 c VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
 MPSR e R s10 VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
 MNQN Q_N e VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
 MPQN Q_N e VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
-MNQ Q Q_N VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
-MPQ Q Q_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+MNQ Q x VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+MPQ Q x VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+MNX x e VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+MPX x e VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
 .ends
 
 .subckt rk_dlhq_1 D GATE Q VDD VSS

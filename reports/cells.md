@@ -18,7 +18,7 @@ Kit cell: the sg13g2_stdcell (1.2 V) cell of the same function; area from the ki
 | rk_buf_4 | 4.80 x 3.78 | 18.14 | 4 | clean | match | sg13g2_buf_4 | 14.52 | 1.25 |
 | rk_buf_8 | 9.12 x 3.78 | 34.47 | 4 | clean | match | sg13g2_buf_8 | 23.59 | 1.46 |
 | rk_cam | 9.12 x 3.78 | 34.47 | 16 | clean | match | none | - | - |
-| rk_dfrbp_1 | 17.28 x 3.78 | 65.32 | 34 | clean | match | sg13g2_dfrbp_1 | 52.62 | 1.24 |
+| rk_dfrbp_1 | 18.24 x 3.78 | 68.95 | 36 | clean | match | sg13g2_dfrbp_1 | 52.62 | 1.31 |
 | rk_dlhq_1 | 6.24 x 3.78 | 23.59 | 12 | clean | match | sg13g2_dlhq_1 | 30.84 | 0.76 |
 | rk_fill_1 | 0.48 x 3.78 | 1.81 | 0 | clean | match | sg13g2_fill_1 | 1.81 | 1.00 |
 | rk_fill_2 | 0.96 x 3.78 | 3.63 | 0 | clean | match | sg13g2_fill_2 | 3.63 | 1.00 |

@@ -52,7 +52,7 @@ pW; mean over the states / worst state; the last column is the typical mean agai
 | rk_buf_4 | comb | 2 | 2.38 | 3.10 | 651 | 747 | 176 | 229 | 0.0069 |
 | rk_buf_8 | comb | 2 | 4.75 | 6.19 | 1301 | 1495 | 352 | 458 | 0.0137 |
 | rk_cam | dynamic | 13 | 0.995 | 1.33 | 353 | 519 | 81.9 | 126 | 0.0029 |
-| rk_dfrbp_1 | ff | 12 | 3.05 | 4.14 | 1019 | 1326 | 281 | 379 | 0.0088 |
+| rk_dfrbp_1 | ff | 12 | 3.35 | 4.66 | 1121 | 1456 | 304 | 419 | 0.0097 |
 | rk_dlhq_1 | latch | 6 | 0.989 | 1.25 | 327 | 392 | 91.6 | 125 | 0.0028 |
 | rk_fill_1 | fill | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 |
 | rk_fill_2 | fill | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 |
@@ -92,6 +92,6 @@ Where a cell departs from the row's default devices (L = 0.45 / 0.40 um) to leak
 what and, where it was measured, by how much; the row-wide figures for longer gates and stacks are in
 `tech/row.md` ("longer gates").  As written in each cell.toml:
 
-- `rk_dfrbp_1`: rising-edge D flip-flop with asynchronous clear; master and slave loops close through nor2(., R), R = !RESET_B; the keepers' data devices are L = 0.9 (leakage); CLK, the master output and R cross to the slave in Metal2. Measured (schematic netlist, ngspice tt 3.3 V, RESET_B = 1, mean over CLK and D): 0.96 pA at 25 C and 306 pA at 125 C, against 1.04 pA and 351 pA with L = 0.45 keepers.
+- `rk_dfrbp_1`: rising-edge D flip-flop with asynchronous clear; master and slave loops close through nor2(., R), R = !RESET_B; the keepers' data devices are L = 0.9 (leakage); CLK, the master output and R cross to the slave in Metal2. Each output has its own driver (Q_N = !e; Q through a two-inverter buffer from e), so neither output's delay depends on the other's load; e reaches both in Metal2. Measured (schematic netlist, ngspice tt 3.3 V, RESET_B = 1, operating point holding Q = D, mean over CLK and D): 1.05 pA at 25 C and 360 pA at 125 C, against 1.10 pA and 384 pA with L = 0.45 keepers.
 - `rk_dlhq_1`: transparent while GATE is high; the keeper's data devices are L = 0.9 (leakage), the rest L = 0.45. Measured (schematic netlist, ngspice tt 3.3 V, hold with GATE = 0, mean of the four D/Q states): 0.27 pA at 25 C and 93.9 pA at 125 C, against 0.30 pA and 112.9 pA with an L = 0.45 keeper.
 - `rk_sighold`: bus keeper: holds the last level driven onto SH through a weak (L = 1.0) inverter; no Liberty function. Measured (schematic netlist, ngspice tt 3.3 V, SH held at 0 and at 1, mean): 0.17 pA at 25 C and 41.6 pA at 125 C, against 0.22 pA and 66.0 pA with an L = 0.45 keeper.

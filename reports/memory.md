@@ -34,12 +34,12 @@ Evaluate phase (REQ high, footer on) with no pull-down path, mos_ff, 125 C, 3.6 
 
 | line | keeper | level before | lowest in 1 ms | droop | result |
 |---|---|---|---|---|---|
-| CAM match line | yes | 3.600 V | 3.599 V | 0.03 % | holds |
+| CAM match line | yes | 3.600 V | 3.599 V | 0.02 % | holds |
 | CAM match line | removed | 3.600 V | 0.004 V | 99.88 % | fails |
-| read bitline | yes | 3.600 V | 3.599 V | 0.02 % | holds |
-| read bitline | removed | 3.600 V | 0.010 V | 99.73 % | fails |
-| ROM bitline | yes | 3.600 V | 3.599 V | 0.02 % | holds |
-| ROM bitline | removed | 3.600 V | 0.009 V | 99.75 % | fails |
+| read bitline | yes | 3.600 V | 3.600 V | 0.00 % | holds |
+| read bitline | removed | 3.600 V | 0.011 V | 99.70 % | fails |
+| ROM bitline | yes | 3.600 V | 3.600 V | 0.00 % | holds |
+| ROM bitline | removed | 3.600 V | 0.011 V | 99.70 % | fails |
 
 ## Extracted lines against the Verilog models
 
@@ -99,4 +99,4 @@ Cells abut in rows of alternating orientation (R0 / MX) sharing rails, taps at t
 | rk_arr_rom16x8 | 16 words x 8 bits of rk_rom1 / rk_rom0, one word a row; line cells in two rows below |
 | rk_arr_cam4x8 | 4 entries x 8 bits of rk_cam, one entry (and its match line) a row, its line cells at the row end |
 
-Benches: 80.3 s.
+Benches: 56 s.
