@@ -54,6 +54,7 @@ from pathlib import Path
 
 from . import cores
 from .expr import evaluate, parse_function, support, when_string
+from .libread import bilinear
 from .library import BUILD, CELLS_DIR, cell_info
 from .simulate import OP_HELP, shunt_power, write_spiceinit
 
@@ -423,7 +424,9 @@ def resimulate(name: str, out_dir: Path, corner: Corner, pin: str, output: str, 
 CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[4], SLEWS[5], SLEWS[6])
 PULSE_SLEW = SLEWS[1]       # ns: the edges of a minimum-pulse-width bench (the Liberty value is a scalar)
 CONSTRAINT_RANGE = (-2.5, 2.5)                      # ns: bisection window of setup / hold times
-CONSTRAINT_STEPS = 10                               # -> 4.9 ps resolution
+CONSTRAINT_STEPS = 10
+CONSTRAINT_RES = (CONSTRAINT_RANGE[1] - CONSTRAINT_RANGE[0]) / 2 ** CONSTRAINT_STEPS   # 4.9 ps
+STAGE_WINDOW = 0.3125                               # ns: +- around a predicted time (2^6 steps)
 PUSHOUT = 0.10      # a constraint passes while clock->Q (latch: D->Q) is at most 10 % later than
                     # with the constraint far met (10 % of the larger of that delay and the same
                     # arc's at the fastest constrained-pin slew), and the output ends at the right level
@@ -669,6 +672,35 @@ def clock_pin_energy(name: str, netlist: Path, ports: list, dirs: dict, corner: 
         to_act.append(sum(ea) / len(ea))
         from_act.append(sum(eb) / len(eb))
     return {"rise": to_act, "fall": from_act} if act else {"rise": from_act, "fall": to_act}
+
+
+def bisect_windows(wins: dict, whole: dict, run_round, res: float = None) -> dict:
+    """Bisection of many keys at once: key -> (fails, passes) bracket of width <= res.
+    wins: key -> (lo, hi), the window to start from; whole: key -> (lo, hi), the whole window,
+    whose lower end is taken to fail and upper end to pass.  run_round({key: tau}) -> {key:
+    passes}, one call per round for every key still open.  A start window's end that no run
+    moved away from is not known to bound the time (every run passed, or every run failed): the
+    search then goes on from there to the whole window's end, so a poor start window costs runs,
+    never accuracy."""
+    res = CONSTRAINT_RES if res is None else res
+    br = {k: list(w) for k, w in wins.items()}
+    known = {k: [w[0] == whole[k][0], w[1] == whole[k][1]] for k, w in wins.items()}
+    while True:
+        todo = {}
+        for k, (f_, p_) in br.items():
+            if p_ - f_ > res * 1.001:
+                todo[k] = (f_ + p_) / 2
+            elif not known[k][0]:                      # every run passed: look below
+                br[k], known[k][0] = [whole[k][0], p_], True
+                todo[k] = (whole[k][0] + p_) / 2
+            elif not known[k][1]:                      # every run failed: look above
+                br[k], known[k][1] = [f_, whole[k][1]], True
+                todo[k] = (f_ + whole[k][1]) / 2
+        if not todo:
+            return br
+        for k, ok in run_round(todo).items():
+            br[k][1 if ok else 0] = todo[k]
+            known[k][1 if ok else 0] = True
 
 
 def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, info: dict,
@@ -1019,11 +1051,53 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             return exc < GLITCH
         return True
 
-    for it in range(CONSTRAINT_STEPS):
-        rs = run_points({k: (f_ + p_) / 2 for k, (f_, p_) in lo_hi.items()}, str(it))
-        for key, (f_, p_) in list(lo_hi.items()):
-            tau = (f_ + p_) / 2
-            lo_hi[key] = [f_, tau] if passes(key, rs[key]) else [tau, p_]
+    # The search, in three stages over each table (every stage a bisection to CONSTRAINT_RES):
+    #  0. the table's four corners (and the pulse widths) over the whole window;
+    #  1. the middle row / column points, in a window of +-STAGE_WINDOW around the bilinear
+    #     interpolation of the corners;
+    #  2. the rest, likewise around the interpolation of the 3 x 3 points found by then.
+    # A window end that the bisection never moved away from is not known to bound the time: the
+    # search goes on from there to the end of the whole window, so every time is found as by a
+    # bisection of the whole window, within one step; the narrower windows save a quarter of the
+    # runs (a 7 x 7 sweep of the four sequential cells: interpolation errors 0.23 ns from the
+    # corners, 0.16 ns from the 3 x 3 points).
+    window = {k: tuple(v) for k, v in lo_hi.items()}           # the whole window of each key
+
+    def search(wins: dict, label: str):
+        rounds = itertools.count()
+
+        def run_round(todo: dict) -> dict:
+            rs = run_points(todo, f"{label}_{next(rounds)}")
+            return {k: passes(k, rs[k]) for k in todo}
+
+        lo_hi.update(bisect_windows(wins, window, run_round))
+
+    def table_keys(stage: int) -> list:
+        ends, mid = (0, nc - 1), (0, nc // 2, nc - 1)
+        out = []
+        for k in lo_hi:
+            if k[0] == "pulse":
+                continue
+            a, b = k[2], k[3]
+            st = 0 if a in ends and b in ends else 1 if a in mid and b in mid else 2
+            if st == stage:
+                out.append(k)
+        return out
+
+    def predicted(k, rows: tuple) -> float:
+        """Bilinear interpolation at key k's slews of the times found on the index rows `rows`."""
+        xs = [CONSTRAINT_SLEWS[i] for i in rows]
+        tab = [[lo_hi[k[:2] + (i, j)][1] for j in rows] for i in rows]
+        return bilinear((xs, xs, tab), CONSTRAINT_SLEWS[k[2]], CONSTRAINT_SLEWS[k[3]])
+
+    def snapped(k, centre: float) -> tuple:
+        lo, hi = window[k]
+        a = max(lo, min(hi - 2 * STAGE_WINDOW, centre - STAGE_WINDOW))
+        return (a, min(hi, a + 2 * STAGE_WINDOW))
+
+    search({k: w for k, w in window.items() if k[0] == "pulse" or k in table_keys(0)}, "s0")
+    search({k: snapped(k, predicted(k, (0, nc - 1))) for k in table_keys(1)}, "s1")
+    search({k: snapped(k, predicted(k, (0, nc // 2, nc - 1))) for k in table_keys(2)}, "s2")
     for key, (f_, p_) in lo_hi.items():
         lo = PULSE_SLEW / (SLEW_HI - SLEW_LO) if key[0] == "pulse" else CONSTRAINT_RANGE[0]
         if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or (key[0] != "pulse" and f_ <= lo + 1e-9):

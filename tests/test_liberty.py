@@ -513,3 +513,32 @@ def test_arcs_of_functions():
     assert len([x for x in a21oi if x[0] == "B1"]) == 3 and all(x[2] == "negative_unate" for x in a21oi)
     with pytest.raises(C.CharError):
         C.find_arcs("t", {"Y": "A & C"}, ["A", "B"])
+
+
+# --------------------------------------------------------------------------- the constraint search
+def test_bisect_windows_finds_times_outside_their_start_windows():
+    """A start window that misses the time (above, below) costs runs, not accuracy: every time
+    comes out within one step above the true one, as a bisection of the whole window would."""
+    truth = {"in": 0.1234, "below": -1.777, "above": 2.01, "edge": 0.5}
+    whole = {k: C.CONSTRAINT_RANGE for k in truth}
+    wins = {"in": (0.0, 0.625), "below": (0.0, 0.625), "above": (0.0, 0.625), "edge": (0.5, 1.125)}
+    calls = []
+
+    def run_round(todo):
+        calls.append(len(todo))
+        return {k: tau >= truth[k] for k, tau in todo.items()}
+
+    got = C.bisect_windows(wins, whole, run_round)
+    for k, t in truth.items():
+        f_, p_ = got[k]
+        assert f_ < t <= p_ and p_ - f_ <= C.CONSTRAINT_RES * 1.001, (k, t, got[k])
+    assert len(calls) < 2 * C.CONSTRAINT_STEPS
+
+
+def test_bisect_windows_check_catches_a_search_that_trusts_its_window():
+    """The same times searched as if the start windows bounded them (the whole window = the
+    start window) come out wrong: the fallback above is what makes them right."""
+    truth = {"below": -1.777, "above": 2.01}
+    wins = {k: (0.0, 0.625) for k in truth}
+    got = C.bisect_windows(wins, wins, lambda todo: {k: tau >= truth[k] for k, tau in todo.items()})
+    assert all(not (got[k][0] < t <= got[k][1]) for k, t in truth.items()), got
