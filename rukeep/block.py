@@ -1,9 +1,18 @@
-"""The rk_aon block, placed and routed from rukeep cells and signed off:  python -m rukeep.block
+"""Blocks placed and routed from rukeep cells and signed off:  python -m rukeep.block
 
-    python -m rukeep.block                 # flow + every check, build/block/results.json, reports/block.md
+    python -m rukeep.block                 # rk_aon: flow + every check, build/block/results.json, reports/block.md
     python -m rukeep.block --no-report     # the same without rewriting reports/block.md
-    python -m rukeep.block --damage rk_nand3_1:A --work build/block/damaged
-                                           # the flow on views whose LEF pin is moved (must fail)
+    python -m rukeep.block --design rk_small --damage rk_nand3_1:A --work build/block/rk_small_damaged
+                                           # the small block on views whose LEF pin is moved (must fail)
+
+A design (class Design, the table DESIGNS) is a top module and its folder under block/:
+config.mk (the ORFS design config, DESIGN_NAME = DESIGN_NICKNAME = the top), constraint.sdc,
+src/ and, for the simulation check, tb/tb_<top>.v; it names its run folder under build/
+and the checks it runs by default.  Every design goes through the same Flow on the same
+platform:
+  rk_aon    (block/)        every rukeep cell, every check; reports/block.md
+  rk_small  (block/small/)  a few flip-flops and three rk_nand3_1: route and LVS (the
+                            moved-LEF-pin case of tests/test_block.py)
 
 Steps (each timed):
   platform   rukeep.platform: the ORFS platform in <work>/platform from the views
@@ -36,6 +45,7 @@ import subprocess
 import sys
 import time
 from collections import Counter
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -49,9 +59,7 @@ from .library import BUILD, ROOT, cell_names
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 BLOCK = ROOT / "block"
-TOP = "rk_aon"
-WORK = BUILD / "block"
-REPORT = ROOT / "reports" / "block.md"
+REPORT = ROOT / "reports" / "block.md"     # rk_aon's
 CORNERS = {"typ": "rukeep_typ_3p30V_25C.lib", "slow": "rukeep_slow_3p00V_125C.lib",
            "fast": "rukeep_fast_3p60V_m40C.lib"}
 STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
@@ -59,6 +67,39 @@ UTIL = 0.45            # target core utilisation for the floorplan
 CORE_MIN = 100.0       # um: the TopMetal power ring needs a core of about 100 um
 MARGIN = 21.0          # um from die to core: the power ring (16.5 um wide, 4.5 from the core) and 4 um of room for the pins
 TIMEOUT = 3000
+CHECKS = ("route", "cells", "sim", "sta", "drc", "lvs")
+
+
+@dataclass(frozen=True)
+class Design:
+    """A block: its top module (ORFS DESIGN_NAME and DESIGN_NICKNAME in its config.mk), its
+    folder (config.mk, constraint.sdc, src/, tb/tb_<top>.v), its run folder and the checks
+    run_all runs unless told otherwise."""
+    top: str
+    dir: Path
+    work: Path
+    checks: tuple = CHECKS
+
+    @property
+    def config(self) -> Path:
+        return self.dir / "config.mk"
+
+    @property
+    def sdc(self) -> Path:
+        return self.dir / "constraint.sdc"
+
+    @property
+    def src(self) -> Path:
+        return self.dir / "src"
+
+    @property
+    def tb(self) -> Path:
+        return self.dir / "tb" / f"tb_{self.top}.v"
+
+
+AON = Design("rk_aon", BLOCK, BUILD / "block")
+SMALL = Design("rk_small", BLOCK / "small", BUILD / "block" / "rk_small", ("route", "lvs"))
+DESIGNS = {d.top: d for d in (AON, SMALL)}
 
 
 class BlockError(Exception):
@@ -111,18 +152,20 @@ def damage_lef(views: Path, out: Path, cell: str, pin: str, dx: float = R.SITE_W
 
 # --------------------------------------------------------------------------- the flow
 class Flow:
-    def __init__(self, work: Path = WORK, views: Path = PF.VIEWS, gds: Path = PF.CELLS_GDS,
-                 cores: int | None = None, extra: dict | None = None):
-        self.work = Path(work).resolve()
+    def __init__(self, work: Path | None = None, views: Path = PF.VIEWS, gds: Path = PF.CELLS_GDS,
+                 cores: int | None = None, extra: dict | None = None, design: Design = AON):
+        self.design = design
+        self.top = design.top
+        self.work = Path(work or design.work).resolve()
         self.views = Path(views).resolve()
         self.gds = Path(gds).resolve()
         self.cores = cores or ncores()
         self.extra = dict(extra or {})
         self.flow = self.work / "flow"
         self.platform = self.work / "platform"
-        self.results = self.flow / "results" / "rukeep" / TOP / "base"
-        self.logs = self.flow / "logs" / "rukeep" / TOP / "base"
-        self.reports = self.flow / "reports" / "rukeep" / TOP / "base"
+        self.results = self.flow / "results" / "rukeep" / self.top / "base"
+        self.logs = self.flow / "logs" / "rukeep" / self.top / "base"
+        self.reports = self.flow / "reports" / "rukeep" / self.top / "base"
         self.times = {}
         self.vars = {}
 
@@ -134,7 +177,7 @@ class Flow:
         return e
 
     def make_args(self, target: str) -> list:
-        v = {"DESIGN_CONFIG": str(BLOCK / "config.mk"), "PLATFORM_DIR": str(self.platform),
+        v = {"DESIGN_CONFIG": str(self.design.config), "PLATFORM_DIR": str(self.platform),
              "WORK_HOME": str(self.flow), "NUM_CORES": str(self.cores), **self.vars, **self.extra}
         return ["make", "-f", str(FLOW_HOME / "Makefile"), *[f"{k}={val}" for k, val in v.items()], target]
 
@@ -169,11 +212,14 @@ class Flow:
         return float(m[-1])
 
     def size_floorplan(self):
-        """Core square-ish, area / UTIL, at least CORE_MIN; corners on the site and track grids."""
+        """Core square-ish, area / UTIL, at least CORE_MIN and at least what the platform's
+        power straps need (rukeep.platform.pdn_min_core: a small block's core is wider than
+        high); corners on the site and track grids."""
         area = self.synth_area()
         side = max(CORE_MIN, math.sqrt(area / UTIL))
-        w = math.ceil(side / R.SITE_W) * R.SITE_W
-        h = math.ceil(side / R.ROW_H) * R.ROW_H
+        pw, ph = PF.pdn_min_core(self.platform)
+        w = math.ceil(max(side, pw) / R.SITE_W) * R.SITE_W
+        h = math.ceil(max(side, ph) / R.ROW_H) * R.ROW_H
         x0 = math.ceil(MARGIN / R.SITE_W) * R.SITE_W
         y0 = math.ceil(MARGIN / (R.ROW_H * 2)) * R.ROW_H * 2   # a multiple of the row height and of 0.42
         f = lambda v: f"{v:.3f}"
@@ -181,7 +227,16 @@ class Flow:
         self.vars["DIE_AREA"] = f"0 0 {f(2 * x0 + w)} {f(2 * y0 + h)}"
         self.synth_um2 = area
 
+    def check_config(self):
+        """The design's config.mk names the design's top (the flow's results go under its nickname)."""
+        text = self.design.config.read_text()
+        for var in ("DESIGN_NAME", "DESIGN_NICKNAME"):
+            m = re.search(rf"^export {var}\s*=\s*(\S+)", text, re.M)
+            if not m or m.group(1) != self.top:
+                raise BlockError(f"{self.design.config}: {var} is {m.group(1) if m else 'not set'}, not {self.top}")
+
     def run_flow(self, until: str = "finish"):
+        self.check_config()
         self.make_platform()
         for step in STEPS:
             if step == "floorplan":
@@ -233,8 +288,8 @@ def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None)
          f"read_liberty {lib}",
          "puts \"rukeep-sta liberty-read-done\"",
          f"read_verilog {fl.results / '6_final.v'}",
-         f"link_design {TOP}",
-         f"read_sdc {sdc or BLOCK / 'constraint.sdc'}",
+         f"link_design {fl.top}",
+         f"read_sdc {sdc or fl.design.sdc}",
          "set_propagated_clock [all_clocks]",
          f"read_spef {fl.results / '6_final.spef'}",
          "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
@@ -308,7 +363,9 @@ def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim") -> dict:
     vcd = d / "tb.vcd"
     binf = d / "tb.vvp"
     t0 = time.time()
-    cmd = ["iverilog", "-g2012", "-o", str(binf), "-I", str(BLOCK / "src"), str(BLOCK / "tb" / "tb_rk_aon.v"),
+    if not fl.design.tb.exists():
+        return {"pass": False, "errors": [f"{label}: {fl.top} has no testbench {fl.design.tb}"]}
+    cmd = ["iverilog", "-g2012", "-o", str(binf), "-I", str(fl.design.src), str(fl.design.tb),
            str(netlist), str(fl.views / "rukeep.v")]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
     if p.returncode != 0:
@@ -355,7 +412,7 @@ def lvs_layout(fl: Flow, out: Path) -> set:
     schematic net's devices, and two names on one net show as a short."""
     ly = kdb.Layout()
     ly.read(str(fl.results / "6_final.gds"))
-    top = ly.cell(TOP)
+    top = ly.cell(fl.top)
     for c in ly.each_cell():
         if c.cell_index() != top.cell_index():
             for li in ly.layer_indexes():
@@ -374,12 +431,12 @@ def lvs_layout(fl: Flow, out: Path) -> set:
     return labels
 
 
-def lvs_verdict(lvsdb: Path, labels: set) -> LVS.LvsResult:
+def lvs_verdict(lvsdb: Path, labels: set, top: str) -> LVS.LvsResult:
     """rukeep.lvs.read_lvsdb, except that a layout-only top-level pin made by one of our
     internal net labels is not a port mismatch (labels at the top make pins in KLayout);
     a schematic port missing in the layout still is.  On a mismatch the detail names
     the unmatched schematic nets and devices (not the label pins)."""
-    r = LVS.read_lvsdb(lvsdb, TOP)
+    r = LVS.read_lvsdb(lvsdb, top)
     if r.match:
         return r
     lvs = kdb.LayoutVsSchematic()
@@ -401,9 +458,9 @@ def lvs_verdict(lvsdb: Path, labels: set) -> LVS.LvsResult:
                 side = b if b is not None else a
                 bad[kind].append(("schematic " if b is not None else "layout ") + side.expanded_name())
     if pairs and all(cp.status() in good for cp in pairs) and not any(bad.values()):
-        return LVS.LvsResult(TOP, True, "")
+        return LVS.LvsResult(top, True, "")
     detail = "; ".join(f"{len(v)} {k}s unmatched (first: {', '.join(sorted(v)[:4])})" for k, v in bad.items() if v)
-    return LVS.LvsResult(TOP, False, detail or r.detail)
+    return LVS.LvsResult(top, False, detail or r.detail)
 
 
 def run_lvs(fl: Flow) -> dict:
@@ -413,18 +470,18 @@ def run_lvs(fl: Flow) -> dict:
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
-    net = d / f"{TOP}.cdl"
+    net = d / f"{fl.top}.cdl"
     net.write_text(cdl.read_text() + "\n" + (fl.views / "rukeep.cdl").read_text())
-    gds = d / f"{TOP}.gds"
+    gds = d / f"{fl.top}.gds"
     labels = lvs_layout(fl, gds)
-    cmd = [LVS.PYTHON, str(LVS.RUN_LVS), f"--layout={gds}", f"--netlist={net}", f"--topcell={TOP}",
+    cmd = [LVS.PYTHON, str(LVS.RUN_LVS), f"--layout={gds}", f"--netlist={net}", f"--topcell={fl.top}",
            f"--run_dir={d}", "--run_mode=deep"]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
     (d / "run_lvs.out").write_text(p.stdout + p.stderr)
     dbs = sorted(d.glob("*.lvsdb"))
     if not dbs:
         return {"match": False, "errors": [f"lvs: run_lvs.py wrote no .lvsdb (exit {p.returncode}); see {d}"]}
-    r = lvs_verdict(dbs[0], labels)
+    r = lvs_verdict(dbs[0], labels, fl.top)
     res = {"match": r.match, "detail": r.detail, "labels": len(labels), "seconds": round(time.time() - t0, 1),
            "errors": [] if r.match else [r.summary()]}
     return res
@@ -434,7 +491,7 @@ def run_drc(fl: Flow) -> dict:
     t0 = time.time()
     try:
         # flat, one thread: on this block 70 s, against 128 s deep with --mp=3 (113 s flat with --mp=3)
-        r = DRC.run(fl.results / "6_final.gds", TOP, fl.work / "drc", flat=True)
+        r = DRC.run(fl.results / "6_final.gds", fl.top, fl.work / "drc", flat=True)
     except DRC.DrcError as e:
         return {"errors": [str(e)], "count": None}
     return {"count": r.errors, "rules": r.counts, "summary": r.summary(),
@@ -521,11 +578,13 @@ def tap_spacing(fl: Flow) -> dict:
 
 
 # --------------------------------------------------------------------------- all of it
-def run_all(work: Path = WORK, views: Path = PF.VIEWS, checks=("route", "cells", "sim", "sta", "drc", "lvs"),
-            cores: int | None = None, extra: dict | None = None, gds: Path = PF.CELLS_GDS) -> dict:
-    fl = Flow(work, views, gds, cores=cores, extra=extra)
+def run_all(work: Path | None = None, views: Path = PF.VIEWS, checks=None, cores: int | None = None,
+            extra: dict | None = None, gds: Path = PF.CELLS_GDS, design: Design = AON) -> dict:
+    """The flow of `design` in `work` (default design.work) and its `checks` (default design.checks)."""
+    checks = design.checks if checks is None else tuple(checks)
+    fl = Flow(work, views, gds, cores=cores, extra=extra, design=design)
     t0 = time.time()
-    res = {"work": str(fl.work), "views": str(fl.views), "cores": fl.cores, "errors": []}
+    res = {"design": design.top, "work": str(fl.work), "views": str(fl.views), "cores": fl.cores, "errors": []}
     try:
         fl.run_flow()
     except BlockError as e:
@@ -671,10 +730,11 @@ def report_text(res: dict) -> str:
           "  still connect exactly the schematic net's devices, and two names on one net show as a short.  The",
           "  schematic is write_cdl's netlist plus views/rukeep.cdl, unchanged.  The kit's log must say the",
           "  netlists match and the database must pair every schematic port, net and device.",
-          "- **Damaged cases** (tests/test_block.py): the same flow on views whose LEF has rk_nand3_1's pin A moved",
-          "  by one site fails LVS; a cell removed from the DEF, a route log with violations, a 0.5 ns clock in",
-          "  STA, a ROM bit flipped in the routed netlist and a Metal2 spacing fault in the merged GDS are each",
-          "  caught by their check."]
+          "- **Damaged cases** (tests/test_block.py): the small block rk_small (block/small: a few flip-flops and three",
+          "  rk_nand3_1, the same flow, routing and LVS checked) routes clean and matches with the good views, and fails",
+          "  LVS on views whose LEF has rk_nand3_1's pin A moved by one site; a cell removed from the DEF, a route log",
+          "  with violations, a 0.5 ns clock in STA, a ROM bit flipped in the routed netlist and a Metal2 spacing",
+          "  fault in the merged GDS are each caught by their check."]
     L += ["", f"## Time of each step (s, {res.get('cores')} cores, machine shared with other jobs)", "",
           "| step | s |", "|---|---|"]
     for k, v in res.get("times_s", {}).items():
@@ -698,29 +758,33 @@ def write_results(res: dict, work: Path):
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--design", choices=sorted(DESIGNS), default=AON.top)
     ap.add_argument("--views", type=Path, default=PF.VIEWS)
-    ap.add_argument("--work", type=Path, default=WORK)
+    ap.add_argument("--work", type=Path, default=None, help="run folder (default: the design's)")
     ap.add_argument("--gds", type=Path, default=PF.CELLS_GDS)
     ap.add_argument("--damage", help="CELL:PIN -- move that LEF pin by one site before the flow")
-    ap.add_argument("--checks", default="route,cells,sim,sta,drc,lvs")
+    ap.add_argument("--checks", default=None, help="comma-separated (default: the design's)")
     ap.add_argument("--cores", type=int, default=None)
     ap.add_argument("--no-report", action="store_true")
     ap.add_argument("--var", action="append", default=[], help="K=V: an extra ORFS variable (prototyping)")
     args = ap.parse_args(argv)
+    design = DESIGNS[args.design]
+    work = args.work or design.work
     views = args.views
     if args.damage:
         cell, pin = args.damage.split(":")
-        views = damage_lef(args.views, Path(args.work) / "views_damaged", cell, pin)
+        views = damage_lef(args.views, Path(work) / "views_damaged", cell, pin)
     extra = dict(v.split("=", 1) for v in args.var)
-    res = run_all(args.work, views, tuple(args.checks.split(",")), args.cores, extra, args.gds)
+    checks = tuple(args.checks.split(",")) if args.checks else None
+    res = run_all(work, views, checks, args.cores, extra, args.gds, design=design)
     if args.damage:
         res["damage"] = args.damage
-    write_results(res, args.work)
-    if not args.no_report and not args.damage:
+    write_results(res, work)
+    if design is AON and not args.no_report and not args.damage:
         write_report(res)
     for e in res["errors"]:
         print(e, file=sys.stderr)
-    print(f"block: {'ok' if not res['errors'] else 'FAILED'}; times {res.get('times_s')}")
+    print(f"block {design.top}: {'ok' if not res['errors'] else 'FAILED'}; times {res.get('times_s')}")
     return 1 if res["errors"] else 0
 
 

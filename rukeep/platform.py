@@ -70,6 +70,32 @@ def tm1_offset(views: Path = VIEWS) -> float:
     return round(tap + max(wide) + 1.1 + 2.0, 2) if wide else 13.6
 
 
+# direction of the straps on each layer that pdn.tcl strapes with a pitch: TopMetal1 vertical
+# (they cross the core's width), TopMetal2 horizontal (its height)
+STRAP_AXIS = {"TopMetal1": 0, "TopMetal2": 1}
+
+
+def pdn_min_core(platform: Path = OUT) -> tuple:
+    """(w, h) um: the smallest core in which pdngen fits the straps of a made platform's
+    pdn.tcl.  add_pdn_stripe -width W -pitch P -offset O puts one strap per net (VDD, VSS),
+    P / 2 - W apart, so the pair is P / 2 + W wide and the core across the straps must be at
+    least O + P / 2 + W (PDN-0185 otherwise: rk_aon's TopMetal1 offset, set by the adders,
+    is 79.9 um, more than a 100 um core leaves)."""
+    text = (Path(platform) / "pdn.tcl").read_text().replace("\\\n", " ")
+    need = [0.0, 0.0]
+    for line in text.splitlines():
+        if not line.startswith("add_pdn_stripe") or "-pitch" not in line or "-followpins" in line:
+            continue                # followpins (Metal1 rails) follow the rows
+        arg = lambda k: re.search(rf"-{k}\s+\{{?([^\s}}]+)\}}?", line).group(1)
+        layer = arg("layer")
+        if layer not in STRAP_AXIS:
+            raise PlatformError(f"platform: pdn.tcl stripes {layer} with a pitch; its direction is not known")
+        w, pitch, off = (float(arg(k)) for k in ("width", "pitch", "offset"))
+        i = STRAP_AXIS[layer]
+        need[i] = max(need[i], off + pitch / 2 + w)
+    return need[0], need[1]
+
+
 def _numbers(views: Path, gds: Path) -> dict:
     lib = set(liberty_cells(views))
     names = [n for n in cell_names() if n in lib]

@@ -1,6 +1,9 @@
 """The rk_aon block (issue 7): placed and routed from every rukeep cell, signed off
 on the merged GDS.  The flow runs once here (rukeep.block.run_all, under
-build/block); each check then has a damaged case that it must catch."""
+build/block); each check then has a damaged case that it must catch.  The moved
+LEF pin is shown on the small block rk_small (block/small), which runs through
+the same flow: it must route clean and match in LVS with the good views, and fail
+with the damaged ones."""
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -13,38 +16,41 @@ from rukeep import drc as DRC
 from rukeep import library
 from rukeep import platform as PF
 
-DAMAGED_PIN = ("rk_nand3_1", "A")      # a LEF pin moved by one site
+DAMAGED_PIN = ("rk_nand3_1", "A")      # a LEF pin moved by one site (in the small block)
+SMALL_DAMAGED = B.SMALL.work.with_name(B.SMALL.top + "_damaged")
 
 
 @pytest.fixture(scope="session")
 def runs():
-    """The block flow with every check, and beside it (in parallel, half the cores
-    each) the same flow on views whose LEF has one pin moved (route and LVS only)."""
+    """First the small block rk_small (route and LVS), in parallel with the good views
+    and with views whose LEF has one pin moved, half the cores each; then the rk_aon
+    flow with every check on all the cores."""
     half = max(1, B.ncores() // 2)
     cell, pin = DAMAGED_PIN
-    damaged = B.WORK / "damaged"
+    views = B.damage_lef(PF.VIEWS, SMALL_DAMAGED / "views", cell, pin)
     with ThreadPoolExecutor(2) as ex:
-        views = B.damage_lef(PF.VIEWS, damaged / "views", cell, pin)
-        f_dmg = ex.submit(B.run_all, damaged, views, ("route", "lvs"), half)
-        f_run = ex.submit(B.run_all, B.WORK, PF.VIEWS, cores=half)
-        res, dmg = f_run.result(), f_dmg.result()
-    B.write_results(res, B.WORK)
-    B.write_results(dmg, damaged)
+        f_good = ex.submit(B.run_all, B.SMALL.work, PF.VIEWS, cores=half, design=B.SMALL)
+        f_dmg = ex.submit(B.run_all, SMALL_DAMAGED, views, cores=half, design=B.SMALL)
+        good, dmg = f_good.result(), f_dmg.result()
+    B.write_results(good, B.SMALL.work)
+    B.write_results(dmg, SMALL_DAMAGED)
+    res = B.run_all(B.AON.work, PF.VIEWS)
+    B.write_results(res, B.AON.work)
     if "cells" in res:
         B.write_report(res)
-    return res, dmg
+    return {"aon": res, "small": good, "small_damaged": dmg}
 
 
 @pytest.fixture(scope="session")
 def run(runs):
-    return runs[0]
+    return runs["aon"]
 
 
 @pytest.fixture(scope="session")
 def flow(run):
     if "cells" not in run:
         pytest.fail("the block flow did not finish: " + "; ".join(run["errors"])[:2000])
-    return B.Flow(B.WORK, PF.VIEWS)
+    return B.Flow(B.AON.work, PF.VIEWS)
 
 
 def _errors(res, key):
@@ -97,12 +103,44 @@ def test_report_matches_the_run(run, flow):
     assert text == B.report_text(run)
 
 
+# ------------------------------------------------------------------ the small block
+def test_small_block_routes_clean_and_matches(runs):
+    """rk_small with the good views: the flow finishes, routing leaves no violation, LVS
+    matches, and the block holds the cell whose pin the damaged case moves."""
+    good = runs["small"]
+    assert "finish" in good.get("times_s", {}), good["errors"]
+    assert good["route_check"]["violations"] == 0, _errors(good, "route_check")
+    assert good["lvs"]["match"], _errors(good, "lvs")
+    assert not good["errors"], good["errors"]
+    counts = B.def_components(B.Flow(B.SMALL.work, design=B.SMALL).results / "6_final.def")
+    assert counts.get(DAMAGED_PIN[0], 0) > 0 and counts.get("rk_dfrbp_1", 0) > 0, counts
+    assert counts.get("rk_tap", 0) > 0, counts
+
+
+def test_core_fits_the_power_straps(work):
+    """The floorplan's lower bound from pdn.tcl (PDN-0185 otherwise): a strap pair of
+    -width W -pitch P after -offset O needs O + P / 2 + W; followpins do not count; a
+    striped layer of unknown direction is refused."""
+    (work / "pdn.tcl").write_text(
+        "add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.36} -pitch {7.56} -offset {0} -followpins \\\n"
+        "  -extend_to_core_ring\n"
+        "add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {79.9} \\\n"
+        "  -extend_to_core_ring\n"
+        "add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.0} -pitch {20} -offset {5} -extend_to_core_ring\n")
+    w, h = PF.pdn_min_core(work)
+    assert abs(w - 119.9) < 1e-9 and abs(h - 17.0) < 1e-9, (w, h)
+    (work / "pdn.tcl").write_text("add_pdn_stripe -grid {grid} -layer {Metal7} -width {2} -pitch {20} -offset {5}\n")
+    with pytest.raises(PF.PlatformError):
+        PF.pdn_min_core(work)
+
+
 # ------------------------------------------------------------------ damaged cases
-def test_moved_lef_pin_fails_the_block(runs, flow):
-    """The block flow on views whose LEF has one pin of a used cell moved by a site:
-    the routed block no longer connects that pin, and the block checks must fail."""
-    run, res = runs
-    assert run["cells"]["counts"].get(DAMAGED_PIN[0], 0) > 0
+def test_moved_lef_pin_fails_the_block(runs):
+    """The small block's flow on views whose LEF has one pin of a used cell moved by a
+    site: the routed block no longer connects that pin, and the block checks must fail
+    (with the good views the same block passes them: the test above)."""
+    good, res = runs["small"], runs["small_damaged"]
+    assert good["lvs"]["match"] and good["route_check"]["violations"] == 0, good["errors"]
     assert res["errors"], "a moved LEF pin passed the block checks"
     failed = (res.get("lvs", {}).get("match") is False) or res.get("route_check", {}).get("violations", 0) > 0
     assert failed, res["errors"]
@@ -131,7 +169,7 @@ def test_route_violations_are_caught(flow, work):
 
 def test_sta_catches_a_missed_clock(flow, work):
     sdc = work / "fast_clock.sdc"
-    sdc.write_text((B.BLOCK / "constraint.sdc").read_text().replace("set clk_period 50.0", "set clk_period 0.5"))
+    sdc.write_text(flow.design.sdc.read_text().replace("set clk_period 50.0", "set clk_period 0.5"))
     r = B.run_sta(flow, "slow", sdc=sdc, label=f"sta_damaged_{work.name}")
     assert r["wns_setup"] < 0 and r["errors"]
 
@@ -150,7 +188,7 @@ def test_drc_catches_a_spacing_fault_in_the_block(run, flow, work):
     (M2.b asks 0.21): the block's DRC, clean above, must now report M2.b."""
     ly = kdb.Layout()
     ly.read(str(flow.results / "6_final.gds"))
-    top = ly.cell(B.TOP)
+    top = ly.cell(flow.top)
     m2 = ly.find_layer(10, 0)
     core = top.bbox().enlarged(-40000, -40000)
     allm2 = kdb.Region(top.begin_shapes_rec(m2)).merged()
@@ -167,6 +205,6 @@ def test_drc_catches_a_spacing_fault_in_the_block(run, flow, work):
     top.shapes(m2).insert(spot)
     bad = work / "rk_aon_bad.gds"
     ly.write(str(bad))
-    r = DRC.run(bad, B.TOP, work / "drc", flat=True)
+    r = DRC.run(bad, flow.top, work / "drc", flat=True)
     assert run["drc"]["count"] == 0
     assert r.counts.get("M2.b", 0) > 0, r.counts

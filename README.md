@@ -26,7 +26,10 @@ other when runs share the cores).
 `make block` runs only the `rk_aon` block (OpenROAD-flow-scripts place and route from
 every cell, OpenSTA at three corners, gate-level simulation, kit DRC and LVS on the merged
 GDS) and writes `reports/block.md`; `make test` runs the same flow through
-`tests/test_block.py`, with its damaged cases.
+`tests/test_block.py`, with its damaged cases.  The moved-LEF-pin case runs on the small
+block `rk_small` (`block/small`: a few flip-flops and three `rk_nand3_1`; routing and LVS),
+once with the good views, which must pass, and once with one pin of `rk_nand3_1` moved
+by a site, which must fail: `python -m rukeep.block --design rk_small` runs it alone.
 
 ## Layout of the project
 | where | what |
@@ -44,7 +47,7 @@ GDS) and writes `reports/block.md`; `make test` runs the same flow through
 | `rukeep/characterise.py` | our own ngspice characterisation of every cell on its extracted netlist (typ mos_tt 3.30 V 25 C, slow mos_ss 3.00 V 125 C, fast mos_ff 3.60 V -40 C, and hot tt 125 C for leakage): arcs found from `cell.toml`, 7x7 delay / transition / energy, leakage per state, latch / flip-flop timing; `build/cells/<name>/char/*.json` |
 | `rukeep/liberty.py`, `rukeep/lef.py`, `views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/rukeep.lef` | the Liberty files and the LEF (from the layouts); written by the build, committed |
 | `rukeep/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
-| `rukeep/platform.py`, `rukeep/block.py`, `block/` | the ORFS platform for rukeep made at build time from the installed ihp-sg13g2 platform plus `block/platform/` (site, tracks on the pin grid, Metal1 followpins as wide as the rails, taps, latch / clock-gate maps); the `rk_aon` block (`block/src`, testbench `block/tb`), its flow and checks, `reports/block.md` |
+| `rukeep/platform.py`, `rukeep/block.py`, `block/` | the ORFS platform for rukeep made at build time from the installed ihp-sg13g2 platform plus `block/platform/` (site, tracks on the pin grid, Metal1 followpins as wide as the rails, taps, latch / clock-gate maps); the `rk_aon` block (`block/src`, testbench `block/tb`), its flow and checks, `reports/block.md`; the small block `rk_small` (`block/small`) through the same flow (`rukeep.block.DESIGNS`) |
 | `rukeep/build.py`, `rukeep/report.py` | the build (parallel per cell) and `reports/cells.md` |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
 

@@ -118,27 +118,28 @@ and by the cells' own benches, not by STA.
   still connect exactly the schematic net's devices, and two names on one net show as a short.  The
   schematic is write_cdl's netlist plus views/rukeep.cdl, unchanged.  The kit's log must say the
   netlists match and the database must pair every schematic port, net and device.
-- **Damaged cases** (tests/test_block.py): the same flow on views whose LEF has rk_nand3_1's pin A moved
-  by one site fails LVS; a cell removed from the DEF, a route log with violations, a 0.5 ns clock in
-  STA, a ROM bit flipped in the routed netlist and a Metal2 spacing fault in the merged GDS are each
-  caught by their check.
+- **Damaged cases** (tests/test_block.py): the small block rk_small (block/small: a few flip-flops and three
+  rk_nand3_1, the same flow, routing and LVS checked) routes clean and matches with the good views, and fails
+  LVS on views whose LEF has rk_nand3_1's pin A moved by one site; a cell removed from the DEF, a route log
+  with violations, a 0.5 ns clock in STA, a ROM bit flipped in the routed netlist and a Metal2 spacing
+  fault in the merged GDS are each caught by their check.
 
-## Time of each step (s, 4 cores, machine shared with other jobs)
+## Time of each step (s, 2 cores, machine shared with other jobs)
 
 | step | s |
 |---|---|
-| platform | 0.1 |
-| synth | 9.3 |
-| floorplan | 12.5 |
-| place | 18.2 |
-| cts | 8.8 |
-| route | 202.2 |
-| finish | 22.4 |
+| platform | 0.0 |
+| synth | 6.4 |
+| floorplan | 8.8 |
+| place | 16.5 |
+| cts | 8.9 |
+| route | 329.9 |
+| finish | 25.1 |
 | route_check | 0.0 |
 | cells | 0.0 |
-| sim | 1.9 |
-| sta | 2.8 |
-| cdl | 1.6 |
-| lvs | 36.9 |
-| drc | 79.5 |
-| all | 397.8 |
+| sim | 1.5 |
+| sta | 2.5 |
+| cdl | 1.3 |
+| lvs | 36.5 |
+| drc | 71.1 |
+| all | 510.4 |
