@@ -1,0 +1,1174 @@
+"""The check's own measurements, written to <out>/measured.json: every measured point
+with its conditions (cell, corner, pins, levels, measured input slew, loads, driver).
+
+Benches (each its own decks; CPU seconds per kind in the result's "cpu"):
+  calib     the driver (rk_inv_1, extracted) at each corner: its output slew per load,
+            to pick the capacitor that puts a driven input between two table indices
+  function  a latch / flip-flop against the four behavioural models (cells.CANDIDATES):
+            which edge captures, which level is transparent, clear / preset
+  leakage   every state of every cell: stored values written by a transient, held in
+            an .op by .nodeset of every node; power = sum of V*I over VDD and the pins'
+            sources
+  cap       pins no timing bench toggles (dynamic cells, a flip-flop's data): charge / V
+  comb      combinational arcs: every sensitising side assignment, the pin rising then
+            falling; delay, transition, energy, pin charge (ideal ramp, or through rk_inv_1)
+  clock     latches / flip-flops: a sequence of clock, data and clear edges; each edge's
+            window is classified by the verified model (edge arc, combinational arc,
+            clear / preset arc, no-switch edge of a pin, or internal)
+  constraint  setup / hold / recovery / removal by bisection (RESOLUTION)
+  pulse     minimum pulse widths by bisection, worst over data values
+
+Criteria of a met constraint (README): every output that switches does so no more
+than PUSHOUT later after its event than with the constraint far met; every output
+that must hold moves by less than GLITCH * VDD; every output ends at its level.
+A pulse does its job when every output ends at its level."""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import cores
+from ..expr import evaluate, parse_function, support
+from ..library import cell_names
+from . import wave as W
+from .bench import DRIVER, SLEW_HI, SLEW_LO, Fixture, Stimulus, node, pin_current
+from .cells import CANDIDATES, Cell, CellError, comb_arcs, declared_model, load, outputs_of, subckt_nodes, subckt_ports
+from .libview import Lib, same_condition, when_tree
+from .sim import ROOT, Runner, SimError, corners as spec_corners, header, num, op_deck, read_print, tran_deck
+
+DEFAULT_BUILD = Path("/work/main/build")      # the project's rukeep.library.BUILD once merged
+VIEWS = ROOT / "views"
+
+SETTLE_TOL = 0.02          # an output has settled within 2 % of VDD of its rail
+PUSHOUT = 0.10
+GLITCH = 0.10
+RESOLUTION = 2e-12         # s: bisection stops when the bracket is this narrow
+MAX_STEPS = 16             # bisection / bracket-widening iterations (by count)
+SPAN, SPAN_MIN = 0.1, 15e-12   # first bracket: the seed +- max(10 %, 15 ps), widened until it holds
+PULSE_SLEW = 0.05e-9       # s: 20-80 % edges of the pulses
+FAST = 0.05e-9             # s: edges of the preludes (not measured)
+CAL_LOADS = (10e-15, 40e-15)
+TMAX_MIN, TMAX_MAX = 3e-12, 20e-12   # largest time step: a fifth of the fastest edge, within these
+TMAX_SEARCH = 20e-12       # constraint / pulse searches (pass / fail and pin-to-pin times)
+SETTLE_RETRIES = 2         # a run whose outputs did not settle runs again with 3x the gaps
+B_REF = 1e4                # s/F: about the driver's output slew per load at typ
+CONFLICT_A = 1e-9          # A: a pin whose source carries more in DC is driven by the cell
+
+# coverage: these comb cells at every corner with two points per arc; every other comb
+# cell at typ with one (driven) point per arc; every latch / flip-flop at every corner
+FULL_COMB = ("rk_inv_1", "rk_nand2_1", "rk_xor2_1", "rk_a21oi_1")
+MAIN_CORNER = "typ"
+
+
+def gm(a: float, b: float) -> float:
+    return math.sqrt(a * b)
+
+
+class Ctx:
+    def __init__(self, build: Path, out: Path, jobs: int, views: Path, corners: dict, libs: dict):
+        self.build, self.out = Path(build), Path(out)
+        self.runner = Runner(jobs)
+        self.jobs = jobs
+        self.corners = corners
+        self.libs = libs
+        self.cal = {}
+        self.model = {}            # (cell, corner) -> cells.Model verified by simulation
+        self.leak = {}             # (cell, corner) -> {state key: W}
+        self.points = []
+        self.errors = []
+        self.lock = threading.Lock()
+        self._cells = {}
+        self.driver = load(DRIVER, self.build)
+
+    def cell(self, name: str) -> Cell:
+        with self.lock:
+            if name not in self._cells:
+                self._cells[name] = load(name, self.build)
+            return self._cells[name]
+
+    def add(self, pt: dict):
+        with self.lock:
+            self.points.append(pt)
+
+    def folder(self, *parts) -> Path:
+        return self.out.joinpath("runs", *parts)
+
+    def fixture(self, cell: Cell, corner, driven: list) -> Fixture:
+        return Fixture(cell, corner, list(driven), self.driver.netlist,
+                       subckt_ports(self.driver.netlist.read_text(), DRIVER))
+
+
+# --------------------------------------------------------------------------- running stimuli
+def tmax_of(stims: list) -> float:
+    s = min((e.slew for st in stims for e in st.edges), default=TMAX_MAX * 5)
+    return min(TMAX_MAX, max(TMAX_MIN, s / 5))
+
+
+def run_stims(ctx: Ctx, fx: Fixture, stims: list, folder: Path, kind: str, tmax: float = None) -> list:
+    if not stims:
+        return []
+    tmax = tmax or tmax_of(stims)
+    deck, files = tran_deck(fx.netlist(f"{fx.cell.name} {fx.corner.name} {kind}"),
+                            [fx.tran(st, tmax) for st in stims])
+    res = ctx.runner.run(deck, files, folder, kind)
+    return [W.read(res[f]) for f in files]
+
+
+def unsettled(fx: Fixture, st: Stimulus, wv) -> list:
+    """Outputs not within SETTLE_TOL of a rail at the end of any window."""
+    V = fx.corner.vdd
+    bad = []
+    for e, ws, we in st.windows():
+        for o in fx.cell.outputs:
+            v = W.at(wv.t, wv[f"v({node(o)})"], we - 1e-12)
+            if min(abs(v), abs(v - V)) > SETTLE_TOL * V:
+                bad.append((o, we))
+    return bad
+
+
+def run_settled(ctx: Ctx, fx: Fixture, makers: list, folder: Path, kind: str) -> list:
+    """makers: [f(gap scale) -> Stimulus]; runs them, and again with 3x the gaps those
+    whose outputs did not settle (SETTLE_RETRIES times); returns [(stimulus, wave)]."""
+    out = [None] * len(makers)
+    todo = list(range(len(makers)))
+    scale = 1.0
+    for attempt in range(SETTLE_RETRIES + 1):
+        stims = [makers[k](scale) for k in todo]
+        waves = run_stims(ctx, fx, stims, folder / f"try{attempt}", kind)
+        again = []
+        for k, st, wv in zip(todo, stims, waves):
+            if unsettled(fx, st, wv):
+                again.append(k)
+            out[k] = (st, wv)
+        todo = again
+        if not todo:
+            return out
+        scale *= 3
+    st, wv = out[todo[0]]
+    raise SimError(f"{fx.cell.name} {fx.corner.name} {kind}: outputs did not settle "
+                   f"{unsettled(fx, st, wv)[:3]} after {SETTLE_RETRIES} longer runs ({folder})")
+
+
+def settle(ctx: Ctx, corner, slew: float, loads: dict, drive: int, driven_cap: float = 0.0) -> float:
+    """Time from the end of an input ramp to the next edge: half the ramp again, an
+    intrinsic 0.8 ns scaled by the corner's speed, and four times the output transition a
+    drive-1 inverter would make on the load (the calibrated rk_inv_1 slope b), plus the
+    driver's own transition on its capacitor.  run_settled checks that it was enough."""
+    b = ctx.cal[corner.name]["b"]
+    c = max(loads.values(), default=0.0) / max(1, drive)
+    return 0.5 * slew / (SLEW_HI - SLEW_LO) + 0.8e-9 * b / B_REF + 4 * b * c + 3 * b * driven_cap
+
+
+def drive_of(name: str) -> int:
+    tail = name.rsplit("_", 1)[-1]
+    return int(tail) if tail.isdigit() else 1
+
+
+def driver_cap(ctx: Ctx, corner, slew: float) -> float:
+    """The driver's load capacitor for an input slew near `slew` (s)."""
+    c = ctx.cal[corner.name]
+    return max(1e-15, (slew - c["a"]) / c["b"])
+
+
+# --------------------------------------------------------------------------- window measurements
+def window_values(fx: Fixture, st: Stimulus, wv, e, ws: float, we: float) -> dict:
+    """What happened in one edge's window: the pin's edge at the DUT, every output's
+    edge (direction seen), the DUT's supply energy and the pin's charge."""
+    V = fx.corner.vdd
+    vin = wv[f"v({node(e.pin)})"]
+    ein = W.edge(wv.t, vin, V, bool(e.level), ws, we)
+    res = {"pin": e.pin, "pin_dir": "rise" if e.level else "fall", "window": we - ws,
+           "energy": -V * W.integral(wv.t, wv["i(vdd)"], ws, we)}
+    if ein:
+        res["t50"], res["slew"] = ein["t50"], ein["slew"]
+    vec, sign = pin_current(fx, e.pin)
+    res["charge"] = sign * W.integral(wv.t, wv[vec], ws, we)
+    outs = {}
+    for o in fx.cell.outputs:
+        vo = wv[f"v({node(o)})"]
+        v0, v1 = W.at(wv.t, vo, ws), W.at(wv.t, vo, we - 1e-12)
+        d = None
+        if v0 < 0.5 * V <= v1:
+            d = "rise"
+        elif v0 > 0.5 * V >= v1:
+            d = "fall"
+        r = {"dir": d, "load": st.loads.get(o, 0.0), "start": v0 / V, "end": v1 / V}
+        if d and ein:
+            eo = W.edge(wv.t, vo, V, d == "rise", ws, we)
+            if eo:
+                r["delay"] = eo["t50"] - ein["t50"]
+                r["transition"] = eo["slew"]
+        lo, hi = W.extremes(wv.t, vo, ws, we)
+        r["excursion"] = max(hi - max(v0, v1), min(v0, v1) - lo) / V
+        outs[o] = r
+    res["outputs"] = outs
+    return res
+
+
+# --------------------------------------------------------------------------- calibration
+def calib_bench(ctx: Ctx, corner):
+    cell = ctx.driver
+    fx = ctx.fixture(cell, corner, [])
+    o = cell.outputs[0]
+    stims = []
+    for c in CAL_LOADS:
+        st = Stimulus({cell.inputs[0]: 0}, loads={o: c})
+        st.add(cell.inputs[0], 1, 0.3e-9, FAST)
+        st.add(cell.inputs[0], 0, 4.3e-9, FAST)
+        st.tstop = 8.3e-9
+        stims.append(st)
+    waves = run_stims(ctx, fx, stims, ctx.folder("calib", corner.name), "calib")
+    slews = []
+    for st, wv in zip(stims, waves):
+        s = [window_values(fx, st, wv, e, a, b)["outputs"][o].get("transition") for e, a, b in st.windows()]
+        if None in s:
+            raise SimError(f"calibration of {DRIVER} at {corner.name}: no output edge")
+        slews.append(sum(s) / len(s))
+    b = (slews[1] - slews[0]) / (CAL_LOADS[1] - CAL_LOADS[0])
+    a = slews[0] - b * CAL_LOADS[0]
+    ctx.cal[corner.name] = {"a": a, "b": b}
+    ctx.add({"bench": "calib", "corner": corner.name, "driver": DRIVER, "a": a, "b": b,
+             "loads": list(CAL_LOADS), "slews": slews})
+
+
+# --------------------------------------------------------------------------- leakage
+def _state_key(d: dict) -> str:
+    return "&".join(f"{'' if v else '!'}{p}" for p, v in sorted(d.items()))
+
+
+def write_steps(cell: Cell, model, vec: dict, iq: int) -> list:
+    """Input vectors that store iq and then reach vec (checked with the model)."""
+    r = cell.roles
+    L = model.level
+    idle = {p: 1 - a for p, a in r.ctl.values()}
+    base = {p: 0 for p in cell.inputs}
+    base.update(idle)
+    if model.kind == "ff":
+        s0 = {**base, r.clk: 1 - L, r.d: iq}
+        steps = [s0, {**s0, r.clk: L}]
+        order = [r.d] + [p for p in cell.inputs if p not in (r.d, r.clk)] + [r.clk]
+    else:
+        s0 = {**base, r.clk: L, r.d: iq}
+        steps = [s0, {**s0, r.clk: 1 - L}]
+        order = [p for p in cell.inputs if p not in (r.d, r.clk)] + [r.d, r.clk]
+    cur = dict(steps[-1])
+    for p in order:
+        if cur[p] != vec[p]:
+            cur = {**cur, p: vec[p]}
+            steps.append(cur)
+    return steps
+
+
+def seq_states(cell: Cell, model) -> list:
+    """[(input vector, iq, steps)] of every reachable (vector, stored value)."""
+    out = []
+    for combo in range(2 ** len(cell.inputs)):
+        vec = {p: (combo >> (len(cell.inputs) - 1 - k)) & 1 for k, p in enumerate(cell.inputs)}
+        for iq in (0, 1):
+            steps = write_steps(cell, model, vec, iq)
+            if model.trace(cell.roles, steps)[-1] == iq:
+                out.append((vec, iq, steps))
+    return out
+
+
+def _raw_last(text: str) -> dict:
+    """{vector name: value at the last point} of an ASCII rawfile."""
+    head, _, vals = text.partition("\nValues:\n")
+    names = [l.split()[1] for l in head.partition("\nVariables:\n")[2].strip().splitlines()]
+    nums = vals.split()
+    n = len(names)
+    k = (len(nums) // (n + 1) - 1) * (n + 1)
+    return {nm: float(x) for nm, x in zip(names, nums[k + 1:k + 1 + n])}
+
+
+def leakage_bench(ctx: Ctx, cell: Cell, corner):
+    """Every state of the cell (a dynamic cell: the Liberty's states) in one .op deck,
+    one instance per state; states with a history (latches, flip-flops, dynamic cells)
+    are written by a transient first and held with .nodeset of every node."""
+    V = corner.vdd
+    pins = cell.inputs + cell.inouts
+    lib = ctx.libs[corner.name]
+    states = []            # (pin levels, iq or None, write steps or None)
+    if cell.netlist is None:
+        ctx.add({"bench": "leakage", "cell": cell.name, "corner": corner.name, "state": {}, "iq": None,
+                 "power": 0.0, "outputs": {}})
+        return
+    if cell.kind in ("latch", "ff"):
+        model = ctx.model[(cell.name, corner.name)]
+        states = [(vec, iq, steps) for vec, iq, steps in seq_states(cell, model)]
+    elif cell.kind == "dynamic":
+        lc = lib.cell(cell.name)
+        whens = [w for w, _ in lib.leakages(lc)] if lc is not None else []
+        for w in whens:
+            tree = when_tree(w)
+            names = sorted(support(tree) & set(pins))
+            for combo in range(2 ** len(names)):
+                v = {n: (combo >> k) & 1 for k, n in enumerate(names)}
+                if evaluate(tree, {**{p: 0 for p in pins}, **v}):
+                    vec = {p: v.get(p, 0) for p in pins}
+                    states.append((vec, None, [{p: 0 for p in pins}, vec]))
+                    break
+        if not states:
+            states = [({p: 0 for p in pins}, None, [{p: 0 for p in pins}])]
+    else:
+        for combo in range(2 ** len(pins)):
+            states.append(({p: (combo >> (len(pins) - 1 - k)) & 1 for k, p in enumerate(pins)}, None, None))
+    nodesets = [None] * len(states)
+    written = [k for k, s in enumerate(states) if s[2] is not None]
+    if written:
+        nodes = subckt_nodes(cell.netlist.read_text(), cell.name)
+        L = header(f"{cell.name} {corner.name} state write", corner, [cell.netlist])
+        for k in written:
+            steps = states[k][2]
+            L.append(f"VDD{k} vdd{k} 0 {num(V)}")
+            for p in pins:
+                pts = [0.0, V * steps[0][p]]
+                for j, s in enumerate(steps[1:], 1):
+                    if s[p] != steps[j - 1][p]:
+                        t = j * 1e-9
+                        pts += [t, V * steps[j - 1][p], t + FAST / (SLEW_HI - SLEW_LO), V * s[p]]
+                L.append(f"V{k}_{p} w{k}_{p.lower()} 0 pwl(" + " ".join(num(x) for x in pts) + ")")
+            ports = {p: f"w{k}_{p.lower()}" for p in pins}
+            ports.update({o: f"w{k}_{o.lower()}" for o in cell.outputs}, VDD=f"vdd{k}", VSS="0")
+            L.append(f"X{k} " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
+        tend = (max(len(states[k][2]) for k in written) + 3) * 1e-9
+        L += [".control", "set filetype=ascii", f"tran 10p {num(tend)} {num(tend - 0.05e-9)} 20p",
+              "write state.raw all", ".endc", ".end", ""]
+        res = ctx.runner.run("\n".join(L), ["state.raw"], ctx.folder("leakage", cell.name, corner.name, "write"),
+                             "leakage")
+        last = _raw_last(res["state.raw"])
+        for k in written:
+            ns = {}
+            for n in nodes:
+                key = f"v(x{k}.{n.lower()})"
+                if key in last:
+                    ns[f"x{k}.{n.lower()}"] = last[key]
+            for o in cell.outputs + cell.inouts:
+                ns[f"w{k}_{o.lower()}"] = last[f"v(w{k}_{o.lower()})"]
+            nodesets[k] = ns
+    L = header(f"{cell.name} {corner.name} leakage", corner, [cell.netlist])
+    exprs = []
+    for k, (vec, iq, _) in enumerate(states):
+        L.append(f"VDD{k} vdd{k} 0 {num(V)}")
+        for p in pins:
+            L.append(f"V{k}_{p} w{k}_{p.lower()} 0 {num(V * vec[p])}")
+        ports = {p: f"w{k}_{p.lower()}" for p in pins}
+        ports.update({o: f"w{k}_{o.lower()}" for o in cell.outputs}, VDD=f"vdd{k}", VSS="0")
+        L.append(f"X{k} " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
+        if nodesets[k]:
+            L.append(".nodeset " + " ".join(f"v({n})={num(v)}" for n, v in sorted(nodesets[k].items())))
+        terms = [f"{num(V)}*i(vdd{k})"] + [f"{num(V * vec[p])}*i(v{k}_{p.lower()})" for p in pins if vec[p]]
+        exprs.append("-(" + " + ".join(terms) + ")")
+        exprs += [f"v(w{k}_{o.lower()})" for o in cell.outputs]
+    deck, files = op_deck(L, exprs)
+    vals = read_print(ctx.runner.run(deck, files, ctx.folder("leakage", cell.name, corner.name, "op"),
+                                     "leakage")["op.txt"])
+    n = 1 + len(cell.outputs)
+    table = {}
+    for k, (vec, iq, _) in enumerate(states):
+        p = vals[k * n]
+        outs = {o: vals[k * n + 1 + j] / V for j, o in enumerate(cell.outputs)}
+        if iq is not None:
+            want = outputs_of(cell, vec, iq)
+            for o, lv in want.items():
+                if lv is not None and abs(outs[o] - lv) > GLITCH:
+                    raise SimError(f"{cell.name} {corner.name}: state {_state_key(vec)} stored {iq}: "
+                                   f"{o} at {outs[o]:.2f} VDD in the .op, not {lv}")
+        table[_state_key({**vec, **({'IQ': iq} if iq is not None else {})})] = p
+        ctx.add({"bench": "leakage", "cell": cell.name, "corner": corner.name, "state": vec, "iq": iq,
+                 "power": p, "outputs": outs})
+    ctx.leak[(cell.name, corner.name)] = table
+
+
+# --------------------------------------------------------------------------- function of latches / flip-flops
+PROBE = [("clk", 1), ("d", 1), ("clk", 0), ("d", 0), ("clk", 1), ("d", 1), ("clk", 0), ("clk", 1),
+         ("d", 0), ("clk", 0), ("d", 1), ("clk", 1), ("clk", 0)]
+
+
+def clock_gate(cell: Cell, model) -> dict:
+    """An integrated clock gate: a latch transparent while the clock is low (high) whose
+    output is clock AND (AND NOT) the stored enable: latch_posedge (latch_negedge)."""
+    if model.kind != "latch":
+        return None
+    r = cell.roles
+    for o in cell.outputs:
+        if o not in cell.trees:
+            continue
+        ok = True
+        for c in (0, 1):
+            for iq in (0, 1):
+                for dv in (0, 1):
+                    v = {p: 0 for p in cell.inputs}
+                    v.update({r.clk: c, r.d: dv, "IQ": iq, "IQN": 1 - iq})
+                    want = (c if model.level == 0 else 1 - c) & iq
+                    ok = ok and cell.out(o, v) == want
+        if ok:
+            return {"type": "latch_posedge" if model.level == 0 else "latch_negedge",
+                    "clock": r.clk, "enable": r.d, "out": o}
+    return None
+
+
+def function_bench(ctx: Ctx, cell: Cell, corner):
+    """Run the probe sequence; keep the candidate models that predict every settled
+    output level; the cell.toml model must be among them."""
+    r = cell.roles
+    V = corner.vdd
+    idle = {p: 1 - a for p, a in r.ctl.values()}
+    vec = {p: 0 for p in cell.inputs}
+    vec.update(idle)
+    steps = [dict(vec)]
+    for what, lv in PROBE:
+        vec = {**vec, (r.clk if what == "clk" else r.d): lv}
+        steps.append(dict(vec))
+    for name, (p, a) in sorted(r.ctl.items()):           # assert and release each control
+        fv = 0 if name == "clear" else 1
+        vec = {**vec, r.d: 1 - fv}
+        steps.append(dict(vec))
+        vec = {**vec, r.clk: 1 - vec[r.clk]}
+        steps.append(dict(vec))
+        vec = {**vec, r.clk: 1 - vec[r.clk]}
+        steps.append(dict(vec))
+        vec = {**vec, p: a}
+        steps.append(dict(vec))
+        vec = {**vec, p: 1 - a}
+        steps.append(dict(vec))
+    T = 2e-9 if corner.name != "slow" else 3e-9
+    st = Stimulus(dict(steps[0]))
+    for j in range(1, len(steps)):
+        for p in cell.inputs:
+            if steps[j][p] != steps[j - 1][p]:
+                st.add(p, steps[j][p], j * T, FAST)
+    st.tstop = len(steps) * T
+    fx = ctx.fixture(cell, corner, [])
+    wv = run_stims(ctx, fx, [st], ctx.folder("function", cell.name, corner.name), "function")[0]
+    seen = []
+    for j in range(len(steps)):
+        t = (j + 1) * T - 0.05e-9
+        lv = {}
+        for o in cell.outputs:
+            v = W.at(wv.t, wv[f"v({node(o)})"], t) / V
+            lv[o] = 1 if v > 0.9 else 0 if v < 0.1 else None
+        seen.append(lv)
+    matching = []
+    for m in CANDIDATES:
+        tr = m.trace(r, steps)
+        ok = all(pred is None or seen[j][o] == pred
+                 for j in range(len(steps)) for o, pred in outputs_of(cell, steps[j], tr[j]).items())
+        if ok:
+            matching.append(m)
+    decl = declared_model(r)
+    # clear / preset: which way each output goes when the control is asserted
+    ctl = {}
+    for name, (p, a) in sorted(r.ctl.items()):
+        for j in range(1, len(steps)):
+            if steps[j][p] == a and steps[j - 1][p] != a:
+                ctl[name] = {o: {"from": seen[j - 1][o], "to": seen[j][o]} for o in cell.outputs}
+    ctx.add({"bench": "function", "cell": cell.name, "corner": corner.name,
+             "matching": [m.label for m in matching], "declared": decl.label,
+             "kind": decl.kind, "level": decl.level, "ok": decl in matching, "controls": ctl,
+             "gating": clock_gate(cell, decl),
+             "pins": {"clk": r.clk, "d": r.d, "ctl": {k: list(v) for k, v in r.ctl.items()}}})
+    if decl not in matching:
+        raise SimError(f"{cell.name} {corner.name}: the cell does not behave as a {decl.label} "
+                       f"(matches: {[m.label for m in matching] or 'none'})")
+    ctx.model[(cell.name, corner.name)] = decl
+
+
+# --------------------------------------------------------------------------- table indices from the Liberty
+def arc_indices(lib: Lib, lc, pin: str, output: str) -> dict:
+    """{'slew': [...s], 'load': [...F]} of the Liberty's tables for pin -> output (any of
+    its timing groups), else of any timing table of the output, else of any template."""
+    cands = []
+    if lc is not None:
+        for t in lib.timings(lc):
+            if t["pin"] == output and t["tables"]:
+                cands.append((t["related"] != pin, t))
+    for _, t in sorted(cands, key=lambda x: x[0]):
+        for g in t["tables"].values():
+            idx = lib.indices(g)
+            if "slew" in idx and "load" in idx:
+                return {"slew": [x * lib.time for x in idx["slew"]], "load": [x * lib.cap for x in idx["load"]]}
+    for name, g in lib.templates.items():
+        var = [g.attrs.get("variable_1"), g.attrs.get("variable_2")]
+        if var == ["input_net_transition", "total_output_net_capacitance"]:
+            from ..libread import _floats
+            return {"slew": [x * lib.time for x in _floats(g.attrs["index_1"])],
+                    "load": [x * lib.cap for x in _floats(g.attrs["index_2"])]}
+    raise SimError("the Liberty has no delay table template")
+
+
+def typical_load(lib: Lib, lc, pin: str, output: str) -> float:
+    """The load of constraint and pulse runs: the third load index of the output's tables
+    (12 fF x drive in today's views).  A latch whose output is inside its loop needs
+    longer pulses on larger loads; a scalar pulse width holds for one load only."""
+    return arc_indices(lib, lc, pin, output)["load"][2]
+
+
+def mid(idx: list, k: int) -> float:
+    k = max(0, min(k, len(idx) - 2))
+    return gm(idx[k], idx[k + 1])
+
+
+# --------------------------------------------------------------------------- combinational arcs
+def comb_bench(ctx: Ctx, cell: Cell, corner, full: bool):
+    lib = ctx.libs[corner.name]
+    lc = lib.cell(cell.name)
+    arcs = comb_arcs(cell)
+    groups = {}
+    for a in arcs:
+        groups.setdefault((a.pin, a.side), []).append(a)
+    drive = drive_of(cell.name)
+    plans = {"ideal": [], "driven": []}
+    for (pin, side), arcs_ in groups.items():
+        idx = arc_indices(lib, lc, pin, arcs_[0].output)
+        pts = []
+        if full:
+            pts.append(("P1", "ideal", mid(idx["slew"], 1), mid(idx["load"], 1)))
+        pts.append(("P2", "driven", mid(idx["slew"], 3), mid(idx["load"], 3)))
+        for label, how, slew, load_ in pts:
+            plans[how].append((pin, dict(side), arcs_, label, slew, load_))
+    for how, plan in plans.items():
+        if not plan:
+            continue
+        fx = ctx.fixture(cell, corner, cell.inputs if how == "driven" else [])
+        makers = []
+        for pin, side, arcs_, label, slew, load_ in plan:
+            def make(scale, pin=pin, side=side, slew=slew, load_=load_, how=how):
+                init = {p: side.get(p, 0) for p in cell.inputs}
+                init[pin] = 0
+                loads = {o: load_ for o in cell.outputs}
+                st = Stimulus(init, loads=loads)
+                cs = 0.0
+                if how == "driven":
+                    cs = driver_cap(ctx, corner, slew)
+                    st.driven = {p: (cs if p == pin else 1e-15) for p in cell.inputs}
+                g = scale * settle(ctx, corner, slew, loads, drive, cs)
+                e1 = st.add(pin, 1, 0.2e-9 + slew / (SLEW_HI - SLEW_LO), slew)
+                st.add(pin, 0, e1.end + g + slew / (SLEW_HI - SLEW_LO) / 2, slew)
+                st.tstop = st.edges[-1].end + g
+                return st
+            makers.append(make)
+        res = run_settled(ctx, fx, makers, ctx.folder("comb", cell.name, corner.name, how), "comb")
+        for (pin, side, arcs_, label, slew, load_), (st, wv) in zip(plan, res):
+            for e, ws, we in st.windows():
+                w = window_values(fx, st, wv, e, ws, we)
+                before = {**side, pin: 1 - e.level}
+                after = {**side, pin: e.level}
+                ctx.add({"bench": "comb", "cell": cell.name, "corner": corner.name, "point": label,
+                         "driver": DRIVER if how == "driven" else "ideal", "related": pin, "side": side,
+                         "n_sides": arcs_[0].n_sides, "target_slew": slew,
+                         "expected": {a.output: a.sense for a in arcs_},
+                         "state_before": before, "state_after": after,
+                         "kind": "combinational", **w})
+
+
+# --------------------------------------------------------------------------- latches and flip-flops: clock bench
+def seq_sequence(cell: Cell, model, slew: float) -> tuple:
+    """(initial levels, [(pin, level, slew, prelude)]): a prelude, then for data 1 and 0:
+    the data edge and four clock edges; a latch: data edges while transparent; every
+    clear / preset asserted and released."""
+    r = cell.roles
+    L = model.level
+    idle = {p: 1 - a for p, a in r.ctl.values()}
+    init = {p: 0 for p in cell.inputs}
+    init.update(idle)
+    seq = []
+    if model.kind == "ff":
+        init[r.clk] = 1 - L
+        seq += [(r.clk, L, FAST, True), (r.clk, 1 - L, FAST, True)]
+    else:
+        init[r.clk] = L
+        seq += [(r.clk, 1 - L, FAST, True)]
+    for dv in (1, 0):
+        seq += [(r.d, dv, FAST, True)] + [(r.clk, lv, slew, False) for lv in (L, 1 - L, L, 1 - L)]
+    if model.kind == "latch":
+        seq += [(r.clk, L, FAST, True), (r.d, 1, slew, False), (r.d, 0, slew, False), (r.clk, 1 - L, FAST, True)]
+    for name, (p, a) in sorted(r.ctl.items()):
+        fv = 0 if name == "clear" else 1
+        seq += [(r.d, 1 - fv, FAST, True), (r.clk, L, FAST, True), (r.clk, 1 - L, FAST, True),
+                (p, a, slew, False), (p, 1 - a, slew, False)]
+    return init, seq
+
+
+def classify(cell: Cell, model, before: dict, after: dict, iq0, iq1, pin: str) -> str:
+    o0, o1 = outputs_of(cell, before, iq0), outputs_of(cell, after, iq1)
+    moved = [o for o in cell.outputs if o0[o] is not None and o1[o] is not None and o0[o] != o1[o]]
+    r = cell.roles
+    direct = [o for o in cell.outputs if cell.functions.get(o, "").strip() in ("IQ", "IQN")]
+    if not moved:
+        return "noswitch" if iq0 == iq1 and iq0 is not None else "internal"
+    if pin in [p for p, _ in r.ctl.values()]:
+        return "control"
+    if pin == r.clk:
+        if iq0 == iq1:
+            return "combinational"
+        return "edge" if set(moved) <= set(direct) and model.kind in ("ff", "latch") else "internal"
+    if pin == r.d and model.kind == "latch":
+        return "combinational"
+    return "internal"
+
+
+def clock_bench(ctx: Ctx, cell: Cell, corner):
+    """Two points: P1 all pins ideal ramps; P2 every pin through rk_inv_1.  Output loads
+    differ between outputs (a flip-flop's Q and Q_N), so that each output's table is
+    checked with the other output loaded differently."""
+    lib = ctx.libs[corner.name]
+    lc = lib.cell(cell.name)
+    model = ctx.model[(cell.name, corner.name)]
+    r = cell.roles
+    o0 = cell.outputs[0]
+    idx = arc_indices(lib, lc, r.clk, o0)
+    drive = drive_of(cell.name)
+    for label, how, slew, lk in (("P1", "ideal", mid(idx["slew"], 1), (1, 3)),
+                                 ("P2", "driven", mid(idx["slew"], 3), (3, 1))):
+        loads = {o: mid(idx["load"], lk[k % 2]) for k, o in enumerate(cell.outputs)}
+        fx = ctx.fixture(cell, corner, cell.inputs if how == "driven" else [])
+        cs = driver_cap(ctx, corner, slew) if how == "driven" else 0.0
+
+        def make(scale):
+            init, seq = seq_sequence(cell, model, slew)
+            st = Stimulus(init, loads=loads)
+            if how == "driven":
+                st.driven = {p: cs for p in cell.inputs}
+            t = 0.3e-9
+            for p, lv, s, pre in seq:
+                full = s / (SLEW_HI - SLEW_LO)
+                e = st.add(p, lv, t + full / 2, s, pre)
+                t = e.end + scale * settle(ctx, corner, s, loads, drive, cs)
+            st.tstop = t
+            return st
+        (st, wv), = run_settled(ctx, fx, [make], ctx.folder("clock", cell.name, corner.name, label), "clock")
+        iq = None
+        cur = dict(st.init)
+        iq = model.trace(r, [cur])[0]
+        for e, ws, we in st.windows():
+            before = dict(cur)
+            cur = {**cur, e.pin: e.level}
+            iq1 = model.step(r, iq, before, cur)
+            kind = classify(cell, model, before, cur, iq, iq1, e.pin)
+            w = window_values(fx, st, wv, e, ws, we)
+            ctx.add({"bench": "clock", "cell": cell.name, "corner": corner.name, "point": label,
+                     "driver": DRIVER if how == "driven" else "ideal", "related": e.pin,
+                     "state_before": before, "state_after": cur, "iq_before": iq, "iq_after": iq1,
+                     "kind": kind, "data": cur[r.d], "prelude": e.prelude,
+                     "target_slew": slew, **w})
+            iq = iq1
+
+
+# --------------------------------------------------------------------------- constraints and pulses
+def _prelude(cell: Cell, model, x: int, extra: dict = None) -> tuple:
+    """(init, edges) that leave IQ = x with the clock at its inactive (ff) / closed (latch)
+    level... for a latch the prelude leaves it transparent (clock at its level)."""
+    r = cell.roles
+    L = model.level
+    init = {p: 0 for p in cell.inputs}
+    init.update({p: 1 - a for p, a in r.ctl.values()})
+    init.update(extra or {})
+    init[r.d] = x
+    if model.kind == "ff":
+        init[r.clk] = 1 - L
+        return init, [(r.clk, L), (r.clk, 1 - L)]
+    init[r.clk] = L
+    return init, []
+
+
+def constraint_keys(cell: Cell, model) -> list:
+    """(kind, variant, constrained pin, its edge level, related edge level) of every
+    constraint: setup / hold for data 1 and 0 (the data edge's new level); recovery /
+    removal of each clear / preset of a flip-flop (the release edge)."""
+    r = cell.roles
+    L = model.level
+    close = L if model.kind == "ff" else 1 - L        # the capture / closing edge goes to this level
+    keys = []
+    for kind in ("setup", "hold"):
+        for dv in (1, 0):
+            keys.append((kind, dv, r.d, dv, close))
+    if model.kind == "ff":
+        for name, (p, a) in sorted(r.ctl.items()):
+            for kind in ("recovery", "removal"):
+                keys.append((kind, name, p, 1 - a, close))
+    return keys
+
+
+def constraint_stim(cell: Cell, model, key: tuple, tau: float, sc: float, sr: float, g: tuple,
+                    driven: dict, loads: dict) -> tuple:
+    """Stimulus of one constraint run (tau s: the constraint time) and (event of the
+    constrained pin, event of the related clock edge).  g: (settling time after a
+    prelude edge, after the last edge)."""
+    kind, var, cp, clv, rlv = key
+    r = cell.roles
+    L = model.level
+    fc, fr = sc / (SLEW_HI - SLEW_LO), sr / (SLEW_HI - SLEW_LO)
+    if kind in ("setup", "hold"):
+        dv = var
+        x = 1 - dv if kind == "setup" else (dv if model.kind == "ff" else 1 - dv)
+        init, pre = _prelude(cell, model, x)
+    else:
+        p, a = r.ctl[var]
+        fv = 0 if var == "clear" else 1
+        init, pre = _prelude(cell, model, 1 - fv, {p: a})
+    st = Stimulus(init, driven=dict(driven), loads=dict(loads))
+    t = 0.3e-9
+    for p, lv in pre:
+        e = st.add(p, lv, t, FAST, True)
+        t = e.end + g[0]
+    if kind == "hold" and model.kind == "ff":
+        e = st.add(r.d, 1 - var, t, FAST, True)      # the value the edge captures, long before it
+        t = e.end + g[0]
+    st.quiet = max(0.0, t - g[0] / 2)
+    before = kind in ("setup", "recovery")
+    tc = t + fr / 2 + fc + (max(0.0, tau) if before else max(0.0, -tau))
+    ec = st.add(r.clk, rlv, tc, sr)
+    ed = st.add(cp, clv, tc - tau if before else tc + tau, sc)
+    st.tstop = max(ec.end, ed.end) + g[1]
+    return st, ed, ec
+
+
+def expectations(cell: Cell, model, st: Stimulus) -> dict:
+    """What the model says a stimulus does (used on the reference run of a constraint,
+    where it is far met): per output its level at the start of the check and at the
+    end, and the edge (pin, level) after which it switches, if it does."""
+    r = cell.roles
+    cur = dict(st.init)
+    iq = model.trace(r, [cur])[0]
+    start, moves = None, {}
+    for e in sorted(st.edges, key=lambda e: e.t50):
+        before = dict(cur)
+        cur = {**cur, e.pin: e.level}
+        iq1 = model.step(r, iq, before, cur)
+        if e.t50 > st.quiet:
+            if start is None:
+                start = outputs_of(cell, before, iq)
+            o0, o1 = outputs_of(cell, before, iq), outputs_of(cell, cur, iq1)
+            for o in cell.outputs:
+                if o0[o] != o1[o]:
+                    moves[o] = (e.pin, e.level)
+        iq = iq1
+    final = outputs_of(cell, cur, iq)
+    return {o: {"start": start[o], "want": final[o],
+                "after": moves.get(o) if start[o] is not None and start[o] != final[o] else None}
+            for o in cell.outputs}
+
+
+def judge(cell: Cell, st: Stimulus, wv, V: float, expect: dict, ref: dict = None) -> dict:
+    """Per output: it ends at the wanted level; if it switches, its delay after the
+    edge that switches it is at most (1 + PUSHOUT) times the reference run's; if it
+    holds, it moves by less than GLITCH * VDD."""
+    res = {"ok": True, "outputs": {}}
+    for o in cell.outputs:
+        x = expect[o]
+        vo = wv[f"v({node(o)})"]
+        want = x["want"]
+        end = W.at(wv.t, vo, st.tstop - 1e-12) / V
+        d = {"end": end, "want": want}
+        ok = want is not None and abs(end - want) < GLITCH
+        if x["after"]:
+            e = next(e for e in st.edges if (e.pin, e.level) == tuple(x["after"]) and e.t50 > st.quiet)
+            ein = pin_edge(wv, e, V)
+            tout = W.crossings(wv.t, vo, 0.5 * V, bool(want), st.quiet)
+            if ein and tout:
+                d["delay"] = tout[-1] - ein["t50"]
+                if ref is not None:
+                    ok = ok and d["delay"] <= (1 + PUSHOUT) * ref["outputs"][o]["delay"]
+            else:
+                ok = False
+            d["mode"] = "moves"
+        else:
+            lo, hi = W.extremes(wv.t, vo, st.quiet, st.tstop)
+            d["excursion"] = max(hi / V - want, want - lo / V) if want is not None else 1.0
+            ok = ok and d["excursion"] < GLITCH
+            d["mode"] = "holds"
+        d["ok"] = ok
+        res["outputs"][o] = d
+        res["ok"] = res["ok"] and ok
+    return res
+
+
+def pin_edge(wv, e, V: float) -> dict:
+    """The edge e as the DUT's pin sees it: 50 % time and 20-80 % slew."""
+    return W.edge(wv.t, wv[f"v({node(e.pin)})"], V, bool(e.level), e.start - 1e-12)
+
+
+def bisect_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
+    """items: [{key, make(tau) -> (stimulus, measured-tau function), seed, lo_limit,
+    fx}]: per item the smallest tau that passes (judge) within RESOLUTION, the bracket
+    started around the seed (the Liberty's value, or 0) and widened until it holds a
+    failing and a passing end.  All items of one iteration run in one deck per fixture."""
+    V = corner.vdd
+    model = ctx.model[(cell.name, corner.name)]
+
+    def run(batch: list, tag: str) -> list:
+        """batch: [(item, tau)] -> [(judge result, measured tau)]"""
+        out = [None] * len(batch)
+        byfx = {}
+        for k, (it, tau) in enumerate(batch):
+            byfx.setdefault(it["how"], []).append(k)
+        for how, ks in byfx.items():
+            fx = batch[ks[0]][0]["fx"]
+            made = [batch[k][0]["make"](batch[k][1]) for k in ks]
+            waves = run_stims(ctx, fx, [m[0] for m in made], ctx.folder(bench, cell.name, corner.name, how, tag),
+                              bench, TMAX_SEARCH)
+            for k, m, wv in zip(ks, made, waves):
+                it = batch[k][0]
+                if "expect" not in it:          # the reference run: what the cell must do
+                    it["expect"] = expectations(cell, model, m[0])
+                res = judge(cell, m[0], wv, V, it["expect"], it.get("ref"))
+                out[k] = (res, m[1](wv))
+        return out
+
+    # reference runs (the constraint far met); the first bracket around the seed
+    for it in items:
+        span = max(SPAN * abs(it["seed"]), SPAN_MIN)
+        it["lo"] = max(it["lo_limit"], it["seed"] - span)
+        it["hi"] = max(it["lo"] + 2 * RESOLUTION, it["seed"] + span)
+        it["lo_known"] = it["hi_known"] = False
+        it["pass_m"] = it["fail_m"] = None
+    for it, (res, mt) in zip(items, run([(it, it["ref_tau"]) for it in items], "ref")):
+        if not res["ok"]:
+            raise SimError(f"{cell.name} {corner.name} {bench} {it['key']}: fails even at {it['ref_tau']:.3g} s "
+                           f"({res['outputs']})")
+        it["ref"] = res
+    live = list(items)
+    for step in range(MAX_STEPS):
+        batch = []
+        for it in live:
+            if not it["lo_known"]:
+                batch.append((it, "lo"))
+            if not it["hi_known"]:
+                batch.append((it, "hi"))
+            if it["lo_known"] and it["hi_known"]:
+                batch.append((it, "mid"))
+        taus = [(it, 0.5 * (it["lo"] + it["hi"]) if w == "mid" else it[w]) for it, w in batch]
+        for (it, w), (tau_it, tau), (r_, m_) in zip(batch, taus, run(taus, f"s{step}")):
+            width = it["hi"] - it["lo"]
+            if w == "lo" and r_["ok"]:
+                if it["lo"] <= it["lo_limit"] + 1e-15:      # passes at the shortest pulse there is
+                    it.update(hi=it["lo"], hi_known=True, lo_known=True, pass_m=m_, at_limit=True)
+                else:
+                    it.update(hi=it["lo"], hi_known=True, pass_m=m_, lo=max(it["lo_limit"], it["lo"] - 2 * width))
+            elif w == "lo":
+                it.update(lo_known=True, fail_m=m_)
+            elif w == "hi" and r_["ok"]:
+                it.update(hi_known=True, pass_m=m_)
+            elif w == "hi":
+                it.update(lo=it["hi"], lo_known=True, fail_m=m_, hi=it["hi"] + 2 * width)
+            elif r_["ok"]:
+                it.update(hi=tau, pass_m=m_)
+            else:
+                it.update(lo=tau, fail_m=m_)
+        live = [it for it in live if not (it["lo_known"] and it["hi_known"]
+                                          and (it.get("at_limit") or it["hi"] - it["lo"] <= RESOLUTION))]
+        if not live:
+            break
+    if live:
+        raise SimError(f"{cell.name} {corner.name} {bench}: {[it['key'] for it in live]} did not converge "
+                       f"in {MAX_STEPS} steps")
+    for it in items:
+        if it["pass_m"] is None:
+            raise SimError(f"{cell.name} {corner.name} {bench} {it['key']}: the pin edges were not measured")
+    return items
+
+
+def constraint_tables(lib: Lib, lc, pin: str, related: str, kind: str) -> list:
+    if lc is None:
+        return []
+    return [t for t in lib.timings(lc) if t["pin"] == pin and t["related"] == related
+            and t["type"].startswith(kind + "_")]
+
+
+def constraint_bench(ctx: Ctx, cell: Cell, corner):
+    lib = ctx.libs[corner.name]
+    lc = lib.cell(cell.name)
+    model = ctx.model[(cell.name, corner.name)]
+    r = cell.roles
+    V = corner.vdd
+    loads = {o: typical_load(lib, lc, r.clk, o) for o in cell.outputs}
+    drive = drive_of(cell.name)
+    items = []
+    for key in constraint_keys(cell, model):
+        kind, var, cp, clv, rlv = key
+        tabs = constraint_tables(lib, lc, cp, r.clk, kind)
+        tkind = "rise_constraint" if clv else "fall_constraint"
+        tg = next((t["tables"][tkind] for t in tabs if tkind in t["tables"]), None)
+        if tg is not None:
+            idx = lib.indices(tg)
+            ci = [x * lib.time for x in idx.get("constrained", [0.06, 0.35, 1.6])]
+            ri = [x * lib.time for x in idx.get("related", [0.06, 0.35, 1.6])]
+        else:
+            ci = ri = [x * 1e-9 for x in (0.06, 0.35, 1.6)]
+        for label, how, sc, sr in (("P1", "ideal", mid(ci, 0), mid(ri, len(ri) - 2)),
+                                   ("P2", "driven", mid(ci, len(ci) - 2), mid(ri, 0))):
+            seed = 0.0
+            if tg is not None:
+                at = {"constrained": sc / lib.time, "related": sr / lib.time}
+                seed = lib.lookup(tg, **at) * lib.time
+            driven = {}
+            if how == "driven":
+                driven = {p: driver_cap(ctx, corner, sc if p == cp else sr) for p in cell.inputs}
+            fx = ctx.fixture(cell, corner, cell.inputs if how == "driven" else [])
+            cs = max(driven.values(), default=0.0)
+            g = (settle(ctx, corner, FAST, loads, drive, cs), settle(ctx, corner, max(sc, sr), loads, drive, cs))
+            before = kind in ("setup", "recovery")
+
+            def make(tau, key=key, sc=sc, sr=sr, g=g, driven=driven, before=before):
+                st, ed, ec = constraint_stim(cell, model, key, tau, sc, sr, g, driven, loads)
+
+                def measured(wv, ed=ed, ec=ec, before=before):
+                    a, b = pin_edge(wv, ed, V), pin_edge(wv, ec, V)
+                    if a is None or b is None:
+                        return None
+                    tau = (b["t50"] - a["t50"]) if before else (a["t50"] - b["t50"])
+                    return {"tau": tau, "slew_constrained": a["slew"], "slew_related": b["slew"]}
+                return st, measured
+            ref_tau = max(1.5e-9, 3 * abs(seed)) * (1 if kind in ("setup", "recovery", "hold", "removal") else 1)
+            items.append({"key": (kind, var, label), "how": how, "fx": fx, "make": make, "seed": seed,
+                          "lo_limit": -5e-9, "ref_tau": ref_tau, "sc": sc, "sr": sr, "tkind": tkind,
+                          "pin": cp, "related": r.clk, "rlv": rlv})
+    for it in bisect_keys(ctx, cell, corner, items, "constraint"):
+        kind, var, label = it["key"]
+        ctx.add({"bench": "constraint", "cell": cell.name, "corner": corner.name, "kind": kind,
+                 "variant": var, "point": label, "driver": DRIVER if it["how"] == "driven" else "ideal",
+                 "pin": it["pin"], "related": it["related"], "table": it["tkind"],
+                 "related_edge": "rising" if it["rlv"] else "falling",
+                 "target_constrained": it["sc"], "target_related": it["sr"],
+                 "slew_constrained": it["pass_m"]["slew_constrained"],
+                 "slew_related": it["pass_m"]["slew_related"],
+                 "value": it["pass_m"]["tau"], "failing": (it["fail_m"] or {}).get("tau"), "seed": it["seed"],
+                 "at_limit": it.get("at_limit", False)})
+
+
+def pulse_keys(cell: Cell, model) -> list:
+    """(pin, level, data value or control name) of every pulse the cell needs to work."""
+    r = cell.roles
+    L = model.level
+    keys = [(r.clk, L, dv) for dv in (1, 0)]
+    if model.kind == "ff":
+        keys += [(r.clk, 1 - L, dv) for dv in (1, 0)]
+    keys += [(p, a, name) for name, (p, a) in sorted(r.ctl.items())]
+    return keys
+
+
+def pulse_stim(cell: Cell, model, key: tuple, w: float, g: tuple, loads: dict) -> tuple:
+    pin, lvl, var = key
+    r = cell.roles
+    L = model.level
+    s = PULSE_SLEW
+    if pin in [p for p, _ in r.ctl.values()]:
+        fv = 0 if var == "clear" else 1
+        init, pre = _prelude(cell, model, 1 - fv)
+        if model.kind == "latch":
+            pre = [(r.clk, 1 - L)]
+    else:
+        dv = var
+        init, pre = _prelude(cell, model, 1 - dv)
+        if model.kind == "latch":
+            pre = [(r.clk, 1 - L)]
+        if lvl == L:
+            pre = pre + [(r.d, dv)]                     # data ready; the pulse opens / captures
+        else:                                           # ff: the master follows data in the other level
+            pre = pre + [(r.clk, L), (r.d, dv)]
+    st = Stimulus(init, loads=dict(loads))
+    t = 0.3e-9
+    for p, lv in pre:
+        e = st.add(p, lv, t, FAST, True)
+        t = e.end + g[0]
+    st.quiet = max(0.0, t - g[0] / 2)
+    full = s / (SLEW_HI - SLEW_LO)
+    e1 = st.add(pin, lvl, t + full, s)
+    e2 = st.add(pin, 1 - lvl, e1.t50 + w, s)
+    st.tstop = e2.end + g[1]
+    return st, e1, e2
+
+
+def pulse_bench(ctx: Ctx, cell: Cell, corner):
+    lib = ctx.libs[corner.name]
+    lc = lib.cell(cell.name)
+    model = ctx.model[(cell.name, corner.name)]
+    V = corner.vdd
+    loads = {o: typical_load(lib, lc, cell.roles.clk, o) for o in cell.outputs}
+    g = (settle(ctx, corner, FAST, loads, drive_of(cell.name)), settle(ctx, corner, PULSE_SLEW, loads, drive_of(cell.name)))
+    fx = ctx.fixture(cell, corner, [])
+    pins = lib.pins(lc) if lc is not None else {}
+    items = []
+    for key in pulse_keys(cell, model):
+        pin, lvl, var = key
+        seed = 0.3e-9
+        pg = pins.get(pin)
+        if pg is not None:
+            a = pg.attrs.get(f"min_pulse_width_{'high' if lvl else 'low'}")
+            if a is not None:
+                seed = float(a) * lib.time
+
+        def make(w, key=key):
+            st, e1, e2 = pulse_stim(cell, model, key, w, g, loads)
+
+            def measured(wv, e1=e1, e2=e2):
+                a, b = pin_edge(wv, e1, V), pin_edge(wv, e2, V)
+                return None if a is None or b is None else {"tau": b["t50"] - a["t50"], "slew": a["slew"]}
+            return st, measured
+        items.append({"key": key, "how": "ideal", "fx": fx, "make": make, "seed": seed,
+                      "lo_limit": PULSE_SLEW / (SLEW_HI - SLEW_LO) * 1.01, "ref_tau": max(3e-9, 3 * seed)})
+    for it in bisect_keys(ctx, cell, corner, items, "pulse"):
+        pin, lvl, var = it["key"]
+        ctx.add({"bench": "pulse", "cell": cell.name, "corner": corner.name, "pin": pin,
+                 "level": "high" if lvl else "low", "variant": var, "slew": PULSE_SLEW,
+                 "value": it["pass_m"]["tau"], "failing": (it["fail_m"] or {}).get("tau"),
+                 "seed": it["seed"], "at_limit": it.get("at_limit", False)})
+
+
+# --------------------------------------------------------------------------- pin capacitance of pins no timing bench toggles
+def cap_bench(ctx: Ctx, cell: Cell, corner, pins: list):
+    """Each pin rises and falls (an ideal ramp at the middle slew) with the other pins
+    at all 0 and at all 1 (latch / flip-flop controls inactive, the clock at both
+    levels); states in which the pin's source carries a DC current (the cell drives
+    the pin) are left out."""
+    V = corner.vdd
+    allp = cell.inputs + cell.inouts
+    slew = 0.2e-9
+    fx = ctx.fixture(cell, corner, [])
+    makers, meta = [], []
+    for pin in pins:
+        others = [p for p in allp if p != pin]
+        if cell.roles:
+            ctl = {p: 1 - a for p, a in cell.roles.ctl.values()}
+            bases = [{**{p: v for p in others}, **{p: x for p, x in ctl.items() if p != pin}} for v in (0, 1)]
+        else:
+            bases = [{p: v for p in others} for v in (0, 1)]
+        for base in bases:
+            def make(scale, pin=pin, base=base):
+                st = Stimulus({**base, pin: 0}, loads={o: 5e-15 for o in cell.outputs})
+                g = scale * 3e-9
+                e = st.add(pin, 1, 0.3e-9 + slew, slew)
+                st.add(pin, 0, e.end + g, slew)
+                st.tstop = st.edges[-1].end + g
+                return st
+            makers.append(make)
+            meta.append((pin, base))
+    # outputs of dynamic cells need not settle at a rail: no settle rule here
+    stims = [m(1.0) for m in makers]
+    waves = run_stims(ctx, fx, stims, ctx.folder("cap", cell.name, corner.name), "cap")
+    for (pin, base), st, wv in zip(meta, stims, waves):
+        vec, sign = pin_current(fx, pin)
+        dc = [abs(W.at(wv.t, wv[vec], we - 1e-12)) for e, ws, we in st.windows()]
+        for e, ws, we in st.windows():
+            w = window_values(fx, st, wv, e, ws, we)
+            ctx.add({"bench": "cap", "cell": cell.name, "corner": corner.name, "pin": pin,
+                     "pin_dir": w["pin_dir"], "state": base, "slew": w.get("slew"), "charge": w["charge"],
+                     "dc_current": max(dc), "conflict": max(dc) > CONFLICT_A})
+
+
+# --------------------------------------------------------------------------- post-processing
+def derive(points: list, leak: dict) -> None:
+    """Energies less leakage, C V^2 of rising outputs and the pin's own no-switch energy;
+    pin capacitance from charge."""
+    nos = {}
+    for p in points:
+        if p["bench"] == "clock" and p["kind"] == "noswitch" and not p["prelude"] and p.get("slew"):
+            nos.setdefault((p["cell"], p["corner"], p["point"], p["related"], p["pin_dir"]), []).append(p)
+    for p in points:
+        if p["bench"] not in ("comb", "clock"):
+            continue
+        V = p["vdd"]
+        lk = leak.get((p["cell"], p["corner"]), {})
+        pl = sum(lk.values()) / len(lk) if lk else 0.0
+        p["leak_energy"] = pl * p["window"]
+        p["static_energy"] = p["energy"] - p["leak_energy"]
+        cv2 = sum(o["load"] * V * V for o in p["outputs"].values() if o["dir"] == "rise")
+        p["cv2"] = cv2
+        p["cap"] = abs(p["charge"]) / V
+        key = (p["cell"], p["corner"], p["point"], p["related"], p["pin_dir"])
+        if p["kind"] == "noswitch":
+            continue
+        ns = nos.get(key)
+        p["pin_energy"] = sum(x["energy"] - pl * x["window"] for x in ns) / len(ns) if ns else 0.0
+        p["arc_energy"] = p["static_energy"] - cv2 - p["pin_energy"]
+
+
+# --------------------------------------------------------------------------- the whole measurement
+def fingerprint(build: Path, views: Path, names: list, corners: dict) -> dict:
+    h = hashlib.sha256()
+    files = sorted(Path(__file__).parent.glob("*.py")) + [Path(ROOT / "tests/fixtures/spec/signoff.toml")]
+    for n in sorted(set(names) | {DRIVER}):
+        d = Path(build) / "cells" / n
+        files += [d / f"{n}.spice", d / "pex" / f"{n}.spice", ROOT / "cells" / n / "cell.toml"]
+    files += [Path(views) / f"{c.liberty}.lib" for c in corners.values()]
+    for f in files:
+        h.update(str(f.name).encode())
+        h.update(f.read_bytes() if f.exists() else b"-")
+    return {"sha256": h.hexdigest(), "cells": sorted(names)}
+
+
+def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, jobs: int = 3,
+            views: Path = VIEWS, corner_names: list = None, log=print) -> dict:
+    build = Path(build)
+    out = Path(out) if out else build / "crosscheck"
+    names = names or cell_names()
+    corners = spec_corners()
+    if corner_names:
+        corners = {k: v for k, v in corners.items() if k in corner_names}
+    libs = {cn: Lib((Path(views) / f"{c.liberty}.lib").read_text()) for cn, c in corners.items()}
+    ctx = Ctx(build, out, jobs, views, corners, libs)
+    t0 = time.time()
+    cells = {n: ctx.cell(n) for n in names}
+    seq = [n for n in names if cells[n].kind in ("latch", "ff")]
+    comb = [n for n in names if cells[n].kind == "comb"]
+
+    def guarded(fn, *args):
+        try:
+            fn(*args)
+        except (SimError, CellError, W.WaveError) as e:
+            with ctx.lock:
+                ctx.errors.append(str(e))
+            log(f"error: {e}")
+
+    def phase(tasks: list, label: str):
+        t = time.time()
+        with ThreadPoolExecutor(max_workers=max(1, 3 * ctx.jobs)) as ex:
+            list(ex.map(lambda a: guarded(*a), tasks))
+        log(f"{label}: {len(tasks)} tasks, {time.time() - t:.0f} s")
+
+    phase([(calib_bench, ctx, c) for c in corners.values()]
+          + [(function_bench, ctx, cells[n], c) for n in seq for c in corners.values()], "calibration, function")
+    tasks = [(leakage_bench, ctx, cells[n], c) for n in names for c in corners.values()
+             if n not in seq or (n, c.name) in ctx.model]
+    for n in names:
+        cell = cells[n]
+        others = []
+        if cell.kind == "dynamic":
+            others = cell.inputs + cell.inouts
+        elif cell.kind == "ff":
+            others = [cell.roles.d]
+        if others:
+            tasks += [(cap_bench, ctx, cell, c, others) for c in corners.values()]
+    phase(tasks, "leakage, capacitance")
+    tasks = []
+    for n in comb:
+        for c in corners.values():
+            if n in FULL_COMB or c.name == MAIN_CORNER:
+                tasks.append((comb_bench, ctx, cells[n], c, n in FULL_COMB))
+    for n in seq:
+        for c in corners.values():
+            if (n, c.name) in ctx.model:
+                tasks += [(clock_bench, ctx, cells[n], c), (constraint_bench, ctx, cells[n], c),
+                          (pulse_bench, ctx, cells[n], c)]
+    phase(tasks, "timing")
+    for p in ctx.points:
+        if "corner" in p:
+            p["vdd"] = corners[p["corner"]].vdd
+    derive(ctx.points, ctx.leak)
+    res = {"fingerprint": fingerprint(build, views, names, corners),
+           "corners": {k: vars(v) for k, v in corners.items()},
+           "cpu": {k: round(v, 1) for k, v in sorted(ctx.runner.cpu.items())},
+           "runs": dict(sorted(ctx.runner.count.items())),
+           "wall": round(time.time() - t0, 1), "jobs": jobs, "errors": ctx.errors,
+           "points": ctx.points}
+    out.mkdir(parents=True, exist_ok=True)
+    tmp = out / "measured.json.tmp"
+    tmp.write_text(json.dumps(res, indent=1, sort_keys=True, default=str))
+    tmp.replace(out / "measured.json")
+    return res
