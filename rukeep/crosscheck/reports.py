@@ -99,24 +99,23 @@ ADDER_COND = ("four cells in a ripple\n(8 bits), 10 fF on every output, the 100 
               "## Extracted netlists (klayout-pex capacitances; wire resistors shorted)")
 
 
-def _ppa(cell: str, arc: str) -> list:
+def _ppa(cell: str, arcs: str) -> list:
+    """ppa.md: delay and energy of the cell's worst arc (the measured arcs: `arcs`)."""
     row = (("cell", cell),)
     return [
-        Figure(f"ppa {cell} arc", "ppa.md", "", row, "arc", r"^\s*(\S+)\s*$", "word", "", f"comb {cell}",
-               f"{cell}: the worst unconditional arc (of those measured)", PPA_COND),
         Figure(f"ppa {cell} delay", "ppa.md", "", row, "delay (ns)", FIRST, "timing", "ns", f"comb {cell}",
-               f"{cell} {arc}: delay, mean of rise and fall, typ, 0.15 ns slew, 10 fF", PPA_COND),
+               f"{cell}: delay of the worst arc ({arcs}), mean of rise and fall, typ, 0.15 ns slew, 10 fF", PPA_COND),
         Figure(f"ppa {cell} energy", "ppa.md", "", row, "energy (fJ)", FIRST, "energy", "fJ", f"comb {cell}",
-               f"{cell} {arc}: energy per output transition", PPA_COND),
+               f"{cell}: energy per output transition of that arc", PPA_COND),
         Figure(f"ppa {cell} leakage", "ppa.md", "", row, "leakage (pW)", FIRST, "leakage", "pW", f"leakage {cell} typ",
-               f"{cell}: leakage, typ, mean over the states", PPA_COND + LEAK_COND[:1]),
+               f"{cell}: leakage, typ, mean over the states", PPA_COND),
         Figure(f"ppa {cell} area", "ppa.md", "", row, "area (um2)", FIRST, "exact", "um2", "area",
                f"{cell}: area (layout boundary)"),
     ]
 
 
 ROM = (("line", "ROM bitline"),)
-FIGURES = _ppa("rk_inv_1", "A->Y") + _ppa("rk_nand2_1", "A->Y") + [
+FIGURES = _ppa("rk_inv_1", "A->Y") + _ppa("rk_nand2_1", "A->Y, B->Y") + [
     Figure("leakage rk_nand2_1 typ", "leakage.md", "## rukeep cells", (("cell", "rk_nand2_1"),), "typ mean", FIRST,
            "leakage", "pW", "leakage rk_nand2_1 typ", "rk_nand2_1: leakage, typ (tt 3.3 V 25 C), mean of 4 states", LEAK_COND),
     Figure("leakage rk_nand2_1 hot", "leakage.md", "## rukeep cells", (("cell", "rk_nand2_1"),), "hot mean", FIRST,
@@ -701,7 +700,7 @@ def measure(build: Path = DEFAULT_BUILD, work: Path = WORK, jobs: int = None, lo
         values[f"ppa {cell} leakage"] = lw * 1e12
         if len(arcs) == len(PPA_ARCS[cell]):
             worst = max(arcs, key=lambda a: arcs[a]["delay"])
-            values[f"ppa {cell} arc"] = worst
+            details[f"ppa {cell}"]["worst"] = worst
             values[f"ppa {cell} delay"] = arcs[worst]["delay"] * 1e9
             values[f"ppa {cell} energy"] = arcs[worst]["energy"] * 1e15
 
