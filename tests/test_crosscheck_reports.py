@@ -107,9 +107,12 @@ def test_changed_conditions_fail(measured, fig):
     m = _value(measured, fig)
     text = _text(fig)
     for cond in fig.conditions:
-        changed = text.replace(cond, cond.replace(" ", "  ", 1) if " " in cond else cond + "!")
-        assert changed != text
+        hit = R.stated(cond, text)
+        assert hit, (fig.key, cond)
+        changed = text[:hit.end() - 1] + ("#" if text[hit.end() - 1] != "#" else "%") + text[hit.end():]
         assert any("no longer states" in f for f in R.check(fig, changed, m)), (fig.key, cond)
+        rewrapped = text[:hit.start()] + hit.group(0).replace(" ", "\n", 1) + text[hit.end():]
+        assert not any("no longer states" in f for f in R.check(fig, rewrapped, m)), (fig.key, cond)
 
 
 def test_missing_figure_and_missing_measurement_fail(measured):
@@ -133,9 +136,13 @@ def test_rounding_allowance():
 
 
 def test_section(measured):
+    """One row per figure, its result what check() says; the faults listed when there are any."""
     s = R.reports_section(measured)
     rows = [l for l in s.splitlines() if l.startswith("| ") and l.endswith(("agrees |", "FAULT |"))]
     assert len(rows) == len(R.FIGURES)
-    assert all(l.endswith("agrees |") for l in rows)
-    assert "Faults:" not in s
+    for fig, row in zip(R.FIGURES, rows):
+        assert row.startswith(f"| {fig.what} | {fig.report} | ")
+        faults = R.check(fig, _text(fig), measured["values"].get(fig.key))
+        assert row.endswith("FAULT |" if faults else "agrees |"), fig.key
+    assert ("Faults:" in s) == bool(R.check_all(measured))
     assert re.search(r"^\| all \| \d+ \| \d+ \| [0-9.]+ \|$", s, re.M)

@@ -73,8 +73,9 @@ class Figure:
 NUM = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 FIRST = r"^\s*" + NUM
 
-PPA_COND = ("input slew 0.15 ns (20-80 %), load 10 fF", "mean of cell_rise and cell_fall",
-            "mean of\nrise_power and fall_power (internal) plus 1/2 C V^2 of the load",
+PPA_COND = ("rukeep: Liberty typ (rukeep_typ_3p30V_25C.lib: mos_tt, 3.30 V, 25 C",
+            "input slew 0.15 ns (20-80 %), load 10 fF", "mean of cell_rise and cell_fall",
+            "mean of rise_power and fall_power (internal) plus 1/2 C V^2 of the load",
             "Leakage: Liberty cell_leakage_power (mean over states)")
 LEAK_COND = ("leakage = the power delivered by VDD and by the input sources", "| typical | mos_tt (hv) | 3.30 V | 25 C |",
              "| hot | mos_tt (hv) | 3.30 V | 125 C |")
@@ -90,11 +91,11 @@ ENERGY_COND = ("mos_tt, 25 C, 3.3 V; one cycle of 40 ns (REQ low: precharge; wor
                "VDD: energy from the cells' supply; inputs: V x the charge pushed into REQ and the word / search lines")
 STANDBY_COND = ("Standby: REQ low (precharged, footer off), word and search lines low",
                 "Per bit = the line's total (its 16 cells and line cells, inputs included) / 16")
-ADDER_COND = ("four cells in a ripple\n(8 bits), 10 fF on every output, the 100 vectors of `tests/cases/adder_vectors.txt`",
-              "one four-phase cycle per vector (Req falls: precharge; the operands change\n0.125 of a cycle later; "
-              "Req rises with the carry-in rail: evaluate), tt, 25 C, ideal sources with\n0.1 ns edges",
-              "Energy: VDD x I(VDD) of the adders' own supply over\nthe cycle, mean over the vectors",
-              "Delay: Req rising (50 %) to the last carry-out rail rising (50 %),\nmean over the vectors",
+ADDER_COND = ("four cells in a ripple (8 bits), 10 fF on every output, the 100 vectors of `tests/cases/adder_vectors.txt`",
+              "one four-phase cycle per vector (Req falls: precharge; the operands change 0.125 of a cycle later; "
+              "Req rises with the carry-in rail: evaluate), tt, 25 C, ideal sources with 0.1 ns edges",
+              "Energy: VDD x I(VDD) of the adders' own supply over the cycle, mean over the vectors",
+              "Delay: Req rising (50 %) to the last carry-out rail rising (50 %), mean over the vectors",
               "outputs sampled 2 % of a cycle before each Req edge", "40 ns from 1.75 V",
               "## Extracted netlists (klayout-pex capacitances; wire resistors shorted)")
 
@@ -124,7 +125,9 @@ FIGURES = _ppa("rk_inv_1", "A->Y") + _ppa("rk_nand2_1", "A->Y, B->Y") + [
            (("state", "!D&!GATE&!Q"),), "bench tt 1.2 V 25 C", FIRST, "leakage", "pW", "kit latch",
            "kit sg13g2_dlhq_1, state !D&!GATE&!Q (Q = 0 held), kit netlist, lv tt 1.2 V 25 C", KIT_COND + LEAK_COND[:1]),
     Figure("memory rom hold droop", "memory.md", "## Long hold", ROM + (("keeper", "yes"),), "droop", FIRST,
-           "leakage", "%", "rom hold", "ROM bitline with keeper: droop in 1 ms, ff 125 C 3.6 V", HOLD_COND),
+           "leakage", "%", "rom hold",
+           "ROM bitline with keeper: droop (lowest level in 1 ms), ff 125 C 3.6 V; solver reltol 1e-6 (1e-5 within 10 %)",
+           HOLD_COND),
     Figure("memory rom hold result", "memory.md", "## Long hold", ROM + (("keeper", "yes"),), "result",
            r"^\s*(\S+)\s*$", "word", "", "rom hold", "ROM bitline with keeper: holds (droop <= 10 %)", HOLD_COND),
     Figure("memory rom hold result, keeper removed", "memory.md", "## Long hold", ROM + (("keeper", "removed"),), "result",
@@ -145,10 +148,10 @@ FIGURES = _ppa("rk_inv_1", "A->Y") + _ppa("rk_nand2_1", "A->Y, B->Y") + [
     Figure("memory rom read 1 energy total", "memory.md", "## Energy per access", (("access", "ROM bitline: read 1"),),
            "total", FIRST, "energy", "fJ", "rom energy", "ROM bitline, read of a 1: VDD + inputs", ENERGY_COND),
     Figure("memory rom standby per bit typ", "memory.md", "## Standby leakage per bit", (("what", "ROM bitline, per bit"),),
-           "typ", r":\s*" + NUM + r"\s*pW", "leakage", "pW", "rom standby typ",
+           "typ (mos_tt, 3.3 V, 25 C)", r":\s*" + NUM + r"\s*pW", "leakage", "pW", "rom standby typ",
            "ROM bitline, code 1010..., standby leakage per bit, tt 3.3 V 25 C", STANDBY_COND),
     Figure("memory rom standby per bit hot", "memory.md", "## Standby leakage per bit", (("what", "ROM bitline, per bit"),),
-           "hot", r":\s*" + NUM + r"\s*pW", "leakage", "pW", "rom standby hot",
+           "hot (mos_tt, 3.3 V, 125 C)", r":\s*" + NUM + r"\s*pW", "leakage", "pW", "rom standby hot",
            "ROM bitline, code 1010..., standby leakage per bit, tt 3.3 V 125 C", STANDBY_COND),
     Figure("memory rom area per bit", "memory.md", "## Area per bit", (("bit", "ROM bit"),), "um2 per bit", FIRST,
            "exact", "um2", "area", "ROM bit (rk_rom1): area per bit (layout boundary)"),
@@ -234,11 +237,17 @@ def half_unit(s: str) -> float:
     return 0.5 * 10.0 ** (int(m.group(2) or 0) - len(m.group(1) or ""))
 
 
+def stated(condition: str, text: str):
+    """The match of `condition` in the report text, any run of white space in it
+    matching any run (the report may wrap its lines anywhere), or None."""
+    return re.search(r"\s+".join(re.escape(w) for w in condition.split()), text)
+
+
 def check(fig: Figure, text: str, value) -> list:
     """Faults of one figure: the report text against the measured value (in the
     report's unit; a word for "word" figures, an int for counts; None: not measured)."""
     faults = [f"{fig.key}: {fig.report} no longer states {c!r}: the re-measurement's conditions may differ"
-              for c in fig.conditions if c not in text]
+              for c in fig.conditions if not stated(c, text)]
     try:
         a, b = locate(fig, text)
     except LookupError as e:
@@ -451,23 +460,42 @@ def kit_latch_state(ctx: Ctx, state: str = "!D&!GATE&!Q") -> float:
 
 
 # --------------------------------------------------------------------------- the ROM bitline (memory.md)
-def rom_hold(ctx: Ctx, keeper: bool) -> dict:
+def rom_hold(ctx: Ctx, keeper: bool, reltol: float) -> dict:
     """Precharge (REQ low), REQ rises at 20 ns (footer on), every word line low, for
-    HOLD_S at HOLD; the lowest level of the line after REQ has risen."""
+    HOLD_S at HOLD; the lowest level of the line after REQ has risen.  `reltol`: the
+    solver's relative tolerance (its default, 1e-3, allows 3.6 mV at 3.6 V: more than
+    the droop with the keeper)."""
     c = HOLD
     V = c.vdd
     code = [1] * LN.N_LINE
     t_req = 20e-9
     L = header(f"rom hold keeper={keeper}", c, [ctx.nl(n) for n in LN.rom_cells(code, keeper)])
-    L += [f"VDD vdd 0 {num(V)}", f"VREQ req 0 {_pwl([(0, 0), (t_req, 1)], V, EDGE_MEM)}", "VWL wl 0 0"]
+    L += [f".option reltol={num(reltol)}", f"VDD vdd 0 {num(V)}",
+          f"VREQ req 0 {_pwl([(0, 0), (t_req, 1)], V, EDGE_MEM)}", "VWL wl 0 0"]
     L += LN.rom_line(code, ["wl"] * LN.N_LINE, keeper)
     stop = t_req + HOLD_S
     deck, files = tran_deck(L, [Tran([], stop, HOLD_S / 200, ["v(line)", "v(y)"])])
-    w = W.read(ctx.run(deck, files, f"rom_hold_{'keeper' if keeper else 'nokeeper'}", "rom hold")[files[0]])
+    w = W.read(ctx.run(deck, files, f"rom_hold_{'keeper' if keeper else 'nokeeper'}_{reltol:g}", "rom hold")[files[0]])
     before = W.at(w.t, w["v(line)"], t_req)
     low, _ = W.extremes(w.t, w["v(line)"], t_req + EDGE_MEM, stop)
     droop = (V - low) / V
-    return {"before": before, "lowest": low, "droop": droop, "holds": droop <= HOLD_LIMIT}
+    return {"reltol": reltol, "before": before, "lowest": low, "end": W.at(w.t, w["v(line)"], stop),
+            "droop": droop, "holds": droop <= HOLD_LIMIT}
+
+
+HOLD_RELTOL = (1e-5, 1e-6)     # the droop with the keeper at both; they must agree (HOLD_CONVERGED)
+HOLD_CONVERGED = 0.10
+
+
+def rom_hold_both(ctx: Ctx) -> dict:
+    """The line with its keeper at both solver tolerances (the droop is taken from the
+    tighter one, and must not move by more than HOLD_CONVERGED between them), and
+    without its keeper (at the tighter one)."""
+    a, b = (rom_hold(ctx, True, r) for r in HOLD_RELTOL)
+    if abs(a["droop"] - b["droop"]) > HOLD_CONVERGED * b["droop"]:
+        raise CheckError(f"rom hold: the droop moves from {a['droop'] * 100:.4g} % to {b['droop'] * 100:.4g} % "
+                         f"between reltol {HOLD_RELTOL[0]:g} and {HOLD_RELTOL[1]:g}: not converged")
+    return {"keeper": b, "keeper_looser": a, "removed": rom_hold(ctx, False, HOLD_RELTOL[1])}
 
 
 def rom_keeper(ctx: Ctx) -> dict:
@@ -716,16 +744,12 @@ def measure(build: Path = DEFAULT_BUILD, work: Path = WORK, jobs: int = None, lo
             values["leakage sg13g2_dlhq_1 !D&!GATE&!Q"] = p * 1e12
 
     def hold():
-        for keeper in (True, False):
-            r = guarded("rom hold", rom_hold, ctx, keeper)
-            if r is None:
-                continue
-            details[f"rom hold keeper={keeper}"] = r
-            if keeper:
-                values["memory rom hold droop"] = r["droop"] * 100
-                values["memory rom hold result"] = "holds" if r["holds"] else "fails"
-            else:
-                values["memory rom hold result, keeper removed"] = "holds" if r["holds"] else "fails"
+        r = guarded("rom hold", rom_hold_both, ctx)
+        if r is not None:
+            details["rom hold"] = r
+            values["memory rom hold droop"] = r["keeper"]["droop"] * 100
+            values["memory rom hold result"] = "holds" if r["keeper"]["holds"] else "fails"
+            values["memory rom hold result, keeper removed"] = "holds" if r["removed"]["holds"] else "fails"
 
     def keeper():
         r = guarded("rom keeper", rom_keeper, ctx)
@@ -812,7 +836,7 @@ def reports_section(measured: dict, reports: Path = REPORTS) -> str:
          "check's own benches (rukeep/crosscheck/reports.py; extracted netlists of the build, full RC, except the "
          "adder ripple, whose report is of extracted netlists with the wire resistors shorted). Allowed: the "
          "tolerance of the figure's kind (of the measured value) plus half a unit of the report's last printed digit.",
-         "", "| figure | report | report value | measured | ratio | tolerance | result |", "|---|---|---|---|---|---|---|"]
+         "", "| figure | report | report value | measured | report / measured | tolerance | result |", "|---|---|---|---|---|---|---|"]
     faults_all = []
     for fig in FIGURES:
         if fig.report not in texts:
@@ -845,3 +869,21 @@ def reports_section(measured: dict, reports: Path = REPORTS) -> str:
         L += ["", "Faults:", ""] + [f"- {f}" for f in faults_all + errs]
     L.append("")
     return "\n".join(L)
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="re-measure figures of reports/ppa.md, leakage.md, memory.md, adder.md")
+    ap.add_argument("--build", type=Path, default=DEFAULT_BUILD)
+    ap.add_argument("-j", "--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    m = measure(a.build, WORK, a.jobs)
+    print(reports_section(m))
+    faults = check_all(m)
+    for f in faults:
+        print("FAULT:", f)
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
