@@ -28,6 +28,7 @@ class Edge:
     t50: float      # s, at the source
     slew: float     # s, 20-80 % (ideal); the driver's input ramp for a driven pin
     prelude: bool = False     # an edge that only sets a state up (not measured)
+    target: float = None      # s: the slew asked for at the DUT's pin (a driven pin: about that)
 
     @property
     def start(self) -> float:
@@ -46,9 +47,10 @@ class Stimulus:
     loads: dict = field(default_factory=dict)     # output -> load (F)
     tstop: float = 0.0
     quiet: float = 0.0       # the set-up is over: the check starts looking here
+    iq0: int = None          # the stored value the run starts from (held by .nodeset), if any
 
     def add(self, pin: str, level: int, t50: float, slew: float, prelude: bool = False) -> Edge:
-        e = Edge(pin, level, t50, DRIVER_IN_SLEW if pin in self.driven else slew, prelude)
+        e = Edge(pin, level, t50, DRIVER_IN_SLEW if pin in self.driven else slew, prelude, slew)
         self.edges.append(e)
         return e
 
@@ -93,14 +95,16 @@ class Fixture:
     driven: list                     # pins driven through DRIVER
     driver_netlist: Path = None
     driver_ports: list = None        # DRIVER's ports (A Y VDD VSS order as in its netlist)
+    dut_netlist: Path = None         # instead of the cell's extracted RC netlist (cells.merge_wires)
 
     @property
     def pins(self) -> list:
         return self.cell.inputs + self.cell.inouts
 
-    def netlist(self, title: str) -> list:
+    def netlist(self, title: str, nodeset: dict = None) -> list:
+        """nodeset: {node inside the cell or 'pin:<output>': V}, the DC start of the runs."""
         c, V = self.cell, self.corner.vdd
-        inc = [c.netlist] + ([self.driver_netlist] if self.driven else [])
+        inc = [self.dut_netlist or c.netlist] + ([self.driver_netlist] if self.driven else [])
         L = header(title, self.corner, inc)
         L.append(f"VDD vdd 0 {num(V)}")
         if self.driven:
@@ -119,6 +123,9 @@ class Fixture:
         names = {p: node(p) for p in c.ports}
         names.update(VDD="vdd", VSS="0")
         L.append("XDUT " + " ".join(names[p] for p in c.ports) + f" {c.name}")
+        if nodeset:
+            ns = [(node(n[4:]) if n.startswith("pin:") else f"xdut.{n}", v) for n, v in sorted(nodeset.items())]
+            L.append(".nodeset " + " ".join(f"v({n})={num(v)}" for n, v in ns))
         return L
 
     def tran(self, st: Stimulus, tmax: float) -> Tran:

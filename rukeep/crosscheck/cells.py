@@ -129,6 +129,58 @@ def load(name: str, build: Path) -> Cell:
     return cell
 
 
+# --------------------------------------------------------------------------- DC netlists
+def merge_wires(text: str, name: str) -> tuple:
+    """The subckt with its wire resistors shorted (their nodes merged, a port's name
+    kept) and parallel capacitors summed: (netlist text, {node: merged node}).
+
+    Used where resistors cannot matter: operating points (leakage states: the wires
+    are at most tens of ohms, leakage currents pA), the transients that only write a
+    state before such an operating point, the charge a pin takes over a settled
+    window (capacitance of the dynamic cells) and the logic-level probe.  Every
+    device and every capacitance of the extracted netlist is kept."""
+    ports = subckt_ports(text, name)
+    m = re.search(rf"^(\.subckt\s+{re.escape(name)}\s[^\n]*\n)(.*?)^(\.ends[^\n]*)", text, re.M | re.S | re.I)
+    if not m:
+        raise CellError(f"{name}: no .subckt {name}")
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            parent[n] = parent.get(parent[n], parent[n])
+            n = parent[n]
+        return n
+
+    body = [l.split() for l in m.group(2).splitlines() if l.strip() and not l.startswith("*")]
+    for t in body:
+        if t[0][0] in "Rr":
+            a, b = find(t[1]), find(t[2])
+            if a != b:
+                # keep a port's name; otherwise the shorter (then smaller) name
+                keep = sorted((a, b), key=lambda n: (n not in ports, len(n), n))[0]
+                parent[a if keep == b else b] = keep
+    caps, lines = {}, []
+    for t in body:
+        c = t[0][0].lower()
+        if c == "r":
+            continue
+        if c == "c":
+            a, b = sorted((find(t[1]), find(t[2])))
+            if a != b:
+                v = t[3]
+                val = float(v[:-1]) * 1e-15 if v.lower().endswith("f") else float(v)
+                caps[(a, b)] = caps.get((a, b), 0.0) + val
+            continue
+        if c in "xm":
+            t = [t[0]] + [find(n) for n in t[1:5]] + t[5:]
+        lines.append(" ".join(t))
+    lines += [f"C{k} {a} {b} {v:.6g}" for k, ((a, b), v) in enumerate(sorted(caps.items()))]
+    nodes = {n for t in body if t[0][0] in "XxMmCcRr" for n in t[1:5 if t[0][0] in "XxMm" else 3]}
+    mapping = {n: find(n) for n in nodes}
+    out = m.group(1) + "\n".join(lines) + "\n" + m.group(3) + "\n"
+    return f"* {name}: extracted netlist, wire resistors shorted by rukeep.crosscheck (DC only)\n" + out, mapping
+
+
 # --------------------------------------------------------------------------- combinational arcs
 @dataclass(frozen=True)
 class Arc:

@@ -72,13 +72,13 @@ class Checks:
     def __init__(self):
         self.items = []
 
-    def value(self, cell, corner, entry, label, lib_v, meas, tol, floor=0.0, unit=""):
+    def value(self, cell, corner, entry, label, lib_v, meas, tol, floor=0.0, unit="", **extra):
         diff = abs(lib_v - meas)
         ok = diff <= max(tol * abs(meas), floor)
         ratio = lib_v / meas if meas else float("inf") if lib_v else 1.0
         self.items.append({"cell": cell, "corner": corner, "entry": entry, "label": label, "liberty": lib_v,
                            "measured": meas, "ratio": ratio, "tol": tol, "floor": floor, "ok": ok,
-                           "floored": ok and diff > tol * abs(meas), "unit": unit})
+                           "floored": ok and diff > tol * abs(meas), "unit": unit, **extra})
 
     def exact(self, cell, corner, entry, label, lib_v, meas):
         self.items.append({"cell": cell, "corner": corner, "entry": entry, "label": label,
@@ -260,6 +260,10 @@ def _leakage(chk, lib, lc, name, cn, cp):
 
 
 def _caps(chk, lib, lc, name, cn, cp):
+    """A pin's capacitance depends on the state of the cell (a gate over an inverted or
+    an empty channel, Miller charge when the output moves): the Liberty value must lie
+    in the band of the measured samples (its edges in every measured state), widened by
+    the tolerance; `measured` is the band's nearest end (the value itself inside)."""
     samples = {}
     for p in cp:
         if p["bench"] in ("comb", "clock") and not p.get("prelude") and p.get("slew"):
@@ -281,7 +285,10 @@ def _caps(chk, lib, lc, name, cn, cp):
             if v is None:
                 chk.fault(name, cn, entry, pin, "missing")
                 continue
-            chk.value(name, cn, entry, pin, float(v) * lib.cap, _avg(xs), TOL["cap"], unit="F")
+            v = float(v) * lib.cap
+            lo, hi = min(xs), max(xs)
+            chk.value(name, cn, entry, f"{pin} ({len(xs)} edges)", v, min(max(v, lo), hi), TOL["cap"], unit="F",
+                      band=[lo, hi])
 
 
 def _arcs(chk, lib, lc, name, cn, cp):

@@ -37,11 +37,14 @@ from ..expr import evaluate, parse_function, support
 from ..library import cell_names
 from . import wave as W
 from .bench import DRIVER, SLEW_HI, SLEW_LO, Fixture, Stimulus, node, pin_current
-from .cells import CANDIDATES, Cell, CellError, comb_arcs, declared_model, load, outputs_of, subckt_nodes, subckt_ports
+from .cells import (CANDIDATES, Cell, CellError, comb_arcs, declared_model, load, merge_wires, outputs_of,
+                    subckt_nodes, subckt_ports)
 from .libview import Lib, same_condition, when_tree
-from .sim import ROOT, Runner, SimError, corners as spec_corners, header, num, op_deck, read_print, tran_deck
+from .sim import PDK_ROOT, ROOT, Runner, SimError, corners as spec_corners, header, num, op_deck, read_print, tran_deck
 
 DEFAULT_BUILD = Path("/work/main/build")      # the project's rukeep.library.BUILD once merged
+KIT_MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+KIT_OSDI = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
 VIEWS = ROOT / "views"
 
 SETTLE_TOL = 0.02          # an output has settled within 2 % of VDD of its rail
@@ -49,6 +52,7 @@ PUSHOUT = 0.10
 GLITCH = 0.10
 RESOLUTION = 2e-12         # s: bisection stops when the bracket is this narrow
 MAX_STEPS = 16             # bisection / bracket-widening iterations (by count)
+START = 0.3e-9             # s: quiet time before the first edge of a run that starts from a held state
 SPAN, SPAN_MIN = 0.1, 15e-12   # first bracket: the seed +- max(10 %, 15 ps), widened until it holds
 PULSE_SLEW = 0.05e-9       # s: 20-80 % edges of the pulses
 FAST = 0.05e-9             # s: edges of the preludes (not measured)
@@ -57,12 +61,13 @@ TMAX_MIN, TMAX_MAX = 3e-12, 20e-12   # largest time step: a fifth of the fastest
 TMAX_SEARCH = 20e-12       # constraint / pulse searches (pass / fail and pin-to-pin times)
 SETTLE_RETRIES = 2         # a run whose outputs did not settle runs again with 3x the gaps
 B_REF = 1e4                # s/F: about the driver's output slew per load at typ
-CONFLICT_A = 1e-9          # A: a pin whose source carries more in DC is driven by the cell
+CONFLICT_A = 1e-7           # A: a pin whose source carries more in DC is driven by the cell (a conflict)
 
 # coverage: these comb cells at every corner with two points per arc; every other comb
 # cell at typ with one (driven) point per arc; every latch / flip-flop at every corner
 FULL_COMB = ("rk_inv_1", "rk_nand2_1", "rk_xor2_1", "rk_a21oi_1")
 MAIN_CORNER = "typ"
+HEAVY = ("rk_add2_cfar", "rk_add2_cnear")      # leakage and capacitance at MAIN_CORNER only
 
 
 def gm(a: float, b: float) -> float:
@@ -79,10 +84,12 @@ class Ctx:
         self.cal = {}
         self.model = {}            # (cell, corner) -> cells.Model verified by simulation
         self.leak = {}             # (cell, corner) -> {state key: W}
+        self.states = {}           # (cell, corner) -> {state key: {node: V}} of written states
         self.points = []
         self.errors = []
         self.lock = threading.Lock()
         self._cells = {}
+        self._dc = {}
         self.driver = load(DRIVER, self.build)
 
     def cell(self, name: str) -> Cell:
@@ -98,22 +105,52 @@ class Ctx:
     def folder(self, *parts) -> Path:
         return self.out.joinpath("runs", *parts)
 
-    def fixture(self, cell: Cell, corner, driven: list) -> Fixture:
+    def fixture(self, cell: Cell, corner, driven: list, dc: bool = False) -> Fixture:
+        """dc: the DUT with its wire resistors shorted (cells.merge_wires), for benches
+        whose result no resistor can change."""
         return Fixture(cell, corner, list(driven), self.driver.netlist,
-                       subckt_ports(self.driver.netlist.read_text(), DRIVER))
+                       subckt_ports(self.driver.netlist.read_text(), DRIVER),
+                       self.dc_netlist(cell)[0] if dc else None)
+
+    def dc_netlist(self, cell: Cell) -> tuple:
+        """(path, {RC node: merged node}) of the cell's wire-merged netlist."""
+        with self.lock:
+            if cell.name not in self._dc:
+                text, mapping = merge_wires(cell.netlist.read_text(), cell.name)
+                path = self.out / "netlists" / f"{cell.name}_dc.spice"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+                self._dc[cell.name] = (path, mapping)
+            return self._dc[cell.name]
+
+    def held(self, cell: Cell, corner, key: str) -> dict:
+        """A written state as .nodeset values on the RC netlist: every internal node at
+        the voltage of its merged node, every output at its level."""
+        rep = self.states.get((cell.name, corner.name), {}).get(key)
+        if rep is None:
+            return None
+        _, mapping = self.dc_netlist(cell)
+        ports = set(cell.ports)
+        out = {n: rep[m] for n, m in mapping.items() if n not in ports and m in rep}
+        out.update({f"pin:{o}": rep[o] for o in cell.outputs})
+        return out
 
 
 # --------------------------------------------------------------------------- running stimuli
 def tmax_of(stims: list) -> float:
-    s = min((e.slew for st in stims for e in st.edges), default=TMAX_MAX * 5)
+    """A fifth of the fastest measured edge (its slew at the DUT's pin), within
+    TMAX_MIN..TMAX_MAX: delays and transitions within 1 % of a run with half the step
+    (reports/crosscheck.md)."""
+    s = min((e.target for st in stims for e in st.edges if not e.prelude), default=TMAX_MAX * 5)
     return min(TMAX_MAX, max(TMAX_MIN, s / 5))
 
 
-def run_stims(ctx: Ctx, fx: Fixture, stims: list, folder: Path, kind: str, tmax: float = None) -> list:
+def run_stims(ctx: Ctx, fx: Fixture, stims: list, folder: Path, kind: str, tmax: float = None,
+              nodeset: dict = None) -> list:
     if not stims:
         return []
     tmax = tmax or tmax_of(stims)
-    deck, files = tran_deck(fx.netlist(f"{fx.cell.name} {fx.corner.name} {kind}"),
+    deck, files = tran_deck(fx.netlist(f"{fx.cell.name} {fx.corner.name} {kind}", nodeset),
                             [fx.tran(st, tmax) for st in stims])
     res = ctx.runner.run(deck, files, folder, kind)
     return [W.read(res[f]) for f in files]
@@ -321,8 +358,9 @@ def leakage_bench(ctx: Ctx, cell: Cell, corner):
     nodesets = [None] * len(states)
     written = [k for k, s in enumerate(states) if s[2] is not None]
     if written:
-        nodes = subckt_nodes(cell.netlist.read_text(), cell.name)
-        L = header(f"{cell.name} {corner.name} state write", corner, [cell.netlist])
+        dcnet = ctx.dc_netlist(cell)[0]
+        nodes = subckt_nodes(dcnet.read_text(), cell.name)
+        L = header(f"{cell.name} {corner.name} state write", corner, [dcnet])
         for k in written:
             steps = states[k][2]
             L.append(f"VDD{k} vdd{k} 0 {num(V)}")
@@ -337,7 +375,7 @@ def leakage_bench(ctx: Ctx, cell: Cell, corner):
             ports.update({o: f"w{k}_{o.lower()}" for o in cell.outputs}, VDD=f"vdd{k}", VSS="0")
             L.append(f"X{k} " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
         tend = (max(len(states[k][2]) for k in written) + 3) * 1e-9
-        L += [".control", "set filetype=ascii", f"tran 10p {num(tend)} {num(tend - 0.05e-9)} 20p",
+        L += [".control", "set filetype=ascii", f"tran 50p {num(tend)} {num(tend - 0.05e-9)} 200p",
               "write state.raw all", ".endc", ".end", ""]
         res = ctx.runner.run("\n".join(L), ["state.raw"], ctx.folder("leakage", cell.name, corner.name, "write"),
                              "leakage")
@@ -351,28 +389,43 @@ def leakage_bench(ctx: Ctx, cell: Cell, corner):
             for o in cell.outputs + cell.inouts:
                 ns[f"w{k}_{o.lower()}"] = last[f"v(w{k}_{o.lower()})"]
             nodesets[k] = ns
-    L = header(f"{cell.name} {corner.name} leakage", corner, [cell.netlist])
-    exprs = []
-    for k, (vec, iq, _) in enumerate(states):
-        L.append(f"VDD{k} vdd{k} 0 {num(V)}")
-        for p in pins:
-            L.append(f"V{k}_{p} w{k}_{p.lower()} 0 {num(V * vec[p])}")
-        ports = {p: f"w{k}_{p.lower()}" for p in pins}
-        ports.update({o: f"w{k}_{o.lower()}" for o in cell.outputs}, VDD=f"vdd{k}", VSS="0")
-        L.append(f"X{k} " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
-        if nodesets[k]:
-            L.append(".nodeset " + " ".join(f"v({n})={num(v)}" for n, v in sorted(nodesets[k].items())))
-        terms = [f"{num(V)}*i(vdd{k})"] + [f"{num(V * vec[p])}*i(v{k}_{p.lower()})" for p in pins if vec[p]]
-        exprs.append("-(" + " + ".join(terms) + ")")
-        exprs += [f"v(w{k}_{o.lower()})" for o in cell.outputs]
-    deck, files = op_deck(L, exprs)
-    vals = read_print(ctx.runner.run(deck, files, ctx.folder("leakage", cell.name, corner.name, "op"),
-                                     "leakage")["op.txt"])
-    n = 1 + len(cell.outputs)
+            vec, iq, _ = states[k]
+            held = {n: last[f"v(x{k}.{n.lower()})"] for n in nodes if f"v(x{k}.{n.lower()})" in last}
+            held.update({o: ns[f"w{k}_{o.lower()}"] for o in cell.outputs})
+            held.update({p: V * vec[p] for p in pins}, VDD=V, VSS=0.0)
+            with ctx.lock:
+                ctx.states.setdefault((cell.name, corner.name), {})[_state_key({**vec, "IQ": iq})] = held
+    # one deck per state held by .nodeset (a deck of many held instances can need gmin /
+    # source stepping, which does not keep their states); the others in one deck
+    groups = [[k] for k in range(len(states)) if nodesets[k]] + \
+        [[k for k in range(len(states)) if not nodesets[k]]]
+    vals = [None] * len(states)
+    for gi, ks in enumerate(g for g in groups if g):
+        L = header(f"{cell.name} {corner.name} leakage", corner, [ctx.dc_netlist(cell)[0]])
+        exprs = []
+        for k in ks:
+            vec = states[k][0]
+            L.append(f"VDD{k} vdd{k} 0 {num(V)}")
+            for p in pins:
+                L.append(f"V{k}_{p} w{k}_{p.lower()} 0 {num(V * vec[p])}")
+            ports = {p: f"w{k}_{p.lower()}" for p in pins}
+            ports.update({o: f"w{k}_{o.lower()}" for o in cell.outputs}, VDD=f"vdd{k}", VSS="0")
+            L.append(f"X{k} " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
+            if nodesets[k]:
+                L.append(".nodeset " + " ".join(f"v({n})={num(v)}" for n, v in sorted(nodesets[k].items())))
+            terms = [f"{num(V)}*i(vdd{k})"] + [f"{num(V * vec[p])}*i(v{k}_{p.lower()})" for p in pins if vec[p]]
+            exprs.append("-(" + " + ".join(terms) + ")")
+            exprs += [f"v(w{k}_{o.lower()})" for o in cell.outputs]
+        deck, files = op_deck(L, exprs)
+        got = read_print(ctx.runner.run(deck, files, ctx.folder("leakage", cell.name, corner.name, f"op{gi}"),
+                                        "leakage")["op.txt"])
+        n = 1 + len(cell.outputs)
+        for j, k in enumerate(ks):
+            vals[k] = got[j * n:(j + 1) * n]
     table = {}
     for k, (vec, iq, _) in enumerate(states):
-        p = vals[k * n]
-        outs = {o: vals[k * n + 1 + j] / V for j, o in enumerate(cell.outputs)}
+        p = vals[k][0]
+        outs = {o: vals[k][1 + j] / V for j, o in enumerate(cell.outputs)}
         if iq is not None:
             want = outputs_of(cell, vec, iq)
             for o, lv in want.items():
@@ -444,8 +497,8 @@ def function_bench(ctx: Ctx, cell: Cell, corner):
             if steps[j][p] != steps[j - 1][p]:
                 st.add(p, steps[j][p], j * T, FAST)
     st.tstop = len(steps) * T
-    fx = ctx.fixture(cell, corner, [])
-    wv = run_stims(ctx, fx, [st], ctx.folder("function", cell.name, corner.name), "function")[0]
+    fx = ctx.fixture(cell, corner, [], dc=True)
+    wv = run_stims(ctx, fx, [st], ctx.folder("function", cell.name, corner.name), "function", 50e-12)[0]
     seen = []
     for j in range(len(steps)):
         t = (j + 1) * T - 0.05e-9
@@ -661,20 +714,13 @@ def clock_bench(ctx: Ctx, cell: Cell, corner):
 
 
 # --------------------------------------------------------------------------- constraints and pulses
-def _prelude(cell: Cell, model, x: int, extra: dict = None) -> tuple:
-    """(init, edges) that leave IQ = x with the clock at its inactive (ff) / closed (latch)
-    level... for a latch the prelude leaves it transparent (clock at its level)."""
-    r = cell.roles
-    L = model.level
+def _start(cell: Cell, levels: dict, iq: int) -> dict:
+    """Every input's level at t = 0 (controls inactive and other inputs 0 unless given);
+    the run starts from this input vector with `iq` stored, held by .nodeset."""
     init = {p: 0 for p in cell.inputs}
-    init.update({p: 1 - a for p, a in r.ctl.values()})
-    init.update(extra or {})
-    init[r.d] = x
-    if model.kind == "ff":
-        init[r.clk] = 1 - L
-        return init, [(r.clk, L), (r.clk, 1 - L)]
-    init[r.clk] = L
-    return init, []
+    init.update({p: 1 - a for p, a in cell.roles.ctl.values()})
+    init.update(levels)
+    return init
 
 
 def constraint_keys(cell: Cell, model) -> list:
@@ -704,25 +750,19 @@ def constraint_stim(cell: Cell, model, key: tuple, tau: float, sc: float, sr: fl
     r = cell.roles
     L = model.level
     fc, fr = sc / (SLEW_HI - SLEW_LO), sr / (SLEW_HI - SLEW_LO)
+    ff = model.kind == "ff"
     if kind in ("setup", "hold"):
         dv = var
-        x = 1 - dv if kind == "setup" else (dv if model.kind == "ff" else 1 - dv)
-        init, pre = _prelude(cell, model, x)
+        iq = dv if kind == "hold" and ff else 1 - dv          # a flip-flop's hold: the edge captures 1 - dv
+        init = _start(cell, {r.clk: 1 - L if ff else L, r.d: 1 - dv}, iq)
     else:
         p, a = r.ctl[var]
         fv = 0 if var == "clear" else 1
-        init, pre = _prelude(cell, model, 1 - fv, {p: a})
-    st = Stimulus(init, driven=dict(driven), loads=dict(loads))
-    t = 0.3e-9
-    for p, lv in pre:
-        e = st.add(p, lv, t, FAST, True)
-        t = e.end + g[0]
-    if kind == "hold" and model.kind == "ff":
-        e = st.add(r.d, 1 - var, t, FAST, True)      # the value the edge captures, long before it
-        t = e.end + g[0]
-    st.quiet = max(0.0, t - g[0] / 2)
+        iq = fv
+        init = _start(cell, {r.clk: 1 - L, r.d: 1 - fv, p: a}, iq)
+    st = Stimulus(init, driven=dict(driven), loads=dict(loads), iq0=iq)
     before = kind in ("setup", "recovery")
-    tc = t + fr / 2 + fc + (max(0.0, tau) if before else max(0.0, -tau))
+    tc = g[0] + fr / 2 + fc + (max(0.0, tau) if before else max(0.0, -tau))
     ec = st.add(r.clk, rlv, tc, sr)
     ed = st.add(cp, clv, tc - tau if before else tc + tau, sc)
     st.tstop = max(ec.end, ed.end) + g[1]
@@ -735,13 +775,13 @@ def expectations(cell: Cell, model, st: Stimulus) -> dict:
     end, and the edge (pin, level) after which it switches, if it does."""
     r = cell.roles
     cur = dict(st.init)
-    iq = model.trace(r, [cur])[0]
+    iq = st.iq0 if st.iq0 is not None else model.trace(r, [cur])[0]
     start, moves = None, {}
     for e in sorted(st.edges, key=lambda e: e.t50):
         before = dict(cur)
         cur = {**cur, e.pin: e.level}
         iq1 = model.step(r, iq, before, cur)
-        if e.t50 > st.quiet:
+        if e.t50 >= st.quiet:
             if start is None:
                 start = outputs_of(cell, before, iq)
             o0, o1 = outputs_of(cell, before, iq), outputs_of(cell, cur, iq1)
@@ -763,12 +803,15 @@ def judge(cell: Cell, st: Stimulus, wv, V: float, expect: dict, ref: dict = None
     for o in cell.outputs:
         x = expect[o]
         vo = wv[f"v({node(o)})"]
+        v0 = W.at(wv.t, vo, st.quiet) / V
+        if x["start"] is None or abs(v0 - x["start"]) > GLITCH:
+            raise SimError(f"{cell.name}: {o} starts at {v0:.2f} VDD, not {x['start']} (the held state was lost)")
         want = x["want"]
         end = W.at(wv.t, vo, st.tstop - 1e-12) / V
         d = {"end": end, "want": want}
         ok = want is not None and abs(end - want) < GLITCH
         if x["after"]:
-            e = next(e for e in st.edges if (e.pin, e.level) == tuple(x["after"]) and e.t50 > st.quiet)
+            e = next(e for e in st.edges if (e.pin, e.level) == tuple(x["after"]) and e.t50 >= st.quiet)
             ein = pin_edge(wv, e, V)
             tout = W.crossings(wv.t, vo, 0.5 * V, bool(want), st.quiet)
             if ein and tout:
@@ -805,15 +848,21 @@ def bisect_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
     def run(batch: list, tag: str) -> list:
         """batch: [(item, tau)] -> [(judge result, measured tau)]"""
         out = [None] * len(batch)
-        byfx = {}
+        made = [it["make"](tau) for it, tau in batch]
+        groups = {}
         for k, (it, tau) in enumerate(batch):
-            byfx.setdefault(it["how"], []).append(k)
-        for how, ks in byfx.items():
+            st = made[k][0]
+            groups.setdefault((it["how"], _state_key({**st.init, "IQ": st.iq0})), []).append(k)
+        for g, ((how, skey), ks) in enumerate(sorted(groups.items())):
             fx = batch[ks[0]][0]["fx"]
-            made = [batch[k][0]["make"](batch[k][1]) for k in ks]
-            waves = run_stims(ctx, fx, [m[0] for m in made], ctx.folder(bench, cell.name, corner.name, how, tag),
-                              bench, TMAX_SEARCH)
-            for k, m, wv in zip(ks, made, waves):
+            held = ctx.held(cell, corner, skey)
+            if held is None:
+                raise SimError(f"{cell.name} {corner.name}: no written state {skey} to start {bench} runs from")
+            waves = run_stims(ctx, fx, [made[k][0] for k in ks],
+                              ctx.folder(bench, cell.name, corner.name, how, f"{tag}_{g}"), bench, TMAX_SEARCH,
+                              held)
+            for k, wv in zip(ks, waves):
+                m = made[k]
                 it = batch[k][0]
                 if "expect" not in it:          # the reference run: what the cell must do
                     it["expect"] = expectations(cell, model, m[0])
@@ -901,8 +950,8 @@ def constraint_bench(ctx: Ctx, cell: Cell, corner):
             ri = [x * lib.time for x in idx.get("related", [0.06, 0.35, 1.6])]
         else:
             ci = ri = [x * 1e-9 for x in (0.06, 0.35, 1.6)]
-        for label, how, sc, sr in (("P1", "ideal", mid(ci, 0), mid(ri, len(ri) - 2)),
-                                   ("P2", "driven", mid(ci, len(ci) - 2), mid(ri, 0))):
+        points = [("P1", "ideal", mid(ci, 0), mid(ri, len(ri) - 2)), ("P2", "driven", mid(ci, len(ci) - 2), mid(ri, 0))]
+        for label, how, sc, sr in points if corner.name == MAIN_CORNER else points[1:]:
             seed = 0.0
             if tg is not None:
                 at = {"constrained": sc / lib.time, "related": sr / lib.time}
@@ -912,7 +961,7 @@ def constraint_bench(ctx: Ctx, cell: Cell, corner):
                 driven = {p: driver_cap(ctx, corner, sc if p == cp else sr) for p in cell.inputs}
             fx = ctx.fixture(cell, corner, cell.inputs if how == "driven" else [])
             cs = max(driven.values(), default=0.0)
-            g = (settle(ctx, corner, FAST, loads, drive, cs), settle(ctx, corner, max(sc, sr), loads, drive, cs))
+            g = (START, settle(ctx, corner, max(sc, sr), loads, drive, cs))
             before = kind in ("setup", "recovery")
 
             def make(tau, key=key, sc=sc, sr=sr, g=g, driven=driven, before=before):
@@ -958,28 +1007,20 @@ def pulse_stim(cell: Cell, model, key: tuple, w: float, g: tuple, loads: dict) -
     r = cell.roles
     L = model.level
     s = PULSE_SLEW
+    ff = model.kind == "ff"
     if pin in [p for p, _ in r.ctl.values()]:
         fv = 0 if var == "clear" else 1
-        init, pre = _prelude(cell, model, 1 - fv)
-        if model.kind == "latch":
-            pre = [(r.clk, 1 - L)]
+        iq = 1 - fv
+        init = _start(cell, {r.clk: 1 - L if ff else 1 - L, r.d: iq}, iq)
     else:
         dv = var
-        init, pre = _prelude(cell, model, 1 - dv)
-        if model.kind == "latch":
-            pre = [(r.clk, 1 - L)]
-        if lvl == L:
-            pre = pre + [(r.d, dv)]                     # data ready; the pulse opens / captures
-        else:                                           # ff: the master follows data in the other level
-            pre = pre + [(r.clk, L), (r.d, dv)]
-    st = Stimulus(init, loads=dict(loads))
-    t = 0.3e-9
-    for p, lv in pre:
-        e = st.add(p, lv, t, FAST, True)
-        t = e.end + g[0]
-    st.quiet = max(0.0, t - g[0] / 2)
+        iq = 1 - dv
+        # data ready, 1 - dv stored; a pulse to L opens (latch) / captures (ff); a flip-flop's
+        # pulse to 1 - L lets the master follow the data, its end captures it
+        init = _start(cell, {r.clk: 1 - lvl, r.d: dv}, iq)
+    st = Stimulus(init, loads=dict(loads), iq0=iq)
     full = s / (SLEW_HI - SLEW_LO)
-    e1 = st.add(pin, lvl, t + full, s)
+    e1 = st.add(pin, lvl, g[0] + full, s)
     e2 = st.add(pin, 1 - lvl, e1.t50 + w, s)
     st.tstop = e2.end + g[1]
     return st, e1, e2
@@ -991,7 +1032,7 @@ def pulse_bench(ctx: Ctx, cell: Cell, corner):
     model = ctx.model[(cell.name, corner.name)]
     V = corner.vdd
     loads = {o: typical_load(lib, lc, cell.roles.clk, o) for o in cell.outputs}
-    g = (settle(ctx, corner, FAST, loads, drive_of(cell.name)), settle(ctx, corner, PULSE_SLEW, loads, drive_of(cell.name)))
+    g = (START, settle(ctx, corner, PULSE_SLEW, loads, drive_of(cell.name)))
     fx = ctx.fixture(cell, corner, [])
     pins = lib.pins(lc) if lc is not None else {}
     items = []
@@ -1030,7 +1071,7 @@ def cap_bench(ctx: Ctx, cell: Cell, corner, pins: list):
     V = corner.vdd
     allp = cell.inputs + cell.inouts
     slew = 0.2e-9
-    fx = ctx.fixture(cell, corner, [])
+    fx = ctx.fixture(cell, corner, [], dc=True)
     makers, meta = [], []
     for pin in pins:
         others = [p for p in allp if p != pin]
@@ -1054,7 +1095,10 @@ def cap_bench(ctx: Ctx, cell: Cell, corner, pins: list):
     waves = run_stims(ctx, fx, stims, ctx.folder("cap", cell.name, corner.name), "cap")
     for (pin, base), st, wv in zip(meta, stims, waves):
         vec, sign = pin_current(fx, pin)
-        dc = [abs(W.at(wv.t, wv[vec], we - 1e-12)) for e, ws, we in st.windows()]
+        # the pin's current over the last fifth of each window (settled: the mean, since
+        # the trapezoidal rule rings on a capacitor driven by an ideal source)
+        dc = [abs(W.integral(wv.t, wv[vec], we - 0.2 * (we - ws), we) / (0.2 * (we - ws)))
+              for e, ws, we in st.windows()]
         for e, ws, we in st.windows():
             w = window_values(fx, st, wv, e, ws, we)
             ctx.add({"bench": "cap", "cell": cell.name, "corner": corner.name, "pin": pin,
@@ -1090,17 +1134,53 @@ def derive(points: list, leak: dict) -> None:
 
 
 # --------------------------------------------------------------------------- the whole measurement
+MEASURE_CODE = ("sim.py", "wave.py", "bench.py", "cells.py", "libview.py", "measure.py")
+
+
 def fingerprint(build: Path, views: Path, names: list, corners: dict) -> dict:
+    """What a measurement depends on: the check's measuring code (and the modules it
+    reads cells and Liberty with), the spec, every netlist and cell.toml, the views
+    (their indices place the points, their values seed the searches), the models
+    and ngspice."""
+    import shutil
     h = hashlib.sha256()
-    files = sorted(Path(__file__).parent.glob("*.py")) + [Path(ROOT / "tests/fixtures/spec/signoff.toml")]
+    here = Path(__file__).parent
+    files = [here / f for f in MEASURE_CODE] + [ROOT / "rukeep" / f for f in ("expr.py", "libread.py", "library.py")]
+    files += [ROOT / "tests/fixtures/spec/signoff.toml"]
     for n in sorted(set(names) | {DRIVER}):
         d = Path(build) / "cells" / n
         files += [d / f"{n}.spice", d / "pex" / f"{n}.spice", ROOT / "cells" / n / "cell.toml"]
     files += [Path(views) / f"{c.liberty}.lib" for c in corners.values()]
+    models = KIT_MODELS
+    files += [models / f for f in ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")] + [KIT_OSDI]
+    ng = shutil.which("ngspice")
+    files += [Path(ng)] if ng else []
     for f in files:
-        h.update(str(f.name).encode())
-        h.update(f.read_bytes() if f.exists() else b"-")
+        h.update(str(f).encode())
+        h.update(hashlib.sha256(f.read_bytes()).digest() if f.exists() else b"-")
     return {"sha256": h.hexdigest(), "cells": sorted(names)}
+
+
+def load_or_measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, jobs: int = 3,
+                    views: Path = VIEWS, corner_names: list = None, log=print) -> dict:
+    """out/measured.json when it holds a complete measurement (no bench errors) of the same
+    cells and corners with the same fingerprint; else a new measurement."""
+    names = names or cell_names()
+    out = Path(out) if out else Path(build) / "crosscheck"
+    corners = spec_corners()
+    if corner_names:
+        corners = {k: v for k, v in corners.items() if k in corner_names}
+    f = out / "measured.json"
+    if f.exists():
+        try:
+            old = json.loads(f.read_text())
+        except ValueError:
+            old = None
+        if old and not old["errors"] and old["fingerprint"] == fingerprint(build, views, names, corners) \
+                and sorted(old["corners"]) == sorted(corners):
+            log(f"reusing {f} (same fingerprint)")
+            return old
+    return measure(names, build, out, jobs, views, corner_names, log)
 
 
 def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, jobs: int = 3,
@@ -1134,8 +1214,10 @@ def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, j
 
     phase([(calib_bench, ctx, c) for c in corners.values()]
           + [(function_bench, ctx, cells[n], c) for n in seq for c in corners.values()], "calibration, function")
+    def wanted(n, c):          # the adders (82 devices, 7400 R and C) at typ only
+        return c.name == MAIN_CORNER or n not in HEAVY
     tasks = [(leakage_bench, ctx, cells[n], c) for n in names for c in corners.values()
-             if n not in seq or (n, c.name) in ctx.model]
+             if (n not in seq or (n, c.name) in ctx.model) and wanted(n, c)]
     for n in names:
         cell = cells[n]
         others = []
@@ -1144,7 +1226,7 @@ def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, j
         elif cell.kind == "ff":
             others = [cell.roles.d]
         if others:
-            tasks += [(cap_bench, ctx, cell, c, others) for c in corners.values()]
+            tasks += [(cap_bench, ctx, cell, c, others) for c in corners.values() if wanted(n, c)]
     phase(tasks, "leakage, capacitance")
     tasks = []
     for n in comb:

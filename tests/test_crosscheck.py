@@ -1,0 +1,301 @@
+"""The independent check of the Liberty views (rukeep.crosscheck): the committed views
+pass it at every corner, and damaged copies of them fail it with a fault of the
+right kind.  The measurement runs once per session (or is read back from
+build/test/crosscheck/measured.json when that was measured from the same netlists,
+views, spec, models and check code: measure.fingerprint); every damaged copy is a
+string compared with the same measurement."""
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from rukeep import cores
+from rukeep.crosscheck import compare, measure
+from rukeep.crosscheck.libview import Lib
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "test" / "crosscheck"
+JOBS = int(os.environ.get("CROSSCHECK_JOBS", "0")) or cores()
+
+
+@pytest.fixture(scope="session")
+def measured():
+    res = measure.load_or_measure(build=measure.DEFAULT_BUILD, out=WORK, jobs=JOBS, views=ROOT / "views")
+    assert not res["errors"], res["errors"]
+    return res
+
+
+@pytest.fixture(scope="session")
+def views(measured):
+    return {cn: (ROOT / "views" / f"{c['liberty']}.lib").read_text() for cn, c in measured["corners"].items()}
+
+
+@pytest.fixture(scope="session")
+def checks(measured, views):
+    return compare.compare(views, measured)
+
+
+def run(measured, views, corner, text):
+    """The checks of one corner with its Liberty text replaced."""
+    return compare.compare({corner: text}, measured)
+
+
+def find(checks, **kw):
+    out = [c for c in checks if all(c.get(k) == v for k, v in kw.items())]
+    assert out, f"no check {kw}"
+    return out
+
+
+# --------------------------------------------------------------------------- Liberty text surgery
+def _block_end(text: str, start: int) -> int:
+    """Index just past the } that closes the group whose { is the first after start."""
+    i = text.index("{", start)
+    depth = 0
+    for k in range(i, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return k + 1
+    raise ValueError("unbalanced")
+
+
+def _children(text: str, lo: int, hi: int, head: str) -> list:
+    """(start, end) of the groups `head (...) {` directly inside text[lo:hi]."""
+    out = []
+    pat = re.compile(rf"\b{head}\s*\(([^)]*)\)\s*\{{")
+    k = text.index("{", lo) + 1
+    while True:
+        m = pat.search(text, k, hi)
+        if not m:
+            return out
+        end = _block_end(text, m.start())
+        out.append((m.start(), end, m.group(1).strip().strip('"')))
+        k = end
+
+
+def group_span(text: str, cell: str, pin: str, kind: str, related=None, when=None, ttype=None) -> tuple:
+    """(start, end) of a timing / internal_power group of cell / pin."""
+    c = [x for x in _children(text, text.index("library"), len(text), "cell") if x[2] == cell][0]
+    p = [x for x in _children(text, c[0], c[1], "pin") if x[2] == pin][0]
+    for s, e, _ in _children(text, p[0], p[1], kind):
+        body = text[s:e]
+        rel = re.search(r'related_pin\s*:\s*"([^"]*)"', body)
+        wh = re.search(r'\bwhen\s*:\s*"([^"]*)"', body)
+        ty = re.search(r"timing_type\s*:\s*(\w+)", body)
+        if (related is None or (rel and rel.group(1) == related)) and (wh.group(1) if wh else None) == when \
+                and (ttype is None or (ty and ty.group(1) == ttype)):
+            return s, e
+    raise KeyError(f"{cell} {pin} {kind} {related} {when} {ttype}")
+
+
+def scale_table(text: str, span: tuple, table: str, f) -> str:
+    """Multiply (f: a number) or replace (f: a function of the value list) a table's values."""
+    s, e = span
+    m = re.search(rf"\b{table}\s*\([^)]*\)\s*\{{", text[s:e])
+    ts, te = s + m.start(), _block_end(text, s + m.start())
+    body = text[ts:te]
+    vm = re.search(r"values\s*\((.*?)\);", body, re.S)
+    nums = [float(x) for x in re.findall(r"[-+0-9.eE]+", vm.group(1).replace("\\", " ")) if re.match(r"[-+]?[0-9.]", x)]
+    rows = [r for r in re.findall(r'"([^"]*)"', vm.group(1))]
+    shape = [len(r.split(",")) for r in rows]
+    new = f(nums) if callable(f) else [v * f for v in nums]
+    out, k = [], 0
+    for n in shape:
+        out.append('"' + ", ".join(f"{v:.8g}" for v in new[k:k + n]) + '"')
+        k += n
+    body = body[:vm.start(1)] + ", \\\n".join(out) + body[vm.end(1):]
+    return text[:ts] + body + text[te:]
+
+
+def table_values(text: str, span: tuple, table: str) -> list:
+    vals = []
+    scale_table(text, span, table, lambda v: vals.extend(v) or v)
+    return vals
+
+
+def set_attr(text: str, span: tuple, attr: str, value) -> str:
+    s, e = span
+    body = re.sub(rf"(\b{attr}\s*:\s*)[^;]*;", lambda m: f"{m.group(1)}{value};", text[s:e], count=1)
+    return text[:s] + body + text[e:]
+
+
+def pin_span(text: str, cell: str, pin: str) -> tuple:
+    c = [x for x in _children(text, text.index("library"), len(text), "cell") if x[2] == cell][0]
+    p = [x for x in _children(text, c[0], c[1], "pin") if x[2] == pin][0]
+    return p[0], p[1]
+
+
+def cell_span(text: str, cell: str) -> tuple:
+    c = [x for x in _children(text, text.index("library"), len(text), "cell") if x[2] == cell][0]
+    return c[0], c[1]
+
+
+# --------------------------------------------------------------------------- the committed views
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_committed_views_pass(checks, corner):
+    bad = [c for c in compare.faults(checks) if c["corner"] == corner]
+    assert not bad, "\n".join(f"{c['cell']} {c['entry']} {c['label']}: Liberty {c.get('liberty')}, measured "
+                              f"{c.get('measured')} {c.get('why', '')}" for c in bad[:40])
+
+
+def test_every_corner_and_kind_measured(measured):
+    """Coverage: every corner, every latch / flip-flop with constraints and pulses at
+    every corner, every cell's leakage at typ."""
+    pts = measured["points"]
+    seq = ["rk_dfrbp_1", "rk_dlhq_1", "rk_lbit", "rk_lgcp_1"]
+    for cn in ("typ", "slow", "fast"):
+        for c in seq:
+            for b in ("constraint", "pulse", "clock", "leakage"):
+                assert any(p["bench"] == b and p.get("cell") == c and p.get("corner") == cn for p in pts), (b, c, cn)
+    cells = {p["cell"] for p in pts if p["bench"] == "leakage" and p["corner"] == "typ"}
+    from rukeep.library import cell_names
+    assert cells == set(cell_names())
+
+
+# --------------------------------------------------------------------------- damaged copies
+def _comb_point(measured, cell="rk_inv_1", corner="typ", point="P1", pin_dir="fall"):
+    return next(p for p in measured["points"] if p["bench"] == "comb" and p["cell"] == cell
+                and p["corner"] == corner and p["point"] == point and p["pin_dir"] == pin_dir)
+
+
+def test_damaged_value_x2_fails(measured, views):
+    t = views["typ"]
+    bad = scale_table(t, group_span(t, "rk_inv_1", "Y", "timing", "A"), "cell_rise", 2.0)
+    f = compare.faults(run(measured, views, "typ", bad))
+    assert any(c["cell"] == "rk_inv_1" and c["entry"] == "cell_rise" for c in f)
+
+
+def test_damaged_rise_fall_swapped_fails(measured, views, checks):
+    t = views["typ"]
+    # rk_inv_1 A -> Y: rise and fall delays differ by more than the tolerance at the checked point
+    rise = find(checks, cell="rk_inv_1", corner="typ", entry="cell_rise")[0]
+    fall = find(checks, cell="rk_inv_1", corner="typ", entry="cell_fall")[0]
+    assert abs(rise["measured"] / fall["measured"] - 1) > 0.2
+    s, e = group_span(t, "rk_inv_1", "Y", "timing", "A")
+    body = t[s:e].replace("cell_rise", "@@").replace("cell_fall", "cell_rise").replace("@@", "cell_fall")
+    f = compare.faults(run(measured, views, "typ", t[:s] + body + t[e:]))
+    assert {"cell_rise", "cell_fall"} <= {c["entry"] for c in f if c["cell"] == "rk_inv_1"}
+
+
+def test_damaged_timing_sense_fails(measured, views):
+    t = views["typ"]
+    span = group_span(t, "rk_inv_1", "Y", "timing", "A")
+    f = compare.faults(run(measured, views, "typ", set_attr(t, span, "timing_sense", "positive_unate")))
+    assert any(c["cell"] == "rk_inv_1" and c["entry"] == "timing_sense" for c in f)
+
+
+def test_damaged_edge_type_fails(measured, views):
+    t = views["typ"]
+    span = group_span(t, "rk_dfrbp_1", "Q", "timing", "CLK", ttype="rising_edge")
+    f = compare.faults(run(measured, views, "typ", set_attr(t, span, "timing_type", "falling_edge")))
+    assert any(c["cell"] == "rk_dfrbp_1" and c["entry"] == "timing_type" and "CLK -> Q" in c["label"] for c in f)
+    span = group_span(t, "rk_dfrbp_1", "D", "timing", "CLK", ttype="setup_rising")
+    f = compare.faults(run(measured, views, "typ", set_attr(t, span, "timing_type", "setup_falling")))
+    assert any(c["cell"] == "rk_dfrbp_1" and c["entry"] == "timing_type" and "D " in c["label"] for c in f)
+
+
+def test_damaged_setup_hold_swapped_fails(measured, views):
+    t = views["typ"]
+    s, e = pin_span(t, "rk_dfrbp_1", "D")
+    body = t[s:e].replace("hold_rising", "@@").replace("setup_rising", "hold_rising").replace("@@", "setup_rising")
+    f = compare.faults(run(measured, views, "typ", t[:s] + body + t[e:]))
+    kinds = {c["entry"] for c in f if c["cell"] == "rk_dfrbp_1"}
+    assert any(k.startswith("setup") for k in kinds) and any(k.startswith("hold") for k in kinds)
+
+
+def test_damaged_leakage_states_swapped_fails(measured, views, checks):
+    t = views["typ"]
+    ls = [c for c in find(checks, cell="rk_inv_1", corner="typ", entry="leakage_power")]
+    a, b = ls[0], ls[1]
+    assert max(a["measured"], b["measured"]) / min(a["measured"], b["measured"]) > 1.3
+    lib = Lib(t)
+    vals = dict(lib.leakages(lib.cell("rk_inv_1")))
+    wa, wb = a["label"].split("when ")[1], b["label"].split("when ")[1]
+    s, e = cell_span(t, "rk_inv_1")
+    body = t[s:e]
+    for w, other in ((wa, wb), (wb, wa)):
+        v = vals[other] / lib.leak
+        body = re.sub(rf'(value\s*:\s*)[^;]*(;\s*when\s*:\s*"{re.escape(w)}")', rf"\g<1>{v:.6g}\g<2>", body)
+    f = compare.faults(run(measured, views, "typ", t[:s] + body + t[e:]))
+    assert len([c for c in f if c["cell"] == "rk_inv_1" and c["entry"] == "leakage_power"]) >= 2
+
+
+def test_damaged_pulse_width_from_the_easy_data_value_fails(measured, views):
+    t = views["typ"]
+    ps = [p for p in measured["points"] if p["bench"] == "pulse" and p["cell"] == "rk_dlhq_1"
+          and p["corner"] == "typ" and p["pin"] == "GATE" and p["level"] == "high"]
+    easy, hard = min(p["value"] for p in ps), max(p["value"] for p in ps)
+    assert hard / easy > 1.15
+    lib = Lib(t)
+    span = pin_span(t, "rk_dlhq_1", "GATE")
+    bad = set_attr(t, span, "min_pulse_width_high", f"{easy / lib.time:.6g}")
+    f = compare.faults(run(measured, views, "typ", bad))
+    assert any(c["cell"] == "rk_dlhq_1" and c["entry"] == "min_pulse_width_high" for c in f)
+
+
+def test_damaged_default_arc_as_min_fails(measured, views, checks):
+    """The default (no-when) arc of a multi-condition input replaced by the least of its
+    conditions: on an arc whose conditions differ by more than the tolerance."""
+    t = views["typ"]
+    lib = Lib(t)
+    for c in find(checks, corner="typ", entry="cell_rise"):
+        if "default of" not in c["label"]:
+            continue
+        cell = c["cell"]
+        pin, out = c["label"].split(" -> ")[0], c["label"].split(" -> ")[1].split()[0]
+        conds = [g for g in lib.timings(lib.cell(cell)) if g["pin"] == out and g["related"] == pin and g["when"]]
+        tabs = [table_values(t, group_span(t, cell, out, "timing", pin, g["when"]), "cell_rise") for g in conds]
+        mins = [min(col) for col in zip(*tabs)]
+        maxs = [max(col) for col in zip(*tabs)]
+        if max(b / a for a, b in zip(mins, maxs)) < 1.3:
+            continue
+        bad = scale_table(t, group_span(t, cell, out, "timing", pin, None), "cell_rise", lambda v: mins)
+        f = compare.faults(run(measured, views, "typ", bad))
+        assert any(x["cell"] == cell and x["entry"] == "cell_rise" and "default of" in x["label"] for x in f)
+        return
+    pytest.fail("no multi-condition arc whose conditions differ by more than 30 %")
+
+
+def test_damaged_missing_clock_pin_power_fails(measured, views):
+    t = views["typ"]
+    s, e = pin_span(t, "rk_dfrbp_1", "CLK")
+    body = t[s:e]
+    for gs, ge, _ in reversed(_children(t, s, e, "internal_power")):
+        body = body[:gs - s] + body[ge - s:]
+    f = compare.faults(run(measured, views, "typ", t[:s] + body + t[e:]))
+    assert any(c["cell"] == "rk_dfrbp_1" and c["entry"] == "pin internal_power" for c in f)
+
+
+# --------------------------------------------------------------------------- just past each tolerance
+CASES = [  # (entry, tolerance, how to find the check, how to scale the Liberty)
+    ("timing", 0.10, dict(cell="rk_inv_1", entry="cell_rise"),
+     lambda t, f: scale_table(t, group_span(t, "rk_inv_1", "Y", "timing", "A"), "cell_rise", f)),
+    ("power", 0.15, dict(cell="rk_inv_1", entry="rise_power"),
+     lambda t, f: scale_table(t, group_span(t, "rk_inv_1", "Y", "internal_power", "A"), "rise_power", f)),
+    ("cap", 0.15, dict(cell="rk_inv_1", entry="rise_capacitance"),
+     lambda t, f: set_attr(t, pin_span(t, "rk_inv_1", "A"), "rise_capacitance",
+                           f"{float(re.search(r'rise_capacitance : ([^;]*);', t[slice(*pin_span(t, 'rk_inv_1', 'A'))]).group(1)) * f:.8g}")),
+    ("leakage", 0.30, dict(cell="rk_inv_1", entry="leakage_power", label="when A"),
+     lambda t, f: re.sub(r'(cell \(rk_inv_1\)(?:(?!cell \().)*?value\s*:\s*)([^;]*)(;\s*when\s*:\s*"A")',
+                         lambda m: f"{m.group(1)}{float(m.group(2)) * f:.8g}{m.group(3)}", t, count=1, flags=re.S)),
+]
+
+
+@pytest.mark.parametrize("kind,tol,where,edit", CASES, ids=[c[0] for c in CASES])
+@pytest.mark.parametrize("side", [1, -1], ids=["high", "low"])
+def test_just_past_the_tolerance(measured, views, checks, kind, tol, where, edit, side):
+    c = [x for x in find(checks, corner="typ", **where) if not x.get("exact") and "ratio" in x][0]
+    assert abs(c["measured"]) * tol > c["floor"], "a check decided by its floor"
+    # a band check (capacitance: the band of the measured edges) is just past at its end
+    base = c["measured"] if "band" not in c else (c["band"][1] if side > 0 else c["band"][0])
+    for margin, should_fail in ((0.005, True), (-0.005, False)):
+        target = base * (1 + side * (tol + margin))
+        bad = edit(views["typ"], target / c["liberty"])
+        again = [x for x in run(measured, views, "typ", bad)
+                 if x["cell"] == c["cell"] and x["entry"] == c["entry"] and x["label"] == c["label"]][0]
+        assert math.isclose(again["liberty"], target, rel_tol=1e-4), (again["liberty"], target)
+        assert again["ok"] is (not should_fail), (kind, side, margin, again)
