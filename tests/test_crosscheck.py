@@ -42,6 +42,13 @@ def run(measured, views, corner, text):
     return compare.compare({corner: text}, measured)
 
 
+def new_faults(measured, views, corner, text):
+    """Faults of the damaged copy that the committed view of that corner does not have."""
+    key = lambda c: (c["cell"], c["entry"], c["label"])
+    before = {key(c) for c in compare.faults(run(measured, views, corner, views[corner]))}
+    return [c for c in compare.faults(run(measured, views, corner, text)) if key(c) not in before]
+
+
 def find(checks, **kw):
     out = [c for c in checks if all(c.get(k) == v for k, v in kw.items())]
     assert out, f"no check {kw}"
@@ -165,7 +172,7 @@ def _comb_point(measured, cell="rk_inv_1", corner="typ", point="P1", pin_dir="fa
 def test_damaged_value_x2_fails(measured, views):
     t = views["typ"]
     bad = scale_table(t, group_span(t, "rk_inv_1", "Y", "timing", "A"), "cell_rise", 2.0)
-    f = compare.faults(run(measured, views, "typ", bad))
+    f = new_faults(measured, views, "typ", bad)
     assert any(c["cell"] == "rk_inv_1" and c["entry"] == "cell_rise" for c in f)
 
 
@@ -177,24 +184,24 @@ def test_damaged_rise_fall_swapped_fails(measured, views, checks):
     assert abs(rise["measured"] / fall["measured"] - 1) > 0.2
     s, e = group_span(t, "rk_inv_1", "Y", "timing", "A")
     body = t[s:e].replace("cell_rise", "@@").replace("cell_fall", "cell_rise").replace("@@", "cell_fall")
-    f = compare.faults(run(measured, views, "typ", t[:s] + body + t[e:]))
+    f = new_faults(measured, views, "typ", t[:s] + body + t[e:])
     assert {"cell_rise", "cell_fall"} <= {c["entry"] for c in f if c["cell"] == "rk_inv_1"}
 
 
 def test_damaged_timing_sense_fails(measured, views):
     t = views["typ"]
     span = group_span(t, "rk_inv_1", "Y", "timing", "A")
-    f = compare.faults(run(measured, views, "typ", set_attr(t, span, "timing_sense", "positive_unate")))
+    f = new_faults(measured, views, "typ", set_attr(t, span, "timing_sense", "positive_unate"))
     assert any(c["cell"] == "rk_inv_1" and c["entry"] == "timing_sense" for c in f)
 
 
 def test_damaged_edge_type_fails(measured, views):
     t = views["typ"]
     span = group_span(t, "rk_dfrbp_1", "Q", "timing", "CLK", ttype="rising_edge")
-    f = compare.faults(run(measured, views, "typ", set_attr(t, span, "timing_type", "falling_edge")))
+    f = new_faults(measured, views, "typ", set_attr(t, span, "timing_type", "falling_edge"))
     assert any(c["cell"] == "rk_dfrbp_1" and c["entry"] == "timing_type" and "CLK -> Q" in c["label"] for c in f)
     span = group_span(t, "rk_dfrbp_1", "D", "timing", "CLK", ttype="setup_rising")
-    f = compare.faults(run(measured, views, "typ", set_attr(t, span, "timing_type", "setup_falling")))
+    f = new_faults(measured, views, "typ", set_attr(t, span, "timing_type", "setup_falling"))
     assert any(c["cell"] == "rk_dfrbp_1" and c["entry"] == "timing_type" and "D " in c["label"] for c in f)
 
 
@@ -202,7 +209,7 @@ def test_damaged_setup_hold_swapped_fails(measured, views):
     t = views["typ"]
     s, e = pin_span(t, "rk_dfrbp_1", "D")
     body = t[s:e].replace("hold_rising", "@@").replace("setup_rising", "hold_rising").replace("@@", "setup_rising")
-    f = compare.faults(run(measured, views, "typ", t[:s] + body + t[e:]))
+    f = new_faults(measured, views, "typ", t[:s] + body + t[e:])
     kinds = {c["entry"] for c in f if c["cell"] == "rk_dfrbp_1"}
     assert any(k.startswith("setup") for k in kinds) and any(k.startswith("hold") for k in kinds)
 
@@ -220,7 +227,7 @@ def test_damaged_leakage_states_swapped_fails(measured, views, checks):
     for w, other in ((wa, wb), (wb, wa)):
         v = vals[other] / lib.leak
         body = re.sub(rf'(value\s*:\s*)[^;]*(;\s*when\s*:\s*"{re.escape(w)}")', rf"\g<1>{v:.6g}\g<2>", body)
-    f = compare.faults(run(measured, views, "typ", t[:s] + body + t[e:]))
+    f = new_faults(measured, views, "typ", t[:s] + body + t[e:])
     assert len([c for c in f if c["cell"] == "rk_inv_1" and c["entry"] == "leakage_power"]) >= 2
 
 
@@ -235,6 +242,9 @@ def test_damaged_pulse_width_from_the_easy_data_value_fails(measured, views):
     bad = set_attr(t, span, "min_pulse_width_high", f"{easy / lib.time:.6g}")
     f = compare.faults(run(measured, views, "typ", bad))
     assert any(c["cell"] == "rk_dlhq_1" and c["entry"] == "min_pulse_width_high" for c in f)
+    worst = set_attr(t, span, "min_pulse_width_high", f"{hard / lib.time:.6g}")
+    assert not [c for c in compare.faults(run(measured, views, "typ", worst))
+                if c["cell"] == "rk_dlhq_1" and c["entry"] == "min_pulse_width_high"]
 
 
 def test_damaged_default_arc_as_min_fails(measured, views, checks):
@@ -254,13 +264,14 @@ def test_damaged_default_arc_as_min_fails(measured, views, checks):
         if max(b / a for a, b in zip(mins, maxs)) < 1.3:
             continue
         bad = scale_table(t, group_span(t, cell, out, "timing", pin, None), "cell_rise", lambda v: mins)
-        f = compare.faults(run(measured, views, "typ", bad))
+        f = new_faults(measured, views, "typ", bad)
         assert any(x["cell"] == cell and x["entry"] == "cell_rise" and "default of" in x["label"] for x in f)
         return
     pytest.fail("no multi-condition arc whose conditions differ by more than 30 %")
 
 
 def test_damaged_missing_clock_pin_power_fails(measured, views):
+    """(Today's views have no input-pin power at all: this copy equals them there.)"""
     t = views["typ"]
     s, e = pin_span(t, "rk_dfrbp_1", "CLK")
     body = t[s:e]

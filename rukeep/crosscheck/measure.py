@@ -26,6 +26,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import os
 import math
 import threading
 import time
@@ -51,13 +52,14 @@ SETTLE_TOL = 0.02          # an output has settled within 2 % of VDD of its rail
 PUSHOUT = 0.10
 GLITCH = 0.10
 RESOLUTION = 2e-12         # s: bisection stops when the bracket is this narrow
+DEBUG = bool(os.environ.get("RUKEEP_CROSSCHECK_DEBUG"))
 MAX_STEPS = 16             # bisection / bracket-widening iterations (by count)
 START = 0.3e-9             # s: quiet time before the first edge of a run that starts from a held state
 SPAN, SPAN_MIN = 0.1, 15e-12   # first bracket: the seed +- max(10 %, 15 ps), widened until it holds
 PULSE_SLEW = 0.05e-9       # s: 20-80 % edges of the pulses
 FAST = 0.05e-9             # s: edges of the preludes (not measured)
 CAL_LOADS = (10e-15, 40e-15)
-TMAX_MIN, TMAX_MAX = 3e-12, 20e-12   # largest time step: a fifth of the fastest edge, within these
+TMAX_MIN, TMAX_MAX = 2.5e-12, 15e-12   # largest time step: an eighth of the fastest edge, within these
 TMAX_SEARCH = 20e-12       # constraint / pulse searches (pass / fail and pin-to-pin times)
 SETTLE_RETRIES = 2         # a run whose outputs did not settle runs again with 3x the gaps
 B_REF = 1e4                # s/F: about the driver's output slew per load at typ
@@ -138,11 +140,10 @@ class Ctx:
 
 # --------------------------------------------------------------------------- running stimuli
 def tmax_of(stims: list) -> float:
-    """A fifth of the fastest measured edge (its slew at the DUT's pin), within
-    TMAX_MIN..TMAX_MAX: delays and transitions within 1 % of a run with half the step
-    (reports/crosscheck.md)."""
-    s = min((e.target for st in stims for e in st.edges if not e.prelude), default=TMAX_MAX * 5)
-    return min(TMAX_MAX, max(TMAX_MIN, s / 5))
+    """An eighth of the fastest measured edge (its slew at the DUT's pin), within
+    TMAX_MIN..TMAX_MAX."""
+    s = min((e.target for st in stims for e in st.edges if not e.prelude), default=TMAX_MAX * 8)
+    return min(TMAX_MAX, max(TMAX_MIN, s / 8))
 
 
 def run_stims(ctx: Ctx, fx: Fixture, stims: list, folder: Path, kind: str, tmax: float = None,
@@ -883,33 +884,39 @@ def bisect_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
                            f"({res['outputs']})")
         it["ref"] = res
     live = list(items)
+    for it in items:
+        it["span"] = it["hi"] - it["lo"]
     for step in range(MAX_STEPS):
         batch = []
         for it in live:
             if not it["lo_known"]:
-                batch.append((it, "lo"))
+                batch.append((it, it["lo"]))
             if not it["hi_known"]:
-                batch.append((it, "hi"))
+                batch.append((it, it["hi"]))
             if it["lo_known"] and it["hi_known"]:
-                batch.append((it, "mid"))
-        taus = [(it, 0.5 * (it["lo"] + it["hi"]) if w == "mid" else it[w]) for it, w in batch]
-        for (it, w), (tau_it, tau), (r_, m_) in zip(batch, taus, run(taus, f"s{step}")):
-            width = it["hi"] - it["lo"]
-            if w == "lo" and r_["ok"]:
-                if it["lo"] <= it["lo_limit"] + 1e-15:      # passes at the shortest pulse there is
-                    it.update(hi=it["lo"], hi_known=True, lo_known=True, pass_m=m_, at_limit=True)
+                batch.append((it, 0.5 * (it["lo"] + it["hi"])))
+        for (it, tau), (r_, m_) in zip(batch, run(batch, f"s{step}")):
+            if DEBUG:
+                print("bisect", cell.name, corner.name, it["key"], f"{tau * 1e12:.1f}", r_["ok"],
+                      f"[{it['lo'] * 1e12:.1f}, {it['hi'] * 1e12:.1f}]")
+            if r_["ok"]:
+                # the smallest passing tau above every failing one
+                if not (it["lo_known"] and tau < it["lo"]) and (not it["hi_known"] or tau < it["hi"]):
+                    it.update(hi=tau, hi_known=True, pass_m=m_)
+            elif not it["lo_known"] or tau > it["lo"]:
+                it.update(lo=tau, lo_known=True, fail_m=m_)
+                if it["hi_known"] and tau >= it["hi"]:      # fails above a pass: not monotonic; look higher
+                    it["hi_known"] = False
+        for it in live:
+            if not it["lo_known"]:                          # everything passed so far: widen downwards
+                if it["hi"] <= it["lo_limit"] + 1e-15:
+                    it.update(lo=it["hi"], lo_known=True, at_limit=True)
                 else:
-                    it.update(hi=it["lo"], hi_known=True, pass_m=m_, lo=max(it["lo_limit"], it["lo"] - 2 * width))
-            elif w == "lo":
-                it.update(lo_known=True, fail_m=m_)
-            elif w == "hi" and r_["ok"]:
-                it.update(hi_known=True, pass_m=m_)
-            elif w == "hi":
-                it.update(lo=it["hi"], lo_known=True, fail_m=m_, hi=it["hi"] + 2 * width)
-            elif r_["ok"]:
-                it.update(hi=tau, pass_m=m_)
-            else:
-                it.update(lo=tau, fail_m=m_)
+                    it["span"] *= 2
+                    it["lo"] = max(it["lo_limit"], it["hi"] - it["span"])
+            elif not it["hi_known"]:                        # everything failed so far: widen upwards
+                it["span"] *= 2
+                it["hi"] = it["lo"] + it["span"]
         live = [it for it in live if not (it["lo_known"] and it["hi_known"]
                                           and (it.get("at_limit") or it["hi"] - it["lo"] <= RESOLUTION))]
         if not live:
