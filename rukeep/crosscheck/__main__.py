@@ -25,8 +25,9 @@ def main(argv=None) -> int:
     corners = [c for c in a.corners.split(",") if c] or None
     res = measure.measure(a.cells or None, a.build, a.out, a.jobs, a.views, corners)
     texts = {cn: (a.views / f"{c['liberty']}.lib").read_text() for cn, c in res["corners"].items()}
-    checks = compare.compare(texts, res)
-    report.write(a.report, res, checks, str(a.views), str(a.build))
+    track = {}
+    checks = compare.compare(texts, res, track)
+    report.write(a.report, res, checks, str(a.views), str(a.build), compare.unchecked(track))
     bad = compare.faults(checks)
     print(f"{len(checks)} checks, {len(bad)} faults, {len(res['errors'])} bench errors; "
           f"CPU {sum(res['cpu'].values()):.0f} s ({', '.join(f'{k} {v:.0f}' for k, v in res['cpu'].items())}); "

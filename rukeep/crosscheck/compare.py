@@ -18,8 +18,9 @@ reports/crosscheck.md):
   * output-arc internal power: 2 % of the arc's C_load * VDD^2 (FLOOR_ENERGY_CV2), the
     energy scale of the transition (its load's switching energy); input-pin internal
     power (no load): FLOOR_PIN_ENERGY = 1 fJ;
-  * leakage: FLOOR_LEAK = 0.01 pW (states that leak nothing but numerical noise:
-    a precharged line held at its precharge level; see the report for the noise seen).
+  * leakage: FLOOR_LEAK = 1 fW (states that leak nothing but numerical noise, a
+    precharged line held at its precharge level or a tie cell: the largest such value
+    seen is 5e-5 pW, and two solves of states that must be equal differ by 2e-6 pW).
 
 What is compared (Liberty entry <- measured):
   cell_rise / cell_fall / rise_transition / fall_transition of every timing group that
@@ -41,8 +42,10 @@ What is compared (Liberty entry <- measured):
     value, over data values; a clock / enable pin without it is a fault;
   energy balance of every switching edge: input-pin power + arc power(s) + C V^2 of the
     rising outputs + leakage against the whole measured supply energy;
-  rise_capacitance / fall_capacitance / capacitance: the mean charge / VDD of the pin's
-    measured edges (cap bench: states where the cell drives the pin are left out);
+  rise_capacitance / fall_capacitance / capacitance: within the band (min..max) of the
+    charge / VDD of the pin's measured edges, widened by the tolerance (a pin's charge
+    depends on the cell's state; cap bench: states where the cell drives the pin are
+    left out);
   leakage_power per `when`: the mean of the measured states it covers; every measured
     state must be covered; cell_leakage_power: the mean of the states;
   setup / hold / recovery / removal (rise_ / fall_constraint by the constrained pin's
@@ -59,7 +62,7 @@ TOL = {"timing": 0.10, "power": 0.15, "cap": 0.15, "leakage": 0.30}
 FLOOR_TIME = 10e-12
 FLOOR_ENERGY_CV2 = 0.02
 FLOOR_PIN_ENERGY = 1e-15
-FLOOR_LEAK = 0.01e-12
+FLOOR_LEAK = 1e-15
 
 KIND = {"cell_rise": "timing", "cell_fall": "timing", "rise_transition": "timing", "fall_transition": "timing",
         "rise_power": "power", "fall_power": "power", "pin rise_power": "power", "pin fall_power": "power",
@@ -93,7 +96,12 @@ def _avg(xs):
     return sum(xs) / len(xs)
 
 
+_USED = None      # compare(..., track=): ids of the table groups a check looked up
+
+
 def _lookup(lib: Lib, tg, slew=None, load=None, constrained=None, related=None) -> float:
+    if _USED is not None:
+        _USED.add(id(tg))
     at = {}
     if slew is not None:
         at["slew"] = slew / lib.time
@@ -149,11 +157,41 @@ def _pin_power(lib, lc, pin):
 
 
 # --------------------------------------------------------------------------- the comparison
-def compare(texts: dict, measured: dict) -> list:
+def compare(texts: dict, measured: dict, track: dict = None) -> list:
     """texts: {corner name: Liberty text}; measured: measure.measure()'s result.
-    Returns every check (dicts with ok False for the faults)."""
+    Returns every check (dicts with ok False for the faults).  track (a dict): filled
+    with the parsed libraries ("libs") and the ids of the tables looked up ("used")."""
+    global _USED
     chk = Checks()
     pts = measured["points"]
+    if track is not None:
+        track.setdefault("libs", {})
+        _USED = track.setdefault("used", set())
+    try:
+        _compare(chk, texts, pts, measured, track)
+    finally:
+        _USED = None
+    return chk.items
+
+
+def unchecked(track: dict) -> dict:
+    """{corner: [(cell, pin, group kind, related pin, timing_type, when, [tables])]} of the
+    timing and internal_power tables of the measured cells that no check looked up."""
+    out = {}
+    for cn, (lib, cells) in sorted(track["libs"].items()):
+        rows = []
+        for name in cells:
+            lc = lib.cell(name)
+            for g in lib.timings(lc) + lib.powers(lc):
+                left = [k for k, t in g["tables"].items() if id(t) not in track["used"]]
+                if left:
+                    kind = "timing" if "type" in g else "internal_power"
+                    rows.append((name, g["pin"], kind, g["related"], g.get("type", ""), g["when"], left))
+        out[cn] = rows
+    return out
+
+
+def _compare(chk, texts, pts, measured, track):
     for cn, text in sorted(texts.items()):
         spec = measured["corners"].get(cn)
         if spec is None:
@@ -163,7 +201,10 @@ def compare(texts: dict, measured: dict) -> list:
             got = lib.attr(entry)
             chk.exact("-", cn, "corner", entry, float(got) if got is not None else None, float(want))
         mine = [p for p in pts if p.get("corner") == cn]
-        for name in sorted({p["cell"] for p in mine if "cell" in p}):
+        names = sorted({p["cell"] for p in mine if "cell" in p})
+        if track is not None:
+            track["libs"][cn] = (lib, [n for n in names if lib.cell(n) is not None])
+        for name in names:
             lc = lib.cell(name)
             cp = [p for p in mine if p.get("cell") == name]
             if lc is None:
@@ -176,7 +217,6 @@ def compare(texts: dict, measured: dict) -> list:
             _pin_powers(chk, lib, lc, name, cn, cp)
             _constraints(chk, lib, lc, name, cn, cp)
             _pulses(chk, lib, lc, name, cn, cp)
-    return chk.items
 
 
 def faults(checks: list) -> list:
@@ -483,6 +523,8 @@ def _pulses(chk, lib, lc, name, cn, cp):
                 if t["pin"] == pin and t["type"] == "min_pulse_width":
                     tg = t["tables"].get("rise_constraint" if level == "high" else "fall_constraint")
                     if tg is not None:
+                        if _USED is not None:
+                            _USED.add(id(tg))
                         at = {"related": p["slew"], "constrained": p["slew"], "slew": p["slew"]}
                         need = lib.variables(tg)
                         v = lib.lookup(tg, **{k: at[k] / lib.time for k in need if k in at}) * lib.time

@@ -21,7 +21,9 @@ Benches (each its own decks; CPU seconds per kind in the result's "cpu"):
 Criteria of a met constraint (README): every output that switches does so no more
 than PUSHOUT later after its event than with the constraint far met; every output
 that must hold moves by less than GLITCH * VDD; every output ends at its level.
-A pulse does its job when every output ends at its level."""
+A pulse does its job by the same criterion: a flip-flop fed a low clock pulse just
+long enough to end at the new value can give its clock->Q 50 % late (rk_dfrbp_1, typ),
+which the tables do not describe."""
 from __future__ import annotations
 
 import hashlib
@@ -92,6 +94,7 @@ class Ctx:
         self.lock = threading.Lock()
         self._cells = {}
         self._dc = {}
+        self.step_scale = 1.0      # stepcheck: the same benches with a smaller time step
         self.driver = load(DRIVER, self.build)
 
     def cell(self, name: str) -> Cell:
@@ -150,7 +153,7 @@ def run_stims(ctx: Ctx, fx: Fixture, stims: list, folder: Path, kind: str, tmax:
               nodeset: dict = None) -> list:
     if not stims:
         return []
-    tmax = tmax or tmax_of(stims)
+    tmax = (tmax or tmax_of(stims)) * ctx.step_scale
     deck, files = tran_deck(fx.netlist(f"{fx.cell.name} {fx.corner.name} {kind}", nodeset),
                             [fx.tran(st, tmax) for st in stims])
     res = ctx.runner.run(deck, files, folder, kind)
@@ -1141,6 +1144,51 @@ def derive(points: list, leak: dict) -> None:
 
 
 # --------------------------------------------------------------------------- the whole measurement
+STEPCHECK = (("comb", "rk_inv_1"), ("clock", "rk_dlhq_1"))
+
+
+def stepcheck(ctx: Ctx, corners: dict) -> dict:
+    """The timing benches of STEPCHECK cells at MAIN_CORNER again with half the time step:
+    the largest relative change of every measured kind (0 when nothing to compare)."""
+    c = corners.get(MAIN_CORNER)
+    if c is None:
+        return {}
+    half = Ctx(ctx.build, ctx.out / "stepcheck", ctx.jobs, None, ctx.corners, ctx.libs)
+    half.step_scale = 0.5
+    half.cal, half.model, half.leak, half.states = ctx.cal, ctx.model, ctx.leak, ctx.states
+    done = []
+    for bench, name in STEPCHECK:
+        if (name, c.name) not in [(p["cell"], p["corner"]) for p in ctx.points if p["bench"] == bench]:
+            continue
+        cell = ctx.cell(name)
+        if bench == "comb":
+            comb_bench(half, cell, c, name in FULL_COMB)
+        else:
+            clock_bench(half, cell, c)
+        done.append((bench, name))
+    for p in half.points:
+        p["vdd"] = c.vdd
+    derive(half.points, half.leak)
+    worst = {}
+    for bench, name in done:
+        a = [p for p in ctx.points if p["bench"] == bench and p["cell"] == name and p["corner"] == c.name]
+        b = [p for p in half.points if p["bench"] == bench and p["cell"] == name]
+        for p, q in zip(a, b):
+            if p.get("prelude"):
+                continue
+            pairs = [(p["charge"], q["charge"], "charge")]
+            if "arc_energy" in p and any(r["dir"] for r in p["outputs"].values()):
+                pairs.append((p["arc_energy"], q["arc_energy"], "energy"))
+            for o, r in p["outputs"].items():
+                for k in ("delay", "transition"):
+                    if r.get(k) and q["outputs"][o].get(k):
+                        pairs.append((r[k], q["outputs"][o][k], k))
+            for x, y, k in pairs:
+                worst[k] = max(worst.get(k, 0.0), abs(x - y) / max(abs(y), 1e-30))
+    return {"cells": [f"{b} {n}" for b, n in done], "max_relative_change": worst,
+            "cpu": round(sum(half.runner.cpu.values()), 1), "runs": sum(half.runner.count.values())}
+
+
 MEASURE_CODE = ("sim.py", "wave.py", "bench.py", "cells.py", "libview.py", "measure.py")
 
 
@@ -1250,10 +1298,20 @@ def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, j
         if "corner" in p:
             p["vdd"] = corners[p["corner"]].vdd
     derive(ctx.points, ctx.leak)
-    res = {"fingerprint": fingerprint(build, views, names, corners),
+    step = {}
+    try:
+        step = stepcheck(ctx, corners)
+    except (SimError, CellError, W.WaveError) as e:
+        ctx.errors.append(f"stepcheck: {e}")
+    cpu = dict(ctx.runner.cpu)
+    runs = dict(ctx.runner.count)
+    if step:
+        cpu["stepcheck"], runs["stepcheck"] = step["cpu"], step["runs"]
+    res = {"fingerprint": fingerprint(build, views, names, corners), "stepcheck": step,
+           "full_comb": list(FULL_COMB), "main_corner": MAIN_CORNER,
            "corners": {k: vars(v) for k, v in corners.items()},
-           "cpu": {k: round(v, 1) for k, v in sorted(ctx.runner.cpu.items())},
-           "runs": dict(sorted(ctx.runner.count.items())),
+           "cpu": {k: round(v, 1) for k, v in sorted(cpu.items())},
+           "runs": dict(sorted(runs.items())),
            "wall": round(time.time() - t0, 1), "jobs": jobs, "errors": ctx.errors,
            "points": ctx.points}
     out.mkdir(parents=True, exist_ok=True)

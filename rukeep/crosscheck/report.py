@@ -7,6 +7,7 @@ import math
 from pathlib import Path
 
 from . import compare as C
+from . import measure as M
 
 
 def _fmt(v, unit: str) -> str:
@@ -43,7 +44,7 @@ def summary(checks: list) -> list:
     return out
 
 
-def text(measured: dict, checks: list, views: str, build: str) -> str:
+def text(measured: dict, checks: list, views: str, build: str, unchecked: dict = None) -> str:
     faults = C.faults(checks)
     cpu = measured["cpu"]
     L = ["# Independent check of the Liberty views (rukeep.crosscheck)", "",
@@ -55,22 +56,52 @@ def text(measured: dict, checks: list, views: str, build: str) -> str:
          "driving the pin), measurements from the waveforms, and searches.  Points lie between the "
          "table indices (geometric middles) and are compared with the Liberty's own interpolation "
          "at the slew the pin really saw.", "",
+         "## Method", "",
+         f"- Points: P1 with ideal ramps at the geometric middles of slew indices 2-3 and load indices 2-3; "
+         f"P2 with every input through {M.DRIVER} (its capacitor picked from its slope, calibrated per corner) "
+         "near the middles of indices 4-5.  Comb cells "
+         + ", ".join(measured.get("full_comb", [])) + f" at every corner (P1 and P2), every other comb cell at "
+         f"{measured.get('main_corner', 'typ')} (P2, every arc and condition); every latch and flip-flop at every corner.",
+         "- Latches / flip-flops: which edge captures or closes and which level is transparent are found by a probe "
+         "run against four behavioural models; a flip-flop's outputs get different loads (so a table of Q that "
+         "depends on Q_N's load shows).  Clock-pin energy with no output and no stored value changing is the "
+         "input-pin power (mean over data values); an output arc's energy is the edge's energy less that, less "
+         "C V^2 of the rising outputs, less leakage.",
+         f"- Constraints (setup, hold, recovery, removal) at P1 ({measured.get('main_corner', 'typ')}) and P2 (driven, "
+         "every corner), minimum pulse widths at "
+         f"{M.PULSE_SLEW * 1e12:g} ps edges, worst over data values; output load: the third load index.  "
+         f"Met: the outputs end right, an output that switches does so at most {M.PUSHOUT:.0%} later after its "
+         f"event than with the constraint far met, one that holds moves less than {M.GLITCH:.0%} of VDD "
+         "(pulses too: a pulse that leaves the flip-flop's clock->Q much later has not done its job).  "
+         f"Bisection to {M.RESOLUTION * 1e12:g} ps from a bracket around the Liberty's value, widened until it "
+         "holds a failing and a passing end; runs start from the stored state held by .nodeset.",
+         "- Every run uses the extracted RC netlist, except the DC ones (leakage states, the transients that "
+         "write them, the logic probe, the charge of the dynamic cells' pins), which use it with its wire "
+         "resistors shorted (same devices, same capacitances; at most tens of ohms against pA currents).", "",
          "## Cost", "",
          f"{measured['jobs']} ngspice processes at a time, {measured['wall']:.0f} s wall.", "",
-         "| bench | ngspice runs | CPU s |", "|---|---:|---:|"]
+         "| bench | ngspice processes | CPU s |", "|---|---:|---:|"]
     for k, v in cpu.items():
         L.append(f"| {k} | {measured['runs'].get(k, 0)} | {v:.1f} |")
-    L += [f"| **total** | {sum(measured['runs'].values())} | **{sum(cpu.values()):.1f}** |", "",
-          "## Tolerances and floors", "",
+    L += [f"| **total** | {sum(measured['runs'].values())} | **{sum(cpu.values()):.1f}** |", ""]
+    st = measured.get("stepcheck") or {}
+    if st:
+        ch = st["max_relative_change"]
+        L += [f"Time step: the largest step of a timing run is an eighth of its fastest input slew "
+              f"({M.TMAX_MIN * 1e12:g}..{M.TMAX_MAX * 1e12:g} ps), of a constraint / pulse search "
+              f"{M.TMAX_SEARCH * 1e12:g} ps.  The same benches ({', '.join(st['cells'])}) with half the step "
+              "change by at most: " + ", ".join(f"{k} {v:.2%}" for k, v in sorted(ch.items())) + ".", ""]
+    L += ["## Tolerances and floors", "",
           "A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).", "",
           f"- timing (delay, transition, constraints, pulse widths): {C.TOL['timing']:.0%}; "
           f"internal power and capacitance: {C.TOL['power']:.0%}; leakage: {C.TOL['leakage']:.0%}; "
           "senses, timing types, edges, the ff / latch statement, clock-gate attributes: exact.",
           f"- floor for constraints and minimum pulse widths: {C.FLOOR_TIME * 1e12:.0f} ps "
-          "(the searches resolve 2 ps).",
+          f"(the searches resolve {M.RESOLUTION * 1e12:g} ps).",
           f"- floor for output-arc internal power: {C.FLOOR_ENERGY_CV2:.0%} of the arc's C_load x VDD^2; "
           f"for input-pin internal power: {C.FLOOR_PIN_ENERGY * 1e15:.0f} fJ.",
-          f"- floor for leakage: {C.FLOOR_LEAK * 1e12:g} pW.",
+          f"- floor for leakage: {C.FLOOR_LEAK * 1e15:g} fW (numerical noise of states that leak nothing "
+          "is below 5e-5 pW).",
           "- 'floored' below: checks that pass only by their floor.", "",
           "## Per entry type and corner", "",
           "| entry | corner | checks | faults | floored | worst ratio Liberty / measured (agreeing) |",
@@ -87,10 +118,19 @@ def text(measured: dict, checks: list, views: str, build: str) -> str:
                      f"{why} |")
     if measured["errors"]:
         L += ["", "## Bench errors", ""] + [f"- {e}" for e in measured["errors"]]
+    if unchecked is not None:
+        L += ["", "## Liberty tables no check looked up", "",
+              "Of the cells measured at a corner (the comb cells other than "
+              + ", ".join(measured.get("full_comb", [])) + " are measured at typ only, on one point per arc):", ""]
+        for cn, rows in unchecked.items():
+            L.append(f"- {cn}: {len(rows)} groups" + (":" if rows else ""))
+            for name, pin, kind, rel, ty, when, tabs in rows:
+                L.append(f"  - {name} {pin} {kind} related {rel or '-'} {ty} {('when ' + when) if when else ''}: "
+                         f"{', '.join(tabs)}")
     return "\n".join(L) + "\n"
 
 
-def write(path: Path, measured: dict, checks: list, views: str, build: str):
+def write(path: Path, measured: dict, checks: list, views: str, build: str, unchecked: dict = None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(measured, checks, views, build))
+    path.write_text(text(measured, checks, views, build, unchecked))
