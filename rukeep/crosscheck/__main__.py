@@ -1,7 +1,8 @@
 """python -m rukeep.crosscheck [--jobs N] [--build DIR] [--views DIR] [--corners typ,slow,fast] [cells...]
 
-Measure (build/crosscheck/measured.json), compare with the Liberty views, write
-reports/crosscheck.md; exit status 1 when any check fails or a bench could not run."""
+Measure (<build>/crosscheck/measured.json; reused when it has the same fingerprint:
+measure.fingerprint), compare with the Liberty views, write reports/crosscheck.md;
+exit status 1 when any check fails or a bench could not run."""
 from __future__ import annotations
 
 import argparse
@@ -21,9 +22,12 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, default=None, help="run folder (default: <build>/crosscheck)")
     ap.add_argument("--corners", default="", help="comma-separated corners (default: every corner of the spec)")
     ap.add_argument("--report", type=Path, default=ROOT / "reports" / "crosscheck.md")
+    ap.add_argument("--fresh", action="store_true",
+                    help="measure even when <out>/measured.json has the same fingerprint")
     a = ap.parse_args(argv)
     corners = [c for c in a.corners.split(",") if c] or None
-    res = measure.measure(a.cells or None, a.build, a.out, a.jobs, a.views, corners)
+    run = measure.measure if a.fresh else measure.load_or_measure
+    res = run(a.cells or None, a.build, a.out, a.jobs, a.views, corners)
     texts = {cn: (a.views / f"{c['liberty']}.lib").read_text() for cn, c in res["corners"].items()}
     track = {}
     checks = compare.compare(texts, res, track)

@@ -176,13 +176,18 @@ def compare(texts: dict, measured: dict, track: dict = None) -> list:
 
 def unchecked(track: dict) -> dict:
     """{corner: [(cell, pin, group kind, related pin, timing_type, when, [tables])]} of the
-    timing and internal_power tables of the measured cells that no check looked up."""
+    timing and internal_power tables that no check looked up, of the cells whose tables
+    were checked at that corner (at a corner where a cell is only measured for leakage
+    and capacitance, none of its tables is looked up)."""
     out = {}
     for cn, (lib, cells) in sorted(track["libs"].items()):
         rows = []
         for name in cells:
             lc = lib.cell(name)
-            for g in lib.timings(lc) + lib.powers(lc):
+            groups = lib.timings(lc) + lib.powers(lc)
+            if not any(id(t) in track["used"] for g in groups for t in g["tables"].values()):
+                continue
+            for g in groups:
                 left = [k for k, t in g["tables"].items() if id(t) not in track["used"]]
                 if left:
                     kind = "timing" if "type" in g else "internal_power"

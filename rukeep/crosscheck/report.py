@@ -120,8 +120,8 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
         L += ["", "## Bench errors", ""] + [f"- {e}" for e in measured["errors"]]
     if unchecked is not None:
         L += ["", "## Liberty tables no check looked up", "",
-              "Of the cells measured at a corner (the comb cells other than "
-              + ", ".join(measured.get("full_comb", [])) + " are measured at typ only, on one point per arc):", ""]
+              "Of the cells whose tables were checked at a corner (comb cells other than "
+              + ", ".join(measured.get("full_comb", [])) + f" only at {measured.get('main_corner', 'typ')}):", ""]
         for cn, rows in unchecked.items():
             L.append(f"- {cn}: {len(rows)} groups" + (":" if rows else ""))
             for name, pin, kind, rel, ty, when, tabs in rows:
