@@ -566,6 +566,13 @@ def typical_load(lib: Lib, lc, pin: str, output: str) -> float:
     return arc_indices(lib, lc, pin, output)["load"][2]
 
 
+def inner(idx: list) -> int:
+    """The upper interval of a constraint table the check uses: the middle one (the last
+    interval of a 3-index table; 0.8..1.6 ns of 0.02, 0.35, 0.8, 1.6, 3.2), not the
+    slowest, whose ramps would make each run several times longer."""
+    return max(0, min(len(idx) - 2, len(idx) // 2))
+
+
 def mid(idx: list, k: int) -> float:
     k = max(0, min(k, len(idx) - 2))
     return gm(idx[k], idx[k + 1])
@@ -845,7 +852,9 @@ def bisect_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
     """items: [{key, make(tau) -> (stimulus, measured-tau function), seed, lo_limit,
     fx}]: per item the smallest tau that passes (judge) within RESOLUTION, the bracket
     started around the seed (the Liberty's value, or 0) and widened until it holds a
-    failing and a passing end.  All items of one iteration run in one deck per fixture."""
+    failing and a passing end.  The items of one iteration that start from the same held
+    state run in one deck.  Returns the items found; an item that fails even far met or
+    does not converge is a bench error (ctx.errors), the others go on."""
     V = corner.vdd
     model = ctx.model[(cell.name, corner.name)]
 
@@ -881,11 +890,14 @@ def bisect_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
         it["hi"] = max(it["lo"] + 2 * RESOLUTION, it["seed"] + span)
         it["lo_known"] = it["hi_known"] = False
         it["pass_m"] = it["fail_m"] = None
+    failed = []
     for it, (res, mt) in zip(items, run([(it, it["ref_tau"]) for it in items], "ref")):
         if not res["ok"]:
-            raise SimError(f"{cell.name} {corner.name} {bench} {it['key']}: fails even at {it['ref_tau']:.3g} s "
-                           f"({res['outputs']})")
+            failed.append(f"{cell.name} {corner.name} {bench} {it['key']}: fails even at {it['ref_tau']:.3g} s "
+                          f"({res['outputs']})")
+            it["failed"] = True
         it["ref"] = res
+    items = [it for it in items if not it.get("failed")]
     live = list(items)
     for it in items:
         it["span"] = it["hi"] - it["lo"]
@@ -925,12 +937,14 @@ def bisect_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
         if not live:
             break
     if live:
-        raise SimError(f"{cell.name} {corner.name} {bench}: {[it['key'] for it in live]} did not converge "
-                       f"in {MAX_STEPS} steps")
+        failed.append(f"{cell.name} {corner.name} {bench}: {[it['key'] for it in live]} did not converge "
+                      f"in {MAX_STEPS} steps")
     for it in items:
-        if it["pass_m"] is None:
-            raise SimError(f"{cell.name} {corner.name} {bench} {it['key']}: the pin edges were not measured")
-    return items
+        if it["pass_m"] is None and it not in live:
+            failed.append(f"{cell.name} {corner.name} {bench} {it['key']}: the pin edges were not measured")
+    with ctx.lock:
+        ctx.errors.extend(failed)
+    return [it for it in items if it not in live and it["pass_m"] is not None]
 
 
 def constraint_tables(lib: Lib, lc, pin: str, related: str, kind: str) -> list:
@@ -960,7 +974,7 @@ def constraint_bench(ctx: Ctx, cell: Cell, corner):
             ri = [x * lib.time for x in idx.get("related", [0.06, 0.35, 1.6])]
         else:
             ci = ri = [x * 1e-9 for x in (0.06, 0.35, 1.6)]
-        points = [("P1", "ideal", mid(ci, 0), mid(ri, len(ri) - 2)), ("P2", "driven", mid(ci, len(ci) - 2), mid(ri, 0))]
+        points = [("P1", "ideal", mid(ci, 0), mid(ri, inner(ri))), ("P2", "driven", mid(ci, inner(ci)), mid(ri, 0))]
         for label, how, sc, sr in points if corner.name == MAIN_CORNER else points[1:]:
             seed = 0.0
             if tg is not None:
@@ -984,7 +998,8 @@ def constraint_bench(ctx: Ctx, cell: Cell, corner):
                     tau = (b["t50"] - a["t50"]) if before else (a["t50"] - b["t50"])
                     return {"tau": tau, "slew_constrained": a["slew"], "slew_related": b["slew"]}
                 return st, measured
-            ref_tau = max(1.5e-9, 3 * abs(seed)) * (1 if kind in ("setup", "recovery", "hold", "removal") else 1)
+            # far met: well beyond the seed, and beyond both ramps (t50 to t50)
+            ref_tau = max(1.5e-9, 3 * abs(seed)) + 0.5 * (sc + sr) / (SLEW_HI - SLEW_LO)
             items.append({"key": (kind, var, label), "how": how, "fx": fx, "make": make, "seed": seed,
                           "lo_limit": -5e-9, "ref_tau": ref_tau, "sc": sc, "sr": sr, "tkind": tkind,
                           "pin": cp, "related": r.clk, "rlv": rlv})
