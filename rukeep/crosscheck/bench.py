@@ -54,13 +54,6 @@ class Stimulus:
         self.edges.append(e)
         return e
 
-    def level(self, pin: str, t: float) -> int:
-        v = self.init[pin]
-        for e in sorted(self.edges, key=lambda e: e.t50):
-            if e.pin == pin and e.t50 <= t:
-                v = e.level
-        return v
-
     def pwl(self, pin: str, vdd: float, invert: bool = False) -> list:
         """[t, v, t, v, ...] of the pin's source."""
         lv = (lambda x: 1 - x) if invert else (lambda x: x)

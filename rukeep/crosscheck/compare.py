@@ -56,7 +56,7 @@ What is compared (Liberty entry <- measured):
 from __future__ import annotations
 
 from .libview import Lib, LibError, same_condition, when_tree
-from ..expr import evaluate, support
+from ..expr import evaluate
 
 TOL = {"timing": 0.10, "power": 0.15, "cap": 0.15, "leakage": 0.30}
 FLOOR_TIME = 10e-12

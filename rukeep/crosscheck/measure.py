@@ -28,21 +28,20 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import math
+import os
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import cores
-from ..expr import evaluate, parse_function, support
+from ..expr import evaluate, support
 from ..library import cell_names
 from . import wave as W
 from .bench import DRIVER, SLEW_HI, SLEW_LO, Fixture, Stimulus, node, pin_current
 from .cells import (CANDIDATES, Cell, CellError, comb_arcs, declared_model, load, merge_wires, outputs_of,
                     subckt_nodes, subckt_ports)
-from .libview import Lib, same_condition, when_tree
+from .libview import Lib, when_tree
 from .sim import PDK_ROOT, ROOT, Runner, SimError, corners as spec_corners, header, num, op_deck, read_print, tran_deck
 
 DEFAULT_BUILD = Path("/work/main/build")      # the project's rukeep.library.BUILD once merged
@@ -79,7 +78,7 @@ def gm(a: float, b: float) -> float:
 
 
 class Ctx:
-    def __init__(self, build: Path, out: Path, jobs: int, views: Path, corners: dict, libs: dict):
+    def __init__(self, build: Path, out: Path, jobs: int, corners: dict, libs: dict):
         self.build, self.out = Path(build), Path(out)
         self.runner = Runner(jobs)
         self.jobs = jobs
@@ -553,9 +552,8 @@ def arc_indices(lib: Lib, lc, pin: str, output: str) -> dict:
     for name, g in lib.templates.items():
         var = [g.attrs.get("variable_1"), g.attrs.get("variable_2")]
         if var == ["input_net_transition", "total_output_net_capacitance"]:
-            from ..libread import _floats
-            return {"slew": [x * lib.time for x in _floats(g.attrs["index_1"])],
-                    "load": [x * lib.cap for x in _floats(g.attrs["index_2"])]}
+            nums = [[float(x) for x in " ".join(g.attrs[k]).replace(",", " ").split()] for k in ("index_1", "index_2")]
+            return {"slew": [x * lib.time for x in nums[0]], "load": [x * lib.cap for x in nums[1]]}
     raise SimError("the Liberty has no delay table template")
 
 
@@ -567,10 +565,10 @@ def typical_load(lib: Lib, lc, pin: str, output: str) -> float:
 
 
 def inner(idx: list) -> int:
-    """The upper interval of a constraint table the check uses: the middle one (the last
-    interval of a 3-index table; 0.8..1.6 ns of 0.02, 0.35, 0.8, 1.6, 3.2), not the
-    slowest, whose ramps would make each run several times longer."""
-    return max(0, min(len(idx) - 2, len(idx) // 2))
+    """The upper interval of a constraint table the check uses: the second (0.35..1.6 ns
+    of a 3-index table; 0.35..0.8 ns of 0.02, 0.35, 0.8, 1.6, 3.2), not the slowest,
+    whose ramps would make each run several times longer."""
+    return max(0, min(len(idx) - 2, 1))
 
 
 def mid(idx: list, k: int) -> float:
@@ -1168,7 +1166,7 @@ def stepcheck(ctx: Ctx, corners: dict) -> dict:
     c = corners.get(MAIN_CORNER)
     if c is None:
         return {}
-    half = Ctx(ctx.build, ctx.out / "stepcheck", ctx.jobs, None, ctx.corners, ctx.libs)
+    half = Ctx(ctx.build, ctx.out / "stepcheck", ctx.jobs, ctx.corners, ctx.libs)
     half.step_scale = 0.5
     half.cal, half.model, half.leak, half.states = ctx.cal, ctx.model, ctx.leak, ctx.states
     done = []
@@ -1262,8 +1260,9 @@ def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, j
     if corner_names:
         corners = {k: v for k, v in corners.items() if k in corner_names}
     libs = {cn: Lib((Path(views) / f"{c.liberty}.lib").read_text()) for cn, c in corners.items()}
-    ctx = Ctx(build, out, jobs, views, corners, libs)
+    ctx = Ctx(build, out, jobs, corners, libs)
     t0 = time.time()
+    fp = fingerprint(build, views, names, corners)      # of the inputs as this run reads them
     cells = {n: ctx.cell(n) for n in names}
     seq = [n for n in names if cells[n].kind in ("latch", "ff")]
     comb = [n for n in names if cells[n].kind == "comb"]
@@ -1322,7 +1321,7 @@ def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, j
     runs = dict(ctx.runner.count)
     if step:
         cpu["stepcheck"], runs["stepcheck"] = step["cpu"], step["runs"]
-    res = {"fingerprint": fingerprint(build, views, names, corners), "stepcheck": step,
+    res = {"fingerprint": fp, "stepcheck": step,
            "full_comb": list(FULL_COMB), "main_corner": MAIN_CORNER,
            "corners": {k: vars(v) for k, v in corners.items()},
            "cpu": {k: round(v, 1) for k, v in sorted(cpu.items())},

@@ -24,7 +24,6 @@ import os
 import re
 import subprocess
 import threading
-import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
