@@ -4,6 +4,7 @@ right kind.  The measurement runs once per session (or is read back from
 build/test/crosscheck/measured.json when that was measured from the same netlists,
 views, spec, models and check code: measure.fingerprint); every damaged copy is a
 string compared with the same measurement."""
+import hashlib
 import math
 import os
 import re
@@ -16,20 +17,23 @@ from rukeep.crosscheck import compare, measure
 from rukeep.crosscheck.libview import Lib
 
 ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "test" / "crosscheck"
+# CROSSCHECK_VIEWS: another folder of Liberty files to check (a candidate set of views)
+VIEWS = Path(os.environ.get("CROSSCHECK_VIEWS", ROOT / "views"))
+WORK = ROOT / "build" / "test" / ("crosscheck" if VIEWS == ROOT / "views" else
+                                  "crosscheck_" + hashlib.sha256(str(VIEWS).encode()).hexdigest()[:8])
 JOBS = int(os.environ.get("CROSSCHECK_JOBS", "0")) or cores()
 
 
 @pytest.fixture(scope="session")
 def measured():
-    res = measure.load_or_measure(build=measure.DEFAULT_BUILD, out=WORK, jobs=JOBS, views=ROOT / "views")
+    res = measure.load_or_measure(build=measure.DEFAULT_BUILD, out=WORK, jobs=JOBS, views=VIEWS)
     assert not res["errors"], res["errors"]
     return res
 
 
 @pytest.fixture(scope="session")
 def views(measured):
-    return {cn: (ROOT / "views" / f"{c['liberty']}.lib").read_text() for cn, c in measured["corners"].items()}
+    return {cn: (VIEWS / f"{c['liberty']}.lib").read_text() for cn, c in measured["corners"].items()}
 
 
 @pytest.fixture(scope="session")

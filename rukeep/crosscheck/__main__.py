@@ -31,7 +31,10 @@ def main(argv=None) -> int:
     texts = {cn: (a.views / f"{c['liberty']}.lib").read_text() for cn, c in res["corners"].items()}
     track = {}
     checks = compare.compare(texts, res, track)
-    report.write(a.report, res, checks, str(a.views), str(a.build), compare.unchecked(track))
+    def shown(p: Path) -> str:
+        p = p.resolve()
+        return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+    report.write(a.report, res, checks, shown(a.views), shown(a.build), compare.unchecked(track))
     bad = compare.faults(checks)
     print(f"{len(checks)} checks, {len(bad)} faults, {len(res['errors'])} bench errors; "
           f"CPU {sum(res['cpu'].values()):.0f} s ({', '.join(f'{k} {v:.0f}' for k, v in res['cpu'].items())}); "
