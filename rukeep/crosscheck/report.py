@@ -1,0 +1,136 @@
+"""reports/crosscheck.md: what the independent check measured, what it cost, and how
+the Liberty compares: per entry type and corner the number of checks, the faults and
+the worst ratio Liberty / measured among those that agree; then every fault."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from . import compare as C
+from . import measure as M
+
+
+def _fmt(v, unit: str) -> str:
+    if v is None:
+        return "-"
+    if isinstance(v, (tuple, list)):
+        return ", ".join(str(x) for x in v)
+    if not isinstance(v, float):
+        return str(v)
+    scale = {"s": (1e12, "ps"), "J": (1e15, "fJ"), "F": (1e15, "fF"), "W": (1e12, "pW")}.get(unit)
+    if scale:
+        return f"{v * scale[0]:.4g} {scale[1]}"
+    return f"{v:.4g}"
+
+
+def _dev(c: dict) -> float:
+    r = c.get("ratio")
+    if not isinstance(r, float) or r <= 0 or math.isinf(r):
+        return float("inf")
+    return abs(math.log(r))
+
+
+def summary(checks: list) -> list:
+    """[(entry, corner, checks, faults, floored, worst ratio among the agreeing)]"""
+    rows = {}
+    for c in checks:
+        rows.setdefault((c["entry"], c["corner"]), []).append(c)
+    out = []
+    for (entry, corner), cs in sorted(rows.items()):
+        agree = [c for c in cs if c["ok"] and not c.get("exact") and not c.get("floored") and "ratio" in c]
+        worst = max(agree, key=_dev)["ratio"] if agree else None
+        out.append((entry, corner, len(cs), sum(not c["ok"] for c in cs), sum(bool(c.get("floored")) for c in cs),
+                    worst))
+    return out
+
+
+def text(measured: dict, checks: list, views: str, build: str, unchecked: dict = None) -> str:
+    faults = C.faults(checks)
+    cpu = measured["cpu"]
+    L = ["# Independent check of the Liberty views (rukeep.crosscheck)", "",
+         f"`python -m rukeep.crosscheck` on the views in `{views}` and the netlists in `{build}`: "
+         f"{len(checks)} checks, **{len(faults)} faults**"
+         + (f", {len(measured['errors'])} bench errors" if measured["errors"] else "") + ".", "",
+         "The check shares no code with the characteriser: its own decks (full extracted RC netlists), "
+         "stimulus (ideal ramps and, for at least one point of every arc, the extracted rk_inv_1 "
+         "driving the pin), measurements from the waveforms, and searches.  Points lie between the "
+         "table indices (geometric middles) and are compared with the Liberty's own interpolation "
+         "at the slew the pin really saw.", "",
+         "## Method", "",
+         f"- Points: P1 with ideal ramps at the geometric middles of slew indices 2-3 and load indices 2-3; "
+         f"P2 with every input through {M.DRIVER} (its capacitor picked from its slope, calibrated per corner) "
+         "near the middles of indices 4-5.  Comb cells "
+         + ", ".join(measured.get("full_comb", [])) + f" at every corner (P1 and P2), every other comb cell at "
+         f"{measured.get('main_corner', 'typ')} (P2, every arc and condition); every latch and flip-flop at every corner.",
+         "- Latches / flip-flops: which edge captures or closes and which level is transparent are found by a probe "
+         "run against four behavioural models; a flip-flop's outputs get different loads (so a table of Q that "
+         "depends on Q_N's load shows).  Clock-pin energy with no output and no stored value changing is the "
+         "input-pin power (mean over data values); an output arc's energy is the edge's energy less that, less "
+         "C V^2 of the rising outputs, less leakage.",
+         f"- Constraints (setup, hold, recovery, removal) at P1 ({measured.get('main_corner', 'typ')}) and P2 (driven, "
+         "every corner), minimum pulse widths at "
+         f"{M.PULSE_SLEW * 1e12:g} ps edges, worst over data values; output load: the third load index.  "
+         f"Met: the outputs end right, an output that switches does so at most {M.PUSHOUT:.0%} later after its "
+         f"event than with the constraint far met, one that holds moves less than {M.GLITCH:.0%} of VDD "
+         "(pulses too: a pulse that leaves the flip-flop's clock->Q much later has not done its job).  "
+         f"Bisection to {M.RESOLUTION * 1e12:g} ps from a bracket around the Liberty's value, widened until it "
+         "holds a failing and a passing end; runs start from the stored state held by .nodeset.",
+         "- Every run uses the extracted RC netlist, except the DC ones (leakage states, the transients that "
+         "write them, the logic probe, the charge of the dynamic cells' pins), which use it with its wire "
+         "resistors shorted (same devices, same capacitances; at most tens of ohms against pA currents).", "",
+         "## Cost", "",
+         f"{measured['jobs']} ngspice processes at a time, {measured['wall']:.0f} s wall.", "",
+         "| bench | ngspice processes | CPU s |", "|---|---:|---:|"]
+    for k, v in cpu.items():
+        L.append(f"| {k} | {measured['runs'].get(k, 0)} | {v:.1f} |")
+    L += [f"| **total** | {sum(measured['runs'].values())} | **{sum(cpu.values()):.1f}** |", ""]
+    st = measured.get("stepcheck") or {}
+    if st:
+        ch = st["max_relative_change"]
+        L += [f"Time step: the largest step of a timing run is an eighth of its fastest input slew "
+              f"({M.TMAX_MIN * 1e12:g}..{M.TMAX_MAX * 1e12:g} ps), of a constraint / pulse search "
+              f"{M.TMAX_SEARCH * 1e12:g} ps.  The same benches ({', '.join(st['cells'])}) with half the step "
+              "change by at most: " + ", ".join(f"{k} {v:.2%}" for k, v in sorted(ch.items())) + ".", ""]
+    L += ["## Tolerances and floors", "",
+          "A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).", "",
+          f"- timing (delay, transition, constraints, pulse widths): {C.TOL['timing']:.0%}; "
+          f"internal power and capacitance: {C.TOL['power']:.0%}; leakage: {C.TOL['leakage']:.0%}; "
+          "senses, timing types, edges, the ff / latch statement, clock-gate attributes: exact.",
+          f"- floor for constraints and minimum pulse widths: {C.FLOOR_TIME * 1e12:.0f} ps "
+          f"(the searches resolve {M.RESOLUTION * 1e12:g} ps).",
+          f"- floor for output-arc internal power: {C.FLOOR_ENERGY_CV2:.0%} of the arc's C_load x VDD^2; "
+          f"for input-pin internal power: {C.FLOOR_PIN_ENERGY * 1e15:.0f} fJ.",
+          f"- floor for leakage: {C.FLOOR_LEAK * 1e15:g} fW (numerical noise of states that leak nothing "
+          "is below 5e-5 pW).",
+          "- 'floored' below: checks that pass only by their floor.", "",
+          "## Per entry type and corner", "",
+          "| entry | corner | checks | faults | floored | worst ratio Liberty / measured (agreeing) |",
+          "|---|---|---:|---:|---:|---:|"]
+    for entry, corner, n, nf, nfl, worst in summary(checks):
+        L.append(f"| {entry} | {corner} | {n} | {nf} | {nfl} | {'-' if worst is None else f'{worst:.3f}'} |")
+    L += ["", f"## Faults ({len(faults)})", ""]
+    if faults:
+        L += ["| cell | corner | entry | where | Liberty | measured | ratio / why |", "|---|---|---|---|---|---|---|"]
+        for c in sorted(faults, key=lambda c: (c["cell"], c["corner"], c["entry"], c["label"])):
+            why = c.get("why") or (f"{c['ratio']:.3f}" if isinstance(c.get("ratio"), float) else "differs")
+            L.append(f"| {c['cell']} | {c['corner']} | {c['entry']} | {c['label']} | "
+                     f"{_fmt(c.get('liberty'), c.get('unit', ''))} | {_fmt(c.get('measured'), c.get('unit', ''))} | "
+                     f"{why} |")
+    if measured["errors"]:
+        L += ["", "## Bench errors", ""] + [f"- {e}" for e in measured["errors"]]
+    if unchecked is not None:
+        L += ["", "## Liberty tables no check looked up", "",
+              "Of the cells whose tables were checked at a corner (comb cells other than "
+              + ", ".join(measured.get("full_comb", [])) + f" only at {measured.get('main_corner', 'typ')}):", ""]
+        for cn, rows in unchecked.items():
+            L.append(f"- {cn}: {len(rows)} groups" + (":" if rows else ""))
+            for name, pin, kind, rel, ty, when, tabs in rows:
+                L.append(f"  - {name} {pin} {kind} related {rel or '-'} {ty} {('when ' + when) if when else ''}: "
+                         f"{', '.join(tabs)}")
+    return "\n".join(L) + "\n"
+
+
+def write(path: Path, measured: dict, checks: list, views: str, build: str, unchecked: dict = None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text(measured, checks, views, build, unchecked))
