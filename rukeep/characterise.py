@@ -435,8 +435,9 @@ GLITCH = 0.10       # ... and an output that must hold its level moves by less t
 
 def seq_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, points: list,
              title: str) -> str:
-    """points: [(key, {pin: [(t ns, level 0/1)]}, load pF, tend ns, [meas lines], [record fields])].
-    Every input pin gets a PWL source; every output the load."""
+    """points: [(key, {pin: [(t ns, level 0/1)]}, load pF (or {output: pF}), tend ns, [meas lines],
+    [record fields], optional largest time step ns)].  Every input pin gets a PWL source; every
+    output the load."""
     V = corner.vdd
     node = {p: ("vdd" if p == "VDD" else "0" if p == "VSS" else
                 f"i_{p.lower()}" if dirs[p] == "I" else f"o_{p.lower()}") for p in ports}
@@ -447,13 +448,14 @@ def seq_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, 
     lines += [f"CL_{o} {node[o]} 0 1f" for o in outs]
     lines.append("XDUT " + " ".join(node[p] for p in ports) + f" {name}")
     lines.append(".control")
-    for key, waves, load, tend, meas, fields in points:
+    for key, waves, load, tend, meas, fields, *step in points:
         for p in ins:
             w = waves.get(p, [(0, 0)])
             lines.append(f"alter @VIN_{p}[pwl] = [ " + " ".join(f"{_fmt(t)}n {_fmt(V * v)}" for t, v in w) + " ]")
         for o in outs:
-            lines.append(f"alter CL_{o} = {_fmt(load)}p")
-        lines.append(f"tran {_fmt(tend * TSTEP_FRACTION)}n {_fmt(tend)}n")
+            lines.append(f"alter CL_{o} = {_fmt(load[o] if isinstance(load, dict) else load)}p")
+        tstep = step[0] if step else tend * TSTEP_FRACTION
+        lines.append(f"tran {_fmt(tstep)}n {_fmt(tend)}n")
         lines += [m.format(**{f"v_{p}": f"v({node[p]})" for p in ports if p not in ("VDD", "VSS")},
                            **{"i_" + p: f"i(VIN_{p})" for p in ins}) for m in meas]
         lines.append(f'echo "R key={key} ' + " ".join(f"{f}=$&{f}" for f in fields) + '"')
@@ -550,9 +552,20 @@ def _expect(sp: dict, o: str, vec: dict, iq: int) -> int:
     return int(evaluate(sp["trees"][o], {**vec, "IQ": iq, "IQN": 1 - iq}))
 
 
-def _table_points(name, netlist, ports, dirs, corner, work, label, make, fields, check):
+def _edge_step(slew: float, load: float, drv: int) -> float:
+    """ns: the largest time step of a sequential table bench at (slew, load): the one the
+    combinational bench takes for the same point (TSTEP_FRACTION of its run), so that a clock
+    edge's output is resolved as finely as a gate's, whatever prelude the bench needs (a step of
+    TSTEP_FRACTION of the whole sequential run left rk_dfrbp_1's 70 ps fast-corner transitions
+    12-19 % long)."""
+    full = slew / (SLEW_HI - SLEW_LO)
+    return (T0 * 1e9 + 2 * (full + _settle_guess(slew, load, drv))) * TSTEP_FRACTION
+
+
+def _table_points(name, netlist, ports, dirs, corner, work, label, make, fields, check, swept=None):
     """Run make(slew, load, settle) -> (waves, tend, meas, extra) over the 7 x 7
-    grid with the settle-and-retry rule; returns {(i, j): (record, extra)}."""
+    grid with the settle-and-retry rule; returns {(i, j): (record, extra)}.  swept: the one
+    output whose load the grid sweeps, the others at the first load index (default: all)."""
     drv = drive(name)
     loads = [c * drv for c in LOADS]
     todo = {(i, j): _settle_guess(s, c, drv) + 1.0 for i, s in enumerate(SLEWS) for j, c in enumerate(loads)}
@@ -562,7 +575,9 @@ def _table_points(name, netlist, ports, dirs, corner, work, label, make, fields,
         for (i, j), st in todo.items():
             waves, tend, meas, ex = make(SLEWS[i], loads[j], st)
             extra[(i, j)] = ex
-            pts.append((f"{i}_{j}", waves, loads[j], tend, meas, fields))
+            load = loads[j] if swept is None else {o: loads[j] if o == swept else loads[0]
+                                                   for o in ports if dirs.get(o) == "O"}
+            pts.append((f"{i}_{j}", waves, load, tend, meas, fields, _edge_step(SLEWS[i], loads[j], drv)))
         recs = {r["key"]: r for r in run_seq_points(
             name, netlist, ports, dirs, corner, pts, f"rukeep {name} {label}",
             work / f"{label.replace(' ', '_').replace('>', '')}_{attempt}", f"{name} {corner.name} {label}")}
@@ -583,9 +598,12 @@ def _table_points(name, netlist, ports, dirs, corner, work, label, make, fields,
     return done
 
 
-def _caps(vals: list) -> dict:
-    return {"rise_capacitance": sum(vals) / len(vals), "fall_capacitance": sum(vals) / len(vals),
-            "rise_capacitance_range": [min(vals), max(vals)], "fall_capacitance_range": [min(vals), max(vals)]}
+def _caps(rise: list, fall: list = None) -> dict:
+    """Pin capacitance from the charge samples of the pin's rising and falling edges (pF); one
+    list for both where the bench has only one edge of the pin."""
+    fall = rise if fall is None else fall
+    return {"rise_capacitance": sum(rise) / len(rise), "fall_capacitance": sum(fall) / len(fall),
+            "rise_capacitance_range": [min(rise), max(rise)], "fall_capacitance_range": [min(fall), max(fall)]}
 
 
 def clock_pin_energy(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, sp: dict,
@@ -622,7 +640,9 @@ def clock_pin_energy(name: str, netlist: Path, ports: list, dirs: dict, corner: 
         w[clk] = w[clk] + _ramp(t0, s, 1 - act, act) + _ramp(t1, s, act, 1 - act)
         a, b = t0 - full / 2 - 0.05, t1 - full / 2 - 0.05
         meas = [f"meas tran qa integ i(VDD) from={_fmt(a)}n to={_fmt(b)}n",
-                f"meas tran qb integ i(VDD) from={_fmt(b)}n to={_fmt(tend)}n"]
+                f"meas tran qb integ i(VDD) from={_fmt(b)}n to={_fmt(tend)}n",
+                f"meas tran ca integ {{i_{clk}}} from={_fmt(a)}n to={_fmt(b)}n",
+                f"meas tran cb integ {{i_{clk}}} from={_fmt(b)}n to={_fmt(tend)}n"]
         want = {}
         for k, o in enumerate(outputs):
             meas += [f"meas tran va_{k} find {{v_{o}}} at={_fmt(b - 0.01)}n",
@@ -630,7 +650,7 @@ def clock_pin_energy(name: str, netlist: Path, ports: list, dirs: dict, corner: 
             want[k] = (level(o, act, v), level(o, 1 - act, v))
         return w, tend, meas, (b - a, tend - b, want)
 
-    fields = ["qa", "qb"] + [f"{x}_{k}" for k in range(len(outputs)) for x in ("va", "vb")]
+    fields = ["qa", "qb", "ca", "cb"] + [f"{x}_{k}" for k in range(len(outputs)) for x in ("va", "vb")]
     todo = {(i, v): _settle_guess(SLEWS[i], load, drv) + 1.0 for i in range(len(SLEWS)) for v in values}
     done = {}
     for attempt in range(RETRIES + 1):
@@ -638,7 +658,7 @@ def clock_pin_energy(name: str, netlist: Path, ports: list, dirs: dict, corner: 
         for (i, v), st in todo.items():
             w, tend, meas, ex = make(i, v, st)
             extra[(i, v)] = ex
-            pts.append((f"{i}_{v}", w, load, tend, meas, fields))
+            pts.append((f"{i}_{v}", w, load, tend, meas, fields, _edge_step(SLEWS[i], load, drv)))
         recs = {r["key"]: r for r in run_seq_points(name, netlist, ports, dirs, corner, pts,
                                                     f"rukeep {name} {clk} pin energy",
                                                     work / f"{clk}_pin_energy_{attempt}",
@@ -663,15 +683,20 @@ def clock_pin_energy(name: str, netlist: Path, ports: list, dirs: dict, corner: 
         raise CharError(f"{name}: {corner.name}: {clk} edges with {d} = stored {v} changed an output or did not "
                         f"settle at slew {SLEWS[i]} ns after {RETRIES} retries ({work})")
     to_act, from_act = [], []
+    c_rise, c_fall = [], []          # pF: charge into the pin on its rising edge, out on its falling one
     for i in range(len(SLEWS)):
         ea, eb = [], []
         for v in values:
             r, (wa, wb, _) = done[(i, v)]
             ea.append((-V * r["qa"] - p_mean * wa * 1e-9) * 1e12)
             eb.append((-V * r["qb"] - p_mean * wb * 1e-9) * 1e12)
+            up, down = (r["ca"], r["cb"]) if act else (r["cb"], r["ca"])
+            c_rise.append(-up / V * 1e12)
+            c_fall.append(down / V * 1e12)
         to_act.append(sum(ea) / len(ea))
         from_act.append(sum(eb) / len(eb))
-    return {"rise": to_act, "fall": from_act} if act else {"rise": from_act, "fall": to_act}
+    energy = {"rise": to_act, "fall": from_act} if act else {"rise": from_act, "fall": to_act}
+    return energy, _caps(c_rise, c_fall)
 
 
 def bisect_windows(wins: dict, whole: dict, run_round, res: float = None) -> dict:
@@ -732,7 +757,7 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
     p_mean = sum(leak.values()) / len(leak)
     # the clock / enable pin's own energy (edges that change no output): the Liberty charges it on
     # every edge of the pin, so an output arc of that pin carries only the energy beyond it
-    pin_e = clock_pin_energy(name, netlist, ports, dirs, corner, sp, work / "pin_energy", p_mean)
+    pin_e, clk_caps = clock_pin_energy(name, netlist, ports, dirs, corner, sp, work / "pin_energy", p_mean)
     res["pin_power"] = {clk: pin_e}
 
     # data -> out while a latch is transparent
@@ -743,7 +768,7 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
         for o, t in tabs[0]["outputs"].items():
             res["arcs"].append({"input": d, "output": o, "side": side, "n_sides": 1,
                                 "timing_type": "combinational", **t})
-        res["pins"][d] = _caps(tabs[0]["cap_rise"] + tabs[0]["cap_fall"])
+        res["pins"][d] = _caps(tabs[0]["cap_rise"], tabs[0]["cap_fall"])
 
     # outputs that are functions of inputs and IQ: arcs with data holding IQ
     for o in outputs:
@@ -765,7 +790,7 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
                         t["fall_energy"][i] = [e - pin_e[dn][i] for e in t["fall_energy"][i]]
                 res["arcs"].append({"input": a["input"], "output": oo, "side": side, "n_sides": 1,
                                     "timing_type": "combinational", **t})
-            res["pins"][a["input"]] = _caps(tabs[0]["cap_rise"] + tabs[0]["cap_fall"])
+            res["pins"][a["input"]] = _caps(tabs[0]["cap_rise"], tabs[0]["cap_fall"])
 
     # clock edge -> IQ / IQN outputs
     if direct:
@@ -791,11 +816,10 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
                 meas += [f"meas tran vo1_{k} find {{v_{o}}} at={_fmt(ta)}n",
                          f"meas tran vo2_{k} find {{v_{o}}} at={_fmt(tend - 0.001)}n"]
             meas += [f"meas tran qv1 integ i(VDD) from={_fmt(t0 - full)}n to={_fmt(ta)}n",
-                     f"meas tran qv2 integ i(VDD) from={_fmt(t1 - full)}n to={_fmt(tend)}n",
-                     f"meas tran qi1 integ {{i_{clk}}} from={_fmt(t0 - full / 2 - 0.05)}n to={_fmt(t0 + full / 2 + 0.05)}n"]
+                     f"meas tran qv2 integ i(VDD) from={_fmt(t1 - full)}n to={_fmt(tend)}n"]
             return w, tend, meas, (ta - (t0 - full), tend - (t1 - full))
 
-        fields = [f"{x}_{k}" for k in range(len(direct)) for x in ("d1", "s1", "d2", "s2", "vo1", "vo2")] + ["qv1", "qv2", "qi1"]
+        fields = [f"{x}_{k}" for k in range(len(direct)) for x in ("d1", "s1", "d2", "s2", "vo1", "vo2")] + ["qv1", "qv2"]
 
         def check(r):
             for k, o in enumerate(direct):
@@ -804,32 +828,37 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
                     return False
             return True
 
-        done = _table_points(name, netlist, ports, dirs, corner, work, f"{clk} to out", make, fields, check)
-        caps = []
+        # Each output's tables come from a grid that sweeps its own load with the other output at
+        # the first load index (each output has its own driver: its delay does not depend on the
+        # other's load).  Energy: the first output's arc carries the whole edge (less the clock
+        # pin's own energy and the C V^2 of every rising output at its bench load); another
+        # output's arc carries what its own load adds beyond the first load index, so that the
+        # arcs of any pair of loads add up to the edge's energy.
+        c0 = LOADS[0] * drive(name)
         for k, o in enumerate(direct):
+            done = _table_points(name, netlist, ports, dirs, corner, work, f"{clk} to {o}", make, fields, check,
+                                 swept=o if len(direct) > 1 else None)
             t = {x: [[None] * 7 for _ in range(7)] for x in
                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")}
-            for (i, j), (r, (w1, w2)) in done.items():
+            hr, hf = ("1", "2") if o == q else ("2", "1")      # the halves in which o rises / falls
+            e = {}
+            for (i, j), (r, w12) in done.items():
+                e[(i, j)] = {h: (-V * r[f"qv{h}"] - p_mean * w12[int(h) - 1] * 1e-9) * 1e12 for h in ("1", "2")}
+            for (i, j), (r, _) in done.items():
                 cf = LOADS[j] * drive(name)             # pF: cf * V^2 in pJ, as the energies
-                e1 = (-V * r["qv1"] - p_mean * w1 * 1e-9) * 1e12
-                e2 = (-V * r["qv2"] - p_mean * w2 * 1e-9) * 1e12
-                up, dn_ = ("1", "2") if o == q else ("2", "1")
-                t["cell_rise"][i][j] = r[f"d{up}_{k}"] * 1e9
-                t["rise_transition"][i][j] = r[f"s{up}_{k}"] * 1e9
-                t["cell_fall"][i][j] = r[f"d{dn_}_{k}"] * 1e9
-                t["fall_transition"][i][j] = r[f"s{dn_}_{k}"] * 1e9
-                # the whole energy of each edge goes to the first output's arc (not twice); in each
-                # half one output rises and its load takes C V^2 from VDD
-                share = 1.0 if k == 0 else 0.0
-                eu, ed = (e1, e2) if o == q else (e2, e1)
-                pe = pin_e[edge][i]                      # both halves are active clock edges
-                t["rise_energy"][i][j] = share * (eu - pe - cf * V * V)
-                t["fall_energy"][i][j] = share * (ed - pe - (cf * V * V if len(direct) > 1 else 0.0))
+                t["cell_rise"][i][j] = r[f"d{hr}_{k}"] * 1e9
+                t["rise_transition"][i][j] = r[f"s{hr}_{k}"] * 1e9
+                t["cell_fall"][i][j] = r[f"d{hf}_{k}"] * 1e9
+                t["fall_transition"][i][j] = r[f"s{hf}_{k}"] * 1e9
                 if k == 0:
-                    caps.append((-r["qi1"] if act else r["qi1"]) / V * 1e12)
+                    pe = pin_e[edge][i]                  # both halves are active clock edges
+                    t["rise_energy"][i][j] = e[(i, j)][hr] - pe - cf * V * V
+                    t["fall_energy"][i][j] = e[(i, j)][hf] - pe - (len(direct) - 1) * c0 * V * V
+                else:
+                    t["rise_energy"][i][j] = e[(i, j)][hr] - e[(i, 0)][hr] - (cf - c0) * V * V
+                    t["fall_energy"][i][j] = e[(i, j)][hf] - e[(i, 0)][hf]
             res["arcs"].append({"input": clk, "output": o, "side": {}, "n_sides": 1, "sense": "non_unate",
                                 "timing_type": "rising_edge" if act else "falling_edge", **t})
-        res["pins"][clk] = _caps(caps)
 
     # clear / preset -> IQ / IQN outputs
     for kind_, (cp, ca) in sp["ctl"].items():
@@ -974,23 +1003,29 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
             lv = [ob(1 - forced, 1 - act, forced), ob(1 - forced, act, iq)]
             m, te = mode(lv, [tc])
             return w, lv[-1], m, te
-        _, pin_, lvl, dv = key                           # a pulse of width tau at level lvl, writing dv
+        # a pulse of width tau at level lvl, writing dv; judged like a constraint: the output that
+        # shows the new value switches no more than PUSHOUT later after its edge than with a wide
+        # pulse (a pulse that only just writes gives a clock->Q far beyond the Liberty's)
+        _, pin_, lvl, dv = key
         if pin_ == clk and lvl == act:                   # store new data: a latch opens, a flip-flop captures
             w = _prep(sp, 1 - dv)
             w[d] = [(0, 1 - dv), (2.2, 1 - dv), (2.25, dv)]
             w[clk] = w[clk] + _ramp(tc, sw, 1 - act, act) + _ramp(tc + tau, sw, act, 1 - act)
-            return w, ob(dv, 1 - act, dv), "final", None
-        if pin_ == clk:                                  # flip-flop: master follows data in the other level
+            lv = [ob(dv, 1 - act, 1 - dv), ob(dv, act, dv), ob(dv, 1 - act, dv)]
+        elif pin_ == clk:                                # flip-flop: master follows data in the other level
             w = _prep(sp, 1 - dv)
             w[d] = [(0, 1 - dv), (3.5, 1 - dv), (3.55, dv)]
             w[clk] = w[clk] + [(3.0, 1 - act), (3.05, act)] + _ramp(tc, sw, act, 1 - act) \
                 + _ramp(tc + tau, sw, 1 - act, act)
-            return w, ob(dv, act, dv), "final", None
-        cname = next(k for k, v in sp["ctl"].items() if v[0] == pin_)
-        forced = 0 if cname == "clear" else 1
-        w = _prep(sp, 1 - forced)
-        w[pin_] = [(0, 1 - lvl)] + _ramp(tc, sw, 1 - lvl, lvl) + _ramp(tc + tau, sw, lvl, 1 - lvl)
-        return w, ob(1 - forced, close, forced), "final", None
+            lv = [ob(dv, act, 1 - dv), ob(dv, 1 - act, 1 - dv), ob(dv, act, dv)]
+        else:                                            # clear / preset
+            forced = 0 if next(k for k, v in sp["ctl"].items() if v[0] == pin_) == "clear" else 1
+            w = _prep(sp, 1 - forced)
+            w[pin_] = [(0, 1 - lvl)] + _ramp(tc, sw, 1 - lvl, lvl) + _ramp(tc + tau, sw, lvl, 1 - lvl)
+            lv = [ob(1 - forced, 1 - act, 1 - forced), ob(1 - forced, 1 - act, forced),
+                  ob(1 - forced, 1 - act, forced)]
+        m, te = mode(lv, [tc, tc + tau])
+        return w, lv[-1], m, te
 
     def run_points(taus: dict, label: str) -> dict:
         """key -> (passes at the wanted end level, delay event -> obs 50 % or None, worst
@@ -1123,6 +1158,8 @@ def seq_timing(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner
         res["min_pulse_width_by_data"].setdefault(pin_, {}).setdefault(side, {})[str(dv)] = lo_hi[key][1]
         mpw = res["min_pulse_width"].setdefault(pin_, {})
         mpw[side] = max(mpw.get(side, 0.0), lo_hi[key][1])       # the worst over data values
+    # the clock / enable pin's capacitance from its own bench: both edges, every slew index
+    res["pins"][clk] = clk_caps
     return res
 
 
@@ -1297,11 +1334,15 @@ def write_waves(sp: dict, inputs: list, vec: dict, iq: int) -> dict:
     return w
 
 
+CAP_DRIVEN_A = 1e-7     # A: a pin drawing more DC current than this is driven by the cell itself
+
+
 def cap_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, pins: list,
-             slew: float = 0.15) -> str:
+             others: int = 0, slew: float = 0.15) -> str:
     """Input-capacitance bench for cells without timing tables: each signal pin in
-    turn rises and falls (slew ns, 20-80 %) with every other signal pin held at 0 V
-    by a source; charge from the pin's source / V."""
+    turn rises and falls (slew ns, 20-80 %) with every other signal pin held at `others`
+    (0 or 1) by a source; charge from the pin's source / V, and the pin's DC current at
+    the end of each half (a pin that the cell itself drives in that state draws it)."""
     V = corner.vdd
     node = {p: ("vdd" if p == "VDD" else "0" if p == "VSS" else f"n_{p.lower()}") for p in ports}
     lines = [_header(f"rukeep pin capacitance {name} {corner.name}", corner),
@@ -1317,34 +1358,54 @@ def cap_deck(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, 
     lines.append(".control")
     full = slew / (SLEW_HI - SLEW_LO)
     t0, t1, tend = 0.1, 5.0, 10.0
+    held = _fmt(V * others)
+    sources = [p for p in ports if p not in ("VDD", "VSS") and dirs[p] != "O"]
     for k, pin in enumerate(pins):
-        for p in pins:
+        for p in sources:
             w = (f"[ 0 0 {_fmt(t0)}n 0 {_fmt(t0 + full)}n {_fmt(V)} {_fmt(t1)}n {_fmt(V)} "
-                 f"{_fmt(t1 + full)}n 0 ]") if p == pin else "[ 0 0 1 0 ]"
+                 f"{_fmt(t1 + full)}n 0 ]") if p == pin else f"[ 0 {held} 1 {held} ]"
             lines.append(f"alter @VP_{p}[pwl] = {w}")
         lines.append(f"tran {_fmt(tend * TSTEP_FRACTION)}n {_fmt(tend)}n")
         lines.append(f"meas tran qr integ i(VP_{pin}) from=0 to={_fmt(t1)}n")
         lines.append(f"meas tran qf integ i(VP_{pin}) from={_fmt(t1)}n to={_fmt(tend)}n")
-        lines.append(f'echo "R key={k} qr=$&qr qf=$&qf"')
+        lines.append(f"meas tran jr avg i(VP_{pin}) from={_fmt(t1 - 0.5)}n to={_fmt(t1)}n")
+        lines.append(f"meas tran jf avg i(VP_{pin}) from={_fmt(tend - 0.5)}n to={_fmt(tend)}n")
+        lines.append(f'echo "R key={k} qr=$&qr qf=$&qf jr=$&jr jf=$&jf"')
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def pin_caps(name: str, netlist: Path, ports: list, dirs: dict, corner: Corner, pins: list, work: Path) -> dict:
+    """Each pin's capacitance with the other pins at 0; a pin that the cell drives in that
+    state (rk_prech's BL with REQ = 0: the charge is the precharge current, not a capacitance)
+    is measured with the others at 1 instead, and must not be driven there."""
     if not pins:
         return {}
-    out = run_ngspice(cap_deck(name, netlist, ports, dirs, corner, pins), work, f"{name} {corner.name} pin caps")
-    recs = {int(r["key"]): r for r in _records(out)}
-    res = {}
     V = corner.vdd
-    for k, p in enumerate(pins):
-        r = recs.get(k, {})
-        if not (isinstance(r.get("qr"), float) and isinstance(r.get("qf"), float)):
-            raise CharError(f"{name}: {corner.name}: no capacitance result for pin {p} ({work})")
-        cr, cf = -r["qr"] / V * 1e12, r["qf"] / V * 1e12
-        res[p] = {"rise_capacitance": cr, "fall_capacitance": cf,
-                  "rise_capacitance_range": [cr, cr], "fall_capacitance_range": [cf, cf]}
+    res = {}
+    todo = list(pins)
+    for others in (0, 1):
+        if not todo:
+            break
+        out = run_ngspice(cap_deck(name, netlist, ports, dirs, corner, todo, others), work / f"others{others}",
+                          f"{name} {corner.name} pin caps")
+        recs = {int(r["key"]): r for r in _records(out)}
+        again = []
+        for k, p in enumerate(todo):
+            r = recs.get(k, {})
+            if not all(isinstance(r.get(f), float) for f in ("qr", "qf", "jr", "jf")):
+                raise CharError(f"{name}: {corner.name}: no capacitance result for pin {p} ({work})")
+            if max(abs(r["jr"]), abs(r["jf"])) > CAP_DRIVEN_A:
+                again.append(p)
+                continue
+            cr, cf = -r["qr"] / V * 1e12, r["qf"] / V * 1e12
+            res[p] = {"rise_capacitance": cr, "fall_capacitance": cf,
+                      "rise_capacitance_range": [cr, cr], "fall_capacitance_range": [cf, cf]}
+        todo = again
+    if todo:
+        raise CharError(f"{name}: {corner.name}: pins {todo} are driven by the cell with the other pins at 0 "
+                        f"and at 1: no state to measure their capacitance in ({work})")
     return res
 
 

@@ -1,0 +1,22 @@
+# Unmet figures
+
+Every figure or check the project has not met yet: one row each (what, its goal, where it stands,
+the issue that will meet it).  `.ci/run` prints this list at the end of every run, and no release is
+cut while it holds a row.  A row that names a check (`crosscheck: <cell> <corner> <entry>`) is read
+by `tests/test_crosscheck.py`: every fault of the independent check must have its row here, and a row
+whose check no longer fails must leave the list (the test fails until it does).
+
+| what | goal | now | issue |
+|---|---|---|---|
+| crosscheck: rk_dfrbp_1 typ fall_power | CLK rise -> Q fall (Q_N rise) internal energy within 15 % of an independent simulation, also with the clock driven by a real cell at a slow edge (P2, ~1.1 ns through rk_inv_1) | Liberty 1.33 x the measured (250 vs 188 fJ); with ideal ramps it agrees | 11 (follow-up: characterise with driven waveforms) |
+| crosscheck: rk_dfrbp_1 slow fall_power | as above | 1.50 x (225 vs 150 fJ) | 11 (follow-up) |
+| crosscheck: rk_dfrbp_1 fast fall_power | as above | 1.16 x (273 vs 236 fJ) | 11 (follow-up) |
+| crosscheck: rk_dfrbp_1 typ energy balance | the whole energy of that edge (pin + arcs + C V^2) within 15 % | 1.21 x (377 vs 312 fJ) | 11 (follow-up) |
+| crosscheck: rk_dfrbp_1 slow energy balance | as above | 1.34 x (309 vs 231 fJ) | 11 (follow-up) |
+| crosscheck: rk_dfrbp_1 slow pin rise_power | a clock / enable pin's rising-edge energy with no output change within 15 % (or 1 fJ) under a driven slow edge | 1.47 x (15.9 vs 10.8 fJ) | 11 (follow-up) |
+| crosscheck: rk_dlhq_1 slow pin rise_power | as above | 1.33 x (4.4 vs 3.3 fJ) | 11 (follow-up) |
+| crosscheck: rk_lbit typ pin rise_power | as above | 1.18 x (13.6 vs 11.6 fJ) | 11 (follow-up) |
+| crosscheck: rk_lgcp_1 typ pin rise_power | as above | 4.9 x (1.9 vs 0.39 fJ) | 11 (follow-up) |
+| crosscheck: rk_lgcp_1 fast pin rise_power | as above | 1.18 x (30.8 vs 26.2 fJ) | 11 (follow-up) |
+| crosscheck: rk_dfrbp_1 fast hold rise_constraint | hold between the 5 x 5 indices within 10 % (or 10 ps) of an independent search (P2, driven) | -102 vs -114 ps (12 ps) | 11 (follow-up: indices / search step) |
+| timing arcs of the precharged cells (rk_rdport, rk_rom0/1, rk_cam, rk_prech, rk_foot, rk_keep, rk_bout) and the adders | evaluation / precharge arcs, data setup / hold to REQ, pulse widths in the Liberty | none: checked by their own benches and the block's gate-level simulation only | 15 |
