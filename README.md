@@ -79,6 +79,16 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
   (`rukeep.pex.lumped`: every device and capacitance kept; a cell's wires are 0.03-34 ohm against kilo-ohm
   channels; one rk_dfrbp_1 constraint deck ran in 2.2 s instead of 10.6 s); `make test` re-simulates one arc per cell on the full RC netlist
   and holds the two within 2 % and the table within 10 %.
+- The independent check (`rukeep/crosscheck/`, in `make test`): every Liberty entry type at every corner
+  on at least two cells that carry it (all four latches / flip-flops for the sequential types), every cell's
+  main arc, leakage and pin capacitance, re-measured between the table indices with its own decks, stimulus
+  (ideal ramps, and the extracted rk_inv_1 driving every input at a second point) and measurement; timing
+  10 %, power and capacitance 15 %, leakage 30 %, senses / edges / timing types exact (floors in
+  `reports/crosscheck.md`).  It also re-measures one figure of each kind in `reports/ppa.md`, `leakage.md`,
+  `memory.md` and `adder.md` (`rukeep/crosscheck/reports.py`).  Damaged Liberty and report copies (x2,
+  rise / fall swapped, sense flipped, edges, setup / hold swapped, leakage states swapped, easy-data pulse
+  width, min for max, just past each tolerance on both sides) must fail it.  What it still finds is a row of
+  `UNMET.md`, which `.ci/run` prints at the end; a fault without its row, or a row whose check passes, fails.
 - LEF (`views/rukeep.lef`): pins from the layout's Metal1 pin shapes; a pin's own net above Metal1 inside
   the cell (the adders' Metal2..Metal5) is part of its PORT, everything else is OBS.
 - The build compares nothing by hand: `make test` checks the committed views byte for byte against the
