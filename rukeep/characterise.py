@@ -562,40 +562,54 @@ def _edge_step(slew: float, load: float, drv: int) -> float:
     return (T0 * 1e9 + 2 * (full + _settle_guess(slew, load, drv))) * TSTEP_FRACTION
 
 
+def _settle_points(name, netlist, ports, dirs, corner, work, label, todo, make, fields, check, describe):
+    """Run the points of a sequential bench with the settle-and-retry rule: todo {key: first
+    settle time ns}; make(key, settle) -> (waves, load, tend, meas, extra, largest step ns);
+    check(key, record, extra) -> the point settled where it should.  A point that fails is run
+    again with four times the settle time, up to RETRIES times; then the cell fails, naming
+    describe(key).  Returns {key: (record, extra)}."""
+    done = {}
+    for attempt in range(RETRIES + 1):
+        pts, extra = [], {}
+        for key, st in todo.items():
+            waves, load, tend, meas, ex, step = make(key, st)
+            extra[key] = ex
+            pts.append(("_".join(map(str, key)), waves, load, tend, meas, fields, step))
+        recs = {r["key"]: r for r in run_seq_points(
+            name, netlist, ports, dirs, corner, pts, f"rukeep {name} {label}",
+            work / f"{label.replace(' ', '_').replace('>', '')}_{attempt}", f"{name} {corner.name} {label}")}
+        again = {}
+        for key, st in todo.items():
+            r = recs.get("_".join(map(str, key)))
+            if r is not None and all(isinstance(r.get(f), float) for f in fields) and check(key, r, extra[key]):
+                done[key] = (r, extra[key])
+            else:
+                again[key] = st * 4
+        todo = again
+        if not todo:
+            return done
+    raise CharError(f"{name}: {corner.name}: {label} did not settle or measure at {describe(sorted(todo)[0])} "
+                    f"after {RETRIES} retries ({work})")
+
+
 def _table_points(name, netlist, ports, dirs, corner, work, label, make, fields, check, swept=None):
     """Run make(slew, load, settle) -> (waves, tend, meas, extra) over the 7 x 7
     grid with the settle-and-retry rule; returns {(i, j): (record, extra)}.  swept: the one
     output whose load the grid sweeps, the others at the first load index (default: all)."""
     drv = drive(name)
     loads = [c * drv for c in LOADS]
+
+    def point(key, st):
+        i, j = key
+        waves, tend, meas, ex = make(SLEWS[i], loads[j], st)
+        load = loads[j] if swept is None else {o: loads[j] if o == swept else loads[0]
+                                               for o in ports if dirs.get(o) == "O"}
+        return waves, load, tend, meas, ex, _edge_step(SLEWS[i], loads[j], drv)
+
     todo = {(i, j): _settle_guess(s, c, drv) + 1.0 for i, s in enumerate(SLEWS) for j, c in enumerate(loads)}
-    done = {}
-    for attempt in range(RETRIES + 1):
-        pts, extra = [], {}
-        for (i, j), st in todo.items():
-            waves, tend, meas, ex = make(SLEWS[i], loads[j], st)
-            extra[(i, j)] = ex
-            load = loads[j] if swept is None else {o: loads[j] if o == swept else loads[0]
-                                                   for o in ports if dirs.get(o) == "O"}
-            pts.append((f"{i}_{j}", waves, load, tend, meas, fields, _edge_step(SLEWS[i], loads[j], drv)))
-        recs = {r["key"]: r for r in run_seq_points(
-            name, netlist, ports, dirs, corner, pts, f"rukeep {name} {label}",
-            work / f"{label.replace(' ', '_').replace('>', '')}_{attempt}", f"{name} {corner.name} {label}")}
-        again = {}
-        for (i, j), st in todo.items():
-            r = recs.get(f"{i}_{j}")
-            if r is not None and all(isinstance(r.get(f), float) for f in fields) and check(r):
-                done[(i, j)] = (r, extra[(i, j)])
-            else:
-                again[(i, j)] = st * 4
-        todo = again
-        if not todo:
-            break
-    if todo:
-        i, j = sorted(todo)[0]
-        raise CharError(f"{name}: {corner.name}: {label} did not settle or measure at slew {SLEWS[i]} ns, "
-                        f"load {loads[j]} pF after {RETRIES} retries ({work})")
-    return done
+    return _settle_points(name, netlist, ports, dirs, corner, work, label, todo, point, fields,
+                          lambda key, r, ex: check(r),
+                          lambda key: f"slew {SLEWS[key[0]]} ns, load {loads[key[1]]} pF")
 
 
 def _caps(rise: list, fall: list = None) -> dict:
@@ -651,37 +665,19 @@ def clock_pin_energy(name: str, netlist: Path, ports: list, dirs: dict, corner: 
         return w, tend, meas, (b - a, tend - b, want)
 
     fields = ["qa", "qb", "ca", "cb"] + [f"{x}_{k}" for k in range(len(outputs)) for x in ("va", "vb")]
+
+    def point(key, st):
+        w, tend, meas, ex = make(key[0], key[1], st)
+        return w, load, tend, meas, ex, _edge_step(SLEWS[key[0]], load, drv)
+
+    def unmoved(key, r, ex):          # no output left its level at either edge
+        return all(abs(r[f"va_{k}"] - V * wa) <= SETTLE_TOL * V and abs(r[f"vb_{k}"] - V * wb) <= SETTLE_TOL * V
+                   for k, (wa, wb) in ex[2].items())
+
     todo = {(i, v): _settle_guess(SLEWS[i], load, drv) + 1.0 for i in range(len(SLEWS)) for v in values}
-    done = {}
-    for attempt in range(RETRIES + 1):
-        pts, extra = [], {}
-        for (i, v), st in todo.items():
-            w, tend, meas, ex = make(i, v, st)
-            extra[(i, v)] = ex
-            pts.append((f"{i}_{v}", w, load, tend, meas, fields, _edge_step(SLEWS[i], load, drv)))
-        recs = {r["key"]: r for r in run_seq_points(name, netlist, ports, dirs, corner, pts,
-                                                    f"rukeep {name} {clk} pin energy",
-                                                    work / f"{clk}_pin_energy_{attempt}",
-                                                    f"{name} {corner.name} {clk} pin energy")}
-        again = {}
-        for key, st in todo.items():
-            r = recs.get(f"{key[0]}_{key[1]}")
-            ok = r is not None and all(isinstance(r.get(f), float) for f in fields)
-            if ok:
-                for k, (wa, wb) in extra[key][2].items():
-                    if abs(r[f"va_{k}"] - V * wa) > SETTLE_TOL * V or abs(r[f"vb_{k}"] - V * wb) > SETTLE_TOL * V:
-                        ok = False
-            if ok:
-                done[key] = (r, extra[key])
-            else:
-                again[key] = st * 4
-        todo = again
-        if not todo:
-            break
-    if todo:
-        i, v = sorted(todo)[0]
-        raise CharError(f"{name}: {corner.name}: {clk} edges with {d} = stored {v} changed an output or did not "
-                        f"settle at slew {SLEWS[i]} ns after {RETRIES} retries ({work})")
+    done = _settle_points(name, netlist, ports, dirs, corner, work, f"{clk} pin energy", todo, point, fields,
+                          unmoved, lambda key: f"slew {SLEWS[key[0]]} ns with {d} = stored {key[1]} "
+                                               f"(or an output moved)")
     to_act, from_act = [], []
     c_rise, c_fall = [], []          # pF: charge into the pin on its rising edge, out on its falling one
     for i in range(len(SLEWS)):
