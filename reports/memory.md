@@ -99,4 +99,4 @@ Cells abut in rows of alternating orientation (R0 / MX) sharing rails, taps at t
 | rk_arr_rom16x8 | 16 words x 8 bits of rk_rom1 / rk_rom0, one word a row; line cells in two rows below |
 | rk_arr_cam4x8 | 4 entries x 8 bits of rk_cam, one entry (and its match line) a row, its line cells at the row end |
 
-Benches: 56 s.
+Benches: 57.4 s.
