@@ -326,6 +326,29 @@ def _raw_last(text: str) -> dict:
     return {nm: float(x) for nm, x in zip(names, nums[k + 1:k + 1 + n])}
 
 
+OP_FAILED = "source stepping failed"     # ngspice's last resort for an .op gave up: its values are no solution
+SHUNT_OHM = 1e15                         # the fallback's shunt on every node (3.6 fA at 3.6 V, taken off)
+
+
+def _shunted_op(ctx: Ctx, lines: list, exprs: list, folder: Path) -> list:
+    """The values of an .op that did not converge (one instance held by .nodeset: a dynamic
+    cell's floating inner nodes can stop the solve, depending on how the extraction numbered
+    them), solved again with SHUNT_OHM from every node to ground and more solver steps; the
+    shunts' power (sum of v^2 / R over the nodes, every one of them fed by VDD or a pin
+    source) is taken off the first expression, the power."""
+    deck, files = op_deck(lines + [f".option rshunt={SHUNT_OHM:g} itl1=2000 gminsteps=100 srcsteps=100"], exprs)
+    deck = deck.replace("\nop\n", "\nop\nset filetype=ascii\nwrite op.raw all\n", 1)
+    res = ctx.runner.run(deck, files + ["op.raw"], folder, "leakage")
+    if OP_FAILED in (folder / "ngspice.log").read_text(errors="replace").lower():
+        raise SimError(f"the operating point did not converge, with shunts either ({folder})")
+    vals = read_print(res["op.txt"])
+    head = res["op.raw"].partition("\nValues:\n")[0].partition("\nVariables:\n")[2]
+    kinds = {l.split()[1]: l.split()[2] for l in head.strip().splitlines()}
+    volts = [v for k, v in _raw_last(res["op.raw"]).items() if kinds.get(k) == "voltage"]
+    vals[0] -= sum(v * v for v in volts) / SHUNT_OHM
+    return vals
+
+
 def leakage_bench(ctx: Ctx, cell: Cell, corner):
     """Every state of the cell (a dynamic cell: the Liberty's states) in one .op deck,
     one instance per state; states with a history (latches, flip-flops, dynamic cells)
@@ -420,8 +443,12 @@ def leakage_bench(ctx: Ctx, cell: Cell, corner):
             exprs.append("-(" + " + ".join(terms) + ")")
             exprs += [f"v(w{k}_{o.lower()})" for o in cell.outputs]
         deck, files = op_deck(L, exprs)
-        got = read_print(ctx.runner.run(deck, files, ctx.folder("leakage", cell.name, corner.name, f"op{gi}"),
-                                        "leakage")["op.txt"])
+        folder = ctx.folder("leakage", cell.name, corner.name, f"op{gi}")
+        got = read_print(ctx.runner.run(deck, files, folder, "leakage")["op.txt"])
+        if OP_FAILED in (folder / "ngspice.log").read_text(errors="replace").lower():
+            if len(ks) != 1:
+                raise SimError(f"{cell.name} {corner.name}: the operating point did not converge ({folder})")
+            got = _shunted_op(ctx, L, exprs, folder.with_name(folder.name + "_shunted"))
         n = 1 + len(cell.outputs)
         for j, k in enumerate(ks):
             vals[k] = got[j * n:(j + 1) * n]
