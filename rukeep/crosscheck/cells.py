@@ -137,7 +137,8 @@ def merge_wires(text: str, name: str) -> tuple:
     Used where resistors cannot matter: operating points (leakage states: the wires
     are at most tens of ohms, leakage currents pA), the transients that only write a
     state before such an operating point, the charge a pin takes over a settled
-    window (capacitance of the dynamic cells) and the logic-level probe.  Every
+    window (capacitance of the dynamic cells), the logic-level probe, and the
+    constraint and pulse-width searches (a pass / fail against kilo-ohm channels).  Every
     device and every capacitance of the extracted netlist is kept."""
     ports = subckt_ports(text, name)
     m = re.search(rf"^(\.subckt\s+{re.escape(name)}\s[^\n]*\n)(.*?)^(\.ends[^\n]*)", text, re.M | re.S | re.I)

@@ -127,15 +127,18 @@ class Ctx:
                 self._dc[cell.name] = (path, mapping)
             return self._dc[cell.name]
 
-    def held(self, cell: Cell, corner, key: str) -> dict:
-        """A written state as .nodeset values on the RC netlist: every internal node at
-        the voltage of its merged node, every output at its level."""
+    def held(self, cell: Cell, corner, key: str, dc: bool = False) -> dict:
+        """A written state as .nodeset values on the RC netlist (dc: on the wire-merged one):
+        every internal node at the voltage of its merged node, every output at its level."""
         rep = self.states.get((cell.name, corner.name), {}).get(key)
         if rep is None:
             return None
         _, mapping = self.dc_netlist(cell)
         ports = set(cell.ports)
-        out = {n: rep[m] for n, m in mapping.items() if n not in ports and m in rep}
+        if dc:
+            out = {m: v for m, v in rep.items() if m not in ports and m in set(mapping.values())}
+        else:
+            out = {n: rep[m] for n, m in mapping.items() if n not in ports and m in rep}
         out.update({f"pin:{o}": rep[o] for o in cell.outputs})
         return out
 
@@ -893,7 +896,7 @@ def bisect_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
             groups.setdefault((it["how"], _state_key({**st.init, "IQ": st.iq0})), []).append(k)
         for g, ((how, skey), ks) in enumerate(sorted(groups.items())):
             fx = batch[ks[0]][0]["fx"]
-            held = ctx.held(cell, corner, skey)
+            held = ctx.held(cell, corner, skey, dc=fx.dut_netlist is not None)
             if held is None:
                 raise SimError(f"{cell.name} {corner.name}: no written state {skey} to start {bench} runs from")
             waves = run_stims(ctx, fx, [made[k][0] for k in ks],
@@ -1008,7 +1011,7 @@ def constraint_bench(ctx: Ctx, cell: Cell, corner):
             driven = {}
             if how == "driven":
                 driven = {p: driver_cap(ctx, corner, sc if p == cp else sr) for p in cell.inputs}
-            fx = ctx.fixture(cell, corner, cell.inputs if how == "driven" else [])
+            fx = ctx.fixture(cell, corner, cell.inputs if how == "driven" else [], dc=True)
             cs = max(driven.values(), default=0.0)
             g = (START, settle(ctx, corner, max(sc, sr), loads, drive, cs))
             before = kind in ("setup", "recovery")
@@ -1083,7 +1086,7 @@ def pulse_bench(ctx: Ctx, cell: Cell, corner):
     V = corner.vdd
     loads = {o: typical_load(lib, lc, cell.roles.clk, o) for o in cell.outputs}
     g = (START, settle(ctx, corner, PULSE_SLEW, loads, drive_of(cell.name)))
-    fx = ctx.fixture(cell, corner, [])
+    fx = ctx.fixture(cell, corner, [], dc=True)
     pins = lib.pins(lc) if lc is not None else {}
     items = []
     for key in pulse_keys(cell, model):

@@ -75,9 +75,11 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
          "(pulses too: a pulse that leaves the flip-flop's clock->Q much later has not done its job).  "
          f"Bisection to {M.RESOLUTION * 1e12:g} ps from a bracket around the Liberty's value, widened until it "
          "holds a failing and a passing end; runs start from the stored state held by .nodeset.",
-         "- Every run uses the extracted RC netlist, except the DC ones (leakage states, the transients that "
-         "write them, the logic probe, the charge of the dynamic cells' pins), which use it with its wire "
-         "resistors shorted (same devices, same capacitances; at most tens of ohms against pA currents).", "",
+         "- Delays, transitions and energies of every arc use the extracted RC netlist.  The DC runs (leakage "
+         "states, the transients that write them, the logic probe, the charge of the dynamic cells' pins) and "
+         "the constraint and pulse-width searches use it with its wire resistors shorted by the check's own "
+         "merge (same devices, same capacitances; the wires are at most tens of ohms: rk_dfrbp_1's fast hold "
+         "point moved 0.1 ps, the searches cost 40 % less).", "",
          "## Cost", "",
          f"{measured['jobs']} ngspice processes at a time, {measured['wall']:.0f} s wall.", "",
          "| bench | ngspice processes | CPU s |", "|---|---:|---:|"]
