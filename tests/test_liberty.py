@@ -153,15 +153,16 @@ def test_wire_r_check_catches_a_netlist_with_wrong_capacitors(resimulated, work)
     assert wire_r_faults(n, {**p, "lumped": m})
 
 
+TIMED = [n for n in NAMES if library.cell_info(n)["kind"] in ("comb", "latch")]   # cells with a combinational arc
+
+
 def test_every_timed_cell_has_a_check_point():
-    want = [n for n in NAMES if library.cell_info(n)["kind"] in ("comb", "latch")]
-    assert set(want) <= set(timing_cells())
+    assert set(TIMED) <= set(timing_cells())
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", TIMED)
 def test_arc_resimulated_between_indices_matches_table(resimulated, name):
-    if name not in resimulated:
-        pytest.skip(f"{name} has no timing arc")
+    assert name in resimulated, f"{name} has no re-simulated arc"
     text = committed(CORNERS[0]).read_text()
     assert arc_faults(text, name, resimulated[name]) == []
 

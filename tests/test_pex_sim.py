@@ -95,7 +95,7 @@ def test_extraction_is_reproducible(work):
     name = "rk_inv_1"
     src = BUILD / "cells" / name
     if not (src / "pex" / f"{name}.spice").exists():
-        pytest.skip("rk_inv_1 was not extracted")
+        pytest.fail("rk_inv_1 was not extracted")
     d = work / name
     d.mkdir()
     for f in (f"{name}.gds", f"{name}.spice"):
@@ -113,7 +113,7 @@ def test_lumped_netlist_ignores_kpex_net_numbers(work, name):
     and a real change (one capacitor doubled) does not."""
     src = BUILD / "cells" / name / "pex" / f"{name}.spice"
     if not src.exists():
-        pytest.skip(f"{name} was not extracted")
+        pytest.fail(f"{name} was not extracted")
     text = src.read_text()
     nums = sorted({int(m) for m in re.findall(r"\bi(\d+)\b", text)})
     assert len(nums) > 3
@@ -252,7 +252,7 @@ def test_wrong_verilog_function_fails(results, work):
     n = "rk_inv_1"
     out = BUILD / "cells" / n
     if not (out / "pex" / f"{n}.spice").exists():
-        pytest.skip("rk_inv_1 was not extracted")
+        pytest.fail("rk_inv_1 was not extracted")
     good = verilog.cell_model(n)
     assert not simulate.check(n, out, "typ", model=good, work=work / "good")["errors"]
     bad = good.replace("assign Y = ~A;", "assign Y = A;")
@@ -286,7 +286,7 @@ def test_tap_fill_dc_test(results, work):
 def kpex_text(name: str) -> str:
     f = sorted((BUILD / "cells" / name / "pex" / "kpex").glob("*/*_k25d_pex_netlist.spice"))
     if not f:
-        pytest.skip(f"no kpex output for {name}")
+        pytest.fail(f"no kpex output for {name}")
     return f[0].read_text()
 
 
