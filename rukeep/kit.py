@@ -1,0 +1,28 @@
+"""The process kit: where ihp-sg13g2 lies and the files of it that rukeep uses (one place).
+
+PDK_ROOT comes from the environment (default /opt/pdk); every module takes the kit's paths
+from here.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = "ihp-sg13g2"
+KIT = Path(PDK_ROOT) / PDK
+NGSPICE = KIT / "libs.tech" / "ngspice"          # models, .spiceinit
+STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
+STDCELL_SPICE = STDCELL / "spice" / "sg13g2_stdcell.spice"
+STDCELL_LIB = STDCELL / "lib"
+STDCELL_LEF = STDCELL / "lef" / "sg13g2_stdcell.lef"
+STDCELL_GDS = STDCELL / "gds" / "sg13g2_stdcell.gds"
+RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+XSCHEMRC = KIT / "libs.tech" / "xschem" / "xschemrc"
+OPENRCX = KIT / "libs.tech" / "librelane" / "openrcx"
+
+
+def env(**extra) -> dict:
+    """The environment of a kit tool run (xschem, ngspice, klayout-pex): PDK_ROOT and PDK set."""
+    return dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, **extra)
