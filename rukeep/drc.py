@@ -6,7 +6,6 @@ code).  --disable_extra_rules is never passed: it would drop every 3.3 V rule.
 """
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -15,9 +14,10 @@ from pathlib import Path
 import klayout.db  # noqa: F401  (rdb values need the db classes)
 import klayout.rdb as rdb
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-RUN_DRC = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+from . import kit
+
+RUN_DRC = kit.RUN_DRC
+PYTHON = kit.PYTHON_EXE
 
 
 class DrcError(Exception):

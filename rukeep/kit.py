@@ -26,3 +26,5 @@ OPENRCX = KIT / "libs.tech" / "librelane" / "openrcx"
 def env(**extra) -> dict:
     """The environment of a kit tool run (xschem, ngspice, klayout-pex): PDK_ROOT and PDK set."""
     return dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, **extra)
+# the Python that runs the kit's run_drc.py / run_lvs.py (the machine's, with klayout and pandas)
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")

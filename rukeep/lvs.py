@@ -7,7 +7,6 @@ devices; they only tie NWell to VDD and substrate to VSS as in a block.
 """
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -15,9 +14,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-RUN_LVS = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
-PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+from . import kit
+
+RUN_LVS = kit.RUN_LVS
+PYTHON = kit.PYTHON_EXE
 
 
 class LvsError(Exception):

@@ -12,15 +12,15 @@ that the .sch is edited in xschem and is the only source.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
 import tempfile
 from pathlib import Path
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_XSCHEMRC = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
+from . import kit
+
+KIT_XSCHEMRC = kit.XSCHEMRC
 
 
 class NetlistError(Exception):
@@ -44,7 +44,7 @@ def _run_xschem(sch: Path, out: Path, tcl: str, name: str):
     """xschem 3.4 sometimes crashes (SIGSEGV, exit 1, nothing printed) while it
     tears down after writing the netlist, more often with several running at
     once; such a run is repeated, up to XSCHEM_TRIES times in all."""
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    env = kit.env()
     for attempt in range(XSCHEM_TRIES):
         with tempfile.TemporaryDirectory(prefix="rk_xs_") as t:
             t = Path(t)

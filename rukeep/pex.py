@@ -40,9 +40,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 KPEX = Path(os.environ.get("RUKEEP_KPEX", ROOT / "build" / "pexvenv" / "bin" / "kpex"))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SUPPLIES = ("VDD", "VSS")
 WELL_LAYERS = {"nwell_drw", "nbulay_drw"}
 SUB_LAYERS = {"pwell", "pwell_sub"}
@@ -247,9 +248,9 @@ def run_kpex(name: str, gds: Path, run_dir: Path) -> tuple:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [str(KPEX), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", name, "--2.5D", "--mode", "RC",
+    cmd = [str(KPEX), "--pdk", kit.PDK, "--gds", str(gds), "--cell", name, "--2.5D", "--mode", "RC",
            "--threads", "1", "--out-dir", str(run_dir)]
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    env = kit.env()
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=600, env=env)
     (run_dir / "kpex.out").write_text(p.stdout + p.stderr)
     nets = sorted(run_dir.glob("*/*_k25d_pex_netlist.spice"))

@@ -1,14 +1,13 @@
 """reports/cells.md from build/results.json, beside the kit cell of the same function."""
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
+from . import kit
 from .library import ROOT
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_LEF = Path(PDK_ROOT) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_LEF = kit.STDCELL_LEF
 
 
 def kit_sizes(lef: Path = KIT_LEF) -> dict:

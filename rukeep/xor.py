@@ -3,13 +3,13 @@ of the same size on Activ, GatPoly and Metal1, in all four orientations.  A pair
 whose XOR is empty on all three layers is a copy and fails the check."""
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import klayout.db as kdb
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_GDS = Path(PDK_ROOT) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+from . import kit
+
+KIT_GDS = kit.STDCELL_GDS
 LAYERS = ((1, 0), (5, 0), (8, 0))          # Activ, GatPoly, Metal1
 BOUNDARY = (189, 4)
 ORIENTS = (kdb.Trans.R0, kdb.Trans.M0, kdb.Trans.M90, kdb.Trans.R180)
