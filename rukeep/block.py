@@ -60,8 +60,7 @@ from .library import BUILD, ROOT, cell_names
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 BLOCK = ROOT / "block"
 REPORT = ROOT / "reports" / "block.md"     # rk_aon's
-CORNERS = {"typ": "rukeep_typ_3p30V_25C.lib", "slow": "rukeep_slow_3p00V_125C.lib",
-           "fast": "rukeep_fast_3p60V_m40C.lib"}
+CORNERS = PF.LIB_FILES     # sign-off corner -> its Liberty file in the views (rukeep.corners)
 STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 UTIL = 0.45            # target core utilisation for the floorplan
 CORE_MIN = 100.0       # um: the TopMetal power ring needs a core of about 100 um

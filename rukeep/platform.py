@@ -19,6 +19,7 @@ import sys
 from pathlib import Path
 
 from . import row as R
+from .corners import SIGNOFF
 from .library import BUILD, ROOT, cell_info, cell_names
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -32,8 +33,9 @@ TECH_PARTS = ["lef/sg13g2_tech.lef", "sg13g2.lyt", "sg13g2.lyp", "sg13g2.map", "
 # cells that only the design instantiates (memory side, dynamic, hold): never picked by
 # synthesis or inserted by the resizer.  Kind tap / fill / dynamic are added from cell.toml.
 DESIGN_ONLY = ("rk_lbit", "rk_bout", "rk_sighold")
-VIEW_FILES = ("rukeep.lef", "rukeep_typ_3p30V_25C.lib", "rukeep_slow_3p00V_125C.lib",
-              "rukeep_fast_3p60V_m40C.lib", "rukeep.v", "rukeep.cdl")
+# one Liberty file per sign-off corner (rukeep.corners); the first (typ) is the flow's LIB_FILES
+LIB_FILES = {name: f"{c.lib_name}.lib" for name, c in SIGNOFF.items()}
+VIEW_FILES = ("rukeep.lef", *LIB_FILES.values(), "rukeep.v", "rukeep.cdl")
 
 
 class PlatformError(Exception):
@@ -41,7 +43,7 @@ class PlatformError(Exception):
 
 
 def liberty_cells(views: Path = VIEWS) -> list:
-    f = Path(views) / "rukeep_typ_3p30V_25C.lib"
+    f = Path(views) / next(iter(LIB_FILES.values()))
     return re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", f.read_text(), re.M) if f.exists() else []
 
 
@@ -103,7 +105,9 @@ def _numbers(views: Path, gds: Path) -> dict:
             "@TX@": f"{R.TRACK_X_PITCH:g}", "@TX_OFF@": f"{R.TRACK_X_PITCH / 2:g}",
             "@TY@": f"{R.TRACK_Y_PITCH:g}", "@TY_OFF@": f"{R.TRACK_Y_PITCH / 2:g}",
             "@SITE@": R.SITE_NAME, "@VIEWS@": str(Path(views).resolve()), "@GDS@": str(Path(gds).resolve()),
-            "@FILL@": " ".join(fill_cells(names)), "@DONT_USE@": " ".join(dont_use(names))}
+            "@FILL@": " ".join(fill_cells(names)), "@DONT_USE@": " ".join(dont_use(names)),
+            "@CORNER_LIBS@": "\n".join(f"export {n.upper()}_LIB_FILES = $(RUKEEP_VIEWS)/{f}" for n, f in LIB_FILES.items()),
+            "@LIB_FILES@": f"$({next(iter(LIB_FILES)).upper()}_LIB_FILES)"}
 
 
 def make(out: Path = OUT, views: Path = VIEWS, gds: Path = CELLS_GDS) -> Path:

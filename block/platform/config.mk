@@ -11,10 +11,9 @@ export RUKEEP_GDS = @GDS@
 
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(RUKEEP_VIEWS)/rukeep.lef
-export TYP_LIB_FILES = $(RUKEEP_VIEWS)/rukeep_typ_3p30V_25C.lib
-export SLOW_LIB_FILES = $(RUKEEP_VIEWS)/rukeep_slow_3p00V_125C.lib
-export FAST_LIB_FILES = $(RUKEEP_VIEWS)/rukeep_fast_3p60V_m40C.lib
-export LIB_FILES = $(TYP_LIB_FILES)
+# one Liberty file per sign-off corner (rukeep.corners): <CORNER>_LIB_FILES; the flow runs on the first
+@CORNER_LIBS@
+export LIB_FILES = @LIB_FILES@
 export GDS_FILES = $(RUKEEP_GDS)
 export CDL_FILE = $(RUKEEP_VIEWS)/rukeep.cdl
 
