@@ -16,7 +16,7 @@ PEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 PEXVENV := build/pexvenv
 KPEX_PIN := klayout-pex==0.6.12
 
-.PHONY: all library block test clean spec
+.PHONY: all library block test clean spec ci-cost
 
 all: library
 
@@ -49,6 +49,19 @@ spec:
 	rm -rf tests/fixtures/spec
 	cp -r $(SPEC_SRC) tests/fixtures/spec
 	chmod -R u+w tests/fixtures/spec
+
+# what CI costs per step (reports/ci.md): .ci/run on a clean clone of HEAD, pinned to CI_CORES, with the
+# CPU meter of rukeep/cicost.py in the clone's venv; the log and the table land in build/ci-cost/
+CI_CORES ?= 0,1
+ci-cost: $(VENV)/.installed
+	rm -rf build/ci-cost && mkdir -p build/ci-cost
+	git clone -q . build/ci-cost/clone
+	$(MAKE) -C build/ci-cost/clone build/venv/.installed
+	build/ci-cost/clone/build/venv/bin/python -m rukeep.cicost install build/ci-cost/clone/build/venv
+	cd build/ci-cost/clone && CI=true HOME=$$(mktemp -d) CIMETER_LOG=$(CURDIR)/build/ci-cost/cpu.jsonl \
+	  taskset -c $(CI_CORES) bash .ci/run > $(CURDIR)/build/ci-cost/ci.out 2>&1; echo "exit $$?" >> $(CURDIR)/build/ci-cost/ci.out
+	$(PY) -m rukeep.cicost table build/ci-cost/cpu.jsonl > build/ci-cost/table.md
+	tail -n 3 build/ci-cost/ci.out; cat build/ci-cost/table.md
 
 clean:
 	rm -rf build
