@@ -1,7 +1,8 @@
 """Column descriptions of the rukeep cell families (rukeep.draw.CellSpec).
 
-Each function returns a CellSpec; cells/<name>/layout.py picks one.
-  inverter, buffer, tiehi, tielo     drive k = k parallel fingers of WN/WP
+Each function returns a CellSpec; a cell's cell.toml [layout] names one and its
+arguments (the keyword arguments below; rukeep.library.FAMILIES lists them).
+  inverter, buffer, tiehi, tielo     drive: `fingers` parallel fingers of WN/WP (tie cells: one)
   nand, nor, and2, or2, a21oi, o21ai, nand2_x2, nor2_x2
                                      the same finger widths, series stacks uncontacted
   xor2 (and xnor2), mux2, latch, clock_gate, bus_keeper, flip_flop
@@ -31,32 +32,32 @@ def _fingers(first_col: int, k: int, gate_net: str, drain: str):
     return cols, drains
 
 
-def inverter(name: str, k: int) -> CellSpec:
-    cols, drains = _fingers(1, k, "A", "Y")
+def inverter(name: str, fingers: int) -> CellSpec:
+    cols, drains = _fingers(1, fingers, "A", "Y")
     cols = [S] + cols
     cols[1] = G("A", "g0", PIN_PAD)
     wires = [Wire("Y", "g1", drains[0], drains[-1])] if len(drains) > 1 else []
-    bars = [PolyBar("g0", 1, 2 * k - 1)] if k > 1 else []
+    bars = [PolyBar("g0", 1, 2 * fingers - 1)] if fingers > 1 else []
     return CellSpec(name, PORTS_1IN, cols, WN, WP, wires, bars)
 
 
-def buffer(name: str, k: int) -> CellSpec:
-    """Stage 1 (1 finger, 2 for k >= 8) drives stage 2 (k fingers)."""
-    if k < 8:
+def buffer(name: str, fingers: int) -> CellSpec:
+    """Stage 1 (1 finger, 2 for fingers >= 8) drives stage 2 (`fingers` fingers)."""
+    if fingers < 8:
         cols = [D("n1", "n1"), G("A", "g0", PIN_PAD), S]
         n1_col, bars = 0, []
     else:
         cols = [S, G("A", "g0", PIN_PAD), D("n1", "n1"), G("A"), S]
         n1_col, bars = 2, [PolyBar("g0", 1, 3)]
     g2 = len(cols)
-    c2, drains = _fingers(g2, k, "n1", "Y")
+    c2, drains = _fingers(g2, fingers, "n1", "Y")
     c2[0] = G("n1", "g1")
     cols += c2
     wires = [Wire("n1", "g1", n1_col, g2)]
     if len(drains) > 1:
         wires.append(Wire("Y", "g1", drains[0], drains[-1]))
-    if k > 1:
-        bars.append(PolyBar("g0", g2, g2 + 2 * (k - 1)))
+    if fingers > 1:
+        bars.append(PolyBar("g0", g2, g2 + 2 * (fingers - 1)))
     return CellSpec(name, PORTS_1IN, cols, WN, WP, wires, bars)
 
 
@@ -113,11 +114,11 @@ def nor(name: str, inputs: str) -> CellSpec:
                     [Wire("Y", "g1", y_cols[0], y_cols[-1])])
 
 
-def and2(name: str, k: int = 1) -> CellSpec:
-    """nand2 (N stack VSS-B-A-n) into an inverter of k fingers (k = 1 or 2)."""
+def and2(name: str, fingers: int) -> CellSpec:
+    """nand2 (N stack VSS-B-A-n) into an inverter of 1 or 2 fingers."""
     cols = [D("n", "VDD"), _pin("A"), D("~", "n"), _pin("B"), S, G("n", "g1"), D("X", "X")]
     bars = []
-    if k == 2:
+    if fingers == 2:
         cols += [G("n"), S]
         bars = [PolyBar("g1", 5, 7)]
     return CellSpec(name, ["A", "B", "X", "VDD", "VSS"], cols, WN, WP,

@@ -1,19 +1,20 @@
 """The cell list and the layouts made of many cells.
 
 A cell is a folder cells/<name>/ holding <name>.sch (the source), <name>.sym and
-layout.py (with `draw(ly) -> kdb.Cell`).  This module finds them, draws them,
-and builds the test layouts: a cell in its row context (tap | cell | tap) and
-the abutment array (every cell side by side in rows of all four orientations).
+cell.toml, whose [layout] table names the cell's layout family and its arguments
+(FAMILIES below: the one list of layout generators).  This module finds the cells,
+draws them, and builds the test layouts: a cell in its row context (tap | cell | tap)
+and the abutment array (every cell side by side in rows of all four orientations).
 """
 from __future__ import annotations
 
-import importlib.util
 import re
 from pathlib import Path
+from typing import Callable, NamedTuple
 
 import klayout.db as kdb
 
-from . import draw
+from . import adder_layout, draw, families, memcells
 from . import row as R
 from .row import nm
 
@@ -61,7 +62,14 @@ def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
 
     Optional `illegal = "ci_t & ci_f"` (a Liberty expression of the pins): input
     states the cell is never in by its protocol (a dual-rail pair with both rails
-    up); rukeep.characterise leaves them out of the leakage states."""
+    up); rukeep.characterise leaves them out of the leakage states.
+
+    [layout] (read by layout_of, when the cell is drawn): the layout family and
+    every argument it takes, no defaults (the families and their arguments: FAMILIES):
+
+        [layout]
+        family = "inverter"
+        fingers = 4"""
     import tomllib
     path = cells_dir / name / "cell.toml"
     if not path.exists():
@@ -92,33 +100,128 @@ def device_count(name: str, cells_dir: Path = CELLS_DIR) -> int:
     return len(re.findall(r"^C \{sg13g2_pr/sg13_hv_[np]mos\.sym\}", text, re.M))
 
 
-def _load(name: str, cells_dir: Path = CELLS_DIR):
-    path = cells_dir / name / "layout.py"
-    if not path.exists():
-        raise draw.LayoutError(f"{name}: {path} is missing")
-    spec = importlib.util.spec_from_file_location(f"rukeep_cell_{name}", path)
-    mod = importlib.util.module_from_spec(spec)
+# ----------------------------------------------------------------------------- layout families
+
+class Arg(NamedTuple):
+    """An argument of a layout family: its TOML type, the values the family draws
+    correctly, and those values in words (for the error message)."""
+    type: type
+    ok: Callable[[object], bool]
+    what: str
+
+
+def _at_least(n: int) -> Arg:
+    return Arg(int, lambda v: v >= n, f"a whole number >= {n}")
+
+
+def _one_of(*values) -> Arg:
+    return Arg(type(values[0]), lambda v: v in values, " or ".join(repr(v) for v in values))
+
+
+BOOL = Arg(bool, lambda v: True, "true or false")
+FINGERS = _at_least(1)
+INPUTS = Arg(str, lambda v: len(v) >= 2 and len(set(v)) == len(v) and all("A" <= c <= "Z" for c in v),
+             'two or more distinct capital pin letters, in stack order ("AB", "ABC")')
+
+
+class Family(NamedTuple):
+    """A layout generator: draw(ly, name, **args) -> kdb.Cell, and its arguments."""
+    draw: Callable
+    args: dict          # argument name -> Arg
+
+
+def _spec(generator) -> Callable:
+    """A family that returns a CellSpec (rukeep.families, rukeep.memcells), drawn by draw.draw_cell."""
+    return lambda ly, name, **args: draw.draw_cell(ly, generator(name, **args))
+
+
+# cell.toml [layout] family = one of these; the arguments are the generator's keyword arguments
+FAMILIES = {
+    # rukeep.families: logic cells on the row template
+    "inverter": Family(_spec(families.inverter), {"fingers": FINGERS}),
+    "buffer": Family(_spec(families.buffer), {"fingers": FINGERS}),
+    "nand": Family(_spec(families.nand), {"inputs": INPUTS}),
+    "nor": Family(_spec(families.nor), {"inputs": INPUTS}),
+    "and2": Family(_spec(families.and2), {"fingers": _one_of(1, 2)}),
+    "or2": Family(_spec(families.or2), {}),
+    "a21oi": Family(_spec(families.a21oi), {}),
+    "o21ai": Family(_spec(families.o21ai), {}),
+    "nand2_x2": Family(_spec(families.nand2_x2), {}),
+    "nor2_x2": Family(_spec(families.nor2_x2), {}),
+    "xor2": Family(_spec(families.xor2), {"xnor": BOOL}),
+    "mux2": Family(_spec(families.mux2), {}),
+    "latch": Family(_spec(families.latch), {}),
+    "clock_gate": Family(_spec(families.clock_gate), {}),
+    "flip_flop": Family(_spec(families.flip_flop), {}),
+    "bus_keeper": Family(_spec(families.bus_keeper), {}),
+    "tiehi": Family(_spec(families.tiehi), {}),
+    "tielo": Family(_spec(families.tielo), {}),
+    # rukeep.memcells: the memory-side cells
+    "lbit": Family(_spec(memcells.lbit), {}),
+    "rdport": Family(_spec(memcells.rdport), {}),
+    "rom": Family(_spec(memcells.rom), {"bit": _one_of(0, 1)}),
+    "cam": Family(_spec(memcells.cam), {}),
+    "prech": Family(_spec(memcells.prech), {}),
+    "foot": Family(_spec(memcells.foot), {}),
+    "keep": Family(_spec(memcells.keep), {}),
+    "bout": Family(_spec(memcells.bout), {}),
+    # rukeep.draw: row cells without transistors
+    "fill": Family(draw.draw_fill, {"sites": _at_least(1)}),
+    "tap": Family(draw.draw_tap, {"sites": _at_least(1)}),
+    # rukeep.adder_layout: the two-bit dynamic adders (own generator)
+    "adder2": Family(adder_layout.draw, {"carry": _one_of("near", "far")}),
+}
+
+
+def _where(path: Path) -> str:
     try:
-        spec.loader.exec_module(mod)
-    except Exception as e:
-        raise draw.LayoutError(f"{name}: layout.py failed to load: {type(e).__name__}: {e}") from e
-    if not hasattr(mod, "draw"):
-        raise draw.LayoutError(f"{name}: layout.py has no draw(ly)")
-    return mod
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def layout_of(name: str, cells_dir: Path = CELLS_DIR) -> tuple:
+    """(family name, {argument: value}) from cells/<name>/cell.toml [layout], checked
+    against FAMILIES: a known family, every argument it takes, of its type and range,
+    and nothing else.  A fault raises LayoutError naming the cell, the cause and the file."""
+    info = cell_info(name, cells_dir)
+    where = f"{name}: {_where(cells_dir / name / 'cell.toml')}"
+    table = info.get("layout")
+    if not isinstance(table, dict):
+        raise draw.LayoutError(f"{where}: no [layout] table (family = one of {', '.join(sorted(FAMILIES))})")
+    args = dict(table)
+    family = args.pop("family", None)
+    if family not in FAMILIES:
+        what = "has no family" if family is None else f"family {family!r} is unknown"
+        raise draw.LayoutError(f"{where}: [layout] {what} (known: {', '.join(sorted(FAMILIES))})")
+    takes = FAMILIES[family].args
+    unknown = sorted(set(args) - set(takes))
+    if unknown:
+        raise draw.LayoutError(f"{where}: [layout] family {family} takes no argument {', '.join(unknown)} "
+                               f"(it takes: {', '.join(takes) or 'none'})")
+    for a, spec in takes.items():
+        if a not in args:
+            raise draw.LayoutError(f"{where}: [layout] family {family} needs {a} ({spec.what})")
+        v = args[a]
+        if type(v) is not spec.type or not spec.ok(v):
+            raise draw.LayoutError(f"{where}: [layout] {a} = {v!r}: family {family} takes {spec.what}")
+    return family, args
 
 
 def draw_into(ly: kdb.Layout, name: str, cells_dir: Path = CELLS_DIR) -> kdb.Cell:
+    """The cell `name` in ly, drawn by the family its cell.toml names (once per layout)."""
     existing = ly.cell(name)
     if existing is not None:
         return existing
+    family, args = layout_of(name, cells_dir)
     try:
-        c = _load(name, cells_dir).draw(ly)
+        c = FAMILIES[family].draw(ly, name, **args)
     except draw.LayoutError:
         raise
     except Exception as e:
-        raise draw.LayoutError(f"{name}: draw() failed: {type(e).__name__}: {e}") from e
+        raise draw.LayoutError(f"{name}: layout family {family} failed: {type(e).__name__}: {e}") from e
     if c.name != name:
-        raise draw.LayoutError(f"{name}: draw() made a cell called {c.name}")
+        raise draw.LayoutError(f"{name}: layout family {family} made a cell called {c.name}")
     return c
 
 

@@ -1,6 +1,7 @@
 """Column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells).
 
-Each function returns a rukeep.draw.CellSpec; cells/<name>/layout.py picks one.
+Each function returns a rukeep.draw.CellSpec; a cell's cell.toml [layout] names one
+(rukeep.library.FAMILIES).
 The design choices (footer, keeper, signal order) are written in each cell's
 schematic and in reports/memory.md; this module only places the devices.
 
@@ -45,12 +46,12 @@ def _latch_cols():
     return cols, wires
 
 
-def lbit(name="rk_lbit") -> CellSpec:
+def lbit(name: str) -> CellSpec:
     cols, wires = _latch_cols()
     return CellSpec(name, ["D", "WE", "Q", "VDD", "VSS"], cols, WN, WP, wires)
 
 
-def cam(name="rk_cam") -> CellSpec:
+def cam(name: str) -> CellSpec:
     """Latch, then an N-only compare: ML |SL| . |X| VG |Q| . |SLB| ML.
     X reaches the compare as a poly bar on g1 (under the Q strip), Q as a Metal1 wire on p0."""
     cols, wires = _latch_cols()
@@ -63,7 +64,7 @@ def cam(name="rk_cam") -> CellSpec:
     return CellSpec(name, ["D", "WE", "SL", "SLB", "ML", "VG", "VDD", "VSS"], cols, WN, WP, wires, bars)
 
 
-def rdport(name="rk_rdport") -> CellSpec:
+def rdport(name: str) -> CellSpec:
     """RBL |RWL| . |Q| VG, N only."""
     cols = [D("RBL", ""), G("RWL", "g0", PAD_DOWN, p=SIDE_N), D("~", ""),
             G("Q", "g1", (R.GAP_LEVELS["g1"], R.GAP_LEVELS_NARROW["p0"] + R.CONT), p=SIDE_N), D("VG", "")]
@@ -83,19 +84,19 @@ def rom(name: str, bit: int) -> CellSpec:
     return CellSpec(name, ["WL", "BL", "VG", "VDD", "VSS"], cols, WN, WP, wires)
 
 
-def prech(name="rk_prech") -> CellSpec:
+def prech(name: str) -> CellSpec:
     """P only: VDD |REQ| BL."""
     cols = [D("", "VDD"), G("", p="REQ", ppc="g1", ppad=PAD_DOWN), D("", "BL")]
     return CellSpec(name, ["REQ", "BL", "VDD", "VSS"], cols, WN, 0.80, [Wire("BL", "g0", 2, 2)])
 
 
-def foot(name="rk_foot") -> CellSpec:
+def foot(name: str) -> CellSpec:
     """N only: VSS |REQ| VG."""
     cols = [D("VSS", ""), G("REQ", "g0", PAD_DOWN, p=SIDE_N), D("VG", "")]
     return CellSpec(name, ["REQ", "VG", "VDD", "VSS"], cols, 0.80, WP, [Wire("VG", "g1", 2, 2)])
 
 
-def keep(name="rk_keep") -> CellSpec:
+def keep(name: str) -> CellSpec:
     """P only: VDD |Y| . |Y| BL, the two gates (L = KEEP_L) joined by a poly bar."""
     cols = [D("", "VDD"), G("", p="Y", ppc="g1", ppad=PAD_DOWN, l=KEEP_L), D("", "~"), G("", p="Y", l=KEEP_L),
             D("", "BL")]
@@ -103,7 +104,7 @@ def keep(name="rk_keep") -> CellSpec:
                     [PolyBar("g1", 1, 3)])
 
 
-def bout(name="rk_bout") -> CellSpec:
+def bout(name: str) -> CellSpec:
     """Inverter BL -> Y."""
     cols = [D("VSS", "VDD"), G("BL", "g0", PAD_DOWN), D("Y", "Y")]
     return CellSpec(name, ["BL", "Y", "VDD", "VSS"], cols, WN, 0.80)

@@ -1,7 +1,0 @@
-"""rk_buf_8 layout: two inverter stages, the second with 8 finger(s) (rukeep.families.buffer)."""
-from rukeep.draw import draw_cell
-from rukeep.families import buffer
-
-
-def draw(ly):
-    return draw_cell(ly, buffer("rk_buf_8", 8))

@@ -1,7 +1,0 @@
-"""rk_nand2_1 layout: rukeep.families.nand."""
-from rukeep.draw import draw_cell
-from rukeep.families import nand
-
-
-def draw(ly):
-    return draw_cell(ly, nand("rk_nand2_1", "AB"))

@@ -1,7 +1,0 @@
-"""rk_rom1 layout: columns in rukeep.memcells.rom."""
-from rukeep.draw import draw_cell
-from rukeep.memcells import rom
-
-
-def draw(ly):
-    return draw_cell(ly, rom("rk_rom1", 1))

@@ -35,10 +35,10 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | where | what |
 |---|---|
 | `rukeep/row.py`, `tech/row.md` | the row template: every number and the rule behind it |
-| `cells/<name>/` | `<name>.sch` (source), `<name>.sym`, `layout.py` (draws the cell), `cell.toml` (kind, function, kit counterpart) |
+| `cells/<name>/` | `<name>.sch` (source), `<name>.sym`, `cell.toml` (kind, function, kit counterpart, and `[layout]`: the layout family that draws the cell and its arguments, e.g. `family = "inverter"`, `fingers = 4`) |
 | `rukeep/netlist.py` | xschem -> CDL (KLayout LVS) and SPICE (ngspice) netlists |
 | `rukeep/draw.py`, `rukeep/families.py` | the layout generator and the column descriptions of cell families |
-| `rukeep/library.py` | the cell list, context (tap / cell / tap) and abutment layouts |
+| `rukeep/library.py` | the cell list, `FAMILIES` (every layout family a `cell.toml` `[layout]` can name, with its arguments), context (tap / cell / tap) and abutment layouts |
 | `rukeep/drc.py`, `rukeep/lvs.py`, `rukeep/xor.py` | kit DRC, kit LVS, the XOR against kit cells |
 | `rukeep/pex.py`, `rukeep/simulate.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) and the check that each extracted cell matches its Verilog model in ngspice at typ and slow |
 | `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
