@@ -14,20 +14,18 @@ the cells.  Both files are deterministic and written atomically; `--check`
 compares the files committed in git (HEAD) with freshly generated text and exits 1 on a
 difference.
 
-Also here: the reader of Liberty boolean expressions (`parse`, `evaluate`,
-`to_verilog`, `support`) used by the models and the functional check.
-Precedence as in Liberty: ! and ' first, then ^, then & (also * or a space),
-then | (also +).
+The expressions of cell.toml are read by rukeep.expr (the project's one Liberty
+expression parser), which also renders them as Verilog.
 """
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 import textwrap
 from pathlib import Path
 
 from . import library
+from .expr import evaluate_x, parse_function, to_verilog, variables
 from .library import BUILD, CELLS_DIR, ROOT
 
 VIEWS = ROOT / "views"
@@ -38,153 +36,19 @@ class ModelError(Exception):
     pass
 
 
-# ---------------------------------------------------------------------------
-# Liberty boolean expressions
-
-_TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
-
-
-def _tokens(text: str, where: str) -> list:
-    out, pos = [], 0
-    text = text.strip()
-    while pos < len(text):
-        m = _TOK.match(text, pos)
-        if m is None:
-            break
-        if m.group(1):
-            out.append(("id", m.group(1)))
-        elif m.group(2):
-            out.append(("const", int(m.group(2))))
-        elif m.group(3):
-            c = m.group(3)
-            if c not in "!'^&*|+()":
-                raise ModelError(f"{where}: unexpected character {c!r} in {text!r}")
-            out.append(("op", c))
-        pos = m.end()
-    return out
+# three-valued evaluation of a parsed expression (0, 1, None = unknown), as the
+# Verilog models see it; rukeep.simulate reads it from here
+evaluate = evaluate_x
 
 
-def parse(text: str, where: str = "expression"):
-    """Liberty expression -> tree of ('var', n) | ('const', 0/1) | ('not', x) |
-    ('and'|'or'|'xor', a, b)."""
-    toks = _tokens(str(text), where)
-    pos = [0]
-
-    def peek():
-        return toks[pos[0]] if pos[0] < len(toks) else ("end", None)
-
-    def take():
-        t = peek()
-        pos[0] += 1
-        return t
-
-    def starts_operand(t):
-        return t[0] in ("id", "const") or t == ("op", "(") or t == ("op", "!")
-
-    def p_or():
-        a = p_and()
-        while peek() in (("op", "|"), ("op", "+")):
-            take()
-            a = ("or", a, p_and())
-        return a
-
-    def p_and():
-        a = p_xor()
-        while True:
-            t = peek()
-            if t in (("op", "&"), ("op", "*")):
-                take()
-            elif not starts_operand(t):
-                return a
-            a = ("and", a, p_xor())
-
-    def p_xor():
-        a = p_unary()
-        while peek() == ("op", "^"):
-            take()
-            a = ("xor", a, p_unary())
-        return a
-
-    def p_unary():
-        if peek() == ("op", "!"):
-            take()
-            return ("not", p_unary())
-        a = p_primary()
-        while peek() == ("op", "'"):
-            take()
-            a = ("not", a)
-        return a
-
-    def p_primary():
-        t = take()
-        if t[0] == "id":
-            return ("var", t[1])
-        if t[0] == "const":
-            return ("const", t[1])
-        if t == ("op", "("):
-            a = p_or()
-            if take() != ("op", ")"):
-                raise ModelError(f"{where}: missing ')' in {text!r}")
-            return a
-        raise ModelError(f"{where}: cannot read {text!r} (at {t[1]!r})")
-
-    if not toks:
-        raise ModelError(f"{where}: empty expression")
-    tree = p_or()
-    if pos[0] != len(toks):
-        raise ModelError(f"{where}: cannot read {text!r} (stray {peek()[1]!r})")
-    return tree
-
-
-def support(tree) -> list:
-    """Variables of an expression, in order of first appearance."""
-    out = []
-
-    def walk(t):
-        if t[0] == "var":
-            if t[1] not in out:
-                out.append(t[1])
-        elif t[0] != "const":
-            for s in t[1:]:
-                walk(s)
-    walk(tree)
-    return out
-
-
-def evaluate(tree, env: dict):
-    """Value (0/1) of an expression; a variable missing from env or None gives None."""
-    op = tree[0]
-    if op == "const":
-        return tree[1]
-    if op == "var":
-        return env.get(tree[1])
-    if op == "not":
-        v = evaluate(tree[1], env)
-        return None if v is None else 1 - v
-    a, b = evaluate(tree[1], env), evaluate(tree[2], env)
-    if op == "and":
-        if a == 0 or b == 0:
-            return 0
-        return None if a is None or b is None else 1
-    if op == "or":
-        if a == 1 or b == 1:
-            return 1
-        return None if a is None or b is None else 0
-    return None if a is None or b is None else a ^ b
-
-
-def to_verilog(tree, rename: dict | None = None) -> str:
-    rename = rename or {}
-    op = tree[0]
-    if op == "const":
-        return f"1'b{tree[1]}"
-    if op == "var":
-        return rename.get(tree[1], tree[1])
-    if op == "not":
-        inner = to_verilog(tree[1], rename)
-        return "~" + inner if tree[1][0] != "not" else "~(" + inner + ")"
-    sym = {"and": "&", "or": "|", "xor": "^"}[op]
-    return f"({to_verilog(tree[1], rename)} {sym} {to_verilog(tree[2], rename)})"
+def _parse(text: str, where: str):
+    """A cell.toml expression read by rukeep.expr; a fault is a ModelError naming where."""
+    if not isinstance(text, str):
+        raise ModelError(f"{where}: {text!r} is not a string (a Liberty expression)")
+    try:
+        return parse_function(text)
+    except ValueError as e:
+        raise ModelError(f"{where}: cannot read {text!r}: {e}") from e
 
 
 # ---------------------------------------------------------------------------
@@ -234,8 +98,8 @@ def behaviour(name: str, info: dict, pins: list) -> dict:
         st = {"type": kind}
         for k in keys + ("clear", "preset"):
             if k in spec:
-                st[k] = parse(spec[k], f"{name}: [{kind}] {k}")
-                bad = [v for v in support(st[k]) if v not in inputs]
+                st[k] = _parse(spec[k], f"{name}: [{kind}] {k}")
+                bad = [v for v in variables(st[k]) if v not in inputs]
                 if bad:
                     raise ModelError(f"{name}: [{kind}] {k} uses {', '.join(bad)}, not input pins")
             elif k in keys:
@@ -258,13 +122,13 @@ def behaviour(name: str, info: dict, pins: list) -> dict:
     for out, text in funcs.items():
         if out not in outputs:
             raise ModelError(f"{name}: [function] {out} is not an output pin of the schematic")
-        tree = parse(text, f"{name}: [function] {out}")
-        bad = [v for v in support(tree) if v not in inputs + state_vars]
+        tree = _parse(text, f"{name}: [function] {out}")
+        bad = [v for v in variables(tree) if v not in inputs + state_vars]
         if bad:
             raise ModelError(f"{name}: [function] {out} uses {', '.join(bad)}, not input pins")
         res["outputs"][out] = tree
     res["functions"] = funcs
-    if kind == "tie" and (inputs or any(support(t) for t in res["outputs"].values())):
+    if kind == "tie" and (inputs or any(variables(t) for t in res["outputs"].values())):
         raise ModelError(f"{name}: a tie cell has constant outputs and no inputs")
     return res
 
@@ -304,7 +168,7 @@ def module_text(name: str, info: dict, pins: list) -> str:
     elif st is None:
         for out, tree in b["outputs"].items():
             body.append(f"    assign {out} = {to_verilog(tree)};")
-            paths += [f"({i} => {out}) = (0, 0);" for i in b["inputs"] if i in support(tree)]
+            paths += [f"({i} => {out}) = (0, 0);" for i in b["inputs"] if i in variables(tree)]
     else:
         body.append("    reg IQ;")
         body.append("    wire IQN = ~IQ;")
@@ -325,12 +189,12 @@ def module_text(name: str, info: dict, pins: list) -> str:
             e_edge, e_pin = _edge(en, name, "[latch] enable")
             close = "negedge" if e_edge == "posedge" else "posedge"
             for out, tree in b["outputs"].items():
-                if not {"IQ", "IQN"} & set(support(tree)):
+                if not {"IQ", "IQN"} & set(variables(tree)):
                     continue
-                for i in support(d):
+                for i in variables(d):
                     paths.append(f"({i} => {out}) = (0, 0);")
                 paths.append(f"({e_edge} {e_pin} => ({out} : {to_verilog(d)})) = (0, 0);")
-            for i in support(d):
+            for i in variables(d):
                 checks.append(f"$setuphold({close} {e_pin}, {i}, 0, 0);")
             checks.append(f"$width({e_edge} {e_pin}, 0);")          # min_pulse_width of the open level
         else:
@@ -348,12 +212,12 @@ def module_text(name: str, info: dict, pins: list) -> str:
             body.append(f"        {'else ' if asyn else ''}IQ <= {to_verilog(st['next_state'])};")
             body.append("    end")
             for out, tree in b["outputs"].items():
-                if not {"IQ", "IQN"} & set(support(tree)):
+                if not {"IQ", "IQN"} & set(variables(tree)):
                     continue
                 paths.append(f"({ck_edge} {ck} => ({out} : {to_verilog(st['next_state'])})) = (0, 0);")
                 for _, val, e, p in asyn:
                     paths.append(f"({e} {p} => ({out} : {val})) = (0, 0);")
-            for i in support(st["next_state"]):
+            for i in variables(st["next_state"]):
                 checks.append(f"$setuphold({ck_edge} {ck}, {i}, 0, 0);")
             for _, _, e, p in asyn:
                 rel = "posedge" if e == "negedge" else "negedge"
@@ -363,7 +227,7 @@ def module_text(name: str, info: dict, pins: list) -> str:
             checks += [f"$width({e} {p}, 0);" for _, _, e, p in asyn]
         for out, tree in b["outputs"].items():
             body.append(f"    assign {out} = {to_verilog(tree)};")
-            paths += [f"({i} => {out}) = (0, 0);" for i in support(tree)
+            paths += [f"({i} => {out}) = (0, 0);" for i in variables(tree)
                       if i in b["inputs"] and f"({i} => {out}) = (0, 0);" not in paths]
     if b["custom"] is not None:
         text = textwrap.dedent(b["custom"].strip("\n"))

@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from rukeep import library, pex, simulate, verilog
+from rukeep import expr, library, pex, simulate, verilog
 
 BUILD = ROOT / "build"
 
@@ -316,7 +316,7 @@ def test_port_missing_in_layout_is_named():
     ("latch", {"enable": "G", "data_in": "D", "clear": "!R"}, {"Q": "IQ"}),
 ])
 def test_walk_covers_every_transition_and_agrees_with_the_model(kind, spec, funcs, work):
-    ins = sorted({v for e in spec.values() for v in verilog.support(verilog.parse(e))})
+    ins = sorted({v for e in spec.values() for v in expr.support(expr.parse_function(e))})
     outs = list(funcs)
     pins = [(p, "I") for p in ins] + [(p, "O") for p in outs] + [("VDD", "B"), ("VSS", "B")]
     info = {"kind": kind, "kit": "", "function": funcs, kind: spec}

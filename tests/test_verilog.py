@@ -1,4 +1,5 @@
 """The committed Verilog models and library CDL (views/), and the expression reader."""
+import itertools
 import re
 import shutil
 import subprocess
@@ -6,7 +7,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from rukeep import library, verilog
+from rukeep import expr, library, verilog
 
 VIEWS = ROOT / "views"
 
@@ -65,21 +66,30 @@ def test_icarus_rejects_a_broken_copy(work):
     assert p.returncode != 0
 
 
-@pytest.mark.parametrize("expr,verilog_text,table", [
+@pytest.mark.parametrize("text,verilog_text,table", [
     ("!A", "~A", {(0,): 1, (1,): 0}),
     ("A B + C", "((A & B) | C)", None),
     ("A ^ B & C", "((A ^ B) & C)", None),          # Liberty: ^ binds tighter than &
+    ("A & B ^ C", "(A & (B ^ C))", None),
+    ("A | B & C", "(A | (B & C))", None),
     ("!(A1&A2|B1)", "~((A1 & A2) | B1)", None),
     ("A'", "~A", None),
     ("(S & A1) | (!S & A0)", "((S & A1) | (~S & A0))", None),
     ("1", "1'b1", None),
 ])
-def test_liberty_expressions(expr, verilog_text, table):
-    t = verilog.parse(expr)
-    assert verilog.to_verilog(t) == verilog_text
-    if table:
-        for bits, want in table.items():
-            assert verilog.evaluate(t, dict(zip(verilog.support(t), bits))) == want
+def test_liberty_expressions(text, verilog_text, table):
+    """rukeep.expr reads the expression and writes its Verilog; the two- and three-valued
+    evaluations agree on every assignment."""
+    t = expr.parse_function(text)
+    assert expr.to_verilog(t) == verilog_text
+    names = expr.variables(t)
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        env = dict(zip(names, bits))
+        assert expr.evaluate_x(t, env) == int(expr.evaluate(t, env))
+        if table:
+            assert expr.evaluate_x(t, env) == table[bits]
+    if names:      # an unknown input gives an unknown output unless the others decide
+        assert expr.evaluate_x(t, {}) is None
 
 
 def test_bad_function_is_named():
@@ -88,8 +98,12 @@ def test_bad_function_is_named():
         verilog.module_text("rk_x", {"kind": "comb", "function": {"Y": "A & B"}}, pins)
     with pytest.raises(verilog.ModelError, match="rk_x: output Y has no"):
         verilog.module_text("rk_x", {"kind": "comb", "function": {}}, pins)
-    with pytest.raises(verilog.ModelError, match="rk_x: .*cannot read"):
-        verilog.module_text("rk_x", {"kind": "comb", "function": {"Y": "A &"}}, pins)
+    for text, cause in (("A &", "unexpected end"), ("", "empty expression"), ("(A", "missing \\)"),
+                        ("A ~ B", "unexpected '~'"), ("A )", "unexpected '\\)'")):
+        with pytest.raises(verilog.ModelError, match=f"rk_x: \\[function\\] Y: cannot read .*: {cause}"):
+            verilog.module_text("rk_x", {"kind": "comb", "function": {"Y": text}}, pins)
+    with pytest.raises(verilog.ModelError, match="rk_x: \\[function\\] Y: 1 is not a string"):
+        verilog.module_text("rk_x", {"kind": "comb", "function": {"Y": 1}}, pins)
     with pytest.raises(verilog.ModelError, match="rk_x: kind latch needs"):
         verilog.module_text("rk_x", {"kind": "latch", "function": {"Y": "IQ"}}, pins)
 
