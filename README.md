@@ -41,6 +41,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/library.py` | the cell list, `FAMILIES` (every layout family a `cell.toml` `[layout]` can name, with its arguments), context (tap / cell / tap) and abutment layouts |
 | `rukeep/drc.py`, `rukeep/lvs.py`, `rukeep/xor.py` | kit DRC, kit LVS, the XOR against kit cells |
 | `rukeep/pex.py`, `rukeep/simulate.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) and the check that each extracted cell matches its Verilog model in ngspice at typ and slow |
+| `rukeep/expr.py` | the one reader of Liberty boolean expressions (`cell.toml` functions, latch / ff statements, `when`; Liberty precedence: `^` before `&` before `|`): parse, evaluate (two- and three-valued), Verilog text; used by the characteriser, the Liberty writer, the Verilog models and the independent check |
 | `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
 | `rukeep/memcells.py`, `rukeep/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
 | `rukeep/adder_layout.py`, `rukeep/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.adder --full` redoes the sweep, the build re-runs its four 3.3 V points |
