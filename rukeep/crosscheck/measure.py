@@ -44,7 +44,7 @@ from .cells import (CANDIDATES, Cell, CellError, comb_arcs, declared_model, load
 from .libview import Lib, when_tree
 from .sim import PDK_ROOT, ROOT, Runner, SimError, corners as spec_corners, header, num, op_deck, read_print, tran_deck
 
-DEFAULT_BUILD = Path("/work/main/build")      # the project's rukeep.library.BUILD once merged
+DEFAULT_BUILD = ROOT / "build"                # the project's build folder (rukeep.library.BUILD)
 KIT_MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 KIT_OSDI = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
 VIEWS = ROOT / "views"
