@@ -20,9 +20,10 @@ sources that drive a, b, Req and the carry-in are not counted).  A first
 warm-up cycle is not counted.
 
 One ngspice run per (netlist kind, ordering, supply) covers all 100 vectors;
-runs go in parallel.  The full sweep goes down from 3.3 V in 0.1 V steps at tt,
-25 C, and stops at the first supply where not all 100 vectors are correct; it
-also runs the checks (kit models unchanged at 3.3 V, slow corners).  It takes
+runs go in parallel.  The full sweep goes down from the typical supply (3.3 V) in
+0.1 V steps with the models and temperature of the typical corner (SWEEP_CORNER,
+rukeep.corners), and stops at the first supply where not all 100 vectors are
+correct; it also runs the checks (kit models unchanged at 3.3 V, SLOW_CORNERS).  It takes
 hours of CPU (each run is three to four minutes of ngspice per 100 vectors at
 3.3 V, and there are ~30 supplies x 2 orderings x 2 netlist kinds), too much for
 every build: the build's step (step()) re-runs 3.3 V of each sweep (4 runs, in
@@ -35,20 +36,18 @@ import argparse
 import hashlib
 import json
 import math
-import os
 import random
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
-from array import array
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import cores
-from . import pex
+from . import kit, pex, spice
+from .corners import corner as corner_of
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -57,9 +56,6 @@ VECTORS = ROOT / "tests" / "cases" / "adder_vectors.txt"
 REPORT = ROOT / "reports" / "adder.md"
 PLOT = ROOT / "reports" / "adder.svg"
 FULL = ROOT / "reports" / "adder.json"       # the full sweep the report is written from
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_NGSPICE = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice"
-SPICEINIT = KIT_NGSPICE / ".spiceinit"
 
 ORDERINGS = {"cfar": "rk_add2_cfar", "cnear": "rk_add2_cnear"}   # carry-far is the reference
 PORTS = ["a0", "b0", "a1", "b1", "ci_t", "ci_f", "Req", "s0", "s1", "co_t", "co_f", "VDD", "VSS"]
@@ -67,7 +63,12 @@ SEED = 6
 N_VECTORS = 100
 STAGES = 4
 BITS = 2 * STAGES
-V_TOP, V_STEP, V_FLOOR = 3.3, 0.1, 0.5
+# corners by name in the project's corner table (rukeep.corners): the sweep runs at the typical
+# models and temperature from the typical supply down; the checks at the slow corners (keeper
+# contention: slow NMOS stacks)
+SWEEP_CORNER = "typ"
+SLOW_CORNERS = ("slow", "sf_cold")
+V_TOP, V_STEP, V_FLOOR = corner_of(SWEEP_CORNER).vdd, 0.1, 0.5
 CLOAD = 10e-15
 TEDGE = 0.1e-9
 IN_AT = 1 / 8          # operands change at this fraction of the cycle, in the precharge half (Req low)
@@ -77,6 +78,7 @@ CI_DELAY = 0.0         # carry-in of stage 0 rises this long after Req rises
 # of the netlist, whichever it is), mostly on the carry-far ripple below 1.5 V; the
 # continuation run (run_point) then uses the next set.  Every point records its runs.
 SIM_OPTIONS = ["method=gear", "method=gear reltol=1e-4 abstol=1e-13", "method=trap reltol=1e-4"]
+STOPPED = r"Timestep too small.*"      # the stop that the continuation handles (spice.run's tolerate)
 
 
 # --------------------------------------------------------------------------- model and vectors
@@ -138,7 +140,7 @@ def model_dir(kind: str, where: Path) -> Path:
     tmp = Path(str(dst) + ".tmp")
     if tmp.exists():
         shutil.rmtree(tmp)
-    shutil.copytree(KIT_NGSPICE / "models", tmp)
+    shutil.copytree(kit.NGSPICE / "models", tmp)
     if kind == "bench":
         f = tmp / "sg13g2_moshv_parm.lib"
         text = f.read_text()
@@ -150,12 +152,6 @@ def model_dir(kind: str, where: Path) -> Path:
         f.write_text(head + sep + new + nxt + tail)
     tmp.rename(dst)
     return dst
-
-
-def spiceinit() -> str:
-    """The kit's .spiceinit without its model search path, so that the deck's
-    models come from the folder it names."""
-    return "\n".join(l for l in SPICEINIT.read_text().splitlines() if "sourcepath" not in l) + "\n"
 
 
 # --------------------------------------------------------------------------- the deck
@@ -174,20 +170,11 @@ def cycle_time(vdd: float) -> float:
     return CYCLES[-1][1]
 
 
-def _pwl(events, t_end):
-    """events: [(t, value)] step changes -> PWL with TEDGE ramps."""
-    pts, last = [(0.0, events[0][1])], events[0][1]
-    for t, v in events[1:]:
-        if v == last:
-            continue
-        pts += [(t, last), (t + TEDGE, v)]
-        last = v
-    pts.append((t_end, last))
-    return " ".join(f"{t:.5e} {v:g}" for t, v in pts)
-
-
 def deck(cell: str, cell_netlist: Path, vdd: float, vectors: list, raw: Path, options: str = SIM_OPTIONS[0],
-         corner: str = "tt", temp: float = 25, warmup=(0, 0, 0), models: Path = KIT_NGSPICE / "models") -> str:
+         corner: str = SWEEP_CORNER, warmup=(0, 0, 0), models: Path = kit.NGSPICE / "models") -> str:
+    """The bench at `vdd` with the models and temperature of `corner` (from the model folder
+    `models`); times in seconds."""
+    corner = corner_of(corner)
     T = cycle_time(vdd)
     cyc = [warmup] + list(vectors)          # a warm-up cycle first, not counted
     t_end = T * len(cyc)
@@ -207,15 +194,13 @@ def deck(cell: str, cell_netlist: Path, vdd: float, vectors: list, raw: Path, op
         for i in range(BITS):
             step(f"a{i}", t0 + T * IN_AT, vdd * ((a >> i) & 1))
             step(f"b{i}", t0 + T * IN_AT, vdd * ((b >> i) & 1))
-    lines = [f"* rukeep adder bench: {cell}, VDD {vdd:.1f} V, {corner} {temp:g} C, {len(vectors)} vectors",
-             f".lib {Path(models) / 'cornerMOShv.lib'} mos_{corner}",
-             f".include {cell_netlist}",
-             f".temp {temp:g}",
-             f".option {options}",
+    lines = [spice.header(f"rukeep adder bench: {cell}, VDD {vdd:.1f} V, {corner.model} {corner.temp:g} C, "
+                          f"{len(vectors)} vectors", corner, f".option {options}", models) + f".include {cell_netlist}",
              f"Vdd vdd 0 {vdd:g}",
              "Vss vss 0 0"]
     for name in sorted(ev):
-        lines.append(f"V{name} {name} 0 PWL({_pwl(sorted(ev[name], key=lambda e: e[0]), t_end)})")
+        pts = spice.ramps(sorted(ev[name], key=lambda e: e[0]), TEDGE, t_end)
+        lines.append(f"V{name} {name} 0 PWL({spice.pwl(pts, unit='')})")
     outs = []
     for k in range(STAGES):
         cit, cif = f"cit{k}", f"cif{k}"
@@ -238,25 +223,7 @@ def deck(cell: str, cell_netlist: Path, vdd: float, vectors: list, raw: Path, op
     return "\n".join(lines)
 
 
-# --------------------------------------------------------------------------- raw file
-
-def read_raw(path: Path) -> dict:
-    """ngspice binary raw file (real, one plot) -> {name: array('d')}."""
-    data = Path(path).read_bytes()
-    i = data.index(b"Binary:\n")
-    head = data[:i].decode()
-    nvars = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
-    npts = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
-    names = []
-    vsec = head.split("Variables:\n", 1)[1]
-    for line in vsec.splitlines()[:nvars]:
-        names.append(line.split()[1].lower())
-    flat = array("d")
-    flat.frombytes(data[i + 8:i + 8 + 8 * nvars * npts])
-    if sys.byteorder != "little":
-        flat.byteswap()
-    return {n: flat[j::nvars] for j, n in enumerate(names)}
-
+# --------------------------------------------------------------------------- waveforms (spice.read_raw)
 
 def _at(t, y, tq):
     """y at time tq (linear interpolation); t ascending."""
@@ -359,60 +326,53 @@ def summarise(per: list, vdd: float) -> dict:
 # --------------------------------------------------------------------------- runs
 
 def run_point(cell: str, netlist: Path, vdd: float, vectors: list, work: Path, models: Path,
-              corner: str = "tt", temp: float = 25) -> dict:
+              corner: str = SWEEP_CORNER) -> dict:
     """All vectors at one supply in one ngspice run.  If ngspice stops early
     ("timestep too small", see SIM_OPTIONS), the complete cycles are kept and a
     continuation run starts at the first missing vector, with the vector before
     it as its warm-up cycle (so every vector sees the same input transition),
-    using the next option set.  Every vector is measured exactly once."""
+    using the next option set.  Every vector is measured exactly once.  Any other
+    failed run (rukeep.spice.run's rule) ends the point with its error."""
     work.mkdir(parents=True, exist_ok=True)
     # a result already in `work` from the same inputs is reused (an interrupted sweep resumes)
     key = hashlib.sha256("\n".join([
-        deck(cell, Path("NETLIST"), vdd, vectors, Path("RAW"), "|".join(SIM_OPTIONS), corner, temp,
-             models=Path("MODELS")),
+        deck(cell, Path("NETLIST"), vdd, vectors, Path("RAW"), "|".join(SIM_OPTIONS), corner, models=Path("MODELS")),
         Path(netlist).read_text(), (Path(models) / "sg13g2_moshv_parm.lib").read_text(),
-        spiceinit()]).encode()).hexdigest()
+        spice.spiceinit(models)]).encode()).hexdigest()
     cache = work / "result.json"
     if cache.exists():
         old = json.loads(cache.read_text())
         if old.get("key") == key:
             return old["result"]
-    (work / ".spiceinit").write_text(spiceinit())
     raw = work / "bench.raw"
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     t0 = time.time()
-    per, runs, stuck, killed = [], [], 0, 0
+    per, runs, stuck = [], [], 0
+
+    def failed(error: str) -> dict:
+        return {"vdd": round(vdd, 2), "correct": None, "runs": runs, "faults": [], "error": error,
+                "energy_mean": None, "delay_mean": None, "delay_max": None}
+
     while len(per) < len(vectors):
         start = len(per)
         options = SIM_OPTIONS[(len(runs)) % len(SIM_OPTIONS)]
         warm = vectors[start - 1] if start else (0, 0, 0)
         if raw.exists():
             raw.unlink()
-        (work / "bench.cir").write_text(deck(cell, Path(netlist).resolve(), vdd, vectors[start:], raw, options,
-                                             corner, temp, warm, models))
-        p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=work, env=env, capture_output=True, text=True,
-                           timeout=3000)
-        log = p.stdout + p.stderr
-        (work / f"ngspice_{len(runs)}.log").write_text(log)
-        if p.returncode < 0:
-            # killed from outside (not ngspice giving up): the same run again, a few times
-            killed += 1
-            if killed > 3:
-                return {"vdd": round(vdd, 2), "correct": None, "runs": runs, "faults": [],
-                        "error": f"ngspice was killed (signal {-p.returncode}) {killed} times; see {work}",
-                        "energy_mean": None, "delay_mean": None, "delay_max": None}
-            continue
-        got = evaluate(read_raw(raw), vdd, vectors[start:]) if raw.exists() else []
-        m = re.search(r"Timestep too small.*", log)
-        why = m.group(0) if m else f"ngspice ended early (exit {p.returncode})"
+        text = deck(cell, Path(netlist).resolve(), vdd, vectors[start:], raw, options, corner, warm, models)
+        try:
+            log = spice.run(text, work, f"adder bench {cell} {vdd:.1f} V", models=models,
+                            tolerate=STOPPED, log=f"ngspice_{len(runs)}.log")
+        except spice.SpiceError as e:
+            return failed(str(e))
+        got = evaluate(spice.read_raw(raw), vdd, vectors[start:]) if raw.exists() else []
+        m = re.search(STOPPED, log, re.I)
+        why = m.group(0) if m else "ngspice ended early"
         runs.append({"first": start + 1, "measured": len(got), "options": options,
                      **({"stopped": why} if len(got) < len(vectors) - start else {})})
         per += got
         stuck = 0 if got else stuck + 1
         if stuck >= len(SIM_OPTIONS):
-            return {"vdd": round(vdd, 2), "correct": None, "runs": runs, "faults": [],
-                    "error": f"ngspice could not get past vector {start + 1} with any option set; see {work}",
-                    "energy_mean": None, "delay_mean": None, "delay_max": None}
+            return failed(f"ngspice could not get past vector {start + 1} with any option set; see {work}")
     if raw.exists():
         raw.unlink()                      # waveforms are large and never kept
     res = summarise(per, vdd)
@@ -437,7 +397,9 @@ def netlists(kind: str, build: Path = BUILD, work: Path = OUT) -> dict:
     return out
 
 
-SLOW_CORNERS = [("ss", 125, 3.0), ("sf", -40, 3.0)]   # keeper contention: slow NMOS stacks
+def _short(c) -> str:
+    """A corner's model section as the sweep records it: tt, ss, sf, ..."""
+    return c.model.removeprefix("mos_")
 
 
 def supplies() -> list:
@@ -468,9 +430,11 @@ def run(kinds=("schematic", "extracted"), jobs: int | None = None, work: Path = 
         points = {key: {} for key in sweeps}
         checks = {}
         check_kind = "extracted" if "extracted" in kinds else kinds[0]
-        extra = [("kit_models_3v3", k, o, "kit", "tt", 25, V_TOP) for k in kinds for o in ORDERINGS]
-        extra += [(f"corner_{c}_{t}C_{v}V", check_kind, o, "bench", c, t, v)
-                  for c, t, v in SLOW_CORNERS for o in ORDERINGS]
+        # (name, kind, ordering, models, corner, supply)
+        extra = [("kit_models_3v3", k, o, "kit", SWEEP_CORNER, V_TOP) for k in kinds for o in ORDERINGS]
+        for c in map(corner_of, SLOW_CORNERS):
+            extra += [(f"corner_{_short(c)}_{c.temp:g}C_{c.vdd:.1f}V", check_kind, o, "bench", c.name, c.vdd)
+                      for o in ORDERINGS]
         with ThreadPoolExecutor(max_workers=jobs) as ex:
             running = {}
 
@@ -486,10 +450,10 @@ def run(kinds=("schematic", "extracted"), jobs: int | None = None, work: Path = 
                                       work / k / o / f"{v:.1f}", models["bench"])
                         running[f] = ("sweep", key, v)
                     elif extra:
-                        name, k, o, m, c, t, v = extra.pop(0)
+                        name, k, o, m, c, v = extra.pop(0)
                         f = ex.submit(run_point, ORDERINGS[o], nls[k][o], v, vectors,
-                                      work / "checks" / name / k / o, models[m], c, t)
-                        running[f] = ("check", (name, k, o, m, c, t), v)
+                                      work / "checks" / name / k / o, models[m], c)
+                        running[f] = ("check", (name, k, o, m, c), v)
                     else:
                         return
 
@@ -500,8 +464,8 @@ def run(kinds=("schematic", "extracted"), jobs: int | None = None, work: Path = 
                     what, key, v = running.pop(f)
                     r = f.result()
                     if what == "check":
-                        name, k, o, m, c, t = key
-                        r.update({"models": m, "corner": c, "temp": t})
+                        name, k, o, m, c = key
+                        r.update({"models": m, "corner": _short(corner_of(c)), "temp": corner_of(c).temp})
                         checks.setdefault(name, {}).setdefault(k, {})[o] = r
                         continue
                     if key in stop_at and v < stop_at[key]:
@@ -593,10 +557,11 @@ def _by_vdd(res, kind, order):
 
 def render_report(res: dict) -> str:
     n = res["vectors"]
+    sc = corner_of(SWEEP_CORNER)
     L = ["# Two-bit dynamic adder: carry-near against carry-far",
          "",
          "Written by `python -m rukeep.adder --full` from the full sweep in `reports/adder.json`; do not edit.",
-         "The build re-runs 3.3 V of every sweep (both orderings, schematic and extracted) and fails if they",
+         f"The build re-runs {V_TOP:g} V of every sweep (both orderings, schematic and extracted) and fails if they",
          "differ from `reports/adder.json` (rukeep.adder.step).",
          "",
          "The cell of `shared/refs/000_9e20d223847e5ee4.txt` (Sections 2.2, 3 and 3.2), built twice from the same",
@@ -604,7 +569,7 @@ def render_report(res: dict) -> str:
          "`rk_add2_cnear` (carry transistors next to the precharged node).  Bench: four cells in a ripple",
          f"(8 bits), {res['cload_fF']:g} fF on every output, the {n} vectors of `tests/cases/adder_vectors.txt`",
          f"(random.Random({res['seed']})), one four-phase cycle per vector (Req falls: precharge; the operands change",
-         f"{IN_AT:g} of a cycle later; Req rises with the carry-in rail: evaluate), tt, 25 C, ideal sources with",
+         f"{IN_AT:g} of a cycle later; Req rises with the carry-in rail: evaluate), {_short(sc)}, {sc.temp:g} C, ideal sources with",
          f"{TEDGE * 1e9:g} ns edges.  Energy: VDD x I(VDD) of the adders' own supply over",
          "the cycle, mean over the vectors.  Delay: Req rising (50 %) to the last carry-out rail rising (50 %),",
          f"mean over the vectors.  Supply from {V_TOP} V down in {V_STEP} V steps until a vector is wrong.",
@@ -674,7 +639,7 @@ def render_report(res: dict) -> str:
                 p = chk[name][kind].get(o)
                 if not p:
                     continue
-                L.append(f"- {name} ({kind}, `{ORDERINGS[o]}`, {p['corner']} {p['temp']} C, {p['vdd']:.1f} V, "
+                L.append(f"- {name} ({kind}, `{ORDERINGS[o]}`, {p['corner']} {p['temp']:g} C, {p['vdd']:.1f} V, "
                          f"{p['models']} models): {p['correct']} of {n} correct, energy "
                          f"{_fmt(p.get('energy_mean'), 1e12, 4)} pJ, delay {_fmt(p.get('delay_mean'), 1e9, 3)} ns "
                          f"(max {_fmt(p.get('delay_max'), 1e9, 3)} ns)")

@@ -10,37 +10,38 @@ instance of its extracted netlist (rukeep.pex), wired as the router wires them
   ml   CAM match line: 16 x rk_cam on ML (one 16-bit entry)
   and on each: rk_prech (REQ), rk_foot (REQ, VG), rk_keep, rk_bout (Y, 5 fF load).
 
-Benches (results in build/memory/results.json; reports/memory.md is written from them):
-  hold      ff, 125 C, 3.6 V: write the cells (bits 1, search = stored word), precharge,
-            raise REQ (evaluate) with no pull-down path and hold 1 ms; the line must stay
-            within 10 % of VDD.  The same line without rk_keep must fail (`keeper=False`).
-  functional  typ (tt 3.3 V 25 C) and slow (ss 3.0 V 125 C): six accesses with writes between,
-            the extracted line in ngspice against the same line of the cells' Verilog models in
-            Icarus on the same events; Y sampled at the end of each evaluation must agree.
-  energy    tt, 25 C, 3.3 V: cycles of 40 ns (REQ low: precharge; word line / search data
+Benches (results in build/memory/results.json; reports/memory.md is written from them), each
+at the corners it names below (*_CORNER(S)) from the project's corner table, rukeep.corners:
+  hold      HOLD_CORNER (leaky: fast devices, hot, highest supply): write the cells (bits 1,
+            search = stored word), precharge, raise REQ (evaluate) with no pull-down path and
+            hold 1 ms; the line must stay within 10 % of VDD.  The same line without rk_keep
+            must fail (`keeper=False`).
+  functional  FUNC_CORNERS (typ, slow): six accesses with writes between, the extracted line
+            in ngspice against the same line of the cells' Verilog models in Icarus on the
+            same events; Y sampled at the end of each evaluation must agree.
+  energy    ENERGY_CORNER (typ): cycles of 40 ns (REQ low: precharge; word line / search data
             valid at 5 ns; REQ high at 10 ns: evaluate; word line / search data null at 23 ns,
             then REQ low at 25 ns, so that the precharge does not also charge the footer node
             through the selected cell), 0.5 ns ramps, one access per cycle; energy
             drawn from VDD, and V x the charge pushed into the REQ, word-line and
             search-line inputs (what CMOS drivers would draw from their supply), over one
             cycle, for a read of 1 and of 0 (match / one-bit miss for the CAM).
-  leakage   tt 3.3 V at 25 C and 125 C: standby (REQ low, word and search lines low, WE low),
+  leakage   LEAK_CORNERS (typ, hot): standby (REQ low, word and search lines low, WE low),
             DC operating point from the written state (nodesets), per bit = line total / 16,
             for all-0 and all-1 contents; rk_lbit alone over its four (D, Q) states;
             sg13g2_dlhq_1 by the same method (rukeep.characterise.kit_latch_leakage).
-  keeper    margins: at ff 125 C 3.6 V, keeper current at 0.9 VDD over the leakage of the
-            16-cell line at 0.9 VDD (hold margin); at sf 3.0 V (-40 C and 125 C) the current
-            of one selected pull-down over the keeper's, minimum over the line swinging from
-            VDD down to the output stage's switching point (contention margin).
+  keeper    margins: at HOLD_CORNER, keeper current at 0.9 VDD over the leakage of the
+            16-cell line at 0.9 VDD (hold margin); at CONTENTION_CORNERS (sf_cold, sf_hot: slow
+            NMOS, fast PMOS, low supply; cold and hot) the current of one selected pull-down
+            over the keeper's, minimum over the line swinging from VDD down to the output
+            stage's switching point (contention margin).
   arrays    rf8x8, rom16x8, cam4x8 abutted as an array abuts them (array_layouts), kit DRC.
 """
 from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -48,11 +49,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cores
-from . import library
+from . import library, spice
+from .corners import corner as corner_of
 from .library import BUILD
-from .simulate import OP_HELP, RSHUNT, shunt_power, write_spiceinit
+from .spice import OP_HELP
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 WORK = BUILD / "memory"
 
 N = 16                                   # cells on a line
@@ -62,18 +63,19 @@ LINES = {"rbl": ("read bitline", ("rk_lbit", "rk_rdport")),
          "ml": ("CAM match line", ("rk_cam",))}
 CELLS = sorted({c for _, cs in LINES.values() for c in cs} | set(LINE_CELLS))
 
-HOLD_CORNER = ("mos_ff", 3.6, 125.0)     # worst leakage: fast devices, hot, highest supply
+# the benches' corners, by name in the project's corner table (rukeep.corners)
+HOLD_CORNER = "leaky"                    # hold, hold margin: worst leakage (fast devices, hot, highest supply)
+ENERGY_CORNER = "typ"
+FUNC_CORNERS = ("typ", "slow")           # extracted lines against the Verilog models
+LEAK_CORNERS = ("typ", "hot")
+CONTENTION_CORNERS = ("sf_cold", "sf_hot")   # keeper against one pull-down: slow NMOS, fast PMOS
 HOLD_S = 1e-3
 HOLD_LIMIT = 0.10                        # fraction of VDD
-ENERGY_CORNER = ("mos_tt", 3.3, 25.0)
-LEAK_CORNERS = {"typ": ("mos_tt", 3.3, 25.0), "hot": ("mos_tt", 3.3, 125.0)}
-CONTENTION_CORNERS = {"sf_cold": ("mos_sf", 3.0, -40.0), "sf_hot": ("mos_sf", 3.0, 125.0)}
 T_CYCLE = 40.0                           # ns, energy bench
 EDGE = 0.5                               # ns, every input ramp
 LOAD_Y = 5.0                             # fF on the output stage
-TIMEOUT = 900
 # what the DC solve of a line with floating nodes needs to converge (leakage and energy benches):
-# simulate.OP_HELP, a RSHUNT ohm shunt on every node
+# spice.OP_HELP, a spice.RSHUNT ohm shunt on every node
 # Transients that start a line from scratch skip the DC solve (`uic`: every node at 0 V): the
 # footer node floats while REQ is low and can stop it; the first 20 ns (writes, precharge) are
 # before any access.
@@ -128,22 +130,24 @@ def _nets_of(text: str, name: str) -> list:
 # --------------------------------------------------------------------------- decks
 def _pwl(events, vdd: float) -> str:
     """events: [(t_ns, level 0/1)] with the first at t=0 -> PWL with EDGE-ns ramps."""
-    t0, v0 = events[0]
-    pts = [(0.0, v0)]
-    for t, v in events[1:]:
-        if v != pts[-1][1]:
-            pts += [(t, pts[-1][1]), (t + EDGE, v)]
-    return "PWL(" + " ".join(f"{t:.6g}n {v * vdd:.6g}" for t, v in pts) + ")"
+    return f"PWL({spice.pwl(spice.ramps(events, EDGE), vdd)})"
+
+
+def _triple(name: str) -> list:
+    """A corner as the results record it: [model, VDD, temperature]."""
+    c = corner_of(name)
+    return [c.model, c.vdd, c.temp]
 
 
 class Line:
     """One line of N cells with its column cells; inputs are PWL sources."""
 
-    def __init__(self, kind: str, nl: dict, corner: tuple, keeper: bool = True, contents=None):
+    def __init__(self, kind: str, nl: dict, corner_name: str, keeper: bool = True, contents=None):
         if kind not in LINES:
             raise MemError(f"unknown line {kind}")
         self.kind, self.nl, self.keeper = kind, nl, keeper
-        self.model, self.vdd, self.temp = corner
+        self.corner = corner_of(corner_name)
+        self.vdd = self.corner.vdd
         self.contents = list(contents) if contents is not None else [1] * N
         self.src = {}        # node -> events
         self.extra = []
@@ -180,7 +184,7 @@ class Line:
             self.src[f"d{i}"] = [(0, b)]
 
     def deck(self, title: str, analysis: list, nodesets: dict | None = None) -> str:
-        L = [f"* {title}", f".lib cornerMOShv.lib {self.model}", f".temp {self.temp:g}"]
+        L = [spice.header(title, self.corner, options=None).rstrip("\n")]
         L += [f".include {self.nl[c]}" for c in self.used_cells()]
         L += [f"VVDD VDD 0 {self.vdd:g}", "VVSS VSS 0 0"]
         for node, ev in sorted(self.src.items()):
@@ -194,40 +198,35 @@ class Line:
         return "\n".join(L)
 
 
-def run_ngspice(deck: str, work: Path, label: str) -> str:
-    work.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(work)
-    (work / "deck.cir").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+def run_ngspice(deck: str, work: Path, label: str) -> dict:
+    """spice.run; the 'R name=value' lines the deck echoes -> {name: float or None}."""
     try:
-        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, env=env, capture_output=True,
-                           text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MemError(f"{label}: ngspice timed out after {TIMEOUT} s ({work})")
-    log = p.stdout + p.stderr
-    (work / "ngspice.log").write_text(log)
-    bad = re.search(r"^.*(?:[Ee]rror|singular matrix|Timestep too small|fatal|source stepping failed).*$", log, re.M)
-    if p.returncode != 0 or bad:
-        raise MemError(f"{label}: ngspice failed ({p.returncode}): "
-                       f"{bad.group(0).strip() if bad else log.strip()[-300:]} ({work})")
-    return p.stdout
+        return spice.values(spice.run(deck, work, label))
+    except spice.SpiceError as e:
+        raise MemError(str(e)) from None
 
 
-def _values(out: str) -> dict:
-    """'R name=value' lines -> {name: float or None}."""
-    res = {}
-    for line in out.splitlines():
-        if line.startswith("R "):
-            k, _, v = line[2:].strip().partition("=")
-            try:
-                res[k] = float(v)
-            except ValueError:
-                res[k] = None
-    return res
+def _rows(path: Path, columns: int) -> list:
+    """The rows of a wrdata file with `columns` columns (the scale and the vectors)."""
+    try:
+        head, rows = spice.read_wrdata(path)
+    except spice.SpiceError as e:
+        raise MemError(str(e)) from None
+    if len(head) != columns:
+        raise MemError(f"{path}: columns {head}, {columns} expected")
+    return rows
 
 
 def _echo(names) -> list:
     return [f'echo "R {n}=$&{n}"' for n in names]
+
+
+def _need(r: dict, names, label: str, work: Path) -> dict:
+    """r, if every one of `names` was measured (a measurement that found nothing reads None)."""
+    missing = [n for n in names if not isinstance(r.get(n), float)]
+    if missing:
+        raise MemError(f"{label}: no value for {', '.join(missing)} ({work})")
+    return r
 
 
 # --------------------------------------------------------------------------- hold
@@ -258,12 +257,11 @@ def hold(kind: str, nl: dict, keeper: bool = True, work: Path = WORK, seconds: f
           f"meas tran vend find v(line) at={stop:.6g}",
           f"meas tran ymax max v(y) from={t_req + 1:g}n to={stop:.6g}",
           f"meas tran vpre find v(line) at={t_req:g}n"] + _echo(["vmin", "vend", "ymax", "vpre"])
-    out = run_ngspice(ln.deck(f"hold {tag}", an), work / "hold" / tag, f"hold {tag}")
-    r = _values(out)
-    if not isinstance(r.get("vmin"), float):
-        raise MemError(f"hold {tag}: no result ({work})")
+    w = work / "hold" / tag
+    r = _need(run_ngspice(ln.deck(f"hold {tag}", an), w, f"hold {tag}"), ("vmin", "vend", "ymax", "vpre"),
+              f"hold {tag}", w)
     droop = (V - r["vmin"]) / V
-    return {"line": kind, "keeper": keeper, "corner": list(HOLD_CORNER), "seconds": seconds,
+    return {"line": kind, "keeper": keeper, "corner": _triple(HOLD_CORNER), "seconds": seconds,
             "cells": N, "vpre": r["vpre"], "vmin": r["vmin"], "vend": r["vend"], "ymax": r["ymax"],
             "droop": droop, "holds": droop <= HOLD_LIMIT}
 
@@ -333,7 +331,7 @@ def energy(kind: str, nl: dict, work: Path = WORK) -> dict:
           f"tran 0.05n {stop:g}n 0 0.05n uic", f"wrdata out.txt {' '.join(cols)}"]
     w = work / "energy" / kind
     run_ngspice(ln.deck(f"energy {kind}", an), w, f"energy {kind}")
-    rows = _read(w / "out.txt")
+    rows = _rows(w / "out.txt", 1 + len(cols))
     V = ln.vdd
     nd = len(drivers)
     ups = [_pull_up(ln.src[d]) for d in drivers]
@@ -342,7 +340,7 @@ def energy(kind: str, nl: dict, work: Path = WORK) -> dict:
         a, b = starts[k] * 1e-9, (starts[k] + T) * 1e-9
         return [r for r in rows if a <= r[0] <= b]
 
-    res = {"line": kind, "corner": list(ENERGY_CORNER), "cycle_ns": T, "cells": N}
+    res = {"line": kind, "corner": _triple(ENERGY_CORNER), "cycle_ns": T, "cells": N}
     for k, what in ((1, "access1"), (2, "access0")):
         win = window(k)
         e_vdd = _integrate(win, lambda r: -V * r[3])
@@ -360,22 +358,7 @@ def energy(kind: str, nl: dict, work: Path = WORK) -> dict:
     return res
 
 
-def _read(path: Path) -> list:
-    if not path.exists():
-        raise MemError(f"ngspice wrote no {path}")
-    rows = []
-    for line in path.read_text().splitlines()[1:]:
-        try:
-            rows.append([float(x) for x in line.split()])
-        except ValueError:
-            continue
-    return rows
-
-
 # --------------------------------------------------------------------------- functional check
-FUNC_CORNERS = {"typ": ("mos_tt", 3.3, 25.0), "slow": ("mos_ss", 3.0, 125.0)}
-
-
 def _access_plan(kind: str, ln: Line) -> list:
     """Sources for a sequence of accesses on line `ln`; returns the sample times (ns) of Y,
     one per access, at the end of each evaluation.  rbl / ml also rewrite cell 0 on the way
@@ -468,7 +451,7 @@ def verilog_line(ln: Line, samples: list, models: dict | None = None) -> str:
 
 
 def _func_line(kind: str, nl: dict, corner: str) -> tuple:
-    ln = Line(kind, nl, FUNC_CORNERS[corner], True, [1, 0] + [(i // 2) % 2 for i in range(2, N)])
+    ln = Line(kind, nl, corner, True, [1, 0] + [(i // 2) % 2 for i in range(2, N)])
     return ln, _access_plan(kind, ln)
 
 
@@ -503,13 +486,13 @@ def functional(kind: str, nl: dict, corner: str, work: Path = WORK) -> dict:
     an = [f"tran 0.5n {samples[-1] + 10:g}n uic"]
     an += [f"meas tran y{k} find v(y) at={t:g}n" for k, t in enumerate(samples)] + _echo([f"y{k}" for k in range(len(samples))])
     w = work / "func" / f"{kind}_{corner}"
-    r = _values(run_ngspice(ln.deck(f"functional {kind} {corner}", an), w, f"functional {kind} {corner}"))
-    spice = ""
+    r = run_ngspice(ln.deck(f"functional {kind} {corner}", an), w, f"functional {kind} {corner}")
+    read = ""
     for k in range(len(samples)):
         v = r.get(f"y{k}")
-        spice += "X" if not isinstance(v, float) else "1" if v >= 0.8 * V else "0" if v <= 0.2 * V else "X"
+        read += "X" if not isinstance(v, float) else "1" if v >= 0.8 * V else "0" if v <= 0.2 * V else "X"
     model = icarus_samples(kind, corner, w / "icarus")
-    return {"line": kind, "corner": corner, "spice": spice, "model": model, "agree": agree(spice, model)}
+    return {"line": kind, "corner": corner, "spice": read, "model": model, "agree": agree(read, model)}
 
 
 # --------------------------------------------------------------------------- leakage
@@ -527,8 +510,7 @@ def _state_nodesets(ln: Line, work: Path, label: str) -> dict:
     probes = sorted(set(probes))
     an = ["tran 0.5n 30n uic"] + [f"meas tran p{k} find v({n}) at=29.9n" for k, n in enumerate(probes)]
     an += _echo([f"p{k}" for k in range(len(probes))])
-    out = run_ngspice(ln.deck(label + " (write)", an), work, label + " (write)")
-    r = _values(out)
+    r = run_ngspice(ln.deck(label + " (write)", an), work, label + " (write)")
     ns = {}
     for k, n in enumerate(probes):
         if not isinstance(r.get(f"p{k}"), float):
@@ -540,7 +522,7 @@ def _state_nodesets(ln: Line, work: Path, label: str) -> dict:
 def line_leakage(kind: str, nl: dict, corner: str, data: int, work: Path = WORK) -> dict:
     """Standby power of a line of N cells storing `data` everywhere (ROM: alternating 1/0)."""
     contents = [data] * N if kind != "rom" else [i % 2 for i in range(N)]
-    ln = Line(kind, nl, LEAK_CORNERS[corner], True, contents)
+    ln = Line(kind, nl, corner, True, contents)
     ln.src["req"] = [(0, 0)]
     if kind == "rbl":
         ln.write_phase(contents)
@@ -570,17 +552,13 @@ def line_leakage(kind: str, nl: dict, corner: str, data: int, work: Path = WORK)
     an = ["op", f"let p = -({' + '.join(terms)})", "let line = v(line)", "set filetype=ascii", "write op.raw"]
     if kind == "rbl":
         an += [f"let q{i} = v(q{i})" for i in range(N)]
-    out = run_ngspice(ln.deck(label, an + _echo(["p", "line"] + [f"q{i}" for i in range(N) if kind == "rbl"]), ns),
-                      w / "op", label)
-    r = _values(out)
-    p = r.get("p")
-    if not isinstance(p, float):
-        raise MemError(f"{label}: no result ({w})")
+    names = ["p", "line"] + [f"q{i}" for i in range(N) if kind == "rbl"]
+    r = _need(run_ngspice(ln.deck(label, an + _echo(names), ns), w / "op", label), names, label, w / "op")
     try:
-        shunt = shunt_power(w / "op" / "op.raw", RSHUNT)
-    except ValueError as e:
-        raise MemError(str(e)) from e
-    p -= shunt
+        shunt = spice.shunt_power(w / "op" / "op.raw")
+    except spice.SpiceError as e:
+        raise MemError(f"{label}: {e}") from None
+    p = r["p"] - shunt
     bad = [n for n in ("line", *(f"q{i}" for i in range(N) if kind == "rbl"))
            if abs(r[n] - (ln.vdd if n == "line" else ln.vdd * contents[int(n[1:])])) > 0.1 * ln.vdd]
     if bad:
@@ -590,10 +568,11 @@ def line_leakage(kind: str, nl: dict, corner: str, data: int, work: Path = WORK)
 
 def lbit_leakage(nl: dict, corner: str, work: Path = WORK) -> dict:
     """rk_lbit alone, WE low, over (D, stored) in {0,1}^2: one instance per state."""
-    model, V, temp = LEAK_CORNERS[corner]
+    c = corner_of(corner)
+    V = c.vdd
     states = [(d, q) for d in (0, 1) for q in (0, 1)]
     inner = _nets_of(nl["rk_lbit"].read_text(), "rk_lbit")
-    head = [f"* rk_lbit leakage {corner}", f".lib cornerMOShv.lib {model}", f".temp {temp:g}",
+    head = [spice.header(f"rk_lbit leakage {corner}", c, options=None).rstrip("\n"),
             f".include {nl['rk_lbit']}", "VVSS VSS 0 0"]
     wr, st = list(head), list(head)
     for k, (d, q) in enumerate(states):
@@ -605,8 +584,8 @@ def lbit_leakage(nl: dict, corner: str, work: Path = WORK) -> dict:
     an = ["tran 0.05n 15n"] + [f"meas tran p{j} find v({n}) at=14.9n" for j, (k, n) in enumerate(probes)]
     an += _echo([f"p{j}" for j in range(len(probes))])
     w = work / "leak" / f"lbit_{corner}"
-    r = _values(run_ngspice("\n".join(wr + [".control"] + an + ["quit", ".endc", ".end", ""]), w / "write",
-                            f"rk_lbit leakage {corner} (write)"))
+    r = run_ngspice("\n".join(wr + [".control"] + an + ["quit", ".endc", ".end", ""]), w / "write",
+                    f"rk_lbit leakage {corner} (write)")
     ns = [f"v({n})={r[f'p{j}']:.6g}" for j, (k, n) in enumerate(probes) if isinstance(r.get(f"p{j}"), float)]
     if len(ns) != len(probes):
         raise MemError(f"rk_lbit leakage {corner}: write probes missing ({w})")
@@ -618,9 +597,8 @@ def lbit_leakage(nl: dict, corner: str, work: Path = WORK) -> dict:
     an = ["op"]
     for k, (d, q) in enumerate(states):
         an.append(f"let p{k} = -({V:g}*i(VDD{k})" + (f" + {V:g}*i(VD{k})" if d else "") + ")")
-    out = run_ngspice("\n".join(st + [".control"] + an + _echo([f"p{k}" for k in range(4)])
-                                + ["quit", ".endc", ".end", ""]), w / "op", f"rk_lbit leakage {corner}")
-    r = _values(out)
+    r = run_ngspice("\n".join(st + [".control"] + an + _echo([f"p{k}" for k in range(4)])
+                              + ["quit", ".endc", ".end", ""]), w / "op", f"rk_lbit leakage {corner}")
     vals = [r.get(f"p{k}") for k in range(4)]
     if not all(isinstance(v, float) for v in vals):
         raise MemError(f"rk_lbit leakage {corner}: no result ({w})")
@@ -629,20 +607,20 @@ def lbit_leakage(nl: dict, corner: str, work: Path = WORK) -> dict:
 
 
 # --------------------------------------------------------------------------- keeper margins
-def _dc_current(nl: dict, corner: tuple, body: list, cells: list, sweep: str, out_vec: str,
+def _dc_current(nl: dict, corner: str, body: list, cells: list, sweep: str, out_vec: str,
                 work: Path, label: str) -> list:
-    model, V, temp = corner
-    L = [f"* {label}", f".lib cornerMOShv.lib {model}", f".temp {temp:g}"]
-    L += [f".include {nl[c]}" for c in cells] + [f"VVDD VDD 0 {V:g}", "VVSS VSS 0 0"] + body
+    """Rows (sweep value, out_vec) of a DC sweep at `corner`."""
+    c = corner_of(corner)
+    L = [spice.header(label, c, options=None).rstrip("\n")]
+    L += [f".include {nl[n]}" for n in cells] + [f"VVDD VDD 0 {c.vdd:g}", "VVSS VSS 0 0"] + body
     an = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", sweep, f"wrdata out.txt {out_vec}"]
     run_ngspice("\n".join(L + [".control"] + an + ["quit", ".endc", ".end", ""]), work, label)
-    return _read(work / "out.txt")
+    return _rows(work / "out.txt", 2)
 
 
 def keeper_margins(nl: dict, work: Path = WORK) -> dict:
     res = {"hold": {}, "contention": {}}
-    model, V, temp = HOLD_CORNER
-    vh = (1 - HOLD_LIMIT) * V
+    vh = (1 - HOLD_LIMIT) * corner_of(HOLD_CORNER).vdd
     # keeper current into the line at 0.9 VDD, output stage low (its input is the line)
     kc = _dc_current(nl, HOLD_CORNER, ["XK y line VDD VSS rk_keep", "XB line y VDD VSS rk_bout",
                                         f"VL line 0 {vh:g}"], ["rk_keep", "rk_bout"],
@@ -667,16 +645,16 @@ def keeper_margins(nl: dict, work: Path = WORK) -> dict:
         i_leak = -rows[0][1]                    # current the line sinks at 0.9 VDD
         res["hold"][kind] = {"v_line": vh, "i_keeper_A": i_keep, "i_leak_A": i_leak,
                              "margin": i_keep / i_leak if i_leak > 0 else None}
-    for cname, corner in CONTENTION_CORNERS.items():
-        Vc = corner[1]
+    for cname in CONTENTION_CORNERS:
+        Vc = corner_of(cname).vdd
         # the output stage's switching point: sweep its input
-        rows = _dc_current(nl, corner, ["XB bl y VDD VSS rk_bout", "VB bl 0 0"], ["rk_bout"],
+        rows = _dc_current(nl, cname, ["XB bl y VDD VSS rk_bout", "VB bl 0 0"], ["rk_bout"],
                            f"dc VB 0 {Vc:g} 0.005", "v(y)", work / "keeper" / f"trip_{cname}", "trip point")
         trip = next(r[0] for r in rows if r[1] <= Vc / 2)
         # keeper (Y pinned low: fully on, the start of an evaluation) against one selected pull-down
-        kc = _dc_current(nl, corner, ["XK 0 line VDD VSS rk_keep", "VL line 0 0"], ["rk_keep"],
+        kc = _dc_current(nl, cname, ["XK 0 line VDD VSS rk_keep", "VL line 0 0"], ["rk_keep"],
                          f"dc VL {trip:.4g} {Vc:g} 0.01", "i(VL)", work / "keeper" / f"keep_{cname}", "keeper")
-        res["contention"][cname] = {"corner": list(corner), "trip_V": trip, "lines": {}}
+        res["contention"][cname] = {"corner": _triple(cname), "trip_V": trip, "lines": {}}
         for kind in LINES:
             if kind == "rbl":
                 body, cells = ["XC0 VDD VDD line vg VDD VSS rk_rdport"], ["rk_rdport"]
@@ -685,7 +663,7 @@ def keeper_margins(nl: dict, work: Path = WORK) -> dict:
             else:   # one mismatching cell: stored 0 (D low, WE high), searching 1
                 body, cells = ["XC0 0 VDD VDD 0 line vg VDD VSS rk_cam"], ["rk_cam"]
             body += ["XF VDD vg VDD VSS rk_foot", "VL line 0 0"]
-            pd = _dc_current(nl, corner, body, cells + ["rk_foot"], f"dc VL {trip:.4g} {Vc:g} 0.01", "i(VL)",
+            pd = _dc_current(nl, cname, body, cells + ["rk_foot"], f"dc VL {trip:.4g} {Vc:g} 0.01", "i(VL)",
                              work / "keeper" / f"pd_{kind}_{cname}", f"pull-down {kind}")
             # (at the very top the keeper's current goes to 0 and the ratio to infinity)
             ratios = [(-p[1] / k[1], p[0]) for p, k in zip(pd, kc) if k[1] > 1e-9]
@@ -870,6 +848,11 @@ def checks(res: dict) -> list:
 REPORT = library.ROOT / "reports" / "memory.md"
 
 
+def _spelt(name: str) -> str:
+    c = corner_of(name)
+    return f"{c.model}, {c.vdd:g} V, {c.temp:g} C"
+
+
 def _e(x: float, unit: str, scale: float) -> str:
     return f"{x * scale:.3g} {unit}"
 
@@ -923,9 +906,10 @@ def report_text(res: dict) -> str:
     for what, cs in (("register-file bit", ("rk_lbit", "rk_rdport")), ("latch alone", ("rk_lbit",)),
                      ("ROM bit", ("rk_rom1",)), ("CAM bit", ("rk_cam",))):
         L.append(f"| {what} | {' + '.join(cs)} | {A(*cs):.2f} | {A(*cs) + line_area / nb:.2f} | {kit_area:.2f} |")
+    hc, ec = corner_of(HOLD_CORNER), corner_of(ENERGY_CORNER)
     L += ["", "## Long hold (the CI check)", "",
-          f"Evaluate phase (REQ high, footer on) with no pull-down path, {HOLD_CORNER[0]}, {HOLD_CORNER[2]:g} C, "
-          f"{HOLD_CORNER[1]:g} V, for {HOLD_S * 1e3:g} ms; the line must stay within {HOLD_LIMIT * 100:g} % of VDD. "
+          f"Evaluate phase (REQ high, footer on) with no pull-down path, {hc.model}, {hc.temp:g} C, "
+          f"{hc.vdd:g} V, for {HOLD_S * 1e3:g} ms; the line must stay within {HOLD_LIMIT * 100:g} % of VDD. "
           "rbl: 16 read ports, all word lines low, every latch storing 1 (one off device per stack); rom: 16 rk_rom1, "
           "all word lines low; ml: 16 CAM cells storing 1, searched for 1 (both compare branches of every cell have one "
           "off device). The copy without rk_keep must fail.",
@@ -945,15 +929,14 @@ def report_text(res: dict) -> str:
               "the end of each evaluation, digitised at 20 % / 80 % of VDD.", "",
               "| line | corner | ngspice | Verilog | result |", "|---|---|---|---|---|"]
         for f in sorted(fn, key=lambda f: (f["line"], f["corner"])):
-            c = FUNC_CORNERS[f["corner"]]
-            L.append(f"| {LINES[f['line']][0]} | {f['corner']} ({c[0]}, {c[1]:g} V, {c[2]:g} C) | {f['spice']} | "
+            L.append(f"| {LINES[f['line']][0]} | {f['corner']} ({_spelt(f['corner'])}) | {f['spice']} | "
                      f"{f['model']} | {'agree' if f['agree'] else 'DIFFER'} |")
     k = res.get("keeper")
     if k:
         L += ["", "## Keeper sizing", "",
               f"Hold margin: keeper current with the line at {(1 - HOLD_LIMIT) * 100:g} % of VDD (output stage low) over the "
-              f"leakage the 16-cell line draws at that level (precharge off, footer on), {HOLD_CORNER[0]} "
-              f"{HOLD_CORNER[2]:g} C {HOLD_CORNER[1]:g} V. Contention margin: current of one selected pull-down "
+              f"leakage the 16-cell line draws at that level (precharge off, footer on), {hc.model} "
+              f"{hc.temp:g} C {hc.vdd:g} V. Contention margin: current of one selected pull-down "
               "(cell + footer) over the keeper's (its gate held low, as at the start of an evaluation), minimum over "
               "the line from VDD down to the output stage's switching point; above 1 the evaluation wins.",
               "",
@@ -969,7 +952,7 @@ def report_text(res: dict) -> str:
     en = res.get("energy")
     if en:
         L += ["", "## Energy per access", "",
-              f"{ENERGY_CORNER[0]}, {ENERGY_CORNER[2]:g} C, {ENERGY_CORNER[1]:g} V; one cycle of {T_CYCLE:g} ns "
+              f"{ec.model}, {ec.temp:g} C, {ec.vdd:g} V; one cycle of {T_CYCLE:g} ns "
               "(REQ low: precharge; word line / search data valid at 5 ns; REQ high at 10 ns: evaluate; word line / search "
               "data null at 23 ns, then REQ low at 25 ns, so that the precharge does not also charge the footer node through "
               "the selected cell; 0.5 ns ramps), one line of 16 cells with its line cells "
@@ -994,7 +977,7 @@ def report_text(res: dict) -> str:
               "alone over its four (D, Q) states with WE low. sg13g2_dlhq_1: the kit's netlist and 1.2 V models by "
               "the same method (rukeep.characterise.kit_latch_leakage), mean over its Liberty `when` states.",
               "",
-              "| what | " + " | ".join(f"{c} ({LEAK_CORNERS[c][0]}, {LEAK_CORNERS[c][1]:g} V, {LEAK_CORNERS[c][2]:g} C)" for c in LEAK_CORNERS) + " |",
+              "| what | " + " | ".join(f"{c} ({_spelt(c)})" for c in LEAK_CORNERS) + " |",
               "|---|" + "---|" * len(LEAK_CORNERS)]
         for kind in LINES:
             cells = []

@@ -4,7 +4,7 @@ Per cell and corner, one ngspice run of the extracted netlist (rukeep.pex) and
 one Icarus run of the cell's Verilog model (rukeep.verilog, the same text as in
 views/rukeep.v) on the same input vectors:
 
-  corners   typ:  mos_tt, 3.3 V, 25 C        slow: mos_ss, 3.0 V, 125 C
+  corners   CORNERS of the project's corner table (rukeep.corners): typ and slow
   vectors   comb: every input combination, in Gray-code order (one input changes
                   per step);  tie: one step (the constant);
             latch/ff: a walk over (input vector, stored bit) that takes every
@@ -27,7 +27,6 @@ Work files: build/cells/<name>/sim/<corner>/.  Any difference is an error.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -36,12 +35,11 @@ import time
 from collections import deque
 from pathlib import Path
 
-from . import library, pex, verilog
+from . import library, pex, spice, verilog
+from .corners import corner as corner_of
 from .library import BUILD, CELLS_DIR
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_NGSPICE = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-CORNERS = {"typ": ("mos_tt", 3.3, 25.0), "slow": ("mos_ss", 3.0, 125.0)}
+CORNERS = ("typ", "slow")        # the check's corners, by name in rukeep.corners
 STEP_NS = 10.0
 EDGE_NS = 0.1
 LOAD_FF = 10.0
@@ -177,64 +175,18 @@ def vectors(name: str, beh: dict) -> tuple:
 
 
 # ---------------------------------------------------------------------------
-# ngspice
-
-RSHUNT = 1e15     # ohm
-# what a DC solve with floating nodes needs to converge: a RSHUNT shunt on every node (and
-# more solver steps); the power the shunts take, shunt_power(), is taken off the result
-OP_HELP = f".option rshunt={RSHUNT:g} itl1=2000 gminsteps=100 srcsteps=100"
-
-
-def shunt_power(raw: Path, r: float = RSHUNT) -> float:
-    """Sum of v^2 / r over every node voltage of an ASCII operating-point rawfile
-    (ngspice: `set filetype=ascii`, `write FILE` after `op`)."""
-    raw = Path(raw)
-    if not raw.exists():
-        raise ValueError(f"ngspice wrote no {raw}")
-    head, _, vals = raw.read_text().partition("\nValues:\n")
-    names = [l.split() for l in head.partition("\nVariables:\n")[2].strip().splitlines()]
-    nums = [float(x) for x in vals.split()[1:]]
-    if len(nums) != len(names):
-        raise ValueError(f"{raw}: {len(names)} variables but {len(nums)} values")
-    return sum(nums[int(i)] ** 2 for i, _, typ in names if typ == "voltage") / r
-
-
-def write_spiceinit(work: Path):
-    """The kit's .spiceinit (OSDI models, model path) beside a deck, plus one
-    solver thread.  ngspice 45 otherwise runs two OpenMP threads whatever
-    OMP_NUM_THREADS says; several runs side by side then spin against each other
-    (eight dfrbp transients at once on 8 cores: 129 s each with two threads,
-    22 s with one; alone 16 s and 21 s)."""
-    Path(work).mkdir(parents=True, exist_ok=True)
-    (Path(work) / ".spiceinit").write_text((KIT_NGSPICE / ".spiceinit").read_text()
-                                           + "\n* rukeep: one thread per ngspice run\nset num_threads=1\n")
-
-
-def _env():
-    return dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
-
-
-def _pwl(values: list, vdd: float) -> str:
-    pts = [(0.0, values[0])]
-    for k in range(1, len(values)):
-        if values[k] != values[k - 1]:
-            t = k * STEP_NS
-            pts += [(t, values[k - 1]), (t + EDGE_NS, values[k])]
-    return " ".join(f"{t:g}n {v * vdd:g}" for t, v in pts)
-
+# ngspice (rukeep.spice: runner, deck pieces, readers)
 
 def deck(name: str, netlist: Path, ports: list, inputs: list, outputs: list, vecs: list, corner: str) -> str:
-    lib, vdd, temp = CORNERS[corner]
+    c = corner_of(corner)
     stop = len(vecs) * STEP_NS
-    L = [f"* rukeep functional check of {name} at {corner} ({lib}, {vdd} V, {temp:g} C)",
-         f".lib cornerMOShv.lib {lib}",
-         f".include {netlist}",
-         f".temp {temp:g}",
-         ".option rshunt=1e12",
-         f"VVDD VDD 0 {vdd:g}",
+    L = [spice.header(f"rukeep functional check of {name} at {corner} ({c.model}, {c.vdd} V, {c.temp:g} C)", c,
+                      ".option rshunt=1e12") + f".include {netlist}",
+         f"VVDD VDD 0 {c.vdd:g}",
          "VVSS VSS 0 0"]
     for p in inputs:
-        L.append(f"V_{p} {p} 0 PWL({_pwl([v[p] for v in vecs], vdd)})")
+        steps = [(k * STEP_NS, v[p]) for k, v in enumerate(vecs)]
+        L.append(f"V_{p} {p} 0 PWL({spice.pwl(spice.ramps(steps, EDGE_NS), c.vdd)})")
     for p in outputs:
         L.append(f"C_{p} {p} 0 {LOAD_FF:g}f")
     L.append(f"XDUT {' '.join(ports)} {name}")
@@ -244,31 +196,22 @@ def deck(name: str, netlist: Path, ports: list, inputs: list, outputs: list, vec
     return "\n".join(L) + "\n"
 
 
+# Until rukeep.characterise runs on rukeep.spice (issue 12, moved on its own branch) it imports
+# these three from here; nothing else does.  Remove them when it no longer does.
+OP_HELP, shunt_power = spice.OP_HELP, spice.shunt_power
+
+
+def write_spiceinit(work: Path):
+    Path(work).mkdir(parents=True, exist_ok=True)
+    (Path(work) / ".spiceinit").write_text(spice.spiceinit())
+
+
 def run_ngspice(name: str, text: str, work: Path, what: str) -> str:
-    work.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(work)
-    (work / "deck.cir").write_text(text)
-    out = work / "out.txt"
-    if out.exists():
-        out.unlink()
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, capture_output=True, text=True,
-                       timeout=600, env=_env())
-    (work / "ngspice.log").write_text(p.stdout + p.stderr)
-    log = p.stdout + p.stderr
-    bad = re.search(r"^.*(?:Error|error:|singular matrix|Timestep too small).*$", log, re.M)
-    if p.returncode != 0 or bad:
-        raise SimError(f"{name}: ngspice failed in {what} (exit {p.returncode}): "
-                       f"{bad.group(0).strip() if bad else log.strip()[-200:]}; see {work}/ngspice.log")
-    return log
-
-
-def read_wrdata(path: Path, name: str) -> tuple:
-    if not path.exists():
-        raise SimError(f"{name}: ngspice wrote no {path.name}")
-    lines = path.read_text().split("\n")
-    head = lines[0].split()
-    rows = [[float(x) for x in l.split()] for l in lines[1:] if l.strip()]
-    return head, rows
+    """spice.run, its failure named as this check's."""
+    try:
+        return spice.run(text, work, f"{name}: {what}")
+    except spice.SpiceError as e:
+        raise SimError(str(e)) from None
 
 
 def sample(rows: list, col: int, t: float) -> float:
@@ -324,10 +267,14 @@ def run_icarus(name: str, model: str, inputs: list, outputs: list, vecs: list, w
 def functional(name: str, netlist: Path, beh: dict, ports: list, model: str, corner: str, work: Path) -> dict:
     inputs, outputs = beh["inputs"], list(beh["outputs"])
     vecs, note = vectors(name, beh)
-    lib, vdd, temp = CORNERS[corner]
+    c = corner_of(corner)
+    lib, vdd, temp = c.model, c.vdd, c.temp
     ref = run_icarus(name, model, inputs, outputs, vecs, work / "icarus")
     run_ngspice(name, deck(name, netlist, ports, inputs, outputs, vecs, corner), work, f"the {corner} run")
-    head, rows = read_wrdata(work / "out.txt", name)
+    try:
+        head, rows = spice.read_wrdata(work / "out.txt")
+    except spice.SpiceError as e:
+        raise SimError(f"{name}: {e}") from None
     if len(head) != len(outputs) + 1:
         raise SimError(f"{name}: ngspice wrote columns {head}, expected time and {outputs}")
     errors, compared = [], 0
@@ -350,7 +297,8 @@ def functional(name: str, netlist: Path, beh: dict, ports: list, model: str, cor
 
 
 def dc_test(name: str, netlist: Path, ports: list, corner: str, work: Path, inner: list) -> dict:
-    lib, vdd, temp = CORNERS[corner]
+    c = corner_of(corner)
+    lib, vdd, temp = c.model, c.vdd, c.temp
     errors = []
     if inner:
         errors.append(f"{name}: extracted net(s) {', '.join(inner)} are on neither VDD nor VSS (a rail or strap is cut)")
@@ -359,10 +307,9 @@ def dc_test(name: str, netlist: Path, ports: list, corner: str, work: Path, inne
             errors.append(f"{name}: no {s} port")
     if errors:
         return {"errors": errors}
-    text = "\n".join([f"* rukeep DC test of {name} at {corner}", f".lib cornerMOShv.lib {lib}",
-                      f".include {netlist}", f".temp {temp:g}",
-                      f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0", f"XDUT {' '.join(ports)} {name}",
-                      ".control", "op", "print i(VVDD)", "quit", ".endc", ".end", ""])
+    text = spice.header(f"rukeep DC test of {name} at {corner}", c, options=None) + "\n".join([
+        f".include {netlist}", f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0", f"XDUT {' '.join(ports)} {name}",
+        ".control", "op", "print i(VVDD)", "quit", ".endc", ".end", ""])
     log = run_ngspice(name, text, work, f"the {corner} DC test")
     m = re.search(r"i\(vvdd\)\s*=\s*([-+0-9.eE]+)", log, re.I)
     if not m:

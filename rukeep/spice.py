@@ -88,9 +88,12 @@ def fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
-def header(title: str, corner, options: str = ".option reltol=1e-3") -> str:
-    """Title, the corner's models and temperature, and the bench's options."""
-    return f"* {title}\n.lib {corner.lib_file} {corner.model}\n.temp {fmt(corner.temp)}\n{options}\n"
+def header(title: str, corner, options: str | None = ".option reltol=1e-3", models: Path | None = None) -> str:
+    """Title, the corner's models and temperature, and the bench's options (None or "": no
+    options line).  models: a model folder of the bench's own (the adder's copy of the kit's
+    models) instead of the kit's, which .spiceinit puts on the search path."""
+    lib = Path(models) / corner.lib_file if models is not None else corner.lib_file
+    return f"* {title}\n.lib {lib} {corner.model}\n.temp {fmt(corner.temp)}\n" + (f"{options}\n" if options else "")
 
 
 def ramps(events, edge: float, t_end: float | None = None) -> list:
