@@ -174,7 +174,7 @@ def deck(cell: str, cell_netlist: Path, vdd: float, vectors: list, raw: Path, op
          corner: str = SWEEP_CORNER, warmup=(0, 0, 0), models: Path = kit.NGSPICE / "models") -> str:
     """The bench at `vdd` with the models and temperature of `corner` (from the model folder
     `models`); times in seconds."""
-    corner = corner_of(corner)
+    c = corner_of(corner)
     T = cycle_time(vdd)
     cyc = [warmup] + list(vectors)          # a warm-up cycle first, not counted
     t_end = T * len(cyc)
@@ -183,19 +183,19 @@ def deck(cell: str, cell_netlist: Path, vdd: float, vectors: list, raw: Path, op
     def step(name, t, v):
         ev.setdefault(name, []).append((t, v))
 
-    for k, (a, b, c) in enumerate(cyc):
+    for k, (a, b, ci) in enumerate(cyc):
         t0 = k * T
         step("req", t0, 0)
         step("req", t0 + T / 2, vdd)
         step("cit0", t0, 0)
         step("cif0", t0, 0)
-        step("cit0", t0 + T / 2 + CI_DELAY, vdd if c else 0)
-        step("cif0", t0 + T / 2 + CI_DELAY, 0 if c else vdd)
+        step("cit0", t0 + T / 2 + CI_DELAY, vdd if ci else 0)
+        step("cif0", t0 + T / 2 + CI_DELAY, 0 if ci else vdd)
         for i in range(BITS):
             step(f"a{i}", t0 + T * IN_AT, vdd * ((a >> i) & 1))
             step(f"b{i}", t0 + T * IN_AT, vdd * ((b >> i) & 1))
-    lines = [spice.header(f"rukeep adder bench: {cell}, VDD {vdd:.1f} V, {corner.model} {corner.temp:g} C, "
-                          f"{len(vectors)} vectors", corner, f".option {options}", models) + f".include {cell_netlist}",
+    lines = [spice.header(f"rukeep adder bench: {cell}, VDD {vdd:.1f} V, {c.model} {c.temp:g} C, {len(vectors)} vectors",
+                          c, f".option {options}", models) + f".include {cell_netlist}",
              f"Vdd vdd 0 {vdd:g}",
              "Vss vss 0 0"]
     for name in sorted(ev):

@@ -2,8 +2,8 @@
 own driver: an output's delay must not depend on the load on the other output, which an
 NLDM Liberty table (delay against the arc's own load only) cannot express.
 
-Bench (ngspice on the build's extracted netlist build/cells/<name>/pex/<name>.spice, full
-R and C; typ: mos_tt, 3.3 V, 25 C): the clock (a latch: its enable) has active edges at
+Bench (ngspice through rukeep.spice on the build's extracted netlist
+build/cells/<name>/pex/<name>.spice, full R and C; the corner typ of rukeep.corners): the clock (a latch: its enable) has active edges at
 1, 9 and 17 ns and data goes 0 -> 1 -> 0 between them, so IQ rises at the second edge
 and falls at the third; clear and preset are held inactive.  One deck holds one instance
 per (measured output, load on the others): the measured output drives LOAD_FF, every
@@ -15,16 +15,15 @@ The damaged case: the same bench on the extracted netlist with the IQ output's i
 rewired to take the IQN output as its input (the old rk_dfrbp_1, Q = !Q_N) must break
 the bound.  Decks are written under build/test/<test>/, one ngspice thread each.
 """
-import os
 import re
-import subprocess
 from pathlib import Path
 
 from conftest import ROOT
-from rukeep import library
+from rukeep import library, spice
+from rukeep.corners import corner
 
 BUILD = ROOT / "build"
-TYP = ("mos_tt", 3.3, 25.0)          # model corner, VDD (V), temperature (C)
+TYP = corner("typ")
 LOAD_FF = 12.0                       # the measured output
 OTHER_FF = (1.0, 100.0)              # the other outputs: light, heavy
 BOUND = 0.02                         # largest relative change of a delay
@@ -73,7 +72,7 @@ def subckt_ports(text: str, name: str) -> list:
 def stimulus(name: str, info: dict, ports: list) -> tuple:
     """({input pin: PWL text}, event pin, event active level) for the sequence in the docstring."""
     st = info[info["kind"]]
-    vdd = TYP[1]
+    vdd = TYP.vdd
     if info["kind"] == "ff":
         ev, ev_on = pin_level(st["clocked_on"], name, "clocked_on")
         data, d_on = pin_level(st["next_state"], name, "next_state")
@@ -82,11 +81,9 @@ def stimulus(name: str, info: dict, ports: list) -> tuple:
         data, d_on = pin_level(st["data_in"], name, "data_in")
 
     def pwl(changes: list, start: int) -> str:
-        pts, v = [(0.0, start)], start
-        for t in changes:
-            pts += [(t, v), (t + EDGE_NS, 1 - v)]
-            v = 1 - v
-        return " ".join(f"{t:g}n {lvl * vdd:g}" for t, lvl in pts)
+        """The level `start`, toggled at each of the times `changes`."""
+        events = [(0.0, start)] + [(t, (start + k + 1) % 2) for k, t in enumerate(changes)]
+        return spice.pwl(spice.ramps(events, EDGE_NS), vdd)
 
     edges = sorted(list(ACTIVE_NS) + [t + PERIOD_NS / 2 for t in ACTIVE_NS])
     src = {ev: pwl(edges, 1 - ev_on), data: pwl(list(DATA_NS), 1 - d_on)}
@@ -105,10 +102,8 @@ def deck(name: str, netlist: Path, info: dict) -> tuple:
     ports = subckt_ports(netlist.read_text(), name)
     src, ev, ev_on = stimulus(name, info, ports)
     outs = list(state_outputs(info))
-    lib, vdd, temp = TYP
-    L = [f"* {name}: output delay against the other outputs' load ({lib}, {vdd:g} V, {temp:g} C)",
-         f".lib cornerMOShv.lib {lib}", f".include {netlist}", f".temp {temp:g}",
-         f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0"]
+    title = f"{name}: output delay against the other outputs' load ({TYP.model}, {TYP.vdd:g} V, {TYP.temp:g} C)"
+    L = [spice.header(title, TYP, options=None) + f".include {netlist}", f"VVDD VDD 0 {TYP.vdd:g}", "VVSS VSS 0 0"]
     L += [f"V_{p} {p} 0 PWL({w})" for p, w in src.items()]
     inst = []
     for o in outs:
@@ -126,23 +121,9 @@ def deck(name: str, netlist: Path, info: dict) -> tuple:
 
 
 def run_ngspice(work: Path, text: str) -> tuple:
-    """Run the deck in `work` (the kit's .spiceinit plus one thread); (column names, rows)."""
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
-    (work / "deck.cir").write_text(text)
-    env = dict(os.environ, PDK_ROOT=pdk, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=work, capture_output=True, text=True,
-                       timeout=900, env=env)
-    log = p.stdout + p.stderr
-    (work / "ngspice.log").write_text(log)
-    bad = re.search(r"^.*(?:Error|error:|singular matrix|Timestep too small).*$", log, re.M)
-    assert p.returncode == 0 and not bad and (work / "out.txt").exists(), \
-        f"ngspice failed in {work}: {bad.group(0) if bad else log[-300:]}"
-    lines = (work / "out.txt").read_text().splitlines()
-    return lines[0].split(), [[float(x) for x in l.split()] for l in lines[1:] if l.strip()]
+    """Run the deck in `work` (rukeep.spice.run); (column names, rows) of its out.txt."""
+    spice.run(text, work, f"output delay bench ({work})")
+    return spice.read_wrdata(work / "out.txt")
 
 
 def crossing(rows: list, col: int, level: float, rising: bool, t0: float, t1: float) -> float:
@@ -162,7 +143,7 @@ def delays(name: str, netlist: Path, work: Path) -> dict:
     text, inst, ev, ev_on = deck(name, netlist.resolve(), info)
     head, rows = run_ngspice(work, text)
     col = {h.lower(): k for k, h in enumerate(head)}
-    half = TYP[1] / 2
+    half = TYP.vdd / 2
     fn = state_outputs(info)
     out = {}
     for tag, o, other, nodes in inst:
