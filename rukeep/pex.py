@@ -33,6 +33,7 @@ shorted (lumped()): for DC solves and long transients, where they change nothing
 """
 from __future__ import annotations
 
+import functools
 import json
 import os
 import re
@@ -261,7 +262,9 @@ def run_kpex(name: str, gds: Path, run_dir: Path) -> tuple:
     return nets[0].read_text(), dbs[0]
 
 
+@functools.lru_cache(maxsize=None)
 def kpex_version() -> str:
+    """kpex's version (the extracted netlists' header): asked once per process (0.5 s a call)."""
     try:
         p = subprocess.run([str(KPEX), "--version"], capture_output=True, text=True, timeout=60)
         return (p.stdout.strip().split() or ["?"])[-1]
