@@ -40,8 +40,9 @@ library: $(VENV)/.installed $(PEXVENV)/.installed
 block: library
 	$(PY) -m rukeep.block
 
+# one test file per worker: the block flows (mostly one core) run beside the independent check
 test: library
-	$(PY) -m pytest -q -p no:cacheprovider tests
+	$(PY) -m pytest -q -p no:cacheprovider -n $(JOBS) --dist loadfile tests
 
 # the sign-off spec: tests/fixtures/spec/ is a copy of ../shared/spec/ (never retyped; CI checks they are equal)
 SPEC_SRC ?= ../shared/spec

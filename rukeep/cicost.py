@@ -24,9 +24,6 @@ METER = r'''# rukeep CI meter (rukeep/cicost.py): CPU of every subprocess of thi
 import atexit, json, os, resource, subprocess, sys, time
 LOG = os.environ.get("CIMETER_LOG")
 if LOG:
-    # a Python of this venv started by another one logs at depth 1: its parent's line counts it
-    DEPTH = int(os.environ.get("CIMETER_DEPTH", "0"))
-    os.environ["CIMETER_DEPTH"] = str(DEPTH + 1)
     _init = subprocess.Popen.__init__
 
     def __init__(self, args, *a, **kw):
@@ -41,7 +38,7 @@ if LOG:
             return (self.pid, 0)
         if pid == self.pid:
             a = self.args if isinstance(self.args, (list, tuple)) else [self.args]
-            rec = {"pid": os.getpid(), "depth": DEPTH, "cmd": [str(x) for x in a][:6], "cwd": self._cm_cwd,
+            rec = {"pid": os.getpid(), "child": pid, "cmd": [str(x) for x in a][:6], "cwd": self._cm_cwd,
                    "test": os.environ.get("PYTEST_CURRENT_TEST", ""), "cpu": ru.ru_utime + ru.ru_stime,
                    "wall": time.time() - self._cm_t0}
             with open(LOG, "a") as f:
@@ -54,7 +51,7 @@ if LOG:
     def _bye():
         s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(LOG, "a") as f:
-            f.write(json.dumps({"exit": sys.argv[:4], "pid": os.getpid(), "depth": DEPTH, "self": s.ru_utime + s.ru_stime,
+            f.write(json.dumps({"exit": sys.argv[:4], "pid": os.getpid(), "self": s.ru_utime + s.ru_stime,
                                 "children": c.ru_utime + c.ru_stime, "wall": time.time() - _t0}) + "\n")
     atexit.register(_bye)
 '''
@@ -115,13 +112,25 @@ def step_of(rec: dict) -> str:
     return f"other: {tool}"
 
 
+def _python(rec: dict) -> bool:
+    return "/venv/bin/python" in rec["cmd"][0]
+
+
 def tally(log: Path) -> dict:
-    """{step: CPU s} of one meter log, with the Pythons' own CPU as steps of their own."""
-    out = defaultdict(float)
+    """{step: CPU s} of one meter log.  Every tool run is counted once, by the Python that waited
+    for it; a Python of the venv started by another one (a pytest worker) counts its own CPU only
+    (its line, less the lines of the tools it ran); the build's own Python is what its process
+    and its workers spent beyond the tools they ran."""
     recs = [json.loads(line) for line in Path(log).read_text().splitlines()]
-    recs = [r for r in recs if r.get("depth", 0) == 0]     # deeper ones are in their parent's line
-    for r in recs:
-        if "cmd" in r:
+    runs = [r for r in recs if "cmd" in r]
+    by_parent = defaultdict(float)
+    for r in runs:
+        by_parent[r["pid"]] += r["cpu"]
+    out = defaultdict(float)
+    for r in runs:
+        if _python(r):
+            out["tests: the workers' own Python"] += r["cpu"] - by_parent.get(r.get("child"), 0.0)
+        else:
             out[step_of(r)] += r["cpu"]
     for r in recs:
         if "exit" not in r:
@@ -130,7 +139,7 @@ def tally(log: Path) -> dict:
         if "rukeep/build.py" in prog:
             # its children's CPU includes the workers' (and theirs): what no line names is
             # the Python of the build itself (drawing, deck writing, reading results)
-            logged = sum(x["cpu"] for x in recs if "cmd" in x and not x.get("test"))
+            logged = sum(x["cpu"] for x in runs if not x.get("test") and not _python(x))
             out["build: Python (layouts, decks, results; workers included)"] += r["self"] + r["children"] - logged
         elif "pytest" in prog:
             out["tests: pytest's own Python"] += r["self"]
