@@ -225,21 +225,8 @@ def deck(cell: str, cell_netlist: Path, vdd: float, vectors: list, raw: Path, op
 
 # --------------------------------------------------------------------------- waveforms (spice.read_raw)
 
-def _at(t, y, tq):
-    """y at time tq (linear interpolation); t ascending."""
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= tq:
-            lo = mid
-        else:
-            hi = mid
-    if t[hi] == t[lo]:
-        return y[hi]
-    return y[lo] + (y[hi] - y[lo]) * (tq - t[lo]) / (t[hi] - t[lo])
-
-
 def _index(t, tq):
+    """The last index whose time is <= tq (the first if none; t ascending)."""
     lo, hi = 0, len(t) - 1
     while hi - lo > 1:
         mid = (lo + hi) // 2
@@ -248,6 +235,15 @@ def _index(t, tq):
         else:
             hi = mid
     return lo
+
+
+def _at(t, y, tq):
+    """y at time tq (linear interpolation); t ascending."""
+    lo = _index(t, tq)
+    hi = min(lo + 1, len(t) - 1)
+    if t[hi] == t[lo]:
+        return y[hi]
+    return y[lo] + (y[hi] - y[lo]) * (tq - t[lo]) / (t[hi] - t[lo])
 
 
 def _crossing(t, y, level, t_from, t_to):
