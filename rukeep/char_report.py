@@ -15,18 +15,21 @@ same function (kit Liberty typ 1.2 V 25 C).
 """
 from __future__ import annotations
 
-import json
-import os
 import re
 from pathlib import Path
 
 from . import characterise as C
+from . import corners
 from . import liberty as LIB
+from .kit import stdcell_lib
 from .library import BUILD, CELLS_DIR, ROOT, cell_info, cell_names
+from .spice import SpiceError
 
 PPA_SLEW = 0.15     # ns, 20-80 %: an index of our tables
 PPA_LOAD = 0.01     # pF
-KIT_TYP_LIB = C.KIT_LIB_DIR / C.KIT_CORNERS["typ"][1]
+KIT_TYP = corners.KIT["kit_typ"]
+KIT_TYP_LIB = stdcell_lib(KIT_TYP.liberty)
+TYP, HOT, SLOW = corners.SIGNOFF["typ"], corners.LEAKAGE["hot"], corners.SIGNOFF["slow"]
 
 
 def _pw(w: float) -> str:
@@ -47,7 +50,8 @@ def _stats(ch: dict) -> tuple:
 
 
 def kit_latch(work: Path) -> dict:
-    return {w: C.kit_latch_leakage(w, work) for w in ("typ", "hot", "slow")}
+    """The kit latch on the leakage bench at the kit corners beside typ, hot and slow."""
+    return {w: C.kit_latch_leakage(corners.KIT[f"kit_{w}"], work) for w in ("typ", "hot", "slow")}
 
 
 def write_atomic(path: Path, text: str):
@@ -78,9 +82,9 @@ def leakage_report(names: list, chars: dict, kit: dict) -> str:
          "",
          "| corner | models | supply | temperature |",
          "|---|---|---|---|",
-         f"| typical | {C.CORNERS['typ'].model} (hv) | {C.CORNERS['typ'].vdd:.2f} V | {C.CORNERS['typ'].temp:g} C |",
-         f"| hot | {C.HOT.model} (hv) | {C.HOT.vdd:.2f} V | {C.HOT.temp:g} C |",
-         f"| slow (Liberty corner) | {C.CORNERS['slow'].model} (hv) | {C.CORNERS['slow'].vdd:.2f} V | {C.CORNERS['slow'].temp:g} C |",
+         f"| typical | {TYP.model} ({TYP.models}) | {TYP.vdd:.2f} V | {TYP.temp:g} C |",
+         f"| hot | {HOT.model} ({HOT.models}) | {HOT.vdd:.2f} V | {HOT.temp:g} C |",
+         f"| slow (Liberty corner) | {SLOW.model} ({SLOW.models}) | {SLOW.vdd:.2f} V | {SLOW.temp:g} C |",
          "",
          "## The same bench on the kit's latch sg13g2_dlhq_1",
          "",
@@ -176,13 +180,13 @@ def _cell_ppa(lib, cell: str, vdd: float) -> dict:
 def ppa_report(names: list, typ_lib: Path) -> str:
     ours = LIB.parse_liberty(Path(typ_lib).read_text())
     kit = LIB.parse_liberty(KIT_TYP_LIB.read_text())
-    V = C.CORNERS["typ"].vdd
+    V = TYP.vdd
     L = ["# rukeep PPA beside the kit",
          "",
          "Written by `python -m rukeep.build` from its own run (rukeep/char_report.py).",
          "",
-         f"rukeep: Liberty typ ({C.CORNERS['typ'].lib_name}.lib: mos_tt, 3.30 V, 25 C, our ngspice characterisation).",
-         f"Kit: sg13g2_stdcell Liberty typ ({KIT_TYP_LIB.name}: 1.20 V, 25 C), the cell of the same function (cell.toml `kit`).",
+         f"rukeep: Liberty typ ({TYP.lib_name}.lib: {TYP.model}, {TYP.vdd:.2f} V, {TYP.temp:g} C, our ngspice characterisation).",
+         f"Kit: sg13g2_stdcell Liberty typ ({KIT_TYP_LIB.name}: {KIT_TYP.vdd:.2f} V, {KIT_TYP.temp:g} C), the cell of the same function (cell.toml `kit`).",
          f"Operating point for both: input slew {PPA_SLEW:g} ns (20-80 %), load {PPA_LOAD * 1000:g} fF; values by bilinear",
          "interpolation in each Liberty's own tables (check 5b keeps ours within 10 % of a fresh simulation between indices).",
          "Delay: worst arc (unconditional arcs), mean of cell_rise and cell_fall. Energy per output transition: mean of",
@@ -226,8 +230,8 @@ def library_step(results: dict) -> dict:
         chars = {c: LIB.load_chars(names, c) for c in ("typ", "hot", "slow")}
         kit = kit_latch(BUILD / "kit_latch")
         write_atomic(ROOT / "reports" / "leakage.md", leakage_report(names, chars, kit))
-        write_atomic(ROOT / "reports" / "ppa.md", ppa_report(names, LIB.lib_path(C.CORNERS["typ"])))
-    except (C.CharError, LIB.LibertyError, OSError, KeyError) as e:
+        write_atomic(ROOT / "reports" / "ppa.md", ppa_report(names, LIB.lib_path(TYP)))
+    except (C.CharError, SpiceError, LIB.LibertyError, OSError, KeyError) as e:
         return {"errors": [f"reports/leakage.md, reports/ppa.md: {type(e).__name__}: {e}"]}
     kt = kit["typ"]
     return {"kit_dlhq_1_bench_pW": {w: sum(s["power"] for s in kit[w]["states"]) / len(kit[w]["states"]) * 1e12

@@ -23,6 +23,11 @@ XSCHEMRC = KIT / "libs.tech" / "xschem" / "xschemrc"
 OPENRCX = KIT / "libs.tech" / "librelane" / "openrcx"
 
 
+def stdcell_lib(liberty: str) -> Path:
+    """The kit's standard-cell Liberty file of a Liberty library name (corners.KIT's `liberty`)."""
+    return STDCELL_LIB / f"{liberty}.lib"
+
+
 def env(**extra) -> dict:
     """The environment of a kit tool run (xschem, ngspice, klayout-pex): PDK_ROOT and PDK set."""
     return dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, **extra)

@@ -169,7 +169,7 @@ def net_above(layers: dict, pin: kdb.Region) -> dict:
 
 
 def directions(name: str) -> dict:
-    from .characterise import pin_directions
+    from .characterise.netlists import pin_directions
     spice = BUILD / "cells" / name / f"{name}.spice"
     if not spice.exists():
         raise LefError(f"{name}: schematic netlist {spice} is missing (run the build)")

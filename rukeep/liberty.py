@@ -1,16 +1,16 @@
-"""The Liberty views, from our own ngspice characterisation (rukeep/characterise.py):
+"""The Liberty views, from our own ngspice characterisation (rukeep/characterise/):
 
     python -m rukeep.liberty            # views/rukeep_<corner>_<V>V_<T>C.lib from build/cells/*/char
 
 (the build's library step does the same, with views/rukeep.lef; views/ is committed).
 
-Corners, named as the kit names its own: typ 3.30 V 25 C (mos_tt), slow 3.00 V
-125 C (mos_ss), fast 3.60 V -40 C (mos_ff).
+Corners: the sign-off corners of rukeep.corners (typ, slow, fast, from the sign-off spec),
+each file named by its corner's Liberty name.
 
 Per cell: area (= LEF SIZE, from the layout boundary), pg_pin VDD / VSS,
 pin capacitance (rise / fall and their ranges), NLDM cell_rise / cell_fall /
 rise_transition / fall_transition 7 x 7 over input slew x load (indices in
-rukeep/characterise.py: SLEWS, LOADS x drive), internal_power rise / fall on
+rukeep/characterise/bench.py: SLEWS, LOADS x drive), internal_power rise / fall on
 the same indices (energy per transition, pJ), leakage_power per input state with
 `when`, cell_leakage_power (mean over the states), max_transition on inputs,
 max_capacitance on outputs; dont_use on tap and fill.  An input with several
@@ -27,7 +27,10 @@ import sys
 from pathlib import Path
 
 from . import characterise as C
+from . import corners
 from . import lef as LEF
+from .corners import Corner
+from .expr import when_string
 from .library import BUILD, cell_info, cell_names
 from .libread import Group, LibertyError, bilinear, cell_arcs, parse_liberty, table  # noqa: F401 (readers, re-exported)
 
@@ -42,7 +45,7 @@ def num(x: float) -> str:
     return "0" if s in ("-0", "0", "-0.0") else s
 
 
-def lib_path(corner: C.Corner, folder: Path = LEF.VIEWS) -> Path:
+def lib_path(corner: Corner, folder: Path = LEF.VIEWS) -> Path:
     return Path(folder) / f"{corner.lib_name}.lib"
 
 
@@ -128,7 +131,7 @@ def cell_group(name: str, ch: dict, area: float) -> list:
         L.append(f"{I}  leakage_power () {{")
         L.append(f"{I}    value : {num(s['power'] * 1e12)};")
         if s["state"]:
-            L.append(f'{I}    when : "{C.when_string(s["state"])}";')
+            L.append(f'{I}    when : "{when_string(s["state"])}";')
         L.append(f"{I}  }}")
     L += [f"{I}  pg_pin (VDD) {{", f"{I}    pg_type : primary_power;", f"{I}    voltage_name : VDD;", f"{I}  }}",
           f"{I}  pg_pin (VSS) {{", f"{I}    pg_type : primary_ground;", f"{I}    voltage_name : VSS;", f"{I}  }}"]
@@ -173,7 +176,7 @@ def cell_group(name: str, ch: dict, area: float) -> list:
                   f"{I}      timing_sense : {a['sense']};"]
             L.append(f"{I}      timing_type : {tt};")
             if a["side"] is not None:
-                L += [f'{I}      when : "{C.when_string(a["side"])}";',
+                L += [f'{I}      when : "{when_string(a["side"])}";',
                       f'{I}      sdf_cond : "{_sdf_cond(a["side"])}";']
             for t in TABLES:
                 if t in a:
@@ -184,7 +187,7 @@ def cell_group(name: str, ch: dict, area: float) -> list:
                 continue
             L += [f"{I}    internal_power () {{", f'{I}      related_pin : "{a["input"]}";']
             if a["side"] is not None:
-                L.append(f'{I}      when : "{C.when_string(a["side"])}";')
+                L.append(f'{I}      when : "{when_string(a["side"])}";')
             L += _table("rise_power", etemp, a["rise_energy"], I + "      ")
             L += _table("fall_power", etemp, a["fall_energy"], I + "      ")
             L.append(f"{I}    }}")
@@ -230,7 +233,7 @@ def cell_group(name: str, ch: dict, area: float) -> list:
     return L
 
 
-def liberty_text(corner: C.Corner, chars: dict, areas: dict) -> str:
+def liberty_text(corner: Corner, chars: dict, areas: dict) -> str:
     """chars: {cell: characterisation dict of this corner}; areas: {cell: um2}."""
     name = corner.lib_name
     srcs = sorted({c["netlist"] for c in chars.values()})
@@ -318,7 +321,7 @@ def areas(names: list) -> dict:
 def texts(names: list, folder: Path = LEF.VIEWS) -> dict:
     """{path: text} of the three Liberty files (nothing written)."""
     ar = areas(names)
-    return {lib_path(c, folder): liberty_text(c, load_chars(names, c.name), ar) for c in C.CORNERS.values()}
+    return {lib_path(c, folder): liberty_text(c, load_chars(names, c.name), ar) for c in corners.SIGNOFF.values()}
 
 
 def write(names: list = None, folder: Path = LEF.VIEWS, with_lef: bool = False) -> list:

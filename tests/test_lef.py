@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from rukeep import characterise as C
+from rukeep import corners
 from rukeep import lef, liberty, library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,7 +140,7 @@ def size_area_faults(lef_text: str, lib_texts: dict) -> list:
 
 
 def _libs() -> dict:
-    return {p.name: p.read_text() for p in (liberty.lib_path(c, ROOT / "views") for c in C.CORNERS.values())}
+    return {p.name: p.read_text() for p in (liberty.lib_path(c, ROOT / "views") for c in corners.SIGNOFF.values())}
 
 
 def test_lef_size_equals_liberty_area():
@@ -191,7 +191,7 @@ exit
     return faults
 
 
-LIBS = [liberty.lib_path(c, ROOT / "views") for c in C.CORNERS.values()]
+LIBS = [liberty.lib_path(c, ROOT / "views") for c in corners.SIGNOFF.values()]
 
 
 def test_openroad_finds_a_liberty_cell_for_every_macro(work):

@@ -13,14 +13,15 @@ from pathlib import Path
 import pytest
 
 from rukeep import characterise as C
-from rukeep import liberty, library
+from rukeep import corners, liberty, library
+from rukeep.expr import when_string
 from rukeep.library import BUILD
 
 from test_lef import differences, git_head
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = library.cell_names()
-CORNERS = list(C.CORNERS.values())
+CORNERS = list(corners.SIGNOFF.values())
 TOL = 0.10
 
 
@@ -86,7 +87,7 @@ def resimulated(views, tmp_path_factory):
     def one(n):
         p = check_point(n)
         a = p["arc"]
-        args = (n, BUILD / "cells" / n, C.CORNERS["typ"], a["input"], a["output"], a["side"],
+        args = (n, BUILD / "cells" / n, corners.SIGNOFF["typ"], a["input"], a["output"], a["side"],
                 a["sense"], p["slew"], p["load"])
         m = C.resimulate(*args, work / n)                  # the full extracted RC netlist
         lumped = C.resimulate(*args, work / n / "lumped",   # the one the tables come from
@@ -101,7 +102,7 @@ def arc_faults(lib_text: str, name: str, point: dict) -> list:
     """Compare a re-simulated arc with the bilinear interpolation of its tables."""
     lib = liberty.parse_liberty(lib_text)
     a = point["arc"]
-    when = C.when_string(a["side"]) if a["n_sides"] > 1 else None
+    when = when_string(a["side"]) if a["n_sides"] > 1 else None
     arcs = [x for x in liberty.cell_arcs(lib, name)
             if x["related_pin"] == a["input"] and x["output"] == a["output"] and x["when"] == when]
     if len(arcs) != 1:
@@ -148,7 +149,7 @@ def test_wire_r_check_catches_a_netlist_with_wrong_capacitors(resimulated, work)
         lines.append(l)
     bad.write_text("\n".join(lines) + "\n")
     a = p["arc"]
-    m = C.resimulate(n, BUILD / "cells" / n, C.CORNERS["typ"], a["input"], a["output"], a["side"],
+    m = C.resimulate(n, BUILD / "cells" / n, corners.SIGNOFF["typ"], a["input"], a["output"], a["side"],
                      a["sense"], p["slew"], p["load"], work / "10x_c", netlist=bad)
     assert wire_r_faults(n, {**p, "lumped": m})
 
@@ -171,7 +172,7 @@ def _halve_checked_delay(text: str, name: str, arc: dict) -> str:
     """The cell_rise / cell_fall table of the checked arc (its related_pin and `when`;
     the writer also puts an unconditional arc first for a pin with several sides)
     with every value halved."""
-    when = C.when_string(arc["side"]) if arc["n_sides"] > 1 else None
+    when = when_string(arc["side"]) if arc["n_sides"] > 1 else None
     start = text.index(f"  cell ({name}) {{")
     end = text.find("\n  cell (", start + 1)
     end = len(text) if end < 0 else end

@@ -126,16 +126,16 @@ def specify_faults(v_text: str, lib_text: str) -> list:
 
 
 def test_specify_blocks_match_the_liberty():
-    from rukeep import characterise as C, liberty
+    from rukeep import corners, liberty
     v = (VIEWS / "rukeep.v").read_text()
-    for c in C.CORNERS.values():
+    for c in corners.SIGNOFF.values():
         assert specify_faults(v, liberty.lib_path(c, VIEWS).read_text()) == [], c.name
 
 
 def test_specify_check_catches_missing_checks():
-    from rukeep import characterise as C, liberty
+    from rukeep import corners, liberty
     v = (VIEWS / "rukeep.v").read_text()
-    lib = liberty.lib_path(C.CORNERS["typ"], VIEWS).read_text()
+    lib = liberty.lib_path(corners.SIGNOFF["typ"], VIEWS).read_text()
     bad = re.sub(r"\n\s*\$width\(negedge RESET_B, 0\);", "", v)
     bad = bad.replace("(A => Y) = (0, 0);", "", 1)
     faults = specify_faults(bad, lib)
