@@ -44,7 +44,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
 | `rukeep/memcells.py`, `rukeep/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
 | `rukeep/adder_layout.py`, `rukeep/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.adder --full` redoes the sweep, the build re-runs its four 3.3 V points |
-| `rukeep/characterise.py` | our own ngspice characterisation of every cell on its extracted netlist (typ mos_tt 3.30 V 25 C, slow mos_ss 3.00 V 125 C, fast mos_ff 3.60 V -40 C, and hot tt 125 C for leakage): arcs found from `cell.toml`, 7x7 delay / transition / energy, leakage per state, latch / flip-flop timing; `build/cells/<name>/char/*.json` |
+| `rukeep/characterise/` | our own ngspice characterisation of every cell on its extracted netlist at the sign-off corners of `rukeep/corners.py` (typ, slow, fast; and hot for leakage), one module per job: `comb.py` arcs found from `cell.toml` with 7x7 delay / transition / energy, `seq.py` / `constraints.py` latch / flip-flop arcs and constraints on the bench of `seqbench.py`, `leakage.py` leakage per state, `pincap.py` pin capacitance, `driver.py` the cell step; `build/cells/<name>/char/*.json` |
 | `rukeep/liberty.py`, `rukeep/lef.py`, `views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/rukeep.lef` | the Liberty files and the LEF (from the layouts); written by the build, committed |
 | `rukeep/crosscheck/` | the independent check of the Liberty views (`python -m rukeep.crosscheck [--jobs N]`): no code shared with the characteriser; its own decks on the full extracted RC netlists (wires shorted by its own merge for DC runs and constraint searches), stimulus (ideal ramps and the extracted rk_inv_1 as a driver), searches and measurements, compared with the Liberty's own interpolation between the indices; `reports/crosscheck.md`, `tests/test_crosscheck.py` |
 | `rukeep/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
@@ -74,7 +74,7 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
   transparent latch: D->Q) is at most 10 % later than with the constraint far met (10 % of the larger of that
   delay and the same arc's at the fastest data slew: a 3.2 ns data ramp can put Q's 50 % point before D's)
   and an output that must
-  hold moves by less than 10 % of VDD (`characterise.PUSHOUT`, `GLITCH`), so setup + hold is a real window.
+  hold moves by less than 10 % of VDD (`characterise/constraints.py`: `PUSHOUT`, `GLITCH`), so setup + hold is a real window.
   Every run uses the extracted netlist (klayout-pex, R and C) with its wire resistors shorted
   (`rukeep.pex.lumped`: every device and capacitance kept; a cell's wires are 0.03-34 ohm against kilo-ohm
   channels; one rk_dfrbp_1 constraint deck ran in 2.2 s instead of 10.6 s); `make test` re-simulates one arc per cell on the full RC netlist
