@@ -196,16 +196,6 @@ def deck(name: str, netlist: Path, ports: list, inputs: list, outputs: list, vec
     return "\n".join(L) + "\n"
 
 
-# Until rukeep.characterise runs on rukeep.spice (issue 12, moved on its own branch) it imports
-# these three from here; nothing else does.  Remove them when it no longer does.
-OP_HELP, shunt_power = spice.OP_HELP, spice.shunt_power
-
-
-def write_spiceinit(work: Path):
-    Path(work).mkdir(parents=True, exist_ok=True)
-    (Path(work) / ".spiceinit").write_text(spice.spiceinit())
-
-
 def run_ngspice(name: str, text: str, work: Path, what: str) -> str:
     """spice.run, its failure named as this check's."""
     try:
