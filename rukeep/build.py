@@ -87,23 +87,23 @@ def build_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> d
 
 def cell_steps() -> list:
     """Per-cell steps after sign-off, in order: each is f(name, out_dir, res) -> dict of
-    results to merge into res; failures go in its "errors" list.  Imported lazily so a step's module may be heavy."""
-    from . import characterise, simulate
-    return [simulate.step,      # klayout-pex extraction, then ngspice vs Verilog at typ and slow
-            characterise.step]  # Liberty data on the extracted netlist: typ, slow, fast (+ hot leakage)
+    results to merge into res; failures go in its "errors" list (a failure stops the cell's
+    later steps).  Imported lazily so a step's module may be heavy."""
+    from . import benches, characterise, pex
+    return [pex.step,                   # klayout-pex extraction
+            *benches.cell_steps(),      # the benches found in rukeep/benches (the functional check)
+            characterise.step]          # Liberty data on the extracted netlist at every corner
 
 
 def library_steps() -> list:
     """Steps after cells are built: (f(results) -> dict merged into results["library"],
     the cells it needs, or None for every cell).  A step that names its cells starts
     as soon as those are signed off, beside the cells still building; the others run
-    in this order at the end."""
-    from . import adder, char_report, liberty, memory, verilog
+    in this order at the end: the views, then the benches found in rukeep/benches."""
+    from . import benches, liberty, verilog
     return [(verilog.library_step, None),   # views/rukeep.v and views/rukeep.cdl
-            (liberty.library_step, None),   # views/rukeep.lef and the three Liberty files
-            (char_report.library_step, None),   # reports/leakage.md, reports/ppa.md
-            (memory.step, set(memory.CELLS)),   # memory lines: long hold, energy, leakage, keeper, arrays
-            (adder.step, set(adder.ORDERINGS.values()))]   # adder bench: the 3.3 V points of the committed sweep
+            (liberty.library_step, None),   # views/rukeep.lef and the Liberty file of every corner
+            *benches.library_steps()]
 
 
 def build_library(names: list, build: Path = BUILD) -> tuple:

@@ -243,7 +243,7 @@ def liberty_text(corner: Corner, chars: dict, areas: dict) -> str:
     L = ["/*",
          f" rukeep {corner.name}: {corner.model}, {corner.vdd:.2f} V, {corner.temp:g} C.",
          " 3.3 V standard cells for IHP SG13G2 from sg13_hv_nmos / sg13_hv_pmos only.",
-         " Written by rukeep/liberty.py from our own ngspice runs (rukeep/characterise.py) on the",
+         " Written by rukeep/liberty.py from our own ngspice runs (rukeep/characterise/) on the",
          f" {' and '.join(srcs)} netlists of the cells; do not edit.",
          f" Table index_1: input slew (20-80 %, ns) {', '.join(num(s) for s in slews)}.",
          f" Table index_2: load (pF) {', '.join(num(c) for c in C.LOADS)} times the drive strength (_N in the cell name).",

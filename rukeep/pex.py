@@ -39,6 +39,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from . import kit
@@ -445,3 +446,17 @@ def info(name: str, out_dir: Path) -> dict:
     if not f.exists():
         raise PexError(f"{name}: {f} is missing (run extract first)")
     return json.loads(f.read_text())
+
+
+def step(name: str, out_dir: Path, res: dict) -> dict:
+    """The build's cell step after sign-off: extract the cell (the benches and the
+    characterisation run on its netlist)."""
+    t0 = time.time()
+    try:
+        extract(name, out_dir)
+    except PexError as e:
+        return {"errors": [str(e)]}
+    return {"pex_seconds": round(time.time() - t0, 1),
+            "pex": {k: v for k, v in info(name, out_dir).items()
+                    if k in ("devices", "capacitors", "resistors", "total_cap_fF")},
+            "errors": []}

@@ -37,7 +37,7 @@ class ModelError(Exception):
 
 
 # three-valued evaluation of a parsed expression (0, 1, None = unknown), as the
-# Verilog models see it; rukeep.simulate reads it from here
+# Verilog models see it; rukeep.benches.simulate reads it from here
 evaluate = evaluate_x
 
 

@@ -1,8 +1,8 @@
 """The two-bit dynamic adders and their energy bench (issue 6).
 
-The full supply sweep (python -m rukeep.adder --full) is committed as
+The full supply sweep (python -m rukeep.benches.adder --full) is committed as
 reports/adder.json with the report and plot written from it; the build's step
-(rukeep.adder.step) re-runs 3.3 V of every sweep on this build's netlists and
+(rukeep.benches.adder.step) re-runs 3.3 V of every sweep on this build's netlists and
 compares them.
 Here: that the step ran and agreed, that every vector was correct at 3.3 V in
 both orderings, that the report is what the sweep gives, and a damaged case
@@ -12,7 +12,8 @@ import json
 
 import pytest
 
-from rukeep import adder, library
+from rukeep import library
+from rukeep.benches import adder
 
 from conftest import ROOT
 
@@ -20,7 +21,7 @@ from conftest import ROOT
 @pytest.fixture(scope="module")
 def full():
     if not adder.FULL.exists():
-        pytest.fail(f"{adder.FULL} is missing: run python -m rukeep.adder --full")
+        pytest.fail(f"{adder.FULL} is missing: run python -m rukeep.benches.adder --full")
     return json.loads(adder.FULL.read_text())
 
 

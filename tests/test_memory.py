@@ -1,5 +1,5 @@
 """Memory-side cells (issue 5): the long-hold benches on extracted netlists (run by the build,
-rukeep.memory.step), the arrays abutted, and a gate-level test of small arrays built from the
+rukeep.benches.memory.step), the arrays abutted, and a gate-level test of small arrays built from the
 cells' Verilog models against behavioural references (tests/cases/memory/)."""
 import json
 import re
@@ -7,7 +7,8 @@ import subprocess
 
 import pytest
 
-from rukeep import library, memory, verilog
+from rukeep import library, verilog
+from rukeep.benches import memory
 
 from conftest import CASES, ROOT
 

@@ -1,4 +1,4 @@
-"""Extraction (rukeep.pex) and the functional check of extracted cells (rukeep.simulate).
+"""Extraction (rukeep.pex) and the functional check of extracted cells (rukeep.benches.simulate).
 
 The build ran both for every cell; these tests check its results and that the
 check catches damage: an inner node cut in an extracted netlist, two inputs of
@@ -15,7 +15,8 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from rukeep import expr, library, pex, simulate, verilog
+from rukeep import expr, library, pex, verilog
+from rukeep.benches import simulate
 
 BUILD = ROOT / "build"
 

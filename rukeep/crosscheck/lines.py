@@ -2,7 +2,7 @@
 of 16 cells with its line cells, the 8-bit ripple of four two-bit adders, and an
 extracted netlist with its wire resistors shorted.
 
-Written for the check alone: nothing here comes from rukeep/memory.py, adder.py or
+Written for the check alone: nothing here comes from rukeep/benches/memory.py, adder.py or
 pex.py.  The line and the ripple are wired as the reports describe them
 (reports/memory.md "a line of 16 cells ... and its line cells", reports/adder.md
 "four cells in a ripple (8 bits), 10 fF on every output")."""

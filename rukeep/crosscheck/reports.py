@@ -2,8 +2,8 @@
 reports/leakage.md, reports/memory.md and reports/adder.md, measured by the check's own
 benches and compared with the report's text.
 
-The benches share no code with the writers of those reports (rukeep/char_report.py,
-characterise.py, memory.py, adder.py, simulate.py): the decks, stimuli and measurements
+The benches share no code with the writers of those reports (rukeep/benches/char_report.py,
+rukeep/characterise/, memory.py, adder.py, simulate.py): the decks, stimuli and measurements
 are written here (netlists of lines and ripples in lines.py); corners, deck runs and run
 folders come from sim.py, crossings and integrals from wave.py.  What the reports say of
 their benches (corner, supply, slew, load, cycle, vectors, what is summed) is re-created
@@ -312,7 +312,7 @@ HOLD_S = 1e-3           # memory.md: 1 ms
 HOLD_LIMIT = 0.10       # memory.md: within 10 % of VDD
 T_MEM = 40e-9           # memory.md: one cycle of 40 ns
 EDGE_MEM = 0.5e-9       # memory.md: 0.5 ns ramps
-# memory.md leaves the ROM's code open for the energy bench; rukeep/memory.py's energy bench
+# memory.md leaves the ROM's code open for the energy bench; rukeep/benches/memory.py's energy bench
 # has cell 0 = 1, cell 1 = 0, then 0 0 1 1 ... (a rk_rom0 does not load the bitline): the same here
 ROM_ENERGY_CODE = [1, 0] + [(i // 2) % 2 for i in range(2, LN.N_LINE)]
 ROM_STANDBY_CODE = [1 - i % 2 for i in range(LN.N_LINE)]      # memory.md "code 1010..."

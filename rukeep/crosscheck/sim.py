@@ -1,6 +1,6 @@
 """ngspice for the independent check: corners, decks, runs, CPU accounting.
 
-Nothing here comes from the characteriser (rukeep/characterise.py, simulate.py): the
+Nothing here comes from the characteriser (rukeep/characterise/, rukeep/benches/simulate.py): the
 check writes its own decks, runs its own processes and reads its own result files.
 
 * Corners: [corners.typ|slow|fast] of the project's copy of the sign-off spec

@@ -1,7 +1,7 @@
 """The energy bench of the two-bit dynamic adders (issue 6):
-    python -m rukeep.adder --full    the full sweep: reports/adder.json, adder.md, adder.svg
-    python -m rukeep.adder           re-run the check points against reports/adder.json
-    python -m rukeep.adder --report  rewrite adder.md / adder.svg from reports/adder.json
+    python -m rukeep.benches.adder --full    the full sweep: reports/adder.json, adder.md, adder.svg
+    python -m rukeep.benches.adder           re-run the check points against reports/adder.json
+    python -m rukeep.benches.adder --report  rewrite adder.md / adder.svg from reports/adder.json
 
 Four cells in a ripple (an 8-bit adder), 10 fF on every output, the 100
 vectors of tests/cases/adder_vectors.txt, one four-phase cycle per vector:
@@ -45,11 +45,11 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from . import cores
-from . import kit, pex, spice
-from .corners import corner as corner_of
+from .. import cores
+from .. import kit, pex, spice
+from ..corners import corner as corner_of
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 OUT = BUILD / "adder"
 VECTORS = ROOT / "tests" / "cases" / "adder_vectors.txt"
@@ -106,7 +106,7 @@ def make_vectors(seed: int = SEED, n: int = N_VECTORS) -> list:
 
 
 def write_vectors(path: Path = VECTORS, seed: int = SEED):
-    lines = [f"# adder bench vectors: a b carry-in (8-bit a, b), random.Random({seed}); see rukeep/adder.py"]
+    lines = [f"# adder bench vectors: a b carry-in (8-bit a, b), random.Random({seed}); see rukeep/benches/adder.py"]
     lines += [f"{a} {b} {c}" for a, b, c in make_vectors(seed)]
     path.write_text("\n".join(lines) + "\n")
 
@@ -475,7 +475,7 @@ def run(kinds=("schematic", "extracted"), jobs: int | None = None, work: Path = 
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     res = {"vectors": len(vectors), "seed": SEED, "stages": STAGES, "cload_fF": CLOAD * 1e15, "jobs": jobs,
-           "v_step": V_STEP, "models": "kit models with swimpact=0 in sg13g2_hv_nmos_psp (see rukeep/adder.py)"}
+           "v_step": V_STEP, "models": "kit models with swimpact=0 in sg13g2_hv_nmos_psp (see rukeep/benches/adder.py)"}
     for k in kinds:
         res[k] = {}
         for o in ORDERINGS:
@@ -556,9 +556,9 @@ def render_report(res: dict) -> str:
     sc = corner_of(SWEEP_CORNER)
     L = ["# Two-bit dynamic adder: carry-near against carry-far",
          "",
-         "Written by `python -m rukeep.adder --full` from the full sweep in `reports/adder.json`; do not edit.",
+         "Written by `python -m rukeep.benches.adder --full` from the full sweep in `reports/adder.json`; do not edit.",
          f"The build re-runs {V_TOP:g} V of every sweep (both orderings, schematic and extracted) and fails if they",
-         "differ from `reports/adder.json` (rukeep.adder.step).",
+         "differ from `reports/adder.json` (rukeep.benches.adder.step).",
          "",
          "The cell of `shared/refs/000_9e20d223847e5ee4.txt` (Sections 2.2, 3 and 3.2), built twice from the same",
          "transistors: `rk_add2_cfar` (carry transistors next to the Req footer, the reference, = 1) and",
@@ -650,7 +650,7 @@ def render_report(res: dict) -> str:
     conts = sum(p.get("continued", 0) for k in ("schematic", "extracted") if k in res for o in ORDERINGS
                 for p in res[k][o]["points"])
     L += ["", f"Sweep: {runs} ngspice runs, of which {conts} stopped early and were continued "
-              f"(see `SIM_OPTIONS` in `rukeep/adder.py`); {res['seconds'] / 60:.0f} min on {res.get('jobs', '?')} "
+              f"(see `SIM_OPTIONS` in `rukeep/benches/adder.py`); {res['seconds'] / 60:.0f} min on {res.get('jobs', '?')} "
               f"parallel jobs on a shared 8-core machine.", ""]
     return "\n".join(L)
 
@@ -796,7 +796,7 @@ def step(results: dict) -> dict:
     extracted, both orderings)
     and compare them with the committed full sweep (reports/adder.json); the
     report and plot must be what that sweep gives.  The full sweep itself is
-    `python -m rukeep.adder --full` (see the report for its cost)."""
+    `python -m rukeep.benches.adder --full` (see the report for its cost)."""
     cells = list(ORDERINGS.values())
     if not set(cells) <= set(results["cells"]):
         return {"adder": "not run (a subset of cells was built)"}
@@ -804,7 +804,7 @@ def step(results: dict) -> dict:
     if bad:
         return {"adder": "not run", "errors": [f"adder bench: cell(s) not signed off: {', '.join(bad)}"]}
     if not FULL.exists():
-        return {"adder": "not run", "errors": [f"adder bench: {FULL} is missing: run python -m rukeep.adder --full"]}
+        return {"adder": "not run", "errors": [f"adder bench: {FULL} is missing: run python -m rukeep.benches.adder --full"]}
     full = json.loads(FULL.read_text())
     try:
         rerun = run_points(check_points(full))
@@ -818,6 +818,10 @@ def step(results: dict) -> dict:
     return {"adder": {"seconds": rerun["seconds"], "points": sum(len(v) for byo in rerun["points"].values()
                                                                 for v in byo.values())},
             "errors": errs}
+
+
+# starts as soon as both adders are signed off
+LIBRARY_STEP = (step, set(ORDERINGS.values()), 30)
 
 
 def main(argv=None) -> int:

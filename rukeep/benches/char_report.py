@@ -18,12 +18,12 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import characterise as C
-from . import corners
-from . import liberty as LIB
-from .kit import stdcell_lib
-from .library import BUILD, CELLS_DIR, ROOT, cell_info, cell_names
-from .spice import SpiceError
+from .. import characterise as C
+from .. import corners
+from .. import liberty as LIB
+from ..kit import stdcell_lib
+from ..library import BUILD, CELLS_DIR, ROOT, cell_info, cell_names
+from ..spice import SpiceError
 
 PPA_SLEW = 0.15     # ns, 20-80 %: an index of our tables
 PPA_LOAD = 0.01     # pF
@@ -66,7 +66,7 @@ def leakage_report(names: list, chars: dict, kit: dict) -> str:
     kmean = sum(s["power"] for s in kt["states"]) / len(kt["states"])
     L = ["# rukeep leakage",
          "",
-         "Written by `python -m rukeep.build` from its own run (rukeep/characterise.py, rukeep/char_report.py).",
+         "Written by `python -m rukeep.build` from its own run (rukeep/characterise/, rukeep/benches/char_report.py).",
          "",
          "Bench: one ngspice `.op` with one instance of the cell per state, each with its own VDD source;",
          "leakage = the power delivered by VDD and by the input sources (gate and junction leakage through the inputs",
@@ -183,7 +183,7 @@ def ppa_report(names: list, typ_lib: Path) -> str:
     V = TYP.vdd
     L = ["# rukeep PPA beside the kit",
          "",
-         "Written by `python -m rukeep.build` from its own run (rukeep/char_report.py).",
+         "Written by `python -m rukeep.build` from its own run (rukeep/benches/char_report.py).",
          "",
          f"rukeep: Liberty typ ({TYP.lib_name}.lib: {TYP.model}, {TYP.vdd:.2f} V, {TYP.temp:g} C, our ngspice characterisation).",
          f"Kit: sg13g2_stdcell Liberty typ ({KIT_TYP_LIB.name}: {KIT_TYP.vdd:.2f} V, {KIT_TYP.temp:g} C), the cell of the same function (cell.toml `kit`).",
@@ -236,3 +236,9 @@ def library_step(results: dict) -> dict:
     kt = kit["typ"]
     return {"kit_dlhq_1_bench_pW": {w: sum(s["power"] for s in kit[w]["states"]) / len(kit[w]["states"]) * 1e12
                                     for w in kit}}
+
+
+# after the views (it reads the typ Liberty): the first of the benches that wait for every cell
+LIBRARY_STEP = (library_step, None, 10)
+
+

@@ -1,4 +1,4 @@
-"""Does the extracted cell do what its Verilog model says?  python -m rukeep.simulate CELL...
+"""Does the extracted cell do what its Verilog model says?  python -m rukeep.benches.simulate CELL...
 
 Per cell and corner, one ngspice run of the extracted netlist (rukeep.pex) and
 one Icarus run of the cell's Verilog model (rukeep.verilog, the same text as in
@@ -35,9 +35,9 @@ import time
 from collections import deque
 from pathlib import Path
 
-from . import library, pex, spice, verilog
-from .corners import corner as corner_of
-from .library import BUILD, CELLS_DIR
+from .. import library, pex, spice, verilog
+from ..corners import corner as corner_of
+from ..library import BUILD, CELLS_DIR
 
 CORNERS = ("typ", "slow")        # the check's corners, by name in rukeep.corners
 STEP_NS = 10.0
@@ -351,17 +351,9 @@ def check(name: str, out_dir: Path, corner: str, netlist: Path | None = None, mo
 
 
 def step(name: str, out_dir: Path, res: dict) -> dict:
-    """build.py cell step: extract, then the check at both corners."""
+    """The build's cell step (after the extraction): the check at every corner of CORNERS."""
     t0 = time.time()
     out = {"errors": []}
-    try:
-        pex.extract(name, out_dir)
-        out["pex_seconds"] = round(time.time() - t0, 1)
-        out["pex"] = {k: v for k, v in pex.info(name, out_dir).items()
-                      if k in ("devices", "capacitors", "resistors", "total_cap_fF")}
-    except pex.PexError as e:
-        out["errors"].append(str(e))
-        return out
     sims = {}
     for corner in CORNERS:
         t1 = time.time()
@@ -375,16 +367,23 @@ def step(name: str, out_dir: Path, res: dict) -> dict:
         r["seconds"] = round(time.time() - t1, 1)
         sims[corner] = r
     out["sim"] = sims
-    out["pex_sim_seconds"] = round(time.time() - t0, 1)
+    out["sim_seconds"] = round(time.time() - t0, 1)
     return out
 
 
+CELL_STEP = step
+
+
 def main(argv=None) -> int:
+    """Extract each named cell (or every cell) of the build again, then check it."""
     names = (argv if argv is not None else sys.argv[1:]) or library.cell_names()
     bad = 0
     for n in names:
-        r = step(n, BUILD / "cells" / n, {})
-        print(f"{n:14s} {'ok' if not r['errors'] else 'FAILED'}  {r.get('pex_sim_seconds', '-')} s  {r.get('sim', '')}")
+        out = BUILD / "cells" / n
+        r = pex.step(n, out, {})
+        if not r["errors"]:
+            r = step(n, out, {})
+        print(f"{n:14s} {'ok' if not r['errors'] else 'FAILED'}  {r.get('sim_seconds', '-')} s  {r.get('sim', '')}")
         for e in r["errors"]:
             print(f"    {e}")
         bad += bool(r["errors"])

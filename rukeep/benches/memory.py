@@ -1,5 +1,5 @@
 """Benches of the memory-side cells on a line of 16, on extracted netlists:
-python -m rukeep.memory [--schematic] [--quick]
+python -m rukeep.benches.memory [--schematic] [--quick]
 
 A line is what the array builds around one precharged node, every cell an
 instance of its extracted netlist (rukeep.pex), wired as the router wires them
@@ -48,11 +48,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cores
-from . import library, spice
-from .corners import corner as corner_of
-from .library import BUILD
-from .spice import OP_HELP
+from .. import cores
+from .. import library, spice
+from ..corners import corner as corner_of
+from ..library import BUILD
+from ..spice import OP_HELP
 
 WORK = BUILD / "memory"
 
@@ -418,7 +418,7 @@ def verilog_line(ln: Line, samples: list, models: dict | None = None) -> str:
     """The line as a Verilog netlist of the cells' models (views/rukeep.v text, or `models`
     {cell: module text} instead), driven by the same events as the SPICE deck, printing Y at
     each sample time."""
-    from . import verilog
+    from .. import verilog
     names = ln.used_cells()
     models = models or {}
     L = ["`timescale 1ns / 1ps"] + [models.get(n) or verilog.cell_model(n) for n in names]
@@ -689,9 +689,9 @@ def array_layouts(path: Path = WORK / "arrays.gds") -> tuple:
     Bitlines, word lines, search and match lines are left to the router (Metal2 and up).
     Returns (gds, [top cell names])."""
     import klayout.db as kdb
-    from . import draw
-    from . import row as R
-    from .row import nm
+    from .. import draw
+    from .. import row as R
+    from ..row import nm
     ly = draw.new_layout()
     c = {n: library.draw_into(ly, n) for n in CELLS + ["rk_tap", "rk_fill_1"]}
     H = nm(R.ROW_H)
@@ -740,7 +740,7 @@ def array_layouts(path: Path = WORK / "arrays.gds") -> tuple:
 
 def array_drc(work: Path = WORK) -> dict:
     """Kit DRC (full deck) of the three arrays, in one run."""
-    from . import drc
+    from .. import drc
     gds, top, arrays = array_layouts(work / "arrays.gds")
     d = drc.run(gds, top, work / "arrays" / "drc", flat=True)
     return {"top": top, "arrays": arrays, "errors": d.errors, "summary": d.summary()}
@@ -802,7 +802,7 @@ def run_all(source: str = "pex", quick: bool = False, jobs: int | None = None) -
 
 def _kit_latch(corner: str) -> dict:
     try:
-        from .characterise import kit_latch_leakage
+        from ..characterise import kit_latch_leakage
         r = kit_latch_leakage(corner, WORK / "dlhq_1")
     except Exception as e:
         return {"error": f"not measured ({type(e).__name__}: {e})"}
@@ -813,8 +813,8 @@ def _kit_latch(corner: str) -> dict:
 
 def areas() -> dict:
     """Cell sizes (um) from the drawn layouts."""
-    from .draw import cell_width, new_layout
-    from . import row as R
+    from ..draw import cell_width, new_layout
+    from .. import row as R
     ly = new_layout()
     return {c: {"w": cell_width(library.draw_into(ly, c)) / 1000, "h": R.ROW_H} for c in CELLS}
 
@@ -858,14 +858,14 @@ def _e(x: float, unit: str, scale: float) -> str:
 
 
 def report_text(res: dict) -> str:
-    from .report import kit_sizes
+    from ..report import kit_sizes
     a = res["area"]
     A = lambda *cs: sum(a[c]["w"] * a[c]["h"] for c in cs)
     line_area = A(*LINE_CELLS)
     kit = kit_sizes().get("sg13g2_dlhq_1", (0.0, 0.0))
     kit_area = kit[0] * kit[1]
     L = ["# rukeep memory-side cells", "",
-         "Written by `python -m rukeep.build` (library step `rukeep.memory.step`) from its own run "
+         "Written by `python -m rukeep.build` (library step `rukeep.benches.memory.step`) from its own run "
          "(build/memory/results.json); every figure below is measured by ngspice "
          f"({'extracted netlists (rukeep.pex, klayout-pex 2.5D RC), cells only: no routing parasitics' if res['source'] == 'pex' else 'schematic netlists'}) "
          f"on a line of {res['cells_per_line']} cells, except areas (drawn layouts) and the kit latch (its own netlist and models).",
@@ -1034,6 +1034,10 @@ def step(results: dict) -> dict:
     errs = checks(res)
     write_report(res)
     return {"memory": {"seconds": res["seconds"], "errors": len(errs)}, "errors": [f"memory: {e}" for e in errs]}
+
+
+# starts as soon as the line cells are signed off
+LIBRARY_STEP = (step, set(CELLS), 20)
 
 
 def main(argv=None) -> int:

@@ -40,17 +40,19 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/draw.py`, `rukeep/families.py` | the layout generator and the column descriptions of cell families |
 | `rukeep/library.py` | the cell list, `FAMILIES` (every layout family a `cell.toml` `[layout]` can name, with its arguments), context (tap / cell / tap) and abutment layouts |
 | `rukeep/drc.py`, `rukeep/lvs.py`, `rukeep/xor.py` | kit DRC, kit LVS, the XOR against kit cells |
-| `rukeep/pex.py`, `rukeep/simulate.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) and the check that each extracted cell matches its Verilog model in ngspice at typ and slow |
+| `rukeep/kit.py`, `rukeep/corners.py`, `tech/corners.toml`, `rukeep/spice.py` | the kit's paths; the one corner table (sign-off corners from `tests/fixtures/spec/signoff.toml`, bench and kit corners from `tech/corners.toml`); the one ngspice layer of the benches and the characteriser (runner, deck pieces, readers) |
+| `rukeep/pex.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) |
+| `rukeep/benches/` | the benches, found by the build (a module with `CELL_STEP` or `LIBRARY_STEP`): `simulate.py` (each extracted cell against its Verilog model in ngspice at typ and slow), `memory.py`, `adder.py`, `char_report.py` |
 | `rukeep/expr.py` | the one reader of Liberty boolean expressions (`cell.toml` functions, latch / ff statements, `when`; Liberty precedence: `^` before `&` before `|`): parse, evaluate (two- and three-valued), Verilog text; used by the characteriser, the Liberty writer, the Verilog models and the independent check |
 | `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
-| `rukeep/memcells.py`, `rukeep/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
-| `rukeep/adder_layout.py`, `rukeep/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.adder --full` redoes the sweep, the build re-runs its four 3.3 V points |
+| `rukeep/memcells.py`, `rukeep/benches/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
+| `rukeep/adder_layout.py`, `rukeep/benches/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.benches.adder --full` redoes the sweep, the build re-runs its four 3.3 V points |
 | `rukeep/characterise/` | our own ngspice characterisation of every cell on its extracted netlist at the sign-off corners of `rukeep/corners.py` (typ, slow, fast; and hot for leakage), one module per job: `comb.py` arcs found from `cell.toml` with 7x7 delay / transition / energy, `seq.py` / `constraints.py` latch / flip-flop arcs and constraints on the bench of `seqbench.py`, `leakage.py` leakage per state, `pincap.py` pin capacitance, `driver.py` the cell step; `build/cells/<name>/char/*.json` |
 | `rukeep/liberty.py`, `rukeep/lef.py`, `views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/rukeep.lef` | the Liberty files and the LEF (from the layouts); written by the build, committed |
 | `rukeep/crosscheck/` | the independent check of the Liberty views (`python -m rukeep.crosscheck [--jobs N]`): no code shared with the characteriser; its own decks on the full extracted RC netlists (wires shorted by its own merge for DC runs and constraint searches), stimulus (ideal ramps and the extracted rk_inv_1 as a driver), searches and measurements, compared with the Liberty's own interpolation between the indices; `reports/crosscheck.md`, `tests/test_crosscheck.py` |
-| `rukeep/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
+| `rukeep/benches/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
 | `rukeep/platform.py`, `rukeep/block.py`, `block/` | the ORFS platform for rukeep made at build time from the installed ihp-sg13g2 platform plus `block/platform/` (site, tracks on the pin grid, Metal1 followpins as wide as the rails, taps, latch / clock-gate maps); the `rk_aon` block (`block/src`, testbench `block/tb`), its flow and checks, `reports/block.md`; the small block `rk_small` (`block/small`) through the same flow (`rukeep.block.DESIGNS`) |
-| `rukeep/build.py`, `rukeep/report.py` | the build (parallel per cell) and `reports/cells.md` |
+| `rukeep/build.py`, `rukeep/report.py`, `rukeep/cicost.py` | the build (parallel per cell), `reports/cells.md`, and the CPU meter of `make ci-cost` (`reports/ci.md`) |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
 
 ## Sign-off (what "a cell counts" means here)

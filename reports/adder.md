@@ -1,8 +1,8 @@
 # Two-bit dynamic adder: carry-near against carry-far
 
-Written by `python -m rukeep.adder --full` from the full sweep in `reports/adder.json`; do not edit.
+Written by `python -m rukeep.benches.adder --full` from the full sweep in `reports/adder.json`; do not edit.
 The build re-runs 3.3 V of every sweep (both orderings, schematic and extracted) and fails if they
-differ from `reports/adder.json` (rukeep.adder.step).
+differ from `reports/adder.json` (rukeep.benches.adder.step).
 
 The cell of `shared/refs/000_9e20d223847e5ee4.txt` (Sections 2.2, 3 and 3.2), built twice from the same
 transistors: `rk_add2_cfar` (carry transistors next to the Req footer, the reference, = 1) and
@@ -15,7 +15,7 @@ the cycle, mean over the vectors.  Delay: Req rising (50 %) to the last carry-ou
 mean over the vectors.  Supply from 3.3 V down in 0.1 V steps until a vector is wrong.
 Cycle (half precharge, half evaluate; outputs sampled 2 % of a cycle before each Req edge; a vector
 whose carry-out has not risen by then counts as wrong): 40 ns from 1.75 V, 100 ns from 1.25 V, 250 ns from 0.95 V, 1000 ns from 0.75 V, 5000 ns below.
-Models: kit models with swimpact=0 in sg13g2_hv_nmos_psp (see rukeep/adder.py).
+Models: kit models with swimpact=0 in sg13g2_hv_nmos_psp (see rukeep/benches/adder.py).
 
 **Result (extracted netlists): carry-near saves energy, -8.8 % on average against carry-far (-10.5 % to -5.3 %), and changes the delay by -11.4 % on average.**
 
@@ -104,4 +104,4 @@ Models: kit models with swimpact=0 in sg13g2_hv_nmos_psp (see rukeep/adder.py).
 - kit_models_3v3 (schematic, `rk_add2_cfar`, tt 25 C, 3.3 V, kit models): 100 of 100 correct, energy 3.5455 pJ, delay 2.202 ns (max 2.583 ns); against the bench models at 3.3 V: energy +0.1 %, delay -0.0 %
 - kit_models_3v3 (schematic, `rk_add2_cnear`, tt 25 C, 3.3 V, kit models): 100 of 100 correct, energy 3.0316 pJ, delay 1.791 ns (max 2.189 ns); against the bench models at 3.3 V: energy +0.1 %, delay -0.0 %
 
-Sweep: 109 ngspice runs, of which 1 stopped early and were continued (see `SIM_OPTIONS` in `rukeep/adder.py`); 84 min on 6 parallel jobs on a shared 8-core machine.
+Sweep: 109 ngspice runs, of which 1 stopped early and were continued (see `SIM_OPTIONS` in `rukeep/benches/adder.py`); 84 min on 6 parallel jobs on a shared 8-core machine.
