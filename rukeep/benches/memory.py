@@ -857,14 +857,11 @@ def _e(x: float, unit: str, scale: float) -> str:
     return f"{x * scale:.3g} {unit}"
 
 
-def report_text(res: dict) -> str:
-    from ..report import kit_sizes
+def _cells_section(res: dict) -> list:
+    """Title, provenance and the cells with their design choices."""
+    L = []
     a = res["area"]
-    A = lambda *cs: sum(a[c]["w"] * a[c]["h"] for c in cs)
-    line_area = A(*LINE_CELLS)
-    kit = kit_sizes().get("sg13g2_dlhq_1", (0.0, 0.0))
-    kit_area = kit[0] * kit[1]
-    L = ["# rukeep memory-side cells", "",
+    L += ["# rukeep memory-side cells", "",
          "Written by `python -m rukeep.build` (library step `rukeep.benches.memory.step`) from its own run "
          "(build/memory/results.json); every figure below is measured by ngspice "
          f"({'extracted netlists (rukeep.pex, klayout-pex 2.5D RC), cells only: no routing parasitics' if res['source'] == 'pex' else 'schematic netlists'}) "
@@ -896,6 +893,18 @@ def report_text(res: dict) -> str:
         cs = n.split(" / ")
         size = f"{a[cs[0]]['w']:.2f} x {a[cs[0]]['h']:.2f}"
         L.append(f"| {n} | {size} | {what} | {near} | {foot} | {keep} | {rails} |")
+    return L
+
+
+def _area_section(res: dict) -> list:
+    """Area per bit, beside the kit latch."""
+    from ..report import kit_sizes
+    a = res["area"]
+    A = lambda *cs: sum(a[c]["w"] * a[c]["h"] for c in cs)
+    line_area = A(*LINE_CELLS)
+    kit = kit_sizes().get("sg13g2_dlhq_1", (0.0, 0.0))
+    kit_area = kit[0] * kit[1]
+    L = []
     L += ["", "## Area per bit", "",
           f"Line cells (rk_prech + rk_foot + rk_keep + rk_bout): {line_area:.2f} um2 per line, shared by the "
           f"{res['cells_per_line']} bits of the line here (the arrays below: see rk_arr_*).",
@@ -906,7 +915,13 @@ def report_text(res: dict) -> str:
     for what, cs in (("register-file bit", ("rk_lbit", "rk_rdport")), ("latch alone", ("rk_lbit",)),
                      ("ROM bit", ("rk_rom1",)), ("CAM bit", ("rk_cam",))):
         L.append(f"| {what} | {' + '.join(cs)} | {A(*cs):.2f} | {A(*cs) + line_area / nb:.2f} | {kit_area:.2f} |")
-    hc, ec = corner_of(HOLD_CORNER), corner_of(ENERGY_CORNER)
+    return L
+
+
+def _hold_section(res: dict) -> list:
+    """The long-hold check at the leaky corner."""
+    hc = corner_of(HOLD_CORNER)
+    L = []
     L += ["", "## Long hold (the CI check)", "",
           f"Evaluate phase (REQ high, footer on) with no pull-down path, {hc.model}, {hc.temp:g} C, "
           f"{hc.vdd:g} V, for {HOLD_S * 1e3:g} ms; the line must stay within {HOLD_LIMIT * 100:g} % of VDD. "
@@ -919,6 +934,12 @@ def report_text(res: dict) -> str:
         ok = "holds" if h["holds"] else "fails"
         L.append(f"| {LINES[h['line']][0]} | {'yes' if h['keeper'] else 'removed'} | {h['vpre']:.3f} V | {h['vmin']:.3f} V | "
                  f"{h['droop'] * 100:.2f} % | {ok} |")
+    return L
+
+
+def _functional_section(res: dict) -> list:
+    """Extracted lines against the Verilog models."""
+    L = []
     fn = res.get("functional")
     if fn:
         L += ["", "## Extracted lines against the Verilog models", "",
@@ -931,6 +952,13 @@ def report_text(res: dict) -> str:
         for f in sorted(fn, key=lambda f: (f["line"], f["corner"])):
             L.append(f"| {LINES[f['line']][0]} | {f['corner']} ({_spelt(f['corner'])}) | {f['spice']} | "
                      f"{f['model']} | {'agree' if f['agree'] else 'DIFFER'} |")
+    return L
+
+
+def _keeper_section(res: dict) -> list:
+    """Keeper sizing: hold and contention margins."""
+    hc = corner_of(HOLD_CORNER)
+    L = []
     k = res.get("keeper")
     if k:
         L += ["", "## Keeper sizing", "",
@@ -949,6 +977,13 @@ def report_text(res: dict) -> str:
             L.append(f"| {LINES[kind][0]} | {_e(h['i_keeper_A'], 'uA', 1e6)} | {_e(h['i_leak_A'], 'nA', 1e9)} | "
                      f"{h['margin']:.0f} x | " + " | ".join(f"{v['lines'][kind]['min_ratio']:.2f} x at {v['lines'][kind]['at_V']:.2f} V"
                                                           for v in k["contention"].values()) + " |")
+    return L
+
+
+def _energy_section(res: dict) -> list:
+    """Energy per access."""
+    ec = corner_of(ENERGY_CORNER)
+    L = []
     en = res.get("energy")
     if en:
         L += ["", "## Energy per access", "",
@@ -969,6 +1004,12 @@ def report_text(res: dict) -> str:
             e = en[kind][acc[0]]
             L.append(f"| {LINES[kind][0]}: {acc[1]} | {e['vdd_fJ']:.1f} fJ | {e['inputs_fJ']:.1f} fJ | {e['total_fJ']:.1f} fJ | "
                      f"Y peaks at {e['y_max']:.2f} V |")
+    return L
+
+
+def _leakage_section(res: dict) -> list:
+    """Standby leakage per bit."""
+    L = []
     lk = res.get("leakage")
     if lk:
         L += ["", "## Standby leakage per bit", "",
@@ -993,6 +1034,12 @@ def report_text(res: dict) -> str:
         if dl:
             L.append("| sg13g2_dlhq_1 at 1.2 V, mean (worst) | " + " | ".join(
                 f"{dl[c]['mean_W'] * 1e12:.3g} pW ({dl[c]['worst_W'] * 1e12:.3g})" for c in LEAK_CORNERS if c in dl) + " |")
+    return L
+
+
+def _arrays_section(res: dict) -> list:
+    """The abutted arrays, notes, errors and the benches' time."""
+    L = []
     ad = res.get("arrays")
     if ad:
         drc_text = "clean" if ad["errors"] == 0 else ad["summary"]
@@ -1008,6 +1055,14 @@ def report_text(res: dict) -> str:
     if res.get("errors"):
         L += ["", "## Errors", ""] + [f"- {e}" for e in res["errors"]]
     L += ["", f"Benches: {res['seconds']:g} s.", ""]
+    return L
+
+
+def report_text(res: dict) -> str:
+    L = []
+    for section in (_cells_section, _area_section, _hold_section, _functional_section, _keeper_section,
+                    _energy_section, _leakage_section, _arrays_section):
+        L += section(res)
     return "\n".join(L)
 
 
