@@ -49,6 +49,10 @@ CONT_GATE = 0.11     # Cnt.f: contact on Activ to GatPoly
 ACT_ENC_CONT = 0.07  # Cnt.c: Activ enclosure of Cont
 ACT_EDGE = 0.155     # Activ to left/right cell edge (>= half of Act.b 0.21; sized so inv_1 fits 3 sites)
 ENDCAP = 0.18        # Gat.c: poly end cap over Activ
+POLY_ENC_CONT = 0.07  # Cnt.d: GatPoly enclosure of Cont (poly contacts; poly bars reach this far past their level)
+ACT_SPACE = 0.21     # Act.b: Activ to Activ across a diffusion break
+W_MIN = 0.30         # narrowest diffusion: the kit's sg13_hv_nmos/pmos minimum W
+L_MAX = 10.0         # longest gate: the kit's sg13_hv_nmos/pmos maximum L
 
 # N diffusion grows up from Y_N0, P diffusion grows down from Y_P1.
 Y_N0 = 0.31
@@ -91,6 +95,7 @@ G2_WP_MAX = 0.90
 # m2g sits in the gap on pads that span g1..g2 (1.71..2.38): 0.05 endcaps above and below its via.
 M2_TRACKS = {"m2n0": 0.52, "m2n1": 0.93, "m2g": 2.05, "m2p1": 2.80, "m2p0": 3.21}
 VIA1 = 0.19
+M1_ENC_VIA1 = 0.01   # V1.c: Metal1 enclosure of Via1 at its sides (M2_ENDCAP above and below)
 M2_WIRE = 0.20
 M2_ENDCAP = 0.05
 

@@ -17,6 +17,9 @@ Rules are the kit's (ihp-sg13g2 layout rules, as checked by `libs.tech/klayout/t
 | gate length | 0.45 um, both devices | Gat.a3 (hv nmos >= 0.45); pmos could be 0.40 (Gat.a4) but one poly width keeps columns straight and cuts pmos leakage |
 | gate-to-gate on uncontacted diffusion | 0.25 | Gat.b1 |
 | contact to gate | 0.11 | Cnt.f |
+| diffusion break | Activ of the next segment 0.21 after the last | Act.b |
+| poly around a contact | 0.07 (poly contacts; a poly bar reaches this far past its level) | Cnt.d |
+| device limits | W >= 0.30, L <= 10 um; `draw` refuses other descriptions | the kit's sg13_hv_nmos / sg13_hv_pmos limits (minW 0.30u, maxL 10u in `libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json`) |
 | Activ to left/right cell edge | 0.155 | >= half of Act.b (0.21); chosen so that a one-finger inverter is 3 sites |
 | N diffusion | from y = 0.31 up, at most 0.90 wide | contacts of non-VSS nets keep Metal1 0.18 (M1.b) from the rail |
 | P diffusion | from y = 3.47 down, at most 1.35 wide | NW.c1.dig: the NWell ends at the row edge, 0.31 above the P+ |
