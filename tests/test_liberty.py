@@ -518,29 +518,108 @@ def test_arcs_of_functions():
 
 
 # --------------------------------------------------------------------------- the constraint search
-def test_bisect_windows_finds_times_outside_their_start_windows():
-    """A start window that misses the time (above, below) costs runs, not accuracy: every time
-    comes out within one step above the true one, as a bisection of the whole window would."""
+def _bracket_faults(got: dict, truth: dict) -> list:
+    """Keys whose final bracket does not hold the true switch (lo fails, hi passes) or is wider
+    than one step: the constraint is the passing end, so it must be within one step above."""
+    return [(k, t, got[k].lo, got[k].hi) for k, t in truth.items()
+            if not (got[k].lo < t <= got[k].hi and got[k].hi - got[k].lo <= C.CONSTRAINT_RES * 1.001)]
+
+
+def _counting(truth: dict, margin=None):
+    """run_round for switches at `truth` (a run passes at tau >= the time) with margin(key, tau)
+    or none usable; counts the runs per key and the rounds."""
+    runs, rounds = {k: 0 for k in truth}, []
+
+    def run_round(todo):
+        rounds.append(len(todo))
+        for k in todo:
+            runs[k] += 1
+        return {k: (tau >= truth[k], None if margin is None else margin(k, tau)) for k, tau in todo.items()}
+    return run_round, runs, rounds
+
+
+def test_bracket_check_catches_one_step_off():
+    """The check above, just past its limits: a bracket that ends a hair below the switch, and one
+    a thousandth of a step too wide, are both faults; the exact ones are not."""
+    t, res = 0.1234, C.CONSTRAINT_RES
+    b = {"ok": C.Bracket((t - res, t), (-2.5, 2.5), res), "below": C.Bracket((t - res, t - 1e-9), (-2.5, 2.5), res),
+         "wide": C.Bracket((t - 1.002 * res, t), (-2.5, 2.5), res)}
+    assert [f[0] for f in _bracket_faults(b, dict.fromkeys(b, t))] == ["below", "wide"]
+
+
+def test_search_windows_finds_times_outside_their_start_windows():
+    """No usable margin (an output that never switches gives none): the search is a bisection.
+    A start window that misses the time (above, below) costs runs, not accuracy: every time comes
+    out within one step above the true one, as a bisection of the whole window would."""
     truth = {"in": 0.1234, "below": -1.777, "above": 2.01, "edge": 0.5}
     whole = {k: C.CONSTRAINT_RANGE for k in truth}
     wins = {"in": (0.0, 0.625), "below": (0.0, 0.625), "above": (0.0, 0.625), "edge": (0.5, 1.125)}
-    calls = []
-
-    def run_round(todo):
-        calls.append(len(todo))
-        return {k: tau >= truth[k] for k, tau in todo.items()}
-
-    got = C.bisect_windows(wins, whole, run_round)
-    for k, t in truth.items():
-        f_, p_ = got[k]
-        assert f_ < t <= p_ and p_ - f_ <= C.CONSTRAINT_RES * 1.001, (k, t, got[k])
-    assert len(calls) < 2 * C.CONSTRAINT_STEPS
+    run_round, runs, rounds = _counting(truth)
+    got = C.search_windows(wins, whole, run_round)
+    assert _bracket_faults(got, truth) == []
+    assert runs["in"] == 7 and len(rounds) < 2 * C.CONSTRAINT_STEPS, (runs, rounds)
 
 
-def test_bisect_windows_check_catches_a_search_that_trusts_its_window():
+def test_search_windows_check_catches_a_search_that_trusts_its_window():
     """The same times searched as if the start windows bounded them (the whole window = the
     start window) come out wrong: the fallback above is what makes them right."""
     truth = {"below": -1.777, "above": 2.01}
     wins = {k: (0.0, 0.625) for k in truth}
-    got = C.bisect_windows(wins, wins, lambda todo: {k: tau >= truth[k] for k, tau in todo.items()})
-    assert all(not (got[k][0] < t <= got[k][1]) for k, t in truth.items()), got
+    run_round, _, _ = _counting(truth, lambda k, tau: tau - truth[k])
+    got = C.search_windows(wins, wins, run_round)
+    assert len(_bracket_faults(got, truth)) == 2, got
+
+
+def _ln_margin(truth, slope, span=3.0, cliff=None):
+    """A margin like the benches': ln(limit / push-out) ~ slope * (tau - switch), usable within
+    +-span; cliff: no usable margin that far below the switch (the output no longer switches)."""
+    def m(k, tau):
+        x = slope[k] * (tau - truth[k])
+        if abs(x) > span or (cliff is not None and tau < truth[k] - cliff):
+            return None
+        return x
+    return m
+
+
+def test_search_windows_on_a_margin_takes_fewer_runs_than_bisection():
+    """A monotone margin, straight (the benches' ln push-out near the switch) or usable only just
+    below the switch (a cliff): every final bracket holds the switch and is <= one step, in clearly
+    fewer runs than the same search without margins (a bisection), from the whole window and from
+    predicted start windows (some 0.1-0.25 ns off, one in six beyond its window)."""
+    times = [-1.777, -0.3, 0.1234, 0.4004, 0.9, 2.01]
+    truth = {(t, s): t for t in times for s in (4.0, 10.0, 30.0)}
+    slope = {k: k[1] for k in truth}
+    whole = {k: C.CONSTRAINT_RANGE for k in truth}
+    wins = {}
+    for i, k in enumerate(truth):
+        c = k[0] + (-0.25, -0.1, 0.0, 0.07, 0.2, 0.4)[i % 6]
+        a = max(-2.5, min(2.5 - 0.625, c - 0.3125))
+        wins[k] = (a, a + 0.625)
+    for start, cliff, most in ((whole, None, 0.7), (wins, None, 0.6), (wins, 0.01, 0.8)):
+        total = {}
+        for margin in (None, _ln_margin(truth, slope, cliff=cliff)):
+            run_round, runs, _ = _counting(truth, margin)
+            got = C.search_windows(start, whole, run_round)
+            assert _bracket_faults(got, truth) == []
+            assert all(got[k].runs == runs[k] for k in truth)
+            total[margin is None] = sum(runs.values())
+        assert total[True] >= (C.CONSTRAINT_STEPS if start is whole else 7) * len(truth)
+        assert total[False] <= most * total[True], (start is whole, cliff, total)
+
+
+def test_search_windows_misleading_margins_cost_at_most_the_slack():
+    """Margins of the right sign that point the wrong way (tiny where it passes, huge where it
+    fails, or a slope guess 100 times off): the pass / fail of the runs still decides, and the
+    schedule keeps every window within a bisection's runs + SEARCH_SLACK."""
+    truth = {("skew", t): t for t in (-2.2, -0.61, 0.003, 1.3, 2.45)}
+    truth.update({("slope", t): t for t in (-2.2, -0.61, 0.003, 1.3, 2.45)})
+    whole = {k: C.CONSTRAINT_RANGE for k in truth}
+
+    def skew(k, tau):
+        if k[0] == "slope":
+            return 10.0 * (tau - truth[k])
+        return 1e-6 * (tau - truth[k] + 1e-9) if tau >= truth[k] else -1e6 * (truth[k] - tau)
+    run_round, runs, _ = _counting(truth, skew)
+    got = C.search_windows(whole, whole, run_round, slope={k: 1000.0 for k in truth if k[0] == "slope"})
+    assert _bracket_faults(got, truth) == []
+    assert max(runs.values()) <= C.CONSTRAINT_STEPS + C.SEARCH_SLACK, runs

@@ -7,7 +7,7 @@ when it exists (its wire resistors shorted: netlists.sim_netlist), else on the s
   comb.py         timing and energy arcs of combinational cells (7 x 7 tables);
   seq.py          latches and flip-flops: the clock pin's own energy and the clock, data,
                   clear / preset arcs;
-  constraints.py  their setup / hold, recovery / removal and minimum pulse widths, by bisection;
+  constraints.py  their setup / hold, recovery / removal and minimum pulse widths, by a bracketed search;
   seqbench.py     the sequential bench both run on (spec from cell.toml, waveforms, decks);
   leakage.py      leakage per input state, and the kit latch by the same bench;
   pincap.py       the capacitance of the pins that no timing bench measures;
@@ -23,7 +23,7 @@ Results: build/cells/<name>/char/<corner>.json (written atomically).
 from .bench import LOADS, SLEW_HI, SLEW_LO, SLEWS, CharError, Dut, drive  # noqa: F401
 from .comb import find_arcs, resimulate  # noqa: F401
 from .constraints import (CONSTRAINT_RANGE, CONSTRAINT_RES, CONSTRAINT_SLEWS, CONSTRAINT_STEPS,  # noqa: F401
-                          PUSHOUT, bisect_windows)
+                          PUSHOUT, SEARCH_SLACK, Bracket, search_windows)
 from .driver import char_path, characterise_corner, main, step, write_json  # noqa: F401
 from .leakage import CONFLICT_W, MAX_DYNAMIC_STATES, kit_latch_leakage  # noqa: F401
 from .netlists import cell_netlist, pin_directions, sim_netlist  # noqa: F401

@@ -1,11 +1,11 @@
-"""Constraints of latches and flip-flops, by bisection on the sequential bench (seqbench.py):
-setup / hold of data to the closing (latch) / capture (flip-flop) edge, recovery / removal of a
-flip-flop's clear / preset, and the minimum pulse widths of the clock / enable and of clear /
-preset.
+"""Constraints of latches and flip-flops, by a bracketed search on the sequential bench
+(seqbench.py): setup / hold of data to the closing (latch) / capture (flip-flop) edge, recovery /
+removal of a flip-flop's clear / preset, and the minimum pulse widths of the clock / enable and of
+clear / preset.
 
-Every constraint is a bisection on a time tau in CONSTRAINT_RANGE, [fails, passes],
-all keys of one iteration in one deck, after one reference run of every key at the
-passing end.  key -> bench(key, tau):
+Every constraint is the switch from failing to passing of a time tau in CONSTRAINT_RANGE, found
+to a bracket [fails, passes] of CONSTRAINT_RES, all keys of one round in one deck, after one
+reference run of every key at the passing end.  key -> bench(key, tau):
  setup / hold of data (dv = the data value after its edge), over data slew a x
    clock slew b;
  recovery / removal of an asynchronous clear / preset of a flip-flop: it is released
@@ -19,20 +19,30 @@ transparent latch's D->Q), it must switch no more than PUSHOUT later after its e
 than in the reference run; where it must hold, it may move by less than GLITCH * VDD;
 always it ends at the wanted level.  Pulse widths: the wanted level at the end.
 
-The search, in three stages over each table (every stage a bisection to CONSTRAINT_RES):
+Each search (search_windows, Bracket) moves its bracket by that criterion alone; where a run also
+gives a margin (ConstraintSearch.margin: ln(limit / observed push-out or excursion), nearly a
+straight line in tau near the switch) it places the next run: regula falsi with the Illinois
+weights, or a secant through the usable runs nearest the switch, or Newton with a slope guessed
+from a neighbouring table point, each run moved CLOSE steps from the estimate towards the far
+end, so that a good estimate closes the bracket in two runs.  Without a margin (an output that
+stops switching, a step-like removal) the run goes to the middle: a bisection.  The ITP schedule
+keeps every window within the runs of a bisection + SEARCH_SLACK, however the margins mislead.
+Against the bisection used before (same criterion, same staged windows, within one step): a
+third fewer runs in stages 0 and 1, about half in stage 2.
+
+In three stages over each table:
  0. the table's four corners (and the pulse widths) over the whole window;
- 1. the middle row / column points, in a window of +-STAGE_WINDOW around the bilinear
+ 1. the middle row / column points, in a window of +-STAGE_WINDOW[1] around the bilinear
     interpolation of the corners;
- 2. the rest, likewise around the interpolation of the 3 x 3 points found by then.
-A window end that the bisection never moved away from is not known to bound the time: the
-search goes on from there to the end of the whole window, so every time is found as by a
-bisection of the whole window, within one step; the narrower windows save a quarter of the
-runs (a 7 x 7 sweep of the four sequential cells: interpolation errors 0.23 ns from the
-corners, 0.16 ns from the 3 x 3 points).
+ 2. the rest, in +-STAGE_WINDOW[2] around the interpolation of the 3 x 3 points found by then.
+A window end that no run moved away from is not known to bound the time: the search goes on
+from there to the end of the whole window (at once where the margins point beyond it), so every
+time is found as from the whole window, within one step; the windows only save runs.
 """
 from __future__ import annotations
 
 import itertools
+import math
 from pathlib import Path
 
 from ..libread import bilinear
@@ -47,10 +57,14 @@ from .seqbench import expect, prep, run_seq_points
 # used before within 359 ps (extrapolated to 3.2 ns) and 77 ps inside its range.
 CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[4], SLEWS[5], SLEWS[6])
 PULSE_SLEW = SLEWS[1]       # ns: the edges of a minimum-pulse-width bench (the Liberty value is a scalar)
-CONSTRAINT_RANGE = (-2.5, 2.5)                      # ns: bisection window of setup / hold times
+CONSTRAINT_RANGE = (-2.5, 2.5)                      # ns: the whole search window of every constraint time
 CONSTRAINT_STEPS = 10
 CONSTRAINT_RES = (CONSTRAINT_RANGE[1] - CONSTRAINT_RANGE[0]) / 2 ** CONSTRAINT_STEPS   # 4.9 ps
-STAGE_WINDOW = 0.3125                               # ns: +- around a predicted time (2^6 steps)
+# ns: +- around a predicted time, stages 1 and 2 (2^6 and 2^4 steps).  Stage 2's predictions, from
+# the 3 x 3 points, were within 0.035 ns where the margins give no estimate (a step-like removal,
+# a setup whose output stops switching before its push-out reaches the limit) and within 0.12 ns
+# elsewhere (rk_dfrbp_1 and rk_lbit, typ); a time outside its window costs runs, not accuracy
+STAGE_WINDOW = {1: 0.3125, 2: 0.078125}
 PUSHOUT = 0.10      # a constraint passes while clock->Q (latch: D->Q) is at most 10 % later than
                     # with the constraint far met (10 % of the larger of that delay and the same
                     # arc's at the fastest constrained-pin slew), and the output ends at the right level
@@ -58,35 +72,145 @@ GLITCH = 0.10       # ... and an output that must hold its level moves by less t
 TC = 6.5            # ns: the clock edge: after the 2.3 ns prelude plus the widest window and ramp
 TEND = TC + 5.5
 T_QUIET = 2.6       # ns: the prelude's stored value has settled
+# the search (search_windows): the margin of a run is ln(limit / observed) of its push-out (or
+# excursion), usable within a factor MARGIN_SPAN of the limit (nearer 0 it is the noise of the
+# measurement, beyond it the output hardly switched)
+MARGIN_SPAN = 20.0
+SEARCH_SLACK = 2    # runs a window may take beyond a bisection's (ITP's n0)
+CLOSE = 0.45        # ITP's truncation: a run goes CLOSE * CONSTRAINT_RES from the estimate towards
+                    # the middle of the bracket
 
 
-def bisect_windows(wins: dict, whole: dict, run_round, res: float = None) -> dict:
-    """Bisection of many keys at once: key -> (fails, passes) bracket of width <= res.
+class Bracket:
+    """One key's search: [lo, hi], lo failing and hi passing (an end of the start window that no run
+    moved is only assumed to), the usable margins seen on either side, and the ITP schedule of the
+    bracket (Oliveira and Takahashi, ACM TOMS 47 (2021) 5): run j of a window is kept within
+    res/2 * 2^(nmax - j) - w/2 of the bracket's middle (w: its width), so that after nmax runs the
+    bracket is <= res whatever the margins say; nmax = the runs a bisection needs + SEARCH_SLACK.
+    Within the schedule a run goes where the margins put the switch (estimate), else to the
+    middle (bisection)."""
+
+    def __init__(self, win, whole, res: float, slope: float = None):
+        self.lo, self.hi = float(win[0]), float(win[1])
+        self.whole, self.res, self.slope = (float(whole[0]), float(whole[1])), res, slope
+        self.known = [self.lo == self.whole[0], self.hi == self.whole[1]]
+        self.fails, self.passes = [], []         # (tau, margin) of the runs with a usable margin
+        self.weight = [1.0, 1.0]                 # Illinois: the weight of the margin at lo, hi
+        self.last = None                         # the end that the last run moved
+        self.runs = 0
+        self._schedule()
+
+    def _schedule(self):
+        self.j, self.w0 = 0, self.hi - self.lo
+        self.nmax = max(0, math.ceil(math.log2(self.w0 / self.res) - 1e-9)) + SEARCH_SLACK
+
+    def _extend(self, end: int):
+        """An end of the start window is not known to bound the time: the whole window's end."""
+        if end == 0:
+            self.lo = self.whole[0]
+        else:
+            self.hi = self.whole[1]
+        self.known[end], self.weight[end] = True, 1.0
+        self._schedule()
+
+    def line(self):
+        """(tau, margin, slope > 0) of the straight line through the two usable runs nearest the
+        switch (one on each side where there are both), or None."""
+        f, p = sorted(self.fails, reverse=True), sorted(self.passes)
+        if f and p:
+            (t0, m0), (t1, m1) = f[0], p[0]
+            m0 *= self.weight[0] if t0 == self.lo else 1.0
+            m1 *= self.weight[1] if t1 == self.hi else 1.0
+        elif len(p) >= 2:
+            (t0, m0), (t1, m1) = p[0], p[1]
+        elif len(f) >= 2:
+            (t0, m0), (t1, m1) = f[0], f[1]
+        else:
+            return None
+        s = (m1 - m0) / (t1 - t0)
+        return (t0, m0, s) if s > 0 and math.isfinite(s) else None
+
+    def estimate(self):
+        """Where the margin reaches 0: regula falsi (Illinois) or a secant through the nearest
+        usable runs, else Newton from the one usable run with the guessed slope; or None."""
+        ln = self.line()
+        if ln is None and self.slope and self.slope > 0 and (self.fails or self.passes):
+            t0, m0 = min(self.passes) if self.passes else max(self.fails)
+            ln = (t0, m0, self.slope)
+        return None if ln is None else ln[0] - ln[1] / ln[2]
+
+    def next(self):
+        """The next time to run, or None when the bracket is <= res and both ends are known."""
+        if self.hi - self.lo <= self.res * 1.001:
+            if self.known[0] and self.known[1]:
+                return None
+            self._extend(0 if not self.known[0] else 1)
+        est = self.estimate()
+        for end in (0, 1):
+            if est is not None and (est < self.lo if end == 0 else est > self.hi) and not self.known[end]:
+                self._extend(end)                # the margins point beyond the start window
+        lo, hi, res = self.lo, self.hi, self.res
+        w, mid = hi - lo, (lo + hi) / 2
+        if est is not None and lo <= est <= hi:
+            # truncation, from the estimate towards the middle (the far end): to the point that
+            # would leave a bracket of 0.98 res if that is beyond the estimate, else by CLOSE * res,
+            # so that a good estimate puts this run just past the switch and the next just before
+            sigma = 1.0 if mid >= est else -1.0
+            xc = lo + 0.98 * res if sigma > 0 else hi - 0.98 * res
+            if (xc - est) * sigma > 0:
+                x = xc
+            else:
+                x = est + sigma * CLOSE * res if CLOSE * res < abs(mid - est) else mid
+        else:
+            x = mid
+        r = max(0.0, res / 2 * 2.0 ** (self.nmax - self.j) - w / 2)
+        return x if abs(x - mid) <= r else mid + math.copysign(r, x - mid)     # projection: the schedule
+
+    def update(self, tau: float, passed: bool, margin):
+        """A run at tau passed or failed, with its margin (None: none usable)."""
+        end = 1 if passed else 0
+        if not (self.lo < tau < self.hi):
+            raise ValueError(f"run at {tau} outside the bracket ({self.lo}, {self.hi})")
+        if end == 1:
+            self.hi = tau
+        else:
+            self.lo = tau
+        self.known[end] = True
+        self.runs += 1
+        self.j += 1
+        if margin is not None and math.isfinite(margin) and (margin >= 0) == passed:
+            (self.passes if passed else self.fails).append((tau, float(margin)))
+        if self.last == end:                     # the same end twice: weigh the other end's margin down
+            self.weight[1 - end] *= 0.5
+        self.weight[end], self.last = 1.0, end
+
+
+def search_windows(wins: dict, whole: dict, run_round, res: float = None, slope: dict = None) -> dict:
+    """Many bracketed searches at once: key -> its Bracket, [lo fails, hi passes] of width <= res.
     wins: key -> (lo, hi), the window to start from; whole: key -> (lo, hi), the whole window,
-    whose lower end is taken to fail and upper end to pass.  run_round({key: tau}) -> {key:
-    passes}, one call per round for every key still open.  A start window's end that no run
-    moved away from is not known to bound the time (every run passed, or every run failed): the
-    search then goes on from there to the whole window's end, so a poor start window costs runs,
-    never accuracy."""
+    whose lower end is taken to fail and upper end to pass; slope: key -> a guess of d margin /
+    d tau near the switch (from a neighbour), optional.  run_round({key: tau}) -> {key: (passes,
+    margin)}, one call per round for every key still open; margin: a number that is >= 0 where
+    the run passes and < 0 where it fails and grows with tau near the switch, or None where the
+    run gives none (margins only place the runs: passes decides the bracket).  A start window's
+    end that no run moved away from is not known to bound the time (every run passed, or every
+    run failed, or the margins point beyond it): the search then goes on to the whole window's
+    end, so a poor start window costs runs, never accuracy."""
     res = CONSTRAINT_RES if res is None else res
-    br = {k: list(w) for k, w in wins.items()}
-    known = {k: [w[0] == whole[k][0], w[1] == whole[k][1]] for k, w in wins.items()}
+    slope = slope or {}
+    brs = {k: Bracket(w, whole[k], res, slope.get(k)) for k, w in wins.items()}
     while True:
         todo = {}
-        for k, (f_, p_) in br.items():
-            if p_ - f_ > res * 1.001:
-                todo[k] = (f_ + p_) / 2
-            elif not known[k][0]:                      # every run passed: look below
-                br[k], known[k][0] = [whole[k][0], p_], True
-                todo[k] = (whole[k][0] + p_) / 2
-            elif not known[k][1]:                      # every run failed: look above
-                br[k], known[k][1] = [f_, whole[k][1]], True
-                todo[k] = (f_ + whole[k][1]) / 2
+        for k, b in brs.items():
+            t = b.next()
+            if t is not None:
+                todo[k] = t
         if not todo:
-            return br
-        for k, ok in run_round(todo).items():
-            br[k][1 if ok else 0] = todo[k]
-            known[k][1 if ok else 0] = True
+            return brs
+        got = run_round(todo)
+        for k, t in todo.items():
+            ok, m = got[k]
+            brs[k].update(t, ok, m)
 
 
 def constraint_keys(sp: dict) -> tuple:
@@ -125,7 +249,7 @@ def mode(levels: list, events: list) -> tuple:
 
 class ConstraintSearch:
     """The constraint search of one latch or flip-flop at one corner: lo_hi {key: [fails,
-    passes]} narrowed by the staged bisection; obs the output that shows the stored value."""
+    passes]} narrowed by the staged search; obs the output that shows the stored value."""
 
     def __init__(self, dut: Dut, sp: dict, work: Path):
         self.dut, self.sp, self.work = dut, sp, work
@@ -139,6 +263,8 @@ class ConstraintSearch:
         self.lo_hi, self.pulse_keys = constraint_keys(sp)
         self.window = {k: tuple(v) for k, v in self.lo_hi.items()}           # the whole window of each key
         self.ref_delay = {}
+        self.slopes = {}            # key -> Bracket.line() of its finished search
+        self.transients = 0         # runs of the searches (the reference runs not counted)
 
     def ob(self, d_: int, clk_: int, iq: int) -> int:
         """The wanted level of obs at data d_, clock level clk_, stored value iq."""
@@ -279,6 +405,24 @@ class ConstraintSearch:
                 return max(abs(base), abs(k0))
         return abs(base)
 
+    def margin(self, key: tuple, r: tuple):
+        """ln(limit / observed) of a run: the push-out against PUSHOUT * scale where obs switches,
+        the excursion against GLITCH where it holds; >= 0 where the run passes.  None where the
+        output ends wrong or the ratio is beyond MARGIN_SPAN either way.  In a 5 x 5 sweep near
+        the switch (rk_dfrbp_1, typ) it is close to a straight line in tau: the search's guide."""
+        ok, m, dl, exc = r
+        if not ok:
+            return None
+        if m == "moves":
+            if dl is None:
+                return None
+            ratio = (dl - self.ref_delay[key]) / (PUSHOUT * self.pushout_scale(key))
+        elif m == "stays":
+            ratio = exc / GLITCH
+        else:
+            return None
+        return -math.log(ratio) if 1 / MARGIN_SPAN <= ratio <= MARGIN_SPAN else None
+
     def passes(self, key: tuple, r: tuple) -> bool:
         ok, m, dl, exc = r
         if not ok:
@@ -290,14 +434,23 @@ class ConstraintSearch:
         return True
 
     # ------------------------------------------------------------------ the staged search
-    def search(self, wins: dict, label: str):
+    def search(self, wins: dict, label: str, slope: dict = None):
         rounds = itertools.count()
 
         def run_round(todo: dict) -> dict:
             rs = self.run_points(todo, f"{label}_{next(rounds)}")
-            return {k: self.passes(k, rs[k]) for k in todo}
+            self.transients += len(todo)
+            return {k: (self.passes(k, rs[k]), self.margin(k, rs[k])) for k in todo}
 
-        self.lo_hi.update(bisect_windows(wins, self.window, run_round))
+        for k, b in search_windows(wins, self.window, run_round, slope=slope).items():
+            self.lo_hi[k], self.slopes[k] = [b.lo, b.hi], b.line()
+
+    def slope_guess(self, k: tuple):
+        """d margin / d tau near the switch of the nearest table point of the same table already
+        found (by index distance, then index order): Newton's first step from one usable run."""
+        near = sorted((abs(j[2] - k[2]) + abs(j[3] - k[3]), j[2], j[3], ln[2])
+                      for j, ln in self.slopes.items() if ln is not None and j[:2] == k[:2])
+        return near[0][3] if near else None
 
     def table_keys(self, stage: int) -> list:
         """The table keys of a stage: 0 the four corners, 1 the middle row / column, 2 the rest."""
@@ -319,18 +472,20 @@ class ConstraintSearch:
         tab = [[self.lo_hi[k[:2] + (i, j)][1] for j in rows] for i in rows]
         return bilinear((xs, xs, tab), CONSTRAINT_SLEWS[k[2]], CONSTRAINT_SLEWS[k[3]])
 
-    def snapped(self, k: tuple, centre: float) -> tuple:
-        """A window of +-STAGE_WINDOW around centre, moved inside key k's whole window."""
+    def snapped(self, k: tuple, centre: float, half: float) -> tuple:
+        """A window of +-half around centre, moved inside key k's whole window."""
         lo, hi = self.window[k]
-        a = max(lo, min(hi - 2 * STAGE_WINDOW, centre - STAGE_WINDOW))
-        return (a, min(hi, a + 2 * STAGE_WINDOW))
+        a = max(lo, min(hi - 2 * half, centre - half))
+        return (a, min(hi, a + 2 * half))
 
     def run(self):
         nc = len(CONSTRAINT_SLEWS)
         self.reference()
         self.search({k: w for k, w in self.window.items() if k[0] == "pulse" or k in self.table_keys(0)}, "s0")
-        self.search({k: self.snapped(k, self.predicted(k, (0, nc - 1))) for k in self.table_keys(1)}, "s1")
-        self.search({k: self.snapped(k, self.predicted(k, (0, nc // 2, nc - 1))) for k in self.table_keys(2)}, "s2")
+        for stage, rows in ((1, (0, nc - 1)), (2, (0, nc // 2, nc - 1))):
+            keys = self.table_keys(stage)
+            self.search({k: self.snapped(k, self.predicted(k, rows), STAGE_WINDOW[stage]) for k in keys}, f"s{stage}",
+                        {k: self.slope_guess(k) for k in keys})
         for key, (f_, p_) in self.lo_hi.items():
             lo = full_ramp(PULSE_SLEW) if key[0] == "pulse" else CONSTRAINT_RANGE[0]
             if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or (key[0] != "pulse" and f_ <= lo + 1e-9):

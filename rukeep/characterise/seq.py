@@ -290,12 +290,12 @@ def seq_timing(dut: Dut, info: dict, work: Path, leak: dict) -> dict:
         their input arcs with the data pin holding IQ at the needed value;
       * clear / preset -> IQ and IQN outputs (timing_type clear / preset, 7 x 7);
       * setup and hold of data to the closing (latch) / capture (flip-flop) edge,
-        5 x 5 over data slew x clock slew, by bisection: the shortest time at
-        which the cell still stores the new value (setup) / keeps the old one
-        (hold) at the end of the run;
+        5 x 5 over data slew x clock slew, by a bracketed search: the shortest time
+        at which the cell still stores the new value (setup) / keeps the old one
+        (hold) by the criterion of constraints.py (end level, push-out, glitch);
       * recovery / removal of a flip-flop's clear / preset to the capture edge (5 x 5)
         and minimum pulse widths of the clock / enable and of clear / preset (scalar),
-        by the same bisection (constraints.py)."""
+        by the same search (constraints.py)."""
     sp = seq_spec(dut.name, info, dut.inputs, dut.outputs)
     clk = sp["clk"]
     p_mean = sum(leak.values()) / len(leak)
