@@ -623,3 +623,27 @@ def test_search_windows_misleading_margins_cost_at_most_the_slack():
     got = C.search_windows(whole, whole, run_round, slope={k: 1000.0 for k in truth if k[0] == "slope"})
     assert _bracket_faults(got, truth) == []
     assert max(runs.values()) <= C.CONSTRAINT_STEPS + C.SEARCH_SLACK, runs
+
+
+def test_margin_agrees_with_the_pass_criterion():
+    """ConstraintSearch.margin is >= 0 exactly where passes() passes, just past the limits too
+    (push-out / excursion 1e-3 inside and beyond the limit), and None where the output ends wrong,
+    gives no delay, or is beyond MARGIN_SPAN of the limit (noise, no switch)."""
+    from rukeep.characterise.constraints import GLITCH, MARGIN_SPAN, ConstraintSearch
+    cs = ConstraintSearch.__new__(ConstraintSearch)
+    key = ("setup", 1, 2, 3)
+    cs.ref_delay = {key: 0.5, ("setup", 1, 0, 3): 0.8}
+    allowed = C.PUSHOUT * cs.pushout_scale(key)           # 10 % of the larger reference delay, 0.8 ns
+    assert allowed == pytest.approx(0.08)
+    for f in (0.2, 0.999, 1.001, 3.0):
+        r = (True, "moves", 0.5 + f * allowed, 0.0)
+        assert (cs.margin(key, r) >= 0) == cs.passes(key, r) == (f <= 1.0), f
+    for x in (0.05, 0.0999, 0.1001, 0.9):
+        r = (True, "stays", None, x)
+        m = cs.margin(key, r)
+        assert (m is not None and m >= 0) == cs.passes(key, r) == (x < GLITCH), x
+    assert cs.margin(key, (False, "moves", 0.5 + 0.5 * allowed, 0.0)) is None        # ends wrong
+    assert cs.margin(key, (True, "moves", None, 0.0)) is None                         # no switch
+    assert cs.margin(key, (True, "moves", 0.5 + allowed / MARGIN_SPAN * 0.99, 0.0)) is None   # noise
+    assert cs.margin(key, (True, "moves", 0.5 + allowed / MARGIN_SPAN * 1.01, 0.0)) is not None
+    assert cs.margin(key, (True, "moves", 0.5 + allowed * MARGIN_SPAN * 1.01, 0.0)) is None

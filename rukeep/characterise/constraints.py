@@ -27,8 +27,9 @@ from a neighbouring table point, each run moved CLOSE steps from the estimate to
 end, so that a good estimate closes the bracket in two runs.  Without a margin (an output that
 stops switching, a step-like removal) the run goes to the middle: a bisection.  The ITP schedule
 keeps every window within the runs of a bisection + SEARCH_SLACK, however the margins mislead.
-Against the bisection used before (same criterion, same staged windows, within one step): a
-third fewer runs in stages 0 and 1, about half in stage 2.
+Against the bisection used before (same criterion; rk_lbit, rk_dlhq_1, rk_lgcp_1, rk_dfrbp_1 at
+typ, slow and fast): 6840 search runs instead of 10395 (stage 0 -14 %, 1 -27 %, 2 -45 %), 861
+ngspice CPU-s instead of 1394, every time within one step (4.81 ps at most) of the bisection's.
 
 In three stages over each table:
  0. the table's four corners (and the pulse widths) over the whole window;
