@@ -85,7 +85,7 @@ CLOSE = 0.45        # ITP's truncation: a run goes CLOSE * CONSTRAINT_RES from t
 class Bracket:
     """One key's search: [lo, hi], lo failing and hi passing (an end of the start window that no run
     moved is only assumed to), the usable margins seen on either side, and the ITP schedule of the
-    bracket (Oliveira and Takahashi, ACM TOMS 47 (2021) 5): run j of a window is kept within
+    bracket (Oliveira and Takahashi, ACM Trans. Math. Softw. 47(1), art. 5): run j is kept within
     res/2 * 2^(nmax - j) - w/2 of the bracket's middle (w: its width), so that after nmax runs the
     bracket is <= res whatever the margins say; nmax = the runs a bisection needs + SEARCH_SLACK.
     Within the schedule a run goes where the margins put the switch (estimate), else to the
