@@ -734,11 +734,8 @@ def report_text(res: dict) -> str:
           "  LVS on views whose LEF has rk_nand3_1's pin A moved by one site; a cell removed from the DEF, a route log",
           "  with violations, a 0.5 ns clock in STA, a ROM bit flipped in the routed netlist and a Metal2 spacing",
           "  fault in the merged GDS are each caught by their check."]
-    L += ["", f"## Time of each step (s, {res.get('cores')} cores, machine shared with other jobs)", "",
-          "| step | s |", "|---|---|"]
-    for k, v in res.get("times_s", {}).items():
-        L.append(f"| {k} | {v} |")
-    L.append(f"| all | {res.get('seconds', '-')} |")
+    # no wall-clock times here: the report must regenerate byte for byte (the flow's step times are in
+    # build/block/results.json; what CI spends per step is in reports/ci.md)
     return "\n".join(L) + "\n"
 
 

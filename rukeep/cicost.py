@@ -31,11 +31,8 @@ if LOG:
         self._cm_t0 = time.time()
         _init(self, args, *a, **kw)
 
-    def _try_wait(self, wait_flags):
-        try:
-            pid, sts, ru = os.wait4(self.pid, wait_flags)
-        except ChildProcessError:
-            return (self.pid, 0)
+    def _wait4(self, wait_flags):
+        pid, sts, ru = os.wait4(self.pid, wait_flags)
         if pid == self.pid:
             a = self.args if isinstance(self.args, (list, tuple)) else [self.args]
             rec = {"pid": os.getpid(), "child": pid, "cmd": [str(x) for x in a][:6], "cwd": self._cm_cwd,
@@ -44,8 +41,20 @@ if LOG:
             with open(LOG, "a") as f:
                 f.write(json.dumps(rec) + "\n")
         return (pid, sts)
+
+    def _try_wait(self, wait_flags):          # wait() and communicate()
+        try:
+            return _wait4(self, wait_flags)
+        except ChildProcessError:
+            return (self.pid, 0)
+
+    _poll = subprocess.Popen._internal_poll
+
+    def _internal_poll(self, _deadstate=None):  # poll(): its own waitpid, given as an argument
+        return _poll(self, _deadstate, _waitpid=lambda pid, flags: _wait4(self, flags))
     subprocess.Popen.__init__ = __init__
     subprocess.Popen._try_wait = _try_wait
+    subprocess.Popen._internal_poll = _internal_poll
     _t0 = time.time()
 
     def _bye():
@@ -104,6 +113,8 @@ def step_of(rec: dict) -> str:
                     "leakage" if rest.startswith(("leak", "write")) else
                     "pin capacitance" if rest.startswith("caps") else "combinational arcs")
             return f"characterisation {c}: {kind}"
+        if "/kit_latch/" in cwd + "/":
+            return "characterisation: the kit latch (leakage beside rk_dlhq_1)"
         if "/memory" in cwd:
             return "bench: memory"
         if "/adder" in cwd:

@@ -1054,7 +1054,7 @@ def _arrays_section(res: dict) -> list:
         L += ["", "## Notes", ""] + [f"- {e}" for e in res["notes"]]
     if res.get("errors"):
         L += ["", "## Errors", ""] + [f"- {e}" for e in res["errors"]]
-    L += ["", f"Benches: {res['seconds']:g} s.", ""]
+    L += [""]      # no wall-clock time: the report regenerates byte for byte (reports/ci.md has the costs)
     return L
 
 

@@ -20,20 +20,20 @@ merged GDS.
 | kit LVS (--run_mode=deep) against write_cdl + views/rukeep.cdl | match |
 | gate-level simulation of the routed netlist (block/tb) | pass, 203 checks |
 | every cell of cells/ in the routed block | pass |
-| largest distance from a row centre line to an rk_tap (a guide; LU.a/LU.b in the DRC decide) | 16.8 um (298 rk_tap) |
+| largest distance from a row centre line to an rk_tap (a guide; LU.a/LU.b in the DRC decide) | 16.8 um (303 rk_tap) |
 
 ## Area
 
-- die 253.44 x 257.04 um = 65144.2 um^2; core 44706.8 um^2 (CORE_AREA 21.120 22.680 232.320 234.360)
-- cells (without fill) 24124.3 um^2: utilisation 54.0 % of the core (synthesis: 20040.048 um^2; the power ring asks for a core of about 100 um)
+- die 255.36 x 260.82 um = 66603.0 um^2; core 45918.8 um^2 (CORE_AREA 21.120 22.680 234.240 238.140)
+- cells (without fill) 24735.7 um^2: utilisation 53.9 % of the core (synthesis: 20370.2688 um^2; the power ring asks for a core of about 100 um)
 
 ## Timing (OpenSTA: routed netlist, SPEF from OpenRCX, block/constraint.sdc, 50 ns clock)
 
 | corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |
 |---|---|---|---|---|---|
-| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4745 | 0.0 | 1.26 nW |
-| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0426 | 0.0 | 103 nW |
-| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.1093 | 0.0 | 7.18 nW |
+| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4621 | 0.0 | 1.37 nW |
+| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.043 | 0.0 | 111 nW |
+| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.1045 | 0.0 | 8.1 nW |
 
 The dynamic cells (precharged lines, the adder) have no timing arcs through their
 precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation
@@ -43,8 +43,8 @@ and by the cells' own benches, not by STA.
 
 | activity | internal | switching | leakage | total |
 |---|---|---|---|---|
-| testbench (VCD of the routed-netlist simulation) | 961 uW | 1.33 mW | 1.23 nW | 2.29 mW |
-| OpenSTA default activity | 1.24 mW | 2.13 mW | 1.26 nW | 3.37 mW |
+| testbench (VCD of the routed-netlist simulation) | 851 uW | 891 uW | 1.35 nW | 1.74 mW |
+| OpenSTA default activity | 992 uW | 863 uW | 1.37 nW | 1.85 mW |
 
 ## Cells used (instances in the routed block, by master)
 
@@ -56,22 +56,22 @@ and by the cells' own benches, not by STA.
 | rk_and2_1 | 30 |
 | rk_and2_2 | 8 |
 | rk_bout | 20 |
-| rk_buf_1 | 106 |
+| rk_buf_1 | 89 |
 | rk_buf_2 | 5 |
-| rk_buf_4 | 3 |
-| rk_buf_8 | 61 |
+| rk_buf_4 | 2 |
+| rk_buf_8 | 74 |
 | rk_cam | 32 |
 | rk_dfrbp_1 | 91 |
 | rk_dlhq_1 | 8 |
-| rk_fill_1 | 414 |
-| rk_fill_2 | 379 |
-| rk_fill_4 | 373 |
-| rk_fill_8 | 1085 |
+| rk_fill_1 | 441 |
+| rk_fill_2 | 395 |
+| rk_fill_4 | 327 |
+| rk_fill_8 | 1142 |
 | rk_foot | 20 |
 | rk_inv_1 | 40 |
 | rk_inv_2 | 1 |
-| rk_inv_4 | 1 |
-| rk_inv_8 | 8 |
+| rk_inv_4 | 2 |
+| rk_inv_8 | 7 |
 | rk_keep | 20 |
 | rk_lbit | 64 |
 | rk_lgcp_1 | 12 |
@@ -89,12 +89,12 @@ and by the cells' own benches, not by STA.
 | rk_rom0 | 80 |
 | rk_rom1 | 48 |
 | rk_sighold | 9 |
-| rk_tap | 282 |
+| rk_tap | 287 |
 | rk_tiehi | 1 |
 | rk_tielo | 1 |
 | rk_xnor2_1 | 24 |
 | rk_xor2_1 | 18 |
-| all | 3796 |
+| all | 3850 |
 
 ## How the block is built and checked
 
@@ -123,23 +123,3 @@ and by the cells' own benches, not by STA.
   LVS on views whose LEF has rk_nand3_1's pin A moved by one site; a cell removed from the DEF, a route log
   with violations, a 0.5 ns clock in STA, a ROM bit flipped in the routed netlist and a Metal2 spacing
   fault in the merged GDS are each caught by their check.
-
-## Time of each step (s, 2 cores, machine shared with other jobs)
-
-| step | s |
-|---|---|
-| platform | 0.0 |
-| synth | 6.4 |
-| floorplan | 8.8 |
-| place | 16.5 |
-| cts | 8.9 |
-| route | 329.9 |
-| finish | 25.1 |
-| route_check | 0.0 |
-| cells | 0.0 |
-| sim | 1.5 |
-| sta | 2.5 |
-| cdl | 1.3 |
-| lvs | 36.5 |
-| drc | 71.1 |
-| all | 510.4 |
