@@ -1,6 +1,6 @@
 # rukeep leakage
 
-Written by `python -m rukeep.build` from its own run (rukeep/characterise.py, rukeep/char_report.py).
+Written by `python -m rukeep.build` from its own run (rukeep/characterise/, rukeep/benches/char_report.py).
 
 Bench: one ngspice `.op` with one instance of the cell per state, each with its own VDD source;
 leakage = the power delivered by VDD and by the input sources (gate and junction leakage through the inputs

@@ -1,6 +1,6 @@
 # rukeep memory-side cells
 
-Written by `python -m rukeep.build` (library step `rukeep.memory.step`) from its own run (build/memory/results.json); every figure below is measured by ngspice (extracted netlists (rukeep.pex, klayout-pex 2.5D RC), cells only: no routing parasitics) on a line of 16 cells, except areas (drawn layouts) and the kit latch (its own netlist and models).
+Written by `python -m rukeep.build` (library step `rukeep.benches.memory.step`) from its own run (build/memory/results.json); every figure below is measured by ngspice (extracted netlists (rukeep.pex, klayout-pex 2.5D RC), cells only: no routing parasitics) on a line of 16 cells, except areas (drawn layouts) and the kit latch (its own netlist and models).
 
 ## Cells and design choices
 
@@ -98,5 +98,3 @@ Cells abut in rows of alternating orientation (R0 / MX) sharing rails, taps at t
 | rk_arr_rf8x8 | 8 words x 8 bits of rk_lbit + rk_rdport, one word a row; the line cells of each bit (rk_prech, rk_foot, rk_keep, rk_bout, fill) in a row below, under their column |
 | rk_arr_rom16x8 | 16 words x 8 bits of rk_rom1 / rk_rom0, one word a row; line cells in two rows below |
 | rk_arr_cam4x8 | 4 entries x 8 bits of rk_cam, one entry (and its match line) a row, its line cells at the row end |
-
-Benches: 57.4 s.

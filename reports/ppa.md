@@ -1,6 +1,6 @@
 # rukeep PPA beside the kit
 
-Written by `python -m rukeep.build` from its own run (rukeep/char_report.py).
+Written by `python -m rukeep.build` from its own run (rukeep/benches/char_report.py).
 
 rukeep: Liberty typ (rukeep_typ_3p30V_25C.lib: mos_tt, 3.30 V, 25 C, our ngspice characterisation).
 Kit: sg13g2_stdcell Liberty typ (sg13g2_stdcell_typ_1p20V_25C.lib: 1.20 V, 25 C), the cell of the same function (cell.toml `kit`).
