@@ -21,6 +21,8 @@ RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 XSCHEMRC = KIT / "libs.tech" / "xschem" / "xschemrc"
 OPENRCX = KIT / "libs.tech" / "librelane" / "openrcx"
+# the Python that runs the kit's run_drc.py / run_lvs.py (the machine's, with klayout and pandas)
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
 def stdcell_lib(liberty: str) -> Path:
@@ -31,5 +33,3 @@ def stdcell_lib(liberty: str) -> Path:
 def env(**extra) -> dict:
     """The environment of a kit tool run (xschem, ngspice, klayout-pex): PDK_ROOT and PDK set."""
     return dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, **extra)
-# the Python that runs the kit's run_drc.py / run_lvs.py (the machine's, with klayout and pandas)
-PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
