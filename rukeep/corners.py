@@ -68,19 +68,26 @@ def _load(path: Path) -> dict:
         raise CornerError(f"corner table: cannot read {path}: {e}") from None
 
 
-_spec, _project = _load(SPEC), _load(PROJECT)
-SIGNOFF = _table(_spec, "corners", SPEC)
-LEAKAGE = _table(_spec, "leakage_corners", SPEC)
-BENCH = _table(_project, "bench", PROJECT)
-KIT = _table(_project, "kit", PROJECT)
-if not SIGNOFF:
-    raise CornerError(f"{SPEC}: no [corners.*]")
-_all = {}
-for _t in (SIGNOFF, LEAKAGE, BENCH, KIT):
-    for _n, _c in _t.items():
-        if _n in _all:
-            raise CornerError(f"corner {_n} is defined twice ({SPEC}, {PROJECT})")
-        _all[_n] = _c
+def load(spec: Path = SPEC, project: Path = PROJECT) -> dict:
+    """The four tables from a sign-off spec and a project corner file: {"signoff": {name: Corner},
+    "leakage": ..., "bench": ..., "kit": ...}; a corner name may stand in one table only."""
+    s, p = _load(spec), _load(project)
+    tables = {"signoff": _table(s, "corners", spec), "leakage": _table(s, "leakage_corners", spec),
+              "bench": _table(p, "bench", project), "kit": _table(p, "kit", project)}
+    if not tables["signoff"]:
+        raise CornerError(f"{spec}: no [corners.*]")
+    seen = {}
+    for where, table in tables.items():
+        for n in table:
+            if n in seen:
+                raise CornerError(f"corner {n!r} is defined twice ({seen[n]} and {where}; {spec}, {project})")
+            seen[n] = where
+    return tables
+
+
+_tables = load()
+SIGNOFF, LEAKAGE, BENCH, KIT = (_tables[k] for k in ("signoff", "leakage", "bench", "kit"))
+_all = {n: c for table in _tables.values() for n, c in table.items()}
 
 
 def corner(name: str) -> Corner:
