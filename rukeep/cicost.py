@@ -140,7 +140,10 @@ def tally(log: Path) -> dict:
     out = defaultdict(float)
     for r in runs:
         if _python(r):
-            out["tests: the workers' own Python"] += r["cpu"] - by_parent.get(r.get("child"), 0.0)
+            # the independent check waits for its ngspice runs itself (os.wait4, its own CPU
+            # account): they are in here, with the workers' Python
+            out["tests: the workers' own Python and the independent check's ngspice runs"] += \
+                r["cpu"] - by_parent.get(r.get("child"), 0.0)
         else:
             out[step_of(r)] += r["cpu"]
     for r in recs:
