@@ -127,11 +127,16 @@ def _python(rec: dict) -> bool:
     return "/venv/bin/python" in rec["cmd"][0]
 
 
+OWN_TESTS = ("tests: Python of pytest and its workers, with the independent check's ngspice runs "
+             "(it waits for them itself)")
+
+
 def tally(log: Path) -> dict:
     """{step: CPU s} of one meter log.  Every tool run is counted once, by the Python that waited
-    for it; a Python of the venv started by another one (a pytest worker) counts its own CPU only
-    (its line, less the lines of the tools it ran); the build's own Python is what its process
-    and its workers spent beyond the tools they ran."""
+    for it.  A Python's own CPU comes from its exit line: its own and its reaped children's, less
+    the runs it logged -- for pytest and its workers that is their Python and the runs the
+    independent check reaps by itself; for the build, its Python and its pool workers' (whose
+    runs the workers log), less every run of the build."""
     recs = [json.loads(line) for line in Path(log).read_text().splitlines()]
     runs = [r for r in recs if "cmd" in r]
     by_parent = defaultdict(float)
@@ -139,24 +144,17 @@ def tally(log: Path) -> dict:
         by_parent[r["pid"]] += r["cpu"]
     out = defaultdict(float)
     for r in runs:
-        if _python(r):
-            # the independent check waits for its ngspice runs itself (os.wait4, its own CPU
-            # account): they are in here, with the workers' Python
-            out["tests: the workers' own Python and the independent check's ngspice runs"] += \
-                r["cpu"] - by_parent.get(r.get("child"), 0.0)
-        else:
+        if not _python(r):          # a Python of the venv counts itself, at its exit
             out[step_of(r)] += r["cpu"]
     for r in recs:
         if "exit" not in r:
             continue
         prog = " ".join(r["exit"])
         if "rukeep/build.py" in prog:
-            # its children's CPU includes the workers' (and theirs): what no line names is
-            # the Python of the build itself (drawing, deck writing, reading results)
             logged = sum(x["cpu"] for x in runs if not x.get("test") and not _python(x))
             out["build: Python (layouts, decks, results; workers included)"] += r["self"] + r["children"] - logged
-        elif "pytest" in prog:
-            out["tests: pytest's own Python"] += r["self"]
+        else:                       # pytest, or one of its workers
+            out[OWN_TESTS] += r["self"] + r["children"] - by_parent.get(r["pid"], 0.0)
     return dict(out)
 
 
