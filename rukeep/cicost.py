@@ -163,6 +163,8 @@ def table(before: dict, after: dict | None = None) -> str:
     head = "| step | CPU s" + (" before | CPU s after |" if after is not None else " |")
     lines = [head, "|---|---:|" + ("---:|" if after is not None else "")]
     for s in steps:
+        if max(before.get(s, 0), (after or {}).get(s, 0)) < 0.5:
+            continue                # nothing to speak of (uname, the Verilog tests' compiles)
         row = f"| {s} | {before.get(s, 0):.0f} |"
         if after is not None:
             row += f" {after.get(s, 0):.0f} |"
