@@ -21,7 +21,9 @@ All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases,
 extracted netlists, characterisation runs.  The build runs one job per core it may use
 (`JOBS`: the process's CPU affinity, so `taskset -c 0,1 make test` runs two), starts the longest cells first, and every ngspice run on one thread
 (the kit's ngspice 45 otherwise runs two OpenMP threads that spin against each
-other when runs share the cores).
+other when runs share the cores).  The tests run one file per worker, `JOBS` workers.
+`make ci-cost` runs `.ci/run` on a clean clone of HEAD on two cores (`CI_CORES`) with a CPU
+meter and prints what each step cost (`reports/ci.md`).
 
 `make block` runs only the `rk_aon` block (OpenROAD-flow-scripts place and route from
 every cell, OpenSTA at three corners, gate-level simulation, kit DRC and LVS on the merged
