@@ -16,7 +16,42 @@ running.  Two runs side by side slow each other: the same work costs up to 30 % 
 an otherwise idle machine (the adder bench: 374 s alone, 603 and 649 s here), so read a row's
 difference against that noise; the rows that changed by design are the sequential constraints.
 
-TABLE
+| step | CPU s before | CPU s after |
+|---|---:|---:|
+| bench: adder | 603 | 649 |
+| bench: memory | 180 | 173 |
+| bench: memory (array DRC) | 16 | 16 |
+| build: DRC (kit deck, sheet and abutment array) | 40 | 40 |
+| build: LVS (kit deck, per cell) | 239 | 246 |
+| build: Python (layouts, decks, results; workers included) | 20 | 22 |
+| build: extraction (klayout-pex, per cell) | 541 | 503 |
+| build: functional check (ngspice vs Verilog) | 22 | 23 |
+| build: netlists (xschem) | 11 | 11 |
+| characterisation: the kit latch (leakage beside rk_dlhq_1) | 12 | 12 |
+| characterisation fast: combinational arcs | 106 | 112 |
+| characterisation fast: leakage | 180 | 178 |
+| characterisation fast: pin capacitance | 9 | 9 |
+| characterisation fast: sequential arcs and pin energy | 88 | 89 |
+| characterisation fast: sequential constraints | 533 | 372 |
+| characterisation hot: leakage | 175 | 167 |
+| characterisation slow: combinational arcs | 112 | 113 |
+| characterisation slow: leakage | 167 | 161 |
+| characterisation slow: pin capacitance | 8 | 9 |
+| characterisation slow: sequential arcs and pin energy | 94 | 93 |
+| characterisation slow: sequential constraints | 505 | 355 |
+| characterisation typ: combinational arcs | 106 | 107 |
+| characterisation typ: leakage | 159 | 154 |
+| characterisation typ: pin capacitance | 9 | 10 |
+| characterisation typ: sequential arcs and pin energy | 95 | 95 |
+| characterisation typ: sequential constraints | 513 | 367 |
+| tests: Python of pytest and its workers, with the independent check's ngspice runs (it waits for them itself) | 625 | 593 |
+| tests: test_block.py | 591 | 663 |
+| tests: test_damage.py | 40 | 35 |
+| tests: test_liberty.py | 7 | 7 |
+| tests: test_memory.py | 1 | 1 |
+| tests: test_outputs_independent.py | 37 | 40 |
+| tests: test_pex_sim.py | 51 | 48 |
+| **total** | **5895** | **5473** |
 
 | group | before | after |
 |---|---:|---:|
@@ -31,7 +66,17 @@ TABLE
 Wall time of these two runs (`CI time` of `.ci/run`): before 3190 s (53 min: build 2284 s, tests
 874 s), after 2886 s (48 min: build 2055 s, tests 799 s).
 
-QUIET
+## The after state alone on two cores
+
+`.ci/run` of commit 2b0dfb0 on a clean clone, `taskset -c 0,1`, the rest of the machine idle:
+**2674 s (44.6 min)**, green (384 passed): build 1861 s (3697 CPU-s), tests 792 s (1489 CPU-s:
+block flows 649, the independent check with the workers' Python 672).  **The target, 25 minutes
+on two cores, is not met** (a row in UNMET.md).
+
+Figures of runs at different times differ more than the changes above: the kit LVS of the 44
+cells, whose code did not change, took 153 CPU-s in a run of da621ee at 22:51 (beside other
+jobs) and 245 CPU-s in this one; the extraction of the 44 cells (one call fewer per cell now) 375 and 448.  The machine
+is a virtual one; only runs side by side compare.  That is why the table above is of a pair.
 
 ## What was cut, and what it does to the results
 
