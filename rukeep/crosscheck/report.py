@@ -80,12 +80,13 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
          "the constraint and pulse-width searches use it with its wire resistors shorted by the check's own "
          "merge (same devices, same capacitances; the wires are at most tens of ohms: rk_dfrbp_1's fast hold "
          "point moved 0.1 ps, the searches cost 40 % less).", "",
-         "## Cost", "",
-         f"{measured['jobs']} ngspice processes at a time, {measured['wall']:.0f} s wall.", "",
-         "| bench | ngspice processes | CPU s |", "|---|---:|---:|"]
-    for k, v in cpu.items():
-        L.append(f"| {k} | {measured['runs'].get(k, 0)} | {v:.1f} |")
-    L += [f"| **total** | {sum(measured['runs'].values())} | **{sum(cpu.values()):.1f}** |", ""]
+         "## Runs", "",
+         "What the check costs in time is measured with the rest of CI (reports/ci.md); here only what it ran, "
+         "which does not change from run to run.", "",
+         "| bench | ngspice processes |", "|---|---:|"]
+    for k in cpu:
+        L.append(f"| {k} | {measured['runs'].get(k, 0)} |")
+    L += [f"| **total** | {sum(measured['runs'].values())} |", ""]
     st = measured.get("stepcheck") or {}
     if st:
         ch = st["max_relative_change"]

@@ -11,22 +11,22 @@ The check shares no code with the characteriser: its own decks (full extracted R
 - Constraints (setup, hold, recovery, removal) at P1 (typ) and P2 (driven, every corner), minimum pulse widths at 50 ps edges, worst over data values; output load: the third load index.  Met: the outputs end right, an output that switches does so at most 10% later after its event than with the constraint far met, one that holds moves less than 10% of VDD (pulses too: a pulse that leaves the flip-flop's clock->Q much later has not done its job).  Bisection to 2 ps from a bracket around the Liberty's value, widened until it holds a failing and a passing end; runs start from the stored state held by .nodeset.
 - Delays, transitions and energies of every arc use the extracted RC netlist.  The DC runs (leakage states, the transients that write them, the logic probe, the charge of the dynamic cells' pins) and the constraint and pulse-width searches use it with its wire resistors shorted by the check's own merge (same devices, same capacitances; the wires are at most tens of ohms: rk_dfrbp_1's fast hold point moved 0.1 ps, the searches cost 40 % less).
 
-## Cost
+## Runs
 
-6 ngspice processes at a time, 467 s wall.
+What the check costs in time is measured with the rest of CI (reports/ci.md); here only what it ran, which does not change from run to run.
 
-| bench | ngspice processes | CPU s |
-|---|---:|---:|
-| calib | 3 | 0.6 |
-| cap | 29 | 48.4 |
-| clock | 24 | 106.2 |
-| comb | 44 | 28.2 |
-| constraint | 462 | 180.2 |
-| function | 12 | 5.6 |
-| leakage | 391 | 87.0 |
-| pulse | 277 | 58.5 |
-| stepcheck | 4 | 4.8 |
-| **total** | 1246 | **519.5** |
+| bench | ngspice processes |
+|---|---:|
+| calib | 3 |
+| cap | 29 |
+| clock | 24 |
+| comb | 44 |
+| constraint | 462 |
+| function | 12 |
+| leakage | 390 |
+| pulse | 277 |
+| stepcheck | 4 |
+| **total** | 1245 |
 
 Time step: the largest step of a timing run is an eighth of its fastest input slew (2.5..15 ps), of a constraint / pulse search 20 ps.  The same benches (comb rk_inv_1, clock rk_dlhq_1) with half the step change by at most: charge 0.02%, delay 0.02%, energy 0.46%, transition 0.48%.
 
@@ -77,20 +77,20 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | function | fast | 5 | 0 | 0 | - |
 | function | slow | 5 | 0 | 0 | - |
 | function | typ | 5 | 0 | 0 | - |
-| hold fall_constraint | fast | 4 | 0 | 0 | 0.950 |
-| hold fall_constraint | slow | 4 | 0 | 0 | 1.052 |
-| hold fall_constraint | typ | 8 | 0 | 2 | 1.054 |
-| hold rise_constraint | fast | 4 | 1 | 0 | 0.926 |
-| hold rise_constraint | slow | 4 | 0 | 0 | 1.014 |
-| hold rise_constraint | typ | 8 | 0 | 0 | 0.946 |
+| hold fall_constraint | fast | 4 | 0 | 0 | 1.048 |
+| hold fall_constraint | slow | 4 | 0 | 0 | 1.048 |
+| hold fall_constraint | typ | 8 | 0 | 2 | 1.053 |
+| hold rise_constraint | fast | 4 | 1 | 0 | 0.954 |
+| hold rise_constraint | slow | 4 | 0 | 0 | 1.018 |
+| hold rise_constraint | typ | 8 | 0 | 0 | 0.944 |
 | leakage_power | fast | 181 | 0 | 1 | 1.241 |
 | leakage_power | slow | 180 | 0 | 1 | 1.000 |
-| leakage_power | typ | 213 | 0 | 3 | 0.996 |
+| leakage_power | typ | 213 | 0 | 3 | 1.001 |
 | min_pulse_width_high | fast | 3 | 0 | 0 | 0.982 |
-| min_pulse_width_high | slow | 3 | 0 | 0 | 0.988 |
-| min_pulse_width_high | typ | 3 | 0 | 0 | 0.988 |
-| min_pulse_width_low | fast | 3 | 0 | 0 | 1.039 |
-| min_pulse_width_low | slow | 3 | 0 | 0 | 0.974 |
+| min_pulse_width_high | slow | 3 | 0 | 0 | 0.991 |
+| min_pulse_width_high | typ | 3 | 0 | 0 | 0.976 |
+| min_pulse_width_low | fast | 3 | 0 | 0 | 1.046 |
+| min_pulse_width_low | slow | 3 | 0 | 0 | 0.976 |
 | min_pulse_width_low | typ | 3 | 0 | 0 | 1.019 |
 | pin fall_power | fast | 8 | 0 | 0 | 0.990 |
 | pin fall_power | slow | 8 | 0 | 0 | 0.985 |
@@ -99,8 +99,8 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | pin rise_power | slow | 8 | 2 | 1 | 0.850 |
 | pin rise_power | typ | 8 | 2 | 0 | 1.140 |
 | recovery rise_constraint | fast | 1 | 0 | 0 | 1.027 |
-| recovery rise_constraint | slow | 1 | 0 | 0 | 0.994 |
-| recovery rise_constraint | typ | 2 | 0 | 0 | 0.985 |
+| recovery rise_constraint | slow | 1 | 0 | 0 | 0.999 |
+| recovery rise_constraint | typ | 2 | 0 | 0 | 0.991 |
 | removal rise_constraint | fast | 1 | 0 | 0 | 0.980 |
 | removal rise_constraint | slow | 1 | 0 | 0 | 1.038 |
 | removal rise_constraint | typ | 2 | 0 | 0 | 1.014 |
@@ -113,12 +113,12 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | rise_transition | fast | 48 | 0 | 0 | 0.943 |
 | rise_transition | slow | 48 | 0 | 0 | 0.973 |
 | rise_transition | typ | 95 | 0 | 0 | 0.930 |
-| setup fall_constraint | fast | 4 | 0 | 0 | 1.050 |
-| setup fall_constraint | slow | 4 | 0 | 0 | 1.050 |
+| setup fall_constraint | fast | 4 | 0 | 0 | 1.051 |
+| setup fall_constraint | slow | 4 | 0 | 0 | 1.049 |
 | setup fall_constraint | typ | 8 | 0 | 0 | 1.096 |
-| setup rise_constraint | fast | 4 | 0 | 0 | 1.070 |
-| setup rise_constraint | slow | 4 | 0 | 0 | 0.974 |
-| setup rise_constraint | typ | 8 | 0 | 0 | 1.050 |
+| setup rise_constraint | fast | 4 | 0 | 0 | 1.065 |
+| setup rise_constraint | slow | 4 | 0 | 0 | 0.978 |
+| setup rise_constraint | typ | 8 | 0 | 0 | 1.048 |
 | timing_sense | fast | 88 | 0 | 0 | - |
 | timing_sense | slow | 88 | 0 | 0 | - |
 | timing_sense | typ | 176 | 0 | 0 | - |
@@ -131,7 +131,7 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | cell | corner | entry | where | Liberty | measured | ratio / why |
 |---|---|---|---|---|---|---|
 | rk_dfrbp_1 | fast | fall_power | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 273.1 fJ | 236.2 fJ | 1.156 |
-| rk_dfrbp_1 | fast | hold rise_constraint | D rise_constraint vs CLK rising (P2, rk_inv_1) | -102.1 ps | -114.5 ps | 0.892 |
+| rk_dfrbp_1 | fast | hold rise_constraint | D rise_constraint vs CLK rising (P2, rk_inv_1) | -101.9 ps | -113.4 ps | 0.899 |
 | rk_dfrbp_1 | slow | energy balance | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 309.4 fJ | 230.8 fJ | 1.341 |
 | rk_dfrbp_1 | slow | fall_power | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 225 fJ | 150.3 fJ | 1.497 |
 | rk_dfrbp_1 | slow | pin rise_power | CLK rise (P2, rk_inv_1, data [0, 1]) | 15.88 fJ | 10.78 fJ | 1.473 |
