@@ -12,9 +12,10 @@ lines into the steps below.  The figures are measurements of one run each, not e
 Both runs at the same time on the same 8-core machine, each on two cores of its own (before:
 `taskset -c 0,1`, commit da621ee with the one-line fix that lets the independent check find the
 build folder in a clone, f89aa27; after: `taskset -c 2,3`, commit 6174887), and nothing else
-running.  Two runs side by side slow each other: the same work costs up to 30 % more CPU than on
-an otherwise idle machine (the adder bench: 374 s alone, 603 and 649 s here), so read a row's
-difference against that noise; the rows that changed by design are the sequential constraints.
+running.  Runs at different times on this (virtual) machine differ by more than these changes
+(below), so only runs side by side are compared; within the pair, rows whose code did not change
+still differ by up to 8 % (the adder bench: 603 and 649 s).  The rows changed by design are the
+sequential constraint searches.
 
 | step | CPU s before | CPU s after |
 |---|---:|---:|
