@@ -104,10 +104,10 @@ is a virtual one; only runs side by side compare.  That is why the table above i
 
 ## Not cut
 
-- **klayout-pex** (4.6 to 8.7 CPU-s a cell, 73 and 57 s for the two adders, measured alone):
+- **klayout-pex** (4.6 to 8.7 CPU-s a cell, 73 and 57 s for the two adders, in the first run of da621ee):
   every cell is characterised on its own extracted netlist, so every cell is extracted; one
   kpex run on rk_inv_1 took 3.85 s, of which 1.1 s its own LVS extraction and 0.4 s its start.
-- **Leakage** (about 130 CPU-s a corner alone): two thirds of it is the transient that writes
+- **Leakage** (110 to 135 CPU-s a corner): two thirds of it is the transient that writes
   the 16 sampled states of each adder before the DC solves (39 s a deck; a coarser time step
   did not make it faster), which sets the `.nodeset`s the leakage figures come from.
 - **The adder bench's four 3.3 V re-runs** (100 vectors each, compared with the committed sweep
