@@ -96,8 +96,3 @@ def corner(name: str) -> Corner:
         return _all[name]
     except KeyError:
         raise CornerError(f"unknown corner {name!r} (known: {', '.join(_all)})") from None
-
-
-def corners(*names: str) -> dict:
-    """{name: Corner} for the names, in their order."""
-    return {n: corner(n) for n in names}

@@ -20,7 +20,6 @@ STDCELL_GDS = STDCELL / "gds" / "sg13g2_stdcell.gds"
 RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 XSCHEMRC = KIT / "libs.tech" / "xschem" / "xschemrc"
-OPENRCX = KIT / "libs.tech" / "librelane" / "openrcx"
 # the Python that runs the kit's run_drc.py / run_lvs.py (the machine's, with klayout and pandas)
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 

@@ -17,7 +17,7 @@ Runner (run):
     number of steps is bounded by the deck, and ngspice stops on a time step too small.
 Deck pieces: header (corner models, temperature, options), pwl (step events -> ramps), fmt.
 Readers: records / values ('R k=v' lines echoed by the decks), read_wrdata, read_raw (binary
-and ASCII rawfiles), shunt_power.
+rawfiles), shunt_power (ASCII operating points).
 """
 from __future__ import annotations
 
@@ -160,22 +160,19 @@ def read_wrdata(path: Path) -> tuple:
 
 
 def read_raw(path: Path) -> dict:
-    """An ngspice rawfile of one real plot, binary or ASCII -> {lower-case name: array('d')}."""
+    """A binary ngspice rawfile of one real plot (`set filetype=binary`) -> {lower-case name: array('d')}."""
     data = Path(path).read_bytes()
-    binary = data.find(b"Binary:\n")
-    i = binary if binary >= 0 else data.index(b"Values:\n")
+    i = data.find(b"Binary:\n")
+    if i < 0:
+        raise SpiceError(f"{path}: not a binary rawfile")
     head = data[:i].decode()
     nvars = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
     npts = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
     names = [line.split()[1].lower() for line in head.split("Variables:\n", 1)[1].splitlines()[:nvars]]
-    if binary >= 0:
-        flat = array("d")
-        flat.frombytes(data[i + 8:i + 8 + 8 * nvars * npts])
-        if sys.byteorder != "little":
-            flat.byteswap()
-    else:
-        nums = data[i + 8:].decode().split()
-        flat = array("d", (float(x) for k, x in enumerate(nums) if k % (nvars + 1)))
+    flat = array("d")
+    flat.frombytes(data[i + 8:i + 8 + 8 * nvars * npts])
+    if sys.byteorder != "little":
+        flat.byteswap()
     if len(flat) != nvars * npts:
         raise SpiceError(f"{path}: {nvars} x {npts} values expected, {len(flat)} read")
     return {n: flat[j::nvars] for j, n in enumerate(names)}
