@@ -98,9 +98,11 @@ is a virtual one; only runs side by side compare.  That is why the table above i
   the test phase went from 874 s to 799 s.
 - **Refactoring without a change of results**: one corner table, one ngspice layer, the
   characteriser split by job, the benches found by the build, layout families named in
-  cell.toml.  Every characterisation result (176 JSON files), the LEF, the Verilog, the CDL and
-  the reports came out byte for byte as before (the Liberty files differ only in their header's
-  module path and the constraint entries above).
+  cell.toml.  Every characterisation result (176 JSON files), the LEF, the Verilog and the CDL
+  came out byte for byte as before; the Liberty files differ only in their header's module path
+  and the constraint entries above, the reports only in module paths and in the wall-clock times
+  they no longer carry (reports/block.md was stale: the old and the new code regenerate the same
+  one).
 
 ## Not cut
 
