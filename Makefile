@@ -6,6 +6,10 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell $(PYTHON_BASE) -c 'import os; print(len(os.sched_getaffinity(0)))')
+# the one pool of running programs (rukeep/jobs.py): the build and the tests never run more than
+# JOBS programs at once (ngspice, the kit's decks, extraction, the flow), whatever their threads
+export RUKEEP_JOBS := $(JOBS)
+export RUKEEP_SLOTS := $(CURDIR)/build/slots
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp

@@ -50,7 +50,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cores
+from . import cores, jobs
 from . import drc as DRC
 from . import lvs as LVS
 from . import platform as PF
@@ -186,8 +186,8 @@ class Flow:
         log = self.work / f"{label}.log"
         t0 = time.time()
         with open(log, "w") as f:
-            p = subprocess.run(self.make_args(target), cwd=self.flow, env=self.env(), stdout=f,
-                               stderr=subprocess.STDOUT, timeout=TIMEOUT)
+            p = jobs.run(self.make_args(target), slots=self.cores, cwd=self.flow, env=self.env(), stdout=f,
+                         stderr=subprocess.STDOUT, timeout=TIMEOUT)
         self.times[label] = round(time.time() - t0, 1)
         if p.returncode != 0:
             tail = "\n".join(log.read_text(errors="replace").splitlines()[-25:])
@@ -317,7 +317,7 @@ def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = N
     d.mkdir(exist_ok=True)
     tcl = d / f"{corner}.tcl"
     tcl.write_text(sta_script(fl, corner, vcd, sdc))
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+    p = jobs.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                        timeout=TIMEOUT)
     out = p.stdout + p.stderr
     (d / f"{corner}.log").write_text(out)
@@ -366,10 +366,10 @@ def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim") -> dict:
         return {"pass": False, "errors": [f"{label}: {fl.top} has no testbench {fl.design.tb}"]}
     cmd = ["iverilog", "-g2012", "-o", str(binf), "-I", str(fl.design.src), str(fl.design.tb),
            str(netlist), str(fl.views / "rukeep.v")]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
+    p = jobs.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
     if p.returncode != 0:
         return {"pass": False, "errors": [f"{label}: iverilog failed: {(p.stdout + p.stderr)[-800:]}"]}
-    p = subprocess.run(["vvp", "-n", str(binf), f"+vcd={vcd}"], capture_output=True, text=True, timeout=TIMEOUT)
+    p = jobs.run(["vvp", "-n", str(binf), f"+vcd={vcd}"], capture_output=True, text=True, timeout=TIMEOUT)
     out = p.stdout + p.stderr
     (d / "tb.log").write_text(out)
     m = re.search(r"TB PASS (\d+) checks", out)
@@ -475,7 +475,7 @@ def run_lvs(fl: Flow) -> dict:
     labels = lvs_layout(fl, gds)
     cmd = [LVS.PYTHON, str(LVS.RUN_LVS), f"--layout={gds}", f"--netlist={net}", f"--topcell={fl.top}",
            f"--run_dir={d}", "--run_mode=deep"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
+    p = jobs.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
     (d / "run_lvs.out").write_text(p.stdout + p.stderr)
     dbs = sorted(d.glob("*.lvsdb"))
     if not dbs:

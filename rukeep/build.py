@@ -21,8 +21,7 @@ import threading
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
-from . import cores
-from . import drc, library, lvs, netlist
+from . import drc, jobs, library, lvs, netlist
 from . import row as R
 from .draw import LayoutError, cell_width, new_layout
 from .library import BUILD, CELLS_DIR, TAP
@@ -210,9 +209,27 @@ def _safe(fn, *a):
                 "errors": [f"internal error: {type(e).__name__}: {e}\n{traceback.format_exc()}"]}
 
 
+class Progress:
+    """One line as each piece of the build finishes, at once: `[17/44] rk_nand3_1 ok 97 s`, with
+    the time since the build started (a long build must not look hung)."""
+
+    def __init__(self, total: int):
+        self.total, self.count, self.t0, self.lock = total, 0, time.time(), threading.Lock()
+
+    def done(self, what: str, ok: bool, seconds, errors=()):
+        with self.lock:
+            self.count += 1
+            el = int(time.time() - self.t0)
+            print(f"[{self.count}/{self.total}] {what:14s} {'ok' if ok else 'FAILED'}  {seconds if seconds is not None else '-'} s"
+                  f"   (elapsed {el // 60}:{el % 60:02d})", flush=True)
+            for e in errors:
+                print(f"    {e}", flush=True)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", "--jobs", type=int, default=cores())
+    ap.add_argument("-j", "--jobs", type=int, default=jobs.jobs(),
+                    help="programs running at once (ngspice, the kit's decks, extraction): the build's one pool")
     ap.add_argument("cells", nargs="*")
     args = ap.parse_args(argv)
     names = args.cells or library.cell_names()
@@ -220,45 +237,56 @@ def main(argv=None) -> int:
     if unknown:
         print(f"unknown cell(s): {', '.join(unknown)}", file=sys.stderr)
         return 2
+    os.environ["RUKEEP_JOBS"] = str(max(1, args.jobs))      # the worker processes share this pool
+    jobs.folder()
     t0 = time.time()
     BUILD.mkdir(exist_ok=True)
     steps = library_steps()
-    early, done, lock = {}, {}, threading.Lock()
+    early, done, lock, all_done = {}, {}, threading.Lock(), threading.Event()
     side = ThreadPoolExecutor(max_workers=len(steps))
+    progress = Progress(len(names) + 1 + len(steps))
+    print(f"building {len(names)} cells and the library, {args.jobs} programs at once", flush=True)
+
+    def step_done(step, fut):
+        r = fut.result()
+        progress.done(step.__module__.rsplit(".", 1)[-1], not r.get("errors"), None, r.get("errors", [])[:3])
 
     def start_early(name, fut):
         with lock:
             done[name] = fut.result()
+            r = done[name]
+            progress.done(name, not r["errors"], r.get("seconds"), r["errors"])
             for step, need in steps:
                 if need and step not in early and need <= set(names) and need <= set(done):
                     early[step] = side.submit(_safe_step, step, {"cells": {k: done[k] for k in need}})
+                    early[step].add_done_callback(lambda f, step=step: step_done(step, f))
+            if len(done) == len(names):
+                all_done.set()
 
+    # as many cell workers as programs may run: a worker waits for its programs' slots (rukeep.jobs)
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         lib_f = ex.submit(_safe, check_library, library.cell_names() if not args.cells else names)
+        lib_f.add_done_callback(lambda f: progress.done("library check", not f.result()["errors"],
+                                                        f.result().get("seconds"), f.result()["errors"]))
         futs = {n: ex.submit(_safe, build_cell, n) for n in start_order(names)}
         for n, f in futs.items():
             f.add_done_callback(lambda fut, n=n: start_early(n, fut))
-        cells = {}
-        for n in names:
-            r = futs[n].result()
-            cells[n] = r
-            status = "ok" if not r["errors"] else "FAILED"
-            print(f"{n:14s} {status}  {r.get('seconds', '-')} s", flush=True)
-            for e in r["errors"]:
-                print(f"    {e}", flush=True)
+        cells = {n: futs[n].result() for n in names}
         lib = lib_f.result()
+    all_done.wait()           # every cell's callback has run (a result can come before its callback)
     merge_cell_drc(cells, lib)
     for n in names:
         if cells[n].get("drc_errors"):
             print(f"{n:14s} FAILED  {cells[n]['drc']}", flush=True)
-    print(f"library        {'ok' if not lib['errors'] else 'FAILED'}  {lib.get('seconds', '-')} s")
-    for e in lib["errors"]:
-        print(f"    {e}")
     results = {"cells": cells, "library": lib}
     for step, _ in steps:
         with lock:
             fut = early.get(step)
-        r = dict(fut.result() if fut else _safe_step(step, results))
+        if fut:
+            r = dict(fut.result())
+        else:
+            r = dict(_safe_step(step, results))
+            progress.done(step.__module__.rsplit(".", 1)[-1], not r.get("errors"), None, r.get("errors", [])[:3])
         errs = r.pop("errors", [])
         lib.update(r)
         lib["errors"] += errs

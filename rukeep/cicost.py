@@ -1,4 +1,4 @@
-"""What CI costs, step by step:  python -m rukeep.cicost {install VENV | table LOG [LOG2]}
+"""What CI costs, step by step:  python -m rukeep.cicost {install VENV | table LOG [LOG2] | kinds LOG}
 
 The meter is a `sitecustomize` module installed into the project's venv (install VENV). With
 CIMETER_LOG set, every Python of that venv (the build, its workers, pytest) appends one JSON
@@ -9,7 +9,10 @@ children's.  Nothing of the project changes: the meter wraps subprocess.Popen's 
 
 `table` sorts the lines into the steps of CI (netlist, DRC, LVS, extraction, characterisation
 per corner and bench kind, the benches, the block flows, the tests) and prints a Markdown table
-of CPU seconds; with two logs, before and after side by side.  `make ci-cost` runs .ci/run on a
+of CPU seconds; with two logs, before and after side by side.  `kinds` gives the CPU of the cell
+steps per kind of cell (combinational, sequential, dynamic line cells, the adders, tie / tap / fill:
+the runs whose folder is build/cells/<cell>/) with the mean and the largest per cell, for the
+projection of a larger library in reports/ci.md.  `make ci-cost` runs .ci/run on a
 clean clone under the meter and writes reports/ci.md's measured figures from it.
 """
 from __future__ import annotations
@@ -158,6 +161,41 @@ def tally(log: Path) -> dict:
     return dict(out)
 
 
+CELL = re.compile(r"/build/cells/([A-Za-z0-9_]+)/")
+KIND_NAMES = {"comb": "combinational", "latch": "sequential", "ff": "sequential", "dynamic": "dynamic line cells",
+              "adder": "adders", "tie": "tie, tap, fill", "tap": "tie, tap, fill", "fill": "tie, tap, fill"}
+
+
+def cell_kind(cell: str) -> str:
+    """The kind a cell's CPU is counted under (cell.toml's kind; the adders on their own)."""
+    from .library import cell_info
+    info = cell_info(cell)
+    kind = "adder" if info.get("layout", {}).get("family") == "adder2" else info["kind"]
+    return KIND_NAMES.get(kind, kind)
+
+
+def kinds(log: Path) -> dict:
+    """{kind: {cell: CPU s}} of the runs in a cell's build folder (extraction, LVS, the functional
+    check, characterisation at every corner)."""
+    out = defaultdict(lambda: defaultdict(float))
+    for r in (json.loads(line) for line in Path(log).read_text().splitlines()):
+        if "cmd" not in r or _python(r) or r.get("test"):
+            continue
+        m = CELL.search(r["cwd"] + "/") or CELL.search(" ".join(r["cmd"]))
+        if m:
+            out[cell_kind(m.group(1))][m.group(1)] += r["cpu"]
+    return {k: dict(v) for k, v in out.items()}
+
+
+def kinds_table(by_kind: dict) -> str:
+    lines = ["| kind of cell | cells | CPU s | per cell, mean | largest |", "|---|---:|---:|---:|---|"]
+    for k, cells in sorted(by_kind.items(), key=lambda kv: -sum(kv[1].values())):
+        tot = sum(cells.values())
+        big = max(cells, key=cells.get)
+        lines.append(f"| {k} | {len(cells)} | {tot:.0f} | {tot / len(cells):.0f} | {big} {cells[big]:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
 def table(before: dict, after: dict | None = None) -> str:
     steps = sorted(set(before) | set(after or {}), key=lambda s: (s.split(":")[0], s))
     head = "| step | CPU s" + (" before | CPU s after |" if after is not None else " |")
@@ -179,6 +217,9 @@ def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) >= 2 and argv[0] == "install":
         print(install(Path(argv[1])))
+        return 0
+    if len(argv) == 2 and argv[0] == "kinds":
+        print(kinds_table(kinds(Path(argv[1]))), end="")
         return 0
     if len(argv) >= 2 and argv[0] == "table":
         logs = [tally(Path(a)) for a in argv[1:3]]

@@ -7,14 +7,13 @@ code).  --disable_extra_rules is never passed: it would drop every 3.3 V rule.
 from __future__ import annotations
 
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db  # noqa: F401  (rdb values need the db classes)
 import klayout.rdb as rdb
 
-from . import kit
+from . import jobs, kit
 
 RUN_DRC = kit.RUN_DRC
 PYTHON = kit.PYTHON_EXE
@@ -120,7 +119,7 @@ def run(gds: Path, top: str, run_dir: Path, mp: int = 1, flat: bool = False) -> 
         cmd.append(f"--mp={mp}")
     if flat:          # every marker in top-cell coordinates (a sheet is split by position)
         cmd.append("--run_mode=flat")
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=3000)
+    p = jobs.run(cmd, capture_output=True, text=True, timeout=3000)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not dbs:

@@ -8,13 +8,12 @@ devices; they only tie NWell to VDD and substrate to VSS as in a block.
 from __future__ import annotations
 
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import kit
+from . import jobs, kit
 
 RUN_LVS = kit.RUN_LVS
 PYTHON = kit.PYTHON_EXE
@@ -116,7 +115,7 @@ def run(gds: Path, top: str, netlist: Path, run_dir: Path) -> LvsResult:
     run_dir.mkdir(parents=True)
     cmd = [PYTHON, str(RUN_LVS), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={top}",
            f"--run_dir={run_dir}"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=3000)
+    p = jobs.run(cmd, capture_output=True, text=True, timeout=3000)
     (run_dir / "run_lvs.out").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:

@@ -14,11 +14,10 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
-from . import kit
+from . import jobs, kit
 
 KIT_XSCHEMRC = kit.XSCHEMRC
 
@@ -51,7 +50,7 @@ def _run_xschem(sch: Path, out: Path, tcl: str, name: str):
             rc = _xschemrc(t, sch.parent)
             cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
                    "-o", str(t), "-N", out.name, str(sch)]
-            p = subprocess.run(cmd, cwd=t, env=env, capture_output=True, text=True, timeout=120)
+            p = jobs.run(cmd, cwd=t, env=env, capture_output=True, text=True, timeout=120)
             produced = t / out.name
             said = (p.stderr or p.stdout).strip()
             if p.returncode == 0 and produced.exists():

@@ -38,11 +38,10 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
-from . import kit
+from . import jobs, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 KPEX = Path(os.environ.get("RUKEEP_KPEX", ROOT / "build" / "pexvenv" / "bin" / "kpex"))
@@ -253,7 +252,7 @@ def run_kpex(name: str, gds: Path, run_dir: Path) -> tuple:
     cmd = [str(KPEX), "--pdk", kit.PDK, "--gds", str(gds), "--cell", name, "--2.5D", "--mode", "RC",
            "--threads", "1", "--out-dir", str(run_dir)]
     env = kit.env()
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=600, env=env)
+    p = jobs.run(cmd, capture_output=True, text=True, timeout=600, env=env)
     (run_dir / "kpex.out").write_text(p.stdout + p.stderr)
     nets = sorted(run_dir.glob("*/*_k25d_pex_netlist.spice"))
     dbs = sorted(run_dir.glob(f"*/{name}.lvsdb.gz"))
@@ -267,7 +266,7 @@ def run_kpex(name: str, gds: Path, run_dir: Path) -> tuple:
 def kpex_version() -> str:
     """kpex's version (the extracted netlists' header): asked once per process (0.5 s a call)."""
     try:
-        p = subprocess.run([str(KPEX), "--version"], capture_output=True, text=True, timeout=60)
+        p = jobs.run([str(KPEX), "--version"], capture_output=True, text=True, timeout=60)
         return (p.stdout.strip().split() or ["?"])[-1]
     except OSError:
         return "?"

@@ -27,7 +27,7 @@ import sys
 from array import array
 from pathlib import Path
 
-from . import kit
+from . import jobs, kit
 
 KILLED_RETRIES = 3
 FAILED = re.compile(r"^.*(?:fatal|could not find|simulation interrupted|no simulations run|singular matrix|"
@@ -67,7 +67,7 @@ def run(deck: str, work: Path, label: str, *, models: Path | None = None, tolera
     (work / "deck.sp").write_text(deck)
     env = kit.env(OMP_NUM_THREADS="1")
     for _ in range(KILLED_RETRIES + 1):
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True, text=True)
+        p = jobs.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True, text=True)
         if p.returncode >= 0:
             break
     text = p.stdout + "\n" + p.stderr

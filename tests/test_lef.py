@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from rukeep import corners
-from rukeep import lef, liberty, library
+from rukeep import jobs, lef, liberty, library
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "views" / lef.LEF_NAME
@@ -177,7 +177,7 @@ foreach lib [[ord::get_db] getLibs] {{
 puts "LIBS $nlibs"
 exit
 """)
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+    p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
                        text=True, timeout=300, cwd=work)
     out = p.stdout + p.stderr
     faults = [l for l in out.splitlines() if l.startswith("MISSING") or re.search(r"\[(WARNING|ERROR)", l)]

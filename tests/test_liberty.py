@@ -6,14 +6,13 @@ must catch.  Plus: the views come from extracted netlists, and the arc finder
 gives the expected arcs for a few functions."""
 import json
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from rukeep import characterise as C
-from rukeep import corners, liberty, library
+from rukeep import corners, jobs, liberty, library
 from rukeep.expr import when_string
 from rukeep.library import BUILD
 
@@ -203,7 +202,7 @@ def test_arc_check_catches_a_halved_delay(resimulated):
 def sta_faults(lib: Path, work: Path) -> list:
     script = work / "read.tcl"
     script.write_text(f"read_liberty {{{lib}}}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    p = jobs.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
     out = p.stdout + p.stderr
     faults = [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
     m = re.search(r"CELLS (\d+)", out)
@@ -247,7 +246,7 @@ def sta_async_edges(lib: Path, work: Path) -> dict:
         ctl = sorted({st[k].lstrip("!") for k in ("clear", "preset") if st.get(k)})
         (d / "t.tcl").write_text(f"read_liberty {{{lib}}}\nread_verilog {d / 't.v'}\nlink_design t\n"
                                  + "".join(f"report_edges -from u/{c}\n" for c in ctl) + "exit\n")
-        r = subprocess.run(["sta", "-no_init", "-exit", str(d / "t.tcl")], capture_output=True, text=True,
+        r = jobs.run(["sta", "-no_init", "-exit", str(d / "t.tcl")], capture_output=True, text=True,
                            timeout=300)
         arc = None
         for line in r.stdout.splitlines():
@@ -323,7 +322,7 @@ def icg_selected(lib: Path, work: Path) -> tuple:
     cells with clock_gating_integrated_cell and their clock-gate pin attributes, as synthesis does."""
     work.mkdir(parents=True, exist_ok=True)
     (work / "t.v").write_text(ICG_RTL)
-    r = subprocess.run(["yosys", "-p", f"read_verilog {work / 't.v'}; synth -top t -run begin:fine; techmap; opt; "
+    r = jobs.run(["yosys", "-p", f"read_verilog {work / 't.v'}; synth -top t -run begin:fine; techmap; opt; "
                         f"clockgate -liberty {lib}"], capture_output=True, text=True, timeout=300)
     m = re.search(r"Selected rising edge ICG \\?(\S+) from Liberty file", r.stdout)
     n = re.search(r"Converted (\d+) FFs", r.stdout)

@@ -3,11 +3,10 @@ rukeep.benches.memory.step), the arrays abutted, and a gate-level test of small 
 cells' Verilog models against behavioural references (tests/cases/memory/)."""
 import json
 import re
-import subprocess
 
 import pytest
 
-from rukeep import library, verilog
+from rukeep import jobs, library, verilog
 from rukeep.benches import memory
 
 from conftest import CASES, ROOT
@@ -117,9 +116,9 @@ def _models(damage: bool = False) -> str:
 def _run_arrays(work, models: str) -> tuple:
     (work / "models.v").write_text(models)
     srcs = [str(work / "models.v")] + [str(ARRAYS / f) for f in ("rf8x8.v", "rom16x8.v", "cam4x8.v", "tb.v")]
-    p = subprocess.run(["iverilog", "-g2012", "-o", str(work / "tb.vvp")] + srcs, capture_output=True, text=True)
+    p = jobs.run(["iverilog", "-g2012", "-o", str(work / "tb.vvp")] + srcs, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    p = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True, timeout=300)
+    p = jobs.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True, timeout=300)
     m = re.search(r"RESULT errors=(\d+) checks=(\d+)", p.stdout)
     assert m, p.stdout[-2000:] + p.stderr[-2000:]
     return int(m.group(1)), int(m.group(2))

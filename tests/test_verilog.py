@@ -2,12 +2,11 @@
 import itertools
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from conftest import ROOT
-from rukeep import expr, library, verilog
+from rukeep import expr, jobs, library, verilog
 
 VIEWS = ROOT / "views"
 
@@ -44,7 +43,7 @@ def test_every_cell_has_a_model_and_a_cdl():
 
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_icarus_compiles_the_views(work, defines):
-    p = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(work / "a.vvp"), str(VIEWS / "rukeep.v")],
+    p = jobs.run(["iverilog", "-g2012", *defines, "-o", str(work / "a.vvp"), str(VIEWS / "rukeep.v")],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     # the power pins appear only with USE_POWER_PINS: elaborate a cell with them connected
@@ -52,17 +51,17 @@ def test_icarus_compiles_the_views(work, defines):
     tb.write_text("module tb; wire y; reg a = 0; supply1 vdd; supply0 vss;\n"
                   + ("rk_inv_1 u (.VDD(vdd), .VSS(vss), .A(a), .Y(y));\n" if defines else "rk_inv_1 u (.A(a), .Y(y));\n")
                   + "initial begin #1 if (y !== 1'b1) $display(\"FAIL\"); else $display(\"PASS\"); end endmodule\n")
-    p = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(work / "b.vvp"), str(VIEWS / "rukeep.v"), str(tb)],
+    p = jobs.run(["iverilog", "-g2012", *defines, "-o", str(work / "b.vvp"), str(VIEWS / "rukeep.v"), str(tb)],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    r = subprocess.run(["vvp", "-n", str(work / "b.vvp")], capture_output=True, text=True)
+    r = jobs.run(["vvp", "-n", str(work / "b.vvp")], capture_output=True, text=True)
     assert "PASS" in r.stdout
 
 
 def test_icarus_rejects_a_broken_copy(work):
     bad = work / "bad.v"
     bad.write_text((VIEWS / "rukeep.v").read_text().replace("endmodule", "endmodul", 1))
-    p = subprocess.run(["iverilog", "-o", str(work / "a.vvp"), str(bad)], capture_output=True, text=True)
+    p = jobs.run(["iverilog", "-o", str(work / "a.vvp"), str(bad)], capture_output=True, text=True)
     assert p.returncode != 0
 
 

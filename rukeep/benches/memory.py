@@ -42,14 +42,13 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import cores
-from .. import library, spice
+from .. import jobs, library, spice
 from ..corners import corner as corner_of
 from ..library import BUILD
 from ..spice import OP_HELP
@@ -460,11 +459,11 @@ def icarus_samples(kind: str, corner: str, work: Path, models: dict | None = Non
     ln, samples = _func_line(kind, {c: Path(c) for c in CELLS}, corner)
     work.mkdir(parents=True, exist_ok=True)
     (work / "line_tb.v").write_text(verilog_line(ln, samples, models))
-    p = subprocess.run(["iverilog", "-g2012", "-o", str(work / "line_tb.vvp"), str(work / "line_tb.v")],
+    p = jobs.run(["iverilog", "-g2012", "-o", str(work / "line_tb.vvp"), str(work / "line_tb.v")],
                        capture_output=True, text=True)
     if p.returncode:
         raise MemError(f"functional {kind} {corner}: iverilog failed: {p.stderr.strip()[-300:]}")
-    p = subprocess.run(["vvp", "-n", str(work / "line_tb.vvp")], capture_output=True, text=True, timeout=120)
+    p = jobs.run(["vvp", "-n", str(work / "line_tb.vvp")], capture_output=True, text=True, timeout=120)
     out = [line.split()[2] for line in p.stdout.splitlines() if line.startswith("S ")]
     if len(out) != len(samples):
         raise MemError(f"functional {kind} {corner}: Icarus printed {len(out)} samples, not {len(samples)}")

@@ -29,13 +29,12 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import sys
 import time
 from collections import deque
 from pathlib import Path
 
-from .. import library, pex, spice, verilog
+from .. import jobs, library, pex, spice, verilog
 from ..corners import corner as corner_of
 from ..library import BUILD, CELLS_DIR
 
@@ -240,11 +239,11 @@ def run_icarus(name: str, model: str, inputs: list, outputs: list, vecs: list, w
     tb += ["        $finish;", "    end", "endmodule", ""]
     (work / "model.v").write_text(model)
     (work / "tb.v").write_text("\n".join(tb))
-    p = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "model.v", "tb.v"], cwd=work,
+    p = jobs.run(["iverilog", "-g2012", "-o", "tb.vvp", "model.v", "tb.v"], cwd=work,
                        capture_output=True, text=True, timeout=120)
     if p.returncode != 0:
         raise SimError(f"{name}: Icarus cannot compile the Verilog model: {(p.stderr or p.stdout).strip()[-300:]}")
-    p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True, timeout=120)
+    p = jobs.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True, timeout=120)
     got = [l[2:] for l in p.stdout.splitlines() if l.startswith("S ")]
     if p.returncode != 0 or len(got) != len(vecs):
         raise SimError(f"{name}: Icarus run of the Verilog model failed: {(p.stderr or p.stdout).strip()[-300:]}")

@@ -4,7 +4,6 @@ command line."""
 from __future__ import annotations
 
 import json
-import os
 import resource
 import shutil
 import sys
@@ -13,7 +12,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import corners, cores
+from .. import corners
 from ..corners import Corner
 from ..library import BUILD, CELLS_DIR, cell_info
 from ..spice import SpiceError
@@ -110,9 +109,9 @@ def step(name: str, out_dir: Path, res: dict) -> dict:
     jobs = [(c, True) for c in corners.SIGNOFF.values()] + [(c, False) for c in corners.LEAKAGE.values()]
     errors = []
     # every corner at once: the build starts the longest cells first, and a flip-flop's
-    # corners run beside the small cells instead of one after another at the end
-    threads = min(len(jobs), max(2, cores()))
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("RUKEEP_CHAR_THREADS", str(threads)))) as ex:
+    # corners run beside the small cells instead of one after another at the end; what runs at
+    # once is bounded by the build's one pool of programs (rukeep.jobs), not here
+    with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
         futs = {c.name: ex.submit(characterise_corner, name, out_dir, c, t, CELLS_DIR, True) for c, t in jobs}
         for cn, f in futs.items():
             try:

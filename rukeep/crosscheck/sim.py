@@ -11,7 +11,8 @@ check writes its own decks, runs its own processes and reads its own result file
   with `wrdata` to r<k>.txt, which wave.read() reads back.  Operating-point decks
   write their values with `print` to a file the same way.
 * A run: its own folder (kit .spiceinit + one solver thread, deck.sp, ngspice.log),
-  one ngspice process with OMP_NUM_THREADS=1, at most `jobs` at once (a semaphore).
+  one ngspice process with OMP_NUM_THREADS=1, at most `jobs` at once (a semaphore), each in
+  a slot of the project's one pool of running programs (rukeep.jobs: not simulation code).
   One rule for a failed run: a non-zero exit status, an error line in the log, or a
   missing result file raises SimError naming the folder; no result is ever guessed.
   A wall-clock limit (HANG_GUARD) only kills a hung process; no result depends on it.
@@ -27,6 +28,8 @@ import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .. import jobs
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SPEC = ROOT / "tests" / "fixtures" / "spec" / "signoff.toml"
@@ -140,7 +143,7 @@ class Runner:
         (folder / ".spiceinit").write_text(init + "\n* one solver thread per run\nset num_threads=1\n")
         (folder / "deck.sp").write_text(deck)
         env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        with self.sem:
+        with self.sem, jobs.slot():
             with open(folder / "ngspice.log", "w") as log:
                 p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                                      stdout=log, stderr=subprocess.STDOUT)
