@@ -172,6 +172,11 @@ class Flow:
         e = dict(os.environ)
         e["TMPDIR"] = "/tmp"               # Yosys abc hangs on a long TMPDIR
         e["OMP_NUM_THREADS"] = str(self.cores)   # global placement (the Makefile sets 1 for the cell jobs)
+        # threads that wait sleep instead of spinning: the flow holds self.cores slots of the pool
+        # (rukeep.jobs), but a spinning OpenMP thread burnt 45-90 CPU-s a placement in CI where
+        # other programs shared the cores, against 1-2 s alone; results do not depend on it
+        # (the routed rk_aon is the same with 1, 2 and 4 cores)
+        e["OMP_WAIT_POLICY"] = "PASSIVE"
         e.setdefault("FLOW_HOME", str(FLOW_HOME))
         return e
 
