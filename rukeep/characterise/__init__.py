@@ -10,6 +10,8 @@ when it exists (its wire resistors shorted: netlists.sim_netlist), else on the s
   constraints.py  their setup / hold, recovery / removal and minimum pulse widths, by a bracketed search;
   seqbench.py     the sequential bench both run on (spec from cell.toml, waveforms, decks);
   leakage.py      leakage per input state, and the kit latch by the same bench;
+  switchlevel.py  the logic value of every node of a cell in a pin state (a dynamic cell's
+                  leakage states are held from it);
   pincap.py       the capacitance of the pins that no timing bench measures;
   bench.py        what the benches share: the table indices (SLEWS, LOADS), thresholds, run
                   lengths, the cell under test (Dut);
