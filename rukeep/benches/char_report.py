@@ -75,8 +75,10 @@ def leakage_report(names: list, chars: dict, kit: dict) -> str:
          "its final node voltages; for dynamic (precharged-line) cells every combination of input and line pins",
          f"driven by sources, less the states in which the sources drive more than {C.CONFLICT_W * 1e6:g} uW through",
          "the cell (a line driven against a conducting path: not a standby state) and those its cell.toml calls",
-         "`illegal` (the adders' carry-in with both rails up), each state reached by a transient from precharge and",
-         f"held by `.nodeset`s, at most {C.MAX_DYNAMIC_STATES} states (a fixed, seeded sample).  Netlists: "
+         "`illegal` (the adders' carry-in with both rails up), at most "
+         f"{C.MAX_DYNAMIC_STATES} states (a fixed, seeded sample), each held by `.nodeset`s from the cell's logic",
+         "(a switch-level evaluation of its netlist from precharge; where that leaves a latch unwritten, the node",
+         "voltages of a transient from precharge), checked after the solve to have stayed in that state.  Netlists: "
          + ", ".join(sorted({chars['typ'][n]['netlist'] for n in names}))
          + " (for leakage with the wire resistors shorted, rukeep.pex.lumped: no DC figure changes).",
          "",

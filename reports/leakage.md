@@ -9,8 +9,9 @@ stored value it can hold, the stored value first written by a transient and then
 its final node voltages; for dynamic (precharged-line) cells every combination of input and line pins
 driven by sources, less the states in which the sources drive more than 1 uW through
 the cell (a line driven against a conducting path: not a standby state) and those its cell.toml calls
-`illegal` (the adders' carry-in with both rails up), each state reached by a transient from precharge and
-held by `.nodeset`s, at most 16 states (a fixed, seeded sample).  Netlists: extracted (for leakage with the wire resistors shorted, rukeep.pex.lumped: no DC figure changes).
+`illegal` (the adders' carry-in with both rails up), at most 16 states (a fixed, seeded sample), each held by `.nodeset`s from the cell's logic
+(a switch-level evaluation of its netlist from precharge; where that leaves a latch unwritten, the node
+voltages of a transient from precharge), checked after the solve to have stayed in that state.  Netlists: extracted (for leakage with the wire resistors shorted, rukeep.pex.lumped: no DC figure changes).
 
 | corner | models | supply | temperature |
 |---|---|---|---|
