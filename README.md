@@ -18,10 +18,15 @@ On a fresh machine of this kind (ihp-sg13g2 under `$PDK_ROOT`, xschem, KLayout, 
     make test     # the build above, then every test; this is what .ci/run runs
 
 All output goes to `build/` (git-ignored): GDS, netlists, DRC and LVS databases,
-extracted netlists, characterisation runs.  The build runs one job per core it may use
-(`JOBS`: the process's CPU affinity, so `taskset -c 0,1 make test` runs two), starts the longest cells first, and every ngspice run on one thread
-(the kit's ngspice 45 otherwise runs two OpenMP threads that spin against each
-other when runs share the cores).  The tests run one file per worker, `JOBS` workers.
+extracted netlists, characterisation runs.  `JOBS` (the cores the process may use, so
+`taskset -c 0,1 make test` runs two) is the number of programs that run at once, build and tests
+alike: every program the project starts (ngspice, the kit's decks, extraction, xschem, the flow,
+OpenSTA, Icarus) takes a slot of one pool (`rukeep/jobs.py`: lock files in `build/slots`), and a
+flow that runs N threads takes N slots.  The build starts the longest cells first and prints each
+cell and library step as it finishes (`[17/44] rk_nand3_1 ok 97 s (elapsed 6:12)`); every ngspice
+run is on one thread (the kit's ngspice 45 otherwise runs two OpenMP threads that spin against
+each other when runs share the cores).  The tests run one file per worker, `JOBS` workers, and
+print each file as it finishes.
 `make ci-cost` runs `.ci/run` on a clean clone of HEAD on two cores (`CI_CORES`) with a CPU
 meter and prints what each step cost (`reports/ci.md`).
 
