@@ -1,8 +1,11 @@
-"""The states a dynamic cell's leakage is solved in (rukeep/characterise/switchlevel.py and
-leakage.py): the switch-level evaluation on a precharged node written here (kept, discharged,
-a stack node that floats), the check that a solve stays in the logic's state (a wrong nodeset
-on a real adder is caught), the latch that precharge does not write, and the order of the
-fallbacks when a solve does not converge."""
+"""The states a cell's leakage is solved in (rukeep/characterise/switchlevel.py and leakage.py):
+the switch-level evaluation on a precharged node written here (kept, discharged, a stack node
+that floats) and on a latch written here (stored 0 and 1, transparent and opaque, each written
+by its waves event by event), the checks that a solve stays in the logic's state (a wrong
+nodeset on a real adder and on rk_cam's latch, a flipped stored value on the latch: each
+caught), the states the logic does not know (left to a transient), the real latches and
+flip-flop all known, and the order of the fallbacks when a solve does not converge or ends in
+another state."""
 from pathlib import Path
 
 import pytest
@@ -11,7 +14,8 @@ from rukeep import corners, spice
 from rukeep.characterise import leakage as L
 from rukeep.characterise.bench import CharError, Dut
 from rukeep.characterise.netlists import cell_ports, sim_netlist
-from rukeep.characterise.switchlevel import STRONG, WEAK, Network
+from rukeep.characterise.seqbench import seq_spec
+from rukeep.characterise.switchlevel import STRONG, WEAK, Network, pin_steps
 from rukeep.library import BUILD
 
 TYP = corners.corner("typ")
@@ -145,7 +149,7 @@ def test_adder_solves_in_the_logic_state_and_a_wrong_logic_is_caught(results, wo
     # the lines high (no other DC state there) and the check finds it
     wrong_ns = [{n: (TYP.vdd - v if n in held[0] else v) for n, v in nodesets[0].items()}, nodesets[1]]
     wrong_held = [{n: 1 - v for n, v in held[0].items()}, held[1]]
-    with pytest.raises(CharError, match=r"o0_(s0|s1|co_t|co_f) solved at .* its logic level is 1: the solve found another"):
+    with pytest.raises(CharError, match=r"o0_(s0|s1|co_t|co_f) solved at .* its level is 1 \(held\): the solve found another"):
         solve(wrong_ns, wrong_held, "wrong")
 
 
@@ -214,3 +218,137 @@ def test_a_state_that_does_not_solve_is_rewritten_then_shunted(work, monkeypatch
     assert "v(x0.x)=3.267" in run.decks[-1] and (spice.OP_HELP in run.decks[-1]) == (last == "shunt")
     assert p == direct if last == "rewritten" else abs(p - direct) <= 0.01 * abs(direct)
     assert (Path(work) / "fallback" / f"{last}0").is_dir()
+
+
+# --------------------------------------------------------------------------- a latch written event by event
+# transparent while G is high: the input clocked inverter (D) drives m, the feedback clocked
+# inverter (Q, long devices) holds it while G is low; Q = !m = the stored value
+LATCH = """.subckt lat D G Q VDD VSS
+XNG GN G VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+XPG GN G VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+XNID s1 D VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+XNIC m G s1 VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+XPID s2 D VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+XPIC m GN s2 VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+XNFC m GN s3 VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+XNFQ s3 Q VSS VSS sg13_hv_nmos w=0.45u l=0.9u ng=1 m=1
+XPFC m G s4 VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+XPFQ s4 Q VDD VDD sg13_hv_pmos w=0.6u l=0.9u ng=1 m=1
+XNQ Q m VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
+XPQ Q m VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+.ends
+"""
+LATCH_PORTS = ["D", "G", "Q", "VDD", "VSS"]
+LATCH_INFO = {"kind": "latch", "latch": {"enable": "G", "data_in": "D"}, "function": {"Q": "IQ"}}
+
+
+def latch_dut(work: Path) -> Dut:
+    netlist = work / "lat.spice"
+    netlist.write_text(LATCH)
+    return Dut("lat", netlist, LATCH_PORTS, {"D": "I", "G": "I", "Q": "O", "VDD": "B", "VSS": "B"}, TYP)
+
+
+def latch_states() -> tuple:
+    """(states, spec, waves) of the latch: every input vector with every value it can store."""
+    states, sp = L.seq_states("lat", LATCH_INFO, ["D", "G"], ["Q"])
+    return states, sp, [L.write_waves(sp, ["D", "G"], {p: s[p] for p in "DG"}, s["IQ"]) for s in states]
+
+
+def test_pin_steps_take_the_pin_events_in_time_order():
+    waves = {"A": [(0, 0), (1.0, 0), (1.05, 1)], "B": [(0, 1), (1.0, 1), (1.05, 0), (2.0, 0), (2.05, 1)],
+             "C": [(0, 0), (3.0, 0), (3.05, 0)]}
+    assert pin_steps(waves) == [{"A": 0, "B": 1, "C": 0}, {"A": 1, "B": 0, "C": 0}, {"A": 1, "B": 1, "C": 0}]
+    _, _, lw = latch_states()            # stored 1, then opaque with D = 0: D moves before G closes
+    assert pin_steps(lw[1]) == [{"D": 1, "G": 1}, {"D": 1, "G": 0}, {"D": 0, "G": 0}]
+
+
+def test_the_latch_keeps_each_stored_value_transparent_and_opaque():
+    net = Network.from_netlist(LATCH, "lat", SUPPLIES, ["D", "G"])
+    assert net.held == ["Q", "m"]
+    states, _, waves = latch_states()
+    assert [(s["D"], s["G"], s["IQ"]) for s in states] == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    for st, w in zip(states, waves):
+        steps = pin_steps(w)
+        v = net.state(steps[-1], steps[:-1])
+        assert (v["Q"], v["m"]) == (st["IQ"], 1 - st["IQ"]), st
+    # opaque with 1 stored and D = 0: the loop and the nodes its devices drive to a full level;
+    # s1 floats (both its devices off), s4 is m's 0 passed by a p-device: no nodeset
+    steps = pin_steps(waves[1])
+    assert net.levels(steps[-1], steps[:-1]) == {"GN": 1, "Q": 1, "m": 0, "s2": 1, "s3": 0}
+    # transparent: D passes whatever was stored before
+    assert net.state({"D": 1, "G": 1}, [{"D": 0, "G": 1}, {"D": 0, "G": 0}])["Q"] == 1
+    # the stored value is the history's: the same pins from every node X do not know it
+    assert net.state({"D": 0, "G": 0}, [])["Q"] is None
+
+
+def test_the_logic_that_shows_an_output_off_its_level_does_not_hold_that_state(work):
+    dut = latch_dut(work)
+    states, sp, waves = latch_states()
+    vecs = [{p: s[p] for p in "DG"} for s in states]
+    before = [pin_steps(w)[:-1] for w in waves]
+    right = [{"Q": s["IQ"]} for s in states]
+    wrong = right[:1] + [{"Q": 1 - s["IQ"]} for s in states[1:2]] + right[2:]
+    assert all(ns is not None for ns in L.logic_nodesets(dut, ["D", "G"], vecs, before, right)[0])
+    assert [ns is None for ns in L.logic_nodesets(dut, ["D", "G"], vecs, before, wrong)[0]] == \
+        [False, True, False, False, False, False]
+
+
+def test_shows_at_the_limit_and_just_past_it():
+    V = TYP.vdd
+    edge = L.SHOWN * V - 1e-12                      # at the limit, but for the rounding of V - edge
+    assert L.shows(V - edge, 1, V) and L.shows(edge, 0, V)
+    assert not L.shows(V - edge - 1e-3, 1, V) and not L.shows(edge + 1e-3, 0, V)
+    assert not L.shows(None, 0, V)                  # no voltage printed: not shown
+
+
+def latch_solve(dut, holds, where, **kw):
+    states = latch_states()[0]
+    return L.leakage("lat test", dut.netlist, "lat", LATCH_PORTS, ("VDD", "VSS"), ["D", "G"],
+                     [{p: s[p] for p in "DG"} for s in states], TYP, where, **{**holds, **kw})
+
+
+def test_the_latch_solves_in_each_stored_value_from_its_logic_as_from_a_transient(work):
+    dut = latch_dut(work)
+    states, sp, waves = latch_states()
+    holds = L.stored_holds(dut, sp, states, work / "holds")
+    assert not (work / "holds" / "write").exists()              # the logic knew every state
+    assert holds["shown"] == [{f"o{k}_q": s["IQ"]} for k, s in enumerate(states)]
+    assert [sorted(h) for h in holds["held"]] == [[f"o{k}_q", f"x{k}.m"] for k in range(len(states))]
+    p = latch_solve(dut, holds, work / "logic")
+    assert all(0 < v < L.CONFLICT_W for v in p)
+    assert p[0] != p[1]                                         # opaque, D = 0: stored 0 and 1 differ
+    written = L.state_nodesets("lat test", dut.netlist, "lat", LATCH_PORTS, ("VDD", "VSS"), ["D", "G"], waves,
+                               TYP, work / "write", L.WRITE_END)
+    q = latch_solve(dut, {**holds, "nodesets": written}, work / "transient")
+    assert all(abs(a - b) <= 1e-3 * b for a, b in zip(p, q))   # the same states: within the solve's tolerance
+
+
+def test_a_flipped_stored_value_is_caught_by_the_output_check_and_rewritten(work):
+    """State 1 (opaque, D = 0, stored 1) held by the nodesets of state 0 (the same pins, stored 0):
+    the solve lands in stored 0, Q low where it must show 1."""
+    dut = latch_dut(work)
+    states, sp, _ = latch_states()
+    holds = L.stored_holds(dut, sp, states, work / "holds")
+    right = latch_solve(dut, holds, work / "right")
+    planted = list(holds["nodesets"])
+    planted[1] = L.renumber(planted[0], 0, 1)
+    assert planted[1]["o1_q"] == 0 and holds["nodesets"][1]["o1_q"] == TYP.vdd
+    with pytest.raises(L.OtherState, match=r"o1_q solved at [-\d.e]+ V, its level is 1 \(shown\): the solve found another"):
+        latch_solve(dut, holds, work / "planted", nodesets=planted, held=None, rewrite=None)
+    # with a transient to write it, that state is written again and solves as it should
+    p = latch_solve(dut, holds, work / "fallback", nodesets=planted)
+    assert (work / "fallback" / "rewritten1").is_dir() and not (work / "fallback" / "rewritten0").exists()
+    assert abs(p[1] - right[1]) <= 1e-3 * right[1] and p[0] == right[0]
+
+
+@pytest.mark.parametrize("name", ["rk_dfrbp_1", "rk_dlhq_1", "rk_lbit", "rk_lgcp_1"])
+def test_the_logic_knows_every_stored_state_of_the_real_latches_and_flip_flop(results, work, name):
+    """No state of the library's latches and flip-flop is left to a transient: each is written by
+    its waves to the stored value every output shows."""
+    from rukeep.library import CELLS_DIR, cell_info
+    dut, _ = real_dut(name)
+    states, sp = L.seq_states(name, cell_info(name, CELLS_DIR), dut.inputs, dut.outputs)
+    assert len(states) == {"rk_dfrbp_1": 12, "rk_dlhq_1": 6, "rk_lbit": 6, "rk_lgcp_1": 6}[name]
+    holds = L.stored_holds(dut, sp, states, work)
+    assert all(ns is not None for ns in holds["nodesets"]) and not (work / "write").exists()
+    assert all(len(h) >= 2 for h in holds["held"])              # every loop's nodes checked after the solve

@@ -1,5 +1,6 @@
 """Switch-level evaluation of a cell's netlist: the logic value of every node in a pin state,
-for the `.nodeset`s that hold a dynamic cell's state in its DC leakage solve (leakage.py).
+for the `.nodeset`s that hold a state with a memory (a latch / flip-flop's stored value, a
+dynamic cell's precharged nodes) in its DC leakage solve (leakage.py).
 
 The model (a switch-level model in the manner of Bryant's, with two device strengths):
 * Sources: the supplies (VDD 1, VSS 0) and every driven pin at its level; nothing changes them.
@@ -19,9 +20,12 @@ The model (a switch-level model in the manner of Bryant's, with two device stren
   logic behind the pins settles after them, without the glitches of a race between a pin and
   its own inverse), the groups of a feedback loop together, again until nothing changes (a loop
   that does not settle: its changing nodes go to X).
-* A state (Network.state): from every node X, the precharge state (every driven pin at 0), then
-  the state's pin levels from there; a dynamic node keeps its precharge where no path
-  discharges it.
+* A state (Network.state): from every node X, the pin states that lead to it in time order
+  (pin_steps of the waves that write it: each pin event, pins whose ramps end together at
+  once), each settled from the last; by default the precharge state (every driven pin at 0).
+  A dynamic node keeps its precharge where no path discharges it, a latch what its enable
+  last let in, a flip-flop what its last clock edge took (a clock's inverse settles before the
+  loops behind it: an ideal edge).
 * Voltages (Network.levels): a node gets a `.nodeset` only where the state drives it to a
   supply level: a conducting path from a source at that level through p-devices (1) or
   n-devices (0), and nothing as strong that may conduct against it.  A 1 passed by an
@@ -36,8 +40,9 @@ The model (a switch-level model in the manner of Bryant's, with two device stren
 Limits: flat netlists of sg13 MOS devices, resistors and capacitors; no charge ratios (shared
 charge that disagrees is X); strength by structure only (a keeper is taken to be weaker than
 every path it fights, which the cells are designed for and the solve checks); no timing (the
-pins change together, the logic behind them after: the order a precharged cell's inputs are
-designed to keep).  A node left X is not determined and gets no `.nodeset`.
+pins of one step change together, the logic behind them after: the order a precharged cell's
+inputs are designed to keep, and a clock edge's).  A node left X is not determined and
+gets no `.nodeset`.
 """
 from __future__ import annotations
 
@@ -62,6 +67,20 @@ class Device:
 def _lub(a, b):
     """The least value above both: equal values stay, different ones are X."""
     return a if a == b else X
+
+
+def pin_steps(waves: dict) -> list:
+    """The pin states that step waveforms ({pin: [(t, level 0/1)]}, points in time order, a
+    change ramped between two points) pass through, in time order: every pin's level at each
+    point in time (a ramp's new level from its end), repeats dropped.  Pins whose ramps end
+    together change together."""
+    times = sorted({t for w in waves.values() for t, _ in w})
+    steps = []
+    for t in times:
+        st = {p: [lv for tt, lv in w if tt <= t][-1] for p, w in waves.items()}
+        if not steps or st != steps[-1]:
+            steps.append(st)
+    return steps
 
 
 class Network:
@@ -283,18 +302,23 @@ class Network:
                     break
         return {n: v[n] for n in self.nodes}
 
-    def state(self, pins: dict) -> dict:
-        """Every node's value in a pin state reached from precharge: from every node X, every
-        driven pin at 0, then the state's levels.  Nets joined by resistors answer each."""
-        return self._named(self._settled(pins))
+    def precharge(self) -> list:
+        """The pin states a dynamic cell is taken through before a state: every driven pin at 0."""
+        return [{p: 0 for p in self.driven}]
 
-    def levels(self, pins: dict) -> dict:
+    def state(self, pins: dict, before: list = None) -> dict:
+        """Every node's value in a pin state: from every node X, the pin states `before` in
+        time order (default: precharge()), each settled from the last, then `pins`.  Nets
+        joined by resistors answer each."""
+        return self._named(self._settled(pins, before))
+
+    def levels(self, pins: dict, before: list = None) -> dict:
         """{node: 0/1} of the nodes that the pin state (reached as state() reaches it) drives to
         a supply level: a conducting path from a source at that level through p-devices (1) or
         n-devices (0), and no path as strong that may conduct to the other.  Left out: a level
         passed by the other kind of device (a threshold short of the supply), charge that only
         leakage holds (its DC voltage is not the logic's), and X."""
-        v = {**self._settled(pins), **self.supplies, **{p: int(bool(pins[p])) for p in self.driven}}
+        v = {**self._settled(pins, before), **self.supplies, **{p: int(bool(pins[p])) for p in self.driven}}
         out = {}
         for g in self.members:
             devs, D, P = self._drive(g, v)
@@ -305,8 +329,11 @@ class Network:
                         out[n] = b
         return self._named(out)
 
-    def _settled(self, pins: dict) -> dict:
-        return self.settle(pins, self.settle({p: 0 for p in self.driven}, {}))
+    def _settled(self, pins: dict, before: list = None) -> dict:
+        v = {}
+        for step in (self.precharge() if before is None else list(before)) + [pins]:
+            v = self.settle(step, v)
+        return v
 
     def _named(self, values: dict) -> dict:
         """values with every net that a resistor joins to a node answering as that node."""
