@@ -70,15 +70,16 @@ def leakage_report(names: list, chars: dict, kit: dict) -> str:
          "",
          "Bench: one ngspice `.op` with one instance of the cell per state, each with its own VDD source;",
          "leakage = the power delivered by VDD and by the input sources (gate and junction leakage through the inputs",
-         "counted).  States: every input combination (comb, tie); for latches every input combination with every",
-         "stored value it can hold, the stored value first written by a transient and then held by `.nodeset`s from",
-         "its final node voltages; for dynamic (precharged-line) cells every combination of input and line pins",
+         "counted).  States: every input combination (comb, tie); for latches and flip-flops every input combination",
+         "with every stored value it can hold; for dynamic (precharged-line) cells every combination of input and line pins",
          f"driven by sources, less the states in which the sources drive more than {C.CONFLICT_W * 1e6:g} uW through",
          "the cell (a line driven against a conducting path: not a standby state) and those its cell.toml calls",
-         "`illegal` (the adders' carry-in with both rails up), at most "
-         f"{C.MAX_DYNAMIC_STATES} states (a fixed, seeded sample), each held by `.nodeset`s from the cell's logic",
-         "(a switch-level evaluation of its netlist from precharge; where that leaves a latch unwritten, the node",
-         "voltages of a transient from precharge), checked after the solve to have stayed in that state.  Netlists: "
+         f"`illegal` (the adders' carry-in with both rails up), at most {C.MAX_DYNAMIC_STATES} states (a fixed, seeded",
+         "sample).  A state with a memory (a stored value, a precharged node) is held by `.nodeset`s from the cell's",
+         "logic: a switch-level evaluation of its netlist through the pin events that write the state (a latch or",
+         "flip-flop: store the value, then move to the inputs; a dynamic cell: from precharge); where that leaves a",
+         "loop unwritten, the node voltages of a transient of the same events.  After the solve every loop must have",
+         "stayed in that state and every output of a latch or flip-flop show the stored value.  Netlists: "
          + ", ".join(sorted({chars['typ'][n]['netlist'] for n in names}))
          + " (for leakage with the wire resistors shorted, rukeep.pex.lumped: no DC figure changes).",
          "",

@@ -4,14 +4,16 @@ Written by `python -m rukeep.build` from its own run (rukeep/characterise/, ruke
 
 Bench: one ngspice `.op` with one instance of the cell per state, each with its own VDD source;
 leakage = the power delivered by VDD and by the input sources (gate and junction leakage through the inputs
-counted).  States: every input combination (comb, tie); for latches every input combination with every
-stored value it can hold, the stored value first written by a transient and then held by `.nodeset`s from
-its final node voltages; for dynamic (precharged-line) cells every combination of input and line pins
+counted).  States: every input combination (comb, tie); for latches and flip-flops every input combination
+with every stored value it can hold; for dynamic (precharged-line) cells every combination of input and line pins
 driven by sources, less the states in which the sources drive more than 1 uW through
 the cell (a line driven against a conducting path: not a standby state) and those its cell.toml calls
-`illegal` (the adders' carry-in with both rails up), at most 16 states (a fixed, seeded sample), each held by `.nodeset`s from the cell's logic
-(a switch-level evaluation of its netlist from precharge; where that leaves a latch unwritten, the node
-voltages of a transient from precharge), checked after the solve to have stayed in that state.  Netlists: extracted (for leakage with the wire resistors shorted, rukeep.pex.lumped: no DC figure changes).
+`illegal` (the adders' carry-in with both rails up), at most 16 states (a fixed, seeded
+sample).  A state with a memory (a stored value, a precharged node) is held by `.nodeset`s from the cell's
+logic: a switch-level evaluation of its netlist through the pin events that write the state (a latch or
+flip-flop: store the value, then move to the inputs; a dynamic cell: from precharge); where that leaves a
+loop unwritten, the node voltages of a transient of the same events.  After the solve every loop must have
+stayed in that state and every output of a latch or flip-flop show the stored value.  Netlists: extracted (for leakage with the wire resistors shorted, rukeep.pex.lumped: no DC figure changes).
 
 | corner | models | supply | temperature |
 |---|---|---|---|
@@ -54,7 +56,7 @@ pW; mean over the states / worst state; the last column is the typical mean agai
 | rk_buf_8 | comb | 2 | 4.75 | 6.19 | 1301 | 1495 | 352 | 458 | 0.0137 |
 | rk_cam | dynamic | 13 | 0.995 | 1.33 | 353 | 519 | 81.9 | 126 | 0.0029 |
 | rk_dfrbp_1 | ff | 12 | 3.35 | 4.66 | 1121 | 1456 | 304 | 419 | 0.0097 |
-| rk_dlhq_1 | latch | 6 | 0.989 | 1.25 | 327 | 392 | 91.6 | 125 | 0.0028 |
+| rk_dlhq_1 | latch | 6 | 0.988 | 1.25 | 327 | 392 | 91.6 | 125 | 0.0028 |
 | rk_fill_1 | fill | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 |
 | rk_fill_2 | fill | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 |
 | rk_fill_4 | fill | 1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0 |
@@ -66,7 +68,7 @@ pW; mean over the states / worst state; the last column is the typical mean agai
 | rk_inv_8 | comb | 2 | 3.80 | 5.72 | 1040 | 1299 | 281 | 424 | 0.0110 |
 | rk_keep | dynamic | 3 | 0.080 | 0.241 | 8.34 | 25.0 | 3.95 | 11.9 | 0.0002 |
 | rk_lbit | latch | 6 | 0.892 | 1.03 | 344 | 400 | 81.6 | 100 | 0.0026 |
-| rk_lgcp_1 | latch | 4 | 1.84 | 2.18 | 565 | 635 | 157 | 183 | 0.0053 |
+| rk_lgcp_1 | latch | 4 | 1.84 | 2.18 | 565 | 634 | 157 | 183 | 0.0053 |
 | rk_mux2_1 | comb | 8 | 1.15 | 1.41 | 393 | 480 | 106 | 145 | 0.0033 |
 | rk_nand2_1 | comb | 4 | 0.474 | 1.43 | 130 | 325 | 35.5 | 106 | 0.0014 |
 | rk_nand2_2 | comb | 4 | 0.948 | 2.86 | 261 | 651 | 71.3 | 213 | 0.0027 |
