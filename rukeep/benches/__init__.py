@@ -15,7 +15,8 @@ steps that wait for every cell.  A new bench is a new module here; the build doe
   simulate     the extracted cell against its Verilog model (typ, slow)
   char_report  reports/leakage.md and reports/ppa.md from the Liberty data
   memory       the precharged lines (long hold, energy, leakage, keeper) and the arrays
-  adder        the two-bit dynamic adders' 3.3 V points against the committed sweep
+  adder        the two-bit dynamic adders: the first vectors at the 3.3 V points against the
+               committed sweep, vector by vector
 """
 from __future__ import annotations
 

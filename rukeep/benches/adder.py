@@ -1,7 +1,10 @@
 """The energy bench of the two-bit dynamic adders (issue 6):
-    python -m rukeep.benches.adder --full    the full sweep: reports/adder.json, adder.md, adder.svg
-    python -m rukeep.benches.adder           re-run the check points against reports/adder.json
-    python -m rukeep.benches.adder --report  rewrite adder.md / adder.svg from reports/adder.json
+    python -m rukeep.benches.adder --full        the full sweep: reports/adder.json, adder.md, adder.svg
+    python -m rukeep.benches.adder               the build's check: its vectors at the check points
+                                                 against reports/adder.json
+    python -m rukeep.benches.adder --per-vector  re-run the check points with all vectors and put their
+                                                 per-vector data into reports/adder.json (the rest unchanged)
+    python -m rukeep.benches.adder --report      rewrite adder.md / adder.svg from reports/adder.json
 
 Four cells in a ripple (an 8-bit adder), 10 fF on every output, the 100
 vectors of tests/cases/adder_vectors.txt, one four-phase cycle per vector:
@@ -26,9 +29,36 @@ rukeep.corners), and stops at the first supply where not all 100 vectors are
 correct; it also runs the checks (kit models unchanged at 3.3 V, SLOW_CORNERS).  It takes
 hours of CPU (each run is three to four minutes of ngspice per 100 vectors at
 3.3 V, and there are ~30 supplies x 2 orderings x 2 netlist kinds), too much for
-every build: the build's step (step()) re-runs 3.3 V of each sweep (4 runs, in
-parallel) and fails if a vector is wrong there, if energy or delay differ from
-the committed sweep, or if the report is not what that sweep gives.
+every build.  reports/adder.json keeps every vector's energy, delay and correctness
+at the check points (check_points(): 3.3 V of each sweep), and the build's step
+(step()) re-runs the first SUBSET = 12 vectors of the list there (4 runs, in
+parallel), each compared with its committed value: it fails if one is wrong, if its
+energy or delay differs by more than REL_TOL, or if the report is not what the
+sweep gives.
+
+Why the first vectors of the list, and not a seeded random subset each run after
+its predecessor as a warm-up cycle: at 3.3 V such a vector does not give the full
+run's value within REL_TOL.  Every vector after only its predecessor (and another
+vector before that than in the full run), at the four check points: 148 of the
+400 differ by more than REL_TOL in energy or delay, by up to -2.3 % in energy and
++3.9 % in delay.  The cause is the state that a cycle inherits: nodes inside the
+NMOS stacks (between series transistors, above the Req foot) are not precharged;
+they keep the charge of the last evaluation that reached them, which may be several
+vectors back.  Vector 59 (schematic rk_add2_cnear) at the end of its precharge half:
+36 of the 152 stack nodes of the four cells differ by more than 0.1 V between the
+full run and the run after its predecessor only (x3.m_s1_3: 0.21 against 1.69 V).
+After 1, 2 and 3 warm-up cycles, seven of the vectors furthest off there differ by
+up to 0.8 / 0.2 / 0.16 % in energy and 2.8 / 0.50 / 0.52 % in delay; the solver's
+time steps, which depend on the whole run, add to that (the default options
+against reltol=1e-4, on the same 100 vectors there: up to 1.1 % in a vector's energy
+and 1.6 % in its delay).  The
+first vectors of the list, in one run from the same start, are the same solve as
+the full run's first cycles: the first 24 gave exactly the committed values.  They
+are as random as any draw (the list is random.Random(SEED)); the first 12 have
+both carry-in values, both carry-out rails, every sum bit both ways, and the
+fastest and least-energy vector of every check point, and delays up to 91 to 99 %
+of the slowest.  Cost: 13 cycles of a point's 101 (measured on two cores: 67 CPU-s
+for the four points, against 507 for the four full points).
 """
 from __future__ import annotations
 
@@ -61,6 +91,7 @@ ORDERINGS = {"cfar": "rk_add2_cfar", "cnear": "rk_add2_cnear"}   # carry-far is 
 PORTS = ["a0", "b0", "a1", "b1", "ci_t", "ci_f", "Req", "s0", "s1", "co_t", "co_f", "VDD", "VSS"]
 SEED = 6
 N_VECTORS = 100
+SUBSET = 12            # the build's vectors: the first SUBSET of the list (module docstring)
 STAGES = 4
 BITS = 2 * STAGES
 # corners by name in the project's corner table (rukeep.corners): the sweep runs at the typical
@@ -307,15 +338,30 @@ def evaluate(w: dict, vdd: float, vectors: list) -> list:
     return per
 
 
+# what a point keeps of each vector (evaluate()'s fields; vector: its number in the list, from 1)
+PER_VECTOR = ("vector", "ok", "energy", "delay")
+
+
+def means(pv: dict) -> dict:
+    """A point's mean energy and delay from its per-vector data (the delay over the vectors
+    that completed; None if none did)."""
+    good = [d for d in pv["delay"] if d is not None]
+    return {"energy_mean": sum(pv["energy"]) / len(pv["energy"]),
+            "delay_mean": sum(good) / len(good) if good else None}
+
+
 def summarise(per: list, vdd: float) -> dict:
-    good = [p["delay"] for p in per if p["delay"] is not None]
+    """A point from its vectors (evaluate(), in the order of the list from its first vector):
+    counts, means, and the vectors one by one (per_vector: what the build's subset is compared with)."""
+    pv = {key: [p[key] for p in per] for key in PER_VECTOR}
+    good = [d for d in pv["delay"] if d is not None]
     return {
         "vdd": round(vdd, 2),
-        "correct": sum(p["ok"] for p in per),
-        "energy_mean": sum(p["energy"] for p in per) / len(per),
-        "delay_mean": sum(good) / len(good) if good else None,
+        "correct": sum(pv["ok"]),
+        **means(pv),
         "delay_max": max(good) if good else None,
-        "faults": [f"vector {k + 1}: " + ", ".join(p["faults"]) for k, p in enumerate(per) if p["faults"]][:5],
+        "faults": [f"vector {p['vector']}: " + ", ".join(p["faults"]) for p in per if p["faults"]][:5],
+        "per_vector": pv,
     }
 
 
@@ -326,8 +372,9 @@ def run_point(cell: str, netlist: Path, vdd: float, vectors: list, work: Path, m
     """All vectors at one supply in one ngspice run.  If ngspice stops early
     ("timestep too small", see SIM_OPTIONS), the complete cycles are kept and a
     continuation run starts at the first missing vector, with the vector before
-    it as its warm-up cycle (so every vector sees the same input transition),
-    using the next option set.  Every vector is measured exactly once.  Any other
+    it as its warm-up cycle (so every vector sees the same input transition; not
+    the same state of the floating stack nodes, see the module docstring), using
+    the next option set.  Every vector is measured exactly once.  Any other
     failed run (rukeep.spice.run's rule) ends the point with its error."""
     work.mkdir(parents=True, exist_ok=True)
     # a result already in `work` from the same inputs is reused (an interrupted sweep resumes)
@@ -338,7 +385,7 @@ def run_point(cell: str, netlist: Path, vdd: float, vectors: list, work: Path, m
     cache = work / "result.json"
     if cache.exists():
         old = json.loads(cache.read_text())
-        if old.get("key") == key:
+        if old.get("key") == key and "per_vector" in old["result"]:     # (older results have none)
             return old["result"]
     raw = work / "bench.raw"
     t0 = time.time()
@@ -361,6 +408,8 @@ def run_point(cell: str, netlist: Path, vdd: float, vectors: list, work: Path, m
         except spice.SpiceError as e:
             return failed(str(e))
         got = evaluate(spice.read_raw(raw), vdd, vectors[start:]) if raw.exists() else []
+        for n, p in enumerate(got, start=start + 1):
+            p["vector"] = n                  # its number in the list
         m = re.search(STOPPED, log, re.I)
         why = m.group(0) if m else "ngspice ended early"
         runs.append({"first": start + 1, "measured": len(got), "options": options,
@@ -493,17 +542,22 @@ def run(kinds=("schematic", "extracted"), jobs: int | None = None, work: Path = 
 
 
 def compact(res: dict) -> dict:
-    """The sweep without per-run details (what reports/adder.json keeps)."""
-    def pt(p):
-        q = {k: v for k, v in p.items() if k not in ("runs", "seconds")}
+    """The sweep without per-run details (what reports/adder.json keeps): the vectors one by
+    one only at the check points (check_points()), which the build's subset is compared with."""
+    def pt(p, per_vector=False):
+        q = {k: v for k, v in p.items() if k not in ("runs", "seconds", "per_vector")}
         q["faults"] = p.get("faults", [])[:2]
         q["continued"] = sum(1 for r in p.get("runs", []) if r.get("stopped"))
         q["ngspice_runs"] = len(p.get("runs", []))
+        if per_vector and "per_vector" in p:
+            q["per_vector"] = p["per_vector"]
         return q
+    keep = check_points()
     out = {k: v for k, v in res.items() if k not in ("schematic", "extracted", "checks")}
     for k in ("schematic", "extracted"):
         if k in res:
-            out[k] = {o: {**{kk: vv for kk, vv in r.items() if kk != "points"}, "points": [pt(p) for p in r["points"]]}
+            out[k] = {o: {**{kk: vv for kk, vv in r.items() if kk != "points"},
+                          "points": [pt(p, p["vdd"] in keep.get((k, o), ())) for p in r["points"]]}
                       for o, r in res[k].items()}
     out["checks"] = {n: {k: {o: pt(p) for o, p in byo.items()} for k, byo in d.items()}
                      for n, d in res.get("checks", {}).items()}
@@ -521,7 +575,7 @@ def write_results(res: dict, path: Path = OUT / "results.json"):
 
 def checks(res: dict) -> list:
     """What the build insists on: the bench ran for both orderings on every kind it
-    was asked for, and every vector is correct at 3.3 V."""
+    was asked for, and every vector it measured (all, or the build's subset) is correct at 3.3 V."""
     errs = []
     for k in ("schematic", "extracted"):
         if k not in res:
@@ -532,9 +586,12 @@ def checks(res: dict) -> list:
             top = [p for p in pts if p["vdd"] == V_TOP]
             if not top:
                 errs.append(f"adder bench: {k} {ORDERINGS[o]}: no run at {V_TOP} V")
-            elif top[0]["correct"] != res["vectors"]:
-                errs.append(f"adder bench: {k} {ORDERINGS[o]}: {top[0]['correct']} of {res['vectors']} "
-                            f"vectors correct at {V_TOP} V: {top[0].get('error') or top[0]['faults'][:2]}")
+                continue
+            p = top[0]
+            n = len(p.get("per_vector", {}).get("vector", []))
+            if not n or p["correct"] != n or not all(p["per_vector"]["ok"]):
+                errs.append(f"adder bench: {k} {ORDERINGS[o]}: {p['correct']} of {n} measured "
+                            f"vectors correct at {V_TOP} V: {p.get('error') or p['faults'][:2]}")
     return errs
 
 
@@ -736,14 +793,15 @@ def report_differences(res: dict, report: Path = REPORT, plot: Path = PLOT) -> l
     return diffs
 
 
-def check_points(full: dict) -> dict:
+def check_points() -> dict:
     """The points the build re-runs: {(kind, ordering): [supplies]}: 3.3 V of each
     sweep (a lower point costs as much and more; the full sweep has them all)."""
     return {(k, o): [V_TOP] for k in ("schematic", "extracted") for o in ORDERINGS}
 
 
-def run_points(points: dict, jobs: int | None = None, work: Path = OUT / "check") -> dict:
-    """Run the given (kind, ordering) -> supplies, in parallel; same bench as the sweep."""
+def run_points(points: dict, jobs: int | None = None, work: Path = OUT / "check", first: int | None = None) -> dict:
+    """Run the given (kind, ordering) -> supplies, in parallel; same bench as the sweep, on its
+    `first` vectors (all if None); "vectors" is the length of the list, as in the sweep."""
     jobs = max(1, jobs or cores())
     vectors = read_vectors()
     t0 = time.time()
@@ -753,8 +811,8 @@ def run_points(points: dict, jobs: int | None = None, work: Path = OUT / "check"
         models = model_dir("bench", tmp)
         nls = {k: netlists(k) for k in {k for k, _ in points}}
         with ThreadPoolExecutor(max_workers=jobs) as ex:
-            futs = {(k, o, v): ex.submit(run_point, ORDERINGS[o], nls[k][o], v, vectors, Path(work) / k / o / f"{v:.1f}",
-                                         models)
+            futs = {(k, o, v): ex.submit(run_point, ORDERINGS[o], nls[k][o], v, vectors[:first],
+                                         Path(work) / k / o / f"{v:.1f}", models)
                     for (k, o), vs in points.items() for v in vs}
             for (k, o, v), f in futs.items():
                 out.setdefault(k, {}).setdefault(o, {})[v] = f.result()
@@ -765,38 +823,95 @@ def run_points(points: dict, jobs: int | None = None, work: Path = OUT / "check"
             "seconds": round(time.time() - t0, 1)}
 
 
-REL_TOL = 0.005      # energy and delay of a re-run point against the committed sweep
+def as_sweep(rerun: dict) -> dict:
+    """Re-run points (run_points()) in the form of a sweep, for checks()."""
+    return {"vectors": rerun["vectors"],
+            **{k: {o: {"points": v} for o, v in byo.items()} for k, byo in rerun["points"].items()}}
+
+
+REL_TOL = 0.005      # energy and delay of a re-run vector (or point) against the committed sweep
+
+
+def _off(a, b) -> bool:
+    """a differs from the reference b by more than REL_TOL of b (or only one of them is missing)."""
+    return (a is None) != (b is None) or (a is not None and abs(a - b) > REL_TOL * abs(b))
 
 
 def compare(full: dict, rerun: dict) -> list:
-    """Differences between re-run points and the committed full sweep."""
+    """Differences between re-run vectors and the committed sweep, vector by vector: each must
+    be in the committed per-vector data of its point, equally correct, and within REL_TOL of it
+    in energy and in delay."""
     errs = []
     if rerun["vectors"] != full["vectors"]:
         errs.append(f"adder bench: {rerun['vectors']} vectors now, {full['vectors']} in {FULL.name}")
     for k, byo in rerun["points"].items():
         for o, pts in byo.items():
-            ref = {p["vdd"]: p for p in full[k][o]["points"]}
+            ref = {p["vdd"]: p.get("per_vector") for p in full[k][o]["points"]}
             for p in pts:
-                r = ref.get(p["vdd"])
-                where = f"{k} {ORDERINGS[o]} {p['vdd']:.1f} V"
-                if r is None:
-                    errs.append(f"adder bench: {where}: not in {FULL.name}")
+                where = f"adder bench: {k} {ORDERINGS[o]} {p['vdd']:.1f} V"
+                got, r = p.get("per_vector"), ref.get(p["vdd"])
+                if got is None:
+                    errs.append(f"{where}: not measured: {p.get('error')}")
                     continue
-                if p["correct"] != r["correct"]:
-                    errs.append(f"adder bench: {where}: {p['correct']} vectors correct, {FULL.name} says {r['correct']}")
-                for key in ("energy_mean", "delay_mean"):
-                    a, b = p.get(key), r.get(key)
-                    if (a is None) != (b is None) or (a is not None and abs(a / b - 1) > REL_TOL):
-                        errs.append(f"adder bench: {where}: {key} {a} now, {b} in {FULL.name}")
+                if r is None:
+                    errs.append(f"{where}: no per-vector data in {FULL.name}")
+                    continue
+                at = {n: i for i, n in enumerate(r["vector"])}
+                for j, n in enumerate(got["vector"]):
+                    i = at.get(n)
+                    if i is None:
+                        errs.append(f"{where}: vector {n} is not in the per-vector data of {FULL.name}")
+                        continue
+                    if got["ok"][j] != r["ok"][i]:
+                        errs.append(f"{where}: vector {n} is {'right' if got['ok'][j] else 'wrong'} now, "
+                                    f"{'right' if r['ok'][i] else 'wrong'} in {FULL.name}")
+                    for key in ("energy", "delay"):
+                        if _off(got[key][j], r[key][i]):
+                            errs.append(f"{where}: vector {n}: {key} {got[key][j]} now, {r[key][i]} in {FULL.name}")
     return errs
 
 
+def per_vector_errors(full: dict) -> list:
+    """The committed per-vector data must be the sweep's own: at every check point, all the
+    vectors, as many of them right as the point says, and their means (means()) within
+    REL_TOL of the point's."""
+    errs = []
+    for (k, o), vs in check_points().items():
+        pts = {p["vdd"]: p for p in full[k][o]["points"]}
+        for v in vs:
+            where = f"adder bench: {FULL.name}: {k} {ORDERINGS[o]} {v:.1f} V"
+            p = pts.get(v, {})
+            pv = p.get("per_vector")
+            if pv is None:
+                errs.append(f"{where}: no per-vector data (python -m rukeep.benches.adder --per-vector)")
+            elif pv["vector"] != list(range(1, full["vectors"] + 1)):
+                errs.append(f"{where}: per-vector data of {len(pv['vector'])} vectors, not of the {full['vectors']}")
+            else:
+                if sum(pv["ok"]) != p["correct"]:
+                    errs.append(f"{where}: {sum(pv['ok'])} vectors right, the point says {p['correct']}")
+                for key, m in means(pv).items():
+                    if _off(m, p[key]):
+                        errs.append(f"{where}: {key} {m} over the vectors, {p[key]} for the point")
+    return errs
+
+
+def check_subset(full: dict, jobs: int | None = None) -> tuple:
+    """Re-run the first SUBSET vectors at the check points; (the re-run, what differs from
+    the committed sweep `full`, its per-vector data or its report)."""
+    errs = per_vector_errors(full)
+    rerun = run_points(check_points(), jobs, first=SUBSET)
+    write_results(rerun)
+    errs += checks(as_sweep(rerun)) + compare(full, rerun)
+    errs += [f"adder report: {d}" for d in report_differences(full)[:5]]
+    return rerun, errs
+
+
 def step(results: dict) -> dict:
-    """Library step of rukeep.build: re-run 3.3 V of every sweep (schematic and
-    extracted, both orderings)
-    and compare them with the committed full sweep (reports/adder.json); the
-    report and plot must be what that sweep gives.  The full sweep itself is
-    `python -m rukeep.benches.adder --full` (see the report for its cost)."""
+    """Library step of rukeep.build: re-run the first SUBSET vectors at 3.3 V of every sweep
+    (schematic and extracted, both orderings) and compare them vector by vector with the
+    committed full sweep (reports/adder.json); the report and plot must be what that sweep
+    gives.  The full sweep itself is `python -m rukeep.benches.adder --full` (see the report
+    for its cost)."""
     cells = list(ORDERINGS.values())
     if not set(cells) <= set(results["cells"]):
         return {"adder": "not run (a subset of cells was built)"}
@@ -805,19 +920,32 @@ def step(results: dict) -> dict:
         return {"adder": "not run", "errors": [f"adder bench: cell(s) not signed off: {', '.join(bad)}"]}
     if not FULL.exists():
         return {"adder": "not run", "errors": [f"adder bench: {FULL} is missing: run python -m rukeep.benches.adder --full"]}
-    full = json.loads(FULL.read_text())
     try:
-        rerun = run_points(check_points(full))
+        rerun, errs = check_subset(json.loads(FULL.read_text()))
     except (FileNotFoundError, RuntimeError) as e:
         return {"adder": "failed", "errors": [str(e)]}
-    write_results(rerun)
-    errs = checks({"vectors": rerun["vectors"], **{k: {o: {"points": v} for o, v in byo.items()}
-                                                    for k, byo in rerun["points"].items()}})
-    errs += compare(full, rerun)
-    errs += [f"adder report: {d}" for d in report_differences(full)[:5]]
-    return {"adder": {"seconds": rerun["seconds"], "points": sum(len(v) for byo in rerun["points"].values()
-                                                                for v in byo.values())},
+    return {"adder": {"seconds": rerun["seconds"], "vectors": SUBSET,
+                      "points": sum(len(v) for byo in rerun["points"].values() for v in byo.values())},
             "errors": errs}
+
+
+def write_per_vector(jobs: int | None = None) -> list:
+    """Re-run the check points with all the vectors, in the sweep's own run folders (the same
+    runs as the sweep's: run_point is deterministic), and put their per-vector data into
+    reports/adder.json, the rest of it unchanged.  Nothing is written if that data is not the
+    committed sweep's (per_vector_errors); returns the errors."""
+    full = json.loads(FULL.read_text())
+    rerun = run_points(check_points(), jobs, work=OUT)
+    for k, byo in rerun["points"].items():
+        for o, pts in byo.items():
+            committed = {p["vdd"]: p for p in full[k][o]["points"]}
+            for p in pts:
+                if p["vdd"] in committed:
+                    committed[p["vdd"]]["per_vector"] = p.get("per_vector")
+    errs = per_vector_errors(full)
+    if not errs:
+        write_results(full, FULL)
+    return errs
 
 
 # starts as soon as both adders are signed off
@@ -830,6 +958,8 @@ def main(argv=None) -> int:
     ap.add_argument("--kind", action="append", choices=["schematic", "extracted"])
     ap.add_argument("--write-vectors", action="store_true", help="(re)write tests/cases/adder_vectors.txt")
     ap.add_argument("--full", action="store_true", help="the full sweep: writes reports/adder.json, .md and .svg")
+    ap.add_argument("--per-vector", action="store_true",
+                    help="re-run the check points with all vectors: their per-vector data into reports/adder.json")
     ap.add_argument("--report", action="store_true", help="only rewrite the report and plot from reports/adder.json")
     args = ap.parse_args(argv)
     if args.write_vectors:
@@ -838,15 +968,19 @@ def main(argv=None) -> int:
     if args.report:
         write_report(json.loads(FULL.read_text()))
         return 0
-    if not args.full:
-        full = json.loads(FULL.read_text())
-        rerun = run_points(check_points(full), args.jobs)
-        write_results(rerun)
-        for e in compare(full, rerun) + report_differences(full):
+    if args.per_vector:
+        errs = write_per_vector(args.jobs)
+        for e in errs:
             print("FAILED:", e)
-        print(f"re-ran {sum(len(v) for b in rerun['points'].values() for v in b.values())} points "
-              f"in {rerun['seconds']} s")
-        return 0
+        print("not written" if errs else f"wrote the per-vector data of the check points into {FULL}")
+        return 1 if errs else 0
+    if not args.full:
+        rerun, errs = check_subset(json.loads(FULL.read_text()), args.jobs)
+        for e in errs:
+            print("FAILED:", e)
+        print(f"re-ran {SUBSET} vectors at {sum(len(v) for b in rerun['points'].values() for v in b.values())} "
+              f"points in {rerun['seconds']} s")
+        return 1 if errs else 0
     kinds = tuple(args.kind or ("schematic", "extracted"))
     res = run(kinds, args.jobs)
     write_results(res, OUT / "full.json")

@@ -48,7 +48,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/expr.py` | the one reader of Liberty boolean expressions (`cell.toml` functions, latch / ff statements, `when`; Liberty precedence: `^` before `&` before `|`): parse, evaluate (two- and three-valued), Verilog text; used by the characteriser, the Liberty writer, the Verilog models and the independent check |
 | `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
 | `rukeep/memcells.py`, `rukeep/benches/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
-| `rukeep/adder_layout.py`, `rukeep/benches/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.benches.adder --full` redoes the sweep, the build re-runs its four 3.3 V points |
+| `rukeep/adder_layout.py`, `rukeep/benches/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.benches.adder --full` redoes the sweep, the build re-runs the first `SUBSET` vectors at its four 3.3 V points and compares them vector by vector with the committed ones (`--per-vector` re-runs those four points with all vectors to rewrite them) |
 | `rukeep/characterise/` | our own ngspice characterisation of every cell on its extracted netlist at the sign-off corners of `rukeep/corners.py` (typ, slow, fast; and hot for leakage), one module per job: `comb.py` arcs found from `cell.toml` with 7x7 delay / transition / energy, `seq.py` / `constraints.py` latch / flip-flop arcs and constraints on the bench of `seqbench.py`, `leakage.py` leakage per state, `pincap.py` pin capacitance, `driver.py` the cell step; `build/cells/<name>/char/*.json` |
 | `rukeep/liberty.py`, `rukeep/lef.py`, `views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`, `views/rukeep.lef` | the Liberty files and the LEF (from the layouts); written by the build, committed |
 | `rukeep/crosscheck/` | the independent check of the Liberty views (`python -m rukeep.crosscheck [--jobs N]`): no code shared with the characteriser; its own decks on the full extracted RC netlists (wires shorted by its own merge for DC runs and constraint searches), stimulus (ideal ramps and the extracted rk_inv_1 as a driver), searches and measurements, compared with the Liberty's own interpolation between the indices; `reports/crosscheck.md`, `tests/test_crosscheck.py` |
