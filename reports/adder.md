@@ -1,8 +1,9 @@
 # Two-bit dynamic adder: carry-near against carry-far
 
 Written by `python -m rukeep.benches.adder --full` from the full sweep in `reports/adder.json`; do not edit.
-The build re-runs 3.3 V of every sweep (both orderings, schematic and extracted) and fails if they
-differ from `reports/adder.json` (rukeep.benches.adder.step).
+The build re-runs the first 12 vectors at 3.3 V of every sweep (both orderings, schematic and
+extracted) and fails if any vector's energy, delay or result differs from its value in `reports/adder.json`
+(rukeep.benches.adder.step).
 
 The cell of `shared/refs/000_9e20d223847e5ee4.txt` (Sections 2.2, 3 and 3.2), built twice from the same
 transistors: `rk_add2_cfar` (carry transistors next to the Req footer, the reference, = 1) and
