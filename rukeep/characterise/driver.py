@@ -9,7 +9,7 @@ import shutil
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import corners
@@ -107,19 +107,22 @@ def step(name: str, out_dir: Path, res: dict) -> dict:
     t0 = time.time()
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     jobs = [(c, True) for c in corners.SIGNOFF.values()] + [(c, False) for c in corners.LEAKAGE.values()]
-    errors = []
     # every corner at once: the build starts the longest cells first, and a flip-flop's
     # corners run beside the small cells instead of one after another at the end; what runs at
     # once is bounded by the build's one pool of programs (rukeep.jobs), not here
     with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
         futs = {c.name: ex.submit(characterise_corner, name, out_dir, c, t, CELLS_DIR, True) for c, t in jobs}
-        for cn, f in futs.items():
+        failed = {}
+        for f in as_completed(futs.values()):        # progress as each corner ends; errors in corner order
+            cn = next(k for k, v in futs.items() if v is f)
             try:
                 write_json(char_path(out_dir, cn), f.result())
+                print(f"    {name}: {cn} characterised ({time.time() - t0:.0f} s)", flush=True)
             except (CharError, SpiceError) as e:
-                errors.append(str(e))
+                failed[cn] = str(e)
             except Exception as e:
-                errors.append(f"{name}: characterisation {cn} failed: {type(e).__name__}: {e}")
+                failed[cn] = f"{name}: characterisation {cn} failed: {type(e).__name__}: {e}"
+        errors = [failed[cn] for cn in futs if cn in failed]
     if errors:
         for cn in futs:
             char_path(out_dir, cn).unlink(missing_ok=True)
