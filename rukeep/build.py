@@ -1,13 +1,13 @@
 """Build and sign off the whole library:  python -m rukeep.build [-j N] [cell ...]
 
 Per cell (in parallel): schematic -> CDL/SPICE netlists (xschem) -> layout
-(klayout.db) -> GDS -> kit LVS of tap|cell|tap against the schematic ->
-extraction, simulation, characterisation.  Beside them, the library: all cells
-in build/rukeep.gds, the DRC sheet (every cell's tap|cell|tap in one layout:
-one kit DRC run, its markers split by cell), the abutment array and its DRC,
-and the XOR against the kit cells.  Every failure is named
-(cell and cause); the other cells are still built, and the exit status is 1 if
-anything failed.  Results: build/results.json; report: reports/cells.md.
+(klayout.db) -> GDS.  Then the library: all cells in build/rukeep.gds with the sheet
+(every cell's tap|cell|tap in one layout), the abutment array and the XOR against the
+kit cells; one kit LVS run on the sheet signs off every cell against its schematic,
+one kit DRC run on it finds each cell's DRC markers.  Then per cell again, once that
+LVS run has signed it off: extraction, simulation, characterisation.  Every failure
+is named (cell and cause); the other cells are still built, and the exit status is 1
+if anything failed.  Results: build/results.json; report: reports/cells.md.
 """
 from __future__ import annotations
 
@@ -21,6 +21,8 @@ import threading
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as kdb
+
 from . import cores
 from . import drc, library, lvs, netlist
 from . import row as R
@@ -28,52 +30,38 @@ from .draw import LayoutError, cell_width, new_layout
 from .library import BUILD, CELLS_DIR, TAP
 
 
-def build_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> dict:
+def prepare_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> dict:
+    """A cell up to its sign-off: its CDL and SPICE netlists (xschem), its layout in
+    build/cells/<name>/<name>.gds, its rails.  Its LVS and DRC run on the library's
+    sheet (check_lvs, check_library)."""
     t0 = time.time()
     out = Path(build) / "cells" / name
     res = {"name": name, "errors": []}
     try:
         nl = netlist.export(cells_dir / name, out)
-        tapnl = netlist.export(cells_dir / TAP, out / "tap")
-        cdl = nl["cdl"].read_text()
         res["transistors"] = nl["devices"]
-        res["ports"] = netlist.ports(cdl, name)
+        res["ports"] = netlist.ports(nl["cdl"].read_text(), name)
     except netlist.NetlistError as e:
         res["errors"].append(str(e))
         return res
     try:
         ly = new_layout()
         cell = library.draw_into(ly, name, cells_dir)
-        probe = res["transistors"] == 0
-        ctx = library.context(ly, cell, probe)
-        gds = out / f"{name}.gds"
-        library.write_gds(ly, gds)
+        library.write_gds(ly, out / f"{name}.gds")
         res["width"] = cell_width(cell) / 1000
         res["errors"] += library.rail_faults(cell)
         res["height"] = R.ROW_H
     except LayoutError as e:
         res["errors"].append(str(e))
-        return res
-    ctx_cdl = out / f"{name}_ctx.cdl"
-    if probe:
-        try:
-            pnl = netlist.export(cells_dir / library.PROBE, out / "probe")
-        except netlist.NetlistError as e:
-            res["errors"].append(str(e))
-            return res
-        ctx_cdl.write_text(lvs.probe_context_netlist(name, cdl, tapnl["cdl"].read_text(), TAP,
-                                                     library.PROBE, pnl["cdl"].read_text()))
-    else:
-        ctx_cdl.write_text(lvs.context_netlist(name, res["ports"], cdl, tapnl["cdl"].read_text(), TAP))
-    # DRC of tap | cell | tap: on the library's DRC sheet (check_library), one run for every cell
-    try:
-        v = lvs.run(gds, ctx.name, ctx_cdl, out / "lvs")
-        res["lvs_match"] = v.match
-        res["lvs"] = v.summary()
-        if not v.match:
-            res["errors"].append(v.summary())
-    except lvs.LvsError as e:
-        res["errors"].append(str(e))
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def finish_cell(name: str, res: dict, build: Path = BUILD) -> dict:
+    """The cell steps (cell_steps) of a prepared cell, in order, if nothing failed so far:
+    a cell is extracted and characterised only once its LVS on the sheet matched."""
+    t0 = time.time()
+    out = Path(build) / "cells" / name
     for step in cell_steps():
         if res["errors"]:
             break
@@ -81,7 +69,7 @@ def build_cell(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> d
         errs = r.pop("errors", [])
         res.update(r)
         res["errors"] += errs
-    res["seconds"] = round(time.time() - t0, 1)
+    res["seconds"] = round(res.get("seconds", 0) + time.time() - t0, 1)
     return res
 
 
@@ -106,11 +94,13 @@ def library_steps() -> list:
             *benches.library_steps()]
 
 
-def build_library(names: list, build: Path = BUILD) -> tuple:
-    """All cells in one GDS with the DRC sheet and the abutment array (drawn, not yet
-    checked).  A cell that does not draw is left out of both, with its error (build_cell
-    names it too).  Returns (gds, sheet top, {cell: its box on the sheet}, abutment top,
-    cells-only gds, errors)."""
+def build_library(names: list, on_sheet: list, build: Path = BUILD) -> dict:
+    """All cells in one GDS (build/rukeep.gds) with the sheet of the contexts of the cells
+    `on_sheet` and the abutment array (drawn, not yet checked), and the cells alone in
+    build/rukeep_cells.gds.  A cell that does not draw is left out, with its error
+    (prepare_cell names it too).  Returns {"gds", "sheet" (its top), "boxes" ({cell: its
+    context's box on the sheet, (left, bottom, right, top) in dbu}), "on_sheet", "cells"
+    (those drawn), "abutment" (its top), "cells_only", "errors"}."""
     ly = new_layout()
     cells, errors, ctxs = [], [], []
     for n in names:
@@ -120,42 +110,70 @@ def build_library(names: list, build: Path = BUILD) -> tuple:
             errors.append(str(e))
             continue
         cells.append(c)
-        ctxs.append((n, library.context(ly, c, library.device_count(n) == 0)))
-    sheet, boxes = library.drc_sheet(ly, ctxs)
+        if n in on_sheet:
+            ctxs.append((n, library.context(ly, c, library.probed(n))))
+    sheet, boxes = library.sheet(ly, ctxs)
     arr = library.abutment_array(ly, [c for c in cells if c.name != TAP])
     gds = Path(build) / "rukeep.gds"
     library.write_gds(ly, gds)
     cells_only = Path(build) / "rukeep_cells.gds"
     library.write_gds(ly, cells_only, cells)
-    return gds, sheet.name, boxes, arr.name, cells_only, errors
+    return {"gds": str(gds), "sheet": sheet.name, "on_sheet": [n for n, _ in ctxs],
+            "boxes": {n: (b.left, b.bottom, b.right, b.top) for n, b in boxes.items()},
+            "cells": [c.name for c in cells], "abutment": arr.name, "cells_only": str(cells_only),
+            "errors": errors}
 
 
-def check_library(names: list, build: Path = BUILD) -> dict:
-    """The DRC sheet (res["cell_drc"]: each cell's DRC between taps), the abutment
+def check_lvs(drawn: dict, build: Path = BUILD) -> dict:
+    """One kit LVS run on the sheet (lvs.run_sheet): res["cell_lvs"] = {cell: {"match",
+    "summary"}} for every context on it, against the cell's CDL (prepare_cell) in its
+    context.  The tap's and the probe inverter's CDL are exported here, once: every
+    context holds them, and they need not be among the cells built."""
+    t0 = time.time()
+    res = {"errors": []}
+    if "gds" not in drawn:          # the library did not draw: check_library names why
+        return res
+    d = Path(build) / "sheet"
+    try:
+        tap = netlist.export(CELLS_DIR / TAP, d / "netlists" / TAP)["cdl"].read_text()
+        probe = netlist.export(CELLS_DIR / library.PROBE, d / "netlists" / library.PROBE)["cdl"].read_text()
+        contexts = {n: lvs.cell_context_netlist(n, (Path(build) / "cells" / n / f"{n}.cdl").read_text(), tap, probe)
+                    for n in drawn["on_sheet"]}
+        cdl = d / f"{drawn['sheet']}.cdl"
+        cdl.write_text(lvs.sheet_netlist(contexts, drawn["sheet"]))
+        verdicts = lvs.run_sheet(Path(drawn["gds"]), drawn["sheet"], cdl, d / "lvs", drawn["on_sheet"])
+    except (netlist.NetlistError, lvs.LvsError) as e:
+        res["errors"].append(f"LVS of the sheet: {e}")
+        return res
+    res["cell_lvs"] = {n: {"match": v.match, "summary": v.summary()} for n, v in verdicts.items()}
+    res["lvs_seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def check_library(drawn: dict, build: Path = BUILD) -> dict:
+    """The sheet's DRC (res["cell_drc"]: each cell's DRC between taps), the abutment
     array's DRC and the XOR.  Both DRC runs are flat: on these small layouts the kit
     deck runs 3-4x quicker than in deep mode, and every marker is in top coordinates."""
     from . import xor
     t0 = time.time()
-    res = {"errors": []}
-    try:
-        gds, sheet, boxes, top, cells_only, errs = build_library(names, build)
-    except LayoutError as e:
-        res["errors"].append(str(e))
+    res = {"errors": list(drawn["errors"])}
+    if "gds" not in drawn:
         return res
-    res["errors"] += errs
+    gds, sheet = Path(drawn["gds"]), drawn["sheet"]
+    boxes = {n: kdb.Box(*b) for n, b in drawn["boxes"].items()}
     try:
         drc.run(gds, sheet, Path(build) / "sheet" / "drc", flat=True)
         res["cell_drc"] = {n: {"errors": r.errors, "summary": r.summary().replace(f"{n}:", f"{n}: tap | cell | tap:", 1)}
                            for n, r in drc.split_by_region(Path(build) / "sheet" / "drc", sheet, boxes).items()}
     except drc.DrcError as e:
         res["errors"].append(str(e))
-    d = drc.run(gds, top, Path(build) / "abutment" / "drc", flat=True)
+    d = drc.run(gds, drawn["abutment"], Path(build) / "abutment" / "drc", flat=True)
     res["abutment_drc_errors"] = d.errors
     res["abutment_drc"] = d.summary()
     if d.errors:
         res["errors"].append(d.summary())
-    hits = xor.equal_cells(cells_only, only=set(names))
-    res["xor_pairs_compared"] = xor.same_size_pairs(cells_only, only=set(names))
+    hits = xor.equal_cells(Path(drawn["cells_only"]), only=set(drawn["cells"]))
+    res["xor_pairs_compared"] = xor.same_size_pairs(Path(drawn["cells_only"]), only=set(drawn["cells"]))
     res["xor_equal"] = hits
     for a, b in hits:
         res["errors"].append(f"{a}: equal to kit cell {b} on Activ, GatPoly and Metal1")
@@ -163,18 +181,23 @@ def check_library(names: list, build: Path = BUILD) -> dict:
     return res
 
 
-def merge_cell_drc(cells: dict, lib: dict):
-    """Each cell's result from the DRC sheet into its own result; a cell the sheet
-    did not check (it did not draw) keeps the error build_cell gave it."""
+def merge_sheet(cells: dict, lib: dict, check: str):
+    """Each cell's verdict of one check of the sheet ("drc": lib["cell_drc"], "lvs":
+    lib["cell_lvs"]) into its own result; a cell the sheet did not check keeps the error
+    it has, or is given one that names the check and why."""
     for n, r in cells.items():
-        d = (lib.get("cell_drc") or {}).get(n)
-        if d is None:
-            if "drc" not in r and not r["errors"]:
-                r["errors"].append(f"{n}: not on the DRC sheet: {'; '.join(lib.get('errors', [])) or 'library check failed'}")
+        v = (lib.get(f"cell_{check}") or {}).get(n)
+        if v is None:
+            if not r["errors"]:
+                r["errors"].append(f"{n}: not checked by the sheet's {check.upper()}: "
+                                   f"{'; '.join(lib.get('errors', [])) or 'see the library errors'}")
             continue
-        r["drc_errors"], r["drc"] = d["errors"], d["summary"]
-        if d["errors"]:
-            r["errors"].append(d["summary"])
+        if check == "drc":
+            r["drc_errors"], r["drc"], ok = v["errors"], v["summary"], not v["errors"]
+        else:
+            r["lvs_match"], r["lvs"], ok = v["match"], v["summary"], v["match"]
+        if not ok:
+            r["errors"].append(v["summary"])
 
 
 def start_order(names: list) -> list:
@@ -188,7 +211,7 @@ def start_order(names: list) -> list:
         try:
             kind = library.cell_info(n)["kind"]
             devices = library.device_count(n)
-        except Exception:      # a broken cell fails in build_cell, with its name
+        except Exception:      # a broken cell fails in prepare_cell, with its name
             kind, devices = "", 0
         return (-weight.get(kind, 0), -devices, n)
     return sorted(names, key=cost)
@@ -234,20 +257,31 @@ def main(argv=None) -> int:
                     early[step] = side.submit(_safe_step, step, {"cells": {k: done[k] for k in need}})
 
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as ex:
-        lib_f = ex.submit(_safe, check_library, library.cell_names() if not args.cells else names)
-        futs = {n: ex.submit(_safe, build_cell, n) for n in start_order(names)}
+        # every cell up to its sign-off (netlists, layout: a fraction of a CPU-s a cell), then the
+        # library with the sheet of those that drew; the sheet's LVS signs off every cell in one
+        # kit run, and a cell's later steps start once it has (its DRC and the rest beside them)
+        preps = {n: ex.submit(_safe, prepare_cell, n) for n in start_order(names)}
+        cells = {n: preps[n].result() for n in names}
+        drawn = ex.submit(_safe, build_library, names, [n for n in names if "width" in cells[n]]).result()
+        lvs_f = ex.submit(_safe, check_lvs, drawn)          # first: the cells wait for it
+        lib_f = ex.submit(_safe, check_library, drawn)
+        lvs_res = lvs_f.result()
+        merge_sheet(cells, lvs_res, "lvs")
+        print(f"LVS of the sheet: {sum(r.get('lvs_match') is True for r in cells.values())} of {len(names)} "
+              f"cells match  {lvs_res.get('lvs_seconds', '-')} s", flush=True)
+        futs = {n: ex.submit(_safe, finish_cell, n, cells[n]) for n in start_order(names)}
         for n, f in futs.items():
             f.add_done_callback(lambda fut, n=n: start_early(n, fut))
-        cells = {}
         for n in names:
-            r = futs[n].result()
-            cells[n] = r
+            r = cells[n] = futs[n].result()
             status = "ok" if not r["errors"] else "FAILED"
             print(f"{n:14s} {status}  {r.get('seconds', '-')} s", flush=True)
             for e in r["errors"]:
                 print(f"    {e}", flush=True)
         lib = lib_f.result()
-    merge_cell_drc(cells, lib)
+    lib["errors"] = lvs_res.pop("errors") + lib["errors"]
+    lib.update(lvs_res)
+    merge_sheet(cells, lib, "drc")
     for n in names:
         if cells[n].get("drc_errors"):
             print(f"{n:14s} FAILED  {cells[n]['drc']}", flush=True)

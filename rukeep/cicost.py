@@ -94,7 +94,7 @@ def step_of(rec: dict) -> str:
             return "bench: memory (array DRC)"
         return "build: DRC (kit deck, sheet and abutment array)"
     if "run_lvs.py" in args:
-        return "build: LVS (kit deck, per cell)"
+        return "build: LVS (kit deck: per cell, or once on the sheet)"
     if tool == "kpex":
         return "build: extraction (klayout-pex, per cell)"
     if tool in ("iverilog", "vvp"):

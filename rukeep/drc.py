@@ -87,7 +87,7 @@ def _center(v):
 
 
 def split_by_region(run_dir: Path, top: str, regions: dict, dbu: float = 0.001) -> dict:
-    """The markers of a flat run on a sheet (drc_sheet) split by the region that holds
+    """The markers of a flat run on a sheet (library.sheet) split by the region that holds
     them: {name: DrcResult} for every name in regions ({name: kdb.Box in dbu}); a marker
     outside every region goes to the nearest one.  Places are in um on the sheet."""
     out = {n: DrcResult(n) for n in regions}

@@ -100,6 +100,11 @@ def device_count(name: str, cells_dir: Path = CELLS_DIR) -> int:
     return len(re.findall(r"^C \{sg13g2_pr/sg13_hv_[np]mos\.sym\}", text, re.M))
 
 
+def probed(name: str, cells_dir: Path = CELLS_DIR) -> bool:
+    """A cell without transistors (tap, fill) is checked between probe inverters (context)."""
+    return device_count(name, cells_dir) == 0
+
+
 # ----------------------------------------------------------------------------- layout families
 
 class Arg(NamedTuple):
@@ -281,18 +286,42 @@ def abutment_array(ly: kdb.Layout, cells: list) -> kdb.Cell:
     return top
 
 
-SHEET_GAP = 30.0   # um between two contexts on the DRC sheet: beyond every rule's reach (LU.a/b: 20 um)
+SHEET_GAP = 30.0   # um between two contexts on the sheet: beyond every DRC rule's reach (LU.a/b: 20 um)
+SHEET = "rk_sheet"
+SUBSTRATE_NET = "VSS"   # the rail every tap ties to the substrate
 
 
-def drc_sheet(ly: kdb.Layout, contexts: list) -> tuple:
+def sheet_net(ctx: str, label: str) -> str:
+    """The sheet's top-level name of the net labelled `label` in context `ctx`:
+    `<ctx>.<label>`, one net per context, except VSS.  The kit's LVS deck makes the
+    substrate one net (sub!) across the whole sheet, and every context ties VSS to it
+    through its taps, so every context's VSS is one net, VSS, at the top.  The layout's
+    labels (sheet) and the schematic's top (rukeep.lvs.sheet_netlist) both use this."""
+    return label if label == SUBSTRATE_NET else f"{ctx}.{label}"
+
+
+def sheet(ly: kdb.Layout, contexts: list) -> tuple:
     """Every cell's context (tap | cell | tap, or its probe context) in one column,
-    SHEET_GAP apart, so that one kit DRC run signs off every cell between taps: the
-    deck's fixed start-up (about 15 s a run) is paid once, not once a cell.
+    SHEET_GAP apart, so that one kit DRC run and one kit LVS run sign off every cell
+    between taps: each deck's fixed start-up (DRC about 15 s, LVS about 4 s a run) is
+    paid once, not once a cell.  For LVS (deep mode: the deck compares circuit by
+    circuit), each context is flattened in place into one circuit, since a tapless
+    cell alone has floating wells (only the taps beside it tie them), and each of the
+    context's labels is repeated at the top, named by sheet_net: KLayout makes a pin
+    of a cell's net only where it reaches the parent, so these labels give each
+    context the pins it has when it is the top cell of a run alone, and name the top
+    nets the schematic's top (rukeep.lvs.sheet_netlist) names.  Flattening changes
+    nothing for the flat DRC run.
     Returns (top cell, {cell name: its context's box on the sheet, in dbu})."""
-    top = ly.create_cell("rk_drc_sheet")
+    top = ly.create_cell(SHEET)
+    txt = ly.find_layer(*R.LAYERS["Metal1.text"])
     y, boxes = 0, {}
     for name, ctx in contexts:
-        top.insert(kdb.CellInstArray(ctx.cell_index(), kdb.Trans(kdb.Vector(0, y))))
+        ctx.flatten(-1, False)
+        at = kdb.Trans(kdb.Vector(0, y))
+        top.insert(kdb.CellInstArray(ctx.cell_index(), at))
+        for sh in ctx.shapes(txt).each(kdb.Shapes.STexts):
+            top.shapes(txt).insert(kdb.Text(sheet_net(ctx.name, sh.text_string), at * sh.text_trans))
         boxes[name] = ctx.bbox().moved(kdb.Vector(0, y))
         y += ctx.bbox().height() + nm(SHEET_GAP)
     return top, boxes

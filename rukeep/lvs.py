@@ -1,12 +1,19 @@
 """Kit LVS (run_lvs.py) judged from the .lvsdb, never from the exit code.
 
 A tapless cell has a floating NWell and substrate on its own, so every cell is
-checked in its row context: `<cell>_ctx` = tap | cell | tap (rukeep.cells.context),
+checked in its row context: `<cell>_ctx` = tap | cell | tap (rukeep.library.context),
 against the cell's schematic CDL wrapped in the same context.  The taps add no
 devices; they only tie NWell to VDD and substrate to VSS as in a block.
+
+Every context is on the library's sheet (rukeep.library.sheet) and one kit run in deep
+mode compares them all (run_sheet): the schematic holds every context's subcircuit and a
+top that places each once (sheet_netlist), and each context is its own circuit pair in
+the .lvsdb, judged on its own (read_sheet): a fault in one context fails that context
+only.  One run costs the deck's start-up (about 4 CPU-s) once instead of once a cell.
 """
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -14,10 +21,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import kit
+from . import kit, library, netlist
 
 RUN_LVS = kit.RUN_LVS
 PYTHON = kit.PYTHON_EXE
+GOOD = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
 
 
 class LvsError(Exception):
@@ -55,74 +63,134 @@ def probe_context_netlist(cell: str, cell_cdl: str, tap_cdl: str, tap: str, prob
     return "\n".join(b for b in body if b != "") + "\n"
 
 
-def _mismatch_detail(lvs: kdb.LayoutVsSchematic) -> str:
-    msgs = []
-    xref = lvs.xref()
-    for cp in xref.each_circuit_pair():
-        st = cp.status()
-        if st == kdb.NetlistCrossReference.Match:
-            continue
-        a, b = cp.first(), cp.second()
-        name = (a or b).name
-        for np_ in xref.each_net_pair(cp):
-            if np_.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
-                la = np_.first().expanded_name() if np_.first() else "-"
-                sb = np_.second().expanded_name() if np_.second() else "-"
-                msgs.append(f"net layout {la} / schematic {sb}")
-        for dp in xref.each_device_pair(cp):
-            if dp.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
-                la = dp.first().expanded_name() if dp.first() else "-"
-                sb = dp.second().expanded_name() if dp.second() else "-"
-                msgs.append(f"device layout {la} / schematic {sb}")
-        for pp in xref.each_pin_pair(cp):
-            if pp.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
-                la = pp.first().expanded_name() if pp.first() else "-"
-                sb = pp.second().expanded_name() if pp.second() else "-"
-                msgs.append(f"pin layout {la} / schematic {sb}")
-        msgs.insert(0, f"circuit {name}")
-    return "; ".join(msgs[:8]) or "no matched circuit pair"
+def cell_context_netlist(cell: str, cell_cdl: str, tap_cdl: str, probe_cdl: str) -> str:
+    """The schematic of `cell`'s context as library.context draws it for the build: between
+    probe inverters if library.probed says so."""
+    if library.probed(cell):
+        return probe_context_netlist(cell, cell_cdl, tap_cdl, library.TAP, library.PROBE, probe_cdl)
+    return context_netlist(cell, netlist.ports(cell_cdl, cell), cell_cdl, tap_cdl, library.TAP)
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
+
+
+def sheet_netlist(contexts: dict, top: str = library.SHEET) -> str:
+    """The schematic of the sheet: every subcircuit of the contexts' netlists ({cell: the
+    text of context_netlist or probe_context_netlist}) once, and the top `top`, which places
+    each `<cell>_ctx` once with its ports on the nets library.sheet_net names (as the
+    sheet's labels name them in the layout).  A subcircuit defined twice, differently, is
+    an LvsError."""
+    subs, inst = {}, []
+    for cell, text in contexts.items():
+        for m in SUBCKT.finditer(text):
+            if subs.setdefault(m.group(1).lower(), m.group(0)) != m.group(0):
+                raise LvsError(f"{cell}: subcircuit {m.group(1)} differs from the one of another context")
+        ctx = f"{cell}_ctx"
+        inst.append(f"X{cell} {' '.join(library.sheet_net(ctx, p) for p in netlist.ports(text, ctx))} {ctx}")
+    return "\n".join([*subs.values(), f".subckt {top}", *inst, ".ends", ""])
+
+
+def _faults(xref, cp) -> list:
+    """What is wrong in one circuit pair, or []: every pin, net or device found on one side
+    only (KLayout reports a pin present on one side only as a match; a port that the
+    schematic has and the layout lacks, or the reverse, is a mismatch here); else, if the
+    pair does not match, every pin, net or device pair that does not."""
+    unpaired, unmatched = [], []
+    for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
+                     ("device", xref.each_device_pair(cp))):
+        for pp in it:
+            a, b = pp.first(), pp.second()
+            if a is None or b is None:
+                unpaired.append(f"{kind} {(b or a).expanded_name()} missing in {'layout' if a is None else 'schematic'}")
+            elif pp.status() not in GOOD:
+                unmatched.append(f"{kind} layout {a.expanded_name()} / schematic {b.expanded_name()}")
+    if unpaired or cp.status() in GOOD:
+        return unpaired
+    return unmatched or [f"circuit {(cp.first() or cp.second()).name} does not match"]
 
 
 def read_lvsdb(path: Path, top: str) -> LvsResult:
+    """The verdict of a run whose top cell is `top`: every circuit pair must match, with
+    nothing found on one side only."""
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(path))
     xref = lvs.xref()
     if xref is None:
         return LvsResult(top, False, "no cross reference in the database")
     pairs = list(xref.each_circuit_pair())
-    topp = [cp for cp in pairs if (cp.first() and cp.first().name == top) or (cp.second() and cp.second().name.upper() == top.upper())]
-    good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
-    ok = bool(topp) and all(cp.status() in good for cp in pairs)
-    # KLayout reports a pin present on one side only as a match; a port that the
-    # schematic has and the layout lacks (or the reverse) is a mismatch here.
-    unpaired = []
+    if not any((cp.first() and cp.first().name == top) or (cp.second() and cp.second().name.upper() == top.upper())
+               for cp in pairs):
+        return LvsResult(top, False, "no matched circuit pair")
+    msgs = []
     for cp in pairs:
-        for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
-                         ("device", xref.each_device_pair(cp))):
-            for pp in it:
-                if pp.first() is None or pp.second() is None:
-                    side = "layout" if pp.first() is None else "schematic"
-                    other = pp.second() if pp.first() is None else pp.first()
-                    unpaired.append(f"{kind} {other.expanded_name()} missing in {side}")
-    if unpaired:
-        return LvsResult(top, False, "; ".join(unpaired[:8]))
-    return LvsResult(top, ok, "" if ok else _mismatch_detail(lvs))
+        f = _faults(xref, cp)
+        if f:
+            msgs += [f"circuit {(cp.first() or cp.second()).name}"] + f
+    return LvsResult(top, not msgs, "; ".join(msgs[:8]))
 
 
-def run(gds: Path, top: str, netlist: Path, run_dir: Path) -> LvsResult:
+def _port_names(lvs: kdb.LayoutVsSchematic, cp) -> list:
+    """The kit's strict port check (flag_missing_ports, which the deck applies to the top
+    cell of a run) on one circuit pair: every schematic port's net must carry the same name
+    (its label) in the layout.  Returns the ports that do not, as "port A is Q in the layout"."""
+    if lvs.flag_missing_ports(cp.first()):
+        return []
+    bad = [f"port {np_.second().name} is {np_.first().expanded_name()} in the layout"
+           for np_ in lvs.xref().each_net_pair(cp)
+           if np_.first() and np_.second() and np_.second().pin_count()
+           and np_.first().name.upper() != np_.second().name.upper()]
+    return bad or ["a port not labelled as in the schematic (flag_missing_ports)"]
+
+
+def read_sheet(path: Path, cells: list) -> dict:
+    """{cell: LvsResult} of a sheet run: the pair `<cell>_ctx` alone must match, with
+    nothing on one side only, and its ports named in the layout as in the schematic (what
+    the deck checks of the top cell of a per-cell run).  A context not in the database is
+    a mismatch that says so."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(path))
+    # the kit reads the schematic with SPICE's case-insensitive names; read back from the
+    # .lvsdb it is case-sensitive, and the port check would fail `ci_t` against `CI_T`
+    lvs.reference.case_sensitive = False
+    xref = lvs.xref()
+    pairs = {}
+    for cp in xref.each_circuit_pair() if xref is not None else []:
+        pairs[(cp.first() or cp.second()).name.lower()] = cp
+    out = {}
+    for cell in cells:
+        ctx = f"{cell}_ctx"
+        cp = pairs.get(ctx.lower())
+        if cp is None:
+            out[cell] = LvsResult(ctx, False, "not in the sheet's LVS database")
+            continue
+        if cp.first() is None or cp.second() is None:
+            out[cell] = LvsResult(ctx, False, f"circuit missing in {'layout' if cp.first() is None else 'schematic'}")
+            continue
+        f = _faults(xref, cp) or _port_names(lvs, cp)
+        out[cell] = LvsResult(ctx, not f, "; ".join(f[:8]))
+    return out
+
+
+def run_sheet(gds: Path, top: str, cdl: Path, run_dir: Path, cells: list) -> dict:
+    """One kit run in deep mode (the hierarchy kept: each context its own circuit) on the
+    sheet `top` (rukeep.library.sheet) against its schematic `cdl` (sheet_netlist):
+    {cell: LvsResult} for every cell in `cells` (read_sheet).  The kit's log must agree:
+    if it says the sheet does not match and no context shows why, no cell is signed off
+    (a context failing here while the log says match stays failed)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [PYTHON, str(RUN_LVS), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={top}",
-           f"--run_dir={run_dir}"]
+    cmd = [PYTHON, str(RUN_LVS), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+           f"--run_dir={run_dir}", "--run_mode=deep"]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=3000)
     (run_dir / "run_lvs.out").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise LvsError(f"{top}: run_lvs.py wrote no .lvsdb (exit {p.returncode}); see {run_dir}/run_lvs.out")
-    res = read_lvsdb(dbs[0], top)
+    res = read_sheet(dbs[0], cells)
     said_pass = any("Comparison mode: PASS" in f.read_text(errors="replace") for f in run_dir.glob("lvs_run_*.log"))
-    if res.match and not said_pass:
-        return LvsResult(top, False, f"the kit's log does not say the netlists match; see {run_dir}")
+    if not said_pass and all(r.match for r in res.values()):
+        why = f"the kit's log says the sheet does not match, and no context shows why; see {run_dir}"
+        res = {c: LvsResult(r.top, False, why) for c, r in res.items()}
     return res

@@ -30,7 +30,8 @@ def write_cells_report(results: dict, path: Path = ROOT / "reports" / "cells.md"
         "Written by `python -m rukeep.build` from its own run (build/results.json).",
         "DRC: kit `run_drc.py --no_density` (full deck, 3.3 V rules included, flat mode) on tap | cell | tap: "
         "every cell's context on one sheet, 30 um apart, its markers split by cell.",
-        "LVS: kit `run_lvs.py` on the same, against the CDL exported from the cell's xschem schematic.",
+        "LVS: kit `run_lvs.py` (deep mode) once on the same sheet, each context its own circuit pair, against the CDL "
+        "exported from the cell's xschem schematic between the same taps.",
         "Kit cell: the sg13g2_stdcell (1.2 V) cell of the same function; area from the kit LEF.",
         "",
         "| cell | W x H (um) | area (um2) | transistors | DRC | LVS | kit cell | kit area (um2) | rukeep / kit |",

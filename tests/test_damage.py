@@ -28,34 +28,10 @@ def _net_polygon(ly, cell, net):
     return hits[0]
 
 
-def _ctx_netlist(work, name, probe=False):
-    nl = netlist.export(CELLS_DIR / name, work / "nl")
-    tap = netlist.export(CELLS_DIR / TAP, work / "nl_tap")
-    out = work / f"{name}_ctx.cdl"
-    if probe:
-        pr = netlist.export(CELLS_DIR / PROBE, work / "nl_probe")
-        out.write_text(lvs.probe_context_netlist(name, nl["cdl"].read_text(), tap["cdl"].read_text(), TAP,
-                                                 PROBE, pr["cdl"].read_text()))
-    else:
-        text = nl["cdl"].read_text()
-        out.write_text(lvs.context_netlist(name, netlist.ports(text, name), text, tap["cdl"].read_text(), TAP))
-    return out
-
-
 def _write(ly, work, name):
     gds = work / f"{name}.gds"
     library.write_gds(ly, gds)
     return gds
-
-
-def test_undamaged_inverter_passes(work):
-    """The control for the damaged cases below: the same path, no damage."""
-    ly = new_layout()
-    cell = library.draw_into(ly, "rk_inv_1")
-    ctx = library.context(ly, cell)
-    gds = _write(ly, work, "ok")
-    assert drc.run(gds, ctx.name, work / "drc", flat=True).errors == 0
-    assert lvs.run(gds, ctx.name, _ctx_netlist(work, "rk_inv_1"), work / "lvs").match
 
 
 def _metal1_spacing_cut(ly, cell):
@@ -90,7 +66,7 @@ def test_drc_sheet_names_the_damaged_cells(work):
     ctxs = [("rk_inv_1", library.context(ly, inv)),
             ("rk_nand2_1", library.context(ly, library.draw_into(ly, "rk_nand2_1"))),
             ("rk_dmg_stack", library.context(ly, _gate_space_cut(ly)))]
-    sheet, boxes = library.drc_sheet(ly, ctxs)
+    sheet, boxes = library.sheet(ly, ctxs)
     drc.run(_write(ly, work, "sheet"), sheet.name, work / "drc", flat=True)
     res = drc.split_by_region(work / "drc", sheet.name, boxes)
     assert "M1.b" in res["rk_inv_1"].counts, res["rk_inv_1"].summary()
@@ -101,9 +77,8 @@ def test_drc_sheet_names_the_damaged_cells(work):
     assert res["rk_nand2_1"].errors == 0, res["rk_nand2_1"].summary()
 
 
-def test_lvs_catches_removed_input_contact(work):
-    ly = new_layout()
-    cell = library.draw_into(ly, "rk_inv_1")
+def _remove_input_contact(ly, cell):
+    """rk_inv_1's one poly contact on A removed: A's Metal1 no longer reaches its gate."""
     act = kdb.Region(cell.shapes(_li(ly, "Activ")))
     a = kdb.Region(_net_polygon(ly, cell, "A"))
     conts = cell.shapes(_li(ly, "Cont"))
@@ -111,9 +86,84 @@ def test_lvs_catches_removed_input_contact(work):
             and kdb.Region(s.box).interacting(act).is_empty()]
     assert len(gone) == 1, "rk_inv_1 should have exactly one poly contact on A"
     conts.erase(gone[0])
-    ctx = library.context(ly, cell)
-    res = lvs.run(_write(ly, work, "nocont"), ctx.name, _ctx_netlist(work, "rk_inv_1"), work / "lvs")
-    assert not res.match
+
+
+def _remove_transistor(ly, cell):
+    """The PMOS of the rightmost gate gone (its gate poly over Activ in NWell removed)."""
+    li = _li(ly, "GatPoly")
+    gates = kdb.Region(cell.shapes(li)) & kdb.Region(cell.shapes(_li(ly, "Activ"))) & kdb.Region(cell.shapes(_li(ly, "NWell")))
+    gate = max(gates.each(), key=lambda p: p.bbox().left)
+    poly = kdb.Region(cell.shapes(li)) - kdb.Region(gate)
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(poly)
+
+
+def _rename_port(ly, cell, old, new):
+    for s in list(cell.shapes(_li(ly, "Metal1.text")).each(kdb.Shapes.STexts)):
+        if s.text_string == old:
+            s.text_string = new
+
+
+def _remove_nwell_tie(ly, cell):
+    """The tap's NWell tie contacts (in NWell, outside pSD: not a PMOS's) removed."""
+    nw, psd = kdb.Region(cell.shapes(_li(ly, "NWell"))), kdb.Region(cell.shapes(_li(ly, "pSD")))
+    conts = cell.shapes(_li(ly, "Cont"))
+    gone = [s for s in conts.each() if not kdb.Region(s.box).inside(nw).is_empty()
+            and kdb.Region(s.box).interacting(psd).is_empty()]
+    assert gone
+    for s in gone:
+        conts.erase(s)
+
+
+def _lvs_sheet(work, names, damage=None):
+    """The sign-off path (build.check_lvs) on the contexts of `names`: one sheet, one deep
+    kit LVS run, a verdict per cell.  damage(ly, {cell: its flattened context}) changes the
+    layout after the sheet is drawn, so that it reaches that one context only."""
+    ly = new_layout()
+    ctxs = [(n, library.context(ly, library.draw_into(ly, n), library.probed(n))) for n in names]
+    sheet, _ = library.sheet(ly, ctxs)
+    if damage:
+        damage(ly, dict(ctxs))
+    gds = _write(ly, work, "lvs_sheet")
+    cdls = {n: netlist.export(CELLS_DIR / n, work / "nl" / n)["cdl"].read_text() for n in {*names, TAP, PROBE}}
+    cdl = work / "sheet.cdl"
+    cdl.write_text(lvs.sheet_netlist({n: lvs.cell_context_netlist(n, cdls[n], cdls[TAP], cdls[PROBE]) for n in names},
+                                     sheet.name))
+    return lvs.run_sheet(gds, sheet.name, cdl, work / "lvs", names)
+
+
+def test_lvs_sheet_names_the_damaged_cells(work):
+    """Every cell's context on one sheet, four of them damaged: rk_inv_1 without its input
+    contact, rk_nand2_1 without a transistor, rk_nor2_1 with port A labelled Q (a renamed
+    port matches by topology; only the port check sees it), and the tap (between probe
+    inverters) without its NWell tie.  Exactly those four fail, each with its cause; the
+    other contexts, beside them on the same sheet, match."""
+    def damage(ly, ctx):
+        _remove_input_contact(ly, ctx["rk_inv_1"])
+        _remove_transistor(ly, ctx["rk_nand2_1"])
+        _rename_port(ly, ctx["rk_nor2_1"], "A", "Q")
+        _remove_nwell_tie(ly, ctx[TAP])
+    names = library.cell_names()
+    res = _lvs_sheet(work, names, damage)
+    assert sorted(res) == names
+    failed = {n: r.detail for n, r in res.items() if not r.match}
+    assert sorted(failed) == sorted(["rk_inv_1", "rk_nand2_1", "rk_nor2_1", TAP]), failed
+    assert "pin A missing in layout" in failed["rk_inv_1"]
+    assert "device" in failed["rk_nand2_1"] and "missing in layout" in failed["rk_nand2_1"]
+    assert failed["rk_nor2_1"] == "port A is Q in the layout"
+    assert "missing in layout" in failed[TAP]
+
+
+def test_lvs_sheet_fails_every_cell_when_the_kit_disagrees(work):
+    """A short at the sheet's top (Metal1 across rk_inv_1's A and Y): each context alone
+    still matches, but the kit says the sheet does not; then no cell is signed off."""
+    def short(ly, ctx):
+        a, y = (_net_polygon(ly, ctx["rk_inv_1"], n).bbox() for n in ("A", "Y"))
+        top = ly.cell(library.SHEET)
+        top.shapes(_li(ly, "Metal1")).insert(kdb.Box(a.left, a.center().y - 100, y.right, a.center().y + 100))
+    res = _lvs_sheet(work, ["rk_inv_1", "rk_buf_1"], short)
+    assert not any(r.match for r in res.values())
+    assert all("the kit's log says the sheet does not match" in r.detail for r in res.values()), res
 
 
 def test_rail_check_catches_cut_rail():
@@ -129,19 +179,6 @@ def test_rail_check_catches_cut_rail():
     m1.insert(reg)
     faults = library.rail_faults(cell)
     assert faults and "VDD" in faults[0]
-
-
-def test_lvs_catches_tap_without_nwell_tie(work):
-    ly = new_layout()
-    cell = library.draw_into(ly, TAP)
-    nw = kdb.Region(cell.shapes(_li(ly, "NWell")))
-    conts = cell.shapes(_li(ly, "Cont"))
-    for s in list(conts.each()):
-        if not kdb.Region(s.box).inside(nw).is_empty():
-            conts.erase(s)
-    ctx = library.context(ly, cell, probe=True)
-    res = lvs.run(_write(ly, work, "notie"), ctx.name, _ctx_netlist(work, TAP, probe=True), work / "lvs")
-    assert not res.match
 
 
 def test_xor_finds_a_copied_kit_cell(work):

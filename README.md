@@ -40,7 +40,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `cells/<name>/` | `<name>.sch` (source), `<name>.sym`, `cell.toml` (kind, function, kit counterpart, and `[layout]`: the layout family that draws the cell and its arguments, e.g. `family = "inverter"`, `fingers = 4`) |
 | `rukeep/netlist.py` | xschem -> CDL (KLayout LVS) and SPICE (ngspice) netlists |
 | `rukeep/draw.py`, `rukeep/families.py` | the layout generator and the column descriptions of cell families |
-| `rukeep/library.py` | the cell list, `FAMILIES` (every layout family a `cell.toml` `[layout]` can name, with its arguments), context (tap / cell / tap) and abutment layouts |
+| `rukeep/library.py` | the cell list, `FAMILIES` (every layout family a `cell.toml` `[layout]` can name, with its arguments), context (tap / cell / tap), the sheet of every context (one DRC and one LVS run) and abutment layouts |
 | `rukeep/drc.py`, `rukeep/lvs.py`, `rukeep/xor.py` | kit DRC, kit LVS, the XOR against kit cells |
 | `rukeep/kit.py`, `rukeep/corners.py`, `tech/corners.toml`, `rukeep/spice.py` | the kit's paths; the one corner table (sign-off corners from `tests/fixtures/spec/signoff.toml`, bench and kit corners from `tech/corners.toml`); the one ngspice layer of the benches and the characteriser (runner, deck pieces, readers) |
 | `rukeep/pex.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) |
@@ -58,8 +58,8 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
 
 ## Sign-off (what "a cell counts" means here)
-- DRC: `run_drc.py --no_density --run_mode=flat` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.  Every tap | cell | tap goes on one sheet (`library.drc_sheet`, 30 um apart) and one run checks them all; `drc.split_by_region` gives each marker to its cell (23 s for all 44 cells, against about 20 s a cell run alone).
-- LVS: `run_lvs.py` on tap | cell | tap against the schematic CDL; judged from the `.lvsdb` and the log, not the exit code. Cells with no transistors (tap, fill) are checked between two probe inverters.
+- DRC: `run_drc.py --no_density --run_mode=flat` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.  Every tap | cell | tap goes on one sheet (`library.sheet`, 30 um apart) and one run checks them all; `drc.split_by_region` gives each marker to its cell (23 s for all 44 cells, against about 20 s a cell run alone).
+- LVS: `run_lvs.py --run_mode=deep` once on the same sheet, against a schematic holding every cell's tap | cell | tap (`<cell>_ctx`: the cell's CDL between the taps) and a top placing each once (`lvs.sheet_netlist`).  On the sheet each context is flattened and its labels are repeated at the top (`<cell>_ctx.A`; VSS, which the deck joins through the substrate, is one net), so each is one circuit with the pins it has as the top of a run alone.  Each cell's verdict is its own circuit pair in the `.lvsdb` (`lvs.read_sheet`): matched, nothing on one side only, and its ports named as in the schematic (the kit's `flag_missing_ports`, which the deck applies only to a run's top); a fault in one context fails that cell alone.  The kit's log must agree: if it says the sheet does not match and no context shows why (a short between contexts at the top), no cell is signed off.  Judged from the `.lvsdb` and the log, not the exit code.  One run for the 44 cells: 7-8 CPU-s, against 206 CPU-s for 44 runs of one context each (same core).  A cell's extraction and characterisation start once this run has signed it off.  Cells with no transistors (tap, fill) are checked between two probe inverters.
 - XOR: no cell equals an `sg13g2_stdcell` cell of the same size on Activ, GatPoly and Metal1.
 - Rails: both rails unbroken across every cell.
 Each check has a damaged case in `tests/test_damage.py` that it must catch.
