@@ -166,6 +166,20 @@ def test_lvs_sheet_fails_every_cell_when_the_kit_disagrees(work):
     assert all("the kit's log says the sheet does not match" in r.detail for r in res.values()), res
 
 
+def test_cell_off_the_sheet_is_named():
+    """A cell the sheet's LVS did not check (it did not draw, or the run failed) is not
+    signed off: it keeps its own error, or is given one naming the check and the cause."""
+    from rukeep import build
+    cells = {"rk_a": {"errors": []}, "rk_b": {"errors": ["rk_b: xschem failed"]}, "rk_c": {"errors": []}}
+    lib = {"cell_lvs": {"rk_c": {"match": True, "summary": "rk_c_ctx: LVS match"}},
+           "errors": ["LVS of the sheet: run_lvs.py wrote no .lvsdb"]}
+    build.merge_sheet(cells, lib, "lvs")
+    assert cells["rk_a"]["errors"] == ["rk_a: not checked by the sheet's LVS: LVS of the sheet: run_lvs.py wrote no .lvsdb"]
+    assert "lvs_match" not in cells["rk_a"]
+    assert cells["rk_b"]["errors"] == ["rk_b: xschem failed"]
+    assert cells["rk_c"]["errors"] == [] and cells["rk_c"]["lvs_match"] is True
+
+
 def test_rail_check_catches_cut_rail():
     """LVS cannot see a cut rail in a fill (NWell and substrate bridge it), so
     the rail check must."""
