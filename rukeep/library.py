@@ -303,15 +303,15 @@ def sheet_net(ctx: str, label: str) -> str:
 def sheet(ly: kdb.Layout, contexts: list) -> tuple:
     """Every cell's context (tap | cell | tap, or its probe context) in one column,
     SHEET_GAP apart, so that one kit DRC run and one kit LVS run sign off every cell
-    between taps: each deck's fixed start-up (DRC about 15 s, LVS about 4 s a run) is
-    paid once, not once a cell.  For LVS (deep mode: the deck compares circuit by
-    circuit), each context is flattened in place into one circuit, since a tapless
-    cell alone has floating wells (only the taps beside it tie them), and each of the
-    context's labels is repeated at the top, named by sheet_net: KLayout makes a pin
-    of a cell's net only where it reaches the parent, so these labels give each
-    context the pins it has when it is the top cell of a run alone, and name the top
-    nets the schematic's top (rukeep.lvs.sheet_netlist) names.  Flattening changes
-    nothing for the flat DRC run.
+    between taps: each deck's fixed start-up (DRC about 15 s a run; LVS most of what
+    a run of one context costs) is paid once, not once a cell.  For LVS (deep mode:
+    the deck compares circuit by circuit), each context is flattened in place into
+    one circuit, since a tapless cell alone has floating wells (only the taps beside
+    it tie them), and each of the context's labels is repeated at the top, named by
+    sheet_net: KLayout makes a pin of a cell's net only where it reaches the parent,
+    so these labels give each context the pins it has when it is the top cell of a
+    run alone, and name the top nets the schematic's top (rukeep.lvs.sheet_netlist)
+    names.  Flattening changes nothing for the flat DRC run.
     Returns (top cell, {cell name: its context's box on the sheet, in dbu})."""
     top = ly.create_cell(SHEET)
     txt = ly.find_layer(*R.LAYERS["Metal1.text"])

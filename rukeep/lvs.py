@@ -9,7 +9,8 @@ Every context is on the library's sheet (rukeep.library.sheet) and one kit run i
 mode compares them all (run_sheet): the schematic holds every context's subcircuit and a
 top that places each once (sheet_netlist), and each context is its own circuit pair in
 the .lvsdb, judged on its own (read_sheet): a fault in one context fails that context
-only.  One run costs the deck's start-up (about 4 CPU-s) once instead of once a cell.
+only.  The deck's start-up, most of what a run of one context costs, is paid once (the
+figures: README, Sign-off).
 """
 from __future__ import annotations
 
