@@ -647,3 +647,238 @@ def test_margin_agrees_with_the_pass_criterion():
     assert cs.margin(key, (True, "moves", 0.5 + allowed / MARGIN_SPAN * 0.99, 0.0)) is None   # noise
     assert cs.margin(key, (True, "moves", 0.5 + allowed / MARGIN_SPAN * 1.01, 0.0)) is not None
     assert cs.margin(key, (True, "moves", 0.5 + allowed * MARGIN_SPAN * 1.01, 0.0)) is None
+
+
+def test_bracket_guess_closes_in_two_runs_within_a_step_and_finds_a_switch_just_past_it():
+    """No usable margin (a step-like removal): a guess of the time (a neighbour's prediction) at the
+    middle of the start window puts the second run one step beside the first, so a switch within
+    a step of the guess closes in two runs; one just past that step, or beyond the start window
+    (on either side), is still found within one step, in more runs."""
+    res, g = C.CONSTRAINT_RES, 0.3001
+    win = (g - 4 * res, g + 4 * res)
+    cases = {"below": g - 0.5 * res, "above": g + 0.5 * res, "past": g - 1.01 * res, "out": g - 9.3 * res,
+             "out_hi": g + 30.2 * res}
+    run_round, runs, _ = _counting(cases)
+    got = C.search_windows(dict.fromkeys(cases, win), dict.fromkeys(cases, C.CONSTRAINT_RANGE), run_round,
+                           guess=dict.fromkeys(cases, g))
+    assert _bracket_faults(got, cases) == []
+    assert runs["below"] == runs["above"] == 2 and runs["past"] > 2 and runs["out"] > 2, runs
+    # without the guess the same switches take a bisection of the window
+    run_round, plain, _ = _counting(cases)
+    C.search_windows(dict.fromkeys(cases, win), dict.fromkeys(cases, C.CONSTRAINT_RANGE), run_round)
+    assert plain["below"] == plain["above"] == 3, plain
+
+
+def test_bracket_target_margin_of_an_output_that_stops_switching():
+    """A margin that stops short of 0 (the output stops switching while the push-out is still well
+    inside the limit: no usable margin below the switch, a margin of about 1 just above it):
+    aiming at the margin the neighbour had at its switch takes fewer runs than aiming at 0, and a
+    wrong target (0 where it is 1, 2 where it is 0) still finds every switch within one step."""
+    truth = {(t, c): t for t in (-0.41, 0.0123, 0.35, 1.1) for c in (0.0, 1.0)}
+
+    def margin(k, tau):
+        x = 8.0 * (tau - truth[k])
+        if k[1] and tau < truth[k]:
+            return None                         # the cliff
+        return x + k[1] if abs(x) < 3.0 else None
+    runs = {}
+    for target in ("right", 0.0, 2.0):
+        run_round, n, _ = _counting(truth, margin)
+        wins = {k: (t + 0.013 - 8 * C.CONSTRAINT_RES, t + 0.013 + 8 * C.CONSTRAINT_RES) for k, t in truth.items()}
+        got = {}
+        brs = {k: C.Bracket(w, C.CONSTRAINT_RANGE, C.CONSTRAINT_RES, 8.0, None,
+                            k[1] if target == "right" else target) for k, w in wins.items()}
+        while brs:
+            todo = {k: b.next() for k, b in brs.items()}
+            for k in [k for k, t in todo.items() if t is None]:
+                got[k] = brs.pop(k)
+                del todo[k]
+            if todo:
+                for k, (ok, m) in run_round(todo).items():
+                    brs[k].update(todo[k], ok, m)
+        assert _bracket_faults(got, truth) == [], target
+        runs[target] = sum(n[k] for k in truth if k[1])
+    assert runs["right"] < runs[0.0], runs
+
+
+def _table_search(truth: dict):
+    """The table-order search of ConstraintSearch (seeds over the whole window, every other point
+    from its neighbours) on switches at `truth` with a margin like the benches'."""
+    from rukeep.characterise.constraints import ConstraintSearch
+    cs = ConstraintSearch.__new__(ConstraintSearch)
+    cs.window = dict.fromkeys(truth, tuple(C.CONSTRAINT_RANGE))
+    run_round, runs, rounds = _counting(truth, _ln_margin(truth, dict.fromkeys(truth, 12.0)))
+    seeds = {k: cs.window[k] for k in truth if k[2:] == (0, 0)}
+    return C.search_windows(seeds, cs.window, run_round, follow=cs.neighbours), runs, rounds
+
+
+def test_table_order_search_finds_every_point_from_its_neighbours():
+    """A smooth 5 x 5 table (a plane plus a bend along the clock slew, like the benches'): every
+    point is found within one step, the seed from the whole window and the others, started from
+    their neighbours, in under 3 runs each.  A table with a step of 0.2 ns in it (the predictions
+    of the points past it miss their start windows) is still found exactly, in more runs."""
+    S = C.CONSTRAINT_SLEWS
+    smooth = {("setup", 1, a, b): 0.3 + 0.08 * S[a] + 0.25 * S[b] ** 1.5 - 0.03 * S[a] * S[b]
+              for a in range(5) for b in range(5)}
+    stepped = {("hold", 0, a, b): t - 0.2 * (a >= 3) for (_, _, a, b), t in smooth.items()}
+    for truth, most in ((smooth, 3.0), (stepped, 3.5)):
+        got, runs, rounds = _table_search(truth)
+        assert sorted(got) == sorted(truth) and _bracket_faults(got, truth) == []
+        per = sum(n for k, n in runs.items() if k[2:] != (0, 0)) / (len(truth) - 1)
+        assert per <= most, (per, runs)
+    assert sum(_table_search(stepped)[1].values()) > sum(_table_search(smooth)[1].values())
+
+
+def test_neighbour_predictions_are_exact_on_planes_and_lines():
+    """predict(): inside the table the mean of the plane through the three neighbours before the
+    point and the planes with the row / column differences carried on linearly: exact on a table
+    linear in both slews; on the first row the line through the two points before it: exact on a
+    row linear in slew; next to the first point, that point."""
+    from rukeep.characterise.constraints import ConstraintSearch
+    S = C.CONSTRAINT_SLEWS
+    res = C.CONSTRAINT_RES
+    t = {("setup", 1, a, b): 0.1 + 0.2 * S[a] - 0.05 * S[b] for a in range(5) for b in range(5)}
+    done = {k: C.Bracket((v - res / 2, v + res / 2), C.CONSTRAINT_RANGE, res) for k, v in t.items()}
+    cs = ConstraintSearch.__new__(ConstraintSearch)
+    for k in t:
+        if k[2:] == (0, 0):
+            continue
+        p, half, guess = cs.predict(k, done)
+        if k[2] and k[3]:
+            assert p == pytest.approx(t[k], abs=1e-12) and guess == p and half == 4, k
+        elif max(k[2:]) >= 2:
+            assert p == pytest.approx(t[k], abs=1e-12) and guess is None and half == 16, k
+        else:
+            assert p == pytest.approx(t[("setup", 1, 0, 0)], abs=1e-12) and half == 32, k
+    # just past: 1 ps off the plane at (1, 1) moves the prediction at (2, 2) by -1 ps in the plane
+    # and by -(1 + r) ps in each carried difference (r: the ratio of the slew steps)
+    bent = dict(t)
+    bent[("setup", 1, 1, 1)] += 0.001
+    done = {k: C.Bracket((v - res / 2, v + res / 2), C.CONSTRAINT_RANGE, res) for k, v in bent.items()}
+    r = (S[2] - S[1]) / (S[1] - S[0])
+    assert cs.predict(("setup", 1, 2, 2), done)[0] - t[("setup", 1, 2, 2)] == \
+        pytest.approx(-0.001 * (1 + 2 * (1 + r)) / 3, abs=1e-12)
+
+
+def test_trimmed_runs_start_from_dc_and_end_after_the_last_edge():
+    """trimmed(): a run that starts from its DC state has its edges moved together to T_EDGES (the
+    delay to its event unchanged) and ends TAIL after its last edge; a run with an edge in its
+    prelude (a flip-flop's capture at 1 ns, or a data edge at 2.25 ns) is not moved and ends TAIL
+    after its last edge or at TEND; no run ends later than the bench at TC."""
+    from rukeep.characterise.constraints import TAIL, TEND, T_EDGES, trimmed
+    dc = {"E": [(0, 1), (6.4, 1), (6.6, 0)], "D": [(0, 0), (6.1, 0), (6.12, 1)]}
+    w, te, tend = trimmed(dc, 6.11)
+    assert w == {"E": [(0, 1), (pytest.approx(T_EDGES + 0.3), 1), (pytest.approx(T_EDGES + 0.5), 0)],
+                 "D": [(0, 0), (T_EDGES, 0), (pytest.approx(T_EDGES + 0.02), 1)]}
+    assert te == pytest.approx(T_EDGES + 0.01) and tend == pytest.approx(T_EDGES + 0.5 + TAIL)
+    for prelude in ([(0, 0), (1.0, 0), (1.05, 1), (2.0, 1), (2.05, 0), (6.4, 0), (6.6, 1)],
+                    [(0, 0), (2.2, 0), (2.25, 1), (6.4, 1), (6.6, 0)]):
+        w, te, tend = trimmed({"C": prelude, "D": [(0, 1)]}, 6.5)
+        assert w["C"] == prelude and te == 6.5 and tend == pytest.approx(6.6 + TAIL)
+    late = {"C": [(0, 0), (1.0, 0), (1.05, 1), (11.0, 1), (11.5, 0)]}
+    assert trimmed(late, None)[2] == TEND
+
+
+def test_seq_deck_keeps_only_the_measured_voltages():
+    """A deck whose meas lines name pin voltages only saves just those; one that names a current,
+    through a placeholder or written out (i(VDD)), keeps every vector."""
+    from rukeep.characterise.bench import Dut
+    from rukeep.characterise.seqbench import seq_deck
+    dut = Dut("x", Path("x.spice"), ["D", "Q", "VDD", "VSS"], {"D": "I", "Q": "O", "VDD": "B", "VSS": "B"}, CORNERS[0])
+
+    def saves(meas):
+        deck = seq_deck(dut, [("k", {"D": [(0, 0)]}, 0.01, 2.0, meas, ["a"])], "t")
+        return [line for line in deck.splitlines() if line.startswith("save")]
+    assert saves(["meas tran a find {v_Q} at=1n", "meas tran b when {v_D}=1.65 cross=LAST"]) == ["save v(i_d) v(o_q)"]
+    assert saves(["meas tran a find {v_Q} at=1n", "meas tran q integ i(VDD) from=0n to=1n"]) == []
+    assert saves(["meas tran a integ {i_D} from=0n to=1n"]) == []
+
+
+def test_diverge_finds_where_two_benches_part():
+    """diverge(): never for the same waves; the earlier of the two points where the point lists
+    part (a clock that starts closing earlier), however little they differ (1 fs)."""
+    from rukeep.characterise.constraints import diverge
+    d = [(0, 1), (3.0, 1), (3.02, 0)]
+    a = {"D": d, "E": [(0, 1), (6.49, 1), (6.51, 0)]}
+    assert diverge(a, {"D": list(d), "E": list(a["E"])}) == float("inf")
+    assert diverge(a, {"D": d, "E": [(0, 1), (5.1, 1), (7.9, 0)]}) == 5.1
+    assert diverge(a, {"D": d, "E": [(0, 1), (6.49 + 1e-6, 1), (6.51, 0)]}) == 6.49
+    assert diverge(a, {"D": d[:2], "E": a["E"]}) == 3.02
+
+
+def test_reference_is_shared_only_until_the_output_has_crossed():
+    """A reference run stands for another (same_until_crossed) where the two are the same transient
+    until SHARE_GAP after its output crossed; not where they part SHARE_GAP less 1 ps after it, nor
+    where the event or its mode differ."""
+    from rukeep.characterise.constraints import SHARE_GAP, ConstraintSearch
+    cs = ConstraintSearch.__new__(ConstraintSearch)
+    data = [(0, 1), (0.5, 1), (0.52, 0)]                 # a latch's setup from its DC state: the data
+    te, dl = 0.51, 0.4                                   # edge (50 % at te) and its D->Q delay
+    part = {"b0": 6.0, "ok": te + dl + SHARE_GAP, "past": te + dl + SHARE_GAP - 0.001, "stays": 6.0}
+
+    def bench(key, tau):
+        t = part[key[0]]
+        return ({"D": data, "E": [(0, 1), (t, 1), (t + 0.3, 0)]}, 0, "stays" if key[0] == "stays" else "moves", te)
+    cs.bench = bench
+    cs.window = {(k, 1, 0, 0): (-2.5, 2.5) for k in part}
+    s, rs = ("b0", 1, 0, 0), (True, "moves", dl, 0.0)
+    assert cs.same_until_crossed(("ok", 1, 0, 0), s, rs)
+    assert not cs.same_until_crossed(("past", 1, 0, 0), s, rs)
+    assert not cs.same_until_crossed(("stays", 1, 0, 0), s, rs)
+    assert not cs.same_until_crossed(("ok", 1, 0, 0), s, (True, "moves", None, 0.0))
+
+
+def test_bracket_gallops_past_a_window_that_misses():
+    """No usable margin and a start window that every run falls short of: probes GALLOP times 0.98
+    steps on from the last run, then the whole window.  A switch in the window's last step costs
+    one run more than the window's bisection, one just beyond either end (0.5 steps) or just past
+    the second probe (1.5 steps) three, one past the third (9 steps) six, a far one at most the
+    whole window's bisection more; all are found within one step."""
+    res = C.CONSTRAINT_RES
+    win = (0.3, 0.3 + 8 * res)
+    beyond = {"last": -0.5, "near": 0.5, "past1": 1.5, "past2": 9.0, "far": 300.0}
+    truth = {k: win[0] - d * res for k, d in beyond.items()}
+    truth["hi"] = win[1] + 0.5 * res
+    run_round, runs, _ = _counting(truth)
+    got = C.search_windows(dict.fromkeys(truth, win), dict.fromkeys(truth, C.CONSTRAINT_RANGE), run_round)
+    assert _bracket_faults(got, truth) == []
+    assert runs["last"] == 3 + 1, runs
+    assert runs["near"] == runs["hi"] == runs["past1"] == 3 + 3 and runs["past2"] == 3 + 6, runs
+    from rukeep.characterise.constraints import GALLOP
+    assert runs["far"] <= 3 + len(GALLOP) + C.CONSTRAINT_STEPS + C.SEARCH_SLACK, runs
+
+
+def test_bracket_switch_within_its_ends():
+    """switch(): where the line through the margins of the bracket's ends reaches 0; the middle
+    where an end has none (or they do not rise)."""
+    res = C.CONSTRAINT_RES
+    b = C.Bracket((0.1, 0.1 + res), C.CONSTRAINT_RANGE, res)
+    assert b.switch() == pytest.approx(0.1 + res / 2)
+    b = C.Bracket((0.0, 1.0), C.CONSTRAINT_RANGE, res)
+    b.update(0.1, False, -0.3)
+    b.update(0.1 + res, True, 0.1)
+    assert b.switch() == pytest.approx(0.1 + 0.75 * res)
+    b.update(0.1 + res / 2, False, None)             # the failing end has no margin now
+    assert b.switch() == pytest.approx(0.1 + 0.75 * res)
+
+
+def test_small_rounds_go_to_one_deck(monkeypatch):
+    """run_seq_points: SEQ_PARTS decks, but none of fewer than SEQ_MIN points: SEQ_MIN points or
+    fewer in one deck, one more in two."""
+    from rukeep import spice
+    from rukeep.characterise import seqbench
+    decks = []
+
+    def run(deck, work, label):
+        keys = re.findall(r"R key=(\S+)", deck)
+        decks.append(len(keys))
+        return "\n".join(f"R key={k} a=1" for k in keys)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(seqbench, "SEQ_PARTS", 4)
+    dut = C.Dut("x", Path("x.spice"), ["D", "Q", "VDD", "VSS"], {"D": "I", "Q": "O", "VDD": "B", "VSS": "B"}, CORNERS[0])
+    for n, want in ((1, [1]), (seqbench.SEQ_MIN, [seqbench.SEQ_MIN]), (seqbench.SEQ_MIN + 1, [seqbench.SEQ_MIN, 1]),
+                    (40, [10, 10, 10, 10])):
+        decks.clear()
+        pts = [(f"k{i}", {"D": [(0, 0)]}, 0.01, 1.0, ["meas tran a find {v_Q} at=0.5n"], ["a"]) for i in range(n)]
+        recs = seqbench.run_seq_points(dut, pts, "t", Path("/nonexistent"), "t")
+        assert sorted(decks, reverse=True) == want and len(recs) == n, (n, decks)

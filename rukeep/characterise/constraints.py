@@ -27,18 +27,20 @@ from a neighbouring table point, each run moved CLOSE steps from the estimate to
 end, so that a good estimate closes the bracket in two runs.  Without a margin (an output that
 stops switching, a step-like removal) the run goes to the middle: a bisection.  The ITP schedule
 keeps every window within the runs of a bisection + SEARCH_SLACK, however the margins mislead.
-Against the bisection used before (same criterion; rk_lbit, rk_dlhq_1, rk_lgcp_1, rk_dfrbp_1 at
-typ, slow and fast): 6840 search runs instead of 10395 (stage 0 -14 %, 1 -27 %, 2 -45 %), 861
-ngspice CPU-s instead of 1394, every time within one step (4.81 ps at most) of the bisection's.
 
-In three stages over each table:
- 0. the table's four corners (and the pulse widths) over the whole window;
- 1. the middle row / column points, in a window of +-STAGE_WINDOW[1] around the bilinear
-    interpolation of the corners;
- 2. the rest, in +-STAGE_WINDOW[2] around the interpolation of the 3 x 3 points found by then.
-A window end that no run moved away from is not known to bound the time: the search goes on
-from there to the end of the whole window (at once where the margins point beyond it), so every
-time is found as from the whole window, within one step; the windows only save runs.
+In table order (ConstraintSearch.run): the pulse widths and the first point (index 0, 0) of each
+table from a start window of +-SEED_HALF; every other point as soon as the points before it in its
+row and column are found, from a window around the time they predict (predict: inside the table
+the planes through its neighbours, within a step in about half the points; on the first row and
+column the line through the two before it) with its neighbour's slope, and inside the table the
+prediction as a guess, so that a point within a step of it closes in two runs even without a
+margin.  A window end that no run moved away from is not known to bound the time: where every run
+falls on one side of it the search gallops beyond it (GALLOP), then goes on to the end of the whole
+window (at once where the margins point beyond it), so every time is found as from the whole
+window, within one step; the windows only save runs.  A run simulates only the time it needs
+(trimmed: a latch's setup / hold from its DC state, every run to TAIL after its last edge), and a
+reference run that is the same transient as another's until well after its output switched is
+not run again (reference, SHARE_GAP).
 """
 from __future__ import annotations
 
@@ -46,9 +48,8 @@ import itertools
 import math
 from pathlib import Path
 
-from ..libread import bilinear
 from ..spice import fmt
-from .bench import LOADS, SLEWS, CharError, Dut, full_ramp, ramp
+from .bench import LOADS, SLEWS, TSTEP_FRACTION, CharError, Dut, full_ramp, ramp
 from .seqbench import expect, prep, run_seq_points
 
 
@@ -61,11 +62,13 @@ PULSE_SLEW = SLEWS[1]       # ns: the edges of a minimum-pulse-width bench (the 
 CONSTRAINT_RANGE = (-2.5, 2.5)                      # ns: the whole search window of every constraint time
 CONSTRAINT_STEPS = 10
 CONSTRAINT_RES = (CONSTRAINT_RANGE[1] - CONSTRAINT_RANGE[0]) / 2 ** CONSTRAINT_STEPS   # 4.9 ps
-# ns: +- around a predicted time, stages 1 and 2 (2^6 and 2^4 steps).  Stage 2's predictions, from
-# the 3 x 3 points, were within 0.035 ns where the margins give no estimate (a step-like removal,
-# a setup whose output stops switching before its push-out reaches the limit) and within 0.12 ns
-# elsewhere (rk_dfrbp_1 and rk_lbit, typ); a time outside its window costs runs, not accuracy
-STAGE_WINDOW = {1: 0.3125, 2: 0.078125}
+# ns: +- around 0 (a pulse width: from its shortest), the start window of the first point of each
+# table and of the pulse widths: every one of rk_lbit, rk_dlhq_1, rk_lgcp_1 and rk_dfrbp_1 at typ,
+# slow and fast is inside but one (0.642 ns); a time outside costs runs, not accuracy
+SEED_HALF = 0.625
+# CONSTRAINT_RES: +- around a table point's time predicted from the points before it (predict):
+# the plane through three, the line through two, the one next to it
+NEIGHBOUR_HALF = {"plane": 4, "line": 16, "step": 32}
 PUSHOUT = 0.10      # a constraint passes while clock->Q (latch: D->Q) is at most 10 % later than
                     # with the constraint far met (10 % of the larger of that delay and the same
                     # arc's at the fastest constrained-pin slew), and the output ends at the right level
@@ -73,11 +76,27 @@ GLITCH = 0.10       # ... and an output that must hold its level moves by less t
 TC = 6.5            # ns: the clock edge: after the 2.3 ns prelude plus the widest window and ramp
 TEND = TC + 5.5
 T_QUIET = 2.6       # ns: the prelude's stored value has settled
+# a run simulates no more quiet time than it needs (trimmed): one that starts from its DC state
+# has its edges start at T_EDGES, after T_QUIET; every run ends TAIL after its last edge (the
+# time after the slowest clock edge that every run of the bench at TC has), never later than
+# the bench at TC; its largest time step stays STEP, that of the bench at TC.  The prelude of a
+# flip-flop is not quiet time: its hold times move with the time since its data edge at 2.25 ns
+# (rk_dfrbp_1, typ: by up to 0.5 in ln push-out with the edges from 3.0 ns)
+T_EDGES = 3.0
+TAIL = TEND - TC - full_ramp(SLEWS[-1]) / 2
+STEP = TEND * TSTEP_FRACTION
+SHARE_GAP = 1.0     # ns: a reference run stands for another that is the same transient until this
+                    # long after its output crossed (reference: rk_lbit, typ, data slew 3.2 ns: the
+                    # same delay to 0.01 ps with the other's clock closing 2 ns after the crossing,
+                    # 0.14 ps with it 0.7 ns after)
 # the search (search_windows): the margin of a run is ln(limit / observed) of its push-out (or
 # excursion), usable within a factor MARGIN_SPAN of the limit (nearer 0 it is the noise of the
 # measurement, beyond it the output hardly switched)
 MARGIN_SPAN = 20.0
 SEARCH_SLACK = 2    # runs a window may take beyond a bisection's (ITP's n0)
+GALLOP = (1, 2, 8)  # a window end that every run fell short of: probes this many times 0.98 steps
+                    # on from the last run (the first closes the bracket where the switch is in the
+                    # window's last step), then the whole window
 CLOSE = 0.45        # ITP's truncation: a run goes CLOSE * CONSTRAINT_RES from the estimate towards
                     # the middle of the bracket
 
@@ -89,30 +108,41 @@ class Bracket:
     res/2 * 2^(nmax - j) - w/2 of the bracket's middle (w: its width), so that after nmax runs the
     bracket is <= res whatever the margins say; nmax = the runs a bisection needs + SEARCH_SLACK.
     Within the schedule a run goes where the margins put the switch (estimate), else to the
-    middle (bisection)."""
+    middle (bisection).  Optional, from a neighbouring table point: slope, a guess of d margin /
+    d tau for Newton's first step; guess, a guess of the time; target, the margin at which to
+    expect the switch (0 unless the neighbour's output stopped switching while its margin was
+    still well above 0).  An end of the start window that no run moved is only assumed: where the
+    margins point beyond it, it moves as far again beyond their estimate; where every run falls
+    short of it, probes gallop beyond it (GALLOP), then it is the whole window's end."""
 
-    def __init__(self, win, whole, res: float, slope: float = None):
+    def __init__(self, win, whole, res: float, slope: float = None, guess: float = None, target: float = 0.0):
         self.lo, self.hi = float(win[0]), float(win[1])
-        self.whole, self.res, self.slope = (float(whole[0]), float(whole[1])), res, slope
+        self.whole, self.res = (float(whole[0]), float(whole[1])), res
+        self.slope, self.guess, self.target = slope, guess, target
         self.known = [self.lo == self.whole[0], self.hi == self.whole[1]]
         self.fails, self.passes = [], []         # (tau, margin) of the runs with a usable margin
         self.weight = [1.0, 1.0]                 # Illinois: the weight of the margin at lo, hi
         self.last = None                         # the end that the last run moved
         self.runs = 0
+        self.probes = 0                          # galloping probes beyond a window end so far
         self._schedule()
 
     def _schedule(self):
         self.j, self.w0 = 0, self.hi - self.lo
         self.nmax = max(0, math.ceil(math.log2(self.w0 / self.res) - 1e-9)) + SEARCH_SLACK
 
-    def _extend(self, end: int):
-        """An end of the start window is not known to bound the time: the whole window's end."""
-        if end == 0:
-            self.lo = self.whole[0]
+    def _move(self, end: int, to: float) -> bool:
+        """An end of the window that no run moved goes out to `to`: at or past the whole window's
+        end it is that end and known.  Returns whether it is still not known."""
+        if (to >= self.whole[1]) if end else (to <= self.whole[0]):
+            to, self.known[end] = self.whole[end], True
+        if end:
+            self.hi = max(self.hi, to)
         else:
-            self.hi = self.whole[1]
-        self.known[end], self.weight[end] = True, 1.0
+            self.lo = min(self.lo, to)
+        self.weight[end] = 1.0
         self._schedule()
+        return not self.known[end]
 
     def line(self):
         """(tau, margin, slope > 0) of the straight line through the two usable runs nearest the
@@ -132,25 +162,51 @@ class Bracket:
         return (t0, m0, s) if s > 0 and math.isfinite(s) else None
 
     def estimate(self):
-        """Where the margin reaches 0: regula falsi (Illinois) or a secant through the nearest
-        usable runs, else Newton from the one usable run with the guessed slope; or None."""
+        """Where the margin reaches the target (0 where there are runs on both sides): regula falsi
+        (Illinois) or a secant through the nearest usable runs, else Newton from the one usable
+        run with the guessed slope; else the guessed time while it is in the bracket; or None."""
         ln = self.line()
         if ln is None and self.slope and self.slope > 0 and (self.fails or self.passes):
             t0, m0 = min(self.passes) if self.passes else max(self.fails)
             ln = (t0, m0, self.slope)
-        return None if ln is None else ln[0] - ln[1] / ln[2]
+        if ln is None:
+            g = self.guess
+            return g if g is not None and self.lo <= g <= self.hi else None
+        target = 0.0 if self.fails and self.passes else self.target
+        return ln[0] + (target - ln[1]) / ln[2]
+
+    def switch(self) -> float:
+        """Where in the bracket the switch is: where the straight line through the margins of its
+        two ends reaches 0, where both ends have one; else its middle."""
+        m = [dict(self.fails).get(self.lo), dict(self.passes).get(self.hi)]
+        if m[0] is not None and m[1] is not None and m[1] > m[0]:
+            return self.lo - m[0] * (self.hi - self.lo) / (m[1] - m[0])
+        return (self.lo + self.hi) / 2
 
     def next(self):
         """The next time to run, or None when the bracket is <= res and both ends are known."""
-        if self.hi - self.lo <= self.res * 1.001:
-            if self.known[0] and self.known[1]:
-                return None
-            self._extend(0 if not self.known[0] else 1)
+        res = self.res
         est = self.estimate()
         for end in (0, 1):
             if est is not None and (est < self.lo if end == 0 else est > self.hi) and not self.known[end]:
-                self._extend(end)                # the margins point beyond the start window
-        lo, hi, res = self.lo, self.hi, self.res
+                # the margins point beyond a window end that no run moved: it moves as far again
+                # beyond the estimate
+                self._move(end, 2 * est - (self.hi if end == 0 else self.lo))
+        if self.hi - self.lo <= res * 1.001:
+            if self.known[0] and self.known[1]:
+                return None
+            # every run so far fell on one side of a window end that no run moved: probes GALLOP
+            # times 0.98 steps on from the last run, one after the other; then the whole window's end
+            end = 0 if not self.known[0] else 1
+            if self.probes < len(GALLOP):
+                d = 0.98 * res * GALLOP[self.probes]
+                x = self.hi - d if end == 0 else self.lo + d
+                self.probes += 1
+                if self._move(end, x - res / 2 if end == 0 else x + res / 2):
+                    return x
+            self._move(end, self.whole[end])
+            est = self.estimate()
+        lo, hi = self.lo, self.hi
         w, mid = hi - lo, (lo + hi) / 2
         if est is not None and lo <= est <= hi:
             # truncation, from the estimate towards the middle (the far end): to the point that
@@ -186,32 +242,44 @@ class Bracket:
         self.weight[end], self.last = 1.0, end
 
 
-def search_windows(wins: dict, whole: dict, run_round, res: float = None, slope: dict = None) -> dict:
+def search_windows(wins: dict, whole: dict, run_round, res: float = None, slope: dict = None,
+                   guess: dict = None, follow=None) -> dict:
     """Many bracketed searches at once: key -> its Bracket, [lo fails, hi passes] of width <= res.
     wins: key -> (lo, hi), the window to start from; whole: key -> (lo, hi), the whole window,
     whose lower end is taken to fail and upper end to pass; slope: key -> a guess of d margin /
-    d tau near the switch (from a neighbour), optional.  run_round({key: tau}) -> {key: (passes,
-    margin)}, one call per round for every key still open; margin: a number that is >= 0 where
-    the run passes and < 0 where it fails and grows with tau near the switch, or None where the
-    run gives none (margins only place the runs: passes decides the bracket).  A start window's
-    end that no run moved away from is not known to bound the time (every run passed, or every
-    run failed, or the margins point beyond it): the search then goes on to the whole window's
-    end, so a poor start window costs runs, never accuracy."""
+    d tau near the switch (from a neighbour), optional; guess: key -> a guess of the time,
+    optional.  run_round({key: tau}) -> {key: (passes, margin)}, one call per round for every key
+    still open; margin: a number that is >= 0 where the run passes and < 0 where it fails and
+    grows with tau near the switch, or None where the run gives none (margins only place the
+    runs: passes decides the bracket).  follow(done) -> {key: (window, slope, guess, target)}: keys that
+    start once others are done (done: key -> its closed Bracket), asked after every round; they
+    join the next round.  A start window's end that no run moved away from is not known to bound
+    the time (every run passed, or every run failed, or the margins point beyond it): the search
+    then goes on to the whole window's end, so a poor start window costs runs, never accuracy."""
     res = CONSTRAINT_RES if res is None else res
-    slope = slope or {}
-    brs = {k: Bracket(w, whole[k], res, slope.get(k)) for k, w in wins.items()}
+    slope, guess = slope or {}, guess or {}
+    brs = {k: Bracket(w, whole[k], res, slope.get(k), guess.get(k)) for k, w in wins.items()}
+    done, todo = {}, {}
     while True:
-        todo = {}
-        for k, b in brs.items():
-            t = b.next()
-            if t is not None:
-                todo[k] = t
+        for k, b in list(brs.items()):
+            if k not in todo:
+                t = b.next()
+                if t is None:
+                    done[k] = brs.pop(k)
+                else:
+                    todo[k] = t
+        new = {} if follow is None else {k: v for k, v in follow(done).items() if k not in done and k not in brs}
+        for k, (w, *hints) in new.items():
+            brs[k] = Bracket(w, whole[k], res, *hints)
+        if new:
+            continue                             # their first runs join this round
         if not todo:
-            return brs
+            return done
         got = run_round(todo)
         for k, t in todo.items():
             ok, m = got[k]
             brs[k].update(t, ok, m)
+        todo = {}
 
 
 def constraint_keys(sp: dict) -> tuple:
@@ -236,6 +304,31 @@ def constraint_keys(sp: dict) -> tuple:
     for key in pulse_keys:        # narrower than one ramp (20-80 % slew / 0.6) the pulse has no shape
         lo_hi[key] = [full_ramp(PULSE_SLEW), CONSTRAINT_RANGE[1]]
     return lo_hi, pulse_keys
+
+
+def trimmed(w: dict, te):
+    """(waves, te, tend) of a run without the quiet time it need not simulate.  A run whose inputs
+    hold their levels from 0 to its first edge (a latch's setup and hold: it starts from its DC
+    state) has its edges moved earlier together, so that the first starts at T_EDGES; every run
+    ends TAIL after its last edge, or at TEND (less that move) where that is earlier."""
+    first = min((t0 for pts in w.values() for (t0, v0), (_, v1) in zip(pts, pts[1:]) if v0 != v1), default=None)
+    d = 0.0 if first is None else max(0.0, first - T_EDGES)
+    if d > 0:
+        w = {p: pts[:1] + [(t - d, v) for t, v in pts[1:] if t >= first] for p, pts in w.items()}
+    last = max(t for pts in w.values() for t, _ in pts)
+    return w, None if te is None else te - d, min(TEND - d, max(last, T_EDGES) + TAIL)
+
+
+def diverge(w1: dict, w2: dict) -> float:
+    """The first time at which two sets of waves (pin -> PWL points, the same pins) differ (inf: never):
+    where the point lists part, the earlier of their two points there."""
+    t = math.inf
+    for p, a in w1.items():
+        b = w2[p]
+        n = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+        if n < max(len(a), len(b)):
+            t = min(t, *(pts[n][0] for pts in (a, b) if n < len(pts)))
+    return t
 
 
 def mode(levels: list, events: list) -> tuple:
@@ -264,7 +357,6 @@ class ConstraintSearch:
         self.lo_hi, self.pulse_keys = constraint_keys(sp)
         self.window = {k: tuple(v) for k, v in self.lo_hi.items()}           # the whole window of each key
         self.ref_delay = {}
-        self.slopes = {}            # key -> Bracket.line() of its finished search
         self.transients = 0         # runs of the searches (the reference runs not counted)
 
     def ob(self, d_: int, clk_: int, iq: int) -> int:
@@ -360,13 +452,14 @@ class ConstraintSearch:
         pts, info_ = [], {}
         for key, tau in taus.items():
             w, want, m, te = self.bench(key, tau)
+            w, te, tend = trimmed(w, te)
             info_[key] = (want, m, te)
-            meas = [f"meas tran vq find {{v_{obs}}} at={fmt(TEND - 0.001)}n",
+            meas = [f"meas tran vq find {{v_{obs}}} at={fmt(tend - 0.001)}n",
                     f"meas tran tq when {{v_{obs}}}={fmt(V / 2)} td={fmt(T_QUIET)}n cross=LAST",
-                    f"meas tran vlo min {{v_{obs}}} from={fmt(T_QUIET)}n to={fmt(TEND)}n",
-                    f"meas tran vhi max {{v_{obs}}} from={fmt(T_QUIET)}n to={fmt(TEND)}n"]
+                    f"meas tran vlo min {{v_{obs}}} from={fmt(T_QUIET)}n to={fmt(tend)}n",
+                    f"meas tran vhi max {{v_{obs}}} from={fmt(T_QUIET)}n to={fmt(tend)}n"]
             fields = ["vq", "tq", "vlo", "vhi"] if m == "moves" else ["vq", "vlo", "vhi"]
-            pts.append(("{}_{}_{}_{}".format(*key), w, self.load, TEND, meas, fields))
+            pts.append(("{}_{}_{}_{}".format(*key), w, self.load, tend, meas, fields, STEP))
         recs = {r["key"]: r for r in run_seq_points(dut, pts, f"rukeep {dut.name} constraints",
                                                     self.work / f"constraint_{label}",
                                                     f"{dut.name} {dut.corner.name} constraints")}
@@ -385,14 +478,43 @@ class ConstraintSearch:
 
     def reference(self):
         """Every key at the passing end of its window: it must pass there; its delay is the
-        reference of PUSHOUT."""
-        ref = self.run_points({k: v[1] for k, v in self.lo_hi.items()}, "ref")
+        reference of PUSHOUT.  A table point whose output switches there (mode "moves") shares the
+        delay of the run at index 0 of its row or column (same table) where the two runs are the same
+        transient until SHARE_GAP after that run's output crossed (a latch's setup: the same data
+        edge, its clock closing later; a flip-flop's hold: the same capture, its data going back
+        later): only the keys that share none are run after those."""
+        far = {k: v[1] for k, v in self.window.items()}
+        later = [k for k in far if k[0] != "pulse" and k[2] and k[3] and self.bench(k, far[k])[2] == "moves"]
+        ref = self._reference({k: t for k, t in far.items() if k not in later})
+        rest = {}
+        for k in later:
+            stand = next((s for s in (k[:2] + (0, k[3]), k[:2] + (k[2], 0)) if self.same_until_crossed(k, s, ref[s])),
+                         None)
+            if stand is None:
+                rest[k] = far[k]
+            else:
+                self.ref_delay[k] = self.ref_delay[stand]
+        self._reference(rest)
+
+    def _reference(self, taus: dict) -> dict:
+        ref = self.run_points(taus, f"ref{len(self.ref_delay)}") if taus else {}
         for key, (ok, m, dl, exc) in ref.items():
             if not ok or (m == "moves" and dl is None) or (m == "stays" and exc >= GLITCH):
                 raise CharError(f"{self.dut.name}: {self.dut.corner.name}: {key[0]} {key[1:]} fails even at "
-                                f"tau = {self.lo_hi[key][1]} ns (ends right: {ok}, delay {dl}, excursion "
+                                f"tau = {taus[key]} ns (ends right: {ok}, delay {dl}, excursion "
                                 f"{exc:.3f} VDD) ({self.work})")
             self.ref_delay[key] = dl
+        return ref
+
+    def same_until_crossed(self, k: tuple, s: tuple, rs: tuple) -> bool:
+        """Whether the reference runs of keys k and s are the same transient until at least SHARE_GAP
+        after s's output crossed (rs: s's result): the same event at the same time and the same
+        waves of every input until then."""
+        (wk, _, mk, tk), (ws, _, ms, ts) = (self.bench(x, self.window[x][1]) for x in (k, s))
+        (wk, tk, _), (ws, ts, _) = trimmed(wk, tk), trimmed(ws, ts)
+        if mk != "moves" or ms != "moves" or tk != ts or rs[2] is None or wk.keys() != ws.keys():
+            return False
+        return diverge(wk, ws) >= ts + rs[2] + SHARE_GAP
 
     def pushout_scale(self, key: tuple) -> float:
         """The delay that PUSHOUT is a fraction of: this point's reference delay, or the same
@@ -434,8 +556,8 @@ class ConstraintSearch:
             return exc < GLITCH
         return True
 
-    # ------------------------------------------------------------------ the staged search
-    def search(self, wins: dict, label: str, slope: dict = None):
+    # ------------------------------------------------------------------ the search, in table order
+    def search(self, wins: dict, label: str, follow=None):
         rounds = itertools.count()
 
         def run_round(todo: dict) -> dict:
@@ -443,35 +565,68 @@ class ConstraintSearch:
             self.transients += len(todo)
             return {k: (self.passes(k, rs[k]), self.margin(k, rs[k])) for k in todo}
 
-        for k, b in search_windows(wins, self.window, run_round, slope=slope).items():
-            self.lo_hi[k], self.slopes[k] = [b.lo, b.hi], b.line()
+        for k, b in search_windows(wins, self.window, run_round, follow=follow).items():
+            self.lo_hi[k] = [b.lo, b.hi]
 
-    def slope_guess(self, k: tuple):
-        """d margin / d tau near the switch of the nearest table point of the same table already
-        found (by index distance, then index order): Newton's first step from one usable run."""
-        near = sorted((abs(j[2] - k[2]) + abs(j[3] - k[3]), j[2], j[3], ln[2])
-                      for j, ln in self.slopes.items() if ln is not None and j[:2] == k[:2])
-        return near[0][3] if near else None
+    def hints(self, k: tuple, done: dict) -> tuple:
+        """(slope, target) of table point k's search from the nearest point of the same table found
+        (by index distance, then index order): the slope of its margin near its switch (Newton's
+        first step from one usable run), or None; and the margin at which to expect the switch:
+        the margin of its passing end where its failing end gave none (the output stopped
+        switching while the push-out or excursion was still well inside the limit), else 0."""
+        near = sorted((abs(j[2] - k[2]) + abs(j[3] - k[3]), j[2], j[3]) for j in done
+                      if j[0] != "pulse" and j[:2] == k[:2])
+        slope, target = None, 0.0
+        for n, (_, a, b) in enumerate(near):
+            br = done[k[:2] + (a, b)]
+            if n == 0:
+                m_hi = [m for t, m in br.passes if t == br.hi]
+                if m_hi and not any(t == br.lo for t, _ in br.fails):
+                    target = m_hi[0]
+            ln = br.line()
+            if ln is not None:
+                slope = ln[2]
+                break
+        return slope, target
 
-    def table_keys(self, stage: int) -> list:
-        """The table keys of a stage: 0 the four corners, 1 the middle row / column, 2 the rest."""
-        nc = len(CONSTRAINT_SLEWS)
-        ends, mid = (0, nc - 1), (0, nc // 2, nc - 1)
-        out = []
-        for k in self.lo_hi:
-            if k[0] == "pulse":
-                continue
-            a, b = k[2], k[3]
-            st = 0 if a in ends and b in ends else 1 if a in mid and b in mid else 2
-            if st == stage:
-                out.append(k)
-        return out
+    @staticmethod
+    def before(k: tuple) -> list:
+        """The table points a point's start window is predicted from: the one before it in its row
+        and in its column (each found after the ones before it)."""
+        a, b = k[2], k[3]
+        return [k[:2] + (i, j) for i, j in ((a - 1, b), (a, b - 1)) if i >= 0 and j >= 0]
 
-    def predicted(self, k: tuple, rows: tuple) -> float:
-        """Bilinear interpolation at key k's slews of the times found on the index rows `rows`."""
-        xs = [CONSTRAINT_SLEWS[i] for i in rows]
-        tab = [[self.lo_hi[k[:2] + (i, j)][1] for j in rows] for i in rows]
-        return bilinear((xs, xs, tab), CONSTRAINT_SLEWS[k[2]], CONSTRAINT_SLEWS[k[3]])
+    def predict(self, k: tuple, done: dict) -> tuple:
+        """(time, half width of the start window in steps, guess or None) of table point k from the
+        points found before it (done: key -> Bracket; a time is its switch()).  Inside the
+        table: the mean of the plane through the three neighbours before it and, where there are
+        two rows / columns before it, the plane with the difference along the row (column) carried
+        on linearly in slew; it is the guess of the time (the switch is within a step of it in
+        about a third of the points).  On the first row / column: the straight line (in slew)
+        through the two points before it; next to the first point, that point itself."""
+        x, a, b = k[:2], k[2], k[3]
+        S = CONSTRAINT_SLEWS
+
+        def t(i, j):
+            return done[x + (i, j)].switch()
+
+        def on(t2, t1, s0, s1, s2):                 # the line through (s0, t2), (s1, t1) at s2
+            return t1 + (t1 - t2) * (s2 - s1) / (s1 - s0)
+        if a and b:
+            ps = [t(a - 1, b) + t(a, b - 1) - t(a - 1, b - 1)]
+            if a >= 2:
+                ps.append(t(a, b - 1) + on(t(a - 2, b) - t(a - 2, b - 1), t(a - 1, b) - t(a - 1, b - 1),
+                                           S[a - 2], S[a - 1], S[a]))
+            if b >= 2:
+                ps.append(t(a - 1, b) + on(t(a, b - 2) - t(a - 1, b - 2), t(a, b - 1) - t(a - 1, b - 1),
+                                           S[b - 2], S[b - 1], S[b]))
+            p = sum(ps) / len(ps)
+            return p, NEIGHBOUR_HALF["plane"], p
+        i = a or b                                   # along the first row (a = 0) or column (b = 0)
+        at = (lambda n: t(n, 0)) if a else (lambda n: t(0, n))
+        if i == 1:
+            return at(0), NEIGHBOUR_HALF["step"], None
+        return on(at(i - 2), at(i - 1), S[i - 2], S[i - 1], S[i]), NEIGHBOUR_HALF["line"], None
 
     def snapped(self, k: tuple, centre: float, half: float) -> tuple:
         """A window of +-half around centre, moved inside key k's whole window."""
@@ -479,14 +634,26 @@ class ConstraintSearch:
         a = max(lo, min(hi - 2 * half, centre - half))
         return (a, min(hi, a + 2 * half))
 
+    def neighbours(self, done: dict) -> dict:
+        """follow() of the search: every table point whose points before it are found, with its
+        start window around the predicted time, the slope of its nearest found neighbour and the
+        prediction as the guess."""
+        out = {}
+        for k in self.window:
+            if k[0] == "pulse" or k in done or not (k[2] or k[3]):
+                continue
+            if all(j in done for j in self.before(k)):
+                c, half, guess = self.predict(k, done)
+                slope, target = self.hints(k, done)
+                out[k] = (self.snapped(k, c, half * CONSTRAINT_RES), slope, guess, target)
+        return out
+
     def run(self):
-        nc = len(CONSTRAINT_SLEWS)
         self.reference()
-        self.search({k: w for k, w in self.window.items() if k[0] == "pulse" or k in self.table_keys(0)}, "s0")
-        for stage, rows in ((1, (0, nc - 1)), (2, (0, nc // 2, nc - 1))):
-            keys = self.table_keys(stage)
-            self.search({k: self.snapped(k, self.predicted(k, rows), STAGE_WINDOW[stage]) for k in keys}, f"s{stage}",
-                        {k: self.slope_guess(k) for k in keys})
+        # the pulse widths and the first point of every table over the whole window; every other
+        # table point as soon as the points before it in its row and column are found
+        self.search({k: self.snapped(k, 0.0, SEED_HALF) for k in self.window if k[0] == "pulse" or k[2:] == (0, 0)},
+                    "s", follow=self.neighbours)
         for key, (f_, p_) in self.lo_hi.items():
             lo = full_ramp(PULSE_SLEW) if key[0] == "pulse" else CONSTRAINT_RANGE[0]
             if p_ >= CONSTRAINT_RANGE[1] - 1e-9 or (key[0] != "pulse" and f_ <= lo + 1e-9):

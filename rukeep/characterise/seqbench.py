@@ -5,6 +5,7 @@ states of sequential cells (leakage.py) are run on it.
 """
 from __future__ import annotations
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +18,10 @@ from .bench import RETRIES, SLEWS, T0, TSTEP_FRACTION, CharError, Dut, full_ramp
 # a sequential bench's points go to this many decks run side by side: 4 on 8 cores; on fewer
 # cores one deck (rk_dfrbp_1 typ on one core: 271 CPU-s in 4 decks, 246 in one; same figures)
 SEQ_PARTS = max(1, min(4, cores() // 2))
+# ... but no deck of fewer than SEQ_MIN points: a deck costs its start (ngspice, the models, the
+# netlist: 0.13 CPU-s for rk_dfrbp_1) besides its points (0.2-0.3 CPU-s each), and the constraint
+# search's later rounds have a few points each
+SEQ_MIN = 8
 
 
 # --------------------------------------------------------------------------- spec and waveforms
@@ -102,7 +107,9 @@ def seq_deck(dut: Dut, points: list, title: str) -> str:
     """points: [(key, {pin: [(t ns, level 0/1)]}, load pF (or {output: pF}), tend ns, [meas lines],
     [record fields], optional largest time step ns)].  Every input pin gets a PWL source; every
     output the load.  A meas line names a pin's voltage {v_<pin>} and an input source's current
-    {i_<pin>}."""
+    {i_<pin>}.  Where the meas lines name pin voltages only, the runs keep only those (ngspice
+    otherwise keeps every node of the netlist at every time step: a rk_dfrbp_1 constraint deck
+    takes about a sixth more CPU; the solution is the same)."""
     V, ports = dut.V, dut.ports
     node = dut.nodes()
     lines = [spice.header(title, dut.corner), f".include {dut.netlist}", f"VDD vdd 0 {fmt(V)}"]
@@ -113,6 +120,10 @@ def seq_deck(dut: Dut, points: list, title: str) -> str:
     lines.append(".control")
     names = {**{f"v_{p}": f"v({node[p]})" for p in ports if p not in ("VDD", "VSS")},
              **{"i_" + p: f"i(VIN_{p})" for p in ins}}
+    meas = [m for pt in points for m in pt[4]]
+    used = sorted({n for m in meas for n in re.findall(r"\{(\w+)\}", m)})
+    if used and all(n.startswith("v_") for n in used) and not any("(" in m for m in meas):
+        lines.append("save " + " ".join(names[n] for n in used))
     for key, waves, load, tend, meas, fields, *step in points:
         for p in ins:
             lines.append(f"alter @VIN_{p}[pwl] = [ " + spice.pwl(waves.get(p, [(0, 0)]), V) + " ]")
@@ -128,10 +139,10 @@ def seq_deck(dut: Dut, points: list, title: str) -> str:
 
 
 def run_seq_points(dut: Dut, points: list, title: str, work: Path, label: str) -> list:
-    """The records of seq_deck points, split over SEQ_PARTS decks that run in parallel:
-    the points are independent transients, and a flip-flop's setup / hold search would
-    otherwise be the last job of the build, on one core per corner."""
-    n = max(1, -(-len(points) // SEQ_PARTS))
+    """The records of seq_deck points, split over SEQ_PARTS decks (of SEQ_MIN points at least) that
+    run in parallel: the points are independent transients, and a flip-flop's setup / hold search
+    would otherwise be the last job of the build, on one core per corner."""
+    n = max(1, SEQ_MIN, -(-len(points) // SEQ_PARTS))
     parts = [points[k:k + n] for k in range(0, len(points), n)]
 
     def one(k):
