@@ -31,7 +31,8 @@ keeps every window within the runs of a bisection + SEARCH_SLACK, however the ma
 In table order (ConstraintSearch.run): the pulse widths and the first point (index 0, 0) of each
 table from a start window of +-SEED_HALF; every other point as soon as the points before it in its
 row and column are found, from a window around the time they predict (predict: inside the table
-the planes through its neighbours, within a step in about half the points; on the first row and
+the planes through its neighbours, within a step in a third (the latches) to two thirds
+(rk_dfrbp_1) of the points; on the first row and
 column the line through the two before it) with its neighbour's slope, and inside the table the
 prediction as a guess, so that a point within a step of it closes in two runs even without a
 margin.  A window end that no run moved away from is not known to bound the time: where every run
@@ -41,6 +42,16 @@ window, within one step; the windows only save runs.  A run simulates only the t
 (trimmed: a latch's setup / hold from its DC state, every run to TAIL after its last edge), and a
 reference run that is the same transient as another's until well after its output switched is
 not run again (reference, SHARE_GAP).
+Against the staged search before it (three stages over each table: the corners over the whole
+window, then the middle row / column, then the rest around interpolations), with the same
+criterion, on rk_lbit, rk_dlhq_1, rk_lgcp_1 and rk_dfrbp_1 at typ, slow and fast, the two run side
+by side on two cores: 5012 search runs instead of 6840 and 1235 reference runs instead of 1383,
+913 ngspice CPU-s instead of 1253 (-27 %; rk_dfrbp_1 -21 to -30 %, the latches -20 to -35 %).
+Every time is within one step of the staged search's but three (5.2, 6.0, 7.1 ps), each where
+the pass / fail of the runs is not monotone in tau (rk_dfrbp_1 fast recovery, clear slew index 4,
+clock 3: 0.56124 ns passes, clock->Q 439.49 ps; 0.56357 ns fails, 440.19 ps): both searches'
+brackets are right for the runs they made.  Inside a table a point takes 2.9 runs on average, on
+the first row / column 4.4, a first point or a pulse width 7.
 """
 from __future__ import annotations
 
@@ -601,8 +612,8 @@ class ConstraintSearch:
         points found before it (done: key -> Bracket; a time is its switch()).  Inside the
         table: the mean of the plane through the three neighbours before it and, where there are
         two rows / columns before it, the plane with the difference along the row (column) carried
-        on linearly in slew; it is the guess of the time (the switch is within a step of it in
-        about a third of the points).  On the first row / column: the straight line (in slew)
+        on linearly in slew; it is the guess of the time (the switch is within a step of it in a
+        third to two thirds of the points).  On the first row / column: the straight line (in slew)
         through the two points before it; next to the first point, that point itself."""
         x, a, b = k[:2], k[2], k[3]
         S = CONSTRAINT_SLEWS
