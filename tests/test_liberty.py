@@ -760,6 +760,12 @@ def test_neighbour_predictions_are_exact_on_planes_and_lines():
         pytest.approx(-0.001 * (1 + 2 * (1 + r)) / 3, abs=1e-12)
 
 
+def _one_pin_dut():
+    """A cell under test of one input and one output (no netlist is read: decks are only written)."""
+    return C.Dut("x", Path("x.spice"), ["D", "Q", "VDD", "VSS"], {"D": "I", "Q": "O", "VDD": "B", "VSS": "B"},
+                 CORNERS[0])
+
+
 def test_trimmed_runs_start_from_dc_and_end_after_the_last_edge():
     """trimmed(): a run that starts from its DC state has its edges moved together to T_EDGES (the
     delay to its event unchanged) and ends TAIL after its last edge; a run with an edge in its
@@ -782,9 +788,8 @@ def test_trimmed_runs_start_from_dc_and_end_after_the_last_edge():
 def test_seq_deck_keeps_only_the_measured_voltages():
     """A deck whose meas lines name pin voltages only saves just those; one that names a current,
     through a placeholder or written out (i(VDD)), keeps every vector."""
-    from rukeep.characterise.bench import Dut
     from rukeep.characterise.seqbench import seq_deck
-    dut = Dut("x", Path("x.spice"), ["D", "Q", "VDD", "VSS"], {"D": "I", "Q": "O", "VDD": "B", "VSS": "B"}, CORNERS[0])
+    dut = _one_pin_dut()
 
     def saves(meas):
         deck = seq_deck(dut, [("k", {"D": [(0, 0)]}, 0.01, 2.0, meas, ["a"])], "t")
@@ -863,7 +868,7 @@ def test_bracket_switch_within_its_ends():
 
 
 def test_small_rounds_go_to_one_deck(monkeypatch):
-    """run_seq_points: SEQ_PARTS decks, but none of fewer than SEQ_MIN points: SEQ_MIN points or
+    """run_seq_points: SEQ_PARTS decks, but none of fewer than SEQ_MIN (8) points: 8 points or
     fewer in one deck, one more in two."""
     from rukeep import spice
     from rukeep.characterise import seqbench
@@ -875,10 +880,32 @@ def test_small_rounds_go_to_one_deck(monkeypatch):
         return "\n".join(f"R key={k} a=1" for k in keys)
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(seqbench, "SEQ_PARTS", 4)
-    dut = C.Dut("x", Path("x.spice"), ["D", "Q", "VDD", "VSS"], {"D": "I", "Q": "O", "VDD": "B", "VSS": "B"}, CORNERS[0])
-    for n, want in ((1, [1]), (seqbench.SEQ_MIN, [seqbench.SEQ_MIN]), (seqbench.SEQ_MIN + 1, [seqbench.SEQ_MIN, 1]),
-                    (40, [10, 10, 10, 10])):
+    dut = _one_pin_dut()
+    for n, want in ((1, [1]), (8, [8]), (9, [8, 1]), (40, [10, 10, 10, 10])):
         decks.clear()
         pts = [(f"k{i}", {"D": [(0, 0)]}, 0.01, 1.0, ["meas tran a find {v_Q} at=0.5n"], ["a"]) for i in range(n)]
         recs = seqbench.run_seq_points(dut, pts, "t", Path("/nonexistent"), "t")
         assert sorted(decks, reverse=True) == want and len(recs) == n, (n, decks)
+
+
+def test_hints_aim_at_the_margin_a_neighbour_switched_at():
+    """hints(): the slope of the nearest found point's margin line, and the margin to aim at: the
+    one at its passing end where its failing end gave none (its output stopped switching), else
+    0; just past: a failing end with a margin of its own gives 0."""
+    from rukeep.characterise.constraints import ConstraintSearch
+    res = C.CONSTRAINT_RES
+    cs = ConstraintSearch.__new__(ConstraintSearch)
+
+    def found(margins):
+        b = C.Bracket((0.0, 1.0), C.CONSTRAINT_RANGE, res)
+        for tau, ok, m in margins:
+            b.update(tau, ok, m)
+        return b
+    cliff = found([(0.3 + 2 * res, True, 1.5), (0.3 + res, True, 1.2), (0.3, False, None)])
+    smooth = found([(0.3 + res, True, 0.05), (0.3, False, -0.1)])
+    k = ("setup", 0, 1, 1)
+    assert cs.hints(k, {("setup", 0, 0, 1): cliff}) == (pytest.approx(0.3 / res), 1.2)
+    assert cs.hints(k, {("setup", 0, 0, 1): smooth}) == (pytest.approx(0.15 / res), 0.0)
+    # the nearest point decides the target; another table's points are not neighbours
+    assert cs.hints(k, {("setup", 0, 0, 0): cliff, ("setup", 0, 1, 0): smooth})[1] == 0.0
+    assert cs.hints(k, {("setup", 1, 0, 1): cliff}) == (None, 0.0)
