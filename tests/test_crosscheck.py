@@ -13,7 +13,9 @@ from pathlib import Path
 import pytest
 
 from rukeep import cores
-from rukeep.crosscheck import compare, measure
+from rukeep.crosscheck import cells, compare, measure, sim
+from rukeep.crosscheck import wave as W
+from rukeep.crosscheck.bench import Fixture, Stimulus
 from rukeep.crosscheck.libview import Lib
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -344,3 +346,111 @@ def test_just_past_the_tolerance(measured, views, checks, kind, tol, where, edit
                  if x["cell"] == c["cell"] and x["entry"] == c["entry"] and x["label"] == c["label"]][0]
         assert math.isclose(again["liberty"], target, rel_tol=1e-4), (again["liberty"], target)
         assert again["ok"] is (not should_fail), (kind, side, margin, again)
+
+
+# --------------------------------------------------------------------------- the searches, sessions, solver
+def _item(seed, theta, offset=0.0):
+    return {"key": ("t", theta), "seed": seed, "lo_limit": -5e-9, "ref_tau": 2e-9, "theta": theta, "offset": offset}
+
+
+def _judged(tau, it, kind):
+    """A judged run of a made-up cell whose limit is it["theta"]: 'smooth' (its delay grows
+    as tau nears the limit, 10 % late exactly there), 'step' (on time, or not switching at
+    all), 'island' (smooth, but failing within 1 ps of the seed as well)."""
+    r, th = 1e-10, it["theta"]
+    if kind == "island" and abs(tau - it["seed"]) <= 1e-12:
+        return {"ok": False, "outputs": {"Q": {"want": 1, "end": 0.0, "mode": "moves"}}}
+    delay = r if kind == "step" else r * (1 + 0.1 * math.exp(min(50.0, (th - tau) / 20e-12)))
+    if tau < th and (kind == "step" or delay > 3 * r):
+        return {"ok": False, "outputs": {"Q": {"want": 1, "end": 0.0, "mode": "moves"}}}
+    ok = tau >= th
+    return {"ok": ok, "outputs": {"Q": {"want": 1, "end": 1.0, "mode": "moves", "delay": delay if ok else max(delay, 1.1 * r * (1 + 1e-12))}}}
+
+
+def _bisection(it, kind):
+    """The bisection itself (replay asking a run at every step): its answer and its runs."""
+    asked = set()
+
+    def ask(tau):
+        asked.add(tau)
+        return _judged(tau, it, kind)["ok"]
+    state, got = measure.replay(it, ask)
+    assert state == "done"
+    return got, len(asked)
+
+
+@pytest.mark.parametrize("kind", ["smooth", "step", "island"])
+def test_search_gives_the_bisections_answer_with_fewer_runs(kind):
+    """search_items ends where the bisection (replay) ends, at the same failing and passing
+    times, for limits near and far from the seed, with drivers' delays (the pin-to-pin time
+    measured 300 ps off the source's); with margins it takes at most two thirds of the
+    bisection's runs, without them (a step) at most 3 runs more per item (its first guess
+    and steps out); a run that contradicts the order (an island of failures) makes the item
+    run the bisection's own steps and it still ends there."""
+    items = [_item(s, s + d - off, off) for s in (300e-12, -150e-12) for d in (-31e-12, 3.3e-12, 0.4e-12, -240e-12)
+             for off in ((0.0, 300e-12) if kind != "island" else (0.0,))]
+
+    def run(batch):
+        return [(_judged(tau, it, kind), {"tau": tau + it["offset"]}) for it, tau in batch]
+    measure.search_items(items, run)
+    new = old = 0
+    for it in items:
+        want, runs = _bisection(it, kind)
+        assert "done" in it and it["done"] == want, (it["key"], it["done"], want)
+        assert it["done"][1] - it["done"][0] <= measure.RESOLUTION
+        new += len(it["runs"]) - 1
+        old += runs
+        if kind == "step":
+            assert len(it["runs"]) - 1 <= runs + 3, (it["key"], len(it["runs"]) - 1, runs)
+    if kind == "island":
+        assert not all(it["ordered"] for it in items)
+    if kind == "smooth":
+        assert new <= 2 / 3 * old, (new, old)
+
+
+def _rc(tmp):
+    lines = ["* session test", "V1 a 0 pwl(0 0 1 0)", "R1 a b 1k", "C1 b 0 1p"]
+    runs = [sim.Tran([f"alter @V1[pwl] = [ 0 0 {t0} 0 {t0 + 1e-10} 1 ]"], 3e-9, 1e-11, ["v(a)", "v(b)"])
+            for t0 in (0.2e-9, 0.5e-9, 1e-9)]
+    return lines, runs
+
+
+def test_a_session_runs_what_a_deck_runs(work):
+    """Transients asked of one session, list after list, give the deck's results to the
+    digit; an error line in a list's output is a SimError."""
+    lines, runs = _rc(work)
+    r = sim.Runner(1)
+    deck, files = sim.tran_deck(lines, runs)
+    want = r.run(deck, files, work / "deck", "deck")
+    with r.session(lines, work / "session", "session") as s:
+        got = s.run(runs[:1])
+        got.update(s.run(runs[1:]))
+    assert list(got) == files and all(got[f] == want[f] for f in files)
+    assert r.count == {"deck": 1, "session": 1} and r.trans == {"deck": 3, "session": 3} and r.cpu["session"] > 0
+    with pytest.raises(sim.SimError):
+        with r.session(lines, work / "bad", "session") as s:
+            s.run([sim.Tran([], 1e-9, 1e-11, ["v(nowhere)"])])
+
+
+def test_klu_gives_the_default_solvers_solution(work):
+    """A transient deck with KLU (sim.KLU) and the same deck with ngspice's default solver:
+    rk_inv_1 (its RC netlist) switching, every vector within 1e-6 of its range; the
+    option is in the KLU deck only."""
+    corner = sim.corners()["typ"]
+    cell = cells.load("rk_inv_1", measure.DEFAULT_BUILD)
+    fx = Fixture(cell, corner, [])
+    st = Stimulus({"A": 0}, loads={"Y": 10e-15})
+    st.add("A", 1, 0.3e-9, 0.1e-9)
+    st.add("A", 0, 2e-9, 0.1e-9)
+    st.tstop = 4e-9
+    r = sim.Runner(1)
+    waves = {}
+    for klu in (True, False):
+        deck, files = sim.tran_deck(fx.netlist("klu test"), [fx.tran(st, 5e-12)], klu)
+        assert (sim.KLU in deck.splitlines()) is klu
+        waves[klu] = W.read(r.run(deck, files, work / str(klu), "t")[files[0]])
+    a, b = waves[True], waves[False]
+    assert a.t == b.t
+    for n in a.names[1:]:
+        scale = max(abs(x) for x in b[n])
+        assert max(abs(x - y) for x, y in zip(a[n], b[n])) <= 1e-6 * scale, n

@@ -1,22 +1,24 @@
 """The check's own measurements, written to <out>/measured.json: every measured point
 with its conditions (cell, corner, pins, levels, measured input slew, loads, driver).
 
-Benches (each its own decks; CPU seconds per kind in the result's "cpu"):
+Benches (each its own decks; CPU seconds per kind in the result's "cpu"; transients with the
+KLU solver, sim.KLU, except the capacitance bench):
   calib     the driver (rk_inv_1, extracted) at each corner: its output slew per load,
             to pick the capacitor that puts a driven input between two table indices
   function  a latch / flip-flop against the four behavioural models (cells.CANDIDATES):
             which edge captures, which level is transparent, clear / preset
-  leakage   every state of every cell: stored values written by a transient, held in
-            an .op by .nodeset of every node; power = sum of V*I over VDD and the pins'
-            sources
+  leakage   every state of every cell: a combinational cell's in one DC sweep; stored
+            values written by a transient, held in an .op by .nodeset of every node;
+            power = sum of V*I over VDD and the pins' sources
   cap       pins no timing bench toggles (dynamic cells, a flip-flop's data): charge / V
   comb      combinational arcs: every sensitising side assignment, the pin rising then
             falling; delay, transition, energy, pin charge (ideal ramp, or through rk_inv_1)
   clock     latches / flip-flops: a sequence of clock, data and clear edges; each edge's
             window is classified by the verified model (edge arc, combinational arc,
             clear / preset arc, no-switch edge of a pin, or internal)
-  constraint  setup / hold / recovery / removal by bisection (RESOLUTION)
-  pulse     minimum pulse widths by bisection, worst over data values
+  constraint  setup / hold / recovery / removal: the answer of a bisection (RESOLUTION),
+            found from the runs' margins with fewer runs (search_keys)
+  pulse     minimum pulse widths, the same search, worst over data values
 
 Criteria of a met constraint (README): every output that switches does so no more
 than PUSHOUT later after its event than with the constraint far met; every output
@@ -26,6 +28,7 @@ long enough to end at the new value can give its clock->Q 50 % late (rk_dfrbp_1,
 which the tables do not describe."""
 from __future__ import annotations
 
+import bisect
 import hashlib
 import json
 import math
@@ -52,9 +55,12 @@ VIEWS = ROOT / "views"
 SETTLE_TOL = 0.02          # an output has settled within 2 % of VDD of its rail
 PUSHOUT = 0.10
 GLITCH = 0.10
-RESOLUTION = 2e-12         # s: bisection stops when the bracket is this narrow
+RESOLUTION = 2e-12         # s: the searches' bisection stops when the bracket is this narrow
 DEBUG = bool(os.environ.get("RUKEEP_CROSSCHECK_DEBUG"))
 MAX_STEPS = 16             # bisection / bracket-widening iterations (by count)
+SECANT_REACH = 30e-12      # s: the farthest a guess from the margins of two runs is believed
+REACH_MAX = 2 * SECANT_REACH   # s: a farther secant is followed that far, the reach doubled, up to this
+GALLOP_MAX = RESOLUTION        # s: no margin to go by: the largest step out from the nearest run
 START = 0.3e-9             # s: quiet time before the first edge of a run that starts from a held state
 SPAN, SPAN_MIN = 0.1, 15e-12   # first bracket: the seed +- max(10 %, 15 ps), widened until it holds
 PULSE_SLEW = 0.05e-9       # s: 20-80 % edges of the pulses
@@ -152,12 +158,12 @@ def tmax_of(stims: list) -> float:
 
 
 def run_stims(ctx: Ctx, fx: Fixture, stims: list, folder: Path, kind: str, tmax: float = None,
-              nodeset: dict = None) -> list:
+              nodeset: dict = None, klu: bool = True) -> list:
     if not stims:
         return []
     tmax = (tmax or tmax_of(stims)) * ctx.step_scale
     deck, files = tran_deck(fx.netlist(f"{fx.cell.name} {fx.corner.name} {kind}", nodeset),
-                            [fx.tran(st, tmax) for st in stims])
+                            [fx.tran(st, tmax) for st in stims], klu)
     res = ctx.runner.run(deck, files, folder, kind)
     return [W.read(res[f]) for f in files]
 
@@ -319,18 +325,26 @@ def seq_states(cell: Cell, model) -> list:
     return out
 
 
-def _raw_last(text: str) -> dict:
-    """{vector name: value at the last point} of an ASCII rawfile."""
+def raw_rows(text: str) -> tuple:
+    """(vector names, [[values] per point]) of an ASCII rawfile."""
     head, _, vals = text.partition("\nValues:\n")
     names = [l.split()[1] for l in head.partition("\nVariables:\n")[2].strip().splitlines()]
     nums = vals.split()
     n = len(names)
-    k = (len(nums) // (n + 1) - 1) * (n + 1)
-    return {nm: float(x) for nm, x in zip(names, nums[k + 1:k + 1 + n])}
+    return names, [[float(x) for x in nums[k + 1:k + 1 + n]] for k in range(0, len(nums) - n, n + 1)]
+
+
+def _raw_last(text: str) -> dict:
+    """{vector name: value at the last point} of an ASCII rawfile."""
+    names, rows = raw_rows(text)
+    return dict(zip(names, rows[-1]))
 
 
 OP_FAILED = "source stepping failed"     # ngspice's last resort for an .op gave up: its values are no solution
 SHUNT_OHM = 1e15                         # the fallback's shunt on every node (3.6 fA at 3.6 V, taken off)
+WRITE_STEP = 1e-9                        # s between the input vectors that write a state
+WRITE_SETTLE = 3e-9                      # s from a state's last vector to where it is read
+SWEEP_POINTS = 10                        # points per input vector of a combinational cell's DC sweep
 
 
 def _shunted_op(ctx: Ctx, lines: list, exprs: list, folder: Path) -> list:
@@ -352,10 +366,44 @@ def _shunted_op(ctx: Ctx, lines: list, exprs: list, folder: Path) -> list:
     return vals
 
 
+def _pin_sources(L: list, i: int, pins: list, V: float, points: list, function: str = None):
+    """Sources V<i>_<pin> of instance i's pins (nodes w<i>_<pin>): points [(x, vector)], each
+    vector from its x on, reached over a FAST ramp (a pwl of time), or over half a unit of x
+    (function: a B source, pwl of that expression, behind V<i>_<pin> at 0 V, whose current
+    is then the pin's)."""
+    for p in pins:
+        pts = [points[0][0], V * points[0][1][p]]
+        for (x, v), (_, u) in zip(points[1:], points):
+            if v[p] != u[p]:
+                pts += [x, V * u[p], x + (0.5 if function else FAST / (SLEW_HI - SLEW_LO)), V * v[p]]
+        if function:
+            pts += [points[-1][0] + 1, V * points[-1][1][p]]
+            L.append(f"B{i}_{p} u{i}_{p.lower()} 0 V = pwl({function}, " + ", ".join(num(x) for x in pts) + ")")
+            L.append(f"V{i}_{p} u{i}_{p.lower()} w{i}_{p.lower()} 0")
+        else:
+            L.append(f"V{i}_{p} w{i}_{p.lower()} 0 pwl(" + " ".join(num(x) for x in pts) + ")")
+
+
+def _instance(L: list, cell: Cell, i: int, pins: list, V: float):
+    """Instance X<i> of the cell with its own supply VDD<i>, its ports on nodes w<i>_<port>."""
+    L.append(f"VDD{i} vdd{i} 0 {num(V)}")
+    ports = {p: f"w{i}_{p.lower()}" for p in pins}
+    ports.update({o: f"w{i}_{o.lower()}" for o in cell.outputs}, VDD=f"vdd{i}", VSS="0")
+    L.append(f"X{i} " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
+
+
 def leakage_bench(ctx: Ctx, cell: Cell, corner):
-    """Every state of the cell (a dynamic cell: the Liberty's states) in one .op deck,
-    one instance per state; states with a history (latches, flip-flops, dynamic cells)
-    are written by a transient first and held with .nodeset of every node."""
+    """Every state of the cell: a latch / flip-flop: every reachable input vector and stored
+    value; a dynamic cell: the Liberty's states; else every input vector.
+    * A combinational cell: one instance in one DC sweep through every input vector (each a
+      ramp over half of its SWEEP_POINTS points, then held), read at each vector's last point
+      (its DC solution is the only one: no state to keep).
+    * States with a history are written by a transient, then held with .nodeset of every node
+      in an .op, one deck per state (_held_op): a latch / flip-flop on one instance that
+      steps through every state in turn (write_steps, WRITE_STEP apart, each read
+      WRITE_SETTLE after its last vector); a dynamic cell on one instance per state, from all
+      inputs 0 (the .op at t = 0).
+    Power = sum of V*I over VDD and the pins' sources."""
     V = corner.vdd
     pins = cell.inputs + cell.inouts
     lib = ctx.libs[corner.name]
@@ -384,77 +432,13 @@ def leakage_bench(ctx: Ctx, cell: Cell, corner):
     else:
         for combo in range(2 ** len(pins)):
             states.append(({p: (combo >> (len(pins) - 1 - k)) & 1 for k, p in enumerate(pins)}, None, None))
-    nodesets = [None] * len(states)
-    written = [k for k, s in enumerate(states) if s[2] is not None]
-    if written:
-        dcnet = ctx.dc_netlist(cell)[0]
-        nodes = subckt_nodes(dcnet.read_text(), cell.name)
-        L = header(f"{cell.name} {corner.name} state write", corner, [dcnet])
-        for k in written:
-            steps = states[k][2]
-            L.append(f"VDD{k} vdd{k} 0 {num(V)}")
-            for p in pins:
-                pts = [0.0, V * steps[0][p]]
-                for j, s in enumerate(steps[1:], 1):
-                    if s[p] != steps[j - 1][p]:
-                        t = j * 1e-9
-                        pts += [t, V * steps[j - 1][p], t + FAST / (SLEW_HI - SLEW_LO), V * s[p]]
-                L.append(f"V{k}_{p} w{k}_{p.lower()} 0 pwl(" + " ".join(num(x) for x in pts) + ")")
-            ports = {p: f"w{k}_{p.lower()}" for p in pins}
-            ports.update({o: f"w{k}_{o.lower()}" for o in cell.outputs}, VDD=f"vdd{k}", VSS="0")
-            L.append(f"X{k} " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
-        tend = (max(len(states[k][2]) for k in written) + 3) * 1e-9
-        L += [".control", "set filetype=ascii", f"tran 50p {num(tend)} {num(tend - 0.05e-9)} 200p",
-              "write state.raw all", ".endc", ".end", ""]
-        res = ctx.runner.run("\n".join(L), ["state.raw"], ctx.folder("leakage", cell.name, corner.name, "write"),
-                             "leakage")
-        last = _raw_last(res["state.raw"])
-        for k in written:
-            ns = {}
-            for n in nodes:
-                key = f"v(x{k}.{n.lower()})"
-                if key in last:
-                    ns[f"x{k}.{n.lower()}"] = last[key]
-            for o in cell.outputs + cell.inouts:
-                ns[f"w{k}_{o.lower()}"] = last[f"v(w{k}_{o.lower()})"]
-            nodesets[k] = ns
-            vec, iq, _ = states[k]
-            held = {n: last[f"v(x{k}.{n.lower()})"] for n in nodes if f"v(x{k}.{n.lower()})" in last}
-            held.update({o: ns[f"w{k}_{o.lower()}"] for o in cell.outputs})
-            held.update({p: V * vec[p] for p in pins}, VDD=V, VSS=0.0)
-            with ctx.lock:
-                ctx.states.setdefault((cell.name, corner.name), {})[_state_key({**vec, "IQ": iq})] = held
-    # one deck per state held by .nodeset (a deck of many held instances can need gmin /
-    # source stepping, which does not keep their states); the others in one deck
-    groups = [[k] for k in range(len(states)) if nodesets[k]] + \
-        [[k for k in range(len(states)) if not nodesets[k]]]
     vals = [None] * len(states)
-    for gi, ks in enumerate(g for g in groups if g):
-        L = header(f"{cell.name} {corner.name} leakage", corner, [ctx.dc_netlist(cell)[0]])
-        exprs = []
-        for k in ks:
-            vec = states[k][0]
-            L.append(f"VDD{k} vdd{k} 0 {num(V)}")
-            for p in pins:
-                L.append(f"V{k}_{p} w{k}_{p.lower()} 0 {num(V * vec[p])}")
-            ports = {p: f"w{k}_{p.lower()}" for p in pins}
-            ports.update({o: f"w{k}_{o.lower()}" for o in cell.outputs}, VDD=f"vdd{k}", VSS="0")
-            L.append(f"X{k} " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
-            if nodesets[k]:
-                L.append(".nodeset " + " ".join(f"v({n})={num(v)}" for n, v in sorted(nodesets[k].items())))
-            terms = [f"{num(V)}*i(vdd{k})"] + [f"{num(V * vec[p])}*i(v{k}_{p.lower()})" for p in pins if vec[p]]
-            exprs.append("-(" + " + ".join(terms) + ")")
-            exprs += [f"v(w{k}_{o.lower()})" for o in cell.outputs]
-        deck, files = op_deck(L, exprs)
-        folder = ctx.folder("leakage", cell.name, corner.name, f"op{gi}")
-        got = read_print(ctx.runner.run(deck, files, folder, "leakage")["op.txt"])
-        if OP_FAILED in (folder / "ngspice.log").read_text(errors="replace").lower():
-            if len(ks) != 1:
-                raise SimError(f"{cell.name} {corner.name}: the operating point did not converge ({folder})")
-            got = _shunted_op(ctx, L, exprs, folder.with_name(folder.name + "_shunted"))
-        n = 1 + len(cell.outputs)
-        for j, k in enumerate(ks):
-            vals[k] = got[j * n:(j + 1) * n]
+    if all(s[2] is None for s in states):
+        vals = _comb_sweep(ctx, cell, corner, [s[0] for s in states])
+    else:
+        nodesets = _written(ctx, cell, corner, states)
+        for k in range(len(states)):
+            vals[k] = _held_op(ctx, cell, corner, states[k][0], nodesets[k], f"op{k}")
     table = {}
     for k, (vec, iq, _) in enumerate(states):
         p = vals[k][0]
@@ -469,6 +453,99 @@ def leakage_bench(ctx: Ctx, cell: Cell, corner):
         ctx.add({"bench": "leakage", "cell": cell.name, "corner": corner.name, "state": vec, "iq": iq,
                  "power": p, "outputs": outs})
     ctx.leak[(cell.name, corner.name)] = table
+
+
+def _comb_sweep(ctx: Ctx, cell: Cell, corner, vecs: list) -> list:
+    """[power, output voltages...] per input vector of a combinational cell (leakage_bench)."""
+    V = corner.vdd
+    pins = cell.inputs + cell.inouts
+    L = header(f"{cell.name} {corner.name} leakage", corner, [ctx.dc_netlist(cell)[0]])
+    L.append("VSWEEP s 0 0")
+    _instance(L, cell, 0, pins, V)
+    _pin_sources(L, 0, pins, V, list(enumerate(vecs)), "V(s)")
+    L += [".control", "set filetype=ascii", f"dc VSWEEP 0 {num(len(vecs) - 0.5 / SWEEP_POINTS)} "
+          f"{num(1 / SWEEP_POINTS)}", "write sweep.raw all", ".endc", ".end", ""]
+    folder = ctx.folder("leakage", cell.name, corner.name)
+    names, rows = raw_rows(ctx.runner.run("\n".join(L), ["sweep.raw"], folder, "leakage")["sweep.raw"])
+    col = {n: k for k, n in enumerate(names)}
+    at = {round(r[0] * SWEEP_POINTS): r for r in rows}        # the first vector: the swept source
+    out = []
+    for k, vec in enumerate(vecs):
+        r = at.get((k + 1) * SWEEP_POINTS - 1)          # its last point
+        if r is None:
+            raise SimError(f"{cell.name} {corner.name}: no point of the leakage sweep for vector {k} ({folder})")
+        p = -V * r[col["i(vdd0)"]] + sum(V * vec[q] * r[col[f"i(v0_{q.lower()})"]] for q in pins if vec[q])
+        out.append([p] + [r[col[f"v(w0_{o.lower()})"]] for o in cell.outputs])
+    return out
+
+
+def _written(ctx: Ctx, cell: Cell, corner, states: list) -> list:
+    """Per state its .nodeset for _held_op (x0.<node>, w0_<output>) from the transient that
+    writes it (leakage_bench); every state also to ctx.states (every node at its voltage, for
+    the runs that start from it)."""
+    V = corner.vdd
+    pins = cell.inputs + cell.inouts
+    dcnet = ctx.dc_netlist(cell)[0]
+    nodes = subckt_nodes(dcnet.read_text(), cell.name)
+    groups = [[k] for k in range(len(states))] if cell.kind == "dynamic" else [list(range(len(states)))]
+    L = header(f"{cell.name} {corner.name} state write", corner, [dcnet])
+    read = {}                  # state -> (instance, time it is read)
+    for i, ks in enumerate(groups):
+        points, t = [], 0.0
+        for k in ks:
+            for j, v in enumerate(states[k][2]):
+                points.append((t + j * WRITE_STEP, v))
+            t += (len(states[k][2]) - 1) * WRITE_STEP + WRITE_SETTLE
+            read[k] = (i, t)
+        _instance(L, cell, i, pins, V)
+        _pin_sources(L, i, pins, V, points)
+    tend = max(t for _, t in read.values())
+    tfirst = min(t for _, t in read.values())
+    L += [".control", "set filetype=ascii", f"tran 50p {num(tend)} {num(tfirst - 0.05e-9)} 200p",
+          "write state.raw all", ".endc", ".end", ""]
+    res = ctx.runner.run("\n".join(L), ["state.raw"], ctx.folder("leakage", cell.name, corner.name, "write"),
+                         "leakage")
+    names, rows = raw_rows(res["state.raw"])
+    col = {n: c for c, n in enumerate(names)}
+    times = [r[0] for r in rows]
+    out = []
+    for k, (vec, iq, _) in enumerate(states):
+        i, t = read[k]
+        r = rows[max(0, bisect.bisect_right(times, t * (1 + 1e-9)) - 1)]
+        at = {n: r[col[f"v(x{i}.{n.lower()})"]] for n in nodes if f"v(x{i}.{n.lower()})" in col}
+        at.update({o: r[col[f"v(w{i}_{o.lower()})"]] for o in cell.outputs + cell.inouts})
+        out.append({**{f"x0.{n.lower()}": v for n, v in at.items() if n in nodes},
+                    **{f"w0_{o.lower()}": at[o] for o in cell.outputs + cell.inouts}})
+        held = {n: at[n] for n in nodes if n in at}
+        held.update({o: at[o] for o in cell.outputs})
+        held.update({p: V * vec[p] for p in pins}, VDD=V, VSS=0.0)
+        with ctx.lock:
+            ctx.states.setdefault((cell.name, corner.name), {})[_state_key({**vec, "IQ": iq})] = held
+    return out
+
+
+def _held_op(ctx: Ctx, cell: Cell, corner, vec: dict, nodeset: dict, tag: str) -> list:
+    """[power, output voltages...] of the cell at input vector vec, held by `nodeset`, in an
+    .op deck of its own (a deck of many held instances takes as many Newton steps, for all of
+    them, as the slowest one needs)."""
+    V = corner.vdd
+    pins = cell.inputs + cell.inouts
+    L = header(f"{cell.name} {corner.name} leakage", corner, [ctx.dc_netlist(cell)[0]])
+    L.append(f"VDD0 vdd0 0 {num(V)}")
+    for p in pins:
+        L.append(f"V0_{p} w0_{p.lower()} 0 {num(V * vec[p])}")
+    ports = {p: f"w0_{p.lower()}" for p in pins}
+    ports.update({o: f"w0_{o.lower()}" for o in cell.outputs}, VDD="vdd0", VSS="0")
+    L.append("X0 " + " ".join(ports[p] for p in cell.ports) + f" {cell.name}")
+    L.append(".nodeset " + " ".join(f"v({n})={num(v)}" for n, v in sorted(nodeset.items())))
+    terms = [f"{num(V)}*i(vdd0)"] + [f"{num(V * vec[p])}*i(v0_{p.lower()})" for p in pins if vec[p]]
+    exprs = ["-(" + " + ".join(terms) + ")"] + [f"v(w0_{o.lower()})" for o in cell.outputs]
+    deck, files = op_deck(L, exprs)
+    folder = ctx.folder("leakage", cell.name, corner.name, tag)
+    got = read_print(ctx.runner.run(deck, files, folder, "leakage")["op.txt"])
+    if OP_FAILED in (folder / "ngspice.log").read_text(errors="replace").lower():
+        got = _shunted_op(ctx, L, exprs, folder.with_name(folder.name + "_shunted"))
+    return got
 
 
 # --------------------------------------------------------------------------- function of latches / flip-flops
@@ -876,103 +953,245 @@ def pin_edge(wv, e, V: float) -> dict:
     return W.edge(wv.t, wv[f"v({node(e.pin)})"], V, bool(e.level), e.start - 1e-12)
 
 
-def bisect_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
-    """items: [{key, make(tau) -> (stimulus, measured-tau function), seed, lo_limit,
-    fx}]: per item the smallest tau that passes (judge) within RESOLUTION, the bracket
-    started around the seed (the Liberty's value, or 0) and widened until it holds a
-    failing and a passing end.  The items of one iteration that start from the same held
-    state run in one deck.  Returns the items found; an item that fails even far met or
-    does not converge is a bench error (ctx.errors), the others go on."""
-    V = corner.vdd
-    model = ctx.model[(cell.name, corner.name)]
+def margin(res: dict, ref: dict) -> float:
+    """How far a judged run is from its limits, as a fraction of each limit's room (the
+    least over the outputs): 1 for an output that switches as fast as in the reference
+    run or holds without a ripple, 0 at PUSHOUT / GLITCH, negative beyond; None when an
+    output ends at the wrong level or gives no delay (no distance to read)."""
+    ms = []
+    for o, d in res["outputs"].items():
+        if d["want"] is None or abs(d["end"] - d["want"]) >= GLITCH:
+            return None
+        if d["mode"] == "moves":
+            r = (ref or {}).get("outputs", {}).get(o, {}).get("delay")
+            if d.get("delay") is None or not r:
+                return None
+            ms.append(((1 + PUSHOUT) * r - d["delay"]) / (PUSHOUT * r))
+        else:
+            ms.append((GLITCH - d["excursion"]) / GLITCH)
+    return min(ms) if ms else None
 
-    def run(batch: list, tag: str) -> list:
-        """batch: [(item, tau)] -> [(judge result, measured tau)]"""
-        out = [None] * len(batch)
-        made = [it["make"](tau) for it, tau in batch]
-        groups = {}
-        for k, (it, tau) in enumerate(batch):
-            st = made[k][0]
-            groups.setdefault((it["how"], _state_key({**st.init, "IQ": st.iq0})), []).append(k)
-        for g, ((how, skey), ks) in enumerate(sorted(groups.items())):
-            fx = batch[ks[0]][0]["fx"]
-            held = ctx.held(cell, corner, skey, dc=fx.dut_netlist is not None)
-            if held is None:
-                raise SimError(f"{cell.name} {corner.name}: no written state {skey} to start {bench} runs from")
-            waves = run_stims(ctx, fx, [made[k][0] for k in ks],
-                              ctx.folder(bench, cell.name, corner.name, how, f"{tag}_{g}"), bench, TMAX_SEARCH,
-                              held)
-            for k, wv in zip(ks, waves):
-                m = made[k]
-                it = batch[k][0]
-                if "expect" not in it:          # the reference run: what the cell must do
-                    it["expect"] = expectations(cell, model, m[0])
-                res = judge(cell, m[0], wv, V, it["expect"], it.get("ref"))
-                out[k] = (res, m[1](wv))
-        return out
 
-    # reference runs (the constraint far met); the first bracket around the seed
-    for it in items:
-        span = max(SPAN * abs(it["seed"]), SPAN_MIN)
-        it["lo"] = max(it["lo_limit"], it["seed"] - span)
-        it["hi"] = max(it["lo"] + 2 * RESOLUTION, it["seed"] + span)
-        it["lo_known"] = it["hi_known"] = False
-        it["pass_m"] = it["fail_m"] = None
-    failed = []
-    for it, (res, mt) in zip(items, run([(it, it["ref_tau"]) for it in items], "ref")):
-        if not res["ok"]:
-            failed.append(f"{cell.name} {corner.name} {bench} {it['key']}: fails even at {it['ref_tau']:.3g} s "
-                          f"({res['outputs']})")
-            it["failed"] = True
+def replay(it: dict, answer) -> tuple:
+    """The bisection (RESOLUTION, MAX_STEPS) of one item, its pass / fail answers asked
+    of answer(tau) -> True / False / None (not known).  The bracket starts at the seed
+    +- max(SPAN, SPAN_MIN) and is widened (doubled) until it holds a failing and a passing
+    end, then halved; a failure above a pass (not monotonic) reopens the upper end.
+    Returns ("stuck", [taus not known]) at the first step that needs a run, ("done",
+    (failing tau or None, passing tau, at_limit)) or ("open", None) after MAX_STEPS."""
+    span = max(SPAN * abs(it["seed"]), SPAN_MIN)
+    lo = max(it["lo_limit"], it["seed"] - span)
+    hi = max(lo + 2 * RESOLUTION, it["seed"] + span)
+    span = hi - lo
+    lo_known = hi_known = at_limit = False
+    fail = None
+    for _ in range(MAX_STEPS):
+        asked = [lo] if not lo_known else []
+        asked += [hi] if not hi_known else []
+        asked += [0.5 * (lo + hi)] if lo_known and hi_known else []
+        got = [answer(tau) for tau in asked]
+        if None in got:
+            return "stuck", [tau for tau, ok in zip(asked, got) if ok is None]
+        for tau, ok in zip(asked, got):
+            if ok:              # the smallest passing tau above every failing one
+                if not (lo_known and tau < lo) and (not hi_known or tau < hi):
+                    hi, hi_known = tau, True
+            elif not lo_known or tau > lo:
+                lo, lo_known, fail = tau, True, tau
+                if hi_known and tau >= hi:
+                    hi_known = False
+        if not lo_known:                                # everything passed so far: widen downwards
+            if hi <= it["lo_limit"] + 1e-15:
+                lo, lo_known, at_limit = hi, True, True
+            else:
+                span *= 2
+                lo = max(it["lo_limit"], hi - span)
+        elif not hi_known:                              # everything failed so far: widen upwards
+            span *= 2
+            hi = lo + span
+        if lo_known and hi_known and (at_limit or hi - lo <= RESOLUTION):
+            return "done", (fail, hi, at_limit)
+    return "open", None
+
+
+def guess(it: dict) -> tuple:
+    """(tau, side): where the margin crosses 0, from the item's runs {tau: (ok, margin,
+    measured)}, and which of the two runs around it to make (None: both; "fail" / "pass":
+    the one on that side only); (None, None): no guess, the bisection's own step.
+    * The reference run alone: the seed less the reference run's offset (tau at the pins
+      less tau at the sources: the drivers' delays), the first guess.
+    * The line through the nearest failing and passing runs when both have a margin and
+      they are within SECANT_REACH (regula falsi); else the secant through the two nearest
+      runs of one side whose margins grow with tau, the run beyond it only; a secant that
+      crosses 0 farther than it["reach"] (SECANT_REACH, doubled each time, while at most
+      REACH_MAX) goes that far.
+    * No margin to go by: a step out from the nearest pass down or the nearest failure up
+      (whichever is nearer the first guess), RESOLUTION / 2 and then twice the last, up to
+      GALLOP_MAX (a limit just beside the first guess), the run beyond it only.
+    Always within (nearest failure, nearest pass]."""
+    runs = it["runs"]
+    fails = sorted(t for t, r in runs.items() if not r[0])
+    passes = sorted(t for t, r in runs.items() if r[0])
+    f = fails[-1] if fails else None
+    p = passes[0] if passes else None
+    m = {t: r[1] for t, r in runs.items()}
+    if len(runs) == 1:
+        ref = runs[it["ref_tau"]][2]
+        it["first"] = it["seed"] - ((ref["tau"] - it["ref_tau"]) if ref else 0.0)
+        return it["first"], None
+    g = side = None
+    if f is not None and p is not None and None not in (m[f], m[p]) and m[p] > m[f] and p - f <= SECANT_REACH:
+        g = f + (p - f) * m[f] / (m[f] - m[p])
+    else:
+        for a, b, s in ((p, passes[1] if len(passes) > 1 else None, "fail"),
+                        (fails[-2] if len(fails) > 1 else None, f, "pass")):
+            if a is None or b is None or None in (m[a], m[b]) or m[b] <= m[a]:
+                continue
+            x = a - m[a] * (b - a) / (m[b] - m[a])
+            if not b - it["reach"] <= x <= a + it["reach"]:     # too far to believe: go that far
+                if it["reach"] > REACH_MAX:
+                    continue
+                x = min(max(x, a - it["reach"]), b + it["reach"])
+                it["reach"] *= 2
+            g, side = x, s
+            break
+        if g is None and it["step"] <= GALLOP_MAX:
+            it["step"] *= 2
+            if f is None or p is not None and abs(p - it["first"]) <= abs(f - it["first"]):
+                g, side = p - it["step"] / 2, "fail"
+            else:
+                g, side = f + it["step"] / 2, "pass"
+    if g is None or (f is not None and g <= f):
+        return None, None
+    return (g if p is None else min(g, p)), side
+
+
+def search_items(its: list, run, label: str = "") -> None:
+    """The search of search_keys for items that share one way of running: run(batch: [(item,
+    tau)]) -> [(judge result, measured tau or None)].  The reference runs first (an item
+    that fails there gets it["failed"]), then rounds: per item the runs its bisection needs,
+    or those its guess asks for.  Leaves it["done"] = (failing tau or None, passing tau,
+    at_limit) of the items that converge, it["open"] on those that do not in MAX_STEPS, and
+    it["runs"] = {tau: (ok, margin, measured)}."""
+    for it, (res, mt) in zip(its, run([(it, it["ref_tau"]) for it in its])):
+        it["failed"] = not res["ok"]
         it["ref"] = res
-    items = [it for it in items if not it.get("failed")]
-    live = list(items)
-    for it in items:
-        it["span"] = it["hi"] - it["lo"]
-    for step in range(MAX_STEPS):
+        it["runs"] = {it["ref_tau"]: (True, margin(res, res), mt)}
+        it["ordered"] = True
+        it["step"], it["reach"] = RESOLUTION / 2, SECANT_REACH
+    live = [it for it in its if not it["failed"]]
+    for rnd in range(3 * MAX_STEPS):
         batch = []
         for it in live:
-            if not it["lo_known"]:
-                batch.append((it, it["lo"]))
-            if not it["hi_known"]:
-                batch.append((it, it["hi"]))
-            if it["lo_known"] and it["hi_known"]:
-                batch.append((it, 0.5 * (it["lo"] + it["hi"])))
-        for (it, tau), (r_, m_) in zip(batch, run(batch, f"s{step}")):
+            state, got = replay(it, known(it))
+            if state == "open":
+                it["open"] = True
+                continue
+            if state == "done":
+                want = [t for t in got[:2] if t is not None and t not in it["runs"]]
+                if not want:
+                    it["done"] = got
+                    continue
+            else:
+                want = got
+                g, side = guess(it) if it["ordered"] and rnd < MAX_STEPS else (None, None)
+                if g is not None:
+                    ask = known(it)
+                    hstate, hgot = replay(it, lambda tau: ask(tau) if ask(tau) is not None else tau >= g)
+                    pair = [t for t in (hgot[:2] if hstate == "done" else ()) if t is not None
+                            and t not in it["runs"]]
+                    if side:        # an extrapolation: the run beyond the guess only, if not made yet
+                        pair = [t for t in pair if (t < g) == (side == "fail")]
+                    want = pair or want
+            batch += [(it, tau) for tau in want]
+        for (it, tau), (res, mt) in zip(batch, run(batch) if batch else []):
+            ok = res["ok"]
             if DEBUG:
-                print("bisect", cell.name, corner.name, it["key"], f"{tau * 1e12:.1f}", r_["ok"],
-                      f"[{it['lo'] * 1e12:.1f}, {it['hi'] * 1e12:.1f}]")
-            if r_["ok"]:
-                # the smallest passing tau above every failing one
-                if not (it["lo_known"] and tau < it["lo"]) and (not it["hi_known"] or tau < it["hi"]):
-                    it.update(hi=tau, hi_known=True, pass_m=m_)
-            elif not it["lo_known"] or tau > it["lo"]:
-                it.update(lo=tau, lo_known=True, fail_m=m_)
-                if it["hi_known"] and tau >= it["hi"]:      # fails above a pass: not monotonic; look higher
-                    it["hi_known"] = False
-        for it in live:
-            if not it["lo_known"]:                          # everything passed so far: widen downwards
-                if it["hi"] <= it["lo_limit"] + 1e-15:
-                    it.update(lo=it["hi"], lo_known=True, at_limit=True)
-                else:
-                    it["span"] *= 2
-                    it["lo"] = max(it["lo_limit"], it["hi"] - it["span"])
-            elif not it["hi_known"]:                        # everything failed so far: widen upwards
-                it["span"] *= 2
-                it["hi"] = it["lo"] + it["span"]
-        live = [it for it in live if not (it["lo_known"] and it["hi_known"]
-                                          and (it.get("at_limit") or it["hi"] - it["lo"] <= RESOLUTION))]
+                print("search", label, it["key"], f"{tau * 1e12:.2f}", ok, margin(res, it["ref"]))
+            if any((t <= tau and r[0] and not ok) or (t >= tau and ok and not r[0]) for t, r in it["runs"].items()):
+                it["ordered"] = False
+            it["runs"][tau] = (ok, margin(res, it["ref"]), mt)
+        live = [it for it in live if "done" not in it and "open" not in it]
         if not live:
             break
-    if live:
-        failed.append(f"{cell.name} {corner.name} {bench}: {[it['key'] for it in live]} did not converge "
-                      f"in {MAX_STEPS} steps")
+    for it in live:
+        it["open"] = True
+
+
+def known(it: dict):
+    """answer(tau) of an item: a run's answer, or what its runs say by order (a pass passes
+    every larger tau, a failure fails every smaller one) unless they are not in order, or
+    None."""
+    runs = it["runs"]
+
+    def answer(tau):
+        if tau in runs:
+            return runs[tau][0]
+        if it["ordered"]:
+            if any(ok and t <= tau for t, (ok, _, _) in runs.items()):
+                return True
+            if any(not ok and t >= tau for t, (ok, _, _) in runs.items()):
+                return False
+        return None
+    return answer
+
+
+def search_keys(ctx: Ctx, cell: Cell, corner, items: list, bench: str) -> list:
+    """items: [{key, make(tau) -> (stimulus, measured-tau function), seed, lo_limit,
+    ref_tau, fx}]: per item the smallest tau that passes (judge) within RESOLUTION: the
+    answer of the bisection that replay() describes, found with fewer runs (search_items).
+    Every run's margin (margin()) places a guess of the limit (guess()); the bisection is
+    replayed as if the limit were there, and its last failing and passing taus are run.
+    Where they fail and pass, every step of the bisection is answered by runs made (a pass
+    at tau passes every larger tau, a failure every smaller one) and the answer is the
+    bisection's; otherwise the next guess knows more.  A run that contradicts that order
+    (not monotonic), or more than MAX_STEPS rounds, and the item runs the bisection's own
+    steps from there.  The items that start from the same held state run in one session
+    (sim.Session: one ngspice process, the netlist loaded once), round after round.
+    Returns the items found; an item that fails even far met or does not converge is a
+    bench error (ctx.errors), the others go on."""
+    V = corner.vdd
+    model = ctx.model[(cell.name, corner.name)]
+    groups = {}
     for it in items:
-        if it["pass_m"] is None and it not in live:
-            failed.append(f"{cell.name} {corner.name} {bench} {it['key']}: the pin edges were not measured")
+        st = it["make"](it["ref_tau"])[0]
+        groups.setdefault((it["how"], _state_key({**st.init, "IQ": st.iq0})), []).append(it)
+    for g, ((how, skey), its) in enumerate(sorted(groups.items())):
+        fx = its[0]["fx"]
+        held = ctx.held(cell, corner, skey, dc=fx.dut_netlist is not None)
+        if held is None:
+            raise SimError(f"{cell.name} {corner.name}: no written state {skey} to start {bench} runs from")
+        netlist = fx.netlist(f"{cell.name} {corner.name} {bench}", held)
+        with ctx.runner.session(netlist, ctx.folder(bench, cell.name, corner.name, how, f"state{g}"), bench) as s:
+            def run(batch: list, s=s, fx=fx) -> list:
+                made = [it["make"](tau) for it, tau in batch]
+                res = s.run([fx.tran(m[0], TMAX_SEARCH * ctx.step_scale) for m in made])
+                out = []
+                for (it, tau), m, text in zip(batch, made, res.values()):
+                    wv = W.read(text)
+                    if "expect" not in it:          # the reference run: what the cell must do
+                        it["expect"] = expectations(cell, model, m[0])
+                    out.append((judge(cell, m[0], wv, V, it["expect"], it.get("ref")), m[1](wv)))
+                return out
+            search_items(its, run, f"{cell.name} {corner.name}")
+    failed = [f"{cell.name} {corner.name} {bench} {it['key']}: fails even at {it['ref_tau']:.3g} s "
+              f"({it['ref']['outputs']})" for it in items if it["failed"]]
+    items = [it for it in items if not it["failed"]]
+    for it in items:
+        if "done" in it:
+            fail, hi, at_limit = it["done"]
+            it["pass_m"] = it["runs"][hi][2]
+            it["fail_m"] = it["runs"][fail][2] if fail is not None else None
+            it["at_limit"] = at_limit
+            it["searched"] = len(it["runs"])
+            if it["pass_m"] is None:
+                failed.append(f"{cell.name} {corner.name} {bench} {it['key']}: the pin edges were not measured")
+    stuck = [it["key"] for it in items if "done" not in it]
+    if stuck:
+        failed.append(f"{cell.name} {corner.name} {bench}: {stuck} did not converge in {MAX_STEPS} steps")
     with ctx.lock:
         ctx.errors.extend(failed)
-    return [it for it in items if it not in live and it["pass_m"] is not None]
+    return [it for it in items if "done" in it and it["pass_m"] is not None]
 
 
 def constraint_tables(lib: Lib, lc, pin: str, related: str, kind: str) -> list:
@@ -1031,7 +1250,7 @@ def constraint_bench(ctx: Ctx, cell: Cell, corner):
             items.append({"key": (kind, var, label), "how": how, "fx": fx, "make": make, "seed": seed,
                           "lo_limit": -5e-9, "ref_tau": ref_tau, "sc": sc, "sr": sr, "tkind": tkind,
                           "pin": cp, "related": r.clk, "rlv": rlv})
-    for it in bisect_keys(ctx, cell, corner, items, "constraint"):
+    for it in search_keys(ctx, cell, corner, items, "constraint"):
         kind, var, label = it["key"]
         ctx.add({"bench": "constraint", "cell": cell.name, "corner": corner.name, "kind": kind,
                  "variant": var, "point": label, "driver": DRIVER if it["how"] == "driven" else "ideal",
@@ -1041,7 +1260,7 @@ def constraint_bench(ctx: Ctx, cell: Cell, corner):
                  "slew_constrained": it["pass_m"]["slew_constrained"],
                  "slew_related": it["pass_m"]["slew_related"],
                  "value": it["pass_m"]["tau"], "failing": (it["fail_m"] or {}).get("tau"), "seed": it["seed"],
-                 "at_limit": it.get("at_limit", False)})
+                 "at_limit": it.get("at_limit", False), "runs": it["searched"]})
 
 
 def pulse_keys(cell: Cell, model) -> list:
@@ -1107,12 +1326,12 @@ def pulse_bench(ctx: Ctx, cell: Cell, corner):
             return st, measured
         items.append({"key": key, "how": "ideal", "fx": fx, "make": make, "seed": seed,
                       "lo_limit": PULSE_SLEW / (SLEW_HI - SLEW_LO) * 1.01, "ref_tau": max(3e-9, 3 * seed)})
-    for it in bisect_keys(ctx, cell, corner, items, "pulse"):
+    for it in search_keys(ctx, cell, corner, items, "pulse"):
         pin, lvl, var = it["key"]
         ctx.add({"bench": "pulse", "cell": cell.name, "corner": corner.name, "pin": pin,
                  "level": "high" if lvl else "low", "variant": var, "slew": PULSE_SLEW,
                  "value": it["pass_m"]["tau"], "failing": (it["fail_m"] or {}).get("tau"),
-                 "seed": it["seed"], "at_limit": it.get("at_limit", False)})
+                 "seed": it["seed"], "at_limit": it.get("at_limit", False), "runs": it["searched"]})
 
 
 # --------------------------------------------------------------------------- pin capacitance of pins no timing bench toggles
@@ -1143,9 +1362,11 @@ def cap_bench(ctx: Ctx, cell: Cell, corner, pins: list):
                 return st
             makers.append(make)
             meta.append((pin, base))
-    # outputs of dynamic cells need not settle at a rail: no settle rule here
+    # outputs of dynamic cells need not settle at a rail: no settle rule here.  The default
+    # solver: a dynamic cell starts from the state the first .op finds, and with KLU that can
+    # be another one
     stims = [m(1.0) for m in makers]
-    waves = run_stims(ctx, fx, stims, ctx.folder("cap", cell.name, corner.name), "cap")
+    waves = run_stims(ctx, fx, stims, ctx.folder("cap", cell.name, corner.name), "cap", klu=False)
     for (pin, base), st, wv in zip(meta, stims, waves):
         vec, sign = pin_current(fx, pin)
         # the pin's current over the last fifth of each window (settled: the mean, since
@@ -1190,6 +1411,14 @@ def derive(points: list, leak: dict) -> None:
 STEPCHECK = (("comb", "rk_inv_1"), ("clock", "rk_dlhq_1"))
 
 
+def cap_pins(cell: Cell) -> list:
+    """The pins of cap_bench: those no timing bench toggles (every pin of a dynamic cell, a
+    flip-flop's data)."""
+    if cell.kind == "dynamic":
+        return cell.inputs + cell.inouts
+    return [cell.roles.d] if cell.kind == "ff" else []
+
+
 def stepcheck(ctx: Ctx, corners: dict) -> dict:
     """The timing benches of STEPCHECK cells at MAIN_CORNER again with half the time step:
     the largest relative change of every measured kind (0 when nothing to compare)."""
@@ -1229,7 +1458,8 @@ def stepcheck(ctx: Ctx, corners: dict) -> dict:
             for x, y, k in pairs:
                 worst[k] = max(worst.get(k, 0.0), abs(x - y) / max(abs(y), 1e-30))
     return {"cells": [f"{b} {n}" for b, n in done], "max_relative_change": worst,
-            "cpu": round(sum(half.runner.cpu.values()), 1), "runs": sum(half.runner.count.values())}
+            "cpu": round(sum(half.runner.cpu.values()), 1), "runs": sum(half.runner.count.values()),
+            "transients": sum(half.runner.trans.values())}
 
 
 MEASURE_CODE = ("sim.py", "wave.py", "bench.py", "cells.py", "libview.py", "measure.py")
@@ -1319,11 +1549,7 @@ def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, j
              if (n not in seq or (n, c.name) in ctx.model) and wanted(n, c)]
     for n in names:
         cell = cells[n]
-        others = []
-        if cell.kind == "dynamic":
-            others = cell.inputs + cell.inouts
-        elif cell.kind == "ff":
-            others = [cell.roles.d]
+        others = cap_pins(cell)
         if others:
             tasks += [(cap_bench, ctx, cell, c, others) for c in corners.values() if wanted(n, c)]
     phase(tasks, "leakage, capacitance")
@@ -1349,13 +1575,14 @@ def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, j
         ctx.errors.append(f"stepcheck: {e}")
     cpu = dict(ctx.runner.cpu)
     runs = dict(ctx.runner.count)
+    trans = dict(ctx.runner.trans)
     if step:
-        cpu["stepcheck"], runs["stepcheck"] = step["cpu"], step["runs"]
+        cpu["stepcheck"], runs["stepcheck"], trans["stepcheck"] = step["cpu"], step["runs"], step["transients"]
     res = {"fingerprint": fp, "stepcheck": step,
            "full_comb": list(FULL_COMB), "main_corner": MAIN_CORNER,
            "corners": {k: vars(v) for k, v in corners.items()},
            "cpu": {k: round(v, 1) for k, v in sorted(cpu.items())},
-           "runs": dict(sorted(runs.items())),
+           "runs": dict(sorted(runs.items())), "transients": dict(sorted(trans.items())),
            "wall": round(time.time() - t0, 1), "jobs": jobs, "errors": ctx.errors,
            "points": ctx.points}
     out.mkdir(parents=True, exist_ok=True)

@@ -73,20 +73,35 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
          f"Met: the outputs end right, an output that switches does so at most {M.PUSHOUT:.0%} later after its "
          f"event than with the constraint far met, one that holds moves less than {M.GLITCH:.0%} of VDD "
          "(pulses too: a pulse that leaves the flip-flop's clock->Q much later has not done its job).  "
-         f"Bisection to {M.RESOLUTION * 1e12:g} ps from a bracket around the Liberty's value, widened until it "
-         "holds a failing and a passing end; runs start from the stored state held by .nodeset.",
+         f"The answer of a bisection to {M.RESOLUTION * 1e12:g} ps from a bracket around the Liberty's value "
+         "(widened until it holds a failing and a passing end), found with fewer runs: each run's margin to "
+         "those criteria places a guess of the limit (first the Liberty's value less the drivers' delays, then "
+         "regula falsi or a secant on the margins), the bisection is replayed as if the limit were there, and "
+         "its last failing and passing times are run; once they fail and pass, the runs made answer every step "
+         "of the bisection (a pass passes every longer time, a failure fails every shorter one).  An item whose "
+         "runs contradict that order runs the bisection's own steps.  Runs start from the stored state held by "
+         ".nodeset; those from the same state run in one ngspice process, step after step.",
          "- Delays, transitions and energies of every arc use the extracted RC netlist.  The DC runs (leakage "
          "states, the transients that write them, the logic probe, the charge of the dynamic cells' pins) and "
          "the constraint and pulse-width searches use it with its wire resistors shorted by the check's own "
          "merge (same devices, same capacitances; the wires are at most tens of ohms: rk_dfrbp_1's fast hold "
-         "point moved 0.1 ps, the searches cost 40 % less).", "",
+         "point moved 0.1 ps, the searches cost 40 % less).",
+         "- Leakage: a combinational cell's states in one DC sweep of one instance through every input vector "
+         "(its solution is the only one); stored values written by a transient (a latch or flip-flop: one "
+         "instance through every state in turn; a dynamic cell: one instance per state, from all inputs 0), "
+         "each then held by .nodeset in an .op of its own.",
+         "- Transient runs use ngspice's KLU solver (its default solver's waveforms, in fewer CPU seconds on the "
+         "RC netlists).  A clock-bench run starts from whatever state its first .op finds, which can differ "
+         "between the solvers (its values then moved by at most 0.2 %); the capacitance bench, whose dynamic "
+         "cells keep that state, uses the default solver.", "",
          "## Runs", "",
          "What the check costs in time is measured with the rest of CI (reports/ci.md); here only what it ran, "
          "which does not change from run to run.", "",
-         "| bench | ngspice processes |", "|---|---:|"]
+         "| bench | ngspice processes | transient runs |", "|---|---:|---:|"]
+    trans = measured.get("transients", {})
     for k in cpu:
-        L.append(f"| {k} | {measured['runs'].get(k, 0)} |")
-    L += [f"| **total** | {sum(measured['runs'].values())} |", ""]
+        L.append(f"| {k} | {measured['runs'].get(k, 0)} | {trans.get(k, 0)} |")
+    L += [f"| **total** | {sum(measured['runs'].values())} | {sum(trans.values())} |", ""]
     st = measured.get("stepcheck") or {}
     if st:
         ch = st["max_relative_change"]
