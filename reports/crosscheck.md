@@ -8,25 +8,27 @@ The check shares no code with the characteriser: its own decks (full extracted R
 
 - Points: P1 with ideal ramps at the geometric middles of slew indices 2-3 and load indices 2-3; P2 with every input through rk_inv_1 (its capacitor picked from its slope, calibrated per corner) near the middles of indices 4-5.  Comb cells rk_inv_1, rk_nand2_1, rk_xor2_1, rk_a21oi_1 at every corner (P1 and P2), every other comb cell at typ (P2, every arc and condition); every latch and flip-flop at every corner.
 - Latches / flip-flops: which edge captures or closes and which level is transparent are found by a probe run against four behavioural models; a flip-flop's outputs get different loads (so a table of Q that depends on Q_N's load shows).  Clock-pin energy with no output and no stored value changing is the input-pin power (mean over data values); an output arc's energy is the edge's energy less that, less C V^2 of the rising outputs, less leakage.
-- Constraints (setup, hold, recovery, removal) at P1 (typ) and P2 (driven, every corner), minimum pulse widths at 50 ps edges, worst over data values; output load: the third load index.  Met: the outputs end right, an output that switches does so at most 10% later after its event than with the constraint far met, one that holds moves less than 10% of VDD (pulses too: a pulse that leaves the flip-flop's clock->Q much later has not done its job).  Bisection to 2 ps from a bracket around the Liberty's value, widened until it holds a failing and a passing end; runs start from the stored state held by .nodeset.
+- Constraints (setup, hold, recovery, removal) at P1 (typ) and P2 (driven, every corner), minimum pulse widths at 50 ps edges, worst over data values; output load: the third load index.  Met: the outputs end right, an output that switches does so at most 10% later after its event than with the constraint far met, one that holds moves less than 10% of VDD (pulses too: a pulse that leaves the flip-flop's clock->Q much later has not done its job).  The answer of a bisection to 2 ps from a bracket around the Liberty's value (widened until it holds a failing and a passing end), found with fewer runs: each run's margin to those criteria places a guess of the limit (first the Liberty's value less the drivers' delays, then regula falsi or a secant on the margins), the bisection is replayed as if the limit were there, and its last failing and passing times are run; once they fail and pass, the runs made answer every step of the bisection (a pass passes every longer time, a failure fails every shorter one).  An item whose runs contradict that order runs the bisection's own steps.  Runs start from the stored state held by .nodeset; those from the same state run in one ngspice process, step after step.
 - Delays, transitions and energies of every arc use the extracted RC netlist.  The DC runs (leakage states, the transients that write them, the logic probe, the charge of the dynamic cells' pins) and the constraint and pulse-width searches use it with its wire resistors shorted by the check's own merge (same devices, same capacitances; the wires are at most tens of ohms: rk_dfrbp_1's fast hold point moved 0.1 ps, the searches cost 40 % less).
+- Leakage: a combinational cell's states in one DC sweep of one instance through every input vector (its solution is the only one); stored values written by a transient (a latch or flip-flop: one instance through every state in turn; a dynamic cell: one instance per state, from all inputs 0), each then held by .nodeset in an .op of its own.
+- Transient runs use ngspice's KLU solver (its default solver's waveforms, in fewer CPU seconds on the RC netlists).  A clock-bench run starts from whatever state its first .op finds, which can differ between the solvers (its values then moved by at most 0.2 %); the capacitance bench, whose dynamic cells keep that state, uses the default solver.
 
 ## Runs
 
 What the check costs in time is measured with the rest of CI (reports/ci.md); here only what it ran, which does not change from run to run.
 
-| bench | ngspice processes |
-|---|---:|
-| calib | 3 |
-| cap | 29 |
-| clock | 24 |
-| comb | 44 |
-| constraint | 462 |
-| function | 12 |
-| leakage | 390 |
-| pulse | 277 |
-| stepcheck | 4 |
-| **total** | 1245 |
+| bench | ngspice processes | transient runs |
+|---|---:|---:|
+| calib | 3 | 6 |
+| cap | 29 | 172 |
+| clock | 24 | 24 |
+| comb | 44 | 117 |
+| constraint | 44 | 466 |
+| function | 12 | 12 |
+| leakage | 391 | 38 |
+| pulse | 33 | 266 |
+| stepcheck | 4 | 4 |
+| **total** | 584 | 1105 |
 
 Time step: the largest step of a timing run is an eighth of its fastest input slew (2.5..15 ps), of a constraint / pulse search 20 ps.  The same benches (comb rk_inv_1, clock rk_dlhq_1) with half the step change by at most: charge 0.02%, delay 0.02%, energy 0.46%, transition 0.48%.
 
@@ -50,9 +52,9 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | cell_fall | fast | 46 | 0 | 0 | 0.933 |
 | cell_fall | slow | 46 | 0 | 0 | 0.931 |
 | cell_fall | typ | 93 | 0 | 0 | 0.942 |
-| cell_leakage_power | fast | 42 | 0 | 0 | 0.918 |
-| cell_leakage_power | slow | 42 | 0 | 0 | 0.950 |
-| cell_leakage_power | typ | 44 | 0 | 0 | 0.942 |
+| cell_leakage_power | fast | 42 | 0 | 2 | 0.918 |
+| cell_leakage_power | slow | 42 | 0 | 2 | 0.950 |
+| cell_leakage_power | typ | 44 | 0 | 2 | 0.942 |
 | cell_rise | fast | 48 | 0 | 0 | 0.945 |
 | cell_rise | slow | 48 | 0 | 0 | 0.940 |
 | cell_rise | typ | 95 | 0 | 0 | 0.934 |
@@ -83,9 +85,9 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | hold rise_constraint | fast | 4 | 1 | 0 | 0.954 |
 | hold rise_constraint | slow | 4 | 0 | 0 | 1.018 |
 | hold rise_constraint | typ | 8 | 0 | 0 | 0.944 |
-| leakage_power | fast | 181 | 0 | 1 | 1.241 |
-| leakage_power | slow | 180 | 0 | 1 | 1.000 |
-| leakage_power | typ | 213 | 0 | 3 | 1.001 |
+| leakage_power | fast | 181 | 0 | 4 | 0.818 |
+| leakage_power | slow | 180 | 0 | 4 | 1.001 |
+| leakage_power | typ | 213 | 0 | 5 | 0.997 |
 | min_pulse_width_high | fast | 3 | 0 | 0 | 0.982 |
 | min_pulse_width_high | slow | 3 | 0 | 0 | 0.991 |
 | min_pulse_width_high | typ | 3 | 0 | 0 | 0.976 |
