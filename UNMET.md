@@ -18,6 +18,5 @@ whose check no longer fails must leave the list (the test fails until it does).
 | crosscheck: rk_lbit typ pin rise_power | as above | 1.18 x (13.6 vs 11.6 fJ) | 11 (follow-up) |
 | crosscheck: rk_lgcp_1 typ pin rise_power | as above | 4.9 x (1.9 vs 0.39 fJ) | 11 (follow-up) |
 | crosscheck: rk_lgcp_1 fast pin rise_power | as above | 1.18 x (30.8 vs 26.2 fJ) | 11 (follow-up) |
-| crosscheck: rk_dfrbp_1 fast hold rise_constraint | hold between the 5 x 5 indices within 10 % (or 10 ps) of an independent search (P2, driven) | -101.9 vs -113.4 ps (11.5 ps) | 11 (follow-up: indices / search step) |
 | timing arcs of the precharged cells (rk_rdport, rk_rom0/1, rk_cam, rk_prech, rk_foot, rk_keep, rk_bout) and the adders | evaluation / precharge arcs, data setup / hold to REQ, pulse widths in the Liberty | none: checked by their own benches and the block's gate-level simulation only | 15 |
 | CI time on two cores | `.ci/run` on a clean clone under `taskset -c 0,1` within 25 min (room for twice the cells and corners within 60) | 44.6 min (2674 s: build 1861 s, tests 792 s; reports/ci.md); the same-time pair before / after: 53 / 48 min | 12 (follow-up: the leakage state writes of the dynamic cells, the block flows, one kit LVS run for all cells) |

@@ -31,9 +31,9 @@ merged GDS.
 
 | corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |
 |---|---|---|---|---|---|
-| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4621 | 0.0 | 1.37 nW |
-| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.043 | 0.0 | 111 nW |
-| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.1045 | 0.0 | 8.1 nW |
+| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4626 | 0.0 | 1.37 nW |
+| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0435 | 0.0 | 111 nW |
+| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.1121 | 0.0 | 8.1 nW |
 
 The dynamic cells (precharged lines, the adder) have no timing arcs through their
 precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation
@@ -43,8 +43,8 @@ and by the cells' own benches, not by STA.
 
 | activity | internal | switching | leakage | total |
 |---|---|---|---|---|
-| testbench (VCD of the routed-netlist simulation) | 851 uW | 891 uW | 1.35 nW | 1.74 mW |
-| OpenSTA default activity | 992 uW | 863 uW | 1.37 nW | 1.85 mW |
+| testbench (VCD of the routed-netlist simulation) | 851 uW | 894 uW | 1.35 nW | 1.75 mW |
+| OpenSTA default activity | 992 uW | 863 uW | 1.37 nW | 1.86 mW |
 
 ## Cells used (instances in the routed block, by master)
 

@@ -1,6 +1,6 @@
 # Independent check of the Liberty views (rukeep.crosscheck)
 
-`python -m rukeep.crosscheck` on the views in `views` and the netlists in `build`: 3269 checks, **11 faults**.
+`python -m rukeep.crosscheck` on the views in `views` and the netlists in `build`: 3269 checks, **10 faults**.
 
 The check shares no code with the characteriser: its own decks (full extracted RC netlists), stimulus (ideal ramps and, for at least one point of every arc, the extracted rk_inv_1 driving the pin), measurements from the waveforms, and searches.  Points lie between the table indices (geometric middles) and are compared with the Liberty's own interpolation at the slew the pin really saw.
 
@@ -23,12 +23,12 @@ What the check costs in time is measured with the rest of CI (reports/ci.md); he
 | cap | 29 | 172 |
 | clock | 24 | 24 |
 | comb | 44 | 117 |
-| constraint | 44 | 466 |
+| constraint | 44 | 476 |
 | function | 12 | 12 |
-| leakage | 391 | 38 |
-| pulse | 33 | 266 |
+| leakage | 390 | 38 |
+| pulse | 33 | 275 |
 | stepcheck | 4 | 4 |
-| **total** | 584 | 1105 |
+| **total** | 583 | 1124 |
 
 Time step: the largest step of a timing run is an eighth of its fastest input slew (2.5..15 ps), of a constraint / pulse search 20 ps.  The same benches (comb rk_inv_1, clock rk_dlhq_1) with half the step change by at most: charge 0.02%, delay 0.02%, energy 0.46%, transition 0.48%.
 
@@ -79,33 +79,33 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | function | fast | 5 | 0 | 0 | - |
 | function | slow | 5 | 0 | 0 | - |
 | function | typ | 5 | 0 | 0 | - |
-| hold fall_constraint | fast | 4 | 0 | 0 | 1.048 |
-| hold fall_constraint | slow | 4 | 0 | 0 | 1.048 |
-| hold fall_constraint | typ | 8 | 0 | 2 | 1.053 |
-| hold rise_constraint | fast | 4 | 1 | 0 | 0.954 |
-| hold rise_constraint | slow | 4 | 0 | 0 | 1.018 |
-| hold rise_constraint | typ | 8 | 0 | 0 | 0.944 |
+| hold fall_constraint | fast | 4 | 0 | 0 | 1.051 |
+| hold fall_constraint | slow | 4 | 0 | 0 | 1.052 |
+| hold fall_constraint | typ | 8 | 0 | 2 | 1.054 |
+| hold rise_constraint | fast | 4 | 0 | 0 | 0.900 |
+| hold rise_constraint | slow | 4 | 0 | 0 | 1.011 |
+| hold rise_constraint | typ | 8 | 0 | 0 | 0.942 |
 | leakage_power | fast | 181 | 0 | 4 | 0.818 |
 | leakage_power | slow | 180 | 0 | 4 | 1.001 |
-| leakage_power | typ | 213 | 0 | 5 | 0.997 |
-| min_pulse_width_high | fast | 3 | 0 | 0 | 0.982 |
-| min_pulse_width_high | slow | 3 | 0 | 0 | 0.991 |
-| min_pulse_width_high | typ | 3 | 0 | 0 | 0.976 |
-| min_pulse_width_low | fast | 3 | 0 | 0 | 1.046 |
-| min_pulse_width_low | slow | 3 | 0 | 0 | 0.976 |
-| min_pulse_width_low | typ | 3 | 0 | 0 | 1.019 |
+| leakage_power | typ | 213 | 0 | 5 | 1.002 |
+| min_pulse_width_high | fast | 3 | 0 | 0 | 0.976 |
+| min_pulse_width_high | slow | 3 | 0 | 0 | 1.009 |
+| min_pulse_width_high | typ | 3 | 0 | 0 | 0.982 |
+| min_pulse_width_low | fast | 3 | 0 | 0 | 1.039 |
+| min_pulse_width_low | slow | 3 | 0 | 0 | 0.979 |
+| min_pulse_width_low | typ | 3 | 0 | 0 | 1.022 |
 | pin fall_power | fast | 8 | 0 | 0 | 0.990 |
 | pin fall_power | slow | 8 | 0 | 0 | 0.985 |
 | pin fall_power | typ | 8 | 0 | 0 | 0.992 |
 | pin rise_power | fast | 8 | 1 | 0 | 1.130 |
 | pin rise_power | slow | 8 | 2 | 1 | 0.850 |
 | pin rise_power | typ | 8 | 2 | 0 | 1.140 |
-| recovery rise_constraint | fast | 1 | 0 | 0 | 1.027 |
-| recovery rise_constraint | slow | 1 | 0 | 0 | 0.999 |
+| recovery rise_constraint | fast | 1 | 0 | 0 | 1.023 |
+| recovery rise_constraint | slow | 1 | 0 | 0 | 0.994 |
 | recovery rise_constraint | typ | 2 | 0 | 0 | 0.991 |
-| removal rise_constraint | fast | 1 | 0 | 0 | 0.980 |
-| removal rise_constraint | slow | 1 | 0 | 0 | 1.038 |
-| removal rise_constraint | typ | 2 | 0 | 0 | 1.014 |
+| removal rise_constraint | fast | 1 | 0 | 0 | 0.968 |
+| removal rise_constraint | slow | 1 | 0 | 0 | 1.034 |
+| removal rise_constraint | typ | 2 | 0 | 0 | 1.019 |
 | rise_capacitance | fast | 40 | 0 | 0 | 0.943 |
 | rise_capacitance | slow | 40 | 0 | 0 | 0.933 |
 | rise_capacitance | typ | 88 | 0 | 0 | 0.941 |
@@ -116,11 +116,11 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | rise_transition | slow | 48 | 0 | 0 | 0.973 |
 | rise_transition | typ | 95 | 0 | 0 | 0.930 |
 | setup fall_constraint | fast | 4 | 0 | 0 | 1.051 |
-| setup fall_constraint | slow | 4 | 0 | 0 | 1.049 |
+| setup fall_constraint | slow | 4 | 0 | 0 | 1.048 |
 | setup fall_constraint | typ | 8 | 0 | 0 | 1.096 |
-| setup rise_constraint | fast | 4 | 0 | 0 | 1.065 |
-| setup rise_constraint | slow | 4 | 0 | 0 | 0.978 |
-| setup rise_constraint | typ | 8 | 0 | 0 | 1.048 |
+| setup rise_constraint | fast | 4 | 0 | 0 | 1.061 |
+| setup rise_constraint | slow | 4 | 0 | 0 | 0.974 |
+| setup rise_constraint | typ | 8 | 0 | 0 | 1.052 |
 | timing_sense | fast | 88 | 0 | 0 | - |
 | timing_sense | slow | 88 | 0 | 0 | - |
 | timing_sense | typ | 176 | 0 | 0 | - |
@@ -128,12 +128,11 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | timing_type | slow | 38 | 0 | 0 | - |
 | timing_type | typ | 56 | 0 | 0 | - |
 
-## Faults (11)
+## Faults (10)
 
 | cell | corner | entry | where | Liberty | measured | ratio / why |
 |---|---|---|---|---|---|---|
 | rk_dfrbp_1 | fast | fall_power | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 273.1 fJ | 236.2 fJ | 1.156 |
-| rk_dfrbp_1 | fast | hold rise_constraint | D rise_constraint vs CLK rising (P2, rk_inv_1) | -101.9 ps | -113.4 ps | 0.899 |
 | rk_dfrbp_1 | slow | energy balance | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 309.4 fJ | 230.8 fJ | 1.341 |
 | rk_dfrbp_1 | slow | fall_power | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 225 fJ | 150.3 fJ | 1.497 |
 | rk_dfrbp_1 | slow | pin rise_power | CLK rise (P2, rk_inv_1, data [0, 1]) | 15.88 fJ | 10.78 fJ | 1.473 |
