@@ -28,7 +28,8 @@ run is on one thread (the kit's ngspice 45 otherwise runs two OpenMP threads tha
 each other when runs share the cores).  The tests run one file per worker, `JOBS` workers, and
 print each file as it finishes.
 `make ci-cost` runs `.ci/run` on a clean clone of HEAD on two cores (`CI_CORES`) with a CPU
-meter and prints what each step cost (`reports/ci.md`).
+meter and prints what each step cost (`reports/ci.md`; `python -m rukeep.cicost table BEFORE AFTER`
+puts two such logs side by side, `python -m rukeep.cicost kinds LOG` gives the cells' CPU by kind).
 
 `make block` runs only the `rk_aon` block (OpenROAD-flow-scripts place and route from
 every cell, OpenSTA at three corners, gate-level simulation, kit DRC and LVS on the merged
@@ -59,7 +60,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/crosscheck/` | the independent check of the Liberty views (`python -m rukeep.crosscheck [--jobs N]`): no code shared with the characteriser; its own decks on the full extracted RC netlists (wires shorted by its own merge for DC runs and constraint searches), stimulus (ideal ramps and the extracted rk_inv_1 as a driver), searches and measurements, compared with the Liberty's own interpolation between the indices; `reports/crosscheck.md`, `tests/test_crosscheck.py` |
 | `rukeep/benches/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
 | `rukeep/platform.py`, `rukeep/block.py`, `block/` | the ORFS platform for rukeep made at build time from the installed ihp-sg13g2 platform plus `block/platform/` (site, tracks on the pin grid, Metal1 followpins as wide as the rails, taps, latch / clock-gate maps); the `rk_aon` block (`block/src`, testbench `block/tb`), its flow and checks, `reports/block.md`; the small block `rk_small` (`block/small`) through the same flow (`rukeep.block.DESIGNS`) |
-| `rukeep/build.py`, `rukeep/report.py`, `rukeep/cicost.py` | the build (parallel per cell), `reports/cells.md`, and the CPU meter of `make ci-cost` (`reports/ci.md`) |
+| `rukeep/build.py`, `rukeep/jobs.py`, `rukeep/report.py`, `rukeep/cicost.py` | the build (parallel per cell), the one pool of running programs, `reports/cells.md`, and the CPU meter of `make ci-cost` (`reports/ci.md`) |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
 
 ## Sign-off (what "a cell counts" means here)
