@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rk_add2_cfar: two-bit dynamic adder, dual-rail carry (shared/refs/000_9e20d223847e5ee4.txt Sec. 2.2, 3.2); carry transistors next to the Req footer. Dynamic nodes x_* precharged on Req low, evaluated through footer NF_*; weak keeper PK_*; s0=~x_s0, s1=~x_s1, co_t=~x_co_t, co_f=~x_co_f} 0 -120 0 0 0.3 0.3 {}
+T {rk_add2_cfar: two-bit dynamic adder, dual-rail carry (Low Energy Asynchronous Architectures, Sec. 2.2 and 3.2); carry transistors next to the Req footer. Dynamic nodes x_* precharged on Req low, evaluated through footer NF_*; weak keeper PK_*; s0=~x_s0, s1=~x_s1, co_t=~x_co_t, co_f=~x_co_f} 0 -120 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=a0}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=b0}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=a1}

@@ -618,7 +618,7 @@ def render_report(res: dict) -> str:
          "extracted) and fails if any vector's energy, delay or result differs from its value in `reports/adder.json`",
          "(rukeep.benches.adder.step).",
          "",
-         "The cell of `shared/refs/000_9e20d223847e5ee4.txt` (Sections 2.2, 3 and 3.2), built twice from the same",
+         "The cell of Low Energy Asynchronous Architectures (Sec. 2.2, 3 and 3.2), built twice from the same",
          "transistors: `rk_add2_cfar` (carry transistors next to the Req footer, the reference, = 1) and",
          "`rk_add2_cnear` (carry transistors next to the precharged node).  Bench: four cells in a ripple",
          f"(8 bits), {res['cload_fF']:g} fF on every output, the {n} vectors of `tests/cases/adder_vectors.txt`",

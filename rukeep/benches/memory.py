@@ -868,7 +868,7 @@ def _cells_section(res: dict) -> list:
          "",
          "## Cells and design choices",
          "",
-         "Energy rules of `shared/refs/000_9e20d223847e5ee4.txt` Section 3: an NMOS Req footer gates evaluation, a keeper "
+         "Energy rules of Low Energy Asynchronous Architectures, Sec. 3: an NMOS Req footer gates evaluation, a keeper "
          "sits on the precharged node, the latest-arriving signal is next to the precharged node, dual-rail only where "
          "completion must be detected. The same text is on each cell's schematic.",
          "",
