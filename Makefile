@@ -20,7 +20,7 @@ PEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 PEXVENV := build/pexvenv
 KPEX_PIN := klayout-pex==0.6.12
 
-.PHONY: all library block test clean spec ci-cost
+.PHONY: all library block test clean spec cases ci-cost
 
 all: library
 
@@ -54,6 +54,14 @@ spec:
 	rm -rf tests/fixtures/spec
 	cp -r $(SPEC_SRC) tests/fixtures/spec
 	chmod -R u+w tests/fixtures/spec
+
+# the cases with known answers: tests/fixtures/cases/ is a copy of ../shared/cases/ (never edited; .ci/run
+# checks they are equal where ../shared is beside the checkout); the tests run each one
+CASES_SRC ?= ../shared/cases
+cases:
+	rm -rf tests/fixtures/cases
+	cp -r $(CASES_SRC) tests/fixtures/cases
+	chmod -R u+w tests/fixtures/cases
 
 # what CI costs per step (reports/ci.md): .ci/run on a clean clone of HEAD, pinned to CI_CORES, with the
 # CPU meter of rukeep/cicost.py in the clone's venv; the log and the table land in build/ci-cost/

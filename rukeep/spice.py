@@ -88,7 +88,10 @@ def fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
-def header(title: str, corner, options: str | None = ".option reltol=1e-3", models: Path | None = None) -> str:
+OPTIONS = ".option reltol=1e-3"      # a bench's solver options unless it names its own
+
+
+def header(title: str, corner, options: str | None = OPTIONS, models: Path | None = None) -> str:
     """Title, the corner's models and temperature, and the bench's options (None or "": no
     options line).  models: a model folder of the bench's own (the adder's copy of the kit's
     models) instead of the kit's, which .spiceinit puts on the search path."""

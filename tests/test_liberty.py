@@ -21,7 +21,13 @@ from test_lef import differences, git_head
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = library.cell_names()
 CORNERS = list(corners.SIGNOFF.values())
-TOL = 0.10
+TOL = 0.10          # the table against a re-simulated arc: within 10 % ...
+FLOOR_NS = 0.002    # ... or 2 ps (a delay of a few ps after a 3.2 ns ramp: 10 % of it is below 1 ps)
+
+
+def within(value: float, ref: float, tol: float, floor: float = FLOOR_NS) -> bool:
+    """|value - ref| at most tol x |ref|, or at most floor (ns)."""
+    return abs(value - ref) <= max(tol * abs(ref), floor) * (1 + 1e-9)
 
 
 def committed(c):
@@ -68,30 +74,39 @@ def timing_cells():
     return [n for n in NAMES if _comb_arcs(n)]
 
 
-def check_point(name: str) -> dict:
-    """The cell's first combinational arc, at typ, at the geometric middle of slew
-    indices 3-4 and load indices 3-4."""
+def check_points(name: str) -> list:
+    """The cell's first combinational arc, at typ, at two points: the geometric middle of slew
+    indices 3-4 and load indices 3-4 ("mid"), and the tables' corner of the slowest input and the
+    lightest load ("edge": where a buffered output's fast edge follows a slow ramp)."""
     ch = json.loads(C.char_path(BUILD / "cells" / name, "typ").read_text())
     a = _comb_arcs(name)[0]
-    slew = _mid(ch["slews"][3], ch["slews"][4])
-    load = _mid(ch["loads"][3], ch["loads"][4])
-    return {"arc": a, "slew": slew, "load": load}
+    return [{"arc": a, "where": "mid", "slew": _mid(ch["slews"][3], ch["slews"][4]),
+             "load": _mid(ch["loads"][3], ch["loads"][4])},
+            {"arc": a, "where": "edge", "slew": ch["slews"][-1], "load": ch["loads"][0]}]
+
+
+FINER = 4      # the re-simulation's last run is on a time step this many times finer than the tables'
 
 
 @pytest.fixture(scope="module")
 def resimulated(views, tmp_path_factory):
+    """{cell: [point]}: each check point re-simulated on the full RC netlist and on the lumped one
+    the tables come from, both on FINER times the step the tables' rules accept."""
     names = timing_cells()
     work = BUILD / "test" / "resim"
 
     def one(n):
-        p = check_point(n)
-        a = p["arc"]
-        args = (n, BUILD / "cells" / n, corners.SIGNOFF["typ"], a["input"], a["output"], a["side"],
-                a["sense"], p["slew"], p["load"])
-        m = C.resimulate(*args, work / n)                  # the full extracted RC netlist
-        lumped = C.resimulate(*args, work / n / "lumped",   # the one the tables come from
-                              netlist=C.sim_netlist(n, BUILD / "cells" / n, BUILD / "cells" / n / "pex" / f"{n}.spice"))
-        return n, {**p, "measured": m, "lumped": lumped}
+        out = []
+        for p in check_points(n):
+            a = p["arc"]
+            args = (n, BUILD / "cells" / n, corners.SIGNOFF["typ"], a["input"], a["output"], a["side"],
+                    a["sense"], p["slew"], p["load"])
+            w = work / n / p["where"]
+            m = C.resimulate(*args, w, finer=FINER)                  # the full extracted RC netlist
+            lumped = C.resimulate(*args, w / "lumped", finer=FINER,  # the one the tables come from
+                                  netlist=C.sim_netlist(n, BUILD / "cells" / n, BUILD / "cells" / n / "pex" / f"{n}.spice"))
+            out.append({**p, "measured": m, "lumped": lumped})
+        return n, out
 
     with ThreadPoolExecutor(max_workers=4) as ex:
         return dict(ex.map(one, names))
@@ -109,7 +124,7 @@ def arc_faults(lib_text: str, name: str, point: dict) -> list:
     faults = []
     for k, v in point["measured"].items():
         t = liberty.bilinear(arcs[0]["tables"][k], point["slew"], point["load"])
-        if abs(t - v) > TOL * abs(v):
+        if not within(t, v, TOL):
             faults.append(f"{name}: {a['input']} -> {a['output']} {k} at slew {point['slew']:.4g} ns, "
                           f"load {point['load']:.4g} pF: table {t:.4g} ns, simulated {v:.4g} ns "
                           f"({(t / v - 1) * 100:+.1f} %)")
@@ -117,26 +132,28 @@ def arc_faults(lib_text: str, name: str, point: dict) -> list:
 
 
 WIRE_R_TOL = 0.02     # shorting a cell's wire resistors (characterise.sim_netlist) may move a delay this much
+                      # (or FLOOR_NS: rk_a21oi_1's -11 ps delay after a 3.2 ns ramp moves by 1.6 ps)
 
 
 def wire_r_faults(name: str, point: dict) -> list:
     """The same arc point on the full RC netlist and on the lumped one the tables use."""
     return [f"{name}: {k}: RC netlist {v:.4g} ns, lumped {point['lumped'][k]:.4g} ns "
             f"({(point['lumped'][k] / v - 1) * 100:+.2f} %)"
-            for k, v in point["measured"].items() if abs(point["lumped"][k] - v) > WIRE_R_TOL * abs(v)]
+            for k, v in point["measured"].items() if not within(point["lumped"][k], v, WIRE_R_TOL)]
 
 
 def test_shorted_wire_resistors_move_no_delay_beyond_2_percent(resimulated):
-    faults = [f for n in sorted(resimulated) for f in wire_r_faults(n, resimulated[n])]
-    worst = max(abs(p["lumped"][k] / v - 1) for p in resimulated.values() for k, v in p["measured"].items())
+    pts = [p for n in sorted(resimulated) for p in resimulated[n]]
+    faults = [f for n in sorted(resimulated) for p in resimulated[n] for f in wire_r_faults(n, p)]
+    worst = max(abs(p["lumped"][k] / v - 1) for p in pts for k, v in p["measured"].items())
     print(f"largest RC vs lumped difference: {worst * 100:.2f} %")
-    assert faults == []
+    assert faults == [], "\n".join(faults)
 
 
 def test_wire_r_check_catches_a_netlist_with_wrong_capacitors(resimulated, work):
     # a lumped netlist whose extracted capacitances came out 10x too large must be caught
     n = "rk_inv_1"
-    p = resimulated[n]
+    p = resimulated[n][0]
     src = C.sim_netlist(n, BUILD / "cells" / n, BUILD / "cells" / n / "pex" / f"{n}.spice")
     bad = work / f"{n}_10x_c.spice"
     lines = []
@@ -149,7 +166,7 @@ def test_wire_r_check_catches_a_netlist_with_wrong_capacitors(resimulated, work)
     bad.write_text("\n".join(lines) + "\n")
     a = p["arc"]
     m = C.resimulate(n, BUILD / "cells" / n, corners.SIGNOFF["typ"], a["input"], a["output"], a["side"],
-                     a["sense"], p["slew"], p["load"], work / "10x_c", netlist=bad)
+                     a["sense"], p["slew"], p["load"], work / "10x_c", netlist=bad, finer=FINER)
     assert wire_r_faults(n, {**p, "lumped": m})
 
 
@@ -161,10 +178,11 @@ def test_every_timed_cell_has_a_check_point():
 
 
 @pytest.mark.parametrize("name", TIMED)
-def test_arc_resimulated_between_indices_matches_table(resimulated, name):
+def test_arc_resimulated_at_middle_and_edge_matches_table(resimulated, name):
     assert name in resimulated, f"{name} has no re-simulated arc"
     text = committed(CORNERS[0]).read_text()
-    assert arc_faults(text, name, resimulated[name]) == []
+    faults = [f for p in resimulated[name] for f in arc_faults(text, name, p)]
+    assert faults == [], "\n".join(faults)
 
 
 def _halve_checked_delay(text: str, name: str, arc: dict) -> str:
@@ -190,12 +208,42 @@ def _halve_checked_delay(text: str, name: str, arc: dict) -> str:
     raise AssertionError(f"{name}: no timing group for {arc['input']} when {when}")
 
 
+@pytest.mark.parametrize("tol", [TOL, WIRE_R_TOL])
+@pytest.mark.parametrize("ref", [0.5, -0.5, 0.011, -0.011])
+def test_gates_at_and_just_past_their_limits(tol, ref):
+    """Each gate (the table within TOL, the lumped netlist within WIRE_R_TOL; or FLOOR_NS) passes at
+    its limit and fails just past it, above and below, by its relative term (0.5 ns) and by its
+    floor (11 ps)."""
+    lim = max(tol * abs(ref), FLOOR_NS)
+    assert within(ref + lim, ref, tol) and within(ref - lim, ref, tol)
+    assert not within(ref + lim * 1.001, ref, tol) and not within(ref - lim * 1.001, ref, tol)
+
+
+def test_arc_check_catches_one_entry_just_past_its_limit(resimulated):
+    """One entry of one point 1 % past the limit (above, then below) while every other stays
+    good: the check names that entry alone."""
+    text = committed(CORNERS[0]).read_text()
+    name = "rk_inv_1"
+    for p in resimulated[name]:
+        good = arc_faults(text, name, p)
+        assert good == []
+        k = sorted(p["measured"])[0]
+        a = p["arc"]
+        arc = [x for x in liberty.cell_arcs(liberty.parse_liberty(text), name) if x["related_pin"] == a["input"]][0]
+        t = liberty.bilinear(arc["tables"][k], p["slew"], p["load"])
+        for sign in (1, -1):
+            # the measured value that puts the table just past its limit on this side
+            v = t / (1 + sign * TOL * 1.01) if abs(t) * TOL > FLOOR_NS else t - sign * FLOOR_NS * 1.01
+            bad = arc_faults(text, name, {**p, "measured": {**p["measured"], k: v}})
+            assert len(bad) == 1 and f" {k} at " in bad[0], (p["where"], sign, bad)
+
+
 def test_arc_check_catches_a_halved_delay(resimulated):
     text = committed(CORNERS[0]).read_text()
     for name in sorted(resimulated):
-        bad = _halve_checked_delay(text, name, resimulated[name]["arc"])
-        faults = arc_faults(bad, name, resimulated[name])
-        assert faults, f"{name}: a Liberty with a delay table halved passed the check"
+        bad = _halve_checked_delay(text, name, resimulated[name][0]["arc"])
+        for p in resimulated[name]:
+            assert arc_faults(bad, name, p), f"{name}: a Liberty with a delay table halved passed at {p['where']}"
 
 
 # --------------------------------------------------------------------------- 5d (OpenSTA)

@@ -10,9 +10,12 @@
   side assignment and each of the 7 x 7 (input slew, load) points an `alter`ed
   input ramp rises and falls once; `.meas` gives delay (50 % -> 50 %), output
   transition (20 % -> 80 %), the charge drawn from VDD in each half and the
-  charge drawn from the input source.  A point whose output has not settled to
+  charge drawn from the input source (solved with TABLE_OPTIONS: bench.py).  A point
+  whose output has not settled to
   within 2 % of its rail at the end of its half is run again with four times the
-  settling time (up to three times); after that the cell fails with its name.
+  settling time, and one with an output edge solved on fewer than EDGE_POINTS time
+  points with fine time points around that edge (bench.py: Plan), up to three times;
+  after that the cell fails with its name.
 * Internal energy of an output transition = energy from VDD in that half, less
   C_load V^2 for a rising output (the energy that ends up in, or passes through,
   the load is the tool's switching power, 1/2 C V^2 per toggle), less the static
@@ -28,8 +31,9 @@ from .. import spice
 from ..corners import Corner
 from ..expr import evaluate, parse_function, support
 from ..spice import fmt
-from .bench import (LOADS, RETRIES, SETTLE_TOL, SLEW_HI, SLEW_LO, SLEWS, T0, TSTEP_FRACTION, CharError, Dut,
-                    caps, empty_tables, full_ramp, settle_guess)
+from .bench import (BREAK_SOURCE, LOADS, RETRIES, SETTLE_TOL, SLEWS, T0, TABLE_OPTIONS, CharError, Dut, Plan,
+                    breakpoint_alter,
+                    caps, edge_lines, edge_times, empty_tables, full_ramp, settle_guess)
 from .netlists import cell_netlist, pin_directions, subckt_ports
 
 
@@ -60,11 +64,11 @@ def find_arcs(name: str, functions: dict, inputs: list) -> list:
 
 
 def timing_deck(dut: Dut, pin: str, points: list) -> str:
-    """points: [(key, side, outputs[(out, sense)], slew ns, load pF, settle ns)]."""
+    """points: [(key, side, outputs[(out, sense)], slew ns, load pF, Plan)]."""
     V, ports, dirs = dut.V, dut.ports, dut.dirs
     node = dut.nodes()
-    lines = [spice.header(f"rukeep timing {dut.name} {dut.corner.name} pin {pin}", dut.corner),
-             f".include {dut.netlist}", f"VDD vdd 0 {fmt(V)}"]
+    lines = [spice.header(f"rukeep timing {dut.name} {dut.corner.name} pin {pin}", dut.corner, TABLE_OPTIONS),
+             f".include {dut.netlist}", f"VDD vdd 0 {fmt(V)}", *BREAK_SOURCE]
     for p in dut.inputs:
         lines.append(f"VIN_{p} {node[p]} 0 " + ("pwl(0 0 1 0)" if p == pin else "0"))
     outs = dut.outputs
@@ -72,30 +76,38 @@ def timing_deck(dut: Dut, pin: str, points: list) -> str:
         lines.append(f"CL_{o} {node[o]} 0 1f")
     lines.append("XDUT " + " ".join(node[p] for p in ports) + f" {dut.name}")
     lines.append(".control")
-    for key, side, souts, slew, load, settle in points:
-        lines += _point_lines(dut, node, pin, key, side, souts, slew, load, settle)
+    for key, side, souts, slew, load, plan in points:
+        lines += _point_lines(dut, node, pin, key, side, souts, slew, load, plan)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def point_times(slew: float, settle: float) -> tuple:
+    """ns: (first edge, second edge, end) of a timing_deck point."""
+    t0 = T0 * 1e9
+    t1 = t0 + full_ramp(slew) + settle
+    return t0, t1, t1 + full_ramp(slew) + settle
+
+
 def _point_lines(dut: Dut, node: dict, pin: str, key: str, side: dict, souts: list, slew: float,
-                 load: float, settle: float) -> list:
+                 load: float, plan: Plan) -> list:
     """One point of timing_deck: the input rises at T0 and falls at t1, each edge followed by
-    `settle` ns; delays, transitions, the outputs' levels at the end of each half, and the
-    charges from VDD and the input source in each half."""
+    plan.settle ns; delays, transitions, the outputs' levels at the end of each half, and the
+    charges from VDD and the input source in each half; the largest time step (the record's
+    `step`, ns) and the plan's windows of time points."""
     V = dut.V
     vi = f"v({node[pin]})"
     full = full_ramp(slew)
-    t0 = T0 * 1e9
-    t1 = t0 + full + settle
-    tend = t1 + full + settle
+    t0, t1, tend = point_times(slew, plan.settle)
+    step = plan.largest_step(tend)
     lines = [f"alter VIN_{p} dc = {fmt(V * side.get(p, 0))}" for p in dut.inputs if p != pin]
     lines.append(f"alter @VIN_{pin}[pwl] = [ 0 0 {fmt(t0)}n 0 {fmt(t0 + full)}n {fmt(V)} "
                  f"{fmt(t1)}n {fmt(V)} {fmt(t1 + full)}n 0 ]")
+    lines.append(breakpoint_alter(plan.windows, tend))
     for o in dut.outputs:
         lines.append(f"alter CL_{o} = {fmt(load)}p")
-    lines.append(f"tran {fmt(tend * TSTEP_FRACTION)}n {fmt(tend)}n")
-    rec = [f"R key={key} t1={fmt(t1 * 1e-9)} tend={fmt(tend * 1e-9)}"]
+    lines.append(f"tran {fmt(step)}n {fmt(tend)}n")
+    rec = [f"R key={key} t1={fmt(t1 * 1e-9)} tend={fmt(tend * 1e-9)} step={fmt(step)}"]
     m = [f"meas tran qv1 integ i(VDD) from=0 to={fmt(t1)}n",
          f"meas tran qv2 integ i(VDD) from={fmt(t1)}n to={fmt(tend)}n",
          f"meas tran qi1 integ i(VIN_{pin}) from=0 to={fmt(t1)}n",
@@ -105,16 +117,13 @@ def _point_lines(dut: Dut, node: dict, pin: str, key: str, side: dict, souts: li
         vo = f"v({node[o]})"
         d1, d2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
         for h, (td, idir, odir) in enumerate(((t0, "rise", d1), (t1, "fall", d2)), 1):
-            lo, hi = SLEW_LO * V, SLEW_HI * V
-            a, b = (lo, hi) if odir == "rise" else (hi, lo)
             m.append(f"meas tran d{h}_{k} trig {vi} val={fmt(V / 2)} td={fmt(td)}n {idir}=1 "
                      f"targ {vo} val={fmt(V / 2)} td={fmt(td)}n {odir}=1")
-            m.append(f"meas tran s{h}_{k} trig {vo} val={fmt(a)} td={fmt(td)}n {odir}=1 "
-                     f"targ {vo} val={fmt(b)} td={fmt(td)}n {odir}=1")
+            m += edge_lines(f"s{h}_{k}", vo, V, odir == "rise", td)
         m.append(f"meas tran vo1_{k} find {vo} at={fmt(t1)}n")
         m.append(f"meas tran vo2_{k} find {vo} at={fmt(tend - 0.001)}n")
         rec.append(f"d1_{k}=$&d1_{k} d2_{k}=$&d2_{k} s1_{k}=$&s1_{k} s2_{k}=$&s2_{k} "
-                   f"vo1_{k}=$&vo1_{k} vo2_{k}=$&vo2_{k}")
+                   f"n_s1_{k}=$&n_s1_{k} n_s2_{k}=$&n_s2_{k} vo1_{k}=$&vo1_{k} vo2_{k}=$&vo2_{k}")
     return lines + m + ['echo "' + " ".join(rec) + '"', "destroy all"]
 
 
@@ -124,7 +133,7 @@ def point_ok(r: dict, souts: list, V: float) -> bool:
     if r is None:
         return False
     for k, (o, sense) in enumerate(souts):
-        for f in ("d1", "d2", "s1", "s2", "vo1", "vo2"):
+        for f in ("d1", "d2", "s1", "s2", "n_s1", "n_s2", "vo1", "vo2"):
             if not isinstance(r.get(f"{f}_{k}"), float):
                 return False
         hi1 = sense == "positive_unate"
@@ -137,36 +146,50 @@ def point_ok(r: dict, souts: list, V: float) -> bool:
     return True
 
 
+def point_edges(souts: list, slew: float, settle: float) -> list:
+    """The output edges of a timing_deck point: [(transition field, delay field, time in ns of the
+    input's 50 % point the delay starts from)]."""
+    t0, t1, _ = point_times(slew, settle)
+    half = full_ramp(slew) / 2
+    return [(f"s{h}_{k}", f"d{h}_{k}", t + half) for k in range(len(souts)) for h, t in ((1, t0), (2, t1))]
+
+
+def next_plan(r: dict, souts: list, V: float, slew: float, plan: Plan) -> tuple:
+    """(the plan of a timing_deck point's next run, why), or (None, "") where its record is final:
+    measured, settled and every output edge resolved (Plan.next)."""
+    ok = point_ok(r, souts, V)
+    return plan.next(ok, edge_times(r, point_edges(souts, slew, plan.settle)) if ok else [])
+
+
 def _run_pin(dut: Dut, pin: str, groups: list, work: Path) -> dict:
-    """Every (group, slew, load) point of one input pin, with the settle-and-retry rule:
-    {"g_i_j": record}."""
+    """Every (group, slew, load) point of one input pin, each run until its record is final
+    (next_plan: the settle-and-retry rule and the edge rule): {"g_i_j": record}."""
     drv, loads = dut.drive, dut.loads
     todo = {}
     for g, (side, souts) in enumerate(groups):
         for i, s in enumerate(SLEWS):
             for j, c in enumerate(loads):
-                todo[f"{g}_{i}_{j}"] = (g, i, j, s, c, settle_guess(s, c, drv))
-    done = {}
+                todo[f"{g}_{i}_{j}"] = (g, i, j, Plan(settle_guess(s, c, drv)))
+    done, why = {}, {}
     for attempt in range(RETRIES + 1):
-        pts = [(k, groups[g][0], groups[g][1], s, c, st) for k, (g, i, j, s, c, st) in todo.items()]
+        pts = [(k, *groups[g], SLEWS[i], loads[j], plan) for k, (g, i, j, plan) in todo.items()]
         out = spice.run(timing_deck(dut, pin, pts), work / f"{pin}_{attempt}",
                         f"{dut.name} {dut.corner.name} pin {pin}")
         recs = {r["key"]: r for r in spice.records(out)}
         again = {}
-        for k, t in todo.items():
-            r = recs.get(k)
-            if point_ok(r, groups[t[0]][1], dut.V):
-                done[k] = r
+        for k, (g, i, j, plan) in todo.items():
+            nxt, why[k] = next_plan(recs.get(k), groups[g][1], dut.V, SLEWS[i], plan)
+            if nxt is None:
+                done[k] = recs[k]
             else:
-                again[k] = t[:5] + (t[5] * 4,)
+                again[k] = (g, i, j, nxt)
         todo = again
         if not todo:
             return done
     k = sorted(todo)[0]
     g, i, j = todo[k][:3]
-    raise CharError(f"{dut.name}: {dut.corner.name}: arc {pin} -> {groups[g][1]} side {groups[g][0]} did not "
-                    f"settle or measure at slew {SLEWS[i]} ns, load {loads[j]} pF "
-                    f"after {RETRIES} retries ({work})")
+    raise CharError(f"{dut.name}: {dut.corner.name}: arc {pin} -> {groups[g][1]} side {groups[g][0]} {why[k]} "
+                    f"at slew {SLEWS[i]} ns, load {loads[j]} pF after {RETRIES} retries ({work})")
 
 
 def _group_tables(dut: Dut, g: int, side: dict, souts: list, done: dict, p0: float, p1: float) -> dict:
@@ -241,21 +264,29 @@ def comb_timing(dut: Dut, functions: dict, leak: dict, work: Path) -> tuple:
 
 
 def resimulate(name: str, out_dir: Path, corner: Corner, pin: str, output: str, side: dict, sense: str,
-               slew: float, load: float, work: Path, netlist: Path = None) -> dict:
-    """One arc at one (slew ns, load pF) point, by the same bench as the tables:
+               slew: float, load: float, work: Path, netlist: Path = None, finer: float = 1.0) -> dict:
+    """One arc at one (slew ns, load pF) point, by the same bench and rules as the tables:
     {cell_rise, cell_fall, rise_transition, fall_transition} in ns.  On the full
-    extracted RC netlist unless `netlist` is given (the tables use sim_netlist)."""
+    extracted RC netlist unless `netlist` is given (the tables use sim_netlist).  finer > 1: the
+    point's last run is on one largest time step throughout, `finer` times finer than the
+    finest the rules accepted (a check that they converge)."""
     netlist = netlist or cell_netlist(name, out_dir)[0]
     dirs = pin_directions((Path(out_dir) / f"{name}.spice").read_text(), name)
     dut = Dut(name, netlist, subckt_ports(netlist.read_text(), name), dirs, corner)
-    settle = settle_guess(slew, load, dut.drive)   # as the table bench: the run length sets the step
-    for attempt in range(RETRIES + 1):
-        deck = timing_deck(dut, pin, [("p", side, [(output, sense)], slew, load, settle)])
+    souts = [(output, sense)]
+    plan, why = Plan(settle_guess(slew, load, dut.drive)), ""    # as the table bench
+    for attempt in range(RETRIES + 2):
+        deck = timing_deck(dut, pin, [("p", side, souts, slew, load, plan)])
         recs = spice.records(spice.run(deck, Path(work) / f"re_{attempt}", f"{name} {corner.name} {pin}"))
         r = recs[0] if recs else None
-        if point_ok(r, [(output, sense)], corner.vdd):
+        nxt, why = next_plan(r, souts, corner.vdd, slew, plan)
+        if nxt is None and finer > 1:
+            fine = min([w.step for w in plan.windows] + [r["step"]]) / finer
+            nxt, why, finer = Plan(plan.settle, (), fine), "runs again on a finer step", 1.0
+        if nxt is None:
             first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
             return {f"cell_{first}": r["d1_0"] * 1e9, f"{first}_transition": r["s1_0"] * 1e9,
                     f"cell_{second}": r["d2_0"] * 1e9, f"{second}_transition": r["s2_0"] * 1e9}
-        settle *= 4
-    raise CharError(f"{name}: {corner.name}: arc {pin} -> {output} did not settle at slew {slew}, load {load}")
+        plan = nxt
+    raise CharError(f"{name}: {corner.name}: arc {pin} -> {output} {why} at slew {slew}, load {load} "
+                    f"after {RETRIES} retries")

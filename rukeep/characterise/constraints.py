@@ -59,6 +59,7 @@ import itertools
 import math
 from pathlib import Path
 
+from .. import spice
 from ..spice import fmt
 from .bench import LOADS, SLEWS, TSTEP_FRACTION, CharError, Dut, full_ramp, ramp
 from .seqbench import expect, prep, run_seq_points
@@ -96,6 +97,11 @@ T_QUIET = 2.6       # ns: the prelude's stored value has settled
 T_EDGES = 3.0
 TAIL = TEND - TC - full_ramp(SLEWS[-1]) / 2
 STEP = TEND * TSTEP_FRACTION
+# the searches solve with the default options and STEP, not the table benches' (bench.TABLE_OPTIONS):
+# each run is judged against a reference run of the same bench, and rk_dlhq_1's setup and hold
+# tables and pulse width at typ searched on STEP / 4 moved by 11.7 ps at most (1.7 %), two or three
+# CONSTRAINT_RES steps, where the default options' table benches moved a transition by up to 59 %
+SEARCH_OPTIONS = spice.OPTIONS
 SHARE_GAP = 1.0     # ns: a reference run stands for another that is the same transient until this
                     # long after its output crossed (reference: rk_lbit, typ, data slew 3.2 ns: the
                     # same delay to 0.01 ps with the other's clock closing 2 ns after the crossing,
@@ -473,7 +479,7 @@ class ConstraintSearch:
             pts.append(("{}_{}_{}_{}".format(*key), w, self.load, tend, meas, fields, STEP))
         recs = {r["key"]: r for r in run_seq_points(dut, pts, f"rukeep {dut.name} constraints",
                                                     self.work / f"constraint_{label}",
-                                                    f"{dut.name} {dut.corner.name} constraints")}
+                                                    f"{dut.name} {dut.corner.name} constraints", SEARCH_OPTIONS)}
         out = {}
         for key in taus:
             want, m, te = info_[key]

@@ -8,11 +8,11 @@ from pathlib import Path
 
 from ..expr import support
 from ..spice import fmt
-from .bench import (LOADS, SETTLE_TOL, SLEW_HI, SLEW_LO, SLEWS, CharError, Dut, caps, empty_tables, full_ramp,
-                    ramp, settle_guess)
+from .bench import (LOADS, SETTLE_TOL, SLEWS, CharError, Dut, caps, edge_lines, empty_tables, full_ramp, ramp,
+                    settle_guess)
 from .comb import characterise_pin, find_arcs
 from .constraints import constraints
-from .seqbench import direct_outputs, edge_step, expect, prep, seq_spec, settle_points, table_points
+from .seqbench import direct_outputs, first_step, expect, prep, seq_spec, settle_points, table_points
 
 
 # --------------------------------------------------------------------------- the clock pin's own energy
@@ -64,7 +64,7 @@ def clock_pin_energy(dut: Dut, sp: dict, work: Path, p_mean: float) -> tuple:
 
     def point(key, st):
         w, tend, meas, ex = _pin_energy_bench(dut, sp, key[0], key[1], st)
-        return w, load, tend, meas, ex, edge_step(SLEWS[key[0]], load, drv)
+        return w, load, tend, meas, ex, first_step(SLEWS[key[0]], load, drv), []
 
     def unmoved(key, r, ex):          # no output left its level at either edge
         return all(abs(r[f"va_{k}"] - V * wa) <= SETTLE_TOL * V and abs(r[f"vb_{k}"] - V * wb) <= SETTLE_TOL * V
@@ -137,10 +137,10 @@ def gated_arcs(dut: Dut, sp: dict, work: Path, leak: dict, pin_e: dict) -> tuple
 def _clock_bench(V: float, sp: dict, s: float, c: float, st: float) -> tuple:
     """The capture (opening) edge at slew s stores 1 (the IQ output rises), then, after an
     inactive pulse and new data, stores 0: delays and transitions of every direct output at
-    both edges, their levels after each, and the charge from VDD over each edge."""
+    both edges, their levels after each, and the charge from VDD over each edge; the output edges
+    (settle_points)."""
     clk, act, q = sp["clk"], sp["act"], sp["q"]
     edge = "rise" if act else "fall"
-    lo, hi = SLEW_LO * V, SLEW_HI * V
     full = full_ramp(s)
     pre = prep(sp, 0)
     t0 = 2.3 + st + full / 2        # after the stored value has settled
@@ -154,16 +154,15 @@ def _clock_bench(V: float, sp: dict, s: float, c: float, st: float) -> tuple:
     for k, o in enumerate(direct_outputs(sp)):
         r1, r2 = ("rise", "fall") if o == q else ("fall", "rise")
         for h, (t, r) in enumerate(((t0, r1), (t1, r2)), 1):
-            a_, b_ = (lo, hi) if r == "rise" else (hi, lo)
-            meas += [f"meas tran d{h}_{k} trig {{v_{clk}}} val={fmt(V / 2)} td={fmt(t - full)}n {edge}=1 "
-                     f"targ {{v_{o}}} val={fmt(V / 2)} td={fmt(t - full)}n {r}=1",
-                     f"meas tran s{h}_{k} trig {{v_{o}}} val={fmt(a_)} td={fmt(t - full)}n {r}=1 "
-                     f"targ {{v_{o}}} val={fmt(b_)} td={fmt(t - full)}n {r}=1"]
+            meas.append(f"meas tran d{h}_{k} trig {{v_{clk}}} val={fmt(V / 2)} td={fmt(t - full)}n {edge}=1 "
+                        f"targ {{v_{o}}} val={fmt(V / 2)} td={fmt(t - full)}n {r}=1")
+            meas += edge_lines(f"s{h}_{k}", f"{{v_{o}}}", V, r == "rise", t - full)
         meas += [f"meas tran vo1_{k} find {{v_{o}}} at={fmt(ta)}n",
                  f"meas tran vo2_{k} find {{v_{o}}} at={fmt(tend - 0.001)}n"]
     meas += [f"meas tran qv1 integ i(VDD) from={fmt(t0 - full)}n to={fmt(ta)}n",
              f"meas tran qv2 integ i(VDD) from={fmt(t1 - full)}n to={fmt(tend)}n"]
-    return w, tend, meas, (ta - (t0 - full), tend - (t1 - full))
+    edges = [(f"s{h}_{k}", f"d{h}_{k}", t) for k in range(len(direct_outputs(sp))) for h, t in ((1, t0), (2, t1))]
+    return w, tend, meas, (ta - (t0 - full), tend - (t1 - full)), edges
 
 
 def _clock_tables(dut: Dut, sp: dict, k: int, done: dict, p_mean: float, pin_e: dict) -> dict:
@@ -226,10 +225,10 @@ def clock_arcs(dut: Dut, sp: dict, work: Path, p_mean: float, pin_e: dict) -> li
 
 def _control_bench(V: float, sp: dict, cp: str, ca: int, new: int, s: float, c: float, st: float) -> tuple:
     """Clear / preset pin cp asserted (to level ca) at slew s over the opposite stored value:
-    every direct output's delay, transition and final level, and the charge into the pin."""
+    every direct output's delay, transition and final level, and the charge into the pin; the
+    output edges (settle_points)."""
     q = sp["q"]
     cedge = "rise" if ca else "fall"
-    lo, hi = SLEW_LO * V, SLEW_HI * V
     full = full_ramp(s)
     w = prep(sp, 1 - new)
     t0 = 2.3 + st + full / 2        # after the stored value has settled
@@ -238,14 +237,12 @@ def _control_bench(V: float, sp: dict, cp: str, ca: int, new: int, s: float, c: 
     meas = []
     for k, o in enumerate(direct_outputs(sp)):
         r = "rise" if (new if o == q else 1 - new) else "fall"
-        a_, b_ = (lo, hi) if r == "rise" else (hi, lo)
-        meas += [f"meas tran d_{k} trig {{v_{cp}}} val={fmt(V / 2)} td={fmt(t0 - full)}n {cedge}=1 "
-                 f"targ {{v_{o}}} val={fmt(V / 2)} td={fmt(t0 - full)}n {r}=1",
-                 f"meas tran s_{k} trig {{v_{o}}} val={fmt(a_)} td={fmt(t0 - full)}n {r}=1 "
-                 f"targ {{v_{o}}} val={fmt(b_)} td={fmt(t0 - full)}n {r}=1",
-                 f"meas tran v_{k} find {{v_{o}}} at={fmt(tend - 0.001)}n"]
+        meas.append(f"meas tran d_{k} trig {{v_{cp}}} val={fmt(V / 2)} td={fmt(t0 - full)}n {cedge}=1 "
+                    f"targ {{v_{o}}} val={fmt(V / 2)} td={fmt(t0 - full)}n {r}=1")
+        meas += edge_lines(f"s_{k}", f"{{v_{o}}}", V, r == "rise", t0 - full)
+        meas.append(f"meas tran v_{k} find {{v_{o}}} at={fmt(tend - 0.001)}n")
     meas.append(f"meas tran qc integ {{i_{cp}}} from={fmt(t0 - full / 2 - 0.05)}n to={fmt(t0 + full / 2 + 0.05)}n")
-    return w, tend, meas, None
+    return w, tend, meas, None, [(f"s_{k}", f"d_{k}", t0) for k in range(len(direct_outputs(sp)))]
 
 
 def control_arcs(dut: Dut, sp: dict, work: Path) -> tuple:

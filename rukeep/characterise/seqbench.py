@@ -12,7 +12,9 @@ from pathlib import Path
 from .. import cores, spice
 from ..expr import evaluate, parse_function
 from ..spice import fmt
-from .bench import RETRIES, SLEWS, T0, TSTEP_FRACTION, CharError, Dut, full_ramp, settle_guess
+from .bench import (BREAK_SOURCE, RETRIES, SLEWS, T0, TABLE_OPTIONS, TSTEP_FRACTION, CharError, Dut, Plan,
+                    breakpoint_alter,
+                    edge_fields, edge_times, full_ramp, settle_guess)
 
 
 # a sequential bench's points go to this many decks run side by side: 4 on 8 cores; on fewer
@@ -93,9 +95,10 @@ def direct_outputs(sp: dict) -> list:
 
 
 # --------------------------------------------------------------------------- the sequential bench
-def edge_step(slew: float, load: float, drv: int) -> float:
-    """ns: the largest time step of a sequential table bench at (slew, load): the one the
-    combinational bench takes for the same point (TSTEP_FRACTION of its run), so that a clock
+def first_step(slew: float, load: float, drv: int) -> float:
+    """ns: the first largest time step of a sequential table bench at (slew, load) (settle_points
+    refines it by the edge rule): the one the combinational bench starts from for the same point
+    (TSTEP_FRACTION of its run), so that a clock
     edge's output is resolved as finely as a gate's, whatever prelude the bench needs (a step of
     TSTEP_FRACTION of the whole sequential run left rk_dfrbp_1's 70 ps fast-corner transitions
     12-19 % long)."""
@@ -103,16 +106,19 @@ def edge_step(slew: float, load: float, drv: int) -> float:
     return (T0 * 1e9 + 2 * (full + settle_guess(slew, load, drv))) * TSTEP_FRACTION
 
 
-def seq_deck(dut: Dut, points: list, title: str) -> str:
+def seq_deck(dut: Dut, points: list, title: str, options: str = TABLE_OPTIONS) -> str:
     """points: [(key, {pin: [(t ns, level 0/1)]}, load pF (or {output: pF}), tend ns, [meas lines],
-    [record fields], optional largest time step ns)].  Every input pin gets a PWL source; every
-    output the load.  A meas line names a pin's voltage {v_<pin>} and an input source's current
-    {i_<pin>}.  Where the meas lines name pin voltages only, the runs keep only those (ngspice
-    otherwise keeps every node of the netlist at every time step: a rk_dfrbp_1 constraint deck
-    takes about a sixth more CPU; the solution is the same)."""
+    [record fields], optional largest time step ns, optional windows of fine time points
+    (bench.Window))]; options: the solver's (the table benches': bench.TABLE_OPTIONS).  Every input
+    pin gets a PWL source; every output the load.  A meas line
+    names a pin's voltage {v_<pin>} and an input source's current {i_<pin>}.  Where the meas
+    lines name pin voltages only, the runs keep only those (ngspice otherwise keeps every node of
+    the netlist at every time step: a rk_dfrbp_1 constraint deck takes about a sixth more CPU;
+    the solution is the same)."""
     V, ports = dut.V, dut.ports
     node = dut.nodes()
-    lines = [spice.header(title, dut.corner), f".include {dut.netlist}", f"VDD vdd 0 {fmt(V)}"]
+    lines = [spice.header(title, dut.corner, options), f".include {dut.netlist}", f"VDD vdd 0 {fmt(V)}",
+             *BREAK_SOURCE]
     ins, outs = dut.inputs, dut.outputs
     lines += [f"VIN_{p} {node[p]} 0 pwl(0 0 1 0)" for p in ins]
     lines += [f"CL_{o} {node[o]} 0 1f" for o in outs]
@@ -122,15 +128,17 @@ def seq_deck(dut: Dut, points: list, title: str) -> str:
              **{"i_" + p: f"i(VIN_{p})" for p in ins}}
     meas = [m for pt in points for m in pt[4]]
     used = sorted({n for m in meas for n in re.findall(r"\{(\w+)\}", m)})
-    if used and all(n.startswith("v_") for n in used) and not any("(" in m for m in meas):
+    if used and all(n.startswith("v_") for n in used) and not any(re.search(r"\b[iv]\(", m) for m in meas):
         lines.append("save " + " ".join(names[n] for n in used))
-    for key, waves, load, tend, meas, fields, *step in points:
+    for key, waves, load, tend, meas, fields, *rest in points:
+        step = rest[0] if rest and rest[0] else tend * TSTEP_FRACTION
+        windows = rest[1] if len(rest) > 1 else ()
         for p in ins:
             lines.append(f"alter @VIN_{p}[pwl] = [ " + spice.pwl(waves.get(p, [(0, 0)]), V) + " ]")
+        lines.append(breakpoint_alter(windows, tend))
         for o in outs:
             lines.append(f"alter CL_{o} = {fmt(load[o] if isinstance(load, dict) else load)}p")
-        tstep = step[0] if step else tend * TSTEP_FRACTION
-        lines.append(f"tran {fmt(tstep)}n {fmt(tend)}n")
+        lines.append(f"tran {fmt(step)}n {fmt(tend)}n")
         lines += [m.format(**names) for m in meas]
         lines.append(f'echo "R key={key} ' + " ".join(f"{f}=$&{f}" for f in fields) + '"')
         lines.append("destroy all")
@@ -138,7 +146,8 @@ def seq_deck(dut: Dut, points: list, title: str) -> str:
     return "\n".join(lines)
 
 
-def run_seq_points(dut: Dut, points: list, title: str, work: Path, label: str) -> list:
+def run_seq_points(dut: Dut, points: list, title: str, work: Path, label: str,
+                   options: str = TABLE_OPTIONS) -> list:
     """The records of seq_deck points, split over SEQ_PARTS decks (of SEQ_MIN points at least) that
     run in parallel: the points are independent transients, and a flip-flop's setup / hold search
     would otherwise be the last job of the build, on one core per corner."""
@@ -146,56 +155,63 @@ def run_seq_points(dut: Dut, points: list, title: str, work: Path, label: str) -
     parts = [points[k:k + n] for k in range(0, len(points), n)]
 
     def one(k):
-        return spice.records(spice.run(seq_deck(dut, parts[k], title), Path(work) / f"part{k}", label))
+        return spice.records(spice.run(seq_deck(dut, parts[k], title, options), Path(work) / f"part{k}", label))
 
     with ThreadPoolExecutor(max_workers=len(parts)) as ex:
         return [r for recs in ex.map(one, range(len(parts))) for r in recs]
 
 
 def settle_points(dut: Dut, work: Path, label: str, todo: dict, make, fields: list, check, describe) -> dict:
-    """Run the points of a sequential bench with the settle-and-retry rule: todo {key: first
-    settle time ns}; make(key, settle) -> (waves, load, tend, meas, extra, largest step ns);
-    check(key, record, extra) -> the point settled where it should.  A point that fails is run
-    again with four times the settle time, up to RETRIES times; then the cell fails, naming
-    describe(key).  Returns {key: (record, extra)}."""
-    done = {}
+    """Run the points of a sequential bench until each record is final, by the rules of the
+    combinational bench (bench.Plan): todo {key: first settle time ns}; make(key, settle) -> (waves,
+    load, tend, meas, extra, largest step ns, edges: [(transition field, delay field, time ns the
+    delay starts from)] of the output edges to resolve); check(key, record, extra) -> the point
+    settled where it should; the meas lines of each edge come from bench.edge_lines.  A point that
+    fails is run again with four times the settle time, one with an edge solved on fewer than
+    EDGE_POINTS time points with fine time points around it, up to RETRIES times; then the cell
+    fails, naming describe(key).  Returns {key: (record, extra)}."""
+    todo = {key: Plan(st) for key, st in todo.items()}
+    done, why = {}, {}
     for attempt in range(RETRIES + 1):
-        pts, extra = [], {}
-        for key, st in todo.items():
-            waves, load, tend, meas, ex, step = make(key, st)
-            extra[key] = ex
-            pts.append(("_".join(map(str, key)), waves, load, tend, meas, fields, step))
+        pts, extra, runs = [], {}, {}
+        for key, plan in todo.items():
+            waves, load, tend, meas, ex, step, edges = make(key, plan.settle)
+            extra[key], runs[key] = ex, edges
+            pts.append(("_".join(map(str, key)), waves, load, tend, meas, fields + edge_fields(edges),
+                        min(step, plan.step or step), plan.windows))
         recs = {r["key"]: r for r in run_seq_points(
             dut, pts, f"rukeep {dut.name} {label}",
             work / f"{label.replace(' ', '_').replace('>', '')}_{attempt}", f"{dut.name} {dut.corner.name} {label}")}
         again = {}
-        for key, st in todo.items():
+        for key, plan in todo.items():
             r = recs.get("_".join(map(str, key)))
-            if r is not None and all(isinstance(r.get(f), float) for f in fields) and check(key, r, extra[key]):
+            ok = r is not None and all(isinstance(r.get(f), float) for f in fields + edge_fields(runs[key])) \
+                and check(key, r, extra[key])
+            nxt, why[key] = plan.next(ok, edge_times(r, runs[key]) if ok else [])
+            if nxt is None:
                 done[key] = (r, extra[key])
             else:
-                again[key] = st * 4
+                again[key] = nxt
         todo = again
         if not todo:
             return done
-    raise CharError(f"{dut.name}: {dut.corner.name}: {label} did not settle or measure at "
-                    f"{describe(sorted(todo)[0])} after {RETRIES} retries ({work})")
+    key = sorted(todo)[0]
+    raise CharError(f"{dut.name}: {dut.corner.name}: {label} {why[key]} at {describe(key)} after {RETRIES} "
+                    f"retries ({work})")
 
 
 def table_points(dut: Dut, work: Path, label: str, make, fields: list, check, swept: str = None) -> dict:
-    """Run make(slew, load, settle) -> (waves, tend, meas, extra) over the 7 x 7
-    grid with the settle-and-retry rule; returns {(i, j): (record, extra)}.  swept: the one
-    output whose load the grid sweeps, the others at the first load index (default: all)."""
+    """Run make(slew, load, settle) -> (waves, tend, meas, extra, edges) over the 7 x 7 grid until
+    each record is final (settle_points); returns {(i, j): (record, extra)}.  swept: the one output
+    whose load the grid sweeps, the others at the first load index (default: all)."""
     drv, loads = dut.drive, dut.loads
 
     def point(key, st):
         i, j = key
-        waves, tend, meas, ex = make(SLEWS[i], loads[j], st)
+        waves, tend, meas, ex, edges = make(SLEWS[i], loads[j], st)
         load = loads[j] if swept is None else {o: loads[j] if o == swept else loads[0] for o in dut.outputs}
-        return waves, load, tend, meas, ex, edge_step(SLEWS[i], loads[j], drv)
+        return waves, load, tend, meas, ex, first_step(SLEWS[i], loads[j], drv), edges
 
     todo = {(i, j): settle_guess(s, c, drv) + 1.0 for i, s in enumerate(SLEWS) for j, c in enumerate(loads)}
     return settle_points(dut, work, label, todo, point, fields, lambda key, r, ex: check(r),
                          lambda key: f"slew {SLEWS[key[0]]} ns, load {loads[key[1]]} pF")
-
-

@@ -61,7 +61,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/benches/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
 | `rukeep/platform.py`, `rukeep/block.py`, `block/` | the ORFS platform for rukeep made at build time from the installed ihp-sg13g2 platform plus `block/platform/` (site, tracks on the pin grid, Metal1 followpins as wide as the rails, taps, latch / clock-gate maps); the `rk_aon` block (`block/src`, testbench `block/tb`), its flow and checks, `reports/block.md`; the small block `rk_small` (`block/small`) through the same flow (`rukeep.block.DESIGNS`) |
 | `rukeep/build.py`, `rukeep/jobs.py`, `rukeep/report.py`, `rukeep/cicost.py` | the build (parallel per cell), the one pool of running programs, `reports/cells.md`, and the CPU meter of `make ci-cost` (`reports/ci.md`) |
-| `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere |
+| `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere (`spec/` and `cases/`: copies of `../shared/spec` and `../shared/cases`, `make spec cases`) |
 
 ## Sign-off (what "a cell counts" means here)
 - DRC: `run_drc.py --no_density --run_mode=flat` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.  Every tap | cell | tap goes on one sheet (`library.sheet`, 30 um apart) and one run checks them all; `drc.split_by_region` gives each marker to its cell (23 s for all 44 cells, against about 20 s a cell run alone).
@@ -88,12 +88,26 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
   hold moves by less than 10 % of VDD (`characterise/constraints.py`: `PUSHOUT`, `GLITCH`), so setup + hold is a real window.
   Every run uses the extracted netlist (klayout-pex, R and C) with its wire resistors shorted
   (`rukeep.pex.lumped`: every device and capacitance kept; a cell's wires are 0.03-34 ohm against kilo-ohm
-  channels; one rk_dfrbp_1 constraint deck ran in 2.2 s instead of 10.6 s); `make test` re-simulates one arc per cell on the full RC netlist
-  and holds the two within 2 % and the table within 10 %.
+  channels; one rk_dfrbp_1 constraint deck ran in 2.2 s instead of 10.6 s).  The table benches solve with
+  tighter charge and truncation-error tolerances than ngspice's (`characterise/bench.py`: `TABLE_OPTIONS`;
+  the default ones leave a light load's edge alone), and every output edge a table point measures must
+  hold `EDGE_POINTS` (6) time points between its 20 and 80 % crossings, or the point runs again with fine
+  time points around that edge: the run length alone set the step before, and a buffered output after a
+  3.2 ns ramp got one point and a transition up to twice too long (`tests/test_timestep.py`).  `make test`
+  re-simulates one arc per cell at two points, the middle of its tables and their corner of slowest input
+  and lightest load, on the full RC netlist on one time step four times finer than the tables' rules
+  accepted, and holds the two within 2 % and the table within 10 % (each or 2 ps).
+- Cases with known answers (`tests/fixtures/cases/`, a copy of `../shared/cases` made by `make cases`;
+  `.ci/run` checks the copy where `../shared` is beside the checkout): c-1, the typ Liberty at 24 points
+  of a converged simulation, within 10 % or 2 ps (`tests/test_known_points.py`); `.ci/run` prints each
+  row with its verdict, and a row that fails is a row of `UNMET.md`.
 - The independent check (`rukeep/crosscheck/`, in `make test`): every Liberty entry type at every corner
   on at least two cells that carry it (all four latches / flip-flops for the sequential types), every cell's
   main arc, leakage and pin capacitance, re-measured between the table indices with its own decks, stimulus
-  (ideal ramps, and the extracted rk_inv_1 driving every input at a second point) and measurement; timing
+  (ideal ramps, and the extracted rk_inv_1 driving every input at a second point) and measurement, and at
+  the tables' corner of slowest input and lightest load (every combinational cell and every latch /
+  flip-flop at every corner), each run on a largest time step of at most an eighth of every input and
+  output edge it measures; timing
   10 %, power and capacitance 15 %, leakage 30 %, senses / edges / timing types exact (floors in
   `reports/crosscheck.md`).  It also re-measures one figure of each kind in `reports/ppa.md`, `leakage.md`,
   `memory.md` and `adder.md` (`rukeep/crosscheck/reports.py`).  Damaged Liberty and report copies (x2,
