@@ -348,6 +348,45 @@ def test_just_past_the_tolerance(measured, views, checks, kind, tol, where, edit
         assert again["ok"] is (not should_fail), (kind, side, margin, again)
 
 
+@pytest.mark.parametrize("side", [1, -1], ids=["high", "low"])
+def test_just_past_the_delay_floor(measured, views, checks, side):
+    """A delay after the slowest ramp decided by its floor (FLOOR_SLEW of the input slew, above
+    10 % of the delay): the one table entry at that point moved to just inside the floor passes
+    and to just past it fails, the rest of the views unchanged."""
+    c = [x for x in find(checks, corner="typ", cell="rk_buf_1", entry="cell_rise")
+         if "(P3" in x["label"] and "ratio" in x][0]
+    assert c["floor"] > abs(c["measured"]) * 0.10, "a check decided by its relative tolerance"
+    assert c["floor"] == pytest.approx(compare.FLOOR_SLEW * 3.2e-9, rel=0.01)
+    span = group_span(views["typ"], "rk_buf_1", "Y", "timing", "A")
+    for margin, should_fail in ((0.005, True), (-0.005, False)):
+        target = c["measured"] + side * c["floor"] * (1 + margin)
+
+        def move(v, target=target):           # the last slew index, the first load index only
+            n = int(round(len(v) ** 0.5))
+            return [x + (target - c["liberty"]) / 1e-9 if k == (n - 1) * n else x for k, x in enumerate(v)]
+        bad = scale_table(views["typ"], span, "cell_rise", move)
+        again = [x for x in run(measured, views, "typ", bad)
+                 if x["cell"] == c["cell"] and x["entry"] == c["entry"] and x["label"] == c["label"]][0]
+        assert abs(again["liberty"] - target) < 0.002 * c["floor"], (again["liberty"], target)
+        assert again["ok"] is (not should_fail), (side, margin, again)
+        others = [x for x in compare.faults(run(measured, views, "typ", bad)) if x["cell"] == "rk_buf_1"]
+        assert [x["label"] for x in others] == ([c["label"]] if should_fail else [])
+
+
+def test_output_edge_rule_at_and_just_past_its_limit(monkeypatch):
+    """The check's own time-step rule (measure.unresolved): a run whose fastest output edge spans
+    OUT_STEPS largest steps is kept; one just short of it runs again on a sixteenth of that edge."""
+    st = Stimulus({"A": 0})
+    st.used_tmax = 10e-12
+    at = measure.OUT_STEPS * st.used_tmax
+    monkeypatch.setattr(measure, "output_edges", lambda fx, st, wv: [2e-9, at])
+    assert measure.unresolved(None, st, None) is None
+    monkeypatch.setattr(measure, "output_edges", lambda fx, st, wv: [2e-9, at * 0.999])
+    assert measure.unresolved(None, st, None) == pytest.approx(at * 0.999 / (2 * measure.OUT_STEPS))
+    monkeypatch.setattr(measure, "output_edges", lambda fx, st, wv: [])
+    assert measure.unresolved(None, st, None) is None          # no output switched: nothing to resolve
+
+
 # --------------------------------------------------------------------------- the searches, sessions, solver
 def _item(seed, theta, offset=0.0):
     return {"key": ("t", theta), "seed": seed, "lo_limit": -5e-9, "ref_tau": 2e-9, "theta": theta, "offset": offset}

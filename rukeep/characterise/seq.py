@@ -137,8 +137,9 @@ def gated_arcs(dut: Dut, sp: dict, work: Path, leak: dict, pin_e: dict) -> tuple
 def _clock_bench(V: float, sp: dict, s: float, c: float, st: float) -> tuple:
     """The capture (opening) edge at slew s stores 1 (the IQ output rises), then, after an
     inactive pulse and new data, stores 0: delays and transitions of every direct output at
-    both edges, their levels after each, and the charge from VDD over each edge; the output edges
-    (settle_points)."""
+    both edges, their levels after each, and the charge from VDD over each edge (from just
+    before its ramp starts: the inactive pulse and the new data come 1.95 and 0.95 ns before the
+    second one, whatever the slew); the output edges (settle_points)."""
     clk, act, q = sp["clk"], sp["act"], sp["q"]
     edge = "rise" if act else "fall"
     full = full_ramp(s)
@@ -147,22 +148,23 @@ def _clock_bench(V: float, sp: dict, s: float, c: float, st: float) -> tuple:
     ta = t0 + full / 2 + st
     t1 = ta + 2.0 + full / 2
     tend = t1 + full / 2 + st
+    a, b = t0 - full / 2 - 0.05, t1 - full / 2 - 0.05      # the two capture ramps start 50 ps later
     w = dict(pre)
     w[clk] = pre[clk] + ramp(t0, s, 1 - act, act) + [(ta, act), (ta + 0.05, 1 - act)] + ramp(t1, s, 1 - act, act)
     w[sp["d"]] = [(0, 0), (2.2, 0), (2.25, 1), (ta + 1.0, 1), (ta + 1.05, 0)]
     meas = []
     for k, o in enumerate(direct_outputs(sp)):
         r1, r2 = ("rise", "fall") if o == q else ("fall", "rise")
-        for h, (t, r) in enumerate(((t0, r1), (t1, r2)), 1):
-            meas.append(f"meas tran d{h}_{k} trig {{v_{clk}}} val={fmt(V / 2)} td={fmt(t - full)}n {edge}=1 "
-                        f"targ {{v_{o}}} val={fmt(V / 2)} td={fmt(t - full)}n {r}=1")
-            meas += edge_lines(f"s{h}_{k}", f"{{v_{o}}}", V, r == "rise", t - full)
+        for h, (td, r) in enumerate(((a, r1), (b, r2)), 1):
+            meas.append(f"meas tran d{h}_{k} trig {{v_{clk}}} val={fmt(V / 2)} td={fmt(td)}n {edge}=1 "
+                        f"targ {{v_{o}}} val={fmt(V / 2)} td={fmt(td)}n {r}=1")
+            meas += edge_lines(f"s{h}_{k}", f"{{v_{o}}}", V, r == "rise", td)
         meas += [f"meas tran vo1_{k} find {{v_{o}}} at={fmt(ta)}n",
                  f"meas tran vo2_{k} find {{v_{o}}} at={fmt(tend - 0.001)}n"]
-    meas += [f"meas tran qv1 integ i(VDD) from={fmt(t0 - full)}n to={fmt(ta)}n",
-             f"meas tran qv2 integ i(VDD) from={fmt(t1 - full)}n to={fmt(tend)}n"]
+    meas += [f"meas tran qv1 integ i(VDD) from={fmt(a)}n to={fmt(ta)}n",
+             f"meas tran qv2 integ i(VDD) from={fmt(b)}n to={fmt(tend)}n"]
     edges = [(f"s{h}_{k}", f"d{h}_{k}", t) for k in range(len(direct_outputs(sp))) for h, t in ((1, t0), (2, t1))]
-    return w, tend, meas, (ta - (t0 - full), tend - (t1 - full)), edges
+    return w, tend, meas, (ta - a, tend - b), edges
 
 
 def _clock_tables(dut: Dut, sp: dict, k: int, done: dict, p_mean: float, pin_e: dict) -> dict:

@@ -48,6 +48,7 @@ class Stimulus:
     tstop: float = 0.0
     quiet: float = 0.0       # the set-up is over: the check starts looking here
     iq0: int = None          # the stored value the run starts from (held by .nodeset), if any
+    tmax: float = None       # s: a cap on the run's largest time step (measure.run_settled's output-edge rule)
 
     def add(self, pin: str, level: int, t50: float, slew: float, prelude: bool = False) -> Edge:
         e = Edge(pin, level, t50, DRIVER_IN_SLEW if pin in self.driven else slew, prelude, slew)

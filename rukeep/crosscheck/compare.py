@@ -15,6 +15,14 @@ Floors (absolute allowances where a figure is close to zero; every one listed in
 reports/crosscheck.md):
   * constraints and minimum pulse widths: FLOOR_TIME = 10 ps (the bisection resolves
     2 ps; a hold time of a few ps has no meaningful ratio);
+  * delays: FLOOR_SLEW = 0.2 % of the input's measured 20-80 % time (6.4 ps after a 3.2 ns
+    ramp, 0.2 ps after 0.1 ns).  After a slow ramp a delay is where on the ramp the cell
+    switches, often within a few ps of the input's 50 % point: a 1 mV shift of that point is
+    1.6 ps on a 3.2 ns ramp at 3.3 V, and the Liberty's tables short the cells' wires (up to
+    34 ohm), whose drop under the ramp's crowbar current moves it by a few mV (rk_o21ai_1, fast,
+    3.2 ns, 1 fF: -47.3 ps with the wires shorted, -43.0 ps with them, on the same bench with a
+    converged step); every delay of the tables' corner of slowest input and lightest load
+    (369 at the three corners) is within 5.4 ps of this check's;
   * output-arc internal power: 2 % of the arc's C_load * VDD^2 (FLOOR_ENERGY_CV2), the
     energy scale of the transition (its load's switching energy); input-pin internal
     power (no load): FLOOR_PIN_ENERGY = 1 fJ;
@@ -60,6 +68,7 @@ from ..expr import evaluate
 
 TOL = {"timing": 0.10, "power": 0.15, "cap": 0.15, "leakage": 0.30}
 FLOOR_TIME = 10e-12
+FLOOR_SLEW = 0.002
 FLOOR_ENERGY_CV2 = 0.02
 FLOOR_PIN_ENERGY = 1e-15
 FLOOR_LEAK = 1e-15
@@ -140,7 +149,7 @@ def _timing_values(chk, lib, lc, cell, corner, label, g, out_dir, slew, load, de
             chk.fault(cell, corner, entry, label, f"no {entry} table")
         elif meas is not None:
             chk.value(cell, corner, entry, label, _lookup(lib, tg, slew=slew, load=load) * lib.time, meas,
-                      TOL["timing"], unit="s")
+                      TOL["timing"], FLOOR_SLEW * slew if entry.startswith("cell_") else 0.0, unit="s")
 
 
 def _power_group(lib, lc, out, related, side, n_sides, default=False):
@@ -436,17 +445,19 @@ def _arcs(chk, lib, lc, name, cn, cp):
             if not these:
                 continue
             # each condition at its own measured slew: the default must not be below any
-            # of them, and must equal the worst (the smallest Liberty / measured ratio)
+            # of them, and must equal the worst (the least Liberty - measured: a ratio would pick
+            # a condition whose delay is below zero, as after a slow ramp)
             for entry, key in ((f"cell_{odir}", "delay"), (f"{odir}_transition", "transition")):
                 tg = dflt["tables"].get(entry)
                 if tg is None:
                     chk.fault(name, cn, entry, label, f"default arc without {entry}")
                     continue
-                pairs = [(_lookup(lib, tg, slew=p["slew"], load=r["load"]) * lib.time, r[key])
+                pairs = [(_lookup(lib, tg, slew=p["slew"], load=r["load"]) * lib.time, r[key], p["slew"])
                          for p, r in these if r.get(key) is not None]
                 if pairs:
-                    lv, mv = min(pairs, key=lambda x: x[0] / x[1])
-                    chk.value(name, cn, entry, label + f" {odir}: the worst condition", lv, mv, TOL["timing"], unit="s")
+                    lv, mv, sl = min(pairs, key=lambda x: x[0] - x[1])
+                    chk.value(name, cn, entry, label + f" {odir}: the worst condition", lv, mv, TOL["timing"],
+                              FLOOR_SLEW * sl if key == "delay" else 0.0, unit="s")
             # energy: the default lies within the conditions' range (each at its slew)
             if pg is None or f"{odir}_power" not in pg["tables"]:
                 chk.fault(name, cn, f"{odir}_power", label, "default arc without internal power")

@@ -67,13 +67,17 @@ PULSE_SLEW = 0.05e-9       # s: 20-80 % edges of the pulses
 FAST = 0.05e-9             # s: edges of the preludes (not measured)
 CAL_LOADS = (10e-15, 40e-15)
 TMAX_MIN, TMAX_MAX = 2.5e-12, 15e-12   # largest time step: an eighth of the fastest edge, within these
+OUT_STEPS = 8              # ... and at most an eighth of every output edge a timing run measures: a run
+                           # whose output switches faster runs again (run_settled), whatever its input did
 TMAX_SEARCH = 20e-12       # constraint / pulse searches (pass / fail and pin-to-pin times)
 SETTLE_RETRIES = 2         # a run whose outputs did not settle runs again with 3x the gaps
 B_REF = 1e4                # s/F: about the driver's output slew per load at typ
 CONFLICT_A = 1e-7           # A: a pin whose source carries more in DC is driven by the cell (a conflict)
 
 # coverage: these comb cells at every corner with two points per arc; every other comb
-# cell at typ with one (driven) point per arc; every latch / flip-flop at every corner
+# cell at typ with one (driven) point per arc; every comb cell at every corner at the tables' corner
+# of slowest input and lightest load (P3: a fast output edge after a slow ramp); every latch /
+# flip-flop at every corner
 FULL_COMB = ("rk_inv_1", "rk_nand2_1", "rk_xor2_1", "rk_a21oi_1")
 MAIN_CORNER = "typ"
 HEAVY = ("rk_add2_cfar", "rk_add2_cnear")      # leakage and capacitance at MAIN_CORNER only
@@ -159,13 +163,43 @@ def tmax_of(stims: list) -> float:
 
 def run_stims(ctx: Ctx, fx: Fixture, stims: list, folder: Path, kind: str, tmax: float = None,
               nodeset: dict = None, klu: bool = True) -> list:
+    """The waves of the stimuli, run in one deck; a stimulus's largest time step is the deck's
+    (tmax, else tmax_of the stimuli) or its own cap if smaller, and is kept in st.used_tmax."""
     if not stims:
         return []
-    tmax = (tmax or tmax_of(stims)) * ctx.step_scale
+    tmax = tmax or tmax_of(stims)
+    for st in stims:
+        st.used_tmax = min(tmax, st.tmax or tmax) * ctx.step_scale
     deck, files = tran_deck(fx.netlist(f"{fx.cell.name} {fx.corner.name} {kind}", nodeset),
-                            [fx.tran(st, tmax) for st in stims], klu)
+                            [fx.tran(st, st.used_tmax) for st in stims], klu)
     res = ctx.runner.run(deck, files, folder, kind)
     return [W.read(res[f]) for f in files]
+
+
+def output_edges(fx: Fixture, st: Stimulus, wv) -> list:
+    """s: the 20-80 % time of every output edge in the measured windows of a run."""
+    V, out = fx.corner.vdd, []
+    for e, ws, we in st.windows():
+        if e.prelude:
+            continue
+        for o in fx.cell.outputs:
+            vo = wv[f"v({node(o)})"]
+            v0, v1 = W.at(wv.t, vo, ws), W.at(wv.t, vo, we - 1e-12)
+            if min(v0, v1) < 0.5 * V <= max(v0, v1):
+                eo = W.edge(wv.t, vo, V, v1 > v0, ws, we)
+                if eo:
+                    out.append(eo["slew"])
+    return out
+
+
+def unresolved(fx: Fixture, st: Stimulus, wv) -> float:
+    """A cap for the largest time step of a run whose fastest output edge spans fewer than
+    OUT_STEPS of its steps (a sixteenth of that edge as measured: too coarse a step makes an edge
+    look longer), else None."""
+    edges = output_edges(fx, st, wv)
+    if edges and min(edges) < OUT_STEPS * st.used_tmax:
+        return min(edges) / (2 * OUT_STEPS)
+    return None
 
 
 def unsettled(fx: Fixture, st: Stimulus, wv) -> list:
@@ -182,25 +216,34 @@ def unsettled(fx: Fixture, st: Stimulus, wv) -> list:
 
 def run_settled(ctx: Ctx, fx: Fixture, makers: list, folder: Path, kind: str) -> list:
     """makers: [f(gap scale) -> Stimulus]; runs them, and again with 3x the gaps those
-    whose outputs did not settle (SETTLE_RETRIES times); returns [(stimulus, wave)]."""
+    whose outputs did not settle, and with a finer step those whose output edges were not
+    resolved (unresolved), SETTLE_RETRIES times; returns [(stimulus, wave)]."""
     out = [None] * len(makers)
     todo = list(range(len(makers)))
-    scale = 1.0
+    scale = {k: 1.0 for k in todo}
+    cap = {}
+    why = ""
     for attempt in range(SETTLE_RETRIES + 1):
-        stims = [makers[k](scale) for k in todo]
+        stims = [makers[k](scale[k]) for k in todo]
+        for k, st in zip(todo, stims):
+            st.tmax = cap.get(k)
         waves = run_stims(ctx, fx, stims, folder / f"try{attempt}", kind)
         again = []
         for k, st, wv in zip(todo, stims, waves):
+            out[k] = (st, wv)
             if unsettled(fx, st, wv):
                 again.append(k)
-            out[k] = (st, wv)
+                scale[k] *= 3
+                why = f"outputs did not settle {unsettled(fx, st, wv)[:3]}"
+            elif unresolved(fx, st, wv):
+                again.append(k)
+                cap[k] = unresolved(fx, st, wv)
+                why = f"an output edge of {min(output_edges(fx, st, wv)) * 1e12:.3g} ps on a " \
+                      f"{st.used_tmax * 1e12:.3g} ps step"
         todo = again
         if not todo:
             return out
-        scale *= 3
-    st, wv = out[todo[0]]
-    raise SimError(f"{fx.cell.name} {fx.corner.name} {kind}: outputs did not settle "
-                   f"{unsettled(fx, st, wv)[:3]} after {SETTLE_RETRIES} longer runs ({folder})")
+    raise SimError(f"{fx.cell.name} {fx.corner.name} {kind}: {why} after {SETTLE_RETRIES} more runs ({folder})")
 
 
 def settle(ctx: Ctx, corner, slew: float, loads: dict, drive: int, driven_cap: float = 0.0) -> float:
@@ -684,7 +727,16 @@ def mid(idx: list, k: int) -> float:
 
 
 # --------------------------------------------------------------------------- combinational arcs
-def comb_bench(ctx: Ctx, cell: Cell, corner, full: bool):
+def comb_points(name: str, corner) -> list:
+    """The points of comb_bench for a cell at a corner (see FULL_COMB)."""
+    pts = ["P1", "P2"] if name in FULL_COMB else ["P2"] if corner.name == MAIN_CORNER else []
+    return pts + ["P3"]
+
+
+def comb_bench(ctx: Ctx, cell: Cell, corner, labels: list):
+    """labels: P1 ideal ramps between the second and third slew and load indices; P2 through
+    rk_inv_1 between the fourth and fifth; P3 ideal ramps at the last slew index and the first
+    load index (on the table's own grid)."""
     lib = ctx.libs[corner.name]
     lc = lib.cell(cell.name)
     arcs = comb_arcs(cell)
@@ -695,11 +747,11 @@ def comb_bench(ctx: Ctx, cell: Cell, corner, full: bool):
     plans = {"ideal": [], "driven": []}
     for (pin, side), arcs_ in groups.items():
         idx = arc_indices(lib, lc, pin, arcs_[0].output)
-        pts = []
-        if full:
-            pts.append(("P1", "ideal", mid(idx["slew"], 1), mid(idx["load"], 1)))
-        pts.append(("P2", "driven", mid(idx["slew"], 3), mid(idx["load"], 3)))
-        for label, how, slew, load_ in pts:
+        pts = {"P1": ("ideal", mid(idx["slew"], 1), mid(idx["load"], 1)),
+               "P2": ("driven", mid(idx["slew"], 3), mid(idx["load"], 3)),
+               "P3": ("ideal", idx["slew"][-1], idx["load"][0])}
+        for label in labels:
+            how, slew, load_ = pts[label]
             plans[how].append((pin, dict(side), arcs_, label, slew, load_))
     for how, plan in plans.items():
         if not plan:
@@ -783,9 +835,10 @@ def classify(cell: Cell, model, before: dict, after: dict, iq0, iq1, pin: str) -
 
 
 def clock_bench(ctx: Ctx, cell: Cell, corner):
-    """Two points: P1 all pins ideal ramps; P2 every pin through rk_inv_1.  Output loads
-    differ between outputs (a flip-flop's Q and Q_N), so that each output's table is
-    checked with the other output loaded differently."""
+    """Three points: P1 all pins ideal ramps; P2 every pin through rk_inv_1; P3 ideal ramps at
+    the last slew index and every output at the first load index (on the tables' grid).  At P1
+    and P2 output loads differ between outputs (a flip-flop's Q and Q_N), so that each output's
+    table is checked with the other output loaded differently."""
     lib = ctx.libs[corner.name]
     lc = lib.cell(cell.name)
     model = ctx.model[(cell.name, corner.name)]
@@ -794,8 +847,9 @@ def clock_bench(ctx: Ctx, cell: Cell, corner):
     idx = arc_indices(lib, lc, r.clk, o0)
     drive = drive_of(cell.name)
     for label, how, slew, lk in (("P1", "ideal", mid(idx["slew"], 1), (1, 3)),
-                                 ("P2", "driven", mid(idx["slew"], 3), (3, 1))):
-        loads = {o: mid(idx["load"], lk[k % 2]) for k, o in enumerate(cell.outputs)}
+                                 ("P2", "driven", mid(idx["slew"], 3), (3, 1)),
+                                 ("P3", "ideal", idx["slew"][-1], None)):
+        loads = {o: mid(idx["load"], lk[k % 2]) if lk else idx["load"][0] for k, o in enumerate(cell.outputs)}
         fx = ctx.fixture(cell, corner, cell.inputs if how == "driven" else [])
         cs = driver_cap(ctx, corner, slew) if how == "driven" else 0.0
 
@@ -1434,7 +1488,7 @@ def stepcheck(ctx: Ctx, corners: dict) -> dict:
             continue
         cell = ctx.cell(name)
         if bench == "comb":
-            comb_bench(half, cell, c, name in FULL_COMB)
+            comb_bench(half, cell, c, comb_points(name, c))
         else:
             clock_bench(half, cell, c)
         done.append((bench, name))
@@ -1556,8 +1610,7 @@ def measure(names: list = None, build: Path = DEFAULT_BUILD, out: Path = None, j
     tasks = []
     for n in comb:
         for c in corners.values():
-            if n in FULL_COMB or c.name == MAIN_CORNER:
-                tasks.append((comb_bench, ctx, cells[n], c, n in FULL_COMB))
+            tasks.append((comb_bench, ctx, cells[n], c, comb_points(n, c)))
     for n in seq:
         for c in corners.values():
             if (n, c.name) in ctx.model:

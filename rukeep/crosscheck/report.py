@@ -53,15 +53,16 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
          + (f", {len(measured['errors'])} bench errors" if measured["errors"] else "") + ".", "",
          "The check shares no code with the characteriser: its own decks (full extracted RC netlists), "
          "stimulus (ideal ramps and, for at least one point of every arc, the extracted rk_inv_1 "
-         "driving the pin), measurements from the waveforms, and searches.  Points lie between the "
-         "table indices (geometric middles) and are compared with the Liberty's own interpolation "
-         "at the slew the pin really saw.", "",
+         "driving the pin), measurements from the waveforms, and searches.  Points P1 and P2 lie between "
+         "the table indices (geometric middles), P3 on the tables' corner of slowest input and lightest "
+         "load; each is compared with the Liberty's own interpolation at the slew the pin really saw.", "",
          "## Method", "",
          f"- Points: P1 with ideal ramps at the geometric middles of slew indices 2-3 and load indices 2-3; "
          f"P2 with every input through {M.DRIVER} (its capacitor picked from its slope, calibrated per corner) "
-         "near the middles of indices 4-5.  Comb cells "
-         + ", ".join(measured.get("full_comb", [])) + f" at every corner (P1 and P2), every other comb cell at "
-         f"{measured.get('main_corner', 'typ')} (P2, every arc and condition); every latch and flip-flop at every corner.",
+         "near the middles of indices 4-5; P3 with ideal ramps at the last slew index and the first load index.  "
+         "Comb cells " + ", ".join(measured.get("full_comb", [])) + f" at every corner (P1 and P2), every other "
+         f"comb cell at {measured.get('main_corner', 'typ')} (P2, every arc and condition); every comb cell at every "
+         "corner at P3; every latch and flip-flop at every corner (P1, P2, P3).",
          "- Latches / flip-flops: which edge captures or closes and which level is transparent are found by a probe "
          "run against four behavioural models; a flip-flop's outputs get different loads (so a table of Q that "
          "depends on Q_N's load shows).  Clock-pin energy with no output and no stored value changing is the "
@@ -106,7 +107,9 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
     if st:
         ch = st["max_relative_change"]
         L += [f"Time step: the largest step of a timing run is an eighth of its fastest input slew "
-              f"({M.TMAX_MIN * 1e12:g}..{M.TMAX_MAX * 1e12:g} ps), of a constraint / pulse search "
+              f"({M.TMAX_MIN * 1e12:g}..{M.TMAX_MAX * 1e12:g} ps) and at most 1/{M.OUT_STEPS} of every output "
+              "edge it measures (a run whose output switched faster runs again on a finer step), of a "
+              "constraint / pulse search "
               f"{M.TMAX_SEARCH * 1e12:g} ps.  The same benches ({', '.join(st['cells'])}) with half the step "
               "change by at most: " + ", ".join(f"{k} {v:.2%}" for k, v in sorted(ch.items())) + ".", ""]
     L += ["## Tolerances and floors", "",
@@ -116,6 +119,10 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
           "senses, timing types, edges, the ff / latch statement, clock-gate attributes: exact.",
           f"- floor for constraints and minimum pulse widths: {C.FLOOR_TIME * 1e12:.0f} ps "
           f"(the searches resolve {M.RESOLUTION * 1e12:g} ps).",
+          f"- floor for delays: {C.FLOOR_SLEW:.1%} of the input's measured 20-80 % time "
+          f"({C.FLOOR_SLEW * 3.2e-9 * 1e12:.1f} ps after a 3.2 ns ramp): there a delay is where on the ramp the "
+          "cell switches, and the Liberty's tables short the cells' wires, whose drop under the ramp's crowbar "
+          "current moves that point by a few mV (1 mV is 1.6 ps on a 3.2 ns ramp at 3.3 V).",
           f"- floor for output-arc internal power: {C.FLOOR_ENERGY_CV2:.0%} of the arc's C_load x VDD^2; "
           f"for input-pin internal power: {C.FLOOR_PIN_ENERGY * 1e15:.0f} fJ.",
           f"- floor for leakage: {C.FLOOR_LEAK * 1e15:g} fW (numerical noise of states that leak nothing "
@@ -139,7 +146,7 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
     if unchecked is not None:
         L += ["", "## Liberty tables no check looked up", "",
               "Of the cells whose tables were checked at a corner (comb cells other than "
-              + ", ".join(measured.get("full_comb", [])) + f" only at {measured.get('main_corner', 'typ')}):", ""]
+              + ", ".join(measured.get("full_comb", [])) + f" only at P3 but at {measured.get('main_corner', 'typ')}):", ""]
         for cn, rows in unchecked.items():
             L.append(f"- {cn}: {len(rows)} groups" + (":" if rows else ""))
             for name, pin, kind, rel, ty, when, tabs in rows:

@@ -96,7 +96,12 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
   3.2 ns ramp got one point and a transition up to twice too long (`tests/test_timestep.py`).  `make test`
   re-simulates one arc per cell at two points, the middle of its tables and their corner of slowest input
   and lightest load, on the full RC netlist on one time step four times finer than the tables' rules
-  accepted, and holds the two within 2 % and the table within 10 % (each or 2 ps).
+  accepted, and holds the two within 2 % and the table within 10 % (each or 2 ps).  Shorting the wires
+  has one effect beyond 2 ps: after the slowest ramps a delay is where on the ramp the cell switches, and
+  a wire's drop under the ramp's crowbar current moves that point by a few mV (1 mV is 1.6 ps on a 3.2 ns
+  ramp), so such delays, often within a few ps of zero, are only as good as 6 ps (rk_o21ai_1 fast at
+  3.2 ns and 1 fF: -48.5 ps in the Liberty, -43.0 ps with the wires; the characterisation on the RC
+  netlist cost 2.9 times the CPU for rk_dfrbp_1's arcs).
 - Cases with known answers (`tests/fixtures/cases/`, a copy of `../shared/cases` made by `make cases`;
   `.ci/run` checks the copy where `../shared` is beside the checkout): c-1, the typ Liberty at 24 points
   of a converged simulation, within 10 % or 2 ps (`tests/test_known_points.py`); `.ci/run` prints each
@@ -108,7 +113,8 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
   the tables' corner of slowest input and lightest load (every combinational cell and every latch /
   flip-flop at every corner), each run on a largest time step of at most an eighth of every input and
   output edge it measures; timing
-  10 %, power and capacitance 15 %, leakage 30 %, senses / edges / timing types exact (floors in
+  10 % (delays: or 0.2 % of the input slew, 6.4 ps after a 3.2 ns ramp), power and capacitance 15 %,
+  leakage 30 %, senses / edges / timing types exact (floors in
   `reports/crosscheck.md`).  It also re-measures one figure of each kind in `reports/ppa.md`, `leakage.md`,
   `memory.md` and `adder.md` (`rukeep/crosscheck/reports.py`).  Damaged Liberty and report copies (x2,
   rise / fall swapped, sense flipped, edges, setup / hold swapped, leakage states swapped, easy-data pulse

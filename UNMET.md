@@ -8,15 +8,10 @@ whose check no longer fails must leave the list (the test fails until it does).
 
 | what | goal | now | issue |
 |---|---|---|---|
-| crosscheck: rk_dfrbp_1 typ fall_power | CLK rise -> Q fall (Q_N rise) internal energy within 15 % of an independent simulation, also with the clock driven by a real cell at a slow edge (P2, ~1.1 ns through rk_inv_1) | Liberty 1.33 x the measured (250 vs 188 fJ); with ideal ramps it agrees | 11 (follow-up: characterise with driven waveforms) |
-| crosscheck: rk_dfrbp_1 slow fall_power | as above | 1.50 x (225 vs 150 fJ) | 11 (follow-up) |
-| crosscheck: rk_dfrbp_1 fast fall_power | as above | 1.16 x (273 vs 236 fJ) | 11 (follow-up) |
-| crosscheck: rk_dfrbp_1 typ energy balance | the whole energy of that edge (pin + arcs + C V^2) within 15 % | 1.21 x (377 vs 312 fJ) | 11 (follow-up) |
-| crosscheck: rk_dfrbp_1 slow energy balance | as above | 1.34 x (309 vs 231 fJ) | 11 (follow-up) |
-| crosscheck: rk_dfrbp_1 slow pin rise_power | a clock / enable pin's rising-edge energy with no output change within 15 % (or 1 fJ) under a driven slow edge | 1.47 x (15.9 vs 10.8 fJ) | 11 (follow-up) |
-| crosscheck: rk_dlhq_1 slow pin rise_power | as above | 1.33 x (4.4 vs 3.3 fJ) | 11 (follow-up) |
-| crosscheck: rk_lbit typ pin rise_power | as above | 1.18 x (13.6 vs 11.6 fJ) | 11 (follow-up) |
+| crosscheck: rk_dfrbp_1 slow pin rise_power | a clock / enable pin's rising-edge energy with no output change within 15 % (or 1 fJ), under a driven slow edge and with ideal ramps | driven: 1.46 x (15.8 vs 10.8 fJ); ideal ramps (P1): 0.84 x (-16.2 vs -19.4 fJ) | 11 (follow-up) |
+| crosscheck: rk_dlhq_1 slow pin rise_power | as above | 1.32 x (4.4 vs 3.3 fJ) | 11 (follow-up) |
+| crosscheck: rk_lbit typ pin rise_power | as above | 1.17 x (13.6 vs 11.6 fJ) | 11 (follow-up) |
 | crosscheck: rk_lgcp_1 typ pin rise_power | as above | 4.9 x (1.9 vs 0.39 fJ) | 11 (follow-up) |
-| crosscheck: rk_lgcp_1 fast pin rise_power | as above | 1.18 x (30.8 vs 26.2 fJ) | 11 (follow-up) |
+| crosscheck: rk_lgcp_1 fast pin rise_power | as above | 1.16 x (30.3 vs 26.2 fJ) | 11 (follow-up) |
 | timing arcs of the precharged cells (rk_rdport, rk_rom0/1, rk_cam, rk_prech, rk_foot, rk_keep, rk_bout) and the adders | evaluation / precharge arcs, data setup / hold to REQ, pulse widths in the Liberty | none: checked by their own benches and the block's gate-level simulation only | 15 |
 | CI cost and time on two cores | `.ci/run`'s CPU at most 0.6 of commit 1eec56f's, side by side (`make ci-cost`); a clean clone under `taskset -c 0,1` within 40 min; the library of the open issues (reports/ci.md, projection) within 60 min | 0.68 (3745 against 5525 CPU-s, side by side); alone 32.2 min (1930 s: build 1073 s, tests 818 s), green; projected 75 min (8221 CPU-s) | 21 (left: extraction, the flip-flops' constraint searches, the block flows) |

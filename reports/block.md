@@ -25,15 +25,15 @@ merged GDS.
 ## Area
 
 - die 255.36 x 260.82 um = 66603.0 um^2; core 45918.8 um^2 (CORE_AREA 21.120 22.680 234.240 238.140)
-- cells (without fill) 24735.7 um^2: utilisation 53.9 % of the core (synthesis: 20370.2688 um^2; the power ring asks for a core of about 100 um)
+- cells (without fill) 24726.6 um^2: utilisation 53.8 % of the core (synthesis: 20370.2688 um^2; the power ring asks for a core of about 100 um)
 
 ## Timing (OpenSTA: routed netlist, SPEF from OpenRCX, block/constraint.sdc, 50 ns clock)
 
 | corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |
 |---|---|---|---|---|---|
-| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4626 | 0.0 | 1.37 nW |
-| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0435 | 0.0 | 111 nW |
-| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.1121 | 0.0 | 8.1 nW |
+| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4501 | 0.0 | 1.37 nW |
+| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0828 | 0.0 | 111 nW |
+| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.0922 | 0.0 | 8.09 nW |
 
 The dynamic cells (precharged lines, the adder) have no timing arcs through their
 precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation
@@ -43,8 +43,8 @@ and by the cells' own benches, not by STA.
 
 | activity | internal | switching | leakage | total |
 |---|---|---|---|---|
-| testbench (VCD of the routed-netlist simulation) | 851 uW | 894 uW | 1.35 nW | 1.75 mW |
-| OpenSTA default activity | 992 uW | 863 uW | 1.37 nW | 1.86 mW |
+| testbench (VCD of the routed-netlist simulation) | 849 uW | 883 uW | 1.35 nW | 1.73 mW |
+| OpenSTA default activity | 987 uW | 852 uW | 1.37 nW | 1.84 mW |
 
 ## Cells used (instances in the routed block, by master)
 
@@ -56,17 +56,17 @@ and by the cells' own benches, not by STA.
 | rk_and2_1 | 30 |
 | rk_and2_2 | 8 |
 | rk_bout | 20 |
-| rk_buf_1 | 89 |
+| rk_buf_1 | 88 |
 | rk_buf_2 | 5 |
 | rk_buf_4 | 2 |
 | rk_buf_8 | 74 |
 | rk_cam | 32 |
 | rk_dfrbp_1 | 91 |
 | rk_dlhq_1 | 8 |
-| rk_fill_1 | 441 |
-| rk_fill_2 | 395 |
+| rk_fill_1 | 440 |
+| rk_fill_2 | 394 |
 | rk_fill_4 | 327 |
-| rk_fill_8 | 1142 |
+| rk_fill_8 | 1143 |
 | rk_foot | 20 |
 | rk_inv_1 | 40 |
 | rk_inv_2 | 1 |
@@ -94,7 +94,7 @@ and by the cells' own benches, not by STA.
 | rk_tielo | 1 |
 | rk_xnor2_1 | 24 |
 | rk_xor2_1 | 18 |
-| all | 3850 |
+| all | 3848 |
 
 ## How the block is built and checked
 

@@ -1,12 +1,12 @@
 # Independent check of the Liberty views (rukeep.crosscheck)
 
-`python -m rukeep.crosscheck` on the views in `views` and the netlists in `build`: 3269 checks, **10 faults**.
+`python -m rukeep.crosscheck` on the views in `views` and the netlists in `build`: 5537 checks, **6 faults**.
 
-The check shares no code with the characteriser: its own decks (full extracted RC netlists), stimulus (ideal ramps and, for at least one point of every arc, the extracted rk_inv_1 driving the pin), measurements from the waveforms, and searches.  Points lie between the table indices (geometric middles) and are compared with the Liberty's own interpolation at the slew the pin really saw.
+The check shares no code with the characteriser: its own decks (full extracted RC netlists), stimulus (ideal ramps and, for at least one point of every arc, the extracted rk_inv_1 driving the pin), measurements from the waveforms, and searches.  Points P1 and P2 lie between the table indices (geometric middles), P3 on the tables' corner of slowest input and lightest load; each is compared with the Liberty's own interpolation at the slew the pin really saw.
 
 ## Method
 
-- Points: P1 with ideal ramps at the geometric middles of slew indices 2-3 and load indices 2-3; P2 with every input through rk_inv_1 (its capacitor picked from its slope, calibrated per corner) near the middles of indices 4-5.  Comb cells rk_inv_1, rk_nand2_1, rk_xor2_1, rk_a21oi_1 at every corner (P1 and P2), every other comb cell at typ (P2, every arc and condition); every latch and flip-flop at every corner.
+- Points: P1 with ideal ramps at the geometric middles of slew indices 2-3 and load indices 2-3; P2 with every input through rk_inv_1 (its capacitor picked from its slope, calibrated per corner) near the middles of indices 4-5; P3 with ideal ramps at the last slew index and the first load index.  Comb cells rk_inv_1, rk_nand2_1, rk_xor2_1, rk_a21oi_1 at every corner (P1 and P2), every other comb cell at typ (P2, every arc and condition); every comb cell at every corner at P3; every latch and flip-flop at every corner (P1, P2, P3).
 - Latches / flip-flops: which edge captures or closes and which level is transparent are found by a probe run against four behavioural models; a flip-flop's outputs get different loads (so a table of Q that depends on Q_N's load shows).  Clock-pin energy with no output and no stored value changing is the input-pin power (mean over data values); an output arc's energy is the edge's energy less that, less C V^2 of the rising outputs, less leakage.
 - Constraints (setup, hold, recovery, removal) at P1 (typ) and P2 (driven, every corner), minimum pulse widths at 50 ps edges, worst over data values; output load: the third load index.  Met: the outputs end right, an output that switches does so at most 10% later after its event than with the constraint far met, one that holds moves less than 10% of VDD (pulses too: a pulse that leaves the flip-flop's clock->Q much later has not done its job).  The answer of a bisection to 2 ps from a bracket around the Liberty's value (widened until it holds a failing and a passing end), found with fewer runs: each run's margin to those criteria places a guess of the limit (first the Liberty's value less the drivers' delays, then regula falsi or a secant on the margins), the bisection is replayed as if the limit were there, and its last failing and passing times are run; once they fail and pass, the runs made answer every step of the bisection (a pass passes every longer time, a failure fails every shorter one).  An item whose runs contradict that order runs the bisection's own steps.  Runs start from the stored state held by .nodeset; those from the same state run in one ngspice process, step after step.
 - Delays, transitions and energies of every arc use the extracted RC netlist.  The DC runs (leakage states, the transients that write them, the logic probe, the charge of the dynamic cells' pins) and the constraint and pulse-width searches use it with its wire resistors shorted by the check's own merge (same devices, same capacitances; the wires are at most tens of ohms: rk_dfrbp_1's fast hold point moved 0.1 ps, the searches cost 40 % less).
@@ -21,16 +21,16 @@ What the check costs in time is measured with the rest of CI (reports/ci.md); he
 |---|---:|---:|
 | calib | 3 | 6 |
 | cap | 29 | 172 |
-| clock | 24 | 24 |
-| comb | 44 | 117 |
+| clock | 48 | 48 |
+| comb | 130 | 333 |
 | constraint | 44 | 476 |
 | function | 12 | 12 |
 | leakage | 390 | 38 |
 | pulse | 33 | 275 |
-| stepcheck | 4 | 4 |
-| **total** | 583 | 1124 |
+| stepcheck | 5 | 6 |
+| **total** | 694 | 1366 |
 
-Time step: the largest step of a timing run is an eighth of its fastest input slew (2.5..15 ps), of a constraint / pulse search 20 ps.  The same benches (comb rk_inv_1, clock rk_dlhq_1) with half the step change by at most: charge 0.02%, delay 0.02%, energy 0.46%, transition 0.48%.
+Time step: the largest step of a timing run is an eighth of its fastest input slew (2.5..15 ps) and at most 1/8 of every output edge it measures (a run whose output switched faster runs again on a finer step), of a constraint / pulse search 20 ps.  The same benches (comb rk_inv_1, clock rk_dlhq_1) with half the step change by at most: charge 0.02%, delay 0.62%, energy 0.09%, transition 0.15%.
 
 ## Tolerances and floors
 
@@ -38,6 +38,7 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 
 - timing (delay, transition, constraints, pulse widths): 10%; internal power and capacitance: 15%; leakage: 30%; senses, timing types, edges, the ff / latch statement, clock-gate attributes: exact.
 - floor for constraints and minimum pulse widths: 10 ps (the searches resolve 2 ps).
+- floor for delays: 0.2% of the input's measured 20-80 % time (6.4 ps after a 3.2 ns ramp): there a delay is where on the ramp the cell switches, and the Liberty's tables short the cells' wires, whose drop under the ramp's crowbar current moves that point by a few mV (1 mV is 1.6 ps on a 3.2 ns ramp at 3.3 V).
 - floor for output-arc internal power: 2% of the arc's C_load x VDD^2; for input-pin internal power: 1 fJ.
 - floor for leakage: 1 fW (numerical noise of states that leak nothing is below 5e-5 pW).
 - 'floored' below: checks that pass only by their floor.
@@ -46,36 +47,36 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 
 | entry | corner | checks | faults | floored | worst ratio Liberty / measured (agreeing) |
 |---|---|---:|---:|---:|---:|
-| capacitance | fast | 40 | 0 | 0 | 0.979 |
-| capacitance | slow | 40 | 0 | 0 | 0.933 |
-| capacitance | typ | 88 | 0 | 0 | 0.951 |
-| cell_fall | fast | 46 | 0 | 0 | 0.933 |
-| cell_fall | slow | 46 | 0 | 0 | 0.931 |
-| cell_fall | typ | 93 | 0 | 0 | 0.942 |
+| capacitance | fast | 74 | 0 | 0 | 0.968 |
+| capacitance | slow | 74 | 0 | 0 | 0.923 |
+| capacitance | typ | 88 | 0 | 0 | 0.952 |
+| cell_fall | fast | 116 | 0 | 2 | 0.919 |
+| cell_fall | slow | 116 | 0 | 7 | 0.931 |
+| cell_fall | typ | 163 | 0 | 2 | 0.922 |
 | cell_leakage_power | fast | 42 | 0 | 2 | 0.918 |
 | cell_leakage_power | slow | 42 | 0 | 2 | 0.950 |
 | cell_leakage_power | typ | 44 | 0 | 2 | 0.942 |
-| cell_rise | fast | 48 | 0 | 0 | 0.945 |
-| cell_rise | slow | 48 | 0 | 0 | 0.940 |
-| cell_rise | typ | 95 | 0 | 0 | 0.934 |
+| cell_rise | fast | 119 | 0 | 0 | 0.911 |
+| cell_rise | slow | 119 | 0 | 0 | 0.940 |
+| cell_rise | typ | 166 | 0 | 5 | 1.085 |
 | clock_gate | fast | 4 | 0 | 0 | - |
 | clock_gate | slow | 4 | 0 | 0 | - |
 | clock_gate | typ | 4 | 0 | 0 | - |
 | corner | fast | 2 | 0 | 0 | - |
 | corner | slow | 2 | 0 | 0 | - |
 | corner | typ | 2 | 0 | 0 | - |
-| energy balance | fast | 74 | 0 | 10 | 0.880 |
-| energy balance | slow | 74 | 1 | 8 | 0.946 |
-| energy balance | typ | 156 | 1 | 32 | 0.864 |
-| fall_capacitance | fast | 40 | 0 | 0 | 0.938 |
-| fall_capacitance | slow | 40 | 0 | 0 | 0.932 |
+| energy balance | fast | 193 | 0 | 10 | 0.886 |
+| energy balance | slow | 193 | 0 | 8 | 0.946 |
+| energy balance | typ | 275 | 0 | 32 | 0.876 |
+| fall_capacitance | fast | 74 | 0 | 0 | 0.938 |
+| fall_capacitance | slow | 74 | 0 | 0 | 0.923 |
 | fall_capacitance | typ | 88 | 0 | 0 | 0.945 |
-| fall_power | fast | 42 | 1 | 10 | 0.880 |
-| fall_power | slow | 42 | 1 | 9 | 0.946 |
-| fall_power | typ | 89 | 1 | 33 | 0.864 |
-| fall_transition | fast | 46 | 0 | 0 | 1.030 |
-| fall_transition | slow | 46 | 0 | 0 | 0.920 |
-| fall_transition | typ | 93 | 0 | 0 | 0.939 |
+| fall_power | fast | 110 | 0 | 10 | 0.886 |
+| fall_power | slow | 110 | 0 | 9 | 0.946 |
+| fall_power | typ | 157 | 0 | 33 | 0.876 |
+| fall_transition | fast | 116 | 0 | 0 | 0.966 |
+| fall_transition | slow | 116 | 0 | 0 | 0.914 |
+| fall_transition | typ | 163 | 0 | 0 | 0.934 |
 | function | fast | 5 | 0 | 0 | - |
 | function | slow | 5 | 0 | 0 | - |
 | function | typ | 5 | 0 | 0 | - |
@@ -94,58 +95,54 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | min_pulse_width_low | fast | 3 | 0 | 0 | 1.039 |
 | min_pulse_width_low | slow | 3 | 0 | 0 | 0.979 |
 | min_pulse_width_low | typ | 3 | 0 | 0 | 1.022 |
-| pin fall_power | fast | 8 | 0 | 0 | 0.990 |
-| pin fall_power | slow | 8 | 0 | 0 | 0.985 |
-| pin fall_power | typ | 8 | 0 | 0 | 0.992 |
-| pin rise_power | fast | 8 | 1 | 0 | 1.130 |
-| pin rise_power | slow | 8 | 2 | 1 | 0.850 |
-| pin rise_power | typ | 8 | 2 | 0 | 1.140 |
+| pin fall_power | fast | 12 | 0 | 0 | 0.992 |
+| pin fall_power | slow | 12 | 0 | 0 | 0.985 |
+| pin fall_power | typ | 12 | 0 | 0 | 0.993 |
+| pin rise_power | fast | 12 | 1 | 0 | 1.126 |
+| pin rise_power | slow | 12 | 3 | 1 | 0.968 |
+| pin rise_power | typ | 12 | 2 | 0 | 1.149 |
 | recovery rise_constraint | fast | 1 | 0 | 0 | 1.023 |
 | recovery rise_constraint | slow | 1 | 0 | 0 | 0.994 |
 | recovery rise_constraint | typ | 2 | 0 | 0 | 0.991 |
 | removal rise_constraint | fast | 1 | 0 | 0 | 0.968 |
 | removal rise_constraint | slow | 1 | 0 | 0 | 1.034 |
 | removal rise_constraint | typ | 2 | 0 | 0 | 1.019 |
-| rise_capacitance | fast | 40 | 0 | 0 | 0.943 |
-| rise_capacitance | slow | 40 | 0 | 0 | 0.933 |
+| rise_capacitance | fast | 74 | 0 | 0 | 0.943 |
+| rise_capacitance | slow | 74 | 0 | 0 | 0.923 |
 | rise_capacitance | typ | 88 | 0 | 0 | 0.941 |
-| rise_power | fast | 44 | 0 | 0 | 1.122 |
-| rise_power | slow | 44 | 0 | 0 | 1.056 |
-| rise_power | typ | 91 | 0 | 1 | 1.140 |
-| rise_transition | fast | 48 | 0 | 0 | 0.943 |
-| rise_transition | slow | 48 | 0 | 0 | 0.973 |
-| rise_transition | typ | 95 | 0 | 0 | 0.930 |
+| rise_power | fast | 113 | 0 | 0 | 1.091 |
+| rise_power | slow | 113 | 0 | 0 | 1.056 |
+| rise_power | typ | 160 | 0 | 0 | 1.143 |
+| rise_transition | fast | 119 | 0 | 0 | 0.937 |
+| rise_transition | slow | 119 | 0 | 0 | 0.973 |
+| rise_transition | typ | 166 | 0 | 0 | 0.928 |
 | setup fall_constraint | fast | 4 | 0 | 0 | 1.051 |
 | setup fall_constraint | slow | 4 | 0 | 0 | 1.048 |
 | setup fall_constraint | typ | 8 | 0 | 0 | 1.096 |
 | setup rise_constraint | fast | 4 | 0 | 0 | 1.061 |
 | setup rise_constraint | slow | 4 | 0 | 0 | 0.974 |
 | setup rise_constraint | typ | 8 | 0 | 0 | 1.052 |
-| timing_sense | fast | 88 | 0 | 0 | - |
-| timing_sense | slow | 88 | 0 | 0 | - |
-| timing_sense | typ | 176 | 0 | 0 | - |
-| timing_type | fast | 38 | 0 | 0 | - |
-| timing_type | slow | 38 | 0 | 0 | - |
-| timing_type | typ | 56 | 0 | 0 | - |
+| timing_sense | fast | 220 | 0 | 0 | - |
+| timing_sense | slow | 220 | 0 | 0 | - |
+| timing_sense | typ | 308 | 0 | 0 | - |
+| timing_type | fast | 48 | 0 | 0 | - |
+| timing_type | slow | 48 | 0 | 0 | - |
+| timing_type | typ | 66 | 0 | 0 | - |
 
-## Faults (10)
+## Faults (6)
 
 | cell | corner | entry | where | Liberty | measured | ratio / why |
 |---|---|---|---|---|---|---|
-| rk_dfrbp_1 | fast | fall_power | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 273.1 fJ | 236.2 fJ | 1.156 |
-| rk_dfrbp_1 | slow | energy balance | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 309.4 fJ | 230.8 fJ | 1.341 |
-| rk_dfrbp_1 | slow | fall_power | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 225 fJ | 150.3 fJ | 1.497 |
-| rk_dfrbp_1 | slow | pin rise_power | CLK rise (P2, rk_inv_1, data [0, 1]) | 15.88 fJ | 10.78 fJ | 1.473 |
-| rk_dfrbp_1 | typ | energy balance | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 377.1 fJ | 312.1 fJ | 1.208 |
-| rk_dfrbp_1 | typ | fall_power | CLK -> Q fall_power + Q_N rise_power CLK rise (P2, rk_inv_1) | 249.9 fJ | 187.7 fJ | 1.331 |
-| rk_dlhq_1 | slow | pin rise_power | GATE rise (P2, rk_inv_1, data [0, 1]) | 4.42 fJ | 3.328 fJ | 1.328 |
-| rk_lbit | typ | pin rise_power | WE rise (P2, rk_inv_1, data [0, 1]) | 13.64 fJ | 11.59 fJ | 1.177 |
-| rk_lgcp_1 | fast | pin rise_power | CLK rise (P2, rk_inv_1, data [0]) | 30.84 fJ | 26.16 fJ | 1.179 |
-| rk_lgcp_1 | typ | pin rise_power | CLK rise (P2, rk_inv_1, data [0]) | 1.872 fJ | 0.3856 fJ | 4.856 |
+| rk_dfrbp_1 | slow | pin rise_power | CLK rise (P1, ideal, data [0, 1]) | -16.19 fJ | -19.37 fJ | 0.836 |
+| rk_dfrbp_1 | slow | pin rise_power | CLK rise (P2, rk_inv_1, data [0, 1]) | 15.78 fJ | 10.78 fJ | 1.464 |
+| rk_dlhq_1 | slow | pin rise_power | GATE rise (P2, rk_inv_1, data [0, 1]) | 4.394 fJ | 3.328 fJ | 1.321 |
+| rk_lbit | typ | pin rise_power | WE rise (P2, rk_inv_1, data [0, 1]) | 13.58 fJ | 11.59 fJ | 1.171 |
+| rk_lgcp_1 | fast | pin rise_power | CLK rise (P2, rk_inv_1, data [0]) | 30.3 fJ | 26.16 fJ | 1.158 |
+| rk_lgcp_1 | typ | pin rise_power | CLK rise (P2, rk_inv_1, data [0]) | 1.88 fJ | 0.3856 fJ | 4.876 |
 
 ## Liberty tables no check looked up
 
-Of the cells whose tables were checked at a corner (comb cells other than rk_inv_1, rk_nand2_1, rk_xor2_1, rk_a21oi_1 only at typ):
+Of the cells whose tables were checked at a corner (comb cells other than rk_inv_1, rk_nand2_1, rk_xor2_1, rk_a21oi_1 only at P3 but at typ):
 
 - fast: 0 groups
 - slow: 0 groups
