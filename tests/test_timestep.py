@@ -9,7 +9,7 @@ import pytest
 from rukeep import characterise as C
 from rukeep import corners, spice
 from rukeep.characterise import bench, comb
-from rukeep.characterise.bench import Plan, Window
+from rukeep.characterise.bench import Plan
 from rukeep.library import BUILD
 
 def test_an_edge_is_resolved_at_the_limit_and_not_just_past_it():

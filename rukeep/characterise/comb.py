@@ -65,7 +65,7 @@ def find_arcs(name: str, functions: dict, inputs: list) -> list:
 
 def timing_deck(dut: Dut, pin: str, points: list) -> str:
     """points: [(key, side, outputs[(out, sense)], slew ns, load pF, Plan)]."""
-    V, ports, dirs = dut.V, dut.ports, dut.dirs
+    V, ports = dut.V, dut.ports
     node = dut.nodes()
     lines = [spice.header(f"rukeep timing {dut.name} {dut.corner.name} pin {pin}", dut.corner, TABLE_OPTIONS),
              f".include {dut.netlist}", f"VDD vdd 0 {fmt(V)}", *BREAK_SOURCE]

@@ -13,8 +13,7 @@ from .. import cores, spice
 from ..expr import evaluate, parse_function
 from ..spice import fmt
 from .bench import (BREAK_SOURCE, RETRIES, SLEWS, T0, TABLE_OPTIONS, TSTEP_FRACTION, CharError, Dut, Plan,
-                    breakpoint_alter,
-                    edge_fields, edge_times, full_ramp, settle_guess)
+                    breakpoint_alter, edge_fields, edge_times, full_ramp, settle_guess)
 
 
 # a sequential bench's points go to this many decks run side by side: 4 on 8 cores; on fewer
@@ -96,12 +95,11 @@ def direct_outputs(sp: dict) -> list:
 
 # --------------------------------------------------------------------------- the sequential bench
 def first_step(slew: float, load: float, drv: int) -> float:
-    """ns: the first largest time step of a sequential table bench at (slew, load) (settle_points
-    refines it by the edge rule): the one the combinational bench starts from for the same point
-    (TSTEP_FRACTION of its run), so that a clock
-    edge's output is resolved as finely as a gate's, whatever prelude the bench needs (a step of
-    TSTEP_FRACTION of the whole sequential run left rk_dfrbp_1's 70 ps fast-corner transitions
-    12-19 % long)."""
+    """ns: the largest time step of a sequential table bench at (slew, load) (settle_points adds fine
+    time points around an output edge that needs them): the one the combinational bench takes for
+    the same point (TSTEP_FRACTION of its run), so that a clock edge's output is resolved as finely
+    as a gate's, whatever prelude the bench needs (a step of TSTEP_FRACTION of the whole sequential
+    run left rk_dfrbp_1's 70 ps fast-corner transitions 12-19 % long)."""
     full = full_ramp(slew)
     return (T0 * 1e9 + 2 * (full + settle_guess(slew, load, drv))) * TSTEP_FRACTION
 
@@ -110,11 +108,10 @@ def seq_deck(dut: Dut, points: list, title: str, options: str = TABLE_OPTIONS) -
     """points: [(key, {pin: [(t ns, level 0/1)]}, load pF (or {output: pF}), tend ns, [meas lines],
     [record fields], optional largest time step ns, optional windows of fine time points
     (bench.Window))]; options: the solver's (the table benches': bench.TABLE_OPTIONS).  Every input
-    pin gets a PWL source; every output the load.  A meas line
-    names a pin's voltage {v_<pin>} and an input source's current {i_<pin>}.  Where the meas
-    lines name pin voltages only, the runs keep only those (ngspice otherwise keeps every node of
-    the netlist at every time step: a rk_dfrbp_1 constraint deck takes about a sixth more CPU;
-    the solution is the same)."""
+    pin gets a PWL source; every output the load.  A meas line names a pin's voltage {v_<pin>} and
+    an input source's current {i_<pin>}.  Where the meas lines name pin voltages only, the runs
+    keep only those (ngspice otherwise keeps every node of the netlist at every time step: a
+    rk_dfrbp_1 constraint deck takes about a sixth more CPU; the solution is the same)."""
     V, ports = dut.V, dut.ports
     node = dut.nodes()
     lines = [spice.header(title, dut.corner, options), f".include {dut.netlist}", f"VDD vdd 0 {fmt(V)}",
