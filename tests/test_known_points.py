@@ -14,12 +14,14 @@ import pytest
 from rukeep import corners, liberty
 from rukeep.expr import evaluate, parse_function, support
 
+from test_liberty import FLOOR_NS, TOL, within
+
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "cases" / "c-1"
 OUT = ROOT / "build" / "cases" / "c-1.md"
 UNMET = ROOT / "UNMET.md"
-TOL = 0.10          # the case's rule: within 10 % of the expected value ...
-FLOOR_NS = 0.002    # ... or within 2 ps, whichever is larger
+# the case's rule: within 10 % of the expected value or within 2 ps, whichever is larger: the same
+# judge as the arc re-simulation's (test_liberty.within, TOL, FLOOR_NS)
 
 
 def rows(path: Path = CASE / "points.csv") -> list:
@@ -61,7 +63,7 @@ def liberty_value(lib, row: dict) -> float:
 
 
 def meets(value: float, expected: float) -> bool:
-    return abs(value - expected) <= max(TOL * abs(expected), FLOOR_NS) * (1 + 1e-9)
+    return within(value, expected, TOL)
 
 
 def verdicts(lib) -> list:

@@ -38,8 +38,8 @@ TABLE_OPTIONS = ".option reltol=1e-3 chgtol=1e-18 trtol=0.5"
 # a window of time points EDGE_WINDOW edges either side of that edge's middle, 1 / (EDGE_POINTS *
 # EDGE_REFINE) of the edge apart (breakpoints of a source that drives nothing: ngspice solves at each),
 # the rest of the run as before (measured on too few points an edge can be twice too long: rk_and2_1
-# 0.160 for 0.0835 ns).  With the default options, rk_buf_1's point above with its window: 0.07836 /
-# 0.08190 ns rising / falling, delays -13.50 / 708.58 ps, against 0.07830 / 0.08184 ns and -13.45 /
+# 0.160 for 0.0835 ns).  With the default options, rk_buf_1's point above with its windows: 0.07841 /
+# 0.08189 ns rising / falling, delays -13.53 / 708.58 ps, against 0.07830 / 0.08184 ns and -13.45 /
 # 708.61 ps on a 1 ps step throughout.
 EDGE_POINTS = 6
 EDGE_REFINE = 2
