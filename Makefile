@@ -45,8 +45,11 @@ block: library
 	$(PY) -m rukeep.block
 
 # one test file per worker: the block flows (mostly one core) run beside the independent check
+# last: every committed view and report must be what this run wrote (rukeep/committed.py), tests
+# passed or not
 test: library
-	$(PY) -m pytest -q -p no:cacheprovider -n $(JOBS) --dist loadfile tests
+	s=0; $(PY) -m pytest -q -p no:cacheprovider -n $(JOBS) --dist loadfile tests || s=$$?; \
+	  $(PY) -m rukeep.committed || s=1; exit $$s
 
 # the sign-off spec: tests/fixtures/spec/ is a copy of ../shared/spec/ (never retyped; CI checks they are equal)
 SPEC_SRC ?= ../shared/spec

@@ -22,7 +22,8 @@ def kit_name(name: str) -> str:
     return cell_info(name)["kit"]
 
 
-def write_cells_report(results: dict, path: Path = ROOT / "reports" / "cells.md"):
+def cells_report(results: dict) -> str:
+    """reports/cells.md from the build's results (build/results.json)."""
     kit = kit_sizes()
     lines = [
         "# rukeep cells",
@@ -60,6 +61,10 @@ def write_cells_report(results: dict, path: Path = ROOT / "reports" / "cells.md"
         f"on Activ, GatPoly and Metal1; equal cells: {lib.get('xor_equal') or 'none'}.",
         "",
     ]
+    return "\n".join(lines)
+
+
+def write_cells_report(results: dict, path: Path = ROOT / "reports" / "cells.md"):
     tmp = path.with_suffix(".tmp")
-    tmp.write_text("\n".join(lines))
+    tmp.write_text(cells_report(results))
     tmp.replace(path)

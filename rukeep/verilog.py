@@ -297,15 +297,14 @@ def write_views(views: Path = VIEWS, build: Path = BUILD, names: list | None = N
     return {"errors": [], "verilog_modules": vt.count("\nmodule ")}
 
 
-def committed_texts(rev: str = "HEAD") -> dict:
-    """views/rukeep.v and views/rukeep.cdl as committed in git (None where absent).
+def committed_texts() -> dict:
+    """views/rukeep.v and views/rukeep.cdl as committed in git at HEAD (None where absent).
     The build rewrites the files in views/, so the committed text is the reference."""
-    import subprocess
+    from .committed import head
     out = {}
     for fname in ("rukeep.v", "rukeep.cdl"):
-        p = subprocess.run(["git", "-C", str(ROOT), "show", f"{rev}:views/{fname}"],
-                           capture_output=True, text=True)
-        out[fname] = p.stdout if p.returncode == 0 else None
+        b = head(f"views/{fname}")
+        out[fname] = None if b is None else b.decode()
     return out
 
 

@@ -14,7 +14,7 @@ import json
 
 import pytest
 
-from rukeep import library
+from rukeep import committed, library
 from rukeep.benches import adder
 
 # a value just inside / just past REL_TOL (the margin is far above rounding, far below the tolerance)
@@ -23,9 +23,12 @@ AT_LIMIT, PAST_LIMIT = adder.REL_TOL * (1 - 1e-6), adder.REL_TOL * (1 + 1e-6)
 
 @pytest.fixture(scope="module")
 def full():
-    if not adder.FULL.exists():
-        pytest.fail(f"{adder.FULL} is missing: run python -m rukeep.benches.adder --full")
-    return json.loads(adder.FULL.read_text())
+    # the committed sweep (HEAD): the build reads the working copy, which make test's last
+    # step (python -m rukeep.committed) holds equal to it
+    text = committed.head("reports/adder.json")
+    if text is None:
+        pytest.fail("git holds no reports/adder.json: run python -m rukeep.benches.adder --full and commit it")
+    return json.loads(text)
 
 
 @pytest.fixture(scope="module")
@@ -173,7 +176,9 @@ def test_compact_keeps_per_vector_data_at_the_check_points_only():
 
 
 def test_report_matches_the_sweep(full):
-    assert adder.report_differences(full) == []
+    diffs = (committed.check("reports/adder.md", adder.render_report(full))
+             + committed.check("reports/adder.svg", adder.render_svg(full)))
+    assert not diffs, "\n".join(diffs)
 
 
 def test_report_check_catches_an_edited_report(full, work):

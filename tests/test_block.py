@@ -12,6 +12,7 @@ import klayout.db as kdb
 import pytest
 
 from rukeep import block as B
+from rukeep import committed
 from rukeep import drc as DRC
 from rukeep import library
 from rukeep import platform as PF
@@ -98,9 +99,9 @@ def test_taps_within_latchup_reach(run, flow):
     assert run["taps"]["worst_um"] is not None and run["taps"]["worst_um"] <= 20.0, run["taps"]
 
 
-def test_report_matches_the_run(run, flow):
-    text = B.REPORT.read_text()
-    assert text == B.report_text(run)
+def test_committed_report_is_this_runs(run, flow):
+    diffs = committed.check("reports/block.md", B.report_text(run))
+    assert not diffs, "\n".join(diffs)
 
 
 # ------------------------------------------------------------------ the small block

@@ -12,8 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from rukeep import cores
-from rukeep.crosscheck import cells, compare, measure, sim
+from rukeep import committed, cores
+from rukeep.crosscheck import cells, compare, measure, report, sim
 from rukeep.crosscheck import wave as W
 from rukeep.crosscheck.bench import Fixture, Stimulus
 from rukeep.crosscheck.libview import Lib
@@ -173,6 +173,15 @@ def test_committed_views_pass(checks, corner):
     assert not unlisted, "\n".join(f"{c['cell']} {c['entry']} {c['label']}: Liberty {c.get('liberty')}, measured "
                                    f"{c.get('measured')} {c.get('why', '')}" for c in unlisted[:40])
     assert not met, f"figures met, remove their rows from UNMET.md: {met}"
+
+
+def test_committed_report_is_this_runs(measured, views):
+    """reports/crosscheck.md as committed is the report of this run's measurement (what
+    `python -m rukeep.crosscheck` writes from it)."""
+    assert VIEWS == ROOT / "views", f"CROSSCHECK_VIEWS={VIEWS}: the committed report is of views/, not of these"
+    _, body = report.of(measured, views, "views", "build")
+    diffs = committed.check("reports/crosscheck.md", body)
+    assert not diffs, "\n".join(diffs)
 
 
 def test_unmet_check_catches_an_unlisted_fault_and_a_met_row():

@@ -5,45 +5,17 @@ tech LEF + our LEF + every Liberty file and finds a Liberty cell for every macro
 Each check also runs on a damaged copy that it must catch."""
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from rukeep import corners
-from rukeep import jobs, lef, liberty, library
+from rukeep import committed, jobs, lef, liberty, library
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "views" / lef.LEF_NAME
 TECH_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lef/sg13g2_tech.lef"
 NAMES = library.cell_names()
-
-
-def git_head(path: Path):
-    """The bytes git holds for path at HEAD, or None."""
-    rel = Path(path).resolve().relative_to(ROOT)
-    p = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=ROOT, capture_output=True)
-    return p.stdout if p.returncode == 0 else None
-
-
-def differences(committed, regenerated: Path) -> list:
-    """Check 5a (shared with test_liberty): the bytes git holds (or a file's bytes)
-    against the file the build regenerated."""
-    name = regenerated.name
-    if committed is None:
-        return [f"{name}: git holds no committed copy"]
-    a = committed.read_bytes() if isinstance(committed, Path) else committed
-    if not regenerated.exists():
-        return [f"{regenerated} is missing (the build did not write it)"]
-    b = regenerated.read_bytes()
-    if a == b:
-        return []
-    la, lb = a.decode().splitlines(), b.decode().splitlines()
-    for k, (x, y) in enumerate(zip(la, lb)):
-        if x != y:
-            return [f"{name}: the committed file differs from the regenerated one at line {k + 1}: {x!r} vs {y!r}; "
-                    f"commit the regenerated views/"]
-    return [f"{name}: the committed file differs in length from the regenerated one ({len(la)} vs {len(lb)} lines)"]
 
 
 @pytest.fixture(scope="module")
@@ -57,15 +29,15 @@ def built(results):
 # --------------------------------------------------------------------------- 5a
 def test_committed_lef_equals_regenerated(built):
     # the build rewrites views/, so compare what git holds (HEAD) with the regenerated file
-    assert differences(git_head(built), built) == []
+    diffs = committed.check(f"views/{lef.LEF_NAME}", built.read_bytes())
+    assert not diffs, "\n".join(diffs)
 
 
-def test_committed_lef_compare_catches_a_modified_copy(built, work):
-    bad = work / lef.LEF_NAME
+def test_committed_lef_compare_catches_a_modified_copy(built):
     text = built.read_text()
-    bad.write_text(text.replace("SIZE ", "SIZE 1", 1))
-    assert differences(built.read_bytes(), bad), "a modified LEF passed the byte comparison"
-    assert differences(None, built), "a LEF git does not hold passed"
+    bad = text.replace("SIZE ", "SIZE 1", 1)
+    assert committed.differences(lef.LEF_NAME, bad, text), "a modified LEF passed the byte comparison"
+    assert committed.differences(lef.LEF_NAME, None, text), "a LEF git does not hold passed"
 
 
 # --------------------------------------------------------------------------- 5c

@@ -16,7 +16,7 @@ from rukeep import corners, jobs, liberty, library
 from rukeep.expr import when_string
 from rukeep.library import BUILD
 
-from test_lef import differences, git_head
+from rukeep.committed import check as check_committed, differences as committed_differences
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = library.cell_names()
@@ -46,14 +46,15 @@ def views(results):
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
 def test_committed_liberty_equals_regenerated(views, corner):
     # the build rewrites views/, so compare what git holds (HEAD) with the regenerated file
-    assert differences(git_head(committed(corner)), committed(corner)) == []
+    f = committed(corner)
+    diffs = check_committed(f"views/{f.name}", f.read_bytes())
+    assert not diffs, "\n".join(diffs)
 
 
-def test_committed_liberty_compare_catches_a_modified_copy(views, work):
+def test_committed_liberty_compare_catches_a_modified_copy(views):
     c = CORNERS[0]
-    bad = work / committed(c).name
-    bad.write_text(committed(c).read_text().replace("area : ", "area : 1", 1))
-    assert differences(committed(c).read_bytes(), bad)
+    text = committed(c).read_text()
+    assert committed_differences(committed(c).name, text.replace("area : ", "area : 1", 1), text)
 
 
 # --------------------------------------------------------------------------- 5b

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from rukeep import jobs, library, verilog
+from rukeep import committed, jobs, library, verilog
 from rukeep.benches import memory
 
 from conftest import CASES, ROOT
@@ -85,8 +85,9 @@ def test_energy_benches_read_correctly(mem):
         assert mem["energy"][kind]["reads_correctly"], kind
 
 
-def test_report_written_from_this_run(mem):
-    assert (ROOT / "reports" / "memory.md").read_text() == memory.report_text(mem)
+def test_committed_report_is_this_runs(mem):
+    diffs = committed.check("reports/memory.md", memory.report_text(mem))
+    assert not diffs, "\n".join(diffs)
 
 
 @pytest.mark.parametrize("name", ["rk_rdport", "rk_rom1", "rk_cam", "rk_foot", "rk_keep", "rk_lbit"])

@@ -222,6 +222,15 @@ def ppa_report(names: list, typ_lib: Path) -> str:
     return "\n".join(L)
 
 
+def report_texts(names: list, kit: dict, build: Path = BUILD) -> dict:
+    """{reports/leakage.md, reports/ppa.md: text} from the characterisation in build, the typ
+    Liberty and the kit latch's bench figures (kit_latch(): the build keeps them in
+    build/results.json, library["kit_dlhq_1"])."""
+    chars = {c: LIB.load_chars(names, c, build) for c in ("typ", "hot", "slow")}
+    return {"reports/leakage.md": leakage_report(names, chars, kit),
+            "reports/ppa.md": ppa_report(names, LIB.lib_path(TYP))}
+
+
 def library_step(results: dict) -> dict:
     """build.py library step (after rukeep.liberty.library_step)."""
     names = cell_names()
@@ -230,15 +239,12 @@ def library_step(results: dict) -> dict:
     if results["library"].get("errors"):
         return {}
     try:
-        chars = {c: LIB.load_chars(names, c) for c in ("typ", "hot", "slow")}
         kit = kit_latch(BUILD / "kit_latch")
-        write_atomic(ROOT / "reports" / "leakage.md", leakage_report(names, chars, kit))
-        write_atomic(ROOT / "reports" / "ppa.md", ppa_report(names, LIB.lib_path(TYP)))
+        for rel, text in report_texts(names, kit).items():
+            write_atomic(ROOT / rel, text)
     except (C.CharError, SpiceError, LIB.LibertyError, OSError, KeyError) as e:
         return {"errors": [f"reports/leakage.md, reports/ppa.md: {type(e).__name__}: {e}"]}
-    kt = kit["typ"]
-    return {"kit_dlhq_1_bench_pW": {w: sum(s["power"] for s in kit[w]["states"]) / len(kit[w]["states"]) * 1e12
-                                    for w in kit}}
+    return {"kit_dlhq_1": kit}
 
 
 # after the views (it reads the typ Liberty): the first of the benches that wait for every cell

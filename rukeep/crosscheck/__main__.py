@@ -29,12 +29,11 @@ def main(argv=None) -> int:
     run = measure.measure if a.fresh else measure.load_or_measure
     res = run(a.cells or None, a.build, a.out, a.jobs, a.views, corners)
     texts = {cn: (a.views / f"{c['liberty']}.lib").read_text() for cn, c in res["corners"].items()}
-    track = {}
-    checks = compare.compare(texts, res, track)
     def shown(p: Path) -> str:
         p = p.resolve()
         return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
-    report.write(a.report, res, checks, shown(a.views), shown(a.build), compare.unchecked(track))
+    checks, body = report.of(res, texts, shown(a.views), shown(a.build))
+    report.write(a.report, body)
     bad = compare.faults(checks)
     print(f"{len(checks)} checks, {len(bad)} faults, {len(res['errors'])} bench errors; "
           f"CPU {sum(res['cpu'].values()):.0f} s ({', '.join(f'{k} {v:.0f}' for k, v in res['cpu'].items())}); "

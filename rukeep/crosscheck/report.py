@@ -155,7 +155,17 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
     return "\n".join(L) + "\n"
 
 
-def write(path: Path, measured: dict, checks: list, views: str, build: str, unchecked: dict = None):
+def of(measured: dict, texts: dict, views: str, build: str) -> tuple:
+    """(checks, the report's text): the Liberty texts {corner: text} against a measurement;
+    views and build are the folders as the report names them."""
+    track = {}
+    checks = C.compare(texts, measured, track)
+    return checks, text(measured, checks, views, build, C.unchecked(track))
+
+
+def write(path: Path, body: str):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(measured, checks, views, build, unchecked))
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(body)
+    tmp.replace(path)

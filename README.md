@@ -122,8 +122,15 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch.
   `UNMET.md`, which `.ci/run` prints at the end; a fault without its row, or a row whose check passes, fails.
 - LEF (`views/rukeep.lef`): pins from the layout's Metal1 pin shapes; a pin's own net above Metal1 inside
   the cell (the adders' Metal2..Metal5) is part of its PORT, everything else is OBS.
-- The build compares nothing by hand: `make test` checks the committed views byte for byte against the
-  ones it regenerated, so after a change that moves a figure, commit the regenerated `views/` and `reports/`.
+- The build compares nothing by hand: `make test` checks the committed views and reports (the bytes git
+  holds at HEAD) byte for byte against what this run writes, and names every figure that differs (a table
+  cell by its row and column, any other number by the words before it: `rukeep/committed.py`).  The tests
+  render each report from this run's results (`committed.REPORTS` names the test of each; the adder's
+  sweep, which takes hours, is re-run at its check points and compared vector by vector), and `make test`
+  ends with `python -m rukeep.committed`, which compares every view and report of the working tree with
+  HEAD.  After a change that moves a figure, commit the regenerated `views/` and `reports/`.  On this
+  machine the figures repeat to the last digit from run to run.  `reports/ci.md` holds the CPU seconds of
+  one metered run (`make ci-cost`), which no run repeats: it is not compared.
 
 ## Packages
 `build/venv` gets `klayout` and `pytest` from PyPI (`requirements.txt`); `build/pexvenv` (Python 3.12)
