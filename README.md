@@ -61,6 +61,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/benches/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
 | `rukeep/platform.py`, `rukeep/block.py`, `block/` | the ORFS platform for rukeep made at build time from the installed ihp-sg13g2 platform plus `block/platform/` (site, tracks on the pin grid, Metal1 followpins as wide as the rails, taps, latch / clock-gate maps); the `rk_aon` block (`block/src`, testbench `block/tb`), its flow and checks, `reports/block.md`; the small block `rk_small` (`block/small`) through the same flow (`rukeep.block.DESIGNS`) |
 | `rukeep/build.py`, `rukeep/jobs.py`, `rukeep/report.py`, `rukeep/cicost.py` | the build (parallel per cell), the one pool of running programs, `reports/cells.md`, and the CPU meter of `make ci-cost` (`reports/ci.md`) |
+| `rukeep/committed.py` | the committed views and reports against what this run writes, each differing figure named (`python -m rukeep.committed`: the last step of `make test`) |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere (`spec/` and `cases/`: copies of `../shared/spec` and `../shared/cases`, `make spec cases`) |
 
 ## Sign-off (what "a cell counts" means here)
