@@ -19,8 +19,8 @@ that a test does not render, is caught there.
     head(rel, repo)              the bytes git holds at HEAD (None: not committed)
     differences(rel, committed, written)   -> ["reports/x.md line 7: rk_inv_1, typ mean: ..."]
     check(rel, text, repo)       differences() of HEAD's bytes and a run's text
-    changed(repo)                differences() of every tracked view and report, working tree
-                                 against HEAD
+    changed(repo)                {file: differences()} of every tracked view and report whose
+                                 working copy differs from HEAD
 """
 from __future__ import annotations
 
@@ -169,12 +169,15 @@ def tracked(repo: Path = ROOT) -> list:
     return [r for r in p.stdout.split("\n") if r]
 
 
-def changed(repo: Path = ROOT) -> list:
-    """Every tracked file of views/ and reports/ whose working copy differs from HEAD."""
-    out = []
+def changed(repo: Path = ROOT) -> dict:
+    """{rel: its differences} of every tracked file of views/ and reports/ whose working copy
+    differs from HEAD."""
+    out = {}
     for rel in tracked(repo):
         f = Path(repo) / rel
-        out += check(rel, f.read_bytes() if f.exists() else None, repo)
+        diffs = check(rel, f.read_bytes() if f.exists() else None, repo)
+        if diffs:
+            out[rel] = diffs
     return out
 
 
@@ -182,13 +185,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m rukeep.committed", description=__doc__.split("\n\n")[0])
     ap.add_argument("--repo", type=Path, default=ROOT, help="the checkout to compare (default: this one)")
     a = ap.parse_args(argv)
-    diffs = changed(a.repo)
-    for d in diffs:
-        print(d)
-    n = len(tracked(a.repo))
-    print(f"committed views and reports: {n} files compared with HEAD, "
-          + ("all equal" if not diffs else f"{sum('commit the regenerated' in d for d in diffs)} differ"))
-    return 1 if diffs else 0
+    bad = changed(a.repo)
+    for diffs in bad.values():
+        print("\n".join(diffs))
+    print(f"committed views and reports: {len(tracked(a.repo))} files compared with HEAD, "
+          + (f"{len(bad)} differ: {', '.join(bad)}" if bad else "all equal"))
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

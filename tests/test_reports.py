@@ -55,7 +55,9 @@ def test_every_committed_report_is_compared():
                 f"{rel}: no test compares it and the README does not say so"
             continue
         path, name = test.split("::")
-        assert re.search(rf"^def {name}\(", (ROOT / path).read_text(), re.M), f"{rel}: {test} does not exist"
+        source = (ROOT / path).read_text()
+        assert re.search(rf"^def {name}\(", source, re.M), f"{rel}: {test} does not exist"
+        assert f'"{rel}"' in source, f"{rel}: {path} never names it, so {name} cannot compare it"
 
 
 # ------------------------------------------------------------------ the comparison at its limit
