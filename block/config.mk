@@ -23,3 +23,8 @@ export GPL_TIMING_DRIVEN = 0
 # hold is repaired on the typ Liberty only; the margin covers the fast corner
 # (without it: worst hold slack -0.22 ns at fast, clock gate GATE after its CLK edge; 0.3: -0.04)
 export HOLD_SLACK_MARGIN = 0.5
+# repair_design works on the typ Liberty with the platform's layer RC, which is lighter than the kit's
+# OpenRCX rules the sign-off STA extracts with; the margins cover it at typ (without them: 20 pins over the
+# max transition and 2 over the max capacitance at typ, nom rules; with 40 %: none)
+export SLEW_MARGIN = 40
+export CAP_MARGIN = 40

@@ -50,7 +50,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import cores, jobs
+from . import corners, cores, jobs, kit
+from . import sta_setup as SETUP
 from . import drc as DRC
 from . import lvs as LVS
 from . import platform as PF
@@ -78,6 +79,9 @@ class Design:
     dir: Path
     work: Path
     checks: tuple = CHECKS
+    # inputs not synchronous to the clock (patterns as get_ports takes them): the spec's input
+    # delay is for the others (rukeep.sta_setup); these need a false path or an input delay
+    asynchronous: tuple = ()
 
     @property
     def config(self) -> Path:
@@ -95,8 +99,14 @@ class Design:
     def tb(self) -> Path:
         return self.dir / "tb" / f"tb_{self.top}.v"
 
+    def ports(self) -> dict:
+        """{port bit: direction} of the top module, from its Verilog in src/."""
+        return SETUP.top_ports(self.top, sorted(self.src.glob("*.v")))
 
-AON = Design("rk_aon", BLOCK, BUILD / "block")
+
+# rk_aon: the reset is asynchronous (its release is timed: recovery / removal against clk), the
+# wake-up events are caught by a latch and a synchroniser
+AON = Design("rk_aon", BLOCK, BUILD / "block", asynchronous=("rst_n", "ev_stb", "ev_code[*]"))
 SMALL = Design("rk_small", BLOCK / "small", BUILD / "block" / "rk_small", ("route", "lvs"))
 DESIGNS = {d.top: d for d in (AON, SMALL)}
 
@@ -286,28 +296,54 @@ def def_area(path: Path) -> tuple:
     return d[2] - d[0], d[3] - d[1], core
 
 
-def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None) -> str:
+def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None, out: Path | None = None) -> str:
+    """OpenSTA in OpenROAD at one sign-off corner: that corner's Liberty, the routed block
+    (6_final.odb), the block's SDC (which carries the spec's uncertainties, limits and derates),
+    parasitics extracted with the kit's OpenRCX rules of the corner's RC corner
+    (<out>/<corner>.spef); worst slacks, design-rule violations, power (with the testbench's
+    activity when a VCD is given).  rukeep.sta_setup reads this script against the spec."""
     lib = fl.views / CORNERS[corner]
+    out = Path(out or fl.work / "sta")
+    spef = out / f"{corner}.spef"
     L = [f"puts \"rukeep-sta liberty {lib}\"",
-         f"read_liberty {lib}",
+         f"read_liberty {{{lib}}}",
          "puts \"rukeep-sta liberty-read-done\"",
-         f"read_verilog {fl.results / '6_final.v'}",
-         f"link_design {fl.top}",
-         f"read_sdc {sdc or fl.design.sdc}",
+         f"read_db {{{fl.results / '6_final.odb'}}}",
+         f"read_sdc {{{sdc or fl.design.sdc}}}",
          "set_propagated_clock [all_clocks]",
-         f"read_spef {fl.results / '6_final.spef'}",
+         "define_process_corner -ext_model_index 0 X",
+         f"extract_parasitics -ext_model_file {{{kit.rcx_rules(corners.SIGNOFF[corner].rc)}}}",
+         f"write_spef {{{spef}}}",
+         f"read_spef {{{spef}}}",
          "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
          "report_checks -path_delay min -fields {slew cap input_pins} -digits 3",
          "puts \"rukeep-sta wns-setup [sta::format_time [sta::worst_slack_cmd max] 4]\"",
          "puts \"rukeep-sta wns-hold [sta::format_time [sta::worst_slack_cmd min] 4]\"",
          "puts \"rukeep-sta tns-setup [sta::format_time [sta::total_negative_slack_cmd max] 4]\"",
+         "puts \"rukeep-sta max-slew [sta::max_slew_violation_count]\"",
+         "puts \"rukeep-sta max-capacitance [sta::max_capacitance_violation_count]\"",
+         # (sta::max_fanout_violation_count crashes this OpenROAD on the precharged lines: the report is read)
+         "puts \"rukeep-sta fanout-begin\"",
+         "report_check_types -max_fanout -violators",
+         "puts \"rukeep-sta fanout-end\"",
          "report_check_types -max_slew -max_capacitance -violators",
          "report_power -digits 6"]
     if vcd is not None:
-        L += [f"read_vcd -scope tb/dut {vcd}", "report_activity_annotation",
+        L += [f"read_vcd -scope tb/dut {{{vcd}}}", "report_activity_annotation",
               "puts \"rukeep-sta power-with-vcd\"", "report_power -digits 6"]
     L.append("exit")
-    return "\n".join(x for x in L if x) + "\n"
+    return "\n".join(L) + "\n"
+
+
+def setup_differences(design: Design, sdc: Path | None = None, spec: Path = SETUP.SPEC,
+                      scripts: dict | None = None) -> list:
+    """The differences of a design's STA set-up (its SDC, or `sdc`, and the STA script of every
+    sign-off corner, as sta_script writes them, or `scripts`) from the spec (rukeep.sta_setup)."""
+    sdc = Path(sdc or design.sdc)
+    if scripts is None:
+        fl = Flow(design.work, design=design)
+        scripts = {c: sta_script(fl, c, None, sdc) for c in CORNERS}
+    return SETUP.differences(SETUP.load_spec(design.top, spec), sdc, scripts, design.ports(), design.asynchronous)
 
 
 def _power_total(text: str) -> dict:
@@ -317,13 +353,20 @@ def _power_total(text: str) -> dict:
     return dict(zip(("internal_W", "switching_W", "leakage_W", "total_W"), (float(v) for v in m.groups())))
 
 
-def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = None, label: str = "sta") -> dict:
+DESIGN_RULES = ("max_slew", "max_capacitance", "max_fanout")
+
+
+def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = None, label: str = "sta",
+            script: str | None = None) -> dict:
+    """One corner's STA (sta_script, or `script`) in <work>/<label>: slacks (an error when
+    negative or infinite), design-rule violations counted (pins over the SDC's max transition,
+    capacitance, fanout), power."""
     d = fl.work / label
     d.mkdir(exist_ok=True)
     tcl = d / f"{corner}.tcl"
-    tcl.write_text(sta_script(fl, corner, vcd, sdc))
-    p = jobs.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=TIMEOUT)
+    tcl.write_text(script if script is not None else sta_script(fl, corner, vcd, sdc, d))
+    p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                 timeout=TIMEOUT)
     out = p.stdout + p.stderr
     (d / f"{corner}.log").write_text(out)
     res = {"corner": corner, "liberty": CORNERS[corner], "errors": []}
@@ -333,12 +376,20 @@ def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = N
         res["errors"].append(f"sta {corner}: reading {CORNERS[corner]}: {warns[0]}")
     if "rukeep-sta liberty-read-done" not in out:
         res["errors"].append(f"sta {corner}: the Liberty was not read; see {d / (corner + '.log')}")
-    for k in ("wns-setup", "wns-hold", "tns-setup"):
+    for k in ("wns-setup", "wns-hold", "tns-setup", "max-slew", "max-capacitance"):
         m = re.search(rf"rukeep-sta {k} (\S+)", out)
         if m is None:
             res["errors"].append(f"sta {corner}: no {k}; see {d / (corner + '.log')}")
         else:
             res[k.replace("-", "_")] = float(m.group(1))
+    fo = re.search(r"rukeep-sta fanout-begin\n(.*?)rukeep-sta fanout-end", out, re.S)
+    if fo is None:
+        res["errors"].append(f"sta {corner}: no max fanout report; see {d / (corner + '.log')}")
+    else:
+        res["max_fanout"] = fo.group(1).count("(VIOLATED)")
+    for k in ("max_slew", "max_capacitance"):
+        if k in res:
+            res[k] = int(res[k])
     errs = [l for l in out.splitlines() if re.match(r"\s*Error", l)]
     if errs:
         res["errors"].append(f"sta {corner}: {errs[0]}")
@@ -626,9 +677,18 @@ def run_all(work: Path | None = None, views: Path = PF.VIEWS, checks=None, cores
     if "sta" in checks:
         t = time.time()
         res["sta"] = {}
+        d = fl.work / "sta"
+        scripts = {c: sta_script(fl, c, vcd if c == "typ" else None, out=d) for c in CORNERS}
+        # the set-up these scripts carry against the spec: any difference fails the check
+        try:
+            diffs = setup_differences(fl.design, scripts=scripts)
+        except SETUP.SetupError as e:
+            diffs = [str(e)]
+        res["sta_setup"] = {"differences": diffs, "errors": [f"sta set-up: {x}" for x in diffs]}
+        res["errors"] += res["sta_setup"]["errors"]
         for c in CORNERS:
             try:
-                r = run_sta(fl, c, vcd if c == "typ" else None)
+                r = run_sta(fl, c, script=scripts[c])
             except (subprocess.TimeoutExpired, OSError) as e:
                 r = {"errors": [f"sta {c}: {e}"]}
             res["sta"][c] = r
@@ -641,6 +701,31 @@ def run_all(work: Path | None = None, views: Path = PF.VIEWS, checks=None, cores
     res["times_s"] = fl.times
     res["seconds"] = round(time.time() - t0, 1)
     return res
+
+
+def design_rule_text(res: dict) -> str | None:
+    """None when no corner's STA counts a pin over the SDC's max transition, capacitance or
+    fanout; else the counts, as the report and the UNMET.md row give them."""
+    sta = res.get("sta", {})
+    parts = []
+    for k in DESIGN_RULES:
+        got = {c: r.get(k) for c, r in sta.items()}
+        if any(v for v in got.values()):
+            parts.append(k.replace("_", " ") + ": " + ", ".join(f"{c} {v}" for c, v in got.items()))
+    return "; ".join(p + " pins over the limit" for p in parts) or None
+
+
+def _setup_text(top: str = "rk_aon") -> str:
+    """The spec's STA set-up of a block, in a line (from the spec copy: the report states it,
+    rukeep.sta_setup checks it)."""
+    sp = SETUP.load_spec(top)
+    c, lim, d = sp.sdc, sp.limits, sp.derates
+    return (f"clock {c['clock_port']} {c['clock_period_ns']:g} ns, uncertainty {c['clock_uncertainty_setup_ns']:g} ns "
+            f"setup / {c['clock_uncertainty_hold_ns']:g} ns hold, input / output delays "
+            f"{c['input_delay_fraction']:g} / {c['output_delay_fraction']:g} of the period, loads "
+            f"{c['output_load_pf']:g} pF, inputs driven by {c['driving_cell']}/{c['driving_pin']}, max transition "
+            f"{lim['max_transition_ns']:g} ns, max fanout {lim['max_fanout']}, derates cell {d['cell_early']:g} early / "
+            f"{d['cell_late']:g} late, net {d['net_early']:g} early / {d['net_late']:g} late.")
 
 
 def _fmt_w(v) -> str:
@@ -689,14 +774,24 @@ def report_text(res: dict) -> str:
               f"(CORE_AREA {g.get('core_area')})",
               f"- cells (without fill) {g['cell_um2']} um^2: utilisation {100 * g['utilisation']:.1f} % of the core "
               f"(synthesis: {g.get('synth_um2')} um^2; the power ring asks for a core of about {CORE_MIN:g} um)", ""]
-    L += ["## Timing (OpenSTA: routed netlist, SPEF from OpenRCX, block/constraint.sdc, 50 ns clock)", "",
-          "| corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |",
-          "|---|---|---|---|---|---|"]
+    L += ["## Timing", "",
+          "OpenSTA in OpenROAD on the routed block (6_final.odb) at each sign-off corner: that corner's Liberty,",
+          "parasitics extracted with the kit's OpenRCX rules of the RC corner the spec pairs with it, and",
+          "block/constraint.sdc, which carries the spec's set-up:", "", _setup_text(), "",
+          "`python -m rukeep.sta_setup` checks the SDC and every corner's script against the spec.  Design",
+          "rules: pins over the SDC's max transition / max capacitance / max fanout.", "",
+          "| corner | Liberty | RC | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | "
+          "design rules (pins over: transition / capacitance / fanout) | leakage |",
+          "|---|---|---|---|---|---|---|---|"]
     for corner, r in res.get("sta", {}).items():
-        L.append(f"| {corner} | {r.get('liberty')} | {r.get('wns_setup', '-')} | {r.get('wns_hold', '-')} | "
-                 f"{r.get('tns_setup', '-')} | {_fmt_w(r.get('power_default', {}).get('leakage_W'))} |")
+        rules = " / ".join(str(r.get(k, "-")) for k in DESIGN_RULES)
+        L.append(f"| {corner} | {r.get('liberty')} | {corners.SIGNOFF[corner].rc} | {r.get('wns_setup', '-')} | "
+                 f"{r.get('wns_hold', '-')} | {r.get('tns_setup', '-')} | {rules} | "
+                 f"{_fmt_w(r.get('power_default', {}).get('leakage_W'))} |")
     typ = res.get("sta", {}).get("typ", {})
     pv, pd = typ.get("power_vcd", {}), typ.get("power_default", {})
+    if design_rule_text(res):
+        L += ["", f"Design rules not met: {design_rule_text(res)} (a row of UNMET.md)."]
     L += ["", "The dynamic cells (precharged lines, the adder) have no timing arcs through their",
           "precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation",
           "and by the cells' own benches, not by STA.", "",
@@ -737,7 +832,7 @@ def report_text(res: dict) -> str:
           "- **Damaged cases** (tests/test_block.py): the small block rk_small (block/small: a few flip-flops and three",
           "  rk_nand3_1, the same flow, routing and LVS checked) routes clean and matches with the good views, and fails",
           "  LVS on views whose LEF has rk_nand3_1's pin A moved by one site; a cell removed from the DEF, a route log",
-          "  with violations, a 0.5 ns clock in STA, a ROM bit flipped in the routed netlist and a Metal2 spacing",
+          "  with violations, a 0.5 ns clock in STA (tests/test_sta_setup.py: the set-up against the spec), a ROM bit flipped in the routed netlist and a Metal2 spacing",
           "  fault in the merged GDS are each caught by their check."]
     # no wall-clock times here: the report must regenerate byte for byte (the flow's step times are in
     # build/block/results.json; what CI spends per step is in reports/ci.md)
@@ -785,6 +880,8 @@ def main(argv=None) -> int:
         write_report(res)
     for e in res["errors"]:
         print(e, file=sys.stderr)
+    if design_rule_text(res):
+        print(f"block {design.top}: design rules not met (a row of UNMET.md): {design_rule_text(res)}")
     print(f"block {design.top}: {'ok' if not res['errors'] else 'FAILED'}; times {res.get('times_s')}")
     return 1 if res["errors"] else 0
 

@@ -20,6 +20,7 @@ STDCELL_GDS = STDCELL / "gds" / "sg13g2_stdcell.gds"
 RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 XSCHEMRC = KIT / "libs.tech" / "xschem" / "xschemrc"
+OPENRCX = KIT / "libs.tech" / "librelane" / "openrcx"   # OpenRCX rules, one file per RC corner
 # the Python that runs the kit's run_drc.py / run_lvs.py (the machine's, with klayout and pandas)
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
@@ -27,6 +28,11 @@ PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 def stdcell_lib(liberty: str) -> Path:
     """The kit's standard-cell Liberty file of a Liberty library name (corners.KIT's `liberty`)."""
     return STDCELL_LIB / f"{liberty}.lib"
+
+
+def rcx_rules(rc: str) -> Path:
+    """The kit's OpenRCX rules of an RC corner (nom, min, max: the spec's `rc` of a corner)."""
+    return OPENRCX / f"ihp-sg13g2.{rc}.magic.rules"
 
 
 def env(**extra) -> dict:

@@ -16,6 +16,7 @@ from rukeep import committed
 from rukeep import drc as DRC
 from rukeep import library
 from rukeep import platform as PF
+from rukeep import sta_setup as SETUP
 
 DAMAGED_PIN = ("rk_nand3_1", "A")      # a LEF pin moved by one site (in the small block)
 SMALL_DAMAGED = B.SMALL.work.with_name(B.SMALL.top + "_damaged")
@@ -80,6 +81,37 @@ def test_sta_every_corner(run, flow):
         assert not r["errors"], r["errors"]
         assert r["wns_setup"] >= 0 and r["wns_hold"] >= 0, (corner, r)
     assert run["sta"]["typ"].get("power_vcd"), "no report_power with the testbench's activity"
+
+
+def test_sta_setup_is_the_specs(run, flow):
+    """The scripts the block's STA ran carry the spec's set-up (rukeep.sta_setup)."""
+    assert run["sta_setup"]["differences"] == [], run["sta_setup"]["differences"]
+
+
+def test_the_checks_ports_are_the_routed_blocks(flow):
+    """The ports the set-up check reads from the RTL are the routed netlist's."""
+    text = (flow.results / "6_final.v").read_text()
+    routed = {}
+    for d, msb, lsb, names in re.findall(r"^\s*(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);", text, re.M):
+        for n in (x.strip() for x in names.split(",")):
+            if msb:
+                lo, hi = sorted((int(msb), int(lsb)))
+                routed.update({f"{n}[{k}]": d for k in range(lo, hi + 1)})
+            else:
+                routed[n] = d
+    assert routed and routed == B.AON.ports()
+
+
+def test_design_rules_every_corner_or_unmet(run, flow):
+    """Pins over the SDC's max transition, capacitance and fanout, counted by the STA at every
+    corner: none, or the counts are the UNMET.md row "block design rules" (which must leave when
+    they are none)."""
+    counts = B.design_rule_text(run)
+    rows = [r for r in (B.ROOT / "UNMET.md").read_text().splitlines() if r.startswith("| block design rules |")]
+    if counts is None:
+        assert not rows, "the block meets its design rules: remove the UNMET.md row 'block design rules'"
+    else:
+        assert len(rows) == 1 and counts in rows[0], f"UNMET.md needs the row '| block design rules |' with: {counts}"
 
 
 def test_gate_level_simulation_passes(run, flow):
@@ -169,8 +201,13 @@ def test_route_violations_are_caught(flow, work):
 
 
 def test_sta_catches_a_missed_clock(flow, work):
+    """The block's SDC with its clock at 0.5 ns (every -period of it, whatever its form): the set-up
+    check names the period, and the slow corner's STA fails on setup."""
     sdc = work / "fast_clock.sdc"
-    sdc.write_text(flow.design.sdc.read_text().replace("set clk_period 50.0", "set clk_period 0.5"))
+    text, n = re.subn(r"(-period\s+)\S+", r"\g<1>0.5", flow.design.sdc.read_text())
+    assert n >= 1, "no -period in the block's SDC"
+    sdc.write_text(text)
+    assert "clock period" in SETUP.items(B.setup_differences(B.AON, sdc=sdc)), "the damage did not take"
     r = B.run_sta(flow, "slow", sdc=sdc, label=f"sta_damaged_{work.name}")
     assert r["wns_setup"] < 0 and r["errors"]
 

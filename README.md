@@ -33,7 +33,13 @@ puts two such logs side by side, `python -m rukeep.cicost kinds LOG` gives the c
 
 `make block` runs only the `rk_aon` block (OpenROAD-flow-scripts place and route from
 every cell, OpenSTA at three corners, gate-level simulation, kit DRC and LVS on the merged
-GDS) and writes `reports/block.md`; `make test` runs the same flow through
+GDS) and writes `reports/block.md`.  The STA carries the sign-off spec's set-up: the SDC
+(`block/constraint.sdc`) holds its clock, setup and hold uncertainty, I/O delays, load,
+driving cell, max transition, max fanout and derates, and each corner reads its own Liberty
+and the SPEF extracted with the kit's OpenRCX rules of the RC corner the spec pairs with it.
+`python -m rukeep.sta_setup` reads the SDC and every corner's STA script as OpenSTA would and
+names each difference from `tests/fixtures/spec/signoff.toml` (the block's STA check fails on
+any; `tests/test_sta_setup.py` plants each value just past the spec on either side); `make test` runs the same flow through
 `tests/test_block.py`, with its damaged cases.  The moved-LEF-pin case runs on the small
 block `rk_small` (`block/small`: a few flip-flops and three `rk_nand3_1`; routing and LVS),
 once with the good views, which must pass, and once with one pin of `rk_nand3_1` moved
@@ -61,6 +67,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/benches/char_report.py` | `reports/leakage.md` (beside the kit latch sg13g2_dlhq_1 on the same bench) and `reports/ppa.md` (beside the kit cell of the same function) |
 | `rukeep/platform.py`, `rukeep/block.py`, `block/` | the ORFS platform for rukeep made at build time from the installed ihp-sg13g2 platform plus `block/platform/` (site, tracks on the pin grid, Metal1 followpins as wide as the rails, taps, latch / clock-gate maps); the `rk_aon` block (`block/src`, testbench `block/tb`), its flow and checks, `reports/block.md`; the small block `rk_small` (`block/small`) through the same flow (`rukeep.block.DESIGNS`) |
 | `rukeep/build.py`, `rukeep/jobs.py`, `rukeep/report.py`, `rukeep/cicost.py` | the build (parallel per cell), the one pool of running programs, `reports/cells.md`, and the CPU meter of `make ci-cost` (`reports/ci.md`) |
+| `rukeep/sta_setup.py` | a block's SDC and per-corner STA scripts read as OpenSTA would (a Tcl interpreter whose STA commands record) and compared with the sign-off spec: clock, uncertainties, I/O delays, load, driving cell, limits, derates, each corner's Liberty and RC corner |
 | `rukeep/committed.py` | the committed views and reports against what this run writes, each differing figure named (`python -m rukeep.committed`: the last step of `make test`) |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere (`spec/` and `cases/`: copies of `../shared/spec` and `../shared/cases`, `make spec cases`) |
 

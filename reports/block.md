@@ -25,15 +25,26 @@ merged GDS.
 ## Area
 
 - die 255.36 x 260.82 um = 66603.0 um^2; core 45918.8 um^2 (CORE_AREA 21.120 22.680 234.240 238.140)
-- cells (without fill) 24726.6 um^2: utilisation 53.8 % of the core (synthesis: 20370.2688 um^2; the power ring asks for a core of about 100 um)
+- cells (without fill) 24964.3 um^2: utilisation 54.4 % of the core (synthesis: 20370.2688 um^2; the power ring asks for a core of about 100 um)
 
-## Timing (OpenSTA: routed netlist, SPEF from OpenRCX, block/constraint.sdc, 50 ns clock)
+## Timing
 
-| corner | Liberty | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | leakage |
-|---|---|---|---|---|---|
-| typ | rukeep_typ_3p30V_25C.lib | 0.0 | 0.4501 | 0.0 | 1.37 nW |
-| slow | rukeep_slow_3p00V_125C.lib | 0.0 | 1.0828 | 0.0 | 111 nW |
-| fast | rukeep_fast_3p60V_m40C.lib | 0.0 | 0.0922 | 0.0 | 8.09 nW |
+OpenSTA in OpenROAD on the routed block (6_final.odb) at each sign-off corner: that corner's Liberty,
+parasitics extracted with the kit's OpenRCX rules of the RC corner the spec pairs with it, and
+block/constraint.sdc, which carries the spec's set-up:
+
+clock clk 50 ns, uncertainty 0.5 ns setup / 0.1 ns hold, input / output delays 0.3 / 0.3 of the period, loads 0.02 pF, inputs driven by rk_buf_2/Y, max transition 3.2 ns, max fanout 16, derates cell 0.95 early / 1.05 late, net 0.95 early / 1.05 late.
+
+`python -m rukeep.sta_setup` checks the SDC and every corner's script against the spec.  Design
+rules: pins over the SDC's max transition / max capacitance / max fanout.
+
+| corner | Liberty | RC | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | design rules (pins over: transition / capacitance / fanout) | leakage |
+|---|---|---|---|---|---|---|---|
+| typ | rukeep_typ_3p30V_25C.lib | nom | 0.0 | 0.6308 | 0.0 | 0 / 0 / 280 | 1.4 nW |
+| slow | rukeep_slow_3p00V_125C.lib | max | 0.0 | 1.0496 | 0.0 | 151 / 16 / 280 | 114 nW |
+| fast | rukeep_fast_3p60V_m40C.lib | min | 0.0 | 0.4128 | 0.0 | 0 / 0 / 280 | 8.29 nW |
+
+Design rules not met: max slew: typ 0, slow 151, fast 0 pins over the limit; max capacitance: typ 0, slow 16, fast 0 pins over the limit; max fanout: typ 280, slow 280, fast 280 pins over the limit (a row of UNMET.md).
 
 The dynamic cells (precharged lines, the adder) have no timing arcs through their
 precharged nodes in the Liberty; their evaluation is checked by the gate-level simulation
@@ -43,8 +54,8 @@ and by the cells' own benches, not by STA.
 
 | activity | internal | switching | leakage | total |
 |---|---|---|---|---|
-| testbench (VCD of the routed-netlist simulation) | 849 uW | 883 uW | 1.35 nW | 1.73 mW |
-| OpenSTA default activity | 987 uW | 852 uW | 1.37 nW | 1.84 mW |
+| testbench (VCD of the routed-netlist simulation) | 877 uW | 1.2 mW | 1.38 nW | 2.08 mW |
+| OpenSTA default activity | 1.05 mW | 1.12 mW | 1.4 nW | 2.17 mW |
 
 ## Cells used (instances in the routed block, by master)
 
@@ -56,22 +67,22 @@ and by the cells' own benches, not by STA.
 | rk_and2_1 | 30 |
 | rk_and2_2 | 8 |
 | rk_bout | 20 |
-| rk_buf_1 | 88 |
-| rk_buf_2 | 5 |
-| rk_buf_4 | 2 |
-| rk_buf_8 | 74 |
+| rk_buf_1 | 85 |
+| rk_buf_2 | 8 |
+| rk_buf_4 | 10 |
+| rk_buf_8 | 76 |
 | rk_cam | 32 |
 | rk_dfrbp_1 | 91 |
 | rk_dlhq_1 | 8 |
-| rk_fill_1 | 440 |
-| rk_fill_2 | 394 |
-| rk_fill_4 | 327 |
-| rk_fill_8 | 1143 |
+| rk_fill_1 | 409 |
+| rk_fill_2 | 402 |
+| rk_fill_4 | 318 |
+| rk_fill_8 | 1133 |
 | rk_foot | 20 |
 | rk_inv_1 | 40 |
 | rk_inv_2 | 1 |
-| rk_inv_4 | 2 |
-| rk_inv_8 | 7 |
+| rk_inv_4 | 1 |
+| rk_inv_8 | 8 |
 | rk_keep | 20 |
 | rk_lbit | 64 |
 | rk_lgcp_1 | 12 |
@@ -94,7 +105,7 @@ and by the cells' own benches, not by STA.
 | rk_tielo | 1 |
 | rk_xnor2_1 | 24 |
 | rk_xor2_1 | 18 |
-| all | 3848 |
+| all | 3816 |
 
 ## How the block is built and checked
 
@@ -121,5 +132,5 @@ and by the cells' own benches, not by STA.
 - **Damaged cases** (tests/test_block.py): the small block rk_small (block/small: a few flip-flops and three
   rk_nand3_1, the same flow, routing and LVS checked) routes clean and matches with the good views, and fails
   LVS on views whose LEF has rk_nand3_1's pin A moved by one site; a cell removed from the DEF, a route log
-  with violations, a 0.5 ns clock in STA, a ROM bit flipped in the routed netlist and a Metal2 spacing
+  with violations, a 0.5 ns clock in STA (tests/test_sta_setup.py: the set-up against the spec), a ROM bit flipped in the routed netlist and a Metal2 spacing
   fault in the merged GDS are each caught by their check.
