@@ -64,8 +64,7 @@ SDC_KEYS = {"clock_port", "clock_period_ns", "clock_uncertainty_setup_ns", "cloc
 LIMIT_KEYS = {"max_transition_ns", "max_fanout"}
 DERATE_KEYS = {"cell_early", "cell_late", "net_early", "net_late"}
 # commands of a script that set nothing the spec speaks of (the design's own reading, reports, power)
-NEUTRAL = {"read_db", "read_verilog", "link_design", "define_process_corner", "read_vcd",
-           "set_propagated_clock", "current_design", "set_cmd_units_check"}
+NEUTRAL = {"read_db", "read_verilog", "link_design", "define_process_corner", "read_vcd", "set_propagated_clock"}
 RF = ("rise", "fall")
 MM = ("min", "max")
 
@@ -697,7 +696,7 @@ def sdc_differences(spec: Spec, state: State, ports: dict, asynchronous) -> list
     out += _grouped(drives)
     for key, table, unit in (("max_transition_ns", state.max_transition, " ns"), ("max_fanout", state.max_fanout, "")):
         item = key.replace("_ns", "").replace("_", " ")
-        v = sp_v = spec.limits[key]
+        sp_v = spec.limits[key]
         v = table.get("design")
         if not _eq(v, sp_v):
             out.append((item, f"{item} on the design: spec {_fmt(sp_v)}{unit}, set {_fmt(v)}"
