@@ -322,6 +322,10 @@ def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None,
          "puts \"rukeep-sta tns-setup [sta::format_time [sta::total_negative_slack_cmd max] 4]\"",
          "puts \"rukeep-sta max-slew [sta::max_slew_violation_count]\"",
          "puts \"rukeep-sta max-capacitance [sta::max_capacitance_violation_count]\"",
+         # the worst pin of each design rule, met or not
+         "puts \"rukeep-sta worst-begin\"",
+         "report_check_types -max_slew -max_capacitance -max_fanout -digits 4",
+         "puts \"rukeep-sta worst-end\"",
          # (sta::max_fanout_violation_count crashes this OpenROAD on the precharged lines: the report is read)
          "puts \"rukeep-sta fanout-begin\"",
          "report_check_types -max_fanout -violators",
@@ -390,6 +394,15 @@ def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = N
     for k in ("max_slew", "max_capacitance"):
         if k in res:
             res[k] = int(res[k])
+    # the worst pin of each rule: {rule: [limit, value]} (slew ns, capacitance pF, fanout)
+    wr = re.search(r"rukeep-sta worst-begin\n(.*?)rukeep-sta worst-end", out, re.S)
+    res["worst"] = {}
+    for k in DESIGN_RULES:
+        m = wr and re.search(rf"^{k.replace('_', ' ')}\n\nPin .*\n-+\n\S+\s+(\S+)\s+(\S+)", wr.group(1), re.M)
+        if m:
+            res["worst"][k] = [float(m.group(1)), float(m.group(2))]
+        else:
+            res["errors"].append(f"sta {corner}: no worst {k.replace('_', ' ')}; see {d / (corner + '.log')}")
     errs = [l for l in out.splitlines() if re.match(r"\s*Error", l)]
     if errs:
         res["errors"].append(f"sta {corner}: {errs[0]}")
@@ -709,7 +722,7 @@ def design_rule_text(res: dict) -> str | None:
     sta = res.get("sta", {})
     parts = []
     for k in DESIGN_RULES:
-        got = {c: r.get(k) for c, r in sta.items()}
+        got = {c: sta[c].get(k) for c in CORNERS if c in sta}     # in the corner table's order
         if any(v for v in got.values()):
             parts.append(k.replace("_", " ") + ": " + ", ".join(f"{c} {v}" for c, v in got.items()))
     return "; ".join(p + " pins over the limit" for p in parts) or None
@@ -783,7 +796,8 @@ def report_text(res: dict) -> str:
           "| corner | Liberty | RC | worst setup slack (ns) | worst hold slack (ns) | setup TNS (ns) | "
           "design rules (pins over: transition / capacitance / fanout) | leakage |",
           "|---|---|---|---|---|---|---|---|"]
-    for corner, r in res.get("sta", {}).items():
+    for corner in [c for c in CORNERS if c in res.get("sta", {})]:
+        r = res["sta"][corner]
         rules = " / ".join(str(r.get(k, "-")) for k in DESIGN_RULES)
         L.append(f"| {corner} | {r.get('liberty')} | {corners.SIGNOFF[corner].rc} | {r.get('wns_setup', '-')} | "
                  f"{r.get('wns_hold', '-')} | {r.get('tns_setup', '-')} | {rules} | "

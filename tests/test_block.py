@@ -106,12 +106,44 @@ def test_design_rules_every_corner_or_unmet(run, flow):
     """Pins over the SDC's max transition, capacitance and fanout, counted by the STA at every
     corner: none, or the counts are the UNMET.md row "block design rules" (which must leave when
     they are none)."""
+    problems = _design_rule_row(run, (B.ROOT / "UNMET.md").read_text())
+    assert not problems, problems
+
+
+def test_design_rule_counts_at_their_limits(flow, work):
+    """The typ corner's STA with the SDC's max transition one step (1e-4 ns) above and below the
+    block's worst slew there (under the Liberty's limit, so the SDC's governs): no pin over, then
+    at least one; the counts the design-rule row rests on come from the limits."""
+    slew = B.run_sta(flow, "typ", label=f"sta_rules_{work.name}")["worst"]["max_slew"][1]
+    got = {}
+    for name, limit in (("above", slew + 1e-4), ("below", slew - 1e-4)):
+        sdc = work / f"slew_{name}.sdc"
+        sdc.write_text(flow.design.sdc.read_text() + f"\nset_max_transition {limit:.4f} [current_design]\n")
+        got[name] = B.run_sta(flow, "typ", sdc=sdc, label=f"sta_rules_{work.name}_{name}")["max_slew"]
+    assert got["above"] == 0 < got["below"], (slew, got)
+
+
+def _design_rule_row(run: dict, unmet: str) -> list:
+    """What is wrong with UNMET.md's "block design rules" row for this run's counts."""
     counts = B.design_rule_text(run)
-    rows = [r for r in (B.ROOT / "UNMET.md").read_text().splitlines() if r.startswith("| block design rules |")]
+    rows = [r for r in unmet.splitlines() if r.startswith("| block design rules |")]
     if counts is None:
-        assert not rows, "the block meets its design rules: remove the UNMET.md row 'block design rules'"
-    else:
-        assert len(rows) == 1 and counts in rows[0], f"UNMET.md needs the row '| block design rules |' with: {counts}"
+        return ["the block meets its design rules: remove the UNMET.md row 'block design rules'"] if rows else []
+    if len(rows) != 1 or counts not in rows[0]:
+        return [f"UNMET.md needs one row '| block design rules |' with: {counts}"]
+    return []
+
+
+def test_design_rule_row_at_its_limit():
+    """No pin over: no row; one pin over at one corner: the row, with that count."""
+    clean = {"sta": {c: {k: 0 for k in B.DESIGN_RULES} for c in B.CORNERS}}
+    one = {"sta": {c: {k: 0 for k in B.DESIGN_RULES} for c in B.CORNERS}}
+    one["sta"]["fast"]["max_capacitance"] = 1
+    row = f"| block design rules | goal | {B.design_rule_text(one)} | issue |"
+    assert _design_rule_row(clean, "") == [] and _design_rule_row(clean, row)
+    assert _design_rule_row(one, "") and _design_rule_row(one, row) == []
+    assert "fast 1" in B.design_rule_text(one) and B.design_rule_text(clean) is None
+    assert _design_rule_row(one, row.replace("fast 1", "fast 2"))
 
 
 def test_gate_level_simulation_passes(run, flow):
