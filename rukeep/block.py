@@ -23,10 +23,13 @@ Steps (each timed):
 Checks:
   route      detailed routing ends with 0 violations
   cells      every cell of cells/ is in the routed block (instances counted by master)
-  sta        OpenSTA per corner (typ, slow, fast): that corner's Liberty, the routed
-             netlist and SPEF, the block's SDC; reading the Liberty must give no
-             warning; worst setup / hold slack; at typ also report_power with the
-             testbench's activity (VCD of the gate-level simulation)
+  sta        the STA set-up against the spec first (rukeep.sta_setup: any difference fails);
+             then OpenSTA in OpenROAD per corner (typ, slow, fast): that corner's Liberty,
+             the routed 6_final.odb, the block's SDC, parasitics extracted with the kit's
+             OpenRCX rules of the corner's RC corner; reading the Liberty must give no
+             warning; worst setup / hold slack; pins over the design rules counted (an
+             UNMET.md row while any); at typ also report_power with the testbench's
+             activity (VCD of the gate-level simulation)
   sim        Icarus: the routed netlist with views/rukeep.v passes block/tb
   drc        the kit's run_drc.py (--no_density, full deck, flat mode) on the merged GDS: 0
   lvs        the kit's run_lvs.py --run_mode=deep: merged GDS against write_cdl + the
