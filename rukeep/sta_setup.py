@@ -54,10 +54,10 @@ from dataclasses import dataclass, field
 from fnmatch import fnmatchcase
 from pathlib import Path
 
-from . import kit
+from . import corners, kit
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "tests" / "fixtures" / "spec" / "signoff.toml"
+SPEC = corners.SPEC        # the project's copy of the sign-off spec
 EPS = 1e-9
 SDC_KEYS = {"clock_port", "clock_period_ns", "clock_uncertainty_setup_ns", "clock_uncertainty_hold_ns",
             "input_delay_fraction", "output_delay_fraction", "output_load_pf", "driving_cell", "driving_pin"}

@@ -257,6 +257,14 @@ def test_the_sdc_at_the_spec_values_passes(work):
     assert diffs(with_lines(work, *lines)) == []
 
 
+def test_the_clock_on_another_port_is_named_first(work):
+    """The spec's clock moved to another port: no clock is on the spec's port, so the check names
+    the clock first, and then what refers to it (uncertainty, I/O delays relative to it)."""
+    found = diffs(with_lines(work, "create_clock -name clk -period 50 [get_ports {ev_code[0]}]"))
+    assert found and found[0].split(": ")[1] == "clock" and "ev_code[0]" in found[0], found
+    assert {"setup uncertainty", "hold uncertainty"} <= items(found), found
+
+
 def test_an_asynchronous_input_left_unconstrained_is_named(work):
     text = B.AON.sdc.read_text()
     planted, n = re.subn(r"^set_false_path -from .*$", "", text, flags=re.M)
