@@ -127,23 +127,31 @@ def check_lvs(drawn: dict, build: Path = BUILD) -> dict:
     """One kit LVS run on the sheet (lvs.run_sheet): res["cell_lvs"] = {cell: {"match",
     "summary"}} for every context on it, against the cell's CDL (prepare_cell) in its
     context.  The tap's and the probe inverter's CDL are exported here, once: every
-    context holds them, and they need not be among the cells built."""
+    context holds them, and they need not be among the cells built.  A cell whose
+    subcircuit line lacks a port of its cell.toml (or has one more) is left out of the
+    schematic and fails with that cause; the others are judged as usual."""
     t0 = time.time()
     res = {"errors": []}
     if "gds" not in drawn:          # the library did not draw: check_library names why
         return res
     d = Path(build) / "sheet"
+    contexts, refused = {}, {}
     try:
         tap = netlist.export(CELLS_DIR / TAP, d / "netlists" / TAP)["cdl"].read_text()
         probe = netlist.export(CELLS_DIR / library.PROBE, d / "netlists" / library.PROBE)["cdl"].read_text()
-        contexts = {n: lvs.cell_context_netlist(n, (Path(build) / "cells" / n / f"{n}.cdl").read_text(), tap, probe)
-                    for n in drawn["on_sheet"]}
+        for n in drawn["on_sheet"]:
+            try:
+                contexts[n] = lvs.cell_context_netlist(n, (Path(build) / "cells" / n / f"{n}.cdl").read_text(),
+                                                       tap, probe)
+            except lvs.LvsError as e:
+                refused[n] = str(e)
         cdl = d / f"{drawn['sheet']}.cdl"
         cdl.write_text(lvs.sheet_netlist(contexts, drawn["sheet"]))
         verdicts = lvs.run_sheet(Path(drawn["gds"]), drawn["sheet"], cdl, d / "lvs", drawn["on_sheet"])
     except (netlist.NetlistError, lvs.LvsError) as e:
         res["errors"].append(f"LVS of the sheet: {e}")
         return res
+    verdicts.update({n: lvs.LvsResult(f"{n}_ctx", False, why) for n, why in refused.items()})
     res["cell_lvs"] = {n: {"match": v.match, "summary": v.summary()} for n, v in verdicts.items()}
     res["lvs_seconds"] = round(time.time() - t0, 1)
     return res

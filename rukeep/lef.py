@@ -169,11 +169,13 @@ def net_above(layers: dict, pin: kdb.Region) -> dict:
 
 
 def directions(name: str) -> dict:
-    from .characterise.netlists import pin_directions
-    spice = BUILD / "cells" / name / f"{name}.spice"
-    if not spice.exists():
-        raise LefError(f"{name}: schematic netlist {spice} is missing (run the build)")
-    return pin_directions(spice.read_text(), name)
+    """{port: I/O/B} in the cell's port order (rukeep.verilog.cell_pins: cell.toml's
+    order, the schematic's directions)."""
+    from .verilog import ModelError, cell_pins
+    try:
+        return dict(cell_pins(name, BUILD))
+    except ModelError as e:
+        raise LefError(str(e)) from e
 
 
 def macro_class(name: str) -> str:
@@ -206,9 +208,9 @@ def macro(name: str, gds: Path = None) -> str:
     if missing or extra:
         raise LefError(f"{name}: layout pins differ from the schematic ports: "
                        f"missing {missing}, not ports {extra}")
-    L = [f"MACRO {name}", f"  CLASS {macro_class(name)} ;", f"  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+    L = [f"MACRO {name}", f"  CLASS {macro_class(name)} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
          f"  SIZE {um(w)} BY {um(h)} ;", "  SYMMETRY X Y ;", f"  SITE {R.SITE_NAME} ;"]
-    for p in dirs:     # schematic port order
+    for p in dirs:     # the cell's port order
         L += [f"  PIN {p}", f"    DIRECTION {DIRECTION[dirs[p]] if p not in POWER else 'INOUT'} ;",
               f"    USE {POWER.get(p, 'SIGNAL')} ;"]
         if p in POWER:

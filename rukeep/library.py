@@ -29,9 +29,17 @@ CLOCK_GATES = ("latch_posedge", "latch_negedge")     # Liberty clock_gating_inte
 
 
 def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
-    """cells/<name>/cell.toml: kind, kit (the sg13g2_stdcell cell of the same
+    """cells/<name>/cell.toml: kind, ports, kit (the sg13g2_stdcell cell of the same
     function, or ""), [function] (output -> Liberty expression of the inputs)
     and, for sequential cells, the Liberty latch/ff statement:
+
+        ports = ["A1", "A2", "B1", "Y", "VDD", "VSS"]
+
+    `ports` is the cell's port order, the one every netlist that places the cell by
+    position relies on: the schematic's subcircuit line (its symbol's pin order) must
+    give it, the Verilog module and the LEF are written in it, and LVS places the
+    cell in its context by it (rukeep.lvs), so a subcircuit line with two ports
+    swapped fails LVS.  Every port once, VDD and VSS among them.
 
         kind = "latch"            # Liberty latch(IQ, IQN)
         [latch]
@@ -58,7 +66,7 @@ def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
     data_in the enable pin, the outputs the gated clock).  Optional `verilog = (a TOML string)`: a hand-written
     module body used in views/rukeep.v instead of the generated one (required
     for kind dynamic, whose behaviour no Liberty statement describes); ports
-    are declared from the schematic.  rukeep.verilog reads this schema.
+    are declared in `ports` order, with the schematic's directions.  rukeep.verilog reads this schema.
 
     Optional `illegal = "ci_t & ci_f"` (a Liberty expression of the pins): input
     states the cell is never in by its protocol (a dual-rail pair with both rails
@@ -82,9 +90,19 @@ def cell_info(name: str, cells_dir: Path = CELLS_DIR) -> dict:
         raise draw.LayoutError(f"{name}: cell.toml kind must be one of {KINDS}")
     if "clock_gate" in info and (info["kind"] != "latch" or info["clock_gate"] not in CLOCK_GATES):
         raise draw.LayoutError(f"{name}: cell.toml clock_gate must be one of {CLOCK_GATES}, on a latch")
+    ports = info.get("ports")
+    if (not isinstance(ports, list) or not all(isinstance(q, str) and q for q in ports)
+            or len(set(ports)) != len(ports) or not {"VDD", "VSS"} <= set(ports)):
+        raise draw.LayoutError(f"{name}: {_where(path)}: ports must list every port once, VDD and VSS "
+                               f"among them, in the cell's port order (it is {ports!r})")
     info.setdefault("kit", "")
     info.setdefault("function", {})
     return info
+
+
+def ports(name: str, cells_dir: Path = CELLS_DIR) -> list:
+    """The cell's port order (cell.toml `ports`)."""
+    return list(cell_info(name, cells_dir)["ports"])
 
 
 def cell_names() -> list:

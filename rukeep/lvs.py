@@ -42,33 +42,67 @@ class LvsResult:
         return f"{self.top}: LVS {'match' if self.match else 'MISMATCH: ' + self.detail}"
 
 
-def context_netlist(cell: str, ports: list, cell_cdl: str, tap_cdl: str, tap: str) -> str:
-    p = " ".join(ports)
+def place(inst: str, cell: str, ports: list, nets: dict | None = None) -> str:
+    """The instance line that places `cell` by position: each of its ports, in the order
+    `ports` (the cell's port order, cell.toml), on the net of that port's name or on
+    nets[port]."""
+    nets = nets or {}
+    return f"{inst} {' '.join(nets.get(q, q) for q in ports)} {cell}"
+
+
+def _declared(cell: str, cdl: str, ports: list) -> None:
+    """The subcircuit line of `cell` in `cdl` must have the ports of `ports`, each once;
+    their order is left to LVS (a swap fails its port check)."""
+    line = netlist.ports(cdl, cell)
+    if sorted(line) != sorted(ports):
+        raise LvsError(f"{cell}: the schematic's subcircuit line has ports {' '.join(line)}; "
+                       f"cell.toml ports are {' '.join(ports)}")
+
+
+def context_netlist(cell: str, ports: list, cell_cdl: str, tap_cdl: str, tap: str, tap_ports: list) -> str:
+    """Schematic of tap | cell | tap: `<cell>_ctx`, whose ports are the cell's in its port
+    order `ports`, places the cell by that order, not by its subcircuit line: a line with
+    two ports swapped connects each to the other's net, and the port check (read_sheet)
+    finds the port named in the layout as the other."""
+    _declared(cell, cell_cdl, ports)
+    if tap != cell:
+        _declared(tap, tap_cdl, tap_ports)
     body = [cell_cdl.strip(), tap_cdl.strip() if tap != cell else "",
-            f".subckt {cell}_ctx {p}",
-            f"XT0 VDD VSS {tap}",
-            f"XC {p} {cell}",
-            f"XT1 VDD VSS {tap}",
+            f".subckt {cell}_ctx {' '.join(ports)}",
+            place("XT0", tap, tap_ports), place("XC", cell, ports), place("XT1", tap, tap_ports),
             ".ends", ""]
     return "\n".join(b for b in body if b != "") + "\n"
 
 
-def probe_context_netlist(cell: str, cell_cdl: str, tap_cdl: str, tap: str, probe: str, probe_cdl: str) -> str:
-    """Schematic of inv | tap | cell | tap | inv (rukeep.library.context with probe=True)."""
-    inner = [f"XT0 VDD VSS {tap}"] + ([f"XC VDD VSS {cell}", f"XT1 VDD VSS {tap}"] if cell != tap else [])
+def probe_context_netlist(cell: str, ports: list, cell_cdl: str, tap_cdl: str, tap: str, tap_ports: list,
+                          probe: str, probe_ports: list, probe_cdl: str) -> str:
+    """Schematic of inv | tap | cell | tap | inv (rukeep.library.context with probe=True):
+    the probes' signal pins renamed as the layout's labels (A0, Y0 left; A1, Y1 right),
+    every cell placed by its port order."""
+    for c, cdl, cp in ((cell, cell_cdl, ports), (tap, tap_cdl, tap_ports), (probe, probe_cdl, probe_ports)):
+        _declared(c, cdl, cp)
+    signal = [q for q in probe_ports if q not in ("VDD", "VSS")]
+    side = [{q: f"{q}{i}" for q in signal} for i in (0, 1)]
+    inner = [place("XT0", tap, tap_ports)]
+    if cell != tap:
+        inner += [place("XC", cell, ports), place("XT1", tap, tap_ports)]
     body = [cell_cdl.strip(), tap_cdl.strip() if tap != cell else "", probe_cdl.strip(),
-            f".subckt {cell}_ctx A0 Y0 A1 Y1 VDD VSS",
-            f"XP0 A0 Y0 VDD VSS {probe}", *inner,
-            f"XP1 A1 Y1 VDD VSS {probe}", ".ends", ""]
+            f".subckt {cell}_ctx {' '.join(side[0][q] for q in signal)} {' '.join(side[1][q] for q in signal)} VDD VSS",
+            place("XP0", probe, probe_ports, side[0]), *inner,
+            place("XP1", probe, probe_ports, side[1]), ".ends", ""]
     return "\n".join(b for b in body if b != "") + "\n"
 
 
 def cell_context_netlist(cell: str, cell_cdl: str, tap_cdl: str, probe_cdl: str) -> str:
     """The schematic of `cell`'s context as library.context draws it for the build: between
-    probe inverters if library.probed says so."""
+    probe inverters if library.probed says so.  Every cell is placed by its port order
+    (library.ports); a subcircuit line whose ports are not those is an LvsError naming the
+    cell."""
+    tap, probe = library.TAP, library.PROBE
     if library.probed(cell):
-        return probe_context_netlist(cell, cell_cdl, tap_cdl, library.TAP, library.PROBE, probe_cdl)
-    return context_netlist(cell, netlist.ports(cell_cdl, cell), cell_cdl, tap_cdl, library.TAP)
+        return probe_context_netlist(cell, library.ports(cell), cell_cdl, tap_cdl, tap, library.ports(tap),
+                                     probe, library.ports(probe), probe_cdl)
+    return context_netlist(cell, library.ports(cell), cell_cdl, tap_cdl, tap, library.ports(tap))
 
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", re.M | re.S | re.I)
@@ -90,11 +124,20 @@ def sheet_netlist(contexts: dict, top: str = library.SHEET) -> str:
     return "\n".join([*subs.values(), f".subckt {top}", *inst, ".ends", ""])
 
 
+def _sizes(d) -> str:
+    """A MOS device's W and L (um), as the deck compares them."""
+    try:
+        return f" (W {d.parameter('W'):.4g} L {d.parameter('L'):.4g})"
+    except Exception:
+        return ""
+
+
 def _faults(xref, cp) -> list:
     """What is wrong in one circuit pair, or []: every pin, net or device found on one side
     only (KLayout reports a pin present on one side only as a match; a port that the
     schematic has and the layout lacks, or the reverse, is a mismatch here); else, if the
-    pair does not match, every pin, net or device pair that does not."""
+    pair does not match, every device, pin or net pair that does not (devices first: a W
+    or L off makes the nets around it mismatch too; each with its W and L)."""
     unpaired, unmatched = [], []
     for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
                      ("device", xref.each_device_pair(cp))):
@@ -102,8 +145,14 @@ def _faults(xref, cp) -> list:
             a, b = pp.first(), pp.second()
             if a is None or b is None:
                 unpaired.append(f"{kind} {(b or a).expanded_name()} missing in {'layout' if a is None else 'schematic'}")
-            elif pp.status() not in GOOD:
-                unmatched.append(f"{kind} layout {a.expanded_name()} / schematic {b.expanded_name()}")
+            elif pp.status() not in GOOD or (kind == "device" and pp.status() != kdb.NetlistCrossReference.Match):
+                # a device paired by topology whose parameters differ is a MatchWithWarning
+                sizes = (_sizes(a), _sizes(b)) if kind == "device" else ("", "")
+                msg = f"{kind} layout {a.expanded_name()}{sizes[0]} / schematic {b.expanded_name()}{sizes[1]}"
+                if kind == "device":
+                    unmatched.insert(sum(m.startswith("device") for m in unmatched), msg)
+                else:
+                    unmatched.append(msg)
     if unpaired or cp.status() in GOOD:
         return unpaired
     return unmatched or [f"circuit {(cp.first() or cp.second()).name} does not match"]

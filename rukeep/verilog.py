@@ -8,9 +8,9 @@ Writes two committed views from the cells' sources:
                       power pins VDD/VSS (inout) under `ifdef USE_POWER_PINS`.
   views/rukeep.cdl -- every cell's CDL exported from its schematic, concatenated
                       (M-style, for block-level LVS next to OpenROAD's write_cdl).
-Port names, order and directions come from the schematic netlist
-(build/cells/<name>/<name>.spice, `*.PININFO`), so `make` must have netlisted
-the cells.  Both files are deterministic and written atomically; `--check`
+Port order comes from cell.toml `ports` (the schematic netlist must have those
+ports), directions from the schematic netlist (build/cells/<name>/<name>.spice,
+`*.PININFO`), so `make` must have netlisted the cells.  Both files are deterministic and written atomically; `--check`
 compares the files committed in git (HEAD) with freshly generated text and exits 1 on a
 difference.
 
@@ -54,16 +54,24 @@ def _parse(text: str, where: str):
 # ---------------------------------------------------------------------------
 # a cell's ports and its behaviour
 
-def cell_pins(name: str, build: Path = BUILD) -> list:
-    """[(port, 'I'|'O'|'B')] in schematic order, from the schematic SPICE netlist."""
+def cell_pins(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> list:
+    """[(port, 'I'|'O'|'B')] in the cell's port order (cell.toml `ports`), each port's
+    direction from the schematic SPICE netlist's *.PININFO; the schematic must have
+    exactly those ports."""
     from .pex import PexError, pininfo
     f = Path(build) / "cells" / name / f"{name}.spice"
     if not f.exists():
         raise ModelError(f"{name}: {f} is missing (run the build first)")
     try:
-        return list(pininfo(f.read_text(), name).items())
+        dirs = pininfo(f.read_text(), name)
+        order = library.ports(name, cells_dir)
     except PexError as e:
         raise ModelError(str(e)) from e
+    except library.draw.LayoutError as e:       # cell.toml
+        raise ModelError(str(e)) from e
+    if sorted(order) != sorted(dirs):
+        raise ModelError(f"{name}: the schematic's ports {' '.join(dirs)} are not cell.toml's ports {' '.join(order)}")
+    return [(q, dirs[q]) for q in order]
 
 
 def behaviour(name: str, info: dict, pins: list) -> dict:
@@ -248,7 +256,7 @@ def cell_model(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> s
         info = library.cell_info(name, cells_dir)
     except Exception as e:  # LayoutError from cell_info
         raise ModelError(str(e)) from e
-    return module_text(name, info, cell_pins(name, build))
+    return module_text(name, info, cell_pins(name, build, cells_dir))
 
 
 # ---------------------------------------------------------------------------

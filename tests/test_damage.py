@@ -10,7 +10,7 @@ from rukeep import row as R
 from rukeep.draw import CellSpec, D, G, LayoutError, cell_width, draw_cell, new_layout
 from rukeep.library import CELLS_DIR, TAP, PROBE
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 
 def _li(ly, name):
@@ -115,10 +115,11 @@ def _remove_nwell_tie(ly, cell):
         conts.erase(s)
 
 
-def _lvs_sheet(work, names, damage=None):
+def _lvs_sheet(work, names, damage=None, cdl=None):
     """The sign-off path (build.check_lvs) on the contexts of `names`: one sheet, one deep
     kit LVS run, a verdict per cell.  damage(ly, {cell: its flattened context}) changes the
-    layout after the sheet is drawn, so that it reaches that one context only."""
+    layout after the sheet is drawn, so that it reaches that one context only; cdl = {cell:
+    text} stands for the CDL exported from that cell's schematic (a damaged netlist)."""
     ly = new_layout()
     ctxs = [(n, library.context(ly, library.draw_into(ly, n), library.probed(n))) for n in names]
     sheet, _ = library.sheet(ly, ctxs)
@@ -126,10 +127,40 @@ def _lvs_sheet(work, names, damage=None):
         damage(ly, dict(ctxs))
     gds = _write(ly, work, "lvs_sheet")
     cdls = {n: netlist.export(CELLS_DIR / n, work / "nl" / n)["cdl"].read_text() for n in {*names, TAP, PROBE}}
-    cdl = work / "sheet.cdl"
-    cdl.write_text(lvs.sheet_netlist({n: lvs.cell_context_netlist(n, cdls[n], cdls[TAP], cdls[PROBE]) for n in names},
-                                     sheet.name))
-    return lvs.run_sheet(gds, sheet.name, cdl, work / "lvs", names)
+    cdls.update(cdl or {})
+    path = work / "sheet.cdl"
+    path.write_text(lvs.sheet_netlist({n: lvs.cell_context_netlist(n, cdls[n], cdls[TAP], cdls[PROBE])
+                                       for n in names}, sheet.name))
+    return lvs.run_sheet(gds, sheet.name, path, work / "lvs", names)
+
+
+def _exported(work, name):
+    return netlist.export(CELLS_DIR / name, work / "nl" / name)["cdl"].read_text()
+
+
+def _swap_ports(text, cell, a, b):
+    """`cell`'s subcircuit line with ports a and b swapped; the body unchanged."""
+    line = f".subckt {cell} " + " ".join(netlist.ports(text, cell))
+    assert line in text, line
+    swapped = [{a: b, b: a}.get(q, q) for q in netlist.ports(text, cell)]
+    return text.replace(line, f".subckt {cell} " + " ".join(swapped), 1)
+
+
+GRID_NM = 1     # the layout grid: the deck compares W and L with no tolerance, so one step must fail
+
+
+def _step(text, device, param, nm):
+    """Device `device`'s w or l moved by `nm` nanometres (the line otherwise unchanged)."""
+    import re
+    pat = re.compile(rf"^({re.escape(device)}\s.*\s{param}=)([0-9.]+)u\b", re.M)
+    m = pat.search(text)
+    assert m, f"no {param}= on {device}"
+    um_new = round(float(m.group(2)) + nm / 1000, 6)
+    return pat.sub(lambda q: f"{q.group(1)}{um_new:g}u", text, count=1)
+
+
+def _devices(text):
+    return [ln.split()[0] for ln in text.splitlines() if ln[:1] in "MX" and "sg13_hv_" in ln]
 
 
 def test_lvs_sheet_names_the_damaged_cells(work):
@@ -152,6 +183,110 @@ def test_lvs_sheet_names_the_damaged_cells(work):
     assert "device" in failed["rk_nand2_1"] and "missing in layout" in failed["rk_nand2_1"]
     assert failed["rk_nor2_1"] == "port A is Q in the layout"
     assert "missing in layout" in failed[TAP]
+
+
+def test_lvs_fails_a_device_one_step_off_and_two_ports_swapped(work):
+    """LVS alone, on the schematic side: every cell's context on one sheet, seven of them
+    given a damaged CDL.  One device's W, or L, one grid step (1 nm) above or below the
+    drawn value (the deck's tolerance is none: the value itself matches); two ports
+    swapped on the subcircuit line, the body unchanged (rk_a21oi_1: A1 and B1; a
+    flip-flop: CLK and D; rk_buf_1: VDD and VSS).  Exactly those seven fail, each with its
+    cause, and every other context on the sheet matches."""
+    names = library.cell_names()
+    cdl = {n: _exported(work, n) for n in ("rk_a21oi_1", "rk_dfrbp_1", "rk_buf_1", "rk_nand2_1", "rk_nor2_1",
+                                           "rk_o21ai_1", "rk_buf_2")}
+    swaps = {"rk_a21oi_1": ("A1", "B1"), "rk_dfrbp_1": ("CLK", "D"), "rk_buf_1": ("VDD", "VSS")}
+    steps = {"rk_nand2_1": (0, "w", GRID_NM), "rk_nor2_1": (0, "w", -GRID_NM),
+             "rk_o21ai_1": (0, "l", GRID_NM), "rk_buf_2": (-1, "l", -GRID_NM)}
+    for n, (a, b) in swaps.items():
+        cdl[n] = _swap_ports(cdl[n], n, a, b)
+    for n, (i, param, nm) in steps.items():
+        cdl[n] = _step(cdl[n], _devices(cdl[n])[i], param, nm)
+    res = _lvs_sheet(work, names, cdl=cdl)
+    failed = {n: r.detail for n, r in res.items() if not r.match}
+    assert sorted(failed) == sorted([*swaps, *steps]), failed
+    for n, (a, b) in swaps.items():
+        assert _names_swap(failed[n], a, b), failed[n]
+    for n, (i, param, nm) in steps.items():
+        assert failed[n].startswith("device"), failed[n]
+
+
+def _names_swap(detail, a, b):
+    """The port check's words for ports a and b swapped (the schematic's names may come back
+    in capitals: SPICE names are case-insensitive)."""
+    d = detail.lower()
+    return f"port {a} is {b} in the layout".lower() in d and f"port {b} is {a} in the layout".lower() in d
+
+
+def _signal(ports):
+    return [q for q in ports if q not in ("VDD", "VSS")]
+
+
+def test_lvs_fails_a_port_swap_in_every_cell(work):
+    """Every cell with transistors, each with its first port and its last signal port swapped
+    on the subcircuit line (a cell with one signal port: that port and VDD), all on one
+    sheet: every context fails, naming the two ports.  (A cell without transistors, tap or
+    fill, has nothing a swap changes.)  rk_inv_1 is the probe of the probed contexts, so
+    those are left off this sheet."""
+    names = [n for n in library.cell_names() if not library.probed(n)]
+    pairs = {}
+    for n in names:
+        ports = library.ports(n)
+        sig = _signal(ports)
+        pairs[n] = (sig[0], sig[-1]) if len(sig) > 1 else (sig[0], "VDD")
+    cdl = {n: _swap_ports(_exported(work, n), n, *pairs[n]) for n in names}
+    res = _lvs_sheet(work, names, cdl=cdl)
+    passed = [n for n, r in res.items() if r.match]
+    assert not passed, passed
+    for n, (a, b) in pairs.items():
+        assert _names_swap(res[n].detail, a, b), (n, res[n].detail)
+
+
+def test_lvs_names_a_port_that_cell_toml_lacks(work):
+    """A subcircuit line with a port the cell's port list lacks (or without one it has) is
+    refused before the run, naming the cell and both lists."""
+    text = _exported(work, "rk_nand2_1")
+    extra = text.replace(".subckt rk_nand2_1 A B Y VDD VSS", ".subckt rk_nand2_1 A B C Y VDD VSS")
+    with pytest.raises(lvs.LvsError, match="rk_nand2_1: the schematic's subcircuit line has ports A B C Y VDD VSS; "
+                                           "cell.toml ports are A B Y VDD VSS"):
+        lvs.cell_context_netlist("rk_nand2_1", extra, _exported(work, TAP), _exported(work, PROBE))
+
+
+C4 = ROOT / "tests" / "fixtures" / "cases" / "c-4"
+C4_OUT = ROOT / "build" / "cases" / "c-4.md"
+
+
+def _case_rows(readme):
+    """The case's table: [(file, edit, expected verdict)], from its README."""
+    import re
+    rows = re.findall(r"^\| `([^`]+\.cdl)` \| (.*?) \| (match|mismatch) \|$", readme.read_text(), re.M)
+    assert rows, f"no rows in {readme}"
+    return rows
+
+
+def test_case_c4_lvs_verdicts(work):
+    """Case c-4: rk_a21oi_1's schematic netlist as given (unedited, W + 1 nm, L + 1 nm, two
+    ports swapped), each in place of the one exported from the schematic, on the sign-off
+    path (the contexts of rk_a21oi_1 and rk_nand2_1 on one sheet, one kit run each): each
+    must get the case's verdict, and rk_nand2_1 beside it must match."""
+    rows, out, met = _case_rows(C4 / "README.md"), [], True
+    for i, (f, edit, want) in enumerate(rows):
+        text = (C4 / f).read_text()
+        res = _lvs_sheet(work / str(i), ["rk_a21oi_1", "rk_nand2_1"], cdl={"rk_a21oi_1": text})
+        got = "match" if res["rk_a21oi_1"].match else "mismatch"
+        ok = got == want and res["rk_nand2_1"].match
+        met &= ok
+        out.append(f"| `{f}` | {edit} | {want} | {got}: {res['rk_a21oi_1'].detail[:160] or '-'} | "
+                   f"{'match' if res['rk_nand2_1'].match else 'MISMATCH'} | {'met' if ok else 'NOT MET'} |")
+    C4_OUT.parent.mkdir(parents=True, exist_ok=True)
+    C4_OUT.write_text("# Case c-4: LVS of rk_a21oi_1 against four schematic netlists\n\n"
+                      "The sign-off LVS (`rukeep.lvs`: the kit's `run_lvs.py --run_mode=deep` on a sheet of the "
+                      "contexts of rk_a21oi_1 and rk_nand2_1, the cell placed by its cell.toml port order), one run "
+                      "per file of `tests/fixtures/cases/c-4`:\n\n"
+                      "| file | edit | must be | LVS said (rk_a21oi_1) | rk_nand2_1 beside it | verdict |\n"
+                      "|---|---|---|---|---|---|\n" + "\n".join(out) + "\n\n"
+                      f"Case {'met' if met else 'NOT MET'}.\n")
+    assert met, "\n".join(out)
 
 
 def test_lvs_sheet_fails_every_cell_when_the_kit_disagrees(work):

@@ -11,11 +11,11 @@ from rukeep import row as R
 from rukeep.draw import LayoutError, new_layout
 
 
-def _cell(work, layout: str, name: str = "rk_x"):
+def _cell(work, layout: str, name: str = "rk_x", ports: str = 'ports = ["A", "Y", "VDD", "VSS"]\n'):
     """A cell folder under work/ whose cell.toml holds `layout` (the [layout] table, or none)."""
     d = work / "cells" / name
     d.mkdir(parents=True)
-    (d / "cell.toml").write_text('kind = "comb"\nkit = ""\n' + layout)
+    (d / "cell.toml").write_text('kind = "comb"\n' + ports + 'kit = ""\n' + layout)
     return work / "cells"
 
 
@@ -81,3 +81,34 @@ def test_a_bad_table_is_named(work, layout, cause):
     assert msg.startswith("rk_x: "), msg                                      # the cell
     assert "/rk_x/cell.toml: [layout]" in msg or "/rk_x/cell.toml: no [layout]" in msg, msg   # the file
     assert re.search(cause, msg), msg                                         # the cause
+
+
+GOOD = '[layout]\nfamily = "inverter"\nfingers = 1\n'
+
+
+@pytest.mark.parametrize("ports", [
+    "",                                              # none
+    'ports = "A Y VDD VSS"\n',                       # not a list
+    'ports = ["A", "Y", "A", "VDD", "VSS"]\n',       # a port twice
+    'ports = ["A", "Y", "VDD"]\n',                   # no VSS
+    'ports = ["A", "", "VDD", "VSS"]\n',             # an empty name
+    'ports = ["A", 1, "VDD", "VSS"]\n',              # not a name
+])
+def test_a_bad_port_list_is_named(work, ports):
+    """cell.toml `ports` (the cell's port order: LVS places the cell by it) must list every
+    port once, VDD and VSS among them; a fault names the cell, the cause and the file.
+    The same table with a good list draws (test_a_good_table_draws_the_cell)."""
+    cells = _cell(work, GOOD, ports=ports)
+    with pytest.raises(LayoutError) as e:
+        library.draw_into(new_layout(), "rk_x", cells)
+    msg = str(e.value)
+    assert msg.startswith("rk_x: ") and "/rk_x/cell.toml: ports must list every port once" in msg, msg
+
+
+def test_every_cell_lists_its_schematic_ports():
+    """Every cell's cell.toml `ports` are its schematic symbol's pins, in the same order (the
+    order xschem writes on the subcircuit line; LVS fails a line in another order)."""
+    for n in library.cell_names():
+        sym = (library.CELLS_DIR / n / f"{n}.sym").read_text()
+        pins = re.findall(r"^B 5 .*\{name=(\S+) dir=", sym, re.M)
+        assert pins == library.ports(n), (n, pins)

@@ -328,7 +328,7 @@ def check(name: str, out_dir: Path, corner: str, netlist: Path | None = None, mo
     ports, _ = pex.schematic_ports(netlist.read_text(), name)
     try:
         info = library.cell_info(name, cells_dir)
-        pins = verilog.cell_pins(name, build)
+        pins = verilog.cell_pins(name, build, cells_dir)
         beh = verilog.behaviour(name, info, pins)
         model = model if model is not None else verilog.module_text(name, info, pins)
     except verilog.ModelError as e:

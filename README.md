@@ -49,7 +49,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | where | what |
 |---|---|
 | `rukeep/row.py`, `tech/row.md` | the row template: every number and the rule behind it |
-| `cells/<name>/` | `<name>.sch` (source), `<name>.sym`, `cell.toml` (kind, function, kit counterpart, and `[layout]`: the layout family that draws the cell and its arguments, e.g. `family = "inverter"`, `fingers = 4`) |
+| `cells/<name>/` | `<name>.sch` (source), `<name>.sym`, `cell.toml` (kind, `ports`: the port order of the subcircuit line, the Verilog module and the LEF, function, kit counterpart, and `[layout]`: the layout family that draws the cell and its arguments, e.g. `family = "inverter"`, `fingers = 4`) |
 | `rukeep/netlist.py` | xschem -> CDL (KLayout LVS) and SPICE (ngspice) netlists |
 | `rukeep/draw.py`, `rukeep/families.py` | the layout generator and the column descriptions of cell families |
 | `rukeep/library.py` | the cell list, `FAMILIES` (every layout family a `cell.toml` `[layout]` can name, with its arguments), context (tap / cell / tap), the sheet of every context (one DRC and one LVS run) and abutment layouts |
@@ -73,10 +73,10 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 
 ## Sign-off (what "a cell counts" means here)
 - DRC: `run_drc.py --no_density --run_mode=flat` with the full deck (never `--disable_extra_rules`) on tap | cell | tap and on the abutment array: 0 errors.  Every tap | cell | tap goes on one sheet (`library.sheet`, 30 um apart) and one run checks them all; `drc.split_by_region` gives each marker to its cell (23 s for all 44 cells, against about 20 s a cell run alone).
-- LVS: `run_lvs.py --run_mode=deep` once on the same sheet, against a schematic of every cell's tap | cell | tap (`<cell>_ctx`: the cell's CDL between the taps) under a top that places each once (`lvs.sheet_netlist`).  On the sheet each context is flattened and its labels are repeated at the top (`<cell>_ctx.A`; VSS, which the deck joins through the substrate, is one net), so that each is one circuit with the pins it has as the top of a run alone.  Each cell's verdict is its own circuit pair in the `.lvsdb` (`lvs.read_sheet`): matched, nothing on one side only, and its ports named as in the schematic (the kit's `flag_missing_ports`, which the deck applies only to a run's top); a fault in one context fails that cell alone.  Judged from the `.lvsdb` and the log, not the exit code: if the log says the sheet does not match and no context shows why (a short at the sheet's top), no cell is signed off.  One run for the 44 cells: 7-8 CPU-s, against 206 CPU-s for 44 runs of one context each (same core); on two cores every cell is signed off 15 s after the build starts, against 161 s.  A cell's extraction and characterisation start once this run has signed it off.  Cells with no transistors (tap, fill) are checked between two probe inverters.
+- LVS: `run_lvs.py --run_mode=deep` once on the same sheet, against a schematic of every cell's tap | cell | tap (`<cell>_ctx`: the cell's CDL between the taps, the cell placed by the port order of its `cell.toml`, not by its own subcircuit line, so that a line with two ports swapped connects each to the other's net and fails the port check below) under a top that places each once (`lvs.sheet_netlist`).  The deck compares each device's W and L with no tolerance: one nanometre off either way fails.  On the sheet each context is flattened and its labels are repeated at the top (`<cell>_ctx.A`; VSS, which the deck joins through the substrate, is one net), so that each is one circuit with the pins it has as the top of a run alone.  Each cell's verdict is its own circuit pair in the `.lvsdb` (`lvs.read_sheet`): matched, nothing on one side only, and its ports named as in the schematic (the kit's `flag_missing_ports`, which the deck applies only to a run's top); a fault in one context fails that cell alone.  Judged from the `.lvsdb` and the log, not the exit code: if the log says the sheet does not match and no context shows why (a short at the sheet's top), no cell is signed off.  One run for the 44 cells: 7-8 CPU-s, against 206 CPU-s for 44 runs of one context each (same core); on two cores every cell is signed off 15 s after the build starts, against 161 s.  A cell's extraction and characterisation start once this run has signed it off.  Cells with no transistors (tap, fill) are checked between two probe inverters.
 - XOR: no cell equals an `sg13g2_stdcell` cell of the same size on Activ, GatPoly and Metal1.
 - Rails: both rails unbroken across every cell.
-Each check has a damaged case in `tests/test_damage.py` that it must catch.
+Each check has a damaged case in `tests/test_damage.py` that it must catch; for LVS, also on the schematic side: one device's W or L 1 nm above or below its drawn value, two ports swapped on a subcircuit line (in one cell beside good ones, and in every cell with transistors at once), and case c-4 (`build/cases/c-4.md`).
 
 ## Views, characterisation and reports
 - Liberty (`views/rukeep_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`): NLDM 7x7 delay, transition and
