@@ -148,13 +148,10 @@ def _faults(xref, cp) -> list:
             elif pp.status() not in GOOD or (kind == "device" and pp.status() != kdb.NetlistCrossReference.Match):
                 # a device paired by topology whose parameters differ is a MatchWithWarning
                 sizes = (_sizes(a), _sizes(b)) if kind == "device" else ("", "")
-                msg = f"{kind} layout {a.expanded_name()}{sizes[0]} / schematic {b.expanded_name()}{sizes[1]}"
-                if kind == "device":
-                    unmatched.insert(sum(m.startswith("device") for m in unmatched), msg)
-                else:
-                    unmatched.append(msg)
+                unmatched.append(f"{kind} layout {a.expanded_name()}{sizes[0]} / schematic {b.expanded_name()}{sizes[1]}")
     if unpaired or cp.status() in GOOD:
         return unpaired
+    unmatched.sort(key=lambda m: not m.startswith("device"))
     return unmatched or [f"circuit {(cp.first() or cp.second()).name} does not match"]
 
 
