@@ -1,7 +1,5 @@
 """Each sign-off check must catch the damage it guards against.  Damaged copies
 are made here, under build/test/, never in cells/."""
-import shutil
-
 import klayout.db as kdb
 import pytest
 
@@ -242,14 +240,36 @@ def test_lvs_fails_a_port_swap_in_every_cell(work):
         assert _names_swap(res[n].detail, a, b), (n, res[n].detail)
 
 
-def test_lvs_names_a_port_that_cell_toml_lacks(work):
-    """A subcircuit line with a port the cell's port list lacks (or without one it has) is
+@pytest.mark.parametrize("line", ["A B C Y VDD VSS", "A Y VDD VSS"])
+def test_lvs_names_a_port_that_cell_toml_lacks(work, line):
+    """A subcircuit line with a port the cell's port list lacks, or without one it has, is
     refused before the run, naming the cell and both lists."""
-    text = _exported(work, "rk_nand2_1")
-    extra = text.replace(".subckt rk_nand2_1 A B Y VDD VSS", ".subckt rk_nand2_1 A B C Y VDD VSS")
-    with pytest.raises(lvs.LvsError, match="rk_nand2_1: the schematic's subcircuit line has ports A B C Y VDD VSS; "
+    text = _exported(work, "rk_nand2_1").replace(".subckt rk_nand2_1 A B Y VDD VSS", f".subckt rk_nand2_1 {line}")
+    with pytest.raises(lvs.LvsError, match=f"rk_nand2_1: the schematic's subcircuit line has ports {line}; "
                                            "cell.toml ports are A B Y VDD VSS"):
-        lvs.cell_context_netlist("rk_nand2_1", extra, _exported(work, TAP), _exported(work, PROBE))
+        lvs.cell_context_netlist("rk_nand2_1", text, _exported(work, TAP), _exported(work, PROBE))
+
+
+def test_build_fails_only_the_cell_whose_line_lacks_a_port(work):
+    """The build's LVS (build.check_lvs): a cell whose subcircuit line has a port its cell.toml
+    lacks is left out of the sheet's schematic and fails with that cause; the cell beside it
+    is still signed off."""
+    from rukeep import build
+    names = ["rk_a21oi_1", "rk_nand2_1"]
+    ly = new_layout()
+    sheet, _ = library.sheet(ly, [(n, library.context(ly, library.draw_into(ly, n))) for n in names])
+    gds = _write(ly, work, "sheet")
+    for n in names:
+        text = _exported(work, n)
+        if n == "rk_nand2_1":
+            text = text.replace(".subckt rk_nand2_1 A B Y VDD VSS", ".subckt rk_nand2_1 A B C Y VDD VSS")
+        (work / "cells" / n).mkdir(parents=True)
+        (work / "cells" / n / f"{n}.cdl").write_text(text)
+    res = build.check_lvs({"gds": str(gds), "sheet": sheet.name, "on_sheet": names}, build=work)
+    assert res["errors"] == [], res
+    assert res["cell_lvs"]["rk_a21oi_1"]["match"], res
+    bad = res["cell_lvs"]["rk_nand2_1"]
+    assert not bad["match"] and "cell.toml ports are A B Y VDD VSS" in bad["summary"], bad
 
 
 C4 = ROOT / "tests" / "fixtures" / "cases" / "c-4"

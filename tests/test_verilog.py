@@ -154,3 +154,33 @@ def test_specify_check_catches_missing_checks():
     faults = specify_faults(bad, lib)
     assert any("min_pulse_width_low of RESET_B" in f for f in faults), faults
     assert any("combinational A -> Y" in f for f in faults), faults
+
+
+def _ports_toml(work, name, ports):
+    """A copy of cells/<name>/cell.toml under work/cells whose `ports` line is `ports`."""
+    d = work / "cells" / name
+    d.mkdir(parents=True)
+    text = (library.CELLS_DIR / name / "cell.toml").read_text()
+    line = "ports = [" + ", ".join(f'"{q}"' for q in library.ports(name)) + "]"
+    assert line in text
+    (d / "cell.toml").write_text(text.replace(line, "ports = [" + ", ".join(f'"{q}"' for q in ports) + "]"))
+    return work / "cells"
+
+
+def test_model_ports_follow_cell_toml(work):
+    """The module's port list is cell.toml's order (what LVS holds the subcircuit line to), each
+    port with the schematic's direction."""
+    cells = _ports_toml(work, "rk_nand2_1", ["B", "A", "Y", "VDD", "VSS"])
+    assert verilog.cell_pins("rk_nand2_1", cells_dir=cells) == [("B", "I"), ("A", "I"), ("Y", "O"),
+                                                                ("VDD", "B"), ("VSS", "B")]
+    assert [q for q, _ in verilog.cell_pins("rk_nand2_1")] == ["A", "B", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("ports", [["A", "B", "C", "Y", "VDD", "VSS"], ["A", "Y", "VDD", "VSS"]])
+def test_model_refuses_ports_the_schematic_lacks(work, ports):
+    """A port in cell.toml that the schematic lacks, or the reverse: the model is refused, naming
+    the cell and both lists."""
+    cells = _ports_toml(work, "rk_nand2_1", ports)
+    with pytest.raises(verilog.ModelError, match=r"rk_nand2_1: the schematic's ports A B Y VDD VSS are not "
+                                                 r"cell.toml's ports " + " ".join(ports)):
+        verilog.cell_pins("rk_nand2_1", cells_dir=cells)
