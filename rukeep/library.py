@@ -258,7 +258,7 @@ def context(ly: kdb.Layout, cell: kdb.Cell, probe: bool = False) -> kdb.Cell:
     is checked between two probe inverters instead: inv | tap | cell | tap | inv
     (inv | tap | inv for the tap).  A broken rail or a missing tie then splits a
     net or floats a bulk, and LVS fails.  The probes are flattened into the
-    context and their pins renamed A0/Y0 (left) and A1/Y1 (right)."""
+    context and their signal pins (cell.toml ports) get 0 on the left, 1 on the right (A0, Y1)."""
     tap = draw_into(ly, TAP)
     top = ly.create_cell(f"{cell.name}_ctx")
     if not probe:
@@ -272,8 +272,9 @@ def context(ly: kdb.Layout, cell: kdb.Cell, probe: bool = False) -> kdb.Cell:
         if inst.cell.name == PROBE:
             inst.flatten()
     txt = ly.find_layer(*R.LAYERS["Metal1.text"])
+    signal = [q for q in ports(PROBE) if q not in ("VDD", "VSS")]     # as rukeep.lvs names them
     for sh in top.shapes(txt).each():
-        if sh.is_text() and sh.text_string in ("A", "Y"):
+        if sh.is_text() and sh.text_string in signal:
             sh.text_string = sh.text_string + ("0" if sh.text_pos.x < mid else "1")
     return top
 
