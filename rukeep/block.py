@@ -30,7 +30,10 @@ Checks:
              warning; worst setup / hold slack; pins over the design rules counted (an
              UNMET.md row while any); at typ also report_power with the testbench's
              activity (VCD of the gate-level simulation)
-  sim        Icarus: the routed netlist with views/rukeep.v passes block/tb
+  sim        Icarus: the routed netlist with views/rukeep.v passes block/tb at each sign-off
+             corner, with that corner's SDF annotated (OpenSTA: the Liberty's delays at the
+             routed slews and loads, and the wires' from the parasitics; rukeep.sdf); the
+             testbench drives and reads the bus as the spec's SDC states
   drc        the kit's run_drc.py (--no_density, full deck, flat mode) on the merged GDS: 0
   lvs        the kit's run_lvs.py --run_mode=deep: merged GDS against write_cdl + the
              library CDL, judged from the .lvsdb (rukeep.lvs.read_lvsdb)
@@ -59,6 +62,7 @@ from . import drc as DRC
 from . import lvs as LVS
 from . import platform as PF
 from . import row as R
+from . import sdf as SDF
 from .library import BUILD, ROOT, cell_names
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -305,20 +309,8 @@ def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None,
     parasitics extracted with the kit's OpenRCX rules of the corner's RC corner
     (<out>/<corner>.spef); worst slacks, design-rule violations, power (with the testbench's
     activity when a VCD is given).  rukeep.sta_setup reads this script against the spec."""
-    lib = fl.views / CORNERS[corner]
-    out = Path(out or fl.work / "sta")
-    spef = out / f"{corner}.spef"
-    L = [f"puts \"rukeep-sta liberty {lib}\"",
-         f"read_liberty {{{lib}}}",
-         "puts \"rukeep-sta liberty-read-done\"",
-         f"read_db {{{fl.results / '6_final.odb'}}}",
-         f"read_sdc {{{sdc or fl.design.sdc}}}",
-         "set_propagated_clock [all_clocks]",
-         "define_process_corner -ext_model_index 0 X",
-         f"extract_parasitics -ext_model_file {{{kit.rcx_rules(corners.SIGNOFF[corner].rc)}}}",
-         f"write_spef {{{spef}}}",
-         f"read_spef {{{spef}}}",
-         "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
+    L = sta_read(fl, corner, sdc, Path(out or fl.work / "sta"))
+    L += ["report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
          "report_checks -path_delay min -fields {slew cap input_pins} -digits 3",
          "puts \"rukeep-sta wns-setup [sta::format_time [sta::worst_slack_cmd max] 4]\"",
          "puts \"rukeep-sta wns-hold [sta::format_time [sta::worst_slack_cmd min] 4]\"",
@@ -340,6 +332,48 @@ def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None,
               "puts \"rukeep-sta power-with-vcd\"", "report_power -digits 6"]
     L.append("exit")
     return "\n".join(L) + "\n"
+
+
+def sta_read(fl: Flow, corner: str, sdc: Path | None, out: Path) -> list:
+    """The STA's first lines at one corner: that corner's Liberty, the routed block, the SDC,
+    parasitics extracted with the corner's OpenRCX rules (written to <out>/<corner>.spef and read)."""
+    lib = fl.views / CORNERS[corner]
+    spef = out / f"{corner}.spef"
+    return [f"puts \"rukeep-sta liberty {lib}\"",
+            f"read_liberty {{{lib}}}",
+            "puts \"rukeep-sta liberty-read-done\"",
+            f"read_db {{{fl.results / '6_final.odb'}}}",
+            f"read_sdc {{{sdc or fl.design.sdc}}}",
+            "set_propagated_clock [all_clocks]",
+            "define_process_corner -ext_model_index 0 X",
+            f"extract_parasitics -ext_model_file {{{kit.rcx_rules(corners.SIGNOFF[corner].rc)}}}",
+            f"write_spef {{{spef}}}",
+            f"read_spef {{{spef}}}"]
+
+
+def write_block_sdf(fl: Flow, corner: str, label: str = "sdf") -> Path:
+    """The routed block's SDF at one sign-off corner (<work>/<label>/<corner>.sdf): OpenSTA reads
+    what the STA reads (sta_read) and writes each instance's delays from the corner's Liberty at
+    the slews and loads of the routed parasitics, and each wire's (rukeep.sdf.write_sdf_lines)."""
+    d = fl.work / label
+    d.mkdir(parents=True, exist_ok=True)
+    sdf = d / f"{corner}.sdf"
+    sdf.unlink(missing_ok=True)
+    tcl = d / f"{corner}.tcl"
+    tcl.write_text("\n".join(sta_read(fl, corner, None, d) + SDF.write_sdf_lines(sdf) + ["exit", ""]))
+    p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                 timeout=TIMEOUT)
+    out = p.stdout + p.stderr
+    (d / f"{corner}.log").write_text(out)
+    bad = [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)]
+    if p.returncode != 0 or bad or not sdf.exists():
+        raise BlockError(f"sdf {corner}: OpenSTA wrote no SDF: {(bad or out.splitlines()[-1:] or ['no output'])[0]}; "
+                         f"see {d / (corner + '.log')}")
+    try:
+        sdf.write_text(SDF.fix_header(sdf.read_text()))
+    except SDF.SdfError as e:
+        raise BlockError(f"sdf {corner}: {e}") from e
+    return sdf
 
 
 def setup_differences(design: Design, sdc: Path | None = None, spec: Path = SETUP.SPEC,
@@ -426,31 +460,68 @@ def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = N
     return res
 
 
-def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim") -> dict:
-    """The routed netlist with the views' Verilog models through block/tb; VCD for power."""
-    d = fl.work / label
-    d.mkdir(exist_ok=True)
+def tb_defines(design: Design, spec: Path = SETUP.SPEC) -> list:
+    """The testbench's timing from the spec's SDC of the design: the clock period, the input delay
+    and the output delay (ns), as iverilog -D options (block/tb reads them)."""
+    s = SETUP.load_spec(design.top, spec).sdc
+    T = float(s["clock_period_ns"])
+    return [f"-DRK_PERIOD={T:g}", f"-DRK_IN_DELAY={T * float(s['input_delay_fraction']):g}",
+            f"-DRK_OUT_DELAY={T * float(s['output_delay_fraction']):g}"]
+
+
+def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim", corner: str = "typ",
+             sdf: Path | None = None) -> dict:
+    """The routed netlist with the views' Verilog models through block/tb, driven and read as the
+    spec's SDC states (tb_defines), with the corner's SDF annotated (write_block_sdf, or `sdf`;
+    rukeep.sdf.for_icarus makes the copies Icarus reads); any SDF error of Icarus fails it.
+    VCD of the activity for power."""
+    d = fl.work / label / corner
+    d.mkdir(parents=True, exist_ok=True)
     netlist = netlist or fl.results / "6_final.v"
     vcd = d / "tb.vcd"
     binf = d / "tb.vvp"
     t0 = time.time()
     if not fl.design.tb.exists():
-        return {"pass": False, "errors": [f"{label}: {fl.top} has no testbench {fl.design.tb}"]}
-    cmd = ["iverilog", "-g2012", "-o", str(binf), "-I", str(fl.design.src), str(fl.design.tb),
-           str(netlist), str(fl.views / "rukeep.v")]
+        return {"pass": False, "errors": [f"{label} {corner}: {fl.top} has no testbench {fl.design.tb}"]}
+    try:
+        sdf = sdf or write_block_sdf(fl, corner, label=f"{label}_sdf")
+        dirs = {n: dict(SDF.cell_pins([n]).get(n, [])) for n in cell_names()}
+        net_text, sdf_texts, annot = SDF.for_icarus(Path(netlist).read_text(), {corner: Path(sdf).read_text()}, dirs)
+    except (BlockError, SDF.SdfError) as e:
+        return {"pass": False, "errors": [f"{label} {corner}: {e}"]}
+    (d / "netlist.v").write_text(net_text)
+    (d / "annotate.sdf").write_text(sdf_texts[corner])
+    cmd = ["iverilog", *SDF.ICARUS, *tb_defines(fl.design), f'-DRK_SDF="{d / "annotate.sdf"}"', "-o", str(binf),
+           "-I", str(fl.design.src), str(fl.design.tb), str(d / "netlist.v"), str(fl.views / "rukeep.v")]
     p = jobs.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
     if p.returncode != 0:
-        return {"pass": False, "errors": [f"{label}: iverilog failed: {(p.stdout + p.stderr)[-800:]}"]}
+        return {"pass": False, "errors": [f"{label} {corner}: iverilog failed: "
+                                          f"{SDF.compile_log(p.stdout + p.stderr)[-800:]}"]}
     p = jobs.run(["vvp", "-n", str(binf), f"+vcd={vcd}"], capture_output=True, text=True, timeout=TIMEOUT)
     out = p.stdout + p.stderr
     (d / "tb.log").write_text(out)
     m = re.search(r"TB PASS (\d+) checks", out)
-    res = {"pass": bool(m), "checks": int(m.group(1)) if m else None, "vcd": str(vcd),
-           "seconds": round(time.time() - t0, 1), "errors": []}
+    probs = SDF.icarus_problems(out)
+    res = {"pass": bool(m) and not probs, "checks": int(m.group(1)) if m else None, "vcd": str(vcd),
+           "sdf": str(sdf), "annotation": annot, "seconds": round(time.time() - t0, 1), "errors": []}
+    if probs:
+        res["errors"].append(f"{label} {corner}: Icarus could not annotate {sdf}: {probs[0]} "
+                             f"({len(probs)} such lines; see {d / 'tb.log'})")
     if not m:
         fails = [l for l in out.splitlines() if "FAIL" in l][:5]
-        res["errors"].append(f"{label}: the testbench did not pass: {'; '.join(fails) or out[-400:]}")
+        res["errors"].append(f"{label} {corner}: the testbench did not pass: {'; '.join(fails) or out[-400:]}")
     return res
+
+
+def gate_sims(fl: Flow, netlist: Path | None = None, label: str = "sim") -> dict:
+    """gate_sim at every sign-off corner, each with its own SDF: {'pass', 'checks', 'vcd' (typ's),
+    'corners': {corner: gate_sim}, 'errors'}."""
+    per = {c: gate_sim(fl, netlist, label, c) for c in CORNERS}
+    checks = {r.get("checks") for r in per.values()}
+    return {"pass": all(r["pass"] for r in per.values()),
+            "checks": checks.pop() if len(checks) == 1 else None,
+            "vcd": per["typ"]["vcd"] if per.get("typ", {}).get("pass") else None,
+            "corners": per, "errors": [e for r in per.values() for e in r["errors"]]}
 
 
 TEXT_LAYER = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
@@ -688,8 +759,8 @@ def run_all(work: Path | None = None, views: Path = PF.VIEWS, checks=None, cores
         res["errors"] += res["taps"]["errors"]
     vcd = None
     if "sim" in checks:
-        s = do("sim", gate_sim, fl)
-        vcd = Path(s["vcd"]) if s.get("pass") else None
+        s = do("sim", gate_sims, fl)
+        vcd = Path(s["vcd"]) if s.get("vcd") else None
     if "sta" in checks:
         t = time.time()
         res["sta"] = {}
@@ -776,7 +847,14 @@ def report_text(res: dict) -> str:
     L.append(f"| kit LVS (--run_mode=deep) against write_cdl + views/rukeep.cdl | "
              f"{'match' if v.get('match') else 'MISMATCH ' + str(v.get('detail', ''))} |")
     s = res.get("sim", {})
-    L.append(f"| gate-level simulation of the routed netlist (block/tb) | {ok(s.get('pass'))}, {s.get('checks', '-')} checks |")
+    for c, r in s.get("corners", {}).items():
+        a = r.get("annotation") or {}
+        left = (f"; {a['interconnect_left_out']} of {a['interconnect']} wire delays left out (nets with an inout pin, "
+                f"at most {a['left_out_max_ns']:.3f} ns)") if a.get("interconnect_left_out") else ""
+        L.append(f"| gate-level simulation of the routed netlist (block/tb), the {c} SDF annotated (delays from the "
+                 f"{c} Liberty and parasitics{left}) | {ok(r.get('pass'))}, {r.get('checks', '-')} checks |")
+    if not s.get("corners"):
+        L.append(f"| gate-level simulation of the routed netlist (block/tb) | {ok(s.get('pass'))}, {s.get('checks', '-')} checks |")
     c = res.get("cells", {})
     L.append(f"| every cell of cells/ in the routed block | "
              f"{ok(c.get('counts') and not c.get('missing'))}{': missing ' + ', '.join(c['missing']) if c.get('missing') else ''} |")

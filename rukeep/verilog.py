@@ -3,9 +3,13 @@
 Writes two committed views from the cells' sources:
   views/rukeep.v   -- per cell a functional model made from cells/<name>/cell.toml
                       (see library.cell_info for the schema), a `specify` block
-                      with zero path delays (the real delays are in Liberty/SDF;
-                      the paths name the arcs so SDF can annotate them), and the
-                      power pins VDD/VSS (inout) under `ifdef USE_POWER_PINS`.
+                      whose paths name the Liberty's arcs with zero delays, as the
+                      kit's models do: the delays come from the Liberty through an
+                      SDF that OpenSTA writes (rukeep.sdf: for cells at a stated
+                      corner, input transition and load; rukeep.block: for the
+                      routed block from its parasitics), annotated with
+                      $sdf_annotate (iverilog -gspecify), and the power pins
+                      VDD/VSS (inout) under `ifdef USE_POWER_PINS`.
   views/rukeep.cdl -- every cell's CDL exported from its schematic, concatenated
                       (M-style, for block-level LVS next to OpenROAD's write_cdl).
 Port order comes from cell.toml `ports` (the schematic netlist must have those
@@ -264,7 +268,10 @@ def cell_model(name: str, build: Path = BUILD, cells_dir: Path = CELLS_DIR) -> s
 
 HEADER_V = """// rukeep: functional models of the 3.3 V thick-oxide cells (sg13_hv_nmos/pmos, IHP SG13G2).
 // Written by rukeep.verilog from cells/<name>/cell.toml and the schematic ports; do not edit.
-// Path delays are zero here: timing lives in the Liberty files (and SDF).
+// The specify paths name the Liberty's arcs; their delays are zero until an SDF written from the
+// Liberty is annotated ($sdf_annotate; iverilog -gspecify -ginterconnect): python -m rukeep.sdf
+// writes one for the cells at a corner, input transition and load; the block flow (rukeep.block)
+// one per corner for the routed block.
 // Define USE_POWER_PINS for the variant with VDD/VSS ports.
 `timescale 1ns / 1ps
 """

@@ -7,6 +7,7 @@ with the damaged ones."""
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -147,7 +148,41 @@ def test_design_rule_row_at_its_limit():
 
 
 def test_gate_level_simulation_passes(run, flow):
+    """The routed netlist passes the testbench at every sign-off corner, each with its SDF
+    annotated: Icarus reported no SDF error, and it took the wire delays it can."""
     assert run["sim"]["pass"], _errors(run, "sim")
+    per = run["sim"]["corners"]
+    assert set(per) == set(B.CORNERS), per.keys()
+    for c, r in per.items():
+        a = r["annotation"]
+        assert r["pass"] and r["checks"] == run["sim"]["checks"], (c, r["errors"])
+        assert r["sdf"].endswith(f"/{c}.sdf"), r["sdf"]
+        assert 0 < a["interconnect"] - a["interconnect_left_out"] <= a["interconnect"], (c, a)
+
+
+def _sdf_with(text, inst, delay):
+    """An SDF whose IOPATHs of instance `inst` all carry `delay` ns."""
+    block = re.search(rf"\(INSTANCE {re.escape(inst)}\)\n.*?\n \)", text, re.S)
+    assert block, inst
+    new = re.sub(r"\([-\d.]+:[-\d.]+:[-\d.]+\)", f"({delay:.4f}:{delay:.4f}:{delay:.4f})", block.group(0))
+    return text.replace(block.group(0), new)
+
+
+@pytest.mark.parametrize("margin", [5.0, 0.0])
+def test_simulation_reads_the_outputs_when_the_sdc_says(run, flow, work, margin):
+    """ready (from rkx_ready, the buffer that drives it) given a delay in the typ SDF: the clock
+    period less the SDC's output delay (the testbench's read point after the edge), less
+    `margin`.  5 ns inside, the routed block still passes; at the read point ready arrives late
+    (after the clock tree and the flop), and the simulation fails."""
+    s = SETUP.load_spec(B.AON.top).sdc
+    read = float(s["clock_period_ns"]) * (1 - float(s["output_delay_fraction"]))
+    sdf = work / "typ.sdf"
+    sdf.write_text(_sdf_with(Path(run["sim"]["corners"]["typ"]["sdf"]).read_text(), "rkx_ready", read - margin))
+    r = B.gate_sim(flow, label=f"sim_late_{work.name}", corner="typ", sdf=sdf)
+    if margin > 0:
+        assert r["pass"], r["errors"]
+    else:
+        assert not r["pass"] and any("did not pass" in e for e in r["errors"]), r["errors"]
 
 
 def test_drc_clean(run, flow):

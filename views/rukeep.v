@@ -1,6 +1,9 @@
 // rukeep: functional models of the 3.3 V thick-oxide cells (sg13_hv_nmos/pmos, IHP SG13G2).
 // Written by rukeep.verilog from cells/<name>/cell.toml and the schematic ports; do not edit.
-// Path delays are zero here: timing lives in the Liberty files (and SDF).
+// The specify paths name the Liberty's arcs; their delays are zero until an SDF written from the
+// Liberty is annotated ($sdf_annotate; iverilog -gspecify -ginterconnect): python -m rukeep.sdf
+// writes one for the cells at a corner, input transition and load; the block flow (rukeep.block)
+// one per corner for the routed block.
 // Define USE_POWER_PINS for the variant with VDD/VSS ports.
 `timescale 1ns / 1ps
 

@@ -2,10 +2,17 @@
 // and on the routed netlist (6_final.v with views/rukeep.v), self-checking.
 // Prints "TB PASS <checks>" or "TB FAIL <count>" and finishes.  +vcd=<file>
 // dumps the design's activity (for report_power).
+// The bus is driven and read as the block's SDC states it: RK_PERIOD (the clock period),
+// RK_IN_DELAY (the bus inputs change this long after a rising edge) and RK_OUT_DELAY (the
+// outputs are valid this long before the next rising edge), in ns; rukeep.block passes the
+// sign-off spec's values.  RK_SDF names an SDF to annotate on the design (the routed netlist's
+// delays from the Liberty and its parasitics; iverilog -gspecify -ginterconnect).
 `timescale 1ns / 1ps
 module tb;
 `include "rk_aon_rom.vh"
-  localparam T = 50.0;                 // 20 MHz
+  localparam T = `RK_PERIOD;
+  localparam TIN = `RK_IN_DELAY;
+  localparam TOUT = `RK_PERIOD - `RK_OUT_DELAY;     // the outputs are read this long after a rising edge
   reg        clk = 0, rst_n = 0, sel = 0, we = 0, ev_stb = 0;
   reg  [5:0] addr = 0;
   reg  [7:0] wdata = 0, ev_code = 0;
@@ -29,33 +36,42 @@ module tb;
     end
   endtask
 
-  // a transaction is taken at the rising edge that ends a slot (ready high)
-  task slot_edge;
+  // the read point of the next clock cycle: TOUT after its rising edge
+  task read_point;
     begin
-      @(negedge clk);
-      while (ready !== 1'b1) @(negedge clk);
-      @(posedge clk); #1;
+      @(posedge clk); #(TOUT);
+    end
+  endtask
+
+  // A transaction is taken at the rising edge that ends a slot: at the end of a cycle with
+  // ready high.  ready alternates (it is the slot phase), so a cycle read with ready low is
+  // followed by one that ends a slot: the inputs change TIN after its rising edge.
+  task to_slot;
+    begin
+      read_point;
+      while (ready !== 1'b0) read_point;
+      @(posedge clk); #(TIN);
     end
   endtask
 
   task wr(input [5:0] a, input [7:0] d);
     begin
-      @(negedge clk);
-      while (ready !== 1'b1) @(negedge clk);
+      to_slot;
       sel = 1; we = 1; addr = a; wdata = d;
-      @(posedge clk); #1;
+      @(posedge clk); #(TIN);                       // taken at that edge
       sel = 0; we = 0; addr = 6'bx; wdata = 8'bx;
+      #(TOUT - TIN);                                // the read point of the cycle it starts
     end
   endtask
 
+  // read data appear at the end of the next slot
   task rd(input [5:0] a, output [7:0] d);
     begin
-      @(negedge clk);
-      while (ready !== 1'b1) @(negedge clk);
+      to_slot;
       sel = 1; we = 0; addr = a;
-      @(posedge clk); #1;
+      @(posedge clk); #(TIN);                       // taken at that edge
       sel = 0; addr = 6'bx;
-      slot_edge;
+      @(posedge clk); read_point;
       checks = checks + 1;
       if (rvalid !== 1'b1) begin errors = errors + 1; $display("FAIL rvalid low after read of %h", a); end
       if (rpar !== ~^rdata) begin errors = errors + 1; $display("FAIL parity of %h", rdata); end
@@ -81,7 +97,8 @@ module tb;
       repeat (6) @(posedge clk);
       #11 ev_stb = 0;
       #5 ev_code = 8'bz;                // the source lets go: the keepers hold the lines
-      repeat (8) @(posedge clk);
+      repeat (7) @(posedge clk);
+      read_point;
     end
   endtask
 
@@ -96,6 +113,9 @@ module tb;
       $dumpvars(0, tb.dut);
     end
     seed = 7;
+`ifdef RK_SDF
+    $sdf_annotate(`RK_SDF, dut);
+`endif
     #(3.3 * T) rst_n = 1;
     repeat (4) @(posedge clk);
 
@@ -123,7 +143,7 @@ module tb;
     wr(6'h02, 8'h00);
     wr(6'h00, 8'h2b);                                 // timer on, reload, timer irq, wake
     n = 0;
-    while (irq_n === 1'b1 && n < 400) begin @(posedge clk); n = n + 1; end
+    while (irq_n === 1'b1 && n < 400) begin read_point; n = n + 1; end
     check("timer irq", {7'b0, irq_n}, 8'h00);
     check("wake", {7'b0, wake_n}, 8'h00);
     expect_rd(6'h01, 8'h05);
@@ -132,7 +152,7 @@ module tb;
     wr(6'h01, 8'h01);                                 // clear
     check("irq cleared", {7'b0, irq_n}, 8'h01);
     n = 0;
-    while (irq_n === 1'b1 && n < 400) begin @(posedge clk); n = n + 1; end
+    while (irq_n === 1'b1 && n < 400) begin read_point; n = n + 1; end
     check("second timer irq", {7'b0, irq_n}, 8'h00);
     expect_rd(6'h04, 8'h40);
     wr(6'h00, 8'h00); wr(6'h01, 8'h03);
@@ -142,7 +162,7 @@ module tb;
     wr(6'h02, 8'h00);
     wr(6'h00, 8'h0b);
     n = 0;
-    while (irq_n === 1'b1 && n < 1200) begin @(posedge clk); n = n + 1; end
+    while (irq_n === 1'b1 && n < 1200) begin read_point; n = n + 1; end
     check("timer irq at 0xf8", {7'b0, irq_n}, 8'h00);
     expect_rd(6'h04, 8'h08);
     expect_rd(6'h05, 8'h01);
@@ -157,7 +177,7 @@ module tb;
       wr(6'h02, 8'h00);
       wr(6'h00, 8'h03);
       n = 0;
-      while (n < 2 * c0 + 12) begin @(posedge clk); n = n + 1; end
+      while (n < 2 * c0 + 12) begin read_point; n = n + 1; end
       wr(6'h00, 8'h00);
       expect_rd(6'h04, c0 + p0);
       expect_rd(6'h05, {7'b0, ({1'b0, c0} + {1'b0, p0}) > 9'hff});

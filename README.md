@@ -32,8 +32,8 @@ meter and prints what each step cost (`reports/ci.md`; `python -m rukeep.cicost 
 puts two such logs side by side, `python -m rukeep.cicost kinds LOG` gives the cells' CPU by kind).
 
 `make block` runs only the `rk_aon` block (OpenROAD-flow-scripts place and route from
-every cell, OpenSTA at three corners, gate-level simulation, kit DRC and LVS on the merged
-GDS) and writes `reports/block.md`.  The STA carries the sign-off spec's set-up: the SDC
+every cell, OpenSTA at three corners, gate-level simulation at each corner with its SDF, kit
+DRC and LVS on the merged GDS) and writes `reports/block.md`.  The STA carries the sign-off spec's set-up: the SDC
 (`block/constraint.sdc`) holds its clock, setup and hold uncertainty, I/O delays, load,
 driving cell, max transition, max fanout and derates, and each corner reads its own Liberty
 and the SPEF extracted with the kit's OpenRCX rules of the RC corner the spec pairs with it.
@@ -58,7 +58,8 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/pex.py` | klayout-pex extraction (2.5D, R+C; `build/cells/<name>/pex/<name>.spice`) |
 | `rukeep/benches/` | the benches, found by the build (a module with `CELL_STEP` or `LIBRARY_STEP`): `simulate.py` (each extracted cell against its Verilog model in ngspice at typ and slow), `memory.py`, `adder.py`, `char_report.py` |
 | `rukeep/expr.py` | the one reader of Liberty boolean expressions (`cell.toml` functions, latch / ff statements, `when`; Liberty precedence: `^` before `&` before `|`): parse, evaluate (two- and three-valued), Verilog text; used by the characteriser, the Liberty writer, the Verilog models and the independent check |
-| `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`, `specify`, `USE_POWER_PINS`) and the library CDL; written by the build, committed |
+| `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`; `specify` paths that name the Liberty's arcs, zero until an SDF is annotated; `USE_POWER_PINS`) and the library CDL; written by the build, committed |
+| `rukeep/sdf.py` | the models' delays from the Liberty: OpenSTA's SDF of the cells at a corner, input transition and load (`python -m rukeep.sdf`, `--measure` to walk every cell in Icarus beside the Liberty), and the copies of a routed block's netlist and SDF that Icarus reads |
 | `rukeep/memcells.py`, `rukeep/benches/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
 | `rukeep/adder_layout.py`, `rukeep/benches/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.benches.adder --full` redoes the sweep, the build re-runs the first `SUBSET` vectors at its four 3.3 V points and compares them vector by vector with the committed ones (`--per-vector` re-runs those four points with all vectors to rewrite them) |
 | `rukeep/characterise/` | our own ngspice characterisation of every cell on its extracted netlist at the sign-off corners of `rukeep/corners.py` (typ, slow, fast; and hot for leakage), one module per job: `comb.py` arcs found from `cell.toml` with 7x7 delay / transition / energy, `seq.py` / `constraints.py` latch / flip-flop arcs and constraints on the bench of `seqbench.py`, `leakage.py` leakage per state, `pincap.py` pin capacitance, `driver.py` the cell step; `build/cells/<name>/char/*.json` |
@@ -128,6 +129,32 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch; for 
   rise / fall swapped, sense flipped, edges, setup / hold swapped, leakage states swapped, easy-data pulse
   width, min for max, just past each tolerance on both sides) must fail it.  What it still finds is a row of
   `UNMET.md`, which `.ci/run` prints at the end; a fault without its row, or a row whose check passes, fails.
+- Verilog delays come from the Liberty, through SDF: the `specify` paths of `views/rukeep.v` name the
+  Liberty's arcs with zero delays, as the kit's models do, and OpenSTA (`write_sdf`) writes the delays
+  from a corner's tables.  `python -m rukeep.sdf --corner C --transition T --load L [cells]` writes the
+  SDF of the cells at that corner, input transition (ns) and load (pF); annotate it with `$sdf_annotate`
+  (`iverilog -gspecify -ginterconnect`).  `tests/test_sdf.py` walks every cell with arcs in Icarus
+  (every input vector, each pin toggled alone, then 48 random toggles per input) at every corner at 0.4 ns
+  and 30 fF, and holds every output edge to the Liberty's value there within 1 ps (Icarus keeps 1 ps);
+  damaged SDFs (an edge swapped, a factor of 2, a fast state in place of the slowest, none) fail.  The
+  block's gate-level simulation runs at typ, slow and fast, each with the SDF that OpenSTA writes from
+  that corner's Liberty and the routed parasitics (without the STA's derates), and its testbench drives
+  and reads the bus when the SDC says (inputs the input delay after a rising edge, outputs the output
+  delay before the next); a delay that brings `ready` to the read point fails it.  Case c-5 holds the
+  models of rk_inv_1 and rk_nand2_1 at typ, 0.15 ns and 10 fF within 10 % of ngspice on the extracted
+  layouts (`build/cases/c-5.md`).  What Icarus 13 leaves out, and so these models do not show:
+  - `COND`: a state-dependent arc (rk_xor2_1, rk_xnor2_1, rk_mux2_1, B1 of rk_a21oi_1 and rk_o21ai_1)
+    takes the Liberty's arc without `when`, which is the slowest state's at every table index (a test
+    holds it): in a faster state the model is slow by up to the difference of the states (rk_xor2_1
+    A -> Y fall with B = 1 at typ, 0.15 ns, 10 fF: 0.335 ns in the model, 0.196 ns in that state's arc;
+    a row of `UNMET.md`, with the walk's figure, which a test keeps to this run's);
+  - timing checks: Icarus reads `TIMINGCHECK` and drops it; setup, hold, recovery, removal and pulse
+    width are checked by the STA only;
+  - wire delays on nets with an inout pin (the precharged lines and the held event inputs of rk_aon;
+    `reports/block.md` gives how many `INTERCONNECT` lines are left out at each corner and the largest);
+    the cells on those lines have no arcs in the Liberty, and their models are functional.  Icarus also cannot read
+    an SDF's escaped names: the simulation runs on a copy of the netlist and SDF whose escaped instance
+    names are plain identifiers.
 - LEF (`views/rukeep.lef`): pins from the layout's Metal1 pin shapes; a pin's own net above Metal1 inside
   the cell (the adders' Metal2..Metal5) is part of its PORT, everything else is OBS.
 - The build compares nothing by hand: `make test` checks the committed views and reports (the bytes git

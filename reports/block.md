@@ -18,7 +18,9 @@ merged GDS.
 | detailed routing | 0 violations |
 | kit DRC (run_drc.py --no_density --run_mode=flat, full deck) on the merged GDS | 0 errors |
 | kit LVS (--run_mode=deep) against write_cdl + views/rukeep.cdl | match |
-| gate-level simulation of the routed netlist (block/tb) | pass, 203 checks |
+| gate-level simulation of the routed netlist (block/tb), the typ SDF annotated (delays from the typ Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.534 ns)) | pass, 203 checks |
+| gate-level simulation of the routed netlist (block/tb), the slow SDF annotated (delays from the slow Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.860 ns)) | pass, 203 checks |
+| gate-level simulation of the routed netlist (block/tb), the fast SDF annotated (delays from the fast Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.358 ns)) | pass, 203 checks |
 | every cell of cells/ in the routed block | pass |
 | largest distance from a row centre line to an rk_tap (a guide; LU.a/LU.b in the DRC decide) | 16.8 um (303 rk_tap) |
 
@@ -54,7 +56,7 @@ and by the cells' own benches, not by STA.
 
 | activity | internal | switching | leakage | total |
 |---|---|---|---|---|
-| testbench (VCD of the routed-netlist simulation) | 877 uW | 1.2 mW | 1.38 nW | 2.08 mW |
+| testbench (VCD of the routed-netlist simulation) | 912 uW | 1 mW | 1.37 nW | 1.92 mW |
 | OpenSTA default activity | 1.05 mW | 1.12 mW | 1.4 nW | 2.17 mW |
 
 ## Cells used (instances in the routed block, by master)
