@@ -6,12 +6,13 @@ in place of the slowest's, none at all) must fail; the tolerance and case c-5's 
 their limits.  Case c-5: Icarus against the delays measured in ngspice on the extracted layouts."""
 import os
 import re
+import subprocess
 import sys
 
 import pytest
 
 from conftest import ROOT
-from rukeep import corners, jobs
+from rukeep import corners
 from rukeep import sdf as S
 from rukeep.libread import bilinear, parse_liberty, table
 
@@ -229,12 +230,13 @@ def test_for_icarus_renames_escaped_instances_and_leaves_inout_nets_out():
 
 
 def test_the_command_writes_an_sdf(work):
-    p = jobs.run([sys.executable, "-m", "rukeep.sdf", "--corner", "fast", "--transition", "0.2", "--load", "0.02",
+    # the command is Python of ours: it takes no slot of the pool (the OpenSTA run inside it does)
+    p = subprocess.run([sys.executable, "-m", "rukeep.sdf", "--corner", "fast", "--transition", "0.2", "--load", "0.02",
                   "--out", str(work), "rk_inv_1"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 0, p.stderr
     sdf = work / "rk_sdf_cells_fast_0.2ns_0.02pF.sdf"
     assert "(IOPATH A Y (" in sdf.read_text() and "(VOLTAGE 3.600:3.600:3.600)" in sdf.read_text()
-    p = jobs.run([sys.executable, "-m", "rukeep.sdf", "--corner", "nokit", "--transition", "0.2", "--load", "0.02",
+    p = subprocess.run([sys.executable, "-m", "rukeep.sdf", "--corner", "nokit", "--transition", "0.2", "--load", "0.02",
                   "--out", str(work), "rk_inv_1"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 1 and "corner 'nokit' is not a sign-off corner" in p.stderr
 
