@@ -513,10 +513,10 @@ def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim", corner: 
     return res
 
 
-def gate_sims(fl: Flow, netlist: Path | None = None, label: str = "sim") -> dict:
-    """gate_sim at every sign-off corner, each with its own SDF: {'pass', 'checks', 'vcd' (typ's),
-    'corners': {corner: gate_sim}, 'errors'}."""
-    per = {c: gate_sim(fl, netlist, label, c) for c in CORNERS}
+def gate_sims(fl: Flow, netlist: Path | None = None, label: str = "sim", sdfs: dict | None = None) -> dict:
+    """gate_sim at every sign-off corner, each with its own SDF (or sdfs[corner]): {'pass',
+    'checks', 'vcd' (typ's), 'corners': {corner: gate_sim}, 'errors'}."""
+    per = {c: gate_sim(fl, netlist, label, c, (sdfs or {}).get(c)) for c in CORNERS}
     checks = {r.get("checks") for r in per.values()}
     return {"pass": all(r["pass"] for r in per.values()),
             "checks": checks.pop() if len(checks) == 1 else None,

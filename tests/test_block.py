@@ -185,6 +185,20 @@ def test_simulation_reads_the_outputs_when_the_sdc_says(run, flow, work, margin)
         assert not r["pass"] and any("did not pass" in e for e in r["errors"]), r["errors"]
 
 
+def test_simulation_fails_one_corner_alone(run, flow, work):
+    """The three corners' simulations with the run's SDFs, the slow one given ready at its read
+    point: slow fails, typ and fast pass, and the check fails naming slow alone."""
+    s = SETUP.load_spec(B.AON.top).sdc
+    read = float(s["clock_period_ns"]) * (1 - float(s["output_delay_fraction"]))
+    sdf = work / "slow.sdf"
+    sdf.write_text(_sdf_with(Path(run["sim"]["corners"]["slow"]["sdf"]).read_text(), "rkx_ready", read))
+    sdfs = {c: Path(r["sdf"]) for c, r in run["sim"]["corners"].items()}
+    r = B.gate_sims(flow, label=f"sim_one_{work.name}", sdfs={**sdfs, "slow": sdf})
+    assert not r["pass"] and r["errors"], r
+    assert {c for c, x in r["corners"].items() if not x["pass"]} == {"slow"}, r["errors"]
+    assert all(" slow: " in e for e in r["errors"]), r["errors"]
+
+
 def test_drc_clean(run, flow):
     assert run["drc"]["count"] == 0, _errors(run, "drc")
 
