@@ -439,8 +439,8 @@ def compare(evs: list, libtext: str, transition: float, load: float, tol: float 
 
 
 def timed_cells(corner: str, names: list | None = None, views: Path = VIEWS) -> list:
-    """The cells (of names, else all) whose Liberty has a delay arc, and whose pins are all inputs
-    and outputs (the precharged cells have no arcs: their models are functional)."""
+    """The cells (of names, else all) that have a delay arc in the corner's Liberty (the precharged
+    cells have none: their models are functional)."""
     lib = parse_liberty(liberty_path(corner, views).read_text())
     out = []
     for n in sorted(names if names is not None else V.library.cell_names()):
