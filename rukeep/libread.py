@@ -122,8 +122,9 @@ def bilinear(tab: tuple, x: float, y: float) -> float:
     return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy + v10 * fx * (1 - fy) + v11 * fx * fy)
 
 
-def cell_arcs(lib: Group, cell: str) -> list:
-    """[{output, related_pin, when, sense, tables: {kind: table}, power: {rise_power, fall_power}}]"""
+def cell_arcs(lib: Group, cell: str, types: tuple = ("combinational",)) -> list:
+    """[{output, related_pin, when, sense, type, tables: {kind: table}, power: {rise_power, fall_power}}]
+    of the timing groups whose timing_type is one of `types`."""
     cg = lib.sub("cell", cell)
     if not cg:
         raise LibertyError(f"{cell}: not in the Liberty")
@@ -134,11 +135,12 @@ def cell_arcs(lib: Group, cell: str) -> list:
             pw[(ip.attrs.get("related_pin"), ip.attrs.get("when"))] = {
                 g.kind: table(g, lib) for g in ip.groups if g.kind in ("rise_power", "fall_power")}
         for tg in pin.sub("timing"):
-            if tg.attrs.get("timing_type", "combinational") != "combinational":
+            typ = tg.attrs.get("timing_type", "combinational")
+            if typ not in types:
                 continue
             rp, wh = tg.attrs.get("related_pin"), tg.attrs.get("when")
             out.append({"output": pin.args[0], "related_pin": rp, "when": wh,
-                        "sense": tg.attrs.get("timing_sense"),
+                        "sense": tg.attrs.get("timing_sense"), "type": typ,
                         "tables": {g.kind: table(g, lib) for g in tg.groups},
                         "power": pw.get((rp, wh)) or pw.get((rp, None)) or {}})
     return out

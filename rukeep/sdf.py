@@ -42,7 +42,7 @@ from pathlib import Path
 
 from . import corners, jobs
 from . import verilog as V
-from .libread import bilinear, parse_liberty, table
+from .libread import bilinear, cell_arcs, parse_liberty
 from .library import BUILD, CELLS_DIR, ROOT
 
 VIEWS = ROOT / "views"
@@ -364,22 +364,15 @@ def simulate(pins: dict, sdf: Path | None, work: Path) -> list:
 # ---------------------------------------------------------------------------
 # the Liberty's values
 
+DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+
+
 def liberty_arcs(lib, cell: str) -> list:
-    """[{related_pin, output, type, sense, tables: {cell_rise, cell_fall}}]: the cell's delay arcs
-    without `when` (the ones an SDF's unconditional IOPATH carries)."""
-    cg = lib.sub("cell", cell)
-    if not cg:
+    """The cell's delay arcs without `when` (the ones an SDF's unconditional IOPATH carries):
+    rukeep.libread.cell_arcs of DELAY_TYPES."""
+    if not lib.sub("cell", cell):
         raise SdfError(f"{cell}: not in the Liberty")
-    out = []
-    for pin in cg[0].sub("pin"):
-        for tg in pin.sub("timing"):
-            typ = tg.attrs.get("timing_type", "combinational")
-            if typ not in ("combinational", "rising_edge", "falling_edge", "clear", "preset") or tg.attrs.get("when"):
-                continue
-            out.append({"related_pin": tg.attrs.get("related_pin"), "output": pin.args[0], "type": typ,
-                        "sense": tg.attrs.get("timing_sense"),
-                        "tables": {g.kind: table(g, lib) for g in tg.groups if g.kind in ("cell_rise", "cell_fall")}})
-    return out
+    return [a for a in cell_arcs(lib, cell, DELAY_TYPES) if not a["when"]]
 
 
 def arc_allows(arc: dict, in_edge: str, out_edge: str) -> bool:
@@ -432,9 +425,9 @@ def compare(evs: list, libtext: str, transition: float, load: float, tol: float 
     missing = []
     for c, al in arcs.items():
         for a in al:
-            for k in a["tables"]:
-                if (c, a["related_pin"], a["output"], k[5:]) not in seen:
-                    missing.append(f"{c} {a['related_pin']} -> {a['output']} {k[5:]}: no edge of the walk measured it")
+            for edge in ("rise", "fall"):
+                if f"cell_{edge}" in a["tables"] and (c, a["related_pin"], a["output"], edge) not in seen:
+                    missing.append(f"{c} {a['related_pin']} -> {a['output']} {edge}: no edge of the walk measured it")
     return {"rows": rows, "errors": errors + missing, "missing": missing}
 
 
