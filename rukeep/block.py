@@ -399,9 +399,9 @@ DESIGN_RULES = ("max_slew", "max_capacitance", "max_fanout")
 
 def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = None, label: str = "sta",
             script: str | None = None) -> dict:
-    """One corner's STA (sta_script, or `script`) in <work>/<label>: slacks (an error when
-    negative or infinite), design-rule violations counted (pins over the SDC's max transition,
-    capacitance, fanout), power."""
+    """One corner's STA (sta_script, or `script`) in <work>/<label>: slacks, design-rule violations
+    counted (pins over the SDC's max transition, capacitance, fanout), power; "errors" are the
+    run's own (a Liberty warning, a figure not read): slack_faults judges the slacks."""
     d = fl.work / label
     d.mkdir(exist_ok=True)
     tcl = d / f"{corner}.tcl"
@@ -443,13 +443,6 @@ def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = N
     errs = [l for l in out.splitlines() if re.match(r"\s*Error", l)]
     if errs:
         res["errors"].append(f"sta {corner}: {errs[0]}")
-    for k in ("wns_setup", "wns_hold"):
-        if k in res and math.isinf(res[k]):
-            res["errors"].append(f"sta {corner}: no constrained path ({k} is infinite)")
-    if "wns_setup" in res and res["wns_setup"] < 0:
-        res["errors"].append(f"sta {corner}: setup slack {res['wns_setup']} ns")
-    if "wns_hold" in res and res["wns_hold"] < 0:
-        res["errors"].append(f"sta {corner}: hold slack {res['wns_hold']} ns")
     m = re.search(r"^\s*vcd\s+(\d+)", out, re.M)
     if vcd is not None:
         res["vcd_annotated_pins"] = int(m.group(1)) if m else None
@@ -458,6 +451,36 @@ def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = N
     if len(parts) > 1:
         res["power_vcd"] = _power_total(parts[1])
     return res
+
+
+SLACK_MIN = 0.0      # ns: the worst setup and the worst hold slack of every corner at least this
+
+
+def slack_faults(res: dict) -> list:
+    """One corner's STA record (run_sta) against SLACK_MIN: a slack below it, or infinite (no
+    constrained path); a slack not read is an error of the run."""
+    out = []
+    for k, side in (("wns_setup", "setup"), ("wns_hold", "hold")):
+        if k not in res:
+            continue
+        if math.isinf(res[k]):
+            out.append(f"sta {res['corner']}: no constrained path ({side} slack is infinite)")
+        elif res[k] < SLACK_MIN:
+            out.append(f"sta {res['corner']}: {side} slack {res[k]:.4f} ns, under {SLACK_MIN:g} ns")
+    return out
+
+
+def sta_faults(sta: dict) -> list:
+    """The block's STA over its corners ({corner: run_sta record}): every corner of CORNERS ran,
+    without an error (a slack not read is one), with both slacks at least SLACK_MIN."""
+    out = []
+    for c in CORNERS:
+        r = sta.get(c)
+        if r is None:
+            out.append(f"sta {c}: did not run")
+            continue
+        out += r.get("errors", []) + slack_faults(r)
+    return out
 
 
 def tb_defines(design: Design, spec: Path = SETUP.SPEC) -> list:
@@ -684,39 +707,116 @@ def cell_taps(gds: Path) -> dict:
     return out
 
 
-def tap_spacing(fl: Flow) -> dict:
-    """Largest distance (um) from a point on a row's centre line to the nearest rk_tap
-    of any row (OpenROAD's tapcell staggers the taps of neighbouring rows: -distance
-    d puts taps 2 d apart in a row, rows offset by d).  A guide only: the kit's LU.a /
-    LU.b in the DRC decide."""
-    text = (fl.results / "6_final.def").read_text()
-    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+def def_taps(text: str, inner: dict, sizes: dict) -> tuple:
+    """(DEF units per um, rows [(x0, y, x1)], tie boxes [(left, right, bottom, top)]) of a placed
+    DEF, in DEF units: each rk_tap's cell box, and a box as wide as rk_tap centred on each
+    substrate tie of a cell that holds its own (inner: rukeep.block.cell_taps), mirrored with
+    the cell where its orientation flips x.  sizes: {macro: (w, h) um} (lef_macros)."""
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
     rows = []
-    for m in re.finditer(r"^ROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY \d+ STEP (\d+)", text, re.M):
-        x, y, n, st = (int(v) / units if i != 2 else int(v) for i, v in enumerate(m.groups()))
+    for m in re.finditer(r"^ROW \S+ \S+ (-?\d+) (-?\d+) \S+ DO (\d+) BY \d+ STEP (\d+)", text, re.M):
+        x, y, n, st = (int(v) for v in m.groups())
         rows.append((x, y, x + n * st))
     sec = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S).group(1)
-    w, h = 2 * R.SITE_W, R.ROW_H
-    taps = [(int(a) / units, int(b) / units) for a, b in
-            re.findall(r"-\s+\S+\s+rk_tap\s+.*?\(\s*(-?\d+)\s+(-?\d+)\s*\)", sec)]
-    # cells that carry taps of their own (the adders): their substrate ties count too
-    inner = cell_taps(fl.gds)
-    for m, a, b in re.findall(r"-\s+\S+\s+(\S+)\s+.*?\(\s*(-?\d+)\s+(-?\d+)\s*\)", sec):
+    tw, th = (round(v * units) for v in sizes["rk_tap"])
+    taps = []
+    for m, x, y, o in re.findall(r"-\s+\S+\s+(\S+)\s+.*?\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*(\w+)", sec):
+        x, y = int(x), int(y)
+        if m == "rk_tap":
+            taps.append((x, x + tw, y, y + th))
         for dx in inner.get(m, []):
-            taps.append((int(a) / units + dx - w / 2, int(b) / units))
-    if not taps:
+            if o in ("N", "FS"):
+                c = x + round(dx * units)
+            elif o in ("FN", "S"):
+                c = x + round((sizes[m][0] - dx) * units)
+            else:
+                raise ValueError(f"tap reach: {m} placed {o} at ({x}, {y}): a row cell turned on its side")
+            taps.append((c - tw // 2, c - tw // 2 + tw, y, y + th))
+    return units, rows, taps
+
+
+def _box_distance(t: tuple, x: float, yc: float) -> float:
+    left, right, bottom, top = t
+    return math.hypot(max(left - x, 0, x - right), max(bottom - yc, 0, yc - top))
+
+
+def _crossings(s: tuple, t: tuple, yc: float) -> list:
+    """Every x where the distances from (x, yc) to boxes s and t are equal, each box taken on each
+    of its three pieces (left of it: l - x; over it: 0; right of it: x - r): squared, two linear
+    pieces meet where a line does, a flat one and a linear one where a square root does."""
+    def pieces(b):
+        dy = max(b[2] - yc, 0, yc - b[3])
+        return [(-1, b[0], dy), (1, -b[1], dy), (0, 0, dy)]   # distance along x = sl * x + c
+    out = []
+    for si, ci, di in pieces(s):
+        for sj, cj, dj in pieces(t):
+            if si and sj:                       # (si x + ci)^2 + di^2 = (sj x + cj)^2 + dj^2
+                k = 2 * (si * ci - sj * cj)
+                if k:
+                    out.append((cj * cj - ci * ci + dj * dj - di * di) / k)
+            elif si or sj:                      # (s x + c)^2 = d_flat^2 - d^2
+                sl, c, d, flat = (si, ci, di, dj) if si else (sj, cj, dj, di)
+                if flat >= d:
+                    r = math.sqrt(flat * flat - d * d)
+                    out += [(r - c) / sl, (-r - c) / sl]
+    return out
+
+
+def row_reach(x0: int, x1: int, yc: int, ties: list, step: int) -> tuple:
+    """(distance, x) of the point of the centre line y = yc, x0 <= x <= x1 farthest from its
+    nearest tie box, exactly.  The distance to the nearest box, f, is the least of one convex
+    function per box, so on each stretch where one box is nearest its largest value is at an end
+    of the stretch: x0, x1, or where two boxes are equally near.  The line is cut into pieces of
+    `step`; a box can be nearest somewhere in a piece [a, b] only if at a it is within 2 (b - a)
+    of f(a) (f and every distance move by at most |dx|), so the crossings looked at are those of
+    the few boxes near each piece."""
+    if not ties:
+        return math.inf, x0
+    xs = list(range(x0, x1, step)) + [x1]
+    best = (-1.0, x0)
+    for a, b in zip(xs, xs[1:] or xs):
+        da = [_box_distance(t, a, yc) for t in ties]
+        fa = min(da)
+        near = [t for t, d in zip(ties, da) if d <= fa + 2 * (b - a)]
+        cand = {a, b}
+        for i, s in enumerate(near):
+            for t in near[i + 1:]:
+                cand.update(x for x in _crossings(s, t, yc) if a <= x <= b)
+        for x in cand:
+            best = max(best, (min(_box_distance(t, x, yc) for t in near), x))
+    return best
+
+
+def tap_reach(text: str, inner: dict, sizes: dict, reach: float = R.TAP_REACH) -> dict:
+    """The largest distance (um) from a point of a row's centre line to the nearest tie box
+    (def_taps) of any row (OpenROAD's tapcell staggers the taps of neighbouring rows: -distance d
+    puts taps 2 d apart in a row, rows offset by d), exact (row_reach); an error where it is over
+    `reach` (LU.a / LU.b).  A guide: the kit's LU.a / LU.b in the DRC decide."""
+    units, rows, ties = def_taps(text, inner, sizes)
+    if not ties:
         return {"worst_um": None, "errors": ["no rk_tap in the block"]}
-    worst, where = 0.0, None
+    h, step = round(R.ROW_H * units), round(R.SITE_W * units)
+    limit = reach * units
+    worst, at = -1.0, None
     for x0, y, x1 in rows:
-        yc = y + h / 2
-        near = [(tx, ty) for tx, ty in taps if abs(ty + h / 2 - yc) < 45]
-        x = x0
-        while x <= x1:
-            d = min(math.hypot(max(tx - x, 0, x - tx - w), max(ty - yc, 0, yc - ty - h)) for tx, ty in near)
-            if d > worst:
-                worst, where = d, (round(x, 2), round(yc, 2))
-            x += R.SITE_W
-    return {"worst_um": round(worst, 2), "at": where, "rows": len(rows), "taps": len(taps), "errors": []}
+        yc = y + h // 2
+        # a box farther than twice the reach from the row is never its nearest where it is in reach
+        near = [t for t in ties if max(t[2] - yc, 0, yc - t[3]) <= 2 * limit]
+        d, x = row_reach(x0, x1, yc, near, step)
+        if d > worst:
+            worst, at = d, (x / units, yc / units)
+    res = {"worst_um": round(worst / units, 3), "at": [round(v, 3) for v in at], "rows": len(rows),
+           "taps": len(ties), "limit_um": reach, "errors": []}
+    if worst > limit:
+        res["errors"].append(f"tap reach: the point ({at[0]:.3f}, {at[1]:.3f}) um of a row's centre line is "
+                             f"{worst / units:.3f} um from its nearest tie, over the {reach:g} um of LU.a / LU.b")
+    return res
+
+
+def tap_spacing(fl: Flow) -> dict:
+    """tap_reach of the routed block."""
+    return tap_reach((fl.results / "6_final.def").read_text(), cell_taps(fl.gds),
+                     lef_macros((fl.views / "rukeep.lef").read_text()))
 
 
 # --------------------------------------------------------------------------- all of it
@@ -779,7 +879,7 @@ def run_all(work: Path | None = None, views: Path = PF.VIEWS, checks=None, cores
             except (subprocess.TimeoutExpired, OSError) as e:
                 r = {"errors": [f"sta {c}: {e}"]}
             res["sta"][c] = r
-            res["errors"] += r["errors"]
+        res["errors"] += sta_faults(res["sta"])
         fl.times["sta"] = round(time.time() - t, 1)
     if "lvs" in checks:
         do("lvs", run_lvs, fl)
@@ -859,8 +959,9 @@ def report_text(res: dict) -> str:
     L.append(f"| every cell of cells/ in the routed block | "
              f"{ok(c.get('counts') and not c.get('missing'))}{': missing ' + ', '.join(c['missing']) if c.get('missing') else ''} |")
     t = res.get("taps", {})
-    L.append(f"| largest distance from a row centre line to an rk_tap (a guide; LU.a/LU.b in the DRC decide) | "
-             f"{t.get('worst_um', '-')} um ({t.get('taps', '-')} rk_tap) |")
+    L.append(f"| largest distance from a row centre line to a tie, at most {R.TAP_REACH:g} um (a guide; LU.a/LU.b "
+             f"in the DRC decide) | {ok(t.get('worst_um') is not None and not t.get('errors'))}: "
+             f"{t.get('worst_um', '-')} um ({t.get('taps', '-')} ties) |")
     L += ["", "## Area", ""]
     g = res.get("geometry", {})
     if g:

@@ -106,7 +106,8 @@ PSD_OVER_TOP = 0.09  # pSD.i1: 0.40 beyond the P gate at Y_P1
 TGO_OVER = 0.20      # TGO.a 0.27 over Activ, TGO.c 0.34 over gate (N gate at Y_N0)
 
 # --- taps --------------------------------------------------------------------------
-TAP_PITCH_MAX = 40.0   # LU.a/LU.b: every diffusion within 20 um of a tap
+TAP_REACH = 20.0       # LU.a/LU.b: every portion of P+ / N+ Activ within 20 um of a substrate or NWell tie
+TAP_PITCH_MAX = 2 * TAP_REACH   # taps in a row at most this far apart
 TAP_PITCH = 35.0       # what the block flow uses (margin for the cell widths)
 
 # --- pin grid (for LEF and OpenROAD tracks) ------------------------------------------

@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 CASES = Path(__file__).resolve().parent / "cases"
 
+import c7  # noqa: E402 (tests/, beside this file)
+
 
 @pytest.fixture(scope="session")
 def results():
@@ -36,11 +38,13 @@ def work(tmp_path):
 # must not look hung.  Counted on the process that reports (pytest-xdist's controller).
 SLOW_TEST = 60.0
 _files = {}          # file -> [tests, done, failed, seconds]
+_tests = set()       # c7.test_id of every test in the session
 _t0 = time.time()
 
 
 def _count(nodeids):
     for nid in nodeids:
+        _tests.add(c7.test_id(nid))
         _files.setdefault(nid.split("::")[0], [0, 0, 0, 0.0])[0] += 1
 
 
@@ -80,6 +84,26 @@ _config = []
 
 def pytest_configure(config):
     _config.append(config)
+
+
+# --------------------------------------------------------------------------- case c-7
+# its rows come from the tests of several files (tests/c7.py); the process that reports (pytest-xdist's
+# controller) clears them before the tests start and puts them together at the end
+def pytest_sessionstart(session):
+    if not os.environ.get("PYTEST_XDIST_WORKER"):
+        c7.clear()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        return
+    wrong = c7.assemble(_tests)
+    if wrong:
+        tr = _reporter()
+        if tr:
+            _line(tr, f"case c-7: no row or a miss for: {', '.join(wrong)} (build/cases/c-7.md)")
+        if session.exitstatus == 0:
+            session.exitstatus = 1
 
 
 def _line(tr, text: str):

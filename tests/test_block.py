@@ -17,7 +17,10 @@ from rukeep import committed
 from rukeep import drc as DRC
 from rukeep import library
 from rukeep import platform as PF
+from rukeep import row as R
 from rukeep import sta_setup as SETUP
+
+import c7
 
 DAMAGED_PIN = ("rk_nand3_1", "A")      # a LEF pin moved by one site (in the small block)
 SMALL_DAMAGED = B.SMALL.work.with_name(B.SMALL.top + "_damaged")
@@ -78,10 +81,29 @@ def test_every_cell_is_in_the_routed_block(run, flow):
 
 def test_sta_every_corner(run, flow):
     assert set(run["sta"]) == set(B.CORNERS)
-    for corner, r in run["sta"].items():
-        assert not r["errors"], r["errors"]
-        assert r["wns_setup"] >= 0 and r["wns_hold"] >= 0, (corner, r)
+    assert B.sta_faults(run["sta"]) == [], B.sta_faults(run["sta"])
     assert run["sta"]["typ"].get("power_vcd"), "no report_power with the testbench's activity"
+
+
+STEP_NS = 0.001      # just past the slack limit: the STA prints slacks to 0.0001 ns
+
+
+def test_sta_gate_one_corner_at_and_just_past_its_limit(run):
+    """Case c-7: the STA records of every corner, one corner's worst setup or hold slack (or both)
+    set to SLACK_MIN: the gate (block.sta_faults) passes; that slack STEP_NS under it: the gate
+    fails naming that corner and side alone, the other corners as the run measured them."""
+    good = run["sta"]
+    assert B.sta_faults(good) == [], B.sta_faults(good)
+    tries = []
+    for c in B.CORNERS:
+        at = {**good, c: {**good[c], "wns_setup": B.SLACK_MIN, "wns_hold": B.SLACK_MIN}}
+        tries.append((f"{c}: setup and hold slack {B.SLACK_MIN:.3f} ns", "pass", B.sta_faults(at), ""))
+        for k, side in (("wns_setup", "setup"), ("wns_hold", "hold")):
+            past = {**good, c: {**good[c], k: B.SLACK_MIN - STEP_NS}}
+            tries.append((f"{c}: {side} slack {B.SLACK_MIN - STEP_NS:.3f} ns", "fail", B.sta_faults(past),
+                          f"sta {c}: {side} slack"))
+    wrong = c7.verdict("block STA, every corner", tries)
+    assert wrong == [], "\n".join(wrong)
 
 
 def test_sta_setup_is_the_specs(run, flow):
@@ -208,8 +230,57 @@ def test_lvs_match(run, flow):
 
 
 def test_taps_within_latchup_reach(run, flow):
-    # LU.a / LU.b: every diffusion within 20 um of a tie; the DRC above is the real check
-    assert run["taps"]["worst_um"] is not None and run["taps"]["worst_um"] <= 20.0, run["taps"]
+    # LU.a / LU.b: every diffusion within TAP_REACH of a tie; the DRC above is the real check
+    t = run["taps"]
+    assert t["worst_um"] is not None and t["worst_um"] <= R.TAP_REACH and t["errors"] == [], t
+
+
+TAP = {"rk_tap": (2 * R.SITE_W, R.ROW_H)}
+
+
+def _def(rows: list, taps: list) -> str:
+    """A placed DEF (units of 1 nm) of rows [(x0, y, sites)] and rk_taps [(x, y)]."""
+    st = round(R.SITE_W * 1000)
+    return "\n".join(["VERSION 5.8 ;", "UNITS DISTANCE MICRONS 1000 ;"]
+                     + [f"ROW ROW_{k} CoreSite {x} {y} {'N' if k % 2 == 0 else 'FS'} DO {n} BY 1 STEP {st} 0 ;"
+                        for k, (x, y, n) in enumerate(rows)]
+                     + [f"COMPONENTS {len(taps)} ;"]
+                     + [f"    - TAP_{k} rk_tap + SOURCE DIST + FIXED ( {x} {y} ) {'N' if y % 7560 == 0 else 'FS'} ;"
+                        for k, (x, y) in enumerate(taps)]
+                     + ["END COMPONENTS", "END DESIGN"]) + "\n"
+
+
+def test_tap_reach_one_row_at_and_just_past_its_limit():
+    """Case c-7: three abutted rows, taps near both ends of each; the middle row runs on past the
+    others, so its far end is nearest its own last tap.  That end TAP_REACH (20.000 um) from the
+    tap passes; the tap moved 0.01 um away (20.010 um) fails, naming that point alone."""
+    h, reach = round(R.ROW_H * 1000), round(R.TAP_REACH * 1000)
+    rows = [(0, 0, 63), (0, h, 104), (0, 2 * h, 63)]
+    end = 104 * round(R.SITE_W * 1000)
+    taps = [(0, 0), (28800, 0), (0, 2 * h), (28800, 2 * h), (0, h)]
+    last = end - reach - round(2 * R.SITE_W * 1000)          # the middle row's last tap: its right edge
+    tries = []
+    for x, want in ((last, "pass"), (last - 10, "fail")):
+        r = B.tap_reach(_def(rows, taps + [(x, h)]), {}, TAP)
+        tries.append((f"the middle row's end {(end - x) / 1000 - 2 * R.SITE_W:.3f} um from its last tap "
+                      f"(worst {r['worst_um']} um)", want, r["errors"], f"({end / 1000:.3f}, {1.5 * R.ROW_H:.3f}) um"))
+    wrong = c7.verdict("tap reach in the block", tries)
+    assert wrong == [], "\n".join(wrong)
+
+
+def test_tap_reach_is_exact_between_sample_points():
+    """The farthest point of a row is found where it is, not on the site grid: rows whose taps put
+    it between sites and where a tap of the next row is as near as the row's own (a 1 nm scan of
+    the centre lines agrees within 1 nm)."""
+    h = round(R.ROW_H * 1000)
+    for taps in ([(0, 0), (30000, 0), (15123, h)], [(0, 0), (29999, 0), (0, h), (40001, h)],
+                 [(0, 0), (17777, h), (41111, 0)]):
+        rows = [(0, 0, 90), (0, h, 90)]
+        r = B.tap_reach(_def(rows, taps), {}, TAP)
+        units, rws, ties = B.def_taps(_def(rows, taps), {}, TAP)
+        scan = max(min(B._box_distance(t, x, y + h // 2) for t in ties)
+                   for x0, y, x1 in rws for x in range(x0, x1 + 1))
+        assert scan / 1000 - 0.0005 <= r["worst_um"] <= scan / 1000 + 0.0015, (taps, r, scan)
 
 
 def test_committed_report_is_this_runs(run, flow):
@@ -290,7 +361,7 @@ def test_sta_catches_a_missed_clock(flow, work):
     sdc.write_text(text)
     assert "clock period" in SETUP.items(B.setup_differences(B.AON, sdc=sdc)), "the damage did not take"
     r = B.run_sta(flow, "slow", sdc=sdc, label=f"sta_damaged_{work.name}")
-    assert r["wns_setup"] < 0 and r["errors"]
+    assert r["wns_setup"] < 0 and any("setup slack" in f for f in B.slack_faults(r)), r
 
 
 def test_simulation_catches_a_wrong_rom_bit(flow, work):

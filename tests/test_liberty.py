@@ -18,6 +18,8 @@ from rukeep.library import BUILD
 
 from rukeep.committed import check as check_committed, differences as committed_differences
 
+import c7
+
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = library.cell_names()
 CORNERS = list(corners.SIGNOFF.values())
@@ -113,9 +115,8 @@ def resimulated(views, tmp_path_factory):
         return dict(ex.map(one, names))
 
 
-def arc_faults(lib_text: str, name: str, point: dict) -> list:
-    """Compare a re-simulated arc with the bilinear interpolation of its tables."""
-    lib = liberty.parse_liberty(lib_text)
+def arc_faults(lib: liberty.Group, name: str, point: dict) -> list:
+    """Compare a re-simulated arc with the bilinear interpolation of its tables in a parsed Liberty."""
     a = point["arc"]
     when = when_string(a["side"]) if a["n_sides"] > 1 else None
     arcs = [x for x in liberty.cell_arcs(lib, name)
@@ -126,10 +127,16 @@ def arc_faults(lib_text: str, name: str, point: dict) -> list:
     for k, v in point["measured"].items():
         t = liberty.bilinear(arcs[0]["tables"][k], point["slew"], point["load"])
         if not within(t, v, TOL):
-            faults.append(f"{name}: {a['input']} -> {a['output']} {k} at slew {point['slew']:.4g} ns, "
+            faults.append(f"{name}: {a['input']} -> {a['output']} {k} at {point['where']}, slew {point['slew']:.4g} ns, "
                           f"load {point['load']:.4g} pF: table {t:.4g} ns, simulated {v:.4g} ns "
                           f"({(t / v - 1) * 100:+.1f} %)")
     return faults
+
+
+def arc_check(lib_text: str, resimulated: dict) -> list:
+    """The gate: every cell's re-simulated points against a Liberty text."""
+    lib = liberty.parse_liberty(lib_text)
+    return [f for n in sorted(resimulated) for p in resimulated[n] for f in arc_faults(lib, n, p)]
 
 
 WIRE_R_TOL = 0.02     # shorting a cell's wire resistors (characterise.sim_netlist) may move a delay this much
@@ -138,16 +145,21 @@ WIRE_R_TOL = 0.02     # shorting a cell's wire resistors (characterise.sim_netli
 
 def wire_r_faults(name: str, point: dict) -> list:
     """The same arc point on the full RC netlist and on the lumped one the tables use."""
-    return [f"{name}: {k}: RC netlist {v:.4g} ns, lumped {point['lumped'][k]:.4g} ns "
+    return [f"{name}: {k} at {point['where']}: RC netlist {v:.4g} ns, lumped {point['lumped'][k]:.4g} ns "
             f"({(point['lumped'][k] / v - 1) * 100:+.2f} %)"
             for k, v in point["measured"].items() if not within(point["lumped"][k], v, WIRE_R_TOL)]
 
 
+def wire_r_check(resimulated: dict) -> list:
+    """The gate: every cell's points, lumped against RC."""
+    return [f for n in sorted(resimulated) for p in resimulated[n] for f in wire_r_faults(n, p)]
+
+
 def test_shorted_wire_resistors_move_no_delay_beyond_2_percent(resimulated):
     pts = [p for n in sorted(resimulated) for p in resimulated[n]]
-    faults = [f for n in sorted(resimulated) for p in resimulated[n] for f in wire_r_faults(n, p)]
     worst = max(abs(p["lumped"][k] / v - 1) for p in pts for k, v in p["measured"].items())
     print(f"largest RC vs lumped difference: {worst * 100:.2f} %")
+    faults = wire_r_check(resimulated)
     assert faults == [], "\n".join(faults)
 
 
@@ -171,6 +183,40 @@ def test_wire_r_check_catches_a_netlist_with_wrong_capacitors(resimulated, work)
     assert wire_r_faults(n, {**p, "lumped": m})
 
 
+# the planted cases of case c-7: one value of one point of one cell at its limit (NEAR of it: passes)
+# and just past it (PAST: fails, naming that cell alone), on each side; the limit is the gate's own,
+# max(tol x |value|, FLOOR_NS)
+NEAR, PAST = 0.99, 1.01
+
+
+def _limit(v: float, tol: float) -> float:
+    return max(tol * abs(v), FLOOR_NS)
+
+
+def _largest(points: list, of: str = "measured") -> tuple:
+    """(point, key) of a cell's largest |value|: where the gate's relative term governs if anywhere."""
+    return max(((p, k) for p in points for k in p[of]), key=lambda pk: abs(pk[0][of][pk[1]]))
+
+
+def test_wire_r_check_one_cell_at_and_just_past_its_limit(resimulated):
+    """Case c-7: for every cell in turn, its largest delay's lumped value at x(1 +- 0.995 x 2 %) of the
+    RC one passes, at x(1 +- 1.005 x 2 %) fails naming that cell alone; every other value unchanged.
+    (Where 2 % of the value is under FLOOR_NS, the floor is the limit.)"""
+    tries = []
+    for n in sorted(resimulated):
+        p, k = _largest(resimulated[n])
+        v = p["measured"][k]
+        lim = _limit(v, WIRE_R_TOL)
+        for f, want in ((NEAR, "pass"), (PAST, "fail")):
+            for side in (1, -1):
+                planted = {**resimulated, n: [dict(q, lumped={**q["lumped"], k: v + side * f * lim}) if q is p else q
+                                              for q in resimulated[n]]}
+                tries.append((f"{n} {k} at {p['where']}: lumped {v + side * f * lim:.5g} ns against RC {v:.5g} ns "
+                              f"({side * f * lim / abs(v) * 100:+.3f} %)", want, wire_r_check(planted), f"{n}: {k} at {p['where']}:"))
+    wrong = c7.verdict("wire resistors shorted (RC vs lumped netlist)", tries)
+    assert wrong == [], "\n".join(wrong)
+
+
 TIMED = [n for n in NAMES if library.cell_info(n)["kind"] in ("comb", "latch")]   # cells with a combinational arc
 
 
@@ -181,32 +227,108 @@ def test_every_timed_cell_has_a_check_point():
 @pytest.mark.parametrize("name", TIMED)
 def test_arc_resimulated_at_middle_and_edge_matches_table(resimulated, name):
     assert name in resimulated, f"{name} has no re-simulated arc"
-    text = committed(CORNERS[0]).read_text()
-    faults = [f for p in resimulated[name] for f in arc_faults(text, name, p)]
+    lib = liberty.parse_liberty(committed(CORNERS[0]).read_text())
+    faults = [f for p in resimulated[name] for f in arc_faults(lib, name, p)]
     assert faults == [], "\n".join(faults)
 
 
-def _halve_checked_delay(text: str, name: str, arc: dict) -> str:
-    """The cell_rise / cell_fall table of the checked arc (its related_pin and `when`;
-    the writer also puts an unconditional arc first for a pin with several sides)
-    with every value halved."""
+def _group_end(text: str, i: int) -> int:
+    """The index of the brace that closes the group whose opening brace is at text[i]."""
+    depth = 0
+    for k in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return k
+    raise AssertionError(f"unclosed group at {i}")
+
+
+def _table_values(text: str, name: str, arc: dict, kind: str) -> tuple:
+    """(start, end) of the values ( ... ) of the `kind` table of the arc's timing group (in the cell,
+    its output pin; its related_pin and `when`) in a Liberty text."""
     when = when_string(arc["side"]) if arc["n_sides"] > 1 else None
-    start = text.index(f"  cell ({name}) {{")
-    end = text.find("\n  cell (", start + 1)
-    end = len(text) if end < 0 else end
-    for t in re.finditer(r"timing \(\) \{\n(.*?)(?=\n\s*timing \(\) \{|\n    \}\n)", text[start:end], re.S):
-        body = t.group(1)
-        if f'related_pin : "{arc["input"]}";' not in body:
+    c = re.compile(rf"^\s*cell \({re.escape(name)}\) \{{", re.M).search(text)
+    c_end = _group_end(text, c.end() - 1)
+    p = re.compile(rf"^\s*pin \({re.escape(arc['output'])}\) \{{", re.M).search(text, c.end(), c_end)
+    p_end = _group_end(text, p.end() - 1)
+    for t in re.compile(r"^\s*timing \(\) \{", re.M).finditer(text, p.end(), p_end):
+        t_end = _group_end(text, t.end() - 1)
+        body, k = "", t.end()                       # the group's own attributes: its sub-groups cut out
+        while (j := text.find("{", k, t_end)) >= 0:
+            body += text[k:j]
+            k = _group_end(text, j) + 1
+        body += text[k:t_end]
+        w = re.search(r'^\s*when : "([^"]*)";', body, re.M)
+        if f'related_pin : "{arc["input"]}";' not in body or (w.group(1) if w else None) != when:
             continue
-        w = re.search(r'when : "([^"]*)";', body.split("cell_")[0])
-        if (w.group(1) if w else None) != when:
-            continue
-        m = re.compile(r"(cell_(?:rise|fall) \(\S+\) \{\s*values \()(.*?)(\);)", re.S).search(body)
-        halved = re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", lambda v: f"{float(v.group(0)) / 2:.5g}", m.group(2))
-        a = start + t.start(1) + m.start(2)
-        b = start + t.start(1) + m.end(2)
-        return text[:a] + halved + text[b:]
-    raise AssertionError(f"{name}: no timing group for {arc['input']} when {when}")
+        m = re.compile(rf"{kind} \(\S+\) \{{\s*values \((.*?)\);", re.S).search(text, t.end(), t_end)
+        return m.start(1), m.end(1)
+    raise AssertionError(f"{name}: no timing group for {arc['input']} -> {arc['output']} when {when}")
+
+
+def _with_table(text: str, name: str, arc: dict, kind: str, change) -> str:
+    """The Liberty text with the arc's `kind` table replaced by change(rows)."""
+    a, b = _table_values(text, name, arc, kind)
+    rows = [[float(v) for v in r.replace(",", " ").split()] for r in re.findall(r'"([^"]*)"', text[a:b])]
+    new = change(rows)
+    return text[:a] + " \\\n" + ", \\\n".join('"' + ", ".join(f"{v:.12g}" for v in r) + '"' for r in new) + text[b:]
+
+
+def _support(tab: tuple, x: float, y: float) -> set:
+    """The table entries that the bilinear interpolation at (x, y) weighs."""
+    i1, i2, rows = tab
+    out = set()
+    for i in range(len(rows)):
+        for j in range(len(rows[0])):
+            unit = [[1.0 if (a, b) == (i, j) else 0.0 for b in range(len(rows[0]))] for a in range(len(rows))]
+            if liberty.bilinear((i1, i2, unit), x, y) != 0:
+                out.add((i, j))
+    return out
+
+
+def _checked_table(lib, name: str, arc: dict, kind: str) -> tuple:
+    when = when_string(arc["side"]) if arc["n_sides"] > 1 else None
+    return [x for x in liberty.cell_arcs(lib, name) if x["related_pin"] == arc["input"]
+            and x["output"] == arc["output"] and x["when"] == when][0]["tables"][kind]
+
+
+def test_arc_check_one_cell_at_and_just_past_its_limit(resimulated):
+    """Case c-7: for every cell in turn, the table entries its largest value's point is interpolated
+    from, scaled so the table there is its simulated value +- 0.99 x the limit (x1.099, x0.901 where
+    10 % governs): the check over every cell passes; +- 1.01 x (x1.101, x0.899): it fails, naming
+    that cell's value alone (no other point of any cell moves)."""
+    text = committed(CORNERS[0]).read_text()
+    lib = liberty.parse_liberty(text)
+    assert arc_check(text, resimulated) == []
+    tries = []
+    for n in sorted(resimulated):
+        p, k = _largest(resimulated[n])
+        tab = _checked_table(lib, n, p["arc"], k)
+        sup = _support(tab, p["slew"], p["load"])
+        others = [_support(tab, q["slew"], q["load"]) for q in resimulated[n] if q is not p]
+        assert all(not (sup & o) for o in others), f"{n}: its check points share table entries"
+        v, t = p["measured"][k], liberty.bilinear(tab, p["slew"], p["load"])
+        lim = _limit(v, TOL)
+        for f, want in ((NEAR, "pass"), (PAST, "fail")):
+            for side in (1, -1):
+                scale = (v + side * f * lim) / t
+                bad = _with_table(text, n, p["arc"], k, lambda rows: [[x * scale if (i, j) in sup else x
+                                                                       for j, x in enumerate(r)] for i, r in enumerate(rows)])
+                tries.append((f"{n} {k} at {p['where']}: table {v + side * f * lim:.5g} ns against simulated {v:.5g} ns "
+                              f"(x{(v + side * f * lim) / v:.4f})", want, arc_check(bad, resimulated),
+                              f"{n}: {p['arc']['input']} -> {p['arc']['output']} {k} at {p['where']},"))
+    wrong = c7.verdict("one arc a cell re-simulated against its table", tries)
+    assert wrong == [], "\n".join(wrong)
+
+
+def test_arc_check_catches_a_halved_delay(resimulated):
+    """Far from the limit: each cell's checked arc with its delay table halved."""
+    text = committed(CORNERS[0]).read_text()
+    for name in sorted(resimulated):
+        arc = resimulated[name][0]["arc"]
+        kind = next(k for k in resimulated[name][0]["measured"] if k.startswith("cell_"))
+        bad = liberty.parse_liberty(_with_table(text, name, arc, kind, lambda rows: [[x / 2 for x in r] for r in rows]))
+        for p in resimulated[name]:
+            assert arc_faults(bad, name, p), f"{name}: a Liberty with a delay table halved passed at {p['where']}"
 
 
 @pytest.mark.parametrize("tol", [TOL, WIRE_R_TOL])
@@ -218,33 +340,6 @@ def test_gates_at_and_just_past_their_limits(tol, ref):
     lim = max(tol * abs(ref), FLOOR_NS)
     assert within(ref + lim, ref, tol) and within(ref - lim, ref, tol)
     assert not within(ref + lim * 1.001, ref, tol) and not within(ref - lim * 1.001, ref, tol)
-
-
-def test_arc_check_catches_one_entry_just_past_its_limit(resimulated):
-    """One entry of one point 1 % past the limit (above, then below) while every other stays
-    good: the check names that entry alone."""
-    text = committed(CORNERS[0]).read_text()
-    name = "rk_inv_1"
-    for p in resimulated[name]:
-        good = arc_faults(text, name, p)
-        assert good == []
-        k = sorted(p["measured"])[0]
-        a = p["arc"]
-        arc = [x for x in liberty.cell_arcs(liberty.parse_liberty(text), name) if x["related_pin"] == a["input"]][0]
-        t = liberty.bilinear(arc["tables"][k], p["slew"], p["load"])
-        for sign in (1, -1):
-            # the measured value that puts the table just past its limit on this side
-            v = t / (1 + sign * TOL * 1.01) if abs(t) * TOL > FLOOR_NS else t - sign * FLOOR_NS * 1.01
-            bad = arc_faults(text, name, {**p, "measured": {**p["measured"], k: v}})
-            assert len(bad) == 1 and f" {k} at " in bad[0], (p["where"], sign, bad)
-
-
-def test_arc_check_catches_a_halved_delay(resimulated):
-    text = committed(CORNERS[0]).read_text()
-    for name in sorted(resimulated):
-        bad = _halve_checked_delay(text, name, resimulated[name][0]["arc"])
-        for p in resimulated[name]:
-            assert arc_faults(bad, name, p), f"{name}: a Liberty with a delay table halved passed at {p['where']}"
 
 
 # --------------------------------------------------------------------------- 5d (OpenSTA)

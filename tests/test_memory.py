@@ -9,6 +9,7 @@ import pytest
 from rukeep import committed, jobs, library, verilog
 from rukeep.benches import memory
 
+import c7
 from conftest import CASES, ROOT
 
 MEM_CELLS = ["rk_lbit", "rk_rdport", "rk_rom1", "rk_rom0", "rk_cam", "rk_prech", "rk_foot", "rk_keep", "rk_bout"]
@@ -40,7 +41,7 @@ def test_long_hold_with_keeper(mem, line):
     assert h["cells"] >= 16 and h["seconds"] >= 1e-3
     assert h["corner"][0] == "mos_ff" and h["corner"][2] >= 125
     assert h["vpre"] > 0.99 * h["corner"][1], "the line was not precharged before the hold"
-    assert h["droop"] <= 0.10 and h["holds"], h
+    assert memory.held(h), h
 
 
 @pytest.mark.parametrize("line", sorted(memory.LINES))
@@ -48,14 +49,42 @@ def test_long_hold_fails_without_keeper(mem, line):
     """The damaged case of the long-hold check: the same line with rk_keep removed."""
     h = [r for r in mem["hold"] if r["line"] == line and not r["keeper"]]
     assert len(h) == 1
-    assert not h[0]["holds"], h[0]
+    assert not memory.held(h[0]), h[0]
     assert memory.checks({"hold": mem["hold"], "errors": []}) == []
 
 
-def test_hold_check_catches_a_drooping_line(mem):
-    """memory.checks (what the build judges by) must flag a keeper line that drooped."""
-    bad = [dict(h, holds=False, droop=0.5) if h["keeper"] else h for h in mem["hold"]]
-    assert len(memory.checks({"hold": bad, "errors": []})) == len(memory.LINES)
+# case c-7: one line's droop just inside and just past HOLD_LIMIT, the other lines as measured
+NEAR, PAST = 0.999, 1.001
+
+
+def _hold_tries(mem: dict, keeper: bool) -> list:
+    """For each line in turn, the record of that line (with or without its keeper) given a droop
+    of NEAR and PAST x HOLD_LIMIT, the other records as measured: memory.checks (what the build
+    judges by) must pass the side the gate wants and fail the other, naming that line alone."""
+    tries = []
+    for line in sorted(memory.LINES):
+        for f in (NEAR, PAST):
+            droop = f * memory.HOLD_LIMIT
+            planted = [dict(h, droop=droop) if (h["line"], h["keeper"]) == (line, keeper) else h for h in mem["hold"]]
+            want = "pass" if (f == NEAR) == keeper else "fail"
+            item = f"hold {line}: " if keeper else f"hold {line} without keeper: "
+            tries.append((f"{line} {'with' if keeper else 'without'} keeper: droop {droop:.4f} of VDD", want,
+                          memory.checks({"hold": planted, "errors": []}), item))
+    return tries
+
+
+def test_hold_check_one_keeper_line_at_and_just_past_its_limit(mem):
+    """A line with its keeper holds at a droop of 0.0999 VDD and fails at 0.1001 VDD."""
+    assert memory.checks({"hold": mem["hold"], "errors": []}) == []
+    wrong = c7.verdict("long hold of a line with its keeper", _hold_tries(mem, True))
+    assert wrong == [], "\n".join(wrong)
+
+
+def test_hold_check_one_keeperless_line_at_and_just_past_its_limit(mem):
+    """A line without its keeper must droop past the limit: at 0.1001 VDD the check passes, at
+    0.0999 VDD it fails (the bench could not have failed)."""
+    wrong = c7.verdict("long hold without keeper must fail", _hold_tries(mem, False))
+    assert wrong == [], "\n".join(wrong)
 
 
 def test_arrays_abutted_drc_clean(mem):

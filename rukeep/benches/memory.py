@@ -262,7 +262,12 @@ def hold(kind: str, nl: dict, keeper: bool = True, work: Path = WORK, seconds: f
     droop = (V - r["vmin"]) / V
     return {"line": kind, "keeper": keeper, "corner": _triple(HOLD_CORNER), "seconds": seconds,
             "cells": N, "vpre": r["vpre"], "vmin": r["vmin"], "vend": r["vend"], "ymax": r["ymax"],
-            "droop": droop, "holds": droop <= HOLD_LIMIT}
+            "droop": droop}
+
+
+def held(h: dict) -> bool:
+    """A hold record's verdict, from its own droop: the line stayed within HOLD_LIMIT of VDD."""
+    return h["droop"] <= HOLD_LIMIT
 
 
 # --------------------------------------------------------------------------- energy
@@ -827,10 +832,12 @@ def checks(res: dict) -> list:
             h = seen.get((kind, keeper))
             if h is None:
                 errs.append(f"hold {kind} keeper={keeper}: did not run")
-            elif keeper and not h["holds"]:
-                errs.append(f"hold {kind}: the line drooped {h['droop'] * 100:.1f} % of VDD in {h['seconds'] * 1e3:g} ms")
-            elif not keeper and h["holds"]:
-                errs.append(f"hold {kind} without keeper: held ({h['droop'] * 100:.1f} %): the bench cannot fail")
+            elif keeper and not held(h):
+                errs.append(f"hold {kind}: the line drooped {h['droop'] * 100:.2f} % of VDD in {h['seconds'] * 1e3:g} ms "
+                            f"(at most {HOLD_LIMIT * 100:g} %)")
+            elif not keeper and held(h):
+                errs.append(f"hold {kind} without keeper: held ({h['droop'] * 100:.2f} % of VDD, at most "
+                            f"{HOLD_LIMIT * 100:g} %): the bench cannot fail")
     ad = res.get("arrays")
     if ad is not None and ad["errors"]:
         errs.append(f"arrays: {ad['summary']}")
@@ -930,7 +937,7 @@ def _hold_section(res: dict) -> list:
           "",
           "| line | keeper | level before | lowest in 1 ms | droop | result |", "|---|---|---|---|---|---|"]
     for h in sorted(res["hold"], key=lambda h: (h["line"], not h["keeper"])):
-        ok = "holds" if h["holds"] else "fails"
+        ok = "holds" if held(h) else "fails"
         L.append(f"| {LINES[h['line']][0]} | {'yes' if h['keeper'] else 'removed'} | {h['vpre']:.3f} V | {h['vmin']:.3f} V | "
                  f"{h['droop'] * 100:.2f} % | {ok} |")
     return L

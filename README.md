@@ -114,7 +114,14 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch; for 
 - Cases with known answers (`tests/fixtures/cases/`, a copy of `../shared/cases` made by `make cases`;
   `.ci/run` checks the copy where `../shared` is beside the checkout): c-1, the typ Liberty at 24 points
   of a converged simulation, within 10 % or 2 ps (`tests/test_known_points.py`); `.ci/run` prints each
-  row with its verdict, and a row that fails is a row of `UNMET.md`.
+  row with its verdict, and a row that fails is a row of `UNMET.md`.  c-7, each gate with a limit at the
+  limit and just past it on each side, one item changed while the rest of the check stays as measured:
+  the arc table against its re-simulation (10 %, every cell in turn), the lumped against the RC netlist
+  (2 %, every cell in turn), the long hold with and without keeper (10 % of VDD, judged from the record's
+  droop, every line in turn), the block's STA (slack >= 0, every corner and side in turn) and the block's
+  tap reach (20 um, LU.a / LU.b; the farthest point of a row found exactly, not on the site grid).  Each
+  row's test is beside its check (`tests/c7.py` maps them); `build/cases/c-7.md` has every try and its
+  verdict, and a row whose test ran and wrote none fails the run.
 - The independent check (`rukeep/crosscheck/`, in `make test`): every Liberty entry type at every corner
   on at least two cells that carry it (all four latches / flip-flops for the sequential types), every cell's
   main arc, leakage and pin capacitance, re-measured between the table indices with its own decks, stimulus

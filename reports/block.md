@@ -22,7 +22,7 @@ merged GDS.
 | gate-level simulation of the routed netlist (block/tb), the slow SDF annotated (delays from the slow Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.860 ns)) | pass, 203 checks |
 | gate-level simulation of the routed netlist (block/tb), the fast SDF annotated (delays from the fast Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.358 ns)) | pass, 203 checks |
 | every cell of cells/ in the routed block | pass |
-| largest distance from a row centre line to an rk_tap (a guide; LU.a/LU.b in the DRC decide) | 16.8 um (303 rk_tap) |
+| largest distance from a row centre line to a tie, at most 20 um (a guide; LU.a/LU.b in the DRC decide) | pass: 16.853 um (303 ties) |
 
 ## Area
 
