@@ -268,6 +268,19 @@ def test_tap_reach_one_row_at_and_just_past_its_limit():
     assert wrong == [], "\n".join(wrong)
 
 
+def test_tap_reach_counts_a_cells_own_ties_where_its_orientation_puts_them():
+    """A cell with a tie of its own 1 um from its left edge (an adder's): placed N or FS the tie box
+    is centred 1 um from the placed cell's left, placed FN or S 1 um from its right; turned on its
+    side it is refused."""
+    sizes = {**TAP, "rk_big": (10.0, R.ROW_H)}
+    w = round(2 * R.SITE_W * 1000)
+    for orient, centre in (("N", 6000), ("FS", 6000), ("FN", 14000), ("S", 14000)):
+        text = _def([(0, 0, 63)], []).replace("COMPONENTS 0 ;", f"COMPONENTS 1 ;\n    - u1 rk_big + PLACED ( 5000 0 ) {orient} ;")
+        assert B.def_taps(text, {"rk_big": [1.0]}, sizes)[2] == [(centre - w // 2, centre + w // 2, 0, round(R.ROW_H * 1000))]
+    with pytest.raises(ValueError, match="rk_big placed E"):
+        B.def_taps(text.replace(") S ;", ") E ;"), {"rk_big": [1.0]}, sizes)
+
+
 def test_tap_reach_is_exact_between_sample_points():
     """The farthest point of a row is found where it is, not on the site grid: rows whose taps put
     it between sites and where a tap of the next row is as near as the row's own (a 1 nm scan of
