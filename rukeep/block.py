@@ -23,11 +23,14 @@ Steps (each timed):
 Checks:
   route      detailed routing ends with 0 violations
   cells      every cell of cells/ is in the routed block (instances counted by master)
+  taps       every point of a row's centre line within row.TAP_REACH of a tie (tap_reach: the
+             farthest point found exactly; a guide, LU.a / LU.b in the DRC decide)
   sta        the STA set-up against the spec first (rukeep.sta_setup: any difference fails);
              then OpenSTA in OpenROAD per corner (typ, slow, fast): that corner's Liberty,
              the routed 6_final.odb, the block's SDC, parasitics extracted with the kit's
              OpenRCX rules of the corner's RC corner; reading the Liberty must give no
-             warning; worst setup / hold slack; pins over the design rules counted (an
+             warning; worst setup / hold slack at least SLACK_MIN at every corner
+             (sta_faults); pins over the design rules counted (an
              UNMET.md row while any); at typ also report_power with the testbench's
              activity (VCD of the gate-level simulation)
   sim        Icarus: the routed netlist with views/rukeep.v passes block/tb at each sign-off
