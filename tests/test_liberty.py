@@ -115,14 +115,23 @@ def resimulated(views, tmp_path_factory):
         return dict(ex.map(one, names))
 
 
+def arcs_when(arc: dict) -> str | None:
+    """The `when` of the Liberty arc that a characterised arc is written as (none for a pin with one side)."""
+    return when_string(arc["side"]) if arc["n_sides"] > 1 else None
+
+
+def _liberty_arcs(lib: liberty.Group, name: str, arc: dict) -> list:
+    """The Liberty arcs of a parsed Liberty that a characterised arc is written as (one, if right)."""
+    return [x for x in liberty.cell_arcs(lib, name) if x["related_pin"] == arc["input"]
+            and x["output"] == arc["output"] and x["when"] == arcs_when(arc)]
+
+
 def arc_faults(lib: liberty.Group, name: str, point: dict) -> list:
     """Compare a re-simulated arc with the bilinear interpolation of its tables in a parsed Liberty."""
     a = point["arc"]
-    when = when_string(a["side"]) if a["n_sides"] > 1 else None
-    arcs = [x for x in liberty.cell_arcs(lib, name)
-            if x["related_pin"] == a["input"] and x["output"] == a["output"] and x["when"] == when]
+    arcs = _liberty_arcs(lib, name, a)
     if len(arcs) != 1:
-        return [f"{name}: {len(arcs)} Liberty arcs {a['input']} -> {a['output']} when {when}"]
+        return [f"{name}: {len(arcs)} Liberty arcs {a['input']} -> {a['output']} when {arcs_when(a)}"]
     faults = []
     for k, v in point["measured"].items():
         t = liberty.bilinear(arcs[0]["tables"][k], point["slew"], point["load"])
@@ -245,7 +254,7 @@ def _group_end(text: str, i: int) -> int:
 def _table_values(text: str, name: str, arc: dict, kind: str) -> tuple:
     """(start, end) of the values ( ... ) of the `kind` table of the arc's timing group (in the cell,
     its output pin; its related_pin and `when`) in a Liberty text."""
-    when = when_string(arc["side"]) if arc["n_sides"] > 1 else None
+    when = arcs_when(arc)
     c = re.compile(rf"^\s*cell \({re.escape(name)}\) \{{", re.M).search(text)
     c_end = _group_end(text, c.end() - 1)
     p = re.compile(rf"^\s*pin \({re.escape(arc['output'])}\) \{{", re.M).search(text, c.end(), c_end)
@@ -285,12 +294,6 @@ def _support(tab: tuple, x: float, y: float) -> set:
     return out
 
 
-def _checked_table(lib, name: str, arc: dict, kind: str) -> tuple:
-    when = when_string(arc["side"]) if arc["n_sides"] > 1 else None
-    return [x for x in liberty.cell_arcs(lib, name) if x["related_pin"] == arc["input"]
-            and x["output"] == arc["output"] and x["when"] == when][0]["tables"][kind]
-
-
 def test_arc_check_one_cell_at_and_just_past_its_limit(resimulated):
     """Case c-7: for every cell in turn, the table entries its largest value's point is interpolated
     from, scaled so the table there is its simulated value +- 0.99 x the limit (x1.099, x0.901 where
@@ -302,7 +305,7 @@ def test_arc_check_one_cell_at_and_just_past_its_limit(resimulated):
     tries = []
     for n in sorted(resimulated):
         p, k = _largest(resimulated[n])
-        tab = _checked_table(lib, n, p["arc"], k)
+        tab = _liberty_arcs(lib, n, p["arc"])[0]["tables"][k]
         sup = _support(tab, p["slew"], p["load"])
         others = [_support(tab, q["slew"], q["load"]) for q in resimulated[n] if q is not p]
         assert all(not (sup & o) for o in others), f"{n}: its check points share table entries"
