@@ -15,6 +15,9 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 # one thread per ngspice/klayout job: the build runs jobs in parallel itself
 export OMP_NUM_THREADS := 1
+# the same maths on every host (rukeep/__init__.py: SAME_MATH), for the build's and the tests' own
+# Python too, not only the programs they start
+export GLIBC_TUNABLES := $(shell $(PYTHON_BASE) -c 'import os, rukeep; print(os.environ["GLIBC_TUNABLES"])')
 # klayout-pex (parasitic extraction, rukeep/pex.py) needs Python 3.12: its own venv
 PEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 PEXVENV := build/pexvenv

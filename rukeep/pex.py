@@ -35,6 +35,7 @@ from __future__ import annotations
 
 import functools
 import json
+import math
 import os
 import re
 import shutil
@@ -182,11 +183,24 @@ def normalise(name: str, kp: dict, sch_ports: list, pininfo_line: str, layers: d
         else:
             m = re.fullmatch(r"\$(\d+)", n)
             base[n] = f"i{m.group(1)}" if m else re.sub(r"[^A-Za-z0-9_]", "_", n)
+    mapped_to_supply = set(subs) | set(wells)
+    # Canonical inner names and device order: klayout-pex numbers the nets and orders the devices
+    # differently from run to run (rk_add2_cnear: its inner nets renumbered in every run), and a
+    # renamed or reordered netlist moves ngspice's figures in the fifth digit (the check's
+    # operating point of a held adder state then converged or not).  The classes of lumped()
+    # (_canonical_order), on the nets with their wires merged, name them.
+    devs = [(d[0], [base[split_node(t)[0]] for t in d[1]], [d[2]] + list(d[3])) for d in kp["devices"]]
+    parts = {}
+    for a, b, v in kp["caps"]:
+        a, b = sorted((base[split_node(a)[0]], base[split_node(b)[0]]))
+        if a != b:
+            parts.setdefault((a, b), []).append(_value(v))
+    order, canon = _canonical_order(sch_ports, devs, {ab: math.fsum(vs) for ab, vs in parts.items()})
+    base = {n: canon.get(b, b) for n, b in base.items()}
     upper = {p.upper() for p in sch_ports}
     clash = {b for n, b in base.items() if n not in subs + wells and n not in sch_ports and b.upper() in upper}
     if clash:
         raise PexError(f"{name}: inner net name(s) {', '.join(sorted(clash))} clash with ports (ngspice ignores case)")
-    mapped_to_supply = set(subs) | set(wells)
 
     def node(n: str) -> str:
         net, sfx = split_node(n)
@@ -201,23 +215,17 @@ def normalise(name: str, kp: dict, sch_ports: list, pininfo_line: str, layers: d
     out.append(f".subckt {name} {' '.join(sch_ports)}")
     if pininfo_line:
         out.append(pininfo_line)
-    for k, (dn, terms, model, params) in enumerate(kp["devices"], 1):
-        out.append(f"XM{k} {' '.join(node(t) for t in terms)} {model} {' '.join(params)}")
-    ncap = nres = 0
-    ctot = 0.0
-    for a, b, v in kp["caps"]:
-        a, b = node(a), node(b)
-        if a == b:
-            continue
-        ncap += 1
-        out.append(f"C{ncap} {a} {b} {v}")
-        ctot += _value(v)
-    for a, b, v in kp["res"]:
-        a, b = node(a), node(b)
-        if a == b:
-            continue
-        nres += 1
-        out.append(f"R{nres} {a} {b} {v}")
+    for i, (k, swap) in enumerate(order, 1):
+        _, terms, model, params = kp["devices"][k]
+        if swap:
+            terms, params = [terms[2], terms[1], terms[0], terms[3]], _swap_sides(params)
+        out.append(f"XM{i} {' '.join(node(t) for t in terms)} {model} {' '.join(params)}")
+    elements = {}
+    for kind, items in (("C", kp["caps"]), ("R", kp["res"])):
+        elements[kind] = sorted((*sorted((node(a), node(b))), v) for a, b, v in items if node(a) != node(b))
+        out += [f"{kind}{i} {a} {b} {v}" for i, (a, b, v) in enumerate(elements[kind], 1)]
+    ncap, nres = len(elements["C"]), len(elements["R"])
+    ctot = math.fsum(_value(v) for _, _, v in elements["C"])
     out.append(".ends")
     inner = sorted({base[n] for n in nets if n not in mapped_to_supply and n not in sch_ports})
     info = {"cell": name, "ports": sch_ports, "kpex_ports": ports, "substrate_nets": subs,
@@ -340,7 +348,7 @@ def lumped(pex_netlist: Path, out: Path) -> Path:
         if f[0][0] in "Cc":
             a, b = sorted((find(f[1]), find(f[2])))
             if a != b:
-                caps[(a, b)] = caps.get((a, b), 0.0) + _value(f[3])
+                caps.setdefault((a, b), []).append(_value(f[3]))
             continue
         if f[0][0] in "Xx":
             # X<name> d g s b model params: map the four nodes
@@ -352,11 +360,12 @@ def lumped(pex_netlist: Path, out: Path) -> Path:
     # moves ngspice's figures in the fifth digit.  Devices are ordered, and inner nodes
     # named, by classes refined from what they connect to (colour refinement), so equal
     # circuits give the same text.
+    caps = {ab: math.fsum(vs) for ab, vs in caps.items()}     # exact sums: in any order the same
     devs, canon = _canonical_devices(ports, devs, caps)
     cc = {}
     for (a, b), v in caps.items():
-        k = tuple(sorted((canon[a], canon[b])))
-        cc[k] = cc.get(k, 0.0) + v
+        cc.setdefault(tuple(sorted((canon[a], canon[b]))), []).append(v)
+    cc = {ab: math.fsum(vs) for ab, vs in cc.items()}
     name = Path(pex_netlist).stem
     head = [l for l in lines if l.startswith("*") or l.lower().startswith(".subckt")]
     res = [f"* {name}: rukeep.pex.lumped() of {Path(pex_netlist).name}: {n_r} resistors shorted, "
@@ -407,31 +416,51 @@ def _refine(ports: list, devs: list, caps: dict) -> tuple:
     return col, dev_cols()
 
 
-def _canonical_devices(ports: list, devs: list, caps: dict) -> tuple:
-    """Devices in canonical order (renamed XM1..; drain and source in class order, their
-    area / perimeter parameters with them) and {node: canonical name}."""
+_SIDES = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
+
+def _swap_sides(params: list) -> list:
+    """A MOSFET's parameters with drain and source exchanged (as <-> ad, ps <-> pd)."""
+    val = dict(p.split("=", 1) for p in params if "=" in p)
+    return [f"{p.split('=')[0]}={val.get(_SIDES.get(p.split('=')[0]), val[p.split('=')[0]])}"
+            if "=" in p else p for p in params]
+
+
+def _canonical_order(ports: list, devs: list, caps: dict) -> tuple:
+    """([(device index, drain and source exchanged)] in canonical order (drain and source in
+    class order), {node: canonical name}): devs [(name, [d, g, s, b], params)], caps
+    {(a, b): F}; the names follow the order, never kpex's numbers."""
     col, dc = _refine(ports, devs, caps)
-    swap = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
     canon = {p: p for p in ports}
-    out = []
+    order = []
     for k in sorted(range(len(devs)), key=lambda k: (dc[k], k)):
         _, ns, params = devs[k]
         val = dict(p.split("=", 1) for p in params if "=" in p)
 
         def side(n, a_, p_):     # drain first by: class, then area / perimeter, then name so far
             return (col[n], float(val.get(a_, 0)), float(val.get(p_, 0)), canon.get(n, "~"))
-        if side(ns[2], "as", "ps") < side(ns[0], "ad", "pd"):
-            ns = [ns[2], ns[1], ns[0], ns[3]]
-            params = [f"{p.split('=')[0]}={val.get(swap.get(p.split('=')[0]), val[p.split('=')[0]])}"
-                      if "=" in p else p for p in params]
-        out.append((f"XM{len(out) + 1}", ns, params))
-        for n in ns:
+        swap = side(ns[2], "as", "ps") < side(ns[0], "ad", "pd")
+        order.append((k, swap))
+        for n in ([ns[2], ns[1], ns[0], ns[3]] if swap else ns):
             canon.setdefault(n, f"n{len(canon) - len(ports)}")
     rest = sorted({n for ab in caps for n in ab if n not in canon},
                   key=lambda n: (col[n], sorted((canon.get(b if a == n else a, "~"), f"{v:.6g}")
                                                 for (a, b), v in caps.items() if n in (a, b))))
     for n in rest:
         canon[n] = f"n{len(canon) - len(ports)}"
+    return order, canon
+
+
+def _canonical_devices(ports: list, devs: list, caps: dict) -> tuple:
+    """Devices in canonical order (renamed XM1..; drain and source in class order, their
+    area / perimeter parameters with them) and {node: canonical name}."""
+    order, canon = _canonical_order(ports, devs, caps)
+    out = []
+    for i, (k, swap) in enumerate(order, 1):
+        _, ns, params = devs[k]
+        if swap:
+            ns, params = [ns[2], ns[1], ns[0], ns[3]], _swap_sides(params)
+        out.append((f"XM{i}", ns, params))
     return out, canon
 
 

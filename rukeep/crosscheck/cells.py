@@ -11,6 +11,7 @@ latch transparent at either level) are run against one probe sequence."""
 from __future__ import annotations
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -170,12 +171,13 @@ def merge_wires(text: str, name: str) -> tuple:
             if a != b:
                 v = t[3]
                 val = float(v[:-1]) * 1e-15 if v.lower().endswith("f") else float(v)
-                caps[(a, b)] = caps.get((a, b), 0.0) + val
+                caps.setdefault((a, b), []).append(val)
             continue
         if c in "xm":
             t = [t[0]] + [find(n) for n in t[1:5]] + t[5:]
         lines.append(" ".join(t))
-    lines += [f"C{k} {a} {b} {v:.6g}" for k, ((a, b), v) in enumerate(sorted(caps.items()))]
+    # exact sums (math.fsum): the same whatever order the extraction wrote the pieces in
+    lines += [f"C{k} {a} {b} {math.fsum(v):.6g}" for k, ((a, b), v) in enumerate(sorted(caps.items()))]
     nodes = {n for t in body if t[0][0] in "XxMmCcRr" for n in t[1:5 if t[0][0] in "XxMm" else 3]}
     mapping = {n: find(n) for n in nodes}
     out = m.group(1) + "\n".join(lines) + "\n" + m.group(3) + "\n"

@@ -1523,9 +1523,10 @@ def fingerprint(build: Path, views: Path, names: list, corners: dict) -> dict:
     """What a measurement depends on: the check's measuring code (and the modules it
     reads cells and Liberty with), the spec, every netlist and cell.toml, the views
     (their indices place the points, their values seed the searches), the models
-    and ngspice."""
+    and ngspice, and the maths ngspice runs with (GLIBC_TUNABLES: rukeep.SAME_MATH)."""
     import shutil
     h = hashlib.sha256()
+    h.update(os.environ.get("GLIBC_TUNABLES", "").encode())
     here = Path(__file__).parent
     files = [here / f for f in MEASURE_CODE] + [ROOT / "rukeep" / f for f in ("expr.py", "libread.py", "library.py")]
     files += [ROOT / "tests/fixtures/spec/signoff.toml"]
