@@ -3,9 +3,10 @@
 Every file of views/ and reports/ is committed as the run of its commit writes it.  The tests
 compare the bytes git holds at HEAD with the text this run gives, byte for byte, and name every
 figure that differs: a table cell by its row and column, any other number by the words before
-it.  Byte for byte because on this machine every figure repeats to its last digit from run to
-run (a clean clone's `.ci/run` leaves its checkout unchanged); a figure that moves on another
-host is named like any other, and the regenerated file is what to commit.
+it.  Byte for byte because every figure repeats to its last digit from run to run and from host
+to host: every program takes the same maths whatever the CPU (rukeep.SAME_MATH), and the
+extracted netlists do not depend on klayout-pex's numbering (rukeep.pex).  A figure that moves
+all the same is named like any other.
 
     python -m rukeep.committed [--repo DIR]
 

@@ -23,9 +23,15 @@ What is normalised, and why:
     and VSS, so the substrate becomes VSS and every net made only of NWell
     becomes VDD (found from the layers of each net in kpex's LVS database).
     Capacitors and resistors that then join a node to itself are dropped.
-  * Internal net names are made plain for ngspice (`\\$3` -> `i3`; kpex's
-    sub-nodes `X.P0.nSD`, `X.$1.Metal1` -> `X.P0.nSD`, `X.s1.Metal1`).
-  * The date header is dropped, so a rebuild is byte-identical.
+  * Inner nets are named, and devices ordered, by what they connect to (the classes of
+    _canonical_order on the nets with their wires merged: `n1`, `n2`, ...), and so are the
+    pieces of every net (`X.P0.nSD`, `X.$1.Metal1` -> `X.s<k>.nSD`, `X.s<k>.Metal1`:
+    _canonical_pieces); R and C elements are sorted.  kpex's numbers change from run to
+    run (rk_add2_cnear: in every run), and a renumbered netlist moves ngspice's figures.
+    Where kpex also splits a net's coupling among its pieces differently (rk_add2_*), the
+    RC netlist differs in those values, but what merges the wires, lumped() here and the
+    independent check's DC netlist, is the same bytes.
+  * The date header is dropped.
 <out_dir>/pex/<name>.json records the mapping (well, substrate and inner nets)
 and the element counts.  kpex's own run folder is <out_dir>/pex/kpex.
 <out_dir>/pex/lumped/<name>.spice is the same netlist with its wire resistors
@@ -188,7 +194,7 @@ def normalise(name: str, kp: dict, sch_ports: list, pininfo_line: str, layers: d
     # differently from run to run (rk_add2_cnear: its inner nets renumbered in every run), and a
     # renamed or reordered netlist moves ngspice's figures in the fifth digit (the check's
     # operating point of a held adder state then converged or not).  The classes of lumped()
-    # (_canonical_order), on the nets with their wires merged, name them.
+    # (_canonical_order), on the nets with their wires merged, name them; then the pieces.
     devs = [(d[0], [base[split_node(t)[0]] for t in d[1]], [d[2]] + list(d[3])) for d in kp["devices"]]
     parts = {}
     for a, b, v in kp["caps"]:
@@ -215,14 +221,19 @@ def normalise(name: str, kp: dict, sch_ports: list, pininfo_line: str, layers: d
     out.append(f".subckt {name} {' '.join(sch_ports)}")
     if pininfo_line:
         out.append(pininfo_line)
-    for i, (k, swap) in enumerate(order, 1):
+    devices = []
+    for k, swap in order:
         _, terms, model, params = kp["devices"][k]
         if swap:
             terms, params = [terms[2], terms[1], terms[0], terms[3]], _swap_sides(params)
-        out.append(f"XM{i} {' '.join(node(t) for t in terms)} {model} {' '.join(params)}")
-    elements = {}
-    for kind, items in (("C", kp["caps"]), ("R", kp["res"])):
-        elements[kind] = sorted((*sorted((node(a), node(b))), v) for a, b, v in items if node(a) != node(b))
+        devices.append(([node(t) for t in terms], model, params))
+    elements = {kind: [(node(a), node(b), v) for a, b, v in items if node(a) != node(b)]
+                for kind, items in (("C", kp["caps"]), ("R", kp["res"]))}
+    piece = _canonical_pieces(devices, elements)
+    for i, (terms, model, params) in enumerate(devices, 1):
+        out.append(f"XM{i} {' '.join(piece[t] for t in terms)} {model} {' '.join(params)}")
+    for kind in ("C", "R"):
+        elements[kind] = sorted((*sorted((piece[a], piece[b])), v) for a, b, v in elements[kind])
         out += [f"{kind}{i} {a} {b} {v}" for i, (a, b, v) in enumerate(elements[kind], 1)]
     ncap, nres = len(elements["C"]), len(elements["R"])
     ctot = math.fsum(_value(v) for _, _, v in elements["C"])
@@ -414,6 +425,41 @@ def _refine(ports: list, devs: list, caps: dict) -> tuple:
             break
         classes = len(set(col.values()))
     return col, dev_cols()
+
+
+def _canonical_pieces(devices: list, elements: dict) -> dict:
+    """{node: name} for the pieces of the nets (<net>.<piece>.<layer>; a net's own node keeps
+    its name): <net>.s<k>.<layer>, k in the order of classes refined from what a piece
+    connects to (the devices, already in canonical order, by index and terminal; R and C by
+    value), never kpex's piece numbers.  Pieces alike in every respect keep kpex's order."""
+    nodes = sorted({n for ts, _, _ in devices for n in ts} | {n for es in elements.values() for e in es for n in e[:2]})
+    near = {n: [] for n in nodes}
+    for kind, es in elements.items():
+        for a, b, v in es:
+            near[a].append((b, kind, v))
+            near[b].append((a, kind, v))
+    on = {n: [] for n in nodes}
+    for i, (ts, _, _) in enumerate(devices):
+        for role, n in zip("dgsb", ts):
+            on[n].append((i, role))
+    col = {n: (n.split(".")[0], n.split(".")[-1] if "." in n else "") for n in nodes}
+    classes = len(set(col.values()))
+    for _ in range(len(nodes)):
+        sig = {n: (col[n], sorted(on[n]), sorted((kind, v, col[m]) for m, kind, v in near[n])) for n in nodes}
+        rank = {t: i for i, t in enumerate(sorted(set(map(repr, sig.values()))))}
+        col = {n: (col[n][0], col[n][1], rank[repr(sig[n])]) for n in nodes}
+        if len(set(col.values())) == classes:
+            break
+        classes = len(set(col.values()))
+    name, count = {}, {}
+    for n in sorted(nodes, key=lambda n: (col[n], n)):
+        net = n.split(".")[0]
+        if "." not in n:
+            name[n] = n
+        else:
+            count[net] = count.get(net, 0) + 1
+            name[n] = f"{net}.s{count[net]}.{n.split('.')[-1]}"
+    return name
 
 
 _SIDES = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}

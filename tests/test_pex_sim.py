@@ -105,6 +105,90 @@ def test_extraction_is_reproducible(work):
     assert again.read_bytes() == (src / "pex" / f"{name}.spice").read_bytes()
 
 
+def _kpex_output(name: str) -> tuple:
+    """(kpex's netlist as parsed, its nets' layers) of the build's extraction of a cell."""
+    run = BUILD / "cells" / name / "pex" / "kpex"
+    nets, dbs = sorted(run.glob("*/*_k25d_pex_netlist.spice")), sorted(run.glob(f"*/{name}.lvsdb.gz"))
+    if not nets or not dbs:
+        pytest.fail(f"{name}: no kpex run in {run}")
+    return pex.parse_kpex(nets[0].read_text(), name), pex.net_layers(dbs[0], name)
+
+
+def _another_run(kp: dict, layers: dict, seed: int) -> tuple:
+    """kp and layers as another kpex run writes them (rk_add2_cnear: in every run): the inner
+    nets ($N) renumbered, every net's pieces ($k, Pk) renumbered, the devices and the R and C
+    elements in another order, one device's drain and source swapped."""
+    rnd = random.Random(seed)
+    split = pex.split_node
+    nets = sorted({split(n)[0] for d in kp["devices"] for n in d[1]}
+                  | {split(n)[0] for e in kp["caps"] + kp["res"] for n in e[:2]})
+    inner = [n for n in nets if re.fullmatch(r"\$\d+", n)]
+    new = dict(zip(inner, (f"${k}" for k in rnd.sample(range(1000, 1000 + len(inner)), len(inner)))))
+    devices, caps, res = list(kp["devices"]), list(kp["caps"]), list(kp["res"])
+    for x in (devices, caps, res):
+        rnd.shuffle(x)
+    pieces = {}
+
+    def node(n):
+        net, sfx = split(n)
+        if sfx:
+            kind, num, layer = re.fullmatch(r"([P$])(\d+)\.(.+)", sfx).groups()
+            sfx = f"{kind}{pieces.setdefault((net, kind, num), len(pieces))}.{layer}"
+        return "\\" * net.startswith("$") + new.get(net, net) + ("." + sfx if sfx else "")
+    devices = [(d, [node(t) for t in ts], m, ps) for d, ts, m, ps in devices]
+    d, ts, m, ps = devices[0]
+    sw = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+    val = dict(p.split("=", 1) for p in ps if "=" in p)
+    devices[0] = (d, [ts[2], ts[1], ts[0], ts[3]], m, [f"{k}={val[sw.get(k, k)]}" for k in val])
+    return ({"ports": kp["ports"], "devices": devices, "caps": [(node(a), node(b), v) for a, b, v in caps],
+             "res": [(node(a), node(b), v) for a, b, v in res]}, {new.get(n, n): v for n, v in layers.items()})
+
+
+@pytest.mark.parametrize("name", ["rk_add2_cnear", "rk_dfrbp_1", "rk_mux2_1"])
+def test_extracted_netlist_ignores_kpex_numbers(work, name):
+    """klayout-pex numbers the nets and their pieces and orders the devices and elements of a
+    cell differently from run to run (rk_add2_cnear: in every one of four runs).  The
+    extracted netlist is then the same bytes, and so is what is made from it with the
+    wires merged, the lumped netlist (characterisation) and the independent check's DC
+    netlist; a real change (one device 10 nm wider, one capacitor doubled) is not."""
+    from rukeep.crosscheck.cells import merge_wires
+    kp, layers = _kpex_output(name)
+    sch = (BUILD / "cells" / name / f"{name}.spice").read_text()
+    ports, info = pex.schematic_ports(sch, name)
+
+    def made(kp, layers, tag):
+        text, _ = pex.normalise(name, kp, ports, info, layers)
+        f = work / tag / f"{name}.spice"
+        f.parent.mkdir()
+        f.write_text(text)
+        lumped = pex.lumped(f, work / tag / "lumped.spice").read_text()
+        return text, lumped, merge_wires(text, name)[0]
+
+    def nets_only(text):          # every element with its nodes cut to their nets
+        return sorted(" ".join([t[0][0]] + [n.split(".")[0] for n in t[1:3]] + t[3:])
+                      for t in (l.split() for l in text.splitlines()) if t and t[0][0] in "CR")
+
+    a = made(kp, layers, "a")
+    for seed in (1, 2):
+        other, other_layers = _another_run(kp, layers, seed)
+        assert all(other[k] != kp[k] for k in ("devices", "caps", "res")), "nothing renumbered: nothing tried"
+        b = made(other, other_layers, f"b{seed}")
+        assert [l for l in b[0].splitlines() if l.startswith("XM")] == \
+               [l for l in a[0].splitlines() if l.startswith("XM")], f"{name}: devices named or ordered by kpex"
+        assert nets_only(b[0]) == nets_only(a[0]), f"{name}: inner nets named by kpex"
+        assert b[0] == a[0], f"{name}: pieces of nets named by kpex"
+        assert b[1] == a[1], f"{name}: the lumped netlist changed with kpex's numbers"
+        assert b[2] == a[2], f"{name}: the check's merged netlist changed with kpex's numbers"
+    d, ts, m, ps = kp["devices"][0]
+    wider = [p if not p.startswith("w=") else f"w={float(p[2:]) + 1e-8:g}" for p in ps]
+    c = made({**kp, "devices": [(d, ts, m, wider)] + kp["devices"][1:]}, layers, "wider")
+    assert [l for l in c[0].splitlines() if l.startswith("XM")] != \
+           [l for l in a[0].splitlines() if l.startswith("XM")]
+    (x, y, v), *rest = kp["caps"]
+    c = made({**kp, "caps": [(x, y, f"{float(v.rstrip('f')) * 2:g}f")] + rest}, layers, "cap")
+    assert c[1] != a[1] and c[2] != a[2]
+
+
 @pytest.mark.parametrize("name", ["rk_add2_cfar", "rk_dfrbp_1"])
 def test_lumped_netlist_ignores_kpex_net_numbers(work, name):
     """klayout-pex numbers the inner nets and orders the devices of a cell differently
@@ -116,10 +200,10 @@ def test_lumped_netlist_ignores_kpex_net_numbers(work, name):
     if not src.exists():
         pytest.fail(f"{name} was not extracted")
     text = src.read_text()
-    nums = sorted({int(m) for m in re.findall(r"\bi(\d+)\b", text)})
+    nums = sorted({int(m) for m in re.findall(r"\bn(\d+)\b", text)})
     assert len(nums) > 3
     shuffled = dict(zip(nums, random.Random(1).sample(nums, len(nums))))
-    renum = re.sub(r"\bi(\d+)\b", lambda m: f"i{shuffled[int(m.group(1))] + 1000}", text)
+    renum = re.sub(r"\bn(\d+)\b", lambda m: f"n{shuffled[int(m.group(1))] + 1000}", text)
     # ... and lists its devices in another order, one with drain and source swapped
     lines = renum.splitlines()
     at = [k for k, l in enumerate(lines) if l.startswith("X")]

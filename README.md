@@ -170,8 +170,12 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch; for 
   render each report from this run's results (`committed.REPORTS` names the test of each; the adder's
   sweep, which takes hours, is re-run at its check points and compared vector by vector), and `make test`
   ends with `python -m rukeep.committed`, which compares every view and report of the working tree with
-  HEAD.  After a change that moves a figure, commit the regenerated `views/` and `reports/`.  On this
-  machine the figures repeat to the last digit from run to run.  `reports/ci.md` holds the CPU seconds of
+  HEAD.  After a change that moves a figure, commit the regenerated `views/` and `reports/`.  The figures
+  repeat to the last digit from run to run and from host to host: every program runs glibc's SSE2 maths,
+  whatever the CPU (`rukeep.SAME_MATH`, exported by the Makefile; `tests/test_same_math.py`), and the
+  extracted netlists name their inner nets and order their devices by what they connect, not by
+  klayout-pex's numbers, which change from run to run (`rukeep.pex`; `tests/test_pex_sim.py`).  A
+  figure that still moves is a fault to mend, not a file to regenerate.  `reports/ci.md` holds the CPU seconds of
   one metered run (`make ci-cost`), which no run repeats: it is not compared.
 
 ## Packages
