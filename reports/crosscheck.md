@@ -48,7 +48,7 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | entry | corner | checks | faults | floored | worst ratio Liberty / measured (agreeing) |
 |---|---|---:|---:|---:|---:|
 | capacitance | fast | 74 | 0 | 0 | 0.968 |
-| capacitance | slow | 74 | 0 | 0 | 0.923 |
+| capacitance | slow | 74 | 0 | 0 | 0.930 |
 | capacitance | typ | 88 | 0 | 0 | 0.952 |
 | cell_fall | fast | 116 | 0 | 2 | 0.919 |
 | cell_fall | slow | 116 | 0 | 7 | 0.931 |
@@ -56,7 +56,7 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | cell_leakage_power | fast | 42 | 0 | 2 | 0.918 |
 | cell_leakage_power | slow | 42 | 0 | 2 | 0.950 |
 | cell_leakage_power | typ | 44 | 0 | 2 | 0.942 |
-| cell_rise | fast | 119 | 0 | 0 | 0.911 |
+| cell_rise | fast | 119 | 0 | 0 | 0.908 |
 | cell_rise | slow | 119 | 0 | 0 | 0.940 |
 | cell_rise | typ | 166 | 0 | 5 | 1.085 |
 | clock_gate | fast | 4 | 0 | 0 | - |
@@ -69,7 +69,7 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | energy balance | slow | 193 | 0 | 8 | 0.946 |
 | energy balance | typ | 275 | 0 | 32 | 0.876 |
 | fall_capacitance | fast | 74 | 0 | 0 | 0.938 |
-| fall_capacitance | slow | 74 | 0 | 0 | 0.923 |
+| fall_capacitance | slow | 74 | 0 | 0 | 0.930 |
 | fall_capacitance | typ | 88 | 0 | 0 | 0.945 |
 | fall_power | fast | 110 | 0 | 10 | 0.886 |
 | fall_power | slow | 110 | 0 | 9 | 0.946 |
@@ -86,7 +86,7 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | hold rise_constraint | fast | 4 | 0 | 0 | 0.900 |
 | hold rise_constraint | slow | 4 | 0 | 0 | 1.011 |
 | hold rise_constraint | typ | 8 | 0 | 0 | 0.942 |
-| leakage_power | fast | 181 | 0 | 4 | 0.818 |
+| leakage_power | fast | 181 | 0 | 5 | 1.019 |
 | leakage_power | slow | 180 | 0 | 4 | 1.001 |
 | leakage_power | typ | 213 | 0 | 5 | 1.002 |
 | min_pulse_width_high | fast | 3 | 0 | 0 | 0.976 |
@@ -108,7 +108,7 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | removal rise_constraint | slow | 1 | 0 | 0 | 1.034 |
 | removal rise_constraint | typ | 2 | 0 | 0 | 1.019 |
 | rise_capacitance | fast | 74 | 0 | 0 | 0.943 |
-| rise_capacitance | slow | 74 | 0 | 0 | 0.923 |
+| rise_capacitance | slow | 74 | 0 | 0 | 0.930 |
 | rise_capacitance | typ | 88 | 0 | 0 | 0.941 |
 | rise_power | fast | 113 | 0 | 0 | 1.091 |
 | rise_power | slow | 113 | 0 | 0 | 1.056 |
@@ -138,7 +138,7 @@ A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).
 | rk_dlhq_1 | slow | pin rise_power | GATE rise (P2, rk_inv_1, data [0, 1]) | 4.394 fJ | 3.328 fJ | 1.321 |
 | rk_lbit | typ | pin rise_power | WE rise (P2, rk_inv_1, data [0, 1]) | 13.58 fJ | 11.59 fJ | 1.171 |
 | rk_lgcp_1 | fast | pin rise_power | CLK rise (P2, rk_inv_1, data [0]) | 30.3 fJ | 26.16 fJ | 1.158 |
-| rk_lgcp_1 | typ | pin rise_power | CLK rise (P2, rk_inv_1, data [0]) | 1.88 fJ | 0.3856 fJ | 4.876 |
+| rk_lgcp_1 | typ | pin rise_power | CLK rise (P2, rk_inv_1, data [0]) | 1.885 fJ | 0.3856 fJ | 4.889 |
 
 ## Liberty tables no check looked up
 

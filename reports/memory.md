@@ -83,10 +83,10 @@ Standby: REQ low (precharged, footer off), word and search lines low, WE low; DC
 
 | what | typ (mos_tt, 3.3 V, 25 C) | hot (mos_tt, 3.3 V, 125 C) |
 |---|---|---|
-| read bitline, per bit | data 0: 0.705 pW, data 1: 0.778 pW | data 0: 299 pW, data 1: 348 pW |
-| ROM bitline, per bit | code 1010...: 0.0544 pW | code 1010...: 11.7 pW |
+| read bitline, per bit | data 0: 0.697 pW, data 1: 0.776 pW | data 0: 299 pW, data 1: 348 pW |
+| ROM bitline, per bit | code 1010...: 0.0547 pW | code 1010...: 11.7 pW |
 | CAM match line, per bit | data 0: 2.03 pW, data 1: 2.06 pW | data 0: 301 pW, data 1: 348 pW |
-| rk_lbit alone, mean (worst) | 0.844 pW (0.935) | 345 pW (400) |
+| rk_lbit alone, mean (worst) | 0.851 pW (0.941) | 345 pW (400) |
 | sg13g2_dlhq_1 at 1.2 V, mean (worst) | 347 pW (395) | 1.32e+04 pW (1.61e+04) |
 
 ## Arrays, abutted
