@@ -8,9 +8,10 @@ import os
 # glibc picks exp, log, pow, sin, ... by the CPU it loads on: FMA with AVX2 code, FMA4 code or
 # SSE2 code, whose results differ in the last bit.  A simulator's Newton steps and time-step
 # control carry that bit into the figures: the independent check's rk_dfrbp_1 CLK rise -> Q rise
-# (P3, fast) measured 43.49 ps with the FMA code and 44.37 ps with SSE2, rk_and2_2 B rise -> X
-# rise (P3, fast) 21.224 against 21.290 ps, so a report written on one host was not what
-# another host's run wrote.  Masked, every host with SSE2 (every x86-64) runs the SSE2 code.
+# (P3, fast) measured 43.49 ps with the FMA code and 44.37 ps with SSE2, which moved a figure of
+# reports/crosscheck.md (worst cell_rise ratio at fast, 0.911 against 0.908), so a report written
+# on one host was not what another host's run wrote.  Masked, every host with SSE2 (every
+# x86-64) runs the SSE2 code.
 SAME_MATH = "glibc.cpu.hwcaps=-AVX2,-FMA,-FMA4"
 
 

@@ -172,10 +172,14 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch; for 
   ends with `python -m rukeep.committed`, which compares every view and report of the working tree with
   HEAD.  After a change that moves a figure, commit the regenerated `views/` and `reports/`.  The figures
   repeat to the last digit from run to run and from host to host: every program runs glibc's SSE2 maths,
-  whatever the CPU (`rukeep.SAME_MATH`, exported by the Makefile; `tests/test_same_math.py`), and the
-  extracted netlists name their inner nets and order their devices by what they connect, not by
-  klayout-pex's numbers, which change from run to run (`rukeep.pex`; `tests/test_pex_sim.py`).  A
-  figure that still moves is a fault to mend, not a file to regenerate.  `reports/ci.md` holds the CPU seconds of
+  whatever the x86-64 CPU (`rukeep.SAME_MATH`, exported by the Makefile; `tests/test_same_math.py`),
+  and the extracted netlists name their inner nets and the nets' pieces and order their devices by
+  what they connect, not by klayout-pex's numbers, which change from run to run (`rukeep.pex`;
+  `tests/test_pex_sim.py`).  klayout-pex also splits the adders' Metal2 coupling among pieces
+  differently from run to run (45 of rk_add2_cnear's 7486 lines); no figure comes from that netlist
+  as it stands: the adders' figures come from it with its wires merged (the lumped netlist, the
+  check's DC netlist), which is the same bytes.  A figure that still moves is a fault to mend, not
+  a file to regenerate.  `reports/ci.md` holds the CPU seconds of
   one metered run (`make ci-cost`), which no run repeats: it is not compared.
 
 ## Packages
