@@ -326,6 +326,151 @@ def test_damaged_missing_clock_pin_power_fails(measured, views):
     assert any(c["cell"] == "rk_dfrbp_1" and c["entry"] == "pin internal_power" for c in f)
 
 
+# --------------------------------------------------------------------------- max_capacitance
+def _arc_limits(lib: Lib, cell: str, pin: str) -> list:
+    """pF: for each timing table of the pin's output transitions, the load (linear between the
+    loads, at the largest input slew) where the Liberty's own table reaches default_max_transition
+    (the last load where it never does, the first where it always does)."""
+    lc, mt = lib.cell(cell), float(lib.attr("default_max_transition"))
+    out = []
+    for t in lib.timings(lc):
+        for k, tg in t["tables"].items():
+            if t["pin"] != pin or not k.endswith("_transition"):
+                continue
+            idx = lib.indices(tg)
+            loads = idx["load"]
+            vals = [lib.lookup(tg, slew=idx["slew"][-1], load=c) for c in loads]
+            at = next((j for j, v in enumerate(vals) if v > mt), None)
+            out.append(loads[-1] if at is None else loads[0] if at == 0 else
+                       loads[at - 1] + (mt - vals[at - 1]) / (vals[at] - vals[at - 1]) * (loads[at] - loads[at - 1]))
+    return out
+
+
+def _output_pins(lib: Lib) -> list:
+    """(cell, pin, its max_capacitance pF, the last load index pF) of every output with one."""
+    out = []
+    for cell in lib.cells():
+        for pin, g in lib.pins(lib.cell(cell)).items():
+            if "max_capacitance" in g.attrs:
+                last = max(lib.indices(tg)["load"][-1] for t in lib.timings(lib.cell(cell)) if t["pin"] == pin
+                           for k, tg in t["tables"].items() if k.endswith("_transition"))
+                out.append((cell, pin, float(g.attrs["max_capacitance"]), last))
+    return out
+
+
+def _max_cap_faults(faults: list, corner: str) -> set:
+    return {(c["cell"], c["label"].split()[0]) for c in faults if c["entry"] == "max_capacitance" and c["corner"] == corner}
+
+
+def test_damaged_max_capacitance_greatest_over_the_arcs_fails(measured, views):
+    """Each output whose arcs reach the max transition at loads more than the tolerance apart,
+    stating the greatest of them (the writer's min taken as a max), one pin and corner at a time:
+    a fault naming that pin at that corner and no other."""
+    tried = []
+    for corner, t in sorted(views.items()):
+        lib = Lib(t)
+        for cell, pin, m, last in _output_pins(lib):
+            great = min(max(_arc_limits(lib, cell, pin)), last)
+            if not great > m * (1 + compare.TOL["timing"]) * 1.05:
+                continue
+            bad = set_attr(t, pin_span(t, cell, pin), "max_capacitance", f"{great:.5g}")
+            assert _max_cap_faults(new_faults(measured, views, corner, bad), corner) == {(cell, pin)}, \
+                (corner, cell, pin, great)
+            tried.append((corner, cell, pin))
+    assert ("slow", "rk_xnor2_1", "Y") in tried, tried
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_damaged_max_capacitance_at_the_last_load_fails(measured, views, corner):
+    """Every output that cannot drive the tables' last load stating it: one copy with one pin
+    (rk_nor3_1 at slow: 0.2 pF where it drives 0.052 pF) faults that pin alone; one copy with every
+    such pin of the corner at once faults each of them."""
+    t = views[corner]
+    lib = Lib(t)
+    pins = [(c, p, last) for c, p, m, last in _output_pins(lib) if last > m * (1 + compare.TOL["timing"]) * 1.05]
+    assert pins, f"no output at {corner} below its last load"
+    every = t
+    for cell, pin, last in pins:
+        every = set_attr(every, pin_span(every, cell, pin), "max_capacitance", f"{last:.5g}")
+    assert _max_cap_faults(new_faults(measured, views, corner, every), corner) == {(c, p) for c, p, _ in pins}
+    cell, pin, last = next((x for x in pins if x[:2] == ("rk_nor3_1", "Y")), pins[0])
+    one = set_attr(t, pin_span(t, cell, pin), "max_capacitance", f"{last:.5g}")
+    f = new_faults(measured, views, corner, one)
+    assert _max_cap_faults(f, corner) == {(cell, pin)}
+    assert [c for c in f if c["entry"] == "max_capacitance"][0]["ratio"] > 1 + compare.TOL["timing"]
+
+
+def _max_cap_check(checks, corner, cell):
+    return [c for c in find(checks, corner=corner, cell=cell, entry="max_capacitance") if "ratio" in c][0]
+
+
+# (corner, cell): one pin whose measured limit is below its last load index at each corner, and
+# one that drives the last load index (its measured limit is that index)
+MAX_CAP_PINS = [("slow", "rk_nor3_1"), ("typ", "rk_a21oi_1"), ("fast", "rk_xor2_1"), ("typ", "rk_inv_1")]
+
+
+@pytest.mark.parametrize("corner,cell", MAX_CAP_PINS, ids=[f"{c}-{n}" for c, n in MAX_CAP_PINS])
+@pytest.mark.parametrize("side", [1, -1], ids=["high", "low"])
+def test_max_capacitance_just_past_the_tolerance(measured, views, checks, corner, cell, side):
+    """The Liberty's max_capacitance of one pin at one corner moved to just inside the tolerance
+    passes and just past it fails; no other check of the corner moves."""
+    c = _max_cap_check(checks, corner, cell)
+    assert c["ok"], c
+    pin = c["label"].split()[0]
+    t = views[corner]
+    lib = Lib(t)
+    for margin, should_fail in ((0.005, True), (-0.005, False)):
+        target = c["measured"] * (1 + side * (compare.TOL["timing"] + margin))
+        bad = set_attr(t, pin_span(t, cell, pin), "max_capacitance", f"{target / lib.cap:.8g}")
+        after = run(measured, views, corner, bad)
+        again = [x for x in after if x["cell"] == cell and x["entry"] == "max_capacitance" and x["label"] == c["label"]][0]
+        assert math.isclose(again["liberty"], target, rel_tol=1e-6), (again["liberty"], target)
+        assert again["ok"] is (not should_fail), (side, margin, again)
+        assert [x["label"] for x in compare.faults(after) if x["entry"] == "max_capacitance"] == \
+            ([c["label"]] if should_fail else [])
+
+
+def _p4_arcs(measured, corner, cell, pin):
+    """[(P3 point, P4 point)] of the cell's measured arcs at a corner in which the pin switched."""
+    pts = [p for p in measured["points"] if p.get("cell") == cell and p.get("corner") == corner
+           and p["bench"] in ("comb", "clock") and p.get("point") in ("P3", "P4") and not p.get("prelude")
+           and p["kind"] in ("combinational", "edge", "control")]
+    key = lambda p: (p["bench"], p["related"], tuple(sorted((p.get("side") or {}).items())), p["edge"])
+    p3 = {key(p): p for p in pts if p["point"] == "P3"}
+    return [(p3[key(p)], p) for p in pts if p["point"] == "P4" and key(p) in p3
+            and p["outputs"][pin]["dir"] and p["outputs"][pin].get("transition")]
+
+
+@pytest.mark.parametrize("corner,cell", MAX_CAP_PINS[:3], ids=[f"{c}-{n}" for c, n in MAX_CAP_PINS[:3]])
+def test_max_capacitance_one_arc_just_past_the_tolerance(measured, views, checks, corner, cell):
+    """One arc that does not set the pin's limit made to reach the max transition at a load just
+    past the tolerance below the Liberty's value (its P4 transition raised, every other arc as
+    measured) fails, naming that arc; just inside it passes."""
+    import copy
+    c = _max_cap_check(checks, corner, cell)
+    pin = c["label"].split()[0]
+    lib = Lib(views[corner])
+    mt = float(lib.attr("default_max_transition")) * lib.time
+    arcs = _p4_arcs(measured, corner, cell, pin)
+    lims = [compare.limit_load(q["outputs"][pin]["load"], q["outputs"][pin]["transition"],
+                               p["outputs"][pin]["load"], p["outputs"][pin]["transition"], mt) for q, p in arcs]
+    assert len(arcs) >= 2, (cell, corner, len(arcs))
+    j = max(range(len(arcs)), key=lambda k: lims[k])          # the arc farthest from setting the limit
+    for margin, should_fail in ((0.005, True), (-0.005, False)):
+        target = c["liberty"] / (1 + compare.TOL["timing"] + margin)
+        m2 = copy.deepcopy(measured)
+        q, p = [(a, b) for a, b in _p4_arcs(m2, corner, cell, pin)][j]
+        r3, r4 = q["outputs"][pin], p["outputs"][pin]
+        r4["transition"] = r3["transition"] + (mt - r3["transition"]) / (target - r3["load"]) * (r4["load"] - r3["load"])
+        after = compare.compare({corner: views[corner]}, m2)
+        mc = [x for x in after if x["cell"] == cell and x["entry"] == "max_capacitance"]
+        assert len(mc) == 1 and math.isclose(mc[0]["measured"], target, rel_tol=1e-9), mc
+        assert mc[0]["ok"] is (not should_fail), (margin, mc[0])
+        assert f"{p['related']} {p['pin_dir']} -> {pin}" in mc[0]["label"]
+        assert [x["cell"] for x in compare.faults(after) if x["entry"] == "max_capacitance"] == \
+            ([cell] if should_fail else [])
+
+
 # --------------------------------------------------------------------------- just past each tolerance
 CASES = [  # (entry, tolerance, how to find the check, how to scale the Liberty)
     ("timing", 0.10, dict(cell="rk_inv_1", entry="cell_rise"),

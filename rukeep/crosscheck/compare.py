@@ -7,7 +7,7 @@ ratio = Liberty / measured.  A check fails when
 
     |Liberty - measured| > max(TOL[entry] * |measured|, floor)
 
-Tolerances: timing (delays, transitions, constraints, pulse widths) 10 %; internal
+Tolerances: timing (delays, transitions, constraints, pulse widths, max_capacitance) 10 %; internal
 power and pin capacitance 15 %; leakage 30 %.  Senses, timing types, edges, clock-gate
 attributes, the latch / flip-flop statement and the corner are compared exactly.
 
@@ -60,8 +60,16 @@ What is compared (Liberty entry <- measured):
     edge) at the measured pin slews; min_pulse_width (attribute or timing group), the
     worst over data values, and one for every pulse the cell needs;
   the ff / latch statement against the model simulation confirmed, and for a latch
-    whose output is CLK & IQ (transparent while CLK is low) the clock-gate attributes."""
+    whose output is CLK & IQ (transparent while CLK is low) the clock-gate attributes;
+  max_capacitance of every output pin: the least, over the pin's measured arcs (every input
+    edge, condition, clock edge, clear / preset), of the load at which the arc's output
+    transition after the slowest input ramp reaches the Liberty's default_max_transition
+    (placed on the line through its transitions at P3, the first load index, and P4, the
+    Liberty's max_capacitance: limit_load), at most the tables' last load index (the
+    spec's [limits]); timing tolerance."""
 from __future__ import annotations
+
+import math
 
 from .libview import Lib, LibError, same_condition, when_tree
 from ..expr import evaluate
@@ -231,6 +239,7 @@ def _compare(chk, texts, pts, measured, track):
             _pin_powers(chk, lib, lc, name, cn, cp)
             _constraints(chk, lib, lc, name, cn, cp)
             _pulses(chk, lib, lc, name, cn, cp)
+            _max_capacitance(chk, lib, lc, name, cn, cp)
 
 
 def faults(checks: list) -> list:
@@ -548,3 +557,72 @@ def _pulses(chk, lib, lc, name, cn, cp):
             chk.fault(name, cn, entry, label, "missing (the cell needs this pulse to work)")
             continue
         chk.value(name, cn, entry, label, v, p["value"], TOL["timing"], FLOOR_TIME, "s")
+
+
+# --------------------------------------------------------------------------- max_capacitance
+def limit_load(c0: float, t0: float, c1: float, t1: float, limit: float) -> float:
+    """The load at which an output transition, linear in the load through (c0, t0) and (c1, t1)
+    (c0 < c1), reaches `limit` (beyond either end too); inf when it falls or stays level with
+    the load and is within the limit, 0 when it falls or stays level above it."""
+    if not c1 > c0:
+        raise ValueError(f"two loads in rising order needed, got {c0!r}, {c1!r}")
+    s = (t1 - t0) / (c1 - c0)
+    if s <= 0:
+        return math.inf if t1 <= limit else 0.0
+    return c0 + (limit - t0) / s
+
+
+def least_limit(limits: list, last: float) -> tuple:
+    """(load, the item that sets it) of [(load, item)]: the least load, at most `last` (then
+    item None): the largest load every arc can drive."""
+    lo = min(limits, key=lambda x: x[0]) if limits else (math.inf, None)
+    return (last, None) if lo[0] >= last else lo
+
+
+def _last_load(lib: Lib, lc, out: str) -> float:
+    """F: the largest load index of the output's transition tables."""
+    loads = [lib.indices(tg).get("load", [0.0])[-1] for t in lib.timings(lc) if t["pin"] == out
+             for k, tg in t["tables"].items() if k.endswith("_transition")]
+    return max(loads, default=0.0) * lib.cap
+
+
+def _max_capacitance(chk, lib, lc, name, cn, cp):
+    """Each output's max_capacitance against the load its measured arcs can drive (module doc)."""
+    arcs = [p for p in cp if p["bench"] in ("comb", "clock") and p["kind"] in ("combinational", "edge", "control")
+            and not p.get("prelude") and p["point"] in ("P3", "P4")]
+    if not arcs:
+        return
+    key = lambda p: (p["bench"], p["related"], tuple(sorted((p.get("side") or {}).items())), p["edge"])
+    p3 = {key(p): p for p in arcs if p["point"] == "P3"}
+    mt = lib.attr("default_max_transition")
+    pins = lib.pins(lc)
+    limits = {}
+    for p in arcs:
+        q = p3.get(key(p)) if p["point"] == "P4" else None
+        if q is None:
+            continue
+        for o, r in p["outputs"].items():
+            r3 = q["outputs"].get(o, {})
+            if not (r["dir"] and r3.get("dir") == r["dir"] and r.get("transition") and r3.get("transition")):
+                continue
+            where = f"{p['related']} {p['pin_dir']} -> {o} {r['dir']}" + \
+                ("".join(f" {'' if v else '!'}{k}" for k, v in sorted((p.get("side") or {}).items())))
+            limits.setdefault(o, []).append((r3["load"], r3["transition"], r["load"], r["transition"], where))
+    for o, rows in sorted(limits.items()):
+        label = f"{o} ({len(rows)} arcs, P3 and P4)"
+        v = pins[o].attrs.get("max_capacitance") if o in pins else None
+        if v is None:
+            chk.fault(name, cn, "max_capacitance", label, "an output with timing arcs and no max_capacitance")
+            continue
+        if mt is None:
+            chk.fault(name, cn, "max_capacitance", label, "no default_max_transition to judge it by")
+            continue
+        if any(not c1 > c0 for c0, _, c1, _, _ in rows):
+            chk.fault(name, cn, "max_capacitance", label, "the Liberty's max_capacitance is not above the first "
+                      "load index: no second load to place the limit")
+            continue
+        limit = float(mt) * lib.time
+        least, by = least_limit([(limit_load(c0, t0, c1, t1, limit), w) for c0, t0, c1, t1, w in rows],
+                                _last_load(lib, lc, o))
+        chk.value(name, cn, "max_capacitance", label + (f", least: {by}" if by else ", the last load index"),
+                  float(v) * lib.cap, least, TOL["timing"], unit="F")

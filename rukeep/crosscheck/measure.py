@@ -707,6 +707,17 @@ def arc_indices(lib: Lib, lc, pin: str, output: str) -> dict:
     raise SimError("the Liberty has no delay table template")
 
 
+def limit_loads(lib: Lib, lc, cell: Cell, fallback: float) -> dict:
+    """{output: F}: each output pin's max_capacitance as the Liberty states it (P4 loads the output
+    with it); an output without one at `fallback` (compare.py faults the missing attribute)."""
+    pins = lib.pins(lc) if lc is not None else {}
+    out = {}
+    for o in cell.outputs:
+        v = pins[o].attrs.get("max_capacitance") if o in pins else None
+        out[o] = float(v) * lib.cap if v is not None else fallback
+    return out
+
+
 def typical_load(lib: Lib, lc, pin: str, output: str) -> float:
     """The load of constraint and pulse runs: the third load index of the output's tables
     (12 fF x drive in today's views).  A latch whose output is inside its loop needs
@@ -730,13 +741,15 @@ def mid(idx: list, k: int) -> float:
 def comb_points(name: str, corner) -> list:
     """The points of comb_bench for a cell at a corner (see FULL_COMB)."""
     pts = ["P1", "P2"] if name in FULL_COMB else ["P2"] if corner.name == MAIN_CORNER else []
-    return pts + ["P3"]
+    return pts + ["P3", "P4"]
 
 
 def comb_bench(ctx: Ctx, cell: Cell, corner, labels: list):
     """labels: P1 ideal ramps between the second and third slew and load indices; P2 through
     rk_inv_1 between the fourth and fifth; P3 ideal ramps at the last slew index and the first
-    load index (on the table's own grid)."""
+    load index (on the table's own grid); P4 ideal ramps at the last slew index, every output
+    loaded with its max_capacitance (with P3, where each arc's output transition reaches the
+    Liberty's max_transition: compare._max_capacitance)."""
     lib = ctx.libs[corner.name]
     lc = lib.cell(cell.name)
     arcs = comb_arcs(cell)
@@ -747,9 +760,11 @@ def comb_bench(ctx: Ctx, cell: Cell, corner, labels: list):
     plans = {"ideal": [], "driven": []}
     for (pin, side), arcs_ in groups.items():
         idx = arc_indices(lib, lc, pin, arcs_[0].output)
-        pts = {"P1": ("ideal", mid(idx["slew"], 1), mid(idx["load"], 1)),
-               "P2": ("driven", mid(idx["slew"], 3), mid(idx["load"], 3)),
-               "P3": ("ideal", idx["slew"][-1], idx["load"][0])}
+        limits = limit_loads(lib, lc, cell, idx["load"][-1])
+        pts = {"P1": ("ideal", mid(idx["slew"], 1), {o: mid(idx["load"], 1) for o in cell.outputs}),
+               "P2": ("driven", mid(idx["slew"], 3), {o: mid(idx["load"], 3) for o in cell.outputs}),
+               "P3": ("ideal", idx["slew"][-1], {o: idx["load"][0] for o in cell.outputs}),
+               "P4": ("ideal", idx["slew"][-1], limits)}
         for label in labels:
             how, slew, load_ = pts[label]
             plans[how].append((pin, dict(side), arcs_, label, slew, load_))
@@ -762,7 +777,7 @@ def comb_bench(ctx: Ctx, cell: Cell, corner, labels: list):
             def make(scale, pin=pin, side=side, slew=slew, load_=load_, how=how):
                 init = {p: side.get(p, 0) for p in cell.inputs}
                 init[pin] = 0
-                loads = {o: load_ for o in cell.outputs}
+                loads = dict(load_)
                 st = Stimulus(init, loads=loads)
                 cs = 0.0
                 if how == "driven":
@@ -776,13 +791,13 @@ def comb_bench(ctx: Ctx, cell: Cell, corner, labels: list):
             makers.append(make)
         res = run_settled(ctx, fx, makers, ctx.folder("comb", cell.name, corner.name, how), "comb")
         for (pin, side, arcs_, label, slew, load_), (st, wv) in zip(plan, res):
-            for e, ws, we in st.windows():
+            for k, (e, ws, we) in enumerate(st.windows()):
                 w = window_values(fx, st, wv, e, ws, we)
                 before = {**side, pin: 1 - e.level}
                 after = {**side, pin: e.level}
                 ctx.add({"bench": "comb", "cell": cell.name, "corner": corner.name, "point": label,
                          "driver": DRIVER if how == "driven" else "ideal", "related": pin, "side": side,
-                         "n_sides": arcs_[0].n_sides, "target_slew": slew,
+                         "n_sides": arcs_[0].n_sides, "target_slew": slew, "edge": k,
                          "expected": {a.output: a.sense for a in arcs_},
                          "state_before": before, "state_after": after,
                          "kind": "combinational", **w})
@@ -835,10 +850,11 @@ def classify(cell: Cell, model, before: dict, after: dict, iq0, iq1, pin: str) -
 
 
 def clock_bench(ctx: Ctx, cell: Cell, corner):
-    """Three points: P1 all pins ideal ramps; P2 every pin through rk_inv_1; P3 ideal ramps at
-    the last slew index and every output at the first load index (on the tables' grid).  At P1
-    and P2 output loads differ between outputs (a flip-flop's Q and Q_N), so that each output's
-    table is checked with the other output loaded differently."""
+    """Four points: P1 all pins ideal ramps; P2 every pin through rk_inv_1; P3 ideal ramps at
+    the last slew index and every output at the first load index (on the tables' grid); P4 ideal
+    ramps at the last slew index and every output at its max_capacitance.  At P1 and P2 output
+    loads differ between outputs (a flip-flop's Q and Q_N), so that each output's table is
+    checked with the other output loaded differently."""
     lib = ctx.libs[corner.name]
     lc = lib.cell(cell.name)
     model = ctx.model[(cell.name, corner.name)]
@@ -846,10 +862,12 @@ def clock_bench(ctx: Ctx, cell: Cell, corner):
     o0 = cell.outputs[0]
     idx = arc_indices(lib, lc, r.clk, o0)
     drive = drive_of(cell.name)
-    for label, how, slew, lk in (("P1", "ideal", mid(idx["slew"], 1), (1, 3)),
-                                 ("P2", "driven", mid(idx["slew"], 3), (3, 1)),
-                                 ("P3", "ideal", idx["slew"][-1], None)):
-        loads = {o: mid(idx["load"], lk[k % 2]) if lk else idx["load"][0] for k, o in enumerate(cell.outputs)}
+    limits = limit_loads(lib, lc, cell, idx["load"][-1])
+    for label, how, slew, loads in (
+            ("P1", "ideal", mid(idx["slew"], 1), {o: mid(idx["load"], (1, 3)[k % 2]) for k, o in enumerate(cell.outputs)}),
+            ("P2", "driven", mid(idx["slew"], 3), {o: mid(idx["load"], (3, 1)[k % 2]) for k, o in enumerate(cell.outputs)}),
+            ("P3", "ideal", idx["slew"][-1], {o: idx["load"][0] for o in cell.outputs}),
+            ("P4", "ideal", idx["slew"][-1], limits)):
         fx = ctx.fixture(cell, corner, cell.inputs if how == "driven" else [])
         cs = driver_cap(ctx, corner, slew) if how == "driven" else 0.0
 
@@ -869,7 +887,7 @@ def clock_bench(ctx: Ctx, cell: Cell, corner):
         iq = None
         cur = dict(st.init)
         iq = model.trace(r, [cur])[0]
-        for e, ws, we in st.windows():
+        for k, (e, ws, we) in enumerate(st.windows()):
             before = dict(cur)
             cur = {**cur, e.pin: e.level}
             iq1 = model.step(r, iq, before, cur)
@@ -879,7 +897,7 @@ def clock_bench(ctx: Ctx, cell: Cell, corner):
                      "driver": DRIVER if how == "driven" else "ideal", "related": e.pin,
                      "state_before": before, "state_after": cur, "iq_before": iq, "iq_after": iq1,
                      "kind": kind, "data": cur[r.d], "prelude": e.prelude,
-                     "target_slew": slew, **w})
+                     "target_slew": slew, "edge": k, **w})
             iq = iq1
 
 

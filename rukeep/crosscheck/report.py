@@ -55,14 +55,20 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
          "stimulus (ideal ramps and, for at least one point of every arc, the extracted rk_inv_1 "
          "driving the pin), measurements from the waveforms, and searches.  Points P1 and P2 lie between "
          "the table indices (geometric middles), P3 on the tables' corner of slowest input and lightest "
-         "load; each is compared with the Liberty's own interpolation at the slew the pin really saw.", "",
+         "load, P4 at the slowest input with every output loaded with its max_capacitance; each is compared "
+         "with the Liberty's own interpolation at the slew the pin really saw.", "",
          "## Method", "",
          f"- Points: P1 with ideal ramps at the geometric middles of slew indices 2-3 and load indices 2-3; "
          f"P2 with every input through {M.DRIVER} (its capacitor picked from its slope, calibrated per corner) "
-         "near the middles of indices 4-5; P3 with ideal ramps at the last slew index and the first load index.  "
+         "near the middles of indices 4-5; P3 with ideal ramps at the last slew index and the first load index; "
+         "P4 with ideal ramps at the last slew index and every output loaded with the Liberty's max_capacitance.  "
          "Comb cells " + ", ".join(measured.get("full_comb", [])) + f" at every corner (P1 and P2), every other "
          f"comb cell at {measured.get('main_corner', 'typ')} (P2, every arc and condition); every comb cell at every "
-         "corner at P3; every latch and flip-flop at every corner (P1, P2, P3).",
+         "corner at P3 and P4; every latch and flip-flop at every corner (P1, P2, P3, P4).",
+         "- max_capacitance: each measured arc of an output (every input edge and condition, clock edge, clear / "
+         "preset) puts a line through its output transitions at P3 and P4; where that line reaches the Liberty's "
+         "default_max_transition is the load the arc can drive.  The least over the arcs, at most the tables' last "
+         "load index, is compared with the output's max_capacitance (timing tolerance).",
          "- Latches / flip-flops: which edge captures or closes and which level is transparent are found by a probe "
          "run against four behavioural models; a flip-flop's outputs get different loads (so a table of Q that "
          "depends on Q_N's load shows).  Clock-pin energy with no output and no stored value changing is the "
@@ -114,7 +120,7 @@ def text(measured: dict, checks: list, views: str, build: str, unchecked: dict =
               "change by at most: " + ", ".join(f"{k} {v:.2%}" for k, v in sorted(ch.items())) + ".", ""]
     L += ["## Tolerances and floors", "",
           "A check fails when |Liberty - measured| > max(tolerance x |measured|, floor).", "",
-          f"- timing (delay, transition, constraints, pulse widths): {C.TOL['timing']:.0%}; "
+          f"- timing (delay, transition, constraints, pulse widths, max_capacitance): {C.TOL['timing']:.0%}; "
           f"internal power and capacitance: {C.TOL['power']:.0%}; leakage: {C.TOL['leakage']:.0%}; "
           "senses, timing types, edges, the ff / latch statement, clock-gate attributes: exact.",
           f"- floor for constraints and minimum pulse widths: {C.FLOOR_TIME * 1e12:.0f} ps "

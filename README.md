@@ -121,20 +121,28 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch; for 
   droop, every line in turn), the block's STA (slack >= 0, every corner and side in turn) and the block's
   tap reach (20 um, LU.a / LU.b; the farthest point of a row found exactly, not on the site grid).  Each
   row's test is beside its check (`tests/c7.py` maps them); `build/cases/c-7.md` has every try and its
-  verdict, and a row whose test ran and wrote none fails the run.
+  verdict, and a row whose test ran and wrote none fails the run.  c-8, each output's `max_capacitance`
+  in the committed Liberty files against loads where a simulation of the extracted cell gives a known
+  largest output transition after the slowest ramp: over 3.2 ns, the `max_capacitance` must be below the
+  load; within it, at least 0.95 of it (`tests/test_max_capacitance.py`, `build/cases/c-8.md`; a row that
+  fails is a row of `UNMET.md`).
 - The independent check (`rukeep/crosscheck/`, in `make test`): every Liberty entry type at every corner
   on at least two cells that carry it (all four latches / flip-flops for the sequential types), every cell's
   main arc, leakage and pin capacitance, re-measured between the table indices with its own decks, stimulus
   (ideal ramps, and the extracted rk_inv_1 driving every input at a second point) and measurement, and at
-  the tables' corner of slowest input and lightest load (every combinational cell and every latch /
-  flip-flop at every corner), each run on a largest time step of at most an eighth of every input and
-  output edge it measures; timing
+  the tables' corner of slowest input and lightest load and, after the same slowest ramp, with every
+  output loaded with its `max_capacitance` (every combinational cell and every latch / flip-flop at every
+  corner), each run on a largest time step of at most an eighth of every input and output edge it
+  measures.  An output's `max_capacitance` is held to the least load over its measured arcs at which the
+  output transition after the slowest ramp reaches the Liberty's `default_max_transition` (each arc's
+  transitions at the two loads placed on a line), at most the tables' last load; timing
   10 % (delays: or 0.2 % of the input slew, 6.4 ps after a 3.2 ns ramp), power and capacitance 15 %,
   leakage 30 %, senses / edges / timing types exact (floors in
   `reports/crosscheck.md`).  It also re-measures one figure of each kind in `reports/ppa.md`, `leakage.md`,
   `memory.md` and `adder.md` (`rukeep/crosscheck/reports.py`).  Damaged Liberty and report copies (x2,
   rise / fall swapped, sense flipped, edges, setup / hold swapped, leakage states swapped, easy-data pulse
-  width, min for max, just past each tolerance on both sides) must fail it.  What it still finds is a row of
+  width, min for max, a `max_capacitance` that is the greatest over the arcs or the last load of a cell
+  that cannot drive it, just past each tolerance on both sides) must fail it.  What it still finds is a row of
   `UNMET.md`, which `.ci/run` prints at the end; a fault without its row, or a row whose check passes, fails.
 - Verilog delays come from the Liberty, through SDF: the `specify` paths of `views/rukeep.v` name the
   Liberty's arcs with zero delays, as the kit's models do, and OpenSTA (`write_sdf`) writes the delays
