@@ -400,6 +400,24 @@ def test_damaged_max_capacitance_at_the_last_load_fails(measured, views, corner)
     assert [c for c in f if c["entry"] == "max_capacitance"][0]["ratio"] > 1 + compare.TOL["timing"]
 
 
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_every_output_max_capacitance_checked(views, checks, corner):
+    """Every output pin with max_capacitance in the committed Liberty has its check at every corner."""
+    want = {(c, p) for c, p, _, _ in _output_pins(Lib(views[corner]))}
+    got = {(c["cell"], c["label"].split()[0]) for c in checks if c["entry"] == "max_capacitance"
+           and c["corner"] == corner and "ratio" in c}
+    assert len(want) >= 28 and want == got, (sorted(want - got), sorted(got - want))
+
+
+def test_an_output_without_its_p4_runs_is_a_fault(measured, views):
+    """rk_inv_1's P4 runs at typ left out of the measurement: its Y is a max_capacitance fault, not
+    a pin without a check."""
+    m2 = {**measured, "points": [p for p in measured["points"] if not (
+        p.get("cell") == "rk_inv_1" and p.get("corner") == "typ" and p.get("point") == "P4")]}
+    f = [c for c in compare.faults(compare.compare({"typ": views["typ"]}, m2)) if c["entry"] == "max_capacitance"]
+    assert [(c["cell"], c["label"], c["why"]) for c in f] == [("rk_inv_1", "Y", "no arc of this output measured at P3 and P4")]
+
+
 def _max_cap_check(checks, corner, cell):
     return [c for c in find(checks, corner=corner, cell=cell, entry="max_capacitance") if "ratio" in c][0]
 

@@ -149,6 +149,44 @@ def test_a_pin_without_max_capacitance_is_an_error_naming_it(libs):
         max_capacitance(libs["slow"], "rk_nor3_1", "A")
 
 
+# --------------------------------------------------------------------------- the limit it is judged by
+def limit_faults(lib) -> list:
+    """What in a parsed Liberty disagrees with the spec's max transition, by which every
+    max_capacitance is judged: default_max_transition, each input pin's max_transition, and the
+    slowest input of every delay and transition table (the ramp the limit is found after)."""
+    out = []
+    v = lib.attrs.get("default_max_transition")
+    if v is None or float(v) != MAX_TR:
+        out.append(f"default_max_transition {v}, not {MAX_TR:g}")
+    for c in lib.sub("cell"):
+        for p in c.sub("pin"):
+            if p.attrs.get("direction") == "input" and float(p.attrs.get("max_transition", MAX_TR)) != MAX_TR:
+                out.append(f"{c.args[0]} {p.args[0]}: max_transition {p.attrs['max_transition']}, not {MAX_TR:g}")
+            for t in p.sub("timing"):
+                for g in t.groups:
+                    if g.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        slews = liberty.table(g, lib)[0]
+                        if slews and slews[-1] != MAX_TR:
+                            out.append(f"{c.args[0]} {p.args[0]} {g.kind} of {t.attrs.get('related_pin')}: "
+                                       f"slowest input {slews[-1]:g} ns, not {MAX_TR:g}")
+    return out
+
+
+@pytest.mark.parametrize("corner", list(corners.SIGNOFF))
+def test_liberty_limits_are_the_specs(libs, corner):
+    assert limit_faults(libs[corner]) == []
+
+
+def test_limit_check_catches_one_changed_limit():
+    t = _text("slow")
+    assert limit_faults(liberty.parse_liberty(t.replace("default_max_transition : 3.2;",
+                                                        "default_max_transition : 3.3;"))) == \
+        ["default_max_transition 3.3, not 3.2"]
+    i = t.index("max_transition : 3.2;", t.index("cell (rk_nor3_1)"))
+    one = t[:i] + "max_transition : 1.6;" + t[i + len("max_transition : 3.2;"):]
+    assert limit_faults(liberty.parse_liberty(one)) == ["rk_nor3_1 A: max_transition 1.6, not 3.2"]
+
+
 # --------------------------------------------------------------------------- the writer's rule
 LOADS = [0.01, 0.05, 0.1, 0.2]
 

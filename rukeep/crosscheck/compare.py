@@ -608,6 +608,9 @@ def _max_capacitance(chk, lib, lc, name, cn, cp):
             where = f"{p['related']} {p['pin_dir']} -> {o} {r['dir']}" + \
                 ("".join(f" {'' if v else '!'}{k}" for k, v in sorted((p.get("side") or {}).items())))
             limits.setdefault(o, []).append((r3["load"], r3["transition"], r["load"], r["transition"], where))
+    timed = {t["pin"] for t in lib.timings(lc) if any(k.endswith("_transition") for k in t["tables"])}
+    for o in sorted(timed - set(limits)):
+        chk.fault(name, cn, "max_capacitance", o, "no arc of this output measured at P3 and P4")
     for o, rows in sorted(limits.items()):
         label = f"{o} ({len(rows)} arcs, P3 and P4)"
         v = pins[o].attrs.get("max_capacitance") if o in pins else None
