@@ -18,7 +18,6 @@ from test_liberty import FLOOR_NS, TOL, within
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "cases" / "c-1"
-OUT = ROOT / "build" / "cases" / "c-1.md"
 UNMET = ROOT / "UNMET.md"
 # the case's rule: within 10 % of the expected value or within 2 ps, whichever is larger: the same
 # judge as the arc re-simulation's (test_liberty.within, TOL, FLOOR_NS)
@@ -95,9 +94,9 @@ def table(vs: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-def unmet_rows(text: str) -> set:
-    """Row numbers of the UNMET.md rows of case c-1."""
-    return {int(m.group(1)) for m in re.finditer(r"^\|\s*case c-1 row (\d+):", text, re.M)}
+def unmet_rows(text: str, case: str = "c-1") -> set:
+    """Row numbers of the UNMET.md rows of a case (`| case c-1 row N: ...`)."""
+    return {int(m.group(1)) for m in re.finditer(rf"^\|\s*case {re.escape(case)} row (\d+):", text, re.M)}
 
 
 def unlisted_and_met(vs: list, listed: set) -> tuple:
@@ -111,17 +110,26 @@ def typ_liberty():
     return liberty.parse_liberty(liberty.lib_path(corners.SIGNOFF["typ"], ROOT / "views").read_text())
 
 
+def check_case(case: str, vs: list, body: str, n_rows: int, describe_miss) -> None:
+    """A case's verdicts [(row number, row, value, met)]: its table `body` written to
+    build/cases/<case>.md (which .ci/run prints); every row judged, every miss a row of UNMET.md
+    (describe_miss(k, row, value) names it), every met row not."""
+    out = ROOT / "build" / "cases" / f"{case}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(body)
+    print(body)
+    assert len(vs) == n_rows > 0
+    unlisted, met = unlisted_and_met(vs, unmet_rows(UNMET.read_text(), case))
+    assert not unlisted, f"rows of case {case} that fail and are not in UNMET.md: " + "; ".join(
+        describe_miss(k, r, v) for k, r, v, ok in vs if k in unlisted)
+    assert not met, f"rows of case {case} in UNMET.md that are met (or not in the case): remove them: {met}"
+
+
 def test_case_rows_against_committed_liberty(typ_liberty):
     """Every row judged and listed; every miss is a row of UNMET.md, every met row is not."""
     vs = verdicts(typ_liberty)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    OUT.write_text(table(vs))
-    print(table(vs))
-    assert len(vs) == len(rows()) > 0
-    unlisted, met = unlisted_and_met(vs, unmet_rows(UNMET.read_text()))
-    assert not unlisted, "rows of case c-1 that fail and are not in UNMET.md: " + "; ".join(
-        f"{describe(k, r)}: Liberty {v:.4f}, expected {r['expected_ns']}" for k, r, v, ok in vs if k in unlisted)
-    assert not met, f"rows of case c-1 in UNMET.md that are met (or not in the case): remove them: {met}"
+    check_case("c-1", vs, table(vs), len(rows()),
+               lambda k, r, v: f"{describe(k, r)}: Liberty {v:.4f}, expected {r['expected_ns']}")
 
 
 # --------------------------------------------------------------------------- the judge, just past its limits

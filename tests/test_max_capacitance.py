@@ -21,9 +21,10 @@ import pytest
 from rukeep import corners, liberty
 from rukeep.crosscheck import compare
 
+from test_known_points import check_case, unlisted_and_met, unmet_rows
+
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "fixtures" / "cases" / "c-8"
-OUT = ROOT / "build" / "cases" / "c-8.md"
 UNMET = ROOT / "UNMET.md"
 SPEC = tomllib.loads((ROOT / "tests" / "fixtures" / "spec" / "signoff.toml").read_text())
 MAX_TR = SPEC["limits"]["max_transition_ns"]
@@ -72,15 +73,6 @@ def table(vs: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-def unmet_rows(text: str) -> set:
-    return {int(m.group(1)) for m in re.finditer(r"^\|\s*case c-8 row (\d+):", text, re.M)}
-
-
-def unlisted_and_met(vs: list, listed: set) -> tuple:
-    failing = {k for k, _, _, ok in vs if not ok}
-    return sorted(failing - listed), sorted(listed - failing)
-
-
 def _text(corner: str) -> str:
     return liberty.lib_path(corners.SIGNOFF[corner], ROOT / "views").read_text()
 
@@ -105,16 +97,11 @@ def with_max_capacitance(text: str, cell: str, pin: str, value: float) -> str:
 
 # --------------------------------------------------------------------------- the case
 def test_case_rows_against_committed_liberty(libs):
+    """Every row judged and listed; every miss is a row of UNMET.md, every met row is not."""
     vs = verdicts(libs)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    OUT.write_text(table(vs))
-    print(table(vs))
-    assert len(vs) == len(rows()) > 0
-    unlisted, met = unlisted_and_met(vs, unmet_rows(UNMET.read_text()))
-    assert not unlisted, "rows of case c-8 that fail and are not in UNMET.md: " + "; ".join(
-        f"row {k}: {r['cell']} {r['output']} at {r['corner']}: max_capacitance {m:g} pF, but "
-        f"{r['largest_transition_ns']} ns at {r['load_pF']} pF" for k, r, m, ok in vs if k in unlisted)
-    assert not met, f"rows of case c-8 in UNMET.md that are met (or not in the case): remove them: {met}"
+    check_case("c-8", vs, table(vs), len(rows()),
+               lambda k, r, m: f"row {k}: {r['cell']} {r['output']} at {r['corner']}: max_capacitance {m:g} pF, "
+                               f"but {r['largest_transition_ns']} ns at {r['load_pF']} pF")
 
 
 @pytest.mark.parametrize("value,fail", [(0.2, {2, 3}), (0.04, {1})], ids=["greatest", "too-small"])
@@ -141,7 +128,7 @@ def test_unmet_list_catches_an_unlisted_miss_and_a_listed_met_row():
     assert unlisted_and_met(vs, {2}) == ([], [])
     assert unlisted_and_met(vs, set()) == ([2], [])
     assert unlisted_and_met(vs, {1, 2}) == ([], [1])
-    assert unmet_rows("| case c-8 row 2: x | y | z | 41 |\n| case c-1 row 3: x | y | z | 1 |\n") == {2}
+    assert unmet_rows("| case c-8 row 2: x | y | z | 41 |\n| case c-1 row 3: x | y | z | 1 |\n", "c-8") == {2}
 
 
 def test_a_pin_without_max_capacitance_is_an_error_naming_it(libs):
