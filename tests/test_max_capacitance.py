@@ -172,6 +172,11 @@ def test_limit_check_catches_one_changed_limit():
     i = t.index("max_transition : 3.2;", t.index("cell (rk_nor3_1)"))
     one = t[:i] + "max_transition : 1.6;" + t[i + len("max_transition : 3.2;"):]
     assert limit_faults(liberty.parse_liberty(one)) == ["rk_nor3_1 A: max_transition 1.6, not 3.2"]
+    # the drive-2 delay template's slowest input: every table of the drive-2 cells, and only those
+    i = t.index("3.2", t.index("lu_table_template (delay_7x7_x2)"))
+    f = limit_faults(liberty.parse_liberty(t[:i] + "3.1" + t[i + 3:]))
+    users = {c for c in re.findall(r"cell \((rk_\w+_2)\)", t) if not c.startswith("rk_fill")}   # fill: no tables
+    assert f and all("slowest input 3.1 ns" in x for x in f) and {x.split()[0] for x in f} == users, (f[:3], users)
 
 
 # --------------------------------------------------------------------------- the writer's rule
