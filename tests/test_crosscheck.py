@@ -409,6 +409,25 @@ def test_every_output_max_capacitance_checked(views, checks, corner):
     assert len(want) >= 28 and want == got, (sorted(want - got), sorted(got - want))
 
 
+def test_max_capacitance_faults_what_it_cannot_judge(measured, views):
+    """An output without max_capacitance, a Liberty without default_max_transition, and a P4 run
+    at no more than the first load index are each a max_capacitance fault naming the pin."""
+    import copy
+    t = views["slow"]
+    s, e = pin_span(t, "rk_nor3_1", "Y")
+    one = t[:s] + re.sub(r"\s*max_capacitance : [^;]*;", "", t[s:e], count=1) + t[e:]
+    f = [c for c in compare.faults(run(measured, views, "slow", one)) if c["entry"] == "max_capacitance"]
+    assert [(c["cell"], c["why"]) for c in f] == [("rk_nor3_1", "an output with timing arcs and no max_capacitance")]
+    none = re.sub(r"\n\s*default_max_transition : [^;]*;", "", t, count=1)
+    f = [c for c in compare.faults(run(measured, views, "slow", none)) if c["entry"] == "max_capacitance"]
+    assert len(f) == 28 and {c["why"] for c in f} == {"no default_max_transition to judge it by"}
+    m2 = copy.deepcopy(measured)
+    q, p = _p4_arcs(m2, "slow", "rk_inv_1", "Y")[0]
+    p["outputs"]["Y"]["load"] = q["outputs"]["Y"]["load"]
+    f = [c for c in compare.faults(compare.compare({"slow": t}, m2)) if c["entry"] == "max_capacitance"]
+    assert [c["cell"] for c in f] == ["rk_inv_1"] and "not above the first load index" in f[0]["why"]
+
+
 def test_an_output_without_its_p4_runs_is_a_fault(measured, views):
     """rk_inv_1's P4 runs at typ left out of the measurement: its Y is a max_capacitance fault, not
     a pin without a check."""
@@ -450,13 +469,8 @@ def test_max_capacitance_just_past_the_tolerance(measured, views, checks, corner
 
 def _p4_arcs(measured, corner, cell, pin):
     """[(P3 point, P4 point)] of the cell's measured arcs at a corner in which the pin switched."""
-    pts = [p for p in measured["points"] if p.get("cell") == cell and p.get("corner") == corner
-           and p["bench"] in ("comb", "clock") and p.get("point") in ("P3", "P4") and not p.get("prelude")
-           and p["kind"] in ("combinational", "edge", "control")]
-    key = lambda p: (p["bench"], p["related"], tuple(sorted((p.get("side") or {}).items())), p["edge"])
-    p3 = {key(p): p for p in pts if p["point"] == "P3"}
-    return [(p3[key(p)], p) for p in pts if p["point"] == "P4" and key(p) in p3
-            and p["outputs"][pin]["dir"] and p["outputs"][pin].get("transition")]
+    cp = [p for p in measured["points"] if p.get("cell") == cell and p.get("corner") == corner]
+    return [(q, p) for q, p in compare.p3_p4_pairs(cp) if p["outputs"][pin]["dir"] and p["outputs"][pin].get("transition")]
 
 
 @pytest.mark.parametrize("corner,cell", MAX_CAP_PINS[:3], ids=[f"{c}-{n}" for c, n in MAX_CAP_PINS[:3]])

@@ -586,21 +586,25 @@ def _last_load(lib: Lib, lc, out: str) -> float:
     return max(loads, default=0.0) * lib.cap
 
 
-def _max_capacitance(chk, lib, lc, name, cn, cp):
-    """Each output's max_capacitance against the load its measured arcs can drive (module doc)."""
+def p3_p4_pairs(cp: list) -> list:
+    """[(P3 point, P4 point)] of the same edge of the same run (bench, pin, condition, edge number)
+    among one cell's measured points at one corner: its arcs at the first load index and at the
+    Liberty's max_capacitance."""
     arcs = [p for p in cp if p["bench"] in ("comb", "clock") and p["kind"] in ("combinational", "edge", "control")
             and not p.get("prelude") and p["point"] in ("P3", "P4")]
-    if not arcs:
-        return
     key = lambda p: (p["bench"], p["related"], tuple(sorted((p.get("side") or {}).items())), p["edge"])
     p3 = {key(p): p for p in arcs if p["point"] == "P3"}
+    return [(p3[key(p)], p) for p in arcs if p["point"] == "P4" and key(p) in p3]
+
+
+def _max_capacitance(chk, lib, lc, name, cn, cp):
+    """Each output's max_capacitance against the load its measured arcs can drive (module doc)."""
+    if not any(p.get("point") in ("P3", "P4") for p in cp):
+        return
     mt = lib.attr("default_max_transition")
     pins = lib.pins(lc)
     limits = {}
-    for p in arcs:
-        q = p3.get(key(p)) if p["point"] == "P4" else None
-        if q is None:
-            continue
+    for q, p in p3_p4_pairs(cp):
         for o, r in p["outputs"].items():
             r3 = q["outputs"].get(o, {})
             if not (r["dir"] and r3.get("dir") == r["dir"] and r.get("transition") and r3.get("transition")):
