@@ -36,7 +36,10 @@ Checks:
   sim        Icarus: the routed netlist with views/rukeep.v passes block/tb at each sign-off
              corner, with that corner's SDF annotated (OpenSTA: the Liberty's delays at the
              routed slews and loads, and the wires' from the parasitics; rukeep.sdf); the
-             testbench drives and reads the bus as the spec's SDC states
+             testbench drives and reads the bus as the spec's SDC states.  The SDF writer's
+             script must read the corner's Liberty and parasitics (rukeep.sta_setup), and the
+             SDF must carry that corner's delays: its header and every IOPATH against the
+             corner's Liberty (rukeep.sdfcheck, from an OpenSTA run of the check's own)
   drc        the kit's run_drc.py (--no_density, full deck, flat mode) on the merged GDS: 0
   lvs        the kit's run_lvs.py --run_mode=deep: merged GDS against write_cdl + the
              library CDL, judged from the .lvsdb (rukeep.lvs.read_lvsdb)
@@ -66,6 +69,8 @@ from . import lvs as LVS
 from . import platform as PF
 from . import row as R
 from . import sdf as SDF
+from . import sdfcheck as SC
+from .libread import LibertyError, parse_liberty
 from .library import BUILD, ROOT, cell_names
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -337,10 +342,11 @@ def sta_script(fl: Flow, corner: str, vcd: Path | None, sdc: Path | None = None,
     return "\n".join(L) + "\n"
 
 
-def sta_read(fl: Flow, corner: str, sdc: Path | None, out: Path) -> list:
-    """The STA's first lines at one corner: that corner's Liberty, the routed block, the SDC,
-    parasitics extracted with the corner's OpenRCX rules (written to <out>/<corner>.spef and read)."""
-    lib = fl.views / CORNERS[corner]
+def sta_read(fl: Flow, corner: str, sdc: Path | None, out: Path, liberty: Path | None = None) -> list:
+    """The STA's first lines at one corner: that corner's Liberty (or `liberty`: a planted fault,
+    in the tests), the routed block, the SDC, parasitics extracted with the corner's OpenRCX rules
+    (written to <out>/<corner>.spef and read)."""
+    lib = liberty or fl.views / CORNERS[corner]
     spef = out / f"{corner}.spef"
     return [f"puts \"rukeep-sta liberty {lib}\"",
             f"read_liberty {{{lib}}}",
@@ -354,16 +360,48 @@ def sta_read(fl: Flow, corner: str, sdc: Path | None, out: Path) -> list:
             f"read_spef {{{spef}}}"]
 
 
-def write_block_sdf(fl: Flow, corner: str, label: str = "sdf") -> Path:
+def sdf_script(fl: Flow, corner: str, out: Path, liberty: Path | None = None) -> str:
+    """OpenSTA's script for the routed block's SDF at one corner (<out>/<corner>.sdf): what the
+    STA reads (sta_read; `liberty` in place of the corner's: a planted fault, in the tests), then
+    write_sdf (rukeep.sdf.write_sdf_lines)."""
+    return "\n".join(sta_read(fl, corner, None, out, liberty) + SDF.write_sdf_lines(out / f"{corner}.sdf")
+                     + ["exit", ""])
+
+
+def sdf_setup_faults(fl: Flow, corner: str, script: str) -> list:
+    """The SDF script's Liberty and parasitics against the spec's for the corner
+    (rukeep.sta_setup.corner_differences; the script reports nothing, it writes the SDF)."""
+    try:
+        st = SETUP.read_state(script, fl.design.ports(), fl.design.sdc)
+        diffs = SETUP.corner_differences(SETUP.load_spec(fl.top), corner, st)
+    except SETUP.SetupError as e:
+        return [str(e)]
+    return [f"{item}: {text}" for item, text in diffs if item != "report"]
+
+
+def write_block_sdf(fl: Flow, corner: str, label: str = "sdf", liberty: Path | None = None) -> Path:
     """The routed block's SDF at one sign-off corner (<work>/<label>/<corner>.sdf): OpenSTA reads
-    what the STA reads (sta_read) and writes each instance's delays from the corner's Liberty at
-    the slews and loads of the routed parasitics, and each wire's (rukeep.sdf.write_sdf_lines)."""
+    what the STA reads and writes each instance's delays from the corner's Liberty at the slews
+    and loads of the routed parasitics, and each wire's (sdf_script; `liberty` in place of the
+    corner's: a planted fault, in the tests).  A script whose Liberty or parasitics are not the
+    corner's is refused (sdf_setup_faults)."""
     d = fl.work / label
     d.mkdir(parents=True, exist_ok=True)
+    script = sdf_script(fl, corner, d, liberty)
+    bad = sdf_setup_faults(fl, corner, script)
+    if bad:
+        raise BlockError(f"sdf {corner}: the script's set-up is not the spec's for {corner}: {'; '.join(bad)}")
+    return run_sdf_script(d, corner, script)
+
+
+def run_sdf_script(d: Path, corner: str, script: str) -> Path:
+    """Run an SDF script in folder d (<d>/<corner>.tcl, .log) and give its SDF <d>/<corner>.sdf with
+    the header Icarus reads (rukeep.sdf.fix_header): write_block_sdf's, after its set-up check;
+    the tests run planted scripts through it."""
     sdf = d / f"{corner}.sdf"
     sdf.unlink(missing_ok=True)
     tcl = d / f"{corner}.tcl"
-    tcl.write_text("\n".join(sta_read(fl, corner, None, d) + SDF.write_sdf_lines(sdf) + ["exit", ""]))
+    tcl.write_text(script)
     p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                  timeout=TIMEOUT)
     out = p.stdout + p.stderr
@@ -377,6 +415,67 @@ def write_block_sdf(fl: Flow, corner: str, label: str = "sdf") -> Path:
     except SDF.SdfError as e:
         raise BlockError(f"sdf {corner}: {e}") from e
     return sdf
+
+
+def sdf_check_script(fl: Flow, corner: str, out: Path) -> str:
+    """The OpenSTA run of the SDF check (rukeep.sdfcheck) at one corner, written apart from
+    sta_read so that a fault there cannot reach it: the Liberty it checks against
+    (rukeep.sdf.liberty_path: the spec's corner), the routed block, its SDC, parasitics extracted
+    with the corner's RC rules (<out>/<corner>.spef), the SDF writer's analysis settings; then it
+    lists the libraries read, every instance and its master, every instance pin's direction, max
+    and min slews and net, and the output ports."""
+    spef = out / f"{corner}.spef"
+    return "\n".join([
+        f"read_liberty {{{SDF.liberty_path(corner, fl.views)}}}",
+        f"read_db {{{fl.results / '6_final.odb'}}}",
+        f"read_sdc {{{fl.design.sdc}}}",
+        "set_propagated_clock [all_clocks]",
+        "define_process_corner -ext_model_index 0 X",
+        f"extract_parasitics -ext_model_file {{{kit.rcx_rules(corners.SIGNOFF[corner].rc)}}}",
+        f"write_spef {{{spef}}}",
+        f"read_spef {{{spef}}}",
+        *SDF.WRITE_SDF,
+        'foreach l [get_libs *] { puts "rk-lib [get_name $l]" }',
+        "foreach c [get_cells *] {",
+        '  puts "rk-cell [get_full_name $c] [get_property $c ref_name]"',
+        "  foreach p [get_pins -of_objects $c] {",
+        '    set nn "-"',
+        "    set n [get_nets -quiet -of_objects $p]",
+        '    if {[llength $n] == 1 && $n ne "NULL"} { set nn [get_full_name $n] }',
+        '    puts "rk-pin [get_full_name $p] [get_property $p direction] [get_property $p slew_max_rise] '
+        '[get_property $p slew_max_fall] [get_property $p slew_min_rise] [get_property $p slew_min_fall] $nn"',
+        "  }",
+        "}",
+        'foreach p [all_outputs] { puts "rk-port [get_full_name $p]" }',
+        "exit", ""])
+
+
+def sdf_check(fl: Flow, corner: str, sdf: Path, label: str = "sdf_check") -> dict:
+    """The routed block's SDF of one corner against that corner's Liberty (rukeep.sdfcheck.check,
+    with sdf_check_script's listing and SPEF, and the spec's output load); every fault is in
+    <work>/<label>/<corner>.faults.  {'values', 'instances', 'worst', 'faults', 'errors'}."""
+    d = fl.work / label
+    d.mkdir(parents=True, exist_ok=True)
+    tcl = d / f"{corner}.tcl"
+    tcl.write_text(sdf_check_script(fl, corner, d))
+    p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                 timeout=TIMEOUT)
+    out = p.stdout + p.stderr
+    log = d / f"{corner}.log"
+    log.write_text(out)
+    bad = [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)]
+    try:
+        if p.returncode != 0 or bad:
+            raise SC.SdfCheckError(f"its OpenSTA run failed: {(bad or out.splitlines()[-1:] or ['no output'])[0]}; "
+                                   f"see {log}")
+        lib = parse_liberty(SDF.liberty_path(corner, fl.views).read_text())
+        load = float(SETUP.load_spec(fl.top).sdc["output_load_pf"])
+        r = SC.check(Path(sdf).read_text(), corner, lib, SC.listing(out), (d / f"{corner}.spef").read_text(), load)
+    except (SC.SdfCheckError, LibertyError, SETUP.SetupError, SDF.SdfError, OSError, KeyError) as e:
+        r = {"values": 0, "instances": 0, "worst": None, "faults": [str(e)],
+             "errors": [f"the {corner} SDF could not be checked: {e}"]}
+    (d / f"{corner}.faults").write_text("".join(f"{t}\n" for t in r["faults"]))
+    return r
 
 
 def setup_differences(design: Design, sdc: Path | None = None, spec: Path = SETUP.SPEC,
@@ -499,7 +598,8 @@ def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim", corner: 
              sdf: Path | None = None) -> dict:
     """The routed netlist with the views' Verilog models through block/tb, driven and read as the
     spec's SDC states (tb_defines), with the corner's SDF annotated (write_block_sdf, or `sdf`;
-    rukeep.sdf.for_icarus makes the copies Icarus reads); any SDF error of Icarus fails it.
+    rukeep.sdf.for_icarus makes the copies Icarus reads); any SDF error of Icarus fails it, and so
+    does an SDF that does not carry the corner's delays (sdf_check, on the SDF annotated).
     VCD of the activity for power."""
     d = fl.work / label / corner
     d.mkdir(parents=True, exist_ok=True)
@@ -511,6 +611,7 @@ def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim", corner: 
         return {"pass": False, "errors": [f"{label} {corner}: {fl.top} has no testbench {fl.design.tb}"]}
     try:
         sdf = sdf or write_block_sdf(fl, corner, label=f"{label}_sdf")
+        chk = sdf_check(fl, corner, sdf, label=f"{label}_sdf_check")
         dirs = {n: dict(SDF.cell_pins([n]).get(n, [])) for n in cell_names()}
         net_text, sdf_texts, annot = SDF.for_icarus(Path(netlist).read_text(), {corner: Path(sdf).read_text()}, dirs)
     except (BlockError, SDF.SdfError) as e:
@@ -522,14 +623,17 @@ def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim", corner: 
     p = jobs.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
     if p.returncode != 0:
         return {"pass": False, "errors": [f"{label} {corner}: iverilog failed: "
-                                          f"{SDF.compile_log(p.stdout + p.stderr)[-800:]}"]}
+                                          f"{SDF.compile_log(p.stdout + p.stderr)[-800:]}"]
+                + [f"{label} {corner}: {e}" for e in chk["errors"]]}
     p = jobs.run(["vvp", "-n", str(binf), f"+vcd={vcd}"], capture_output=True, text=True, timeout=TIMEOUT)
     out = p.stdout + p.stderr
     (d / "tb.log").write_text(out)
     m = re.search(r"TB PASS (\d+) checks", out)
     probs = SDF.icarus_problems(out)
-    res = {"pass": bool(m) and not probs, "checks": int(m.group(1)) if m else None, "vcd": str(vcd),
-           "sdf": str(sdf), "annotation": annot, "seconds": round(time.time() - t0, 1), "errors": []}
+    res = {"pass": bool(m) and not probs and not chk["errors"], "checks": int(m.group(1)) if m else None,
+           "vcd": str(vcd), "sdf": str(sdf), "annotation": annot, "seconds": round(time.time() - t0, 1),
+           "sdf_check": {k: chk[k] for k in ("values", "instances", "worst")},
+           "errors": [f"{label} {corner}: {e}" for e in chk["errors"]]}
     if probs:
         res["errors"].append(f"{label} {corner}: Icarus could not annotate {sdf}: {probs[0]} "
                              f"({len(probs)} such lines; see {d / 'tb.log'})")

@@ -1,6 +1,6 @@
 """Reading Liberty files (ours and the kit's): a small parser of groups, simple and
 complex attributes; tables with their indices; bilinear interpolation as an STA tool
-does it; the combinational arcs of a cell.  Imports nothing of the characteriser, so
+does it; the delay arcs of a cell and the edges each allows.  Imports nothing of the characteriser, so
 the independent check (rukeep.crosscheck) can read the views with it."""
 from __future__ import annotations
 
@@ -144,3 +144,21 @@ def cell_arcs(lib: Group, cell: str, types: tuple = ("combinational",)) -> list:
                         "tables": {g.kind: table(g, lib) for g in tg.groups},
                         "power": pw.get((rp, wh)) or pw.get((rp, None)) or {}})
     return out
+
+
+# the timing types of a delay arc (an SDF IOPATH carries each); the others are constraints
+DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+
+
+def arc_allows(arc: dict, in_edge: str, out_edge: str) -> bool:
+    """Whether an input edge and an output edge are this arc's (its type and its sense)."""
+    typ, sense = arc["type"], arc["sense"]
+    if typ == "rising_edge" and in_edge != "rise" or typ == "falling_edge" and in_edge != "fall":
+        return False
+    if typ == "clear" and out_edge != "fall" or typ == "preset" and out_edge != "rise":
+        return False
+    if sense == "positive_unate":
+        return in_edge == out_edge
+    if sense == "negative_unate":
+        return in_edge != out_edge
+    return True

@@ -42,7 +42,8 @@ from pathlib import Path
 
 from . import corners, jobs
 from . import verilog as V
-from .libread import bilinear, cell_arcs, parse_liberty
+from .libread import DELAY_TYPES, arc_allows, bilinear, cell_arcs, parse_liberty
+from .sdfcheck import unescape
 from .library import BUILD, CELLS_DIR, ROOT
 
 VIEWS = ROOT / "views"
@@ -190,10 +191,6 @@ def _plain(name: str) -> str:
     return name[1:].strip() if name.startswith("\\") else re.sub(r"\s+", "", name)
 
 
-def _unescape_sdf(name: str) -> str:
-    return re.sub(r"\\(.)", r"\1", name)
-
-
 def for_icarus(netlist: str, sdf_texts: dict, directions: dict) -> tuple:
     """(netlist, {key: sdf}, summary): a copy of a routed netlist and its SDFs that Icarus reads.
     Escaped instance names become plain identifiers (rk_sim_<name, \\W as _>), the same in both
@@ -221,14 +218,14 @@ def for_icarus(netlist: str, sdf_texts: dict, directions: dict) -> tuple:
                 inout_nets.add(net)
 
     def end_net(end: str) -> str:
-        end = _unescape_sdf(end)
+        end = unescape(end)
         if "/" in end:
             inst, pin = end.rsplit("/", 1)
             return pin_net.get((inst, pin), end)
         return end
 
     def rename(end: str) -> str:
-        raw = _unescape_sdf(end)
+        raw = unescape(end)
         if "/" in raw:
             inst, pin = raw.rsplit("/", 1)
             return f"{new.get(inst, inst)}/{pin}" if inst in new else end
@@ -364,29 +361,12 @@ def simulate(pins: dict, sdf: Path | None, work: Path) -> list:
 # ---------------------------------------------------------------------------
 # the Liberty's values
 
-DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
-
-
 def liberty_arcs(lib, cell: str) -> list:
     """The cell's delay arcs without `when` (the ones an SDF's unconditional IOPATH carries):
     rukeep.libread.cell_arcs of DELAY_TYPES."""
     if not lib.sub("cell", cell):
         raise SdfError(f"{cell}: not in the Liberty")
     return [a for a in cell_arcs(lib, cell, DELAY_TYPES) if not a["when"]]
-
-
-def arc_allows(arc: dict, in_edge: str, out_edge: str) -> bool:
-    """Whether an input edge and an output edge are this arc's (its type and its sense)."""
-    typ, sense = arc["type"], arc["sense"]
-    if typ == "rising_edge" and in_edge != "rise" or typ == "falling_edge" and in_edge != "fall":
-        return False
-    if typ == "clear" and out_edge != "fall" or typ == "preset" and out_edge != "rise":
-        return False
-    if sense == "positive_unate":
-        return in_edge == out_edge
-    if sense == "negative_unate":
-        return in_edge != out_edge
-    return True
 
 
 def expected(arcs: list, ev: dict, transition: float, load: float) -> tuple:
