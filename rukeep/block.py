@@ -632,7 +632,7 @@ def gate_sim(fl: Flow, netlist: Path | None = None, label: str = "sim", corner: 
     probs = SDF.icarus_problems(out)
     res = {"pass": bool(m) and not probs and not chk["errors"], "checks": int(m.group(1)) if m else None,
            "vcd": str(vcd), "sdf": str(sdf), "annotation": annot, "seconds": round(time.time() - t0, 1),
-           "sdf_check": {k: chk[k] for k in ("values", "instances", "worst")},
+           "sdf_check": {k: chk[k] for k in ("values", "instances", "worst", "faults")},
            "errors": [f"{label} {corner}: {e}" for e in chk["errors"]]}
     if probs:
         res["errors"].append(f"{label} {corner}: Icarus could not annotate {sdf}: {probs[0]} "
@@ -1058,8 +1058,14 @@ def report_text(res: dict) -> str:
         a = r.get("annotation") or {}
         left = (f"; {a['interconnect_left_out']} of {a['interconnect']} wire delays left out (nets with an inout pin, "
                 f"at most {a['left_out_max_ns']:.3f} ns)") if a.get("interconnect_left_out") else ""
+        chk = r.get("sdf_check") or {}
+        held = (f"; its header and all {chk['values']} IOPATH values of {chk['instances']} instances checked against "
+                f"the {c} Liberty, within {100 * SC.TOL:g} % or {SC.TOL_NS * 1e3:g} ps: "
+                f"{len(chk.get('faults') or [])} faults, the largest difference "
+                f"{100 * (chk.get('worst') or {}).get('of_tolerance', float('nan')):.0f} % of its tolerance") \
+            if chk.get("values") else "; the SDF not checked against the Liberty"
         L.append(f"| gate-level simulation of the routed netlist (block/tb), the {c} SDF annotated (delays from the "
-                 f"{c} Liberty and parasitics{left}) | {ok(r.get('pass'))}, {r.get('checks', '-')} checks |")
+                 f"{c} Liberty and parasitics{left}{held}) | {ok(r.get('pass'))}, {r.get('checks', '-')} checks |")
     if not s.get("corners"):
         L.append(f"| gate-level simulation of the routed netlist (block/tb) | {ok(s.get('pass'))}, {s.get('checks', '-')} checks |")
     c = res.get("cells", {})
@@ -1136,7 +1142,9 @@ def report_text(res: dict) -> str:
           "  rk_nand3_1, the same flow, routing and LVS checked) routes clean and matches with the good views, and fails",
           "  LVS on views whose LEF has rk_nand3_1's pin A moved by one site; a cell removed from the DEF, a route log",
           "  with violations, a 0.5 ns clock in STA (tests/test_sta_setup.py: the set-up against the spec), a ROM bit flipped in the routed netlist and a Metal2 spacing",
-          "  fault in the merged GDS are each caught by their check."]
+          "  fault in the merged GDS are each caught by their check; an SDF script that reads another corner's",
+          "  Liberty or RC rules is refused, and the slow or the fast SDF written from the typ Liberty fails that",
+          "  corner's simulation alone (case c-9: `build/cases/c-9.md`)."]
     # no wall-clock times here: the report must regenerate byte for byte (the flow's step times are in
     # build/block/results.json; what CI spends per step is in reports/ci.md)
     return "\n".join(L) + "\n"

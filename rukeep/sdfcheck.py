@@ -23,7 +23,7 @@ the SPEF's total capacitance of the net, plus each load pin's capacitance in the
 of its range for the max, the bottom for the min, of the output edge), plus the spec's output
 load at an output port.  OpenSTA delays a driver by the effective capacitance of its RC net, at
 most the total: the SDF's values lie up to a few per cent below the Liberty at the total load
-(measured on rk_aon: 3.8 % at slow, 6.0 % at typ, 7.3 % at fast, on wire-heavy nets), which TOL
+(measured on rk_aon: 3.8 % at slow, 5.6 % at typ, 7.3 % at fast, on wire-heavy nets), which TOL
 covers; the corners lie 30 % and more apart (the slow delays are about 1.6 times the typ ones).
 
 A non-unate arc's IOPATH carries one input edge's delay for each output edge (OpenSTA writes the
@@ -299,9 +299,10 @@ def expected(path: dict, arcs: list, slews: dict, loads: dict | None, edge: str,
 def check(sdf_text: str, corner: str, lib: Group, lst: dict, spef_text: str, output_load: float,
           tol: float = TOL, tol_ns: float = TOL_NS) -> dict:
     """Every item of the module's list for the SDF of `corner`: {'corner', 'values' (IOPATH values
-    compared), 'instances', 'worst' (the largest difference as a
-    fraction of its tolerance, and where), 'faults' (every
-    one, a line each), 'errors' (a few lines that name the corner and count the faults)}."""
+    compared), 'instances', 'worst' (the largest difference as a fraction of its tolerance, and
+    where), 'compared' (each value compared: where, the SDF's, the Liberty's nearest of its
+    `choices`, the difference allowed), 'faults' (every one, a line each), 'errors' (a few lines that name the corner and
+    count the faults)}."""
     if corner not in corners.SIGNOFF:
         raise SdfCheckError(f"corner {corner!r} is not a sign-off corner ({', '.join(corners.SIGNOFF)})")
     kinds = {}
@@ -319,8 +320,8 @@ def check(sdf_text: str, corner: str, lib: Group, lst: dict, spef_text: str, out
                          f"the spec's is {corners.SIGNOFF[corner].lib_name}")
     lc = _Cells(lib)
     loads = net_loads(lst, spef_caps(spef_text), lc, output_load)
-    sdf_cells, paths = iopaths(sdf_text)
-    n_values, worst = 0, None
+    _, paths = iopaths(sdf_text)
+    n_values, worst, compared = 0, None, []
     timed = set()
     for path in paths:
         inst, cell = path["instance"], path["cell"]
@@ -359,6 +360,9 @@ def check(sdf_text: str, corner: str, lib: Group, lst: dict, spef_text: str, out
                 diff = abs(got - best["value"])
                 allowed = max(tol * abs(best["value"]), tol_ns)
                 n_values += 1
+                compared.append({"instance": inst, "cell": cell, "cond": path["cond"], "pin": path["pin"],
+                                 "output": path["output"], "edge": edge, "k": k, "sdf": got,
+                                 "liberty": best["value"], "allowed": allowed, "choices": len(want)})
                 if worst is None or diff / allowed > worst["of_tolerance"]:
                     worst = {"of_tolerance": diff / allowed, "where": f"{where} {edge} {k}", "sdf": got,
                              "liberty": best["value"]}
@@ -367,7 +371,7 @@ def check(sdf_text: str, corner: str, lib: Group, lst: dict, spef_text: str, out
                                    f"({best['in_edge']} input, slew {best['slew']:.4f} ns, load "
                                    f"{best['load'] * 1e3:.2f} fF)")
     for inst, cell in sorted(lst["cells"].items()):
-        if inst not in timed and lc.arcs(cell) and inst in lst["cells"]:
+        if inst not in timed and lc.arcs(cell):
             fault("instance", f"{cell} {inst}: a cell with delay arcs, and the SDF gives it no IOPATH")
     if n_values == 0 and "value" not in kinds:
         fault("value", "no IOPATH value was compared")
@@ -379,5 +383,5 @@ def check(sdf_text: str, corner: str, lib: Group, lst: dict, spef_text: str, out
         more = f" (and {len(lines) - SHOW} more)" if len(lines) > SHOW else ""
         n = f" of {n_values}" if kind == "value" and n_values else ""
         errors.append(f"the {corner} SDF: {len(lines)}{n} {word[kind]}: {'; '.join(lines[:SHOW])}{more}")
-    return {"corner": corner, "values": n_values, "instances": len(timed), "worst": worst,
+    return {"corner": corner, "values": n_values, "instances": len(timed), "worst": worst, "compared": compared,
             "faults": [f"{kind}: {t}" for kind, lines in kinds.items() for t in lines], "errors": errors}

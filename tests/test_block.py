@@ -14,13 +14,18 @@ import pytest
 
 from rukeep import block as B
 from rukeep import committed
+from rukeep import corners, kit
+from rukeep import sdf as SDF
+from rukeep import sdfcheck as SC
 from rukeep import drc as DRC
 from rukeep import library
 from rukeep import platform as PF
 from rukeep import row as R
 from rukeep import sta_setup as SETUP
+from rukeep.libread import parse_liberty
 
 import c7
+from test_known_points import check_case
 
 DAMAGED_PIN = ("rk_nand3_1", "A")      # a LEF pin moved by one site (in the small block)
 SMALL_DAMAGED = B.SMALL.work.with_name(B.SMALL.top + "_damaged")
@@ -194,17 +199,20 @@ def _sdf_with(text, inst, delay):
 def test_simulation_reads_the_outputs_when_the_sdc_says(run, flow, work, margin):
     """ready (from rkx_ready, the buffer that drives it) given a delay in the typ SDF: the clock
     period less the SDC's output delay (the testbench's read point after the edge), less
-    `margin`.  5 ns inside, the routed block still passes; at the read point ready arrives late
-    (after the clock tree and the flop), and the simulation fails."""
+    `margin`.  5 ns inside, the testbench still passes; at the read point ready arrives late
+    (after the clock tree and the flop), and the testbench fails.  Either way the SDF no longer
+    carries the Liberty's delay of rkx_ready, and the SDF check names it, and nothing else."""
     s = SETUP.load_spec(B.AON.top).sdc
     read = float(s["clock_period_ns"]) * (1 - float(s["output_delay_fraction"]))
     sdf = work / "typ.sdf"
     sdf.write_text(_sdf_with(Path(run["sim"]["corners"]["typ"]["sdf"]).read_text(), "rkx_ready", read - margin))
     r = B.gate_sim(flow, label=f"sim_late_{work.name}", corner="typ", sdf=sdf)
-    if margin > 0:
-        assert r["pass"], r["errors"]
-    else:
-        assert not r["pass"] and any("did not pass" in e for e in r["errors"]), r["errors"]
+    assert not r["pass"]
+    tb = [e for e in r["errors"] if "did not pass" in e]
+    assert bool(tb) == (margin == 0), r["errors"]
+    sdf_errors = [e for e in r["errors"] if e not in tb]
+    assert len(sdf_errors) == 1 and "the typ SDF: " in sdf_errors[0] and " rkx_ready " in sdf_errors[0], sdf_errors
+    assert all(" rkx_ready " in f for f in r["sdf_check"]["faults"]), r["sdf_check"]["faults"]
 
 
 def test_simulation_fails_one_corner_alone(run, flow, work):
@@ -219,6 +227,278 @@ def test_simulation_fails_one_corner_alone(run, flow, work):
     assert not r["pass"] and r["errors"], r
     assert {c for c, x in r["corners"].items() if not x["pass"]} == {"slow"}, r["errors"]
     assert all(" slow: " in e for e in r["errors"]), r["errors"]
+
+
+# ------------------------------------------------------------------ the SDF of each corner (case c-9)
+CASE9 = Path(__file__).resolve().parent / "fixtures" / "cases" / "c-9" / "README.md"
+
+
+def case9_headers() -> dict:
+    """{corner: (Liberty, SDF VOLTAGE, SDF TEMPERATURE)}: the case's table of known answers."""
+    out = {m.group(1): m.groups()[1:] for m in re.finditer(
+        r"^\| (\w+) \| (\w+) \| ([-\d.:]+) \| ([-\d.:]+) \|$", CASE9.read_text(), re.M)}
+    assert set(out) == set(B.CORNERS), out
+    return out
+
+
+def case9_clk_q() -> tuple:
+    """The case's first rk_dfrbp_1 CLK->Q (rise, fall) in the slow SDF of fault 1, and in the right one."""
+    m = re.search(r"CLK->Q ([\d.]+) / ([\d.]+) ns where the right slow SDF gives ([\d.]+) / ([\d.]+) ns",
+                  " ".join(CASE9.read_text().split()))
+    assert m, "the case gives no rk_dfrbp_1 CLK->Q"
+    v = [float(x) for x in m.groups()]
+    return tuple(v[:2]), tuple(v[2:])
+
+
+def _sdf_header_text(text: str) -> tuple:
+    return tuple((re.search(rf"^\s*\({k} (\S+)\)", text, re.M) or [None, None])[1]
+                 for k in ("VOLTAGE", "TEMPERATURE"))
+
+
+def _first_clk_q(text: str) -> tuple:
+    """The first rk_dfrbp_1 instance's CLK->Q (rise, fall): the first value of each triple."""
+    m = re.search(r'\(CELLTYPE "rk_dfrbp_1"\).*?\(IOPATH CLK Q \(([-\d.]+):[^)]*\) \(([-\d.]+):', text, re.S)
+    return (float(m.group(1)), float(m.group(2))) if m else None
+
+
+@pytest.fixture(scope="module")
+def planted_sdfs(flow):
+    """The case's faults 1 and 2: the slow, and the fast, SDF written with the typ Liberty read in
+    place of the corner's (sdf_script with `liberty`, run by run_sdf_script: write_block_sdf itself
+    refuses the script, test_sdf_writer_refuses_another_corners_set_up)."""
+    typ = SDF.liberty_path("typ", flow.views)
+    out = {}
+    for c in ("slow", "fast"):
+        d = flow.work / "sdf_planted"
+        d.mkdir(exist_ok=True)
+        out[c] = B.run_sdf_script(d, c, B.sdf_script(flow, c, d, liberty=typ))
+    return out
+
+
+def test_case_c9_each_corners_sdf_carries_its_delays(run, flow, planted_sdfs):
+    """Case c-9, every row with its verdict (build/cases/c-9.md; a miss is a row of UNMET.md):
+    rows 1-3 the header of the SDF each corner's simulation annotated; row 4 every IOPATH of each
+    against the corner's Liberty (the run's SDF check); rows 5-6 the slow, then the fast, SDF
+    written from the typ Liberty, the other two right: the gate-level simulations fail naming
+    that corner alone (and row 5 the case's rk_dfrbp_1 CLK->Q in both SDFs)."""
+    known = case9_headers()
+    per = run["sim"]["corners"]
+    good = {c: Path(r["sdf"]) for c, r in per.items()}
+    vs = []
+    for c in B.CORNERS:
+        lib, v, t = known[c]
+        got = _sdf_header_text(good[c].read_text())
+        ok = got == (v, t) and corners.SIGNOFF[c].lib_name == lib
+        vs.append((len(vs) + 1, {"item": f"{c} SDF header ({corners.SIGNOFF[c].lib_name})",
+                                 "known": f"VOLTAGE {v}, TEMPERATURE {t}"},
+                   f"VOLTAGE {got[0]}, TEMPERATURE {got[1]}", ok))
+    chk = {c: per[c].get("sdf_check") or {} for c in B.CORNERS}
+    vs.append((4, {"item": "every IOPATH of each corner's SDF against that corner's Liberty",
+                   "known": f"equal, within {100 * SC.TOL:g} % or {SC.TOL_NS * 1e3:g} ps"},
+               "; ".join(f"{c}: {len(chk[c].get('faults', ['-']))} faults in {chk[c].get('values')} values"
+                         for c in B.CORNERS),
+               all(chk[c].get("values") and chk[c].get("faults") == [] for c in B.CORNERS)))
+    wrong_q, right_q = case9_clk_q()
+    for c in ("slow", "fast"):
+        r = B.gate_sims(flow, label=f"sim_c9_{c}", sdfs={**good, c: planted_sdfs[c]})
+        failed = sorted(x for x, y in r["corners"].items() if not y["pass"])
+        named = all(f" {c}: " in e for e in r["errors"]) and any(f"the {c} SDF: " in e for e in r["errors"])
+        ok = not r["pass"] and failed == [c] and named
+        seen = f"failed: {', '.join(failed) or 'none'}; {len(r['errors'])} errors, each naming {c}: {named}"
+        known_text = f"fails naming {c} alone"
+        if c == "slow":
+            q = (_first_clk_q(planted_sdfs[c].read_text()), _first_clk_q(good[c].read_text()))
+            ok = ok and q[0] is not None and q[1] is not None and all(
+                abs(a - b) < 5e-5 for a, b in zip(q[0] + q[1], wrong_q + right_q))
+            known_text += f"; first rk_dfrbp_1 CLK->Q {wrong_q[0]} / {wrong_q[1]} ns (right {right_q[0]} / {right_q[1]})"
+            seen += f"; CLK->Q {q[0]} (right {q[1]})"
+        vs.append((len(vs) + 1, {"item": f"fault {len(vs) - 3}: the {c} SDF written from the typ Liberty",
+                                 "known": known_text}, seen, ok))
+    body = "\n".join(["# Case c-9: the routed block's SDF of each corner carries that corner's delays", "",
+                      "| row | item | known answer | measured | verdict |", "|---|---|---|---|---|"]
+                     + [f"| {k} | {r['item']} | {r['known']} | {v} | {'met' if ok else 'MISS'} |"
+                        for k, r, v, ok in vs]) + "\n"
+    check_case("c-9", vs, body, 6, lambda k, r, v: f"row {k} {r['item']}: {v}")
+
+
+@pytest.fixture(scope="module")
+def checker(run, flow):
+    """What the run's SDF check read at each corner: the Liberty, its OpenSTA listing and SPEF,
+    the spec's output load, and the SDF the simulation annotated."""
+    d = flow.work / "sim_sdf_check"
+    load = float(SETUP.load_spec(B.AON.top).sdc["output_load_pf"])
+    return {c: {"lib": parse_liberty(SDF.liberty_path(c, flow.views).read_text()),
+                "lst": SC.listing((d / f"{c}.log").read_text()), "spef": (d / f"{c}.spef").read_text(),
+                "load": load, "sdf": Path(run["sim"]["corners"][c]["sdf"]).read_text()} for c in B.CORNERS}
+
+
+def _check(ck, c, text=None, lib=None, lst=None):
+    k = ck[c]
+    return SC.check(k["sdf"] if text is None else text, c, lib or k["lib"], lst or k["lst"], k["spef"], k["load"])
+
+
+def _cell_block(text: str, inst: str) -> re.Match:
+    """The CELL block of an instance in an SDF (its name as the check reads it, unescaped)."""
+    for m in re.finditer(r' \(CELL\n  \(CELLTYPE "[^"]+"\)\n  \(INSTANCE ([^)]*)\)\n.*?\n \)\n', text, re.S):
+        if SC.unescape(m.group(1)) == inst:
+            return m
+    raise AssertionError(f"no CELL block of {inst}")
+
+
+def _with_value(text: str, rec: dict, value: float) -> str:
+    """The SDF with the one IOPATH value of a compared record (instance, pin, output, no COND; its
+    edge's triple, its min or max) set to `value`, written with 7 digits."""
+    blk = _cell_block(text, rec["instance"])
+    pat = re.compile(rf"^    \(IOPATH {re.escape(rec['pin'])} {re.escape(rec['output'])} (\([^)]*\)) (\([^)]*\))\)$", re.M)
+    m = pat.search(blk.group(0))
+    assert m, rec
+    i = 1 if rec["edge"] == "rise" else 2
+    parts = m.group(i)[1:-1].split(":")
+    parts[0 if rec["k"] == "min" else 2] = f"{value:.7f}"
+    line = m.group(0)[:m.start(i) - m.start(0)] + "(" + ":".join(parts) + ")" + m.group(0)[m.end(i) - m.start(0):]
+    new = blk.group(0)[:m.start(0)] + line + blk.group(0)[m.end(0):]
+    return text[:blk.start()] + new + text[blk.end():]
+
+
+def test_sdf_check_passes_each_runs_sdf(run, checker):
+    """The check on the SDFs the run annotated: no fault, every value compared, every instance."""
+    for c in B.CORNERS:
+        r = _check(checker, c)
+        assert r["errors"] == [] and r["values"] == run["sim"]["corners"][c]["sdf_check"]["values"] > 0, (c, r["errors"])
+        assert r["worst"]["of_tolerance"] <= 1.0 and r["instances"] > 0, (c, r["worst"])
+
+
+@pytest.mark.parametrize("corner", list(B.CORNERS))
+def test_sdf_check_one_value_at_and_just_past_its_limit(checker, corner):
+    """One IOPATH value of an instance (the first rk_dfrbp_1's CLK->Q, each edge, max and min) set
+    at the Liberty's value plus or minus its allowed difference (the relative term there): it
+    passes; 0.01 % past it: that value alone fails, named."""
+    good = _check(checker, corner)
+    first = next(r["instance"] for r in good["compared"] if r["cell"] == "rk_dfrbp_1")
+    recs = [r for r in good["compared"] if r["instance"] == first and r["pin"] == "CLK" and r["output"] == "Q"]
+    assert len(recs) == 4, recs
+    for rec in recs:
+        assert rec["allowed"] == pytest.approx(SC.TOL * abs(rec["liberty"]))
+        for sign in (1, -1):
+            at = _check(checker, corner, _with_value(checker[corner]["sdf"], rec, rec["liberty"] + sign * rec["allowed"] * 0.9999))
+            assert at["errors"] == [], (rec, sign, at["errors"])
+            past = _check(checker, corner, _with_value(checker[corner]["sdf"], rec, rec["liberty"] + sign * rec["allowed"] * 1.0001))
+            assert len(past["faults"]) == 1 and f" {first} CLK -> Q {rec['edge']} {rec['k']}: " in past["faults"][0], \
+                (rec, sign, past["faults"])
+            assert len(past["errors"]) == 1 and past["errors"][0].startswith(f"the {corner} SDF: 1 of "), past["errors"]
+
+
+def test_sdf_check_the_floor_at_and_just_past_its_limit(checker):
+    """The smallest delay compared (under TOL_NS / TOL, where the absolute floor is the larger
+    term), set at its Liberty value plus or minus TOL_NS: it passes; 0.1 % past: it fails alone."""
+    found = 0
+    for c in B.CORNERS:
+        good = _check(checker, c)
+        small = [r for r in good["compared"] if r["cond"] is None and r["choices"] == 1
+                 and abs(r["liberty"]) * SC.TOL < SC.TOL_NS]
+        if not small:
+            continue
+        rec = min(small, key=lambda r: abs(r["liberty"]))
+        assert rec["allowed"] == SC.TOL_NS
+        found += 1
+        for sign in (1, -1):
+            at = _check(checker, c, _with_value(checker[c]["sdf"], rec, rec["liberty"] + sign * SC.TOL_NS * 0.999))
+            assert at["errors"] == [], (c, rec, at["errors"])
+            past = _check(checker, c, _with_value(checker[c]["sdf"], rec, rec["liberty"] + sign * SC.TOL_NS * 1.001))
+            assert len(past["faults"]) == 1 and f" {rec['instance']} " in past["faults"][0], (c, rec, past["faults"])
+    assert found, "no delay under the floor's reach at any corner: the floor is not planted"
+
+
+@pytest.mark.parametrize("corner", list(B.CORNERS))
+def test_sdf_check_header_at_and_just_past_the_corner(checker, corner):
+    """The header's VOLTAGE and TEMPERATURE at the spec's corner pass; one value of either
+    triple 0.001 off (the SDF's last digit), up or down, fails naming that item alone."""
+    text = checker[corner]["sdf"]
+    assert SC.header_faults(text, corner) == []
+    for key in ("VOLTAGE", "TEMPERATURE"):
+        m = re.search(rf"^(\s*\({key} )([-\d.]+):([-\d.]+):([-\d.]+)\)", text, re.M)
+        for pos in (0, 1, 2):
+            for d in (0.001, -0.001):
+                vals = list(m.groups()[1:])
+                vals[pos] = f"{float(vals[pos]) + d:.3f}"
+                bad = text.replace(m.group(0), m.group(1) + ":".join(vals) + ")", 1)
+                f = SC.header_faults(bad, corner)
+                assert len(f) == 1 and key in f[0] and corner in f[0], (key, pos, d, f)
+
+
+@pytest.mark.parametrize("corner", list(B.CORNERS))
+def test_sdf_check_reads_the_corners_liberty(checker, corner):
+    """The Liberty the check reads must be the corner's: another library name, a nom_voltage or a
+    nom_temperature 0.001 off, or a listing that read another library: each fails, named."""
+    import copy
+    lib = checker[corner]["lib"]
+    assert SC.liberty_faults(lib, corner) == []
+    other = next(c for c in B.CORNERS if c != corner)
+    for key, val in (("nom_voltage", corners.SIGNOFF[corner].vdd), ("nom_temperature", corners.SIGNOFF[corner].temp)):
+        for d in (0.001, -0.001):
+            bad = copy.copy(lib)
+            bad.attrs = {**lib.attrs, key: f"{val + d:g}"}
+            f = SC.liberty_faults(bad, corner)
+            assert len(f) == 1 and key in f[0], (key, d, f)
+    bad = copy.copy(lib)
+    bad.args = [corners.SIGNOFF[other].lib_name]
+    assert len(SC.liberty_faults(bad, corner)) == 1
+    lst = {**checker[corner]["lst"], "libraries": [corners.SIGNOFF[other].lib_name]}
+    r = _check(checker, corner, lst=lst)
+    assert len(r["faults"]) == 1 and "liberty" in r["faults"][0] and corners.SIGNOFF[other].lib_name in r["faults"][0], r["faults"]
+
+
+def test_sdf_check_catches_a_swapped_edge_an_empty_value_min_for_max_and_a_dropped_instance(checker):
+    """At slow: one instance's rise and fall swapped (where they differ by more than twice the
+    tolerance); one value the Liberty has given as (); an IOPATH whose min and max differ by more
+    than twice the tolerance with its min in the max's place; one instance's IOPATHs removed.
+    Each fails, naming that instance."""
+    c = "slow"
+    text, good = checker[c]["sdf"], _check(checker, c)
+    by = {}
+    for r in good["compared"]:
+        if r["cond"] is None and r["choices"] == 1 and re.fullmatch(r"[A-Za-z_]\w*", r["instance"]):
+            by.setdefault((r["instance"], r["pin"], r["output"]), {})[(r["edge"], r["k"])] = r
+    swap = next(k for k, v in by.items() if len(v) == 4
+                and abs(v["rise", "max"]["sdf"] - v["fall", "max"]["sdf"]) > 2 * SC.TOL * v["rise", "max"]["sdf"])
+    inst, pin, out = swap
+    line = re.compile(rf"^(    \(IOPATH {pin} {out} )(\([^)]*\)) (\([^)]*\))\)$", re.M)
+    blk = _cell_block(text, inst)
+    m = line.search(blk.group(0))
+    for new in (f"{m.group(1)}{m.group(3)} {m.group(2)})", f"{m.group(1)}() {m.group(3)})"):
+        bad = text[:blk.start()] + blk.group(0).replace(m.group(0), new) + text[blk.end():]
+        r = _check(checker, c, bad)
+        assert r["faults"] and all(f" {inst} " in f for f in r["faults"]), (new, r["faults"])
+    spread = next((k, v) for k, v in by.items() for e in ("rise", "fall") if (e, "max") in v
+                  and v[e, "max"]["sdf"] - v[e, "min"]["sdf"] > 2 * SC.TOL * v[e, "max"]["sdf"])
+    (inst2, _, _), v = spread
+    e = next(e for e in ("rise", "fall") if (e, "max") in v and v[e, "max"]["sdf"] - v[e, "min"]["sdf"] > 2 * SC.TOL * v[e, "max"]["sdf"])
+    r = _check(checker, c, _with_value(text, v[e, "max"], v[e, "min"]["sdf"]))
+    assert len(r["faults"]) == 1 and f" {inst2} " in r["faults"][0] and f"{e} max" in r["faults"][0], r["faults"]
+    blk = _cell_block(text, inst)
+    dropped = text[:blk.start()] + re.sub(r"^\s*\(IOPATH [^\n]*\n", "", blk.group(0), flags=re.M) + text[blk.end():]
+    r = _check(checker, c, dropped)
+    assert r["faults"] and all(f" {inst}" in f for f in r["faults"]) and any("no IOPATH" in f for f in r["faults"]), r["faults"]
+
+
+def test_sdf_writer_refuses_another_corners_set_up(flow, work):
+    """write_block_sdf with another corner's Liberty read (each corner, the typ one at slow and
+    fast, the slow one at typ) refuses the script naming the corner and the Liberty; its script
+    with another corner's RC rules is refused naming the parasitics."""
+    for c in B.CORNERS:
+        other = "slow" if c == "typ" else "typ"
+        lib = SDF.liberty_path(other, flow.views)
+        with pytest.raises(B.BlockError) as e:
+            B.write_block_sdf(flow, c, label=f"sdf_refused_{work.name}", liberty=lib)
+        assert f"sdf {c}: " in str(e.value) and lib.name in str(e.value), str(e.value)
+        script = B.sdf_script(flow, c, work)
+        assert B.sdf_setup_faults(flow, c, script) == []
+        rules = str(kit.rcx_rules(corners.SIGNOFF[c].rc))
+        other_rc = next(x.rc for x in corners.SIGNOFF.values() if x.rc != corners.SIGNOFF[c].rc)
+        bad = script.replace(rules, str(kit.rcx_rules(other_rc)))
+        assert bad != script
+        f = B.sdf_setup_faults(flow, c, bad)
+        assert f and all(x.startswith("parasitics: ") for x in f), f
 
 
 def test_drc_clean(run, flow):
@@ -384,6 +664,7 @@ def test_simulation_catches_a_wrong_rom_bit(flow, work):
     (work / "6_final_damaged.v").write_text(dmg)
     r = B.gate_sim(flow, work / "6_final_damaged.v", label=f"sim_damaged_{work.name}")
     assert not r["pass"] and r["errors"]
+    assert all("did not pass" in e for e in r["errors"]), r["errors"]     # the testbench's, not the SDF's
 
 
 def test_drc_catches_a_spacing_fault_in_the_block(run, flow, work):

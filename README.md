@@ -60,6 +60,7 @@ by a site, which must fail: `python -m rukeep.block --design rk_small` runs it a
 | `rukeep/expr.py` | the one reader of Liberty boolean expressions (`cell.toml` functions, latch / ff statements, `when`; Liberty precedence: `^` before `&` before `|`): parse, evaluate (two- and three-valued), Verilog text; used by the characteriser, the Liberty writer, the Verilog models and the independent check |
 | `rukeep/verilog.py`, `views/rukeep.v`, `views/rukeep.cdl` | Verilog models (from `cell.toml`; `specify` paths that name the Liberty's arcs, zero until an SDF is annotated; `USE_POWER_PINS`) and the library CDL; written by the build, committed |
 | `rukeep/sdf.py` | the models' delays from the Liberty: OpenSTA's SDF of the cells at a corner, input transition and load (`python -m rukeep.sdf`, `--measure` to walk every cell in Icarus beside the Liberty), and the copies of a routed block's netlist and SDF that Icarus reads |
+| `rukeep/sdfcheck.py` | a routed block's SDF at a corner against that corner's Liberty (header, the Liberty read, every IOPATH at the routed slews and loads); `rukeep.block` runs it on each SDF its simulations annotate |
 | `rukeep/memcells.py`, `rukeep/benches/memory.py` | column descriptions of the memory-side cells (bit cell, read port, ROM, CAM, line cells), and their benches on lines of 16 extracted cells (long hold, functional vs Verilog, energy, leakage, keeper margins, abutted arrays) writing `reports/memory.md` |
 | `rukeep/adder_layout.py`, `rukeep/benches/adder.py` | the two-bit dynamic adders `rk_add2_cnear` / `rk_add2_cfar` (own layout generator: diffusion chains, Metal2-5 routing, internal taps) and their energy bench (ripple of four, 100 vectors, supply sweep on schematic and extracted netlists) writing `reports/adder.{json,md,svg}`; `python -m rukeep.benches.adder --full` redoes the sweep, the build re-runs the first `SUBSET` vectors at its four 3.3 V points and compares them vector by vector with the committed ones (`--per-vector` re-runs those four points with all vectors to rewrite them) |
 | `rukeep/characterise/` | our own ngspice characterisation of every cell on its extracted netlist at the sign-off corners of `rukeep/corners.py` (typ, slow, fast; and hot for leakage), one module per job: `comb.py` arcs found from `cell.toml` with 7x7 delay / transition / energy, `seq.py` / `constraints.py` latch / flip-flop arcs and constraints on the bench of `seqbench.py`, `leakage.py` leakage per state, `pincap.py` pin capacitance, `driver.py` the cell step; `build/cells/<name>/char/*.json` |
@@ -155,7 +156,18 @@ Each check has a damaged case in `tests/test_damage.py` that it must catch; for 
   block's gate-level simulation runs at typ, slow and fast, each with the SDF that OpenSTA writes from
   that corner's Liberty and the routed parasitics (without the STA's derates), and its testbench drives
   and reads the bus when the SDC says (inputs the input delay after a rising edge, outputs the output
-  delay before the next); a delay that brings `ready` to the read point fails it.  Case c-5 holds the
+  delay before the next); a delay that brings `ready` to the read point fails it.  The SDF writer's
+  script must read the corner's Liberty and RC rules (`rukeep.sta_setup`, as the STA's), and
+  `rukeep/sdfcheck.py` holds the SDF each simulation annotates to its corner: the header's VOLTAGE
+  and TEMPERATURE are the spec's, and every IOPATH value of every instance (each edge, max and min)
+  equals the corner's Liberty at the instance's input slew and output load within 10 % or 1 ps.  The
+  slews come from an OpenSTA run of the check's own, the loads from the SPEF's net totals, the
+  Liberty's pin capacitances and the spec's output load; OpenSTA delays a driver by the RC net's
+  effective capacitance, below the total (measured on rk_aon: at most 7.3 % below, at fast).  The
+  corners lie 30 % and more apart, so an SDF written from another corner's Liberty fails that corner
+  (case c-9, `build/cases/c-9.md`); a min taken for a max fails only where the two differ by more than
+  about 20 %, and a non-unate arc's IOPATH may carry either input edge's delay (OpenSTA writes one per
+  output edge).  Case c-5 holds the
   models of rk_inv_1 and rk_nand2_1 at typ, 0.15 ns and 10 fF within 10 % of ngspice on the extracted
   layouts (`build/cases/c-5.md`).  What Icarus 13 leaves out, and so these models do not show:
   - `COND`: a state-dependent arc (rk_xor2_1, rk_xnor2_1, rk_mux2_1, B1 of rk_a21oi_1 and rk_o21ai_1)

@@ -18,9 +18,9 @@ merged GDS.
 | detailed routing | 0 violations |
 | kit DRC (run_drc.py --no_density --run_mode=flat, full deck) on the merged GDS | 0 errors |
 | kit LVS (--run_mode=deep) against write_cdl + views/rukeep.cdl | match |
-| gate-level simulation of the routed netlist (block/tb), the typ SDF annotated (delays from the typ Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.534 ns)) | pass, 203 checks |
-| gate-level simulation of the routed netlist (block/tb), the slow SDF annotated (delays from the slow Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.860 ns)) | pass, 203 checks |
-| gate-level simulation of the routed netlist (block/tb), the fast SDF annotated (delays from the fast Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.358 ns)) | pass, 203 checks |
+| gate-level simulation of the routed netlist (block/tb), the typ SDF annotated (delays from the typ Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.534 ns); its header and all 11292 IOPATH values of 968 instances checked against the typ Liberty, within 10 % or 1 ps: 0 faults, the largest difference 56 % of its tolerance) | pass, 203 checks |
+| gate-level simulation of the routed netlist (block/tb), the slow SDF annotated (delays from the slow Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.860 ns); its header and all 11292 IOPATH values of 968 instances checked against the slow Liberty, within 10 % or 1 ps: 0 faults, the largest difference 38 % of its tolerance) | pass, 203 checks |
+| gate-level simulation of the routed netlist (block/tb), the fast SDF annotated (delays from the fast Liberty and parasitics; 4699 of 7172 wire delays left out (nets with an inout pin, at most 0.358 ns); its header and all 11292 IOPATH values of 968 instances checked against the fast Liberty, within 10 % or 1 ps: 0 faults, the largest difference 73 % of its tolerance) | pass, 203 checks |
 | every cell of cells/ in the routed block | pass |
 | largest distance from a row centre line to a tie, at most 20 um (a guide; LU.a/LU.b in the DRC decide) | pass: 16.853 um (303 ties) |
 
@@ -135,4 +135,6 @@ and by the cells' own benches, not by STA.
   rk_nand3_1, the same flow, routing and LVS checked) routes clean and matches with the good views, and fails
   LVS on views whose LEF has rk_nand3_1's pin A moved by one site; a cell removed from the DEF, a route log
   with violations, a 0.5 ns clock in STA (tests/test_sta_setup.py: the set-up against the spec), a ROM bit flipped in the routed netlist and a Metal2 spacing
-  fault in the merged GDS are each caught by their check.
+  fault in the merged GDS are each caught by their check; an SDF script that reads another corner's
+  Liberty or RC rules is refused, and the slow or the fast SDF written from the typ Liberty fails that
+  corner's simulation alone (case c-9: `build/cases/c-9.md`).
