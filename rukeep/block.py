@@ -360,6 +360,17 @@ def sta_read(fl: Flow, corner: str, sdc: Path | None, out: Path, liberty: Path |
             f"read_spef {{{spef}}}"]
 
 
+def openroad(tcl: Path, script: str) -> tuple:
+    """Run an OpenSTA script in OpenROAD (written to `tcl`, its output to the .log beside it):
+    (exit code, output, the lines that report an error)."""
+    tcl.write_text(script)
+    p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                 timeout=TIMEOUT)
+    out = p.stdout + p.stderr
+    tcl.with_suffix(".log").write_text(out)
+    return p.returncode, out, [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)]
+
+
 def sdf_script(fl: Flow, corner: str, out: Path, liberty: Path | None = None) -> str:
     """OpenSTA's script for the routed block's SDF at one corner (<out>/<corner>.sdf): what the
     STA reads (sta_read; `liberty` in place of the corner's: a planted fault, in the tests), then
@@ -400,14 +411,8 @@ def run_sdf_script(d: Path, corner: str, script: str) -> Path:
     the tests run planted scripts through it."""
     sdf = d / f"{corner}.sdf"
     sdf.unlink(missing_ok=True)
-    tcl = d / f"{corner}.tcl"
-    tcl.write_text(script)
-    p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                 timeout=TIMEOUT)
-    out = p.stdout + p.stderr
-    (d / f"{corner}.log").write_text(out)
-    bad = [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)]
-    if p.returncode != 0 or bad or not sdf.exists():
+    rc, out, bad = openroad(d / f"{corner}.tcl", script)
+    if rc != 0 or bad or not sdf.exists():
         raise BlockError(f"sdf {corner}: OpenSTA wrote no SDF: {(bad or out.splitlines()[-1:] or ['no output'])[0]}; "
                          f"see {d / (corner + '.log')}")
     try:
@@ -456,18 +461,11 @@ def sdf_check(fl: Flow, corner: str, sdf: Path, label: str = "sdf_check") -> dic
     <work>/<label>/<corner>.faults.  {'values', 'instances', 'worst', 'faults', 'errors'}."""
     d = fl.work / label
     d.mkdir(parents=True, exist_ok=True)
-    tcl = d / f"{corner}.tcl"
-    tcl.write_text(sdf_check_script(fl, corner, d))
-    p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                 timeout=TIMEOUT)
-    out = p.stdout + p.stderr
-    log = d / f"{corner}.log"
-    log.write_text(out)
-    bad = [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)]
+    rc, out, bad = openroad(d / f"{corner}.tcl", sdf_check_script(fl, corner, d))
     try:
-        if p.returncode != 0 or bad:
+        if rc != 0 or bad:
             raise SC.SdfCheckError(f"its OpenSTA run failed: {(bad or out.splitlines()[-1:] or ['no output'])[0]}; "
-                                   f"see {log}")
+                                   f"see {d / (corner + '.log')}")
         lib = parse_liberty(SDF.liberty_path(corner, fl.views).read_text())
         load = float(SETUP.load_spec(fl.top).sdc["output_load_pf"])
         r = SC.check(Path(sdf).read_text(), corner, lib, SC.listing(out), (d / f"{corner}.spef").read_text(), load)
@@ -506,12 +504,7 @@ def run_sta(fl: Flow, corner: str, vcd: Path | None = None, sdc: Path | None = N
     run's own (a Liberty warning, a figure not read): slack_faults judges the slacks."""
     d = fl.work / label
     d.mkdir(exist_ok=True)
-    tcl = d / f"{corner}.tcl"
-    tcl.write_text(script if script is not None else sta_script(fl, corner, vcd, sdc, d))
-    p = jobs.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                 timeout=TIMEOUT)
-    out = p.stdout + p.stderr
-    (d / f"{corner}.log").write_text(out)
+    _, out, _ = openroad(d / f"{corner}.tcl", script if script is not None else sta_script(fl, corner, vcd, sdc, d))
     res = {"corner": corner, "liberty": CORNERS[corner], "errors": []}
     lib_part = out.split("rukeep-sta liberty-read-done")[0]
     warns = [l for l in lib_part.splitlines() if re.search(r"warning|error", l, re.I)]
