@@ -146,16 +146,15 @@ def when_terms(when: str | None):
     return frozenset(out)
 
 
-def iopaths(text: str) -> tuple:
-    """({instance: cell}, [IOPATH]) of an SDF's cell instances; an IOPATH is {instance, cell, cond,
+def iopaths(text: str) -> list:
+    """Every IOPATH of an SDF's cell instances: {instance, cell, cond,
     pin, in_edge (None, 'rise', 'fall'), output, values: {'rise': {min, max} | None, 'fall': ...}}
     (one value given: it stands for both edges, 'both')."""
-    cells, out = {}, []
+    out = []
     for blk in re.finditer(r'\(CELLTYPE "([^"]+)"\)\s*\(INSTANCE ([^)]*)\)(.*?)(?=\n \(CELL\b|\Z)', text, re.S):
         cell, inst, body = blk.group(1), unescape(blk.group(2).strip()), blk.group(3)
         if not inst:
             continue                               # the top's own INSTANCE (its INTERCONNECTs)
-        cells[inst] = cell
         for m in _IOPATH.finditer(body):
             pin, edge = m.group(2), None
             e = re.fullmatch(r"\((posedge|negedge) (\S+)\)", pin)
@@ -168,7 +167,7 @@ def iopaths(text: str) -> tuple:
                 v = {"rise": _triple(vals[0]), "fall": _triple(vals[1])}
             out.append({"instance": inst, "cell": cell, "cond": cond_terms(m.group(1)),
                         "cond_text": m.group(1), "pin": pin, "in_edge": edge, "output": m.group(3), "values": v})
-    return cells, out
+    return out
 
 
 def spef_caps(text: str) -> dict:
@@ -320,7 +319,7 @@ def check(sdf_text: str, corner: str, lib: Group, lst: dict, spef_text: str, out
                          f"the spec's is {corners.SIGNOFF[corner].lib_name}")
     lc = _Cells(lib)
     loads = net_loads(lst, spef_caps(spef_text), lc, output_load)
-    _, paths = iopaths(sdf_text)
+    paths = iopaths(sdf_text)
     n_values, worst, compared = 0, None, []
     timed = set()
     for path in paths:
